@@ -1,0 +1,74 @@
+"""Placement contexts the checks run on: a cell between two taps, and abutment arrays.
+
+A lone cell always fails the kit's tap and latch-up rules (nwell.4, LU.2, LU.3); we take no
+waivers, so every cell is checked where those rules are really met: between taps, and in a
+3 x 2 array whose second row is mirrored to share VPWR and whose columns alternate in x.
+"""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import gdstk
+
+from unro.row import HEIGHT
+
+TAP = "unro12t_tap"
+
+
+def _width(cell: gdstk.Cell) -> float:
+    (x0, _), (x1, _) = cell.bounding_box()
+    return round(math.ceil(round((x1 - x0) / 0.46, 6)) * 0.46, 3)
+
+
+def compose(top: str, rows: list[list[tuple[str, bool]]], gds_dir: Path, out: Path) -> Path:
+    """Write `out` with top cell `top`: rows of (cell, mirrored-in-x); odd rows mirrored in y."""
+    lib = gdstk.Library("unro12t_ctx", unit=1e-6, precision=5e-9)
+    cells: dict[str, gdstk.Cell] = {}
+    for name in sorted({n for row in rows for n, _ in row}):
+        src = gdstk.read_gds(gds_dir / f"{name}.gds")
+        cells[name] = next(c for c in src.cells if c.name == name)
+        lib.add(cells[name])
+    topc = gdstk.Cell(top)
+    for r, row in enumerate(rows):
+        x = 0.0
+        for name, flip in row:
+            c = cells[name]
+            w = _width(c)
+            # mirror in y (odd rows) about the shared rail; mirror in x about the cell's own middle
+            y = 2 * HEIGHT * ((r + 1) // 2) if r % 2 else HEIGHT * r
+            if r % 2 and flip:
+                ref = gdstk.Reference(c, (x + w, y), rotation=math.pi)
+            elif r % 2:
+                ref = gdstk.Reference(c, (x, y), x_reflection=True)
+            elif flip:
+                ref = gdstk.Reference(c, (x + w, y), rotation=math.pi, x_reflection=True)
+            else:
+                ref = gdstk.Reference(c, (x, y))
+            topc.add(ref)
+            x = round(x + w, 3)
+    lib.add(topc)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(out)
+    return out
+
+
+def between_taps(cell: str, gds_dir: Path, out_dir: Path) -> tuple[Path, str]:
+    top = f"ctx_taps_{cell}"
+    return compose(top, [[(TAP, False), (cell, False), (TAP, False)]], gds_dir, out_dir / f"{top}.gds"), top
+
+
+def array(cell: str, gds_dir: Path, out_dir: Path) -> tuple[Path, str]:
+    """3 columns x 2 rows, neighbours mirrored in x, second row mirrored in y, taps at row ends."""
+    top = f"ctx_array_{cell}"
+    row = [(TAP, False), (cell, False), (cell, True), (cell, False), (TAP, False)]
+    return compose(top, [row, row], gds_dir, out_dir / f"{top}.gds"), top
+
+
+def library_row(cells: list[str], gds_dir: Path, out_dir: Path) -> tuple[Path, str]:
+    """Every cell abutting every other kind once: two rows of the whole library, the second
+    mirrored in y and reversed, so different cells meet on both sides and across the rail."""
+    top = "ctx_library"
+    row = [(TAP, False)] + [(c, False) for c in cells] + [(TAP, False)]
+    back = [(TAP, False)] + [(c, True) for c in reversed(cells)] + [(TAP, False)]
+    return compose(top, [row, back], gds_dir, out_dir / f"{top}.gds"), top

@@ -1,0 +1,35 @@
+"""Stage 'cells': CDL -> placed and finished layout -> build/gds/<cell>.gds."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import gdstk
+
+from unro import BUILD, cdl
+from unro.finish import finish, tap_cell
+from unro.geom import Layout
+from unro.library import CellDef
+from unro.place import place
+from unro.stages import stages
+
+GDS = BUILD / "gds"
+
+
+def make_layout(cell: CellDef) -> Layout:
+    if cell.kind == "tap":
+        return tap_cell(cell.name)
+    sub = cdl.read(cell.cdl, list(cell.pins))
+    if sub.name != cell.name:
+        raise cdl.CdlError(f"{cell.cdl}: .SUBCKT is named {sub.name}, the registry says {cell.name}")
+    return finish(place(cell.name, stages(sub), list(cell.inputs)))
+
+
+def write_gds(lay: Layout, path: Path | None = None) -> Path:
+    path = path or GDS / f"{lay.name}.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lib = gdstk.Library("unro12t", unit=1e-6, precision=5e-9)
+    lib.add(lay.to_gds())
+    tmp = path.with_suffix(".tmp")
+    lib.write_gds(tmp, timestamp=__import__("datetime").datetime(2000, 1, 1))
+    tmp.replace(path)          # a failed build never leaves a half-written GDS
+    return path
