@@ -5,14 +5,13 @@ from pathlib import Path
 
 import gdstk
 
-from unro import BUILD, cdl
+from unro import cdl
 from unro.finish import finish, tap_cell
 from unro.geom import Layout
 from unro.library import CellDef
 from unro.place import place
 from unro.stages import stages
 
-GDS = BUILD / "gds"
 
 
 def make_layout(cell: CellDef) -> Layout:
@@ -24,8 +23,7 @@ def make_layout(cell: CellDef) -> Layout:
     return finish(place(cell.name, stages(sub), list(cell.inputs)))
 
 
-def write_gds(lay: Layout, path: Path | None = None) -> Path:
-    path = path or GDS / f"{lay.name}.gds"
+def write_gds(lay: Layout, path: Path) -> Path:
     path.parent.mkdir(parents=True, exist_ok=True)
     lib = gdstk.Library("unro12t", unit=1e-6, precision=5e-9)
     lib.add(lay.to_gds())

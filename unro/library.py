@@ -19,10 +19,11 @@ class CellDef:
     outputs: tuple[str, ...]
     function: str | None
     description: str
+    cdl_dir: Path = CELLS
 
     @property
     def cdl(self) -> Path:
-        return CELLS / f"{self.name}.cdl"
+        return self.cdl_dir / f"{self.name}.cdl"
 
     @property
     def has_devices(self) -> bool:

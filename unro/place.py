@@ -62,7 +62,9 @@ def contacts(lo: float, hi: float) -> list[float]:
     n = math.floor((hi - lo - r.licon) / step + 1e-9) + 1
     if n < 1:
         return []
-    first = (lo + hi) / 2 - (n - 1) * step / 2
+    first = snap((lo + hi) / 2 - (n - 1) * step / 2)    # snap once: spacing stays exactly `step`
+    if first - r.licon / 2 < lo - 1e-9:
+        first = snap(first + 0.005)
     return [snap(first + i * step) for i in range(n)]
 
 

@@ -1,0 +1,34 @@
+# unro12t: the flow, source to views. `make` builds the library; `make test` runs the tests.
+PYTHON ?= python3.11
+VENV   := .venv
+PY     := $(VENV)/bin/python
+CELLS  ?=
+
+.PHONY: all help setup cells check views test clean
+
+all: cells check  ## build every cell and its views, then sign it off (reports/cells.md)
+
+help:  ## list the targets
+	@grep -E '^[a-z]+:.*##' $(MAKEFILE_LIST) | sed 's/:.*##/\t/'
+
+setup: $(VENV)/.done  ## create .venv with the pinned packages of pyproject.toml
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e .
+	touch $@
+
+cells: setup  ## CDL -> GDS (build/gds), .mag (build/mag), LEF (views/lef)
+	$(PY) -m unro cells $(CELLS)
+
+check: setup  ## Magic/KLayout DRC between taps and in arrays, LVS, invariants -> reports/cells.md
+	$(PY) -m unro check $(CELLS)
+
+views: cells  ## the committed views (LEF today; Liberty, Verilog and datasheets follow)
+
+test: setup  ## the test suite (rebuilds every cell from source under build/test)
+	$(PY) -m pytest -q
+
+clean:  ## remove build outputs (never views/ or reports/)
+	rm -rf build

@@ -1,0 +1,45 @@
+"""Shared, slow tool runs: every cell is rebuilt from source and checked once per session, in
+parallel, under build/test; the tests then only read the results."""
+from __future__ import annotations
+
+import shutil
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from unro import BUILD
+from unro.__main__ import jobs
+from unro.library import cells
+
+TEST_BUILD = BUILD / "test"
+NAMES = list(cells())
+DEVICE_CELLS = [n for n, c in cells().items() if c.has_devices]
+
+
+def _check(name: str):
+    from unro.checks import check_cell
+    return check_cell(cells()[name], TEST_BUILD / "gds", TEST_BUILD / "checks")
+
+
+@pytest.fixture(scope="session")
+def built() -> dict[str, str | None]:
+    """Every cell rebuilt from its CDL: name -> error (None when it built)."""
+    from unro.__main__ import build_all
+    shutil.rmtree(TEST_BUILD, ignore_errors=True)
+    res = build_all([cells()[n] for n in NAMES], TEST_BUILD / "gds", TEST_BUILD / "mag", TEST_BUILD / "lef",
+                    TEST_BUILD / "work", echo=lambda m: None)
+    return {n: err for n, (_, err) in res.items()}
+
+
+@pytest.fixture(scope="session")
+def checked(built):
+    """Sign-off results (DRC in both contexts, LVS, invariants) of every cell that built."""
+    ok = [n for n in NAMES if built[n] is None]
+    with ProcessPoolExecutor(jobs()) as ex:
+        return dict(zip(ok, ex.map(_check, ok)))
+
+
+@pytest.fixture(scope="session")
+def test_build() -> Path:
+    return TEST_BUILD

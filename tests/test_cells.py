@@ -1,0 +1,73 @@
+"""Every registered cell, rebuilt from source: DRC clean between taps and in arrays, LVS match,
+row invariants, committed LEF equal to the regenerated one. A new cell needs no new test code."""
+from __future__ import annotations
+
+import pytest
+
+from unro import ROOT
+from unro.balance import BALANCE
+from unro.invariants import ALLOWED_DEVICES
+from unro.library import cells
+
+from conftest import DEVICE_CELLS, NAMES
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_builds(built, name):
+    assert built[name] is None, built[name]
+
+
+@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("ctx", ["taps", "array"])
+def test_magic_drc_full_clean(checked, name, ctx):
+    assert checked[name].magic[ctx] == {}
+
+
+@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("ctx", ["taps", "array"])
+def test_klayout_deck_clean(checked, name, ctx):
+    assert checked[name].klayout[ctx] == {}
+
+
+@pytest.mark.parametrize("name", DEVICE_CELLS)
+def test_lvs_matches_cdl(checked, name):
+    r = checked[name]
+    assert r.lvs_match is True and r.lvs == "Circuits match uniquely.", r.lvs
+
+
+@pytest.mark.parametrize("name", DEVICE_CELLS)
+def test_only_allowed_devices(checked, name):
+    assert checked[name].devices and set(checked[name].devices) <= ALLOWED_DEVICES
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_invariants(checked, name):
+    assert checked[name].invariants == []
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_committed_lef_equals_regenerated(built, test_build, name):
+    fresh = (test_build / "lef" / f"{name}.lef").read_bytes()
+    committed = ROOT / "views" / "lef" / f"{name}.lef"
+    assert committed.exists(), f"{committed} is not committed"
+    assert committed.read_bytes() == fresh, f"{committed} differs from the regenerated LEF: run make"
+
+
+def test_lef_deterministic(built, test_build, tmp_path):
+    """Building again gives byte-identical LEF."""
+    from unro.__main__ import build_cell
+    for name in NAMES:
+        build_cell(cells()[name], tmp_path / "gds", tmp_path / "mag", tmp_path / "lef", tmp_path / "work")
+        assert (tmp_path / "lef" / f"{name}.lef").read_bytes() == (test_build / "lef" / f"{name}.lef").read_bytes()
+
+
+INVERTING = [n for n, c in cells().items() if c.kind == "logic" and (c.function or "").startswith("!")]
+
+
+@pytest.mark.parametrize("name", INVERTING)
+def test_inverting_stage_balanced(checked, name):
+    """tpLH/tpHL within BALANCE at every load, on the extracted netlist, tt."""
+    b = checked[name].balance
+    ratios = [a / h for a, h in zip(b["tplh"], b["tphl"])]
+    assert len(ratios) == 5
+    assert all(BALANCE[0] <= r <= BALANCE[1] for r in ratios), ratios

@@ -1,0 +1,44 @@
+"""ngspice wrapper: one batch process per deck, with the kit's combined model library.
+
+The kit's spinit is copied beside the deck as .spiceinit (run-time copy under build/, never
+committed). Results are read from `.meas` lines printed as `name = value`.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+from pathlib import Path
+
+from unro.tools.magic import ToolError, run_logged
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK = os.environ.get("PDK", "sky130A")
+MODELS = PDK_ROOT / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
+SPINIT = PDK_ROOT / PDK / "libs.tech" / "combined" / "spinit"
+
+
+def run(deck_text: str, name: str, workdir: Path, *, timeout: float = 1800) -> str:
+    """Run `deck_text` in batch mode; return the log text. Raise ToolError on failure."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(SPINIT, workdir / ".spiceinit")
+    deck = workdir / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = workdir / f"{name}.log"
+    rc = run_logged(["ngspice", "-b", deck.name], workdir, log, f"ngspice {name}", timeout)
+    text = log.read_text(errors="replace")
+    if rc != 0 or re.search(r"^\s*(Error|ERROR)\b", text, re.M):
+        raise ToolError(f"ngspice {name}: failed (exit {rc})", log)
+    return text
+
+
+def measures(text: str) -> dict[str, float]:
+    """`name = value` lines of .meas results (failed measures are absent)."""
+    out = {}
+    for m in re.finditer(r"^\s*([a-z_][\w]*)\s*=\s*([-+0-9.eE]+)", text, re.M | re.I):
+        try:
+            out[m.group(1).lower()] = float(m.group(2))
+        except ValueError:
+            pass
+    return out

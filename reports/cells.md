@@ -1,0 +1,32 @@
+# unro12t cells
+
+Built by `make`; checked by `python -m unro check` (the same checks the tests run).
+DRC counts are *between taps / in the 3x2 abutment array*: Magic `drc(full)` and the kit's KLayout deck `sky130A_mr.drc` (feol, beol, offgrid). Devices: type count x W/L um (gate net).
+Kit area is the `sky130_fd_sc_hd` cell of the same function (9-track, 2.72 um rows): a comparison, not a target; our rows are 12 tracks (4.08 um) for wide, balanced devices.
+
+| cell | width um | area um2 | devices | Magic DRC | KLayout DRC | LVS | build s | check s | kit cell | kit area um2 | area ratio |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| unro12t_inv_x1 | 1.38 | 5.63 | N 1x0.6/0.15 (A), P 1x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.5 | 19.4 | inv_1 | 3.75 | 1.50 |
+| unro12t_inv_x2 | 1.84 | 7.51 | N 2x0.6/0.15 (A), P 2x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.6 | 20.0 | inv_2 | 3.75 | 2.00 |
+| unro12t_inv_x4 | 2.76 | 11.26 | N 4x0.6/0.15 (A), P 4x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.5 | 20.0 | inv_4 | 6.26 | 1.80 |
+| unro12t_inv_x8 | 4.60 | 18.77 | N 8x0.6/0.15 (A), P 8x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.6 | 20.7 | inv_8 | 11.26 | 1.67 |
+| unro12t_buf_x2 | 3.22 | 13.14 | N 1x0.6/0.15 (A), P 1x1.6/0.15 (A), N 2x0.6/0.15 (n1), P 2x1.6/0.15 (n1) | 0 / 0 | 0 / 0 | match | 0.5 | 19.9 | buf_2 | 5.00 | 2.62 |
+| unro12t_buf_x4 | 4.14 | 16.89 | N 1x0.6/0.15 (A), P 1x1.6/0.15 (A), N 4x0.6/0.15 (n1), P 4x1.6/0.15 (n1) | 0 / 0 | 0 / 0 | match | 0.6 | 20.6 | buf_4 | 7.51 | 2.25 |
+| unro12t_tiehi | 1.38 | 5.63 | N 1x0.6/0.15 (lo), P 1x1.6/0.15 (lo) | 0 / 0 | 0 / 0 | match | 0.5 | 14.4 | conb_1 | 3.75 | 1.50 |
+| unro12t_tielo | 1.38 | 5.63 | N 1x0.6/0.15 (hi), P 1x1.6/0.15 (hi) | 0 / 0 | 0 / 0 | match | 0.6 | 14.1 | conb_1 | 3.75 | 1.50 |
+| unro12t_tap | 0.92 | 3.75 | - | 0 / 0 | 0 / 0 | - | 0.5 | 11.1 | tapvpwrvgnd_1 | 1.25 | 3.00 |
+
+## Rise/fall balance (extracted netlist with parasitic C, tt 25 C 1.8 V, 53 ps input slew)
+
+Rule: every inverting stage keeps tpLH/tpHL within 0.9..1.1 at every load of its range (2, 4, 8, 16, 32 fF per unit of drive). P/N sizing: one finger is nfet_01v8 W 0.60 + pfet_01v8 W 1.60 (Wp/Wn 2.67), from an ngspice sweep in which the plain-Vt pfet balanced at Wp/Wn 2.6-3.0. Buffers are listed for information (their ratio is not bound). The kit's inv_2 (hvt pfet) is at 1.70.
+
+| cell | loads fF | tpLH ps (min load .. max) | tpHL ps (min load .. max) | tpLH/tpHL min..max | within bound |
+|---|---|---|---|---|---|
+| unro12t_inv_x1 | 2..32 | 36.0 .. 140.3 | 36.8 .. 145.5 | 0.964..0.981 | yes |
+| unro12t_inv_x2 | 4..64 | 33.5 .. 138.5 | 34.1 .. 143.5 | 0.965..0.983 | yes |
+| unro12t_inv_x4 | 8..128 | 33.4 .. 138.5 | 34.1 .. 143.5 | 0.965..0.983 | yes |
+| unro12t_inv_x8 | 16..256 | 33.5 .. 138.5 | 34.1 .. 143.5 | 0.965..0.983 | yes |
+| unro12t_buf_x2 | 4..64 | 77.9 .. 184.1 | 81.9 .. 194.1 | 0.944..0.952 | - |
+| unro12t_buf_x4 | 8..128 | 103.9 .. 215.4 | 109.3 .. 227.7 | 0.944..0.950 | - |
+
+Invariants broken: 0.
