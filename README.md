@@ -1,0 +1,81 @@
+# unro12t
+
+A 12-track SKY130 standard-cell library for digitally controlled delay lines, DCOs and TDCs,
+generated in Python from hand-written CDL schematics and signed off with the kit's own tools.
+
+## Two commands
+
+```sh
+make         # set up .venv (pinned packages), build every cell, sign it off -> views/, reports/
+make test    # the test suite (pytest): rebuilds every cell from source and checks it
+```
+
+Needs what the `chip` machine has: `magic`, `netgen`, `ngspice`, `klayout`, `openroad`, Python 3.11,
+and the kit in `$PDK_ROOT` (`$PDK` = sky130A). `make help` lists the stages:
+`cells` (CDL -> GDS, .mag, LEF), `check` (DRC, LVS, invariants, balance -> `reports/cells.md`).
+
+## The row
+
+| what | value |
+|---|---|
+| row height | 4.08 um = 12 met1 tracks of 0.34 um |
+| SITE | `unro12t`, 0.46 x 4.08 um (`views/lef/unro12t_site.lef`) |
+| rails | met1, 0.48 um, VGND at y = 0, VPWR at y = 4.08, with li1 rails and mcons on every track |
+| nwell | from mid-height (2.04 um) up; nsdm below, psdm above |
+| pins | li1, 0.17 um wide, centred on li1 tracks x = 0.23 + 0.46k |
+| devices | `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` only, L = 0.15 um |
+| taps | separate cell `unro12t_tap` (0.92 um); at most **14 um** between taps in a row |
+| every cell | `areaid.standardc` and `prBoundary` over its whole box |
+
+Tap spacing: the kit's latch-up rules (LU.2, LU.3, read from the Magic tech file) ask every
+diffusion to be within 15 um of a tap. Taps every 14 um leave any diffusion at most 7 um plus
+one cell from a tap.
+
+Balance rule: every inverting stage keeps **tpLH/tpHL within 0.9 .. 1.1** at tt (25 C, 1.8 V,
+53 ps input slew) over its load range (2 to 32 fF per unit of drive), measured in ngspice on the
+Magic-extracted netlist with parasitic capacitance. One finger is nfet W 0.60 um with pfet W 1.60 um
+(Wp/Wn 2.67); the plain-Vt pfet needs that much, where the kit's hvt-pfet inv_2 sits at 1.70.
+Measured figures are in `reports/cells.md`.
+
+## How a cell is made
+
+1. `cells/<cell>.cdl`: the schematic, written by hand; it is the LVS reference.
+   `cells/library.toml`: the registry (kind, pins, function) every stage and test reads.
+2. `unro/rules.py` parses the DRC section of `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`
+   into a table keyed by the kit's rule ids (poly.4, diff/tap.3, licon.5a, li.3 ...), in um, plus
+   the NPC/NSDM/PSDM grow amounts of its GDS output style and the LU.2/LU.3 reach. `unro/row.py`
+   takes every geometric value it needs from that table; only the row template (12 x 0.34 um,
+   0.46 um site, 0.48 um rails) is ours.
+3. `unro/place.py` draws the devices (see *Placer* below); `unro/finish.py` is the post-pass:
+   width in whole sites, met1/li1 rails and mcons, nwell from mid-height, implants,
+   areaid.standardc, boundary, pin shapes and labels (VPB on nwell, VNB on the pwell pin layer).
+4. Magic reads the GDS and writes `build/mag/<cell>.mag`; `unro/lef.py` writes
+   `views/lef/<cell>.lef` (CLASS CORE, SITE unro12t, SYMMETRY X Y; a pin's PORT is all li1
+   connected to its pin shape, other li1 is OBS).
+5. `python -m unro check`: Magic DRC `drc(full)` and the kit's KLayout deck `sky130A_mr.drc`
+   (feol, beol, offgrid) on the cell between two taps and in a 3 x 2 abutment array (second row
+   mirrored to share VPWR, neighbours mirrored in x, taps at the row ends); netgen LVS of the
+   Magic-extracted netlist against the CDL; row invariants read back from the GDS; rise/fall
+   balance. No waivers: a lone cell fails nwell.4/LU.2/LU.3, so cells are checked where taps are.
+
+### Placer: lclayout, and the stand-in used today
+
+The mission names lclayout (PyPI 0.0.18, pinned in `pyproject.toml` with `klayout==0.28.17.post1`,
+with which it runs). All 9 cells of this release are placed by `unro/place.py`, a gdstk row placer
+that stands in for lclayout as the mission allows ("Magic Tcl placement with the same post-pass
+stands in"; ours is gdstk Python rather than Magic Tcl, same post-pass). It draws chains of
+complementary stages: one finger per site, sources strapped to the rails, drains joined in the
+mid-row channel, one poly contact per stage over a source column. See `reports/cells.md` for what
+the lclayout trial gave.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `cells/` | CDL schematics and `library.toml` |
+| `tech/` | technology files derived from the rule table |
+| `unro/` | the package: `rules`, `row`, `cdl`, `stages`, `place`, `finish`, `lef`, `arrays`, `checks`, `balance`, `report`; `tools/` wraps magic, netgen, klayout, ngspice |
+| `views/lef/` | committed LEF (tests check they equal the regenerated ones) |
+| `reports/` | short Markdown reports |
+| `tests/` | pytest; `tests/cases/` inputs we wrote, `tests/fixtures/` inputs from elsewhere |
+| `build/` | everything generated (GDS, .mag, extraction, logs); never committed |
