@@ -28,6 +28,7 @@ class CellCheck:
     invariants: list[str] = field(default_factory=list)
     balance: dict | None = None     # loads, tplh, tphl (s) on the extracted netlist, tt
     inverting: bool = False
+    balance_error: str | None = None
     seconds: float = 0.0
 
     @property
@@ -43,7 +44,7 @@ class CellCheck:
     @property
     def ok(self) -> bool:
         return (self.drc_total == 0 and not self.invariants and self.lvs_match is not False
-                and set(self.devices) <= ALLOWED_DEVICES and (self.balanced is not False or not self.inverting))
+                and set(self.devices) <= ALLOWED_DEVICES and (self.balanced is True or not self.inverting))
 
 
 def contexts(cell: CellDef, gds_dir: Path, work: Path) -> dict[str, tuple[Path, str]]:
@@ -77,9 +78,12 @@ def check_cell(cell: CellDef, gds_dir: Path = GDS, checks_dir: Path = CHECKS) ->
         res.lvs, res.lvs_match, res.devices = r.final_line, r.match, sorted(models)
     if cell.kind == "logic" and len(cell.inputs) == 1 and len(cell.outputs) == 1:
         res.inverting = cell.function.startswith("!")
-        b = balance.measure(gds, cell.name, cell.inputs[0], cell.outputs[0], work / "balance",
-                            inverting=res.inverting)
-        res.balance = {"loads": b.loads, "tplh": b.tplh, "tphl": b.tphl}
+        try:
+            b = balance.measure(gds, cell.name, cell.inputs[0], cell.outputs[0], work / "balance",
+                                inverting=res.inverting)
+            res.balance = {"loads": b.loads, "tplh": b.tplh, "tphl": b.tphl}
+        except (magic.ToolError, ValueError) as e:      # a broken cell may not simulate at all
+            res.balance_error = str(e)
     res.invariants = check_gds(gds, cell.name, cell.pins)
     res.seconds = round(time.monotonic() - t0, 1)
     work.mkdir(parents=True, exist_ok=True)
