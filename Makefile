@@ -4,7 +4,7 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 CELLS  ?=
 
-.PHONY: all help setup cells check views test clean
+.PHONY: all help setup cells check views block test clean
 
 all: cells check  ## build every cell and its views, then sign it off (reports/cells.md)
 
@@ -26,6 +26,9 @@ check: setup  ## Magic/KLayout DRC between taps and in arrays, LVS, invariants -
 	$(PY) -m unro check $(CELLS)
 
 views: cells  ## the committed views (LEF today; Liberty, Verilog and datasheets follow)
+
+block: cells  ## OpenROAD routing smoke test of a block of every cell, on our LEF alone
+	$(PY) -m unro.block
 
 test: setup  ## the test suite (rebuilds every cell from source under build/test)
 	$(PY) -m pytest -q

@@ -71,3 +71,10 @@ def test_inverting_stage_balanced(checked, name):
     ratios = [a / h for a, h in zip(b["tplh"], b["tphl"])]
     assert len(ratios) == 5
     assert all(BALANCE[0] <= r <= BALANCE[1] for r in ratios), ratios
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_no_cell_equals_a_kit_cell(checked, name):
+    r = checked[name]
+    assert r.kit_equal == []
+    assert sum(r.kit_twin_xor.values()) > 0, "no XOR against the same-function kit cell was measured"

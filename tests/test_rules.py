@@ -92,3 +92,9 @@ def test_garbage_number(tmp_path):
     line = next(i for i, l in enumerate(p.read_text().splitlines(), 1) if "8x0" in l)
     with pytest.raises(RuleError, match=rf"{re.escape(str(p))}:{line}:.*8x0"):
         RuleTable.from_tech(p)
+
+
+def test_tap_spacing_within_latchup_reach():
+    from unro.row import TAP_SPACING, rules as row_rules, tap_spacing_ok
+    assert row_rules().lu_reach == 15.0
+    assert tap_spacing_ok() and TAP_SPACING == 14.0

@@ -23,7 +23,7 @@ def _width(cell: gdstk.Cell) -> float:
 
 def compose(top: str, rows: list[list[tuple[str, bool]]], gds_dir: Path, out: Path) -> Path:
     """Write `out` with top cell `top`: rows of (cell, mirrored-in-x); odd rows mirrored in y."""
-    lib = gdstk.Library("unro12t_ctx", unit=1e-6, precision=5e-9)
+    lib = gdstk.Library("unro12t_ctx", unit=1e-6, precision=1e-9)
     cells: dict[str, gdstk.Cell] = {}
     for name in sorted({n for row in rows for n, _ in row}):
         src = gdstk.read_gds(gds_dir / f"{name}.gds")

@@ -11,6 +11,7 @@ from unro import BUILD, arrays, balance, cdl
 from unro.balance import BALANCE
 from unro.invariants import ALLOWED_DEVICES, check_gds, device_models
 from unro.library import CellDef
+from unro.xor import KIT_TWIN, xor_cell
 from unro.tools import klayout_drc, magic, netgen
 
 GDS = BUILD / "gds"
@@ -29,6 +30,9 @@ class CellCheck:
     balance: dict | None = None     # loads, tplh, tphl (s) on the extracted netlist, tt
     inverting: bool = False
     balance_error: str | None = None
+    kit_equal: list[str] = field(default_factory=list)      # kit cells whose diff/poly/li1/met1 XOR is empty
+    kit_twin_xor: dict[str, float] = field(default_factory=dict)
+    kit_same_outline: list[str] = field(default_factory=list)
     seconds: float = 0.0
 
     @property
@@ -44,7 +48,7 @@ class CellCheck:
     @property
     def ok(self) -> bool:
         return (self.drc_total == 0 and not self.invariants and self.lvs_match is not False
-                and set(self.devices) <= ALLOWED_DEVICES and (self.balanced is True or not self.inverting))
+                and set(self.devices) <= ALLOWED_DEVICES and not self.kit_equal and (self.balanced is True or not self.inverting))
 
 
 def contexts(cell: CellDef, gds_dir: Path, work: Path) -> dict[str, tuple[Path, str]]:
@@ -85,6 +89,8 @@ def check_cell(cell: CellDef, gds_dir: Path = GDS, checks_dir: Path = CHECKS) ->
         except (magic.ToolError, ValueError) as e:      # a broken cell may not simulate at all
             res.balance_error = str(e)
     res.invariants = check_gds(gds, cell.name, cell.pins)
+    x = xor_cell(gds, cell.name, KIT_TWIN.get(cell.name.removeprefix("unro12t_")))
+    res.kit_equal, res.kit_twin_xor, res.kit_same_outline = x.equal_to, x.twin_xor_um2, x.same_outline
     res.seconds = round(time.monotonic() - t0, 1)
     work.mkdir(parents=True, exist_ok=True)
     (work / "result.json").write_text(json.dumps(asdict(res), indent=1, sort_keys=True))

@@ -25,7 +25,7 @@ def make_layout(cell: CellDef) -> Layout:
 
 def write_gds(lay: Layout, path: Path) -> Path:
     path.parent.mkdir(parents=True, exist_ok=True)
-    lib = gdstk.Library("unro12t", unit=1e-6, precision=5e-9)
+    lib = gdstk.Library("unro12t", unit=1e-6, precision=1e-9)
     lib.add(lay.to_gds())
     tmp = path.with_suffix(".tmp")
     lib.write_gds(tmp, timestamp=__import__("datetime").datetime(2000, 1, 1))

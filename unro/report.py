@@ -10,16 +10,11 @@ from unro import BUILD, cdl
 from unro.balance import BALANCE
 from unro.checks import CellCheck
 from unro.library import cells
+from unro.xor import KIT_TWIN
 from unro.row import HEIGHT
 
 KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / \
     "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
-#: the kit cell of the same function and drive, for area only (never a source of geometry)
-KIT_TWIN = {"inv_x1": "inv_1", "inv_x2": "inv_2", "inv_x4": "inv_4", "inv_x8": "inv_8",
-            "buf_x2": "buf_2", "buf_x4": "buf_4", "tiehi": "conb_1", "tielo": "conb_1",
-            "tap": "tapvpwrvgnd_1"}
-
-
 @lru_cache(maxsize=None)
 def kit_sizes() -> dict[str, tuple[float, float]]:
     text = KIT_LEF.read_text()
@@ -99,6 +94,15 @@ def write_cells_report(results: list[CellCheck], out: Path) -> Path:
                     f"{b['tplh'][0] * 1e12:.1f} .. {b['tplh'][-1] * 1e12:.1f} | "
                     f"{b['tphl'][0] * 1e12:.1f} .. {b['tphl'][-1] * 1e12:.1f} | "
                     f"{min(ratios):.3f}..{max(ratios):.3f} | {ok} |")
+    rows += ["", "## XOR against the kit (diff+tap, poly, li1, met1)", "",
+             "No unro cell may equal a kit cell. Candidates are every `sky130_fd_sc_hd` cell with the same "
+             "outline; XOR area against the same-function kit cell is shown for scale.", "",
+             "| cell | kit cells with the same outline | equal to a kit cell | XOR um2 vs kit twin (diff+tap / poly / li1 / met1) |",
+             "|---|---|---|---|"]
+    for r in sorted(results, key=lambda r: list(cells()).index(r.cell)):
+        x = r.kit_twin_xor
+        rows.append(f"| {r.cell} | {', '.join(r.kit_same_outline) or 'none'} | {', '.join(r.kit_equal) or 'none'} | "
+                    f"{' / '.join(f'{v:.2f}' for v in x.values()) or '-'} |")
     broken = [i for r in results for i in r.invariants]
     rows += ["", f"Invariants broken: {len(broken)}." + ("" if not broken else " " + "; ".join(broken))]
     out.parent.mkdir(parents=True, exist_ok=True)

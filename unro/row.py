@@ -88,9 +88,10 @@ def rules() -> Rules:
 
 
 def tap_spacing_ok() -> bool:
-    """Taps every TAP_SPACING um keep every diffusion within TAP_SPACING/2 + one cell of a tap,
-    well inside the latch-up reach (LU.2/LU.3)."""
-    return TAP_SPACING / 2 + 5.0 < rules().lu_reach
+    """OpenROAD's tapcell staggers taps between rows, one every TAP_SPACING in a row, so no
+    diffusion is farther than TAP_SPACING from a tap in its own row: inside the latch-up reach
+    (LU.2/LU.3)."""
+    return TAP_SPACING < rules().lu_reach
 
 
 def track_x(k: int) -> float:

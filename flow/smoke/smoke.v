@@ -1,0 +1,88 @@
+// Routing smoke test block for the unro12t library (hand-written structural netlist).
+// Four chains through every logic cell type, a fan-out branch, and tie cells driving outputs.
+// Power pins are left implicit: the OpenROAD script connects VPWR/VPB and VGND/VNB globally.
+module smoke (
+  input  a0,
+  input  a1,
+  input  a2,
+  input  a3,
+  output y0,
+  output y1,
+  output y2,
+  output y3,
+  output f0,
+  output f1,
+  output f2,
+  output hi0,
+  output hi1,
+  output hi2,
+  output hi3,
+  output lo0,
+  output lo1,
+  output lo2,
+  output lo3
+);
+  wire c0_n0, c0_n1, c0_n2, c0_n3, c0_n4, c0_n5;
+  wire c0_n6, c0_n7, c0_n8, c1_n0, c1_n1, c1_n2;
+  wire c1_n3, c1_n4, c1_n5, c1_n6, c1_n7, c1_n8;
+  wire c2_n0, c2_n1, c2_n2, c2_n3, c2_n4, c2_n5;
+  wire c2_n6, c2_n7, c2_n8, c3_n0, c3_n1, c3_n2;
+  wire c3_n3, c3_n4, c3_n5, c3_n6, c3_n7, c3_n8;
+  // chain 0
+  unro12t_inv_x1 c0_u0 (.A(a0), .Y(c0_n0));
+  unro12t_inv_x2 c0_u1 (.A(c0_n0), .Y(c0_n1));
+  unro12t_buf_x2 c0_u2 (.A(c0_n1), .Y(c0_n2));
+  unro12t_inv_x4 c0_u3 (.A(c0_n2), .Y(c0_n3));
+  unro12t_buf_x4 c0_u4 (.A(c0_n3), .Y(c0_n4));
+  unro12t_inv_x8 c0_u5 (.A(c0_n4), .Y(c0_n5));
+  unro12t_inv_x1 c0_u6 (.A(c0_n5), .Y(c0_n6));
+  unro12t_buf_x2 c0_u7 (.A(c0_n6), .Y(c0_n7));
+  unro12t_inv_x2 c0_u8 (.A(c0_n7), .Y(c0_n8));
+  unro12t_buf_x4 c0_u9 (.A(c0_n8), .Y(y0));
+  // chain 1
+  unro12t_inv_x1 c1_u0 (.A(a1), .Y(c1_n0));
+  unro12t_inv_x2 c1_u1 (.A(c1_n0), .Y(c1_n1));
+  unro12t_buf_x2 c1_u2 (.A(c1_n1), .Y(c1_n2));
+  unro12t_inv_x4 c1_u3 (.A(c1_n2), .Y(c1_n3));
+  unro12t_buf_x4 c1_u4 (.A(c1_n3), .Y(c1_n4));
+  unro12t_inv_x8 c1_u5 (.A(c1_n4), .Y(c1_n5));
+  unro12t_inv_x1 c1_u6 (.A(c1_n5), .Y(c1_n6));
+  unro12t_buf_x2 c1_u7 (.A(c1_n6), .Y(c1_n7));
+  unro12t_inv_x2 c1_u8 (.A(c1_n7), .Y(c1_n8));
+  unro12t_buf_x4 c1_u9 (.A(c1_n8), .Y(y1));
+  // chain 2
+  unro12t_inv_x1 c2_u0 (.A(a2), .Y(c2_n0));
+  unro12t_inv_x2 c2_u1 (.A(c2_n0), .Y(c2_n1));
+  unro12t_buf_x2 c2_u2 (.A(c2_n1), .Y(c2_n2));
+  unro12t_inv_x4 c2_u3 (.A(c2_n2), .Y(c2_n3));
+  unro12t_buf_x4 c2_u4 (.A(c2_n3), .Y(c2_n4));
+  unro12t_inv_x8 c2_u5 (.A(c2_n4), .Y(c2_n5));
+  unro12t_inv_x1 c2_u6 (.A(c2_n5), .Y(c2_n6));
+  unro12t_buf_x2 c2_u7 (.A(c2_n6), .Y(c2_n7));
+  unro12t_inv_x2 c2_u8 (.A(c2_n7), .Y(c2_n8));
+  unro12t_buf_x4 c2_u9 (.A(c2_n8), .Y(y2));
+  // chain 3
+  unro12t_inv_x1 c3_u0 (.A(a3), .Y(c3_n0));
+  unro12t_inv_x2 c3_u1 (.A(c3_n0), .Y(c3_n1));
+  unro12t_buf_x2 c3_u2 (.A(c3_n1), .Y(c3_n2));
+  unro12t_inv_x4 c3_u3 (.A(c3_n2), .Y(c3_n3));
+  unro12t_buf_x4 c3_u4 (.A(c3_n3), .Y(c3_n4));
+  unro12t_inv_x8 c3_u5 (.A(c3_n4), .Y(c3_n5));
+  unro12t_inv_x1 c3_u6 (.A(c3_n5), .Y(c3_n6));
+  unro12t_buf_x2 c3_u7 (.A(c3_n6), .Y(c3_n7));
+  unro12t_inv_x2 c3_u8 (.A(c3_n7), .Y(c3_n8));
+  unro12t_buf_x4 c3_u9 (.A(c3_n8), .Y(y3));
+  // fan-out branch: chain 0's x8 inverter output also drives three loads
+  unro12t_inv_x1 fo_u0 (.A(c0_n5), .Y(f0));
+  unro12t_buf_x2 fo_u1 (.A(c0_n5), .Y(f1));
+  unro12t_inv_x2 fo_u2 (.A(c0_n5), .Y(f2));
+  // tie cells
+  unro12t_tiehi tie_hi0 (.HI(hi0));
+  unro12t_tiehi tie_hi1 (.HI(hi1));
+  unro12t_tiehi tie_hi2 (.HI(hi2));
+  unro12t_tiehi tie_hi3 (.HI(hi3));
+  unro12t_tielo tie_lo0 (.LO(lo0));
+  unro12t_tielo tie_lo1 (.LO(lo1));
+  unro12t_tielo tie_lo2 (.LO(lo2));
+  unro12t_tielo tie_lo3 (.LO(lo3));
+endmodule
