@@ -93,7 +93,8 @@ def stage_check(names: list[str]) -> int:
                   f"invariants {len(res.invariants)} ({res.seconds} s)", flush=True)
             if not res.ok:
                 bad.append(res.cell)
-    write_cells_report(results, ROOT / "reports" / "cells.md")
+    if set(names) == set(cells()):     # a partial run must not shrink the committed report
+        write_cells_report(results, ROOT / "reports" / "cells.md")
     return 1 if bad else 0
 
 

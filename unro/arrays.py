@@ -11,7 +11,7 @@ from pathlib import Path
 
 import gdstk
 
-from unro.row import HEIGHT
+from unro.row import HEIGHT, TAP_SPACING
 
 TAP = "unro12t_tap"
 
@@ -65,10 +65,24 @@ def array(cell: str, gds_dir: Path, out_dir: Path) -> tuple[Path, str]:
     return compose(top, [row, row], gds_dir, out_dir / f"{top}.gds"), top
 
 
+def tapped(row: list[tuple[str, bool]], gds_dir: Path) -> list[tuple[str, bool]]:
+    """The row with taps at both ends and wherever the stretch since the last tap would pass
+    TAP_SPACING, the project's stated tap spacing."""
+    out, run = [(TAP, False)], 0.0
+    for name, flip in row:
+        w = _width(next(c for c in gdstk.read_gds(gds_dir / f"{name}.gds").cells if c.name == name))
+        if run + w > TAP_SPACING:
+            out.append((TAP, False))
+            run = 0.0
+        out.append((name, flip))
+        run += w
+    return out + [(TAP, False)]
+
+
 def library_row(cells: list[str], gds_dir: Path, out_dir: Path) -> tuple[Path, str]:
     """Every cell abutting every other kind once: two rows of the whole library, the second
     mirrored in y and reversed, so different cells meet on both sides and across the rail."""
     top = "ctx_library"
-    row = [(TAP, False)] + [(c, False) for c in cells] + [(TAP, False)]
-    back = [(TAP, False)] + [(c, True) for c in reversed(cells)] + [(TAP, False)]
+    row = tapped([(c, False) for c in cells], gds_dir)
+    back = tapped([(c, True) for c in reversed(cells)], gds_dir)
     return compose(top, [row, back], gds_dir, out_dir / f"{top}.gds"), top

@@ -142,10 +142,11 @@ def _check_bulks(sub: Subckt) -> None:
             raise CdlError(f"{sub.path}:{d.line}: device {d.name}: bulk must be {want}, is {d.bulk}")
 
 
-def to_spice(sub: Subckt, out: Path) -> Path:
-    """Write the schematic as a SPICE subcircuit netgen and ngspice read (X devices, um units)."""
-    lines = [f"* {sub.name} from {sub.path.name if sub.path else 'CDL'}",
-             f".subckt {sub.name} {' '.join(sub.ports)}"]
+def to_spice(sub: Subckt, out: Path, name: str | None = None) -> Path:
+    """Write the schematic as a SPICE subcircuit netgen and ngspice read (X devices, um units),
+    named `name` (a flared variant is checked against its plain twin's schematic)."""
+    lines = [f"* {name or sub.name} from {sub.path.name if sub.path else 'CDL'}",
+             f".subckt {name or sub.name} {' '.join(sub.ports)}"]
     for d in sub.devices:
         name = d.name if d.name[0] in "Xx" else "X" + d.name
         lines.append(f"{name} {d.drain} {d.gate} {d.source} {d.bulk} {d.model} w={d.w:g} l={d.l:g}")

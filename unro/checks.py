@@ -7,7 +7,7 @@ import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from unro import BUILD, arrays, balance, cdl
+from unro import BUILD, arrays, balance, cdl, sourcecheck
 from unro.balance import BALANCE
 from unro.invariants import ALLOWED_DEVICES, check_gds, device_models
 from unro.library import CellDef
@@ -33,6 +33,8 @@ class CellCheck:
     kit_equal: list[str] = field(default_factory=list)      # kit cells whose diff/poly/li1/met1 XOR is empty
     kit_twin_xor: dict[str, float] = field(default_factory=dict)
     kit_same_outline: list[str] = field(default_factory=list)
+    flares: int = 0                  # flares found in the finished GDS by the source-side check
+    flare_problems: list[str] = field(default_factory=list)
     seconds: float = 0.0
 
     @property
@@ -48,7 +50,7 @@ class CellCheck:
     @property
     def ok(self) -> bool:
         return (self.drc_total == 0 and not self.invariants and self.lvs_match is not False
-                and set(self.devices) <= ALLOWED_DEVICES and not self.kit_equal and (self.balanced is True or not self.inverting))
+                and set(self.devices) <= ALLOWED_DEVICES and not self.kit_equal and not self.flare_problems and (self.balanced is True or not self.inverting))
 
 
 def contexts(cell: CellDef, gds_dir: Path, work: Path) -> dict[str, tuple[Path, str]]:
@@ -67,7 +69,7 @@ def drc(cell: CellDef, gds_dir: Path, work: Path) -> tuple[dict, dict]:
 
 def lvs(cell: CellDef, gds: Path, workdir: Path) -> tuple[netgen.LvsResult, set[str]]:
     layout = magic.extract_lvs(gds, cell.name, workdir)
-    sch = cdl.to_spice(cdl.read(cell.cdl, list(cell.pins)), workdir / f"{cell.name}.schematic.spice")
+    sch = cdl.to_spice(cdl.read(cell.cdl, list(cell.pins)), workdir / f"{cell.name}.schematic.spice", cell.name)
     return netgen.lvs(layout, cell.name, sch, cell.name, workdir), device_models(layout)
 
 
@@ -89,6 +91,8 @@ def check_cell(cell: CellDef, gds_dir: Path = GDS, checks_dir: Path = CHECKS) ->
         except (magic.ToolError, ValueError) as e:      # a broken cell may not simulate at all
             res.balance_error = str(e)
     res.invariants = check_gds(gds, cell.name, cell.pins)
+    res.flares = len(sourcecheck.find_flares(gds, cell.name))
+    res.flare_problems = sourcecheck.check(gds, cell.name)
     x = xor_cell(gds, cell.name, KIT_TWIN.get(cell.name.removeprefix("unro12t_")))
     res.kit_equal, res.kit_twin_xor, res.kit_same_outline = x.equal_to, x.twin_xor_um2, x.same_outline
     res.seconds = round(time.monotonic() - t0, 1)

@@ -44,26 +44,28 @@ def finish(lay: Layout, implants: bool = True) -> Layout:
 
 
 def tap_cell(name: str) -> Layout:
-    """Two sites: a P+ tap to VGND and an N+ tap to VPWR, each contacted, each implant a half row.
+    """Two sites: a P+ tap to VGND and an N+ tap to VPWR, each contacted, each in its own implant.
 
     Two sites, not one, so each tap sits inside its own implant and well by the kit's enclosures
-    even at the end of a row, where no neighbour lends them.
+    even at the end of a row, where no neighbour lends them. Each implant keeps half of Magic's
+    implant bridge (cif.NSDM.bridge) off the rail, so the implants of taps in a mirrored row
+    above or below, at any x offset, never come closer than the implant spacing.
     """
     r = rules()
     lay = Layout(name)
     x = SITE_W
     half_w = r.licon / 2 + r.diff_licon_1d
     h = r.licon + 2 * r.tap_licon_1d
-    pt = box(x - half_w, r.diff_sp / 2, x + half_w, r.diff_sp / 2 + h)
-    nt = box(x - half_w, HEIGHT - r.nwell_ntap - h, x + half_w, HEIGHT - r.nwell_ntap)
+    p_lo = r.psdm_bridge / 2 + r.psdm_grow
+    n_hi = HEIGHT - r.nsdm_bridge / 2 - r.nsdm_grow
+    pt = box(x - half_w, p_lo, x + half_w, p_lo + h)
+    nt = box(x - half_w, n_hi - h, x + half_w, n_hi)
     for t, rail in ((pt, 0.0), (nt, HEIGHT)):
         lay.add(Ly.TAP, t)
         yc = (t[1] + t[3]) / 2
         lay.add(Ly.LICON1, centred(x, yc, r.licon, r.licon))
         far = yc + (r.licon / 2 + r.li_licon_1d) * (1 if rail == 0.0 else -1)
         lay.add(Ly.LI1, box(x - r.li_w / 2, rail, x + r.li_w / 2, far))
-    # implants only around each tap (Magic's own grow), reaching the rail so mirrored rows merge;
-    # half-row bands would meet the neighbours' bands corner to corner (nsdm.1/psdm.1)
-    lay.add(Ly.PSDM, box(pt[0] - r.psdm_grow, 0, pt[2] + r.psdm_grow, pt[3] + r.psdm_grow))
-    lay.add(Ly.NSDM, box(nt[0] - r.nsdm_grow, nt[1] - r.nsdm_grow, nt[2] + r.nsdm_grow, HEIGHT))
+    lay.add(Ly.PSDM, box(pt[0] - r.psdm_grow, pt[1] - r.psdm_grow, pt[2] + r.psdm_grow, pt[3] + r.psdm_grow))
+    lay.add(Ly.NSDM, box(nt[0] - r.nsdm_grow, nt[1] - r.nsdm_grow, nt[2] + r.nsdm_grow, nt[3] + r.nsdm_grow))
     return finish(lay, implants=False)

@@ -25,7 +25,7 @@ class Layout:
     width: float = 0.0
     rects: list[tuple[Ly.L, Box]] = field(default_factory=list)
     pins: dict[str, list[tuple[Ly.L, Box]]] = field(default_factory=dict)
-    notes: list[str] = field(default_factory=list)
+    flares: list = field(default_factory=list)     # unro.flare.FlareRecord, for the report
 
     def add(self, layer: Ly.L, b: Box) -> Box:
         self.rects.append((layer, b))

@@ -7,6 +7,7 @@ import gdstk
 
 from unro import cdl
 from unro.finish import finish, tap_cell
+from unro.flare import flare
 from unro.geom import Layout
 from unro.library import CellDef
 from unro.place import place
@@ -18,9 +19,12 @@ def make_layout(cell: CellDef) -> Layout:
     if cell.kind == "tap":
         return tap_cell(cell.name)
     sub = cdl.read(cell.cdl, list(cell.pins))
-    if sub.name != cell.name:
-        raise cdl.CdlError(f"{cell.cdl}: .SUBCKT is named {sub.name}, the registry says {cell.name}")
-    return finish(place(cell.name, stages(sub), list(cell.inputs)))
+    if sub.name != cell.schematic:
+        raise cdl.CdlError(f"{cell.cdl}: .SUBCKT is named {sub.name}, the registry says {cell.schematic}")
+    lay = finish(place(cell.name, stages(sub), list(cell.inputs)))
+    if cell.flared:
+        lay.flares = flare(lay)
+    return lay
 
 
 def write_gds(lay: Layout, path: Path) -> Path:

@@ -2,7 +2,7 @@
 from __future__ import annotations
 
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, replace
 from functools import lru_cache
 from pathlib import Path
 
@@ -20,10 +20,20 @@ class CellDef:
     function: str | None
     description: str
     cdl_dir: Path = CELLS
+    base: str | None = None        # for a flared variant: the plain cell whose CDL it shares
+
+    @property
+    def flared(self) -> bool:
+        return self.base is not None
+
+    @property
+    def schematic(self) -> str:
+        """The .SUBCKT name in the CDL (a flared variant has its plain twin's schematic)."""
+        return self.base or self.name
 
     @property
     def cdl(self) -> Path:
-        return self.cdl_dir / f"{self.name}.cdl"
+        return self.cdl_dir / f"{self.schematic}.cdl"
 
     @property
     def has_devices(self) -> bool:
@@ -34,8 +44,19 @@ class CellDef:
         return self.inputs + self.outputs
 
 
+FLARED = "_fl"
+
+
 @lru_cache(maxsize=None)
 def cells(path: Path = CELLS / "library.toml") -> dict[str, CellDef]:
+    """Every cell of the registry, each cell with devices followed by its flared twin `<cell>_fl`."""
     data = tomllib.loads(Path(path).read_text())
-    return {n: CellDef(n, d["kind"], tuple(d.get("inputs", [])), tuple(d.get("outputs", [])),
-                       d.get("function"), d.get("description", "")) for n, d in data.items()}
+    out = {}
+    for n, d in data.items():
+        c = CellDef(n, d["kind"], tuple(d.get("inputs", [])), tuple(d.get("outputs", [])),
+                    d.get("function"), d.get("description", ""))
+        out[n] = c
+        if c.has_devices:
+            out[n + FLARED] = replace(c, name=n + FLARED, base=n,
+                                      description=c.description + " Source-side diffusion flares.")
+    return out

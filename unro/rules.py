@@ -244,16 +244,20 @@ class RuleTable:
         t._layers = lay
         return t
 
-    #: cifoutput layers whose first ``grow`` is how Magic itself draws them around
-    #: their source shapes: NPC around poly contacts, the implants around diffusion.
-    #: The Magic DRC never checks these layers (they are derived), the KLayout deck
-    #: does, so drawn implants must match Magic's own amounts.
-    CIF_GROWS = {"NPC": "layer NPC pc", "NSDM": "templayer baseNSDM", "PSDM": "bloat-or allpactivetap"}
+    #: cifoutput amounts Magic itself uses to draw layers its DRC never checks (they are derived;
+    #: the KLayout deck does check them): (id, the statement that opens the layer, operation).
+    #: NPC grows around poly contacts, implants around diffusion, and implant gaps narrower than
+    #: the bridge amount are filled (so that is the implant spacing Magic guarantees).
+    CIF_AMOUNTS = (("cif.NPC", "layer NPC pc", "grow"),
+                   ("cif.NSDM", "templayer baseNSDM", "grow"),
+                   ("cif.PSDM", "bloat-or allpactivetap", "bloat-or"),
+                   ("cif.NSDM.bridge", "templayer extendNSDM", "bridge"),
+                   ("cif.PSDM.bridge", "templayer extendPSDM", "bridge"))
 
     @classmethod
     def _cif_rows(cls, cif, path, lam_nm):
-        """Rows ``cif.NPC`` / ``cif.NSDM`` / ``cif.PSDM`` from the ``gdsii`` output style."""
-        rows, in_gds, pending = [], False, {}
+        """Rows of CIF_AMOUNTS from the ``gdsii`` output style."""
+        found, in_gds, open_ = {}, False, {}
         for no, text in cif:
             t = text.split("#")[0].strip()
             if t.startswith("style"):
@@ -261,19 +265,21 @@ class RuleTable:
                 continue
             if not in_gds or not t:
                 continue
-            for name, head in cls.CIF_GROWS.items():
-                if t.startswith(head) and f"cif.{name}" not in pending:
-                    if head.startswith("bloat-or"):        # 'bloat-or types * N other 0'
-                        pending[f"cif.{name}"] = (no, t, t.split()[3])
+            f = t.split()
+            for rid, head, op in cls.CIF_AMOUNTS:
+                if rid in found or rid in open_:
+                    continue
+                if t.startswith(head):
+                    if op == "bloat-or":              # 'bloat-or types * N other 0': value on this line
+                        found[rid] = (no, t, f[3])
                     else:
-                        pending[f"cif.{name}"] = (no, None, None)
-            for rid, (start, raw, val) in list(pending.items()):
-                if raw is None and t.split()[0] in ("grow", "bloat-or"):
-                    f = t.split()
-                    pending[rid] = (start, t, f[1] if f[0] == "grow" else f[3])
-        for rid, (no, raw, val) in pending.items():
-            if raw is None:
-                continue
+                        open_[rid] = op
+            for rid, op in list(open_.items()):
+                if f[0] == op:
+                    found[rid] = (no, t, f[1])
+                    del open_[rid]
+        rows = []
+        for rid, (no, raw, val) in found.items():
             v = round(cls._num(val, path, no) * lam_nm / 10 / 1000.0, 4)   # cif units: scalefactor 10 nm
             rows.append(Rule(rid, "cifgrow", frozenset(), None, v, raw, no, raw))
         return rows

@@ -47,8 +47,8 @@ MACRO unro12t_tap
     LAYER li1 ;
       RECT 0.000 -0.085 0.920 0.085 ;
       RECT 0.000 3.995 0.920 4.165 ;
-      RECT 0.375 0.000 0.545 0.505 ;
-      RECT 0.375 3.530 0.545 4.080 ;
+      RECT 0.375 0.000 0.545 0.685 ;
+      RECT 0.375 3.395 0.545 4.080 ;
   END
 END unro12t_tap
 

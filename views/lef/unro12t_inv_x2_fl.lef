@@ -1,0 +1,76 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO unro12t_inv_x2_fl
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN unro12t_inv_x2_fl ;
+  SIZE 1.840 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE unro12t ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 1.735 0.315 2.065 ;
+        RECT 0.145 1.735 0.545 2.065 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.835 0.990 1.005 3.680 ;
+        RECT 0.835 1.815 1.235 1.985 ;
+        RECT 1.065 1.815 1.235 1.985 ;
+    END
+  END Y
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 1.840 4.320 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.840 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 1.840 4.080 ;
+    END
+  END VPB
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 1.840 0.085 ;
+      RECT 0.000 3.995 1.840 4.165 ;
+      RECT 0.375 0.000 0.545 1.440 ;
+      RECT 0.375 2.370 0.545 4.080 ;
+      RECT 1.295 0.000 1.465 1.440 ;
+      RECT 1.295 2.370 1.465 4.080 ;
+  END
+END unro12t_inv_x2_fl
+
+END LIBRARY

@@ -1,0 +1,85 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO unro12t_inv_x8_fl
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN unro12t_inv_x8_fl ;
+  SIZE 4.600 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE unro12t ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 1.735 0.315 2.065 ;
+        RECT 0.145 1.735 0.545 2.065 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.835 0.990 1.005 3.680 ;
+        RECT 0.835 1.815 3.765 1.985 ;
+        RECT 1.755 0.990 1.925 3.680 ;
+        RECT 2.445 1.815 2.615 1.985 ;
+        RECT 2.675 0.990 2.845 3.680 ;
+        RECT 3.595 0.990 3.765 3.680 ;
+    END
+  END Y
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 4.600 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 4.600 4.320 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 4.600 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 4.600 4.080 ;
+    END
+  END VPB
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 4.600 0.085 ;
+      RECT 0.000 3.995 4.600 4.165 ;
+      RECT 0.375 0.000 0.545 1.440 ;
+      RECT 0.375 2.370 0.545 4.080 ;
+      RECT 1.295 0.000 1.465 1.440 ;
+      RECT 1.295 2.370 1.465 4.080 ;
+      RECT 2.215 0.000 2.385 1.440 ;
+      RECT 2.215 2.370 2.385 4.080 ;
+      RECT 3.135 0.000 3.305 1.440 ;
+      RECT 3.135 2.370 3.305 4.080 ;
+      RECT 4.055 0.000 4.225 1.440 ;
+      RECT 4.055 2.370 4.225 4.080 ;
+  END
+END unro12t_inv_x8_fl
+
+END LIBRARY

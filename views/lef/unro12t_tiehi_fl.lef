@@ -1,0 +1,68 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO unro12t_tiehi_fl
+  CLASS CORE TIEHIGH ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN unro12t_tiehi_fl ;
+  SIZE 1.380 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE unro12t ;
+  PIN HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.835 2.355 1.005 3.705 ;
+        RECT 0.835 2.355 1.235 2.525 ;
+        RECT 1.065 2.355 1.235 2.525 ;
+    END
+  END HI
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 1.380 4.320 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.380 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 1.380 4.080 ;
+    END
+  END VPB
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 1.380 0.085 ;
+      RECT 0.000 3.995 1.380 4.165 ;
+      RECT 0.375 0.000 0.545 1.440 ;
+      RECT 0.375 1.735 0.545 2.065 ;
+      RECT 0.375 2.370 0.545 4.080 ;
+      RECT 0.460 1.815 1.005 1.985 ;
+      RECT 0.835 0.990 1.005 1.985 ;
+  END
+END unro12t_tiehi_fl
+
+END LIBRARY
