@@ -93,8 +93,11 @@ def stage_check(names: list[str]) -> int:
                   f"invariants {len(res.invariants)} ({res.seconds} s)", flush=True)
             if not res.ok:
                 bad.append(res.cell)
-    if set(names) == set(cells()):     # a partial run must not shrink the committed report
+    if set(names) == set(cells()):     # a partial run must not shrink the committed reports
+        from unro import estimator, flare_report
         write_cells_report(results, ROOT / "reports" / "cells.md")
+        estimator.report([estimator.fit(c) for c in estimator.CORNERS], ROOT / "reports" / "estimator_fit.md")
+        flare_report.write(ROOT / "reports" / "flare.md")
     return 1 if bad else 0
 
 

@@ -35,8 +35,8 @@ class FlareRecord:
     h: float                 # drawn protrusion (0 when absent)
     target: float
     limit: str               # what bounded it ('endcap' when the full target fits)
-    gates: int               # gates this source island serves
-    offset: float            # from the gate edge
+    gates: tuple[float, ...]  # x centres of the gates this source island serves
+    offset: float             # from the gate edge
 
 
 def to_kdb(lay: Layout) -> tuple[kdb.Layout, kdb.Cell]:
@@ -90,6 +90,7 @@ def flare(lay: Layout) -> list[FlareRecord]:
         if not touching:
             continue
         x0, x1 = um(ib.left), um(ib.right)
+        gx = tuple(sorted(round(um(g.box.center().x), 3) for g in touching))
         if any(g.right is isl for g in touching):
             x0 += r.poly_diff
         if any(g.left is isl for g in touching):
@@ -115,10 +116,10 @@ def flare(lay: Layout) -> list[FlareRecord]:
             h = round(h, 4)
             limit = "endcap" if r.poly_ext <= room else why
             if h < MIN_FLARE:
-                records.append(FlareRecord(isl.kind, end, x0, x1, 0.0, r.poly_ext, limit, len(touching), r.poly_diff))
+                records.append(FlareRecord(isl.kind, end, x0, x1, 0.0, r.poly_ext, limit, gx, r.poly_diff))
                 continue
             b = box(x0, edge, x1, edge + h) if up else box(x0, edge - h, x1, edge)
             lay.add(Ly.DIFF, b)
             added.append(b)
-            records.append(FlareRecord(isl.kind, end, x0, x1, h, r.poly_ext, limit, len(touching), r.poly_diff))
+            records.append(FlareRecord(isl.kind, end, x0, x1, h, r.poly_ext, limit, gx, r.poly_diff))
     return records

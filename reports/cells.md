@@ -6,15 +6,23 @@ Kit area is the `sky130_fd_sc_hd` cell of the same function (9-track, 2.72 um ro
 
 | cell | width um | area um2 | devices | Magic DRC | KLayout DRC | LVS | build s | check s | kit cell | kit area um2 | area ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| unro12t_inv_x1 | 1.38 | 5.63 | N 1x0.6/0.15 (A), P 1x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.8 | 24.2 | inv_1 | 3.75 | 1.50 |
-| unro12t_inv_x2 | 1.84 | 7.51 | N 2x0.6/0.15 (A), P 2x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.8 | 23.7 | inv_2 | 3.75 | 2.00 |
-| unro12t_inv_x4 | 2.76 | 11.26 | N 4x0.6/0.15 (A), P 4x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 24.5 | inv_4 | 6.26 | 1.80 |
-| unro12t_inv_x8 | 4.60 | 18.77 | N 8x0.6/0.15 (A), P 8x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.8 | 24.8 | inv_8 | 11.26 | 1.67 |
-| unro12t_buf_x2 | 3.22 | 13.14 | N 1x0.6/0.15 (A), P 1x1.6/0.15 (A), N 2x0.6/0.15 (n1), P 2x1.6/0.15 (n1) | 0 / 0 | 0 / 0 | match | 0.6 | 24.4 | buf_2 | 5.00 | 2.62 |
-| unro12t_buf_x4 | 4.14 | 16.89 | N 1x0.6/0.15 (A), P 1x1.6/0.15 (A), N 4x0.6/0.15 (n1), P 4x1.6/0.15 (n1) | 0 / 0 | 0 / 0 | match | 0.7 | 24.4 | buf_4 | 7.51 | 2.25 |
-| unro12t_tiehi | 1.38 | 5.63 | N 1x0.6/0.15 (lo), P 1x1.6/0.15 (lo) | 0 / 0 | 0 / 0 | match | 0.7 | 15.3 | conb_1 | 3.75 | 1.50 |
-| unro12t_tielo | 1.38 | 5.63 | N 1x0.6/0.15 (hi), P 1x1.6/0.15 (hi) | 0 / 0 | 0 / 0 | match | 0.7 | 15.7 | conb_1 | 3.75 | 1.50 |
-| unro12t_tap | 0.92 | 3.75 | - | 0 / 0 | 0 / 0 | - | 0.6 | 13.9 | tapvpwrvgnd_1 | 1.25 | 3.00 |
+| unro12t_inv_x1 | 1.38 | 5.63 | N 1x0.6/0.15 (A), P 1x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 25.5 | inv_1 | 3.75 | 1.50 |
+| unro12t_inv_x1_fl | 1.38 | 5.6304 | N 1x0.6/0.15 (A), P 1x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 26.3 | - | - | - |
+| unro12t_inv_x2 | 1.84 | 7.51 | N 2x0.6/0.15 (A), P 2x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.8 | 21.5 | inv_2 | 3.75 | 2.00 |
+| unro12t_inv_x2_fl | 1.84 | 7.5072 | N 2x0.6/0.15 (A), P 2x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 27.2 | - | - | - |
+| unro12t_inv_x4 | 2.76 | 11.26 | N 4x0.6/0.15 (A), P 4x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.8 | 27.3 | inv_4 | 6.26 | 1.80 |
+| unro12t_inv_x4_fl | 2.76 | 11.2608 | N 4x0.6/0.15 (A), P 4x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.6 | 27.3 | - | - | - |
+| unro12t_inv_x8 | 4.60 | 18.77 | N 8x0.6/0.15 (A), P 8x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 29.0 | inv_8 | 11.26 | 1.67 |
+| unro12t_inv_x8_fl | 4.6 | 18.767999999999997 | N 8x0.6/0.15 (A), P 8x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.6 | 27.9 | - | - | - |
+| unro12t_buf_x2 | 3.22 | 13.14 | N 1x0.6/0.15 (A), P 1x1.6/0.15 (A), N 2x0.6/0.15 (n1), P 2x1.6/0.15 (n1) | 0 / 0 | 0 / 0 | match | 0.4 | 23.8 | buf_2 | 5.00 | 2.62 |
+| unro12t_buf_x2_fl | 3.22 | 13.1376 | N 1x0.6/0.15 (A), P 1x1.6/0.15 (A), N 2x0.6/0.15 (n1), P 2x1.6/0.15 (n1) | 0 / 0 | 0 / 0 | match | 0.5 | 21.4 | - | - | - |
+| unro12t_buf_x4 | 4.14 | 16.89 | N 1x0.6/0.15 (A), P 1x1.6/0.15 (A), N 4x0.6/0.15 (n1), P 4x1.6/0.15 (n1) | 0 / 0 | 0 / 0 | match | 0.5 | 21.3 | buf_4 | 7.51 | 2.25 |
+| unro12t_buf_x4_fl | 4.14 | 16.891199999999998 | N 1x0.6/0.15 (A), P 1x1.6/0.15 (A), N 4x0.6/0.15 (n1), P 4x1.6/0.15 (n1) | 0 / 0 | 0 / 0 | match | 0.5 | 20.5 | - | - | - |
+| unro12t_tiehi | 1.38 | 5.63 | N 1x0.6/0.15 (lo), P 1x1.6/0.15 (lo) | 0 / 0 | 0 / 0 | match | 0.5 | 14.7 | conb_1 | 3.75 | 1.50 |
+| unro12t_tiehi_fl | 1.38 | 5.6304 | N 1x0.6/0.15 (lo), P 1x1.6/0.15 (lo) | 0 / 0 | 0 / 0 | match | 0.5 | 14.7 | - | - | - |
+| unro12t_tielo | 1.38 | 5.63 | N 1x0.6/0.15 (hi), P 1x1.6/0.15 (hi) | 0 / 0 | 0 / 0 | match | 0.6 | 14.9 | conb_1 | 3.75 | 1.50 |
+| unro12t_tielo_fl | 1.38 | 5.6304 | N 1x0.6/0.15 (hi), P 1x1.6/0.15 (hi) | 0 / 0 | 0 / 0 | match | 0.6 | 14.8 | - | - | - |
+| unro12t_tap | 0.92 | 3.75 | - | 0 / 0 | 0 / 0 | - | 0.5 | 10.3 | tapvpwrvgnd_1 | 1.25 | 3.00 |
 
 ## Rise/fall balance (extracted netlist with parasitic C, tt 25 C 1.8 V, 53 ps input slew)
 
@@ -23,11 +31,17 @@ Rule: every inverting stage keeps tpLH/tpHL within 0.9..1.1 at every load of its
 | cell | loads fF | tpLH ps (min load .. max) | tpHL ps (min load .. max) | tpLH/tpHL min..max | within bound |
 |---|---|---|---|---|---|
 | unro12t_inv_x1 | 2..32 | 36.0 .. 140.3 | 36.8 .. 145.5 | 0.964..0.981 | yes |
+| unro12t_inv_x1_fl | 2..32 | 36.0 .. 140.3 | 36.8 .. 145.5 | 0.964..0.981 | yes |
 | unro12t_inv_x2 | 4..64 | 33.5 .. 138.5 | 34.1 .. 143.5 | 0.965..0.983 | yes |
+| unro12t_inv_x2_fl | 4..64 | 33.5 .. 138.5 | 34.1 .. 143.5 | 0.965..0.983 | yes |
 | unro12t_inv_x4 | 8..128 | 33.4 .. 138.5 | 34.1 .. 143.5 | 0.965..0.983 | yes |
+| unro12t_inv_x4_fl | 8..128 | 33.4 .. 138.5 | 34.1 .. 143.5 | 0.965..0.983 | yes |
 | unro12t_inv_x8 | 16..256 | 33.5 .. 138.5 | 34.1 .. 143.5 | 0.965..0.983 | yes |
+| unro12t_inv_x8_fl | 16..256 | 33.5 .. 138.5 | 34.1 .. 143.5 | 0.965..0.983 | yes |
 | unro12t_buf_x2 | 4..64 | 77.9 .. 184.1 | 81.9 .. 194.1 | 0.944..0.952 | - |
+| unro12t_buf_x2_fl | 4..64 | 77.9 .. 184.1 | 81.9 .. 194.1 | 0.944..0.952 | - |
 | unro12t_buf_x4 | 8..128 | 103.9 .. 215.4 | 109.3 .. 227.7 | 0.944..0.950 | - |
+| unro12t_buf_x4_fl | 8..128 | 103.9 .. 215.4 | 109.3 .. 227.7 | 0.944..0.950 | - |
 
 ## XOR against the kit (diff+tap, poly, li1, met1)
 
@@ -36,13 +50,21 @@ No unro cell may equal a kit cell. Candidates are every `sky130_fd_sc_hd` cell w
 | cell | kit cells with the same outline | equal to a kit cell | XOR um2 vs kit twin (diff+tap / poly / li1 / met1) |
 |---|---|---|---|
 | unro12t_inv_x1 | none | none | 2.21 / 0.55 / 1.56 / 1.32 |
+| unro12t_inv_x1_fl | none | none | - |
 | unro12t_inv_x2 | none | none | 3.71 / 1.76 / 3.41 / 1.77 |
+| unro12t_inv_x2_fl | none | none | - |
 | unro12t_inv_x4 | none | none | 6.41 / 3.43 / 5.20 / 2.65 |
+| unro12t_inv_x4_fl | none | none | - |
 | unro12t_inv_x8 | none | none | 11.78 / 6.23 / 8.86 / 4.42 |
+| unro12t_inv_x8_fl | none | none | - |
 | unro12t_buf_x2 | none | none | 5.92 / 2.90 / 4.72 / 3.09 |
+| unro12t_buf_x2_fl | none | none | - |
 | unro12t_buf_x4 | none | none | 8.78 / 4.50 / 6.75 / 3.97 |
+| unro12t_buf_x4_fl | none | none | - |
 | unro12t_tiehi | none | none | 1.65 / 2.79 / 2.44 / 1.32 |
+| unro12t_tiehi_fl | none | none | - |
 | unro12t_tielo | none | none | 1.65 / 2.79 / 2.43 / 1.32 |
-| unro12t_tap | none | none | 0.48 / 0.00 / 1.01 / 0.88 |
+| unro12t_tielo_fl | none | none | - |
+| unro12t_tap | none | none | 0.48 / 0.00 / 1.06 / 0.88 |
 
 Invariants broken: 0.

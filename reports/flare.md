@@ -1,0 +1,117 @@
+# Source-side diffusion flare
+
+Method: Jeong et al., IEICE Electron. Express 8(21), 2011 (../shared/references): the source diffusion beside the gate is widened at both width ends. unro draws it only on diffusion contacted to the rail of its type (found from the layout's connectivity), poly.4 from the gate edge, as far as the gate's endcap (poly.8) where the rules leave room.
+
+**What the models can see.** The SKY130 models take W from the gate edge, so ngspice sees a flare only as a larger source area and perimeter (AS/PS) in the extracted netlist. The extracted delays below therefore move only through junction capacitance. The estimator's Ion/Ioff shifts (slicing, edge-weighted width, fitted on the kit's own Id-W sweeps; see reports/estimator_fit.md) are comparisons, never pass marks.
+
+The paper claims under 4 % area for equal drive; here the flares fit inside the same cell outline, so the area change is 0 %.
+
+| cell | area um2 plain -> fl | flares drawn / source ends | n AS um2 plain -> fl | p AS um2 plain -> fl | tpHL / tpLH change at mid load (extracted, tt) | est. dIon n / p % | est. dIoff n / p % |
+|---|---|---|---|---|---|---|---|
+| unro12t_inv_x1_fl | 5.63 -> 5.63 (+0 %) | 2 / 4 | 0.180 -> 0.209 | 0.480 -> 0.498 | -0.000 % / -0.000 % | +3.21 / +0.97 | +0.00 / +0.00 |
+| unro12t_inv_x2_fl | 7.51 -> 7.51 (+0 %) | 5 / 8 | 0.360 -> 0.435 | 0.960 -> 0.996 | -0.000 % / +0.000 % | +4.16 / +0.97 | +0.00 / +0.00 |
+| unro12t_inv_x4_fl | 11.26 -> 11.26 (+0 %) | 8 / 12 | 0.546 -> 0.648 | 1.456 -> 1.505 | +0.000 % / +0.000 % | +3.93 / +0.92 | +0.00 / +0.00 |
+| unro12t_inv_x8_fl | 18.77 -> 18.77 (+0 %) | 14 / 20 | 0.918 -> 1.064 | 2.448 -> 2.522 | +0.000 % / +0.000 % | +3.69 / +0.89 | +0.00 / +0.00 |
+| unro12t_buf_x2_fl | 13.14 -> 13.14 (+0 %) | 7 / 12 | 0.540 -> 0.645 | 1.440 -> 1.494 | +0.000 % / +0.000 % | +3.84 / +0.97 | +0.00 / +0.00 |
+| unro12t_buf_x4_fl | 16.89 -> 16.89 (+0 %) | 10 / 16 | 0.726 -> 0.857 | 1.936 -> 2.003 | +0.000 % / +0.000 % | +3.79 / +0.93 | +0.00 / +0.00 |
+| unro12t_tiehi_fl | 5.63 -> 5.63 (+0 %) | 2 / 4 | 0.180 -> 0.209 | 0.480 -> 0.498 | - | +3.21 / +0.97 | +0.00 / +0.00 |
+| unro12t_tielo_fl | 5.63 -> 5.63 (+0 %) | 2 / 4 | 0.180 -> 0.209 | 0.480 -> 0.498 | - | +3.21 / +0.97 | +0.00 / +0.00 |
+
+## Flare geometry (per source width end, um)
+
+| cell | type | end | height | target (poly.8) | offset from gate (poly.4) | limited by | count |
+|---|---|---|---|---|---|---|---|
+| unro12t_inv_x1_fl | n | bottom | 0.130 | 0.130 | 0.075 | endcap | 1 |
+| unro12t_inv_x1_fl | n | top | 0.000 (absent) | 0.130 | 0.075 | licon.14 | 1 |
+| unro12t_inv_x1_fl | p | bottom | 0.000 (absent) | 0.130 | 0.075 | diff/tap.8 | 1 |
+| unro12t_inv_x1_fl | p | top | 0.080 | 0.130 | 0.075 | diff/tap.8 | 1 |
+| unro12t_inv_x2_fl | n | bottom | 0.130 | 0.130 | 0.075 | endcap | 2 |
+| unro12t_inv_x2_fl | n | top | 0.000 (absent) | 0.130 | 0.075 | licon.14 | 1 |
+| unro12t_inv_x2_fl | n | top | 0.075 | 0.130 | 0.075 | diff/tap.9 | 1 |
+| unro12t_inv_x2_fl | p | bottom | 0.000 (absent) | 0.130 | 0.075 | diff/tap.8 | 2 |
+| unro12t_inv_x2_fl | p | top | 0.080 | 0.130 | 0.075 | diff/tap.8 | 2 |
+| unro12t_inv_x4_fl | n | bottom | 0.130 | 0.130 | 0.075 | endcap | 3 |
+| unro12t_inv_x4_fl | n | top | 0.000 (absent) | 0.130 | 0.075 | licon.14 | 1 |
+| unro12t_inv_x4_fl | n | top | 0.035 | 0.130 | 0.075 | poly.4 | 1 |
+| unro12t_inv_x4_fl | n | top | 0.075 | 0.130 | 0.075 | diff/tap.9 | 1 |
+| unro12t_inv_x4_fl | p | bottom | 0.000 (absent) | 0.130 | 0.075 | diff/tap.8 | 3 |
+| unro12t_inv_x4_fl | p | top | 0.080 | 0.130 | 0.075 | diff/tap.8 | 3 |
+| unro12t_inv_x8_fl | n | bottom | 0.130 | 0.130 | 0.075 | endcap | 5 |
+| unro12t_inv_x8_fl | n | top | 0.000 (absent) | 0.130 | 0.075 | licon.14 | 1 |
+| unro12t_inv_x8_fl | n | top | 0.035 | 0.130 | 0.075 | poly.4 | 4 |
+| unro12t_inv_x8_fl | p | bottom | 0.000 (absent) | 0.130 | 0.075 | diff/tap.8 | 5 |
+| unro12t_inv_x8_fl | p | top | 0.080 | 0.130 | 0.075 | diff/tap.8 | 5 |
+| unro12t_buf_x2_fl | n | bottom | 0.130 | 0.130 | 0.075 | endcap | 3 |
+| unro12t_buf_x2_fl | n | top | 0.000 (absent) | 0.130 | 0.075 | licon.14 | 2 |
+| unro12t_buf_x2_fl | n | top | 0.075 | 0.130 | 0.075 | diff/tap.9 | 1 |
+| unro12t_buf_x2_fl | p | bottom | 0.000 (absent) | 0.130 | 0.075 | diff/tap.8 | 3 |
+| unro12t_buf_x2_fl | p | top | 0.080 | 0.130 | 0.075 | diff/tap.8 | 3 |
+| unro12t_buf_x4_fl | n | bottom | 0.130 | 0.130 | 0.075 | endcap | 4 |
+| unro12t_buf_x4_fl | n | top | 0.000 (absent) | 0.130 | 0.075 | licon.14 | 2 |
+| unro12t_buf_x4_fl | n | top | 0.035 | 0.130 | 0.075 | poly.4 | 1 |
+| unro12t_buf_x4_fl | n | top | 0.075 | 0.130 | 0.075 | diff/tap.9 | 1 |
+| unro12t_buf_x4_fl | p | bottom | 0.000 (absent) | 0.130 | 0.075 | diff/tap.8 | 4 |
+| unro12t_buf_x4_fl | p | top | 0.080 | 0.130 | 0.075 | diff/tap.8 | 4 |
+| unro12t_tiehi_fl | n | bottom | 0.130 | 0.130 | 0.075 | endcap | 1 |
+| unro12t_tiehi_fl | n | top | 0.000 (absent) | 0.130 | 0.075 | licon.14 | 1 |
+| unro12t_tiehi_fl | p | bottom | 0.000 (absent) | 0.130 | 0.075 | diff/tap.8 | 1 |
+| unro12t_tiehi_fl | p | top | 0.080 | 0.130 | 0.075 | diff/tap.8 | 1 |
+| unro12t_tielo_fl | n | bottom | 0.130 | 0.130 | 0.075 | endcap | 1 |
+| unro12t_tielo_fl | n | top | 0.000 (absent) | 0.130 | 0.075 | licon.14 | 1 |
+| unro12t_tielo_fl | p | bottom | 0.000 (absent) | 0.130 | 0.075 | diff/tap.8 | 1 |
+| unro12t_tielo_fl | p | top | 0.080 | 0.130 | 0.075 | diff/tap.8 | 1 |
+
+## Extracted AS / PS of each rail-side terminal, plain -> flared
+
+| cell | device | AS um2 | PS um |
+|---|---|---|---|
+| unro12t_inv_x1_fl | n0 | 0.1800 -> 0.2092 | 1.80 -> 2.06 |
+| unro12t_inv_x1_fl | p1 | 0.4800 -> 0.4980 | 3.80 -> 3.96 |
+| unro12t_inv_x2_fl | n0 | 0.1800 -> 0.2092 | 1.80 -> 2.06 |
+| unro12t_inv_x2_fl | n1 | 0.1800 -> 0.2261 | 1.80 -> 2.21 |
+| unro12t_inv_x2_fl | p2 | 0.4800 -> 0.4980 | 3.80 -> 3.96 |
+| unro12t_inv_x2_fl | p3 | 0.4800 -> 0.4980 | 3.80 -> 3.96 |
+| unro12t_inv_x4_fl | n0 | 0.0930 -> 0.1062 | 0.91 -> 1.07 |
+| unro12t_inv_x4_fl | n1 | 0.0930 -> 0.1062 | 0.91 -> 1.07 |
+| unro12t_inv_x4_fl | n2 | 0.1800 -> 0.2092 | 1.80 -> 2.06 |
+| unro12t_inv_x4_fl | n3 | 0.1800 -> 0.2261 | 1.80 -> 2.21 |
+| unro12t_inv_x4_fl | p4 | 0.2480 -> 0.2544 | 1.91 -> 1.99 |
+| unro12t_inv_x4_fl | p5 | 0.2480 -> 0.2544 | 1.91 -> 1.99 |
+| unro12t_inv_x4_fl | p6 | 0.4800 -> 0.4980 | 3.80 -> 3.96 |
+| unro12t_inv_x4_fl | p7 | 0.4800 -> 0.4980 | 3.80 -> 3.96 |
+| unro12t_inv_x8_fl | n0 | 0.0930 -> 0.1062 | 0.91 -> 1.07 |
+| unro12t_inv_x8_fl | n1 | 0.0930 -> 0.1062 | 0.91 -> 1.07 |
+| unro12t_inv_x8_fl | n2 | 0.0930 -> 0.1062 | 0.91 -> 1.07 |
+| unro12t_inv_x8_fl | n3 | 0.0930 -> 0.1062 | 0.91 -> 1.07 |
+| unro12t_inv_x8_fl | n4 | 0.0930 -> 0.1062 | 0.91 -> 1.07 |
+| unro12t_inv_x8_fl | n5 | 0.0930 -> 0.1062 | 0.91 -> 1.07 |
+| unro12t_inv_x8_fl | n6 | 0.1800 -> 0.2092 | 1.80 -> 2.06 |
+| unro12t_inv_x8_fl | n7 | 0.1800 -> 0.2171 | 1.80 -> 2.13 |
+| unro12t_inv_x8_fl | p8 | 0.2480 -> 0.2544 | 1.91 -> 1.99 |
+| unro12t_inv_x8_fl | p9 | 0.2480 -> 0.2544 | 1.91 -> 1.99 |
+| unro12t_inv_x8_fl | p10 | 0.2480 -> 0.2544 | 1.91 -> 1.99 |
+| unro12t_inv_x8_fl | p11 | 0.2480 -> 0.2544 | 1.91 -> 1.99 |
+| unro12t_inv_x8_fl | p12 | 0.2480 -> 0.2544 | 1.91 -> 1.99 |
+| unro12t_inv_x8_fl | p13 | 0.2480 -> 0.2544 | 1.91 -> 1.99 |
+| unro12t_inv_x8_fl | p14 | 0.4800 -> 0.4980 | 3.80 -> 3.96 |
+| unro12t_inv_x8_fl | p15 | 0.4800 -> 0.4980 | 3.80 -> 3.96 |
+| unro12t_buf_x2_fl | n0 | 0.1800 -> 0.2092 | 1.80 -> 2.06 |
+| unro12t_buf_x2_fl | n1 | 0.1800 -> 0.2092 | 1.80 -> 2.06 |
+| unro12t_buf_x2_fl | n2 | 0.1800 -> 0.2261 | 1.80 -> 2.21 |
+| unro12t_buf_x2_fl | p3 | 0.4800 -> 0.4980 | 3.80 -> 3.96 |
+| unro12t_buf_x2_fl | p4 | 0.4800 -> 0.4980 | 3.80 -> 3.96 |
+| unro12t_buf_x2_fl | p5 | 0.4800 -> 0.4980 | 3.80 -> 3.96 |
+| unro12t_buf_x4_fl | n0 | 0.0930 -> 0.1062 | 0.91 -> 1.07 |
+| unro12t_buf_x4_fl | n1 | 0.0930 -> 0.1062 | 0.91 -> 1.07 |
+| unro12t_buf_x4_fl | n2 | 0.1800 -> 0.2092 | 1.80 -> 2.06 |
+| unro12t_buf_x4_fl | n3 | 0.1800 -> 0.2092 | 1.80 -> 2.06 |
+| unro12t_buf_x4_fl | n4 | 0.1800 -> 0.2261 | 1.80 -> 2.21 |
+| unro12t_buf_x4_fl | p5 | 0.2480 -> 0.2544 | 1.91 -> 1.99 |
+| unro12t_buf_x4_fl | p6 | 0.2480 -> 0.2544 | 1.91 -> 1.99 |
+| unro12t_buf_x4_fl | p7 | 0.4800 -> 0.4980 | 3.80 -> 3.96 |
+| unro12t_buf_x4_fl | p8 | 0.4800 -> 0.4980 | 3.80 -> 3.96 |
+| unro12t_buf_x4_fl | p9 | 0.4800 -> 0.4980 | 3.80 -> 3.96 |
+| unro12t_tiehi_fl | n0 | 0.1800 -> 0.2092 | 1.80 -> 2.06 |
+| unro12t_tiehi_fl | p1 | 0.4800 -> 0.4980 | 3.80 -> 3.96 |
+| unro12t_tielo_fl | n0 | 0.1800 -> 0.2092 | 1.80 -> 2.06 |
+| unro12t_tielo_fl | p1 | 0.4800 -> 0.4980 | 3.80 -> 3.96 |
