@@ -68,6 +68,29 @@ complementary stages: one finger per site, sources strapped to the rails, drains
 mid-row channel, one poly contact per stage over a source column. See `reports/cells.md` for what
 the lclayout trial gave.
 
+## Flared variants and what the models can see
+
+Every cell with devices has a twin `<cell>_fl` built by the same `make` and checked by the same
+tests. `unro/flare.py` widens the source diffusion beside each gate at both width ends (the
+method of the first reference: diffusion rounding at the source side). Which side is the source
+comes from the layout's connectivity (`unro/connect.py`: diffusion contacted through li1 and mcon
+to the labelled rail of its type), never from names or positions, so drains and inner nodes of
+series stacks are never flared. Each flare starts poly.4 from the gate edge and reaches as far as
+the gate's endcap (poly.8) where diff/tap.3, poly.4, licon.14, licon.9 + psdm.5a, diff/tap.8/.9
+and the cell edge leave room; otherwise it is smaller or absent, and `reports/flare.md` says which
+rule stopped it. `unro/sourcecheck.py` reads a finished GDS, finds every flare and fails unless it
+widens a rail-tied source (a planted drain flare is a test).
+
+**The SKY130 models take W from the gate edge.** ngspice therefore sees a flare only as a larger
+source area and perimeter (AS/PS) in the Magic-extracted netlist. Because that source is on a rail
+which is also the body, its junction is never charged and never biased: the extracted delay and
+junction leakage of a flared cell equal the plain cell's (reports/flare.md shows the AS/PS before
+and after, and the delay change to 0.001 %). What the flare would do to the channel is estimated
+separately by `unro/estimator.py` (slicing and edge-weighted effective width, after the second and
+third references), fitted on ngspice Id-versus-W sweeps of the kit's own nfet_01v8/pfet_01v8 at
+three corners (`reports/estimator_fit.md`). Its Ion/Ioff shifts are printed beside the extracted
+results as comparisons, never as pass marks.
+
 ## Layout of the repository
 
 | path | what |
