@@ -28,6 +28,8 @@ OUT = BUILD / "lclayout"
 
 #: seconds of the last run per cell
 TIMINGS: dict[str, float] = {}
+#: what :func:`prepare` repaired, per cell
+REPAIRS: dict[str, list[str]] = {}
 
 
 class LclayoutError(RuntimeError):
@@ -75,7 +77,9 @@ def run(cell_cdl: Path, *, out_root: Path = OUT, tech: Path = TECH, placer: str 
     work.mkdir(parents=True)
     net = netlist(sub, work / f"{sub.name}.sp")
     log = work / "lclayout.log"
-    env = dict(os.environ, PYTHONHASHSEED="0", UNRO_ROOT=str(ROOT))
+    wmax = {k: max([d.w for d in sub.devices if d.is_n == (k == "N")], default=0.0) for k in "NP"}
+    env = dict(os.environ, PYTHONHASHSEED="0", UNRO_ROOT=str(ROOT),
+               UNRO_LCL_WMAX_N=f"{wmax['N']:g}", UNRO_LCL_WMAX_P=f"{wmax['P']:g}")
     env["PYTHONPATH"] = os.pathsep.join([str(ROOT)] + [p for p in [env.get("PYTHONPATH")] if p])
     cmd = _exe() + ["--cell", sub.name, "--netlist", str(net), "--tech", str(tech),
                     "--output-dir", str(work), "--placer", placer, "--log", str(log)] + (extra or [])
@@ -161,6 +165,8 @@ def prepare(lay: Layout) -> Layout:
 
     - drops lclayout's met1 rails and the mcons on them (finish draws the row's own rails and
       mcons on the site grid; keeping both would overlap mcons);
+    - adds li1 past each licon by li.5 in one direction (lclayout draws square pads only);
+    - fills the same-net notch where a source's li1 meets a rail's li1 strip (li.3);
     - grows each li1 piece smaller than li.6 along its longer side (lclayout's own min-area fixer
       is off, see the tech file);
     - adds NPC around every licon on poly, grown as Magic grows it (``cif.NPC``).
@@ -170,16 +176,17 @@ def prepare(lay: Layout) -> Layout:
     from unro.row import HEIGHT, RAIL_W, rules
 
     r = rules()
-    out = Layout(lay.name, width=lay.width, pins=dict(lay.pins), notes=list(lay.notes))
+    out = Layout(lay.name, width=lay.width, pins=dict(lay.pins))
+    notes = REPAIRS[lay.name] = []
 
     def on_rail(b):
-        yc = (b[1] + b[3]) / 2
-        return min(abs(yc), abs(yc - HEIGHT)) <= RAIL_W / 2
+        """Touches a rail band (lclayout's rails, their bumps and the mcons in them)."""
+        return any(b[1] <= y + RAIL_W / 2 and b[3] >= y - RAIL_W / 2 for y in (0.0, HEIGHT))
 
     polys = [b for l, b in lay.rects if l == Ly.POLY]
-    li = []
+    li = []  # li1 rects, merged and repaired below
     for l, b in lay.rects:
-        if l in (Ly.MET1,) or (l == Ly.MCON and on_rail(b)):
+        if l in (Ly.MET1, Ly.MCON) and on_rail(b):
             continue
         if l == Ly.LI1:
             li.append(b)
@@ -189,14 +196,55 @@ def prepare(lay: Layout) -> Layout:
                                   for p in polys):
             g = r.npc_grow
             out.add(Ly.NPC, box(b[0] - g, b[1] - g, b[2] + g, b[3] + g))
-    # li.6 on merged li1 pieces
     db = 1000
-    reg = kdb.Region()
+
+    def kbox(b):
+        return kdb.Box(*(round(v * db) for v in b))
+
+    li_reg = kdb.Region()
     for b in li:
-        reg.insert(kdb.Box(*(round(v * db) for v in b)))
-    reg.merge()
+        li_reg.insert(kbox(b))
+    li_reg.merge()
+    sp = round(r.li_sp * db)
+    # li.5: li1 past each licon by li_licon_1d on two opposite sides (one direction). Take the
+    # direction already covered, else the one whose extension keeps li.3 to other li1 pieces.
+    e = round(r.li_licon_1d * db)
+    for l, b in lay.rects:
+        if l != Ly.LICON1:
+            continue
+        c = kbox(b)
+        opts = [kdb.Box(c.left, c.bottom - e, c.right, c.top + e),
+                kdb.Box(c.left - e, c.bottom, c.right + e, c.top)]
+        if any((kdb.Region(o) - li_reg).is_empty() for o in opts):
+            continue
+        own = li_reg.interacting(kdb.Region(c))
+        others = li_reg - own
+        best = min(opts, key=lambda o: (not (kdb.Region(o).sized(sp - 1) & others).is_empty(),
+                                        opts.index(o)))
+        li_reg.insert(best)
+        li_reg.merge()
+        notes.append(f"li.5: li1 {best} added at licon {c}")
+    # Rails: li1 that reaches a rail's li1 strip (finish draws it li_w wide at y=0 and HEIGHT)
+    # is widened down to it over its whole width, so no same-net notch is left (li.3).
+    half = round(r.li_w / 2 * db)
+    for y in (0, round(HEIGHT * db)):
+        band = kdb.Region(kdb.Box(-10**6, y - half - sp, 10**7, y + half + sp))
+        rail = kdb.Region(kdb.Box(-10**6, y - half - 1, 10**7, y + half + 1))
+        fill = []
+        for poly in list(li_reg.each()):
+            pr = kdb.Region(poly)
+            if (pr & rail).is_empty():
+                continue
+            for piece in (pr & band).each():
+                bb = piece.bbox()
+                lo, hi = (y, max(bb.top, y)) if y == 0 else (min(bb.bottom, y), y)
+                fill.append(kdb.Box(bb.left, lo, bb.right, hi))
+        for f in fill:
+            li_reg.insert(f)
+        li_reg.merge()
+    # li.6 on merged li1 pieces (lclayout's min-area fixer is off, see the tech file)
     need = r.li_area * db * db
-    for poly in reg.each():
+    for poly in li_reg.each():
         pieces = _rects(poly)
         a = poly.area()
         if a < need:
@@ -207,8 +255,7 @@ def prepare(lay: Layout) -> Layout:
             else:
                 grow = -(-(need - a) // (2 * bb.height()))
                 pieces.append(kdb.Box(bb.left - grow, bb.bottom, bb.right + grow, bb.top))
-            grow_nm = int(grow)
-            out.notes.append(f"li.6: grew li1 piece at {bb} by {grow_nm} nm each side")
+            notes.append(f"li.6: grew li1 piece at {bb} by {int(grow)} nm each side")
         for p in pieces:
             b = p if isinstance(p, kdb.Box) else p.bbox()
             out.add(Ly.LI1, box(b.left / db, b.bottom / db, b.right / db, b.top / db))
@@ -219,12 +266,8 @@ def finished(cell_cdl: Path, **kw) -> tuple[Path, Layout]:
     """lclayout + :func:`prepare` + :func:`unro.finish.finish`; writes ``<cell>_fin.gds`` beside
     the raw GDS and returns (path, layout)."""
     from unro.finish import finish
-    import gdstk
+    from unro.layout import write_gds
 
     raw = run(cell_cdl, **kw)
     lay = finish(prepare(to_layout(raw)))
-    path = raw.with_name(f"{lay.name}_fin.gds")
-    lib = gdstk.Library("unro12t", unit=1e-6, precision=5e-9)
-    lib.add(lay.to_gds())
-    lib.write_gds(path)
-    return path, lay
+    return write_gds(lay, raw.with_name(f"{lay.name}_fin.gds")), lay

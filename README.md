@@ -61,12 +61,23 @@ Measured figures are in `reports/cells.md`.
 ### Placer: lclayout, and the stand-in used today
 
 The mission names lclayout (PyPI 0.0.18, pinned in `pyproject.toml` with `klayout==0.28.17.post1`,
-with which it runs). All 9 cells of this release are placed by `unro/place.py`, a gdstk row placer
-that stands in for lclayout as the mission allows ("Magic Tcl placement with the same post-pass
-stands in"; ours is gdstk Python rather than Magic Tcl, same post-pass). It draws chains of
+with which it runs). Our technology file for it, `tech/lclayout_unro12t.py`, takes every rule value
+from the rule table (gate pitch 0.69 um, the 12 track centres as `grid_ys`, li1 as its first metal,
+met1 as its second). `unro/tools/lclayout.py` maps a CDL to lclayout's netlist, runs it, and
+repairs what it cannot express (li.5 in one direction, li.6, the rail notch, NPC) before the common
+`unro/finish.py` post-pass. Tried honestly on inv_x1, inv_x2, buf_x2 and tiehi: each routes in 1-2.5 s
+and passes lclayout's own LVS; after the post-pass each is 0/0 in Magic full DRC and the KLayout
+deck between taps and in arrays and matches the CDL in netgen (`tests/test_lclayout.py` keeps
+inv_x1 and tiehi checked).
+
+We still build the library with the stand-in, `unro/place.py`, a gdstk row placer (the mission
+allows "Magic Tcl placement with the same post-pass"; ours is gdstk Python, same post-pass), for
+every cell, because lclayout's output breaks two of our invariants: its pins sit on a 0.345 um
+grid, not on the 0.46 um li1 tracks, and its output is not repeatable even with PYTHONHASHSEED
+fixed (a second run flipped tiehi's nfet), so LEF files would not be byte-identical between
+builds. It also makes inv_x2 25 % wider (2.30 against 1.84 um). The stand-in draws chains of
 complementary stages: one finger per site, sources strapped to the rails, drains joined in the
-mid-row channel, one poly contact per stage over a source column. See `reports/cells.md` for what
-the lclayout trial gave.
+mid-row channel, one poly contact per stage over a source column.
 
 ## Flared variants and what the models can see
 
