@@ -4,9 +4,9 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 CELLS  ?=
 
-.PHONY: all help setup cells check views block test clean
+.PHONY: all help setup cells check lib verilog docs views block test clean
 
-all: cells check  ## build every cell and its views, then sign it off (reports/cells.md)
+all: cells check views  ## build every cell, sign it off, characterise it and write its views
 
 help:  ## list the targets
 	@grep -E '^[a-z]+:.*##' $(MAKEFILE_LIST) | sed 's/:.*##/\t/'
@@ -25,7 +25,16 @@ cells: setup  ## CDL -> GDS (build/gds), .mag (build/mag), LEF (views/lef)
 check: setup  ## Magic/KLayout DRC between taps and in arrays, LVS, invariants -> reports/cells.md
 	$(PY) -m unro check $(CELLS)
 
-views: cells  ## the committed views (LEF today; Liberty, Verilog and datasheets follow)
+lib: cells  ## one ngspice session per corner on the extracted netlists -> views/lib, reports/char.md
+	$(PY) -m unro.char
+
+verilog: lib  ## behavioural models with specify delays from the tt Liberty -> views/verilog
+	$(PY) -m unro verilog
+
+docs: lib  ## datasheet per cell and the kit comparison -> views/doc, reports/compare.md
+	$(PY) -m unro docs
+
+views: lib verilog docs  ## every committed view: LEF (cells), Liberty, Verilog, datasheets
 
 block: cells  ## OpenROAD routing smoke test of a block of every cell, on our LEF alone
 	$(PY) -m unro.block

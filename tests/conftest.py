@@ -43,3 +43,14 @@ def checked(built):
 @pytest.fixture(scope="session")
 def test_build() -> Path:
     return TEST_BUILD
+
+
+def committed(path: Path) -> bytes:
+    """The file as committed at HEAD (the build may have rewritten the work tree's copy)."""
+    import subprocess
+    from unro import ROOT
+    rel = path.resolve().relative_to(ROOT)
+    r = subprocess.run(["git", "show", f"HEAD:{rel}"], cwd=ROOT, capture_output=True)
+    if r.returncode != 0:
+        raise AssertionError(f"{rel} is not committed")
+    return r.stdout

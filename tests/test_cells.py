@@ -9,7 +9,7 @@ from unro.balance import BALANCE
 from unro.invariants import ALLOWED_DEVICES
 from unro.library import cells
 
-from conftest import DEVICE_CELLS, NAMES
+from conftest import DEVICE_CELLS, NAMES, committed
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -48,9 +48,8 @@ def test_invariants(checked, name):
 @pytest.mark.parametrize("name", NAMES)
 def test_committed_lef_equals_regenerated(built, test_build, name):
     fresh = (test_build / "lef" / f"{name}.lef").read_bytes()
-    committed = ROOT / "views" / "lef" / f"{name}.lef"
-    assert committed.exists(), f"{committed} is not committed"
-    assert committed.read_bytes() == fresh, f"{committed} differs from the regenerated LEF: run make"
+    path = ROOT / "views" / "lef" / f"{name}.lef"
+    assert committed(path) == fresh, f"{path} at HEAD differs from the regenerated LEF: run make and commit"
 
 
 def test_lef_deterministic(built, test_build, tmp_path):

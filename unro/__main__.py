@@ -101,9 +101,23 @@ def stage_check(names: list[str]) -> int:
     return 1 if bad else 0
 
 
+def stage_verilog(names: list[str]) -> int:
+    from unro import verilog
+    print(f"wrote {verilog.write()}")
+    return 0
+
+
+def stage_docs(names: list[str]) -> int:
+    from unro import compare, datasheet
+    for n in names:
+        print(f"wrote {datasheet.write(n)}", flush=True)
+    print(f"wrote {compare.write()}")
+    return 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m unro")
-    ap.add_argument("stage", choices=["cells", "check"])
+    ap.add_argument("stage", choices=["cells", "check", "verilog", "docs"])
     ap.add_argument("cells", nargs="*", help="cell names (default: every cell in cells/library.toml)")
     a = ap.parse_args(argv)
     names = a.cells or list(cells())
@@ -111,7 +125,7 @@ def main(argv=None) -> int:
     if unknown:
         print(f"unknown cell(s): {' '.join(unknown)} (not in cells/library.toml)", file=sys.stderr)
         return 2
-    return {"cells": stage_cells, "check": stage_check}[a.stage](names)
+    return {"cells": stage_cells, "check": stage_check, "verilog": stage_verilog, "docs": stage_docs}[a.stage](names)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,56 @@
+"""The Verilog models: regenerate equal to the committed file, compile in Icarus, and simulate
+each cell's function against its registry (Liberty) function on every input combination."""
+from __future__ import annotations
+
+import itertools
+import subprocess
+
+import pytest
+
+from unro import ROOT
+from unro.library import cells
+from unro.verilog import OUT, evaluate, write
+
+from conftest import committed
+
+LOGIC = [n for n, c in cells().items() if c.function is not None]
+
+
+def test_committed_verilog_equals_regenerated(tmp_path):
+    fresh = write(tmp_path / "unro12t.v")
+    assert committed(OUT) == fresh.read_bytes(), "run make and commit: the Verilog differs from the Liberty"
+
+
+@pytest.mark.parametrize("power", [False, True])
+def test_compiles_in_icarus(tmp_path, power):
+    cmd = ["iverilog", "-g2012", "-o", str(tmp_path / "a.out")] + (["-DUSE_POWER_PINS"] if power else []) + [str(OUT)]
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+
+
+def test_functions_match_registry(tmp_path):
+    tb = ["`timescale 1ns / 1ps", "module tb;"]
+    checks = []
+    for n in LOGIC:
+        c = cells()[n]
+        for p in c.inputs:
+            tb.append(f"  reg {n}_{p};")
+        for o in c.outputs:
+            tb.append(f"  wire {n}_{o};")
+        conn = ", ".join(f".{p}({n}_{p})" for p in c.inputs + c.outputs)
+        tb.append(f"  {n} u_{n} ({conn});")
+        for combo in itertools.product((0, 1), repeat=len(c.inputs)):
+            vals = dict(zip(c.inputs, combo))
+            sets = " ".join(f"{n}_{p} = {v};" for p, v in vals.items())
+            want = evaluate(c.function, vals)
+            for o in c.outputs:
+                checks.append(f"    {sets} #5; if ({n}_{o} !== 1'b{want}) begin $display(\"FAIL {n} {vals} {o}=%b\", {n}_{o}); errors = errors + 1; end")
+    tb += ["  integer errors = 0;", "  initial begin"] + checks + [
+        "    $display(\"checked %0d, errors %0d\", " + str(len(checks)) + ", errors);", "    $finish;", "  end", "endmodule"]
+    (tmp_path / "tb.v").write_text("\n".join(tb) + "\n")
+    r = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "sim"), str(OUT), str(tmp_path / "tb.v")],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    out = subprocess.run(["vvp", str(tmp_path / "sim")], capture_output=True, text=True).stdout
+    assert f"checked {len(checks)}, errors 0" in out, out
+    assert len(checks) >= len(LOGIC)

@@ -1,0 +1,31 @@
+"""Every cell has every view: LEF, Liberty at each corner, a Verilog module, a datasheet with its
+pictures. A new cell in the registry is covered without new test code."""
+from __future__ import annotations
+
+import re
+
+import pytest
+
+from unro import ROOT
+from unro.char import CORNERS
+from unro.library import cells
+
+VIEWS = ROOT / "views"
+
+
+@pytest.mark.parametrize("name", list(cells()))
+def test_cell_has_every_view(name):
+    assert (VIEWS / "lef" / f"{name}.lef").exists()
+    for corner in CORNERS:
+        text = (VIEWS / "lib" / f"unro12t_{corner}.lib").read_text()
+        assert re.search(rf"\bcell\s*\(\s*\"?{name}\"?\s*\)", text), f"{name} missing from {corner}"
+    assert re.search(rf"^module {name} ", (VIEWS / "verilog" / "unro12t.v").read_text(), re.M)
+    doc = VIEWS / "doc" / f"{name}.md"
+    assert doc.exists()
+    for pic in re.findall(r"\]\(([^)]+\.svg)\)", doc.read_text()):
+        assert (VIEWS / "doc" / pic).exists(), pic
+
+
+def test_views_are_small():
+    big = [p for p in VIEWS.rglob("*") if p.is_file() and p.stat().st_size > 1_000_000]
+    assert big == []

@@ -1,0 +1,287 @@
+// unro12t behavioural models: functions from cells/library.toml, specify delays (ns)
+// from unro12t_tt_025C_1v80.lib at the middle slew and load of each table. Generated: do not edit.
+`timescale 1ns / 1ps
+
+`celldefine
+module unro12t_inv_x1 (Y, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.0840, 0.0842);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_inv_x1_fl (Y, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.0840, 0.0842);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_inv_x2 (Y, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.0817, 0.0818);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_inv_x2_fl (Y, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.0817, 0.0818);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_inv_x4 (Y, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.0817, 0.0817);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_inv_x4_fl (Y, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.0817, 0.0817);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_inv_x8 (Y, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.0817, 0.0818);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_inv_x8_fl (Y, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.0817, 0.0818);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_buf_x2 (Y, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = A;
+  specify
+    (A => Y) = (0.1259, 0.1336);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_buf_x2_fl (Y, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = A;
+  specify
+    (A => Y) = (0.1259, 0.1336);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_buf_x4 (Y, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = A;
+  specify
+    (A => Y) = (0.1568, 0.1660);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_buf_x4_fl (Y, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = A;
+  specify
+    (A => Y) = (0.1568, 0.1660);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_tiehi (HI
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output HI;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign HI = 1'b1;
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_tiehi_fl (HI
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output HI;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign HI = 1'b1;
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_tielo (LO
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output LO;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign LO = 1'b0;
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_tielo_fl (LO
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output LO;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign LO = 1'b0;
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_tap (
+`ifdef USE_POWER_PINS
+  VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+endmodule
+`endcelldefine

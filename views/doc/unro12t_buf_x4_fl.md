@@ -1,0 +1,32 @@
+# unro12t_buf_x4_fl
+
+Buffer: x1 inverter into x4 inverter. Source-side diffusion flares.
+
+Kind: logic. Function: `A`. Area: 16.891 um2 (4.08 um row).
+
+![layout](unro12t_buf_x4_fl.svg)
+
+| pin | use |
+|---|---|
+| A | input |
+| Y | output |
+| VPWR, VGND | power (met1 rails) |
+| VPB, VNB | nwell, substrate |
+
+## Key numbers (middle input slew and load of the Liberty tables)
+
+| corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 3.12 | 156.8 | 166.0 | 55.1 / 53.0 | 1.51142 |
+| ss_100C_1v60 | 3.07 | 213.9 | 217.5 | 75.5 / 78.8 | 7.39104 |
+| ff_n40C_1v95 | 3.16 | 121.2 | 135.5 | 46.0 / 39.9 | 0.4272699 |
+
+## Delay versus load
+
+![delay versus load](unro12t_buf_x4_fl_delay.svg)
+
+## Flare
+
+10 of 16 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); n top 0.035 um (poly.4); n top 0.075 um (diff/tap.9); p bottom 0.000 um (diff/tap.8); p top 0.080 um (diff/tap.8).
+The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +3.79 %, p +0.93 %; Ioff n +0.00 %, p +0.00 %.
+

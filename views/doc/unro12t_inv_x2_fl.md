@@ -1,0 +1,32 @@
+# unro12t_inv_x2_fl
+
+Inverter, two fingers. Source-side diffusion flares.
+
+Kind: logic. Function: `!A`. Area: 7.507 um2 (4.08 um row).
+
+![layout](unro12t_inv_x2_fl.svg)
+
+| pin | use |
+|---|---|
+| A | input |
+| Y | output |
+| VPWR, VGND | power (met1 rails) |
+| VPB, VNB | nwell, substrate |
+
+## Key numbers (middle input slew and load of the Liberty tables)
+
+| corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 6.07 | 81.7 | 81.8 | 63.1 / 56.3 | 0.6045672 |
+| ss_100C_1v60 | 5.98 | 96.3 | 109.7 | 71.0 / 71.5 | 2.955533 |
+| ff_n40C_1v95 | 6.15 | 71.5 | 58.0 | 60.8 / 50.2 | 0.170908 |
+
+## Delay versus load
+
+![delay versus load](unro12t_inv_x2_fl_delay.svg)
+
+## Flare
+
+5 of 8 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); n top 0.075 um (diff/tap.9); p bottom 0.000 um (diff/tap.8); p top 0.080 um (diff/tap.8).
+The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +4.16 %, p +0.97 %; Ioff n +0.00 %, p +0.00 %.
+

@@ -1,0 +1,32 @@
+# unro12t_inv_x8_fl
+
+Inverter, eight fingers. Source-side diffusion flares.
+
+Kind: logic. Function: `!A`. Area: 18.768 um2 (4.08 um row).
+
+![layout](unro12t_inv_x8_fl.svg)
+
+| pin | use |
+|---|---|
+| A | input |
+| Y | output |
+| VPWR, VGND | power (met1 rails) |
+| VPB, VNB | nwell, substrate |
+
+## Key numbers (middle input slew and load of the Liberty tables)
+
+| corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 23.95 | 81.7 | 81.8 | 63.1 / 56.2 | 2.41827 |
+| ss_100C_1v60 | 23.59 | 96.3 | 109.7 | 71.0 / 71.5 | 11.82215 |
+| ff_n40C_1v95 | 24.26 | 71.5 | 58.0 | 60.8 / 50.2 | 0.6836326 |
+
+## Delay versus load
+
+![delay versus load](unro12t_inv_x8_fl_delay.svg)
+
+## Flare
+
+14 of 20 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); n top 0.035 um (poly.4); p bottom 0.000 um (diff/tap.8); p top 0.080 um (diff/tap.8).
+The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +3.69 %, p +0.89 %; Ioff n +0.00 %, p +0.00 %.
+
