@@ -93,7 +93,7 @@ def check_cell(cell: CellDef, gds_dir: Path = GDS, checks_dir: Path = CHECKS) ->
     res.invariants = check_gds(gds, cell.name, cell.pins)
     res.flares = len(sourcecheck.find_flares(gds, cell.name))
     res.flare_problems = sourcecheck.check(gds, cell.name)
-    x = xor_cell(gds, cell.name, KIT_TWIN.get(cell.name.removeprefix("unro12t_")))
+    x = xor_cell(gds, cell.name, KIT_TWIN.get(cell.schematic.removeprefix("unro12t_")))
     res.kit_equal, res.kit_twin_xor, res.kit_same_outline = x.equal_to, x.twin_xor_um2, x.same_outline
     res.seconds = round(time.monotonic() - t0, 1)
     work.mkdir(parents=True, exist_ok=True)

@@ -67,7 +67,7 @@ def write_cells_report(results: list[CellCheck], out: Path) -> Path:
     for r in sorted(results, key=lambda r: list(cells()).index(r.cell)):
         w = _width(r.cell)
         area = w * HEIGHT if w else None
-        twin = KIT_TWIN.get(r.cell.removeprefix("unro12t_"))
+        twin = KIT_TWIN.get(cells()[r.cell].schematic.removeprefix("unro12t_"))
         ks = kit.get(twin) if twin else None
         karea = ks[0] * ks[1] if ks else None
         lvs = "-" if r.lvs_match is None else ("match" if r.lvs_match else "MISMATCH")

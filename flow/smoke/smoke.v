@@ -1,5 +1,6 @@
 // Routing smoke test block for the unro12t library (hand-written structural netlist).
-// Four chains through every logic cell type, a fan-out branch, and tie cells driving outputs.
+// Four chains through every logic cell type (chains 2 and 3 and half the ties use the flared
+// variants, so plain and flared cells abut), a fan-out branch, and tie cells driving outputs.
 // Power pins are left implicit: the OpenROAD script connects VPWR/VPB and VGND/VNB globally.
 module smoke (
   input  a0,
@@ -51,27 +52,27 @@ module smoke (
   unro12t_inv_x2 c1_u8 (.A(c1_n7), .Y(c1_n8));
   unro12t_buf_x4 c1_u9 (.A(c1_n8), .Y(y1));
   // chain 2
-  unro12t_inv_x1 c2_u0 (.A(a2), .Y(c2_n0));
-  unro12t_inv_x2 c2_u1 (.A(c2_n0), .Y(c2_n1));
-  unro12t_buf_x2 c2_u2 (.A(c2_n1), .Y(c2_n2));
-  unro12t_inv_x4 c2_u3 (.A(c2_n2), .Y(c2_n3));
-  unro12t_buf_x4 c2_u4 (.A(c2_n3), .Y(c2_n4));
-  unro12t_inv_x8 c2_u5 (.A(c2_n4), .Y(c2_n5));
-  unro12t_inv_x1 c2_u6 (.A(c2_n5), .Y(c2_n6));
-  unro12t_buf_x2 c2_u7 (.A(c2_n6), .Y(c2_n7));
-  unro12t_inv_x2 c2_u8 (.A(c2_n7), .Y(c2_n8));
-  unro12t_buf_x4 c2_u9 (.A(c2_n8), .Y(y2));
+  unro12t_inv_x1_fl c2_u0 (.A(a2), .Y(c2_n0));
+  unro12t_inv_x2_fl c2_u1 (.A(c2_n0), .Y(c2_n1));
+  unro12t_buf_x2_fl c2_u2 (.A(c2_n1), .Y(c2_n2));
+  unro12t_inv_x4_fl c2_u3 (.A(c2_n2), .Y(c2_n3));
+  unro12t_buf_x4_fl c2_u4 (.A(c2_n3), .Y(c2_n4));
+  unro12t_inv_x8_fl c2_u5 (.A(c2_n4), .Y(c2_n5));
+  unro12t_inv_x1_fl c2_u6 (.A(c2_n5), .Y(c2_n6));
+  unro12t_buf_x2_fl c2_u7 (.A(c2_n6), .Y(c2_n7));
+  unro12t_inv_x2_fl c2_u8 (.A(c2_n7), .Y(c2_n8));
+  unro12t_buf_x4_fl c2_u9 (.A(c2_n8), .Y(y2));
   // chain 3
-  unro12t_inv_x1 c3_u0 (.A(a3), .Y(c3_n0));
-  unro12t_inv_x2 c3_u1 (.A(c3_n0), .Y(c3_n1));
-  unro12t_buf_x2 c3_u2 (.A(c3_n1), .Y(c3_n2));
-  unro12t_inv_x4 c3_u3 (.A(c3_n2), .Y(c3_n3));
-  unro12t_buf_x4 c3_u4 (.A(c3_n3), .Y(c3_n4));
-  unro12t_inv_x8 c3_u5 (.A(c3_n4), .Y(c3_n5));
-  unro12t_inv_x1 c3_u6 (.A(c3_n5), .Y(c3_n6));
-  unro12t_buf_x2 c3_u7 (.A(c3_n6), .Y(c3_n7));
-  unro12t_inv_x2 c3_u8 (.A(c3_n7), .Y(c3_n8));
-  unro12t_buf_x4 c3_u9 (.A(c3_n8), .Y(y3));
+  unro12t_inv_x1_fl c3_u0 (.A(a3), .Y(c3_n0));
+  unro12t_inv_x2_fl c3_u1 (.A(c3_n0), .Y(c3_n1));
+  unro12t_buf_x2_fl c3_u2 (.A(c3_n1), .Y(c3_n2));
+  unro12t_inv_x4_fl c3_u3 (.A(c3_n2), .Y(c3_n3));
+  unro12t_buf_x4_fl c3_u4 (.A(c3_n3), .Y(c3_n4));
+  unro12t_inv_x8_fl c3_u5 (.A(c3_n4), .Y(c3_n5));
+  unro12t_inv_x1_fl c3_u6 (.A(c3_n5), .Y(c3_n6));
+  unro12t_buf_x2_fl c3_u7 (.A(c3_n6), .Y(c3_n7));
+  unro12t_inv_x2_fl c3_u8 (.A(c3_n7), .Y(c3_n8));
+  unro12t_buf_x4_fl c3_u9 (.A(c3_n8), .Y(y3));
   // fan-out branch: chain 0's x8 inverter output also drives three loads
   unro12t_inv_x1 fo_u0 (.A(c0_n5), .Y(f0));
   unro12t_buf_x2 fo_u1 (.A(c0_n5), .Y(f1));
@@ -79,10 +80,10 @@ module smoke (
   // tie cells
   unro12t_tiehi tie_hi0 (.HI(hi0));
   unro12t_tiehi tie_hi1 (.HI(hi1));
-  unro12t_tiehi tie_hi2 (.HI(hi2));
-  unro12t_tiehi tie_hi3 (.HI(hi3));
+  unro12t_tiehi_fl tie_hi2 (.HI(hi2));
+  unro12t_tiehi_fl tie_hi3 (.HI(hi3));
   unro12t_tielo tie_lo0 (.LO(lo0));
   unro12t_tielo tie_lo1 (.LO(lo1));
-  unro12t_tielo tie_lo2 (.LO(lo2));
-  unro12t_tielo tie_lo3 (.LO(lo3));
+  unro12t_tielo_fl tie_lo2 (.LO(lo2));
+  unro12t_tielo_fl tie_lo3 (.LO(lo3));
 endmodule

@@ -6,23 +6,23 @@ Kit area is the `sky130_fd_sc_hd` cell of the same function (9-track, 2.72 um ro
 
 | cell | width um | area um2 | devices | Magic DRC | KLayout DRC | LVS | build s | check s | kit cell | kit area um2 | area ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| unro12t_inv_x1 | 1.38 | 5.63 | N 1x0.6/0.15 (A), P 1x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 19.7 | inv_1 | 3.75 | 1.50 |
-| unro12t_inv_x1_fl | 1.38 | 5.6304 | N 1x0.6/0.15 (A), P 1x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 22.8 | - | - | - |
-| unro12t_inv_x2 | 1.84 | 7.51 | N 2x0.6/0.15 (A), P 2x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 20.4 | inv_2 | 3.75 | 2.00 |
-| unro12t_inv_x2_fl | 1.84 | 7.5072 | N 2x0.6/0.15 (A), P 2x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 22.2 | - | - | - |
-| unro12t_inv_x4 | 2.76 | 11.26 | N 4x0.6/0.15 (A), P 4x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 23.0 | inv_4 | 6.26 | 1.80 |
-| unro12t_inv_x4_fl | 2.76 | 11.2608 | N 4x0.6/0.15 (A), P 4x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 21.9 | - | - | - |
-| unro12t_inv_x8 | 4.60 | 18.77 | N 8x0.6/0.15 (A), P 8x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 22.7 | inv_8 | 11.26 | 1.67 |
-| unro12t_inv_x8_fl | 4.6 | 18.767999999999997 | N 8x0.6/0.15 (A), P 8x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 22.4 | - | - | - |
-| unro12t_buf_x2 | 3.22 | 13.14 | N 1x0.6/0.15 (A), P 1x1.6/0.15 (A), N 2x0.6/0.15 (n1), P 2x1.6/0.15 (n1) | 0 / 0 | 0 / 0 | match | 0.5 | 19.4 | buf_2 | 5.00 | 2.62 |
-| unro12t_buf_x2_fl | 3.22 | 13.1376 | N 1x0.6/0.15 (A), P 1x1.6/0.15 (A), N 2x0.6/0.15 (n1), P 2x1.6/0.15 (n1) | 0 / 0 | 0 / 0 | match | 0.5 | 19.2 | - | - | - |
-| unro12t_buf_x4 | 4.14 | 16.89 | N 1x0.6/0.15 (A), P 1x1.6/0.15 (A), N 4x0.6/0.15 (n1), P 4x1.6/0.15 (n1) | 0 / 0 | 0 / 0 | match | 0.5 | 18.6 | buf_4 | 7.51 | 2.25 |
-| unro12t_buf_x4_fl | 4.14 | 16.891199999999998 | N 1x0.6/0.15 (A), P 1x1.6/0.15 (A), N 4x0.6/0.15 (n1), P 4x1.6/0.15 (n1) | 0 / 0 | 0 / 0 | match | 0.5 | 18.3 | - | - | - |
-| unro12t_tiehi | 1.38 | 5.63 | N 1x0.6/0.15 (lo), P 1x1.6/0.15 (lo) | 0 / 0 | 0 / 0 | match | 0.6 | 12.4 | conb_1 | 3.75 | 1.50 |
-| unro12t_tiehi_fl | 1.38 | 5.6304 | N 1x0.6/0.15 (lo), P 1x1.6/0.15 (lo) | 0 / 0 | 0 / 0 | match | 0.5 | 12.4 | - | - | - |
-| unro12t_tielo | 1.38 | 5.63 | N 1x0.6/0.15 (hi), P 1x1.6/0.15 (hi) | 0 / 0 | 0 / 0 | match | 0.5 | 12.4 | conb_1 | 3.75 | 1.50 |
-| unro12t_tielo_fl | 1.38 | 5.6304 | N 1x0.6/0.15 (hi), P 1x1.6/0.15 (hi) | 0 / 0 | 0 / 0 | match | 0.5 | 12.4 | - | - | - |
-| unro12t_tap | 0.92 | 3.75 | - | 0 / 0 | 0 / 0 | - | 0.5 | 10.2 | tapvpwrvgnd_1 | 1.25 | 3.00 |
+| unro12t_inv_x1 | 1.38 | 5.63 | N 1x0.6/0.15 (A), P 1x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 57.5 | inv_1 | 3.75 | 1.50 |
+| unro12t_inv_x1_fl | 1.38 | 5.63 | N 1x0.6/0.15 (A), P 1x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 57.6 | inv_1 | 3.75 | 1.50 |
+| unro12t_inv_x2 | 1.84 | 7.51 | N 2x0.6/0.15 (A), P 2x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 57.5 | inv_2 | 3.75 | 2.00 |
+| unro12t_inv_x2_fl | 1.84 | 7.51 | N 2x0.6/0.15 (A), P 2x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 57.6 | inv_2 | 3.75 | 2.00 |
+| unro12t_inv_x4 | 2.76 | 11.26 | N 4x0.6/0.15 (A), P 4x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 57.5 | inv_4 | 6.26 | 1.80 |
+| unro12t_inv_x4_fl | 2.76 | 11.26 | N 4x0.6/0.15 (A), P 4x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 57.5 | inv_4 | 6.26 | 1.80 |
+| unro12t_inv_x8 | 4.60 | 18.77 | N 8x0.6/0.15 (A), P 8x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 57.6 | inv_8 | 11.26 | 1.67 |
+| unro12t_inv_x8_fl | 4.60 | 18.77 | N 8x0.6/0.15 (A), P 8x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 57.5 | inv_8 | 11.26 | 1.67 |
+| unro12t_buf_x2 | 3.22 | 13.14 | N 1x0.6/0.15 (A), P 1x1.6/0.15 (A), N 2x0.6/0.15 (n1), P 2x1.6/0.15 (n1) | 0 / 0 | 0 / 0 | match | 0.5 | 14.8 | buf_2 | 5.00 | 2.62 |
+| unro12t_buf_x2_fl | 3.22 | 13.14 | N 1x0.6/0.15 (A), P 1x1.6/0.15 (A), N 2x0.6/0.15 (n1), P 2x1.6/0.15 (n1) | 0 / 0 | 0 / 0 | match | 0.5 | 15.1 | buf_2 | 5.00 | 2.62 |
+| unro12t_buf_x4 | 4.14 | 16.89 | N 1x0.6/0.15 (A), P 1x1.6/0.15 (A), N 4x0.6/0.15 (n1), P 4x1.6/0.15 (n1) | 0 / 0 | 0 / 0 | match | 0.5 | 15.3 | buf_4 | 7.51 | 2.25 |
+| unro12t_buf_x4_fl | 4.14 | 16.89 | N 1x0.6/0.15 (A), P 1x1.6/0.15 (A), N 4x0.6/0.15 (n1), P 4x1.6/0.15 (n1) | 0 / 0 | 0 / 0 | match | 0.5 | 14.7 | buf_4 | 7.51 | 2.25 |
+| unro12t_tiehi | 1.38 | 5.63 | N 1x0.6/0.15 (lo), P 1x1.6/0.15 (lo) | 0 / 0 | 0 / 0 | match | 0.6 | 10.3 | conb_1 | 3.75 | 1.50 |
+| unro12t_tiehi_fl | 1.38 | 5.63 | N 1x0.6/0.15 (lo), P 1x1.6/0.15 (lo) | 0 / 0 | 0 / 0 | match | 0.5 | 10.2 | conb_1 | 3.75 | 1.50 |
+| unro12t_tielo | 1.38 | 5.63 | N 1x0.6/0.15 (hi), P 1x1.6/0.15 (hi) | 0 / 0 | 0 / 0 | match | 0.5 | 10.4 | conb_1 | 3.75 | 1.50 |
+| unro12t_tielo_fl | 1.38 | 5.63 | N 1x0.6/0.15 (hi), P 1x1.6/0.15 (hi) | 0 / 0 | 0 / 0 | match | 0.5 | 9.9 | conb_1 | 3.75 | 1.50 |
+| unro12t_tap | 0.92 | 3.75 | - | 0 / 0 | 0 / 0 | - | 0.5 | 8.9 | tapvpwrvgnd_1 | 1.25 | 3.00 |
 
 ## Rise/fall balance (extracted netlist with parasitic C, tt 25 C 1.8 V, 53 ps input slew)
 
@@ -50,21 +50,21 @@ No unro cell may equal a kit cell. Candidates are every `sky130_fd_sc_hd` cell w
 | cell | kit cells with the same outline | equal to a kit cell | XOR um2 vs kit twin (diff+tap / poly / li1 / met1) |
 |---|---|---|---|
 | unro12t_inv_x1 | none | none | 2.21 / 0.55 / 1.56 / 1.32 |
-| unro12t_inv_x1_fl | none | none | - |
+| unro12t_inv_x1_fl | none | none | 2.26 / 0.55 / 1.56 / 1.32 |
 | unro12t_inv_x2 | none | none | 3.71 / 1.76 / 3.41 / 1.77 |
-| unro12t_inv_x2_fl | none | none | - |
+| unro12t_inv_x2_fl | none | none | 3.83 / 1.76 / 3.41 / 1.77 |
 | unro12t_inv_x4 | none | none | 6.41 / 3.43 / 5.20 / 2.65 |
-| unro12t_inv_x4_fl | none | none | - |
+| unro12t_inv_x4_fl | none | none | 6.55 / 3.43 / 5.20 / 2.65 |
 | unro12t_inv_x8 | none | none | 11.78 / 6.23 / 8.86 / 4.42 |
-| unro12t_inv_x8_fl | none | none | - |
+| unro12t_inv_x8_fl | none | none | 11.96 / 6.23 / 8.86 / 4.42 |
 | unro12t_buf_x2 | none | none | 5.92 / 2.90 / 4.72 / 3.09 |
-| unro12t_buf_x2_fl | none | none | - |
+| unro12t_buf_x2_fl | none | none | 6.08 / 2.90 / 4.72 / 3.09 |
 | unro12t_buf_x4 | none | none | 8.78 / 4.50 / 6.75 / 3.97 |
-| unro12t_buf_x4_fl | none | none | - |
+| unro12t_buf_x4_fl | none | none | 8.97 / 4.50 / 6.75 / 3.97 |
 | unro12t_tiehi | none | none | 1.65 / 2.79 / 2.44 / 1.32 |
-| unro12t_tiehi_fl | none | none | - |
+| unro12t_tiehi_fl | none | none | 1.70 / 2.79 / 2.44 / 1.32 |
 | unro12t_tielo | none | none | 1.65 / 2.79 / 2.43 / 1.32 |
-| unro12t_tielo_fl | none | none | - |
+| unro12t_tielo_fl | none | none | 1.70 / 2.79 / 2.43 / 1.32 |
 | unro12t_tap | none | none | 0.48 / 0.00 / 1.06 / 0.88 |
 
 Invariants broken: 0.
