@@ -14,7 +14,7 @@ CASES = ROOT / "tests" / "cases" / "bad_cdl"
 EXPECT = {  # case -> (line, words the message must hold)
     "unknown_device": (5, "sky130_fd_pr__res_generic_po"),
     "hvt_pfet": (4, "sky130_fd_pr__pfet_01v8_hvt"),
-    "missing_port": (None, "port(s) Y missing"),
+    "missing_port": (2, "port(s) Y missing"),
     "syntax": (4, "needs 4 nets"),
 }
 

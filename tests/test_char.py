@@ -129,3 +129,17 @@ def test_committed_liberty_equals_regenerated(built, test_build, tmp_path):
     for corner, path in LIBS.items():
         assert liberty_text(res[corner], test_build / "lef").encode() == committed(path), \
             f"{path} at HEAD differs from the regenerated Liberty: run make and commit"
+
+
+INVERTING = [n for n, c in cells().items() if c.kind == "logic" and (c.function or "").startswith("!")]
+
+
+@pytest.mark.parametrize("name", INVERTING)
+def test_balance_over_whole_load_range(name):
+    """tt tables (extracted netlists): tpLH/tpHL within BALANCE at every load of the table, for every
+    input slew up to BALANCE_MAX_SLEW."""
+    from unro.balance import BALANCE, BALANCE_MAX_SLEW, liberty_ratios
+    pts = [(s, l, r) for s, l, r in liberty_ratios(LIBS["tt_025C_1v80"], name) if s <= BALANCE_MAX_SLEW]
+    assert len(pts) == 5 * 7
+    bad = [(s, l, round(r, 3)) for s, l, r in pts if not BALANCE[0] <= r <= BALANCE[1]]
+    assert not bad, bad

@@ -13,6 +13,10 @@ from pathlib import Path
 from unro.tools import magic, ngspice
 
 BALANCE = (0.9, 1.1)
+#: the bound holds over the whole Liberty load range for input slews up to this (20-80 %, ns): the
+#: slews delay-line stages hand each other. At the slower table slews (0.65, 1.5 ns) a light load
+#: sees the plain-Vt switching threshold sit below VDD/2; that is reported, not bound (char.md)
+BALANCE_MAX_SLEW = 0.29
 SLEW = 53e-12            # 20-80 % input transition
 LOADS_PER_DRIVE = (2e-15, 4e-15, 8e-15, 16e-15, 32e-15)   # x drive strength
 CORNER = ("tt", 25, 1.8)
@@ -77,3 +81,37 @@ def measure(gds: Path, cell: str, inp: str, out: str, workdir: Path, loads: list
                        [m[f"tphl{i}"] for i in range(len(loads))])
     except KeyError as e:
         raise ValueError(f"{cell}: measure {e} failed; see {workdir}") from None
+
+
+def liberty_ratios(lib: Path, cell: str) -> list[tuple[float, float, float]]:
+    """(slew ns, load pF, cell_rise / cell_fall) over every point of the cell's table."""
+    from unro.liberty import read_liberty, table
+    c = next(g for g in read_liberty(lib).find("cell") if g.args[0] == cell)
+    out = []
+    for pin in c.find("pin"):
+        for t in pin.find("timing"):
+            slews, loads, rise = table(t.find("cell_rise")[0])
+            _, _, fall = table(t.find("cell_fall")[0])
+            out += [(s, l, r / f) for s, rr, ff in zip(slews, rise, fall) for l, r, f in zip(loads, rr, ff)]
+    return out
+
+
+def balance_section(lib: Path) -> str:
+    """Markdown: worst tpLH/tpHL of every inverting cell over the whole tt table, within the bound's
+    slew range and at the slower slews beyond it."""
+    from unro.library import cells
+    rows = ["", "## Balance over the whole tt table (extracted netlists)", "",
+            f"Bound: tpLH/tpHL within {BALANCE[0]}..{BALANCE[1]} at every load, for input slews up to "
+            f"{BALANCE_MAX_SLEW} ns. Beyond that (the 0.65 and 1.5 ns rows) the plain-Vt switching threshold below "
+            "VDD/2 shows at light loads; reported, not bound.", "",
+            "| cell | ratio min..max, slew <= bound | within | ratio min..max, slower slews |", "|---|---|---|---|"]
+    for name, c in cells().items():
+        if c.kind != "logic" or not (c.function or "").startswith("!"):
+            continue
+        pts = liberty_ratios(lib, name)
+        a = [r for s, _, r in pts if s <= BALANCE_MAX_SLEW]
+        b = [r for s, _, r in pts if s > BALANCE_MAX_SLEW]
+        ok = all(BALANCE[0] <= r <= BALANCE[1] for r in a)
+        rows.append(f"| {name} | {min(a):.3f}..{max(a):.3f} | {'yes' if ok else 'NO'} | "
+                    f"{min(b):.3f}..{max(b):.3f} |" if b else f"| {name} | {min(a):.3f}..{max(a):.3f} | {ok} | - |")
+    return "\n".join(rows) + "\n"

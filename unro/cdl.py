@@ -42,6 +42,7 @@ class Subckt:
     ports: list[str]
     devices: list[Device] = field(default_factory=list)
     path: Path | None = None
+    line: int = 0          # of the .SUBCKT statement
 
 
 _NUM = re.compile(r"^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(u|n|m|p)?$", re.I)
@@ -92,7 +93,7 @@ def read(path: Path, expect_ports: list[str] | None = None) -> Subckt:
                 raise CdlError(f"{where}: a second .SUBCKT; one cell per CDL file")
             if len(tok) < 2:
                 raise CdlError(f"{where}: .SUBCKT without a name")
-            sub = Subckt(tok[1], [p for p in tok[2:] if "=" not in p], path=path)
+            sub = Subckt(tok[1], [p for p in tok[2:] if "=" not in p], path=path, line=no)
         elif key == ".ENDS":
             if sub is None:
                 raise CdlError(f"{where}: .ENDS before .SUBCKT")
@@ -113,7 +114,7 @@ def read(path: Path, expect_ports: list[str] | None = None) -> Subckt:
         raise CdlError(f"{path}: .SUBCKT {sub.name} has no .ENDS")
     missing = [p for p in list(expect_ports or []) + list(POWER) if p not in sub.ports]
     if missing:
-        raise CdlError(f"{path}: cell {sub.name}: port(s) {', '.join(missing)} missing from .SUBCKT line")
+        raise CdlError(f"{path}:{sub.line}: cell {sub.name}: port(s) {', '.join(missing)} missing from .SUBCKT line")
     _check_bulks(sub)
     return sub
 

@@ -414,6 +414,10 @@ def main(argv=None) -> int:
         path = write_liberty(r, ROOT / "views" / "lib")
         print(f"{c}: {sum(1 for _ in r.arcs)} arcs in {r.seconds:.1f} s -> {path.relative_to(ROOT)}")
     write_report(res, ROOT / "reports" / "char.md", wall=time.monotonic() - t0)
+    if "tt_025C_1v80" in res:
+        from unro.balance import balance_section
+        with open(ROOT / "reports" / "char.md", "a") as fh:
+            fh.write(balance_section(ROOT / "views" / "lib" / "unro12t_tt_025C_1v80.lib"))
     return 0
 
 

@@ -79,8 +79,8 @@ def write_cells_report(results: list[CellCheck], out: Path) -> Path:
             f"{lvs} | {times.get(r.cell, 0):.1f} | {r.seconds:.1f} | {twin or '-'} | - | - |")
     rows += ["", "## Rise/fall balance (extracted netlist with parasitic C, tt 25 C 1.8 V, 53 ps input slew)", "",
              f"Rule: every inverting stage keeps tpLH/tpHL within {BALANCE[0]}..{BALANCE[1]} at every load of its "
-             "range (2, 4, 8, 16, 32 fF per unit of drive). P/N sizing: one finger is nfet_01v8 W 0.60 + pfet_01v8 "
-             "W 1.60 (Wp/Wn 2.67), from an ngspice sweep in which the plain-Vt pfet balanced at Wp/Wn 2.6-3.0. "
+             "range (2, 4, 8, 16, 32 fF per unit of drive). P/N sizing: one finger is nfet_01v8 W 0.61 + pfet_01v8 "
+             "W 1.60 (Wp/Wn 2.62), from an ngspice sweep in which the plain-Vt pfet balanced at Wp/Wn 2.6-3.0. "
              "Buffers are listed for information (their ratio is not bound). The kit's inv_2 (hvt pfet) is at 1.70.", "",
              "| cell | loads fF | tpLH ps (min load .. max) | tpHL ps (min load .. max) | tpLH/tpHL min..max | within bound |",
              "|---|---|---|---|---|---|"]

@@ -23,7 +23,7 @@ MACRO unro12t_buf_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.985 0.990 2.155 3.680 ;
+        RECT 1.985 0.985 2.155 3.680 ;
         RECT 1.985 1.815 2.155 1.985 ;
     END
   END Y
@@ -65,15 +65,15 @@ MACRO unro12t_buf_x2
     LAYER li1 ;
       RECT 0.000 -0.085 3.220 0.085 ;
       RECT 0.000 3.995 3.220 4.165 ;
-      RECT 0.375 0.000 0.545 1.440 ;
+      RECT 0.375 0.000 0.545 1.435 ;
       RECT 0.375 2.370 0.545 4.080 ;
-      RECT 0.835 0.990 1.005 3.680 ;
+      RECT 0.835 0.985 1.005 3.680 ;
       RECT 0.835 1.815 1.005 1.985 ;
       RECT 0.835 1.815 1.610 1.985 ;
-      RECT 1.525 0.000 1.695 1.440 ;
+      RECT 1.525 0.000 1.695 1.435 ;
       RECT 1.525 1.735 1.695 2.065 ;
       RECT 1.525 2.370 1.695 4.080 ;
-      RECT 2.445 0.000 2.615 1.440 ;
+      RECT 2.445 0.000 2.615 1.435 ;
       RECT 2.445 2.370 2.615 4.080 ;
   END
 END unro12t_buf_x2

@@ -23,7 +23,7 @@ MACRO unro12t_inv_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.835 0.990 1.005 3.680 ;
+        RECT 0.835 0.985 1.005 3.680 ;
         RECT 0.835 1.815 1.235 1.985 ;
         RECT 1.065 1.815 1.235 1.985 ;
     END
@@ -66,7 +66,7 @@ MACRO unro12t_inv_x1
     LAYER li1 ;
       RECT 0.000 -0.085 1.380 0.085 ;
       RECT 0.000 3.995 1.380 4.165 ;
-      RECT 0.375 0.000 0.545 1.440 ;
+      RECT 0.375 0.000 0.545 1.435 ;
       RECT 0.375 2.370 0.545 4.080 ;
   END
 END unro12t_inv_x1

@@ -23,10 +23,10 @@ MACRO unro12t_inv_x4_fl
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.835 0.990 1.005 3.680 ;
+        RECT 0.835 0.985 1.005 3.680 ;
         RECT 0.835 1.815 1.925 1.985 ;
         RECT 1.525 1.815 1.695 1.985 ;
-        RECT 1.755 0.990 1.925 3.680 ;
+        RECT 1.755 0.985 1.925 3.680 ;
     END
   END Y
   PIN VGND
@@ -67,11 +67,11 @@ MACRO unro12t_inv_x4_fl
     LAYER li1 ;
       RECT 0.000 -0.085 2.760 0.085 ;
       RECT 0.000 3.995 2.760 4.165 ;
-      RECT 0.375 0.000 0.545 1.440 ;
+      RECT 0.375 0.000 0.545 1.435 ;
       RECT 0.375 2.370 0.545 4.080 ;
-      RECT 1.295 0.000 1.465 1.440 ;
+      RECT 1.295 0.000 1.465 1.435 ;
       RECT 1.295 2.370 1.465 4.080 ;
-      RECT 2.215 0.000 2.385 1.440 ;
+      RECT 2.215 0.000 2.385 1.435 ;
       RECT 2.215 2.370 2.385 4.080 ;
   END
 END unro12t_inv_x4_fl

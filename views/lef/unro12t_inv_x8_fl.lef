@@ -23,12 +23,12 @@ MACRO unro12t_inv_x8_fl
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.835 0.990 1.005 3.680 ;
+        RECT 0.835 0.985 1.005 3.680 ;
         RECT 0.835 1.815 3.765 1.985 ;
-        RECT 1.755 0.990 1.925 3.680 ;
+        RECT 1.755 0.985 1.925 3.680 ;
         RECT 2.445 1.815 2.615 1.985 ;
-        RECT 2.675 0.990 2.845 3.680 ;
-        RECT 3.595 0.990 3.765 3.680 ;
+        RECT 2.675 0.985 2.845 3.680 ;
+        RECT 3.595 0.985 3.765 3.680 ;
     END
   END Y
   PIN VGND
@@ -69,15 +69,15 @@ MACRO unro12t_inv_x8_fl
     LAYER li1 ;
       RECT 0.000 -0.085 4.600 0.085 ;
       RECT 0.000 3.995 4.600 4.165 ;
-      RECT 0.375 0.000 0.545 1.440 ;
+      RECT 0.375 0.000 0.545 1.435 ;
       RECT 0.375 2.370 0.545 4.080 ;
-      RECT 1.295 0.000 1.465 1.440 ;
+      RECT 1.295 0.000 1.465 1.435 ;
       RECT 1.295 2.370 1.465 4.080 ;
-      RECT 2.215 0.000 2.385 1.440 ;
+      RECT 2.215 0.000 2.385 1.435 ;
       RECT 2.215 2.370 2.385 4.080 ;
-      RECT 3.135 0.000 3.305 1.440 ;
+      RECT 3.135 0.000 3.305 1.435 ;
       RECT 3.135 2.370 3.305 4.080 ;
-      RECT 4.055 0.000 4.225 1.440 ;
+      RECT 4.055 0.000 4.225 1.435 ;
       RECT 4.055 2.370 4.225 4.080 ;
   END
 END unro12t_inv_x8_fl

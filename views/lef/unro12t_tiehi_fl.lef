@@ -57,11 +57,11 @@ MACRO unro12t_tiehi_fl
     LAYER li1 ;
       RECT 0.000 -0.085 1.380 0.085 ;
       RECT 0.000 3.995 1.380 4.165 ;
-      RECT 0.375 0.000 0.545 1.440 ;
+      RECT 0.375 0.000 0.545 1.435 ;
       RECT 0.375 1.735 0.545 2.065 ;
       RECT 0.375 2.370 0.545 4.080 ;
       RECT 0.460 1.815 1.005 1.985 ;
-      RECT 0.835 0.990 1.005 1.985 ;
+      RECT 0.835 0.985 1.005 1.985 ;
   END
 END unro12t_tiehi_fl
 

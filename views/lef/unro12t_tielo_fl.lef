@@ -14,9 +14,9 @@ MACRO unro12t_tielo_fl
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.835 1.110 1.005 1.440 ;
-        RECT 0.835 1.270 1.235 1.440 ;
-        RECT 1.065 1.270 1.235 1.440 ;
+        RECT 0.835 1.105 1.005 1.435 ;
+        RECT 0.835 1.265 1.235 1.435 ;
+        RECT 1.065 1.265 1.235 1.435 ;
     END
   END LO
   PIN VGND
@@ -57,7 +57,7 @@ MACRO unro12t_tielo_fl
     LAYER li1 ;
       RECT 0.000 -0.085 1.380 0.085 ;
       RECT 0.000 3.995 1.380 4.165 ;
-      RECT 0.375 0.000 0.545 1.440 ;
+      RECT 0.375 0.000 0.545 1.435 ;
       RECT 0.375 1.735 0.545 2.065 ;
       RECT 0.375 2.370 0.545 4.080 ;
       RECT 0.460 1.815 1.005 1.985 ;

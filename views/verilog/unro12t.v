@@ -15,7 +15,7 @@ module unro12t_inv_x1 (Y, A
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.0840, 0.0842);
+    (A => Y) = (0.0841, 0.0833);
   endspecify
 endmodule
 `endcelldefine
@@ -33,7 +33,7 @@ module unro12t_inv_x1_fl (Y, A
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.0840, 0.0842);
+    (A => Y) = (0.0841, 0.0833);
   endspecify
 endmodule
 `endcelldefine
@@ -51,7 +51,7 @@ module unro12t_inv_x2 (Y, A
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.0817, 0.0818);
+    (A => Y) = (0.0818, 0.0809);
   endspecify
 endmodule
 `endcelldefine
@@ -69,7 +69,7 @@ module unro12t_inv_x2_fl (Y, A
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.0817, 0.0818);
+    (A => Y) = (0.0818, 0.0809);
   endspecify
 endmodule
 `endcelldefine
@@ -87,7 +87,7 @@ module unro12t_inv_x4 (Y, A
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.0817, 0.0817);
+    (A => Y) = (0.0818, 0.0809);
   endspecify
 endmodule
 `endcelldefine
@@ -105,7 +105,7 @@ module unro12t_inv_x4_fl (Y, A
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.0817, 0.0817);
+    (A => Y) = (0.0818, 0.0809);
   endspecify
 endmodule
 `endcelldefine
@@ -123,7 +123,7 @@ module unro12t_inv_x8 (Y, A
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.0817, 0.0818);
+    (A => Y) = (0.0818, 0.0809);
   endspecify
 endmodule
 `endcelldefine
@@ -141,7 +141,7 @@ module unro12t_inv_x8_fl (Y, A
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.0817, 0.0818);
+    (A => Y) = (0.0818, 0.0809);
   endspecify
 endmodule
 `endcelldefine
@@ -159,7 +159,7 @@ module unro12t_buf_x2 (Y, A
 `endif
   assign Y = A;
   specify
-    (A => Y) = (0.1259, 0.1336);
+    (A => Y) = (0.1251, 0.1331);
   endspecify
 endmodule
 `endcelldefine
@@ -177,7 +177,7 @@ module unro12t_buf_x2_fl (Y, A
 `endif
   assign Y = A;
   specify
-    (A => Y) = (0.1259, 0.1336);
+    (A => Y) = (0.1251, 0.1331);
   endspecify
 endmodule
 `endcelldefine
@@ -195,7 +195,7 @@ module unro12t_buf_x4 (Y, A
 `endif
   assign Y = A;
   specify
-    (A => Y) = (0.1568, 0.1660);
+    (A => Y) = (0.1558, 0.1656);
   endspecify
 endmodule
 `endcelldefine
@@ -213,7 +213,7 @@ module unro12t_buf_x4_fl (Y, A
 `endif
   assign Y = A;
   specify
-    (A => Y) = (0.1568, 0.1660);
+    (A => Y) = (0.1558, 0.1656);
   endspecify
 endmodule
 `endcelldefine

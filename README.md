@@ -31,10 +31,14 @@ Tap spacing: the kit's latch-up rules (LU.2, LU.3, read from the Magic tech file
 diffusion to be within 15 um of a tap. Taps every 14 um leave any diffusion at most 7 um plus
 one cell from a tap.
 
-Balance rule: every inverting stage keeps **tpLH/tpHL within 0.9 .. 1.1** at tt (25 C, 1.8 V,
-53 ps input slew) over its load range (2 to 32 fF per unit of drive), measured in ngspice on the
-Magic-extracted netlist with parasitic capacitance. One finger is nfet W 0.60 um with pfet W 1.60 um
-(Wp/Wn 2.67); the plain-Vt pfet needs that much, where the kit's hvt-pfet inv_2 sits at 1.70.
+Balance rule: every inverting stage keeps **tpLH/tpHL within 0.9 .. 1.1** at tt (25 C, 1.8 V)
+on its Magic-extracted netlist with parasitic capacitance, at every load of its characterised range
+(1 to 64 fF per unit of drive, the Liberty tables) and every input slew up to 0.28 ns (20-80 %,
+the slews delay-line stages hand each other); `python -m unro check` also measures it at 53 ps over
+2 to 32 fF per unit of drive. At the tables' slower slews, 0.65 and 1.5 ns, light loads reach 1.11
+and 1.31: the plain-Vt switching threshold sits below VDD/2. Those rows are reported in
+`reports/char.md`, not bound. One finger is nfet W 0.61 um with pfet W 1.60 um
+(Wp/Wn 2.62); the plain-Vt pfet needs that much, where the kit's hvt-pfet inv_2 sits at 1.70.
 Measured figures are in `reports/cells.md`.
 
 ## How a cell is made

@@ -9,34 +9,49 @@ output of an inverter can show a small negative value: the rising input pushes g
 pfet back into VPWR; the pair of edges is what counts.
 Input capacitance: charge from the input source over an edge and its settling, / VDD.
 
-Wall time of this run (extraction + corners in parallel): 39.4 s.
+Wall time of this run (extraction + corners in parallel): 34.9 s.
 
 | corner | ngspice wall time (s) | arcs | grid points per arc | arcs per minute |
 |---|---|---|---|---|
-| tt_025C_1v80 | 35.6 | 12 | 49 | 20.2 |
-| ss_100C_1v60 | 31.8 | 12 | 49 | 22.6 |
-| ff_n40C_1v95 | 38.2 | 12 | 49 | 18.9 |
+| tt_025C_1v80 | 31.3 | 12 | 49 | 23.0 |
+| ss_100C_1v60 | 28.2 | 12 | 49 | 25.6 |
+| ff_n40C_1v95 | 33.9 | 12 | 49 | 21.2 |
 
 ## tt_025C_1v80, at input slew 0.1224745 ns and load 8 fF x drive
 
 | cell | area (um^2) | Cin (fF) | tpLH (ps) | tpHL (ps) | rise/fall tr (ps) | leakage (nW) |
 |---|---|---|---|---|---|---|
-| unro12t_inv_x1 | 5.630 | 3.10 | 84.0 | 84.2 | 64.8/57.9 | 0.302 |
-| unro12t_inv_x1_fl | 5.630 | 3.10 | 84.0 | 84.2 | 64.8/57.9 | 0.302 |
-| unro12t_inv_x2 | 7.507 | 6.07 | 81.7 | 81.8 | 63.1/56.3 | 0.605 |
-| unro12t_inv_x2_fl | 7.507 | 6.07 | 81.7 | 81.8 | 63.1/56.3 | 0.605 |
-| unro12t_inv_x4 | 11.261 | 12.02 | 81.7 | 81.7 | 63.1/56.2 | 1.21 |
-| unro12t_inv_x4_fl | 11.261 | 12.02 | 81.7 | 81.7 | 63.1/56.2 | 1.21 |
-| unro12t_inv_x8 | 18.768 | 23.95 | 81.7 | 81.8 | 63.1/56.2 | 2.42 |
-| unro12t_inv_x8_fl | 18.768 | 23.95 | 81.7 | 81.8 | 63.1/56.2 | 2.42 |
-| unro12t_buf_x2 | 13.138 | 3.12 | 125.9 | 133.6 | 49.9/47.4 | 0.907 |
-| unro12t_buf_x2_fl | 13.138 | 3.12 | 125.9 | 133.6 | 49.9/47.4 | 0.907 |
-| unro12t_buf_x4 | 16.891 | 3.12 | 156.8 | 166.0 | 55.1/53.0 | 1.51 |
-| unro12t_buf_x4_fl | 16.891 | 3.12 | 156.8 | 166.0 | 55.1/53.0 | 1.51 |
+| unro12t_inv_x1 | 5.630 | 3.11 | 84.1 | 83.3 | 64.9/57.3 | 0.302 |
+| unro12t_inv_x1_fl | 5.630 | 3.11 | 84.1 | 83.3 | 64.9/57.3 | 0.302 |
+| unro12t_inv_x2 | 7.507 | 6.10 | 81.8 | 80.9 | 63.1/55.8 | 0.605 |
+| unro12t_inv_x2_fl | 7.507 | 6.10 | 81.8 | 80.9 | 63.1/55.8 | 0.605 |
+| unro12t_inv_x4 | 11.261 | 12.08 | 81.8 | 80.9 | 63.1/55.7 | 1.21 |
+| unro12t_inv_x4_fl | 11.261 | 12.08 | 81.8 | 80.9 | 63.1/55.8 | 1.21 |
+| unro12t_inv_x8 | 18.768 | 24.08 | 81.8 | 80.9 | 63.1/55.8 | 2.42 |
+| unro12t_inv_x8_fl | 18.768 | 24.08 | 81.8 | 80.9 | 63.1/55.8 | 2.42 |
+| unro12t_buf_x2 | 13.138 | 3.13 | 125.1 | 133.1 | 49.9/46.7 | 0.907 |
+| unro12t_buf_x2_fl | 13.138 | 3.13 | 125.1 | 133.1 | 49.9/46.7 | 0.907 |
+| unro12t_buf_x4 | 16.891 | 3.13 | 155.8 | 165.6 | 54.9/52.3 | 1.51 |
+| unro12t_buf_x4_fl | 16.891 | 3.13 | 155.8 | 165.6 | 54.9/52.3 | 1.51 |
 | unro12t_tiehi | 5.630 | - | - | - | - | 1.25e-08 |
-| unro12t_tiehi_fl | 5.630 | - | - | - | - | 2.5e-08 |
-| unro12t_tielo | 5.630 | - | - | - | - | 2.5e-08 |
-| unro12t_tielo_fl | 5.630 | - | - | - | - | 3.75e-08 |
+| unro12t_tiehi_fl | 5.630 | - | - | - | - | 0 |
+| unro12t_tielo | 5.630 | - | - | - | - | 2.81e-08 |
+| unro12t_tielo_fl | 5.630 | - | - | - | - | 1.25e-08 |
 | unro12t_tap | 3.754 | - | - | - | - | - |
 
-FO4 of unro12t_inv_x1 at tt: load 12.40 fF, self-consistent input slew 71.2 ps, mean delay 81.2 ps.
+FO4 of unro12t_inv_x1 at tt: load 12.46 fF, self-consistent input slew 70.8 ps, mean delay 80.8 ps.
+
+## Balance over the whole tt table (extracted netlists)
+
+Bound: tpLH/tpHL within 0.9..1.1 at every load, for input slews up to 0.29 ns. Beyond that (the 0.65 and 1.5 ns rows) the plain-Vt switching threshold below VDD/2 shows at light loads; reported, not bound.
+
+| cell | ratio min..max, slew <= bound | within | ratio min..max, slower slews |
+|---|---|---|---|
+| unro12t_inv_x1 | 0.913..1.033 | yes | 1.017..1.235 |
+| unro12t_inv_x1_fl | 0.913..1.033 | yes | 1.017..1.235 |
+| unro12t_inv_x2 | 0.914..1.039 | yes | 1.017..1.305 |
+| unro12t_inv_x2_fl | 0.914..1.039 | yes | 1.017..1.305 |
+| unro12t_inv_x4 | 0.914..1.039 | yes | 1.017..1.306 |
+| unro12t_inv_x4_fl | 0.914..1.039 | yes | 1.017..1.306 |
+| unro12t_inv_x8 | 0.914..1.039 | yes | 1.017..1.306 |
+| unro12t_inv_x8_fl | 0.914..1.039 | yes | 1.017..1.306 |

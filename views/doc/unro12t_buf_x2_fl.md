@@ -17,9 +17,9 @@ Kind: logic. Function: `A`. Area: 13.138 um2 (4.08 um row).
 
 | corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 3.12 | 125.9 | 133.6 | 49.9 / 47.4 | 0.9068517 |
-| ss_100C_1v60 | 3.07 | 169.6 | 175.2 | 65.9 / 71.7 | 4.435496 |
-| ff_n40C_1v95 | 3.16 | 95.4 | 107.4 | 43.0 / 35.5 | 0.2563619 |
+| tt_025C_1v80 | 3.13 | 125.1 | 133.1 | 49.9 / 46.7 | 0.9068625 |
+| ss_100C_1v60 | 3.09 | 168.5 | 174.3 | 65.8 / 70.4 | 4.435504 |
+| ff_n40C_1v95 | 3.17 | 94.9 | 107.2 | 43.0 / 35.1 | 0.2563623 |
 
 ## Delay versus load
 
@@ -28,5 +28,5 @@ Kind: logic. Function: `A`. Area: 13.138 um2 (4.08 um row).
 ## Flare
 
 7 of 12 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); n top 0.075 um (diff/tap.9); p bottom 0.000 um (diff/tap.8); p top 0.080 um (diff/tap.8).
-The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +3.84 %, p +0.97 %; Ioff n +0.00 %, p +0.00 %.
+The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +3.77 %, p +0.97 %; Ioff n +0.00 %, p +0.00 %.
 

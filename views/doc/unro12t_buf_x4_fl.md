@@ -17,9 +17,9 @@ Kind: logic. Function: `A`. Area: 16.891 um2 (4.08 um row).
 
 | corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 3.12 | 156.8 | 166.0 | 55.1 / 53.0 | 1.51142 |
-| ss_100C_1v60 | 3.07 | 213.9 | 217.5 | 75.5 / 78.8 | 7.39104 |
-| ff_n40C_1v95 | 3.16 | 121.2 | 135.5 | 46.0 / 39.9 | 0.4272699 |
+| tt_025C_1v80 | 3.13 | 155.8 | 165.6 | 54.9 / 52.3 | 1.511434 |
+| ss_100C_1v60 | 3.09 | 212.2 | 216.7 | 75.1 / 77.7 | 7.39104 |
+| ff_n40C_1v95 | 3.17 | 120.6 | 135.3 | 45.9 / 39.5 | 0.4272705 |
 
 ## Delay versus load
 
@@ -28,5 +28,5 @@ Kind: logic. Function: `A`. Area: 16.891 um2 (4.08 um row).
 ## Flare
 
 10 of 16 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); n top 0.035 um (poly.4); n top 0.075 um (diff/tap.9); p bottom 0.000 um (diff/tap.8); p top 0.080 um (diff/tap.8).
-The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +3.79 %, p +0.93 %; Ioff n +0.00 %, p +0.00 %.
+The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +3.72 %, p +0.93 %; Ioff n +0.00 %, p +0.00 %.
 

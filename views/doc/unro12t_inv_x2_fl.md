@@ -17,9 +17,9 @@ Kind: logic. Function: `!A`. Area: 7.507 um2 (4.08 um row).
 
 | corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 6.07 | 81.7 | 81.8 | 63.1 / 56.3 | 0.6045672 |
-| ss_100C_1v60 | 5.98 | 96.3 | 109.7 | 71.0 / 71.5 | 2.955533 |
-| ff_n40C_1v95 | 6.15 | 71.5 | 58.0 | 60.8 / 50.2 | 0.170908 |
+| tt_025C_1v80 | 6.10 | 81.8 | 80.9 | 63.1 / 55.8 | 0.6045742 |
+| ss_100C_1v60 | 6.01 | 96.4 | 108.6 | 71.0 / 70.4 | 2.955538 |
+| ff_n40C_1v95 | 6.18 | 71.5 | 57.4 | 60.8 / 49.7 | 0.1709083 |
 
 ## Delay versus load
 
@@ -28,5 +28,5 @@ Kind: logic. Function: `!A`. Area: 7.507 um2 (4.08 um row).
 ## Flare
 
 5 of 8 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); n top 0.075 um (diff/tap.9); p bottom 0.000 um (diff/tap.8); p top 0.080 um (diff/tap.8).
-The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +4.16 %, p +0.97 %; Ioff n +0.00 %, p +0.00 %.
+The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +4.09 %, p +0.97 %; Ioff n +0.00 %, p +0.00 %.
 

@@ -17,9 +17,9 @@ Kind: logic. Function: `!A`. Area: 18.768 um2 (4.08 um row).
 
 | corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 23.95 | 81.7 | 81.8 | 63.1 / 56.2 | 2.41827 |
-| ss_100C_1v60 | 23.59 | 96.3 | 109.7 | 71.0 / 71.5 | 11.82215 |
-| ff_n40C_1v95 | 24.26 | 71.5 | 58.0 | 60.8 / 50.2 | 0.6836326 |
+| tt_025C_1v80 | 24.08 | 81.8 | 80.9 | 63.1 / 55.8 | 2.418298 |
+| ss_100C_1v60 | 23.71 | 96.4 | 108.6 | 71.0 / 70.4 | 11.82214 |
+| ff_n40C_1v95 | 24.39 | 71.5 | 57.4 | 60.8 / 49.7 | 0.683634 |
 
 ## Delay versus load
 
@@ -28,5 +28,5 @@ Kind: logic. Function: `!A`. Area: 18.768 um2 (4.08 um row).
 ## Flare
 
 14 of 20 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); n top 0.035 um (poly.4); p bottom 0.000 um (diff/tap.8); p top 0.080 um (diff/tap.8).
-The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +3.69 %, p +0.89 %; Ioff n +0.00 %, p +0.00 %.
+The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +3.62 %, p +0.89 %; Ioff n +0.00 %, p +0.00 %.
 

@@ -17,6 +17,6 @@ Kind: tie. Function: `1`. Area: 5.630 um2 (4.08 um row).
 | corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
 |---|---|---|---|---|---|
 | tt_025C_1v80 | - | - | - | - | 1.249e-08 |
-| ss_100C_1v60 | - | - | - | - | 5.55112e-08 |
+| ss_100C_1v60 | - | - | - | - | 6.661344e-08 |
 | ff_n40C_1v95 | - | - | - | - | 0 |
 

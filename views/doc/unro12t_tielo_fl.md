@@ -16,12 +16,12 @@ Kind: tie. Function: `0`. Area: 5.630 um2 (4.08 um row).
 
 | corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | - | - | - | - | 3.747006e-08 |
-| ss_100C_1v60 | - | - | - | - | 3.330672e-08 |
-| ff_n40C_1v95 | - | - | - | - | 4.059257e-08 |
+| tt_025C_1v80 | - | - | - | - | 1.249e-08 |
+| ss_100C_1v60 | - | - | - | - | 0 |
+| ff_n40C_1v95 | - | - | - | - | 3.382704e-09 |
 
 ## Flare
 
 2 of 4 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); p bottom 0.000 um (diff/tap.8); p top 0.080 um (diff/tap.8).
-The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +3.21 %, p +0.97 %; Ioff n +0.00 %, p +0.00 %.
+The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +3.15 %, p +0.97 %; Ioff n +0.00 %, p +0.00 %.
 
