@@ -31,7 +31,7 @@ lib: cells  ## one ngspice session per corner on the extracted netlists -> views
 verilog: lib  ## behavioural models with specify delays from the tt Liberty -> views/verilog
 	$(PY) -m unro verilog
 
-docs: lib  ## datasheet per cell and the kit comparison -> views/doc, reports/compare.md
+docs: lib  ## datasheets, the kit comparison, the flare report -> views/doc, reports/{compare,flare}.md
 	$(PY) -m unro docs
 
 views: lib verilog docs  ## every committed view: LEF (cells), Liberty, Verilog, datasheets

@@ -94,10 +94,9 @@ def stage_check(names: list[str]) -> int:
             if not res.ok:
                 bad.append(res.cell)
     if set(names) == set(cells()):     # a partial run must not shrink the committed reports
-        from unro import estimator, flare_report
+        from unro import estimator
         write_cells_report(results, ROOT / "reports" / "cells.md")
         estimator.report([estimator.fit(c) for c in estimator.CORNERS], ROOT / "reports" / "estimator_fit.md")
-        flare_report.write(ROOT / "reports" / "flare.md")
     return 1 if bad else 0
 
 
@@ -108,7 +107,8 @@ def stage_verilog(names: list[str]) -> int:
 
 
 def stage_docs(names: list[str]) -> int:
-    from unro import compare, datasheet
+    from unro import compare, datasheet, flare_report
+    print(f"wrote {flare_report.write(ROOT / 'reports' / 'flare.md')}")   # needs the checks and the Liberty
     for n in names:
         print(f"wrote {datasheet.write(n)}", flush=True)
     print(f"wrote {compare.write()}")

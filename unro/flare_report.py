@@ -56,6 +56,15 @@ def _result(name: str, checks: Path) -> dict | None:
     return json.loads(p.read_text()) if p.exists() else None
 
 
+def _leakage(name: str) -> str:
+    from unro.liberty import read_liberty
+    lib = Path(__file__).resolve().parent.parent / "views" / "lib" / "unro12t_tt_025C_1v80.lib"
+    if not lib.exists():
+        return "-"
+    c = next((g for g in read_liberty(lib).find("cell") if g.args[0] == name), None)
+    return c.get("cell_leakage_power", "-") if c is not None else "-"
+
+
 def _lef_width(name: str) -> float:
     lef = Path(__file__).resolve().parent.parent / "views" / "lef" / f"{name}.lef"
     return float(re.search(r"SIZE ([\d.]+) BY", lef.read_text()).group(1))
@@ -77,8 +86,9 @@ def write(out: Path, checks: Path = BUILD / "checks") -> Path:
             "The paper claims under 4 % area for equal drive; here the flares fit inside the same "
             "cell outline, so the area change is 0 %.", "",
             "| cell | area um2 plain -> fl | flares drawn / source ends | n AS um2 plain -> fl | p AS um2 plain -> fl "
-            "| tpHL / tpLH change at mid load (extracted, tt) | est. dIon n / p % | est. dIoff n / p % |",
-            "|---|---|---|---|---|---|---|---|"]
+            "| tpHL / tpLH change at mid load (extracted, tt) | leakage nW plain -> fl (Liberty, tt) "
+            "| est. dIon n / p % | est. dIoff n / p % |",
+            "|---|---|---|---|---|---|---|---|---|"]
     geo = ["", "## Flare geometry (per source width end, um)", "",
            "| cell | type | end | height | target (poly.8) | offset from gate (poly.4) | limited by | count |",
            "|---|---|---|---|---|---|---|---|"]
@@ -90,7 +100,7 @@ def write(out: Path, checks: Path = BUILD / "checks") -> Path:
         sp = checks / plain / "lvs" / f"{plain}.spice"
         sf = checks / fl / "lvs" / f"{fl}.spice"
         if not (rp and rf and sp.exists() and sf.exists()):
-            rows.append(f"| {fl} | (not checked yet) | | | | | | |")
+            rows.append(f"| {fl} | (not checked yet) | | | | | | | |")
             continue
         a_p, a_f = source_areas(sp), source_areas(sf)
         recs = make_layout(cells()[fl]).flares
@@ -102,10 +112,11 @@ def write(out: Path, checks: Path = BUILD / "checks") -> Path:
             d = lambda key: 100 * (rf["balance"][key][i] / rp["balance"][key][i] - 1)
             delay = f"{d('tphl'):+.3f} % / {d('tplh'):+.3f} %"
         pred = estimator.predict_cell(estimator_devices(fl), fit)
+        leak = _leakage(plain), _leakage(fl)
         w = _lef_width(plain), _lef_width(fl)
         rows.append(f"| {fl} | {w[0] * HEIGHT:.2f} -> {w[1] * HEIGHT:.2f} ({100 * (w[1] / w[0] - 1):+.0f} %) | "
                     f"{drawn} / {len(recs)} | {sums['n'][0]:.3f} -> {sums['n'][1]:.3f} | "
-                    f"{sums['p'][0]:.3f} -> {sums['p'][1]:.3f} | {delay} | "
+                    f"{sums['p'][0]:.3f} -> {sums['p'][1]:.3f} | {delay} | {leak[0]} -> {leak[1]} | "
                     f"{pred['n'].dion_pct:+.2f} / {pred['p'].dion_pct:+.2f} | "
                     f"{pred['n'].dioff_pct:+.2f} / {pred['p'].dioff_pct:+.2f} |")
         kinds: dict[tuple, int] = {}
