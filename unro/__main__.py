@@ -107,7 +107,8 @@ def stage_verilog(names: list[str]) -> int:
 
 
 def stage_docs(names: list[str]) -> int:
-    from unro import compare, datasheet, flare_report
+    from unro import compare, datasheet, flare_report, vernier
+    print(f"wrote {vernier.write()}")
     print(f"wrote {flare_report.write(ROOT / 'reports' / 'flare.md')}")   # needs the checks and the Liberty
     for n in names:
         print(f"wrote {datasheet.write(n)}", flush=True)

@@ -258,9 +258,11 @@ QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "r
 
 
 def leakage(text: str, leak, corner: str) -> dict:
-    """nW per (cell, input state), from the `@@LEAK` lines of the log."""
+    """nW per (cell, input state), from the `@@LEAK` lines of the log. A cell with no path
+    between the rails (a decap) reads as solver noise around zero, either sign: a current
+    flowing into VPWR is no leakage, so it is written as 0."""
     vdd = CORNERS[corner][2]
-    return {leak[int(m.group(1))]: -float(m.group(2)) * vdd * 1e9
+    return {leak[int(m.group(1))]: max(0.0, -float(m.group(2)) * vdd * 1e9)
             for m in re.finditer(r"^@@LEAK (\d+) (\S+)", text, re.M)}
 
 

@@ -43,6 +43,12 @@ def finish(lay: Layout, implants: bool = True) -> Layout:
     return lay
 
 
+def fill_cell(name: str) -> Layout:
+    """One site and no devices: the rails, nwell, both implants (continuous with the neighbours'),
+    areaid.standardc and the boundary; all of it from the common post-pass."""
+    return finish(Layout(name))
+
+
 def tap_cell(name: str) -> Layout:
     """Two sites: a P+ tap to VGND and an N+ tap to VPWR, each contacted, each in its own implant.
 

@@ -6,7 +6,8 @@ from pathlib import Path
 import gdstk
 
 from unro import cdl
-from unro.finish import finish, tap_cell
+from unro.decap import decap_of, place_decap
+from unro.finish import finish, fill_cell, tap_cell
 from unro.flare import flare
 from unro.geom import Layout
 from unro.library import CellDef
@@ -18,10 +19,15 @@ from unro.stages import stages
 def make_layout(cell: CellDef) -> Layout:
     if cell.kind == "tap":
         return tap_cell(cell.name)
+    if cell.kind == "fill":
+        return fill_cell(cell.name)
     sub = cdl.read(cell.cdl, list(cell.pins))
     if sub.name != cell.schematic:
         raise cdl.CdlError(f"{cell.cdl}: .SUBCKT is named {sub.name}, the registry says {cell.schematic}")
-    lay = finish(place(cell.name, stages(sub), list(cell.inputs)))
+    if cell.kind == "decap":
+        lay = finish(place_decap(cell.name, decap_of(sub)))
+    else:
+        lay = finish(place(cell.name, stages(sub), list(cell.inputs)))
     if cell.flared:
         lay.flares = flare(lay)
     return lay

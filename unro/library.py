@@ -14,7 +14,7 @@ CELLS = ROOT / "cells"
 @dataclass(frozen=True)
 class CellDef:
     name: str
-    kind: str                      # logic | tie | tap
+    kind: str                      # logic | tie | tap | fill | decap
     inputs: tuple[str, ...]
     outputs: tuple[str, ...]
     function: str | None
@@ -37,7 +37,7 @@ class CellDef:
 
     @property
     def has_devices(self) -> bool:
-        return self.kind != "tap"
+        return self.kind not in ("tap", "fill")
 
     @property
     def pins(self) -> tuple[str, ...]:

@@ -7,6 +7,9 @@ module smoke (
   input  a1,
   input  a2,
   input  a3,
+  input  av,
+  output vs,
+  output vf,
   output y0,
   output y1,
   output y2,
@@ -77,6 +80,18 @@ module smoke (
   unro12t_inv_x1 fo_u0 (.A(c0_n5), .Y(f0));
   unro12t_buf_x2 fo_u1 (.A(c0_n5), .Y(f1));
   unro12t_inv_x2 fo_u2 (.A(c0_n5), .Y(f2));
+  // vernier pair: a slow and a fast line from one start, plain and flared elements abutting
+  wire v_s0, v_f0;
+  unro12t_vdly_slow v_s_u0 (.A(av), .Y(v_s0));
+  unro12t_vdly_slow_fl v_s_u1 (.A(v_s0), .Y(vs));
+  unro12t_vdly_fast v_f_u0 (.A(av), .Y(v_f0));
+  unro12t_vdly_fast_fl v_f_u1 (.A(v_f0), .Y(vf));
+  // decaps and fill with no signal pins, so every library cell is in the block
+  unro12t_decap_x4 dcap_u0 ();
+  unro12t_decap_x4_fl dcap_u1 ();
+  unro12t_decap_x8 dcap_u2 ();
+  unro12t_decap_x8_fl dcap_u3 ();
+  unro12t_fill_x1 fill_u0 ();
   // tie cells
   unro12t_tiehi tie_hi0 (.HI(hi0));
   unro12t_tiehi tie_hi1 (.HI(hi1));

@@ -275,6 +275,66 @@ endmodule
 `endcelldefine
 
 `celldefine
+module unro12t_fill_x1 (
+`ifdef USE_POWER_PINS
+  VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_decap_x4 (
+`ifdef USE_POWER_PINS
+  VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_decap_x4_fl (
+`ifdef USE_POWER_PINS
+  VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_decap_x8 (
+`ifdef USE_POWER_PINS
+  VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_decap_x8_fl (
+`ifdef USE_POWER_PINS
+  VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
 module unro12t_tap (
 `ifdef USE_POWER_PINS
   VPWR, VGND, VPB, VNB
@@ -283,5 +343,77 @@ module unro12t_tap (
 `ifdef USE_POWER_PINS
   inout VPWR, VGND, VPB, VNB;
 `endif
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_vdly_fast (Y, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = A;
+  specify
+    (A => Y) = (0.1101, 0.1171);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_vdly_fast_fl (Y, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = A;
+  specify
+    (A => Y) = (0.1101, 0.1171);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_vdly_slow (Y, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = A;
+  specify
+    (A => Y) = (0.1236, 0.1315);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_vdly_slow_fl (Y, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = A;
+  specify
+    (A => Y) = (0.1236, 0.1315);
+  endspecify
 endmodule
 `endcelldefine

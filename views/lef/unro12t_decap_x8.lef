@@ -1,0 +1,71 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO unro12t_decap_x8
+  CLASS CORE SPACER ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN unro12t_decap_x8 ;
+  SIZE 4.600 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE unro12t ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 4.600 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 4.600 4.320 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 4.600 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 4.600 4.080 ;
+    END
+  END VPB
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 4.600 0.085 ;
+      RECT 0.000 3.995 4.600 4.165 ;
+      RECT 0.375 0.000 0.545 0.895 ;
+      RECT 0.375 1.195 0.545 4.080 ;
+      RECT 0.835 0.000 1.005 1.115 ;
+      RECT 0.835 2.345 1.005 4.080 ;
+      RECT 1.295 0.000 1.465 1.115 ;
+      RECT 1.295 2.345 1.465 4.080 ;
+      RECT 1.755 0.000 1.925 1.115 ;
+      RECT 1.755 2.345 1.925 4.080 ;
+      RECT 2.215 0.000 2.385 1.115 ;
+      RECT 2.215 2.345 2.385 4.080 ;
+      RECT 2.675 0.000 2.845 1.115 ;
+      RECT 2.675 2.345 2.845 4.080 ;
+      RECT 3.135 0.000 3.305 1.115 ;
+      RECT 3.135 2.345 3.305 4.080 ;
+      RECT 3.595 0.000 3.765 1.115 ;
+      RECT 3.595 2.345 3.765 4.080 ;
+      RECT 4.055 0.000 4.225 2.065 ;
+      RECT 4.055 2.370 4.225 4.080 ;
+  END
+END unro12t_decap_x8
+
+END LIBRARY

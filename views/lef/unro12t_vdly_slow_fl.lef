@@ -1,0 +1,79 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO unro12t_vdly_slow_fl
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN unro12t_vdly_slow_fl ;
+  SIZE 2.760 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE unro12t ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 1.735 0.315 2.065 ;
+        RECT 0.145 1.735 0.545 2.065 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.985 1.250 2.155 3.275 ;
+        RECT 1.985 1.815 2.155 1.985 ;
+    END
+  END Y
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.760 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 2.760 4.320 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 2.760 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 2.760 4.080 ;
+    END
+  END VPB
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 2.760 0.085 ;
+      RECT 0.000 3.995 2.760 4.165 ;
+      RECT 0.375 0.000 0.545 1.530 ;
+      RECT 0.375 2.295 0.545 4.080 ;
+      RECT 0.835 1.250 1.005 3.275 ;
+      RECT 0.835 1.815 1.005 1.985 ;
+      RECT 0.835 1.815 1.610 1.985 ;
+      RECT 1.525 0.000 1.695 1.530 ;
+      RECT 1.525 1.735 1.695 2.065 ;
+      RECT 1.525 2.295 1.695 4.080 ;
+  END
+END unro12t_vdly_slow_fl
+
+END LIBRARY

@@ -83,6 +83,32 @@ builds. It also makes inv_x2 25 % wider (2.30 against 1.84 um). The stand-in dra
 complementary stages: one finger per site, sources strapped to the rails, drains joined in the
 mid-row channel, one poly contact per stage over a source column.
 
+### Fill, decap and tie cells
+
+`unro12t_fill_x1` is one site with no devices: the post-pass alone (rails, nwell, both implants,
+areaid.standardc, boundary; `unro.finish.fill_cell`). `unro12t_decap_x4` and `unro12t_decap_x8`
+(`unro/decap.py`) are four and eight fingers of the inverters' devices (nfet 0.61 um, pfet 1.60 um,
+L 0.15) with the nfet gates on VPWR and the pfet gates on VGND, every source/drain on its own rail.
+The poly is cut between n and p: the n gates share a poly bar just above the n diffusion, contacted
+over the first column and tied by li1 to that column's VPWR strap, which comes down across the
+mid-row channel; the p gates share a bar at the channel centre, contacted over the last column and
+tied to its VGND strap. Both are LEF `CLASS CORE SPACER`, as the kit's fill and decap cells, so
+OpenROAD's filler placement can use them; their Liberty cells carry pg_pins only.
+
+Stated DC tests (`tests/test_nologic.py`, Magic-extracted netlists with parasitic C, tt, 25 C, 1.8 V):
+
+| cell | test | bound | measured |
+|---|---|---|---|
+| decap_x4 | C VPWR-VGND, 1 MHz AC | 1.0 .. 1.6 x Cox W L (10.9 fF, toxe from the kit models) | 14.6 fF |
+| decap_x8 | same | 1.0 .. 1.6 x 21.8 fF | 28.5 fF |
+| decap_x4/x8 | DC current VPWR -> VGND | <= 1 pA | < 1 fA (the models have no gate tunnelling) |
+| fill_x1 | no devices, C VPWR-VGND | < 1 fF | 0.23 fF |
+| tiehi | HI, 100 kOhm to VGND | >= 1.7 V | 1.76 V |
+| tielo | LO, 100 kOhm to VPWR | <= 0.1 V | 0.028 V |
+
+The flared decaps measure the same C within 1 %; the x4 with its gate nets cut measures 2.2 fF and
+would fail the bound.
+
 ## Flared variants and what the models can see
 
 Every cell with devices has a twin `<cell>_fl` built by the same `make` and checked by the same
@@ -112,7 +138,7 @@ results as comparisons, never as pass marks.
 |---|---|
 | `cells/` | CDL schematics and `library.toml` |
 | `tech/` | technology files derived from the rule table |
-| `unro/` | the package: `rules`, `row`, `cdl`, `stages`, `place`, `finish`, `lef`, `arrays`, `checks`, `balance`, `report`; `tools/` wraps magic, netgen, klayout, ngspice |
+| `unro/` | the package: `rules`, `row`, `cdl`, `stages`, `place`, `decap`, `finish`, `lef`, `arrays`, `checks`, `balance`, `report`; `tools/` wraps magic, netgen, klayout, ngspice |
 | `views/lef/` | committed LEF (tests check they equal the regenerated ones) |
 | `reports/` | short Markdown reports |
 | `tests/` | pytest; `tests/cases/` inputs we wrote, `tests/fixtures/` inputs from elsewhere |

@@ -6,23 +6,32 @@ Kit area is the `sky130_fd_sc_hd` cell of the same function (9-track, 2.72 um ro
 
 | cell | width um | area um2 | devices | Magic DRC | KLayout DRC | LVS | build s | check s | kit cell | kit area um2 | area ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| unro12t_inv_x1 | 1.38 | 5.63 | N 1x0.61/0.15 (A), P 1x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 20.1 | inv_1 | 3.75 | 1.50 |
-| unro12t_inv_x1_fl | 1.38 | 5.63 | N 1x0.61/0.15 (A), P 1x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 20.4 | inv_1 | 3.75 | 1.50 |
-| unro12t_inv_x2 | 1.84 | 7.51 | N 2x0.61/0.15 (A), P 2x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.6 | 19.6 | inv_2 | 3.75 | 2.00 |
-| unro12t_inv_x2_fl | 1.84 | 7.51 | N 2x0.61/0.15 (A), P 2x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 18.5 | inv_2 | 3.75 | 2.00 |
-| unro12t_inv_x4 | 2.76 | 11.26 | N 4x0.61/0.15 (A), P 4x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 19.1 | inv_4 | 6.26 | 1.80 |
-| unro12t_inv_x4_fl | 2.76 | 11.26 | N 4x0.61/0.15 (A), P 4x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 20.3 | inv_4 | 6.26 | 1.80 |
-| unro12t_inv_x8 | 4.60 | 18.77 | N 8x0.61/0.15 (A), P 8x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 20.3 | inv_8 | 11.26 | 1.67 |
-| unro12t_inv_x8_fl | 4.60 | 18.77 | N 8x0.61/0.15 (A), P 8x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 20.4 | inv_8 | 11.26 | 1.67 |
-| unro12t_buf_x2 | 3.22 | 13.14 | N 1x0.61/0.15 (A), P 1x1.6/0.15 (A), N 2x0.61/0.15 (n1), P 2x1.6/0.15 (n1) | 0 / 0 | 0 / 0 | match | 0.5 | 17.2 | buf_2 | 5.00 | 2.62 |
-| unro12t_buf_x2_fl | 3.22 | 13.14 | N 1x0.61/0.15 (A), P 1x1.6/0.15 (A), N 2x0.61/0.15 (n1), P 2x1.6/0.15 (n1) | 0 / 0 | 0 / 0 | match | 0.5 | 16.6 | buf_2 | 5.00 | 2.62 |
-| unro12t_buf_x4 | 4.14 | 16.89 | N 1x0.61/0.15 (A), P 1x1.6/0.15 (A), N 4x0.61/0.15 (n1), P 4x1.6/0.15 (n1) | 0 / 0 | 0 / 0 | match | 0.5 | 16.7 | buf_4 | 7.51 | 2.25 |
-| unro12t_buf_x4_fl | 4.14 | 16.89 | N 1x0.61/0.15 (A), P 1x1.6/0.15 (A), N 4x0.61/0.15 (n1), P 4x1.6/0.15 (n1) | 0 / 0 | 0 / 0 | match | 0.5 | 16.6 | buf_4 | 7.51 | 2.25 |
-| unro12t_tiehi | 1.38 | 5.63 | N 1x0.61/0.15 (lo), P 1x1.6/0.15 (lo) | 0 / 0 | 0 / 0 | match | 0.5 | 10.9 | conb_1 | 3.75 | 1.50 |
-| unro12t_tiehi_fl | 1.38 | 5.63 | N 1x0.61/0.15 (lo), P 1x1.6/0.15 (lo) | 0 / 0 | 0 / 0 | match | 0.5 | 11.1 | conb_1 | 3.75 | 1.50 |
-| unro12t_tielo | 1.38 | 5.63 | N 1x0.61/0.15 (hi), P 1x1.6/0.15 (hi) | 0 / 0 | 0 / 0 | match | 0.5 | 11.1 | conb_1 | 3.75 | 1.50 |
-| unro12t_tielo_fl | 1.38 | 5.63 | N 1x0.61/0.15 (hi), P 1x1.6/0.15 (hi) | 0 / 0 | 0 / 0 | match | 0.5 | 11.3 | conb_1 | 3.75 | 1.50 |
-| unro12t_tap | 0.92 | 3.75 | - | 0 / 0 | 0 / 0 | - | 0.5 | 8.9 | tapvpwrvgnd_1 | 1.25 | 3.00 |
+| unro12t_inv_x1 | 1.38 | 5.63 | N 1x0.61/0.15 (A), P 1x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 61.3 | inv_1 | 3.75 | 1.50 |
+| unro12t_inv_x1_fl | 1.38 | 5.63 | N 1x0.61/0.15 (A), P 1x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 61.3 | inv_1 | 3.75 | 1.50 |
+| unro12t_inv_x2 | 1.84 | 7.51 | N 2x0.61/0.15 (A), P 2x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 61.3 | inv_2 | 3.75 | 2.00 |
+| unro12t_inv_x2_fl | 1.84 | 7.51 | N 2x0.61/0.15 (A), P 2x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 61.4 | inv_2 | 3.75 | 2.00 |
+| unro12t_inv_x4 | 2.76 | 11.26 | N 4x0.61/0.15 (A), P 4x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.8 | 61.3 | inv_4 | 6.26 | 1.80 |
+| unro12t_inv_x4_fl | 2.76 | 11.26 | N 4x0.61/0.15 (A), P 4x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 61.4 | inv_4 | 6.26 | 1.80 |
+| unro12t_inv_x8 | 4.60 | 18.77 | N 8x0.61/0.15 (A), P 8x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.7 | 61.3 | inv_8 | 11.26 | 1.67 |
+| unro12t_inv_x8_fl | 4.60 | 18.77 | N 8x0.61/0.15 (A), P 8x1.6/0.15 (A) | 0 / 0 | 0 / 0 | match | 0.8 | 61.4 | inv_8 | 11.26 | 1.67 |
+| unro12t_buf_x2 | 3.22 | 13.14 | N 1x0.61/0.15 (A), P 1x1.6/0.15 (A), N 2x0.61/0.15 (n1), P 2x1.6/0.15 (n1) | 0 / 0 | 0 / 0 | match | 0.6 | 18.5 | buf_2 | 5.00 | 2.62 |
+| unro12t_buf_x2_fl | 3.22 | 13.14 | N 1x0.61/0.15 (A), P 1x1.6/0.15 (A), N 2x0.61/0.15 (n1), P 2x1.6/0.15 (n1) | 0 / 0 | 0 / 0 | match | 0.6 | 18.6 | buf_2 | 5.00 | 2.62 |
+| unro12t_buf_x4 | 4.14 | 16.89 | N 1x0.61/0.15 (A), P 1x1.6/0.15 (A), N 4x0.61/0.15 (n1), P 4x1.6/0.15 (n1) | 0 / 0 | 0 / 0 | match | 0.6 | 19.1 | buf_4 | 7.51 | 2.25 |
+| unro12t_buf_x4_fl | 4.14 | 16.89 | N 1x0.61/0.15 (A), P 1x1.6/0.15 (A), N 4x0.61/0.15 (n1), P 4x1.6/0.15 (n1) | 0 / 0 | 0 / 0 | match | 0.6 | 19.3 | buf_4 | 7.51 | 2.25 |
+| unro12t_tiehi | 1.38 | 5.63 | N 1x0.61/0.15 (lo), P 1x1.6/0.15 (lo) | 0 / 0 | 0 / 0 | match | 0.6 | 12.4 | conb_1 | 3.75 | 1.50 |
+| unro12t_tiehi_fl | 1.38 | 5.63 | N 1x0.61/0.15 (lo), P 1x1.6/0.15 (lo) | 0 / 0 | 0 / 0 | match | 0.6 | 12.7 | conb_1 | 3.75 | 1.50 |
+| unro12t_tielo | 1.38 | 5.63 | N 1x0.61/0.15 (hi), P 1x1.6/0.15 (hi) | 0 / 0 | 0 / 0 | match | 0.6 | 12.6 | conb_1 | 3.75 | 1.50 |
+| unro12t_tielo_fl | 1.38 | 5.63 | N 1x0.61/0.15 (hi), P 1x1.6/0.15 (hi) | 0 / 0 | 0 / 0 | match | 0.6 | 12.9 | conb_1 | 3.75 | 1.50 |
+| unro12t_fill_x1 | 0.46 | 1.88 | - | 0 / 0 | 0 / 0 | - | 0.6 | 11.1 | fill_1 | 1.25 | 1.50 |
+| unro12t_decap_x4 | 2.76 | 11.26 | N 4x0.61/0.15 (VPWR), P 4x1.6/0.15 (VGND) | 0 / 0 | 0 / 0 | match | 0.6 | 11.5 | decap_4 | 5.00 | 2.25 |
+| unro12t_decap_x4_fl | 2.76 | 11.26 | N 4x0.61/0.15 (VPWR), P 4x1.6/0.15 (VGND) | 0 / 0 | 0 / 0 | match | 0.6 | 11.5 | decap_4 | 5.00 | 2.25 |
+| unro12t_decap_x8 | 4.60 | 18.77 | N 8x0.61/0.15 (VPWR), P 8x1.6/0.15 (VGND) | 0 / 0 | 0 / 0 | match | 0.6 | 11.5 | decap_8 | 10.01 | 1.87 |
+| unro12t_decap_x8_fl | 4.60 | 18.77 | N 8x0.61/0.15 (VPWR), P 8x1.6/0.15 (VGND) | 0 / 0 | 0 / 0 | match | 0.6 | 11.0 | decap_8 | 10.01 | 1.87 |
+| unro12t_tap | 0.92 | 3.75 | - | 0 / 0 | 0 / 0 | - | 0.6 | 10.4 | tapvpwrvgnd_1 | 1.25 | 3.00 |
+| unro12t_vdly_fast | 3.22 | 13.1376 | N 1x0.61/0.15 (A), P 1x1.6/0.15 (A), N 2x0.61/0.15 (n1), P 2x1.6/0.15 (n1) | 0 / 0 | 0 / 0 | match | 0.6 | 16.0 | - | - | - |
+| unro12t_vdly_fast_fl | 3.22 | 13.1376 | N 1x0.61/0.15 (A), P 1x1.6/0.15 (A), N 2x0.61/0.15 (n1), P 2x1.6/0.15 (n1) | 0 / 0 | 0 / 0 | match | 0.6 | 16.4 | - | - | - |
+| unro12t_vdly_slow | 2.76 | 11.2608 | N 1x0.42/0.15 (A), P 1x1.1/0.15 (A), N 1x0.42/0.15 (n1), P 1x1.1/0.15 (n1) | 0 / 0 | 0 / 0 | match | 0.6 | 15.6 | - | - | - |
+| unro12t_vdly_slow_fl | 2.76 | 11.2608 | N 1x0.42/0.15 (A), P 1x1.1/0.15 (A), N 1x0.42/0.15 (n1), P 1x1.1/0.15 (n1) | 0 / 0 | 0 / 0 | match | 0.6 | 15.9 | - | - | - |
 
 ## Rise/fall balance (extracted netlist with parasitic C, tt 25 C 1.8 V, 53 ps input slew)
 
@@ -42,6 +51,10 @@ Rule: every inverting stage keeps tpLH/tpHL within 0.9..1.1 at every load of its
 | unro12t_buf_x2_fl | 4..64 | 77.4 .. 183.5 | 81.7 .. 191.9 | 0.943..0.956 | - |
 | unro12t_buf_x4 | 8..128 | 103.0 .. 214.3 | 109.2 .. 225.6 | 0.941..0.950 | - |
 | unro12t_buf_x4_fl | 8..128 | 103.0 .. 214.3 | 109.2 .. 225.6 | 0.941..0.950 | - |
+| unro12t_vdly_fast | 2..32 | 72.5 .. 128.7 | 76.4 .. 135.9 | 0.943..0.949 | - |
+| unro12t_vdly_fast_fl | 2..32 | 72.5 .. 128.7 | 76.4 .. 135.9 | 0.943..0.949 | - |
+| unro12t_vdly_slow | 2..32 | 71.4 .. 222.7 | 75.7 .. 232.4 | 0.941..0.958 | - |
+| unro12t_vdly_slow_fl | 2..32 | 71.4 .. 222.7 | 75.7 .. 232.4 | 0.941..0.958 | - |
 
 ## XOR against the kit (diff+tap, poly, li1, met1)
 
@@ -65,6 +78,15 @@ No unro cell may equal a kit cell. Candidates are every `sky130_fd_sc_hd` cell w
 | unro12t_tiehi_fl | none | none | 1.71 / 2.79 / 2.44 / 1.32 |
 | unro12t_tielo | none | none | 1.66 / 2.79 / 2.43 / 1.32 |
 | unro12t_tielo_fl | none | none | 1.71 / 2.79 / 2.43 / 1.32 |
+| unro12t_fill_x1 | none | none | 0.00 / 0.00 / 0.16 / 0.44 |
+| unro12t_decap_x4 | none | none | 5.34 / 3.50 / 5.76 / 2.65 |
+| unro12t_decap_x4_fl | none | none | 5.44 / 3.50 / 5.76 / 2.65 |
+| unro12t_decap_x8 | none | none | 9.90 / 6.96 / 10.67 / 4.42 |
+| unro12t_decap_x8_fl | none | none | 9.97 / 6.96 / 10.67 / 4.42 |
 | unro12t_tap | none | none | 0.48 / 0.00 / 1.06 / 0.88 |
+| unro12t_vdly_fast | none | none | - |
+| unro12t_vdly_fast_fl | none | none | - |
+| unro12t_vdly_slow | none | none | - |
+| unro12t_vdly_slow_fl | none | none | - |
 
 Invariants broken: 0.

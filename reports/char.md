@@ -9,13 +9,13 @@ output of an inverter can show a small negative value: the rising input pushes g
 pfet back into VPWR; the pair of edges is what counts.
 Input capacitance: charge from the input source over an edge and its settling, / VDD.
 
-Wall time of this run (extraction + corners in parallel): 34.9 s.
+Wall time of this run (extraction + corners in parallel): 65.7 s.
 
 | corner | ngspice wall time (s) | arcs | grid points per arc | arcs per minute |
 |---|---|---|---|---|
-| tt_025C_1v80 | 31.3 | 12 | 49 | 23.0 |
-| ss_100C_1v60 | 28.2 | 12 | 49 | 25.6 |
-| ff_n40C_1v95 | 33.9 | 12 | 49 | 21.2 |
+| tt_025C_1v80 | 60.5 | 16 | 49 | 15.9 |
+| ss_100C_1v60 | 53.2 | 16 | 49 | 18.0 |
+| ff_n40C_1v95 | 64.0 | 16 | 49 | 15.0 |
 
 ## tt_025C_1v80, at input slew 0.1224745 ns and load 8 fF x drive
 
@@ -33,11 +33,20 @@ Wall time of this run (extraction + corners in parallel): 34.9 s.
 | unro12t_buf_x2_fl | 13.138 | 3.13 | 125.1 | 133.1 | 49.9/46.7 | 0.907 |
 | unro12t_buf_x4 | 16.891 | 3.13 | 155.8 | 165.6 | 54.9/52.3 | 1.51 |
 | unro12t_buf_x4_fl | 16.891 | 3.13 | 155.8 | 165.6 | 54.9/52.3 | 1.51 |
-| unro12t_tiehi | 5.630 | - | - | - | - | 1.25e-08 |
-| unro12t_tiehi_fl | 5.630 | - | - | - | - | 0 |
-| unro12t_tielo | 5.630 | - | - | - | - | 2.81e-08 |
+| unro12t_tiehi | 5.630 | - | - | - | - | 3.43e-08 |
+| unro12t_tiehi_fl | 5.630 | - | - | - | - | 1.56e-08 |
+| unro12t_tielo | 5.630 | - | - | - | - | 3.75e-08 |
 | unro12t_tielo_fl | 5.630 | - | - | - | - | 1.25e-08 |
+| unro12t_fill_x1 | 1.877 | - | - | - | - | - |
+| unro12t_decap_x4 | 11.261 | - | - | - | - | 9.06e-08 |
+| unro12t_decap_x4_fl | 11.261 | - | - | - | - | 2e-07 |
+| unro12t_decap_x8 | 18.768 | - | - | - | - | 0 |
+| unro12t_decap_x8_fl | 18.768 | - | - | - | - | 0 |
 | unro12t_tap | 3.754 | - | - | - | - | - |
+| unro12t_vdly_fast | 13.138 | 3.14 | 110.1 | 117.1 | 31.9/30.1 | 0.907 |
+| unro12t_vdly_fast_fl | 13.138 | 3.14 | 110.1 | 117.1 | 31.9/30.1 | 0.907 |
+| unro12t_vdly_slow | 11.261 | 2.27 | 123.6 | 131.5 | 69.5/64.5 | 0.527 |
+| unro12t_vdly_slow_fl | 11.261 | 2.27 | 123.6 | 131.5 | 69.5/64.5 | 0.527 |
 
 FO4 of unro12t_inv_x1 at tt: load 12.46 fF, self-consistent input slew 70.8 ps, mean delay 80.8 ps.
 
