@@ -29,3 +29,11 @@ def test_cell_has_every_view(name):
 def test_views_are_small():
     big = [p for p in VIEWS.rglob("*") if p.is_file() and p.stat().st_size > 1_000_000]
     assert big == []
+
+
+def test_layout_picture_reproducible(built, test_build, tmp_path):
+    from unro.datasheet import layout_svg
+    from conftest import committed
+    name = "unro12t_inv_x2"
+    fresh = layout_svg(name, tmp_path / f"{name}.svg", test_build / "gds").read_bytes()
+    assert fresh == committed(VIEWS / "doc" / f"{name}.svg")

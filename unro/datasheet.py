@@ -3,6 +3,7 @@ plot (small SVGs beside it), pins, function, key numbers per corner from the Lib
 for a flared cell what its flares are and what they change."""
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import gdstk
@@ -82,6 +83,8 @@ def plot_svg(name: str, path: Path) -> Path | None:
 def layout_svg(name: str, path: Path, gds_dir: Path = BUILD / "gds") -> Path:
     cell = next(c for c in gdstk.read_gds(gds_dir / f"{name}.gds").cells if c.name == name)
     cell.write_svg(path, scaling=40, background="#ffffff")
+    # gdstk names each polygon by its memory address: drop those ids so the picture is reproducible
+    path.write_text(re.sub(r' id="0x[0-9a-f]+"', "", path.read_text()))
     return path
 
 
