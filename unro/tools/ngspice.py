@@ -7,7 +7,6 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
 from pathlib import Path
 
 from unro.tools.magic import ToolError, run_logged
@@ -22,7 +21,9 @@ def run(deck_text: str, name: str, workdir: Path, *, timeout: float = 1800) -> s
     """Run `deck_text` in batch mode; return the log text. Raise ToolError on failure."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(SPINIT, workdir / ".spiceinit")
+    # one thread: ngspice's OpenMP device evaluation sums in a varying order, and the last digits of
+    # a table would then differ from run to run (seen in internal power)
+    (workdir / ".spiceinit").write_text(SPINIT.read_text() + "\nset num_threads=1\n")
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
     log = workdir / f"{name}.log"
