@@ -211,3 +211,10 @@ def test_klayout_counts_items_per_category(kit, wd, timings):
     res = timed(timings, "klayout_drc.run bad", klayout_drc.run, kit["bad"], "bad",
                 wd / "klayout_bad")
     assert res == {"poly.1a": 2, "poly.2": 1}
+
+
+def test_pex_netlist_is_reproducible(kit, wd):
+    """Magic writes parasitic caps in hash order; extract_pex sorts them, so two runs agree."""
+    a = magic.extract_pex(kit["inv2"], INV, wd / "pex_a").read_text()
+    b = magic.extract_pex(kit["inv2"], INV, wd / "pex_b").read_text()
+    assert a == b

@@ -217,8 +217,25 @@ def extract_pex(gds: Path, top: str, workdir: Path, *, flat: bool = False,
             "ext2spice subcircuit top on", "ext2spice scale off"]
     if flat:
         opts.append("ext2spice hierarchy off")
-    return _extract(gds, top, workdir, spice, "\n".join("    " + o for o in opts),
-                    "extract_pex", timeout)
+    spice = _extract(gds, top, workdir, spice, "\n".join("    " + o for o in opts), "extract_pex", timeout)
+    spice.write_text(canonical_caps(spice.read_text()))
+    return spice
+
+
+def canonical_caps(text: str) -> str:
+    """Magic writes the parasitic capacitors in hash order, which changes from run to run; the
+    simulator's sums then differ in the last digits. Sort them (terminals in name order) and
+    number them afresh, so the same layout always gives the same netlist."""
+    lines = text.splitlines()
+    caps = [l for l in lines if re.match(r"^C\d+\s", l)]
+    if not caps:
+        return text
+    norm = sorted((tuple(sorted(l.split()[1:3])), l.split()[3]) for l in caps)
+    new = [f"C{i} {a} {b} {v}" for i, ((a, b), v) in enumerate(norm)]
+    first = lines.index(caps[0])
+    capset = set(caps)
+    rest = [l for l in lines if l not in capset]
+    return "\n".join(rest[:first] + new + rest[first:]) + "\n"
 
 
 def _extract(gds, top, workdir, spice: Path, opts: str, name: str, timeout: float) -> Path:
