@@ -10,9 +10,39 @@ make         # set up .venv (pinned packages), build every cell, sign it off -> 
 make test    # the test suite (pytest): rebuilds every cell from source and checks it
 ```
 
-Needs what the `chip` machine has: `magic`, `netgen`, `ngspice`, `klayout`, `openroad`, Python 3.11,
-and the kit in `$PDK_ROOT` (`$PDK` = sky130A). `make help` lists the stages:
-`cells` (CDL -> GDS, .mag, LEF), `check` (DRC, LVS, invariants, balance -> `reports/cells.md`).
+Needs what the `chip` machine has: `magic`, `netgen`, `ngspice`, `klayout`, `openroad`, `sta`,
+`yosys`, `iverilog`, Python 3.11, and the kit in `$PDK_ROOT` (`$PDK` = sky130A). `make` runs the
+stages in order; `make help` lists them:
+
+| target | what |
+|---|---|
+| `cells` | CDL -> GDS (`build/gds`), Magic `.mag` (`build/mag`), LEF (`views/lef`) |
+| `check` | Magic/KLayout DRC between taps and in arrays, LVS, invariants, XOR against the kit, balance -> `reports/cells.md`, `reports/estimator_fit.md` |
+| `lib` | one ngspice session per corner on the extracted netlists -> `views/lib/unro12t_<corner>.lib`, `reports/char.md` |
+| `verilog` | `views/verilog/unro12t.v`, specify delays from the tt tables |
+| `docs` | `views/doc/<cell>.md` datasheets, `reports/compare.md`, `reports/flare.md`, `reports/codes.md` |
+| `block` | OpenROAD routing smoke block on our LEF alone (also run by the tests) |
+
+## The cells
+
+| cell | what |
+|---|---|
+| `inv_x1` `inv_x2` `inv_x4` `inv_x8` | balanced inverters, one to eight fingers |
+| `buf_x2` `buf_x4` | buffers (x1 stage into x2 / x4) |
+| `vdly_slow` `vdly_fast` | the vernier pair: 11 ps apart at tt (stated 10 ps +- 25 %), `reports/codes.md` |
+| `tiehi` `tielo` | tie cells |
+| `decap_x4` `decap_x8` `fill_x1` | decaps and fill (CLASS CORE SPACER) |
+| `tap` | well and substrate tap |
+
+Every cell with devices also comes flared, `<cell>_fl`: 28 cells in all. Not yet in the library (issue
+5): the tri-state delay unit, the current-starved stage, the DCO stage and its NAND2 start gate,
+the tap mux, the TDC flip-flop and the reset latch. The stage placer draws chains of
+complementary stages; those cells need series stacks.
+
+Characterisation: 7 x 7 NLDM (slews 0.01 to 1.5 ns, 20-80 %; loads 1 to 64 fF per unit of drive),
+delays 50 %-50 %, as the kit's Liberty; Magic extraction with parasitic capacitance (no resistance:
+our cells are small and li1 runs are short). ngspice runs single-threaded and the extracted
+capacitors are written in a fixed order, so a rebuild reproduces the Liberty files byte for byte.
 
 ## The row
 
