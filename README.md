@@ -34,7 +34,7 @@ stages in order; `make help` lists them:
 | `decap_x4` `decap_x8` `fill_x1` | decaps and fill (CLASS CORE SPACER) |
 | `tap` | well and substrate tap |
 
-Every cell with devices also comes flared, `<cell>_fl`: 28 cells in all. Not yet in the library (issue
+Every cell with devices also comes flared, `<cell>_fl`: 26 cells in all (14 plain, 12 flared). Not yet in the library (issue
 5): the tri-state delay unit, the current-starved stage, the DCO stage and its NAND2 start gate,
 the tap mux, the TDC flip-flop and the reset latch. The stage placer draws chains of
 complementary stages; those cells need series stacks.
