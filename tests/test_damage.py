@@ -8,7 +8,6 @@ from __future__ import annotations
 import dataclasses
 
 import gdstk
-import pytest
 
 from unro import layers as Ly
 from unro.checks import check_cell, drc

@@ -7,7 +7,6 @@ import subprocess
 
 import pytest
 
-from unro import ROOT
 from unro.library import cells
 from unro.verilog import OUT, evaluate, write
 

@@ -6,10 +6,10 @@ copy of the cell per load, all driven by the same ideal ramp.
 """
 from __future__ import annotations
 
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from unro.char import drive
 from unro.tools import magic, ngspice
 
 BALANCE = (0.9, 1.1)
@@ -38,23 +38,11 @@ class Balance:
         return all(BALANCE[0] <= r <= BALANCE[1] for r in self.ratios)
 
 
-def drive(cell: str) -> int:
-    m = re.search(r"_x(\d+)", cell)
-    return int(m.group(1)) if m else 1
-
-
-def ports(spice: Path, cell: str) -> list[str]:
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", spice.read_text(), re.M | re.I)
-    if not m:
-        raise ValueError(f"{spice}: no .subckt {cell}")
-    return m.group(1).split()
-
-
 def deck(spice: Path, cell: str, inp: str, out: str, loads: list[float], corner=CORNER,
          inverting: bool = True) -> str:
     lib, temp, vdd = corner
     ramp = SLEW / 0.6
-    pins = ports(spice, cell)
+    pins = ngspice.subckt_ports(spice, cell)
     lines = [f"* balance bench {cell}", f".lib {ngspice.MODELS} {lib}", f".include {spice}", f".temp {temp}",
              f"vdd vdd 0 {vdd}", "vss vss 0 0",
              f"vin a 0 pwl(0 0 100p 0 {100e-12 + ramp:.4e} {vdd} 1.1n {vdd} {1.1e-9 + ramp:.4e} 0)"]

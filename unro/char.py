@@ -156,13 +156,6 @@ def when_of(state) -> str:
 
 
 # --- deck ----------------------------------------------------------------------------------------
-def ports(spice: Path, cell: str) -> list[str]:
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", spice.read_text(), re.M | re.I)
-    if not m:
-        raise ValueError(f"{spice}: no .subckt {cell}")
-    return m.group(1).split()
-
-
 def _inst(name: str, pins: list[str], cell: str, net: dict[str, str]) -> str:
     return f"{name} {' '.join(net.get(p, f'{name}_{p}') for p in pins)} {cell}"
 
@@ -185,7 +178,7 @@ def deck(corner: str, arc_list: list[Arc], netlists: dict[str, Path], leak: list
     so that no idle copies slow down the transients; only cells without arcs get copies of their own.
     """
     lib, temp, vdd = CORNERS[corner]
-    pins = {n: ports(p, n) for n, p in netlists.items()}
+    pins = {n: ngspice.subckt_ports(p, n) for n, p in netlists.items()}
     ls = [f"* unro characterisation, corner {corner}", f".lib {ngspice.MODELS} {lib}"]
     ls += [f".include {p}" for p in netlists.values()]
     ls += [f".temp {temp}", ".option nomod nopage", "vr ramp 0 pwl(0 0 1 0)"]

@@ -35,11 +35,6 @@ def kit_subckt(name: str, out: Path) -> Path:
     return out
 
 
-def _ports(spice: Path, cell: str) -> list[str]:
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", spice.read_text(), re.M | re.I)
-    return m.group(1).split()
-
-
 def _conn(pins, net):
     return " ".join(net.get(p, f"nc_{p}") for p in pins)
 
@@ -55,7 +50,7 @@ def deck(duts: list[tuple[str, Path, bool]]) -> str:
               f"vin a 0 pwl(0 0 {t1} 0 {t1 + ramp:.4e} {VDD} {t2} {VDD} {t2 + ramp:.4e} 0)"]
     meas = []
     for k, (cell, path, inv) in enumerate(duts):
-        pins = _ports(path, cell)
+        pins = ngspice.subckt_ports(path, cell)
         inp = "A"
         out = "Y" if "Y" in pins else "X"
         sup = f"vd{k}"

@@ -7,7 +7,6 @@ beside the extracted results as comparisons, never as pass marks.
 from __future__ import annotations
 
 import json
-import re
 from pathlib import Path
 
 from unro import BUILD, estimator
@@ -66,8 +65,8 @@ def _leakage(name: str) -> str:
 
 
 def _lef_width(name: str) -> float:
-    lef = Path(__file__).resolve().parent.parent / "views" / "lef" / f"{name}.lef"
-    return float(re.search(r"SIZE ([\d.]+) BY", lef.read_text()).group(1))
+    from unro.lef import size
+    return size(name, Path(__file__).resolve().parent.parent / "views" / "lef")[0]
 
 
 def write(out: Path, checks: Path = BUILD / "checks") -> Path:

@@ -6,6 +6,7 @@ identical bytes.
 """
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 from unro import layers as Ly
@@ -16,6 +17,15 @@ from unro.row import HEIGHT, SITE_W
 SITE = "unro12t"
 CLASS = {"logic": "CORE", "tie": "CORE TIEHIGH", "tap": "CORE WELLTAP",
          "fill": "CORE SPACER", "decap": "CORE SPACER"}     # the kit's fill_N and decap_N are CORE SPACER
+
+
+def size(name: str, lef_dir: Path) -> tuple[float, float]:
+    """(width, height) of a cell from its LEF's SIZE statement."""
+    path = lef_dir / f"{name}.lef"
+    m = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", path.read_text(), re.M)
+    if not m:
+        raise ValueError(f"{path}: no SIZE")
+    return float(m.group(1)), float(m.group(2))
 
 
 def _touch(a: Box, b: Box) -> bool:

@@ -21,10 +21,9 @@ TIMING = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
 def area(name: str, lef_dir: Path = LEF_DIR) -> float:
-    m = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", (lef_dir / f"{name}.lef").read_text(), re.M)
-    if not m:
-        raise ValueError(f"{lef_dir / name}.lef: no SIZE")
-    return float(m.group(1)) * float(m.group(2))
+    from unro.lef import size
+    w, h = size(name, lef_dir)
+    return w * h
 
 
 def _n(x: float) -> str:
@@ -58,7 +57,7 @@ def _header(res: CornerResult) -> list[str]:
             "  slew_lower_threshold_pct_rise : 20;", "  slew_lower_threshold_pct_fall : 20;",
             "  slew_upper_threshold_pct_rise : 80;", "  slew_upper_threshold_pct_fall : 80;",
             "  slew_derate_from_library : 1;",
-            f"  nom_process : 1;", f"  nom_temperature : {_n(temp)};", f"  nom_voltage : {_n(vdd)};",
+            "  nom_process : 1;", f"  nom_temperature : {_n(temp)};", f"  nom_voltage : {_n(vdd)};",
             f"  operating_conditions ({c}) {{", "    process : 1;", f"    temperature : {_n(temp)};",
             f"    voltage : {_n(vdd)};", "    tree_type : balanced_tree;", "  }",
             f"  default_operating_conditions : {c};",

@@ -115,8 +115,6 @@ def place(name: str, chain: list[Stage], inputs: list[str]) -> Layout:
         drain_mid = st.ndrain == st.pdrain
         for i, c in enumerate(cols):
             source = i % 2 == 0
-            n_net = "VGND" if source else st.ndrain
-            p_net = "VPWR" if source else st.pdrain
             # a column's li1 may cross the channel only where it is a drain joined there
             n_cross = not source and (drain_mid or st.ndrain == st.gate)
             p_cross = not source and (drain_mid or st.pdrain == st.gate)

@@ -6,7 +6,7 @@ import re
 from functools import lru_cache
 from pathlib import Path
 
-from unro import BUILD, cdl
+from unro import BUILD, ROOT, cdl
 from unro.balance import BALANCE
 from unro.checks import CellCheck
 from unro.library import cells
@@ -37,9 +37,9 @@ def devices(name: str) -> str:
 
 
 def _width(name: str) -> float | None:
-    lef = Path(__file__).resolve().parent.parent / "views" / "lef" / f"{name}.lef"
-    m = re.search(r"SIZE ([\d.]+) BY", lef.read_text()) if lef.exists() else None
-    return float(m.group(1)) if m else None
+    from unro.lef import size
+    lef_dir = ROOT / "views" / "lef"
+    return size(name, lef_dir)[0] if (lef_dir / f"{name}.lef").exists() else None
 
 
 def _counts(d: dict[str, dict[str, int]]) -> str:

@@ -7,7 +7,6 @@ vernier line gives it. Delay 50 %-50 %, mean of rise and fall.
 """
 from __future__ import annotations
 
-import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -23,10 +22,6 @@ SLEW = 53e-12
 WORK = BUILD / "vernier"
 
 
-def _ports(spice: Path, cell: str) -> list[str]:
-    return re.search(rf"^\.subckt\s+{cell}\s+(.*)$", spice.read_text(), re.M | re.I).group(1).split()
-
-
 def deck(corner: str, nets: dict[str, Path]) -> str:
     lib, temp, vdd = CORNERS[corner]
     ramp = SLEW / 0.6
@@ -34,7 +29,7 @@ def deck(corner: str, nets: dict[str, Path]) -> str:
           *[f".include {p}" for p in nets.values()], f"vdd vdd 0 {vdd}", "vss vss 0 0",
           f"vin a 0 pwl(0 0 0.1n 0 {0.1e-9 + ramp:.4e} {vdd} 2.1n {vdd} {2.1e-9 + ramp:.4e} 0)"]
     for tag, cell in (("s", SLOW), ("f", FAST)):
-        pins = _ports(nets[cell], cell)
+        pins = ngspice.subckt_ports(nets[cell], cell)
         prev = "a"
         for i in range(4):
             out = f"{tag}{i}"

@@ -43,3 +43,11 @@ def measures(text: str) -> dict[str, float]:
         except ValueError:
             pass
     return out
+
+
+def subckt_ports(spice: Path, cell: str) -> list[str]:
+    """The port order of `.subckt cell ...` (Magic's order differs from the CDL's)."""
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", Path(spice).read_text(), re.M | re.I)
+    if not m:
+        raise ValueError(f"{spice}: no .subckt {cell}")
+    return m.group(1).split()

@@ -9,13 +9,13 @@ output of an inverter can show a small negative value: the rising input pushes g
 pfet back into VPWR; the pair of edges is what counts.
 Input capacitance: charge from the input source over an edge and its settling, / VDD.
 
-Wall time of this run (extraction + corners in parallel): 84.4 s.
+Wall time of this run (extraction + corners in parallel): 87.5 s.
 
 | corner | ngspice wall time (s) | arcs | grid points per arc | arcs per minute |
 |---|---|---|---|---|
-| tt_025C_1v80 | 78.2 | 16 | 49 | 12.3 |
-| ss_100C_1v60 | 67.6 | 16 | 49 | 14.2 |
-| ff_n40C_1v95 | 82.6 | 16 | 49 | 11.6 |
+| tt_025C_1v80 | 80.0 | 16 | 49 | 12.0 |
+| ss_100C_1v60 | 69.4 | 16 | 49 | 13.8 |
+| ff_n40C_1v95 | 85.8 | 16 | 49 | 11.2 |
 
 ## tt_025C_1v80, at input slew 0.1224745 ns and load 8 fF x drive
 
