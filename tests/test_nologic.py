@@ -59,15 +59,9 @@ def oxide_estimate(name: str) -> float:
     return sum(EPS_OX / toxe(d.model) * d.w * d.l * 1e-12 for d in sub.devices)
 
 
-def _ports(spice: Path, cell: str) -> list[str]:
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", spice.read_text(), re.M | re.I)
-    assert m, f"{spice}: no .subckt {cell}"
-    return m.group(1).split()
-
-
 def _inst(i: int, spice: Path, cell: str, vdd: str, out: str = "nc") -> str:
     net = {"VPWR": vdd, "VPB": vdd, "VGND": "0", "VNB": "0"}
-    return f"x{i} {' '.join(net.get(p, f'{out}') for p in _ports(spice, cell))} {cell}"
+    return f"x{i} {' '.join(net.get(p, f'{out}') for p in ngspice.subckt_ports(spice, cell))} {cell}"
 
 
 @pytest.fixture(scope="module")

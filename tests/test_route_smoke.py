@@ -10,6 +10,7 @@ import pytest
 
 from unro import BUILD
 from unro.block import SMOKE, TAP_CELL, route_smoke
+from unro.lef import size
 from unro.library import cells
 from unro.row import TAP_SPACING
 
@@ -52,11 +53,6 @@ def _def(path: Path) -> dict:
     return {"units": units, "rows": rows, "comps": comps, "nets": nets}
 
 
-def _lef_width(master: str) -> float:
-    m = re.search(r"SIZE ([\d.]+) BY", (TEST_LEF / f"{master}.lef").read_text())
-    return float(m[1])
-
-
 def test_zero_detailed_route_violations(routed):
     assert routed.drc_report.is_file()
     assert routed.violations == 0, f"see {routed.drc_report}"
@@ -84,7 +80,7 @@ def test_every_library_cell_in_block(routed):
 def test_taps_at_spacing(routed):
     d = _def(routed.def_path)
     u = d["units"]
-    tap_w = _lef_width(TAP_CELL)
+    tap_w = size(TAP_CELL, TEST_LEF)[0]
     taps: dict[int, list[float]] = {}
     for master, _, x, y in d["comps"].values():
         if master == TAP_CELL:
