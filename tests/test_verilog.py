@@ -12,7 +12,8 @@ from unro.verilog import OUT, evaluate, write
 
 from conftest import committed
 
-LOGIC = [n for n, c in cells().items() if c.function is not None]
+LOGIC = [n for n, c in cells().items() if c.function is not None and c.kind != "seq"]
+SEQ = [n for n, c in cells().items() if c.kind == "seq"]
 
 
 def test_committed_verilog_equals_regenerated(tmp_path):
@@ -42,6 +43,8 @@ def test_functions_match_registry(tmp_path):
             vals = dict(zip(c.inputs, combo))
             sets = " ".join(f"{n}_{p} = {v};" for p, v in vals.items())
             want = evaluate(c.function, vals)
+            if c.three_state and evaluate(c.three_state, vals):
+                want = "z"
             for o in c.outputs:
                 checks.append(f"    {sets} #5; if ({n}_{o} !== 1'b{want}) begin $display(\"FAIL {n} {vals} {o}=%b\", {n}_{o}); errors = errors + 1; end")
     tb += ["  integer errors = 0;", "  initial begin"] + checks + [
@@ -53,3 +56,37 @@ def test_functions_match_registry(tmp_path):
     out = subprocess.run(["vvp", str(tmp_path / "sim")], capture_output=True, text=True).stdout
     assert f"checked {len(checks)}, errors 0" in out, out
     assert len(checks) >= len(LOGIC)
+
+
+def test_sequential_models(tmp_path):
+    """The flip-flop takes D on a rising CLK only; the latch follows D while G is high, holds it
+    while G is low, and R clears it."""
+    tb = """`timescale 1ns / 1ps
+module tb;
+  reg clk = 0, d = 0, g = 0, r = 0, ld = 0;
+  wire qf, ql;
+  unro12t_tdcff_x1 ff (.CLK(clk), .D(d), .Q(qf));
+  unro12t_rlat_x1 lat (.D(ld), .G(g), .R(r), .Q(ql));
+  integer e = 0;
+  initial begin
+    d = 1; #5 if (qf !== 1'b0) e = e + 1;
+    clk = 1; #5 if (qf !== 1'b1) e = e + 1;
+    d = 0; #5 if (qf !== 1'b1) e = e + 1;
+    clk = 0; #5 if (qf !== 1'b1) e = e + 1;
+    clk = 1; #5 if (qf !== 1'b0) e = e + 1;
+    ld = 1; #5 if (ql !== 1'b0) e = e + 1;
+    g = 1; #5 if (ql !== 1'b1) e = e + 1;
+    g = 0; ld = 0; #5 if (ql !== 1'b1) e = e + 1;
+    r = 1; #5 if (ql !== 1'b0) e = e + 1;
+    r = 0; g = 1; ld = 1; #5 if (ql !== 1'b1) e = e + 1;
+    $display("errors %0d", e); $finish;
+  end
+endmodule
+"""
+    assert set(SEQ) >= {"unro12t_tdcff_x1", "unro12t_rlat_x1"}
+    (tmp_path / "tb.v").write_text(tb)
+    r = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "sim"), str(OUT), str(tmp_path / "tb.v")],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    out = subprocess.run(["vvp", str(tmp_path / "sim")], capture_output=True, text=True).stdout
+    assert "errors 0" in out, out

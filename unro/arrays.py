@@ -59,9 +59,10 @@ def between_taps(cell: str, gds_dir: Path, out_dir: Path) -> tuple[Path, str]:
 
 
 def array(cell: str, gds_dir: Path, out_dir: Path) -> tuple[Path, str]:
-    """3 columns x 2 rows, neighbours mirrored in x, second row mirrored in y, taps at row ends."""
+    """3 columns x 2 rows, neighbours mirrored in x, second row mirrored in y, taps at the row ends
+    and, for wide cells, between them at the stated tap spacing (as the block's tapcell places them)."""
     top = f"ctx_array_{cell}"
-    row = [(TAP, False), (cell, False), (cell, True), (cell, False), (TAP, False)]
+    row = tapped([(cell, False), (cell, True), (cell, False)], gds_dir)
     return compose(top, [row, row], gds_dir, out_dir / f"{top}.gds"), top
 
 

@@ -39,7 +39,7 @@ class Balance:
 
 
 def deck(spice: Path, cell: str, inp: str, out: str, loads: list[float], corner=CORNER,
-         inverting: bool = True) -> str:
+         inverting: bool = True, side: dict[str, bool] | None = None) -> str:
     lib, temp, vdd = corner
     ramp = SLEW / 0.6
     pins = ngspice.subckt_ports(spice, cell)
@@ -47,6 +47,7 @@ def deck(spice: Path, cell: str, inp: str, out: str, loads: list[float], corner=
              f"vdd vdd 0 {vdd}", "vss vss 0 0",
              f"vin a 0 pwl(0 0 100p 0 {100e-12 + ramp:.4e} {vdd} 1.1n {vdd} {1.1e-9 + ramp:.4e} 0)"]
     net = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss", inp: "a"}
+    net.update({p: "vdd" if v else "vss" for p, v in (side or {}).items()})     # other inputs held
     for i, c in enumerate(loads):
         conn = " ".join(net.get(p, f"y{i}" if p == out else f"nc{i}_{p}") for p in pins)
         lines += [f"x{i} {conn} {cell}", f"cl{i} y{i} 0 {c:.4e}"]
@@ -59,10 +60,10 @@ def deck(spice: Path, cell: str, inp: str, out: str, loads: list[float], corner=
 
 
 def measure(gds: Path, cell: str, inp: str, out: str, workdir: Path, loads: list[float] | None = None,
-            inverting: bool = True) -> Balance:
+            inverting: bool = True, side: dict[str, bool] | None = None) -> Balance:
     loads = loads or [c * drive(cell) for c in LOADS_PER_DRIVE]
     spice = magic.extract_pex(gds, cell, workdir)
-    text = ngspice.run(deck(spice, cell, inp, out, loads, inverting=inverting), f"balance_{cell}", workdir)
+    text = ngspice.run(deck(spice, cell, inp, out, loads, inverting=inverting, side=side), f"balance_{cell}", workdir)
     m = ngspice.measures(text)
     try:
         return Balance(cell, loads, [m[f"tplh{i}"] for i in range(len(loads))],

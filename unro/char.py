@@ -137,6 +137,8 @@ def arcs(c: CellDef) -> list[Arc]:
         found: dict[str, tuple] = {}
         for vals in product((False, True), repeat=len(others)):
             side = dict(zip(others, vals))
+            if c.enable and not evaluate(c.enable, {**side, p: False}):
+                continue           # a tri-state output that does not drive in this state
             lo, hi = (evaluate(c.function, {**side, p: b}) for b in (False, True))
             if lo != hi:
                 found.setdefault("positive_unate" if hi else "negative_unate", tuple(side.items()))

@@ -82,11 +82,15 @@ def check_cell(cell: CellDef, gds_dir: Path = GDS, checks_dir: Path = CHECKS) ->
     if cell.has_devices:
         r, models = lvs(cell, gds, work / "lvs")
         res.lvs, res.lvs_match, res.devices = r.final_line, r.match, sorted(models)
-    if cell.kind == "logic" and len(cell.inputs) == 1 and len(cell.outputs) == 1:
+    if cell.kind == "logic" and len(cell.outputs) == 1 and (len(cell.inputs) == 1 or cell.function.startswith("!")):
+        # the first input's arc, other inputs at the side state of its Liberty arc (enabled,
+        # non-controlling; the slowest code of a starved stage)
+        from unro.char import arcs
         res.inverting = cell.function.startswith("!")
+        arc = next(a for a in arcs(cell) if a.pin == cell.inputs[0])
         try:
             b = balance.measure(gds, cell.name, cell.inputs[0], cell.outputs[0], work / "balance",
-                                inverting=res.inverting)
+                                inverting=res.inverting, side=dict(arc.side))
             res.balance = {"loads": b.loads, "tplh": b.tplh, "tphl": b.tphl}
         except (magic.ToolError, ValueError) as e:      # a broken cell may not simulate at all
             res.balance_error = str(e)

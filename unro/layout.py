@@ -12,7 +12,8 @@ from unro.flare import flare
 from unro.geom import Layout
 from unro.library import CellDef
 from unro.place import place
-from unro.stages import stages
+from unro.matrix import place_matrix
+from unro.stages import TopologyError, stages
 
 
 
@@ -27,7 +28,12 @@ def make_layout(cell: CellDef) -> Layout:
     if cell.kind == "decap":
         lay = finish(place_decap(cell.name, decap_of(sub)))
     else:
-        lay = finish(place(cell.name, stages(sub), list(cell.inputs)))
+        try:
+            chain = stages(sub)
+        except TopologyError:      # series stacks: the gate-matrix placer and its router
+            lay = finish(place_matrix(cell.name, sub, list(cell.inputs), list(cell.outputs)))
+        else:
+            lay = finish(place(cell.name, chain, list(cell.inputs)))
     if cell.flared:
         lay.flares = flare(lay)
     return lay

@@ -15,7 +15,7 @@ from unro.library import CellDef
 from unro.row import HEIGHT, SITE_W
 
 SITE = "unro12t"
-CLASS = {"logic": "CORE", "tie": "CORE TIEHIGH", "tap": "CORE WELLTAP",
+CLASS = {"logic": "CORE", "seq": "CORE", "tie": "CORE TIEHIGH", "tap": "CORE WELLTAP",
          "fill": "CORE SPACER", "decap": "CORE SPACER"}     # the kit's fill_N and decap_N are CORE SPACER
 
 

@@ -85,6 +85,12 @@ def _cell(res: CornerResult, name: str, lef_dir: Path) -> list[str]:
         for s, v in leak.items():
             ls += ["    leakage_power () {"] + ([f'      when : "{when_of(s)}";'] if s else []) + \
                   [f"      value : {_n(v)};", "    }"]
+    if c.kind == "seq" and c.clock:
+        ls += ['    ff ("IQ", "IQN") {', f'      clocked_on : "{c.clock}";', f'      next_state : "{c.next_state}";', "    }"]
+    elif c.kind == "seq":
+        ls += ['    latch ("IQ", "IQN") {', f'      enable : "{c.enable}";', f'      data_in : "{c.next_state}";']
+        ls += [f'      clear : "{c.clear}";'] if c.clear else []
+        ls += ["    }"]
     for pg, typ, bias in PG:
         ls += [f"    pg_pin ({pg}) {{", f"      pg_type : {typ};", f"      voltage_name : {pg};"]
         ls += [f"      related_bias_pin : {bias};"] if bias else ["      physical_connection : device_layer;"]
@@ -93,7 +99,8 @@ def _cell(res: CornerResult, name: str, lef_dir: Path) -> list[str]:
         caps = [t.pin_cap for t in my if t.arc.pin == p]
         rise = max((x[0] for x in caps), default=0.0)
         fall = max((x[1] for x in caps), default=0.0)
-        ls += [f"    pin ({p}) {{", "      direction : input;", f"      capacitance : {_n((rise + fall) / 2)};",
+        ls += [f"    pin ({p}) {{", "      direction : input;"] + (["      clock : true;"] if p == c.clock else []) + [
+               f"      capacitance : {_n((rise + fall) / 2)};",
                f"      rise_capacitance : {_n(rise)};", f"      fall_capacitance : {_n(fall)};",
                f"      max_transition : {_n(SLEWS[-1])};",
                "      related_power_pin : VPWR;", "      related_ground_pin : VGND;", "    }"]
@@ -101,6 +108,7 @@ def _cell(res: CornerResult, name: str, lef_dir: Path) -> list[str]:
         ls += [f"    pin ({o}) {{", "      direction : output;"]
         if c.function and len(c.outputs) == 1:
             ls += [f'      function : "{c.function}";']
+            ls += [f'      three_state : "{c.three_state}";'] if c.three_state else []
         ls += ["      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
         out_arcs = [t for t in my if t.arc.out == o]
         if out_arcs:

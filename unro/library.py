@@ -14,13 +14,18 @@ CELLS = ROOT / "cells"
 @dataclass(frozen=True)
 class CellDef:
     name: str
-    kind: str                      # logic | tie | tap | fill | decap
+    kind: str                      # logic | seq | tie | tap | fill | decap
     inputs: tuple[str, ...]
     outputs: tuple[str, ...]
     function: str | None
     description: str
     cdl_dir: Path = CELLS
     base: str | None = None        # for a flared variant: the plain cell whose CDL it shares
+    three_state: str | None = None  # Liberty three_state of the output (high impedance when true)
+    enable: str | None = None      # input states in which the cell drives: the side states of its arcs
+    clock: str | None = None       # sequential: rising-edge clock (flip-flop)
+    next_state: str | None = None  # sequential: the data the state takes
+    clear: str | None = None       # sequential: asynchronous clear, active high
 
     @property
     def flared(self) -> bool:
@@ -54,7 +59,9 @@ def cells(path: Path = CELLS / "library.toml") -> dict[str, CellDef]:
     out = {}
     for n, d in data.items():
         c = CellDef(n, d["kind"], tuple(d.get("inputs", [])), tuple(d.get("outputs", [])),
-                    d.get("function"), d.get("description", ""))
+                    d.get("function"), d.get("description", ""), three_state=d.get("three_state"),
+                    enable=d.get("enable"), clock=d.get("clock"), next_state=d.get("next_state"),
+                    clear=d.get("clear"))
         out[n] = c
         if c.has_devices:
             out[n + FLARED] = replace(c, name=n + FLARED, base=n,

@@ -59,9 +59,20 @@ def module(c: CellDef, delays: dict[tuple[str, str], tuple[float, float]]) -> st
              f"  {', ' if ports else ''}VPWR, VGND, VPB, VNB", "`endif", ");"]
     lines += [f"  output {p};" for p in c.outputs] + [f"  input {p};" for p in c.inputs]
     lines += ["`ifdef USE_POWER_PINS", "  inout VPWR, VGND, VPB, VNB;", "`endif"]
-    if c.function is not None:
+    if c.kind == "seq":
+        (o,) = c.outputs
+        lines.append(f"  reg IQ;\n  initial IQ = 1'b0;\n  assign {o} = IQ;")
+        if c.clock:
+            lines.append(f"  always @(posedge {c.clock}) IQ <= {to_verilog_expr(c.next_state)};")
+        else:
+            clr = f"if ({to_verilog_expr(c.clear)}) IQ = 1'b0; else " if c.clear else ""
+            lines.append(f"  always @* {clr}if ({to_verilog_expr(c.enable)}) IQ = {to_verilog_expr(c.next_state)};")
+    elif c.function is not None:
         for o in c.outputs:
-            lines.append(f"  assign {o} = {to_verilog_expr(c.function)};")
+            f = to_verilog_expr(c.function)
+            if c.three_state:
+                f = f"({to_verilog_expr(c.three_state)}) ? 1'bz : {f}"
+            lines.append(f"  assign {o} = {f};")
     arcs = [(a, b, d) for (a, b), d in sorted(delays.items())]
     if arcs:
         lines.append("  specify")

@@ -68,9 +68,11 @@ def section(res: dict[str, dict[str, float]]) -> str:
 
 
 def write(out: Path = ROOT / "reports" / "codes.md") -> Path:
-    res = run()
-    text = ["# Delay codes and the vernier pair", "",
-            "Code tables of the current-starved stage and the DCO stage come with those cells (not yet in the "
-            "library).", "", section(res)]
+    from unro import codes
+    res, cres = run(), codes.run()
+    bad = codes.check(cres)
+    text = ["# Delay codes and the vernier pair", "", codes.section(cres), section(res)]
     out.write_text("\n".join(text))
+    if bad:
+        raise RuntimeError("code check failed: " + "; ".join(bad))
     return out

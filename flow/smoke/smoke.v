@@ -24,8 +24,40 @@ module smoke (
   output lo0,
   output lo1,
   output lo2,
-  output lo3
+  output lo3,
+  input  start,
+  input  en,
+  input  s0,
+  input  s1,
+  input  s2,
+  input  ce,
+  input  fe,
+  input  sel,
+  input  clk,
+  input  rst,
+  output q0,
+  output q1,
+  output q2
 );
+  // timing cells: a start gate into a starved line, a DCO stage, delay units, a tap mux, samplers
+  wire t_n9_l, t_n0, t_n1, t_n2, t_n3, t_n4, t_n5, t_n6, t_n7, t_n8, t_n9, t_enb, t_d0, t_d1;
+  unro12t_inv_x1 t_inv0 (.A(en), .Y(t_enb));
+  unro12t_nand2_x1 t_u0 (.A(start), .B(t_n9), .Y(t_n0));
+  unro12t_csdly_x1 t_u1 (.A(t_n0), .S0(s0), .S1(s1), .S2(s2), .Y(t_n1));
+  unro12t_dco_x1 t_u2 (.A(t_n1), .CE(ce), .FE(fe), .Y(t_n2));
+  unro12t_dly_x1 t_u3 (.A(t_n2), .EN(en), .ENB(t_enb), .Y(t_n3));
+  unro12t_dly_x2 t_u4 (.A(t_n3), .EN(en), .ENB(t_enb), .Y(t_n4));
+  unro12t_mux2_x1 t_u5 (.A0(t_n1), .A1(t_n4), .S(sel), .Y(t_n5));
+  unro12t_nand2_x1_fl t_u6 (.A(start), .B(t_n5), .Y(t_n6));
+  unro12t_csdly_x1_fl t_u7 (.A(t_n6), .S0(s0), .S1(s1), .S2(s2), .Y(t_n7));
+  unro12t_dco_x1_fl t_u8 (.A(t_n7), .CE(ce), .FE(fe), .Y(t_n8));
+  unro12t_dly_x1_fl t_u9 (.A(t_n8), .EN(en), .ENB(t_enb), .Y(t_d0));
+  unro12t_dly_x2_fl t_u10 (.A(t_d0), .EN(en), .ENB(t_enb), .Y(t_d1));
+  unro12t_mux2_x1_fl t_u11 (.A0(t_n8), .A1(t_d1), .S(sel), .Y(t_n9));
+  unro12t_tdcff_x1 t_ff0 (.CLK(clk), .D(t_n4), .Q(q0));
+  unro12t_tdcff_x1_fl t_ff1 (.CLK(clk), .D(t_n9), .Q(q1));
+  unro12t_rlat_x1 t_l0 (.D(q0), .G(clk), .R(rst), .Q(t_n9_l));
+  unro12t_rlat_x1_fl t_l1 (.D(t_n9_l), .G(clk), .R(rst), .Q(q2));
   wire c0_n0, c0_n1, c0_n2, c0_n3, c0_n4, c0_n5;
   wire c0_n6, c0_n7, c0_n8, c1_n0, c1_n1, c1_n2;
   wire c1_n3, c1_n4, c1_n5, c1_n6, c1_n7, c1_n8;

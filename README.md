@@ -33,11 +33,24 @@ stages in order; `make help` lists them:
 | `tiehi` `tielo` | tie cells |
 | `decap_x4` `decap_x8` `fill_x1` | decaps and fill (CLASS CORE SPACER) |
 | `tap` | well and substrate tap |
+| `nand2_x1` | NAND2, the start gate that closes a DCO ring |
+| `dly_x1` `dly_x2` | delay units: tri-state inverters (EN high and ENB low drive Y = !A) |
+| `csdly_x1` | current-starved delay stage, 3-bit binary code S2..S0 (1, 2, 4 starving fingers plus one always on, on each rail); code 0 slowest |
+| `dco_x1` | DCO stage: FE adds a fine step, CE a coarse one (1 and 3 starving fingers over 2 always on) |
+| `mux2_x1` | 2:1 delay-tap mux, Y = S ? A1 : A0 |
+| `tdcff_x1` | TDC sampling flip-flop, rising CLK (clocked-inverter master/slave) |
+| `rlat_x1` | reset latch: transparent while G is high, R high clears Q |
 
-Every cell with devices also comes flared, `<cell>_fl`: 26 cells in all (14 plain, 12 flared). Not yet in the library (issue
-5): the tri-state delay unit, the current-starved stage, the DCO stage and its NAND2 start gate,
-the tap mux, the TDC flip-flop and the reset latch. The stage placer draws chains of
-complementary stages; those cells need series stacks.
+Every cell with devices also comes flared, `<cell>_fl`: 42 cells in all (22 plain, 20 flared).
+`reports/codes.md` holds the code tables of `csdly_x1` (8 codes) and `dco_x1` (4 CE/FE states) at
+every corner from extracted netlists (a check fails on any reversal, and on a DCO whose FE step is
+not smaller than its CE step; a copy with CE and FE swapped fails it), and the weakest csdly code's
+swing (stated: at least 95 % of VDD at 500 MHz into 10 fF, tt).
+
+Not done yet: the sequential cells are in the Liberty files with their `ff`/`latch` groups, pins
+and leakage, but without timing arcs (clock-to-Q, setup/hold, recovery/removal are not
+characterised); the tri-state cells have their data arcs and `three_state`, not the enable and
+disable arcs.
 
 Characterisation: 7 x 7 NLDM (slews 0.01 to 1.5 ns, 20-80 %; loads 1 to 64 fF per unit of drive),
 delays 50 %-50 %, as the kit's Liberty; Magic extraction with parasitic capacitance (no resistance:
@@ -112,6 +125,17 @@ fixed (a second run flipped tiehi's nfet), so LEF files would not be byte-identi
 builds. It also makes inv_x2 25 % wider (2.30 against 1.84 um). The stand-in draws chains of
 complementary stages: one finger per site, sources strapped to the rails, drains joined in the
 mid-row channel, one poly contact per stage over a source column.
+
+Cells with series stacks (NAND, tri-state, starved, clocked stages) go to a second stand-in,
+`unro/matrix.py`, a gate-matrix placer: the nfets and the pfets are each chained into diffusion
+islands (shared nets share a contact column), the gates are split between the rows and contacted
+in two pad rows in the channel (an n gate and a p gate on one column may carry EN and ENB), and a
+grid router (`unro/route.py`, li1 and met1 with mcon) connects everything else. The router checks
+every shape it adds against the other nets' shapes (li.3, met1.2, mcon.2) and fills its own
+narrow gaps afterwards, so its routes are clean by construction; where it cannot connect a net it
+spreads the islands or reorders the nets and tries again, deterministically, and fails with the
+cell and the net named. Its row keeps the n diffusion lower (top at 0.915 um) to make room for
+the two pad rows, so nfet fingers are at most 0.78 um there.
 
 ### Fill, decap and tie cells
 
