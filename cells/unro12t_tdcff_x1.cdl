@@ -1,5 +1,6 @@
 * unro12t_tdcff_x1: TDC sampling flip-flop, rising CLK. Clocked-inverter (C2MOS) master and slave
-* with clocked feedback; local clock buffers ckb = !CLK, ck = CLK. Widths in um, per finger.
+* with clocked feedback; local clock buffers ckb = !CLK, ck = CLK. Q has an inverter of its own, so
+* its load is outside the slave's loop. Widths in um, per finger.
 .SUBCKT unro12t_tdcff_x1 CLK D Q VGND VNB VPB VPWR
 XMN0 ckb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP0 ckb CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
@@ -19,10 +20,12 @@ XMN7 n2 ck VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN8 s1 m2 n2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP7 p2 ckb VPWR VPB sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
 XMP8 s1 m2 p2 VPB sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
-XMN9 Q s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP9 Q s1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
+XMN9 sq s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP9 sq s1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
 XMN10 n3 ckb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMN11 s1 Q n3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN11 s1 sq n3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP10 p3 ck VPWR VPB sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
-XMP11 s1 Q p3 VPB sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
+XMP11 s1 sq p3 VPB sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
+XMN12 Q s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP12 Q s1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
 .ENDS

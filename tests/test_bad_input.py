@@ -16,6 +16,7 @@ EXPECT = {  # case -> (line, words the message must hold)
     "hvt_pfet": (4, "sky130_fd_pr__pfet_01v8_hvt"),
     "missing_port": (2, "port(s) Y missing"),
     "syntax": (4, "needs 4 nets"),
+    "case_collision": (3, "differs from net Y (line 2) only in case"),
 }
 
 

@@ -8,6 +8,7 @@ import pytest
 
 from unro import ROOT
 from unro.char import CORNERS, LOADS_X1, SLEWS, arcs, drive, evaluate, extract, interp, simulate
+from unro.seqchar import edge_arcs
 from unro.library import CellDef, cells
 from unro.liberty import read_liberty, table
 
@@ -29,8 +30,15 @@ def _cells(lib) -> dict:
 
 
 def _timing(cell) -> dict:
-    """(related pin, output pin, when) -> timing group."""
-    return {(t["related_pin"], p.args[0], t.get("when")): t for p in cell.find("pin") for t in p.find("timing")}
+    """(related pin, output pin, when) -> timing group, of the output pins (delay arcs)."""
+    return {(t["related_pin"], p.args[0], t.get("when")): t for p in cell.find("pin")
+            if p.get("direction") == "output" for t in p.find("timing")}
+
+
+def _constraints(cell) -> dict:
+    """(related pin, input pin, timing_type) -> timing group, of the input pins."""
+    return {(t["related_pin"], p.args[0], t["timing_type"]): t for p in cell.find("pin")
+            if p.get("direction") == "input" for t in p.find("timing")}
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))
@@ -62,6 +70,7 @@ def test_every_cell_in_every_corner(libs):
                 if c.function:
                     assert pins[o]["function"] == c.function, name
             expected = {(a.pin, a.out, a.when) for a in arcs(c)}
+            expected |= {(e.pin, o, None) for e in edge_arcs(c) for o in c.outputs}
             assert set(_timing(have[name])) == expected, f"{corner} {name}: arcs"
             assert float(have[name]["area"]) > 0
 
@@ -70,7 +79,7 @@ def test_tables_monotonic_in_load(libs):
     for corner, lib in libs.items():
         for name, cell in _cells(lib).items():
             for key, t in _timing(cell).items():
-                for kind in TIMING:
+                for kind in (k for k in TIMING if t.find(k)):
                     _, loads, z = table(t.find(kind)[0])
                     assert loads == sorted(loads)
                     for row in z:
@@ -122,10 +131,12 @@ def test_one_arc_per_cell_resimulates_within_10pct(resim, libs):
 def test_committed_liberty_equals_regenerated(built, test_build, tmp_path):
     """Every cell rebuilt from source, extracted and characterised at all corners: the Liberty
     text equals the committed file."""
-    from unro.char import characterise
+    from unro.char import characterise, reuse
     from unro.liberty import liberty_text
-    res = characterise(list(CORNERS), gds_dir=test_build / "gds", workdir=tmp_path / "char",
-                       ext_dir=tmp_path / "ext")
+    # `make` has usually just characterised these very cells: its results are reused when their
+    # fingerprint (every GDS rebuilt here from source, the registry, the bench code) is equal
+    res = reuse(list(CORNERS), test_build / "gds") or characterise(
+        list(CORNERS), gds_dir=test_build / "gds", workdir=tmp_path / "char", ext_dir=tmp_path / "ext")
     for corner, path in LIBS.items():
         assert liberty_text(res[corner], test_build / "lef").encode() == committed(path), \
             f"{path} at HEAD differs from the regenerated Liberty: run make and commit"
@@ -143,3 +154,29 @@ def test_balance_over_whole_load_range(name):
     assert len(pts) == 5 * 7
     bad = [(s, l, round(r, 3)) for s, l, r in pts if not BALANCE[0] <= r <= BALANCE[1]]
     assert not bad, bad
+
+
+def _scalar(g) -> float:
+    v = g["values"]
+    return float((v[0] if isinstance(v, list) else v).strip('"'))
+
+
+def test_sequential_cells_have_clock_to_q_setup_and_hold(libs):
+    """Every sequential cell: its clock (enable) to Q arc and, on its data pin, setup and hold
+    against that edge, both data edges; the aperture setup + hold is positive (a real window)."""
+    seq = [n for n, c in cells().items() if c.kind == "seq"]
+    assert seq
+    for corner, lib in libs.items():
+        have = _cells(lib)
+        for name in seq:
+            c = cells()[name]
+            clock = c.clock or c.enable
+            edge = "rising" if c.clock else "falling"
+            assert (clock, c.outputs[0], None) in _timing(have[name]), (corner, name)
+            cons = _constraints(have[name])
+            vals = {}
+            for test in ("setup", "hold"):
+                t = cons[(clock, c.next_state, f"{test}_{edge}")]
+                vals[test] = [_scalar(t.find(k)[0]) for k in ("rise_constraint", "fall_constraint")]
+            assert max(vals["setup"]) + max(vals["hold"]) > 0, (corner, name, vals)
+            assert float(next(p for p in have[name].find("pin") if p.args[0] == clock)["capacitance"]) > 0

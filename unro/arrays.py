@@ -80,10 +80,33 @@ def tapped(row: list[tuple[str, bool]], gds_dir: Path) -> list[tuple[str, bool]]
     return out + [(TAP, False)]
 
 
+#: taps in adjacent rows share x or keep this far apart (um): the tap cell carries no select
+#: implant of the neighbours' kind at the shared rail, so two taps diagonally across a rail would
+#: leave the neighbours' implants meeting corner to corner (psdm/nsdm .1/.2). OpenROAD's tapcell
+#: staggers adjacent rows by half the tap spacing, far more than this.
+TAP_STAGGER_MIN = 0.92 + 0.38
+
+
+def _tap_xs(row: list[tuple[str, bool]], gds_dir: Path) -> list[float]:
+    xs, x = [], 0.0
+    for name, _ in row:
+        if name == TAP:
+            xs.append(x)
+        x = round(x + _width(next(c for c in gdstk.read_gds(gds_dir / f"{name}.gds").cells if c.name == name)), 3)
+    return xs
+
+
 def library_row(cells: list[str], gds_dir: Path, out_dir: Path) -> tuple[Path, str]:
     """Every cell abutting every other kind once: two rows of the whole library, the second
-    mirrored in y and reversed, so different cells meet on both sides and across the rail."""
+    mirrored in y and reversed, so different cells meet on both sides and across the rail. The
+    second row starts with as many one-site fills as keep its taps TAP_STAGGER_MIN from the
+    first row's (the placement rule the block's tapcell honours)."""
     top = "ctx_library"
     row = tapped([(c, False) for c in cells], gds_dir)
-    back = tapped([(c, True) for c in reversed(cells)], gds_dir)
+    ones = _tap_xs(row, gds_dir)
+    for pad in range(0, 40):
+        back = [("unro12t_fill_x1", False)] * pad + tapped([(c, True) for c in reversed(cells)], gds_dir)
+        if all(abs(a - b) < 1e-6 or abs(a - b) >= TAP_STAGGER_MIN - 1e-6
+               for a in _tap_xs(back, gds_dir) for b in ones):
+            break
     return compose(top, [row, back], gds_dir, out_dir / f"{top}.gds"), top

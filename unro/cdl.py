@@ -115,6 +115,14 @@ def read(path: Path, expect_ports: list[str] | None = None) -> Subckt:
     missing = [p for p in list(expect_ports or []) + list(POWER) if p not in sub.ports]
     if missing:
         raise CdlError(f"{path}:{sub.line}: cell {sub.name}: port(s) {', '.join(missing)} missing from .SUBCKT line")
+    # SPICE (and so netgen and ngspice) does not tell case apart: q and Q would be one net
+    seen: dict[str, tuple[str, int]] = {p.lower(): (p, sub.line) for p in sub.ports}
+    for d in sub.devices:
+        for n in (d.drain, d.gate, d.source, d.bulk):
+            first = seen.setdefault(n.lower(), (n, d.line))
+            if first[0] != n:
+                raise CdlError(f"{path}:{d.line}: cell {sub.name}: net {n} differs from net {first[0]} "
+                               f"(line {first[1]}) only in case; SPICE reads them as one net")
     _check_bulks(sub)
     return sub
 

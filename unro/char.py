@@ -119,8 +119,9 @@ class Arc:
     pin: str
     out: str
     side: tuple[tuple[str, bool], ...]
-    sense: str                      # positive_unate | negative_unate
+    sense: str                      # positive_unate | negative_unate | non_unate
     when: str | None                # Liberty condition when the pin is binate, else None
+    timing_type: str = "combinational"   # or rising_edge, clear (unro.seqchar)
 
 
 def arcs(c: CellDef) -> list[Arc]:
@@ -129,6 +130,9 @@ def arcs(c: CellDef) -> list[Arc]:
     A unate input gets one arc (the first sensitising side state in binary order, i.e. side inputs
     at non-controlling values); a binate one (mux select, xor) one conditional arc per sense.
     """
+    if c.kind == "seq" and not c.clock:      # a latch while open: data to output, like a buffer
+        side = ((c.enable, True),) + (((c.clear, False),) if c.clear else ())
+        return [Arc(c.name, c.next_state, o, side, "positive_unate", None) for o in c.outputs]
     if c.kind != "logic" or not c.function:
         return []
     out = []
@@ -162,9 +166,10 @@ def _inst(name: str, pins: list[str], cell: str, net: dict[str, str]) -> str:
     return f"{name} {' '.join(net.get(p, f'{name}_{p}') for p in pins)} {cell}"
 
 
-def window(corner: str, slew: float, cmax_x1: float) -> float:
-    """ns from an input edge to the next: the full ramp plus generous settling of the largest load."""
-    return slew / 0.6 + 0.3 + 6 * R_X1[CORNERS[corner][0]] * cmax_x1
+def window(corner: str, slew: float, cmax_x1: float, settle: float = 1.0) -> float:
+    """ns from an input edge to the next: the full ramp plus generous settling of the largest load
+    (the settling ``settle`` times longer for cells the registry marks as slow, e.g. a starved stage)."""
+    return slew / 0.6 + settle * (0.3 + 6 * R_X1[CORNERS[corner][0]] * cmax_x1)
 
 
 def edge(corner: str, c_x1: float) -> float:
@@ -173,7 +178,7 @@ def edge(corner: str, c_x1: float) -> float:
 
 
 def deck(corner: str, arc_list: list[Arc], netlists: dict[str, Path], leak: list[tuple[str, tuple]],
-         grid: list[tuple[float, float]]) -> str:
+         grid: list[tuple[float, float]], settle: float = 1.0) -> str:
     """The whole corner in one deck. `grid` = [(slew ns, load per unit drive pF)], measured in order.
 
     Leakage is read from operating points of the arc copies themselves (inputs set by `alter`),
@@ -214,18 +219,20 @@ def deck(corner: str, arc_list: list[Arc], netlists: dict[str, Path], leak: list
                     continue
                 val = {q: bool(m >> b & 1) for b, (q, _) in enumerate(a.side)} | {a.pin: bool(rv)}
                 ls += [f"alter vs{k}_{q} = {vdd * v}" for q, v in val.items() if q != a.pin]
-                live.append((k, index[(cell, tuple((q, val[q]) for q in cells()[cell].inputs))]))
+                key = (cell, tuple((q, val[q]) for q in cells()[cell].inputs))
+                if key in index:      # (a sequential cell's leakage comes from unro.seqchar)
+                    live.append((k, index[key]))
             ls += ["op"]
             for k, j in live:
                 ls += [f"let lk = i(vdd{k})", f"echo @@LEAK {j} $&lk"]
     ls += [f"alter vs{k}_{q} = {vdd * v}" for k, a in enumerate(arc_list) for q, v in a.side]
     for i, (s, c) in enumerate(grid):
-        ls += _point(corner, arc_list, i, s, c, vdd)
+        ls += _point(corner, arc_list, i, s, c, vdd, settle)
     return "\n".join(ls + [".endc", ".end"]) + "\n"
 
 
-def _point(corner, arc_list, i, slew, c_x1, vdd) -> list[str]:
-    r, h = slew / 0.6, window(corner, slew, c_x1)
+def _point(corner, arc_list, i, slew, c_x1, vdd, settle=1.0) -> list[str]:
+    r, h = slew / 0.6, window(corner, slew, c_x1, settle)
     t1, t2, t3 = T0, T0 + h, T0 + 2 * h
     tstep = min(r / STEP_RAMP, edge(corner, c_x1) / STEP_EDGE)
     ls = [f"alter @vr[pwl] = [ 0 0 {t1}n 0 {t1 + r}n {vdd} {t2}n {vdd} {t2 + r}n 0 ]"]
@@ -337,9 +344,11 @@ class CornerResult:
     arcs: list[ArcTables]
     leakage: dict                      # (cell, state) -> nW
     cells: list[str]
+    constraints: dict = field(default_factory=dict)   # cell -> {"setup"|"hold": {1|0: ns}} (seqchar)
 
     def to_json(self) -> str:
         return json.dumps({"corner": self.corner, "seconds": self.seconds, "cells": self.cells,
+                           "constraints": self.constraints,
                            "arcs": [asdict(a) for a in self.arcs],
                            "leakage": [[c, [list(x) for x in s], v] for (c, s), v in self.leakage.items()]},
                           indent=1)
@@ -351,10 +360,12 @@ class CornerResult:
         for a in d["arcs"]:
             arc = a["arc"]
             arc = Arc(arc["cell"], arc["pin"], arc["out"], tuple(tuple(x) for x in arc["side"]),
-                      arc["sense"], arc["when"])
+                      arc["sense"], arc["when"], arc.get("timing_type", "combinational"))
             arcs_.append(ArcTables(arc, a["slews"], a["loads"], a["tables"], tuple(a["pin_cap"])))
         leak = {(c, tuple(tuple(x) for x in s)): v for c, s, v in d["leakage"]}
-        return cls(d["corner"], d["seconds"], arcs_, leak, d["cells"])
+        cons = {c: {k: (d2 if k == "cap" else {int(v): x for v, x in d2.items()}) for k, d2 in t.items()}
+                for c, t in d.get("constraints", {}).items()}
+        return cls(d["corner"], d["seconds"], arcs_, leak, d["cells"], cons)
 
 
 # --- running -------------------------------------------------------------------------------------
@@ -366,36 +377,124 @@ def extract(names: list[str], gds_dir: Path, ext_dir: Path) -> dict[str, Path]:
         return dict(zip(with_dev, paths))
 
 
+BUDGET = 60    # device copies per transient deck (devices x arcs): a deck's cost grows with it
+
+
+def groups(names: list[str]) -> dict[str, list[str]]:
+    """The cells of one corner split into decks that run as parallel ngspice processes.
+
+    The split is fixed by the registry and the CDLs, never by the machine: a copy's numbers depend
+    a little on the other copies that share its transient's time steps, and the Liberty files must
+    come out the same everywhere. "static": cells without delay arcs (leakage only, no
+    transient); "slow<k>": cells marked settle > 1 (longer windows); "deck<k>": the rest in
+    registry order, BUDGET device copies a deck."""
+    from unro.cdl import read
+    out: dict[str, list[str]] = {}
+    fill = {"slow": 0, "deck": 0}
+    count = {"slow": 0, "deck": 0}
+    for n in names:
+        c = cells()[n]
+        a = len(arcs(c))
+        if not a:
+            out.setdefault("static", []).append(n)
+            continue
+        kind = "slow" if c.settle > 1 else "deck"
+        cost = a * len(read(c.cdl).devices)
+        if fill[kind] and fill[kind] + cost > BUDGET:
+            count[kind] += 1
+            fill[kind] = 0
+        fill[kind] += cost
+        out.setdefault(f"{kind}{count[kind]}", []).append(n)
+    return out
+
+
 def simulate(corner: str, names: list[str], netlists: dict[str, Path], workdir: Path,
-             grid: list[tuple[float, float]]) -> tuple[list[Arc], list, dict, float]:
+             grid: list[tuple[float, float]], tag: str = "") -> tuple[list[Arc], list, dict, float]:
     """One ngspice process for all arcs of `names` at the (slew ns, load pF per drive) `grid`:
     (arcs, points per arc, leakage, seconds)."""
     defs = [cells()[n] for n in names]
+    settle = max([c.settle for c in defs] + [1.0])
     arc_list = [a for c in defs for a in arcs(c)]
-    leak = [(c.name, s) for c in defs if c.has_devices for s in leak_states(c)]
+    # sequential cells: leakage in unro.seqchar, after a clock pulse has stored a known state (an
+    # idle latch copy at its metastable operating point would also slow every transient here)
+    leak = [(c.name, s) for c in defs if c.has_devices and c.kind != "seq" for s in leak_states(c)]
     t0 = time.monotonic()
-    text = ngspice.run(deck(corner, arc_list, netlists, leak, grid), f"char_{corner}", Path(workdir) / corner)
+    text = ngspice.run(deck(corner, arc_list, netlists, leak, grid, settle), f"char_{corner}{tag}",
+                       Path(workdir) / corner)
     seconds = time.monotonic() - t0
     return arc_list, points(text, arc_list, grid, corner), leakage(text, leak, corner), seconds
 
 
 def run_corner(corner: str, names: list[str], netlists: dict[str, Path], workdir: Path) -> CornerResult:
-    """The full 7 x 7 grid of one corner, in one ngspice process."""
+    """The full 7 x 7 grid of one corner, in one ngspice process; the sequential cells' edge
+    arcs, constraints and leakage (unro.seqchar) alongside, in a few small processes."""
+    from unro import seqchar
     grid = [(s, c) for s in SLEWS for c in LOADS_X1]
-    arc_list, pts, leak, seconds = simulate(corner, names, netlists, workdir, grid)
-    return CornerResult(corner, seconds, tables(arc_list, pts, grid), leak, names)
+    seq = [n for n in names if cells()[n].kind == "seq"]
+    parts = groups(names)
+    with ThreadPoolExecutor(len(parts) + 1) as ex:
+        later = ex.submit(seqchar.run_corner, corner, seq, netlists, workdir)
+        runs = list(ex.map(lambda kv: simulate(corner, kv[1], netlists, workdir,
+                                               [] if kv[0] == "static" else grid, f"_{kv[0]}"), parts.items()))
+        s_arcs, s_cons, s_leak = later.result()
+    # arcs and leakage back in registry order, whatever deck they ran in
+    order = {n: k for k, n in enumerate(names)}
+    got = sorted(((a, p) for arc_list, pts, _, _ in runs for a, p in zip(arc_list, pts)),
+                 key=lambda ap: order[ap[0].cell])
+    leak = {}
+    for _, _, lk, _ in runs:
+        leak |= lk
+    leak |= s_leak
+    leak = dict(sorted(leak.items(), key=lambda kv: order[kv[0][0]]))
+    seconds = max(r[3] for r in runs)
+    arc_list, pts = [a for a, _ in got], [p for _, p in got]
+    return CornerResult(corner, seconds, tables(arc_list, pts, grid) + s_arcs, leak, names, s_cons)
+
+
+def fingerprint(names: list[str], gds_dir: Path) -> str:
+    """What a characterisation result depends on: the GDS of every cell, the registry, and the
+    benches' code. Equal fingerprints give equal results (extraction and ngspice runs are
+    deterministic here), so a result can be reused instead of rerun."""
+    import hashlib
+    h = hashlib.sha256()
+    for f in [ROOT / "cells" / "library.toml", Path(__file__), Path(__file__).with_name("seqchar.py"),
+              Path(__file__).parent / "tools" / "ngspice.py", Path(__file__).parent / "tools" / "magic.py"]:
+        h.update(f.read_bytes())
+    for n in names:
+        g = Path(gds_dir) / f"{n}.gds"
+        h.update(n.encode() + (g.read_bytes() if g.is_file() else b"-"))
+    return h.hexdigest()
 
 
 def characterise(corners: list[str], names: list[str] | None = None, gds_dir: Path = BUILD / "gds",
                  workdir: Path = BUILD / "char", ext_dir: Path = BUILD / "ext") -> dict[str, CornerResult]:
-    """Extract once, then the corners as parallel ngspice processes; results also saved as JSON."""
+    """Extract once, then the corners as parallel ngspice processes; results also saved as JSON
+    (with the fingerprint of their inputs, in result.fingerprint)."""
     names = names or list(cells())
     netlists = extract(names, Path(gds_dir), Path(ext_dir))
     with ThreadPoolExecutor(len(corners)) as ex:
         res = dict(zip(corners, ex.map(lambda c: run_corner(c, names, netlists, Path(workdir)), corners)))
+    fp = fingerprint(names, Path(gds_dir))
     for c, r in res.items():
         (Path(workdir) / c / "result.json").write_text(r.to_json())
+        (Path(workdir) / c / "result.fingerprint").write_text(fp + "\n")
     return res
+
+
+def reuse(corners: list[str], gds_dir: Path, workdir: Path = BUILD / "char") -> dict[str, CornerResult] | None:
+    """The saved results of every corner, if each was made from inputs with the fingerprint of
+    ``gds_dir`` and the current code; else None."""
+    names = list(cells())
+    fp = fingerprint(names, Path(gds_dir))
+    out = {}
+    for c in corners:
+        d = Path(workdir) / c
+        if not (d / "result.fingerprint").is_file() or (d / "result.fingerprint").read_text().strip() != fp:
+            return None
+        out[c] = CornerResult.from_json((d / "result.json").read_text())
+        if out[c].cells != names:
+            return None
+    return out
 
 
 def main(argv=None) -> int:

@@ -95,15 +95,26 @@ def _cell(res: CornerResult, name: str, lef_dir: Path) -> list[str]:
         ls += [f"    pg_pin ({pg}) {{", f"      pg_type : {typ};", f"      voltage_name : {pg};"]
         ls += [f"      related_bias_pin : {bias};"] if bias else ["      physical_connection : device_layer;"]
         ls += ["    }"]
+    cons = res.constraints.get(name, {})
     for p in c.inputs:
-        caps = [t.pin_cap for t in my if t.arc.pin == p]
+        caps = [t.pin_cap for t in my if t.arc.pin == p and t.arc.timing_type == "combinational"]
+        if not caps and p in cons.get("cap", {}):
+            caps = [(cons["cap"][p], cons["cap"][p])]
         rise = max((x[0] for x in caps), default=0.0)
         fall = max((x[1] for x in caps), default=0.0)
         ls += [f"    pin ({p}) {{", "      direction : input;"] + (["      clock : true;"] if p == c.clock else []) + [
                f"      capacitance : {_n((rise + fall) / 2)};",
                f"      rise_capacitance : {_n(rise)};", f"      fall_capacitance : {_n(fall)};",
                f"      max_transition : {_n(SLEWS[-1])};",
-               "      related_power_pin : VPWR;", "      related_ground_pin : VGND;", "    }"]
+               "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
+        if c.kind == "seq" and p == c.next_state and "setup" in cons:
+            edge = "rising" if c.clock else "falling"
+            for test in ("setup", "hold"):
+                ls += ["      timing () {", f'        related_pin : "{c.clock or c.enable}";',
+                       f"        timing_type : {test}_{edge};",
+                       f'        rise_constraint (scalar) {{ values ("{_n(cons[test][1])}"); }}',
+                       f'        fall_constraint (scalar) {{ values ("{_n(cons[test][0])}"); }}', "      }"]
+        ls += ["    }"]
     for o in c.outputs:
         ls += [f"    pin ({o}) {{", "      direction : output;"]
         if c.function and len(c.outputs) == 1:
@@ -116,13 +127,16 @@ def _cell(res: CornerResult, name: str, lef_dir: Path) -> list[str]:
         for t in out_arcs:
             cond = [f'        when : "{t.arc.when}";', f'        sdf_cond : "{t.arc.when}";'] if t.arc.when else []
             ls += ["      timing () {", f'        related_pin : "{t.arc.pin}";',
-                   f"        timing_sense : {t.arc.sense};", "        timing_type : combinational;"] + cond
+                   f"        timing_sense : {t.arc.sense};", f"        timing_type : {t.arc.timing_type};"] + cond
             for k in TIMING:
-                ls += _table(k, "del_1_7_7", t, "        ")
-            ls += ["      }", "      internal_power () {", f'        related_pin : "{t.arc.pin}";'] + cond[:1]
-            for k in ("rise_power", "fall_power"):
-                ls += _table(k, "power_outputs_1", t, "        ")
+                if k in t.tables:
+                    ls += _table(k, "del_1_7_7", t, "        ")
             ls += ["      }"]
+            if "rise_power" in t.tables:
+                ls += ["      internal_power () {", f'        related_pin : "{t.arc.pin}";'] + cond[:1]
+                for k in ("rise_power", "fall_power"):
+                    ls += _table(k, "power_outputs_1", t, "        ")
+                ls += ["      }"]
         ls += ["    }"]
     return ls + ["  }"]
 
@@ -201,6 +215,24 @@ def write_report(results: dict[str, CornerResult], path: Path, wall: float | Non
             load, sl, d = fo4(tt, inv)
             ls += ["", f"FO4 of {inv} at tt: load {1e3 * load:.2f} fF, self-consistent input slew "
                        f"{1e3 * sl:.1f} ps, mean delay {1e3 * d:.1f} ps."]
+    seq = [(c, n, r.constraints[n]) for c, r in results.items() for n in r.cells if "setup" in r.constraints.get(n, {})]
+    if seq:
+        from unro.seqchar import PUSHOUT, SETUP_LOAD, SETUP_SLEW
+        ls += ["", "## Sequential cells: clock to output, setup, hold and the metastability window", "",
+               f"Clock (or enable) and data slew {_n(SETUP_SLEW)} ns, load {_n(SETUP_LOAD * 1e3)} fF. Setup and hold: the "
+               f"smallest data offset at which the cell stores the new value (setup) or keeps the old one (hold) with "
+               f"its delay at most {PUSHOUT:g} x the settled one, 5 ps resolution; flip-flop against the rising CLK, "
+               "latch against the falling G. The metastability window is the aperture around the edge inside which "
+               "a data change is not stored cleanly: the larger setup plus the larger hold. A negative hold means "
+               "the data may change that long before the edge. Recovery/removal of the latch's R are not measured.", "",
+               "| corner | cell | to Q rise/fall (ps) | setup rise/fall (ps) | hold rise/fall (ps) | window (ps) |",
+               "|---|---|---|---|---|---|"]
+        for c, n, k in seq:
+            t = next(x for x in results[c].arcs if x.arc.cell == n and x.arc.timing_type == "rising_edge")
+            w = max(k["setup"].values()) + max(k["hold"].values())
+            ls += [f"| {c} | {n} | {1e3 * t.tables['cell_rise'][MID][MID]:.0f}/{1e3 * t.tables['cell_fall'][MID][MID]:.0f} | "
+                   f"{1e3 * k['setup'][1]:.1f}/{1e3 * k['setup'][0]:.1f} | {1e3 * k['hold'][1]:.1f}/{1e3 * k['hold'][0]:.1f} | "
+                   f"{1e3 * w:.1f} |"]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(ls) + "\n")
     return path

@@ -26,6 +26,7 @@ class CellDef:
     clock: str | None = None       # sequential: rising-edge clock (flip-flop)
     next_state: str | None = None  # sequential: the data the state takes
     clear: str | None = None       # sequential: asynchronous clear, active high
+    settle: float = 1.0            # characterisation windows this many times longer (slow cells)
 
     @property
     def flared(self) -> bool:
@@ -61,7 +62,7 @@ def cells(path: Path = CELLS / "library.toml") -> dict[str, CellDef]:
         c = CellDef(n, d["kind"], tuple(d.get("inputs", [])), tuple(d.get("outputs", [])),
                     d.get("function"), d.get("description", ""), three_state=d.get("three_state"),
                     enable=d.get("enable"), clock=d.get("clock"), next_state=d.get("next_state"),
-                    clear=d.get("clear"))
+                    clear=d.get("clear"), settle=float(d.get("settle", 1.0)))
         out[n] = c
         if c.has_devices:
             out[n + FLARED] = replace(c, name=n + FLARED, base=n,

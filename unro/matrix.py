@@ -130,6 +130,22 @@ def _pad_site(cols, xs, run, rail, pad_y, net, row_poly, where):
     raise PlaceError(f"{where}: gate {net}: no room for its poly contact (poly.2)")
 
 
+def _align(islands: list[list[Col]], ng: dict, gap: int) -> list[list[Col]]:
+    """Order (and turn) the p islands so their gates sit over the n gates of the same nets: sort
+    by the mean x of those n gates, then turn each island the way that matches better, then keep
+    the whole row or its mirror image, whichever matches better."""
+    def key(cols):
+        xs = [x for c in cols if c.kind == "g" for x in ng.get(c.net, [])]
+        return sum(xs) / len(xs) if xs else 1e9
+    order = sorted(islands, key=key)
+    for k in range(len(order)):
+        turned = order[:k] + [order[k][::-1]] + order[k + 1:]
+        if _mismatch(ng, _gate_x(turned, _xs(turned, X0, gap))) < _mismatch(ng, _gate_x(order, _xs(order, X0, gap))):
+            order = turned
+    cands = [islands, [c[::-1] for c in islands[::-1]], order]
+    return min(cands, key=lambda isl: _mismatch(ng, _gate_x(isl, _xs(isl, X0, gap))))
+
+
 def _mismatch(a: dict, b: dict) -> float:
     return sum(min(abs(x - y) for y in b[n]) for n in a for x in a[n] if n in b)
 
@@ -191,9 +207,8 @@ def _build(name: str, sub: Subckt, inputs: list[str], outputs: list[str], gap: i
                 raise PlaceError(f"{where}: device {d.name} l={d.l} differs from poly.1a={r.poly_w}")
         islands = chain(devs, RAILS[is_n], fingers_first)
         if not is_n and True in rows:      # the p row in the order that puts gates over their n twins
-            flipped = [cols[::-1] for cols in islands[::-1]]
             ng = _gate_x(*rows[True])
-            islands = min((islands, flipped), key=lambda isl: _mismatch(ng, _gate_x(isl, _xs(isl, X0, gap))))
+            islands = _align(islands, ng, gap)
         rows[is_n] = (islands, _xs(islands, X0, gap))
         widths.append(rows[is_n][1][-1][-1])
     width = snap(math.ceil((max(widths) + SITE_W) / SITE_W - 1e-9) * SITE_W + SITE_W)

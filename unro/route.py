@@ -22,7 +22,11 @@ from unro.row import HEIGHT, rules, snap
 
 DX, DY = 0.23, 0.17
 LI, M1 = 0, 1
-VIA_COST, WIRE_COST, LI_COST, BEND_COST = 4, 1, 2, 1   # li1 is resistive: met1 for long runs
+VIA_COST, BEND_COST = 4, 1
+#: cost of one grid step per layer, (across, along) its preferred direction: li1 runs vertically
+#: (it is resistive and the contact strips are vertical), met1 horizontally
+STEP = {0: (4, 1), 1: (1, 3)}
+MAX_RIPS = 30        # rip-up-and-reroute rounds per attempt before the net is reported unroutable
 
 
 class RouteError(Exception):
@@ -74,10 +78,23 @@ class Grid:
         return centred(x, y, r.mcon, r.mcon), centred(x, y, 2 * self.pad[0], 2 * self.pad[1])
 
     # legality ------------------------------------------------------------------------------
-    def add(self, layer: int, net: str, b: Box) -> None:
-        self.shapes[layer].append((net, b))
+    def add(self, layer: int, net: str, b: Box) -> tuple[str, Box]:
+        entry = (net, b)
+        self.shapes[layer].append(entry)
         for key in self._keys(b, 0.0):
-            self.buckets.setdefault((layer, key), []).append((net, b))
+            self.buckets.setdefault((layer, key), []).append(entry)
+        return entry
+
+    def remove(self, entries: set[int]) -> None:
+        """Drop shapes (by identity of their entries) and rebuild the buckets."""
+        for layer in self.shapes:
+            self.shapes[layer] = [e for e in self.shapes[layer] if id(e) not in entries]
+        self.mcons = [e for e in self.mcons if id(e) not in entries]
+        self.buckets = {}
+        for layer, lst in self.shapes.items():
+            for e in lst:
+                for key in self._keys(e[1], 0.0):
+                    self.buckets.setdefault((layer, key), []).append(e)
 
     @staticmethod
     def _keys(b: Box, grow: float):
@@ -160,35 +177,60 @@ def route(lay: Layout, grid: Grid, terminals: list[Terminal], order: str = "few"
     else:
         sign = 1 if order == "few" else -1
         nets = sorted(by_net, key=lambda n: (sign * len(by_net[n]), n))
-    for net in nets:
-        terms = by_net[net]
-        groups, merged = [], {}
-        for t in terms:
-            g = _access(grid, net, t)
-            if not g and not t.group:
-                raise RouteError(f"{grid.name}: net {net}: no legal access to its terminal at {t.shape}")
-            if t.group:
-                if t.group not in merged:
-                    merged[t.group] = []
-                    groups.append(merged[t.group])
-                merged[t.group].extend(g)
-            else:
-                groups.append(g)
-        tree = set(groups[0])
-        rest = [set(g) for g in groups[1:]]
-        while rest:
-            path = find(grid, net, tree, set().union(*rest))
-            if path is None:
-                raise RouteError(f"{grid.name}: net {net}: cannot connect {len(rest)} terminal(s); "
-                                 "no free li1/met1 path (li.3, met1.2, mcon.2)")
-            _draw(lay, grid, net, path)
-            tree |= set(path)
-            hit = [g for g in rest if g & set(path)]
-            for g in hit:
-                tree |= g
-                rest.remove(g)
-        done[net] = tree
+    journals: dict[str, list] = {}
+    queue, rips = list(nets), 0
+    while queue:
+        net = queue.pop(0)
+        journal: list = []
+        try:
+            done[net] = _route_net(lay, grid, net, by_net[net], journal)
+            journals[net] = journal
+        except RouteError:
+            _unroute(lay, grid, journal)
+            # rip up the nets routed through this net's region, route it first, then them again
+            x0 = min(t.shape[0] for t in by_net[net]) - 0.5
+            x1 = max(t.shape[2] for t in by_net[net]) + 0.5
+            victims = [n for n, jl in journals.items()
+                       if any(isinstance(e, tuple) and len(e) == 2 and isinstance(e[1], tuple)
+                              and e[1][0] < x1 and e[1][2] > x0 for e in jl)]
+            if rips >= MAX_RIPS or not victims:
+                raise
+            rips += 1
+            for v in victims:
+                _unroute(lay, grid, journals.pop(v))
+                done.pop(v)
+            queue = [net] + sorted(victims, key=nets.index) + queue
     return done
+
+
+def _route_net(lay: Layout, grid: Grid, net: str, terms: list[Terminal], journal: list) -> set:
+    """Grow the net's tree from its first terminal group to all the others."""
+    groups, merged = [], {}
+    for t in terms:
+        g = _access(grid, net, t)
+        if not g and not t.group:
+            raise RouteError(f"{grid.name}: net {net}: no legal access to its terminal at {t.shape}")
+        if t.group:
+            if t.group not in merged:
+                merged[t.group] = []
+                groups.append(merged[t.group])
+            merged[t.group].extend(g)
+        else:
+            groups.append(g)
+    tree = set(groups[0])
+    rest = [set(g) for g in groups[1:]]
+    while rest:
+        path = find(grid, net, tree, set().union(*rest))
+        if path is None:
+            raise RouteError(f"{grid.name}: net {net}: cannot connect {len(rest)} terminal(s); "
+                             "no free li1/met1 path (li.3, met1.2, mcon.2)")
+        _draw(lay, grid, net, path, journal)
+        tree |= set(path)
+        hit = [g for g in rest if g & set(path)]
+        for g in hit:
+            tree |= g
+            rest.remove(g)
+    return tree
 
 
 def _access(grid: Grid, net: str, t: Terminal) -> list[tuple[int, int, int]]:
@@ -236,8 +278,9 @@ def _search(grid: Grid, net: str, src: set, dst: set, banned: frozenset = frozen
                 path.append(prev[path[-1]])
             return [p[0] for p in path[::-1]]
         layer, i, j = n
-        step = LI_COST if layer == LI else WIRE_COST
-        nbrs = [((layer, i + di, j + dj), (di, dj), step) for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1))]
+        # preferred directions, as in any two-layer router: li1 vertical, met1 horizontal
+        nbrs = [((layer, i + di, j + dj), (di, dj), STEP[layer][di == 0])
+                for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1))]
         if via(i, j):
             nbrs.append(((1 - layer, i, j), (0, 0), VIA_COST))
         for m, dirn, c in nbrs:
@@ -281,26 +324,37 @@ def find(grid: Grid, net: str, src: set, dst: set) -> list | None:
     return None
 
 
-def _draw(lay: Layout, grid: Grid, net: str, path: list) -> None:
+def _draw(lay: Layout, grid: Grid, net: str, path: list, journal: list | None = None) -> None:
+    """Draw a path into the layout and the grid; ``journal`` collects what was added (rip-up)."""
+    journal = [] if journal is None else journal
+
+    def put(layer_l, glayer, b):
+        lay.add(layer_l, b)
+        journal.append(lay.rects[-1])
+        if glayer is not None:
+            journal.append(grid.add(glayer, net, b))
+
     for a, b in zip(path, path[1:]):
         if a[0] != b[0]:                 # a via
             cut, pad = grid.via_boxes(a[1], a[2])
-            lay.add(Ly.MCON, cut)
-            lay.add(Ly.MET1, pad)
-            lay.add(Ly.LI1, grid.node_box(LI, a[1], a[2]))
-            grid.mcons.append((net, cut))
-            grid.add(M1, net, pad)
-            grid.add(LI, net, grid.node_box(LI, a[1], a[2]))
+            put(Ly.MCON, None, cut)
+            entry = (net, cut)
+            grid.mcons.append(entry)
+            journal.append(entry)
+            put(Ly.MET1, M1, pad)
+            put(Ly.LI1, LI, grid.node_box(LI, a[1], a[2]))
             continue
         layer = a[0]
-        seg = grid.seg(layer, (a[1], a[2]), (b[1], b[2]))
-        lay.add(Ly.LI1 if layer == LI else Ly.MET1, seg)
-        grid.add(layer, net, seg)
+        put(Ly.LI1 if layer == LI else Ly.MET1, layer, grid.seg(layer, (a[1], a[2]), (b[1], b[2])))
     if len(path) == 1:
         layer, i, j = path[0]
-        b = grid.node_box(layer, i, j)
-        lay.add(Ly.LI1 if layer == LI else Ly.MET1, b)
-        grid.add(layer, net, b)
+        put(Ly.LI1 if layer == LI else Ly.MET1, layer, grid.node_box(layer, i, j))
+
+
+def _unroute(lay: Layout, grid: Grid, journal: list) -> None:
+    ids = {id(e) for e in journal}
+    lay.rects = [r for r in lay.rects if id(r) not in ids]
+    grid.remove(ids)
 
 
 def close_gaps(lay: Layout, grid: Grid) -> None:

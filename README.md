@@ -47,10 +47,13 @@ every corner from extracted netlists (a check fails on any reversal, and on a DC
 not smaller than its CE step; a copy with CE and FE swapped fails it), and the weakest csdly code's
 swing (stated: at least 95 % of VDD at 500 MHz into 10 fF, tt).
 
-Not done yet: the sequential cells are in the Liberty files with their `ff`/`latch` groups, pins
-and leakage, but without timing arcs (clock-to-Q, setup/hold, recovery/removal are not
-characterised); the tri-state cells have their data arcs and `three_state`, not the enable and
-disable arcs.
+Sequential cells (`unro/seqchar.py`): clock-to-Q of the flip-flop and enable-to-Q of the latch
+(`rising_edge`, 7 x 7 NLDM), the latch's clear arc (R to Q) and its transparent D-to-Q arc, setup
+and hold of the data pin (scalar, both data edges, 10 % clock-to-output push-out criterion, 5 ps
+resolution) and leakage per input state (operating point steered to the stored state). Their sum,
+the metastability window, is in `reports/char.md`. Not done: recovery/removal of the latch's R,
+internal power of the sequential arcs, and the tri-state cells' enable/disable arcs (their data
+arcs and `three_state` are in the Liberty files).
 
 Characterisation: 7 x 7 NLDM (slews 0.01 to 1.5 ns, 20-80 %; loads 1 to 64 fF per unit of drive),
 delays 50 %-50 %, as the kit's Liberty; Magic extraction with parasitic capacitance (no resistance:
