@@ -75,7 +75,10 @@ capacitors are written in a fixed order, so a rebuild reproduces the Liberty fil
 
 Tap spacing: the kit's latch-up rules (LU.2, LU.3, read from the Magic tech file) ask every
 diffusion to be within 15 um of a tap. Taps every 14 um leave any diffusion at most 7 um plus
-one cell from a tap.
+one cell from a tap. Taps in adjacent rows either share x or sit at least 1.30 um (tap width plus
+the implant spacing) apart: the tap carries no PSDM/NSDM at its rails, so two taps corner to corner
+across a shared rail would leave their neighbours' implants touching at a corner. OpenROAD's
+tapcell staggers adjacent rows by 7 um; the check contexts (`unro/arrays.py`) keep the same rule.
 
 Balance rule: every inverting stage keeps **tpLH/tpHL within 0.9 .. 1.1** at tt (25 C, 1.8 V)
 on its Magic-extracted netlist with parasitic capacitance, at every load of its characterised range
