@@ -377,7 +377,7 @@ def extract(names: list[str], gds_dir: Path, ext_dir: Path) -> dict[str, Path]:
         return dict(zip(with_dev, paths))
 
 
-BUDGET = 60    # device copies per transient deck (devices x arcs): a deck's cost grows with it
+BUDGET = 80    # device copies per transient deck (devices x arcs): a deck's cost grows with it
 
 
 def groups(names: list[str]) -> dict[str, list[str]]:
@@ -385,26 +385,30 @@ def groups(names: list[str]) -> dict[str, list[str]]:
 
     The split is fixed by the registry and the CDLs, never by the machine: a copy's numbers depend
     a little on the other copies that share its transient's time steps, and the Liberty files must
-    come out the same everywhere. "static": cells without delay arcs (leakage only, no
-    transient); "slow<k>": cells marked settle > 1 (longer windows); "deck<k>": the rest in
-    registry order, BUDGET device copies a deck."""
+    come out the same everywhere. A cell and its flared twin always share a deck (same time steps,
+    so their tables differ only by their layouts). "static": cells without delay arcs (leakage
+    only, no transient); "slow<k>": cells marked settle > 1 (longer windows); "deck<k>": the rest
+    in registry order, about BUDGET device copies a deck."""
     from unro.cdl import read
     out: dict[str, list[str]] = {}
     fill = {"slow": 0, "deck": 0}
     count = {"slow": 0, "deck": 0}
+    pairs: dict[str, list[str]] = {}
     for n in names:
-        c = cells()[n]
+        pairs.setdefault(cells()[n].schematic, []).append(n)
+    for members in pairs.values():
+        c = cells()[members[0]]
         a = len(arcs(c))
         if not a:
-            out.setdefault("static", []).append(n)
+            out.setdefault("static", []).extend(members)
             continue
         kind = "slow" if c.settle > 1 else "deck"
-        cost = a * len(read(c.cdl).devices)
+        cost = a * len(read(c.cdl).devices) * len(members)
         if fill[kind] and fill[kind] + cost > BUDGET:
             count[kind] += 1
             fill[kind] = 0
         fill[kind] += cost
-        out.setdefault(f"{kind}{count[kind]}", []).append(n)
+        out.setdefault(f"{kind}{count[kind]}", []).extend(members)
     return out
 
 

@@ -41,7 +41,8 @@ def _arcs(cell):
         for t in pin.find("timing"):
             tabs = {k: table(t.find(k)[0]) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
                     if t.find(k)}
-            out.append((t.get("related_pin"), pin.args[0], tabs))
+            if "cell_rise" in tabs and "cell_fall" in tabs:     # delay arcs; not constraints, not clear
+                out.append((t.get("related_pin"), pin.args[0], tabs))
     return out
 
 

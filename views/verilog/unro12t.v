@@ -417,3 +417,341 @@ module unro12t_vdly_slow_fl (Y, A
   endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module unro12t_nand2_x1 (Y, A, B
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A&B);
+  specify
+    (A => Y) = (0.0910, 0.0864);
+    (B => Y) = (0.1018, 0.0896);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_nand2_x1_fl (Y, A, B
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A&B);
+  specify
+    (A => Y) = (0.0910, 0.0864);
+    (B => Y) = (0.1018, 0.0896);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_dly_x1 (Y, A, EN, ENB
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input EN;
+  input ENB;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = (~EN) ? 1'bz : ~A;
+  specify
+    (A => Y) = (0.1169, 0.1182);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_dly_x1_fl (Y, A, EN, ENB
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input EN;
+  input ENB;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = (~EN) ? 1'bz : ~A;
+  specify
+    (A => Y) = (0.1169, 0.1182);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_dly_x2 (Y, A, EN, ENB
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input EN;
+  input ENB;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = (~EN) ? 1'bz : ~A;
+  specify
+    (A => Y) = (0.1132, 0.1142);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_dly_x2_fl (Y, A, EN, ENB
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input EN;
+  input ENB;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = (~EN) ? 1'bz : ~A;
+  specify
+    (A => Y) = (0.1132, 0.1142);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_csdly_x1 (Y, A, S0, S1, S2
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input S0;
+  input S1;
+  input S2;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.1346, 0.1356);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_csdly_x1_fl (Y, A, S0, S1, S2
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input S0;
+  input S1;
+  input S2;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.1346, 0.1356);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_dco_x1 (Y, A, CE, FE
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input CE;
+  input FE;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.1223, 0.1174);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_dco_x1_fl (Y, A, CE, FE
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  input CE;
+  input FE;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.1223, 0.1174);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_mux2_x1 (Y, A0, A1, S
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A0;
+  input A1;
+  input S;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = (A0&~S)|(A1&S);
+  specify
+    (A0 => Y) = (0.1761, 0.1818);
+    (A1 => Y) = (0.1763, 0.1819);
+    (S => Y) = (0.2186, 0.2344);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_mux2_x1_fl (Y, A0, A1, S
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A0;
+  input A1;
+  input S;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = (A0&~S)|(A1&S);
+  specify
+    (A0 => Y) = (0.1761, 0.1818);
+    (A1 => Y) = (0.1763, 0.1819);
+    (S => Y) = (0.2186, 0.2344);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_tdcff_x1 (Q, CLK, D
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Q;
+  input CLK;
+  input D;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  reg IQ;
+  initial IQ = 1'b0;
+  assign Q = IQ;
+  always @(posedge CLK) IQ <= D;
+  specify
+    (CLK => Q) = (0.4401, 0.4029);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_tdcff_x1_fl (Q, CLK, D
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Q;
+  input CLK;
+  input D;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  reg IQ;
+  initial IQ = 1'b0;
+  assign Q = IQ;
+  always @(posedge CLK) IQ <= D;
+  specify
+    (CLK => Q) = (0.4402, 0.4029);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_rlat_x1 (Q, D, G, R
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Q;
+  input D;
+  input G;
+  input R;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  reg IQ;
+  initial IQ = 1'b0;
+  assign Q = IQ;
+  always @* if (R) IQ = 1'b0; else if (G) IQ = D;
+  specify
+    (D => Q) = (0.3052, 0.2757);
+    (G => Q) = (0.2970, 0.3363);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_rlat_x1_fl (Q, D, G, R
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Q;
+  input D;
+  input G;
+  input R;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  reg IQ;
+  initial IQ = 1'b0;
+  assign Q = IQ;
+  always @* if (R) IQ = 1'b0; else if (G) IQ = D;
+  specify
+    (D => Q) = (0.3052, 0.2758);
+    (G => Q) = (0.2970, 0.3363);
+  endspecify
+endmodule
+`endcelldefine

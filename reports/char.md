@@ -9,13 +9,13 @@ output of an inverter can show a small negative value: the rising input pushes g
 pfet back into VPWR; the pair of edges is what counts.
 Input capacitance: charge from the input source over an edge and its settling, / VDD.
 
-Wall time of this run (extraction + corners in parallel): 87.5 s.
+Wall time of this run (extraction + corners in parallel): 618.6 s.
 
 | corner | ngspice wall time (s) | arcs | grid points per arc | arcs per minute |
 |---|---|---|---|---|
-| tt_025C_1v80 | 80.0 | 16 | 49 | 12.0 |
-| ss_100C_1v60 | 69.4 | 16 | 49 | 13.8 |
-| ff_n40C_1v95 | 85.8 | 16 | 49 | 11.2 |
+| tt_025C_1v80 | 261.5 | 44 | 49 | 10.1 |
+| ss_100C_1v60 | 249.2 | 44 | 49 | 10.6 |
+| ff_n40C_1v95 | 303.4 | 44 | 49 | 8.7 |
 
 ## tt_025C_1v80, at input slew 0.1224745 ns and load 8 fF x drive
 
@@ -33,13 +33,13 @@ Wall time of this run (extraction + corners in parallel): 87.5 s.
 | unro12t_buf_x2_fl | 13.138 | 3.13 | 125.1 | 133.1 | 49.9/46.7 | 0.907 |
 | unro12t_buf_x4 | 16.891 | 3.13 | 155.8 | 165.6 | 54.9/52.3 | 1.51 |
 | unro12t_buf_x4_fl | 16.891 | 3.13 | 155.8 | 165.6 | 54.9/52.3 | 1.51 |
-| unro12t_tiehi | 5.630 | - | - | - | - | 3.43e-08 |
-| unro12t_tiehi_fl | 5.630 | - | - | - | - | 1.56e-08 |
-| unro12t_tielo | 5.630 | - | - | - | - | 3.75e-08 |
-| unro12t_tielo_fl | 5.630 | - | - | - | - | 1.25e-08 |
+| unro12t_tiehi | 5.630 | - | - | - | - | 3.75e-08 |
+| unro12t_tiehi_fl | 5.630 | - | - | - | - | 2.5e-08 |
+| unro12t_tielo | 5.630 | - | - | - | - | 2.5e-08 |
+| unro12t_tielo_fl | 5.630 | - | - | - | - | 1.56e-08 |
 | unro12t_fill_x1 | 1.877 | - | - | - | - | - |
-| unro12t_decap_x4 | 11.261 | - | - | - | - | 9.06e-08 |
-| unro12t_decap_x4_fl | 11.261 | - | - | - | - | 2e-07 |
+| unro12t_decap_x4 | 11.261 | - | - | - | - | 7.49e-08 |
+| unro12t_decap_x4_fl | 11.261 | - | - | - | - | 1.5e-07 |
 | unro12t_decap_x8 | 18.768 | - | - | - | - | 0 |
 | unro12t_decap_x8_fl | 18.768 | - | - | - | - | 0 |
 | unro12t_tap | 3.754 | - | - | - | - | - |
@@ -47,8 +47,43 @@ Wall time of this run (extraction + corners in parallel): 87.5 s.
 | unro12t_vdly_fast_fl | 13.138 | 3.14 | 110.1 | 117.1 | 31.9/30.1 | 0.907 |
 | unro12t_vdly_slow | 11.261 | 2.27 | 123.6 | 131.5 | 69.5/64.5 | 0.527 |
 | unro12t_vdly_slow_fl | 11.261 | 2.27 | 123.6 | 131.5 | 69.5/64.5 | 0.527 |
+| unro12t_nand2_x1 | 16.891 | 4.37 | 91.0 | 86.4 | 68.5/63.5 | 0.308 |
+| unro12t_nand2_x1_fl | 16.891 | 4.37 | 91.0 | 86.4 | 68.5/63.5 | 0.308 |
+| unro12t_dly_x1 | 11.261 | 3.19 | 116.9 | 118.2 | 108.0/91.4 | 0.0797 |
+| unro12t_dly_x1_fl | 11.261 | 3.19 | 116.9 | 118.2 | 108.0/91.4 | 0.0797 |
+| unro12t_dly_x2 | 16.891 | 6.21 | 113.2 | 114.2 | 103.5/87.6 | 0.159 |
+| unro12t_dly_x2_fl | 16.891 | 6.21 | 113.2 | 114.2 | 103.5/87.6 | 0.159 |
+| unro12t_csdly_x1 | 45.043 | 3.01 | 134.6 | 135.6 | 141.8/116.9 | 1.08 |
+| unro12t_csdly_x1_fl | 45.043 | 3.01 | 134.6 | 135.6 | 141.8/116.9 | 1.08 |
+| unro12t_dco_x1 | 33.782 | 2.61 | 122.3 | 117.4 | 113.4/90.9 | 0.791 |
+| unro12t_dco_x1_fl | 33.782 | 2.61 | 122.3 | 117.4 | 113.4/90.9 | 0.791 |
+| unro12t_mux2_x1 | 24.398 | 3.61 | 176.1 | 181.8 | 59.2/67.4 | 0.975 |
+| unro12t_mux2_x1_fl | 24.398 | 3.61 | 176.1 | 181.8 | 59.2/67.4 | 0.975 |
+| unro12t_tdcff_x1 | 54.427 | 2.47 | 440.1 | 402.9 | 97.2/98.5 | 1.86 |
+| unro12t_tdcff_x1_fl | 54.427 | 2.47 | 440.2 | 402.9 | 97.2/98.5 | 1.86 |
+| unro12t_rlat_x1 | 37.536 | 2.47 | 305.2 | 275.7 | 170.4/108.6 | 0.825 |
+| unro12t_rlat_x1_fl | 37.536 | 2.47 | 305.2 | 275.8 | 170.4/108.6 | 0.825 |
 
 FO4 of unro12t_inv_x1 at tt: load 12.46 fF, self-consistent input slew 70.8 ps, mean delay 80.8 ps.
+
+## Sequential cells: clock to output, setup, hold and the metastability window
+
+Clock (or enable) and data slew 0.1224745 ns, load 8 fF. Setup and hold: the smallest data offset at which the cell stores the new value (setup) or keeps the old one (hold) with its delay at most 1.1 x the settled one, 5 ps resolution; flip-flop against the rising CLK, latch against the falling G. The metastability window is the aperture around the edge inside which a data change is not stored cleanly: the larger setup plus the larger hold. A negative hold means the data may change that long before the edge. Recovery/removal of the latch's R are not measured.
+
+| corner | cell | to Q rise/fall (ps) | setup rise/fall (ps) | hold rise/fall (ps) | window (ps) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | unro12t_tdcff_x1 | 440/403 | 75.0/45.0 | 40.0/-50.0 | 115.0 |
+| tt_025C_1v80 | unro12t_tdcff_x1_fl | 440/403 | 75.0/45.0 | 40.0/-50.0 | 115.0 |
+| tt_025C_1v80 | unro12t_rlat_x1 | 297/336 | 200.0/120.0 | -115.0/-135.0 | 85.0 |
+| tt_025C_1v80 | unro12t_rlat_x1_fl | 297/336 | 200.0/120.0 | -115.0/-135.0 | 85.0 |
+| ss_100C_1v60 | unro12t_tdcff_x1 | 702/608 | 145.0/30.0 | 85.0/-95.0 | 230.0 |
+| ss_100C_1v60 | unro12t_tdcff_x1_fl | 702/608 | 145.0/30.0 | 85.0/-95.0 | 230.0 |
+| ss_100C_1v60 | unro12t_rlat_x1 | 467/503 | 320.0/170.0 | -130.0/-135.0 | 190.0 |
+| ss_100C_1v60 | unro12t_rlat_x1_fl | 467/503 | 320.0/170.0 | -130.0/-135.0 | 190.0 |
+| ff_n40C_1v95 | unro12t_tdcff_x1 | 320/299 | 50.0/45.0 | 20.0/-30.0 | 70.0 |
+| ff_n40C_1v95 | unro12t_tdcff_x1_fl | 320/299 | 50.0/45.0 | 20.0/-30.0 | 70.0 |
+| ff_n40C_1v95 | unro12t_rlat_x1 | 218/247 | 145.0/95.0 | -90.0/-135.0 | 55.0 |
+| ff_n40C_1v95 | unro12t_rlat_x1_fl | 218/247 | 145.0/95.0 | -90.0/-135.0 | 55.0 |
 
 ## Balance over the whole tt table (extracted netlists)
 
@@ -64,3 +99,13 @@ Bound: tpLH/tpHL within 0.9..1.1 at every load, for input slews up to 0.29 ns. B
 | unro12t_inv_x4_fl | 0.914..1.039 | yes | 1.017..1.306 |
 | unro12t_inv_x8 | 0.914..1.039 | yes | 1.017..1.306 |
 | unro12t_inv_x8_fl | 0.914..1.039 | yes | 1.017..1.306 |
+| unro12t_nand2_x1 | 0.944..1.357 | NO | 1.061..2.355 |
+| unro12t_nand2_x1_fl | 0.944..1.357 | NO | 1.061..2.355 |
+| unro12t_dly_x1 | 0.891..1.046 | NO | 0.942..1.023 |
+| unro12t_dly_x1_fl | 0.891..1.046 | NO | 0.942..1.023 |
+| unro12t_dly_x2 | 0.880..1.046 | NO | 0.940..1.024 |
+| unro12t_dly_x2_fl | 0.880..1.046 | NO | 0.940..1.024 |
+| unro12t_csdly_x1 | 0.855..1.082 | NO | 0.947..1.049 |
+| unro12t_csdly_x1_fl | 0.855..1.082 | NO | 0.947..1.049 |
+| unro12t_dco_x1 | 0.963..1.117 | NO | 1.023..1.074 |
+| unro12t_dco_x1_fl | 0.963..1.117 | NO | 1.023..1.074 |

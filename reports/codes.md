@@ -1,6 +1,34 @@
 # Delay codes and the vernier pair
 
-Code tables of the current-starved stage and the DCO stage come with those cells (not yet in the library).
+## Current-starved stage (csdly_x1): delay per code S2..S0
+
+Input ramp 50 ps (20-80 %), load 5 fF, extracted netlist with parasitic C, mean of rise and fall 50 %-50 %. The delay must fall strictly with the code at every corner.
+
+| corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | monotonic |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 82.5 | 70.9 | 66.7 | 64.6 | 63.2 | 62.4 | 61.7 | 61.2 | yes |
+| ss_100C_1v60 | 122.0 | 102.0 | 94.8 | 91.1 | 88.9 | 87.3 | 86.2 | 85.4 | yes |
+| ff_n40C_1v95 | 63.9 | 55.8 | 52.9 | 51.4 | 50.5 | 49.9 | 49.5 | 49.2 | yes |
+
+## DCO stage (dco_x1): delay per (CE, FE)
+
+Same bench. FE must give the fine step and CE the coarse one (each from CE = FE = 0); the swapped row is the planted fault (CE and FE pins swapped at the instance), which the check must reject.
+
+| corner | 00 | 01 | 10 | 11 | FE step | CE step | check | swapped: FE step | CE step | check |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 71.7 | 67.2 | 63.5 | 62.6 | 4.5 | 8.2 | pass | 8.2 | 4.5 | fails, as it must |
+| ss_100C_1v60 | 102.6 | 95.0 | 88.8 | 87.2 | 7.6 | 13.8 | pass | 13.8 | 7.6 | fails, as it must |
+| ff_n40C_1v95 | 56.7 | 53.6 | 51.1 | 50.4 | 3.1 | 5.7 | pass | 5.7 | 3.1 | fails, as it must |
+
+## Swing of the current-starved stage at its weakest code
+
+Stated: at tt, code 0, a square wave at 500 MHz into 10 fF, the output swings at least 95 % of VDD.
+
+| corner | swing / VDD |
+|---|---|
+| tt_025C_1v80 | 1.060 |
+| ss_100C_1v60 | 1.067 |
+| ff_n40C_1v95 | 1.052 |
 
 ## Vernier pair (vdly_slow, vdly_fast)
 

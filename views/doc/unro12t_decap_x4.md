@@ -15,7 +15,7 @@ Kind: decap. Function: `-`. Area: 11.261 um2 (4.08 um row).
 
 | corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | - | - | - | - | 9.05526e-08 |
-| ss_100C_1v60 | - | - | - | - | 1.554312e-07 |
-| ff_n40C_1v95 | - | - | - | - | 1.995805e-07 |
+| tt_025C_1v80 | - | - | - | - | 7.494012e-08 |
+| ss_100C_1v60 | - | - | - | - | 8.881792e-08 |
+| ff_n40C_1v95 | - | - | - | - | 2.029618e-07 |
 

@@ -15,8 +15,8 @@ Kind: decap. Function: `-`. Area: 11.261 um2 (4.08 um row).
 
 | corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | - | - | - | - | 1.998396e-07 |
-| ss_100C_1v60 | - | - | - | - | 1.554312e-07 |
+| tt_025C_1v80 | - | - | - | - | 1.498801e-07 |
+| ss_100C_1v60 | - | - | - | - | 8.881792e-08 |
 | ff_n40C_1v95 | - | - | - | - | 3.112102e-07 |
 
 ## Flare

@@ -16,7 +16,7 @@ Kind: tie. Function: `0`. Area: 5.630 um2 (4.08 um row).
 
 | corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | - | - | - | - | 3.747006e-08 |
-| ss_100C_1v60 | - | - | - | - | 3.330672e-08 |
+| tt_025C_1v80 | - | - | - | - | 2.498004e-08 |
+| ss_100C_1v60 | - | - | - | - | 0 |
 | ff_n40C_1v95 | - | - | - | - | 1.353084e-08 |
 

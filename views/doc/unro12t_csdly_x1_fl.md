@@ -1,0 +1,35 @@
+# unro12t_csdly_x1_fl
+
+Current-starved delay stage: 3-bit binary code S2..S0 adds 1, 2, 4 starving fingers to one always-on finger on each rail; code 0 slowest. Source-side diffusion flares.
+
+Kind: logic. Function: `!A`. Area: 45.043 um2 (4.08 um row).
+
+![layout](unro12t_csdly_x1_fl.svg)
+
+| pin | use |
+|---|---|
+| A | input |
+| S0 | input |
+| S1 | input |
+| S2 | input |
+| Y | output |
+| VPWR, VGND | power (met1 rails) |
+| VPB, VNB | nwell, substrate |
+
+## Key numbers (middle input slew and load of the Liberty tables)
+
+| corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 3.01, 0.00, 0.00, 0.00 | 134.6 | 135.6 | 141.8 / 116.9 | 1.084378 |
+| ss_100C_1v60 | 2.97, 0.00, 0.00, 0.00 | 165.6 | 217.5 | 184.2 / 210.7 | 5.690588 |
+| ff_n40C_1v95 | 3.04, 0.00, 0.00, 0.00 | 117.7 | 97.8 | 121.8 / 83.0 | 0.2771107 |
+
+## Delay versus load
+
+![delay versus load](unro12t_csdly_x1_fl_delay.svg)
+
+## Flare
+
+14 of 24 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); n top 0.035 um (poly.4); p bottom 0.000 um (diff/tap.8); p top 0.130 um (endcap).
+The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +5.21 %, p +2.17 %; Ioff n +0.00 %, p +0.00 %.
+
