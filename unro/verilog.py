@@ -27,11 +27,11 @@ def to_verilog_expr(func: str) -> str:
 
 
 def evaluate(func: str, values: dict[str, int]) -> int:
-    """The registry function evaluated in Python (for the tests' reference)."""
-    expr = to_verilog_expr(func).replace("1'b", "")
-    expr = re.sub(r"[A-Za-z_]\w*", lambda m: str(values[m.group(0)]), expr)
-    expr = expr.replace("~", "1^").replace("&", " & ").replace("|", " | ")
-    return eval(expr) & 1     # noqa: S307 - the text is our own registry's, built from pin names
+    """The registry function evaluated in Python (for the tests' reference), by the Liberty
+    evaluator of unro.char: rewriting it into Python operators got ~a&b wrong (Python's ^ binds
+    looser than &), which only a mux's select showed."""
+    from unro.char import evaluate as liberty_eval
+    return int(liberty_eval(func, {k: bool(v) for k, v in values.items()}))
 
 
 def liberty_delays(lib: Path) -> dict[str, dict[tuple[str, str], tuple[float, float]]]:
