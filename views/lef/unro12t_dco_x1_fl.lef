@@ -14,14 +14,14 @@ MACRO unro12t_dco_x1_fl
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 7.045 1.105 7.215 1.445 ;
-        RECT 7.045 1.105 7.445 1.275 ;
-        RECT 7.215 1.275 7.275 1.445 ;
-        RECT 7.275 1.105 7.445 1.445 ;
-        RECT 7.275 1.275 7.445 1.615 ;
-        RECT 7.275 1.445 7.445 1.785 ;
-        RECT 7.275 1.615 7.445 1.785 ;
-        RECT 7.275 1.705 7.445 2.035 ;
+        RECT 6.355 1.025 6.525 1.355 ;
+        RECT 6.355 1.275 6.525 1.615 ;
+        RECT 6.355 1.445 6.525 1.785 ;
+        RECT 6.355 1.615 6.525 1.785 ;
+        RECT 6.355 1.615 6.525 1.955 ;
+        RECT 6.355 1.785 6.525 2.125 ;
+        RECT 6.355 1.955 6.755 2.125 ;
+        RECT 6.585 1.955 6.755 2.295 ;
     END
   END A
   PIN CE
@@ -107,7 +107,8 @@ MACRO unro12t_dco_x1_fl
       RECT 0.605 1.785 0.775 2.125 ;
       RECT 0.605 1.955 0.775 2.125 ;
       RECT 0.605 1.955 0.775 2.295 ;
-      RECT 0.605 2.275 0.775 3.285 ;
+      RECT 0.605 2.125 0.775 2.465 ;
+      RECT 0.605 2.305 0.775 3.315 ;
       RECT 1.065 0.000 1.235 0.820 ;
       RECT 1.065 1.615 1.235 1.785 ;
       RECT 1.065 1.705 1.235 2.035 ;
@@ -120,11 +121,12 @@ MACRO unro12t_dco_x1_fl
       RECT 1.525 1.615 1.695 1.955 ;
       RECT 1.525 1.785 1.695 2.125 ;
       RECT 1.525 1.955 1.695 2.295 ;
-      RECT 1.525 2.275 1.695 4.080 ;
+      RECT 1.525 2.125 1.695 2.465 ;
+      RECT 1.525 2.305 1.695 4.080 ;
       RECT 1.985 0.000 2.155 0.820 ;
-      RECT 1.985 2.275 2.155 3.285 ;
       RECT 1.985 2.295 2.155 2.465 ;
-      RECT 2.445 2.275 2.615 4.080 ;
+      RECT 1.985 2.305 2.155 3.315 ;
+      RECT 2.445 2.305 2.615 4.080 ;
       RECT 2.905 0.425 3.075 0.595 ;
       RECT 2.905 0.490 3.075 0.820 ;
       RECT 2.905 1.705 3.075 2.035 ;
@@ -137,8 +139,8 @@ MACRO unro12t_dco_x1_fl
       RECT 3.365 1.445 3.535 1.785 ;
       RECT 3.365 1.615 3.535 1.955 ;
       RECT 3.365 1.785 3.535 1.955 ;
-      RECT 3.365 2.275 3.535 3.285 ;
       RECT 3.365 2.295 3.535 2.465 ;
+      RECT 3.365 2.305 3.535 3.315 ;
       RECT 3.365 2.805 3.535 2.975 ;
       RECT 3.825 0.935 3.995 1.105 ;
       RECT 3.825 1.025 3.995 1.355 ;
@@ -149,13 +151,13 @@ MACRO unro12t_dco_x1_fl
       RECT 3.825 2.295 3.995 2.465 ;
       RECT 4.285 0.425 4.455 0.595 ;
       RECT 4.285 0.490 4.455 0.820 ;
-      RECT 4.285 2.275 4.455 4.080 ;
+      RECT 4.285 2.305 4.455 4.080 ;
       RECT 4.515 1.025 4.685 1.355 ;
       RECT 4.515 1.275 4.685 1.615 ;
       RECT 4.515 1.445 4.685 1.785 ;
       RECT 4.515 1.615 4.685 1.785 ;
       RECT 4.745 0.000 4.915 0.820 ;
-      RECT 4.745 2.275 4.915 3.285 ;
+      RECT 4.745 2.305 4.915 3.315 ;
       RECT 4.745 2.805 4.915 2.975 ;
       RECT 5.205 0.490 5.375 0.820 ;
       RECT 5.205 0.765 5.375 1.105 ;
@@ -164,20 +166,17 @@ MACRO unro12t_dco_x1_fl
       RECT 5.205 1.275 5.375 1.445 ;
       RECT 5.205 1.705 5.375 2.035 ;
       RECT 5.205 1.955 5.375 2.125 ;
-      RECT 5.665 2.275 5.835 4.080 ;
+      RECT 5.665 2.305 5.835 4.080 ;
       RECT 6.125 0.425 6.295 0.595 ;
       RECT 6.125 0.490 6.295 0.820 ;
-      RECT 6.125 2.275 6.295 3.285 ;
       RECT 6.125 2.295 6.295 2.465 ;
-      RECT 6.355 1.025 6.525 1.355 ;
-      RECT 6.355 1.275 6.525 1.615 ;
-      RECT 6.355 1.445 6.525 1.785 ;
-      RECT 6.355 1.615 6.525 1.785 ;
-      RECT 7.045 2.275 7.215 3.285 ;
+      RECT 6.125 2.305 6.295 3.315 ;
+      RECT 7.045 2.305 7.215 3.315 ;
       RECT 7.045 2.805 7.215 2.975 ;
-      RECT 7.505 2.275 7.675 3.285 ;
-      RECT 7.505 2.295 7.905 2.465 ;
-      RECT 7.735 2.295 8.135 2.465 ;
+      RECT 7.275 1.615 7.445 1.785 ;
+      RECT 7.275 1.705 7.445 2.035 ;
+      RECT 7.505 2.295 7.675 2.465 ;
+      RECT 7.505 2.305 7.675 3.315 ;
       RECT 7.965 0.595 8.135 0.765 ;
       RECT 7.965 0.595 8.135 0.935 ;
       RECT 7.965 0.765 8.135 1.105 ;
@@ -189,6 +188,7 @@ MACRO unro12t_dco_x1_fl
       RECT 7.965 1.785 8.135 2.125 ;
       RECT 7.965 1.955 8.135 2.295 ;
       RECT 7.965 2.125 8.135 2.465 ;
+      RECT 7.965 2.295 8.135 2.465 ;
   END
 END unro12t_dco_x1_fl
 

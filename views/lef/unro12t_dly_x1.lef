@@ -41,7 +41,7 @@ MACRO unro12t_dly_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.985 0.425 2.155 0.755 ;
+        RECT 1.985 0.415 2.155 0.745 ;
         RECT 1.985 0.595 2.155 0.935 ;
         RECT 1.985 0.765 2.155 1.105 ;
         RECT 1.985 0.935 2.155 1.275 ;
@@ -93,9 +93,9 @@ MACRO unro12t_dly_x1
     LAYER li1 ;
       RECT 0.000 -0.085 2.760 0.085 ;
       RECT 0.000 3.995 2.760 4.165 ;
-      RECT 0.605 0.000 0.775 0.755 ;
+      RECT 0.605 0.000 0.775 0.745 ;
       RECT 0.605 2.355 0.775 4.080 ;
-      RECT 1.065 0.425 1.235 0.755 ;
+      RECT 1.065 0.415 1.235 0.745 ;
       RECT 1.065 2.340 1.235 3.690 ;
   END
 END unro12t_dly_x1

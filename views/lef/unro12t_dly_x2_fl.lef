@@ -43,7 +43,7 @@ MACRO unro12t_dly_x2_fl
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.985 0.425 2.155 0.755 ;
+        RECT 1.985 0.415 2.155 0.745 ;
         RECT 1.985 0.595 2.155 0.935 ;
         RECT 1.985 0.765 2.155 1.105 ;
         RECT 1.985 0.935 2.155 1.275 ;
@@ -95,21 +95,21 @@ MACRO unro12t_dly_x2_fl
     LAYER li1 ;
       RECT 0.000 -0.085 4.140 0.085 ;
       RECT 0.000 3.995 4.140 4.165 ;
-      RECT 0.605 0.000 0.775 0.755 ;
+      RECT 0.605 0.000 0.775 0.745 ;
       RECT 0.605 2.355 0.775 4.080 ;
+      RECT 1.065 0.415 1.235 0.745 ;
       RECT 1.065 0.425 1.235 0.595 ;
-      RECT 1.065 0.425 1.235 0.755 ;
       RECT 1.065 2.295 1.235 2.465 ;
       RECT 1.065 2.340 1.235 3.690 ;
+      RECT 2.445 0.415 2.615 0.745 ;
       RECT 2.445 0.425 2.615 0.595 ;
-      RECT 2.445 0.425 2.615 0.755 ;
       RECT 2.445 2.295 2.615 2.465 ;
       RECT 2.445 2.340 2.615 3.690 ;
       RECT 2.905 0.935 3.075 1.105 ;
       RECT 2.905 1.025 3.075 1.355 ;
       RECT 2.905 1.615 3.075 1.785 ;
       RECT 2.905 1.705 3.075 2.035 ;
-      RECT 3.365 0.000 3.535 0.755 ;
+      RECT 3.365 0.000 3.535 0.745 ;
       RECT 3.365 2.355 3.535 4.080 ;
   END
 END unro12t_dly_x2_fl

@@ -473,7 +473,7 @@ module unro12t_dly_x1 (Y, A, EN, ENB
 `endif
   assign Y = (~EN) ? 1'bz : ~A;
   specify
-    (A => Y) = (0.1169, 0.1182);
+    (A => Y) = (0.1171, 0.1148);
   endspecify
 endmodule
 `endcelldefine
@@ -493,7 +493,7 @@ module unro12t_dly_x1_fl (Y, A, EN, ENB
 `endif
   assign Y = (~EN) ? 1'bz : ~A;
   specify
-    (A => Y) = (0.1169, 0.1182);
+    (A => Y) = (0.1171, 0.1148);
   endspecify
 endmodule
 `endcelldefine
@@ -513,7 +513,7 @@ module unro12t_dly_x2 (Y, A, EN, ENB
 `endif
   assign Y = (~EN) ? 1'bz : ~A;
   specify
-    (A => Y) = (0.1132, 0.1142);
+    (A => Y) = (0.1133, 0.1111);
   endspecify
 endmodule
 `endcelldefine
@@ -533,7 +533,7 @@ module unro12t_dly_x2_fl (Y, A, EN, ENB
 `endif
   assign Y = (~EN) ? 1'bz : ~A;
   specify
-    (A => Y) = (0.1132, 0.1142);
+    (A => Y) = (0.1133, 0.1111);
   endspecify
 endmodule
 `endcelldefine
@@ -595,7 +595,7 @@ module unro12t_dco_x1 (Y, A, CE, FE
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.1223, 0.1174);
+    (A => Y) = (0.1187, 0.1179);
   endspecify
 endmodule
 `endcelldefine
@@ -615,7 +615,7 @@ module unro12t_dco_x1_fl (Y, A, CE, FE
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.1223, 0.1174);
+    (A => Y) = (0.1187, 0.1179);
   endspecify
 endmodule
 `endcelldefine

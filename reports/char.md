@@ -9,13 +9,13 @@ output of an inverter can show a small negative value: the rising input pushes g
 pfet back into VPWR; the pair of edges is what counts.
 Input capacitance: charge from the input source over an edge and its settling, / VDD.
 
-Wall time of this run (extraction + corners in parallel): 618.6 s.
+Wall time of this run (extraction + corners in parallel): 628.7 s.
 
 | corner | ngspice wall time (s) | arcs | grid points per arc | arcs per minute |
 |---|---|---|---|---|
-| tt_025C_1v80 | 261.5 | 44 | 49 | 10.1 |
-| ss_100C_1v60 | 249.2 | 44 | 49 | 10.6 |
-| ff_n40C_1v95 | 303.4 | 44 | 49 | 8.7 |
+| tt_025C_1v80 | 268.7 | 44 | 49 | 9.8 |
+| ss_100C_1v60 | 359.3 | 44 | 49 | 7.3 |
+| ff_n40C_1v95 | 272.7 | 44 | 49 | 9.7 |
 
 ## tt_025C_1v80, at input slew 0.1224745 ns and load 8 fF x drive
 
@@ -49,14 +49,14 @@ Wall time of this run (extraction + corners in parallel): 618.6 s.
 | unro12t_vdly_slow_fl | 11.261 | 2.27 | 123.6 | 131.5 | 69.5/64.5 | 0.527 |
 | unro12t_nand2_x1 | 16.891 | 4.37 | 91.0 | 86.4 | 68.5/63.5 | 0.308 |
 | unro12t_nand2_x1_fl | 16.891 | 4.37 | 91.0 | 86.4 | 68.5/63.5 | 0.308 |
-| unro12t_dly_x1 | 11.261 | 3.19 | 116.9 | 118.2 | 108.0/91.4 | 0.0797 |
-| unro12t_dly_x1_fl | 11.261 | 3.19 | 116.9 | 118.2 | 108.0/91.4 | 0.0797 |
-| unro12t_dly_x2 | 16.891 | 6.21 | 113.2 | 114.2 | 103.5/87.6 | 0.159 |
-| unro12t_dly_x2_fl | 16.891 | 6.21 | 113.2 | 114.2 | 103.5/87.6 | 0.159 |
+| unro12t_dly_x1 | 11.261 | 3.22 | 117.1 | 114.8 | 108.1/87.9 | 0.0798 |
+| unro12t_dly_x1_fl | 11.261 | 3.22 | 117.1 | 114.8 | 108.1/87.9 | 0.0798 |
+| unro12t_dly_x2 | 16.891 | 6.27 | 113.3 | 111.1 | 103.6/84.3 | 0.16 |
+| unro12t_dly_x2_fl | 16.891 | 6.27 | 113.3 | 111.1 | 103.6/84.3 | 0.16 |
 | unro12t_csdly_x1 | 45.043 | 3.01 | 134.6 | 135.6 | 141.8/116.9 | 1.08 |
 | unro12t_csdly_x1_fl | 45.043 | 3.01 | 134.6 | 135.6 | 141.8/116.9 | 1.08 |
-| unro12t_dco_x1 | 33.782 | 2.61 | 122.3 | 117.4 | 113.4/90.9 | 0.791 |
-| unro12t_dco_x1_fl | 33.782 | 2.61 | 122.3 | 117.4 | 113.4/90.9 | 0.791 |
+| unro12t_dco_x1 | 33.782 | 2.69 | 118.7 | 117.9 | 108.7/91.3 | 0.804 |
+| unro12t_dco_x1_fl | 33.782 | 2.69 | 118.7 | 117.9 | 108.7/91.3 | 0.804 |
 | unro12t_mux2_x1 | 24.398 | 3.61 | 176.1 | 181.8 | 59.2/67.4 | 0.975 |
 | unro12t_mux2_x1_fl | 24.398 | 3.61 | 176.1 | 181.8 | 59.2/67.4 | 0.975 |
 | unro12t_tdcff_x1 | 54.427 | 2.47 | 440.1 | 402.9 | 97.2/98.5 | 1.86 |
@@ -101,11 +101,11 @@ Bound: tpLH/tpHL within 0.9..1.1 at every load, for input slews up to 0.29 ns. B
 | unro12t_inv_x8_fl | 0.914..1.039 | yes | 1.017..1.306 |
 | unro12t_nand2_x1 | 0.944..1.357 | NO | 1.061..2.355 |
 | unro12t_nand2_x1_fl | 0.944..1.357 | NO | 1.061..2.355 |
-| unro12t_dly_x1 | 0.891..1.046 | NO | 0.942..1.023 |
-| unro12t_dly_x1_fl | 0.891..1.046 | NO | 0.942..1.023 |
-| unro12t_dly_x2 | 0.880..1.046 | NO | 0.940..1.024 |
-| unro12t_dly_x2_fl | 0.880..1.046 | NO | 0.940..1.024 |
+| unro12t_dly_x1 | 0.931..1.099 | yes | 1.000..1.057 |
+| unro12t_dly_x1_fl | 0.931..1.099 | yes | 1.000..1.057 |
+| unro12t_dly_x2 | 0.918..1.100 | yes | 1.004..1.068 |
+| unro12t_dly_x2_fl | 0.918..1.100 | yes | 1.004..1.068 |
 | unro12t_csdly_x1 | 0.855..1.082 | NO | 0.947..1.049 |
 | unro12t_csdly_x1_fl | 0.855..1.082 | NO | 0.947..1.049 |
-| unro12t_dco_x1 | 0.963..1.117 | NO | 1.023..1.074 |
-| unro12t_dco_x1_fl | 0.963..1.117 | NO | 1.023..1.074 |
+| unro12t_dco_x1 | 0.914..1.056 | yes | 0.973..1.035 |
+| unro12t_dco_x1_fl | 0.914..1.056 | yes | 0.973..1.035 |

@@ -16,9 +16,9 @@ Same bench. FE must give the fine step and CE the coarse one (each from CE = FE 
 
 | corner | 00 | 01 | 10 | 11 | FE step | CE step | check | swapped: FE step | CE step | check |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 71.7 | 67.2 | 63.5 | 62.6 | 4.5 | 8.2 | pass | 8.2 | 4.5 | fails, as it must |
-| ss_100C_1v60 | 102.6 | 95.0 | 88.8 | 87.2 | 7.6 | 13.8 | pass | 13.8 | 7.6 | fails, as it must |
-| ff_n40C_1v95 | 56.7 | 53.6 | 51.1 | 50.4 | 3.1 | 5.7 | pass | 5.7 | 3.1 | fails, as it must |
+| tt_025C_1v80 | 70.7 | 66.3 | 62.7 | 61.8 | 4.4 | 7.9 | pass | 7.9 | 4.4 | fails, as it must |
+| ss_100C_1v60 | 101.4 | 94.0 | 87.9 | 86.3 | 7.5 | 13.6 | pass | 13.6 | 7.5 | fails, as it must |
+| ff_n40C_1v95 | 55.7 | 52.7 | 50.3 | 49.6 | 3.0 | 5.5 | pass | 5.5 | 3.0 | fails, as it must |
 
 ## Swing of the current-starved stage at its weakest code
 

@@ -19,9 +19,9 @@ Kind: logic. Function: `!A`. Area: 33.782 um2 (4.08 um row).
 
 | corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 2.61, 0.00, 0.00 | 122.3 | 117.4 | 113.4 / 90.9 | 0.7905752 |
-| ss_100C_1v60 | 2.57, 0.00, 0.00 | 148.5 | 179.4 | 144.2 / 154.5 | 4.253009 |
-| ff_n40C_1v95 | 2.64, 0.00, 0.00 | 108.4 | 85.9 | 100.2 / 69.7 | 0.1951235 |
+| tt_025C_1v80 | 2.69, 0.00, 0.00 | 118.7 | 117.9 | 108.7 / 91.3 | 0.8042706 |
+| ss_100C_1v60 | 2.65, 0.00, 0.00 | 143.6 | 180.3 | 137.6 / 155.3 | 4.260809 |
+| ff_n40C_1v95 | 2.72, 0.00, 0.00 | 105.1 | 86.3 | 96.3 / 69.8 | 0.2028068 |
 
 ## Delay versus load
 
@@ -30,5 +30,5 @@ Kind: logic. Function: `!A`. Area: 33.782 um2 (4.08 um row).
 ## Flare
 
 11 of 16 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); n top 0.035 um (poly.4); p bottom 0.000 um (diff/tap.8); p top 0.130 um (endcap).
-The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +5.27 %, p +2.36 %; Ioff n +0.00 %, p +0.00 %.
+The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +5.27 %, p +2.24 %; Ioff n +0.00 %, p +0.00 %.
 

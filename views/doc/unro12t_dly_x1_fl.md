@@ -19,9 +19,9 @@ Kind: logic. Function: `!A`. Area: 11.261 um2 (4.08 um row).
 
 | corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 3.19, 0.00, 0.00 | 116.9 | 118.2 | 108.0 / 91.4 | 0.07974333 |
-| ss_100C_1v60 | 3.15, 0.00, 0.00 | 142.9 | 174.9 | 137.1 / 148.9 | 0.4034188 |
-| ff_n40C_1v95 | 3.23, 0.00, 0.00 | 101.3 | 85.7 | 94.4 / 70.3 | 0.02551391 |
+| tt_025C_1v80 | 3.22, 0.00, 0.00 | 117.1 | 114.8 | 108.1 / 87.9 | 0.07975089 |
+| ss_100C_1v60 | 3.18, 0.00, 0.00 | 143.1 | 168.8 | 137.3 / 141.6 | 0.4034948 |
+| ff_n40C_1v95 | 3.26, 0.00, 0.00 | 101.6 | 82.1 | 94.3 / 66.7 | 0.02518832 |
 
 ## Delay versus load
 
@@ -30,5 +30,5 @@ Kind: logic. Function: `!A`. Area: 11.261 um2 (4.08 um row).
 ## Flare
 
 2 of 4 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); p bottom 0.000 um (diff/tap.8); p top 0.080 um (diff/tap.8).
-The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +3.54 %, p +0.97 %; Ioff n +0.00 %, p +0.00 %.
+The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +3.40 %, p +0.97 %; Ioff n +0.00 %, p +0.00 %.
 

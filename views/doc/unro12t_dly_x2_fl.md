@@ -19,9 +19,9 @@ Kind: logic. Function: `!A`. Area: 16.891 um2 (4.08 um row).
 
 | corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 6.21, 0.00, 0.00 | 113.2 | 114.2 | 103.5 / 87.6 | 0.1594847 |
-| ss_100C_1v60 | 6.12, 0.00, 0.00 | 137.4 | 167.6 | 130.2 / 140.7 | 0.803419 |
-| ff_n40C_1v95 | 6.27, 0.00, 0.00 | 98.5 | 81.6 | 91.0 / 66.6 | 0.05037627 |
+| tt_025C_1v80 | 6.27, 0.00, 0.00 | 113.3 | 111.1 | 103.6 / 84.3 | 0.1595001 |
+| ss_100C_1v60 | 6.17, 0.00, 0.00 | 137.6 | 161.9 | 130.4 / 133.7 | 0.8035207 |
+| ff_n40C_1v95 | 6.34, 0.00, 0.00 | 98.7 | 79.5 | 91.1 / 64.9 | 0.05037664 |
 
 ## Delay versus load
 
@@ -30,5 +30,5 @@ Kind: logic. Function: `!A`. Area: 16.891 um2 (4.08 um row).
 ## Flare
 
 5 of 8 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); n top 0.130 um (endcap); p bottom 0.000 um (diff/tap.8); p top 0.080 um (diff/tap.8).
-The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +5.31 %, p +0.97 %; Ioff n +0.00 %, p +0.00 %.
+The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +5.10 %, p +0.97 %; Ioff n +0.00 %, p +0.00 %.
 
