@@ -20,7 +20,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from unro.char import CORNERS, LOADS_X1, SLEWS, Arc, ArcTables, drive, window  # noqa: F401
+from unro.char import CORNERS, LOADS_X1, SLEWS, Arc, ArcTables, drive, window
 from unro.library import CellDef
 from unro.tools import ngspice
 
@@ -48,10 +48,6 @@ def edge_arcs(c: CellDef) -> list[Edge]:
     return out
 
 
-def _ports(spice, cell):
-    return ngspice.subckt_ports(spice, cell)
-
-
 def _pwl(points: list[tuple[float, float]]) -> str:
     return "pwl(" + " ".join(f"{t:.5g}n {v:.4g}" for t, v in points) + ")"
 
@@ -72,7 +68,7 @@ def edge_deck(corner: str, c: CellDef, spice, e: Edge, slew: float, h: float) ->
     lib, temp, vdd = CORNERS[corner]
     o = c.outputs[0]
     fast = SLEWS[0]
-    pins = _ports(spice, c.name)
+    pins = ngspice.subckt_ports(spice, c.name)
     ls = [f"* seq edge {c.name} {e.pin} {corner}", f".lib {ngspice.MODELS} {lib}", f".include {spice}",
           f".temp {temp}", f"vdd vdd 0 {vdd}", "vss vss 0 0"]
     r = slew / 0.6
@@ -161,7 +157,7 @@ def edge_tables(corner: str, c: CellDef, spice, e: Edge, workdir) -> ArcTables:
 
 # --- constraints ----------------------------------------------------------------------------------
 def constraint_deck(corner: str, c: CellDef, spice, nominal: float,
-                    offsets: dict[tuple[str, int], list[float]]) -> str:
+                    offsets: dict[tuple[str, int], list[float]]) -> tuple[str, list, float]:
     """One copy per (test, offset). Tests: setup/hold for a rising and a falling data edge,
     against the rising clock (flip-flop) or the falling enable (latch).
 
@@ -172,7 +168,7 @@ def constraint_deck(corner: str, c: CellDef, spice, nominal: float,
     lib, temp, vdd = CORNERS[corner]
     o, s = c.outputs[0], SETUP_SLEW
     clock = c.clock or c.enable
-    pins = _ports(spice, c.name)
+    pins = ngspice.subckt_ports(spice, c.name)
     h = 1.0                                   # ns between events: far more than any delay here
     te = 0.05 + 2 * h                         # the reference clock / enable edge
     ls = [f"* seq constraints {c.name} {corner}", f".lib {ngspice.MODELS} {lib}", f".include {spice}",
@@ -189,24 +185,23 @@ def constraint_deck(corner: str, c: CellDef, spice, nominal: float,
     m = vdd / 2
     tags = []
     for (test, v), offs in offsets.items():
-        if True:
-            for k, off in enumerate(offs):
-                tag = f"{test}{v}_{k}"
-                tags.append((tag, test, v, off))
-                before, after = (1 - v, v) if test == "setup" else (v, 1 - v)
-                t_d = te - off if test == "setup" else te + off
-                d = [(0, vdd * (1 - v))] + _ramp(0.05 + h * 1.2, vdd * (1 - v), vdd * before, s) \
-                    + _ramp(t_d - r / 2, vdd * before, vdd * after, s)
-                ls.append(f"v_{tag} d_{tag} 0 {_pwl(d)}")
-                net = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss", o: f"y_{tag}",
-                       "D": f"d_{tag}", clock: "ck"}
-                if c.clear:
-                    net[c.clear] = "rr"
-                ls += [f"x_{tag} {' '.join(net[p] for p in pins)} {c.name}",
-                       f"c_{tag} y_{tag} 0 {SETUP_LOAD * drive(c.name)}p"]
-                y = f"v(y_{tag})"
-                ls += [f".meas tran {tag}_at find {y} at={te + PUSHOUT * nominal:.5g}n",
-                       f".meas tran {tag}_end find {y} at={te + h - 0.01:.5g}n"]
+        for k, off in enumerate(offs):
+            tag = f"{test}{v}_{k}"
+            tags.append((tag, test, v, off))
+            before, after = (1 - v, v) if test == "setup" else (v, 1 - v)
+            t_d = te - off if test == "setup" else te + off
+            d = [(0, vdd * (1 - v))] + _ramp(0.05 + h * 1.2, vdd * (1 - v), vdd * before, s) \
+                + _ramp(t_d - r / 2, vdd * before, vdd * after, s)
+            ls.append(f"v_{tag} d_{tag} 0 {_pwl(d)}")
+            net = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss", o: f"y_{tag}",
+                   "D": f"d_{tag}", clock: "ck"}
+            if c.clear:
+                net[c.clear] = "rr"
+            ls += [f"x_{tag} {' '.join(net[p] for p in pins)} {c.name}",
+                   f"c_{tag} y_{tag} 0 {SETUP_LOAD * drive(c.name)}p"]
+            y = f"v(y_{tag})"
+            ls += [f".meas tran {tag}_at find {y} at={te + PUSHOUT * nominal:.5g}n",
+                   f".meas tran {tag}_end find {y} at={te + h - 0.01:.5g}n"]
     ls += [f".tran 0.01n {te + h:.5g}n 0 0.005n", ".end"]
     return "\n".join(ls) + "\n", tags, m
 
@@ -276,7 +271,7 @@ def leakage_decks(corner: str, c: CellDef, spice, nodes: dict | None = None) -> 
     through leakage (for microseconds), not the leakage."""
     from itertools import product
     lib, temp, vdd = CORNERS[corner]
-    pins = _ports(spice, c.name)
+    pins = ngspice.subckt_ports(spice, c.name)
     clock = c.clock or c.enable
     ls = [f"* seq leakage {c.name} {corner}", f".lib {ngspice.MODELS} {lib}", f".include {spice}",
           f".temp {temp}", "vss vss 0 0"]
