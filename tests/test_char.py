@@ -151,7 +151,7 @@ def test_balance_over_whole_load_range(name):
     input slew up to BALANCE_MAX_SLEW."""
     from unro.balance import BALANCE, BALANCE_MAX_SLEW, liberty_ratios
     pts = [(s, l, r) for s, l, r in liberty_ratios(LIBS["tt_025C_1v80"], name) if s <= BALANCE_MAX_SLEW]
-    assert len(pts) == 5 * 7
+    assert len(pts) == 5 * 7 * len(arcs(cells()[name]))      # every arc (both inputs of a NAND)
     bad = [(s, l, round(r, 3)) for s, l, r in pts if not BALANCE[0] <= r <= BALANCE[1]]
     assert not bad, bad
 

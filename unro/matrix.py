@@ -75,7 +75,7 @@ def chain(devs: list[Device], rail: str, fingers_first: bool = False) -> list[li
 
     An island starts from the first unplaced device (in CDL order) with a rail terminal, the rail
     on the left; it grows to the right, preferring a device on the same gate (fingers), then in
-    CDL order, and then to the left. The next device is one that lets the chain go on (its far
+    CDL order, and then to the left; only devices of the island's width join it. The next device is one that lets the chain go on (its far
     net has devices left), else (or, with ``fingers_first``, before that) one on the same gate. Between gates of different nets goes an uncontacted spacer
     column, so that their pads are two sites apart.
     """
@@ -90,7 +90,9 @@ def chain(devs: list[Device], rail: str, fingers_first: bool = False) -> list[li
         for side in (1, -1):
             while True:
                 end, gate = (cols[-1].net, cols[-2].net) if side == 1 else (cols[0].net, cols[1].net)
-                cand = [x for x in left if end in (x.source, x.drain)]
+                # one width per island (a diffusion is one rectangle): a device of another width
+                # starts an island of its own, joined to this one by the router
+                cand = [x for x in left if end in (x.source, x.drain) and x.w == d.w]
                 if not cand:
                     break
                 def far(x):          # the net the chain would continue on

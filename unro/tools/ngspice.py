@@ -23,7 +23,13 @@ def run(deck_text: str, name: str, workdir: Path, *, timeout: float = 1800) -> s
     workdir.mkdir(parents=True, exist_ok=True)
     # one thread: ngspice's OpenMP device evaluation sums in a varying order, and the last digits of
     # a table would then differ from run to run (seen in internal power)
-    (workdir / ".spiceinit").write_text(SPINIT.read_text() + "\nset num_threads=1\n")
+    # decks of one corner run side by side in one folder: write .spiceinit by atomic rename, so an
+    # ngspice starting meanwhile never reads a truncated copy (it then ran without ngbehavior=hsa,
+    # and one corner's tables came out about 1 % different, run to run)
+    init = SPINIT.read_text() + "\nset num_threads=1\n"
+    tmp = workdir / f".spiceinit.{name}.{os.getpid()}"
+    tmp.write_text(init)
+    os.replace(tmp, workdir / ".spiceinit")
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
     log = workdir / f"{name}.log"

@@ -432,8 +432,8 @@ module unro12t_nand2_x1 (Y, A, B
 `endif
   assign Y = ~(A&B);
   specify
-    (A => Y) = (0.0910, 0.0864);
-    (B => Y) = (0.1018, 0.0896);
+    (A => Y) = (0.1335, 0.1299);
+    (B => Y) = (0.1363, 0.1349);
   endspecify
 endmodule
 `endcelldefine
@@ -452,8 +452,8 @@ module unro12t_nand2_x1_fl (Y, A, B
 `endif
   assign Y = ~(A&B);
   specify
-    (A => Y) = (0.0910, 0.0864);
-    (B => Y) = (0.1018, 0.0896);
+    (A => Y) = (0.1335, 0.1299);
+    (B => Y) = (0.1363, 0.1349);
   endspecify
 endmodule
 `endcelldefine
@@ -554,7 +554,7 @@ module unro12t_csdly_x1 (Y, A, S0, S1, S2
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.1346, 0.1356);
+    (A => Y) = (0.1366, 0.1305);
   endspecify
 endmodule
 `endcelldefine
@@ -575,7 +575,7 @@ module unro12t_csdly_x1_fl (Y, A, S0, S1, S2
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.1346, 0.1356);
+    (A => Y) = (0.1366, 0.1305);
   endspecify
 endmodule
 `endcelldefine
@@ -726,8 +726,8 @@ module unro12t_rlat_x1 (Q, D, G, R
   assign Q = IQ;
   always @* if (R) IQ = 1'b0; else if (G) IQ = D;
   specify
-    (D => Q) = (0.3052, 0.2757);
-    (G => Q) = (0.2970, 0.3363);
+    (D => Q) = (0.4342, 0.3773);
+    (G => Q) = (0.4264, 0.4326);
   endspecify
 endmodule
 `endcelldefine
@@ -750,8 +750,8 @@ module unro12t_rlat_x1_fl (Q, D, G, R
   assign Q = IQ;
   always @* if (R) IQ = 1'b0; else if (G) IQ = D;
   specify
-    (D => Q) = (0.3052, 0.2758);
-    (G => Q) = (0.2970, 0.3363);
+    (D => Q) = (0.4343, 0.3773);
+    (G => Q) = (0.4264, 0.4326);
   endspecify
 endmodule
 `endcelldefine

@@ -33,13 +33,13 @@ stages in order; `make help` lists them:
 | `tiehi` `tielo` | tie cells |
 | `decap_x4` `decap_x8` `fill_x1` | decaps and fill (CLASS CORE SPACER) |
 | `tap` | well and substrate tap |
-| `nand2_x1` | NAND2, the start gate that closes a DCO ring |
+| `nand2_x1` | NAND2, the start gate that closes a DCO ring; each pull-up pfet sits under an always-on pfet (see *Balance rule*) |
 | `dly_x1` `dly_x2` | delay units: tri-state inverters (EN high and ENB low drive Y = !A) |
-| `csdly_x1` | current-starved delay stage, 3-bit binary code S2..S0 (1, 2, 4 starving fingers plus one always on, on each rail); code 0 slowest |
+| `csdly_x1` | current-starved delay stage, 3-bit binary code S2..S0 (1, 2, 4 starving fingers plus one always on, on each rail); code 0 slowest; two pfets gated by the n stack node `ns` |
 | `dco_x1` | DCO stage: FE adds a fine step, CE a coarse one (1 and 3 starving fingers over 2 always on) |
 | `mux2_x1` | 2:1 delay-tap mux, Y = S ? A1 : A0 |
 | `tdcff_x1` | TDC sampling flip-flop, rising CLK (clocked-inverter master/slave) |
-| `rlat_x1` | reset latch: transparent while G is high, R high clears Q |
+| `rlat_x1` | reset latch: transparent while G is high, R high clears Q; Q is the loop node through two inverters |
 
 Every cell with devices also comes flared, `<cell>_fl`: 42 cells in all (22 plain, 20 flared).
 `reports/codes.md` holds the code tables of `csdly_x1` (8 codes) and `dco_x1` (4 CE/FE states) at
@@ -89,6 +89,22 @@ and 1.31: the plain-Vt switching threshold sits below VDD/2. Those rows are repo
 `reports/char.md`, not bound. One finger is nfet W 0.61 um with pfet W 1.60 um
 (Wp/Wn 2.62); the plain-Vt pfet needs that much, where the kit's hvt-pfet inv_2 sits at 1.70.
 Measured figures are in `reports/cells.md`.
+
+Two cells needed more than a P/N scale to meet the bound:
+
+- `nand2_x1`. A plain NAND2 (two series nfets, two parallel pfets) measured 0.94..1.18 on A and
+  1.00..1.36 on B: its ratio grows with input slew, whatever the sizes, because a series nfet stack
+  is relatively stronger near the switching point than under a full step, and a lone pfet is not.
+  Putting each switching pfet under an always-on pfet (gate on VGND) makes both networks stacks
+  that move together. Each input's pair is sized for its place in the nfet stack: A (top) 1.0 um
+  under 2 x 1.6 um, B (bottom) 2 x 0.9 um under 1.4 um. Extracted: A 0.96..1.05, B 0.92..1.06. The
+  price: 6.90 um wide instead of 4.14, and about 1.5 times the delay of the plain NAND (tpLH 134 against
+  91 ps at 0.12 ns and 8 fF).
+- `csdly_x1`. At code 0 and 1 fF, rises were fast (0.86): the p stack node `ps` carries eight wide
+  starving pfet drains, and its charge, shared onto Y the moment the inverter pfet turns on, lifts
+  a light load past VDD/2 almost at once; the n stack node `ns` has far less. Two pfets gated by `ns`
+  (sources and drains on VPWR, so on while `ns` is low) give `ns` a matching store. Extracted at
+  code 0: 1.00..1.05 over the whole table; at 53 ps and 1 to 16 fF every code sits at 1.02..1.06.
 
 ## How a cell is made
 

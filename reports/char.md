@@ -9,13 +9,13 @@ output of an inverter can show a small negative value: the rising input pushes g
 pfet back into VPWR; the pair of edges is what counts.
 Input capacitance: charge from the input source over an edge and its settling, / VDD.
 
-Wall time of this run (extraction + corners in parallel): 628.7 s.
+Wall time of this run (extraction + corners in parallel): 988.1 s.
 
 | corner | ngspice wall time (s) | arcs | grid points per arc | arcs per minute |
 |---|---|---|---|---|
-| tt_025C_1v80 | 268.7 | 44 | 49 | 9.8 |
-| ss_100C_1v60 | 359.3 | 44 | 49 | 7.3 |
-| ff_n40C_1v95 | 272.7 | 44 | 49 | 9.7 |
+| tt_025C_1v80 | 416.5 | 44 | 49 | 6.3 |
+| ss_100C_1v60 | 398.2 | 44 | 49 | 6.6 |
+| ff_n40C_1v95 | 424.4 | 44 | 49 | 6.2 |
 
 ## tt_025C_1v80, at input slew 0.1224745 ns and load 8 fF x drive
 
@@ -47,22 +47,22 @@ Wall time of this run (extraction + corners in parallel): 628.7 s.
 | unro12t_vdly_fast_fl | 13.138 | 3.14 | 110.1 | 117.1 | 31.9/30.1 | 0.907 |
 | unro12t_vdly_slow | 11.261 | 2.27 | 123.6 | 131.5 | 69.5/64.5 | 0.527 |
 | unro12t_vdly_slow_fl | 11.261 | 2.27 | 123.6 | 131.5 | 69.5/64.5 | 0.527 |
-| unro12t_nand2_x1 | 16.891 | 4.37 | 91.0 | 86.4 | 68.5/63.5 | 0.308 |
-| unro12t_nand2_x1_fl | 16.891 | 4.37 | 91.0 | 86.4 | 68.5/63.5 | 0.308 |
+| unro12t_nand2_x1 | 28.152 | 2.79 | 133.5 | 129.9 | 122.7/107.0 | 0.347 |
+| unro12t_nand2_x1_fl | 28.152 | 2.79 | 133.5 | 129.9 | 122.7/107.0 | 0.347 |
 | unro12t_dly_x1 | 11.261 | 3.22 | 117.1 | 114.8 | 108.1/87.9 | 0.0798 |
 | unro12t_dly_x1_fl | 11.261 | 3.22 | 117.1 | 114.8 | 108.1/87.9 | 0.0798 |
 | unro12t_dly_x2 | 16.891 | 6.27 | 113.3 | 111.1 | 103.6/84.3 | 0.16 |
 | unro12t_dly_x2_fl | 16.891 | 6.27 | 113.3 | 111.1 | 103.6/84.3 | 0.16 |
-| unro12t_csdly_x1 | 45.043 | 3.01 | 134.6 | 135.6 | 141.8/116.9 | 1.08 |
-| unro12t_csdly_x1_fl | 45.043 | 3.01 | 134.6 | 135.6 | 141.8/116.9 | 1.08 |
+| unro12t_csdly_x1 | 52.550 | 2.99 | 136.6 | 130.5 | 137.4/118.5 | 1.16 |
+| unro12t_csdly_x1_fl | 52.550 | 2.99 | 136.6 | 130.5 | 137.4/118.5 | 1.16 |
 | unro12t_dco_x1 | 33.782 | 2.69 | 118.7 | 117.9 | 108.7/91.3 | 0.804 |
 | unro12t_dco_x1_fl | 33.782 | 2.69 | 118.7 | 117.9 | 108.7/91.3 | 0.804 |
 | unro12t_mux2_x1 | 24.398 | 3.61 | 176.1 | 181.8 | 59.2/67.4 | 0.975 |
 | unro12t_mux2_x1_fl | 24.398 | 3.61 | 176.1 | 181.8 | 59.2/67.4 | 0.975 |
 | unro12t_tdcff_x1 | 54.427 | 2.47 | 440.1 | 402.9 | 97.2/98.5 | 1.86 |
 | unro12t_tdcff_x1_fl | 54.427 | 2.47 | 440.2 | 402.9 | 97.2/98.5 | 1.86 |
-| unro12t_rlat_x1 | 37.536 | 2.47 | 305.2 | 275.7 | 170.4/108.6 | 0.825 |
-| unro12t_rlat_x1_fl | 37.536 | 2.47 | 305.2 | 275.8 | 170.4/108.6 | 0.825 |
+| unro12t_rlat_x1 | 39.413 | 3.22 | 434.2 | 377.3 | 79.0/72.9 | 1.19 |
+| unro12t_rlat_x1_fl | 39.413 | 3.22 | 434.3 | 377.3 | 79.0/72.9 | 1.19 |
 
 FO4 of unro12t_inv_x1 at tt: load 12.46 fF, self-consistent input slew 70.8 ps, mean delay 80.8 ps.
 
@@ -74,16 +74,16 @@ Clock (or enable) and data slew 0.1224745 ns, load 8 fF. Setup and hold: the sma
 |---|---|---|---|---|---|
 | tt_025C_1v80 | unro12t_tdcff_x1 | 440/403 | 75.0/45.0 | 40.0/-50.0 | 115.0 |
 | tt_025C_1v80 | unro12t_tdcff_x1_fl | 440/403 | 75.0/45.0 | 40.0/-50.0 | 115.0 |
-| tt_025C_1v80 | unro12t_rlat_x1 | 297/336 | 200.0/120.0 | -115.0/-135.0 | 85.0 |
-| tt_025C_1v80 | unro12t_rlat_x1_fl | 297/336 | 200.0/120.0 | -115.0/-135.0 | 85.0 |
+| tt_025C_1v80 | unro12t_rlat_x1 | 426/433 | 190.0/100.0 | -90.0/-135.0 | 100.0 |
+| tt_025C_1v80 | unro12t_rlat_x1_fl | 426/433 | 190.0/100.0 | -90.0/-135.0 | 100.0 |
 | ss_100C_1v60 | unro12t_tdcff_x1 | 702/608 | 145.0/30.0 | 85.0/-95.0 | 230.0 |
 | ss_100C_1v60 | unro12t_tdcff_x1_fl | 702/608 | 145.0/30.0 | 85.0/-95.0 | 230.0 |
-| ss_100C_1v60 | unro12t_rlat_x1 | 467/503 | 320.0/170.0 | -130.0/-135.0 | 190.0 |
-| ss_100C_1v60 | unro12t_rlat_x1_fl | 467/503 | 320.0/170.0 | -130.0/-135.0 | 190.0 |
+| ss_100C_1v60 | unro12t_rlat_x1 | 668/662 | 295.0/135.0 | -120.0/-135.0 | 175.0 |
+| ss_100C_1v60 | unro12t_rlat_x1_fl | 668/662 | 295.0/135.0 | -120.0/-135.0 | 175.0 |
 | ff_n40C_1v95 | unro12t_tdcff_x1 | 320/299 | 50.0/45.0 | 20.0/-30.0 | 70.0 |
 | ff_n40C_1v95 | unro12t_tdcff_x1_fl | 320/299 | 50.0/45.0 | 20.0/-30.0 | 70.0 |
-| ff_n40C_1v95 | unro12t_rlat_x1 | 218/247 | 145.0/95.0 | -90.0/-135.0 | 55.0 |
-| ff_n40C_1v95 | unro12t_rlat_x1_fl | 218/247 | 145.0/95.0 | -90.0/-135.0 | 55.0 |
+| ff_n40C_1v95 | unro12t_rlat_x1 | 312/315 | 135.0/80.0 | -75.0/-130.0 | 60.0 |
+| ff_n40C_1v95 | unro12t_rlat_x1_fl | 312/315 | 135.0/80.0 | -75.0/-130.0 | 60.0 |
 
 ## Balance over the whole tt table (extracted netlists)
 
@@ -99,13 +99,13 @@ Bound: tpLH/tpHL within 0.9..1.1 at every load, for input slews up to 0.29 ns. B
 | unro12t_inv_x4_fl | 0.914..1.039 | yes | 1.017..1.306 |
 | unro12t_inv_x8 | 0.914..1.039 | yes | 1.017..1.306 |
 | unro12t_inv_x8_fl | 0.914..1.039 | yes | 1.017..1.306 |
-| unro12t_nand2_x1 | 0.944..1.357 | NO | 1.061..2.355 |
-| unro12t_nand2_x1_fl | 0.944..1.357 | NO | 1.061..2.355 |
+| unro12t_nand2_x1 | 0.923..1.060 | yes | 1.010..1.178 |
+| unro12t_nand2_x1_fl | 0.923..1.060 | yes | 1.010..1.178 |
 | unro12t_dly_x1 | 0.931..1.099 | yes | 1.000..1.057 |
 | unro12t_dly_x1_fl | 0.931..1.099 | yes | 1.000..1.057 |
 | unro12t_dly_x2 | 0.918..1.100 | yes | 1.004..1.068 |
 | unro12t_dly_x2_fl | 0.918..1.100 | yes | 1.004..1.068 |
-| unro12t_csdly_x1 | 0.855..1.082 | NO | 0.947..1.049 |
-| unro12t_csdly_x1_fl | 0.855..1.082 | NO | 0.947..1.049 |
+| unro12t_csdly_x1 | 1.002..1.054 | yes | 1.036..1.045 |
+| unro12t_csdly_x1_fl | 1.002..1.054 | yes | 1.036..1.045 |
 | unro12t_dco_x1 | 0.914..1.056 | yes | 0.973..1.035 |
 | unro12t_dco_x1_fl | 0.914..1.056 | yes | 0.973..1.035 |

@@ -6,9 +6,9 @@ Input ramp 50 ps (20-80 %), load 5 fF, extracted netlist with parasitic C, mean 
 
 | corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | monotonic |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 82.5 | 70.9 | 66.7 | 64.6 | 63.2 | 62.4 | 61.7 | 61.2 | yes |
-| ss_100C_1v60 | 122.0 | 102.0 | 94.8 | 91.1 | 88.9 | 87.3 | 86.2 | 85.4 | yes |
-| ff_n40C_1v95 | 63.9 | 55.8 | 52.9 | 51.4 | 50.5 | 49.9 | 49.5 | 49.2 | yes |
+| tt_025C_1v80 | 81.0 | 72.8 | 69.5 | 67.8 | 66.7 | 65.9 | 65.4 | 65.0 | yes |
+| ss_100C_1v60 | 117.7 | 103.6 | 98.0 | 95.0 | 93.1 | 91.8 | 90.8 | 90.1 | yes |
+| ff_n40C_1v95 | 64.0 | 58.2 | 55.9 | 54.7 | 53.9 | 53.4 | 53.1 | 52.8 | yes |
 
 ## DCO stage (dco_x1): delay per (CE, FE)
 
@@ -26,9 +26,9 @@ Stated: at tt, code 0, a square wave at 500 MHz into 10 fF, the output swings at
 
 | corner | swing / VDD |
 |---|---|
-| tt_025C_1v80 | 1.060 |
-| ss_100C_1v60 | 1.067 |
-| ff_n40C_1v95 | 1.052 |
+| tt_025C_1v80 | 1.050 |
+| ss_100C_1v60 | 1.055 |
+| ff_n40C_1v95 | 1.044 |
 
 ## Vernier pair (vdly_slow, vdly_fast)
 

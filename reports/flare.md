@@ -20,14 +20,14 @@ The paper claims under 4 % area for equal drive; here the flares fit inside the 
 | unro12t_decap_x8_fl | 18.77 -> 18.77 (+0 %) | 26 / 36 | 1.690 -> 1.941 | 4.432 -> 4.558 | - | 0 -> 0 | +3.72 / +0.89 | +0.00 / +0.00 |
 | unro12t_vdly_fast_fl | 13.14 -> 13.14 (+0 %) | 7 / 12 | 0.549 -> 0.654 | 1.440 -> 1.494 | +0.000 % / +0.000 % | 0.9068625 -> 0.9068625 | +3.77 / +0.97 | +0.00 / +0.00 |
 | unro12t_vdly_slow_fl | 11.26 -> 11.26 (+0 %) | 4 / 8 | 0.252 -> 0.310 | 0.660 -> 0.719 | -0.000 % / +0.000 % | 0.5270526 -> 0.5270526 | +4.84 / +2.24 | +0.00 / +0.00 |
-| unro12t_nand2_x1_fl | 16.89 -> 16.89 (+0 %) | 5 / 8 | 0.318 -> 0.406 | 0.960 -> 0.996 | -0.001 % / -0.000 % | 0.3080861 -> 0.3080861 | +5.54 / +0.97 | +0.00 / +0.00 |
-| unro12t_dly_x1_fl | 11.26 -> 11.26 (+0 %) | 2 / 4 | 0.171 -> 0.200 | 0.480 -> 0.498 | -0.000 % / -0.000 % | 0.07975091 -> 0.07975089 | +3.40 / +0.97 | +0.00 / +0.00 |
+| unro12t_nand2_x1_fl | 28.15 -> 28.15 (+0 %) | 4 / 8 | 0.159 -> 0.188 | 1.380 -> 1.445 | -0.000 % / -0.000 % | 0.3467669 -> 0.3467669 | +3.69 / +1.32 | +0.00 / +0.00 |
+| unro12t_dly_x1_fl | 11.26 -> 11.26 (+0 %) | 2 / 4 | 0.171 -> 0.200 | 0.480 -> 0.498 | -0.000 % / -0.000 % | 0.07975091 -> 0.0797509 | +3.40 / +0.97 | +0.00 / +0.00 |
 | unro12t_dly_x2_fl | 16.89 -> 16.89 (+0 %) | 5 / 8 | 0.342 -> 0.430 | 0.960 -> 0.996 | -0.000 % / -0.000 % | 0.1595001 -> 0.1595001 | +5.10 / +0.97 | +0.00 / +0.00 |
-| unro12t_csdly_x1_fl | 45.04 -> 45.04 (+0 %) | 14 / 24 | 1.163 -> 1.427 | 4.428 -> 4.800 | -0.002 % / -0.001 % | 1.084378 -> 1.084378 | +5.21 / +2.17 | +0.00 / +0.00 |
-| unro12t_dco_x1_fl | 33.78 -> 33.78 (+0 %) | 11 / 16 | 0.521 -> 0.621 | 3.039 -> 3.302 | -0.000 % / -0.000 % | 0.8042708 -> 0.8042706 | +5.27 / +2.24 | +0.00 / +0.00 |
+| unro12t_csdly_x1_fl | 52.55 -> 52.55 (+0 %) | 16 / 28 | 1.163 -> 1.427 | 13.536 -> 14.057 | -0.002 % / -0.000 % | 1.162151 -> 1.162152 | +5.21 / +1.04 | +0.00 / +0.00 |
+| unro12t_dco_x1_fl | 33.78 -> 33.78 (+0 %) | 11 / 16 | 0.521 -> 0.621 | 3.039 -> 3.302 | -0.000 % / -0.000 % | 0.8042706 -> 0.8042706 | +5.27 / +2.24 | +0.00 / +0.00 |
 | unro12t_mux2_x1_fl | 24.40 -> 24.40 (+0 %) | 4 / 8 | 0.659 -> 0.760 | 1.728 -> 1.790 | - | 0.975312 -> 0.9753124 | +3.16 / +0.97 | +0.00 / +0.00 |
 | unro12t_tdcff_x1_fl | 54.43 -> 54.43 (+0 %) | 12 / 20 | 1.033 -> 1.276 | 3.212 -> 3.504 | - | 1.858738 -> 1.858738 | +5.40 / +2.35 | +0.00 / +0.00 |
-| unro12t_rlat_x1_fl | 37.54 -> 37.54 (+0 %) | 8 / 14 | 0.710 -> 0.867 | 1.518 -> 1.649 | - | 0.8254051 -> 0.8254053 | +5.06 / +2.24 | +0.00 / +0.00 |
+| unro12t_rlat_x1_fl | 39.41 -> 39.41 (+0 %) | 7 / 14 | 0.903 -> 1.114 | 2.035 -> 2.217 | - | 1.187563 -> 1.187563 | +5.00 / +2.32 | +0.00 / +0.00 |
 
 ## Flare geometry (per source width end, um)
 
@@ -92,11 +92,11 @@ The paper claims under 4 % area for equal drive; here the flares fit inside the 
 | unro12t_vdly_slow_fl | n | top | 0.000 (absent) | 0.130 | 0.075 | licon.14 | 2 |
 | unro12t_vdly_slow_fl | p | bottom | 0.000 (absent) | 0.130 | 0.075 | diff/tap.8 | 2 |
 | unro12t_vdly_slow_fl | p | top | 0.130 | 0.130 | 0.075 | endcap | 2 |
-| unro12t_nand2_x1_fl | n | bottom | 0.130 | 0.130 | 0.075 | endcap | 2 |
+| unro12t_nand2_x1_fl | n | bottom | 0.130 | 0.130 | 0.075 | endcap | 1 |
 | unro12t_nand2_x1_fl | n | top | 0.000 (absent) | 0.130 | 0.075 | licon.14 | 1 |
-| unro12t_nand2_x1_fl | n | top | 0.130 | 0.130 | 0.075 | endcap | 1 |
-| unro12t_nand2_x1_fl | p | bottom | 0.000 (absent) | 0.130 | 0.075 | diff/tap.8 | 2 |
+| unro12t_nand2_x1_fl | p | bottom | 0.000 (absent) | 0.130 | 0.075 | diff/tap.8 | 3 |
 | unro12t_nand2_x1_fl | p | top | 0.080 | 0.130 | 0.075 | diff/tap.8 | 2 |
+| unro12t_nand2_x1_fl | p | top | 0.130 | 0.130 | 0.075 | endcap | 1 |
 | unro12t_dly_x1_fl | n | bottom | 0.130 | 0.130 | 0.075 | endcap | 1 |
 | unro12t_dly_x1_fl | n | top | 0.000 (absent) | 0.130 | 0.075 | licon.14 | 1 |
 | unro12t_dly_x1_fl | p | bottom | 0.000 (absent) | 0.130 | 0.075 | diff/tap.8 | 1 |
@@ -109,8 +109,8 @@ The paper claims under 4 % area for equal drive; here the flares fit inside the 
 | unro12t_csdly_x1_fl | n | bottom | 0.130 | 0.130 | 0.075 | endcap | 6 |
 | unro12t_csdly_x1_fl | n | top | 0.000 (absent) | 0.130 | 0.075 | licon.14 | 4 |
 | unro12t_csdly_x1_fl | n | top | 0.035 | 0.130 | 0.075 | poly.4 | 2 |
-| unro12t_csdly_x1_fl | p | bottom | 0.000 (absent) | 0.130 | 0.075 | diff/tap.8 | 6 |
-| unro12t_csdly_x1_fl | p | top | 0.130 | 0.130 | 0.075 | endcap | 6 |
+| unro12t_csdly_x1_fl | p | bottom | 0.000 (absent) | 0.130 | 0.075 | diff/tap.8 | 8 |
+| unro12t_csdly_x1_fl | p | top | 0.080 | 0.130 | 0.075 | diff/tap.8 | 8 |
 | unro12t_dco_x1_fl | n | bottom | 0.130 | 0.130 | 0.075 | endcap | 4 |
 | unro12t_dco_x1_fl | n | top | 0.000 (absent) | 0.130 | 0.075 | licon.14 | 1 |
 | unro12t_dco_x1_fl | n | top | 0.035 | 0.130 | 0.075 | poly.4 | 3 |
@@ -126,8 +126,7 @@ The paper claims under 4 % area for equal drive; here the flares fit inside the 
 | unro12t_tdcff_x1_fl | p | bottom | 0.000 (absent) | 0.130 | 0.075 | diff/tap.8 | 5 |
 | unro12t_tdcff_x1_fl | p | top | 0.130 | 0.130 | 0.075 | endcap | 5 |
 | unro12t_rlat_x1_fl | n | bottom | 0.130 | 0.130 | 0.075 | endcap | 4 |
-| unro12t_rlat_x1_fl | n | top | 0.000 (absent) | 0.130 | 0.075 | licon.14 | 3 |
-| unro12t_rlat_x1_fl | n | top | 0.035 | 0.130 | 0.075 | poly.4 | 1 |
+| unro12t_rlat_x1_fl | n | top | 0.000 (absent) | 0.130 | 0.075 | licon.14 | 4 |
 | unro12t_rlat_x1_fl | p | bottom | 0.000 (absent) | 0.130 | 0.075 | diff/tap.8 | 3 |
 | unro12t_rlat_x1_fl | p | top | 0.130 | 0.130 | 0.075 | endcap | 3 |
 
@@ -220,7 +219,7 @@ The paper claims under 4 % area for equal drive; here the flares fit inside the 
 | unro12t_vdly_slow_fl | p2 | 0.3300 -> 0.3593 | 2.80 -> 3.06 |
 | unro12t_vdly_slow_fl | p3 | 0.3300 -> 0.3593 | 2.80 -> 3.06 |
 | unro12t_nand2_x1_fl | n0 | 0.1590 -> 0.1883 | 1.66 -> 1.92 |
-| unro12t_nand2_x1_fl | n1 | 0.1590 -> 0.2175 | 1.66 -> 2.18 |
+| unro12t_nand2_x1_fl | p1 | 0.4200 -> 0.4492 | 3.40 -> 3.66 |
 | unro12t_nand2_x1_fl | p2 | 0.4800 -> 0.4980 | 3.80 -> 3.96 |
 | unro12t_nand2_x1_fl | p3 | 0.4800 -> 0.4980 | 3.80 -> 3.96 |
 | unro12t_dly_x1_fl | n0 | 0.1710 -> 0.2003 | 1.74 -> 2.00 |
@@ -240,17 +239,19 @@ The paper claims under 4 % area for equal drive; here the flares fit inside the 
 | unro12t_csdly_x1_fl | n8 | 0.1617 -> 0.2020 | 1.19 -> 1.32 |
 | unro12t_csdly_x1_fl | n9 | 0.1617 -> 0.2020 | 1.19 -> 1.32 |
 | unro12t_csdly_x1_fl | n10 | 0.1617 -> 0.2020 | 1.19 -> 1.32 |
-| unro12t_csdly_x1_fl | p11 | 0.1860 -> 0.1964 | 1.51 -> 1.64 |
-| unro12t_csdly_x1_fl | p12 | 0.1860 -> 0.1964 | 1.51 -> 1.64 |
-| unro12t_csdly_x1_fl | p13 | 0.3600 -> 0.3892 | 3.00 -> 3.26 |
-| unro12t_csdly_x1_fl | p14 | 0.4620 -> 0.5023 | 1.97 -> 2.10 |
-| unro12t_csdly_x1_fl | p15 | 0.4620 -> 0.5023 | 1.97 -> 2.10 |
-| unro12t_csdly_x1_fl | p16 | 0.4620 -> 0.5023 | 1.97 -> 2.10 |
-| unro12t_csdly_x1_fl | p17 | 0.4620 -> 0.5023 | 1.97 -> 2.10 |
-| unro12t_csdly_x1_fl | p18 | 0.4620 -> 0.5023 | 1.97 -> 2.10 |
-| unro12t_csdly_x1_fl | p19 | 0.4620 -> 0.5023 | 1.97 -> 2.10 |
-| unro12t_csdly_x1_fl | p20 | 0.4620 -> 0.5023 | 1.97 -> 2.10 |
-| unro12t_csdly_x1_fl | p21 | 0.4620 -> 0.5023 | 1.97 -> 2.10 |
+| unro12t_csdly_x1_fl | p11 | 0.0000 -> 0.0000 | 0.00 -> 0.00 |
+| unro12t_csdly_x1_fl | p12 | 0.2480 -> 0.2544 | 1.91 -> 1.99 |
+| unro12t_csdly_x1_fl | p13 | 0.2480 -> 0.2544 | 1.91 -> 1.99 |
+| unro12t_csdly_x1_fl | p14 | 0.4800 -> 0.4980 | 3.80 -> 3.96 |
+| unro12t_csdly_x1_fl | p15 | 0.6160 -> 0.6408 | 2.37 -> 2.45 |
+| unro12t_csdly_x1_fl | p16 | 0.6160 -> 0.6408 | 2.37 -> 2.45 |
+| unro12t_csdly_x1_fl | p17 | 0.6160 -> 0.6408 | 2.37 -> 2.45 |
+| unro12t_csdly_x1_fl | p18 | 0.6160 -> 0.6408 | 2.37 -> 2.45 |
+| unro12t_csdly_x1_fl | p19 | 0.6160 -> 0.6408 | 2.37 -> 2.45 |
+| unro12t_csdly_x1_fl | p20 | 0.6160 -> 0.6408 | 2.37 -> 2.45 |
+| unro12t_csdly_x1_fl | p21 | 0.6160 -> 0.6408 | 2.37 -> 2.45 |
+| unro12t_csdly_x1_fl | p22 | 0.6160 -> 0.6408 | 2.37 -> 2.45 |
+| unro12t_csdly_x1_fl | p23 | 7.6320 -> 7.9236 | 35.14 -> 36.42 |
 | unro12t_dco_x1_fl | n0 | 0.0651 -> 0.0755 | 0.73 -> 0.86 |
 | unro12t_dco_x1_fl | n1 | 0.0651 -> 0.0755 | 0.73 -> 0.86 |
 | unro12t_dco_x1_fl | n2 | 0.0651 -> 0.0783 | 0.73 -> 0.90 |
@@ -295,13 +296,14 @@ The paper claims under 4 % area for equal drive; here the flares fit inside the 
 | unro12t_tdcff_x1_fl | p17 | 0.4235 -> 0.4638 | 1.87 -> 2.00 |
 | unro12t_rlat_x1_fl | n0 | 0.0651 -> 0.0755 | 0.73 -> 0.86 |
 | unro12t_rlat_x1_fl | n1 | 0.0651 -> 0.0755 | 0.73 -> 0.86 |
-| unro12t_rlat_x1_fl | n2 | 0.0651 -> 0.0783 | 0.73 -> 0.90 |
-| unro12t_rlat_x1_fl | n3 | 0.0651 -> 0.0783 | 0.73 -> 0.90 |
-| unro12t_rlat_x1_fl | n4 | 0.1260 -> 0.1552 | 1.44 -> 1.70 |
+| unro12t_rlat_x1_fl | n2 | 0.1260 -> 0.1552 | 1.44 -> 1.70 |
+| unro12t_rlat_x1_fl | n3 | 0.1617 -> 0.2020 | 1.19 -> 1.32 |
+| unro12t_rlat_x1_fl | n4 | 0.1617 -> 0.2020 | 1.19 -> 1.32 |
 | unro12t_rlat_x1_fl | n5 | 0.1617 -> 0.2020 | 1.19 -> 1.32 |
 | unro12t_rlat_x1_fl | n6 | 0.1617 -> 0.2020 | 1.19 -> 1.32 |
 | unro12t_rlat_x1_fl | p7 | 0.1705 -> 0.1809 | 1.41 -> 1.54 |
 | unro12t_rlat_x1_fl | p8 | 0.1705 -> 0.1809 | 1.41 -> 1.54 |
-| unro12t_rlat_x1_fl | p9 | 0.3300 -> 0.3593 | 2.80 -> 3.06 |
+| unro12t_rlat_x1_fl | p9 | 0.4235 -> 0.4638 | 1.87 -> 2.00 |
 | unro12t_rlat_x1_fl | p10 | 0.4235 -> 0.4638 | 1.87 -> 2.00 |
 | unro12t_rlat_x1_fl | p11 | 0.4235 -> 0.4638 | 1.87 -> 2.00 |
+| unro12t_rlat_x1_fl | p12 | 0.4235 -> 0.4638 | 1.87 -> 2.00 |

@@ -1,8 +1,8 @@
 # unro12t_csdly_x1
 
-Current-starved delay stage: 3-bit binary code S2..S0 adds 1, 2, 4 starving fingers to one always-on finger on each rail; code 0 slowest.
+Current-starved delay stage: 3-bit binary code S2..S0 adds 1, 2, 4 starving fingers to one always-on finger on each rail; code 0 slowest; two pfets gated by the n stack node balance its charge against the p stack node.
 
-Kind: logic. Function: `!A`. Area: 45.043 um2 (4.08 um row).
+Kind: logic. Function: `!A`. Area: 52.550 um2 (4.08 um row).
 
 ![layout](unro12t_csdly_x1.svg)
 
@@ -20,9 +20,9 @@ Kind: logic. Function: `!A`. Area: 45.043 um2 (4.08 um row).
 
 | corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 3.01, 0.00, 0.00, 0.00 | 134.6 | 135.6 | 141.8 / 116.9 | 1.084378 |
-| ss_100C_1v60 | 2.97, 0.00, 0.00, 0.00 | 165.6 | 217.5 | 184.2 / 210.7 | 5.690588 |
-| ff_n40C_1v95 | 3.04, 0.00, 0.00, 0.00 | 117.7 | 97.8 | 121.8 / 83.0 | 0.2771107 |
+| tt_025C_1v80 | 2.99, 0.00, 0.00, 0.00 | 136.6 | 130.5 | 137.4 / 118.5 | 1.162151 |
+| ss_100C_1v60 | 2.95, 0.00, 0.00, 0.00 | 166.9 | 206.5 | 177.8 / 212.7 | 5.847408 |
+| ff_n40C_1v95 | 3.02, 0.00, 0.00, 0.00 | 120.8 | 95.4 | 119.2 / 84.6 | 0.3169418 |
 
 ## Delay versus load
 

@@ -1,8 +1,8 @@
 # unro12t_csdly_x1_fl
 
-Current-starved delay stage: 3-bit binary code S2..S0 adds 1, 2, 4 starving fingers to one always-on finger on each rail; code 0 slowest. Source-side diffusion flares.
+Current-starved delay stage: 3-bit binary code S2..S0 adds 1, 2, 4 starving fingers to one always-on finger on each rail; code 0 slowest; two pfets gated by the n stack node balance its charge against the p stack node. Source-side diffusion flares.
 
-Kind: logic. Function: `!A`. Area: 45.043 um2 (4.08 um row).
+Kind: logic. Function: `!A`. Area: 52.550 um2 (4.08 um row).
 
 ![layout](unro12t_csdly_x1_fl.svg)
 
@@ -20,9 +20,9 @@ Kind: logic. Function: `!A`. Area: 45.043 um2 (4.08 um row).
 
 | corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 3.01, 0.00, 0.00, 0.00 | 134.6 | 135.6 | 141.8 / 116.9 | 1.084378 |
-| ss_100C_1v60 | 2.97, 0.00, 0.00, 0.00 | 165.6 | 217.5 | 184.2 / 210.7 | 5.690588 |
-| ff_n40C_1v95 | 3.04, 0.00, 0.00, 0.00 | 117.7 | 97.8 | 121.8 / 83.0 | 0.2771107 |
+| tt_025C_1v80 | 2.99, 0.00, 0.00, 0.00 | 136.6 | 130.5 | 137.4 / 118.5 | 1.162152 |
+| ss_100C_1v60 | 2.95, 0.00, 0.00, 0.00 | 166.9 | 206.5 | 177.8 / 212.7 | 5.847408 |
+| ff_n40C_1v95 | 3.02, 0.00, 0.00, 0.00 | 120.8 | 95.4 | 119.2 / 84.6 | 0.316942 |
 
 ## Delay versus load
 
@@ -30,6 +30,6 @@ Kind: logic. Function: `!A`. Area: 45.043 um2 (4.08 um row).
 
 ## Flare
 
-14 of 24 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); n top 0.035 um (poly.4); p bottom 0.000 um (diff/tap.8); p top 0.130 um (endcap).
-The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +5.21 %, p +2.17 %; Ioff n +0.00 %, p +0.00 %.
+16 of 28 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); n top 0.035 um (poly.4); p bottom 0.000 um (diff/tap.8); p top 0.080 um (diff/tap.8).
+The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +5.21 %, p +1.04 %; Ioff n +0.00 %, p +0.00 %.
 

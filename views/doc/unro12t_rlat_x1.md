@@ -2,7 +2,7 @@
 
 Reset latch: transparent while G is high; R high clears Q.
 
-Kind: seq. Function: `IQ`. Area: 37.536 um2 (4.08 um row).
+Kind: seq. Function: `IQ`. Area: 39.413 um2 (4.08 um row).
 
 ![layout](unro12t_rlat_x1.svg)
 
@@ -19,9 +19,9 @@ Kind: seq. Function: `IQ`. Area: 37.536 um2 (4.08 um row).
 
 | corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 2.47, 5.00, 4.96 | 305.2 | 275.7 | 170.4 / 108.6 | 0.8254051 |
-| ss_100C_1v60 | 2.43, 4.94, 4.90 | 474.1 | 399.6 | 237.3 / 175.8 | 4.773025 |
-| ff_n40C_1v95 | 2.49, 5.05, 5.01 | 225.8 | 213.0 | 138.1 / 78.8 | 0.2121485 |
+| tt_025C_1v80 | 3.22, 4.62, 2.24 | 434.2 | 377.3 | 79.0 / 72.9 | 1.187563 |
+| ss_100C_1v60 | 3.19, 4.57, 2.21 | 674.9 | 566.0 | 106.3 / 121.0 | 6.599558 |
+| ff_n40C_1v95 | 3.25, 4.68, 2.27 | 320.2 | 284.9 | 68.1 / 51.4 | 0.2990994 |
 
 ## Delay versus load
 

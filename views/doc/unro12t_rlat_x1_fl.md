@@ -2,7 +2,7 @@
 
 Reset latch: transparent while G is high; R high clears Q. Source-side diffusion flares.
 
-Kind: seq. Function: `IQ`. Area: 37.536 um2 (4.08 um row).
+Kind: seq. Function: `IQ`. Area: 39.413 um2 (4.08 um row).
 
 ![layout](unro12t_rlat_x1_fl.svg)
 
@@ -19,9 +19,9 @@ Kind: seq. Function: `IQ`. Area: 37.536 um2 (4.08 um row).
 
 | corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 2.47, 5.00, 4.96 | 305.2 | 275.8 | 170.4 / 108.6 | 0.8254053 |
-| ss_100C_1v60 | 2.43, 4.94, 4.90 | 474.1 | 399.6 | 237.3 / 175.8 | 4.773025 |
-| ff_n40C_1v95 | 2.49, 5.05, 5.01 | 225.8 | 213.0 | 138.1 / 78.8 | 0.2121485 |
+| tt_025C_1v80 | 3.22, 4.62, 2.24 | 434.3 | 377.3 | 79.0 / 72.9 | 1.187563 |
+| ss_100C_1v60 | 3.19, 4.57, 2.21 | 675.0 | 566.0 | 106.3 / 121.0 | 6.599558 |
+| ff_n40C_1v95 | 3.25, 4.68, 2.27 | 320.2 | 284.9 | 68.1 / 51.4 | 0.2990994 |
 
 ## Delay versus load
 
@@ -29,6 +29,6 @@ Kind: seq. Function: `IQ`. Area: 37.536 um2 (4.08 um row).
 
 ## Flare
 
-8 of 14 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); n top 0.035 um (poly.4); p bottom 0.000 um (diff/tap.8); p top 0.130 um (endcap).
-The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +5.06 %, p +2.24 %; Ioff n +0.00 %, p +0.00 %.
+7 of 14 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); p bottom 0.000 um (diff/tap.8); p top 0.130 um (endcap).
+The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +5.00 %, p +2.32 %; Ioff n +0.00 %, p +0.00 %.
 
