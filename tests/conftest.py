@@ -19,7 +19,7 @@ DEVICE_CELLS = [n for n, c in cells().items() if c.has_devices]
 
 def _check(name: str):
     from unro.checks import check_cell
-    return check_cell(cells()[name], TEST_BUILD / "gds", TEST_BUILD / "checks")
+    return check_cell(cells()[name], TEST_BUILD / "gds", TEST_BUILD / "checks", TEST_BUILD / "lef")
 
 
 @pytest.fixture(scope="session")

@@ -46,6 +46,13 @@ def test_invariants(checked, name):
 
 
 @pytest.mark.parametrize("name", NAMES)
+def test_lef_pins_on_drawn_shapes(checked, name):
+    """Every PORT rectangle of the regenerated LEF lies on the li1 (met1 for rails) that the GDS
+    labels with that pin."""
+    assert checked[name].lef == []
+
+
+@pytest.mark.parametrize("name", NAMES)
 def test_committed_lef_equals_regenerated(built, test_build, name):
     fresh = (test_build / "lef" / f"{name}.lef").read_bytes()
     path = ROOT / "views" / "lef" / f"{name}.lef"

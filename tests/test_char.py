@@ -30,9 +30,18 @@ def _cells(lib) -> dict:
 
 
 def _timing(cell) -> dict:
-    """(related pin, output pin, when) -> timing group, of the output pins (delay arcs)."""
+    """(related pin, output pin, when) -> timing group, of the output pins (delay arcs; a tri-state
+    cell's enable and disable arcs are in _tristate)."""
     return {(t["related_pin"], p.args[0], t.get("when")): t for p in cell.find("pin")
-            if p.get("direction") == "output" for t in p.find("timing")}
+            if p.get("direction") == "output" for t in p.find("timing")
+            if not t.get("timing_type", "").startswith("three_state")}
+
+
+def _tristate(cell) -> dict:
+    """(related pin, output pin, timing_type) -> timing group of the enable and disable arcs."""
+    return {(t["related_pin"], p.args[0], t["timing_type"]): t for p in cell.find("pin")
+            if p.get("direction") == "output" for t in p.find("timing")
+            if t.get("timing_type", "").startswith("three_state")}
 
 
 def _constraints(cell) -> dict:
@@ -110,22 +119,45 @@ def resim(built, test_build):
     return arc_list, pts
 
 
-def test_one_arc_per_cell_resimulates_within_10pct(resim, libs):
-    arc_list, pts = resim
-    lib = _cells(libs["tt_025C_1v80"])
+def _resim_mismatches(lib, arc_list, pts) -> tuple[set[str], list[str]]:
+    """(cells seen, mismatches): the first arc of every cell, table interpolated at the off-grid
+    point against its re-simulation, 10 % allowed."""
     seen, bad = set(), []
     for a, row in zip(arc_list, pts):
         if a.cell in seen:
             continue
         seen.add(a.cell)
-        t = _timing(lib[a.cell])[(a.pin, a.out, a.when)]
+        t = _timing(_cells(lib)[a.cell])[(a.pin, a.out, a.when)]
         for kind in TIMING:
             sim = row[0][kind]
             tab = interp(*table(t.find(kind)[0]), SLEW, LOAD_X1 * drive(a.cell))
             if abs(tab / sim - 1) > 0.10:
                 bad.append(f"{a.cell} {kind}: table {tab:.4g} ns, simulated {sim:.4g} ns")
+    return seen, bad
+
+
+def test_one_arc_per_cell_resimulates_within_10pct(resim, libs):
+    seen, bad = _resim_mismatches(libs["tt_025C_1v80"], *resim)
     assert seen == {n for n, c in cells().items() if c.kind == "logic"}
     assert not bad, "\n".join(bad)
+
+
+def test_liberty_delay_halved_is_caught(resim, tmp_path):
+    """A copy of the tt Liberty with one cell's first cell_rise table halved must fail the
+    re-simulation check, naming that cell and table."""
+    import re
+    name = "unro12t_nand2_x1"
+    text = LIBS["tt_025C_1v80"].read_text()
+    start = text.index(f"cell ({name})")
+    head = text.index("cell_rise (", start)
+    a = text.index("values (", head)
+    b = text.index(");", a)
+    halved = re.sub(r"\d+\.\d+(e-?\d+)?", lambda m: f"{float(m.group(0)) / 2:.7g}", text[a:b])
+    bad_lib = tmp_path / "halved.lib"
+    bad_lib.write_text(text[:a] + halved + text[b:])
+    seen, bad = _resim_mismatches(read_liberty(bad_lib), *resim)
+    assert any(m.startswith(f"{name} cell_rise") for m in bad), bad
+    assert all(m.startswith(f"{name} ") for m in bad), bad
 
 
 def test_committed_liberty_equals_regenerated(built, test_build, tmp_path):
@@ -179,4 +211,43 @@ def test_sequential_cells_have_clock_to_q_setup_and_hold(libs):
                 t = cons[(clock, c.next_state, f"{test}_{edge}")]
                 vals[test] = [_scalar(t.find(k)[0]) for k in ("rise_constraint", "fall_constraint")]
             assert max(vals["setup"]) + max(vals["hold"]) > 0, (corner, name, vals)
+            if c.clear:       # recovery/removal of the clear's releasing (falling) edge
+                rec, rem = (_scalar(cons[(clock, c.clear, f"{t}_{edge}")].find("fall_constraint")[0])
+                            for t in ("recovery", "removal"))
+                assert rec + rem > 0, (corner, name, rec, rem)
             assert float(next(p for p in have[name].find("pin") if p.args[0] == clock)["capacitance"]) > 0
+
+
+def test_tristate_cells_have_enable_and_disable_arcs(libs):
+    """Every tri-state cell: from each pin of its enable pair, a three_state_enable arc (7 x 7,
+    delays growing with load) and a three_state_disable arc (over slew), both inside the physical
+    bounds below; the enable pins carry their measured capacitance."""
+    from unro.tristate import pair
+    tri = [n for n, c in cells().items() if c.three_state]
+    assert tri
+    for corner, lib in libs.items():
+        have = _cells(lib)
+        for name in tri:
+            c = cells()[name]
+            arcs_ = _tristate(have[name])
+            pins = {p.args[0]: p for p in have[name].find("pin")}
+            for pin, on in zip(pair(c), ("positive_unate", "negative_unate")):
+                en = arcs_[(pin, c.outputs[0], "three_state_enable")]
+                dis = arcs_[(pin, c.outputs[0], "three_state_disable")]
+                assert en["timing_sense"] == on and dis["timing_sense"] != on, (corner, name, pin)
+                # nothing moves before the enable pair starts its ramp (a delay at a slow ramp may
+                # be negative: the output crosses mid-supply before the pair does), and the driver
+                # lets go of the output within 0.2 ns of the ramp's end
+                for kind in TIMING:
+                    slews, loads, z = table(en.find(kind)[0])
+                    assert len(loads) == 7, (corner, name, pin, kind)
+                    for s, row in zip(slews, z):
+                        assert all(b > a for a, b in zip(row, row[1:])), (corner, name, pin, kind, row)
+                        lo = 0 if kind.endswith("transition") else -s / 1.2
+                        assert all(v > lo for v in row), (corner, name, pin, kind, s, row)
+                for kind in ("cell_rise", "cell_fall"):
+                    slews, loads, z = table(dis.find(kind)[0])
+                    assert len(slews) == 7 and not loads, (corner, name, pin, kind)
+                    for s, v in zip(slews, z[0]):
+                        assert -s / 1.2 < v < s / 1.2 + 0.2, (corner, name, pin, kind, s, v)
+                assert float(pins[pin]["capacitance"]) > 0, (corner, name, pin)

@@ -86,3 +86,22 @@ def test_lone_cell_fails_tap_rules(built, test_build, tmp_path):
     res = magic.drc(test_build / "gds" / f"{name}.gds", name, tmp_path / "lone")
     ids = " ".join(res)
     assert "nwell.4" in ids and "LU.2" in ids and "LU.3" in ids, res
+
+
+def test_lef_pin_moved_off_its_shape_is_caught(built, test_build, tmp_path):
+    """A copy of inv_x1's LEF with pin A's PORT moved one li1 track (0.46 um) to the right reads as
+    a valid LEF; the LEF-against-layout check must name the cell and the pin."""
+    import re
+    from unro.lefcheck import check
+    name = "unro12t_inv_x1"
+    src = (test_build / "lef" / f"{name}.lef").read_text()
+    assert check(test_build / "lef" / f"{name}.lef", test_build / "gds" / f"{name}.gds", name) == []
+    pin = re.search(r"PIN A\n.*?END A\n", src, re.S).group(0)
+    moved = re.sub(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+) ;",
+                   lambda m: f"RECT {float(m.group(1)) + 0.46:.3f} {m.group(2)} {float(m.group(3)) + 0.46:.3f} {m.group(4)} ;",
+                   pin)
+    assert moved != pin
+    bad = tmp_path / f"{name}.lef"
+    bad.write_text(src.replace(pin, moved))
+    errors = check(bad, test_build / "gds" / f"{name}.gds", name)
+    assert errors and all(f"cell {name} pin A" in e for e in errors), errors

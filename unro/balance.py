@@ -79,6 +79,8 @@ def liberty_ratios(lib: Path, cell: str) -> list[tuple[float, float, float]]:
     out = []
     for pin in c.find("pin"):
         for t in pin.find("timing"):
+            if t.get("timing_type", "combinational") != "combinational":
+                continue          # a tri-state cell's enable and disable arcs are not the stage
             slews, loads, rise = table(t.find("cell_rise")[0])
             _, _, fall = table(t.find("cell_fall")[0])
             out += [(s, l, r / f) for s, rr, ff in zip(slews, rise, fall) for l, r, f in zip(loads, rr, ff)]

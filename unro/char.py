@@ -121,7 +121,7 @@ class Arc:
     side: tuple[tuple[str, bool], ...]
     sense: str                      # positive_unate | negative_unate | non_unate
     when: str | None                # Liberty condition when the pin is binate, else None
-    timing_type: str = "combinational"   # or rising_edge, clear (unro.seqchar)
+    timing_type: str = "combinational"   # or rising_edge, clear (unro.seqchar), three_state_* (unro.tristate)
 
 
 def arcs(c: CellDef) -> list[Arc]:
@@ -431,16 +431,20 @@ def simulate(corner: str, names: list[str], netlists: dict[str, Path], workdir: 
 
 def run_corner(corner: str, names: list[str], netlists: dict[str, Path], workdir: Path) -> CornerResult:
     """The full 7 x 7 grid of one corner, in one ngspice process; the sequential cells' edge
-    arcs, constraints and leakage (unro.seqchar) alongside, in a few small processes."""
-    from unro import seqchar
+    arcs, constraints and leakage (unro.seqchar) and the tri-state cells' enable and disable arcs
+    (unro.tristate) alongside, in a few small processes."""
+    from unro import seqchar, tristate
     grid = [(s, c) for s in SLEWS for c in LOADS_X1]
     seq = [n for n in names if cells()[n].kind == "seq"]
+    tri = [n for n in names if cells()[n].three_state]
     parts = groups(names)
-    with ThreadPoolExecutor(len(parts) + 1) as ex:
+    with ThreadPoolExecutor(len(parts) + 2) as ex:
         later = ex.submit(seqchar.run_corner, corner, seq, netlists, workdir)
+        t_later = ex.submit(tristate.run_corner, corner, tri, netlists, workdir)
         runs = list(ex.map(lambda kv: simulate(corner, kv[1], netlists, workdir,
                                                [] if kv[0] == "static" else grid, f"_{kv[0]}"), parts.items()))
         s_arcs, s_cons, s_leak = later.result()
+        s_arcs = s_arcs + t_later.result()
     # arcs and leakage back in registry order, whatever deck they ran in
     order = {n: k for k, n in enumerate(names)}
     got = sorted(((a, p) for arc_list, pts, _, _ in runs for a, p in zip(arc_list, pts)),
@@ -462,6 +466,7 @@ def fingerprint(names: list[str], gds_dir: Path) -> str:
     import hashlib
     h = hashlib.sha256()
     for f in [ROOT / "cells" / "library.toml", Path(__file__), Path(__file__).with_name("seqchar.py"),
+              Path(__file__).with_name("tristate.py"),
               Path(__file__).parent / "tools" / "ngspice.py", Path(__file__).parent / "tools" / "magic.py"]:
         h.update(f.read_bytes())
     for n in names:
@@ -506,14 +511,20 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m unro.char", description=__doc__.split("\n")[0])
     ap.add_argument("--corner", action="append", choices=list(CORNERS), help="default: all three")
     ap.add_argument("--gds", type=Path, default=BUILD / "gds", help="GDS directory (build/gds)")
+    ap.add_argument("--force", action="store_true", help="simulate even if saved results match their inputs")
     a = ap.parse_args(argv)
     corners = a.corner or list(CORNERS)
     t0 = time.monotonic()
-    res = characterise(corners, gds_dir=a.gds)
+    # saved results of the same GDS, registry and bench code are what a rerun would give (the runs
+    # are deterministic): reuse them, so that a change to a writer costs seconds, not a quarter hour
+    res = None if a.force or a.gds != BUILD / "gds" else reuse(corners, a.gds)
+    reused = res is not None
+    res = res or characterise(corners, gds_dir=a.gds)
     for c, r in res.items():
         path = write_liberty(r, ROOT / "views" / "lib")
-        print(f"{c}: {sum(1 for _ in r.arcs)} arcs in {r.seconds:.1f} s -> {path.relative_to(ROOT)}")
-    write_report(res, ROOT / "reports" / "char.md", wall=time.monotonic() - t0)
+        print(f"{c}: {sum(1 for _ in r.arcs)} arcs in {r.seconds:.1f} s{' (saved results)' if reused else ''} "
+              f"-> {path.relative_to(ROOT)}")
+    write_report(res, ROOT / "reports" / "char.md", wall=None if reused else time.monotonic() - t0)
     if "tt_025C_1v80" in res:
         from unro.balance import balance_section
         with open(ROOT / "reports" / "char.md", "a") as fh:

@@ -1,5 +1,6 @@
 """Sign-off checks of one built cell: Magic full DRC and the kit's KLayout deck between taps and in
-an abutment array, netgen LVS against the hand-written CDL, and the row invariants."""
+an abutment array, netgen LVS against the hand-written CDL, the row invariants, and its LEF's pins
+against the drawn shapes."""
 from __future__ import annotations
 
 import json
@@ -7,7 +8,7 @@ import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from unro import BUILD, arrays, balance, cdl, sourcecheck
+from unro import BUILD, ROOT, arrays, balance, cdl, lefcheck, sourcecheck
 from unro.balance import BALANCE
 from unro.invariants import ALLOWED_DEVICES, check_gds, device_models
 from unro.library import CellDef
@@ -27,6 +28,7 @@ class CellCheck:
     lvs_match: bool | None = None
     devices: list[str] = field(default_factory=list)
     invariants: list[str] = field(default_factory=list)
+    lef: list[str] = field(default_factory=list)     # LEF PORT rectangles off their drawn shapes
     balance: dict | None = None     # loads, tplh, tphl (s) on the extracted netlist, tt
     inverting: bool = False
     balance_error: str | None = None
@@ -49,7 +51,7 @@ class CellCheck:
 
     @property
     def ok(self) -> bool:
-        return (self.drc_total == 0 and not self.invariants and self.lvs_match is not False
+        return (self.drc_total == 0 and not self.invariants and not self.lef and self.lvs_match is not False
                 and set(self.devices) <= ALLOWED_DEVICES and not self.kit_equal and not self.flare_problems and (self.balanced is True or not self.inverting))
 
 
@@ -73,7 +75,8 @@ def lvs(cell: CellDef, gds: Path, workdir: Path) -> tuple[netgen.LvsResult, set[
     return netgen.lvs(layout, cell.name, sch, cell.name, workdir), device_models(layout)
 
 
-def check_cell(cell: CellDef, gds_dir: Path = GDS, checks_dir: Path = CHECKS) -> CellCheck:
+def check_cell(cell: CellDef, gds_dir: Path = GDS, checks_dir: Path = CHECKS,
+               lef_dir: Path = ROOT / "views" / "lef") -> CellCheck:
     t0 = time.monotonic()
     res = CellCheck(cell.name)
     gds = gds_dir / f"{cell.name}.gds"
@@ -95,6 +98,7 @@ def check_cell(cell: CellDef, gds_dir: Path = GDS, checks_dir: Path = CHECKS) ->
         except (magic.ToolError, ValueError) as e:      # a broken cell may not simulate at all
             res.balance_error = str(e)
     res.invariants = check_gds(gds, cell.name, cell.pins)
+    res.lef = lefcheck.check(lef_dir / f"{cell.name}.lef", gds, cell.name)
     res.flares = len(sourcecheck.find_flares(gds, cell.name))
     res.flare_problems = sourcecheck.check(gds, cell.name)
     x = xor_cell(gds, cell.name, KIT_TWIN.get(cell.schematic.removeprefix("unro12t_")))

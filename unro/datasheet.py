@@ -41,7 +41,8 @@ def _arcs(cell):
         for t in pin.find("timing"):
             tabs = {k: table(t.find(k)[0]) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
                     if t.find(k)}
-            if "cell_rise" in tabs and "cell_fall" in tabs:     # delay arcs; not constraints, not clear
+            if "cell_rise" in tabs and "cell_fall" in tabs and tabs["cell_rise"][1]:
+                # delay arcs over load; not constraints, not clear, not a tri-state disable
                 out.append((t.get("related_pin"), pin.args[0], tabs))
     return out
 

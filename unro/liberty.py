@@ -38,6 +38,12 @@ def _table(kind: str, template: str, t, ind: str) -> list[str]:
             f"{ind}  values ( \\\n{rows});", f"{ind}}}"]
 
 
+def _table1(kind: str, t, ind: str) -> list[str]:
+    """A table over input slew only (a tri-state disable arc: the output node plays no part)."""
+    return [f"{ind}{kind} (del_1_7) {{", f'{ind}  index_1 ("{", ".join(_n(s) for s in t.slews)}");',
+            f'{ind}  values ("{", ".join(_n(v) for v in t.tables[kind][0])}");', f"{ind}}}"]
+
+
 def _header(res: CornerResult) -> list[str]:
     lib, temp, vdd = CORNERS[res.corner]
     c = res.corner
@@ -66,6 +72,8 @@ def _header(res: CornerResult) -> list[str]:
             "  lu_table_template (del_1_7_7) {", "    variable_1 : input_net_transition;",
             "    variable_2 : total_output_net_capacitance;",
             '    index_1 ("1, 2, 3, 4, 5, 6, 7");', '    index_2 ("1, 2, 3, 4, 5, 6, 7");', "  }",
+            "  lu_table_template (del_1_7) {", "    variable_1 : input_net_transition;",
+            '    index_1 ("1, 2, 3, 4, 5, 6, 7");', "  }",
             "  power_lut_template (power_outputs_1) {", "    variable_1 : input_transition_time;",
             "    variable_2 : total_output_net_capacitance;",
             '    index_1 ("1, 2, 3, 4, 5, 6, 7");', '    index_2 ("1, 2, 3, 4, 5, 6, 7");', "  }"]
@@ -97,7 +105,8 @@ def _cell(res: CornerResult, name: str, lef_dir: Path) -> list[str]:
         ls += ["    }"]
     cons = res.constraints.get(name, {})
     for p in c.inputs:
-        caps = [t.pin_cap for t in my if t.arc.pin == p and t.arc.timing_type == "combinational"]
+        caps = [t.pin_cap for t in my if t.arc.pin == p and t.arc.timing_type in ("combinational",
+                                                                                  "three_state_enable")]
         if not caps and p in cons.get("cap", {}):
             caps = [(cons["cap"][p], cons["cap"][p])]
         rise = max((x[0] for x in caps), default=0.0)
@@ -114,6 +123,12 @@ def _cell(res: CornerResult, name: str, lef_dir: Path) -> list[str]:
                        f"        timing_type : {test}_{edge};",
                        f'        rise_constraint (scalar) {{ values ("{_n(cons[test][1])}"); }}',
                        f'        fall_constraint (scalar) {{ values ("{_n(cons[test][0])}"); }}', "      }"]
+        if c.kind == "seq" and p == c.clear and "recovery" in cons:      # the clear's releasing edge
+            edge = "rising" if c.clock else "falling"
+            for test in ("recovery", "removal"):
+                ls += ["      timing () {", f'        related_pin : "{c.clock or c.enable}";',
+                       f"        timing_type : {test}_{edge};",
+                       f'        fall_constraint (scalar) {{ values ("{_n(cons[test][0])}"); }}', "      }"]
         ls += ["    }"]
     for o in c.outputs:
         ls += [f"    pin ({o}) {{", "      direction : output;"]
@@ -123,14 +138,18 @@ def _cell(res: CornerResult, name: str, lef_dir: Path) -> list[str]:
         ls += ["      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
         out_arcs = [t for t in my if t.arc.out == o]
         if out_arcs:
-            ls += [f"      max_capacitance : {_n(max(t.loads[-1] for t in out_arcs))};"]
+            ls += [f"      max_capacitance : {_n(max(t.loads[-1] for t in out_arcs if t.loads))};"]
         for t in out_arcs:
             cond = [f'        when : "{t.arc.when}";', f'        sdf_cond : "{t.arc.when}";'] if t.arc.when else []
             ls += ["      timing () {", f'        related_pin : "{t.arc.pin}";',
                    f"        timing_sense : {t.arc.sense};", f"        timing_type : {t.arc.timing_type};"] + cond
             for k in TIMING:
                 if k in t.tables:
-                    ls += _table(k, "del_1_7_7", t, "        ")
+                    ls += _table(k, "del_1_7_7", t, "        ") if t.loads else _table1(k, t, "        ")
+                elif t.arc.timing_type == "three_state_disable":
+                    # an output going to Z makes no edge; OpenSTA wants a transition on every delay
+                    # arc, and the kit writes these as scalar 0, as here
+                    ls += [f'        {k} (scalar) {{ values ("0"); }}']
             ls += ["      }"]
             if "rise_power" in t.tables:
                 ls += ["      internal_power () {", f'        related_pin : "{t.arc.pin}";'] + cond[:1]
@@ -224,15 +243,19 @@ def write_report(results: dict[str, CornerResult], path: Path, wall: float | Non
                f"its delay at most {PUSHOUT:g} x the settled one, 5 ps resolution; flip-flop against the rising CLK, "
                "latch against the falling G. The metastability window is the aperture around the edge inside which "
                "a data change is not stored cleanly: the larger setup plus the larger hold. A negative hold means "
-               "the data may change that long before the edge. Recovery/removal of the latch's R are not measured.", "",
-               "| corner | cell | to Q rise/fall (ps) | setup rise/fall (ps) | hold rise/fall (ps) | window (ps) |",
-               "|---|---|---|---|---|---|"]
+               "the data may change that long before the edge. Recovery and removal: how long before the closing edge "
+               "the latch's clear R must be released for the latch to store a 1, and how long after it R must stay "
+               "high for the latch to keep its 0 (same sweep and criterion, D high).", "",
+               "| corner | cell | to Q rise/fall (ps) | setup rise/fall (ps) | hold rise/fall (ps) | window (ps) "
+               "| recovery/removal (ps) |",
+               "|---|---|---|---|---|---|---|"]
         for c, n, k in seq:
             t = next(x for x in results[c].arcs if x.arc.cell == n and x.arc.timing_type == "rising_edge")
             w = max(k["setup"].values()) + max(k["hold"].values())
             ls += [f"| {c} | {n} | {1e3 * t.tables['cell_rise'][MID][MID]:.0f}/{1e3 * t.tables['cell_fall'][MID][MID]:.0f} | "
                    f"{1e3 * k['setup'][1]:.1f}/{1e3 * k['setup'][0]:.1f} | {1e3 * k['hold'][1]:.1f}/{1e3 * k['hold'][0]:.1f} | "
-                   f"{1e3 * w:.1f} |"]
+                   f"{1e3 * w:.1f} | " + (f"{1e3 * k['recovery'][0]:.1f}/{1e3 * k['removal'][0]:.1f} |"
+                                          if "recovery" in k else "- |")]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(ls) + "\n")
     return path
@@ -283,4 +306,5 @@ def read_liberty(path: Path) -> Group:
 def table(g: Group) -> tuple[list[float], list[float], list[list[float]]]:
     """(index_1, index_2, values) of a table group."""
     nums = lambda s: [float(x) for x in s.replace(",", " ").split()]
-    return nums(g["index_1"][0]), nums(g["index_2"][0]), [nums(r) for r in g["values"]]
+    vals = g["values"] if isinstance(g["values"], list) else [g["values"]]
+    return nums(g["index_1"][0]), nums(g["index_2"][0]) if "index_2" in g else [], [nums(r) for r in vals]

@@ -105,6 +105,9 @@ def write_cells_report(results: list[CellCheck], out: Path) -> Path:
                     f"{' / '.join(f'{v:.2f}' for v in x.values()) or '-'} |")
     broken = [i for r in results for i in r.invariants]
     rows += ["", f"Invariants broken: {len(broken)}." + ("" if not broken else " " + "; ".join(broken))]
+    off = [i for r in results for i in r.lef]
+    rows += ["", f"LEF PORT rectangles off their drawn, labelled shapes: {len(off)}."
+             + ("" if not off else " " + "; ".join(off))]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(rows) + "\n")
     return out

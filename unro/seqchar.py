@@ -14,6 +14,10 @@ one copy per data offset around the clock edge, all in one transient.
               stored value (hold): scalar values at the middle slew, both data edges.
               Their sum is the metastability window (the aperture) stated in reports/char.md.
 
+  recovery/removal of a clear (the latch's R): the same sweep on the clear's releasing edge against
+              the closing edge (D high): released that long before it, the latch stores the 1;
+              released that long after it, the latch keeps the cleared 0.
+
 Internal power of the sequential arcs is not measured (leakage is, with the other cells).
 """
 from __future__ import annotations
@@ -159,11 +163,16 @@ def edge_tables(corner: str, c: CellDef, spice, e: Edge, workdir) -> ArcTables:
 def constraint_deck(corner: str, c: CellDef, spice, nominal: float,
                     offsets: dict[tuple[str, int], list[float]]) -> tuple[str, list, float]:
     """One copy per (test, offset). Tests: setup/hold for a rising and a falling data edge,
-    against the rising clock (flip-flop) or the falling enable (latch).
+    against the rising clock (flip-flop) or the falling enable (latch); recovery/removal of the
+    clear's falling (releasing) edge against the latch's closing edge.
 
     setup, data edge to value v: the data moves to v ``off`` before the clock edge.
     hold, data edge away from v: the data holds v through the clock edge and leaves it ``off`` after.
-    Either passes when the output is at v PUSHOUT x nominal after the clock edge and still at the end.
+    recovery (v = 0, the clear's falling edge): D high, the clear released ``off`` before the
+    closing edge; the latch must store the 1.
+    removal: D high, the clear held through the closing edge and released ``off`` after; the latch
+    must keep the cleared 0.
+    Each passes when the output is at its value PUSHOUT x nominal after the edge and still at the end.
     """
     lib, temp, vdd = CORNERS[corner]
     o, s = c.outputs[0], SETUP_SLEW
@@ -187,16 +196,24 @@ def constraint_deck(corner: str, c: CellDef, spice, nominal: float,
     for (test, v), offs in offsets.items():
         for k, off in enumerate(offs):
             tag = f"{test}{v}_{k}"
-            tags.append((tag, test, v, off))
-            before, after = (1 - v, v) if test == "setup" else (v, 1 - v)
-            t_d = te - off if test == "setup" else te + off
-            d = [(0, vdd * (1 - v))] + _ramp(0.05 + h * 1.2, vdd * (1 - v), vdd * before, s) \
-                + _ramp(t_d - r / 2, vdd * before, vdd * after, s)
-            ls.append(f"v_{tag} d_{tag} 0 {_pwl(d)}")
             net = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss", o: f"y_{tag}",
                    "D": f"d_{tag}", clock: "ck"}
-            if c.clear:
-                net[c.clear] = "rr"
+            if test in ("setup", "hold"):
+                before, after = (1 - v, v) if test == "setup" else (v, 1 - v)
+                t_d = te - off if test == "setup" else te + off
+                d = [(0, vdd * (1 - v))] + _ramp(0.05 + h * 1.2, vdd * (1 - v), vdd * before, s) \
+                    + _ramp(t_d - r / 2, vdd * before, vdd * after, s)
+                if c.clear:
+                    net[c.clear] = "rr"
+                want = v
+            else:         # recovery / removal: the clear, high from the start, falls at t_r
+                t_r = te - off if test == "recovery" else te + off
+                ls.append(f"v_r{tag} r_{tag} 0 {_pwl([(0, vdd)] + _ramp(t_r - r / 2, vdd, 0, s))}")
+                net[c.clear] = f"r_{tag}"
+                d = [(0, vdd)]
+                want = 1 if test == "recovery" else 0
+            tags.append((tag, test, want, off))
+            ls.append(f"v_{tag} d_{tag} 0 {_pwl(d)}")
             ls += [f"x_{tag} {' '.join(net[p] for p in pins)} {c.name}",
                    f"c_{tag} y_{tag} 0 {SETUP_LOAD * drive(c.name)}p"]
             y = f"v(y_{tag})"
@@ -207,23 +224,26 @@ def constraint_deck(corner: str, c: CellDef, spice, nominal: float,
 
 
 def constraints(corner: str, c: CellDef, spice, nominal: float, workdir) -> dict[str, dict[int, float]]:
-    """{'setup': {1: ns, 0: ns}, 'hold': {...}}: the smallest passing offset, per data value.
+    """{'setup': {1: ns, 0: ns}, 'hold': {...}}: the smallest passing offset, per data value; with
+    a clear also {'recovery': {0: ns}, 'removal': {0: ns}}, of its falling (releasing) edge.
 
     Two sweeps: COARSE offsets, then FINE points between the last failing and the first passing
     coarse offset (resolution 5 ps)."""
     tests = [(t, v) for t in ("setup", "hold") for v in (1, 0)]
+    if c.clear:
+        tests += [("recovery", 0), ("removal", 0)]
     offs = {k: COARSE for k in tests}
     for rnd in ("coarse", "fine"):
         text, tags, mid = constraint_deck(corner, c, spice, nominal, offs)
         m = ngspice.measures(ngspice.run(text, f"{c.name}_constraints_{rnd}", workdir / corner / c.name))
         rows: dict[tuple[str, int], list[tuple[float, bool]]] = {}
-        for tag, test, v, off in tags:
+        for tag, test, want, off in tags:
             try:     # stored on time (no more than PUSHOUT x the settled delay) and kept to the end
                 at, end = m[f"{tag}_at"], m[f"{tag}_end"]
             except KeyError as err:
                 raise RuntimeError(f"{corner} {c.name}: measure {err} missing") from None
-            ok = (at > mid and end > mid) if v else (at < mid and end < mid)
-            rows.setdefault((test, v), []).append((off, ok))
+            ok = (at > mid and end > mid) if want else (at < mid and end < mid)
+            rows.setdefault((test, int(tag[len(test)])), []).append((off, ok))
         first = {}
         for key, rs in rows.items():
             rs.sort()
@@ -239,9 +259,9 @@ def constraints(corner: str, c: CellDef, spice, nominal: float, workdir) -> dict
             for key, (lo, hi) in first.items():
                 lo = hi - 0.04 if lo is None else lo
                 offs[key] = [round(lo + (hi - lo) * (j + 1) / FINE, 4) for j in range(FINE)]
-    out: dict[str, dict[int, float]] = {"setup": {}, "hold": {}}
+    out: dict[str, dict[int, float]] = {}
     for (test, v), (_, hi) in first.items():
-        out[test][v] = hi
+        out.setdefault(test, {})[v] = hi
     return out
 
 

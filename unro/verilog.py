@@ -1,5 +1,7 @@
 """views/verilog/unro12t.v: one behavioural module per cell, function from the registry, specify
-delays from the tt Liberty tables (at the middle slew and load of each table).
+delays from the tt Liberty tables (at the middle slew and load of each table): two delays per
+path, six (into and out of high impedance) on a tri-state cell's enable paths, and the sequential
+cells' $setuphold and $recrem checks from their constraint groups.
 
 Power pins appear under `ifdef USE_POWER_PINS`, as in the kit's models.
 """
@@ -34,11 +36,12 @@ def evaluate(func: str, values: dict[str, int]) -> int:
     return int(liberty_eval(func, {k: bool(v) for k, v in values.items()}))
 
 
-def liberty_delays(lib: Path) -> dict[str, dict[tuple[str, str], tuple[float, float]]]:
-    """cell -> (related pin, pin) -> (cell_rise, cell_fall) in ns at the middle table point."""
+def liberty_delays(lib: Path) -> dict[str, dict[tuple[str, str], dict[str, tuple[float, float]]]]:
+    """cell -> (related pin, pin) -> timing_type -> (cell_rise, cell_fall) in ns at the middle
+    table point (the middle slew of a table over slew only)."""
     out: dict[str, dict] = {}
     for cell in read_liberty(lib).find("cell"):
-        arcs = {}
+        arcs: dict = {}
         for pin in cell.find("pin"):
             for t in pin.find("timing"):
                 vals = {}
@@ -48,12 +51,43 @@ def liberty_delays(lib: Path) -> dict[str, dict[tuple[str, str], tuple[float, fl
                         _, _, v = table(g[0])
                         vals[kind] = v[len(v) // 2][len(v[0]) // 2]
                 if "related_pin" in t and len(vals) == 2:
-                    arcs[(t["related_pin"], pin.args[0])] = (vals["cell_rise"], vals["cell_fall"])
+                    arcs.setdefault((t["related_pin"], pin.args[0]), {})[t.get("timing_type", "combinational")] = \
+                        (vals["cell_rise"], vals["cell_fall"])
         out[cell.args[0]] = arcs
     return out
 
 
-def module(c: CellDef, delays: dict[tuple[str, str], tuple[float, float]]) -> str:
+def liberty_checks(lib: Path) -> dict[str, list[tuple[str, str, str, float, float]]]:
+    """cell -> [(check, reference pin, constrained pin, first limit, second limit)] in ns:
+    setup/hold per data edge ($setuphold) and recovery/removal of a clear ($recrem)."""
+    out: dict[str, list] = {}
+    for cell in read_liberty(lib).find("cell"):
+        cons: dict = {}
+        for pin in cell.find("pin"):
+            for t in pin.find("timing"):
+                tt = t.get("timing_type", "")
+                if tt.split("_")[0] in ("setup", "hold", "recovery", "removal"):
+                    for k in ("rise_constraint", "fall_constraint"):
+                        if t.find(k):
+                            v = t.find(k)[0]["values"]
+                            cons[(tt, t["related_pin"], pin.args[0], k)] = float((v[0] if isinstance(v, list) else v).strip('"'))
+        rows = []
+        for (tt, ref, p, k), val in sorted(cons.items()):
+            test, edge = tt.split("_")
+            if test == "setup":
+                rows.append(("setuphold", f"{'pos' if edge == 'rising' else 'neg'}edge {ref}",
+                             f"{'pos' if k == 'rise_constraint' else 'neg'}edge {p}", val,
+                             cons[(f"hold_{edge}", ref, p, k)]))
+            elif test == "recovery":
+                rows.append(("recrem", f"{'pos' if k == 'rise_constraint' else 'neg'}edge {p}",
+                             f"{'pos' if edge == 'rising' else 'neg'}edge {ref}", val,
+                             cons[(f"removal_{edge}", ref, p, k)]))
+        out[cell.args[0]] = rows
+    return out
+
+
+def module(c: CellDef, delays: dict[tuple[str, str], dict[str, tuple[float, float]]],
+           checks: list[tuple[str, str, str, float, float]] = ()) -> str:
     ports = list(c.outputs) + list(c.inputs)
     lines = ["`celldefine", f"module {c.name} ({', '.join(ports)}", "`ifdef USE_POWER_PINS",
              f"  {', ' if ports else ''}VPWR, VGND, VPB, VNB", "`endif", ");"]
@@ -73,24 +107,31 @@ def module(c: CellDef, delays: dict[tuple[str, str], tuple[float, float]]) -> st
             if c.three_state:
                 f = f"({to_verilog_expr(c.three_state)}) ? 1'bz : {f}"
             lines.append(f"  assign {o} = {f};")
-    arcs = [(a, b, d) for (a, b), d in sorted(delays.items())]
-    if arcs:
-        lines.append("  specify")
-        lines += [f"    ({a} => {b}) = ({r:.4f}, {f:.4f});" for a, b, (r, f) in arcs]
-        lines.append("  endspecify")
+    paths = []
+    for (a, b), d in sorted(delays.items()):
+        if "three_state_enable" in d:
+            # (t01, t10, t0z, tz1, t1z, tz0): enable into 1 and 0, disable from 0 and 1
+            (er, ef), (dr, df) = d["three_state_enable"], d.get("three_state_disable", (0.0, 0.0))
+            paths.append(f"    ({a} => {b}) = ({er:.4f}, {ef:.4f}, {dr:.4f}, {er:.4f}, {df:.4f}, {ef:.4f});")
+        else:
+            r, f = next(iter(d.values()))
+            paths.append(f"    ({a} => {b}) = ({r:.4f}, {f:.4f});")
+    paths += [f"    ${chk}({ref}, {dat}, {x:.4f}, {y:.4f});" for chk, ref, dat, x, y in checks]
+    if paths:
+        lines += ["  specify"] + paths + ["  endspecify"]
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 
 
 def write(out: Path = OUT, lib: Path = LIB_TT) -> Path:
-    delays = liberty_delays(lib)
+    delays, checks = liberty_delays(lib), liberty_checks(lib)
     missing = [n for n, c in cells().items() if c.kind == "logic" and n not in delays]
     if missing:
         raise ValueError(f"{lib}: no timing for {', '.join(missing)}")
     text = ["// unro12t behavioural models: functions from cells/library.toml, specify delays (ns)",
             f"// from {lib.name} at the middle slew and load of each table. Generated: do not edit.",
             "`timescale 1ns / 1ps", ""]
-    text += [module(c, delays.get(n, {})) for n, c in cells().items()]
+    text += [module(c, delays.get(n, {}), checks.get(n, [])) for n, c in cells().items()]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(text))
     return out

@@ -474,6 +474,8 @@ module unro12t_dly_x1 (Y, A, EN, ENB
   assign Y = (~EN) ? 1'bz : ~A;
   specify
     (A => Y) = (0.1171, 0.1148);
+    (EN => Y) = (0.1294, 0.1080, 0.0132, 0.1294, 0.0336, 0.1080);
+    (ENB => Y) = (0.1294, 0.1080, 0.0132, 0.1294, 0.0336, 0.1080);
   endspecify
 endmodule
 `endcelldefine
@@ -494,6 +496,8 @@ module unro12t_dly_x1_fl (Y, A, EN, ENB
   assign Y = (~EN) ? 1'bz : ~A;
   specify
     (A => Y) = (0.1171, 0.1148);
+    (EN => Y) = (0.1294, 0.1080, 0.0132, 0.1294, 0.0336, 0.1080);
+    (ENB => Y) = (0.1294, 0.1080, 0.0132, 0.1294, 0.0336, 0.1080);
   endspecify
 endmodule
 `endcelldefine
@@ -514,6 +518,8 @@ module unro12t_dly_x2 (Y, A, EN, ENB
   assign Y = (~EN) ? 1'bz : ~A;
   specify
     (A => Y) = (0.1133, 0.1111);
+    (EN => Y) = (0.1266, 0.1060, 0.0149, 0.1266, 0.0353, 0.1060);
+    (ENB => Y) = (0.1266, 0.1060, 0.0149, 0.1266, 0.0353, 0.1060);
   endspecify
 endmodule
 `endcelldefine
@@ -534,6 +540,8 @@ module unro12t_dly_x2_fl (Y, A, EN, ENB
   assign Y = (~EN) ? 1'bz : ~A;
   specify
     (A => Y) = (0.1133, 0.1111);
+    (EN => Y) = (0.1266, 0.1060, 0.0149, 0.1266, 0.0353, 0.1060);
+    (ENB => Y) = (0.1266, 0.1060, 0.0149, 0.1266, 0.0353, 0.1060);
   endspecify
 endmodule
 `endcelldefine
@@ -682,6 +690,8 @@ module unro12t_tdcff_x1 (Q, CLK, D
   always @(posedge CLK) IQ <= D;
   specify
     (CLK => Q) = (0.4401, 0.4029);
+    $setuphold(posedge CLK, negedge D, 0.0450, -0.0500);
+    $setuphold(posedge CLK, posedge D, 0.0750, 0.0400);
   endspecify
 endmodule
 `endcelldefine
@@ -704,6 +714,8 @@ module unro12t_tdcff_x1_fl (Q, CLK, D
   always @(posedge CLK) IQ <= D;
   specify
     (CLK => Q) = (0.4402, 0.4029);
+    $setuphold(posedge CLK, negedge D, 0.0450, -0.0500);
+    $setuphold(posedge CLK, posedge D, 0.0750, 0.0400);
   endspecify
 endmodule
 `endcelldefine
@@ -728,6 +740,9 @@ module unro12t_rlat_x1 (Q, D, G, R
   specify
     (D => Q) = (0.4342, 0.3773);
     (G => Q) = (0.4264, 0.4326);
+    $recrem(negedge R, negedge G, 0.0150, -0.0100);
+    $setuphold(negedge G, negedge D, 0.1000, -0.1350);
+    $setuphold(negedge G, posedge D, 0.1900, -0.0900);
   endspecify
 endmodule
 `endcelldefine
@@ -752,6 +767,9 @@ module unro12t_rlat_x1_fl (Q, D, G, R
   specify
     (D => Q) = (0.4343, 0.3773);
     (G => Q) = (0.4264, 0.4326);
+    $recrem(negedge R, negedge G, 0.0150, -0.0100);
+    $setuphold(negedge G, negedge D, 0.1000, -0.1350);
+    $setuphold(negedge G, posedge D, 0.1900, -0.0900);
   endspecify
 endmodule
 `endcelldefine

@@ -50,10 +50,19 @@ swing (stated: at least 95 % of VDD at 500 MHz into 10 fF, tt).
 Sequential cells (`unro/seqchar.py`): clock-to-Q of the flip-flop and enable-to-Q of the latch
 (`rising_edge`, 7 x 7 NLDM), the latch's clear arc (R to Q) and its transparent D-to-Q arc, setup
 and hold of the data pin (scalar, both data edges, 10 % clock-to-output push-out criterion, 5 ps
-resolution) and leakage per input state (operating point steered to the stored state). Their sum,
-the metastability window, is in `reports/char.md`. Not done: recovery/removal of the latch's R,
-internal power of the sequential arcs, and the tri-state cells' enable/disable arcs (their data
-arcs and `three_state` are in the Liberty files).
+resolution), recovery and removal of the latch's R against its closing G edge (same sweep, D high:
+released that long before the edge the latch stores the 1, released that long after it keeps the
+0) and leakage per input state (operating point steered to the stored state). The metastability
+window (setup + hold) and the recovery/removal pair are in `reports/char.md`.
+
+Tri-state cells (`unro/tristate.py`, dly_x1/x2): besides the data arcs and `three_state`, the
+enable pair's `three_state_enable` arcs (7 x 7; the output held at the opposite rail by an ideal
+switch that opens as the pair starts to switch, since a floating 1 fF node drifted 0.5 V) and
+`three_state_disable` arcs (over input slew only: the output held at VDD/2, the time until the
+current the cell drives into it falls to 10 %), each under EN and under ENB (driven as a
+true/complement pair). The Verilog models carry them as six-delay specify paths, and the
+sequential cells' constraints as `$setuphold` and `$recrem`. Not done: internal power of the
+sequential and tri-state enable arcs.
 
 Characterisation: 7 x 7 NLDM (slews 0.01 to 1.5 ns, 20-80 %; loads 1 to 64 fF per unit of drive),
 delays 50 %-50 %, as the kit's Liberty; Magic extraction with parasitic capacitance (no resistance:
@@ -124,8 +133,16 @@ Two cells needed more than a P/N scale to meet the bound:
 5. `python -m unro check`: Magic DRC `drc(full)` and the kit's KLayout deck `sky130A_mr.drc`
    (feol, beol, offgrid) on the cell between two taps and in a 3 x 2 abutment array (second row
    mirrored to share VPWR, neighbours mirrored in x, taps at the row ends); netgen LVS of the
-   Magic-extracted netlist against the CDL; row invariants read back from the GDS; rise/fall
-   balance. No waivers: a lone cell fails nwell.4/LU.2/LU.3, so cells are checked where taps are.
+   Magic-extracted netlist against the CDL; row invariants read back from the GDS; every LEF PORT
+   rectangle on the li1 (met1 for rails) the GDS labels with that pin (`unro/lefcheck.py`);
+   rise/fall balance. No waivers: a lone cell fails nwell.4/LU.2/LU.3, so cells are checked where
+   taps are.
+
+Damaged copies the tests must catch (`tests/test_damage.py`, `tests/test_char.py`,
+`tests/test_balance_fault.py`, `tests/test_codes.py`, `tests/test_flare.py`): li1 spacing cut below
+li.3, the only poly contact of a node removed, tiehi's gate and drain nets swapped, a lone cell
+without taps, a LEF pin moved one track off its shape, one Liberty cell_rise table halved, a pfet
+narrowed by one finger, the DCO stage's CE and FE swapped, a flare drawn on a drain.
 
 ### Placer: lclayout, and the stand-in used today
 

@@ -9,13 +9,11 @@ output of an inverter can show a small negative value: the rising input pushes g
 pfet back into VPWR; the pair of edges is what counts.
 Input capacitance: charge from the input source over an edge and its settling, / VDD.
 
-Wall time of this run (extraction + corners in parallel): 988.1 s.
-
 | corner | ngspice wall time (s) | arcs | grid points per arc | arcs per minute |
 |---|---|---|---|---|
-| tt_025C_1v80 | 416.5 | 44 | 49 | 6.3 |
-| ss_100C_1v60 | 398.2 | 44 | 49 | 6.6 |
-| ff_n40C_1v95 | 424.4 | 44 | 49 | 6.2 |
+| tt_025C_1v80 | 356.6 | 60 | 49 | 10.1 |
+| ss_100C_1v60 | 329.0 | 60 | 49 | 10.9 |
+| ff_n40C_1v95 | 373.7 | 60 | 49 | 9.6 |
 
 ## tt_025C_1v80, at input slew 0.1224745 ns and load 8 fF x drive
 
@@ -68,22 +66,22 @@ FO4 of unro12t_inv_x1 at tt: load 12.46 fF, self-consistent input slew 70.8 ps, 
 
 ## Sequential cells: clock to output, setup, hold and the metastability window
 
-Clock (or enable) and data slew 0.1224745 ns, load 8 fF. Setup and hold: the smallest data offset at which the cell stores the new value (setup) or keeps the old one (hold) with its delay at most 1.1 x the settled one, 5 ps resolution; flip-flop against the rising CLK, latch against the falling G. The metastability window is the aperture around the edge inside which a data change is not stored cleanly: the larger setup plus the larger hold. A negative hold means the data may change that long before the edge. Recovery/removal of the latch's R are not measured.
+Clock (or enable) and data slew 0.1224745 ns, load 8 fF. Setup and hold: the smallest data offset at which the cell stores the new value (setup) or keeps the old one (hold) with its delay at most 1.1 x the settled one, 5 ps resolution; flip-flop against the rising CLK, latch against the falling G. The metastability window is the aperture around the edge inside which a data change is not stored cleanly: the larger setup plus the larger hold. A negative hold means the data may change that long before the edge. Recovery and removal: how long before the closing edge the latch's clear R must be released for the latch to store a 1, and how long after it R must stay high for the latch to keep its 0 (same sweep and criterion, D high).
 
-| corner | cell | to Q rise/fall (ps) | setup rise/fall (ps) | hold rise/fall (ps) | window (ps) |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | unro12t_tdcff_x1 | 440/403 | 75.0/45.0 | 40.0/-50.0 | 115.0 |
-| tt_025C_1v80 | unro12t_tdcff_x1_fl | 440/403 | 75.0/45.0 | 40.0/-50.0 | 115.0 |
-| tt_025C_1v80 | unro12t_rlat_x1 | 426/433 | 190.0/100.0 | -90.0/-135.0 | 100.0 |
-| tt_025C_1v80 | unro12t_rlat_x1_fl | 426/433 | 190.0/100.0 | -90.0/-135.0 | 100.0 |
-| ss_100C_1v60 | unro12t_tdcff_x1 | 702/608 | 145.0/30.0 | 85.0/-95.0 | 230.0 |
-| ss_100C_1v60 | unro12t_tdcff_x1_fl | 702/608 | 145.0/30.0 | 85.0/-95.0 | 230.0 |
-| ss_100C_1v60 | unro12t_rlat_x1 | 668/662 | 295.0/135.0 | -120.0/-135.0 | 175.0 |
-| ss_100C_1v60 | unro12t_rlat_x1_fl | 668/662 | 295.0/135.0 | -120.0/-135.0 | 175.0 |
-| ff_n40C_1v95 | unro12t_tdcff_x1 | 320/299 | 50.0/45.0 | 20.0/-30.0 | 70.0 |
-| ff_n40C_1v95 | unro12t_tdcff_x1_fl | 320/299 | 50.0/45.0 | 20.0/-30.0 | 70.0 |
-| ff_n40C_1v95 | unro12t_rlat_x1 | 312/315 | 135.0/80.0 | -75.0/-130.0 | 60.0 |
-| ff_n40C_1v95 | unro12t_rlat_x1_fl | 312/315 | 135.0/80.0 | -75.0/-130.0 | 60.0 |
+| corner | cell | to Q rise/fall (ps) | setup rise/fall (ps) | hold rise/fall (ps) | window (ps) | recovery/removal (ps) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | unro12t_tdcff_x1 | 440/403 | 75.0/45.0 | 40.0/-50.0 | 115.0 | - |
+| tt_025C_1v80 | unro12t_tdcff_x1_fl | 440/403 | 75.0/45.0 | 40.0/-50.0 | 115.0 | - |
+| tt_025C_1v80 | unro12t_rlat_x1 | 426/433 | 190.0/100.0 | -90.0/-135.0 | 100.0 | 15.0/-10.0 |
+| tt_025C_1v80 | unro12t_rlat_x1_fl | 426/433 | 190.0/100.0 | -90.0/-135.0 | 100.0 | 15.0/-10.0 |
+| ss_100C_1v60 | unro12t_tdcff_x1 | 702/608 | 145.0/30.0 | 85.0/-95.0 | 230.0 | - |
+| ss_100C_1v60 | unro12t_tdcff_x1_fl | 702/608 | 145.0/30.0 | 85.0/-95.0 | 230.0 | - |
+| ss_100C_1v60 | unro12t_rlat_x1 | 668/662 | 295.0/135.0 | -120.0/-135.0 | 175.0 | 20.0/-10.0 |
+| ss_100C_1v60 | unro12t_rlat_x1_fl | 668/662 | 295.0/135.0 | -120.0/-135.0 | 175.0 | 20.0/-10.0 |
+| ff_n40C_1v95 | unro12t_tdcff_x1 | 320/299 | 50.0/45.0 | 20.0/-30.0 | 70.0 | - |
+| ff_n40C_1v95 | unro12t_tdcff_x1_fl | 320/299 | 50.0/45.0 | 20.0/-30.0 | 70.0 | - |
+| ff_n40C_1v95 | unro12t_rlat_x1 | 312/315 | 135.0/80.0 | -75.0/-130.0 | 60.0 | 15.0/-10.0 |
+| ff_n40C_1v95 | unro12t_rlat_x1_fl | 312/315 | 135.0/80.0 | -75.0/-130.0 | 60.0 | 15.0/-10.0 |
 
 ## Balance over the whole tt table (extracted netlists)
 
