@@ -304,7 +304,8 @@ def read_liberty(path: Path) -> Group:
 
 
 def table(g: Group) -> tuple[list[float], list[float], list[list[float]]]:
-    """(index_1, index_2, values) of a table group."""
+    """(index_1, index_2, values) of a table group; a missing index (a 1-D or scalar table) is []."""
     nums = lambda s: [float(x) for x in s.replace(",", " ").split()]
     vals = g["values"] if isinstance(g["values"], list) else [g["values"]]
-    return nums(g["index_1"][0]), nums(g["index_2"][0]) if "index_2" in g else [], [nums(r) for r in vals]
+    idx = [nums(g[k][0]) if k in g else [] for k in ("index_1", "index_2")]
+    return idx[0], idx[1], [nums(r) for r in vals]
