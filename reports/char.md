@@ -9,11 +9,13 @@ output of an inverter can show a small negative value: the rising input pushes g
 pfet back into VPWR; the pair of edges is what counts.
 Input capacitance: charge from the input source over an edge and its settling, / VDD.
 
+Wall time of this run (extraction + corners in parallel): 792.4 s.
+
 | corner | ngspice wall time (s) | arcs | grid points per arc | arcs per minute |
 |---|---|---|---|---|
-| tt_025C_1v80 | 356.6 | 60 | 49 | 10.1 |
-| ss_100C_1v60 | 329.0 | 60 | 49 | 10.9 |
-| ff_n40C_1v95 | 373.7 | 60 | 49 | 9.6 |
+| tt_025C_1v80 | 268.4 | 60 | 49 | 13.4 |
+| ss_100C_1v60 | 239.8 | 60 | 49 | 15.0 |
+| ff_n40C_1v95 | 277.0 | 60 | 49 | 13.0 |
 
 ## tt_025C_1v80, at input slew 0.1224745 ns and load 8 fF x drive
 
