@@ -75,8 +75,8 @@ def chain(devs: list[Device], rail: str, fingers_first: bool = False) -> list[li
 
     An island starts from the first unplaced device (in CDL order) with a rail terminal, the rail
     on the left; it grows to the right, preferring a device on the same gate (fingers), then in
-    CDL order, and then to the left; only devices of the island's width join it. The next device is one that lets the chain go on (its far
-    net has devices left), else (or, with ``fingers_first``, before that) one on the same gate. Between gates of different nets goes an uncontacted spacer
+    CDL order, and then to the left; only devices of the island's width join it. The next device
+    is one that lets the chain go on (its far net has devices left), else (or, with ``fingers_first``, before that) one on the same gate. Between gates of different nets goes an uncontacted spacer
     column, so that their pads are two sites apart.
     """
     left = list(devs)

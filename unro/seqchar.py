@@ -127,6 +127,13 @@ def edge_deck(corner: str, c: CellDef, spice, e: Edge, slew: float, h: float) ->
     return "\n".join(ls + [".end"]) + "\n"
 
 
+def rise_fall(m: dict[str, float], li: int) -> dict[str, float]:
+    """The four NLDM quantities (s) of copy ``li`` from a bench that measures a rising output edge
+    (d1, s1) and then a falling one (d2, s2); KeyError when one is missing."""
+    return {"cell_rise": m[f"d1_{li}"], "rise_transition": m[f"s1_{li}"],
+            "cell_fall": m[f"d2_{li}"], "fall_transition": m[f"s2_{li}"]}
+
+
 def edge_tables(corner: str, c: CellDef, spice, e: Edge, workdir) -> ArcTables:
     kinds = ("cell_fall", "fall_transition") if e.timing_type == "clear" else \
         ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -143,8 +150,7 @@ def edge_tables(corner: str, c: CellDef, spice, e: Edge, workdir) -> ArcTables:
                 if e.timing_type == "clear":
                     vals = {"cell_fall": (m[f"d1_{li}"] + m[f"d2_{li}"]) / 2, "fall_transition": m[f"s1_{li}"]}
                 else:
-                    vals = {"cell_rise": m[f"d1_{li}"], "rise_transition": m[f"s1_{li}"],
-                            "cell_fall": m[f"d2_{li}"], "fall_transition": m[f"s2_{li}"]}
+                    vals = rise_fall(m, li)
             except KeyError as err:
                 raise RuntimeError(f"{corner} {c.name} {e.pin}: measure {err} missing at slew {s}, "
                                    f"load {LOADS_X1[li]}; see {workdir / corner / c.name}") from None
@@ -212,7 +218,7 @@ def constraint_deck(corner: str, c: CellDef, spice, nominal: float,
                 net[c.clear] = f"r_{tag}"
                 d = [(0, vdd)]
                 want = 1 if test == "recovery" else 0
-            tags.append((tag, test, want, off))
+            tags.append((tag, test, v, want, off))
             ls.append(f"v_{tag} d_{tag} 0 {_pwl(d)}")
             ls += [f"x_{tag} {' '.join(net[p] for p in pins)} {c.name}",
                    f"c_{tag} y_{tag} 0 {SETUP_LOAD * drive(c.name)}p"]
@@ -237,13 +243,13 @@ def constraints(corner: str, c: CellDef, spice, nominal: float, workdir) -> dict
         text, tags, mid = constraint_deck(corner, c, spice, nominal, offs)
         m = ngspice.measures(ngspice.run(text, f"{c.name}_constraints_{rnd}", workdir / corner / c.name))
         rows: dict[tuple[str, int], list[tuple[float, bool]]] = {}
-        for tag, test, want, off in tags:
+        for tag, test, v, want, off in tags:
             try:     # stored on time (no more than PUSHOUT x the settled delay) and kept to the end
                 at, end = m[f"{tag}_at"], m[f"{tag}_end"]
             except KeyError as err:
                 raise RuntimeError(f"{corner} {c.name}: measure {err} missing") from None
             ok = (at > mid and end > mid) if want else (at < mid and end < mid)
-            rows.setdefault((test, int(tag[len(test)])), []).append((off, ok))
+            rows.setdefault((test, v), []).append((off, ok))
         first = {}
         for key, rs in rows.items():
             rs.sort()

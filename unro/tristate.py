@@ -24,6 +24,7 @@ from pathlib import Path
 
 from unro.char import CORNERS, LOADS_X1, SLEWS, Arc, ArcTables, drive, window
 from unro.library import CellDef
+from unro.seqchar import rise_fall
 from unro.tools import ngspice
 
 DISABLE_FRACTION = 0.1
@@ -126,8 +127,8 @@ def run_cell(corner: str, c: CellDef, spice, workdir: Path) -> list[ArcTables]:
     (o,) = c.outputs
     work = Path(workdir) / corner / c.name
     vdd = CORNERS[corner][2]
-    kinds = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-    tabs = {k: [[0.0] * len(LOADS_X1) for _ in SLEWS] for k in kinds}
+    tabs = {k: [[0.0] * len(LOADS_X1) for _ in SLEWS] for k in ("cell_rise", "rise_transition", "cell_fall",
+                                                                 "fall_transition")}
     caps = (0.0, 0.0)
 
     def one(si):
@@ -135,13 +136,13 @@ def run_cell(corner: str, c: CellDef, spice, workdir: Path) -> list[ArcTables]:
         h = window(corner, s, LOADS_X1[-1], max(c.settle, 2.0)) + s / 0.6
         text, _ = enable_deck(corner, c, spice, s, h)
         return ngspice.measures(ngspice.run(text, f"{c.name}_enable_{si}", work))
+
     with ThreadPoolExecutor(4) as ex:
         per_slew = list(ex.map(one, range(len(SLEWS))))
     for si, (s, m) in enumerate(zip(SLEWS, per_slew)):
         for li in range(len(LOADS_X1)):
             try:
-                vals = {"cell_rise": m[f"d1_{li}"], "rise_transition": m[f"s1_{li}"],
-                        "cell_fall": m[f"d2_{li}"], "fall_transition": m[f"s2_{li}"]}
+                vals = rise_fall(m, li)
             except KeyError as err:
                 raise RuntimeError(f"{corner} {c.name}: enable measure {err} missing at slew {s}; "
                                    f"see {work}") from None

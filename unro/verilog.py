@@ -69,8 +69,7 @@ def liberty_checks(lib: Path) -> dict[str, list[tuple[str, str, str, float, floa
                 if tt.split("_")[0] in ("setup", "hold", "recovery", "removal"):
                     for k in ("rise_constraint", "fall_constraint"):
                         if t.find(k):
-                            v = t.find(k)[0]["values"]
-                            cons[(tt, t["related_pin"], pin.args[0], k)] = float((v[0] if isinstance(v, list) else v).strip('"'))
+                            cons[(tt, t["related_pin"], pin.args[0], k)] = table(t.find(k)[0])[2][0][0]
         rows = []
         for (tt, ref, p, k), val in sorted(cons.items()):
             test, edge = tt.split("_")
