@@ -6,7 +6,7 @@ CELLS  ?=
 
 .PHONY: all help setup cells check lib verilog docs views block test clean
 
-all: cells check views  ## build every cell, sign it off, characterise it and write its views
+all: cells check views block  ## build every cell, sign it off, characterise it, write its views, prove it in blocks
 
 help:  ## list the targets
 	@grep -E '^[a-z]+:.*##' $(MAKEFILE_LIST) | sed 's/:.*##/\t/'
@@ -36,7 +36,7 @@ docs: lib  ## datasheets, kit comparison, flare report, vernier/codes -> views/d
 
 views: lib verilog docs  ## every committed view: LEF (cells), Liberty, Verilog, datasheets
 
-block: cells  ## OpenROAD routing smoke test of a block of every cell, on our LEF alone
+block: views  ## ORFS platform; DCO/TDC block (plain, flared) and an RTL counter routed, merged GDS signed off -> reports/block.md
 	$(PY) -m unro.block
 
 test: setup  ## the test suite (rebuilds every cell from source under build/test)

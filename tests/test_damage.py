@@ -105,3 +105,50 @@ def test_lef_pin_moved_off_its_shape_is_caught(built, test_build, tmp_path):
     bad.write_text(src.replace(pin, moved))
     errors = check(bad, test_build / "gds" / f"{name}.gds", name)
     assert errors and all(f"cell {name} pin A" in e for e in errors), errors
+
+
+def test_lef_obs_shape_dropped_is_caught(built, test_build, tmp_path):
+    """A copy of mux2_x1's LEF with one met1 OBS rectangle removed still reads as valid LEF, but
+    the router would draw met1 over that shape: the LEF check must name the cell, OBS and met1."""
+    import re
+    from unro.lefcheck import check
+    name = "unro12t_mux2_x1"
+    lef, gds = test_build / "lef" / f"{name}.lef", test_build / "gds" / f"{name}.gds"
+    src = lef.read_text()
+    assert check(lef, gds, name) == []
+    obs = re.search(r"^  OBS\n.*?^  END\n", src, re.M | re.S).group(0)
+    met1 = re.search(r"^    LAYER met1 ;\n(      RECT [^\n]*\n)", obs, re.M)
+    assert met1, "mux2_x1 has met1 in OBS"
+    bad = tmp_path / f"{name}.lef"
+    bad.write_text(src.replace(obs, obs.replace(met1.group(1), "", 1)))
+    errors = check(bad, gds, name)
+    assert errors and all(f"cell {name} OBS met1" in e for e in errors), errors
+
+
+def test_lef_antenna_area_halved_is_caught(built, test_build, tmp_path):
+    """ANTENNAGATEAREA is measured on the layout; a LEF stating half of it must be caught."""
+    import re
+    from unro.lefcheck import check
+    name = "unro12t_nand2_x1"
+    lef, gds = test_build / "lef" / f"{name}.lef", test_build / "gds" / f"{name}.gds"
+    src = lef.read_text()
+    m = re.search(r"(PIN A\n.*?ANTENNAGATEAREA )([\d.]+)", src, re.S)
+    bad = tmp_path / f"{name}.lef"
+    bad.write_text(src[:m.start(2)] + f"{float(m.group(2)) / 2:.4f}" + src[m.end(2):])
+    errors = check(bad, gds, name)
+    assert errors and all(f"cell {name} pin A ANTENNAGATEAREA" in e for e in errors), errors
+
+
+def test_every_lef_states_antenna_areas(built, test_build):
+    """Every signal input carries ANTENNAGATEAREA (the diode's DIODE: ANTENNADIFFAREA), every output
+    ANTENNADIFFAREA, and the diode is the LEF's antenna cell."""
+    from unro.lefcheck import antenna
+    for name, c in cells().items():
+        a = antenna(test_build / "lef" / f"{name}.lef", name)
+        for p in c.inputs:
+            key = "ANTENNADIFFAREA" if c.kind == "diode" else "ANTENNAGATEAREA"
+            assert a[p].get(key, 0) > 0, (name, p, a[p])
+        for p in c.outputs:
+            assert a[p].get("ANTENNADIFFAREA", 0) > 0, (name, p, a[p])
+        if c.kind == "diode":
+            assert "CLASS CORE ANTENNACELL ;" in (test_build / "lef" / f"{name}.lef").read_text()

@@ -15,6 +15,12 @@ Decaps (`unro12t_decap_x4`, `unro12t_decap_x8` and their flared twins), VPWR at 
 
 Fill (`unro12t_fill_x1`): no devices in the extracted netlist and under 1 fF VPWR-VGND (0.23 fF).
 
+Antenna diode (`unro12t_diode` and its flared twin), DIODE forced by a DC source: within the rails
+(0, VDD/2, VDD) it draws at most 1 nA (measured 0.33 nA at 0 V, the off pfet's leakage); 0.6 V beyond
+either rail it clamps with at least 1 uA (measured 3.7 uA below VGND, 6.0 uA above VPWR: the off
+transistor's drain becomes its source and it turns on). A diode whose DIODE net were cut from its
+drains would draw nothing at either point.
+
 Ties: `unro12t_tiehi` with 100 kOhm from HI to VGND keeps HI >= 1.7 V, `unro12t_tielo` with
 100 kOhm from LO to VPWR keeps LO <= 0.1 V (measured 1.76 V and 0.027 V; the outputs meet these
 bounds up to about 40 uA (HI) and 60 uA (LO) of DC load). A tie drives gate inputs only, so 18 uA
@@ -41,6 +47,8 @@ TIE_LOAD = 100e3                  # ohm, to the opposite rail
 HI_MIN, LO_MAX = 1.7, 0.1         # V
 DECAPS = [n for n, c in cells().items() if c.kind == "decap"]
 FILLS = [n for n, c in cells().items() if c.kind == "fill"]
+DIODES = [n for n, c in cells().items() if c.kind == "diode"]
+DIODE_LEAK_MAX, CLAMP_MIN, OVERDRIVE = 1e-9, 1e-6, 0.6      # A, A, V
 MODELS = ngspice.PDK_ROOT / ngspice.PDK / "libs.ref" / "sky130_fd_pr" / "spice"
 
 
@@ -66,7 +74,7 @@ def _inst(i: int, spice: Path, cell: str, vdd: str, out: str = "nc") -> str:
 
 @pytest.fixture(scope="module")
 def netlists(built, test_build) -> dict[str, Path]:
-    names = DECAPS + FILLS + ["unro12t_tiehi", "unro12t_tielo"]
+    names = DECAPS + FILLS + DIODES + ["unro12t_tiehi", "unro12t_tielo"]
     bad = {n: built[n] for n in names if built[n]}
     assert not bad, bad
     return {n: magic.extract_pex(test_build / "gds" / f"{n}.gds", n, test_build / "nologic" / n) for n in names}
@@ -161,3 +169,39 @@ def test_bench_sees_disconnected_gates(netlists, test_build):
             f"let c_cut = -imag(i(vd)) / (2 * pi * {FREQ:g})", "print c_cut", ".endc", ".end"]
     c = ngspice.measures(ngspice.run("\n".join(deck) + "\n", "nologic_cut", test_build / "nologic"))["c_cut"]
     assert c < C_BAND[0] * oxide_estimate(name), f"cut gates still measure {c * 1e15:.2f} fF"
+
+
+@pytest.fixture(scope="module")
+def diode_bench(netlists, test_build) -> dict[str, dict[float, float]]:
+    """Current into DIODE (A) at each forced voltage, per diode cell: one ngspice run, tt, 25 C."""
+    volts = [-OVERDRIVE, 0.0, VDD / 2, VDD, VDD + OVERDRIVE]
+    lines = [f".lib {ngspice.MODELS} tt", ".temp 25", f"vp p 0 {VDD}"]
+    lines += [f".include {netlists[n]}" for n in DIODES]
+    for k, n in enumerate(DIODES):
+        net = {"VPWR": "p", "VPB": "p", "VGND": "0", "VNB": "0", "DIODE": f"d{k}"}
+        lines += [f"vd{k} d{k} 0 0", f"x{k} {' '.join(net[p] for p in ngspice.subckt_ports(netlists[n], n))} {n}"]
+    ctl = [".control"]
+    for j, v in enumerate(volts):
+        ctl += [f"alter vd{k} dc={v}" for k in range(len(DIODES))] + ["op"]
+        ctl += [f"let i_{k}_{j} = -i(vd{k})" for k in range(len(DIODES))]
+        ctl += ["print " + " ".join(f"i_{k}_{j}" for k in range(len(DIODES)))]
+    text = ngspice.run("\n".join(lines + ctl + [".endc", ".end"]) + "\n", "diode", test_build / "nologic")
+    m = ngspice.measures(text)
+    return {n: {v: m[f"i_{k}_{j}"] for j, v in enumerate(volts)} for k, n in enumerate(DIODES)}
+
+
+def test_diode_registered():
+    assert DIODES == ["unro12t_diode", "unro12t_diode_fl"]
+
+
+@pytest.mark.parametrize("name", DIODES)
+def test_diode_leakage_within_rails(diode_bench, name):
+    for v in (0.0, VDD / 2, VDD):
+        assert abs(diode_bench[name][v]) <= DIODE_LEAK_MAX, f"{name}: {diode_bench[name][v]:.3g} A at {v} V"
+
+
+@pytest.mark.parametrize("name", DIODES)
+def test_diode_clamps_beyond_rails(diode_bench, name):
+    below, above = diode_bench[name][-OVERDRIVE], diode_bench[name][VDD + OVERDRIVE]
+    assert below <= -CLAMP_MIN, f"{name}: {below:.3g} A into DIODE at {-OVERDRIVE} V"
+    assert above >= CLAMP_MIN, f"{name}: {above:.3g} A into DIODE at {VDD + OVERDRIVE} V"

@@ -429,6 +429,34 @@ def simulate(corner: str, names: list[str], netlists: dict[str, Path], workdir: 
     return arc_list, points(text, arc_list, grid, corner), leakage(text, leak, corner), seconds
 
 
+def static_caps(corner: str, names: list[str], netlists: dict[str, Path], workdir: Path) -> dict:
+    """Input capacitance of the pins of combinational cells with no arc (the antenna diode): the
+    charge drawn by a 0 -> VDD ramp (the middle slew) and the settling after it, over VDD.
+    {cell: {"cap": {pin: pF}}}."""
+    todo = [(n, p) for n in names for p in cells()[n].inputs
+            if not arcs(cells()[n]) and cells()[n].kind != "seq"]     # sequential pins: unro.seqchar
+    if not todo:
+        return {}
+    lib, temp, vdd = CORNERS[corner]
+    r = SLEWS[MID] / 0.6
+    ls = [f"* unro input capacitance of arc-less cells, corner {corner}", f".lib {ngspice.MODELS} {lib}"]
+    ls += [f".include {netlists[n]}" for n in dict.fromkeys(n for n, _ in todo)]
+    ls += [f".temp {temp}", ".option nomod nopage", f"vdd p 0 {vdd}",
+           f"vr ramp 0 pwl(0 0 {T0}n 0 {T0 + r}n {vdd})"]
+    for k, (n, pin) in enumerate(todo):
+        net = {"VPWR": "p", "VPB": "p", "VGND": "0", "VNB": "0", pin: f"a{k}"}
+        ls += [f"vin{k} a{k} ramp 0", _inst(f"x{k}", ngspice.subckt_ports(netlists[n], n), n, net)]
+    t3 = T0 + r + 1.0
+    ls += [".control", "set noaskquit", f"tran {r / STEP_RAMP}n {t3}n"]
+    ls += [f"meas tran q_{k} integ i(vin{k}) from=0 to={t3}n" for k in range(len(todo))]
+    text = ngspice.run("\n".join(ls + [".endc", ".end"]) + "\n", f"caps_{corner}", Path(workdir) / corner)
+    m = ngspice.measures(text)
+    out: dict = {}
+    for k, (n, pin) in enumerate(todo):
+        out.setdefault(n, {"cap": {}})["cap"][pin] = -m[f"q_{k}"] / vdd * 1e12
+    return out
+
+
 def run_corner(corner: str, names: list[str], netlists: dict[str, Path], workdir: Path) -> CornerResult:
     """The full 7 x 7 grid of one corner, in one ngspice process; the sequential cells' edge
     arcs, constraints and leakage (unro.seqchar) and the tri-state cells' enable and disable arcs
@@ -438,8 +466,9 @@ def run_corner(corner: str, names: list[str], netlists: dict[str, Path], workdir
     seq = [n for n in names if cells()[n].kind == "seq"]
     tri = [n for n in names if cells()[n].three_state]
     parts = groups(names)
-    with ThreadPoolExecutor(len(parts) + 2) as ex:
+    with ThreadPoolExecutor(len(parts) + 3) as ex:
         later = ex.submit(seqchar.run_corner, corner, seq, netlists, workdir)
+        caps = ex.submit(static_caps, corner, names, netlists, workdir)
         t_later = ex.submit(tristate.run_corner, corner, tri, netlists, workdir)
         runs = list(ex.map(lambda kv: simulate(corner, kv[1], netlists, workdir,
                                                [] if kv[0] == "static" else grid, f"_{kv[0]}"), parts.items()))
@@ -456,7 +485,7 @@ def run_corner(corner: str, names: list[str], netlists: dict[str, Path], workdir
     leak = dict(sorted(leak.items(), key=lambda kv: order[kv[0][0]]))
     seconds = max(r[3] for r in runs)
     arc_list, pts = [a for a, _ in got], [p for _, p in got]
-    return CornerResult(corner, seconds, tables(arc_list, pts, grid) + s_arcs, leak, names, s_cons)
+    return CornerResult(corner, seconds, tables(arc_list, pts, grid) + s_arcs, leak, names, s_cons | caps.result())
 
 
 def fingerprint(names: list[str], gds_dir: Path) -> str:

@@ -12,6 +12,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from unro import layers as Ly
+from unro.nets import labels
 
 
 @dataclass
@@ -39,18 +40,9 @@ def _rail_met1(layout, cell) -> dict[str, kdb.Region]:
     """met1 shapes carrying a VPWR/VGND label (on the met1 pin or label layer)."""
     met1 = region(layout, cell, Ly.MET1)
     out = {"VPWR": kdb.Region(), "VGND": kdb.Region()}
-    for l in (Ly.MET1_LABEL, Ly.MET1_PIN):
-        li = layout.find_layer(l.layer, l.datatype)
-        if li is None:
-            continue
-        it = cell.begin_shapes_rec(li)
-        while not it.at_end():
-            sh = it.shape()
-            if sh.is_text() and sh.text_string in out:
-                p = it.trans() * kdb.Point(sh.text.x, sh.text.y)
-                hit = met1.interacting(kdb.Region(kdb.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
-                out[sh.text_string] += hit
-            it.next()
+    for name, p in labels(layout, cell, Ly.MET1):
+        if name in out:
+            out[name] += met1.interacting(kdb.Region(kdb.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
     return out
 
 

@@ -27,6 +27,8 @@ def make_layout(cell: CellDef) -> Layout:
         raise cdl.CdlError(f"{cell.cdl}: .SUBCKT is named {sub.name}, the registry says {cell.schematic}")
     if cell.kind == "decap":
         lay = finish(place_decap(cell.name, decap_of(sub)))
+    elif cell.kind == "diode":       # drains only, no gate: placed and pinned like an output
+        lay = finish(place_matrix(cell.name, sub, [], list(cell.inputs)))
     else:
         try:
             chain = stages(sub)

@@ -1,7 +1,9 @@
 """Abstract view: one LEF MACRO per cell, plus the SITE definition, written from the drawn layout.
 
-A signal pin's PORT is every li1 rectangle connected to its pin shape; all other li1 goes to OBS.
-Power pins are the met1 rails. Output is deterministic (sorted, fixed format): building twice gives
+Every routing-layer shape (li1, mcon, met1) is in the LEF: a pin's PORT holds all of them that its
+net carries (li1 pin shape, and any met1 of the same net over it, which would otherwise take the
+pin's access points), every other shape is OBS. Input pins carry ANTENNAGATEAREA, output pins
+ANTENNADIFFAREA, both measured on the shapes. Output is deterministic (sorted, fixed format): building twice gives
 identical bytes.
 """
 from __future__ import annotations
@@ -9,14 +11,17 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
+import klayout.db as kdb
+
 from unro import layers as Ly
+from unro import nets
 from unro.geom import Box, Layout
 from unro.library import CellDef
 from unro.row import HEIGHT, SITE_W
 
 SITE = "unro12t"
 CLASS = {"logic": "CORE", "seq": "CORE", "tie": "CORE TIEHIGH", "tap": "CORE WELLTAP",
-         "fill": "CORE SPACER", "decap": "CORE SPACER"}     # the kit's fill_N and decap_N are CORE SPACER
+         "fill": "CORE SPACER", "decap": "CORE SPACER", "diode": "CORE ANTENNACELL"}     # the kit's fill_N and decap_N are CORE SPACER
 
 
 def size(name: str, lef_dir: Path) -> tuple[float, float]:
@@ -28,21 +33,6 @@ def size(name: str, lef_dir: Path) -> tuple[float, float]:
     return float(m.group(1)), float(m.group(2))
 
 
-def _touch(a: Box, b: Box) -> bool:
-    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
-
-
-def li_groups(lay: Layout) -> list[list[Box]]:
-    """li1 rectangles grouped by connectivity (touching or overlapping)."""
-    rects = sorted({b for l, b in lay.rects if l == Ly.LI1})
-    groups: list[list[Box]] = []
-    for b in rects:
-        hit = [g for g in groups if any(_touch(b, o) for o in g)]
-        merged = [b] + [o for g in hit for o in g]
-        groups = [g for g in groups if g not in hit] + [merged]
-    return [sorted(g) for g in groups]
-
-
 def _rect(b: Box) -> str:
     return f"RECT {b[0]:.3f} {b[1]:.3f} {b[2]:.3f} {b[3]:.3f} ;"
 
@@ -52,37 +42,87 @@ def site_lef() -> str:
             f"  SYMMETRY Y ;\n  CLASS CORE ;\n  SIZE {SITE_W:.3f} BY {HEIGHT:.3f} ;\nEND {SITE}\n\nEND LIBRARY\n")
 
 
+def to_kdb(lay: Layout) -> tuple[kdb.Layout, kdb.Cell]:
+    """Our drawn shapes as a klayout.db cell (1 nm) with every pin label, as the GDS will hold them."""
+    kl = kdb.Layout()
+    kl.dbu = nets.DBU
+    cell = kl.create_cell(lay.name)
+    n = lambda v: int(round(v / nets.DBU))
+    for l, (x0, y0, x1, y1) in lay.rects:
+        cell.shapes(kl.layer(l.layer, l.datatype)).insert(kdb.Box(n(x0), n(y0), n(x1), n(y1)))
+    for net, shapes in lay.pins.items():
+        for l, (x0, y0, x1, y1) in shapes:
+            if l in nets.LABELS:
+                cell.shapes(kl.layer(l.layer, l.datatype)).insert(kdb.Box(n(x0), n(y0), n(x1), n(y1)))
+                lab = nets.LABELS[l][0]
+                cell.shapes(kl.layer(lab.layer, lab.datatype)).insert(kdb.Text(net, n((x0 + x1) / 2), n((y0 + y1) / 2)))
+    return kl, cell
+
+
+def _layers(net_regions: dict[str, kdb.Region], indent: str) -> list[str]:
+    out = []
+    for lname in nets.ROUTING:
+        rs = nets.rects(net_regions.get(lname, kdb.Region()))
+        if rs:
+            out.append(f"{indent}LAYER {lname} ;")
+            out += [f"{indent}  {_rect(b)}" for b in rs]
+    return out
+
+
 def macro_lef(cell: CellDef, lay: Layout) -> str:
+    """One MACRO. Every li1, mcon and met1 shape of the cell is written: in the PORT of the pin
+    whose net it carries (so the router can reach the pin from any of it), otherwise in OBS."""
     kind = CLASS[cell.kind]
     if cell.kind == "tie" and "LO" in cell.outputs:
         kind = "CORE TIELOW"
     out = [f"MACRO {cell.name}", f"  CLASS {kind} ;", "  ORIGIN 0.000 0.000 ;", f"  FOREIGN {cell.name} ;",
            f"  SIZE {lay.width:.3f} BY {HEIGHT:.3f} ;", "  SYMMETRY X Y ;", f"  SITE {SITE} ;"]
-    groups = li_groups(lay)
-    used: set[int] = set()
+    kl, kc = to_kdb(lay)
+    all_nets, regs = nets.nets(kl, kc)
+    by_name: dict[str, nets.Net] = {}
+    for net in all_nets:
+        if len(net.names) > 1:
+            raise ValueError(f"{cell.name}: pins {' '.join(sorted(net.names))} are shorted in the layout")
+        for name in net.names:
+            by_name[name] = net
+    used: list[nets.Net] = []
     for pin in list(cell.inputs) + list(cell.outputs):
-        shapes = [b for l, b in lay.pins.get(pin, []) if l == Ly.LI1]
-        if not shapes:
+        if not any(l == Ly.LI1 for l, _ in lay.pins.get(pin, [])):
             raise ValueError(f"{cell.name}: pin {pin} has no li1 pin shape")
-        port = set(shapes)
-        for i, g in enumerate(groups):
-            if any(_touch(s, b) for s in shapes for b in g):
-                port.update(g)
-                used.add(i)
+        net = by_name[pin]
+        used.append(net)
         direction = "INPUT" if pin in cell.inputs else "OUTPUT"
-        out += [f"  PIN {pin}", f"    DIRECTION {direction} ;", "    USE SIGNAL ;", "    PORT",
-                "      LAYER li1 ;"] + [f"        {_rect(b)}" for b in sorted(port)] + ["    END", f"  END {pin}"]
+        gate, diff = net.gate_area(regs["diff"]), net.diff_area()
+        if direction == "OUTPUT" and diff <= 0:
+            raise ValueError(f"{cell.name}: output {pin} has no diffusion on its net")
+        if direction == "INPUT" and gate <= 0 and diff <= 0:
+            raise ValueError(f"{cell.name}: input {pin} reaches neither a gate nor a diffusion")
+        out += [f"  PIN {pin}", f"    DIRECTION {direction} ;", "    USE SIGNAL ;"]
+        if gate > 0:
+            out.append(f"    ANTENNAGATEAREA {gate:.4f} ;")
+        if diff > 0:
+            out.append(f"    ANTENNADIFFAREA {diff:.4f} ;")
+        out += ["    PORT"] + _layers(net.shapes, "      ") + ["    END", f"  END {pin}"]
     for pin, use in (("VGND", "GROUND"), ("VPWR", "POWER")):
-        rails = [b for l, b in lay.pins.get(pin, []) if l == Ly.MET1]
-        out += [f"  PIN {pin}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    SHAPE ABUTMENT ;", "    PORT",
-                "      LAYER met1 ;"] + [f"        {_rect(b)}" for b in rails] + ["    END", f"  END {pin}"]
+        net = by_name.get(pin)
+        if net is None:
+            raise ValueError(f"{cell.name}: no met1 rail labelled {pin}")
+        used.append(net)
+        out += [f"  PIN {pin}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    SHAPE ABUTMENT ;", "    PORT"]
+        out += _layers(net.shapes, "      ") + ["    END", f"  END {pin}"]
     for pin, use, layer in (("VNB", "GROUND", "pwell"), ("VPB", "POWER", "nwell")):
         shapes = [b for l, b in lay.pins.get(pin, [])]
         out += [f"  PIN {pin}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT",
                 f"      LAYER {layer} ;"] + [f"        {_rect(b)}" for b in shapes] + ["    END", f"  END {pin}"]
-    obs = sorted(b for i, g in enumerate(groups) if i not in used for b in g)
-    if obs:
-        out += ["  OBS", "    LAYER li1 ;"] + [f"      {_rect(b)}" for b in obs] + ["  END"]
+    obs: dict[str, kdb.Region] = {}
+    for net in all_nets:
+        if any(net is u for u in used):
+            continue
+        for lname in nets.ROUTING:
+            obs.setdefault(lname, kdb.Region()).insert(net.region(lname))
+    obs_lines = _layers(obs, "    ")
+    if obs_lines:
+        out += ["  OBS"] + obs_lines + ["  END"]
     out.append(f"END {cell.name}")
     return "\n".join(out) + "\n"
 

@@ -25,7 +25,8 @@ KIT_TWIN = {"inv_x1": "inv_1", "inv_x2": "inv_2", "inv_x4": "inv_4", "inv_x8": "
             "tap": "tapvpwrvgnd_1", "vdly_fast": "buf_2", "vdly_slow": "dlygate4sd1_1",
             "fill_x1": "fill_1", "decap_x4": "decap_4", "decap_x8": "decap_8",
             "nand2_x1": "nand2_1", "dly_x1": "einvp_1", "dly_x2": "einvp_2", "csdly_x1": "einvp_1",
-            "dco_x1": "einvp_1", "mux2_x1": "mux2_1", "tdcff_x1": "dfxtp_1", "rlat_x1": "dlrtp_1"}
+            "dco_x1": "einvp_1", "mux2_x1": "mux2_1", "tdcff_x1": "dfxtp_1", "rlat_x1": "dlrtp_1",
+            "diode": "diode_2"}
 
 
 @dataclass

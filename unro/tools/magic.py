@@ -51,14 +51,16 @@ def tool_env() -> dict[str, str]:
     return env
 
 
-def run_logged(cmd: list[str], workdir: Path, log: Path, name: str, timeout: float) -> int:
-    """Run ``cmd`` in ``workdir`` with stdout+stderr to ``log``; return exit code."""
+def run_logged(cmd: list[str], workdir: Path, log: Path, name: str, timeout: float,
+               env: dict[str, str] | None = None) -> int:
+    """Run ``cmd`` in ``workdir`` with stdout+stderr to ``log``; return exit code. ``env`` adds
+    variables to the tool environment."""
     workdir.mkdir(parents=True, exist_ok=True)
     t0 = time.monotonic()
     try:
         with open(log, "w") as fh:
             p = subprocess.run(cmd, cwd=workdir, stdin=subprocess.DEVNULL, stdout=fh,
-                               stderr=subprocess.STDOUT, env=tool_env(), timeout=timeout)
+                               stderr=subprocess.STDOUT, env={**tool_env(), **(env or {})}, timeout=timeout)
     except subprocess.TimeoutExpired as e:
         raise ToolError(f"{name}: timed out after {timeout} s", log) from e
     except OSError as e:
@@ -219,6 +221,37 @@ def extract_pex(gds: Path, top: str, workdir: Path, *, flat: bool = False,
         opts.append("ext2spice hierarchy off")
     spice = _extract(gds, top, workdir, spice, "\n".join("    " + o for o in opts), "extract_pex", timeout)
     spice.write_text(canonical_caps(spice.read_text()))
+    return spice
+
+
+def extract_rc(gds: Path, top: str, workdir: Path, *, timeout: float = 1800) -> Path:
+    """Flat netlist of ``top`` with parasitic R and C (``extresist``), for ngspice:
+    ``workdir/<top>_rc.spice``. Flat, because extresist crashes on a hierarchy whose cells hold
+    no devices (the tap); the same units as :func:`extract_pex`."""
+    workdir = Path(workdir).resolve()
+    spice = workdir / f"{top}_rc.spice"
+    flat = f"{top}_flat"
+    body = f"""    flatten {flat}
+    load {flat}
+    select top cell
+    extract do local
+    extract all
+    ext2sim labels on
+    ext2sim
+    extresist tolerance 10
+    extresist all
+    ext2spice lvs
+    ext2spice format ngspice
+    ext2spice cthresh 0
+    ext2spice extresist on
+    ext2spice subcircuit top on
+    ext2spice scale off
+    ext2spice -o {_q(spice)}"""
+    if spice.exists():
+        spice.unlink()
+    log = _run_magic("extract_rc", gds, top, body, workdir, timeout)
+    if not spice.is_file():
+        raise ToolError(f"magic extract_rc: no netlist {spice}", log)
     return spice
 
 

@@ -12,51 +12,83 @@ MACRO unro12t_dco_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.2370 ;
     PORT
       LAYER li1 ;
-        RECT 6.355 1.025 6.525 1.355 ;
-        RECT 6.355 1.275 6.525 1.615 ;
-        RECT 6.355 1.445 6.525 1.785 ;
-        RECT 6.355 1.615 6.525 1.785 ;
-        RECT 6.355 1.615 6.525 1.955 ;
-        RECT 6.355 1.785 6.525 2.125 ;
+        RECT 6.355 1.025 6.525 1.955 ;
         RECT 6.355 1.955 6.755 2.125 ;
-        RECT 6.585 1.955 6.755 2.295 ;
+        RECT 6.585 2.125 6.755 2.295 ;
+        RECT 7.275 1.615 7.445 2.035 ;
+      LAYER mcon ;
+        RECT 6.355 1.615 6.525 1.785 ;
+        RECT 7.275 1.615 7.445 1.785 ;
+      LAYER met1 ;
+        RECT 6.295 1.585 6.585 1.630 ;
+        RECT 6.295 1.630 7.215 1.770 ;
+        RECT 6.295 1.770 6.585 1.815 ;
+        RECT 7.215 1.585 7.505 1.815 ;
     END
   END A
   PIN CE
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.4260 ;
     PORT
       LAYER li1 ;
-        RECT 2.445 1.025 2.615 1.355 ;
-        RECT 2.445 1.275 2.615 1.615 ;
-        RECT 2.445 1.445 2.615 1.785 ;
+        RECT 1.065 1.615 1.235 2.035 ;
+        RECT 2.445 1.025 2.615 1.785 ;
+      LAYER mcon ;
+        RECT 1.065 1.615 1.235 1.785 ;
         RECT 2.445 1.615 2.615 1.785 ;
+      LAYER met1 ;
+        RECT 1.005 1.585 1.295 1.630 ;
+        RECT 1.005 1.630 2.385 1.770 ;
+        RECT 1.005 1.770 1.295 1.815 ;
+        RECT 2.385 1.585 2.675 1.815 ;
     END
   END CE
   PIN FE
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.3000 ;
     PORT
       LAYER li1 ;
-        RECT 5.665 1.105 5.835 1.445 ;
-        RECT 5.665 1.105 6.065 1.275 ;
-        RECT 5.835 1.275 5.895 1.445 ;
-        RECT 5.895 1.105 6.065 1.445 ;
-        RECT 5.895 1.275 6.065 1.615 ;
-        RECT 5.895 1.445 6.065 1.785 ;
+        RECT 4.515 1.025 4.685 1.785 ;
+        RECT 5.665 1.105 6.065 1.445 ;
+        RECT 5.895 1.445 6.065 2.035 ;
+      LAYER mcon ;
+        RECT 4.515 1.615 4.685 1.785 ;
         RECT 5.895 1.615 6.065 1.785 ;
-        RECT 5.895 1.705 6.065 2.035 ;
+      LAYER met1 ;
+        RECT 4.455 1.585 4.745 1.630 ;
+        RECT 4.455 1.630 5.835 1.770 ;
+        RECT 4.455 1.770 4.745 1.815 ;
+        RECT 5.835 1.585 6.125 1.815 ;
     END
   END FE
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.4740 ;
     PORT
       LAYER li1 ;
         RECT 6.585 0.490 6.755 0.820 ;
+        RECT 7.505 2.295 7.675 3.315 ;
+        RECT 7.965 0.595 8.135 2.465 ;
+      LAYER mcon ;
         RECT 6.585 0.595 6.755 0.765 ;
+        RECT 7.505 2.295 7.675 2.465 ;
+        RECT 7.965 0.595 8.135 0.765 ;
+        RECT 7.965 2.295 8.135 2.465 ;
+      LAYER met1 ;
+        RECT 6.525 0.565 6.815 0.610 ;
+        RECT 6.525 0.610 7.905 0.750 ;
+        RECT 6.525 0.750 6.815 0.795 ;
+        RECT 7.445 2.265 7.735 2.310 ;
+        RECT 7.445 2.310 7.905 2.450 ;
+        RECT 7.445 2.450 7.735 2.495 ;
+        RECT 7.905 0.565 8.195 0.795 ;
+        RECT 7.905 2.265 8.195 2.495 ;
     END
   END Y
   PIN VGND
@@ -64,8 +96,41 @@ MACRO unro12t_dco_x1
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 8.280 0.085 ;
+        RECT 1.065 0.085 1.235 0.820 ;
+        RECT 1.985 0.085 2.155 0.820 ;
+        RECT 3.365 0.085 3.535 1.955 ;
+        RECT 4.745 0.085 4.915 0.820 ;
+        RECT 5.205 1.705 5.375 2.125 ;
+      LAYER mcon ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+        RECT 0.605 -0.085 0.775 0.085 ;
+        RECT 1.065 -0.085 1.235 0.085 ;
+        RECT 1.525 -0.085 1.695 0.085 ;
+        RECT 1.985 -0.085 2.155 0.085 ;
+        RECT 2.445 -0.085 2.615 0.085 ;
+        RECT 2.905 -0.085 3.075 0.085 ;
+        RECT 3.365 -0.085 3.535 0.085 ;
+        RECT 3.365 1.785 3.535 1.955 ;
+        RECT 3.825 -0.085 3.995 0.085 ;
+        RECT 4.285 -0.085 4.455 0.085 ;
+        RECT 4.745 -0.085 4.915 0.085 ;
+        RECT 5.205 -0.085 5.375 0.085 ;
+        RECT 5.205 1.955 5.375 2.125 ;
+        RECT 5.665 -0.085 5.835 0.085 ;
+        RECT 6.125 -0.085 6.295 0.085 ;
+        RECT 6.585 -0.085 6.755 0.085 ;
+        RECT 7.045 -0.085 7.215 0.085 ;
+        RECT 7.505 -0.085 7.675 0.085 ;
+        RECT 7.965 -0.085 8.135 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 8.280 0.240 ;
+        RECT 3.305 1.755 3.595 1.970 ;
+        RECT 3.305 1.970 5.145 1.985 ;
+        RECT 3.380 1.985 5.145 2.110 ;
+        RECT 5.145 1.925 5.435 1.985 ;
+        RECT 5.145 1.985 5.435 2.155 ;
     END
   END VGND
   PIN VPWR
@@ -73,8 +138,41 @@ MACRO unro12t_dco_x1
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 3.995 8.280 4.165 ;
+        RECT 1.525 1.105 1.695 3.995 ;
+        RECT 2.445 2.305 2.615 3.995 ;
+        RECT 3.825 0.935 3.995 1.355 ;
+        RECT 4.285 2.305 4.455 3.995 ;
+        RECT 5.665 2.305 5.835 3.995 ;
+      LAYER mcon ;
+        RECT 0.145 3.995 0.315 4.165 ;
+        RECT 0.605 3.995 0.775 4.165 ;
+        RECT 1.065 3.995 1.235 4.165 ;
+        RECT 1.525 1.105 1.695 1.275 ;
+        RECT 1.525 3.995 1.695 4.165 ;
+        RECT 1.985 3.995 2.155 4.165 ;
+        RECT 2.445 3.995 2.615 4.165 ;
+        RECT 2.905 3.995 3.075 4.165 ;
+        RECT 3.365 3.995 3.535 4.165 ;
+        RECT 3.825 0.935 3.995 1.105 ;
+        RECT 3.825 3.995 3.995 4.165 ;
+        RECT 4.285 3.995 4.455 4.165 ;
+        RECT 4.745 3.995 4.915 4.165 ;
+        RECT 5.205 3.995 5.375 4.165 ;
+        RECT 5.665 3.995 5.835 4.165 ;
+        RECT 6.125 3.995 6.295 4.165 ;
+        RECT 6.585 3.995 6.755 4.165 ;
+        RECT 7.045 3.995 7.215 4.165 ;
+        RECT 7.505 3.995 7.675 4.165 ;
+        RECT 7.965 3.995 8.135 4.165 ;
       LAYER met1 ;
         RECT 0.000 3.840 8.280 4.320 ;
+        RECT 1.465 1.075 3.765 1.090 ;
+        RECT 1.465 1.090 1.755 1.305 ;
+        RECT 1.540 0.950 3.765 1.075 ;
+        RECT 3.765 0.905 4.055 1.075 ;
+        RECT 3.765 1.075 4.055 1.135 ;
     END
   END VPWR
   PIN VNB
@@ -95,100 +193,66 @@ MACRO unro12t_dco_x1
   END VPB
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 8.280 0.085 ;
-      RECT 0.000 3.995 8.280 4.165 ;
-      RECT 0.605 0.490 0.775 0.820 ;
-      RECT 0.605 0.765 0.775 1.105 ;
-      RECT 0.605 0.935 0.775 1.275 ;
-      RECT 0.605 1.105 0.775 1.445 ;
-      RECT 0.605 1.275 0.775 1.615 ;
-      RECT 0.605 1.445 0.775 1.785 ;
-      RECT 0.605 1.615 0.775 1.955 ;
-      RECT 0.605 1.785 0.775 2.125 ;
+      RECT 0.605 0.490 0.775 3.315 ;
+      RECT 1.525 0.425 1.695 0.820 ;
+      RECT 1.985 2.295 2.155 3.315 ;
+      RECT 2.905 0.425 3.075 0.820 ;
+      RECT 2.905 1.705 3.075 2.125 ;
+      RECT 3.365 2.295 3.535 3.315 ;
+      RECT 3.825 1.615 3.995 2.465 ;
+      RECT 4.285 0.425 4.455 0.820 ;
+      RECT 4.745 2.305 4.915 3.315 ;
+      RECT 5.205 0.490 5.375 1.445 ;
+      RECT 6.125 0.425 6.295 0.820 ;
+      RECT 6.125 2.295 6.295 3.315 ;
+      RECT 7.045 2.305 7.215 3.315 ;
+    LAYER mcon ;
       RECT 0.605 1.955 0.775 2.125 ;
-      RECT 0.605 1.955 0.775 2.295 ;
-      RECT 0.605 2.125 0.775 2.465 ;
-      RECT 0.605 2.305 0.775 3.315 ;
-      RECT 1.065 0.000 1.235 0.820 ;
-      RECT 1.065 1.615 1.235 1.785 ;
-      RECT 1.065 1.705 1.235 2.035 ;
       RECT 1.525 0.425 1.695 0.595 ;
-      RECT 1.525 0.490 1.695 0.820 ;
-      RECT 1.525 1.105 1.695 1.275 ;
-      RECT 1.525 1.105 1.695 1.445 ;
-      RECT 1.525 1.275 1.695 1.615 ;
-      RECT 1.525 1.445 1.695 1.785 ;
-      RECT 1.525 1.615 1.695 1.955 ;
-      RECT 1.525 1.785 1.695 2.125 ;
-      RECT 1.525 1.955 1.695 2.295 ;
-      RECT 1.525 2.125 1.695 2.465 ;
-      RECT 1.525 2.305 1.695 4.080 ;
-      RECT 1.985 0.000 2.155 0.820 ;
       RECT 1.985 2.295 2.155 2.465 ;
-      RECT 1.985 2.305 2.155 3.315 ;
-      RECT 2.445 2.305 2.615 4.080 ;
       RECT 2.905 0.425 3.075 0.595 ;
-      RECT 2.905 0.490 3.075 0.820 ;
-      RECT 2.905 1.705 3.075 2.035 ;
       RECT 2.905 1.955 3.075 2.125 ;
-      RECT 3.365 0.000 3.535 0.820 ;
-      RECT 3.365 0.765 3.535 1.105 ;
-      RECT 3.365 0.935 3.535 1.275 ;
-      RECT 3.365 1.105 3.535 1.445 ;
-      RECT 3.365 1.275 3.535 1.615 ;
-      RECT 3.365 1.445 3.535 1.785 ;
-      RECT 3.365 1.615 3.535 1.955 ;
-      RECT 3.365 1.785 3.535 1.955 ;
       RECT 3.365 2.295 3.535 2.465 ;
-      RECT 3.365 2.305 3.535 3.315 ;
       RECT 3.365 2.805 3.535 2.975 ;
-      RECT 3.825 0.935 3.995 1.105 ;
-      RECT 3.825 1.025 3.995 1.355 ;
       RECT 3.825 1.615 3.995 1.785 ;
-      RECT 3.825 1.705 3.995 2.035 ;
-      RECT 3.825 1.955 3.995 2.295 ;
-      RECT 3.825 2.125 3.995 2.465 ;
       RECT 3.825 2.295 3.995 2.465 ;
       RECT 4.285 0.425 4.455 0.595 ;
-      RECT 4.285 0.490 4.455 0.820 ;
-      RECT 4.285 2.305 4.455 4.080 ;
-      RECT 4.515 1.025 4.685 1.355 ;
-      RECT 4.515 1.275 4.685 1.615 ;
-      RECT 4.515 1.445 4.685 1.785 ;
-      RECT 4.515 1.615 4.685 1.785 ;
-      RECT 4.745 0.000 4.915 0.820 ;
-      RECT 4.745 2.305 4.915 3.315 ;
       RECT 4.745 2.805 4.915 2.975 ;
-      RECT 5.205 0.490 5.375 0.820 ;
-      RECT 5.205 0.765 5.375 1.105 ;
-      RECT 5.205 0.935 5.375 1.275 ;
-      RECT 5.205 1.105 5.375 1.445 ;
       RECT 5.205 1.275 5.375 1.445 ;
-      RECT 5.205 1.705 5.375 2.035 ;
-      RECT 5.205 1.955 5.375 2.125 ;
-      RECT 5.665 2.305 5.835 4.080 ;
       RECT 6.125 0.425 6.295 0.595 ;
-      RECT 6.125 0.490 6.295 0.820 ;
       RECT 6.125 2.295 6.295 2.465 ;
-      RECT 6.125 2.305 6.295 3.315 ;
-      RECT 7.045 2.305 7.215 3.315 ;
       RECT 7.045 2.805 7.215 2.975 ;
-      RECT 7.275 1.615 7.445 1.785 ;
-      RECT 7.275 1.705 7.445 2.035 ;
-      RECT 7.505 2.295 7.675 2.465 ;
-      RECT 7.505 2.305 7.675 3.315 ;
-      RECT 7.965 0.595 8.135 0.765 ;
-      RECT 7.965 0.595 8.135 0.935 ;
-      RECT 7.965 0.765 8.135 1.105 ;
-      RECT 7.965 0.935 8.135 1.275 ;
-      RECT 7.965 1.105 8.135 1.445 ;
-      RECT 7.965 1.275 8.135 1.615 ;
-      RECT 7.965 1.445 8.135 1.785 ;
-      RECT 7.965 1.615 8.135 1.955 ;
-      RECT 7.965 1.785 8.135 2.125 ;
-      RECT 7.965 1.955 8.135 2.295 ;
-      RECT 7.965 2.125 8.135 2.465 ;
-      RECT 7.965 2.295 8.135 2.465 ;
+    LAYER met1 ;
+      RECT 0.545 1.925 0.835 1.970 ;
+      RECT 0.545 1.970 2.845 2.110 ;
+      RECT 0.545 2.110 0.835 2.155 ;
+      RECT 1.465 0.395 1.755 0.440 ;
+      RECT 1.465 0.440 6.065 0.580 ;
+      RECT 1.465 0.580 1.755 0.625 ;
+      RECT 1.925 2.265 2.215 2.310 ;
+      RECT 1.925 2.310 3.305 2.450 ;
+      RECT 1.925 2.450 2.215 2.495 ;
+      RECT 2.845 0.395 3.135 0.440 ;
+      RECT 2.845 0.580 3.135 0.625 ;
+      RECT 2.845 1.925 3.135 2.155 ;
+      RECT 3.305 2.265 3.595 2.495 ;
+      RECT 3.305 2.775 3.595 2.820 ;
+      RECT 3.305 2.820 6.985 2.960 ;
+      RECT 3.305 2.960 3.595 3.005 ;
+      RECT 3.765 1.585 4.055 1.815 ;
+      RECT 3.765 2.265 4.055 2.310 ;
+      RECT 3.765 2.310 6.065 2.450 ;
+      RECT 3.765 2.450 4.055 2.495 ;
+      RECT 3.840 1.290 5.145 1.430 ;
+      RECT 3.840 1.430 3.980 1.585 ;
+      RECT 4.225 0.395 4.515 0.440 ;
+      RECT 4.225 0.580 4.515 0.625 ;
+      RECT 4.685 2.775 4.975 2.820 ;
+      RECT 4.685 2.960 4.975 3.005 ;
+      RECT 5.145 1.245 5.435 1.475 ;
+      RECT 6.065 0.395 6.355 0.625 ;
+      RECT 6.065 2.265 6.355 2.495 ;
+      RECT 6.985 2.775 7.275 3.005 ;
   END
 END unro12t_dco_x1
 

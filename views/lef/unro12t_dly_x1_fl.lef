@@ -12,17 +12,16 @@ MACRO unro12t_dly_x1_fl
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.3255 ;
     PORT
       LAYER li1 ;
-        RECT 1.525 1.025 1.695 1.355 ;
-        RECT 1.525 1.275 1.695 1.615 ;
-        RECT 1.525 1.445 1.695 1.785 ;
-        RECT 1.525 1.705 1.695 2.035 ;
+        RECT 1.525 1.025 1.695 2.035 ;
     END
   END A
   PIN EN
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0855 ;
     PORT
       LAYER li1 ;
         RECT 0.605 1.025 0.775 1.355 ;
@@ -31,6 +30,7 @@ MACRO unro12t_dly_x1_fl
   PIN ENB
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.2400 ;
     PORT
       LAYER li1 ;
         RECT 0.605 1.705 0.775 2.035 ;
@@ -39,20 +39,10 @@ MACRO unro12t_dly_x1_fl
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6510 ;
     PORT
       LAYER li1 ;
-        RECT 1.985 0.415 2.155 0.745 ;
-        RECT 1.985 0.595 2.155 0.935 ;
-        RECT 1.985 0.765 2.155 1.105 ;
-        RECT 1.985 0.935 2.155 1.275 ;
-        RECT 1.985 1.105 2.155 1.445 ;
-        RECT 1.985 1.275 2.155 1.615 ;
-        RECT 1.985 1.445 2.155 1.785 ;
-        RECT 1.985 1.615 2.155 1.955 ;
-        RECT 1.985 1.785 2.155 2.125 ;
-        RECT 1.985 1.955 2.155 2.295 ;
-        RECT 1.985 2.125 2.155 2.465 ;
-        RECT 1.985 2.340 2.155 3.690 ;
+        RECT 1.985 0.415 2.155 3.690 ;
     END
   END Y
   PIN VGND
@@ -60,6 +50,16 @@ MACRO unro12t_dly_x1_fl
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 2.760 0.085 ;
+        RECT 0.605 0.085 0.775 0.745 ;
+      LAYER mcon ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+        RECT 0.605 -0.085 0.775 0.085 ;
+        RECT 1.065 -0.085 1.235 0.085 ;
+        RECT 1.525 -0.085 1.695 0.085 ;
+        RECT 1.985 -0.085 2.155 0.085 ;
+        RECT 2.445 -0.085 2.615 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 2.760 0.240 ;
     END
@@ -69,6 +69,16 @@ MACRO unro12t_dly_x1_fl
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 3.995 2.760 4.165 ;
+        RECT 0.605 2.355 0.775 3.995 ;
+      LAYER mcon ;
+        RECT 0.145 3.995 0.315 4.165 ;
+        RECT 0.605 3.995 0.775 4.165 ;
+        RECT 1.065 3.995 1.235 4.165 ;
+        RECT 1.525 3.995 1.695 4.165 ;
+        RECT 1.985 3.995 2.155 4.165 ;
+        RECT 2.445 3.995 2.615 4.165 ;
       LAYER met1 ;
         RECT 0.000 3.840 2.760 4.320 ;
     END
@@ -91,10 +101,6 @@ MACRO unro12t_dly_x1_fl
   END VPB
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 2.760 0.085 ;
-      RECT 0.000 3.995 2.760 4.165 ;
-      RECT 0.605 0.000 0.775 0.745 ;
-      RECT 0.605 2.355 0.775 4.080 ;
       RECT 1.065 0.415 1.235 0.745 ;
       RECT 1.065 2.340 1.235 3.690 ;
   END

@@ -14,6 +14,10 @@ MACRO unro12t_fill_x1
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 0.460 0.085 ;
+      LAYER mcon ;
+        RECT 0.145 -0.085 0.315 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 0.460 0.240 ;
     END
@@ -23,6 +27,10 @@ MACRO unro12t_fill_x1
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 3.995 0.460 4.165 ;
+      LAYER mcon ;
+        RECT 0.145 3.995 0.315 4.165 ;
       LAYER met1 ;
         RECT 0.000 3.840 0.460 4.320 ;
     END
@@ -43,11 +51,6 @@ MACRO unro12t_fill_x1
         RECT 0.000 2.040 0.460 4.080 ;
     END
   END VPB
-  OBS
-    LAYER li1 ;
-      RECT 0.000 -0.085 0.460 0.085 ;
-      RECT 0.000 3.995 0.460 4.165 ;
-  END
 END unro12t_fill_x1
 
 END LIBRARY

@@ -12,20 +12,20 @@ MACRO unro12t_inv_x2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.6630 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.735 0.315 2.065 ;
         RECT 0.145 1.735 0.545 2.065 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6851 ;
     PORT
       LAYER li1 ;
         RECT 0.835 0.985 1.005 3.680 ;
-        RECT 0.835 1.815 1.235 1.985 ;
-        RECT 1.065 1.815 1.235 1.985 ;
+        RECT 1.005 1.815 1.235 1.985 ;
     END
   END Y
   PIN VGND
@@ -33,6 +33,15 @@ MACRO unro12t_inv_x2
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.840 0.085 ;
+        RECT 0.375 0.085 0.545 1.435 ;
+        RECT 1.295 0.085 1.465 1.435 ;
+      LAYER mcon ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+        RECT 0.605 -0.085 0.775 0.085 ;
+        RECT 1.065 -0.085 1.235 0.085 ;
+        RECT 1.525 -0.085 1.695 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 1.840 0.240 ;
     END
@@ -42,6 +51,15 @@ MACRO unro12t_inv_x2
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 3.995 1.840 4.165 ;
+        RECT 0.375 2.370 0.545 3.995 ;
+        RECT 1.295 2.370 1.465 3.995 ;
+      LAYER mcon ;
+        RECT 0.145 3.995 0.315 4.165 ;
+        RECT 0.605 3.995 0.775 4.165 ;
+        RECT 1.065 3.995 1.235 4.165 ;
+        RECT 1.525 3.995 1.695 4.165 ;
       LAYER met1 ;
         RECT 0.000 3.840 1.840 4.320 ;
     END
@@ -62,15 +80,6 @@ MACRO unro12t_inv_x2
         RECT 0.000 2.040 1.840 4.080 ;
     END
   END VPB
-  OBS
-    LAYER li1 ;
-      RECT 0.000 -0.085 1.840 0.085 ;
-      RECT 0.000 3.995 1.840 4.165 ;
-      RECT 0.375 0.000 0.545 1.435 ;
-      RECT 0.375 2.370 0.545 4.080 ;
-      RECT 1.295 0.000 1.465 1.435 ;
-      RECT 1.295 2.370 1.465 4.080 ;
-  END
 END unro12t_inv_x2
 
 END LIBRARY

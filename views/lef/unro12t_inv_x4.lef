@@ -12,20 +12,21 @@ MACRO unro12t_inv_x4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 1.3260 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.735 0.315 2.065 ;
         RECT 0.145 1.735 0.545 2.065 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.3702 ;
     PORT
       LAYER li1 ;
-        RECT 0.835 0.985 1.005 3.680 ;
-        RECT 0.835 1.815 1.925 1.985 ;
-        RECT 1.525 1.815 1.695 1.985 ;
+        RECT 0.835 0.985 1.005 1.815 ;
+        RECT 0.835 1.815 1.755 1.985 ;
+        RECT 0.835 1.985 1.005 3.680 ;
         RECT 1.755 0.985 1.925 3.680 ;
     END
   END Y
@@ -34,6 +35,18 @@ MACRO unro12t_inv_x4
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 2.760 0.085 ;
+        RECT 0.375 0.085 0.545 1.435 ;
+        RECT 1.295 0.085 1.465 1.435 ;
+        RECT 2.215 0.085 2.385 1.435 ;
+      LAYER mcon ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+        RECT 0.605 -0.085 0.775 0.085 ;
+        RECT 1.065 -0.085 1.235 0.085 ;
+        RECT 1.525 -0.085 1.695 0.085 ;
+        RECT 1.985 -0.085 2.155 0.085 ;
+        RECT 2.445 -0.085 2.615 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 2.760 0.240 ;
     END
@@ -43,6 +56,18 @@ MACRO unro12t_inv_x4
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 3.995 2.760 4.165 ;
+        RECT 0.375 2.370 0.545 3.995 ;
+        RECT 1.295 2.370 1.465 3.995 ;
+        RECT 2.215 2.370 2.385 3.995 ;
+      LAYER mcon ;
+        RECT 0.145 3.995 0.315 4.165 ;
+        RECT 0.605 3.995 0.775 4.165 ;
+        RECT 1.065 3.995 1.235 4.165 ;
+        RECT 1.525 3.995 1.695 4.165 ;
+        RECT 1.985 3.995 2.155 4.165 ;
+        RECT 2.445 3.995 2.615 4.165 ;
       LAYER met1 ;
         RECT 0.000 3.840 2.760 4.320 ;
     END
@@ -63,17 +88,6 @@ MACRO unro12t_inv_x4
         RECT 0.000 2.040 2.760 4.080 ;
     END
   END VPB
-  OBS
-    LAYER li1 ;
-      RECT 0.000 -0.085 2.760 0.085 ;
-      RECT 0.000 3.995 2.760 4.165 ;
-      RECT 0.375 0.000 0.545 1.435 ;
-      RECT 0.375 2.370 0.545 4.080 ;
-      RECT 1.295 0.000 1.465 1.435 ;
-      RECT 1.295 2.370 1.465 4.080 ;
-      RECT 2.215 0.000 2.385 1.435 ;
-      RECT 2.215 2.370 2.385 4.080 ;
-  END
 END unro12t_inv_x4
 
 END LIBRARY

@@ -12,22 +12,25 @@ MACRO unro12t_inv_x8
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 2.6520 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.735 0.315 2.065 ;
         RECT 0.145 1.735 0.545 2.065 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 2.7404 ;
     PORT
       LAYER li1 ;
-        RECT 0.835 0.985 1.005 3.680 ;
-        RECT 0.835 1.815 3.765 1.985 ;
-        RECT 1.755 0.985 1.925 3.680 ;
-        RECT 2.445 1.815 2.615 1.985 ;
-        RECT 2.675 0.985 2.845 3.680 ;
+        RECT 0.835 0.985 1.005 1.815 ;
+        RECT 0.835 1.815 3.595 1.985 ;
+        RECT 0.835 1.985 1.005 3.680 ;
+        RECT 1.755 0.985 1.925 1.815 ;
+        RECT 1.755 1.985 1.925 3.680 ;
+        RECT 2.675 0.985 2.845 1.815 ;
+        RECT 2.675 1.985 2.845 3.680 ;
         RECT 3.595 0.985 3.765 3.680 ;
     END
   END Y
@@ -36,6 +39,24 @@ MACRO unro12t_inv_x8
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 4.600 0.085 ;
+        RECT 0.375 0.085 0.545 1.435 ;
+        RECT 1.295 0.085 1.465 1.435 ;
+        RECT 2.215 0.085 2.385 1.435 ;
+        RECT 3.135 0.085 3.305 1.435 ;
+        RECT 4.055 0.085 4.225 1.435 ;
+      LAYER mcon ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+        RECT 0.605 -0.085 0.775 0.085 ;
+        RECT 1.065 -0.085 1.235 0.085 ;
+        RECT 1.525 -0.085 1.695 0.085 ;
+        RECT 1.985 -0.085 2.155 0.085 ;
+        RECT 2.445 -0.085 2.615 0.085 ;
+        RECT 2.905 -0.085 3.075 0.085 ;
+        RECT 3.365 -0.085 3.535 0.085 ;
+        RECT 3.825 -0.085 3.995 0.085 ;
+        RECT 4.285 -0.085 4.455 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 4.600 0.240 ;
     END
@@ -45,6 +66,24 @@ MACRO unro12t_inv_x8
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 3.995 4.600 4.165 ;
+        RECT 0.375 2.370 0.545 3.995 ;
+        RECT 1.295 2.370 1.465 3.995 ;
+        RECT 2.215 2.370 2.385 3.995 ;
+        RECT 3.135 2.370 3.305 3.995 ;
+        RECT 4.055 2.370 4.225 3.995 ;
+      LAYER mcon ;
+        RECT 0.145 3.995 0.315 4.165 ;
+        RECT 0.605 3.995 0.775 4.165 ;
+        RECT 1.065 3.995 1.235 4.165 ;
+        RECT 1.525 3.995 1.695 4.165 ;
+        RECT 1.985 3.995 2.155 4.165 ;
+        RECT 2.445 3.995 2.615 4.165 ;
+        RECT 2.905 3.995 3.075 4.165 ;
+        RECT 3.365 3.995 3.535 4.165 ;
+        RECT 3.825 3.995 3.995 4.165 ;
+        RECT 4.285 3.995 4.455 4.165 ;
       LAYER met1 ;
         RECT 0.000 3.840 4.600 4.320 ;
     END
@@ -65,21 +104,6 @@ MACRO unro12t_inv_x8
         RECT 0.000 2.040 4.600 4.080 ;
     END
   END VPB
-  OBS
-    LAYER li1 ;
-      RECT 0.000 -0.085 4.600 0.085 ;
-      RECT 0.000 3.995 4.600 4.165 ;
-      RECT 0.375 0.000 0.545 1.435 ;
-      RECT 0.375 2.370 0.545 4.080 ;
-      RECT 1.295 0.000 1.465 1.435 ;
-      RECT 1.295 2.370 1.465 4.080 ;
-      RECT 2.215 0.000 2.385 1.435 ;
-      RECT 2.215 2.370 2.385 4.080 ;
-      RECT 3.135 0.000 3.305 1.435 ;
-      RECT 3.135 2.370 3.305 4.080 ;
-      RECT 4.055 0.000 4.225 1.435 ;
-      RECT 4.055 2.370 4.225 4.080 ;
-  END
 END unro12t_inv_x8
 
 END LIBRARY

@@ -14,6 +14,12 @@ MACRO unro12t_tap
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 0.920 0.085 ;
+        RECT 0.375 0.085 0.545 0.685 ;
+      LAYER mcon ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+        RECT 0.605 -0.085 0.775 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 0.920 0.240 ;
     END
@@ -23,6 +29,12 @@ MACRO unro12t_tap
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 3.995 0.920 4.165 ;
+        RECT 0.375 3.395 0.545 3.995 ;
+      LAYER mcon ;
+        RECT 0.145 3.995 0.315 4.165 ;
+        RECT 0.605 3.995 0.775 4.165 ;
       LAYER met1 ;
         RECT 0.000 3.840 0.920 4.320 ;
     END
@@ -43,13 +55,6 @@ MACRO unro12t_tap
         RECT 0.000 2.040 0.920 4.080 ;
     END
   END VPB
-  OBS
-    LAYER li1 ;
-      RECT 0.000 -0.085 0.920 0.085 ;
-      RECT 0.000 3.995 0.920 4.165 ;
-      RECT 0.375 0.000 0.545 0.685 ;
-      RECT 0.375 3.395 0.545 4.080 ;
-  END
 END unro12t_tap
 
 END LIBRARY

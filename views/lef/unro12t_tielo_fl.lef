@@ -12,11 +12,11 @@ MACRO unro12t_tielo_fl
   PIN LO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.1830 ;
     PORT
       LAYER li1 ;
         RECT 0.835 1.105 1.005 1.435 ;
-        RECT 0.835 1.265 1.235 1.435 ;
-        RECT 1.065 1.265 1.235 1.435 ;
+        RECT 1.005 1.265 1.235 1.435 ;
     END
   END LO
   PIN VGND
@@ -24,6 +24,13 @@ MACRO unro12t_tielo_fl
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
+        RECT 0.375 0.085 0.545 1.435 ;
+      LAYER mcon ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+        RECT 0.605 -0.085 0.775 0.085 ;
+        RECT 1.065 -0.085 1.235 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 1.380 0.240 ;
     END
@@ -33,6 +40,13 @@ MACRO unro12t_tielo_fl
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 3.995 1.380 4.165 ;
+        RECT 0.375 2.370 0.545 3.995 ;
+      LAYER mcon ;
+        RECT 0.145 3.995 0.315 4.165 ;
+        RECT 0.605 3.995 0.775 4.165 ;
+        RECT 1.065 3.995 1.235 4.165 ;
       LAYER met1 ;
         RECT 0.000 3.840 1.380 4.320 ;
     END
@@ -55,13 +69,10 @@ MACRO unro12t_tielo_fl
   END VPB
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 1.380 0.085 ;
-      RECT 0.000 3.995 1.380 4.165 ;
-      RECT 0.375 0.000 0.545 1.435 ;
-      RECT 0.375 1.735 0.545 2.065 ;
-      RECT 0.375 2.370 0.545 4.080 ;
-      RECT 0.460 1.815 1.005 1.985 ;
-      RECT 0.835 1.815 1.005 3.680 ;
+      RECT 0.375 1.735 0.545 1.985 ;
+      RECT 0.375 1.985 0.545 2.065 ;
+      RECT 0.545 1.815 1.005 1.985 ;
+      RECT 0.835 1.985 1.005 3.680 ;
   END
 END unro12t_tielo_fl
 

@@ -773,3 +773,29 @@ module unro12t_rlat_x1_fl (Q, D, G, R
   endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module unro12t_diode (DIODE
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input DIODE;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module unro12t_diode_fl (DIODE
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input DIODE;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+endmodule
+`endcelldefine

@@ -1,4 +1,4 @@
-// Routing smoke test block for the unro12t library (hand-written structural netlist).
+// A user block on unro12t (hand-written structural netlist, a test case of the block flow):
 // Four chains through every logic cell type (chains 2 and 3 and half the ties use the flared
 // variants, so plain and flared cells abut), a fan-out branch, and tie cells driving outputs.
 // Power pins are left implicit: the OpenROAD script connects VPWR/VPB and VGND/VNB globally.

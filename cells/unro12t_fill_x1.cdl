@@ -1,0 +1,4 @@
+* unro12t_fill_x1: no devices. An empty .SUBCKT, as the kit ships its tap and fill cells, so that LVS
+* of a block that places it has a reference for it.
+.SUBCKT unro12t_fill_x1 VGND VNB VPB VPWR
+.ENDS

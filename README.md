@@ -21,7 +21,7 @@ stages in order; `make help` lists them:
 | `lib` | one ngspice session per corner on the extracted netlists -> `views/lib/unro12t_<corner>.lib`, `reports/char.md` |
 | `verilog` | `views/verilog/unro12t.v`, specify delays from the tt tables |
 | `docs` | `views/doc/<cell>.md` datasheets, `reports/compare.md`, `reports/flare.md`, `reports/codes.md` |
-| `block` | OpenROAD routing smoke block on our LEF alone (also run by the tests) |
+| `block` | the ORFS platform (`build/platform/unro12t`), the DCO/TDC block plain and flared, an RTL counter through ORFS; each routed, merged and signed off on its merged GDS -> `reports/block.md` (see *Blocks*) |
 
 ## The cells
 
@@ -33,6 +33,7 @@ stages in order; `make help` lists them:
 | `tiehi` `tielo` | tie cells |
 | `decap_x4` `decap_x8` `fill_x1` | decaps and fill (CLASS CORE SPACER) |
 | `tap` | well and substrate tap |
+| `diode` | antenna diode (LEF `CLASS CORE ANTENNACELL`): an off nfet and an off pfet whose drains are DIODE clamp it to both rails; nfet/pfet only, no diode device |
 | `nand2_x1` | NAND2, the start gate that closes a DCO ring; each pull-up pfet sits under an always-on pfet (see *Balance rule*) |
 | `dly_x1` `dly_x2` | delay units: tri-state inverters (EN high and ENB low drive Y = !A) |
 | `csdly_x1` | current-starved delay stage, 3-bit binary code S2..S0 (1, 2, 4 starving fingers plus one always on, on each rail); code 0 slowest; two pfets gated by the n stack node `ns` |
@@ -41,7 +42,7 @@ stages in order; `make help` lists them:
 | `tdcff_x1` | TDC sampling flip-flop, rising CLK (clocked-inverter master/slave) |
 | `rlat_x1` | reset latch: transparent while G is high, R high clears Q; Q is the loop node through two inverters |
 
-Every cell with devices also comes flared, `<cell>_fl`: 42 cells in all (22 plain, 20 flared).
+Every cell with devices also comes flared, `<cell>_fl`: 44 cells in all (23 plain, 21 flared).
 `reports/codes.md` holds the code tables of `csdly_x1` (8 codes) and `dco_x1` (4 CE/FE states) at
 every corner from extracted netlists (a check fails on any reversal, and on a DCO whose FE step is
 not smaller than its CE step; a copy with CE and FE swapped fails it), and the weakest csdly code's
@@ -66,7 +67,8 @@ sequential and tri-state enable arcs.
 
 Characterisation: 7 x 7 NLDM (slews 0.01 to 1.5 ns, 20-80 %; loads 1 to 64 fF per unit of drive),
 delays 50 %-50 %, as the kit's Liberty; Magic extraction with parasitic capacitance (no resistance:
-our cells are small and li1 runs are short). ngspice runs single-threaded and the extracted
+our cells are small and li1 runs are short; but see *Blocks*: with R, a ring of `dco_x1` stages
+runs 22 % slower, so the starved stages' tables are optimistic, `reports/unmet.md`). ngspice runs single-threaded and the extracted
 capacitors are written in a fixed order, so a rebuild reproduces the Liberty files byte for byte.
 
 ## The row
@@ -128,20 +130,26 @@ Two cells needed more than a P/N scale to meet the bound:
    width in whole sites, met1/li1 rails and mcons, nwell from mid-height, implants,
    areaid.standardc, boundary, pin shapes and labels (VPB on nwell, VNB on the pwell pin layer).
 4. Magic reads the GDS and writes `build/mag/<cell>.mag`; `unro/lef.py` writes
-   `views/lef/<cell>.lef` (CLASS CORE, SITE unro12t, SYMMETRY X Y; a pin's PORT is all li1
-   connected to its pin shape, other li1 is OBS).
+   `views/lef/<cell>.lef` (CLASS CORE, SITE unro12t, SYMMETRY X Y). The LEF holds every li1,
+   mcon and met1 shape of the cell: a pin's PORT is every shape its net carries (the li1 pin, and
+   any met1 of the same net over it: left out, the router gets no access point), every other
+   shape is OBS. Connectivity is traced by KLayout (`unro/nets.py`). Input pins carry
+   `ANTENNAGATEAREA` (poly over diffusion on the pin's net), outputs and the diode's pin
+   `ANTENNADIFFAREA` (source/drain area on the net), both measured on the layout.
 5. `python -m unro check`: Magic DRC `drc(full)` and the kit's KLayout deck `sky130A_mr.drc`
    (feol, beol, offgrid) on the cell between two taps and in a 3 x 2 abutment array (second row
    mirrored to share VPWR, neighbours mirrored in x, taps at the row ends); netgen LVS of the
-   Magic-extracted netlist against the CDL; row invariants read back from the GDS; every LEF PORT
-   rectangle on the li1 (met1 for rails) the GDS labels with that pin (`unro/lefcheck.py`);
+   Magic-extracted netlist against the CDL; row invariants read back from the GDS; the LEF
+   against the GDS (`unro/lefcheck.py`): every routing-layer shape in the LEF, in its pin's PORT
+   or in OBS, every PORT rectangle on its own net, the antenna areas as measured;
    rise/fall balance. No waivers: a lone cell fails nwell.4/LU.2/LU.3, so cells are checked where
    taps are.
 
 Damaged copies the tests must catch (`tests/test_damage.py`, `tests/test_char.py`,
 `tests/test_balance_fault.py`, `tests/test_codes.py`, `tests/test_flare.py`): li1 spacing cut below
 li.3, the only poly contact of a node removed, tiehi's gate and drain nets swapped, a lone cell
-without taps, a LEF pin moved one track off its shape, one Liberty cell_rise table halved, a pfet
+without taps, a LEF pin moved one track off its shape, a met1 OBS rectangle dropped from a LEF, an
+ANTENNAGATEAREA halved, one Liberty cell_rise table halved, a pfet
 narrowed by one finger, the DCO stage's CE and FE swapped, a flare drawn on a drain.
 
 ### Placer: lclayout, and the stand-in used today
@@ -225,13 +233,67 @@ third references), fitted on ngspice Id-versus-W sweeps of the kit's own nfet_01
 three corners (`reports/estimator_fit.md`). Its Ion/Ioff shifts are printed beside the extracted
 results as comparisons, never as pass marks.
 
+## Blocks: the platform and the proof
+
+`make block` (`python -m unro.block`, part of `make`) proves the library where it counts: in
+routed blocks whose merged GDS is signed off, not just their route. Results: `reports/block.md`.
+
+1. **Platform.** `unro/block/platform.py` assembles an OpenROAD-flow-scripts platform under
+   `build/platform/unro12t` from the sources in `flow/platform/unro12t/` (config.mk, tapcell, pdn,
+   tracks, RC, fastroute, latch map) and run-time copies: the sky130hd tech LEF, one merged LEF of
+   our cells, our Liberty, every cell's GDS, a merged CDL (flared twins renamed, empty tap and fill
+   subcircuits), the KLayout tech and the RCX rules. Nothing of the flow or the kit is committed.
+   Taps: `tapcell` at a distance derived from `TAP_SPACING` and the tap width (14 um tap-free
+   stretches), and no two taps of adjacent rows closer than 1.30 um. Synthesis and sizing never
+   pick the delay-line cells (dly, csdly, dco, vdly), the flared twins or the decaps
+   (`DONT_USE_CELLS`); the fillers are decap_x8, decap_x4, fill_x1; antenna repair inserts
+   `unro12t_diode`.
+2. **The DCO/TDC block** (`flow/dcotdc/dcotdc.v`): an 8-stage ring of `dco_x1` closed by
+   `nand2_x1`, with an 8-bit coarse and an 8-bit fine thermometer word, buffered out; a 16-tap TDC
+   line (vernier pair, tri-state delay units, `csdly_x1` with its code as block inputs, inverters,
+   buffers) sampled by 16 `tdcff_x1`, one tap selected by `mux2_x1` and held in `rlat_x1`, ties, a
+   diode; taps, decaps and fill added by the flow. Every plain cell of the library is in it; the
+   flared block is the same netlist on the `_fl` twins. OpenROAD places and routes it
+   (`flow/block/pnr.tcl`, not timing-driven), ORFS's `def2stream.py` merges the DEF with our GDS,
+   then Magic `drc(full)`, the kit's KLayout deck and netgen LVS (Magic-extracted block against
+   the routed Verilog over our CDL) run on the merged GDS. OpenSTA times it on our Liberty at tt
+   and ss with OpenROAD's extraction of the routed wires, the ring cut with `set_disable_timing`.
+3. **The extracted ring.** Magic extracts the merged block flat with R and C; the DCO is cut out
+   (every device and resistor reachable from its ports through signal nets) and ngspice measures
+   the frequency for coarse codes 0..8 at fine 0 and fine codes 0..8 at coarse 4, at tt and ss. The
+   table must rise strictly in both words. Beside it, the frequency OpenSTA implies from the Liberty.
+   The two differ: the cells' Liberty comes from netlists with C only, and with R (mostly the
+   single-contact sources of the starved devices) a ring of bare `dco_x1` cells runs 22 % slower
+   (949 MHz with C, 742 MHz with R and C, tt); routed wires take it further. This is in
+   `reports/unmet.md`.
+4. **An RTL design through ORFS** (`flow/counter/`): the ring's control counter, synthesised by
+   Yosys on our Liberty and taken through ORFS's own `make` to a merged GDS, signed off the same way.
+
+Run your own design on the platform:
+
+```sh
+make block                                  # or: .venv/bin/python -m unro.block.platform
+make -C $FLOW_HOME DESIGN_CONFIG=$PWD/mydesign/config.mk \
+     PLATFORM_DIR=$PWD/build/platform/unro12t WORK_HOME=$PWD/build/orfs/mydesign
+```
+
+with a `config.mk` like `flow/counter/config.mk` (`PLATFORM = unro12t`, `DESIGN_NAME`,
+`VERILOG_FILES`, `SDC_FILE`, `CORE_UTILIZATION`). ORFS's `make lvs` fails as installed: sign the
+merged GDS off with `unro.block.flow.run_orfs` (or `unro.block.signoff.signoff` on any GDS and a
+power-pin netlist). A structural netlist of our cells goes through `unro.block.flow.run(name,
+netlist, top, sdc, platform, work)`; the tests route `tests/cases/block_user/smoke.v` that way.
+
 ## Layout of the repository
 
 | path | what |
 |---|---|
 | `cells/` | CDL schematics and `library.toml` |
 | `tech/` | technology files derived from the rule table |
-| `unro/` | the package: `rules`, `row`, `cdl`, `stages`, `place`, `decap`, `finish`, `lef`, `arrays`, `checks`, `balance`, `report`; `tools/` wraps magic, netgen, klayout, ngspice |
+| `unro/` | the package: `rules`, `row`, `cdl`, `stages`, `place`, `decap`, `finish`, `nets`, `lef`, `arrays`, `checks`, `balance`, `report`; `tools/` wraps magic, netgen, klayout, ngspice, openroad; `block/` the platform and the block flow |
+| `flow/platform/unro12t/` | the ORFS platform's sources (config.mk, tapcell, pdn, tracks, RC, route, latch map) |
+| `flow/block/` | OpenROAD scripts of the block flow (place and route, timing, netlist) and the layout picture |
+| `flow/dcotdc/` | the DCO/TDC block: structural Verilog and SDC |
+| `flow/counter/` | an RTL design for the ORFS platform: the DCO's control counter |
 | `views/lef/` | committed LEF (tests check they equal the regenerated ones) |
 | `reports/` | short Markdown reports |
 | `tests/` | pytest; `tests/cases/` inputs we wrote, `tests/fixtures/` inputs from elsewhere |

@@ -9,13 +9,13 @@ output of an inverter can show a small negative value: the rising input pushes g
 pfet back into VPWR; the pair of edges is what counts.
 Input capacitance: charge from the input source over an edge and its settling, / VDD.
 
-Wall time of this run (extraction + corners in parallel): 792.4 s.
+Wall time of this run (extraction + corners in parallel): 551.6 s.
 
 | corner | ngspice wall time (s) | arcs | grid points per arc | arcs per minute |
 |---|---|---|---|---|
-| tt_025C_1v80 | 268.4 | 60 | 49 | 13.4 |
-| ss_100C_1v60 | 239.8 | 60 | 49 | 15.0 |
-| ff_n40C_1v95 | 277.0 | 60 | 49 | 13.0 |
+| tt_025C_1v80 | 219.2 | 60 | 49 | 16.4 |
+| ss_100C_1v60 | 213.9 | 60 | 49 | 16.8 |
+| ff_n40C_1v95 | 225.4 | 60 | 49 | 16.0 |
 
 ## tt_025C_1v80, at input slew 0.1224745 ns and load 8 fF x drive
 
@@ -33,10 +33,10 @@ Wall time of this run (extraction + corners in parallel): 792.4 s.
 | unro12t_buf_x2_fl | 13.138 | 3.13 | 125.1 | 133.1 | 49.9/46.7 | 0.907 |
 | unro12t_buf_x4 | 16.891 | 3.13 | 155.8 | 165.6 | 54.9/52.3 | 1.51 |
 | unro12t_buf_x4_fl | 16.891 | 3.13 | 155.8 | 165.6 | 54.9/52.3 | 1.51 |
-| unro12t_tiehi | 5.630 | - | - | - | - | 3.75e-08 |
+| unro12t_tiehi | 5.630 | - | - | - | - | 3.43e-08 |
 | unro12t_tiehi_fl | 5.630 | - | - | - | - | 2.5e-08 |
 | unro12t_tielo | 5.630 | - | - | - | - | 2.5e-08 |
-| unro12t_tielo_fl | 5.630 | - | - | - | - | 1.56e-08 |
+| unro12t_tielo_fl | 5.630 | - | - | - | - | 3.75e-08 |
 | unro12t_fill_x1 | 1.877 | - | - | - | - | - |
 | unro12t_decap_x4 | 11.261 | - | - | - | - | 7.49e-08 |
 | unro12t_decap_x4_fl | 11.261 | - | - | - | - | 1.5e-07 |
@@ -63,6 +63,8 @@ Wall time of this run (extraction + corners in parallel): 792.4 s.
 | unro12t_tdcff_x1_fl | 54.427 | 2.47 | 440.2 | 402.9 | 97.2/98.5 | 1.86 |
 | unro12t_rlat_x1 | 39.413 | 3.22 | 434.2 | 377.3 | 79.0/72.9 | 1.19 |
 | unro12t_rlat_x1_fl | 39.413 | 3.22 | 434.3 | 377.3 | 79.0/72.9 | 1.19 |
+| unro12t_diode | 7.507 | - | - | - | - | 0.301 |
+| unro12t_diode_fl | 7.507 | - | - | - | - | 0.301 |
 
 FO4 of unro12t_inv_x1 at tt: load 12.46 fF, self-consistent input slew 70.8 ps, mean delay 80.8 ps.
 

@@ -16,8 +16,8 @@ Kind: decap. Function: `-`. Area: 18.768 um2 (4.08 um row).
 | corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
 |---|---|---|---|---|---|
 | tt_025C_1v80 | - | - | - | - | 0 |
-| ss_100C_1v60 | - | - | - | - | 6.439296e-07 |
-| ff_n40C_1v95 | - | - | - | - | 0 |
+| ss_100C_1v60 | - | - | - | - | 2.886576e-07 |
+| ff_n40C_1v95 | - | - | - | - | 9.471598e-08 |
 
 ## Flare
 

@@ -16,7 +16,7 @@ Kind: tie. Function: `1`. Area: 5.630 um2 (4.08 um row).
 
 | corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | - | - | - | - | 3.747006e-08 |
-| ss_100C_1v60 | - | - | - | - | 6.661344e-08 |
-| ff_n40C_1v95 | - | - | - | - | 1.353084e-08 |
+| tt_025C_1v80 | - | - | - | - | 3.43476e-08 |
+| ss_100C_1v60 | - | - | - | - | 3.608224e-08 |
+| ff_n40C_1v95 | - | - | - | - | 0 |
 

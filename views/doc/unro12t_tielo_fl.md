@@ -16,9 +16,9 @@ Kind: tie. Function: `0`. Area: 5.630 um2 (4.08 um row).
 
 | corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | - | - | - | - | 1.561252e-08 |
-| ss_100C_1v60 | - | - | - | - | 2.775552e-09 |
-| ff_n40C_1v95 | - | - | - | - | 3.382704e-09 |
+| tt_025C_1v80 | - | - | - | - | 3.747006e-08 |
+| ss_100C_1v60 | - | - | - | - | 3.330672e-08 |
+| ff_n40C_1v95 | - | - | - | - | 4.059257e-08 |
 
 ## Flare
 
