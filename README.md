@@ -88,8 +88,11 @@ Tap spacing: the kit's latch-up rules (LU.2, LU.3, read from the Magic tech file
 diffusion to be within 15 um of a tap. Taps every 14 um leave any diffusion at most 7 um plus
 one cell from a tap. Taps in adjacent rows either share x or sit at least 1.30 um (tap width plus
 the implant spacing) apart: the tap carries no PSDM/NSDM at its rails, so two taps corner to corner
-across a shared rail would leave their neighbours' implants touching at a corner. OpenROAD's
-tapcell staggers adjacent rows by 7 um; the check contexts (`unro/arrays.py`) keep the same rule.
+across a shared rail would leave their neighbours' implants touching at a corner. In blocks,
+OpenROAD's tapcell staggers adjacent rows (a tap every 14.92 um in a row, 14 um tap-free stretches,
+so the widest cell, tdcff_x1 at 13.34 um, fits) and the tap is also the endcap at both row ends
+(tapcell starts odd rows at two distances, which alone would leave 14.72 um at the row start); the
+check contexts (`unro/arrays.py`) keep the same rule.
 
 Balance rule: every inverting stage keeps **tpLH/tpHL within 0.9 .. 1.1** at tt (25 C, 1.8 V)
 on its Magic-extracted netlist with parasitic capacitance, at every load of its characterised range
@@ -244,7 +247,7 @@ routed blocks whose merged GDS is signed off, not just their route. Results: `re
    our cells, our Liberty, every cell's GDS, a merged CDL (flared twins renamed, empty tap and fill
    subcircuits), the KLayout tech and the RCX rules. Nothing of the flow or the kit is committed.
    Taps: `tapcell` at a distance derived from `TAP_SPACING` and the tap width (14 um tap-free
-   stretches), and no two taps of adjacent rows closer than 1.30 um. Synthesis and sizing never
+   stretches), the tap also as endcap, and no two taps of adjacent rows closer than 1.30 um. Synthesis and sizing never
    pick the delay-line cells (dly, csdly, dco, vdly), the flared twins or the decaps
    (`DONT_USE_CELLS`); the fillers are decap_x8, decap_x4, fill_x1; antenna repair inserts
    `unro12t_diode`.
