@@ -4,7 +4,7 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 CELLS  ?=
 
-.PHONY: all help setup cells check lib verilog docs views block test clean
+.PHONY: all help setup cells check lib verilog docs views block mutations test unmet release clean
 
 all: cells check views block  ## build every cell, sign it off, characterise it, write its views, prove it in blocks
 
@@ -39,8 +39,19 @@ views: lib verilog docs  ## every committed view: LEF (cells), Liberty, Verilog,
 block: views  ## ORFS platform; DCO/TDC block (plain, flared) and an RTL counter routed, merged GDS signed off -> reports/block.md
 	$(PY) -m unro.block
 
+mutations: cells  ## damaged copies of the built cells, views and netlists; each must be caught -> reports/mutations.md
+	$(PY) -m unro.mutate
+
 test: setup  ## the test suite (rebuilds every cell from source under build/test)
 	$(PY) -m pytest -q
+
+unmet: setup  ## print the figures not yet met (reports/unmet.md)
+	@$(PY) -m unro.unmet
+
+VERSION = $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
+release: setup  ## tag v$(VERSION); refuses while reports/unmet.md holds a row
+	$(PY) -m unro.unmet --release
+	git tag -a v$(VERSION) -m "unro12t $(VERSION)"
 
 clean:  ## remove build outputs (never views/ or reports/)
 	rm -rf build

@@ -54,3 +54,10 @@ def committed(path: Path) -> bytes:
     if r.returncode != 0:
         raise AssertionError(f"{rel} is not committed")
     return r.stdout
+
+
+def pytest_sessionstart(session):
+    """A missing tool or kit file ends the run at once, naming each: never a skip."""
+    from unro.tools import missing
+    if gone := missing():
+        pytest.exit("unro needs what the chip machine has; missing here:\n  " + "\n  ".join(gone), returncode=3)

@@ -6,8 +6,8 @@ import subprocess
 
 import pytest
 
-from unro import ROOT
-from unro.char import CORNERS, LOADS_X1, SLEWS, arcs, drive, evaluate, extract, interp, simulate
+from unro import ROOT, resim
+from unro.char import CORNERS, arcs, evaluate
 from unro.seqchar import edge_arcs
 from unro.library import CellDef, cells
 from unro.liberty import read_liberty, table
@@ -15,9 +15,6 @@ from unro.liberty import read_liberty, table
 from conftest import committed
 
 LIBS = {c: ROOT / "views" / "lib" / f"unro12t_{c}.lib" for c in CORNERS}
-TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-#: off-grid check point: slew between grid points 2 and 3, load between 3 and 4 (per unit drive)
-SLEW, LOAD_X1 = (SLEWS[2] * SLEWS[3]) ** 0.5, 1.5 * LOADS_X1[2]
 
 
 @pytest.fixture(scope="session")
@@ -29,12 +26,8 @@ def _cells(lib) -> dict:
     return {g.args[0]: g for g in lib.find("cell")}
 
 
-def _timing(cell) -> dict:
-    """(related pin, output pin, when) -> timing group, of the output pins (delay arcs; a tri-state
-    cell's enable and disable arcs are in _tristate)."""
-    return {(t["related_pin"], p.args[0], t.get("when")): t for p in cell.find("pin")
-            if p.get("direction") == "output" for t in p.find("timing")
-            if not t.get("timing_type", "").startswith("three_state")}
+_timing = resim.delay_arcs
+TIMING = resim.TIMING
 
 
 def _tristate(cell) -> dict:
@@ -110,54 +103,17 @@ def test_function_and_arcs_generic():
 
 
 @pytest.fixture(scope="session")
-def resim(built, test_build):
+def resimulated(built, test_build):
     """Every logic cell rebuilt from source, extracted and simulated at one off-grid point at tt,
     in one ngspice run."""
     names = [n for n, c in cells().items() if c.kind == "logic" and built[n] is None]
-    netlists = extract(names, test_build / "gds", test_build / "char_ext")
-    arc_list, pts, _, _ = simulate("tt_025C_1v80", names, netlists, test_build / "char", [(SLEW, LOAD_X1)])
-    return arc_list, pts
+    return resim.resimulate(names, test_build / "gds", test_build / "resim")
 
 
-def _resim_mismatches(lib, arc_list, pts) -> tuple[set[str], list[str]]:
-    """(cells seen, mismatches): the first arc of every cell, table interpolated at the off-grid
-    point against its re-simulation, 10 % allowed."""
-    seen, bad = set(), []
-    for a, row in zip(arc_list, pts):
-        if a.cell in seen:
-            continue
-        seen.add(a.cell)
-        t = _timing(_cells(lib)[a.cell])[(a.pin, a.out, a.when)]
-        for kind in TIMING:
-            sim = row[0][kind]
-            tab = interp(*table(t.find(kind)[0]), SLEW, LOAD_X1 * drive(a.cell))
-            if abs(tab / sim - 1) > 0.10:
-                bad.append(f"{a.cell} {kind}: table {tab:.4g} ns, simulated {sim:.4g} ns")
-    return seen, bad
-
-
-def test_one_arc_per_cell_resimulates_within_10pct(resim, libs):
-    seen, bad = _resim_mismatches(libs["tt_025C_1v80"], *resim)
+def test_one_arc_per_cell_resimulates_within_10pct(resimulated, libs):
+    seen, bad = resim.mismatches(libs["tt_025C_1v80"], *resimulated)
     assert seen == {n for n, c in cells().items() if c.kind == "logic"}
     assert not bad, "\n".join(bad)
-
-
-def test_liberty_delay_halved_is_caught(resim, tmp_path):
-    """A copy of the tt Liberty with one cell's first cell_rise table halved must fail the
-    re-simulation check, naming that cell and table."""
-    import re
-    name = "unro12t_nand2_x1"
-    text = LIBS["tt_025C_1v80"].read_text()
-    start = text.index(f"cell ({name})")
-    head = text.index("cell_rise (", start)
-    a = text.index("values (", head)
-    b = text.index(");", a)
-    halved = re.sub(r"\d+\.\d+(e-?\d+)?", lambda m: f"{float(m.group(0)) / 2:.7g}", text[a:b])
-    bad_lib = tmp_path / "halved.lib"
-    bad_lib.write_text(text[:a] + halved + text[b:])
-    seen, bad = _resim_mismatches(read_liberty(bad_lib), *resim)
-    assert any(m.startswith(f"{name} cell_rise") for m in bad), bad
-    assert all(m.startswith(f"{name} ") for m in bad), bad
 
 
 def test_committed_liberty_equals_regenerated(built, test_build, tmp_path):

@@ -1,13 +1,11 @@
 """Flared variants: flares only on rail-tied sources, at least one per source where rules allow,
-abutting plain cells; a flare drawn on a drain must fail the source-side check."""
+abutting plain cells. (A flare drawn on a drain: tests/test_damage.py.)"""
 from __future__ import annotations
 
-import gdstk
 import pytest
 
-from unro import layers as Ly
 from unro.library import cells
-from unro.sourcecheck import check, find_flares
+from unro.sourcecheck import find_flares
 
 from conftest import NAMES
 
@@ -39,27 +37,6 @@ def test_every_source_has_a_flare_where_rules_allow(built, name):
         assert drawn, f"{name}: no {kind} flare drawn"
     for r in recs:
         assert r.h > 0 or r.limit != "endcap", r      # absent only when a rule left no room
-
-
-def test_drain_flare_fails_source_check(built, test_build, tmp_path):
-    """Planted fault: the inverter's drain widened like a source."""
-    name = "unro12t_inv_x1_fl"
-    lib = gdstk.read_gds(test_build / "gds" / f"{name}.gds")
-    cell = next(c for c in lib.cells if c.name == name)
-    found = find_flares(test_build / "gds" / f"{name}.gds", name)
-    n_src = next(f for f in found if f.kind == "n" and f.box[1] < 1.0)
-    # the n drain island is the one right of the gate: mirror the source flare across the gate
-    gate = next(p for p in cell.polygons if (p.layer, p.datatype) == Ly.POLY and
-                p.bounding_box()[0][0] > n_src.box[2] and p.bounding_box()[1][1] - p.bounding_box()[0][1] > 1.0)
-    gx1 = gate.bounding_box()[1][0]
-    off = gate.bounding_box()[0][0] - n_src.box[2]
-    cell.add(gdstk.rectangle((gx1 + off, n_src.box[1]), (gx1 + off + 0.2, n_src.box[3]),
-                             layer=Ly.DIFF.layer, datatype=Ly.DIFF.datatype))
-    bad = tmp_path / f"{name}.gds"
-    lib.write_gds(bad)
-    assert check(test_build / "gds" / f"{name}.gds", name) == []
-    problems = check(bad, name)
-    assert len(problems) == 1 and "not a source" in problems[0], problems
 
 
 def test_library_rows_abut_clean(built, test_build, tmp_path):

@@ -2,7 +2,7 @@
 cells and passes its own LVS; after unro.tools.lclayout.prepare and unro.finish.finish the cell
 is clean in Magic full DRC and the kit's KLayout deck between taps, and netgen matches the CDL.
 
-Skipped where lclayout is not installed. Its output is not fully deterministic even with
+lclayout is pinned in pyproject.toml; its output is not fully deterministic even with
 PYTHONHASHSEED=0, so the tests check properties, not geometry.
 """
 from __future__ import annotations
@@ -12,14 +12,14 @@ from pathlib import Path
 
 import pytest
 
-pytest.importorskip("lclayout")
+import lclayout  # noqa: F401 - pinned in pyproject.toml: a missing install fails here, loudly
 
-from unro import BUILD, ROOT, cdl  # noqa: E402
-from unro.arrays import between_taps  # noqa: E402
-from unro.finish import tap_cell  # noqa: E402
-from unro.layout import write_gds  # noqa: E402
-from unro.tools import klayout_drc, magic, netgen  # noqa: E402
-from unro.tools import lclayout as lcl  # noqa: E402
+from unro import BUILD, ROOT, cdl
+from unro.arrays import between_taps
+from unro.finish import tap_cell
+from unro.layout import write_gds
+from unro.tools import klayout_drc, magic, netgen
+from unro.tools import lclayout as lcl
 
 WORK = BUILD / "test" / "lclayout"
 CELLS = ["unro12t_inv_x1", "unro12t_tiehi"]

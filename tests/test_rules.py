@@ -6,7 +6,6 @@ import pytest
 from unro.rules import RuleError, RuleTable, default_tech_path, load_rules
 
 TECH = default_tech_path()
-pytestmark = pytest.mark.skipif(not TECH.exists(), reason=f"no tech file at {TECH}")
 
 KNOWN = {  # id -> um, from the SKY130 periphery rules
     "poly.1a": 0.15, "poly.2": 0.21, "poly.4": 0.075, "poly.7": 0.25,

@@ -26,12 +26,7 @@ INV = "sky130_fd_sc_hd__inv_2"
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 SCHEMATIC = ROOT / "tests/cases/kit_inv2.spice"
 
-pytestmark = [
-    pytest.mark.xdist_group("tools"),
-    pytest.mark.skipif(not KIT_GDS.is_file() or not all(shutil.which(t) for t in
-                                                          ("magic", "netgen", "klayout")),
-                       reason="needs the sky130A kit and magic/netgen/klayout on PATH"),
-]
+pytestmark = pytest.mark.xdist_group("tools")
 
 
 @pytest.fixture(scope="session")
@@ -61,7 +56,7 @@ def wd() -> Path:
 @pytest.fixture(scope="session")
 def kit(wd):
     """GDS files under build/: inv_2 alone, tap|inv_2|tap, a VNB-pin-less inv_2, a bad cell."""
-    gdstk = pytest.importorskip("gdstk")
+    import gdstk
     lib = gdstk.read_gds(str(KIT_GDS))
     cells = {c.name: c for c in lib.cells}
     inv, tap = cells[INV], cells[TAP]

@@ -121,6 +121,10 @@ def main(argv=None) -> int:
     ap.add_argument("stage", choices=["cells", "check", "verilog", "docs"])
     ap.add_argument("cells", nargs="*", help="cell names (default: every cell in cells/library.toml)")
     a = ap.parse_args(argv)
+    from unro.tools import missing
+    if gone := missing():
+        print("unro needs what the chip machine has; missing here:\n  " + "\n  ".join(gone), file=sys.stderr)
+        return 3
     names = a.cells or list(cells())
     unknown = [n for n in names if n not in cells()]
     if unknown:

@@ -42,7 +42,10 @@ def _copies() -> list[tuple[str, str, dict]]:
     return out
 
 
-def deck(corner: str, nets: dict[str, Path]) -> str:
+def deck(corner: str, nets: dict[str, Path], names: dict[str, str] | None = None) -> str:
+    """The bench; `nets` maps CSDLY and DCO to netlists, `names` to the .subckt each holds when it
+    is another cell of the same schematic (a flared twin)."""
+    names = {CSDLY: CSDLY, DCO: DCO} | (names or {})
     lib, temp, vdd = CORNERS[corner]
     ramp = SLEW / 0.6
     period = 1 / SWING_FREQ
@@ -53,25 +56,25 @@ def deck(corner: str, nets: dict[str, Path]) -> str:
     copies = _copies()
     h = vdd / 2
     for tag, cell, fixed in copies:
-        pins = ngspice.subckt_ports(nets[cell], cell)
+        pins = ngspice.subckt_ports(nets[cell], names[cell])
         net = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss", "A": "a", "Y": f"y_{tag}"}
         net.update({p: ("vdd" if v else "vss") for p, v in fixed.items()})
-        ls += [f"x_{tag} {' '.join(net[p] for p in pins)} {cell}", f"c_{tag} y_{tag} 0 {LOAD}",
+        ls += [f"x_{tag} {' '.join(net[p] for p in pins)} {names[cell]}", f"c_{tag} y_{tag} 0 {LOAD}",
                f".meas tran {tag}_f trig v(a) val={h} rise=1 targ v(y_{tag}) val={h} fall=1",
                f".meas tran {tag}_r trig v(a) val={h} fall=1 targ v(y_{tag}) val={h} rise=1"]
     # swing: the weakest csdly code under a square wave
-    pins = ngspice.subckt_ports(nets[CSDLY], CSDLY)
+    pins = ngspice.subckt_ports(nets[CSDLY], names[CSDLY])
     net = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss", "A": "sq", "Y": "ysw"} | {b: "vss" for b in CS_BITS}
     t0, t1 = 2 * period, 4 * period
-    ls += [f"x_sw {' '.join(net[p] for p in pins)} {CSDLY}", f"c_sw ysw 0 {SWING_LOAD}",
+    ls += [f"x_sw {' '.join(net[p] for p in pins)} {names[CSDLY]}", f"c_sw ysw 0 {SWING_LOAD}",
            f".meas tran sw_max max v(ysw) from={t0:.4e} to={t1:.4e}",
            f".meas tran sw_min min v(ysw) from={t0:.4e} to={t1:.4e}"]
     tstop = max(8.5e-9, t1 + 0.1e-9)
     return "\n".join(ls + [f".tran 2p {tstop:.4e}", ".end"]) + "\n"
 
 
-def measure(corner: str, nets: dict[str, Path]) -> dict:
-    m = ngspice.measures(ngspice.run(deck(corner, nets), f"codes_{corner}", WORK / corner))
+def measure(corner: str, nets: dict[str, Path], names: dict[str, str] | None = None, work: Path = WORK) -> dict:
+    m = ngspice.measures(ngspice.run(deck(corner, nets, names), f"codes_{corner}", Path(work) / corner))
     d = {}
     for tag, _, _ in _copies():
         if f"{tag}_f" not in m or f"{tag}_r" not in m:
@@ -115,7 +118,7 @@ def check(res: dict[str, dict], prefix: str = "dco") -> list[str]:
                 bad.append(f"{corner}: csdly code {k + 1} not faster than code {k}")
         for k in reversals(dco_table(r, prefix)):
             a, b = DCO_CODES[k], DCO_CODES[k + 1]
-            bad.append(f"{corner}: DCO ({'swapped ' if prefix != 'dco' else ''})CE,FE={b[0]}{b[1]} not faster than {a[0]}{a[1]}")
+            bad.append(f"{corner}: DCO {'(swapped) ' if prefix != 'dco' else ''}CE,FE={b[0]}{b[1]} not faster than {a[0]}{a[1]}")
         fine, coarse = dco_steps(r, prefix)
         if not (0 < fine < coarse):
             bad.append(f"{corner}: DCO{' (swapped)' if prefix != 'dco' else ''} FE step {fine * 1e12:.1f} ps, "

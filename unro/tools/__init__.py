@@ -1,0 +1,25 @@
+"""Wrappers of the field's tools (Magic, netgen, KLayout, ngspice, OpenROAD, Icarus, lclayout): the only
+place that starts a process. `missing` names what this machine lacks before a long run starts."""
+from __future__ import annotations
+
+import os
+import shutil
+from pathlib import Path
+
+TOOLS = ("magic", "netgen", "ngspice", "klayout", "openroad", "sta", "yosys", "iverilog", "vvp")
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK = os.environ.get("PDK", "sky130A")
+KIT_FILES = ("libs.tech/magic/sky130A.tech", "libs.tech/magic/sky130A.magicrc", "libs.tech/netgen/sky130A_setup.tcl",
+             "libs.tech/klayout/drc/sky130A_mr.drc", "libs.tech/combined/sky130.lib.spice",
+             "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
+
+
+def missing() -> list[str]:
+    """Tools not on PATH and kit files not under $PDK_ROOT/$PDK, each named."""
+    out = [f"{t} (not on PATH)" for t in TOOLS if shutil.which(t) is None]
+    flow = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    if not (flow / "Makefile").is_file():
+        out.append(f"OpenROAD-flow-scripts ({flow}/Makefile; set $FLOW_HOME)")
+    kit = PDK_ROOT / PDK
+    return out + [f"{kit / f} (kit file missing)" for f in KIT_FILES if not (kit / f.replace("sky130A", PDK)).is_file()]
+

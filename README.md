@@ -11,8 +11,9 @@ make test    # the test suite (pytest): rebuilds every cell from source and chec
 ```
 
 Needs what the `chip` machine has: `magic`, `netgen`, `ngspice`, `klayout`, `openroad`, `sta`,
-`yosys`, `iverilog`, Python 3.11, and the kit in `$PDK_ROOT` (`$PDK` = sky130A). `make` runs the
-stages in order; `make help` lists them:
+`yosys`, `iverilog`, Python 3.11, the kit in `$PDK_ROOT` (`$PDK` = sky130A) and ORFS in
+`$FLOW_HOME`. A missing tool or kit file stops `make` and `make test` at once with each one named;
+nothing is skipped. `make` runs the stages in order; `make help` lists them:
 
 | target | what |
 |---|---|
@@ -22,6 +23,13 @@ stages in order; `make help` lists them:
 | `verilog` | `views/verilog/unro12t.v`, specify delays from the tt tables |
 | `docs` | `views/doc/<cell>.md` datasheets, `reports/compare.md`, `reports/flare.md`, `reports/codes.md` |
 | `block` | the ORFS platform (`build/platform/unro12t`), the DCO/TDC block plain and flared, an RTL counter through ORFS; each routed, merged and signed off on its merged GDS -> `reports/block.md` (see *Blocks*) |
+| `mutations` | damaged copies of the built cells, LEF, Liberty and netlists, each must be caught -> `reports/mutations.md` (also run by `make test`) |
+| `unmet` | print `reports/unmet.md`, the one list of stated figures not yet met |
+| `release` | tag `v<version>`; refuses, naming each row, while `reports/unmet.md` holds one |
+
+CI (`.ci/run`, in a fresh clone with `../shared` beside it) runs the two commands stage by stage
+and prints one line per stage (build, sign-off, characterisation, views, block, tests) with its
+time, then `reports/unmet.md`, then pytest's summary line.
 
 ## The cells
 
@@ -148,12 +156,17 @@ Two cells needed more than a P/N scale to meet the bound:
    rise/fall balance. No waivers: a lone cell fails nwell.4/LU.2/LU.3, so cells are checked where
    taps are.
 
-Damaged copies the tests must catch (`tests/test_damage.py`, `tests/test_char.py`,
-`tests/test_balance_fault.py`, `tests/test_codes.py`, `tests/test_flare.py`): li1 spacing cut below
-li.3, the only poly contact of a node removed, tiehi's gate and drain nets swapped, a lone cell
-without taps, a LEF pin moved one track off its shape, a met1 OBS rectangle dropped from a LEF, an
-ANTENNAGATEAREA halved, one Liberty cell_rise table halved, a pfet
-narrowed by one finger, the DCO stage's CE and FE swapped, a flare drawn on a drain.
+Damaged copies the tests must catch (`unro/mutate.py`, run by `tests/test_damage.py`; `make
+mutations` writes `reports/mutations.md`, which the test requires to be current): every class the
+mission names, each on at least three cells of different kinds, each copy run through the check the
+sign-off uses, and a copy that is not caught fails CI: a spacing cut below its rule on li1, met1,
+poly and diff (Magic and KLayout must both name the rule), the only poly contact of a node removed
+(LVS), two input labels swapped in the GDS (LVS), a LEF pin moved one track off its shape, a LEF
+OBS rectangle dropped and an ANTENNAGATEAREA halved (LEF check), a Liberty cell_rise table halved
+(re-simulation), a flare drawn on a drain or an inner node (source-side check), code pins swapped
+inside the extracted netlist of the DCO stage (CE/FE) and the starved stage (S0/S2) (code table
+check), a pfet finger dropped from the schematic and the cell laid out again (balance). Besides:
+tiehi's gate and drain nets swapped in its schematic, and a lone cell without taps.
 
 ### Placer: lclayout, and the stand-in used today
 
@@ -292,7 +305,7 @@ netlist, top, sdc, platform, work)`; the tests route `tests/cases/block_user/smo
 |---|---|
 | `cells/` | CDL schematics and `library.toml` |
 | `tech/` | technology files derived from the rule table |
-| `unro/` | the package: `rules`, `row`, `cdl`, `stages`, `place`, `decap`, `finish`, `nets`, `lef`, `arrays`, `checks`, `balance`, `report`; `tools/` wraps magic, netgen, klayout, ngspice, openroad; `block/` the platform and the block flow |
+| `unro/` | the package: `rules`, `row`, `cdl`, `stages`, `place`, `decap`, `finish`, `nets`, `lef`, `arrays`, `checks`, `balance`, `report`, `resim` (Liberty re-simulation), `mutate` (damaged copies), `unmet`; `tools/` wraps magic, netgen, klayout, ngspice, openroad; `block/` the platform and the block flow |
 | `flow/platform/unro12t/` | the ORFS platform's sources (config.mk, tapcell, pdn, tracks, RC, route, latch map) |
 | `flow/block/` | OpenROAD scripts of the block flow (place and route, timing, netlist) and the layout picture |
 | `flow/dcotdc/` | the DCO/TDC block: structural Verilog and SDC |
