@@ -8,6 +8,7 @@ import subprocess
 import pytest
 
 from unro.library import cells
+from unro.tristate import pair
 from unro.verilog import OUT, evaluate, write
 
 from conftest import committed
@@ -28,6 +29,21 @@ def test_compiles_in_icarus(tmp_path, power):
     assert r.returncode == 0, r.stderr
 
 
+def expected(c, vals: dict[str, int]) -> str:
+    """What the model must give: the Liberty function, or z where `three_state` holds; for a cell
+    with an enable pair, Liberty only where the pair is complementary (there its `enable` is true
+    or `three_state` is), and the stacked circuit's switch-level output where it is not (the true
+    pin enables the pull-down to 0, the complement pin the pull-up to 1)."""
+    f = evaluate(c.function, vals)
+    if c.enable and c.three_state:
+        en, enb = pair(c)
+        if vals[en] == vals[enb]:
+            return "0" if vals[en] and not f else "1" if not vals[enb] and f else "z"
+        drives, off = evaluate(c.enable, vals), evaluate(c.three_state, vals)
+        assert drives != off, f"{c.name} {vals}: enable {c.enable!r} and three_state {c.three_state!r} disagree"
+    return "z" if c.three_state and evaluate(c.three_state, vals) else str(f)
+
+
 def test_functions_match_registry(tmp_path):
     tb = ["`timescale 1ns / 1ps", "module tb;"]
     checks = []
@@ -42,9 +58,7 @@ def test_functions_match_registry(tmp_path):
         for combo in itertools.product((0, 1), repeat=len(c.inputs)):
             vals = dict(zip(c.inputs, combo))
             sets = " ".join(f"{n}_{p} = {v};" for p, v in vals.items())
-            want = evaluate(c.function, vals)
-            if c.three_state and evaluate(c.three_state, vals):
-                want = "z"
+            want = expected(c, vals)
             for o in c.outputs:
                 checks.append(f"    {sets} #5; if ({n}_{o} !== 1'b{want}) begin $display(\"FAIL {n} {vals} {o}=%b\", {n}_{o}); errors = errors + 1; end")
     tb += ["  integer errors = 0;", "  initial begin"] + checks + [
@@ -56,6 +70,15 @@ def test_functions_match_registry(tmp_path):
     out = subprocess.run(["vvp", str(tmp_path / "sim")], capture_output=True, text=True).stdout
     assert f"checked {len(checks)}, errors 0" in out, out
     assert len(checks) >= len(LOGIC)
+    # the enable pair's non-complementary states are in the check: each tri-state cell drives one
+    # way only in some of them, and floats in others
+    tri = [cells()[n] for n in LOGIC if cells()[n].enable and cells()[n].three_state]
+    assert tri, "no tri-state cell with an enable pair in the registry"
+    for c in tri:
+        en, enb = pair(c)
+        odd = [expected(c, dict(zip(c.inputs, v))) for v in itertools.product((0, 1), repeat=len(c.inputs))
+               if dict(zip(c.inputs, v))[en] == dict(zip(c.inputs, v))[enb]]
+        assert sorted(set(odd)) == ["0", "1", "z"], (c.name, odd)
 
 
 def test_sequential_models(tmp_path):

@@ -3,6 +3,11 @@ delays from the tt Liberty tables (at the middle slew and load of each table): t
 path, six (into and out of high impedance) on a tri-state cell's enable paths, and the sequential
 cells' $setuphold and $recrem checks from their constraint groups.
 
+A tri-state cell with an enable pair (registry `enable`, e.g. "EN&!ENB") is modelled at switch
+level, not by its Liberty `three_state`: Liberty only describes the complementary states, but a
+simulation can drive the pair any way, and the circuit (a stacked tri-state inverter) then drives
+one way only, as the extracted netlist shows (unro.funccheck).
+
 Power pins appear under `ifdef USE_POWER_PINS`, as in the kit's models.
 """
 from __future__ import annotations
@@ -34,6 +39,17 @@ def evaluate(func: str, values: dict[str, int]) -> int:
     looser than &), which only a mux's select showed."""
     from unro.char import evaluate as liberty_eval
     return int(liberty_eval(func, {k: bool(v) for k, v in values.items()}))
+
+
+def switch_level(c: CellDef, func: str) -> str:
+    """The output of a stacked tri-state cell as a Verilog expression, from its enable pair and
+    its function `func` (Verilog): the true enable pin sits in the pull-down stack (an nfet, on
+    when high), the complement pin in the pull-up stack (a pfet, on when low), so the output is
+    0 where the true pin is high and the function 0, 1 where the complement is low and the function
+    1, else high impedance. With the pair complementary this is Liberty's `three_state` model."""
+    from unro.tristate import pair
+    en, enb = pair(c)
+    return f"({en} & ~({func})) ? 1'b0 : (~{enb} & ({func})) ? 1'b1 : 1'bz"
 
 
 def liberty_delays(lib: Path) -> dict[str, dict[tuple[str, str], dict[str, tuple[float, float]]]]:
@@ -103,7 +119,9 @@ def module(c: CellDef, delays: dict[tuple[str, str], dict[str, tuple[float, floa
     elif c.function is not None:
         for o in c.outputs:
             f = to_verilog_expr(c.function)
-            if c.three_state:
+            if c.three_state and c.enable:
+                f = switch_level(c, f)
+            elif c.three_state:
                 f = f"({to_verilog_expr(c.three_state)}) ? 1'bz : {f}"
             lines.append(f"  assign {o} = {f};")
     paths = []

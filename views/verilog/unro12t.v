@@ -471,7 +471,7 @@ module unro12t_dly_x1 (Y, A, EN, ENB
 `ifdef USE_POWER_PINS
   inout VPWR, VGND, VPB, VNB;
 `endif
-  assign Y = (~EN) ? 1'bz : ~A;
+  assign Y = (EN & ~(~A)) ? 1'b0 : (~ENB & (~A)) ? 1'b1 : 1'bz;
   specify
     (A => Y) = (0.1171, 0.1148);
     (EN => Y) = (0.1294, 0.1080, 0.0132, 0.1294, 0.0336, 0.1080);
@@ -493,7 +493,7 @@ module unro12t_dly_x1_fl (Y, A, EN, ENB
 `ifdef USE_POWER_PINS
   inout VPWR, VGND, VPB, VNB;
 `endif
-  assign Y = (~EN) ? 1'bz : ~A;
+  assign Y = (EN & ~(~A)) ? 1'b0 : (~ENB & (~A)) ? 1'b1 : 1'bz;
   specify
     (A => Y) = (0.1171, 0.1148);
     (EN => Y) = (0.1294, 0.1080, 0.0132, 0.1294, 0.0336, 0.1080);
@@ -515,7 +515,7 @@ module unro12t_dly_x2 (Y, A, EN, ENB
 `ifdef USE_POWER_PINS
   inout VPWR, VGND, VPB, VNB;
 `endif
-  assign Y = (~EN) ? 1'bz : ~A;
+  assign Y = (EN & ~(~A)) ? 1'b0 : (~ENB & (~A)) ? 1'b1 : 1'bz;
   specify
     (A => Y) = (0.1133, 0.1111);
     (EN => Y) = (0.1266, 0.1060, 0.0149, 0.1266, 0.0353, 0.1060);
@@ -537,7 +537,7 @@ module unro12t_dly_x2_fl (Y, A, EN, ENB
 `ifdef USE_POWER_PINS
   inout VPWR, VGND, VPB, VNB;
 `endif
-  assign Y = (~EN) ? 1'bz : ~A;
+  assign Y = (EN & ~(~A)) ? 1'b0 : (~ENB & (~A)) ? 1'b1 : 1'bz;
   specify
     (A => Y) = (0.1133, 0.1111);
     (EN => Y) = (0.1266, 0.1060, 0.0149, 0.1266, 0.0353, 0.1060);
