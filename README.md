@@ -148,12 +148,29 @@ Two cells needed more than a P/N scale to meet the bound:
    rise/fall balance. No waivers: a lone cell fails nwell.4/LU.2/LU.3, so cells are checked where
    taps are.
 
+Function check (`unro/funccheck.py`, `python -m unro.funccheck`, `tests/test_function.py`): the
+Magic-extracted netlist (parasitic C) of every logic and sequential cell, plain and flared (32
+cells), against its Verilog model run in Icarus on the same vectors. Combinational cells get every
+input state, the tri-state cells' non-complementary EN/ENB included; the flip-flop and the latch a
+sequence changing one input per vector (capture of 0 and 1, hold with the clock high and low,
+clear, transparency, R released while G is low, R over G), compared from their first capture or
+clear on. One ngspice deck per corner holds every cell, at tt_025C_1v80 and ss_100C_1v60, on the
+kit's continuous models (our sign-off set). Each output carries 2 fF and 1 MOhm to a pull source
+that is low for the first half of each 100 ns vector and high for the second. The end of each half
+is sampled: both within 10 % of VDD of the same rail give that level, low then high gives z (the
+node followed the pull), and anything else fails. The weakest driver, csdly_x1 at code 0, stays
+0.8 % of VDD from its rail at ss; a floating dly_x2 output (tau 11.5 ns at ss) gets within 2 % of
+each rail in a half. Per corner, 204 output states (408 samples) are compared; both corners take
+about 25 s on 8 cores. The check found that the tri-state model ignored ENB. The Verilog now models
+those cells at switch level: EN gates the pull-down, ENB the pull-up.
+
 Damaged copies the tests must catch (`tests/test_damage.py`, `tests/test_char.py`,
 `tests/test_balance_fault.py`, `tests/test_codes.py`, `tests/test_flare.py`): li1 spacing cut below
 li.3, the only poly contact of a node removed, tiehi's gate and drain nets swapped, a lone cell
 without taps, a LEF pin moved one track off its shape, a met1 OBS rectangle dropped from a LEF, an
 ANTENNAGATEAREA halved, one Liberty cell_rise table halved, a pfet
-narrowed by one finger, the DCO stage's CE and FE swapped, a flare drawn on a drain.
+narrowed by one finger, the DCO stage's CE and FE swapped, a flare drawn on a drain, mux2_x1's
+A0 and S swapped in its extracted netlist (`tests/test_function.py`).
 
 ### Placer: lclayout, and the stand-in used today
 
@@ -292,7 +309,7 @@ netlist, top, sdc, platform, work)`; the tests route `tests/cases/block_user/smo
 |---|---|
 | `cells/` | CDL schematics and `library.toml` |
 | `tech/` | technology files derived from the rule table |
-| `unro/` | the package: `rules`, `row`, `cdl`, `stages`, `place`, `decap`, `finish`, `nets`, `lef`, `arrays`, `checks`, `balance`, `report`; `tools/` wraps magic, netgen, klayout, ngspice, openroad; `block/` the platform and the block flow |
+| `unro/` | the package: `rules`, `row`, `cdl`, `stages`, `place`, `decap`, `finish`, `nets`, `lef`, `arrays`, `checks`, `balance`, `report`; `tools/` wraps magic, netgen, klayout, ngspice, openroad, icarus; `block/` the platform and the block flow |
 | `flow/platform/unro12t/` | the ORFS platform's sources (config.mk, tapcell, pdn, tracks, RC, route, latch map) |
 | `flow/block/` | OpenROAD scripts of the block flow (place and route, timing, netlist) and the layout picture |
 | `flow/dcotdc/` | the DCO/TDC block: structural Verilog and SDC |
