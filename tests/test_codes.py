@@ -1,6 +1,6 @@
 """Delay codes after extraction: csdly_x1 over its 8 codes and dco_x1 over (CE, FE) fall strictly
 at every corner; each DCO enable gives the step the cell states; a DCO stage with CE and FE
-swapped fails that check; the weakest csdly code keeps its stated swing."""
+swapped fails that check; the weakest csdly code keeps its stated swing at tt and ss."""
 from __future__ import annotations
 
 import pytest
@@ -39,4 +39,6 @@ def test_reversal_is_caught():
 
 
 def test_weakest_code_swing_as_stated(measured):
-    assert measured["tt_025C_1v80"]["swing"] >= codes.SWING_MIN
+    """At tt and at ss (slower devices, higher temperature: where a starved stage loses swing)."""
+    for corner in ("tt_025C_1v80", "ss_100C_1v60"):
+        assert measured[corner]["swing"] >= codes.SWING_MIN, (corner, measured[corner]["swing"])

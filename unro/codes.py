@@ -9,7 +9,7 @@ fine step, CE the coarse (CE's step larger than FE's, at CE = FE = 0).
 
 The same bench runs a faulty copy: the DCO stage with its CE and FE pins swapped at the instance,
 which must fail the step check. And the weakest csdly code's output swing is measured under a
-square wave at SWING_FREQ into SWING_LOAD (the stated swing, SWING_MIN of VDD, at tt).
+square wave at SWING_FREQ into SWING_LOAD (the stated swing, SWING_MIN of VDD, at tt and ss).
 """
 from __future__ import annotations
 
@@ -25,7 +25,7 @@ CS_BITS = ("S0", "S1", "S2")
 DCO_CODES = [(0, 0), (0, 1), (1, 0), (1, 1)]          # (CE, FE), in the order the delay must fall
 SLEW = 50e-12
 LOAD = 5e-15
-SWING_FREQ = 500e6       # stated: csdly at code 0 driving SWING_LOAD keeps SWING_MIN of VDD at this rate
+SWING_FREQ = 500e6       # stated (tt, ss): csdly at code 0 driving SWING_LOAD keeps SWING_MIN of VDD at this rate
 SWING_LOAD = 10e-15
 SWING_MIN = 0.95
 WORK = BUILD / "codes"
@@ -148,7 +148,7 @@ def section(res: dict[str, dict]) -> str:
         rows.append(f"| {c} | " + " | ".join(ps(v) for v in t) + f" | {ps(f)} | {ps(k)} | {'pass' if ok else 'FAIL'} | "
                     f"{ps(sf)} | {ps(sk)} | {'pass' if sok else 'fails, as it must'} |")
     rows += ["", "## Swing of the current-starved stage at its weakest code", "",
-             f"Stated: at tt, code 0, a square wave at {SWING_FREQ / 1e6:.0f} MHz into {SWING_LOAD * 1e15:.0f} fF, "
+             f"Stated: at tt and ss, code 0, a square wave at {SWING_FREQ / 1e6:.0f} MHz into {SWING_LOAD * 1e15:.0f} fF, "
              f"the output swings at least {SWING_MIN * 100:.0f} % of VDD.", "",
              "| corner | swing / VDD |", "|---|---|"]
     for c, r in res.items():

@@ -46,7 +46,7 @@ Every cell with devices also comes flared, `<cell>_fl`: 44 cells in all (23 plai
 `reports/codes.md` holds the code tables of `csdly_x1` (8 codes) and `dco_x1` (4 CE/FE states) at
 every corner from extracted netlists (a check fails on any reversal, and on a DCO whose FE step is
 not smaller than its CE step; a copy with CE and FE swapped fails it), and the weakest csdly code's
-swing (stated: at least 95 % of VDD at 500 MHz into 10 fF, tt).
+swing (stated: at least 95 % of VDD at 500 MHz into 10 fF, tt and ss).
 
 Sequential cells (`unro/seqchar.py`): clock-to-Q of the flip-flop and enable-to-Q of the latch
 (`rising_edge`, 7 x 7 NLDM), the latch's clear arc (R to Q) and its transparent D-to-Q arc, setup

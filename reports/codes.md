@@ -22,7 +22,7 @@ Same bench. FE must give the fine step and CE the coarse one (each from CE = FE 
 
 ## Swing of the current-starved stage at its weakest code
 
-Stated: at tt, code 0, a square wave at 500 MHz into 10 fF, the output swings at least 95 % of VDD.
+Stated: at tt and ss, code 0, a square wave at 500 MHz into 10 fF, the output swings at least 95 % of VDD.
 
 | corner | swing / VDD |
 |---|---|
