@@ -54,7 +54,7 @@ Every cell with devices also comes flared, `<cell>_fl`: 44 cells in all (23 plai
 `reports/codes.md` holds the code tables of `csdly_x1` (8 codes) and `dco_x1` (4 CE/FE states) at
 every corner from extracted netlists (a check fails on any reversal, and on a DCO whose FE step is
 not smaller than its CE step; a copy with CE and FE swapped fails it), and the weakest csdly code's
-swing (stated: at least 95 % of VDD at 500 MHz into 10 fF, tt).
+swing (stated: at least 95 % of VDD at 500 MHz into 10 fF, tt and ss).
 
 Sequential cells (`unro/seqchar.py`): clock-to-Q of the flip-flop and enable-to-Q of the latch
 (`rising_edge`, 7 x 7 NLDM), the latch's clear arc (R to Q) and its transparent D-to-Q arc, setup
@@ -155,6 +155,22 @@ Two cells needed more than a P/N scale to meet the bound:
    or in OBS, every PORT rectangle on its own net, the antenna areas as measured;
    rise/fall balance. No waivers: a lone cell fails nwell.4/LU.2/LU.3, so cells are checked where
    taps are.
+
+Function check (`unro/funccheck.py`, `python -m unro.funccheck`, `tests/test_function.py`): the
+Magic-extracted netlist (parasitic C) of every logic and sequential cell, plain and flared (32
+cells), against its Verilog model run in Icarus on the same vectors. Combinational cells get every
+input state, the tri-state cells' non-complementary EN/ENB included; the flip-flop and the latch a
+sequence changing one input per vector (capture of 0 and 1, hold with the clock high and low,
+clear, transparency, R released while G is low, R over G), compared from their first capture or
+clear on. One ngspice deck per corner holds every cell, at tt_025C_1v80 and ss_100C_1v60, on the
+kit's continuous models (our sign-off set). Each output carries 2 fF and 1 MOhm to a pull source
+that is low for the first half of each 100 ns vector and high for the second. The end of each half
+is sampled: both within 10 % of VDD of the same rail give that level, low then high gives z (the
+node followed the pull), and anything else fails. The weakest driver, csdly_x1 at code 0, stays
+0.8 % of VDD from its rail at ss; a floating dly_x2 output (tau 11.5 ns at ss) gets within 2 % of
+each rail in a half. Per corner, 204 output states (408 samples) are compared; both corners take
+about 25 s on 8 cores. The check found that the tri-state model ignored ENB. The Verilog now models
+those cells at switch level: EN gates the pull-down, ENB the pull-up.
 
 Damaged copies the tests must catch (`unro/mutate.py`, run by `tests/test_damage.py`; `make
 mutations` writes `reports/mutations.md`, which the test requires to be current): every class the
@@ -305,7 +321,7 @@ netlist, top, sdc, platform, work)`; the tests route `tests/cases/block_user/smo
 |---|---|
 | `cells/` | CDL schematics and `library.toml` |
 | `tech/` | technology files derived from the rule table |
-| `unro/` | the package: `rules`, `row`, `cdl`, `stages`, `place`, `decap`, `finish`, `nets`, `lef`, `arrays`, `checks`, `balance`, `report`, `resim` (Liberty re-simulation), `mutate` (damaged copies), `unmet`; `tools/` wraps magic, netgen, klayout, ngspice, openroad; `block/` the platform and the block flow |
+| `unro/` | the package: `rules`, `row`, `cdl`, `stages`, `place`, `decap`, `finish`, `nets`, `lef`, `arrays`, `checks`, `balance`, `funccheck` (extracted netlists against the Verilog), `report`, `resim` (Liberty re-simulation), `mutate` (damaged copies), `unmet`; `tools/` wraps magic, netgen, klayout, ngspice, openroad, icarus; `block/` the platform and the block flow |
 | `flow/platform/unro12t/` | the ORFS platform's sources (config.mk, tapcell, pdn, tracks, RC, route, latch map) |
 | `flow/block/` | OpenROAD scripts of the block flow (place and route, timing, netlist) and the layout picture |
 | `flow/dcotdc/` | the DCO/TDC block: structural Verilog and SDC |
