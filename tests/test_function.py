@@ -10,8 +10,10 @@ from itertools import product
 import pytest
 
 from unro import funccheck
+from unro.mutate import swap_nets
 from unro.char import extract
 from unro.library import cells
+from unro.tools import ngspice
 from unro.tristate import pair
 from unro.verilog import evaluate
 
@@ -126,13 +128,9 @@ def test_swapped_ports_fail_with_cell_and_vector_named(built, test_build):
     work = test_build / "func" / "damaged"
     spice = extract([DAMAGED], test_build / "gds", work / "ext")[DAMAGED]
     a, b = SWAP
-    lines = spice.read_text().splitlines()
-    head = next(k for k, l in enumerate(lines) if l.lower().startswith(f".subckt {DAMAGED}"))
-    assert {a, b} <= set(lines[head].split())
-    out = [l if k == head else " ".join({a: b, b: a}.get(t, t) for t in l.split()) for k, l in enumerate(lines)]
-    assert out != lines
-    bad_spice = work / f"{DAMAGED}_swapped.spice"
-    bad_spice.write_text("\n".join(out) + "\n")
+    assert {a, b} <= set(ngspice.subckt_ports(spice, DAMAGED))
+    bad_spice = swap_nets(spice, DAMAGED, a, b, work / f"{DAMAGED}_swapped.spice")
+    assert bad_spice.read_text() != spice.read_text()
     res = funccheck.run(workdir=work, names=[DAMAGED], corners=("tt_025C_1v80",), netlists={DAMAGED: bad_spice})
     bad = res["tt_025C_1v80"].mismatches()[DAMAGED]
     c = cells()[DAMAGED]

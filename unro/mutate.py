@@ -74,6 +74,9 @@ def plan() -> list[Mutation]:
         M("two inputs swapped", "unro12t_dly_x1", "swap_labels", ("A", "EN")),
         M("two inputs swapped", "unro12t_tdcff_x1", "swap_labels", ("CLK", "D")),
         M("two inputs swapped", "unro12t_rlat_x1", "swap_labels", ("D", "R")),
+        M("two inputs swapped in the extracted netlist", "unro12t_mux2_x1", "netlist_swap", ("A0", "S")),
+        M("two inputs swapped in the extracted netlist", "unro12t_dly_x1", "netlist_swap", ("A", "EN")),
+        M("two inputs swapped in the extracted netlist", "unro12t_rlat_x1", "netlist_swap", ("D", "R")),
         M("LEF pin moved off its shape", "unro12t_inv_x1", "lef_pin_moved", ("A",)),
         M("LEF pin moved off its shape", "unro12t_nand2_x1", "lef_pin_moved", ("B",)),
         M("LEF pin moved off its shape", "unro12t_tdcff_x1", "lef_pin_moved", ("D",)),
@@ -141,7 +144,7 @@ def _gap_pieces(p, q, rule: float, gap: float, upward: bool = True):
             yield (xa, py1), (round(xa + rule, 3), round(qy0 - gap, 3))
 
 
-def _netlist_swap(spice: Path, cell: str, a: str, b: str, out: Path) -> Path:
+def swap_nets(spice: Path, cell: str, a: str, b: str, out: Path) -> Path:
     """A copy of an extracted netlist whose body has nets a and b exchanged, its port line kept: the
     cell as if its two pins were wired the other way inside."""
     lines = spice.read_text().splitlines()
@@ -232,6 +235,20 @@ def swap_labels(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[str]
     r, _ = lvs(cells()[m.cell], gds_dir / f"{m.cell}.gds", work / "lvs")
     return (f"pin labels {a} and {b} exchanged in the GDS", "netgen LVS against the CDL",
             [] if r.match else [f"netgen: {r.final_line}"])
+
+
+def netlist_swap(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[str]]:
+    """Exchange two inputs inside the cell's extracted netlist: the function check at tt must see
+    the extracted cell disagree with its Verilog model."""
+    from unro import funccheck
+    from unro.tools import magic
+    a, b = m.arg
+    spice = magic.extract_pex(ctx["gds"] / f"{m.cell}.gds", m.cell, work / "ext")
+    bad = swap_nets(spice, m.cell, a, b, work / "swapped" / f"{m.cell}.spice")
+    res = funccheck.run(workdir=work, names=[m.cell], corners=("tt_025C_1v80",), netlists={m.cell: bad})
+    found = [str(x) for x in res["tt_025C_1v80"].mismatches().get(m.cell, [])]
+    return (f"nets {a} and {b} exchanged inside the extracted netlist", "extracted netlist against the Verilog, tt",
+            found)
 
 
 def _lef_check(m: Mutation, ctx: dict, work: Path, edit) -> list[str]:
@@ -340,7 +357,7 @@ def code_swap(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[str]]:
     good = {c: magic.extract_pex(ctx["gds"] / f"{c}.gds", c, work / "ext" / c) for c in (codes.CSDLY, codes.DCO)
             if c != base}
     spice = magic.extract_pex(ctx["gds"] / f"{m.cell}.gds", m.cell, work / "ext" / m.cell)
-    good[base] = _netlist_swap(spice, m.cell, a, b, work / "swapped" / f"{m.cell}.spice")
+    good[base] = swap_nets(spice, m.cell, a, b, work / "swapped" / f"{m.cell}.spice")
     names = {base: m.cell}
     res = {"tt_025C_1v80": codes.measure("tt_025C_1v80", good, names, work / "codes")}
     found = [f for f in codes.check(res) if ("csdly" in f) == (base == codes.CSDLY)]
@@ -370,7 +387,7 @@ def pfet_narrowed(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[st
     return (f"pfet finger {dev} dropped from the schematic, cell laid out again", "rise/fall balance, tt", found)
 
 
-OPS = {f.__name__: f for f in (spacing, contact, swap_labels, lef_pin_moved, lef_obs_dropped, lef_antenna_halved,
+OPS = {f.__name__: f for f in (spacing, contact, swap_labels, netlist_swap, lef_pin_moved, lef_obs_dropped, lef_antenna_halved,
                                liberty_halved, drain_flare, code_swap, pfet_narrowed)}
 
 

@@ -21,6 +21,9 @@ Each row damages a copy of a built cell (or of its LEF, Liberty, schematic or ex
 | two inputs swapped | dly_x1 | pin labels A and EN exchanged in the GDS | netgen LVS against the CDL | netgen: Top level cell failed pin matching. |
 | two inputs swapped | tdcff_x1 | pin labels CLK and D exchanged in the GDS | netgen LVS against the CDL | netgen: Top level cell failed pin matching. |
 | two inputs swapped | rlat_x1 | pin labels D and R exchanged in the GDS | netgen LVS against the CDL | netgen: Top level cell failed pin matching. |
+| two inputs swapped in the extracted netlist | mux2_x1 | nets A0 and S exchanged inside the extracted netlist | extracted netlist against the Verilog, tt | unro12t_mux2_x1 vector 1 (A0=0 A1=0 S=1): Y expected 0, got 1 (levels 0.997, 1.000 of VDD); unro12t_mux2_x1 vector 4 (A0=1 A1=0 S=0): Y expected 1, got 0 (levels 0.001, 0.002 of VDD) |
+| two inputs swapped in the extracted netlist | dly_x1 | nets A and EN exchanged inside the extracted netlist | extracted netlist against the Verilog, tt | unro12t_dly_x1 vector 2 (A=0 EN=1 ENB=0): Y expected 1, got z (levels 0.000, 1.000 of VDD); unro12t_dly_x1 vector 4 (A=1 EN=0 ENB=0): Y expected z, got 1 (levels 0.996, 1.000 of VDD) |
+| two inputs swapped in the extracted netlist | rlat_x1 | nets D and R exchanged inside the extracted netlist | extracted netlist against the Verilog, tt | unro12t_rlat_x1 vector 1 (D=0 G=0 R=1): Q expected 0, got 1 (levels 0.997, 1.000 of VDD); unro12t_rlat_x1 vector 2 (D=0 G=0 R=0): Q expected 0, got 1 (levels 0.997, 1.000 of VDD) (+9 more) |
 | LEF pin moved off its shape | inv_x1 | every PORT rectangle of pin A moved one li1 track (0.46 um) right | LEF against layout | cell unro12t_inv_x1 pin A li1 RECT 0.605 1.735 1.005 2.065: not on the li1 of A in unro12t_inv_x1.gds; cell unro12t_inv_x1 pin A li1: shape 0.145 1.735 0.545 2.065 of net A in unro12t_inv_x1.gds is not in the LEF |
 | LEF pin moved off its shape | nand2_x1 | every PORT rectangle of pin B moved one li1 track (0.46 um) right | LEF against layout | cell unro12t_nand2_x1 pin B li1 RECT 1.065 1.025 1.235 1.445: not on the li1 of B in unro12t_nand2_x1.gds; cell unro12t_nand2_x1 pin B li1 RECT 1.295 1.705 1.465 2.035: not on the li1 of B in unro12t_nand2_x1.gds (+11 more) |
 | LEF pin moved off its shape | tdcff_x1 | every PORT rectangle of pin D moved one li1 track (0.46 um) right | LEF against layout | cell unro12t_tdcff_x1 pin D li1 RECT 7.045 1.025 7.215 1.275: not on the li1 of D in unro12t_tdcff_x1.gds; cell unro12t_tdcff_x1 pin D li1 RECT 7.215 1.105 7.675 1.275: not on the li1 of D in unro12t_tdcff_x1.gds (+3 more) |
@@ -44,4 +47,4 @@ Each row damages a copy of a built cell (or of its LEF, Liberty, schematic or ex
 | pfet narrowed by one finger | nand2_x1 | pfet finger XMP2 dropped from the schematic, cell laid out again | rise/fall balance, tt | tpLH/tpHL 1.13 at 2 fF; tpLH/tpHL 1.16 at 4 fF (+3 more) |
 | pfet narrowed by one finger | dly_x2 | pfet finger XMP2 dropped from the schematic, cell laid out again | rise/fall balance, tt | tpLH/tpHL 1.32 at 4 fF; tpLH/tpHL 1.39 at 8 fF (+3 more) |
 
-39 damaged copies in 10 classes; 39 caught.
+42 damaged copies in 11 classes; 42 caught.
