@@ -11,14 +11,27 @@ from pathlib import Path
 
 import gdstk
 
+from unro.geom import GDS_TIMESTAMP
 from unro.row import HEIGHT, TAP_SPACING
 
 TAP = "unro12t_tap"
 
 
+FILL = "unro12t_fill_x1"
+
+#: a placed cell: (name, mirrored in x)
+Placed = tuple[str, bool]
+
+
 def _width(cell: gdstk.Cell) -> float:
     (x0, _), (x1, _) = cell.bounding_box()
     return round(math.ceil(round((x1 - x0) / 0.46, 6)) * 0.46, 3)
+
+
+def widths(names, gds_dir: Path) -> dict[str, float]:
+    """Width of each named cell (whole sites), read once from its GDS in `gds_dir`."""
+    return {n: _width(next(c for c in gdstk.read_gds(gds_dir / f"{n}.gds").cells if c.name == n))
+            for n in sorted(set(names))}
 
 
 def compose(top: str, rows: list[list[tuple[str, bool]]], gds_dir: Path, out: Path) -> Path:
@@ -49,7 +62,7 @@ def compose(top: str, rows: list[list[tuple[str, bool]]], gds_dir: Path, out: Pa
             x = round(x + w, 3)
     lib.add(topc)
     out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(out)
+    lib.write_gds(out, timestamp=GDS_TIMESTAMP)
     return out
 
 
@@ -66,18 +79,36 @@ def array(cell: str, gds_dir: Path, out_dir: Path) -> tuple[Path, str]:
     return compose(top, [row, row], gds_dir, out_dir / f"{top}.gds"), top
 
 
-def tapped(row: list[tuple[str, bool]], gds_dir: Path) -> list[tuple[str, bool]]:
+def fits(stretch: float) -> bool:
+    """True if a tap-free stretch this long (um) keeps the stated tap spacing."""
+    return stretch <= TAP_SPACING + 1e-6
+
+
+def stretches(row: list[Placed], width: dict[str, float]) -> list[list[Placed]]:
+    """The row cut greedily into tap-free stretches, each as long as `fits` allows."""
+    out: list[list[Placed]] = [[]]
+    run = 0.0
+    for name, flip in row:
+        if not fits(run + width[name]):
+            out.append([])
+            run = 0.0
+        out[-1].append((name, flip))
+        run += width[name]
+    return out
+
+
+def join_taps(segments: list[list[Placed]]) -> list[Placed]:
+    """One row: a tap, then each tap-free stretch followed by a tap."""
+    out = [(TAP, False)]
+    for seg in segments:
+        out += list(seg) + [(TAP, False)]
+    return out
+
+
+def tapped(row: list[Placed], gds_dir: Path) -> list[Placed]:
     """The row with taps at both ends and wherever the stretch since the last tap would pass
     TAP_SPACING, the project's stated tap spacing."""
-    out, run = [(TAP, False)], 0.0
-    for name, flip in row:
-        w = _width(next(c for c in gdstk.read_gds(gds_dir / f"{name}.gds").cells if c.name == name))
-        if run + w > TAP_SPACING:
-            out.append((TAP, False))
-            run = 0.0
-        out.append((name, flip))
-        run += w
-    return out + [(TAP, False)]
+    return join_taps(stretches(row, widths({n for n, _ in row}, gds_dir)))
 
 
 #: taps in adjacent rows share x or keep this far apart (um): the tap cell carries no select
@@ -87,13 +118,20 @@ def tapped(row: list[tuple[str, bool]], gds_dir: Path) -> list[tuple[str, bool]]
 TAP_STAGGER_MIN = 0.92 + 0.38
 
 
-def _tap_xs(row: list[tuple[str, bool]], gds_dir: Path) -> list[float]:
+def tap_xs(row: list[Placed], width: dict[str, float]) -> list[float]:
+    """Left edges (um) of the taps in a row."""
     xs, x = [], 0.0
     for name, _ in row:
         if name == TAP:
             xs.append(x)
-        x = round(x + _width(next(c for c in gdstk.read_gds(gds_dir / f"{name}.gds").cells if c.name == name)), 3)
+        x = round(x + width[name], 3)
     return xs
+
+
+def staggered(xs: list[float], ys: list[float]) -> bool:
+    """True if every tap at `xs` shares x with, or keeps TAP_STAGGER_MIN from, every tap at `ys`
+    (the taps of two adjacent rows)."""
+    return all(abs(a - b) < 1e-6 or abs(a - b) >= TAP_STAGGER_MIN - 1e-6 for a in xs for b in ys)
 
 
 def library_row(cells: list[str], gds_dir: Path, out_dir: Path) -> tuple[Path, str]:
@@ -102,11 +140,11 @@ def library_row(cells: list[str], gds_dir: Path, out_dir: Path) -> tuple[Path, s
     second row starts with as many one-site fills as keep its taps TAP_STAGGER_MIN from the
     first row's (the placement rule the block's tapcell honours)."""
     top = "ctx_library"
+    width = widths([*cells, TAP, FILL], gds_dir)
     row = tapped([(c, False) for c in cells], gds_dir)
-    ones = _tap_xs(row, gds_dir)
+    ones = tap_xs(row, width)
     for pad in range(0, 40):
-        back = [("unro12t_fill_x1", False)] * pad + tapped([(c, True) for c in reversed(cells)], gds_dir)
-        if all(abs(a - b) < 1e-6 or abs(a - b) >= TAP_STAGGER_MIN - 1e-6
-               for a in _tap_xs(back, gds_dir) for b in ones):
+        back = [(FILL, False)] * pad + tapped([(c, True) for c in reversed(cells)], gds_dir)
+        if staggered(tap_xs(back, width), ones):
             break
     return compose(top, [row, back], gds_dir, out_dir / f"{top}.gds"), top

@@ -1,6 +1,7 @@
 """A cell's drawn shapes before they become GDS: rectangles on kit layers, pins and labels."""
 from __future__ import annotations
 
+import datetime
 from dataclasses import dataclass, field
 
 import gdstk
@@ -9,6 +10,9 @@ from unro import layers as Ly
 from unro.row import snap
 
 Box = tuple[float, float, float, float]   # x0, y0, x1, y1 in um
+
+#: the time stamp written into every GDS we make, so that the same shapes give the same bytes
+GDS_TIMESTAMP = datetime.datetime(2000, 1, 1)
 
 
 def box(x0: float, y0: float, x1: float, y1: float) -> Box:

@@ -9,7 +9,7 @@ from unro import cdl
 from unro.decap import decap_of, place_decap
 from unro.finish import finish, fill_cell, tap_cell
 from unro.flare import flare
-from unro.geom import Layout
+from unro.geom import GDS_TIMESTAMP, Layout
 from unro.library import CellDef
 from unro.place import place
 from unro.matrix import place_matrix
@@ -46,6 +46,6 @@ def write_gds(lay: Layout, path: Path) -> Path:
     lib = gdstk.Library("unro12t", unit=1e-6, precision=1e-9)
     lib.add(lay.to_gds())
     tmp = path.with_suffix(".tmp")
-    lib.write_gds(tmp, timestamp=__import__("datetime").datetime(2000, 1, 1))
+    lib.write_gds(tmp, timestamp=GDS_TIMESTAMP)
     tmp.replace(path)          # a failed build never leaves a half-written GDS
     return path
