@@ -146,14 +146,21 @@ Two cells needed more than a P/N scale to meet the bound:
    against the GDS (`unro/lefcheck.py`): every routing-layer shape in the LEF, in its pin's PORT
    or in OBS, every PORT rectangle on its own net, the antenna areas as measured;
    rise/fall balance. No waivers: a lone cell fails nwell.4/LU.2/LU.3, so cells are checked where
-   taps are.
+   taps are. Between cells, the tests (`tests/test_pairs.py`) run both decks on the all-pairs
+   array (`unro.arrays.all_pairs`): every ordered pair of cells, plain and flared, a cell with
+   itself too, side by side in all four mirrorings, in y-mirrored rows sharing rails, taps at most
+   14 um apart and staggered between rows; both must find 0. Two cells wider together than one
+   tap-free stretch (14 um) can never abut in a legal row: they are left out and listed beside the
+   array (`ctx_pairs.txt`; 384 of the 1849 ordered pairs today, each with csdly_x1, tdcff_x1,
+   rlat_x1 or dco_x1, plain or flared, in it).
 
 Damaged copies the tests must catch (`tests/test_damage.py`, `tests/test_char.py`,
-`tests/test_balance_fault.py`, `tests/test_codes.py`, `tests/test_flare.py`): li1 spacing cut below
-li.3, the only poly contact of a node removed, tiehi's gate and drain nets swapped, a lone cell
-without taps, a LEF pin moved one track off its shape, a met1 OBS rectangle dropped from a LEF, an
-ANTENNAGATEAREA halved, one Liberty cell_rise table halved, a pfet
-narrowed by one finger, the DCO stage's CE and FE swapped, a flare drawn on a drain.
+`tests/test_balance_fault.py`, `tests/test_codes.py`, `tests/test_flare.py`,
+`tests/test_pairs.py`): li1 spacing cut below li.3, the only poly contact of a node removed,
+tiehi's gate and drain nets swapped, a lone cell without taps, a LEF pin moved one track off its
+shape, a met1 OBS rectangle dropped from a LEF, an ANTENNAGATEAREA halved, one Liberty cell_rise
+table halved, a pfet narrowed by one finger, the DCO stage's CE and FE swapped, a flare drawn on a
+drain, one cell of the all-pairs array moved 0.05 um off its neighbour.
 
 ### Placer: lclayout, and the stand-in used today
 
