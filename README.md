@@ -154,7 +154,13 @@ Two cells needed more than a P/N scale to meet the bound:
    against the GDS (`unro/lefcheck.py`): every routing-layer shape in the LEF, in its pin's PORT
    or in OBS, every PORT rectangle on its own net, the antenna areas as measured;
    rise/fall balance. No waivers: a lone cell fails nwell.4/LU.2/LU.3, so cells are checked where
-   taps are.
+   taps are. Between cells, the tests (`tests/test_pairs.py`) run both decks on the all-pairs
+   array (`unro.arrays.all_pairs`): every ordered pair of cells, plain and flared, a cell with
+   itself too, side by side in all four mirrorings, in y-mirrored rows sharing rails, taps at most
+   14 um apart and staggered between rows; both must find 0. Two cells wider together than one
+   tap-free stretch (14 um) can never abut in a legal row: they are left out and listed beside the
+   array (`ctx_pairs.txt`; 384 of the 1849 ordered pairs today, each with csdly_x1, tdcff_x1,
+   rlat_x1 or dco_x1, plain or flared, in it).
 
 Function check (`unro/funccheck.py`, `python -m unro.funccheck`, `tests/test_function.py`): the
 Magic-extracted netlist (parasitic C) of every logic and sequential cell, plain and flared (32
@@ -182,7 +188,8 @@ OBS rectangle dropped and an ANTENNAGATEAREA halved (LEF check), a Liberty cell_
 (re-simulation), a flare drawn on a drain or an inner node (source-side check), code pins swapped
 inside the extracted netlist of the DCO stage (CE/FE) and the starved stage (S0/S2) (code table
 check), a pfet finger dropped from the schematic and the cell laid out again (balance). Besides:
-tiehi's gate and drain nets swapped in its schematic, and a lone cell without taps.
+tiehi's gate and drain nets swapped in its schematic, a lone cell without taps, and one cell of
+the all-pairs array moved 0.05 um off its neighbour (`tests/test_pairs.py`).
 
 ### Placer: lclayout, and the stand-in used today
 
