@@ -38,12 +38,3 @@ def test_every_source_has_a_flare_where_rules_allow(built, name):
     for r in recs:
         assert r.h > 0 or r.limit != "endcap", r      # absent only when a rule left no room
 
-
-def test_library_rows_abut_clean(built, test_build, tmp_path):
-    """Every cell, plain and flared, next to every other in two rows (the second mirrored)."""
-    from unro import arrays
-    from unro.tools import klayout_drc, magic
-    row = [n for n in NAMES if n != arrays.TAP]
-    gds, top = arrays.library_row(row, test_build / "gds", tmp_path)
-    assert magic.drc(gds, top, tmp_path / "magic") == {}
-    assert klayout_drc.run(gds, top, tmp_path / "klayout") == {}

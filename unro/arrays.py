@@ -137,22 +137,6 @@ def staggered(xs: list[float], ys: list[float]) -> bool:
     return all(abs(a - b) < 1e-6 or abs(a - b) >= TAP_STAGGER_MIN - 1e-6 for a in xs for b in ys)
 
 
-def library_row(cells: list[str], gds_dir: Path, out_dir: Path) -> tuple[Path, str]:
-    """Every cell abutting every other kind once: two rows of the whole library, the second
-    mirrored in y and reversed, so different cells meet on both sides and across the rail. The
-    second row starts with as many one-site fills as keep its taps TAP_STAGGER_MIN from the
-    first row's (the placement rule the block's tapcell honours)."""
-    top = "ctx_library"
-    width = widths([*cells, TAP, FILL], gds_dir)
-    row = tapped([(c, False) for c in cells], gds_dir)
-    ones = tap_xs(row, width)
-    for pad in range(0, 40):
-        back = [(FILL, False)] * pad + tapped([(c, True) for c in reversed(cells)], gds_dir)
-        if staggered(tap_xs(back, width), ones):
-            break
-    return compose(top, [row, back], gds_dir, out_dir / f"{top}.gds"), top
-
-
 # --- every pair of cells abutted -------------------------------------------------------------
 #
 # When cell b abuts cell a on its right, one drawn side of a (its right side, or its left side if
