@@ -26,7 +26,7 @@ check: setup  ## Magic/KLayout DRC between taps and in arrays, LVS, invariants -
 	$(PY) -m unro check $(CELLS)
 
 lib: cells  ## one ngspice session per corner on the extracted netlists -> views/lib, reports/char.md
-	$(PY) -m unro.char
+	$(PY) -m unro lib
 
 verilog: lib  ## behavioural models with specify delays from the tt Liberty -> views/verilog
 	$(PY) -m unro verilog
@@ -37,20 +37,20 @@ docs: lib  ## datasheets, kit comparison, flare report, vernier/codes -> views/d
 views: lib verilog docs  ## every committed view: LEF (cells), Liberty, Verilog, datasheets
 
 block: views  ## ORFS platform; DCO/TDC block (plain, flared) and an RTL counter routed, merged GDS signed off -> reports/block.md
-	$(PY) -m unro.block
+	$(PY) -m unro block
 
 mutations: cells  ## damaged copies of the built cells, views and netlists; each must be caught -> reports/mutations.md
-	$(PY) -m unro.mutate
+	$(PY) -m unro mutations
 
 test: setup  ## the test suite (rebuilds every cell from source under build/test)
 	$(PY) -m pytest -q
 
 unmet: setup  ## print the figures not yet met (reports/unmet.md)
-	@$(PY) -m unro.unmet
+	@$(PY) -m unro unmet
 
 VERSION = $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
 release: setup  ## tag v$(VERSION); refuses while reports/unmet.md holds a row
-	$(PY) -m unro.unmet --release
+	$(PY) -m unro unmet --release
 	git tag -a v$(VERSION) -m "unro12t $(VERSION)"
 
 clean:  ## remove build outputs (never views/ or reports/)

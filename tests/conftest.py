@@ -10,7 +10,7 @@ import pytest
 
 from unro import BUILD
 from unro.__main__ import jobs
-from unro.library import cells
+from unro.source.library import cells
 
 TEST_BUILD = BUILD / "test"
 NAMES = list(cells())
@@ -18,7 +18,7 @@ DEVICE_CELLS = [n for n, c in cells().items() if c.has_devices]
 
 
 def _check(name: str):
-    from unro.checks import check_cell
+    from unro.signoff.checks import check_cell
     return check_cell(cells()[name], TEST_BUILD / "gds", TEST_BUILD / "checks", TEST_BUILD / "lef")
 
 

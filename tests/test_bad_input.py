@@ -8,7 +8,7 @@ import pytest
 
 from unro import ROOT
 from unro.__main__ import build_all
-from unro.library import cells
+from unro.source.library import cells
 
 CASES = ROOT / "tests" / "cases" / "bad_cdl"
 EXPECT = {  # case -> (line, words the message must hold)
@@ -41,7 +41,7 @@ def test_bad_cdl_stops_only_that_cell(case, tmp_path):
 
 
 def test_bad_width_number_names_line(tmp_path):
-    from unro.cdl import CdlError, read
+    from unro.source.cdl import CdlError, read
     p = tmp_path / "c.cdl"
     p.write_text(".SUBCKT c A Y VGND VNB VPB VPWR\nXMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.6x5 l=0.15\n.ENDS\n")
     with pytest.raises(CdlError, match=rf"{p}:2: cannot read length '0.6x5'"):

@@ -21,9 +21,9 @@ from unro import BUILD, ROOT
 from unro.block import flow, report
 from unro.block.__main__ import COUNTER, DCOTDC, SAMPLE
 from unro.block.platform import assemble
-from unro.lef import size
-from unro.library import cells
-from unro.row import TAP_SPACING
+from unro.layout.lef import size
+from unro.source.library import cells
+from unro.tech.row import TAP_SPACING
 
 USER = ROOT / "tests" / "cases" / "block_user"
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
@@ -34,7 +34,7 @@ def platform(built, test_build):
     failed = {n: e for n, e in built.items() if e}
     if failed:
         pytest.fail(f"cells did not build, no platform: {failed}")
-    from unro.lef import write_site
+    from unro.layout.lef import write_site
     write_site(test_build / "lef")
     return assemble(test_build / "platform" / "unro12t", lef_dir=test_build / "lef", gds_dir=test_build / "gds")
 

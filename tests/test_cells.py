@@ -5,9 +5,9 @@ from __future__ import annotations
 import pytest
 
 from unro import ROOT
-from unro.balance import BALANCE
-from unro.invariants import ALLOWED_DEVICES
-from unro.library import cells
+from unro.signoff.balance import BALANCE
+from unro.signoff.invariants import ALLOWED_DEVICES
+from unro.source.library import cells
 
 from conftest import DEVICE_CELLS, NAMES, committed
 

@@ -6,11 +6,14 @@ import subprocess
 
 import pytest
 
-from unro import ROOT, resim
-from unro.char import CORNERS, arcs, evaluate
-from unro.seqchar import edge_arcs
-from unro.library import CellDef, cells
-from unro.liberty import read_liberty, table
+from unro import ROOT
+
+from unro.char.seqchar import edge_arcs
+from unro.source.library import CellDef, cells
+from unro.source.logic import arcs, evaluate
+from unro.tech.corners import CORNERS
+from unro.views import resim
+from unro.views.liberty import read_liberty, table
 
 from conftest import committed
 
@@ -119,8 +122,8 @@ def test_one_arc_per_cell_resimulates_within_10pct(resimulated, libs):
 def test_committed_liberty_equals_regenerated(built, test_build, tmp_path):
     """Every cell rebuilt from source, extracted and characterised at all corners: the Liberty
     text equals the committed file."""
-    from unro.char import characterise, reuse
-    from unro.liberty import liberty_text
+    from unro.char.nldm import characterise, reuse
+    from unro.views.liberty import liberty_text
     # `make` has usually just characterised these very cells: its results are reused when their
     # fingerprint (every GDS rebuilt here from source, the registry, the bench code) is equal
     res = reuse(list(CORNERS), test_build / "gds") or characterise(
@@ -137,7 +140,8 @@ INVERTING = [n for n, c in cells().items() if c.kind == "logic" and (c.function 
 def test_balance_over_whole_load_range(name):
     """tt tables (extracted netlists): tpLH/tpHL within BALANCE at every load of the table, for every
     input slew up to BALANCE_MAX_SLEW."""
-    from unro.balance import BALANCE, BALANCE_MAX_SLEW, liberty_ratios
+    from unro.signoff.balance import BALANCE, BALANCE_MAX_SLEW
+    from unro.views.liberty import liberty_ratios
     pts = [(s, l, r) for s, l, r in liberty_ratios(LIBS["tt_025C_1v80"], name) if s <= BALANCE_MAX_SLEW]
     assert len(pts) == 5 * 7 * len(arcs(cells()[name]))      # every arc (both inputs of a NAND)
     bad = [(s, l, round(r, 3)) for s, l, r in pts if not BALANCE[0] <= r <= BALANCE[1]]
@@ -178,7 +182,7 @@ def test_tristate_cells_have_enable_and_disable_arcs(libs):
     """Every tri-state cell: from each pin of its enable pair, a three_state_enable arc (7 x 7,
     delays growing with load) and a three_state_disable arc (over slew), both inside the physical
     bounds below; the enable pins carry their measured capacitance."""
-    from unro.tristate import pair
+    from unro.char.tristate import pair
     tri = [n for n, c in cells().items() if c.three_state]
     assert tri
     for corner, lib in libs.items():

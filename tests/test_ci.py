@@ -6,7 +6,9 @@ import re
 import subprocess
 import sys
 
-from unro import ROOT, unmet
+from unro import ROOT
+
+from unro.proof import unmet
 
 #: written in pieces so that this file does not match itself
 FORBIDDEN = re.compile("|".join([r"pytest\.sk" + "ip", r"mark\.sk" + "ip", "sk" + "ipif", "importorsk" + "ip", "xf" + "ail"]))
@@ -26,7 +28,7 @@ def test_unmet_list_reads():
 
 
 def _release(path) -> subprocess.CompletedProcess:
-    return subprocess.run([sys.executable, "-m", "unro.unmet", "--release", "--file", str(path)],
+    return subprocess.run([sys.executable, "-m", "unro", "unmet", "--release", "--file", str(path)],
                           capture_output=True, text=True, cwd=ROOT)
 
 

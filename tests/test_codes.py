@@ -5,7 +5,7 @@ from __future__ import annotations
 
 import pytest
 
-from unro import codes
+from unro.char import codes
 
 
 @pytest.fixture(scope="session")

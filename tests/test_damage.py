@@ -1,6 +1,6 @@
 """Damaged copies of good cells must be caught: the checks would go red if they stopped seeing.
 
-Every class the mission names, each on at least three cells (unro.mutate, reports/mutations.md),
+Every class the mission names, each on at least three cells (unro.proof.mutate, reports/mutations.md),
 plus a schematic with two nets swapped and a lone cell without taps. Each damages a copy of a
 freshly built cell (never the original) and runs the same check functions the sign-off uses.
 """
@@ -11,9 +11,9 @@ from collections import defaultdict
 
 import pytest
 
-from unro import mutate
-from unro.checks import check_cell
-from unro.library import cells
+from unro.proof import mutate
+from unro.signoff.checks import check_cell
+from unro.source.library import cells
 
 from conftest import TEST_BUILD, committed
 
@@ -78,7 +78,7 @@ def test_lone_cell_fails_tap_rules(built, test_build, tmp_path):
 def test_every_lef_states_antenna_areas(built, test_build):
     """Every signal input carries ANTENNAGATEAREA (the diode's DIODE: ANTENNADIFFAREA), every output
     ANTENNADIFFAREA, and the diode is the LEF's antenna cell."""
-    from unro.lefcheck import antenna
+    from unro.signoff.lefcheck import antenna
     for name, c in cells().items():
         a = antenna(test_build / "lef" / f"{name}.lef", name)
         for p in c.inputs:

@@ -1,4 +1,4 @@
-"""The edge-weighted slicing estimator (unro/estimator.py): its fit on a fresh tt sweep (one
+"""The edge-weighted slicing estimator (unro/char/estimator.py): its fit on a fresh tt sweep (one
 ngspice process, about 6 s) and the behaviour of its predictions.
 
 The estimator's predictions are comparisons, never pass marks: these tests check that the
@@ -10,8 +10,8 @@ import math
 
 import pytest
 
-from unro import estimator as est
-from unro.estimator import Device, Flare
+from unro.char import estimator as est
+from unro.char.estimator import Device, Flare
 
 ION_RMS_MAX = 2.0     # % rms residual of the Ion line over W <= 3 um at tt
 ION_MAX_MAX = 3.0     # % worst point

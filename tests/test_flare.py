@@ -4,8 +4,8 @@ from __future__ import annotations
 
 import pytest
 
-from unro.library import cells
-from unro.sourcecheck import find_flares
+from unro.signoff.sourcecheck import find_flares
+from unro.source.library import cells
 
 from conftest import NAMES
 
@@ -30,7 +30,7 @@ def test_flares_only_on_rail_sources(checked, name):
 
 @pytest.mark.parametrize("name", FLARED)
 def test_every_source_has_a_flare_where_rules_allow(built, name):
-    from unro.layout import make_layout
+    from unro.layout.cell import make_layout
     recs = make_layout(cells()[name]).flares
     for kind in ("n", "p"):
         drawn = [r for r in recs if r.kind == kind and r.h > 0]

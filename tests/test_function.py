@@ -1,4 +1,4 @@
-"""Extracted netlists against the Verilog models (unro.funccheck), at tt and at ss: every logic
+"""Extracted netlists against the Verilog models (unro.views.funccheck), at tt and at ss: every logic
 and sequential cell, plain and flared, gives the model's output on every vector; the tri-state
 cells float (a weak pull moves them both ways) where they must and drive elsewhere; the sequential
 sequences cover what they claim; an extracted netlist with two input ports swapped fails, cell
@@ -9,13 +9,13 @@ from itertools import product
 
 import pytest
 
-from unro import funccheck
-from unro.mutate import swap_nets
-from unro.char import extract
-from unro.library import cells
+from unro.char.nldm import extract
+from unro.char.tristate import pair
+from unro.proof.mutate import swap_nets
+from unro.source.library import cells
 from unro.tools import ngspice
-from unro.tristate import pair
-from unro.verilog import evaluate
+from unro.views import funccheck
+from unro.views.verilog import evaluate
 
 CHECKED = funccheck.checked_cells()
 TRI = [n for n in CHECKED if cells()[n].three_state and cells()[n].enable]

@@ -1,5 +1,5 @@
 """lclayout with our technology file (tech/lclayout_unro12t.py): it places and routes the small
-cells and passes its own LVS; after unro.tools.lclayout.prepare and unro.finish.finish the cell
+cells and passes its own LVS; after unro.layout.lclayout.prepare and unro.layout.finish.finish the cell
 is clean in Magic full DRC and the kit's KLayout deck between taps, and netgen matches the CDL.
 
 lclayout is pinned in pyproject.toml; its output is not fully deterministic even with
@@ -14,12 +14,14 @@ import pytest
 
 import lclayout  # noqa: F401 - pinned in pyproject.toml: a missing install fails here, loudly
 
-from unro import BUILD, ROOT, cdl
-from unro.arrays import between_taps
-from unro.finish import tap_cell
-from unro.layout import write_gds
+from unro import BUILD, ROOT
+
+from unro.layout import lclayout as lcl
+from unro.layout.cell import write_gds
+from unro.layout.finish import tap_cell
+from unro.signoff.arrays import between_taps
+from unro.source import cdl
 from unro.tools import klayout_drc, magic, netgen
-from unro.tools import lclayout as lcl
 
 WORK = BUILD / "test" / "lclayout"
 CELLS = ["unro12t_inv_x1", "unro12t_tiehi"]

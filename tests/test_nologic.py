@@ -33,8 +33,8 @@ from pathlib import Path
 
 import pytest
 
-from unro import cdl
-from unro.library import cells
+from unro.source import cdl
+from unro.source.library import cells
 from unro.tools import magic, ngspice
 
 VDD = 1.8

@@ -1,4 +1,4 @@
-"""Every pair of cells abutted: the all-pairs array (`unro.arrays.all_pairs`).
+"""Every pair of cells abutted: the all-pairs array (`unro.signoff.arrays.all_pairs`).
 
 Every ordered pair (A, B) of cells, the tap left out, plain and flared, fill and decap included,
 a cell with itself too, sits side by side in all four mirrorings (A and B each mirrored in x or
@@ -25,10 +25,12 @@ from concurrent.futures import ThreadPoolExecutor
 import gdstk
 import pytest
 
-from unro import ROOT, arrays
-from unro.arrays import FILL, TAP, TAP_STAGGER_MIN
-from unro.lef import size
-from unro.row import HEIGHT, TAP_SPACING
+from unro import ROOT
+
+from unro.layout.lef import size
+from unro.signoff import arrays
+from unro.signoff.arrays import FILL, TAP, TAP_STAGGER_MIN
+from unro.tech.row import HEIGHT, TAP_SPACING
 from unro.tools import klayout_drc, magic
 
 from conftest import NAMES

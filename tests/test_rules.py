@@ -1,9 +1,9 @@
-"""unro.rules must reproduce the kit's known DRC numbers and track edits to the tech file."""
+"""unro.tech.rules must reproduce the kit's known DRC numbers and track edits to the tech file."""
 import re
 
 import pytest
 
-from unro.rules import RuleError, RuleTable, default_tech_path, load_rules
+from unro.tech.rules import RuleError, RuleTable, default_tech_path, load_rules
 
 TECH = default_tech_path()
 
@@ -94,6 +94,6 @@ def test_garbage_number(tmp_path):
 
 
 def test_tap_spacing_within_latchup_reach():
-    from unro.row import TAP_SPACING, rules as row_rules, tap_spacing_ok
+    from unro.tech.row import TAP_SPACING, rules as row_rules, tap_spacing_ok
     assert row_rules().lu_reach == 15.0
     assert tap_spacing_ok() and TAP_SPACING == 14.0

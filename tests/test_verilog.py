@@ -7,9 +7,9 @@ import subprocess
 
 import pytest
 
-from unro.library import cells
-from unro.tristate import pair
-from unro.verilog import OUT, evaluate, write
+from unro.char.tristate import pair
+from unro.source.library import cells
+from unro.views.verilog import OUT, evaluate, write
 
 from conftest import committed
 

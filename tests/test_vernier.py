@@ -3,7 +3,7 @@ from __future__ import annotations
 
 import pytest
 
-from unro import vernier
+from unro.char import vernier
 
 
 @pytest.fixture(scope="session")

@@ -7,8 +7,8 @@ import re
 import pytest
 
 from unro import ROOT
-from unro.char import CORNERS
-from unro.library import cells
+from unro.source.library import cells
+from unro.tech.corners import CORNERS
 
 VIEWS = ROOT / "views"
 
@@ -32,7 +32,7 @@ def test_views_are_small():
 
 
 def test_layout_picture_reproducible(built, test_build, tmp_path):
-    from unro.datasheet import layout_svg
+    from unro.views.datasheet import layout_svg
     from conftest import committed
     name = "unro12t_inv_x2"
     fresh = layout_svg(name, tmp_path / f"{name}.svg", test_build / "gds").read_bytes()

@@ -1,7 +1,14 @@
-"""Command line: `python -m unro <stage>`; the Makefile calls these, one stage each.
+"""Command line: `python -m unro <stage>`; the Makefile calls these, one stage each, in the flow's
+order (each stage's subpackage in brackets).
 
-  cells   CDL -> GDS (build/gds), Magic .mag (build/mag), LEF (views/lef)
-  check   DRC between taps and in arrays, LVS, invariants -> build/checks, reports/cells.md
+  cells      CDL -> GDS (build/gds), Magic .mag (build/mag), LEF (views/lef)          [layout]
+  check      DRC between taps and in arrays, LVS, invariants -> reports/cells.md     [signoff]
+  lib        one ngspice session per corner -> views/lib, reports/char.md            [char, views]
+  verilog    views/verilog/unro12t.v                                                 [views]
+  docs       datasheets, kit comparison, flare and code reports                      [views]
+  block      the ORFS platform and the blocks, signed off on their merged GDS        [block]
+  mutations  damaged copies, each must be caught -> reports/mutations.md             [proof]
+  unmet      print reports/unmet.md; with --release, refuse while it holds a row     [proof]
 
 A cell that fails stops only itself: its earlier outputs stay as they were, the other cells go on,
 and the stage exits non-zero naming it.
@@ -13,17 +20,18 @@ import os
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
 
 from unro import BUILD, ROOT
-from unro.library import cells
+from unro.source.library import cells
 
 VIEWS = ROOT / "views"
 
 
 def build_cell(cell, gds_dir, mag_dir, lef_dir, work_dir) -> None:
     """CDL -> GDS -> .mag -> LEF for one cell. Each output is replaced only when it is complete."""
-    from unro.layout import make_layout, write_gds
-    from unro.lef import write_lef
+    from unro.layout.cell import make_layout, write_gds
+    from unro.layout.lef import write_lef
     from unro.tools import magic
 
     lay = make_layout(cell)
@@ -33,7 +41,7 @@ def build_cell(cell, gds_dir, mag_dir, lef_dir, work_dir) -> None:
 
 
 def _build_one(args) -> tuple[str, float, str | None]:
-    from unro.errors import CellError
+    from unro.layout.errors import CellError
     cell, dirs = args
     t0 = time.monotonic()
     try:
@@ -59,7 +67,7 @@ def build_all(defs, gds_dir, mag_dir, lef_dir, work_dir, echo=print) -> dict[str
 
 
 def stage_cells(names: list[str]) -> int:
-    from unro.lef import write_site
+    from unro.layout.lef import write_site
     write_site(VIEWS / "lef")
     res = build_all([cells()[n] for n in names], BUILD / "gds", BUILD / "mag", VIEWS / "lef", BUILD / "work",
                     echo=lambda m: print(m, flush=True))
@@ -71,7 +79,7 @@ def stage_cells(names: list[str]) -> int:
 
 
 def _check_one(name: str):
-    from unro.checks import check_cell
+    from unro.signoff.checks import check_cell
     try:
         return check_cell(cells()[name]), None
     except Exception as e:     # a tool failure in one cell must not hide the others' results
@@ -79,7 +87,7 @@ def _check_one(name: str):
 
 
 def stage_check(names: list[str]) -> int:
-    from unro.report import write_cells_report
+    from unro.signoff.report import write_cells_report
     results, bad = [], []
     with ProcessPoolExecutor(jobs()) as ex:
         for res, err in ex.map(_check_one, names):
@@ -94,20 +102,21 @@ def stage_check(names: list[str]) -> int:
             if not res.ok:
                 bad.append(res.cell)
     if set(names) == set(cells()):     # a partial run must not shrink the committed reports
-        from unro import estimator
+        from unro.char import estimator
         write_cells_report(results, ROOT / "reports" / "cells.md")
         estimator.report([estimator.fit(c) for c in estimator.CORNERS], ROOT / "reports" / "estimator_fit.md")
     return 1 if bad else 0
 
 
 def stage_verilog(names: list[str]) -> int:
-    from unro import verilog
+    from unro.views import verilog
     print(f"wrote {verilog.write()}")
     return 0
 
 
 def stage_docs(names: list[str]) -> int:
-    from unro import compare, datasheet, flare_report, vernier
+    from unro.views import compare, datasheet, flare_report
+    from unro.char import vernier
     print(f"wrote {vernier.write()}")
     print(f"wrote {flare_report.write(ROOT / 'reports' / 'flare.md')}")   # needs the checks and the Liberty
     for n in names:
@@ -116,21 +125,77 @@ def stage_docs(names: list[str]) -> int:
     return 0
 
 
-def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m unro")
-    ap.add_argument("stage", choices=["cells", "check", "verilog", "docs"])
-    ap.add_argument("cells", nargs="*", help="cell names (default: every cell in cells/library.toml)")
+def stage_lib(argv: list[str]) -> int:
+    """Characterise (char) and write the Liberty files and reports/char.md (views)."""
+    from unro.char.nldm import characterise, reuse
+    from unro.tech.corners import CORNERS
+    from unro.views.liberty import balance_section, write_liberty, write_report
+    ap = argparse.ArgumentParser(prog="python -m unro lib", description=stage_lib.__doc__)
+    ap.add_argument("--corner", action="append", choices=list(CORNERS), help="default: all three")
+    ap.add_argument("--gds", type=Path, default=BUILD / "gds", help="GDS directory (build/gds)")
+    ap.add_argument("--force", action="store_true", help="simulate even if saved results match their inputs")
     a = ap.parse_args(argv)
+    corners = a.corner or list(CORNERS)
+    t0 = time.monotonic()
+    # saved results of the same GDS, registry and bench code are what a rerun would give (the runs
+    # are deterministic): reuse them, so that a change to a writer costs seconds, not a quarter hour
+    res = None if a.force or a.gds != BUILD / "gds" else reuse(corners, a.gds)
+    reused = res is not None
+    res = res or characterise(corners, gds_dir=a.gds)
+    for c, r in res.items():
+        path = write_liberty(r, ROOT / "views" / "lib")
+        print(f"{c}: {sum(1 for _ in r.arcs)} arcs in {r.seconds:.1f} s{' (saved results)' if reused else ''} "
+              f"-> {path.relative_to(ROOT)}")
+    write_report(res, ROOT / "reports" / "char.md", wall=None if reused else time.monotonic() - t0)
+    if "tt_025C_1v80" in res:
+        with open(ROOT / "reports" / "char.md", "a") as fh:
+            fh.write(balance_section(ROOT / "views" / "lib" / "unro12t_tt_025C_1v80.lib"))
+    return 0
+
+
+def _per_cell(stage):
+    """A stage over cell names (default: every cell of the registry)."""
+    def run(argv: list[str]) -> int:
+        names = argv or list(cells())
+        unknown = [n for n in names if n not in cells()]
+        if unknown:
+            print(f"unknown cell(s): {' '.join(unknown)} (not in cells/library.toml)", file=sys.stderr)
+            return 2
+        return stage(names)
+    return run
+
+
+def stage_block(argv: list[str]) -> int:
+    from unro.block.__main__ import main as block
+    return block(argv)
+
+
+def stage_mutations(argv: list[str]) -> int:
+    from unro.proof.mutate import main as mutations
+    return mutations(argv)
+
+
+def stage_unmet(argv: list[str]) -> int:
+    from unro.proof.unmet import main as unmet
+    return unmet(argv)
+
+
+STAGES = {"cells": _per_cell(stage_cells), "check": _per_cell(stage_check), "lib": stage_lib,
+          "verilog": _per_cell(stage_verilog), "docs": _per_cell(stage_docs), "block": stage_block,
+          "mutations": stage_mutations, "unmet": stage_unmet}
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if not argv or argv[0] not in STAGES:
+        print(__doc__, file=sys.stderr)
+        return 2
+    stage, rest = argv[0], argv[1:]
     from unro.tools import missing
-    if gone := missing():
+    if stage != "unmet" and (gone := missing()):
         print("unro needs what the chip machine has; missing here:\n  " + "\n  ".join(gone), file=sys.stderr)
         return 3
-    names = a.cells or list(cells())
-    unknown = [n for n in names if n not in cells()]
-    if unknown:
-        print(f"unknown cell(s): {' '.join(unknown)} (not in cells/library.toml)", file=sys.stderr)
-        return 2
-    return {"cells": stage_cells, "check": stage_check, "verilog": stage_verilog, "docs": stage_docs}[a.stage](names)
+    return STAGES[stage](rest)
 
 
 if __name__ == "__main__":

@@ -15,8 +15,8 @@ from pathlib import Path
 from unro import ROOT
 from unro.block import merge, pnr, ring, signoff, sta
 from unro.block.platform import platform_files
-from unro.library import cells
-from unro.row import HEIGHT, SITE_W
+from unro.source.library import cells
+from unro.tech.row import HEIGHT, SITE_W
 from unro.tools import magic
 
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
@@ -51,7 +51,7 @@ class BlockResult:
     @property
     def utilisation(self) -> float:
         """Placed cell area (fillers, decaps and taps excluded) over the core area."""
-        from unro.lef import size
+        from unro.layout.lef import size
         logic = sum(n * size(m, self._lef_dir)[0] * size(m, self._lef_dir)[1] for m, n in self.masters.items()
                     if cells()[m].kind not in ("fill", "decap", "tap"))
         return logic / (self.core[0] * self.core[1])

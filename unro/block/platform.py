@@ -13,7 +13,7 @@ beside it at run time:
     cdl/unro12t.cdl               cells/*.cdl, a renamed copy for each flared twin `<cell>_fl`
     sky130hd.lyt, sky130hd.lyp    KLayout tech (the .lyt names the .lyp relatively)
     rcx_patterns.rules            OpenRCX rules (a relative link in sky130hd: copied resolved)
-    tap_distance.tcl              tapcell -distance, from unro.row.TAP_SPACING and the tap width
+    tap_distance.tcl              tapcell -distance, from unro.tech.row.TAP_SPACING and the tap width
 
 Deterministic (sorted inputs, fixed text) and idempotent (``out`` is rebuilt from scratch).
 
@@ -27,7 +27,7 @@ import sys
 from pathlib import Path
 
 from unro import BUILD, ROOT
-from unro.library import cells
+from unro.source.library import cells
 
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 HD = FLOW_HOME / "platforms" / "sky130hd"
@@ -90,13 +90,13 @@ def tap_distance(lef_dir: Path) -> float:
     """tapcell's -distance for tap-free stretches of at most TAP_SPACING in a row: tapcell puts
     one tap every 2 x distance in a row (odd rows offset by distance), so a stretch is
     2 x distance - tap width."""
-    from unro.lef import size
-    from unro.row import TAP_SPACING
+    from unro.layout.lef import size
+    from unro.tech.row import TAP_SPACING
     return round((TAP_SPACING + size(f"{NAME}_tap", lef_dir)[0]) / 2, 3)
 
 
 def tap_distance_tcl(lef_dir: Path) -> str:
-    return ("# written by unro.block.platform from unro.row.TAP_SPACING and the tap's LEF width\n"
+    return ("# written by unro.block.platform from unro.tech.row.TAP_SPACING and the tap's LEF width\n"
             f"set unro_tap_distance {tap_distance(lef_dir):g}\n")
 
 

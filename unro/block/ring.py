@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from unro.char import CORNERS
+from unro.tech.corners import CORNERS
 from unro.tools import magic, ngspice
 
 #: the block's DCO ports (flow/dcotdc/dcotdc.v)

@@ -1,0 +1,81 @@
+"""The characterisation grid's timing and its results: how long a bench waits for an edge, the
+tables of one arc (ArcTables), their interpolation as STA reads them, and one corner's results."""
+from __future__ import annotations
+
+import json
+from dataclasses import asdict, dataclass, field
+
+from unro.source.logic import Arc
+from unro.tech.corners import CORNERS
+
+MID = 3                                                           # grid point for input caps
+T0 = 0.05                                                         # ns before the first edge
+R_X1 = {"tt": 4.0, "ss": 8.0, "ff": 3.0}                          # kohm, x1 output resistance estimate
+SETTLE = 0.98                                                     # output must reach 98 % by window end
+STEP_RAMP, STEP_EDGE = 4, 10                                      # max step: ramp / 4, output edge / 10
+
+
+def window(corner: str, slew: float, cmax_x1: float, settle: float = 1.0) -> float:
+    """ns from an input edge to the next: the full ramp plus generous settling of the largest load
+    (the settling ``settle`` times longer for cells the registry marks as slow, e.g. a starved stage)."""
+    return slew / 0.6 + settle * (0.3 + 6 * R_X1[CORNERS[corner][0]] * cmax_x1)
+
+
+def edge(corner: str, c_x1: float) -> float:
+    """ns, a rough lower estimate of the fastest output edge at this load (sets the time step)."""
+    return 0.008 + 0.8 * R_X1[CORNERS[corner][0]] * c_x1
+
+
+@dataclass
+class ArcTables:
+    arc: Arc
+    slews: list[float]
+    loads: list[float]                                             # pF, already x drive
+    tables: dict[str, list[list[float]]] = field(default_factory=dict)   # name -> [slew][load]
+    pin_cap: tuple[float, float] = (0.0, 0.0)                      # pF, (rise, fall)
+
+
+def interp(xs: list[float], ys: list[float], z: list[list[float]], x: float, y: float) -> float:
+    """Bilinear interpolation (linear extrapolation outside), as OpenSTA reads an NLDM table."""
+    def bracket(vs, v):
+        i = max(0, min(len(vs) - 2, sum(1 for w in vs if w <= v) - 1))
+        return i, (v - vs[i]) / (vs[i + 1] - vs[i])
+    i, u = bracket(xs, x)
+    j, v = bracket(ys, y)
+    return ((1 - u) * (1 - v) * z[i][j] + u * (1 - v) * z[i + 1][j] + (1 - u) * v * z[i][j + 1]
+            + u * v * z[i + 1][j + 1])
+
+
+def lookup(t: ArcTables, kind: str, slew: float, load: float) -> float:
+    return interp(t.slews, t.loads, t.tables[kind], slew, load)
+
+
+@dataclass
+class CornerResult:
+    corner: str
+    seconds: float
+    arcs: list[ArcTables]
+    leakage: dict                      # (cell, state) -> nW
+    cells: list[str]
+    constraints: dict = field(default_factory=dict)   # cell -> {"setup"|"hold": {1|0: ns}} (seqchar)
+
+    def to_json(self) -> str:
+        return json.dumps({"corner": self.corner, "seconds": self.seconds, "cells": self.cells,
+                           "constraints": self.constraints,
+                           "arcs": [asdict(a) for a in self.arcs],
+                           "leakage": [[c, [list(x) for x in s], v] for (c, s), v in self.leakage.items()]},
+                          indent=1)
+
+    @classmethod
+    def from_json(cls, text: str) -> "CornerResult":
+        d = json.loads(text)
+        arcs_ = []
+        for a in d["arcs"]:
+            arc = a["arc"]
+            arc = Arc(arc["cell"], arc["pin"], arc["out"], tuple(tuple(x) for x in arc["side"]),
+                      arc["sense"], arc["when"], arc.get("timing_type", "combinational"))
+            arcs_.append(ArcTables(arc, a["slews"], a["loads"], a["tables"], tuple(a["pin_cap"])))
+        leak = {(c, tuple(tuple(x) for x in s)): v for c, s, v in d["leakage"]}
+        cons = {c: {k: (d2 if k == "cap" else {int(v): x for v, x in d2.items()}) for k, d2 in t.items()}
+                for c, t in d.get("constraints", {}).items()}
+        return cls(d["corner"], d["seconds"], arcs_, leak, d["cells"], cons)

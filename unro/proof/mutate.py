@@ -1,0 +1,445 @@
+"""Damaged copies: every class of fault the mission names, planted in copies of built cells, and the
+check that must catch it. A damage that no check catches means a check has gone blind.
+
+    python -m unro mutations [--gds DIR] [--lef DIR]     -> reports/mutations.md
+
+Each mutation copies what it damages (GDS, LEF, Liberty, CDL or extracted netlist) into its own
+work folder, never touching the built cell, and runs the very check functions the sign-off uses:
+Magic full DRC and the kit's KLayout deck between taps, netgen LVS against the CDL, the LEF check,
+the Liberty re-simulation, the source-side flare check, the code table check and the balance
+check. Every class is applied to at least three cells of different kinds.
+"""
+from __future__ import annotations
+
+import argparse
+import dataclasses
+import re
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+
+from unro import BUILD, ROOT
+from unro.source.library import cells
+from unro.tech import layers as Ly
+
+REPORT = ROOT / "reports" / "mutations.md"
+LIB_TT = ROOT / "views" / "lib" / "unro12t_tt_025C_1v80.lib"
+
+#: layer -> (GDS layer, rule id in the kit's Magic tech file, the KLayout deck's id of that rule)
+SPACING = {"li1": (Ly.LI1, "li.3", "li.3"), "met1": (Ly.MET1, "met1.2", "m1.2"),
+           "poly": (Ly.POLY, "poly.2", "poly.2"), "diff": (Ly.DIFF, "diff/tap.3", "difftap.3")}
+
+
+@dataclass(frozen=True)
+class Mutation:
+    kind: str                  # the class, as the mission names it
+    cell: str
+    op: str                    # damage function in OPS
+    arg: tuple = ()
+
+
+@dataclass(frozen=True)
+class Outcome:
+    mutation: Mutation
+    change: str                # what was damaged, in words
+    check: str                 # the check that must catch it
+    findings: tuple[str, ...]  # what the check said; empty = not caught
+
+    @property
+    def caught(self) -> bool:
+        return bool(self.findings)
+
+
+def plan() -> list[Mutation]:
+    """The damaged copies: each class on at least three cells of different kinds."""
+    M = Mutation
+    return [
+        M("spacing cut below rule", "unro12t_inv_x1", "spacing", ("li1",)),
+        M("spacing cut below rule", "unro12t_nand2_x1", "spacing", ("li1",)),
+        M("spacing cut below rule", "unro12t_mux2_x1", "spacing", ("met1",)),
+        M("spacing cut below rule", "unro12t_tdcff_x1", "spacing", ("met1",)),
+        M("spacing cut below rule", "unro12t_buf_x2", "spacing", ("poly",)),
+        M("spacing cut below rule", "unro12t_dly_x1", "spacing", ("poly",)),
+        M("spacing cut below rule", "unro12t_tdcff_x1", "spacing", ("diff",)),
+        M("spacing cut below rule", "unro12t_rlat_x1", "spacing", ("diff",)),
+        M("only contact of a node removed", "unro12t_inv_x1", "contact"),
+        M("only contact of a node removed", "unro12t_nand2_x1", "contact"),
+        M("only contact of a node removed", "unro12t_csdly_x1", "contact"),
+        M("only contact of a node removed", "unro12t_tdcff_x1", "contact"),
+        M("two inputs swapped", "unro12t_nand2_x1", "swap_labels", ("A", "B")),
+        M("two inputs swapped", "unro12t_mux2_x1", "swap_labels", ("A0", "S")),
+        M("two inputs swapped", "unro12t_dly_x1", "swap_labels", ("A", "EN")),
+        M("two inputs swapped", "unro12t_tdcff_x1", "swap_labels", ("CLK", "D")),
+        M("two inputs swapped", "unro12t_rlat_x1", "swap_labels", ("D", "R")),
+        M("two inputs swapped in the extracted netlist", "unro12t_mux2_x1", "netlist_swap", ("A0", "S")),
+        M("two inputs swapped in the extracted netlist", "unro12t_dly_x1", "netlist_swap", ("A", "EN")),
+        M("two inputs swapped in the extracted netlist", "unro12t_rlat_x1", "netlist_swap", ("D", "R")),
+        M("LEF pin moved off its shape", "unro12t_inv_x1", "lef_pin_moved", ("A",)),
+        M("LEF pin moved off its shape", "unro12t_nand2_x1", "lef_pin_moved", ("B",)),
+        M("LEF pin moved off its shape", "unro12t_tdcff_x1", "lef_pin_moved", ("D",)),
+        M("LEF OBS shape dropped", "unro12t_mux2_x1", "lef_obs_dropped", ("met1",)),
+        M("LEF OBS shape dropped", "unro12t_tdcff_x1", "lef_obs_dropped", ("met1",)),
+        M("LEF OBS shape dropped", "unro12t_buf_x2", "lef_obs_dropped", ("li1",)),
+        M("LEF antenna area halved", "unro12t_inv_x1", "lef_antenna_halved", ("A",)),
+        M("LEF antenna area halved", "unro12t_nand2_x1", "lef_antenna_halved", ("A",)),
+        M("LEF antenna area halved", "unro12t_rlat_x1", "lef_antenna_halved", ("G",)),
+        M("Liberty delay halved", "unro12t_inv_x1", "liberty_halved"),
+        M("Liberty delay halved", "unro12t_nand2_x1", "liberty_halved"),
+        M("Liberty delay halved", "unro12t_mux2_x1", "liberty_halved"),
+        M("Liberty delay halved", "unro12t_dly_x1", "liberty_halved"),
+        M("flare drawn on a drain", "unro12t_inv_x1_fl", "drain_flare"),
+        M("flare drawn on a drain", "unro12t_nand2_x1_fl", "drain_flare"),
+        M("flare drawn on a drain", "unro12t_tdcff_x1_fl", "drain_flare"),
+        M("code enables swapped", "unro12t_dco_x1", "code_swap", ("CE", "FE")),
+        M("code enables swapped", "unro12t_dco_x1_fl", "code_swap", ("CE", "FE")),
+        M("code enables swapped", "unro12t_csdly_x1", "code_swap", ("S0", "S2")),
+        M("pfet narrowed by one finger", "unro12t_inv_x4", "pfet_narrowed", ("XMP3",)),
+        M("pfet narrowed by one finger", "unro12t_nand2_x1", "pfet_narrowed", ("XMP2",)),
+        M("pfet narrowed by one finger", "unro12t_dly_x2", "pfet_narrowed", ("XMP2",)),
+    ]
+
+
+# --- helpers ------------------------------------------------------------------------------------
+def _gds_copy(gds_dir: Path, name: str, work: Path) -> tuple[Path, gdstk.Library, gdstk.Cell]:
+    """The built cell and the tap cell copied to work/gds; the cell read for editing."""
+    out = work / "gds"
+    out.mkdir(parents=True, exist_ok=True)
+    for n in (name, "unro12t_tap"):
+        (out / f"{n}.gds").write_bytes((gds_dir / f"{n}.gds").read_bytes())
+    lib = gdstk.read_gds(out / f"{name}.gds")
+    return out, lib, next(c for c in lib.cells if c.name == name)
+
+
+def _box(p) -> tuple[float, float, float, float]:
+    (x0, y0), (x1, y1) = p.bounding_box()
+    return round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4)
+
+
+def _on(cell: gdstk.Cell, l: Ly.L) -> list:
+    return sorted((p for p in cell.polygons if (p.layer, p.datatype) == l), key=lambda p: (_box(p)[1], _box(p)[0]))
+
+
+def _hits(rect, polys) -> bool:
+    return bool(polys) and bool(gdstk.boolean(rect, polys, "and"))
+
+
+def _gap_pieces(p, q, rule: float, gap: float, upward: bool = True):
+    """Rectangles that grow box p toward box q (to its right or above it) until `gap` is left
+    between them, where they face each other: windows `rule` long sliding along the facing span
+    in 0.05 um steps, so one can be found clear of the other shapes."""
+    px0, py0, px1, py1 = p
+    qx0, qy0, qx1, qy1 = q
+    y0, y1 = max(py0, qy0), min(py1, qy1)
+    if qx0 - px1 > rule and y1 - y0 >= rule:
+        for k in range(int((y1 - y0 - rule) / 0.05) + 1):
+            ya = round(y0 + 0.05 * k, 3)
+            yield (px1, ya), (round(qx0 - gap, 3), round(ya + rule, 3))
+    x0, x1 = max(px0, qx0), min(px1, qx1)
+    if upward and qy0 - py1 > rule and x1 - x0 >= rule:
+        for k in range(int((x1 - x0 - rule) / 0.05) + 1):
+            xa = round(x0 + 0.05 * k, 3)
+            yield (xa, py1), (round(xa + rule, 3), round(qy0 - gap, 3))
+
+
+def swap_nets(spice: Path, cell: str, a: str, b: str, out: Path) -> Path:
+    """A copy of an extracted netlist whose body has nets a and b exchanged, its port line kept: the
+    cell as if its two pins were wired the other way inside."""
+    lines = spice.read_text().splitlines()
+    start = next(i for i, ln in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\s", ln, re.I))
+    swap = {a: b, b: a}
+    for i in range(start + 1, len(lines)):
+        if lines[i].lower().startswith(".ends"):
+            break
+        lines[i] = " ".join(swap.get(t, t) for t in lines[i].split())
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+# --- damage and check, one function per class ---------------------------------------------------
+def spacing(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[str]]:
+    """Grow a shape of the layer toward a neighbour of another shape group on the same layer,
+    leaving half the rule's spacing. The new piece comes within the rule of nothing else of that
+    layer, crosses no poly/diff (it would make a device), and diff grows only sideways (up or down
+    it would cross the well edge, where other rules apply). Rails are left alone."""
+    from unro.signoff.arrays import between_taps
+    from unro.tech.rules import load_rules
+    from unro.tools import klayout_drc, magic
+    layer, rid, kid = SPACING[m.arg[0]]
+    rule = load_rules()[rid]
+    gap = round(rule / 2, 3)
+    gds_dir, lib, cell = _gds_copy(ctx["gds"], m.cell, work)
+    shapes = _on(cell, layer)
+    (cx0, _), (cx1, _) = cell.bounding_box()
+    groups = [g for g in gdstk.boolean(shapes, [], "or")]
+    group = {id(s): next(i for i, g in enumerate(groups) if _hits(s, [g])) for s in shapes}
+    rails = {i for i, g in enumerate(groups) if _box(g)[2] - _box(g)[0] >= cx1 - cx0 - 0.01}
+    avoid = {Ly.POLY: _on(cell, Ly.DIFF), Ly.DIFF: _on(cell, Ly.POLY)}.get(layer, [])
+    candidates = ((p, q, piece) for p in shapes for q in shapes
+                  if group[id(p)] != group[id(q)] and not {group[id(p)], group[id(q)]} & rails
+                  for piece in _gap_pieces(_box(p), _box(q), rule, gap, upward=layer != Ly.DIFF))
+    for p, q, piece in candidates:
+        (x0, y0), (x1, y1) = piece
+        rect = gdstk.rectangle(*piece, layer=layer.layer, datatype=layer.datatype)
+        halo = gdstk.offset(gdstk.rectangle((x0 + 0.001, y0 + 0.001), (x1 - 0.001, y1 - 0.001)), rule - 0.002)
+        others = [g for i, g in enumerate(groups) if i not in (group[id(p)], group[id(q)])]
+        if _hits(halo, others) or _hits(rect, avoid):
+            continue
+        cell.add(rect)
+        lib.write_gds(gds_dir / f"{m.cell}.gds")
+        gds, top = between_taps(m.cell, gds_dir, work / "ctx")
+        mg = magic.drc(gds, top, work / "magic")
+        kl = klayout_drc.run(gds, top, work / "klayout")
+        found = [f"Magic {k}" for k in sorted(mg) if rid in k] + [f"KLayout {k}" for k in sorted(kl) if k == kid]
+        change = (f"{m.arg[0]} grown over x {x0:.3f}..{x1:.3f}, y {y0:.3f}..{y1:.3f}: {gap:.3f} um from "
+                  f"its neighbour ({rid} is {rule:.3f})")
+        both = any(f.startswith("Magic") for f in found) and any(f.startswith("KLayout") for f in found)
+        return change, "Magic drc(full) and KLayout deck, between taps", found if both else []
+    raise ValueError(f"{m.cell}: no pair of {m.arg[0]} shapes to bring below {rid}")
+
+
+def contact(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[str]]:
+    """Remove the licon1 of a poly gate node that has exactly one: its gates float."""
+    from unro.signoff.checks import lvs
+    gds_dir, lib, cell = _gds_copy(ctx["gds"], m.cell, work)
+    polys = gdstk.boolean(_on(cell, Ly.POLY), [], "or")
+    licons = _on(cell, Ly.LICON1)
+    for node in sorted(polys, key=lambda p: (_box(p)[0], _box(p)[1])):
+        on = [c for c in licons if _hits(c, [node])]
+        if len(on) == 1:
+            cell.remove(on[0])
+            lib.write_gds(gds_dir / f"{m.cell}.gds")
+            r, _ = lvs(cells()[m.cell], gds_dir / f"{m.cell}.gds", work / "lvs")
+            x0, y0, x1, y1 = _box(on[0])
+            return (f"the one poly contact of the gate node at x {x0:.3f}, y {y0:.3f} removed",
+                    "netgen LVS against the CDL", [] if r.match else [f"netgen: {r.final_line}"])
+    raise ValueError(f"{m.cell}: no poly node with a single contact")
+
+
+def swap_labels(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[str]]:
+    """Exchange the text of two input pins' labels: the layout now has the inputs the other way."""
+    from unro.signoff.checks import lvs
+    a, b = m.arg
+    gds_dir, lib, cell = _gds_copy(ctx["gds"], m.cell, work)
+    swapped = 0
+    for lab in cell.labels:
+        if lab.text in (a, b):
+            lab.text = b if lab.text == a else a
+            swapped += 1
+    if swapped < 2:
+        raise ValueError(f"{m.cell}: labels {a} and {b} not both found")
+    lib.write_gds(gds_dir / f"{m.cell}.gds")
+    r, _ = lvs(cells()[m.cell], gds_dir / f"{m.cell}.gds", work / "lvs")
+    return (f"pin labels {a} and {b} exchanged in the GDS", "netgen LVS against the CDL",
+            [] if r.match else [f"netgen: {r.final_line}"])
+
+
+def netlist_swap(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[str]]:
+    """Exchange two inputs inside the cell's extracted netlist: the function check at tt must see
+    the extracted cell disagree with its Verilog model."""
+    from unro.views import funccheck
+    from unro.tools import magic
+    a, b = m.arg
+    spice = magic.extract_pex(ctx["gds"] / f"{m.cell}.gds", m.cell, work / "ext")
+    bad = swap_nets(spice, m.cell, a, b, work / "swapped" / f"{m.cell}.spice")
+    res = funccheck.run(workdir=work, names=[m.cell], corners=("tt_025C_1v80",), netlists={m.cell: bad})
+    found = [str(x) for x in res["tt_025C_1v80"].mismatches().get(m.cell, [])]
+    return (f"nets {a} and {b} exchanged inside the extracted netlist", "extracted netlist against the Verilog, tt",
+            found)
+
+
+def _lef_check(m: Mutation, ctx: dict, work: Path, edit) -> list[str]:
+    from unro.signoff.lefcheck import check
+    src = (ctx["lef"] / f"{m.cell}.lef").read_text()
+    bad = work / f"{m.cell}.lef"
+    work.mkdir(parents=True, exist_ok=True)
+    new = edit(src)
+    if new == src:
+        raise ValueError(f"{m.cell}: the LEF edit changed nothing")
+    bad.write_text(new)
+    return [f.removeprefix(f"{bad}: ") for f in check(bad, ctx["gds"] / f"{m.cell}.gds", m.cell)]
+
+
+def lef_pin_moved(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[str]]:
+    pin = m.arg[0]
+
+    def edit(src):
+        body = re.search(rf"PIN {pin}\n.*?END {pin}\n", src, re.S).group(0)
+        moved = re.sub(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+) ;",
+                       lambda r: f"RECT {float(r.group(1)) + 0.46:.3f} {r.group(2)} {float(r.group(3)) + 0.46:.3f} {r.group(4)} ;",
+                       body)
+        return src.replace(body, moved)
+    found = _lef_check(m, ctx, work, edit)
+    return (f"every PORT rectangle of pin {pin} moved one li1 track (0.46 um) right", "LEF against layout",
+            [f for f in found if f"pin {pin}" in f])
+
+
+def lef_obs_dropped(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[str]]:
+    layer = m.arg[0]
+    dropped = []
+
+    def edit(src):
+        obs = re.search(r"^  OBS\n.*?^  END\n", src, re.M | re.S).group(0)
+        rect = re.search(rf"^    LAYER {layer} ;\n(      RECT [^\n]*\n)", obs, re.M)
+        if not rect:
+            raise ValueError(f"{m.cell}: no {layer} rectangle in OBS")
+        dropped.append(rect.group(1).strip())
+        return src.replace(obs, obs.replace(rect.group(1), "", 1))
+    found = _lef_check(m, ctx, work, edit)
+    return (f"the first {layer} OBS rectangle ({dropped[0].removeprefix('RECT ').rstrip(' ;')}) dropped",
+            "LEF against layout", [f for f in found if f"OBS {layer}" in f])
+
+
+def lef_antenna_halved(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[str]]:
+    pin = m.arg[0]
+
+    def edit(src):
+        a = re.search(rf"(PIN {pin}\n.*?ANTENNAGATEAREA )([\d.]+)", src, re.S)
+        return src[:a.start(2)] + f"{float(a.group(2)) / 2:.4f}" + src[a.end(2):]
+    found = _lef_check(m, ctx, work, edit)
+    return (f"ANTENNAGATEAREA of pin {pin} halved", "LEF against layout",
+            [f for f in found if f"pin {pin} ANTENNAGATEAREA" in f])
+
+
+def liberty_halved(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[str]]:
+    """Halve the cell's first cell_rise table in a copy of the tt Liberty; re-simulate the cell at
+    an off-grid point: the table must disagree by more than 10 %."""
+    from unro.views import resim
+    from unro.views.liberty import read_liberty
+    text = ctx["lib"].read_text()
+    start = text.index(f"cell ({m.cell})")
+    a = text.index("values (", text.index("cell_rise (", start))
+    b = text.index(");", a)
+    halved = re.sub(r"\d+\.\d+(e-?\d+)?", lambda v: f"{float(v.group(0)) / 2:.7g}", text[a:b])
+    work.mkdir(parents=True, exist_ok=True)
+    bad = work / "halved.lib"
+    bad.write_text(text[:a] + halved + text[b:])
+    arc_list, pts = resim.resimulate([m.cell], ctx["gds"], work)
+    _, found = resim.mismatches(read_liberty(bad), arc_list, pts)
+    return ("the first cell_rise table halved in a copy of the tt Liberty",
+            "one arc re-simulated within 10 % of its table", [f for f in found if f.startswith(f"{m.cell} cell_rise")])
+
+
+def drain_flare(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[str]]:
+    """Widen the first n diffusion island that is not a rail-tied source (a drain or an inner node of
+    a stack) beyond its gates' width, at its lower end, as a flare would widen a source."""
+    import klayout.db as kdb
+    from unro.layout.connect import is_source, islands_and_gates
+    from unro.signoff.sourcecheck import check
+    gds_dir, lib, cell = _gds_copy(ctx["gds"], m.cell, work)
+    layout = kdb.Layout()
+    layout.read(str(gds_dir / f"{m.cell}.gds"))
+    islands, gates = islands_and_gates(layout, layout.cell(m.cell))
+    d = layout.dbu
+    for isl in sorted(islands, key=lambda i: (i.poly.bbox().left, i.poly.bbox().bottom)):
+        spans = [g.box for g in gates if g.left is isl or g.right is isl]
+        if isl.kind != "n" or is_source(isl) or not spans:
+            continue
+        b = isl.poly.bbox()
+        lo = min(s.bottom for s in spans) * d
+        cell.add(gdstk.rectangle((b.left * d, lo - 0.1), (b.right * d, lo), layer=Ly.DIFF.layer, datatype=Ly.DIFF.datatype))
+        lib.write_gds(gds_dir / f"{m.cell}.gds")
+        found = check(gds_dir / f"{m.cell}.gds", m.cell)
+        return (f"n island at x {b.left * d:.3f}..{b.right * d:.3f} (tied to {isl.rail or 'no rail'}) widened 0.1 um "
+                "below its gates", "source-side flare check", found)
+    raise ValueError(f"{m.cell}: no n drain island")
+
+
+def code_swap(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[str]]:
+    """Exchange two code pins inside the extracted netlist; the code table at tt must fail."""
+    from unro.char import codes
+    from unro.tools import magic
+    a, b = m.arg
+    base = cells()[m.cell].schematic
+    good = {c: magic.extract_pex(ctx["gds"] / f"{c}.gds", c, work / "ext" / c) for c in (codes.CSDLY, codes.DCO)
+            if c != base}
+    spice = magic.extract_pex(ctx["gds"] / f"{m.cell}.gds", m.cell, work / "ext" / m.cell)
+    good[base] = swap_nets(spice, m.cell, a, b, work / "swapped" / f"{m.cell}.spice")
+    names = {base: m.cell}
+    res = {"tt_025C_1v80": codes.measure("tt_025C_1v80", good, names, work / "codes")}
+    found = [f for f in codes.check(res) if ("csdly" in f) == (base == codes.CSDLY)]
+    return (f"pins {a} and {b} exchanged inside the extracted netlist", "code table (monotonic, stated steps), tt", found)
+
+
+def pfet_narrowed(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[str]]:
+    """Drop one pfet finger from a copy of the schematic and lay the cell out again: LVS still
+    matches (the copy), but the balance check must fail."""
+    from unro.signoff import balance
+    from unro.source.logic import arcs
+    from unro.layout.cell import make_layout, write_gds
+    dev = m.arg[0]
+    c = cells()[m.cell]
+    src = c.cdl.read_text()
+    lines = [ln for ln in src.splitlines() if not ln.startswith(dev + " ")]
+    if len(lines) == len(src.splitlines()):
+        raise ValueError(f"{c.cdl}: no device {dev}")
+    (work / "cdl").mkdir(parents=True, exist_ok=True)
+    (work / "cdl" / c.cdl.name).write_text("\n".join(lines) + "\n")
+    bad = dataclasses.replace(c, cdl_dir=work / "cdl")
+    gds = write_gds(make_layout(bad), work / "gds" / f"{m.cell}.gds")
+    arc = next(a for a in arcs(c) if a.pin == c.inputs[0])
+    r = balance.measure(gds, m.cell, c.inputs[0], c.outputs[0], work / "balance", side=dict(arc.side))
+    lo, hi = balance.BALANCE
+    found = [f"tpLH/tpHL {x:.2f} at {l * 1e15:.0f} fF" for x, l in zip(r.ratios, r.loads) if not lo <= x <= hi]
+    return (f"pfet finger {dev} dropped from the schematic, cell laid out again", "rise/fall balance, tt", found)
+
+
+OPS = {f.__name__: f for f in (spacing, contact, swap_labels, netlist_swap, lef_pin_moved, lef_obs_dropped, lef_antenna_halved,
+                               liberty_halved, drain_flare, code_swap, pfet_narrowed)}
+
+
+def run_one(args: tuple[Mutation, dict, Path]) -> Outcome:
+    """One damaged copy and its check; a damage that cannot be applied is reported, not caught."""
+    m, ctx, work = args
+    try:
+        change, check, found = OPS[m.op](m, ctx, work / "_".join((m.op, m.cell) + m.arg))
+    except Exception as e:          # noqa: BLE001 - shown in the report as not caught, with the reason
+        return Outcome(m, f"could not be applied: {type(e).__name__}: {e}", "-", ())
+    return Outcome(m, change, check, tuple(found))
+
+
+def run(gds_dir: Path = BUILD / "gds", lef_dir: Path = ROOT / "views" / "lef", lib: Path = LIB_TT,
+        work: Path = BUILD / "mutations", jobs: int = 8, echo=lambda s: None) -> list[Outcome]:
+    ctx = {"gds": Path(gds_dir).resolve(), "lef": Path(lef_dir).resolve(), "lib": Path(lib).resolve()}
+    out = []
+    with ProcessPoolExecutor(jobs) as ex:
+        for o in ex.map(run_one, [(m, ctx, Path(work).resolve()) for m in plan()]):
+            echo(f"{'caught' if o.caught else 'MISSED'} {o.mutation.kind}: {o.mutation.cell}")
+            out.append(o)
+    return out
+
+
+def report(outcomes: list[Outcome]) -> str:
+    rows = ["# Damaged copies (`python -m unro mutations`, `tests/test_damage.py`)", "",
+            "Each row damages a copy of a built cell (or of its LEF, Liberty, schematic or extracted netlist) and "
+            "runs the check the sign-off uses; a copy that is not caught fails CI. Models: SKY130 continuous set "
+            "`libs.tech/combined/sky130.lib.spice` (our sign-off set) where a check simulates.", "",
+            "| class | cell | what was changed | caught by | what it said |", "|---|---|---|---|---|"]
+    for o in outcomes:
+        said = "; ".join(o.findings[:2]) + (f" (+{len(o.findings) - 2} more)" if len(o.findings) > 2 else "")
+        rows.append(f"| {o.mutation.kind} | {o.mutation.cell.removeprefix('unro12t_')} | {o.change} | {o.check} | "
+                    f"{said.replace('|', '/') if o.caught else '**NOT CAUGHT**'} |")
+    kinds = {o.mutation.kind for o in outcomes}
+    rows += ["", f"{len(outcomes)} damaged copies in {len(kinds)} classes; "
+             f"{sum(o.caught for o in outcomes)} caught."]
+    return "\n".join(rows) + "\n"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m unro mutations", description=__doc__.splitlines()[0])
+    ap.add_argument("--gds", type=Path, default=BUILD / "gds")
+    ap.add_argument("--lef", type=Path, default=ROOT / "views" / "lef")
+    a = ap.parse_args(argv)
+    out = run(a.gds, a.lef, echo=print)
+    REPORT.write_text(report(out))
+    missed = [o for o in out if not o.caught]
+    for o in missed:
+        print(f"NOT CAUGHT: {o.mutation.kind} on {o.mutation.cell}: {o.change}", file=sys.stderr)
+    return 1 if missed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -15,17 +15,21 @@ Needs what the `chip` machine has: `magic`, `netgen`, `ngspice`, `klayout`, `ope
 `$FLOW_HOME`. A missing tool or kit file stops `make` and `make test` at once with each one named;
 nothing is skipped. `make` runs the stages in order; `make help` lists them:
 
-| target | what |
-|---|---|
-| `cells` | CDL -> GDS (`build/gds`), Magic `.mag` (`build/mag`), LEF (`views/lef`) |
-| `check` | Magic/KLayout DRC between taps and in arrays, LVS, invariants, XOR against the kit, balance -> `reports/cells.md`, `reports/estimator_fit.md` |
-| `lib` | one ngspice session per corner on the extracted netlists -> `views/lib/unro12t_<corner>.lib`, `reports/char.md` |
-| `verilog` | `views/verilog/unro12t.v`, specify delays from the tt tables |
-| `docs` | `views/doc/<cell>.md` datasheets, `reports/compare.md`, `reports/flare.md`, `reports/codes.md` |
-| `block` | the ORFS platform (`build/platform/unro12t`), the DCO/TDC block plain and flared, an RTL counter through ORFS; each routed, merged and signed off on its merged GDS -> `reports/block.md` (see *Blocks*) |
-| `mutations` | damaged copies of the built cells, LEF, Liberty and netlists, each must be caught -> `reports/mutations.md` (also run by `make test`) |
-| `unmet` | print `reports/unmet.md`, the one list of stated figures not yet met |
-| `release` | tag `v<version>`; refuses, naming each row, while `reports/unmet.md` holds one |
+| target | subpackage | what |
+|---|---|---|
+| `cells` | `unro.layout` (on `unro.tech`, `unro.source`) | CDL -> GDS (`build/gds`), Magic `.mag` (`build/mag`), LEF (`views/lef`) |
+| `check` | `unro.signoff` | Magic/KLayout DRC between taps and in arrays, LVS, invariants, XOR against the kit, balance -> `reports/cells.md`, `reports/estimator_fit.md` |
+| `lib` | `unro.char` -> `unro.views` | one ngspice session per corner on the extracted netlists -> `views/lib/unro12t_<corner>.lib`, `reports/char.md` |
+| `verilog` | `unro.views` | `views/verilog/unro12t.v`, specify delays from the tt tables |
+| `docs` | `unro.views` | `views/doc/<cell>.md` datasheets, `reports/compare.md`, `reports/flare.md`, `reports/codes.md` |
+| `block` | `unro.block` | the ORFS platform (`build/platform/unro12t`), the DCO/TDC block plain and flared, an RTL counter through ORFS; each routed, merged and signed off on its merged GDS -> `reports/block.md` (see *Blocks*) |
+| `mutations` | `unro.proof` | damaged copies of the built cells, LEF, Liberty and netlists, each must be caught -> `reports/mutations.md` (also run by `make test`) |
+| `unmet` | `unro.proof` | print `reports/unmet.md`, the one list of stated figures not yet met |
+| `release` | `unro.proof` | tag `v<version>`; refuses, naming each row, while `reports/unmet.md` holds one |
+
+Each Makefile target is one `python -m unro <stage>`. Imports run one way, `unro.tools` (the only
+place that starts a process) and `unro.tech`, `unro.source` <- `unro.layout` <- `unro.signoff` <-
+`unro.char` <- `unro.views` <- `unro.block` <- `unro.proof`, with no circle (`tests/test_imports.py`).
 
 CI (`.ci/run`, in a fresh clone with `../shared` beside it) runs the two commands stage by stage
 and prints one line per stage (build, sign-off, characterisation, views, block, tests) with its
@@ -56,7 +60,7 @@ every corner from extracted netlists (a check fails on any reversal, and on a DC
 not smaller than its CE step; a copy with CE and FE swapped fails it), and the weakest csdly code's
 swing (stated: at least 95 % of VDD at 500 MHz into 10 fF, tt and ss).
 
-Sequential cells (`unro/seqchar.py`): clock-to-Q of the flip-flop and enable-to-Q of the latch
+Sequential cells (`unro/char/seqchar.py`): clock-to-Q of the flip-flop and enable-to-Q of the latch
 (`rising_edge`, 7 x 7 NLDM), the latch's clear arc (R to Q) and its transparent D-to-Q arc, setup
 and hold of the data pin (scalar, both data edges, 10 % clock-to-output push-out criterion, 5 ps
 resolution), recovery and removal of the latch's R against its closing G edge (same sweep, D high:
@@ -64,7 +68,7 @@ released that long before the edge the latch stores the 1, released that long af
 0) and leakage per input state (operating point steered to the stored state). The metastability
 window (setup + hold) and the recovery/removal pair are in `reports/char.md`.
 
-Tri-state cells (`unro/tristate.py`, dly_x1/x2): besides the data arcs and `three_state`, the
+Tri-state cells (`unro/char/tristate.py`, dly_x1/x2): besides the data arcs and `three_state`, the
 enable pair's `three_state_enable` arcs (7 x 7; the output held at the opposite rail by an ideal
 switch that opens as the pair starts to switch, since a floating 1 fF node drifted 0.5 V) and
 `three_state_disable` arcs (over input slew only: the output held at VDD/2, the time until the
@@ -100,7 +104,7 @@ across a shared rail would leave their neighbours' implants touching at a corner
 OpenROAD's tapcell staggers adjacent rows (a tap every 14.92 um in a row, 14 um tap-free stretches,
 so the widest cell, tdcff_x1 at 13.34 um, fits) and the tap is also the endcap at both row ends
 (tapcell starts odd rows at two distances, which alone would leave 14.72 um at the row start); the
-check contexts (`unro/arrays.py`) keep the same rule.
+check contexts (`unro/signoff/arrays.py`) keep the same rule.
 
 Balance rule: every inverting stage keeps **tpLH/tpHL within 0.9 .. 1.1** at tt (25 C, 1.8 V)
 on its Magic-extracted netlist with parasitic capacitance, at every load of its characterised range
@@ -132,37 +136,37 @@ Two cells needed more than a P/N scale to meet the bound:
 
 1. `cells/<cell>.cdl`: the schematic, written by hand; it is the LVS reference.
    `cells/library.toml`: the registry (kind, pins, function) every stage and test reads.
-2. `unro/rules.py` parses the DRC section of `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`
+2. `unro/tech/rules.py` parses the DRC section of `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`
    into a table keyed by the kit's rule ids (poly.4, diff/tap.3, licon.5a, li.3 ...), in um, plus
-   the NPC/NSDM/PSDM grow amounts of its GDS output style and the LU.2/LU.3 reach. `unro/row.py`
+   the NPC/NSDM/PSDM grow amounts of its GDS output style and the LU.2/LU.3 reach. `unro/tech/row.py`
    takes every geometric value it needs from that table; only the row template (12 x 0.34 um,
    0.46 um site, 0.48 um rails) is ours.
-3. `unro/place.py` draws the devices (see *Placer* below); `unro/finish.py` is the post-pass:
+3. `unro/layout/place.py` draws the devices (see *Placer* below); `unro/layout/finish.py` is the post-pass:
    width in whole sites, met1/li1 rails and mcons, nwell from mid-height, implants,
    areaid.standardc, boundary, pin shapes and labels (VPB on nwell, VNB on the pwell pin layer).
-4. Magic reads the GDS and writes `build/mag/<cell>.mag`; `unro/lef.py` writes
+4. Magic reads the GDS and writes `build/mag/<cell>.mag`; `unro/layout/lef.py` writes
    `views/lef/<cell>.lef` (CLASS CORE, SITE unro12t, SYMMETRY X Y). The LEF holds every li1,
    mcon and met1 shape of the cell: a pin's PORT is every shape its net carries (the li1 pin, and
    any met1 of the same net over it: left out, the router gets no access point), every other
-   shape is OBS. Connectivity is traced by KLayout (`unro/nets.py`). Input pins carry
+   shape is OBS. Connectivity is traced by KLayout (`unro/layout/nets.py`). Input pins carry
    `ANTENNAGATEAREA` (poly over diffusion on the pin's net), outputs and the diode's pin
    `ANTENNADIFFAREA` (source/drain area on the net), both measured on the layout.
 5. `python -m unro check`: Magic DRC `drc(full)` and the kit's KLayout deck `sky130A_mr.drc`
    (feol, beol, offgrid) on the cell between two taps and in a 3 x 2 abutment array (second row
    mirrored to share VPWR, neighbours mirrored in x, taps at the row ends); netgen LVS of the
    Magic-extracted netlist against the CDL; row invariants read back from the GDS; the LEF
-   against the GDS (`unro/lefcheck.py`): every routing-layer shape in the LEF, in its pin's PORT
+   against the GDS (`unro/signoff/lefcheck.py`): every routing-layer shape in the LEF, in its pin's PORT
    or in OBS, every PORT rectangle on its own net, the antenna areas as measured;
    rise/fall balance. No waivers: a lone cell fails nwell.4/LU.2/LU.3, so cells are checked where
    taps are. Between cells, the tests (`tests/test_pairs.py`) run both decks on the all-pairs
-   array (`unro.arrays.all_pairs`): every ordered pair of cells, plain and flared, a cell with
+   array (`unro.signoff.arrays.all_pairs`): every ordered pair of cells, plain and flared, a cell with
    itself too, side by side in all four mirrorings, in y-mirrored rows sharing rails, taps at most
    14 um apart and staggered between rows; both must find 0. Two cells wider together than one
    tap-free stretch (14 um) can never abut in a legal row: they are left out and listed beside the
    array (`ctx_pairs.txt`; 384 of the 1849 ordered pairs today, each with csdly_x1, tdcff_x1,
    rlat_x1 or dco_x1, plain or flared, in it).
 
-Function check (`unro/funccheck.py`, `python -m unro.funccheck`, `tests/test_function.py`): the
+Function check (`unro/views/funccheck.py`, `python -m unro.views.funccheck`, `tests/test_function.py`): the
 Magic-extracted netlist (parasitic C) of every logic and sequential cell, plain and flared (32
 cells), against its Verilog model run in Icarus on the same vectors. Combinational cells get every
 input state, the tri-state cells' non-complementary EN/ENB included; the flip-flop and the latch a
@@ -178,7 +182,7 @@ each rail in a half. Per corner, 204 output states (408 samples) are compared; b
 about 25 s on 8 cores. The check found that the tri-state model ignored ENB. The Verilog now models
 those cells at switch level: EN gates the pull-down, ENB the pull-up.
 
-Damaged copies the tests must catch (`unro/mutate.py`, run by `tests/test_damage.py`; `make
+Damaged copies the tests must catch (`unro/proof/mutate.py`, run by `tests/test_damage.py`; `make
 mutations` writes `reports/mutations.md`, which the test requires to be current): every class the
 mission names, each on at least three cells of different kinds, each copy run through the check the
 sign-off uses, and a copy that is not caught fails CI: a spacing cut below its rule on li1, met1,
@@ -196,14 +200,14 @@ the all-pairs array moved 0.05 um off its neighbour (`tests/test_pairs.py`).
 The mission names lclayout (PyPI 0.0.18, pinned in `pyproject.toml` with `klayout==0.28.17.post1`,
 with which it runs). Our technology file for it, `tech/lclayout_unro12t.py`, takes every rule value
 from the rule table (gate pitch 0.69 um, the 12 track centres as `grid_ys`, li1 as its first metal,
-met1 as its second). `unro/tools/lclayout.py` maps a CDL to lclayout's netlist, runs it, and
+met1 as its second). `unro/layout/lclayout.py` maps a CDL to lclayout's netlist, runs it (`unro/tools/lclayout.py`), and
 repairs what it cannot express (li.5 in one direction, li.6, the rail notch, NPC) before the common
-`unro/finish.py` post-pass. Tried honestly on inv_x1, inv_x2, buf_x2 and tiehi: each routes in 1-2.5 s
+`unro/layout/finish.py` post-pass. Tried honestly on inv_x1, inv_x2, buf_x2 and tiehi: each routes in 1-2.5 s
 and passes lclayout's own LVS; after the post-pass each is 0/0 in Magic full DRC and the KLayout
 deck between taps and in arrays and matches the CDL in netgen (`tests/test_lclayout.py` keeps
 inv_x1 and tiehi checked).
 
-We still build the library with the stand-in, `unro/place.py`, a gdstk row placer (the mission
+We still build the library with the stand-in, `unro/layout/place.py`, a gdstk row placer (the mission
 allows "Magic Tcl placement with the same post-pass"; ours is gdstk Python, same post-pass), for
 every cell, because lclayout's output breaks two of our invariants: its pins sit on a 0.345 um
 grid, not on the 0.46 um li1 tracks, and its output is not repeatable even with PYTHONHASHSEED
@@ -213,10 +217,10 @@ complementary stages: one finger per site, sources strapped to the rails, drains
 mid-row channel, one poly contact per stage over a source column.
 
 Cells with series stacks (NAND, tri-state, starved, clocked stages) go to a second stand-in,
-`unro/matrix.py`, a gate-matrix placer: the nfets and the pfets are each chained into diffusion
+`unro/layout/matrix.py`, a gate-matrix placer: the nfets and the pfets are each chained into diffusion
 islands (shared nets share a contact column), the gates are split between the rows and contacted
 in two pad rows in the channel (an n gate and a p gate on one column may carry EN and ENB), and a
-grid router (`unro/route.py`, li1 and met1 with mcon) connects everything else. The router checks
+grid router (`unro/layout/route.py`, li1 and met1 with mcon) connects everything else. The router checks
 every shape it adds against the other nets' shapes (li.3, met1.2, mcon.2) and fills its own
 narrow gaps afterwards, so its routes are clean by construction; where it cannot connect a net it
 spreads the islands or reorders the nets and tries again, deterministically, and fails with the
@@ -226,8 +230,8 @@ the two pad rows, so nfet fingers are at most 0.78 um there.
 ### Fill, decap and tie cells
 
 `unro12t_fill_x1` is one site with no devices: the post-pass alone (rails, nwell, both implants,
-areaid.standardc, boundary; `unro.finish.fill_cell`). `unro12t_decap_x4` and `unro12t_decap_x8`
-(`unro/decap.py`) are four and eight fingers of the inverters' devices (nfet 0.61 um, pfet 1.60 um,
+areaid.standardc, boundary; `unro.layout.finish.fill_cell`). `unro12t_decap_x4` and `unro12t_decap_x8`
+(`unro/layout/decap.py`) are four and eight fingers of the inverters' devices (nfet 0.61 um, pfet 1.60 um,
 L 0.15) with the nfet gates on VPWR and the pfet gates on VGND, every source/drain on its own rail.
 The poly is cut between n and p: the n gates share a poly bar just above the n diffusion, contacted
 over the first column and tied by li1 to that column's VPWR strap, which comes down across the
@@ -252,14 +256,14 @@ would fail the bound.
 ## Flared variants and what the models can see
 
 Every cell with devices has a twin `<cell>_fl` built by the same `make` and checked by the same
-tests. `unro/flare.py` widens the source diffusion beside each gate at both width ends (the
+tests. `unro/layout/flare.py` widens the source diffusion beside each gate at both width ends (the
 method of the first reference: diffusion rounding at the source side). Which side is the source
-comes from the layout's connectivity (`unro/connect.py`: diffusion contacted through li1 and mcon
+comes from the layout's connectivity (`unro/layout/connect.py`: diffusion contacted through li1 and mcon
 to the labelled rail of its type), never from names or positions, so drains and inner nodes of
 series stacks are never flared. Each flare starts poly.4 from the gate edge and reaches as far as
 the gate's endcap (poly.8) where diff/tap.3, poly.4, licon.14, licon.9 + psdm.5a, diff/tap.8/.9
 and the cell edge leave room; otherwise it is smaller or absent, and `reports/flare.md` says which
-rule stopped it. `unro/sourcecheck.py` reads a finished GDS, finds every flare and fails unless it
+rule stopped it. `unro/signoff/sourcecheck.py` reads a finished GDS, finds every flare and fails unless it
 widens a rail-tied source (a planted drain flare is a test).
 
 **The SKY130 models take W from the gate edge.** ngspice therefore sees a flare only as a larger
@@ -267,14 +271,14 @@ source area and perimeter (AS/PS) in the Magic-extracted netlist. Because that s
 which is also the body, its junction is never charged and never biased: the extracted delay and
 junction leakage of a flared cell equal the plain cell's (reports/flare.md shows the AS/PS before
 and after, and the delay change to 0.001 %). What the flare would do to the channel is estimated
-separately by `unro/estimator.py` (slicing and edge-weighted effective width, after the second and
+separately by `unro/char/estimator.py` (slicing and edge-weighted effective width, after the second and
 third references), fitted on ngspice Id-versus-W sweeps of the kit's own nfet_01v8/pfet_01v8 at
 three corners (`reports/estimator_fit.md`). Its Ion/Ioff shifts are printed beside the extracted
 results as comparisons, never as pass marks.
 
 ## Blocks: the platform and the proof
 
-`make block` (`python -m unro.block`, part of `make`) proves the library where it counts: in
+`make block` (`python -m unro block`, part of `make`) proves the library where it counts: in
 routed blocks whose merged GDS is signed off, not just their route. Results: `reports/block.md`.
 
 1. **Platform.** `unro/block/platform.py` assembles an OpenROAD-flow-scripts platform under
@@ -328,7 +332,7 @@ netlist, top, sdc, platform, work)`; the tests route `tests/cases/block_user/smo
 |---|---|
 | `cells/` | CDL schematics and `library.toml` |
 | `tech/` | technology files derived from the rule table |
-| `unro/` | the package: `rules`, `row`, `cdl`, `stages`, `place`, `decap`, `finish`, `nets`, `lef`, `arrays`, `checks`, `balance`, `funccheck` (extracted netlists against the Verilog), `report`, `resim` (Liberty re-simulation), `mutate` (damaged copies), `unmet`; `tools/` wraps magic, netgen, klayout, ngspice, openroad, icarus; `block/` the platform and the block flow |
+| `unro/` | the package, one subpackage a stage: `tools/` (magic, netgen, klayout, ngspice, openroad, icarus, lclayout: the only place that starts a process), `tech/` (rule table, layer map, row template, corners), `source/` (registry, CDL, logic and arcs), `layout/`, `signoff/`, `char/`, `views/`, `block/`, `proof/` (damaged copies, the unmet list); `__main__` the command line |
 | `flow/platform/unro12t/` | the ORFS platform's sources (config.mk, tapcell, pdn, tracks, RC, route, latch map) |
 | `flow/block/` | OpenROAD scripts of the block flow (place and route, timing, netlist) and the layout picture |
 | `flow/dcotdc/` | the DCO/TDC block: structural Verilog and SDC |
