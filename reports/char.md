@@ -1,4 +1,4 @@
-# Characterisation (`python -m unro.char`)
+# Characterisation (`python -m unro lib`)
 
 One ngspice process per corner measures every arc of every cell on its Magic-extracted netlist
 (parasitic C); the corners run in parallel. Slews 20-80 %, delays 50 %-50 %, as the kit's Liberty.
