@@ -24,9 +24,9 @@ if _ROOT not in sys.path:
 from lclayout.layout.layers import *  # noqa: E402,F401,F403  (l_* layer names)
 from lclayout.writer.gds_writer import GdsWriter  # noqa: E402
 
-from unro import layers as Ly  # noqa: E402
-from unro import row  # noqa: E402
-from unro.rules import load_rules  # noqa: E402
+from unro.tech import layers as Ly  # noqa: E402
+from unro.tech import row  # noqa: E402
+from unro.tech.rules import load_rules  # noqa: E402
 
 _r = load_rules()
 _R = row.rules()
@@ -54,7 +54,7 @@ transistor_channel_width_sizing = 1
 # (poly.4 widens into the contact keep-out); see report.
 GATE_PITCH_SITES = float(os.environ.get("UNRO_LCL_PITCH_SITES", "1.5"))
 
-# Output GDS layers: the kit's (layer, datatype) pairs from unro.layers.
+# Output GDS layers: the kit's (layer, datatype) pairs from unro.tech.layers.
 output_map = {
     l_ndiffusion: tuple(Ly.DIFF),
     l_pdiffusion: tuple(Ly.DIFF),

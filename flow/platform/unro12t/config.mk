@@ -71,7 +71,7 @@ export IO_PLACER_V ?= met2
 export PDN_TCL ?= $(PLATFORM_DIR)/pdn.tcl
 export MAKE_TRACKS ?= $(PLATFORM_DIR)/make_tracks.tcl
 
-# Taps: tap-free stretches of at most 14 um in a row (unro.row.TAP_SPACING; tapcell.tcl).
+# Taps: tap-free stretches of at most 14 um in a row (unro.tech.row.TAP_SPACING; tapcell.tcl).
 export TAP_CELL_NAME = unro12t_tap
 export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
 

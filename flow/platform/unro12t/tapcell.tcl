@@ -1,7 +1,7 @@
 # Well taps for unro12t: the cells carry no taps, so tapcell places unro12t_tap.
 #
 # tapcell puts one tap every 2 x distance in a row and offsets odd rows by distance (a
-# checkerboard). tap_distance.tcl, written at assembly from unro.row.TAP_SPACING (14 um) and the
+# checkerboard). tap_distance.tcl, written at assembly from unro.tech.row.TAP_SPACING (14 um) and the
 # tap's width, sets the distance so that tap-free stretches are exactly 14 um, inside the kit's
 # latch-up reach (LU.2/LU.3, 15 um) and wide enough for the widest cell (tdcff_x1, 13.34 um).
 # tapcell starts odd rows at 2 x distance: a stretch from the row start longer than 14 um. The tap

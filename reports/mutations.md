@@ -1,4 +1,4 @@
-# Damaged copies (`python -m unro.mutate`, `tests/test_damage.py`)
+# Damaged copies (`python -m unro mutations`, `tests/test_damage.py`)
 
 Each row damages a copy of a built cell (or of its LEF, Liberty, schematic or extracted netlist) and runs the check the sign-off uses; a copy that is not caught fails CI. Models: SKY130 continuous set `libs.tech/combined/sky130.lib.spice` (our sign-off set) where a check simulates.
 
