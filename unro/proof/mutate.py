@@ -53,53 +53,30 @@ class Outcome:
         return bool(self.findings)
 
 
+#: class -> (damage function, [(cell without the unro12t_ prefix, arguments), ...])
+PLAN = {
+    "spacing cut below rule": ("spacing", [("inv_x1", "li1"), ("nand2_x1", "li1"), ("mux2_x1", "met1"),
+                                           ("tdcff_x1", "met1"), ("buf_x2", "poly"), ("dly_x1", "poly"),
+                                           ("tdcff_x1", "diff"), ("rlat_x1", "diff")]),
+    "only contact of a node removed": ("contact", [("inv_x1",), ("nand2_x1",), ("csdly_x1",), ("tdcff_x1",)]),
+    "two inputs swapped": ("swap_labels", [("nand2_x1", "A", "B"), ("mux2_x1", "A0", "S"), ("dly_x1", "A", "EN"),
+                                           ("tdcff_x1", "CLK", "D"), ("rlat_x1", "D", "R")]),
+    "two inputs swapped in the extracted netlist": ("netlist_swap", [("mux2_x1", "A0", "S"), ("dly_x1", "A", "EN"),
+                                                                     ("rlat_x1", "D", "R")]),
+    "LEF pin moved off its shape": ("lef_pin_moved", [("inv_x1", "A"), ("nand2_x1", "B"), ("tdcff_x1", "D")]),
+    "LEF OBS shape dropped": ("lef_obs_dropped", [("mux2_x1", "met1"), ("tdcff_x1", "met1"), ("buf_x2", "li1")]),
+    "LEF antenna area halved": ("lef_antenna_halved", [("inv_x1", "A"), ("nand2_x1", "A"), ("rlat_x1", "G")]),
+    "Liberty delay halved": ("liberty_halved", [("inv_x1",), ("nand2_x1",), ("mux2_x1",), ("dly_x1",)]),
+    "flare drawn on a drain": ("drain_flare", [("inv_x1_fl",), ("nand2_x1_fl",), ("tdcff_x1_fl",)]),
+    "code enables swapped": ("code_swap", [("dco_x1", "CE", "FE"), ("dco_x1_fl", "CE", "FE"), ("csdly_x1", "S0", "S2")]),
+    "pfet narrowed by one finger": ("pfet_narrowed", [("inv_x4", "XMP3"), ("nand2_x1", "XMP2"), ("dly_x2", "XMP2")]),
+}
+
+
 def plan() -> list[Mutation]:
     """The damaged copies: each class on at least three cells of different kinds."""
-    M = Mutation
-    return [
-        M("spacing cut below rule", "unro12t_inv_x1", "spacing", ("li1",)),
-        M("spacing cut below rule", "unro12t_nand2_x1", "spacing", ("li1",)),
-        M("spacing cut below rule", "unro12t_mux2_x1", "spacing", ("met1",)),
-        M("spacing cut below rule", "unro12t_tdcff_x1", "spacing", ("met1",)),
-        M("spacing cut below rule", "unro12t_buf_x2", "spacing", ("poly",)),
-        M("spacing cut below rule", "unro12t_dly_x1", "spacing", ("poly",)),
-        M("spacing cut below rule", "unro12t_tdcff_x1", "spacing", ("diff",)),
-        M("spacing cut below rule", "unro12t_rlat_x1", "spacing", ("diff",)),
-        M("only contact of a node removed", "unro12t_inv_x1", "contact"),
-        M("only contact of a node removed", "unro12t_nand2_x1", "contact"),
-        M("only contact of a node removed", "unro12t_csdly_x1", "contact"),
-        M("only contact of a node removed", "unro12t_tdcff_x1", "contact"),
-        M("two inputs swapped", "unro12t_nand2_x1", "swap_labels", ("A", "B")),
-        M("two inputs swapped", "unro12t_mux2_x1", "swap_labels", ("A0", "S")),
-        M("two inputs swapped", "unro12t_dly_x1", "swap_labels", ("A", "EN")),
-        M("two inputs swapped", "unro12t_tdcff_x1", "swap_labels", ("CLK", "D")),
-        M("two inputs swapped", "unro12t_rlat_x1", "swap_labels", ("D", "R")),
-        M("two inputs swapped in the extracted netlist", "unro12t_mux2_x1", "netlist_swap", ("A0", "S")),
-        M("two inputs swapped in the extracted netlist", "unro12t_dly_x1", "netlist_swap", ("A", "EN")),
-        M("two inputs swapped in the extracted netlist", "unro12t_rlat_x1", "netlist_swap", ("D", "R")),
-        M("LEF pin moved off its shape", "unro12t_inv_x1", "lef_pin_moved", ("A",)),
-        M("LEF pin moved off its shape", "unro12t_nand2_x1", "lef_pin_moved", ("B",)),
-        M("LEF pin moved off its shape", "unro12t_tdcff_x1", "lef_pin_moved", ("D",)),
-        M("LEF OBS shape dropped", "unro12t_mux2_x1", "lef_obs_dropped", ("met1",)),
-        M("LEF OBS shape dropped", "unro12t_tdcff_x1", "lef_obs_dropped", ("met1",)),
-        M("LEF OBS shape dropped", "unro12t_buf_x2", "lef_obs_dropped", ("li1",)),
-        M("LEF antenna area halved", "unro12t_inv_x1", "lef_antenna_halved", ("A",)),
-        M("LEF antenna area halved", "unro12t_nand2_x1", "lef_antenna_halved", ("A",)),
-        M("LEF antenna area halved", "unro12t_rlat_x1", "lef_antenna_halved", ("G",)),
-        M("Liberty delay halved", "unro12t_inv_x1", "liberty_halved"),
-        M("Liberty delay halved", "unro12t_nand2_x1", "liberty_halved"),
-        M("Liberty delay halved", "unro12t_mux2_x1", "liberty_halved"),
-        M("Liberty delay halved", "unro12t_dly_x1", "liberty_halved"),
-        M("flare drawn on a drain", "unro12t_inv_x1_fl", "drain_flare"),
-        M("flare drawn on a drain", "unro12t_nand2_x1_fl", "drain_flare"),
-        M("flare drawn on a drain", "unro12t_tdcff_x1_fl", "drain_flare"),
-        M("code enables swapped", "unro12t_dco_x1", "code_swap", ("CE", "FE")),
-        M("code enables swapped", "unro12t_dco_x1_fl", "code_swap", ("CE", "FE")),
-        M("code enables swapped", "unro12t_csdly_x1", "code_swap", ("S0", "S2")),
-        M("pfet narrowed by one finger", "unro12t_inv_x4", "pfet_narrowed", ("XMP3",)),
-        M("pfet narrowed by one finger", "unro12t_nand2_x1", "pfet_narrowed", ("XMP2",)),
-        M("pfet narrowed by one finger", "unro12t_dly_x2", "pfet_narrowed", ("XMP2",)),
-    ]
+    return [Mutation(kind, f"unro12t_{cell}", op, tuple(args)) for kind, (op, rows) in PLAN.items()
+            for cell, *args in rows]
 
 
 # --- helpers ------------------------------------------------------------------------------------
