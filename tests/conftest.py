@@ -45,6 +45,14 @@ def test_build() -> Path:
     return TEST_BUILD
 
 
+@pytest.fixture(scope="session")
+def code_bench(built) -> dict[str, dict]:
+    """The code bench (`unro.char.codes`) on the rebuilt cells: the code tests and the datasheets
+    read the one run."""
+    from unro.char import codes
+    return codes.run(TEST_BUILD / "gds")
+
+
 def committed(path: Path) -> bytes:
     """The file as committed at HEAD (the build may have rewritten the work tree's copy)."""
     import subprocess

@@ -9,8 +9,8 @@ from unro.char import codes
 
 
 @pytest.fixture(scope="session")
-def measured(built, test_build):
-    return codes.run(test_build / "gds")
+def measured(code_bench):
+    return code_bench
 
 
 def test_csdly_codes_monotonic_at_every_corner(measured):
