@@ -116,11 +116,12 @@ def stage_verilog(names: list[str]) -> int:
 
 def stage_docs(names: list[str]) -> int:
     from unro.views import compare, datasheet, flare_report
-    from unro.char import vernier
-    print(f"wrote {vernier.write()}")
+    from unro.char import codes, vernier
+    bench = codes.run()             # once: reports/codes.md and the coded cells' datasheets
+    print(f"wrote {vernier.write(cres=bench)}")
     print(f"wrote {flare_report.write(ROOT / 'reports' / 'flare.md')}")   # needs the checks and the Liberty
     for n in names:
-        print(f"wrote {datasheet.write(n)}", flush=True)
+        print(f"wrote {datasheet.write(n, bench)}", flush=True)
     print(f"wrote {compare.write()}")
     return 0
 

@@ -67,9 +67,12 @@ def section(res: dict[str, dict[str, float]]) -> str:
     return "\n".join(rows) + "\n"
 
 
-def write(out: Path = ROOT / "reports" / "codes.md") -> Path:
+def write(out: Path = ROOT / "reports" / "codes.md", cres: dict | None = None) -> Path:
+    """reports/codes.md: the code tables (`cres`, the code bench's results, run here if not
+    given: the docs stage passes the ones its datasheets use, so the bench runs once) and the
+    vernier pair."""
     from unro.char import codes
-    res, cres = run(), codes.run()
+    res, cres = run(), cres if cres is not None else codes.run()
     bad = codes.check(cres)
     text = ["# Delay codes and the vernier pair", "", codes.section(cres), section(res)]
     out.write_text("\n".join(text))
