@@ -1,32 +1,24 @@
 # unro12t_buf_x2_fl
 
-Buffer: x1 inverter into x2 inverter. Source-side diffusion flares.
+Buffer: x1 inverter into x2 inverter. Source-side diffusion flares. **Function:** `Y = A`. **Size:** 3.22 x 4.08 um (13.14 um2).
 
-Kind: logic. Function: `A`. Area: 13.138 um2 (4.08 um row).
+**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
-![layout](unro12t_buf_x2_fl.svg)
+![layout of unro12t_buf_x2_fl: layers, 1 um scale bar, width](unro12t_buf_x2_fl.svg)
 
-| pin | use |
-|---|---|
-| A | input |
-| Y | output |
-| VPWR, VGND | power (met1 rails) |
-| VPB, VNB | nwell, substrate |
+| pin | direction | C tt / ss / ff (fF) | function |
+|---|---|---|---|
+| A | input | 3.13 / 3.09 / 3.17 | data |
+| Y | output | max load 128 | Y = A |
+| VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
-## Key numbers (middle input slew and load of the Liberty tables)
+**Timing** at the tables' middle: input slew 122 ps, load 16 fF (slews 20-80 %, delays 50 %-50 %).
 
-| corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 3.13 | 125.1 | 133.1 | 49.9 / 46.7 | 0.9068625 |
-| ss_100C_1v60 | 3.09 | 168.5 | 174.3 | 65.8 / 70.4 | 4.435504 |
-| ff_n40C_1v95 | 3.17 | 94.9 | 107.2 | 43.0 / 35.1 | 0.2563623 |
+| | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| A->Y delay rise / fall (ps) | 125.1 / 133.1 | 168.5 / 174.3 | 94.9 / 107.2 |
+| leakage, mean over input states (nW) | 0.907 | 4.44 | 0.256 |
 
-## Delay versus load
+![delay and output transition against load, tt, one curve per arc and edge](unro12t_buf_x2_fl_delay.svg)
 
-![delay versus load](unro12t_buf_x2_fl_delay.svg)
-
-## Flare
-
-7 of 12 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); n top 0.075 um (diff/tap.9); p bottom 0.000 um (diff/tap.8); p top 0.080 um (diff/tap.8).
-The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +3.77 %, p +0.97 %; Ioff n +0.00 %, p +0.00 %.
-
+**Flare:** 7 of 12 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); n top 0.075 um (diff/tap.9); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +3.77 %, p +0.97 %, Ioff unchanged.

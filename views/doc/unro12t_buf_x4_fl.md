@@ -1,32 +1,24 @@
 # unro12t_buf_x4_fl
 
-Buffer: x1 inverter into x4 inverter. Source-side diffusion flares.
+Buffer: x1 inverter into x4 inverter. Source-side diffusion flares. **Function:** `Y = A`. **Size:** 4.14 x 4.08 um (16.89 um2).
 
-Kind: logic. Function: `A`. Area: 16.891 um2 (4.08 um row).
+**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
-![layout](unro12t_buf_x4_fl.svg)
+![layout of unro12t_buf_x4_fl: layers, 1 um scale bar, width](unro12t_buf_x4_fl.svg)
 
-| pin | use |
-|---|---|
-| A | input |
-| Y | output |
-| VPWR, VGND | power (met1 rails) |
-| VPB, VNB | nwell, substrate |
+| pin | direction | C tt / ss / ff (fF) | function |
+|---|---|---|---|
+| A | input | 3.13 / 3.09 / 3.17 | data |
+| Y | output | max load 256 | Y = A |
+| VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
-## Key numbers (middle input slew and load of the Liberty tables)
+**Timing** at the tables' middle: input slew 122 ps, load 32 fF (slews 20-80 %, delays 50 %-50 %).
 
-| corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 3.13 | 155.8 | 165.6 | 54.9 / 52.3 | 1.511434 |
-| ss_100C_1v60 | 3.09 | 212.2 | 216.7 | 75.1 / 77.7 | 7.39104 |
-| ff_n40C_1v95 | 3.17 | 120.6 | 135.3 | 45.9 / 39.5 | 0.4272705 |
+| | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| A->Y delay rise / fall (ps) | 155.8 / 165.6 | 212.2 / 216.7 | 120.6 / 135.3 |
+| leakage, mean over input states (nW) | 1.51 | 7.39 | 0.427 |
 
-## Delay versus load
+![delay and output transition against load, tt, one curve per arc and edge](unro12t_buf_x4_fl_delay.svg)
 
-![delay versus load](unro12t_buf_x4_fl_delay.svg)
-
-## Flare
-
-10 of 16 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); n top 0.035 um (poly.4); n top 0.075 um (diff/tap.9); p bottom 0.000 um (diff/tap.8); p top 0.080 um (diff/tap.8).
-The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +3.72 %, p +0.93 %; Ioff n +0.00 %, p +0.00 %.
-
+**Flare:** 10 of 16 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); n top 0.035 um (poly.4); n top 0.075 um (diff/tap.9); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +3.72 %, p +0.93 %, Ioff unchanged.

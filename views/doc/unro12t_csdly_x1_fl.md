@@ -1,35 +1,29 @@
 # unro12t_csdly_x1_fl
 
-Current-starved delay stage: 3-bit binary code S2..S0 adds 1, 2, 4 starving fingers to one always-on finger on each rail; code 0 slowest; two pfets gated by the n stack node balance its charge against the p stack node. Source-side diffusion flares.
+Current-starved delay stage: 3-bit binary code S2..S0 adds 1, 2, 4 starving fingers to one always-on finger on each rail; code 0 slowest; two pfets gated by the n stack node balance its charge against the p stack node. Source-side diffusion flares. **Function:** `Y = !A`. **Size:** 12.88 x 4.08 um (52.55 um2).
 
-Kind: logic. Function: `!A`. Area: 52.550 um2 (4.08 um row).
+**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
-![layout](unro12t_csdly_x1_fl.svg)
+![layout of unro12t_csdly_x1_fl: layers, 1 um scale bar, width](unro12t_csdly_x1_fl.svg)
 
-| pin | use |
-|---|---|
-| A | input |
-| S0 | input |
-| S1 | input |
-| S2 | input |
-| Y | output |
-| VPWR, VGND | power (met1 rails) |
-| VPB, VNB | nwell, substrate |
+| pin | direction | C tt / ss / ff (fF) | function |
+|---|---|---|---|
+| A | input | 2.99 / 2.95 / 3.02 | data |
+| S0 | input | not characterised | code bit 0 (LSB): +1 starving finger a rail |
+| S1 | input | not characterised | code bit 1: +2 fingers a rail |
+| S2 | input | not characterised | code bit 2 (MSB): +4 fingers a rail |
+| Y | output | max load 64 | Y = !A |
+| VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
-## Key numbers (middle input slew and load of the Liberty tables)
+**Timing** at the tables' middle: input slew 122 ps, load 8 fF (slews 20-80 %, delays 50 %-50 %).
 
-| corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 2.99, 0.00, 0.00, 0.00 | 136.6 | 130.5 | 137.4 / 118.5 | 1.162152 |
-| ss_100C_1v60 | 2.95, 0.00, 0.00, 0.00 | 166.9 | 206.5 | 177.8 / 212.7 | 5.847408 |
-| ff_n40C_1v95 | 3.02, 0.00, 0.00, 0.00 | 120.8 | 95.4 | 119.2 / 84.6 | 0.316942 |
+| | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| A->Y delay rise / fall (ps) | 136.6 / 130.5 | 166.9 / 206.5 | 120.8 / 95.4 |
+| leakage, mean over input states (nW) | 1.16 | 5.85 | 0.317 |
 
-## Delay versus load
+![delay and output transition against load, tt, one curve per arc and edge](unro12t_csdly_x1_fl_delay.svg)
 
-![delay versus load](unro12t_csdly_x1_fl_delay.svg)
+**Delay per code:** as [unro12t_csdly_x1](unro12t_csdly_x1.md) (the flares do not change it).
 
-## Flare
-
-16 of 28 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); n top 0.035 um (poly.4); p bottom 0.000 um (diff/tap.8); p top 0.080 um (diff/tap.8).
-The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +5.21 %, p +1.04 %; Ioff n +0.00 %, p +0.00 %.
-
+**Flare:** 16 of 28 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); n top 0.035 um (poly.4); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +5.21 %, p +1.04 %, Ioff unchanged.

@@ -1,29 +1,32 @@
 # unro12t_dco_x1
 
-DCO stage: inverter starved by two always-on fingers per rail; FE adds one finger (fine step), CE three (coarse step).
+DCO stage: inverter starved by two always-on fingers per rail; FE adds one finger (fine step), CE three (coarse step). **Function:** `Y = !A`. **Size:** 8.28 x 4.08 um (33.78 um2).
 
-Kind: logic. Function: `!A`. Area: 33.782 um2 (4.08 um row).
+**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
-![layout](unro12t_dco_x1.svg)
+![layout of unro12t_dco_x1: layers, 1 um scale bar, width](unro12t_dco_x1.svg)
 
-| pin | use |
-|---|---|
-| A | input |
-| CE | input |
-| FE | input |
-| Y | output |
-| VPWR, VGND | power (met1 rails) |
-| VPB, VNB | nwell, substrate |
+| pin | direction | C tt / ss / ff (fF) | function |
+|---|---|---|---|
+| A | input | 2.69 / 2.65 / 2.72 | data |
+| CE | input | not characterised | coarse enable: +3 starving fingers a rail |
+| FE | input | not characterised | fine enable: +1 starving finger a rail |
+| Y | output | max load 64 | Y = !A |
+| VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
-## Key numbers (middle input slew and load of the Liberty tables)
+**Timing** at the tables' middle: input slew 122 ps, load 8 fF (slews 20-80 %, delays 50 %-50 %).
 
-| corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 2.69, 0.00, 0.00 | 118.7 | 117.9 | 108.7 / 91.3 | 0.8042706 |
-| ss_100C_1v60 | 2.65, 0.00, 0.00 | 143.6 | 180.3 | 137.6 / 155.3 | 4.260809 |
-| ff_n40C_1v95 | 2.72, 0.00, 0.00 | 105.1 | 86.3 | 96.3 / 69.8 | 0.2028071 |
+| | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| A->Y delay rise / fall (ps) | 118.7 / 117.9 | 143.6 / 180.3 | 105.1 / 86.3 |
+| leakage, mean over input states (nW) | 0.804 | 4.26 | 0.203 |
 
-## Delay versus load
+![delay and output transition against load, tt, one curve per arc and edge](unro12t_dco_x1_delay.svg)
 
-![delay versus load](unro12t_dco_x1_delay.svg)
+**Delay per code** (code = CE FE in binary). Bench (`unro.char.codes`, as reports/codes.md): input ramp 50 ps, load 5 fF, mean of rise and fall. Steps at tt: FE 4.4 ps (fine), CE 7.9 ps (coarse).
 
+| code | 0 (00) | 1 (01) | 2 (10) | 3 (11) |
+|---|---|---|---|---|
+| tt bench (ps) | 70.7 | 66.3 | 62.7 | 61.8 |
+| ss bench (ps) | 101.4 | 94.0 | 87.9 | 86.3 |
+| ff bench (ps) | 55.7 | 52.7 | 50.3 | 49.6 |

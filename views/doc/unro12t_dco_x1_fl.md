@@ -1,34 +1,28 @@
 # unro12t_dco_x1_fl
 
-DCO stage: inverter starved by two always-on fingers per rail; FE adds one finger (fine step), CE three (coarse step). Source-side diffusion flares.
+DCO stage: inverter starved by two always-on fingers per rail; FE adds one finger (fine step), CE three (coarse step). Source-side diffusion flares. **Function:** `Y = !A`. **Size:** 8.28 x 4.08 um (33.78 um2).
 
-Kind: logic. Function: `!A`. Area: 33.782 um2 (4.08 um row).
+**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
-![layout](unro12t_dco_x1_fl.svg)
+![layout of unro12t_dco_x1_fl: layers, 1 um scale bar, width](unro12t_dco_x1_fl.svg)
 
-| pin | use |
-|---|---|
-| A | input |
-| CE | input |
-| FE | input |
-| Y | output |
-| VPWR, VGND | power (met1 rails) |
-| VPB, VNB | nwell, substrate |
+| pin | direction | C tt / ss / ff (fF) | function |
+|---|---|---|---|
+| A | input | 2.69 / 2.65 / 2.72 | data |
+| CE | input | not characterised | coarse enable: +3 starving fingers a rail |
+| FE | input | not characterised | fine enable: +1 starving finger a rail |
+| Y | output | max load 64 | Y = !A |
+| VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
-## Key numbers (middle input slew and load of the Liberty tables)
+**Timing** at the tables' middle: input slew 122 ps, load 8 fF (slews 20-80 %, delays 50 %-50 %).
 
-| corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 2.69, 0.00, 0.00 | 118.7 | 117.9 | 108.7 / 91.3 | 0.8042706 |
-| ss_100C_1v60 | 2.65, 0.00, 0.00 | 143.6 | 180.3 | 137.6 / 155.3 | 4.260809 |
-| ff_n40C_1v95 | 2.72, 0.00, 0.00 | 105.1 | 86.3 | 96.3 / 69.8 | 0.2028068 |
+| | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| A->Y delay rise / fall (ps) | 118.7 / 117.9 | 143.6 / 180.3 | 105.1 / 86.3 |
+| leakage, mean over input states (nW) | 0.804 | 4.26 | 0.203 |
 
-## Delay versus load
+![delay and output transition against load, tt, one curve per arc and edge](unro12t_dco_x1_fl_delay.svg)
 
-![delay versus load](unro12t_dco_x1_fl_delay.svg)
+**Delay per code:** as [unro12t_dco_x1](unro12t_dco_x1.md) (the flares do not change it).
 
-## Flare
-
-11 of 16 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); n top 0.035 um (poly.4); p bottom 0.000 um (diff/tap.8); p top 0.130 um (endcap).
-The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +5.27 %, p +2.24 %; Ioff n +0.00 %, p +0.00 %.
-
+**Flare:** 11 of 16 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); n top 0.035 um (poly.4); p bottom none (diff/tap.8); p top 0.130 um (endcap). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +5.27 %, p +2.24 %, Ioff unchanged.

@@ -1,26 +1,19 @@
 # unro12t_decap_x8_fl
 
-Decoupling capacitor, eight fingers: nfets gated by VPWR over VGND, pfets gated by VGND over VPWR. Source-side diffusion flares.
+Decoupling capacitor, eight fingers: nfets gated by VPWR over VGND, pfets gated by VGND over VPWR. Source-side diffusion flares. **Function:** No logic function. **Size:** 4.60 x 4.08 um (18.77 um2).
 
-Kind: decap. Function: `-`. Area: 18.768 um2 (4.08 um row).
+**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
-![layout](unro12t_decap_x8_fl.svg)
+![layout of unro12t_decap_x8_fl: layers, 1 um scale bar, width](unro12t_decap_x8_fl.svg)
 
-| pin | use |
-|---|---|
-| VPWR, VGND | power (met1 rails) |
-| VPB, VNB | nwell, substrate |
+| pin | direction | C tt / ss / ff (fF) | function |
+|---|---|---|---|
+| VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
-## Key numbers (middle input slew and load of the Liberty tables)
+**Leakage** (no timing arcs):
 
-| corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | - | - | - | - | 0 |
-| ss_100C_1v60 | - | - | - | - | 2.886576e-07 |
-| ff_n40C_1v95 | - | - | - | - | 9.471598e-08 |
+| | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| leakage, mean over input states (nW) | 0 | 2.89e-07 | 9.47e-08 |
 
-## Flare
-
-26 of 36 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); n top 0.035 um (poly.4); p bottom 0.000 um (diff/tap.8); p top 0.080 um (diff/tap.8).
-The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +3.72 %, p +0.89 %; Ioff n +0.00 %, p +0.00 %.
-
+**Flare:** 26 of 36 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); n top 0.035 um (poly.4); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +3.72 %, p +0.89 %, Ioff unchanged.

@@ -1,22 +1,18 @@
 # unro12t_diode
 
-Antenna diode (LEF CLASS CORE ANTENNACELL) for the router's antenna repair: an off nfet and an off pfet whose drains are DIODE clamp it to both rails.
+Antenna diode (LEF CLASS CORE ANTENNACELL) for the router's antenna repair: an off nfet and an off pfet whose drains are DIODE clamp it to both rails. **Function:** No logic function. **Size:** 1.84 x 4.08 um (7.51 um2).
 
-Kind: diode. Function: `-`. Area: 7.507 um2 (4.08 um row).
+**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
-![layout](unro12t_diode.svg)
+![layout of unro12t_diode: layers, 1 um scale bar, width](unro12t_diode.svg)
 
-| pin | use |
-|---|---|
-| DIODE | input |
-| VPWR, VGND | power (met1 rails) |
-| VPB, VNB | nwell, substrate |
+| pin | direction | C tt / ss / ff (fF) | function |
+|---|---|---|---|
+| DIODE | input | 1.71 / 1.84 / 1.58 | the net to protect: clamped to both rails by off devices |
+| VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
-## Key numbers (middle input slew and load of the Liberty tables)
+**Leakage** (no timing arcs):
 
-| corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | - | - | - | - | 0.3005793 |
-| ss_100C_1v60 | - | - | - | - | 1.475336 |
-| ff_n40C_1v95 | - | - | - | - | 0.08355068 |
-
+| | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| leakage, mean over input states (nW) | 0.301 | 1.48 | 0.0836 |

@@ -1,27 +1,20 @@
 # unro12t_diode_fl
 
-Antenna diode (LEF CLASS CORE ANTENNACELL) for the router's antenna repair: an off nfet and an off pfet whose drains are DIODE clamp it to both rails. Source-side diffusion flares.
+Antenna diode (LEF CLASS CORE ANTENNACELL) for the router's antenna repair: an off nfet and an off pfet whose drains are DIODE clamp it to both rails. Source-side diffusion flares. **Function:** No logic function. **Size:** 1.84 x 4.08 um (7.51 um2).
 
-Kind: diode. Function: `-`. Area: 7.507 um2 (4.08 um row).
+**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
-![layout](unro12t_diode_fl.svg)
+![layout of unro12t_diode_fl: layers, 1 um scale bar, width](unro12t_diode_fl.svg)
 
-| pin | use |
-|---|---|
-| DIODE | input |
-| VPWR, VGND | power (met1 rails) |
-| VPB, VNB | nwell, substrate |
+| pin | direction | C tt / ss / ff (fF) | function |
+|---|---|---|---|
+| DIODE | input | 1.71 / 1.84 / 1.58 | the net to protect: clamped to both rails by off devices |
+| VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
-## Key numbers (middle input slew and load of the Liberty tables)
+**Leakage** (no timing arcs):
 
-| corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | - | - | - | - | 0.3005793 |
-| ss_100C_1v60 | - | - | - | - | 1.475336 |
-| ff_n40C_1v95 | - | - | - | - | 0.08355078 |
+| | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| leakage, mean over input states (nW) | 0.301 | 1.48 | 0.0836 |
 
-## Flare
-
-2 of 4 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); p bottom 0.000 um (diff/tap.8); p top 0.080 um (diff/tap.8).
-The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +3.15 %, p +0.97 %; Ioff n +0.00 %, p +0.00 %.
-
+**Flare:** 2 of 4 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +3.15 %, p +0.97 %, Ioff unchanged.

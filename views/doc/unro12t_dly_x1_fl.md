@@ -1,34 +1,28 @@
 # unro12t_dly_x1_fl
 
-Delay unit: tri-state inverter, Y = !A while EN is high and ENB low, else high impedance. Source-side diffusion flares.
+Delay unit: tri-state inverter, Y = !A while EN is high and ENB low, else high impedance. Source-side diffusion flares. **Function:** `Y = !A` while EN high and ENB low; high impedance when !EN. **Size:** 2.76 x 4.08 um (11.26 um2).
 
-Kind: logic. Function: `!A`. Area: 11.261 um2 (4.08 um row).
+**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
-![layout](unro12t_dly_x1_fl.svg)
+![layout of unro12t_dly_x1_fl: layers, 1 um scale bar, width](unro12t_dly_x1_fl.svg)
 
-| pin | use |
-|---|---|
-| A | input |
-| EN | input |
-| ENB | input |
-| Y | output |
-| VPWR, VGND | power (met1 rails) |
-| VPB, VNB | nwell, substrate |
+| pin | direction | C tt / ss / ff (fF) | function |
+|---|---|---|---|
+| A | input | 3.22 / 3.18 / 3.26 | data |
+| EN | input | 0.96 / 0.93 / 0.98 | output enable, active high |
+| ENB | input | 2.09 / 2.09 / 2.10 | output enable, active low |
+| Y | output | max load 64 | Y = !A while EN high and ENB low; high impedance when !EN |
+| VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
-## Key numbers (middle input slew and load of the Liberty tables)
+**Timing** at the tables' middle: input slew 122 ps, load 8 fF (slews 20-80 %, delays 50 %-50 %).
 
-| corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 3.22, 0.96, 2.09 | 117.1 | 114.8 | 108.1 / 87.9 | 0.0797509 |
-| ss_100C_1v60 | 3.18, 0.93, 2.09 | 143.1 | 168.8 | 137.3 / 141.6 | 0.4034948 |
-| ff_n40C_1v95 | 3.26, 0.98, 2.10 | 101.6 | 82.1 | 94.3 / 66.7 | 0.02518832 |
+| | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| A->Y delay rise / fall (ps) | 117.1 / 114.8 | 143.1 / 168.8 | 101.6 / 82.1 |
+| EN->Y, ENB->Y enable delay rise / fall (ps) | 129.4 / 108.0 | 160.5 / 162.4 | 111.4 / 76.6 |
+| EN->Y, ENB->Y disable delay rise / fall (ps) | 13.2 / 33.6 | 15.9 / 50.0 | 15.1 / 26.7 |
+| leakage, mean over input states (nW) | 0.0798 | 0.403 | 0.0252 |
 
-## Delay versus load
+![delay and output transition against load, tt, one curve per arc and edge](unro12t_dly_x1_fl_delay.svg)
 
-![delay versus load](unro12t_dly_x1_fl_delay.svg)
-
-## Flare
-
-2 of 4 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); p bottom 0.000 um (diff/tap.8); p top 0.080 um (diff/tap.8).
-The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +3.40 %, p +0.97 %; Ioff n +0.00 %, p +0.00 %.
-
+**Flare:** 2 of 4 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +3.40 %, p +0.97 %, Ioff unchanged.

@@ -1,34 +1,28 @@
 # unro12t_dly_x2_fl
 
-Delay unit: tri-state inverter, two fingers. Source-side diffusion flares.
+Delay unit: tri-state inverter, two fingers. Source-side diffusion flares. **Function:** `Y = !A` while EN high and ENB low; high impedance when !EN. **Size:** 4.14 x 4.08 um (16.89 um2).
 
-Kind: logic. Function: `!A`. Area: 16.891 um2 (4.08 um row).
+**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
-![layout](unro12t_dly_x2_fl.svg)
+![layout of unro12t_dly_x2_fl: layers, 1 um scale bar, width](unro12t_dly_x2_fl.svg)
 
-| pin | use |
-|---|---|
-| A | input |
-| EN | input |
-| ENB | input |
-| Y | output |
-| VPWR, VGND | power (met1 rails) |
-| VPB, VNB | nwell, substrate |
+| pin | direction | C tt / ss / ff (fF) | function |
+|---|---|---|---|
+| A | input | 6.27 / 6.17 / 6.34 | data |
+| EN | input | 2.48 / 2.42 / 2.52 | output enable, active high |
+| ENB | input | 4.85 / 4.84 / 4.86 | output enable, active low |
+| Y | output | max load 128 | Y = !A while EN high and ENB low; high impedance when !EN |
+| VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
-## Key numbers (middle input slew and load of the Liberty tables)
+**Timing** at the tables' middle: input slew 122 ps, load 16 fF (slews 20-80 %, delays 50 %-50 %).
 
-| corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 6.27, 2.48, 4.85 | 113.3 | 111.1 | 103.6 / 84.3 | 0.1595001 |
-| ss_100C_1v60 | 6.17, 2.42, 4.84 | 137.6 | 161.9 | 130.4 / 133.7 | 0.8035207 |
-| ff_n40C_1v95 | 6.34, 2.52, 4.86 | 98.7 | 79.5 | 91.1 / 64.9 | 0.05037664 |
+| | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| A->Y delay rise / fall (ps) | 113.3 / 111.1 | 137.6 / 161.9 | 98.7 / 79.5 |
+| EN->Y, ENB->Y enable delay rise / fall (ps) | 126.6 / 106.0 | 156.4 / 158.4 | 109.3 / 75.2 |
+| EN->Y, ENB->Y disable delay rise / fall (ps) | 14.9 / 35.3 | 19.4 / 52.9 | 16.1 / 27.8 |
+| leakage, mean over input states (nW) | 0.16 | 0.804 | 0.0504 |
 
-## Delay versus load
+![delay and output transition against load, tt, one curve per arc and edge](unro12t_dly_x2_fl_delay.svg)
 
-![delay versus load](unro12t_dly_x2_fl_delay.svg)
-
-## Flare
-
-5 of 8 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); n top 0.130 um (endcap); p bottom 0.000 um (diff/tap.8); p top 0.080 um (diff/tap.8).
-The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +5.10 %, p +0.97 %; Ioff n +0.00 %, p +0.00 %.
-
+**Flare:** 5 of 8 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); n top 0.130 um (endcap); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +5.10 %, p +0.97 %, Ioff unchanged.

@@ -1,32 +1,24 @@
 # unro12t_inv_x1_fl
 
-Inverter, one finger, P/N sized for tpLH = tpHL. Source-side diffusion flares.
+Inverter, one finger, P/N sized for tpLH = tpHL. Source-side diffusion flares. **Function:** `Y = !A`. **Size:** 1.38 x 4.08 um (5.63 um2).
 
-Kind: logic. Function: `!A`. Area: 5.630 um2 (4.08 um row).
+**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
-![layout](unro12t_inv_x1_fl.svg)
+![layout of unro12t_inv_x1_fl: layers, 1 um scale bar, width](unro12t_inv_x1_fl.svg)
 
-| pin | use |
-|---|---|
-| A | input |
-| Y | output |
-| VPWR, VGND | power (met1 rails) |
-| VPB, VNB | nwell, substrate |
+| pin | direction | C tt / ss / ff (fF) | function |
+|---|---|---|---|
+| A | input | 3.11 / 3.07 / 3.15 | data |
+| Y | output | max load 64 | Y = !A |
+| VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
-## Key numbers (middle input slew and load of the Liberty tables)
+**Timing** at the tables' middle: input slew 122 ps, load 8 fF (slews 20-80 %, delays 50 %-50 %).
 
-| corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 3.11 | 84.1 | 83.3 | 64.9 / 57.3 | 0.3022884 |
-| ss_100C_1v60 | 3.07 | 99.2 | 111.9 | 73.8 / 73.9 | 1.479971 |
-| ff_n40C_1v95 | 3.15 | 73.5 | 59.4 | 62.2 / 51.0 | 0.08545427 |
+| | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| A->Y delay rise / fall (ps) | 84.1 / 83.3 | 99.2 / 111.9 | 73.5 / 59.4 |
+| leakage, mean over input states (nW) | 0.302 | 1.48 | 0.0855 |
 
-## Delay versus load
+![delay and output transition against load, tt, one curve per arc and edge](unro12t_inv_x1_fl_delay.svg)
 
-![delay versus load](unro12t_inv_x1_fl_delay.svg)
-
-## Flare
-
-2 of 4 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); p bottom 0.000 um (diff/tap.8); p top 0.080 um (diff/tap.8).
-The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +3.15 %, p +0.97 %; Ioff n +0.00 %, p +0.00 %.
-
+**Flare:** 2 of 4 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +3.15 %, p +0.97 %, Ioff unchanged.

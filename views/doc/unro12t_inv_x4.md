@@ -1,27 +1,22 @@
 # unro12t_inv_x4
 
-Inverter, four fingers.
+Inverter, four fingers. **Function:** `Y = !A`. **Size:** 2.76 x 4.08 um (11.26 um2).
 
-Kind: logic. Function: `!A`. Area: 11.261 um2 (4.08 um row).
+**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
-![layout](unro12t_inv_x4.svg)
+![layout of unro12t_inv_x4: layers, 1 um scale bar, width](unro12t_inv_x4.svg)
 
-| pin | use |
-|---|---|
-| A | input |
-| Y | output |
-| VPWR, VGND | power (met1 rails) |
-| VPB, VNB | nwell, substrate |
+| pin | direction | C tt / ss / ff (fF) | function |
+|---|---|---|---|
+| A | input | 12.08 / 11.89 / 12.23 | data |
+| Y | output | max load 256 | Y = !A |
+| VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
-## Key numbers (middle input slew and load of the Liberty tables)
+**Timing** at the tables' middle: input slew 122 ps, load 32 fF (slews 20-80 %, delays 50 %-50 %).
 
-| corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 12.08 | 81.8 | 80.9 | 63.1 / 55.7 | 1.209145 |
-| ss_100C_1v60 | 11.89 | 96.4 | 108.5 | 71.0 / 70.4 | 5.911068 |
-| ff_n40C_1v95 | 12.23 | 71.5 | 57.4 | 60.8 / 49.7 | 0.3418169 |
+| | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| A->Y delay rise / fall (ps) | 81.8 / 80.9 | 96.4 / 108.5 | 71.5 / 57.4 |
+| leakage, mean over input states (nW) | 1.21 | 5.91 | 0.342 |
 
-## Delay versus load
-
-![delay versus load](unro12t_inv_x4_delay.svg)
-
+![delay and output transition against load, tt, one curve per arc and edge](unro12t_inv_x4_delay.svg)

@@ -1,34 +1,29 @@
 # unro12t_mux2_x1_fl
 
-2:1 delay-tap mux: two tri-state inverters into a restoring inverter. Source-side diffusion flares.
+2:1 delay-tap mux: two tri-state inverters into a restoring inverter. Source-side diffusion flares. **Function:** `Y = (A0&!S)|(A1&S)`. **Size:** 5.98 x 4.08 um (24.40 um2).
 
-Kind: logic. Function: `(A0&!S)|(A1&S)`. Area: 24.398 um2 (4.08 um row).
+**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
-![layout](unro12t_mux2_x1_fl.svg)
+![layout of unro12t_mux2_x1_fl: layers, 1 um scale bar, width](unro12t_mux2_x1_fl.svg)
 
-| pin | use |
-|---|---|
-| A0 | input |
-| A1 | input |
-| S | input |
-| Y | output |
-| VPWR, VGND | power (met1 rails) |
-| VPB, VNB | nwell, substrate |
+| pin | direction | C tt / ss / ff (fF) | function |
+|---|---|---|---|
+| A0 | input | 3.61 / 3.56 / 3.64 | data, passed while S is low |
+| A1 | input | 3.47 / 3.43 / 3.51 | data, passed while S is high |
+| S | input | 6.49 / 6.40 / 6.56 | select: Y = A1 when high, A0 when low |
+| Y | output | max load 64 | Y = (A0&!S)|(A1&S) |
+| VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
-## Key numbers (middle input slew and load of the Liberty tables)
+**Timing** at the tables' middle: input slew 122 ps, load 8 fF (slews 20-80 %, delays 50 %-50 %).
 
-| corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 3.61, 3.47, 6.49 | 176.1 | 181.8 | 59.2 / 67.4 | 0.9753124 |
-| ss_100C_1v60 | 3.56, 3.43, 6.40 | 261.6 | 254.3 | 83.2 / 101.0 | 4.937374 |
-| ff_n40C_1v95 | 3.64, 3.51, 6.56 | 129.0 | 139.0 | 48.1 / 49.6 | 0.2744495 |
+| | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| A0->Y delay rise / fall (ps) | 176.1 / 181.8 | 261.6 / 254.3 | 129.0 / 139.0 |
+| A1->Y delay rise / fall (ps) | 176.3 / 181.9 | 261.8 / 254.6 | 129.2 / 139.1 |
+| S->Y when !A0&A1 delay rise / fall (ps) | 171.8 / 191.1 | 260.5 / 262.5 | 124.2 / 149.5 |
+| S->Y when A0&!A1 delay rise / fall (ps) | 218.6 / 234.4 | 321.5 / 336.5 | 163.1 / 169.6 |
+| leakage, mean over input states (nW) | 0.975 | 4.94 | 0.274 |
 
-## Delay versus load
+![delay and output transition against load, tt, one curve per arc and edge](unro12t_mux2_x1_fl_delay.svg)
 
-![delay versus load](unro12t_mux2_x1_fl_delay.svg)
-
-## Flare
-
-4 of 8 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); p bottom 0.000 um (diff/tap.8); p top 0.080 um (diff/tap.8).
-The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +3.16 %, p +0.97 %; Ioff n +0.00 %, p +0.00 %.
-
+**Flare:** 4 of 8 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +3.16 %, p +0.97 %, Ioff unchanged.

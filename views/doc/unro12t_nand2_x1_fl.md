@@ -1,33 +1,26 @@
 # unro12t_nand2_x1_fl
 
-NAND2, the start gate that closes a DCO ring; each pull-up pfet under an always-on pfet, so both networks are stacks and tpLH/tpHL holds over slew. Source-side diffusion flares.
+NAND2, the start gate that closes a DCO ring; each pull-up pfet under an always-on pfet, so both networks are stacks and tpLH/tpHL holds over slew. Source-side diffusion flares. **Function:** `Y = !(A&B)`. **Size:** 6.90 x 4.08 um (28.15 um2).
 
-Kind: logic. Function: `!(A&B)`. Area: 28.152 um2 (4.08 um row).
+**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
-![layout](unro12t_nand2_x1_fl.svg)
+![layout of unro12t_nand2_x1_fl: layers, 1 um scale bar, width](unro12t_nand2_x1_fl.svg)
 
-| pin | use |
-|---|---|
-| A | input |
-| B | input |
-| Y | output |
-| VPWR, VGND | power (met1 rails) |
-| VPB, VNB | nwell, substrate |
+| pin | direction | C tt / ss / ff (fF) | function |
+|---|---|---|---|
+| A | input | 2.79 / 2.75 / 2.82 | data |
+| B | input | 3.55 / 3.51 / 3.59 | data |
+| Y | output | max load 64 | Y = !(A&B) |
+| VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
-## Key numbers (middle input slew and load of the Liberty tables)
+**Timing** at the tables' middle: input slew 122 ps, load 8 fF (slews 20-80 %, delays 50 %-50 %).
 
-| corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 2.79, 3.55 | 133.5 | 129.9 | 122.7 / 107.0 | 0.3467669 |
-| ss_100C_1v60 | 2.75, 3.51 | 163.5 | 195.2 | 157.8 / 175.9 | 1.923237 |
-| ff_n40C_1v95 | 2.82, 3.59 | 118.1 | 94.0 | 108.4 / 79.3 | 0.08247662 |
+| | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| A->Y delay rise / fall (ps) | 133.5 / 129.9 | 163.5 / 195.2 | 118.1 / 94.0 |
+| B->Y delay rise / fall (ps) | 136.3 / 134.9 | 169.5 / 210.3 | 117.0 / 96.3 |
+| leakage, mean over input states (nW) | 0.347 | 1.92 | 0.0825 |
 
-## Delay versus load
+![delay and output transition against load, tt, one curve per arc and edge](unro12t_nand2_x1_fl_delay.svg)
 
-![delay versus load](unro12t_nand2_x1_fl_delay.svg)
-
-## Flare
-
-4 of 8 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); p bottom 0.000 um (diff/tap.8); p top 0.080 um (diff/tap.8); p top 0.130 um (endcap).
-The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +3.69 %, p +1.32 %; Ioff n +0.00 %, p +0.00 %.
-
+**Flare:** 4 of 8 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8); p top 0.130 um (endcap). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +3.69 %, p +1.32 %, Ioff unchanged.

@@ -1,21 +1,17 @@
 # unro12t_tap
 
-Well and substrate tap: N+ tap in nwell to VPWR, P+ tap to VGND. No devices.
+Well and substrate tap: N+ tap in nwell to VPWR, P+ tap to VGND. No devices. **Function:** No logic function. **Size:** 0.92 x 4.08 um (3.75 um2).
 
-Kind: tap. Function: `-`. Area: 3.754 um2 (4.08 um row).
+**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
-![layout](unro12t_tap.svg)
+![layout of unro12t_tap: layers, 1 um scale bar, width](unro12t_tap.svg)
 
-| pin | use |
-|---|---|
-| VPWR, VGND | power (met1 rails) |
-| VPB, VNB | nwell, substrate |
+| pin | direction | C tt / ss / ff (fF) | function |
+|---|---|---|---|
+| VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
-## Key numbers (middle input slew and load of the Liberty tables)
+**Leakage** (no timing arcs):
 
-| corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | - | - | - | - | - |
-| ss_100C_1v60 | - | - | - | - | - |
-| ff_n40C_1v95 | - | - | - | - | - |
-
+| | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| leakage, mean over input states (nW) | - | - | - |

@@ -1,28 +1,25 @@
 # unro12t_tdcff_x1
 
-TDC sampling flip-flop, rising CLK: clocked-inverter master and slave with clocked feedback.
+TDC sampling flip-flop, rising CLK: clocked-inverter master and slave with clocked feedback. **Function:** Q = D captured on the rising edge of CLK; held otherwise. **Size:** 13.34 x 4.08 um (54.43 um2).
 
-Kind: seq. Function: `IQ`. Area: 54.427 um2 (4.08 um row).
+**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
-![layout](unro12t_tdcff_x1.svg)
+![layout of unro12t_tdcff_x1: layers, 1 um scale bar, width](unro12t_tdcff_x1.svg)
 
-| pin | use |
-|---|---|
-| CLK | input |
-| D | input |
-| Q | output |
-| VPWR, VGND | power (met1 rails) |
-| VPB, VNB | nwell, substrate |
+| pin | direction | C tt / ss / ff (fF) | function |
+|---|---|---|---|
+| CLK | input | 2.47 / 2.44 / 2.50 | clock: D is captured on its rising edge |
+| D | input | 2.61 / 2.56 / 2.64 | data |
+| Q | output | max load 64 | the stored state (see Function) |
+| VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
-## Key numbers (middle input slew and load of the Liberty tables)
+**Timing** at the tables' middle: input slew 122 ps, load 8 fF (slews 20-80 %, delays 50 %-50 %). Constraints (Liberty scalars): slews 122 ps, load 8 fF, output within 1.1 x its settled delay.
 
-| corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 2.47, 2.61 | 440.1 | 402.9 | 97.2 / 98.5 | 1.858738 |
-| ss_100C_1v60 | 2.44, 2.56 | 701.5 | 608.2 | 142.8 / 155.9 | 10.14868 |
-| ff_n40C_1v95 | 2.50, 2.64 | 320.4 | 299.2 | 78.1 / 72.8 | 0.4722247 |
+| | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| CLK->Q (clock to Q) delay rise / fall (ps) | 440.1 / 402.9 | 701.5 / 608.2 | 320.4 / 299.2 |
+| setup / hold, D rise vs CLK rising (ps) | 75.0 / 40.0 | 145.0 / 85.0 | 50.0 / 20.0 |
+| setup / hold, D fall vs CLK rising (ps) | 45.0 / -50.0 | 30.0 / -95.0 | 45.0 / -30.0 |
+| leakage, mean over input states (nW) | 1.86 | 10.1 | 0.472 |
 
-## Delay versus load
-
-![delay versus load](unro12t_tdcff_x1_delay.svg)
-
+![delay and output transition against load, tt, one curve per arc and edge](unro12t_tdcff_x1_delay.svg)

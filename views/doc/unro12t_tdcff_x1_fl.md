@@ -1,33 +1,27 @@
 # unro12t_tdcff_x1_fl
 
-TDC sampling flip-flop, rising CLK: clocked-inverter master and slave with clocked feedback. Source-side diffusion flares.
+TDC sampling flip-flop, rising CLK: clocked-inverter master and slave with clocked feedback. Source-side diffusion flares. **Function:** Q = D captured on the rising edge of CLK; held otherwise. **Size:** 13.34 x 4.08 um (54.43 um2).
 
-Kind: seq. Function: `IQ`. Area: 54.427 um2 (4.08 um row).
+**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
-![layout](unro12t_tdcff_x1_fl.svg)
+![layout of unro12t_tdcff_x1_fl: layers, 1 um scale bar, width](unro12t_tdcff_x1_fl.svg)
 
-| pin | use |
-|---|---|
-| CLK | input |
-| D | input |
-| Q | output |
-| VPWR, VGND | power (met1 rails) |
-| VPB, VNB | nwell, substrate |
+| pin | direction | C tt / ss / ff (fF) | function |
+|---|---|---|---|
+| CLK | input | 2.47 / 2.44 / 2.50 | clock: D is captured on its rising edge |
+| D | input | 2.61 / 2.56 / 2.64 | data |
+| Q | output | max load 64 | the stored state (see Function) |
+| VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
-## Key numbers (middle input slew and load of the Liberty tables)
+**Timing** at the tables' middle: input slew 122 ps, load 8 fF (slews 20-80 %, delays 50 %-50 %). Constraints (Liberty scalars): slews 122 ps, load 8 fF, output within 1.1 x its settled delay.
 
-| corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 2.47, 2.61 | 440.2 | 402.9 | 97.2 / 98.5 | 1.858738 |
-| ss_100C_1v60 | 2.44, 2.56 | 701.6 | 608.3 | 142.8 / 155.9 | 10.14868 |
-| ff_n40C_1v95 | 2.50, 2.64 | 320.4 | 299.2 | 78.1 / 72.8 | 0.4722247 |
+| | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| CLK->Q (clock to Q) delay rise / fall (ps) | 440.2 / 402.9 | 701.6 / 608.3 | 320.4 / 299.2 |
+| setup / hold, D rise vs CLK rising (ps) | 75.0 / 40.0 | 145.0 / 85.0 | 50.0 / 20.0 |
+| setup / hold, D fall vs CLK rising (ps) | 45.0 / -50.0 | 30.0 / -95.0 | 45.0 / -30.0 |
+| leakage, mean over input states (nW) | 1.86 | 10.1 | 0.472 |
 
-## Delay versus load
+![delay and output transition against load, tt, one curve per arc and edge](unro12t_tdcff_x1_fl_delay.svg)
 
-![delay versus load](unro12t_tdcff_x1_fl_delay.svg)
-
-## Flare
-
-12 of 20 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); n top 0.035 um (poly.4); p bottom 0.000 um (diff/tap.8); p top 0.130 um (endcap).
-The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +5.40 %, p +2.35 %; Ioff n +0.00 %, p +0.00 %.
-
+**Flare:** 12 of 20 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); n top 0.035 um (poly.4); p bottom none (diff/tap.8); p top 0.130 um (endcap). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +5.40 %, p +2.35 %, Ioff unchanged.

@@ -1,22 +1,18 @@
 # unro12t_tiehi
 
-Tie-high: a diode-connected nfet holds the gate of a pfet low; its drain is HI.
+Tie-high: a diode-connected nfet holds the gate of a pfet low; its drain is HI. **Function:** HI = 1 (constant). **Size:** 1.38 x 4.08 um (5.63 um2).
 
-Kind: tie. Function: `1`. Area: 5.630 um2 (4.08 um row).
+**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
-![layout](unro12t_tiehi.svg)
+![layout of unro12t_tiehi: layers, 1 um scale bar, width](unro12t_tiehi.svg)
 
-| pin | use |
-|---|---|
-| HI | output |
-| VPWR, VGND | power (met1 rails) |
-| VPB, VNB | nwell, substrate |
+| pin | direction | C tt / ss / ff (fF) | function |
+|---|---|---|---|
+| HI | output | - | HI = 1 (constant) |
+| VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
-## Key numbers (middle input slew and load of the Liberty tables)
+**Leakage** (no timing arcs):
 
-| corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | - | - | - | - | 3.43476e-08 |
-| ss_100C_1v60 | - | - | - | - | 3.608224e-08 |
-| ff_n40C_1v95 | - | - | - | - | 0 |
-
+| | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| leakage, mean over input states (nW) | 3.43e-08 | 3.61e-08 | 0 |

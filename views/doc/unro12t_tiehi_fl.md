@@ -1,27 +1,20 @@
 # unro12t_tiehi_fl
 
-Tie-high: a diode-connected nfet holds the gate of a pfet low; its drain is HI. Source-side diffusion flares.
+Tie-high: a diode-connected nfet holds the gate of a pfet low; its drain is HI. Source-side diffusion flares. **Function:** HI = 1 (constant). **Size:** 1.38 x 4.08 um (5.63 um2).
 
-Kind: tie. Function: `1`. Area: 5.630 um2 (4.08 um row).
+**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
-![layout](unro12t_tiehi_fl.svg)
+![layout of unro12t_tiehi_fl: layers, 1 um scale bar, width](unro12t_tiehi_fl.svg)
 
-| pin | use |
-|---|---|
-| HI | output |
-| VPWR, VGND | power (met1 rails) |
-| VPB, VNB | nwell, substrate |
+| pin | direction | C tt / ss / ff (fF) | function |
+|---|---|---|---|
+| HI | output | - | HI = 1 (constant) |
+| VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
-## Key numbers (middle input slew and load of the Liberty tables)
+**Leakage** (no timing arcs):
 
-| corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | - | - | - | - | 2.498004e-08 |
-| ss_100C_1v60 | - | - | - | - | 1.110222e-08 |
-| ff_n40C_1v95 | - | - | - | - | 0 |
+| | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| leakage, mean over input states (nW) | 2.5e-08 | 1.11e-08 | 0 |
 
-## Flare
-
-2 of 4 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); p bottom 0.000 um (diff/tap.8); p top 0.080 um (diff/tap.8).
-The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +3.15 %, p +0.97 %; Ioff n +0.00 %, p +0.00 %.
-
+**Flare:** 2 of 4 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +3.15 %, p +0.97 %, Ioff unchanged.

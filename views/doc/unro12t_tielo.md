@@ -1,22 +1,18 @@
 # unro12t_tielo
 
-Tie-low: a diode-connected pfet holds the gate of an nfet high; its drain is LO.
+Tie-low: a diode-connected pfet holds the gate of an nfet high; its drain is LO. **Function:** LO = 0 (constant). **Size:** 1.38 x 4.08 um (5.63 um2).
 
-Kind: tie. Function: `0`. Area: 5.630 um2 (4.08 um row).
+**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
-![layout](unro12t_tielo.svg)
+![layout of unro12t_tielo: layers, 1 um scale bar, width](unro12t_tielo.svg)
 
-| pin | use |
-|---|---|
-| LO | output |
-| VPWR, VGND | power (met1 rails) |
-| VPB, VNB | nwell, substrate |
+| pin | direction | C tt / ss / ff (fF) | function |
+|---|---|---|---|
+| LO | output | - | LO = 0 (constant) |
+| VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
-## Key numbers (middle input slew and load of the Liberty tables)
+**Leakage** (no timing arcs):
 
-| corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | - | - | - | - | 2.498004e-08 |
-| ss_100C_1v60 | - | - | - | - | 0 |
-| ff_n40C_1v95 | - | - | - | - | 0 |
-
+| | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| leakage, mean over input states (nW) | 2.5e-08 | 0 | 0 |

@@ -1,27 +1,22 @@
 # unro12t_vdly_fast
 
-Vernier pair, fast element: x1 inverter into x2 inverter. With vdly_slow it sets the TDC resolution.
+Vernier pair, fast element: x1 inverter into x2 inverter. With vdly_slow it sets the TDC resolution. **Function:** `Y = A`. **Size:** 3.22 x 4.08 um (13.14 um2).
 
-Kind: logic. Function: `A`. Area: 13.138 um2 (4.08 um row).
+**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
-![layout](unro12t_vdly_fast.svg)
+![layout of unro12t_vdly_fast: layers, 1 um scale bar, width](unro12t_vdly_fast.svg)
 
-| pin | use |
-|---|---|
-| A | input |
-| Y | output |
-| VPWR, VGND | power (met1 rails) |
-| VPB, VNB | nwell, substrate |
+| pin | direction | C tt / ss / ff (fF) | function |
+|---|---|---|---|
+| A | input | 3.14 / 3.09 / 3.17 | data |
+| Y | output | max load 64 | Y = A |
+| VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
-## Key numbers (middle input slew and load of the Liberty tables)
+**Timing** at the tables' middle: input slew 122 ps, load 8 fF (slews 20-80 %, delays 50 %-50 %).
 
-| corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 3.14 | 110.1 | 117.1 | 31.9 / 30.1 | 0.9068625 |
-| ss_100C_1v60 | 3.09 | 148.6 | 150.6 | 42.5 / 44.0 | 4.435504 |
-| ff_n40C_1v95 | 3.17 | 82.0 | 95.2 | 27.6 / 23.9 | 0.2563623 |
+| | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| A->Y delay rise / fall (ps) | 110.1 / 117.1 | 148.6 / 150.6 | 82.0 / 95.2 |
+| leakage, mean over input states (nW) | 0.907 | 4.44 | 0.256 |
 
-## Delay versus load
-
-![delay versus load](unro12t_vdly_fast_delay.svg)
-
+![delay and output transition against load, tt, one curve per arc and edge](unro12t_vdly_fast_delay.svg)

@@ -1,27 +1,22 @@
 # unro12t_vdly_slow
 
-Vernier pair, slow element: two minimum-width inverters (nfet 0.42, pfet 1.10 um).
+Vernier pair, slow element: two minimum-width inverters (nfet 0.42, pfet 1.10 um). **Function:** `Y = A`. **Size:** 2.76 x 4.08 um (11.26 um2).
 
-Kind: logic. Function: `A`. Area: 11.261 um2 (4.08 um row).
+**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
-![layout](unro12t_vdly_slow.svg)
+![layout of unro12t_vdly_slow: layers, 1 um scale bar, width](unro12t_vdly_slow.svg)
 
-| pin | use |
-|---|---|
-| A | input |
-| Y | output |
-| VPWR, VGND | power (met1 rails) |
-| VPB, VNB | nwell, substrate |
+| pin | direction | C tt / ss / ff (fF) | function |
+|---|---|---|---|
+| A | input | 2.27 / 2.24 / 2.30 | data |
+| Y | output | max load 64 | Y = A |
+| VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
-## Key numbers (middle input slew and load of the Liberty tables)
+**Timing** at the tables' middle: input slew 122 ps, load 8 fF (slews 20-80 %, delays 50 %-50 %).
 
-| corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 2.27 | 123.6 | 131.5 | 69.5 / 64.5 | 0.5270526 |
-| ss_100C_1v60 | 2.24 | 173.3 | 186.4 | 90.1 / 107.5 | 2.835392 |
-| ff_n40C_1v95 | 2.30 | 93.8 | 102.4 | 61.5 / 45.6 | 0.1300825 |
+| | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| A->Y delay rise / fall (ps) | 123.6 / 131.5 | 173.3 / 186.4 | 93.8 / 102.4 |
+| leakage, mean over input states (nW) | 0.527 | 2.84 | 0.13 |
 
-## Delay versus load
-
-![delay versus load](unro12t_vdly_slow_delay.svg)
-
+![delay and output transition against load, tt, one curve per arc and edge](unro12t_vdly_slow_delay.svg)

@@ -1,32 +1,24 @@
 # unro12t_vdly_slow_fl
 
-Vernier pair, slow element: two minimum-width inverters (nfet 0.42, pfet 1.10 um). Source-side diffusion flares.
+Vernier pair, slow element: two minimum-width inverters (nfet 0.42, pfet 1.10 um). Source-side diffusion flares. **Function:** `Y = A`. **Size:** 2.76 x 4.08 um (11.26 um2).
 
-Kind: logic. Function: `A`. Area: 11.261 um2 (4.08 um row).
+**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
-![layout](unro12t_vdly_slow_fl.svg)
+![layout of unro12t_vdly_slow_fl: layers, 1 um scale bar, width](unro12t_vdly_slow_fl.svg)
 
-| pin | use |
-|---|---|
-| A | input |
-| Y | output |
-| VPWR, VGND | power (met1 rails) |
-| VPB, VNB | nwell, substrate |
+| pin | direction | C tt / ss / ff (fF) | function |
+|---|---|---|---|
+| A | input | 2.27 / 2.24 / 2.30 | data |
+| Y | output | max load 64 | Y = A |
+| VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
-## Key numbers (middle input slew and load of the Liberty tables)
+**Timing** at the tables' middle: input slew 122 ps, load 8 fF (slews 20-80 %, delays 50 %-50 %).
 
-| corner | input cap fF | tpLH ps | tpHL ps | rise / fall transition ps | leakage nW |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 2.27 | 123.6 | 131.5 | 69.5 / 64.5 | 0.5270526 |
-| ss_100C_1v60 | 2.24 | 173.3 | 186.4 | 90.1 / 107.5 | 2.835392 |
-| ff_n40C_1v95 | 2.30 | 93.8 | 102.4 | 61.5 / 45.6 | 0.1300825 |
+| | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| A->Y delay rise / fall (ps) | 123.6 / 131.5 | 173.3 / 186.4 | 93.8 / 102.4 |
+| leakage, mean over input states (nW) | 0.527 | 2.84 | 0.13 |
 
-## Delay versus load
+![delay and output transition against load, tt, one curve per arc and edge](unro12t_vdly_slow_fl_delay.svg)
 
-![delay versus load](unro12t_vdly_slow_fl_delay.svg)
-
-## Flare
-
-4 of 8 source width ends carry a flare (poly.4 from the gate, up to the poly.8 endcap): n bottom 0.130 um (endcap); n top 0.000 um (licon.14); p bottom 0.000 um (diff/tap.8); p top 0.130 um (endcap).
-The models take W from the gate edge: the extracted delay and leakage equal the plain cell's (see reports/flare.md). Estimated, as a comparison only: Ion n +4.84 %, p +2.24 %; Ioff n +0.00 %, p +0.00 %.
-
+**Flare:** 4 of 8 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); p bottom none (diff/tap.8); p top 0.130 um (endcap). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +4.84 %, p +2.24 %, Ioff unchanged.
