@@ -21,7 +21,7 @@ nothing is skipped. `make` runs the stages in order; `make help` lists them:
 | `check` | `unro.signoff` | Magic/KLayout DRC between taps and in arrays, LVS, invariants, XOR against the kit, balance -> `reports/cells.md`, `reports/estimator_fit.md` |
 | `lib` | `unro.char` -> `unro.views` | one ngspice session per corner on the extracted netlists -> `views/lib/unro12t_<corner>.lib`, `reports/char.md` |
 | `verilog` | `unro.views` | `views/verilog/unro12t.v`, specify delays from the tt tables |
-| `docs` | `unro.views` | `views/doc/<cell>.md` datasheets, `reports/compare.md`, `reports/flare.md`, `reports/codes.md` |
+| `docs` | `unro.views` | `views/doc/<cell>.md` one-page datasheets (layout with layer legend, scale bar and width; pins with capacitance; timing, setup/hold per corner; delay and transition plots per arc; code tables of csdly/dco; the models), `reports/compare.md`, `reports/flare.md`, `reports/codes.md` (the code bench runs once for both) |
 | `block` | `unro.block` | the ORFS platform (`build/platform/unro12t`), the DCO/TDC block plain and flared, an RTL counter through ORFS; each routed, merged and signed off on its merged GDS -> `reports/block.md` (see *Blocks*) |
 | `mutations` | `unro.proof` | damaged copies of the built cells, LEF, Liberty and netlists, each must be caught -> `reports/mutations.md` (also run by `make test`) |
 | `unmet` | `unro.proof` | print `reports/unmet.md`, the one list of stated figures not yet met |
