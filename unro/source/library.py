@@ -27,6 +27,9 @@ class CellDef:
     next_state: str | None = None  # sequential: the data the state takes
     clear: str | None = None       # sequential: asynchronous clear, active high
     settle: float = 1.0            # characterisation windows this many times longer (slow cells)
+    family: str | None = None      # registry `footprint`: the family resizing may swap within
+    dont_use: bool = False         # never picked by synthesis, buffering or resizing
+    dont_touch: bool = False       # a placed instance is never resized, removed or buffered through
 
     @property
     def flared(self) -> bool:
@@ -46,6 +49,14 @@ class CellDef:
         return self.kind not in ("tap", "fill")
 
     @property
+    def footprint(self) -> str | None:
+        """Liberty `cell_footprint`. A cell that must never be swapped (dont_touch: the vernier
+        pair, the delay units, the DCO and starved stages, every flared twin) gets its own name,
+        not none: OpenROAD counts cells without a footprint as one family, and before footprints
+        `report_equiv_cells -match_cell_footprint unro12t_vdly_slow` offered buf_x2 and vdly_fast."""
+        return self.name if self.dont_touch else self.family
+
+    @property
     def pins(self) -> tuple[str, ...]:
         return self.inputs + self.outputs
 
@@ -62,9 +73,14 @@ def cells(path: Path = CELLS / "library.toml") -> dict[str, CellDef]:
         c = CellDef(n, d["kind"], tuple(d.get("inputs", [])), tuple(d.get("outputs", [])),
                     d.get("function"), d.get("description", ""), three_state=d.get("three_state"),
                     enable=d.get("enable"), clock=d.get("clock"), next_state=d.get("next_state"),
-                    clear=d.get("clear"), settle=float(d.get("settle", 1.0)))
+                    clear=d.get("clear"), settle=float(d.get("settle", 1.0)), family=d.get("footprint"),
+                    dont_use=bool(d.get("dont_use", False)), dont_touch=bool(d.get("dont_touch", False)))
+        if c.dont_touch and c.family:
+            raise ValueError(f"{n}: a dont_touch cell has no footprint family (it must never be swapped)")
         out[n] = c
         if c.has_devices:
-            out[n + FLARED] = replace(c, name=n + FLARED, base=n,
+            # a flared twin is kept for hand-built delay lines: never picked, never swapped for its
+            # plain cell (or the plain cell for it), never resized
+            out[n + FLARED] = replace(c, name=n + FLARED, base=n, family=None, dont_use=True, dont_touch=True,
                                       description=c.description + " Source-side diffusion flares.")
     return out
