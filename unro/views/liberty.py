@@ -82,6 +82,24 @@ def _header(res: CornerResult) -> list[str]:
             '    index_1 ("1, 2, 3, 4, 5, 6, 7");', '    index_2 ("1, 2, 3, 4, 5, 6, 7");', "  }"]
 
 
+def sdf_cond(when: str) -> str:
+    """A Liberty `when` that is a product of pins and negated pins ("A0&!A1", as unro.source.logic
+    writes them) in the form an SDF COND and a Verilog specify `if` take: "A0==1'b1&&A1==1'b0".
+
+    Why: OpenSTA copies `sdf_cond` into the SDF verbatim, and Icarus's SDF reader knows only ports,
+    constants, ==, !=, ===, !==, && and || there; `A0&!A1` is a syntax error after which it drops
+    the rest of the file. The Verilog models put the same text in their `if` paths
+    (unro.views.verilog), so COND and path read alike to any reader that matches them."""
+    lits = [x.strip() for x in re.split(r"[&*]", when)]
+    out = []
+    for lit in lits:
+        m = re.fullmatch(r"(!?)\s*([A-Za-z_]\w*)\s*(')?", lit)
+        if not m:
+            raise ValueError(f"when {when!r}: not a product of pins and negated pins")
+        out.append(f"{m[2]}==1'b{0 if bool(m[1]) != bool(m[3]) else 1}")
+    return "&&".join(out)
+
+
 PG = [("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None),
       ("VPB", "nwell", None), ("VPWR", "primary_power", "VPB")]
 
@@ -91,6 +109,10 @@ def _cell(res: CornerResult, name: str, lef_dir: Path) -> list[str]:
     my = [t for t in res.arcs if t.arc.cell == name]
     leak = {s: v for (n, s), v in res.leakage.items() if n == name}
     ls = [f"  cell ({name}) {{", f"    area : {_n(area(name, lef_dir))};"]
+    # protection and grouping from the registry (unro.source.library: footprint, dont_use, dont_touch)
+    ls += [f'    cell_footprint : "{c.footprint}";'] if c.footprint else []
+    ls += ["    dont_touch : true;"] if c.dont_touch else []
+    ls += ["    dont_use : true;"] if c.dont_use else []
     if leak:
         ls += [f"    cell_leakage_power : {_n(sum(leak.values()) / len(leak))};"]
         for s, v in leak.items():
@@ -143,7 +165,7 @@ def _cell(res: CornerResult, name: str, lef_dir: Path) -> list[str]:
         if out_arcs:
             ls += [f"      max_capacitance : {_n(max(t.loads[-1] for t in out_arcs if t.loads))};"]
         for t in out_arcs:
-            cond = [f'        when : "{t.arc.when}";', f'        sdf_cond : "{t.arc.when}";'] if t.arc.when else []
+            cond = [f'        when : "{t.arc.when}";', f'        sdf_cond : "{sdf_cond(t.arc.when)}";'] if t.arc.when else []
             ls += ["      timing () {", f'        related_pin : "{t.arc.pin}";',
                    f"        timing_sense : {t.arc.sense};", f"        timing_type : {t.arc.timing_type};"] + cond
             for k in TIMING:

@@ -1,4 +1,4 @@
-# Characterisation (`python -m unro.char`)
+# Characterisation (`python -m unro lib`)
 
 One ngspice process per corner measures every arc of every cell on its Magic-extracted netlist
 (parasitic C); the corners run in parallel. Slews 20-80 %, delays 50 %-50 %, as the kit's Liberty.
@@ -9,13 +9,13 @@ output of an inverter can show a small negative value: the rising input pushes g
 pfet back into VPWR; the pair of edges is what counts.
 Input capacitance: charge from the input source over an edge and its settling, / VDD.
 
-Wall time of this run (extraction + corners in parallel): 551.6 s.
+Wall time of this run (extraction + corners in parallel): 691.8 s.
 
 | corner | ngspice wall time (s) | arcs | grid points per arc | arcs per minute |
 |---|---|---|---|---|
-| tt_025C_1v80 | 219.2 | 60 | 49 | 16.4 |
-| ss_100C_1v60 | 213.9 | 60 | 49 | 16.8 |
-| ff_n40C_1v95 | 225.4 | 60 | 49 | 16.0 |
+| tt_025C_1v80 | 316.9 | 60 | 49 | 11.4 |
+| ss_100C_1v60 | 309.2 | 60 | 49 | 11.6 |
+| ff_n40C_1v95 | 326.3 | 60 | 49 | 11.0 |
 
 ## tt_025C_1v80, at input slew 0.1224745 ns and load 8 fF x drive
 
