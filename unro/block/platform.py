@@ -14,6 +14,10 @@ beside it at run time:
     sky130hd.lyt, sky130hd.lyp    KLayout tech (the .lyt names the .lyp relatively)
     rcx_patterns.rules            OpenRCX rules (a relative link in sky130hd: copied resolved)
     tap_distance.tcl              tapcell -distance, from unro.tech.row.TAP_SPACING and the tap width
+    dont_use.mk                   DONT_USE_CELLS: every registry cell marked dont_use (unro.source.library),
+                                  the same cells the Liberty marks `dont_use : true`
+    dont_touch.tcl                set_dont_touch on every instance of a registry dont_touch cell (ORFS's
+                                  PRE_FLOORPLAN_TCL): OpenROAD reads no Liberty dont_touch
 
 Deterministic (sorted inputs, fixed text) and idempotent (``out`` is rebuilt from scratch).
 
@@ -100,6 +104,33 @@ def tap_distance_tcl(lef_dir: Path) -> str:
             f"set unro_tap_distance {tap_distance(lef_dir):g}\n")
 
 
+def dont_use_cells() -> list[str]:
+    """The cells synthesis, buffering and resizing must never pick, from the registry: the delay-line
+    cells (vernier pair, delay units, DCO and starved stages), every flared twin, the decaps."""
+    return [n for n, c in cells().items() if c.dont_use]
+
+
+def dont_use_mk() -> str:
+    names = dont_use_cells()
+    return ("# written by unro.block.platform from the registry (cells/library.toml, unro.source.library):\n"
+            "# every cell with dont_use, as in the Liberty's `dont_use : true`\n"
+            "export DONT_USE_CELLS += \\\n" + " \\\n".join(f"    {n}" for n in names) + "\n")
+
+
+def dont_touch_tcl() -> str:
+    """Tcl for OpenROAD: every instance of a dont_touch cell keeps its master and its nets. OpenROAD
+    does not read Liberty's `dont_touch`, and dont_use only keeps a cell from being chosen: seen
+    here, `remove_buffers` (which ORFS runs in floorplan and global placement) took a hand-placed
+    vdly_slow out of a line. ORFS sources this in floorplan, after loading the design; the flag
+    is kept in the database for every later step."""
+    names = " ".join(n for n, c in cells().items() if c.dont_touch)
+    return ("# written by unro.block.platform from the registry's dont_touch (cells/library.toml)\n"
+            f"set unro_dont_touch {{{names}}}\n"
+            "foreach inst [get_cells -hierarchical *] {\n"
+            "  if {[lsearch -exact $unro_dont_touch [get_property $inst ref_name]] >= 0} { set_dont_touch $inst }\n"
+            "}\n")
+
+
 def platform_files(platform: Path) -> dict:
     """The assembled platform's files that our own OpenROAD, KLayout and netgen steps read."""
     p = Path(platform)
@@ -159,6 +190,8 @@ def assemble(out: Path = BUILD / "platform" / NAME, lef_dir: Path = ROOT / "view
 
     files[f"cdl/{NAME}.cdl"] = merged_cdl(macros).encode()
     files["tap_distance.tcl"] = tap_distance_tcl(lef_dir).encode()
+    files["dont_use.mk"] = dont_use_mk().encode()
+    files["dont_touch.tcl"] = dont_touch_tcl().encode()
     for f in ("sky130hd.lyt", "sky130hd.lyp", "rcx_patterns.rules"):
         files[f] = (HD / f).resolve().read_bytes()
     _sync(out, files)

@@ -22,15 +22,13 @@ export LIB_FILES = $(PLATFORM_DIR)/lib/unro12t_tt_025C_1v80.lib \
 export GDS_FILES = $(sort $(wildcard $(PLATFORM_DIR)/gds/*.gds)) \
                    $(ADDITIONAL_GDS)
 
-# Cells synthesis, resizing, buffering and CTS must not pick:
-#  - the delay-line cells (dly, csdly, dco, vdly): made to be slow or tri-state, for the DCO/TDC;
+# Cells synthesis, resizing, buffering and CTS must not pick (DONT_USE_CELLS, in dont_use.mk, written
+# by assemble() from the registry's dont_use; the Liberty marks the same cells `dont_use : true`):
+#  - the delay-line cells (vdly, dly, csdly, dco): made to be slow or tri-state, for the DCO/TDC;
 #  - every flared twin: same function as its plain cell, kept for hand-built delay lines;
 #  - the decaps (no logic; placed, if at all, as fill).
 # unro12t_diode stays usable (CLASS CORE ANTENNACELL, for antenna repair).
-export DONT_USE_CELLS += \
-    unro12t_dly_* unro12t_csdly_* unro12t_dco_* unro12t_vdly_* \
-    *_fl \
-    unro12t_decap_*
+include $(PLATFORM_DIR)/dont_use.mk
 
 # Filler, placed after detailed routing: the decaps first, the one-site fill for the rest (every
 # cell is a whole number of sites). The decaps hold li1/mcon/met1 only on their rails' nets and
@@ -58,7 +56,16 @@ export ABC_LOAD_IN_FF = 5
 #-----------------------------------------------------
 # Sizing
 #-----------------------------------------------------
-export MATCH_CELL_FOOTPRINT = 0
+# Resizing swaps a cell only for one of the same Liberty cell_footprint (inv_x1..x8, buf_x2/x4):
+# the delay-line cells and the flared twins each have a footprint of their own, so even a hand
+# placed one (dont_use keeps them out of synthesis only) is never swapped for a buffer, an
+# inverter or its plain or flared twin.
+export MATCH_CELL_FOOTPRINT = 1
+# Instances of those cells (dont_touch in the registry) are never resized, removed or buffered
+# through: set_dont_touch on each after loading the design (dont_touch.tcl, written by assemble()
+# from the registry). OpenROAD reads no Liberty dont_touch, and remove_buffers took a vdly_slow out.
+# A design that sets its own PRE_FLOORPLAN_TCL should source this file from it.
+export PRE_FLOORPLAN_TCL ?= $(PLATFORM_DIR)/dont_touch.tcl
 
 #-----------------------------------------------------
 # Floorplan
