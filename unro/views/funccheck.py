@@ -24,8 +24,11 @@ an output the pull moves by 10 % is not driving. PERIOD is set by the pull's RC:
 output (11.5 fF with LOAD) has tau = 11.5 ns at ss, and each half (50 ns) is over 4 tau.
 
 The sequential cells' first vectors, before their first capture or clear, are not compared: the
-model starts at 0, the circuit wherever its operating point put it (the latch's starts
-metastable: its first sample even moves with the time step).
+model starts at X (it has no initial value), the circuit wherever its operating point put it (the
+latch's starts metastable: its first sample even moves with the time step). One input changes per
+vector, 100 ns apart, so no data edge comes near a clock edge: a simulator that runs the models'
+timing checks finds no violation here and no notifier makes X (Icarus ignores timing checks, and
+this bench runs without specify blocks).
 
     python -m unro.views.funccheck [--gds DIR]      -> prints per corner cells, vectors, samples, mismatches
 """

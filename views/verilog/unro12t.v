@@ -645,7 +645,8 @@ module unro12t_mux2_x1 (Y, A0, A1, S
   specify
     (A0 => Y) = (0.1761, 0.1818);
     (A1 => Y) = (0.1763, 0.1819);
-    (S => Y) = (0.2186, 0.2344);
+    if (A0==1'b0&&A1==1'b1) (S => Y) = (0.1718, 0.1911);
+    if (A0==1'b1&&A1==1'b0) (S => Y) = (0.2186, 0.2344);
   endspecify
 endmodule
 `endcelldefine
@@ -667,7 +668,8 @@ module unro12t_mux2_x1_fl (Y, A0, A1, S
   specify
     (A0 => Y) = (0.1761, 0.1818);
     (A1 => Y) = (0.1763, 0.1819);
-    (S => Y) = (0.2186, 0.2344);
+    if (A0==1'b0&&A1==1'b1) (S => Y) = (0.1718, 0.1911);
+    if (A0==1'b1&&A1==1'b0) (S => Y) = (0.2186, 0.2344);
   endspecify
 endmodule
 `endcelldefine
@@ -685,13 +687,14 @@ module unro12t_tdcff_x1 (Q, CLK, D
   inout VPWR, VGND, VPB, VNB;
 `endif
   reg IQ;
-  initial IQ = 1'b0;
   assign Q = IQ;
   always @(posedge CLK) IQ <= D;
+  reg notifier;
+  always @(notifier) begin #0; IQ <= 1'bx; end
   specify
-    (CLK => Q) = (0.4401, 0.4029);
-    $setuphold(posedge CLK, negedge D, 0.0450, -0.0500);
-    $setuphold(posedge CLK, posedge D, 0.0750, 0.0400);
+    (posedge CLK => (Q +: D)) = (0.4401, 0.4029);
+    $setuphold(posedge CLK, negedge D, 0.0450, -0.0500, notifier);
+    $setuphold(posedge CLK, posedge D, 0.0750, 0.0400, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -709,13 +712,14 @@ module unro12t_tdcff_x1_fl (Q, CLK, D
   inout VPWR, VGND, VPB, VNB;
 `endif
   reg IQ;
-  initial IQ = 1'b0;
   assign Q = IQ;
   always @(posedge CLK) IQ <= D;
+  reg notifier;
+  always @(notifier) begin #0; IQ <= 1'bx; end
   specify
-    (CLK => Q) = (0.4402, 0.4029);
-    $setuphold(posedge CLK, negedge D, 0.0450, -0.0500);
-    $setuphold(posedge CLK, posedge D, 0.0750, 0.0400);
+    (posedge CLK => (Q +: D)) = (0.4402, 0.4029);
+    $setuphold(posedge CLK, negedge D, 0.0450, -0.0500, notifier);
+    $setuphold(posedge CLK, posedge D, 0.0750, 0.0400, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -734,15 +738,17 @@ module unro12t_rlat_x1 (Q, D, G, R
   inout VPWR, VGND, VPB, VNB;
 `endif
   reg IQ;
-  initial IQ = 1'b0;
   assign Q = IQ;
   always @* if (R) IQ = 1'b0; else if (G) IQ = D;
+  reg notifier;
+  always @(notifier) begin #0; IQ <= 1'bx; end
   specify
     (D => Q) = (0.4342, 0.3773);
-    (G => Q) = (0.4264, 0.4326);
-    $recrem(negedge R, negedge G, 0.0150, -0.0100);
-    $setuphold(negedge G, negedge D, 0.1000, -0.1350);
-    $setuphold(negedge G, posedge D, 0.1900, -0.0900);
+    (posedge G => (Q +: D)) = (0.4264, 0.4326);
+    (R => Q) = (0.2585, 0.2585);
+    $setuphold(negedge G, negedge D, 0.1000, -0.1350, notifier);
+    $setuphold(negedge G, posedge D, 0.1900, -0.0900, notifier);
+    $recrem(negedge R, negedge G, 0.0150, -0.0100, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -761,15 +767,17 @@ module unro12t_rlat_x1_fl (Q, D, G, R
   inout VPWR, VGND, VPB, VNB;
 `endif
   reg IQ;
-  initial IQ = 1'b0;
   assign Q = IQ;
   always @* if (R) IQ = 1'b0; else if (G) IQ = D;
+  reg notifier;
+  always @(notifier) begin #0; IQ <= 1'bx; end
   specify
     (D => Q) = (0.4343, 0.3773);
-    (G => Q) = (0.4264, 0.4326);
-    $recrem(negedge R, negedge G, 0.0150, -0.0100);
-    $setuphold(negedge G, negedge D, 0.1000, -0.1350);
-    $setuphold(negedge G, posedge D, 0.1900, -0.0900);
+    (posedge G => (Q +: D)) = (0.4264, 0.4326);
+    (R => Q) = (0.2585, 0.2585);
+    $setuphold(negedge G, negedge D, 0.1000, -0.1350, notifier);
+    $setuphold(negedge G, posedge D, 0.1900, -0.0900, notifier);
+    $recrem(negedge R, negedge G, 0.0150, -0.0100, notifier);
   endspecify
 endmodule
 `endcelldefine
