@@ -3,12 +3,12 @@ parallel, under build/test; the tests then only read the results."""
 from __future__ import annotations
 
 import shutil
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from unro import BUILD
+from unro import BUILD, ROOT
 from unro.__main__ import jobs
 from unro.source.library import cells
 
@@ -43,6 +43,40 @@ def checked(built):
 @pytest.fixture(scope="session")
 def test_build() -> Path:
     return TEST_BUILD
+
+
+@pytest.fixture(scope="session")
+def platform(built, test_build):
+    """The ORFS platform assembled from this session's rebuilt cells."""
+    from unro.block.platform import assemble
+    failed = {n: e for n, e in built.items() if e}
+    if failed:
+        pytest.fail(f"cells did not build, no platform: {failed}")
+    from unro.layout.lef import write_site
+    write_site(test_build / "lef")
+    return assemble(test_build / "platform" / "unro12t", lef_dir=test_build / "lef", gds_dir=test_build / "gds")
+
+
+@pytest.fixture(scope="session")
+def blocks(platform) -> dict:
+    """The DCO/TDC block plain and flared, the counter through ORFS and the user block, routed and
+    signed off (unro.block.flow; saved results of identical inputs are reused)."""
+    from unro.block import flow
+    from unro.block.__main__ import COUNTER, DCOTDC, SAMPLE
+    user = ROOT / "tests" / "cases" / "block_user"
+    work = BUILD / "block"
+    plain = DCOTDC / "dcotdc.v"
+    fl = flow.flared(plain, work / "dcotdc_fl" / "in" / "dcotdc.v")
+    sdc = DCOTDC / "dcotdc.sdc"
+    with ThreadPoolExecutor(4) as ex:
+        jobs = {"dcotdc": ex.submit(flow.run, "dcotdc", plain, "dcotdc", sdc, platform, work / "dcotdc", dco=True,
+                                    sample_pins=SAMPLE),
+                "dcotdc_fl": ex.submit(flow.run, "dcotdc_fl", fl, "dcotdc", sdc, platform, work / "dcotdc_fl",
+                                       sample_pins=SAMPLE, fill=flow.flared_fill()),
+                "counter": ex.submit(flow.run_orfs, "counter", COUNTER, platform, work / "counter"),
+                "user": ex.submit(flow.run, "user", user / "smoke.v", "smoke", user / "smoke.sdc", platform,
+                                  TEST_BUILD / "block" / "user")}
+        return {k: j.result() for k, j in jobs.items()}
 
 
 def committed(path: Path) -> bytes:

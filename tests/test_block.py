@@ -4,7 +4,8 @@ bring (tests/cases/block_user). Route and antenna violations 0, Magic drc(full) 
 deck 0, netgen LVS match; timing met at tt and ss; the extracted ring strictly monotonic in both
 control words.
 
-The blocks run on a platform assembled from this session's rebuilt cells. `make block` saved its
+The blocks run on a platform assembled from this session's rebuilt cells (fixtures `platform` and
+`blocks`, in conftest.py: tests/test_sdf.py simulates the same routed block). `make block` saved its
 results with a fingerprint of every input file (platform, netlists, scripts, code): when the
 rebuilt cells are byte-identical, the fingerprints agree and the saved results are the ones a
 rerun gives; otherwise the blocks are routed and signed off again here.
@@ -12,48 +13,17 @@ rerun gives; otherwise the blocks are routed and signed off again here.
 from __future__ import annotations
 
 import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from unro import BUILD, ROOT
+from unro import ROOT
 from unro.block import flow, report
-from unro.block.__main__ import COUNTER, DCOTDC, SAMPLE
-from unro.block.platform import assemble
 from unro.layout.lef import size
 from unro.source.library import cells
 from unro.tech.row import TAP_SPACING
 
-USER = ROOT / "tests" / "cases" / "block_user"
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
-
-
-@pytest.fixture(scope="session")
-def platform(built, test_build):
-    failed = {n: e for n, e in built.items() if e}
-    if failed:
-        pytest.fail(f"cells did not build, no platform: {failed}")
-    from unro.layout.lef import write_site
-    write_site(test_build / "lef")
-    return assemble(test_build / "platform" / "unro12t", lef_dir=test_build / "lef", gds_dir=test_build / "gds")
-
-
-@pytest.fixture(scope="session")
-def blocks(platform) -> dict[str, flow.BlockResult]:
-    work = BUILD / "block"
-    plain = DCOTDC / "dcotdc.v"
-    fl = flow.flared(plain, work / "dcotdc_fl" / "in" / "dcotdc.v")
-    sdc = DCOTDC / "dcotdc.sdc"
-    with ThreadPoolExecutor(4) as ex:
-        jobs = {"dcotdc": ex.submit(flow.run, "dcotdc", plain, "dcotdc", sdc, platform, work / "dcotdc", dco=True,
-                                    sample_pins=SAMPLE),
-                "dcotdc_fl": ex.submit(flow.run, "dcotdc_fl", fl, "dcotdc", sdc, platform, work / "dcotdc_fl",
-                                       sample_pins=SAMPLE, fill=flow.flared_fill()),
-                "counter": ex.submit(flow.run_orfs, "counter", COUNTER, platform, work / "counter"),
-                "user": ex.submit(flow.run, "user", USER / "smoke.v", "smoke", USER / "smoke.sdc", platform,
-                                  BUILD / "test" / "block" / "user")}
-        return {k: j.result() for k, j in jobs.items()}
 
 
 @pytest.mark.parametrize("name", ["dcotdc", "dcotdc_fl", "counter", "user"])

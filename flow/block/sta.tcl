@@ -1,5 +1,5 @@
 # Timing of a routed block on our Liberty: OpenROAD's extraction of the routed wires (the sky130
-# RC rules of the platform), then OpenSTA. Run through unro.block.sta with:
+# RC rules of the platform), then OpenSTA; last, the block's SDF. Run through unro.block.sta with:
 #   UNRO_TECH_LEF UNRO_CELL_LEF UNRO_ODB UNRO_LIBERTY UNRO_SDC UNRO_RCX UNRO_OUT
 #   UNRO_RING_FROM UNRO_RING_TO   (optional) ports bounding the cut DCO loop, for its implied frequency
 #   UNRO_SAMPLE_PINS              (optional) the sampling flip-flops' data pins, for their own worst paths
@@ -37,4 +37,9 @@ if {[info exists ::env(UNRO_RING_FROM)]} {
       -unconstrained -format full -digits 4 > $out/ring_$edge.rpt
   }
 }
+# An SDF of the routed block (cell arcs and the routed wires' interconnect delays), for a gate-level
+# simulation on the Verilog models (tests/test_sdf.py). OpenSTA leaves preset/clear arcs untimed
+# unless told, and then writes the latch's R -> Q as 0: they are timed here, after the reports.
+set sta_preset_clear_arcs_enabled 1
+write_sdf -no_timestamp -no_version -digits 4 $out/block.sdf
 puts "UNRO_OK"

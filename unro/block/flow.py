@@ -41,6 +41,7 @@ class BlockResult:
     seconds: dict[str, float] = field(default_factory=dict)
     gds: str = ""
     def_path: str = ""
+    verilog: str = ""            # the routed netlist (power pins included), the SDF's design
     fingerprint: str = ""
 
     @property
@@ -124,13 +125,13 @@ def run(name: str, netlist: Path, top: str, sdc: Path, platform: Path, work: Pat
         s = so.result()
         res = BlockResult(name, top, r.masters, r.die, r.core, r.route_violations, r.antenna_violations,
                           r.unrouted, s.magic, s.klayout, s.lvs, s.lvs_match, gds=str(gds),
-                          def_path=str(r.def_path), fingerprint=fp)
+                          def_path=str(r.def_path), verilog=str(r.verilog), fingerprint=fp)
         secs |= s.seconds
         for c, f in tims.items():
             t = f.result()
             res.timing[c] = {"wns": t.wns, "whs": t.whs, "tns": t.tns, "ring_mhz": t.ring_mhz,
                              "setup_report": str(t.setup_report), "worst_setup": t.worst_setup,
-                             "worst_hold": t.worst_hold, "sampling": t.sampling}
+                             "worst_hold": t.worst_hold, "sampling": t.sampling, "sdf": str(t.sdf)}
             secs[f"sta {c}"] = t.seconds
         echo(f"{name}: Magic DRC {sum(s.magic.values())}, KLayout DRC {sum(s.klayout.values())}, LVS {s.lvs}")
         if rc is not None:
@@ -191,12 +192,12 @@ def run_orfs(name: str, config: Path, platform: Path, work: Path, *, reuse: bool
         die, core = _def_size(o.def_path)
         res = BlockResult(name, top, dict(sorted(masters.items())), die, core, o.route_drc or 0, o.antenna or 0, [],
                           s.magic, s.klayout, s.lvs, s.lvs_match, gds=str(o.gds),
-                          def_path=str(o.def_path), fingerprint=fp)
+                          def_path=str(o.def_path), verilog=str(vpwr), fingerprint=fp)
         for c, f in tims.items():
             t = f.result()
             res.timing[c] = {"wns": t.wns, "whs": t.whs, "tns": t.tns, "ring_mhz": None,
                              "setup_report": str(t.setup_report), "worst_setup": t.worst_setup,
-                             "worst_hold": t.worst_hold}
+                             "worst_hold": t.worst_hold, "sdf": str(t.sdf)}
     res.seconds = {f"ORFS {k}": round(v, 1) for k, v in o.step_seconds.items()} | {k: round(v, 1) for k, v in s.seconds.items()}
     echo(f"{name}: Magic DRC {sum(s.magic.values())}, KLayout DRC {sum(s.klayout.values())}, LVS {s.lvs}")
     (work / "result.json").write_text(json.dumps(asdict(res), indent=1, sort_keys=True))

@@ -1,7 +1,7 @@
 """Timing of a routed block: OpenROAD extracts the routed wires (the platform's RC rules), OpenSTA
-reads our Liberty at a corner and the block's SDC (flow/block/sta.tcl). For the DCO the ring is
-cut at the start gate (set_disable_timing in the SDC); the period the Liberty implies is the
-delay once around the loop for a rising plus a falling edge at its input."""
+reads our Liberty at a corner and the block's SDC (flow/block/sta.tcl) and writes the block's SDF.
+For the DCO the ring is cut at the start gate (set_disable_timing in the SDC); the period the
+Liberty implies is the delay once around the loop for a rising plus a falling edge at its input."""
 from __future__ import annotations
 
 import re
@@ -28,6 +28,7 @@ class Timing:
     worst_setup: str = ""      # "startpoint -> endpoint" of the worst setup path
     worst_hold: str = ""
     sampling: dict = field(default_factory=dict)   # setup/hold -> (path, slack ns) to the sample pins
+    sdf: Path | None = None    # the block's SDF at this corner (cell and interconnect delays, checks)
 
     @property
     def ring_mhz(self) -> float | None:
@@ -68,7 +69,7 @@ def timing(odb: Path, liberty: Path, sdc: Path, platform: Path, work: Path, corn
     sampling = {k: (_worst(work / f"sample_{k}.rpt"), _slack(work / f"sample_{k}.rpt"))
                 for k in ("setup", "hold")} if sample_pins else {}
     return Timing(corner, get("WNS"), get("WHS"), get("TNS"), work / "setup.rpt", work / "hold.rpt", loop, dt,
-                  _worst(work / "setup.rpt"), _worst(work / "hold.rpt"), sampling)
+                  _worst(work / "setup.rpt"), _worst(work / "hold.rpt"), sampling, work / "block.sdf")
 
 
 
