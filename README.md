@@ -20,7 +20,7 @@ nothing is skipped. `make` runs the stages in order; `make help` lists them:
 | `cells` | `unro.layout` (on `unro.tech`, `unro.source`) | CDL -> GDS (`build/gds`), Magic `.mag` (`build/mag`), LEF (`views/lef`) |
 | `check` | `unro.signoff` | Magic/KLayout DRC between taps and in arrays, LVS, invariants, XOR against the kit, balance -> `reports/cells.md`, `reports/estimator_fit.md` |
 | `lib` | `unro.char` -> `unro.views` | one ngspice session per corner on the extracted netlists -> `views/lib/unro12t_<corner>.lib`, `reports/char.md` |
-| `verilog` | `unro.views` | `views/verilog/unro12t.v`, specify delays from the tt tables |
+| `verilog` | `unro.views` | `views/verilog/unro12t.v`: a specify path for every Liberty arc, delays from the tt tables (see *Verilog models*) |
 | `docs` | `unro.views` | `views/doc/<cell>.md` datasheets, `reports/compare.md`, `reports/flare.md`, `reports/codes.md` |
 | `block` | `unro.block` | the ORFS platform (`build/platform/unro12t`), the DCO/TDC block plain and flared, an RTL counter through ORFS; each routed, merged and signed off on its merged GDS -> `reports/block.md` (see *Blocks*) |
 | `mutations` | `unro.proof` | damaged copies of the built cells, LEF, Liberty and netlists, each must be caught -> `reports/mutations.md` (also run by `make test`) |
@@ -74,7 +74,7 @@ switch that opens as the pair starts to switch, since a floating 1 fF node drift
 `three_state_disable` arcs (over input slew only: the output held at VDD/2, the time until the
 current the cell drives into it falls to 10 %), each under EN and under ENB (driven as a
 true/complement pair). The Verilog models carry them as six-delay specify paths, and the
-sequential cells' constraints as `$setuphold` and `$recrem`. Not done: internal power of the
+sequential cells' constraints as `$setuphold` and `$recrem` with a notifier. Not done: internal power of the
 sequential and tri-state enable arcs.
 
 Characterisation: 7 x 7 NLDM (slews 0.01 to 1.5 ns, 20-80 %; loads 1 to 64 fF per unit of drive),
@@ -82,6 +82,68 @@ delays 50 %-50 %, as the kit's Liberty; Magic extraction with parasitic capacita
 our cells are small and li1 runs are short; but see *Blocks*: with R, a ring of `dco_x1` stages
 runs 22 % slower, so the starved stages' tables are optimistic, `reports/unmet.md`). ngspice runs single-threaded and the extracted
 capacitors are written in a fixed order, so a rebuild reproduces the Liberty files byte for byte.
+
+### Protection and grouping
+
+The registry (`cells/library.toml`: `footprint`, `dont_use`, `dont_touch`; `unro/source/library.py`)
+says which cells a tool may pick or swap; every Liberty corner and the platform carry it:
+
+| cells | `cell_footprint` | `dont_use` | `dont_touch` |
+|---|---|---|---|
+| inv_x1, inv_x2, inv_x4, inv_x8 | `unro12t_inv` | | |
+| buf_x2, buf_x4 | `unro12t_buf` | | |
+| nand2_x1, mux2_x1, tdcff_x1, rlat_x1, tiehi, tielo | one family each (`unro12t_nand2` ...) | | |
+| decap_x4, decap_x8 | `unro12t_decap` | yes | |
+| vdly_slow, vdly_fast, dly_x1, dly_x2, csdly_x1, dco_x1 | its own name | yes | yes |
+| every flared twin `<cell>_fl` | its own name | yes | yes |
+| tap, fill_x1, diode | none | | |
+
+A cell whose delay is the design gets a footprint of its own rather than none: OpenROAD counts
+cells without a footprint as one family (before this, `report_equiv_cells -match_cell_footprint
+unro12t_vdly_slow` offered buf_x2, buf_x4 and vdly_fast). A flared twin has its plain cell's
+function but not its footprint, so resizing never swaps plain for flared or back, one vernier
+element for the other, or a delay unit for its other size. OpenROAD on our LEF and tt Liberty
+(`tests/test_protect.py`, with and without `-match_cell_footprint` and `-all`):
+`report_equiv_cells unro12t_buf_x2` lists buf_x2 and buf_x4 only, inv_x1 only inverters (inv_x1,
+x2, x4; OpenROAD's own area and leakage limits leave out x8), and every delay-line cell and flared
+twin only itself. OpenROAD reads no Liberty `dont_touch`, and `dont_use` only keeps a cell from
+being chosen: `remove_buffers`, which ORFS runs in floorplan and global placement, took a
+hand-placed vdly_slow out of a line. The platform therefore marks every instance of a dont_touch
+cell with `set_dont_touch` (*Blocks*), and such instances stay.
+
+### Verilog models and back-annotation
+
+`views/verilog/unro12t.v` (`unro/views/verilog.py`, from the tt Liberty; `make verilog`): one module
+per cell, its function from the registry, and a specify path for every Liberty delay arc, with
+the delays of the middle table point: `(A => Y)` for an arc without condition; `if (A0==1'b1&&A1==1'b0)
+(S => Y)` for a state-dependent arc, the text of its `sdf_cond`; `ifnone` for the default arc of
+pins that also have state-dependent ones; `(posedge CLK => (Q +: D))` for clock and enable arcs;
+the latch's clear `(R => Q)`; six delays on a tri-state enable path. Constraints become `$setuphold`
+and `$recrem` (`$width` and `$period` where the Liberty has `min_pulse_width` or
+`minimum_period`), each with a notifier; a notifier change makes the state X, after any capture
+of the same instant. The flip-flop and the latch have no initial value: X until the first capture
+or clear (the function check compares from there on, and still finds 0 mismatches).
+
+`sdf_cond` is written `A0==1'b1&&A1==1'b0`, not as its `when` (`A0&!A1`): OpenSTA copies it into
+the SDF's COND, and Icarus's SDF reader takes only ports, constants, `==`, `!=`, `===`, `!==`,
+`&&` and `||` there; `A0&!A1` was a syntax error after which it dropped the rest of the file.
+OpenSTA leaves preset/clear arcs untimed unless `sta_preset_clear_arcs_enabled` is set, and then
+writes R -> Q as 0: the block flow sets it before `write_sdf`.
+
+Gate-level simulation with Icarus 13 (`unro.tools.icarus`, `sdf=True`): compile with `-gspecify
+-ginterconnect -Tmax` (OpenSTA writes `(min::max)` with no typical value; without `-Tmax` Icarus
+takes the empty typical and annotates nothing, silently; without `-ginterconnect` no INTERCONNECT
+finds its ports) and run `vvp -sdf-warn`. Icarus runs no timing checks (their notifiers never
+fire there) and skips, each with a fixed notice, every TIMINGCHECK block (printed even without
+`-sdf-warn`) and every COND path (whose `if` path keeps the model's delay). No SDF with
+flip-flops in it therefore loads in Icarus without an SDF line in the log; the tests require that
+every SDF line Icarus prints is one of those two notices, pointing at a TIMINGCHECK or COND line of
+the file, and nothing else (an unmatched path or port, a syntax error, an undefined value fails).
+`tests/test_sdf.py` runs the routed DCO/TDC block under OpenSTA's tt SDF (cell arcs and the routed
+wires): 0 SDF errors, 0 other warnings, 17 TIMINGCHECK and 2 COND notices; the hit edge reaches
+the 16 flip-flops' D pins 0.182 to 1.427 ns after it enters, within Icarus's 1 ps rounding of the
+SDF's sum (2.2 ps at most); the flip-flops start at X, and with the clock edge placed between
+successive taps' arrivals they read thermometer codes 0, 1, ..., 16.
 
 ## The row
 
@@ -288,9 +350,14 @@ routed blocks whose merged GDS is signed off, not just their route. Results: `re
    subcircuits), the KLayout tech and the RCX rules. Nothing of the flow or the kit is committed.
    Taps: `tapcell` at a distance derived from `TAP_SPACING` and the tap width (14 um tap-free
    stretches), the tap also as endcap, and no two taps of adjacent rows closer than 1.30 um. Synthesis and sizing never
-   pick the delay-line cells (dly, csdly, dco, vdly), the flared twins or the decaps
-   (`DONT_USE_CELLS`); the fillers are decap_x8, decap_x4, fill_x1; antenna repair inserts
-   `unro12t_diode`.
+   pick the delay-line cells (dly, csdly, dco, vdly), the flared twins or the decaps: assembly
+   writes `DONT_USE_CELLS` (`dont_use.mk`, included by config.mk) from the registry's `dont_use`,
+   the cells the Liberty marks `dont_use : true`; resizing swaps only within a footprint
+   (`MATCH_CELL_FOOTPRINT = 1`), and `PRE_FLOORPLAN_TCL` (`dont_touch.tcl`, from the registry)
+   puts `set_dont_touch` on every instance of a dont_touch cell, so a delay-line cell placed in
+   RTL keeps its master and its nets (see *Protection and grouping*; a design with its own
+   `PRE_FLOORPLAN_TCL` sources that file from it). The fillers are decap_x8, decap_x4, fill_x1;
+   antenna repair inserts `unro12t_diode`.
 2. **The DCO/TDC block** (`flow/dcotdc/dcotdc.v`): an 8-stage ring of `dco_x1` closed by
    `nand2_x1`, with an 8-bit coarse and an 8-bit fine thermometer word, buffered out; a 16-tap TDC
    line (vernier pair, tri-state delay units, `csdly_x1` with its code as block inputs, inverters,
@@ -300,7 +367,9 @@ routed blocks whose merged GDS is signed off, not just their route. Results: `re
    (`flow/block/pnr.tcl`, not timing-driven), ORFS's `def2stream.py` merges the DEF with our GDS,
    then Magic `drc(full)`, the kit's KLayout deck and netgen LVS (Magic-extracted block against
    the routed Verilog over our CDL) run on the merged GDS. OpenSTA times it on our Liberty at tt
-   and ss with OpenROAD's extraction of the routed wires, the ring cut with `set_disable_timing`.
+   and ss with OpenROAD's extraction of the routed wires, the ring cut with `set_disable_timing`,
+   and writes its SDF (`build/block/dcotdc/sta/<corner>/block.sdf`), which Icarus simulates on the
+   routed netlist (see *Verilog models and back-annotation*).
 3. **The extracted ring.** Magic extracts the merged block flat with R and C; the DCO is cut out
    (every device and resistor reachable from its ports through signal nets) and ngspice measures
    the frequency for coarse codes 0..8 at fine 0 and fine codes 0..8 at coarse 4, at tt and ss. The
