@@ -246,9 +246,10 @@ class RuleTable:
 
     #: cifoutput amounts Magic itself uses to draw layers its DRC never checks (they are derived;
     #: the KLayout deck does check them): (id, the statement that opens the layer, operation).
-    #: NPC grows around poly contacts, implants around diffusion, and implant gaps narrower than
-    #: the bridge amount are filled (so that is the implant spacing Magic guarantees).
+    #: NPC grows around poly contacts, implants around diffusion, and NPC and implant gaps narrower
+    #: than the bridge amount are filled (so that is the NPC and implant spacing Magic guarantees).
     CIF_AMOUNTS = (("cif.NPC", "layer NPC pc", "grow"),
+                   ("cif.NPC.bridge", "layer NPC pc", "bridge"),
                    ("cif.NSDM", "templayer baseNSDM", "grow"),
                    ("cif.PSDM", "bloat-or allpactivetap", "bloat-or"),
                    ("cif.NSDM.bridge", "templayer extendNSDM", "bridge"),
