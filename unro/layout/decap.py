@@ -1,24 +1,27 @@
 """Decoupling-capacitor cells: gate-oxide capacitors between VPWR and VGND, drawn in the row.
 
 The CDL of a decap holds N nfets (gate VPWR, drain and source VGND) and N pfets (gate VGND,
-drain and source VPWR), all of one W and L. They are drawn like the stage placer's fingers (one
-gate a 0.46 um site over an n and a p diffusion strip, every contact column tied to its rail), but
+drain and source VPWR), all of one W and L. They are drawn like the stage placer's fingers (gates
+over an n and a p diffusion strip, every contact column tied to its rail), but
 the poly is cut between n and p: the n gates are joined by a poly bar just above the n diffusion,
 contacted over the first column and tied on li1 to that column's VPWR strap, which comes down
 across the mid-row channel; the p gates are joined by a poly bar at the stage placer's channel
 centre, contacted over the last column and tied on li1 to that column's VGND strap, which goes up
 across the channel. Every vertical position follows from `unro.layout.place.channel()` and the rule
 table; the n diffusion sits lower than in a logic stage to make room for the second poly bar.
+Columns are spaced as the stage placer spaces source columns (`unro.layout.place.gate_gap`), and a
+gate contact near the cell edge moves inwards until its NPC keeps half the NPC spacing from it.
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 from unro.layout.geom import Layout, box, centred
-from unro.layout.place import PITCH, PlaceError, channel, contacts
+from unro.layout.place import PlaceError, channel, contacts, end_ext, first_x, gate_gap, npc_x_min
 from unro.source import cdl
 from unro.tech import layers as Ly
-from unro.tech.row import HEIGHT, rules, snap
+from unro.tech.row import HEIGHT, SITE_W, rules, snap
 
 
 @dataclass(frozen=True)
@@ -68,34 +71,42 @@ def place_decap(name: str, dc: Decap) -> Layout:
         raise PlaceError(f"{name}: nfet w={dc.wn} too wide for the decap row plan; max "
                          f"{ndiff_top - r.diff_sp / 2:.3f}")
     lay = Layout(name)
-    cols = [snap(PITCH + i * PITCH) for i in range(dc.fingers + 1)]
-    gates = [snap(c + PITCH / 2) for c in cols[:-1]]
-    ext = r.licon / 2 + r.diff_licon_1d
+    gap = lambda i: gate_gap(0 < i < dc.fingers)          # every column is a source
+    cols = [first_x()]
+    for i in range(dc.fingers):
+        cols.append(snap(cols[-1] + r.licon / 2 + gap(i) + r.poly_w + gap(i + 1) + r.licon / 2))
+    gates = [snap(c + r.licon / 2 + gap(i) + r.poly_w / 2) for i, c in enumerate(cols[:-1])]
+    ext = end_ext()
+    width = math.ceil((cols[-1] + ext + r.diff_sp / 2) / SITE_W - 1e-9) * SITE_W
     lay.add(Ly.DIFF, box(cols[0] - ext, ndiff_bot, cols[-1] + ext, ndiff_top))
     lay.add(Ly.DIFF, box(cols[0] - ext, ch.pdiff_bot, cols[-1] + ext, pdiff_top))
     pw, pl = r.poly_w / 2, r.licon / 2 + r.poly_licon
     # n gates and their bar, contacted over the first column; p gates and theirs over the last
     n_bar = (yc_n - pad_h / 2, yc_n + pad_h / 2)
     p_bar = (yc_p - pad_h / 2, yc_p + pad_h / 2)
+    xn, xp = max(cols[0], npc_x_min()), min(cols[-1], snap(width - npc_x_min()))
     for g in gates:
         lay.add(Ly.POLY, box(g - pw, ndiff_bot - r.poly_ext, g + pw, n_bar[1]))
         lay.add(Ly.POLY, box(g - pw, p_bar[0], g + pw, pdiff_top + r.poly_ext))
-    lay.add(Ly.POLY, box(cols[0] - pl, n_bar[0], gates[-1] + pw, n_bar[1]))
-    lay.add(Ly.POLY, box(gates[0] - pw, p_bar[0], cols[-1] + pl, p_bar[1]))
+    lay.add(Ly.POLY, box(xn - pl, n_bar[0], gates[-1] + pw, n_bar[1]))
+    lay.add(Ly.POLY, box(gates[0] - pw, p_bar[0], xp + pl, p_bar[1]))
     half = r.li_w / 2
     pads = {}
-    for x, y in ((cols[0], yc_n), (cols[-1], yc_p)):
+    for i, x, y in ((0, xn, yc_n), (len(cols) - 1, xp, yc_p)):
         lay.add(Ly.LICON1, centred(x, y, r.licon, r.licon))
         lay.add(Ly.NPC, centred(x, y, r.licon + 2 * r.npc_grow, r.licon + 2 * r.npc_grow))
-        pads[x] = (snap(y - r.licon / 2 - r.li_licon_1d), snap(y + r.licon / 2 + r.li_licon_1d))
-    # diffusion contacts: every column is a source on its rail; next to a pad, li.3 from it
+        pads[i] = (snap(y - r.licon / 2 - r.li_licon_1d), snap(y + r.licon / 2 + r.li_licon_1d))
+        lay.add(Ly.LI1, box(x - half, pads[i][0], x + half, pads[i][1]))
+    # diffusion contacts: every column is a source on its rail; next to a pad, li.3 from it;
+    # the outer columns keep licon.5c in y (licon.5a in x)
     for i, c in enumerate(cols):
-        n_lo, n_hi = ndiff_bot + r.diff_licon, ndiff_top - r.diff_licon
-        p_lo, p_hi = ch.pdiff_bot + r.diff_licon, pdiff_top - r.diff_licon
+        e = r.diff_licon_1d if i in (0, len(cols) - 1) else r.diff_licon
+        n_lo, n_hi = ndiff_bot + e, ndiff_top - e
+        p_lo, p_hi = ch.pdiff_bot + e, pdiff_top - e
         if i == 0:
-            n_hi = min(n_hi, pads[c][0] - r.li_sp - r.li_licon_1d)
+            n_hi = min(n_hi, pads[i][0] - r.li_sp - r.li_licon_1d)
         if i == len(cols) - 1:
-            p_lo = max(p_lo, pads[c][1] + r.li_sp + r.li_licon_1d)
+            p_lo = max(p_lo, pads[i][1] + r.li_sp + r.li_licon_1d)
         ny, py = contacts(n_lo, n_hi), contacts(p_lo, p_hi)
         if not ny or not py:
             raise PlaceError(f"{name}: no room for a diffusion contact in column {i} "
@@ -105,9 +116,9 @@ def place_decap(name: str, dc: Decap) -> Layout:
         n_top = ny[-1] + r.licon / 2 + r.li_licon_1d
         p_bot = py[0] - r.licon / 2 - r.li_licon_1d
         if i == 0:                      # VPWR strap down across the channel to the n-gate pad
-            p_bot = pads[c][0]
+            p_bot = pads[i][0]
         if i == len(cols) - 1:          # VGND strap up across the channel to the p-gate pad
-            n_top = pads[c][1]
+            n_top = pads[i][1]
         lay.add(Ly.LI1, box(c - half, 0, c + half, n_top))
         lay.add(Ly.LI1, box(c - half, p_bot, c + half, HEIGHT))
     return lay

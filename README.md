@@ -274,9 +274,20 @@ allows "Magic Tcl placement with the same post-pass"; ours is gdstk Python, same
 every cell, because lclayout's output breaks two of our invariants: its pins sit on a 0.345 um
 grid, not on the 0.46 um li1 tracks, and its output is not repeatable even with PYTHONHASHSEED
 fixed (a second run flipped tiehi's nfet), so LEF files would not be byte-identical between
-builds. It also makes inv_x2 25 % wider (2.30 against 1.84 um). The stand-in draws chains of
-complementary stages: one finger per site, sources strapped to the rails, drains joined in the
-mid-row channel, one poly contact per stage over a source column.
+builds. It also makes inv_x2 wider (2.30 against 1.38 um). The stand-in draws chains of
+complementary stages: sources strapped to the rails, drains joined in the mid-row channel, one
+poly contact per stage. Its columns sit at the contacted-gate pitch the rules allow, not on the
+site grid: a drain licon.11 from both its gates (0.43 um column to column), a source between two
+gates as far as a flare of diff/tap.1 width between the poly.4 offsets needs (0.44 um), a strip's
+outer column licon.5a from its end in x and licon.5c in y; pins still land on li1 tracks. Stages
+share diffusion: a buffer is one strip, `n1 | A | rail | n1 | Y | n1 | rail ...`, the first stage
+starting on its drain so that its source column is also the second stage's. That first stage's
+gate contact sits under the n diffusion, left of its gate (the cell's left column has no other
+li1 there); the second stage's juts from its first gate into the shared source gap, poly.2 from the
+first stage's gate, and where its li1 comes within li.3 of the stage's first drain, that drain
+crosses the channel one li1 width further right. inv_x2 is 1.38 um wide, inv_x4 2.30, inv_x8
+4.14, buf_x2 1.84, buf_x4 2.76 (the kit's inv_2, inv_4, inv_8, buf_2, buf_4), vdly_slow and
+vdly_fast 1.84.
 
 Cells with series stacks (NAND, tri-state, starved, clocked stages) go to a second stand-in,
 `unro/layout/matrix.py`, a gate-matrix placer: the nfets and the pfets are each chained into diffusion
@@ -298,8 +309,10 @@ L 0.15) with the nfet gates on VPWR and the pfet gates on VGND, every source/dra
 The poly is cut between n and p: the n gates share a poly bar just above the n diffusion, contacted
 over the first column and tied by li1 to that column's VPWR strap, which comes down across the
 mid-row channel; the p gates share a bar at the channel centre, contacted over the last column and
-tied to its VGND strap. Both are LEF `CLASS CORE SPACER`, as the kit's fill and decap cells, so
-OpenROAD's filler placement can use them; their Liberty cells carry pg_pins only.
+tied to its VGND strap. The columns are spaced as the stage placer's sources: 2.30 and 4.14 um
+wide (the kit's decap_4 and decap_8: 1.84 and 3.68). Both are LEF `CLASS CORE SPACER`, as the
+kit's fill and decap cells, so OpenROAD's filler placement can use them; their Liberty cells carry
+pg_pins only.
 
 Stated DC tests (`tests/test_nologic.py`, Magic-extracted netlists with parasitic C, tt, 25 C, 1.8 V):
 
