@@ -6,7 +6,7 @@ MACRO unro12t_buf_x4_fl
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
   FOREIGN unro12t_buf_x4_fl ;
-  SIZE 4.140 BY 4.080 ;
+  SIZE 2.760 BY 4.080 ;
   SYMMETRY X Y ;
   SITE unro12t ;
   PIN A
@@ -15,19 +15,23 @@ MACRO unro12t_buf_x4_fl
     ANTENNAGATEAREA 0.3315 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.735 0.545 2.065 ;
+        RECT 0.145 0.345 0.405 0.675 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.3702 ;
+    ANTENNADIFFAREA 1.2376 ;
     PORT
       LAYER li1 ;
-        RECT 1.985 0.985 2.155 1.815 ;
-        RECT 1.985 1.815 2.905 1.985 ;
-        RECT 1.985 1.985 2.155 3.680 ;
-        RECT 2.905 0.985 3.075 3.680 ;
+        RECT 1.055 1.105 1.225 1.265 ;
+        RECT 1.055 1.265 1.320 1.435 ;
+        RECT 1.055 2.355 1.320 2.525 ;
+        RECT 1.055 2.525 1.225 3.705 ;
+        RECT 1.150 1.435 1.320 1.815 ;
+        RECT 1.150 1.815 1.935 1.985 ;
+        RECT 1.150 1.985 1.320 2.355 ;
+        RECT 1.935 0.985 2.105 3.680 ;
     END
   END Y
   PIN VGND
@@ -36,11 +40,10 @@ MACRO unro12t_buf_x4_fl
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.085 4.140 0.085 ;
-        RECT 0.375 0.085 0.545 1.435 ;
-        RECT 1.525 0.085 1.695 1.435 ;
-        RECT 2.445 0.085 2.615 1.435 ;
-        RECT 3.365 0.085 3.535 1.435 ;
+        RECT 0.000 -0.085 2.760 0.085 ;
+        RECT 0.615 0.085 0.785 1.435 ;
+        RECT 1.495 0.085 1.665 1.435 ;
+        RECT 2.365 0.085 2.535 1.445 ;
       LAYER mcon ;
         RECT 0.145 -0.085 0.315 0.085 ;
         RECT 0.605 -0.085 0.775 0.085 ;
@@ -48,11 +51,8 @@ MACRO unro12t_buf_x4_fl
         RECT 1.525 -0.085 1.695 0.085 ;
         RECT 1.985 -0.085 2.155 0.085 ;
         RECT 2.445 -0.085 2.615 0.085 ;
-        RECT 2.905 -0.085 3.075 0.085 ;
-        RECT 3.365 -0.085 3.535 0.085 ;
-        RECT 3.825 -0.085 3.995 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 4.140 0.240 ;
+        RECT 0.000 -0.240 2.760 0.240 ;
     END
   END VGND
   PIN VPWR
@@ -61,11 +61,10 @@ MACRO unro12t_buf_x4_fl
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 3.995 4.140 4.165 ;
-        RECT 0.375 2.370 0.545 3.995 ;
-        RECT 1.525 2.370 1.695 3.995 ;
-        RECT 2.445 2.370 2.615 3.995 ;
-        RECT 3.365 2.370 3.535 3.995 ;
+        RECT 0.000 3.995 2.760 4.165 ;
+        RECT 0.615 2.370 0.785 3.995 ;
+        RECT 1.495 2.370 1.665 3.995 ;
+        RECT 2.365 2.360 2.535 3.995 ;
       LAYER mcon ;
         RECT 0.145 3.995 0.315 4.165 ;
         RECT 0.605 3.995 0.775 4.165 ;
@@ -73,11 +72,8 @@ MACRO unro12t_buf_x4_fl
         RECT 1.525 3.995 1.695 4.165 ;
         RECT 1.985 3.995 2.155 4.165 ;
         RECT 2.445 3.995 2.615 4.165 ;
-        RECT 2.905 3.995 3.075 4.165 ;
-        RECT 3.365 3.995 3.535 4.165 ;
-        RECT 3.825 3.995 3.995 4.165 ;
       LAYER met1 ;
-        RECT 0.000 3.840 4.140 4.320 ;
+        RECT 0.000 3.840 2.760 4.320 ;
     END
   END VPWR
   PIN VNB
@@ -85,7 +81,7 @@ MACRO unro12t_buf_x4_fl
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 4.140 2.040 ;
+        RECT 0.000 0.000 2.760 2.040 ;
     END
   END VNB
   PIN VPB
@@ -93,15 +89,15 @@ MACRO unro12t_buf_x4_fl
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 2.040 4.140 4.080 ;
+        RECT 0.000 2.040 2.760 4.080 ;
     END
   END VPB
   OBS
     LAYER li1 ;
-      RECT 0.835 0.985 1.005 1.815 ;
-      RECT 0.835 1.815 1.525 1.985 ;
-      RECT 0.835 1.985 1.005 3.680 ;
-      RECT 1.525 1.735 1.695 2.065 ;
+      RECT 0.175 1.155 0.345 1.815 ;
+      RECT 0.175 1.815 0.810 1.985 ;
+      RECT 0.175 1.985 0.345 3.690 ;
+      RECT 0.810 1.735 0.980 2.065 ;
   END
 END unro12t_buf_x4_fl
 

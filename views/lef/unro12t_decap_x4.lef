@@ -6,7 +6,7 @@ MACRO unro12t_decap_x4
   CLASS CORE SPACER ;
   ORIGIN 0.000 0.000 ;
   FOREIGN unro12t_decap_x4 ;
-  SIZE 2.760 BY 4.080 ;
+  SIZE 2.300 BY 4.080 ;
   SYMMETRY X Y ;
   SITE unro12t ;
   PIN VGND
@@ -15,21 +15,21 @@ MACRO unro12t_decap_x4
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.085 2.760 0.085 ;
-        RECT 0.375 0.085 0.545 0.895 ;
-        RECT 0.835 0.085 1.005 1.115 ;
-        RECT 1.295 0.085 1.465 1.115 ;
-        RECT 1.755 0.085 1.925 1.115 ;
-        RECT 2.215 0.085 2.385 2.065 ;
+        RECT 0.000 -0.085 2.300 0.085 ;
+        RECT 0.175 0.085 0.345 0.905 ;
+        RECT 0.615 0.085 0.785 1.115 ;
+        RECT 1.065 0.085 1.235 1.115 ;
+        RECT 1.515 0.085 1.685 1.115 ;
+        RECT 1.895 1.735 2.125 2.065 ;
+        RECT 1.955 0.085 2.125 1.735 ;
       LAYER mcon ;
         RECT 0.145 -0.085 0.315 0.085 ;
         RECT 0.605 -0.085 0.775 0.085 ;
         RECT 1.065 -0.085 1.235 0.085 ;
         RECT 1.525 -0.085 1.695 0.085 ;
         RECT 1.985 -0.085 2.155 0.085 ;
-        RECT 2.445 -0.085 2.615 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 2.760 0.240 ;
+        RECT 0.000 -0.240 2.300 0.240 ;
     END
   END VGND
   PIN VPWR
@@ -38,21 +38,21 @@ MACRO unro12t_decap_x4
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 3.995 2.760 4.165 ;
-        RECT 0.375 1.195 0.545 3.995 ;
-        RECT 0.835 2.345 1.005 3.995 ;
-        RECT 1.295 2.345 1.465 3.995 ;
-        RECT 1.755 2.345 1.925 3.995 ;
-        RECT 2.215 2.370 2.385 3.995 ;
+        RECT 0.000 3.995 2.300 4.165 ;
+        RECT 0.175 1.195 0.405 1.525 ;
+        RECT 0.175 1.525 0.345 3.995 ;
+        RECT 0.615 2.345 0.785 3.995 ;
+        RECT 1.065 2.345 1.235 3.995 ;
+        RECT 1.515 2.345 1.685 3.995 ;
+        RECT 1.955 2.360 2.125 3.995 ;
       LAYER mcon ;
         RECT 0.145 3.995 0.315 4.165 ;
         RECT 0.605 3.995 0.775 4.165 ;
         RECT 1.065 3.995 1.235 4.165 ;
         RECT 1.525 3.995 1.695 4.165 ;
         RECT 1.985 3.995 2.155 4.165 ;
-        RECT 2.445 3.995 2.615 4.165 ;
       LAYER met1 ;
-        RECT 0.000 3.840 2.760 4.320 ;
+        RECT 0.000 3.840 2.300 4.320 ;
     END
   END VPWR
   PIN VNB
@@ -60,7 +60,7 @@ MACRO unro12t_decap_x4
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 2.760 2.040 ;
+        RECT 0.000 0.000 2.300 2.040 ;
     END
   END VNB
   PIN VPB
@@ -68,7 +68,7 @@ MACRO unro12t_decap_x4
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 2.040 2.760 4.080 ;
+        RECT 0.000 2.040 2.300 4.080 ;
     END
   END VPB
 END unro12t_decap_x4

@@ -6,7 +6,7 @@ MACRO unro12t_decap_x8_fl
   CLASS CORE SPACER ;
   ORIGIN 0.000 0.000 ;
   FOREIGN unro12t_decap_x8_fl ;
-  SIZE 4.600 BY 4.080 ;
+  SIZE 4.140 BY 4.080 ;
   SYMMETRY X Y ;
   SITE unro12t ;
   PIN VGND
@@ -15,16 +15,17 @@ MACRO unro12t_decap_x8_fl
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.085 4.600 0.085 ;
-        RECT 0.375 0.085 0.545 0.895 ;
-        RECT 0.835 0.085 1.005 1.115 ;
-        RECT 1.295 0.085 1.465 1.115 ;
-        RECT 1.755 0.085 1.925 1.115 ;
-        RECT 2.215 0.085 2.385 1.115 ;
-        RECT 2.675 0.085 2.845 1.115 ;
-        RECT 3.135 0.085 3.305 1.115 ;
-        RECT 3.595 0.085 3.765 1.115 ;
-        RECT 4.055 0.085 4.225 2.065 ;
+        RECT 0.000 -0.085 4.140 0.085 ;
+        RECT 0.175 0.085 0.345 0.905 ;
+        RECT 0.615 0.085 0.785 1.115 ;
+        RECT 1.065 0.085 1.235 1.115 ;
+        RECT 1.515 0.085 1.685 1.115 ;
+        RECT 1.965 0.085 2.135 1.115 ;
+        RECT 2.415 0.085 2.585 1.115 ;
+        RECT 2.865 0.085 3.035 1.115 ;
+        RECT 3.315 0.085 3.485 1.115 ;
+        RECT 3.735 1.735 3.925 2.065 ;
+        RECT 3.755 0.085 3.925 1.735 ;
       LAYER mcon ;
         RECT 0.145 -0.085 0.315 0.085 ;
         RECT 0.605 -0.085 0.775 0.085 ;
@@ -35,9 +36,8 @@ MACRO unro12t_decap_x8_fl
         RECT 2.905 -0.085 3.075 0.085 ;
         RECT 3.365 -0.085 3.535 0.085 ;
         RECT 3.825 -0.085 3.995 0.085 ;
-        RECT 4.285 -0.085 4.455 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 4.600 0.240 ;
+        RECT 0.000 -0.240 4.140 0.240 ;
     END
   END VGND
   PIN VPWR
@@ -46,16 +46,17 @@ MACRO unro12t_decap_x8_fl
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 3.995 4.600 4.165 ;
-        RECT 0.375 1.195 0.545 3.995 ;
-        RECT 0.835 2.345 1.005 3.995 ;
-        RECT 1.295 2.345 1.465 3.995 ;
-        RECT 1.755 2.345 1.925 3.995 ;
-        RECT 2.215 2.345 2.385 3.995 ;
-        RECT 2.675 2.345 2.845 3.995 ;
-        RECT 3.135 2.345 3.305 3.995 ;
-        RECT 3.595 2.345 3.765 3.995 ;
-        RECT 4.055 2.370 4.225 3.995 ;
+        RECT 0.000 3.995 4.140 4.165 ;
+        RECT 0.175 1.195 0.405 1.525 ;
+        RECT 0.175 1.525 0.345 3.995 ;
+        RECT 0.615 2.345 0.785 3.995 ;
+        RECT 1.065 2.345 1.235 3.995 ;
+        RECT 1.515 2.345 1.685 3.995 ;
+        RECT 1.965 2.345 2.135 3.995 ;
+        RECT 2.415 2.345 2.585 3.995 ;
+        RECT 2.865 2.345 3.035 3.995 ;
+        RECT 3.315 2.345 3.485 3.995 ;
+        RECT 3.755 2.360 3.925 3.995 ;
       LAYER mcon ;
         RECT 0.145 3.995 0.315 4.165 ;
         RECT 0.605 3.995 0.775 4.165 ;
@@ -66,9 +67,8 @@ MACRO unro12t_decap_x8_fl
         RECT 2.905 3.995 3.075 4.165 ;
         RECT 3.365 3.995 3.535 4.165 ;
         RECT 3.825 3.995 3.995 4.165 ;
-        RECT 4.285 3.995 4.455 4.165 ;
       LAYER met1 ;
-        RECT 0.000 3.840 4.600 4.320 ;
+        RECT 0.000 3.840 4.140 4.320 ;
     END
   END VPWR
   PIN VNB
@@ -76,7 +76,7 @@ MACRO unro12t_decap_x8_fl
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 4.600 2.040 ;
+        RECT 0.000 0.000 4.140 2.040 ;
     END
   END VNB
   PIN VPB
@@ -84,7 +84,7 @@ MACRO unro12t_decap_x8_fl
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 2.040 4.600 4.080 ;
+        RECT 0.000 2.040 4.140 4.080 ;
     END
   END VPB
 END unro12t_decap_x8_fl

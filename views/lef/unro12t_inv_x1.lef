@@ -15,17 +15,16 @@ MACRO unro12t_inv_x1
     ANTENNAGATEAREA 0.3315 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.735 0.545 2.065 ;
+        RECT 0.145 1.735 0.405 2.065 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.6630 ;
+    ANTENNADIFFAREA 0.5857 ;
     PORT
       LAYER li1 ;
-        RECT 0.835 0.985 1.005 3.680 ;
-        RECT 1.005 1.815 1.235 1.985 ;
+        RECT 0.605 1.155 0.775 3.690 ;
     END
   END Y
   PIN VGND
@@ -35,7 +34,7 @@ MACRO unro12t_inv_x1
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 1.380 0.085 ;
-        RECT 0.375 0.085 0.545 1.435 ;
+        RECT 0.175 0.085 0.345 1.445 ;
       LAYER mcon ;
         RECT 0.145 -0.085 0.315 0.085 ;
         RECT 0.605 -0.085 0.775 0.085 ;
@@ -51,7 +50,7 @@ MACRO unro12t_inv_x1
     PORT
       LAYER li1 ;
         RECT 0.000 3.995 1.380 4.165 ;
-        RECT 0.375 2.370 0.545 3.995 ;
+        RECT 0.175 2.360 0.345 3.995 ;
       LAYER mcon ;
         RECT 0.145 3.995 0.315 4.165 ;
         RECT 0.605 3.995 0.775 4.165 ;

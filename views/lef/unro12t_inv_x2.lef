@@ -6,7 +6,7 @@ MACRO unro12t_inv_x2
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
   FOREIGN unro12t_inv_x2 ;
-  SIZE 1.840 BY 4.080 ;
+  SIZE 1.380 BY 4.080 ;
   SYMMETRY X Y ;
   SITE unro12t ;
   PIN A
@@ -15,17 +15,16 @@ MACRO unro12t_inv_x2
     ANTENNAGATEAREA 0.6630 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.735 0.545 2.065 ;
+        RECT 0.145 1.735 0.405 2.065 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.6851 ;
+    ANTENNADIFFAREA 0.6188 ;
     PORT
       LAYER li1 ;
-        RECT 0.835 0.985 1.005 3.680 ;
-        RECT 1.005 1.815 1.235 1.985 ;
+        RECT 0.605 0.985 0.775 3.680 ;
     END
   END Y
   PIN VGND
@@ -34,16 +33,15 @@ MACRO unro12t_inv_x2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.085 1.840 0.085 ;
-        RECT 0.375 0.085 0.545 1.435 ;
-        RECT 1.295 0.085 1.465 1.435 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
+        RECT 0.175 0.085 0.345 1.445 ;
+        RECT 1.035 0.085 1.205 1.445 ;
       LAYER mcon ;
         RECT 0.145 -0.085 0.315 0.085 ;
         RECT 0.605 -0.085 0.775 0.085 ;
         RECT 1.065 -0.085 1.235 0.085 ;
-        RECT 1.525 -0.085 1.695 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 1.840 0.240 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
     END
   END VGND
   PIN VPWR
@@ -52,16 +50,15 @@ MACRO unro12t_inv_x2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 3.995 1.840 4.165 ;
-        RECT 0.375 2.370 0.545 3.995 ;
-        RECT 1.295 2.370 1.465 3.995 ;
+        RECT 0.000 3.995 1.380 4.165 ;
+        RECT 0.175 2.360 0.345 3.995 ;
+        RECT 1.035 2.360 1.205 3.995 ;
       LAYER mcon ;
         RECT 0.145 3.995 0.315 4.165 ;
         RECT 0.605 3.995 0.775 4.165 ;
         RECT 1.065 3.995 1.235 4.165 ;
-        RECT 1.525 3.995 1.695 4.165 ;
       LAYER met1 ;
-        RECT 0.000 3.840 1.840 4.320 ;
+        RECT 0.000 3.840 1.380 4.320 ;
     END
   END VPWR
   PIN VNB
@@ -69,7 +66,7 @@ MACRO unro12t_inv_x2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 1.840 2.040 ;
+        RECT 0.000 0.000 1.380 2.040 ;
     END
   END VNB
   PIN VPB
@@ -77,7 +74,7 @@ MACRO unro12t_inv_x2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 2.040 1.840 4.080 ;
+        RECT 0.000 2.040 1.380 4.080 ;
     END
   END VPB
 END unro12t_inv_x2

@@ -6,7 +6,7 @@ MACRO unro12t_inv_x4_fl
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
   FOREIGN unro12t_inv_x4_fl ;
-  SIZE 2.760 BY 4.080 ;
+  SIZE 2.300 BY 4.080 ;
   SYMMETRY X Y ;
   SITE unro12t ;
   PIN A
@@ -15,19 +15,19 @@ MACRO unro12t_inv_x4_fl
     ANTENNAGATEAREA 1.3260 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.735 0.545 2.065 ;
+        RECT 0.145 1.735 0.405 2.065 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.3702 ;
+    ANTENNADIFFAREA 1.2376 ;
     PORT
       LAYER li1 ;
-        RECT 0.835 0.985 1.005 1.815 ;
-        RECT 0.835 1.815 1.755 1.985 ;
-        RECT 0.835 1.985 1.005 3.680 ;
-        RECT 1.755 0.985 1.925 3.680 ;
+        RECT 0.605 0.985 0.775 1.815 ;
+        RECT 0.605 1.815 1.485 1.985 ;
+        RECT 0.605 1.985 0.775 3.680 ;
+        RECT 1.485 0.985 1.655 3.680 ;
     END
   END Y
   PIN VGND
@@ -36,19 +36,18 @@ MACRO unro12t_inv_x4_fl
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.085 2.760 0.085 ;
-        RECT 0.375 0.085 0.545 1.435 ;
-        RECT 1.295 0.085 1.465 1.435 ;
-        RECT 2.215 0.085 2.385 1.435 ;
+        RECT 0.000 -0.085 2.300 0.085 ;
+        RECT 0.175 0.085 0.345 1.445 ;
+        RECT 1.045 0.085 1.215 1.435 ;
+        RECT 1.915 0.085 2.085 1.445 ;
       LAYER mcon ;
         RECT 0.145 -0.085 0.315 0.085 ;
         RECT 0.605 -0.085 0.775 0.085 ;
         RECT 1.065 -0.085 1.235 0.085 ;
         RECT 1.525 -0.085 1.695 0.085 ;
         RECT 1.985 -0.085 2.155 0.085 ;
-        RECT 2.445 -0.085 2.615 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 2.760 0.240 ;
+        RECT 0.000 -0.240 2.300 0.240 ;
     END
   END VGND
   PIN VPWR
@@ -57,19 +56,18 @@ MACRO unro12t_inv_x4_fl
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 3.995 2.760 4.165 ;
-        RECT 0.375 2.370 0.545 3.995 ;
-        RECT 1.295 2.370 1.465 3.995 ;
-        RECT 2.215 2.370 2.385 3.995 ;
+        RECT 0.000 3.995 2.300 4.165 ;
+        RECT 0.175 2.360 0.345 3.995 ;
+        RECT 1.045 2.370 1.215 3.995 ;
+        RECT 1.915 2.360 2.085 3.995 ;
       LAYER mcon ;
         RECT 0.145 3.995 0.315 4.165 ;
         RECT 0.605 3.995 0.775 4.165 ;
         RECT 1.065 3.995 1.235 4.165 ;
         RECT 1.525 3.995 1.695 4.165 ;
         RECT 1.985 3.995 2.155 4.165 ;
-        RECT 2.445 3.995 2.615 4.165 ;
       LAYER met1 ;
-        RECT 0.000 3.840 2.760 4.320 ;
+        RECT 0.000 3.840 2.300 4.320 ;
     END
   END VPWR
   PIN VNB
@@ -77,7 +75,7 @@ MACRO unro12t_inv_x4_fl
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 2.760 2.040 ;
+        RECT 0.000 0.000 2.300 2.040 ;
     END
   END VNB
   PIN VPB
@@ -85,7 +83,7 @@ MACRO unro12t_inv_x4_fl
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 2.040 2.760 4.080 ;
+        RECT 0.000 2.040 2.300 4.080 ;
     END
   END VPB
 END unro12t_inv_x4_fl

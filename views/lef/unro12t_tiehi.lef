@@ -12,11 +12,10 @@ MACRO unro12t_tiehi
   PIN HI
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.4800 ;
+    ANTENNADIFFAREA 0.4240 ;
     PORT
       LAYER li1 ;
-        RECT 0.835 2.355 1.235 2.525 ;
-        RECT 0.835 2.525 1.005 3.705 ;
+        RECT 0.605 2.355 0.775 3.705 ;
     END
   END HI
   PIN VGND
@@ -26,7 +25,7 @@ MACRO unro12t_tiehi
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 1.380 0.085 ;
-        RECT 0.375 0.085 0.545 1.435 ;
+        RECT 0.175 0.085 0.345 1.445 ;
       LAYER mcon ;
         RECT 0.145 -0.085 0.315 0.085 ;
         RECT 0.605 -0.085 0.775 0.085 ;
@@ -42,7 +41,7 @@ MACRO unro12t_tiehi
     PORT
       LAYER li1 ;
         RECT 0.000 3.995 1.380 4.165 ;
-        RECT 0.375 2.370 0.545 3.995 ;
+        RECT 0.175 2.360 0.345 3.995 ;
       LAYER mcon ;
         RECT 0.145 3.995 0.315 4.165 ;
         RECT 0.605 3.995 0.775 4.165 ;
@@ -69,10 +68,10 @@ MACRO unro12t_tiehi
   END VPB
   OBS
     LAYER li1 ;
-      RECT 0.375 1.735 0.545 1.815 ;
-      RECT 0.375 1.815 0.545 2.065 ;
-      RECT 0.545 1.815 1.005 1.985 ;
-      RECT 0.835 0.985 1.005 1.815 ;
+      RECT 0.235 1.735 0.405 1.815 ;
+      RECT 0.235 1.815 0.405 2.065 ;
+      RECT 0.405 1.815 0.775 1.985 ;
+      RECT 0.605 1.155 0.775 1.815 ;
   END
 END unro12t_tiehi
 

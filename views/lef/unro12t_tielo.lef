@@ -12,11 +12,10 @@ MACRO unro12t_tielo
   PIN LO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.1830 ;
+    ANTENNADIFFAREA 0.1617 ;
     PORT
       LAYER li1 ;
-        RECT 0.835 1.105 1.005 1.435 ;
-        RECT 1.005 1.265 1.235 1.435 ;
+        RECT 0.605 1.115 0.775 1.445 ;
     END
   END LO
   PIN VGND
@@ -26,7 +25,7 @@ MACRO unro12t_tielo
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 1.380 0.085 ;
-        RECT 0.375 0.085 0.545 1.435 ;
+        RECT 0.175 0.085 0.345 1.445 ;
       LAYER mcon ;
         RECT 0.145 -0.085 0.315 0.085 ;
         RECT 0.605 -0.085 0.775 0.085 ;
@@ -42,7 +41,7 @@ MACRO unro12t_tielo
     PORT
       LAYER li1 ;
         RECT 0.000 3.995 1.380 4.165 ;
-        RECT 0.375 2.370 0.545 3.995 ;
+        RECT 0.175 2.360 0.345 3.995 ;
       LAYER mcon ;
         RECT 0.145 3.995 0.315 4.165 ;
         RECT 0.605 3.995 0.775 4.165 ;
@@ -69,10 +68,10 @@ MACRO unro12t_tielo
   END VPB
   OBS
     LAYER li1 ;
-      RECT 0.375 1.735 0.545 1.985 ;
-      RECT 0.375 1.985 0.545 2.065 ;
-      RECT 0.545 1.815 1.005 1.985 ;
-      RECT 0.835 1.985 1.005 3.680 ;
+      RECT 0.235 1.735 0.405 1.985 ;
+      RECT 0.235 1.985 0.405 2.065 ;
+      RECT 0.405 1.815 0.775 1.985 ;
+      RECT 0.605 1.985 0.775 3.690 ;
   END
 END unro12t_tielo
 
