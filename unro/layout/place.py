@@ -210,7 +210,7 @@ def place(name: str, chain: list[Stage], inputs: list[str]) -> Layout:
                 cols = [c for c in strip.cols if c.stage == k]
                 first = cols[0]
                 if k == 0 and not first.source:                       # below the n diffusion
-                    pads[k] = Pad(max(first.x, npc_x_min()), _below_y(strip, ch), True)
+                    pads[k] = Pad(max(first.x, npc_x_min()), _below_y(name, strip, ch), True)
                 elif first is strip.cols[0] or k == 0:                # over the stage's first column
                     x = max(first.x, npc_x_min()) if first is strips[0].cols[0] else first.x
                     pads[k] = Pad(x, ch.yc, False)
@@ -271,7 +271,7 @@ def place(name: str, chain: list[Stage], inputs: list[str]) -> Layout:
             pad = box(p.x - h, p.y - pad_li, p.x + h, p.y + pad_li)
             lay.add(Ly.LI1, pad)
             if k == 0 and st.gate in inputs:
-                _input_pin(lay, name, st.gate, pad, strip)
+                _input_pin(lay, name, st.gate, pad)
             if k > 0 and (k - 1) in outputs:       # previous output into this gate, along the channel
                 lay.add(Ly.LI1, box(outputs[k - 1][0], ch.yc - h, p.x + h, ch.yc + h))
         for k in sorted({c.stage for c in strip.cols if not c.source}):
@@ -281,19 +281,19 @@ def place(name: str, chain: list[Stage], inputs: list[str]) -> Layout:
             lo, hi = outputs[k]
             lay.add(Ly.LI1, box(lo, ch.yc - h, hi, ch.yc + h))
             if k == len(chain) - 1:
-                _output_pin(lay, name, st.ndrain, strip, k, (lo, hi), ch)
+                _output_pin(lay, st.ndrain, strip, k, (lo, hi), ch)
     _merge_npc(lay)
     return lay
 
 
-def _below_y(strip: Strip, ch: Channel) -> float:
+def _below_y(name: str, strip: Strip, ch: Channel) -> float:
     """Centre of a gate contact under the n diffusion: on a met1 track (so a router's mcon lands on
     its li1), li.3 above the VGND li1 rail, licon.14 below the diffusion."""
     r = rules()
     lo = r.li_w / 2 + r.li_sp + r.li_licon_1d + r.licon / 2
     hi = snap(ch.ndiff_top - strip.wn - r.pc_diff - r.licon / 2)
     if hi < lo:
-        raise PlaceError(f"no room for a gate contact below the n diffusion (licon.14, li.3)")
+        raise PlaceError(f"{name}: no room for a gate contact below the n diffusion (licon.14, li.3)")
     k = math.ceil((lo - TRACK_PITCH / 2) / TRACK_PITCH - 1e-9)
     y = snap(TRACK_PITCH / 2 + k * TRACK_PITCH)
     return y if y <= hi else snap(lo)
@@ -389,7 +389,7 @@ def _tie_drain(lay: Layout, name: str, c: Col, strip: Strip, ch: Channel, st: St
         lay.pin(net, Ly.LI1, box(t - h, y, t + h, y + r.li_w))
 
 
-def _input_pin(lay: Layout, name: str, net: str, pad, strip: Strip) -> None:
+def _input_pin(lay: Layout, name: str, net: str, pad) -> None:
     """The input pin on the gate pad, the pad's li1 widened to the nearest li1 track if needed."""
     r = rules()
     h = r.li_w / 2
@@ -402,7 +402,7 @@ def _input_pin(lay: Layout, name: str, net: str, pad, strip: Strip) -> None:
     lay.pin(net, Ly.LI1, box(t - h, pad[1], t + h, pad[3]))
 
 
-def _output_pin(lay: Layout, name: str, net: str, strip: Strip, k: int, span: tuple[float, float],
+def _output_pin(lay: Layout, net: str, strip: Strip, k: int, span: tuple[float, float],
                 ch: Channel) -> None:
     """The output pin on a track of the stage's li1 at the channel centre; for a jogged single
     drain, where the jog overlaps the column's li1."""
