@@ -18,8 +18,8 @@ def site_width(lay: Layout) -> float:
     need = max(lay.extent(Ly.DIFF, Ly.TAP) + r.diff_sp / 2,
                lay.extent(Ly.POLY) + r.poly_sp / 2,
                lay.extent(Ly.LI1) + r.li_sp / 2,
-               lay.extent(Ly.MET1) + 0.14 / 2,          # met1.2
-               lay.extent(Ly.NPC) + 0.27 / 2 if lay.extent(Ly.NPC) else 0.0,
+               lay.extent(Ly.MET1) + r.m1_sp / 2,
+               lay.extent(Ly.NPC) + r.npc_bridge / 2 if lay.extent(Ly.NPC) else 0.0,
                SITE_W)
     return snap(math.ceil(need / SITE_W - 1e-9) * SITE_W)
 
