@@ -6,7 +6,8 @@ import os
 import shutil
 from pathlib import Path
 
-TOOLS = ("magic", "netgen", "ngspice", "klayout", "openroad", "sta", "yosys", "iverilog", "vvp")
+#: setarch (util-linux) runs lclayout with address randomisation off: see unro.tools.lclayout
+TOOLS = ("magic", "netgen", "ngspice", "klayout", "openroad", "sta", "yosys", "iverilog", "vvp", "setarch")
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 PDK = os.environ.get("PDK", "sky130A")
 KIT_FILES = ("libs.tech/magic/sky130A.tech", "libs.tech/magic/sky130A.magicrc", "libs.tech/netgen/sky130A_setup.tcl",
