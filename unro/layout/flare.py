@@ -77,8 +77,12 @@ def flare(lay: Layout) -> list[FlareRecord]:
     um = lambda v: v * DBU
     n = lambda b: kdb.Box(*(int(round(c / DBU)) for c in b))
     poly = [b for l, b in lay.rects if l == Ly.POLY]
-    pcs = [b for l, b in lay.rects if l == Ly.LICON1
-           and any(q[0] <= b[0] and b[2] <= q[2] and q[1] <= b[1] and b[3] <= q[3] for q in poly)]
+    # a poly contact is a licon inside the poly, which may be drawn as several rectangles
+    poly_reg = kdb.Region()
+    for q in poly:
+        poly_reg.insert(n(q))
+    poly_reg.merge()
+    pcs = [b for l, b in lay.rects if l == Ly.LICON1 and (kdb.Region(n(b)) - poly_reg).is_empty()]
     diffs = [b for l, b in lay.rects if l in (Ly.DIFF, Ly.TAP)]
     records = []
     added: list[tuple] = []

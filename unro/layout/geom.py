@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import datetime
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import gdstk
 
@@ -55,3 +56,15 @@ class Layout:
                 cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=pl.layer, datatype=pl.datatype))
                 cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=tl.layer, texttype=tl.datatype))
         return cell
+
+
+def write_gds(lay: Layout, path: Path | str) -> Path:
+    """One cell in its own GDS library, with the fixed time stamp (same shapes, same bytes)."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lib = gdstk.Library("unro12t", unit=1e-6, precision=1e-9)
+    lib.add(lay.to_gds())
+    tmp = path.with_suffix(".tmp")
+    lib.write_gds(tmp, timestamp=GDS_TIMESTAMP)
+    tmp.replace(path)          # a failed build never leaves a half-written GDS
+    return path
