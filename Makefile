@@ -4,7 +4,7 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 CELLS  ?=
 
-.PHONY: all help setup cells check lib verilog docs views block mutations test unmet release clean
+.PHONY: all help setup cells placers check lib verilog docs views block mutations test unmet release clean
 
 all: cells check views block  ## build every cell, sign it off, characterise it, write its views, prove it in blocks
 
@@ -21,6 +21,9 @@ $(VENV)/.done: pyproject.toml
 
 cells: setup  ## CDL -> GDS (build/gds), .mag (build/mag), LEF (views/lef)
 	$(PY) -m unro cells $(CELLS)
+
+placers: setup  ## stand-in and lclayout on every cell, each signed off -> reports/placer.md, placer.toml (what cells chooses by)
+	$(PY) -m unro placers
 
 check: setup  ## Magic/KLayout DRC between taps and in arrays, LVS, invariants -> reports/cells.md
 	$(PY) -m unro check $(CELLS)

@@ -2,6 +2,7 @@
 order (each stage's subpackage in brackets).
 
   cells      CDL -> GDS (build/gds), Magic .mag (build/mag), LEF (views/lef)          [layout]
+  placers    both placers on every cell, checked -> reports/placer.md, placer.toml  [char]
   check      DRC between taps and in arrays, LVS, invariants -> reports/cells.md     [signoff]
   lib        one ngspice session per corner -> views/lib, reports/char.md            [char, views]
   verilog    views/verilog/unro12t.v                                                 [views]
@@ -34,7 +35,7 @@ def build_cell(cell, gds_dir, mag_dir, lef_dir, work_dir) -> None:
     from unro.layout.lef import write_lef
     from unro.tools import magic
 
-    lay = make_layout(cell)
+    lay = make_layout(cell, work_dir / "lclayout")
     gds = write_gds(lay, gds_dir / f"{cell.name}.gds")
     magic.gds_to_mag(gds, cell.name, mag_dir, work_dir / cell.name)
     write_lef(cell, lay, lef_dir)
@@ -166,6 +167,15 @@ def _per_cell(stage):
     return run
 
 
+def stage_placers(argv: list[str]) -> int:
+    """Stand-in and lclayout on every cell, each signed off; the record the cells stage chooses by."""
+    from unro.char.placer import main as placers
+    if argv:
+        print("python -m unro placers takes no arguments: it runs every cell", file=sys.stderr)
+        return 2
+    return placers(jobs())
+
+
 def stage_block(argv: list[str]) -> int:
     from unro.block.__main__ import main as block
     return block(argv)
@@ -181,7 +191,7 @@ def stage_unmet(argv: list[str]) -> int:
     return unmet(argv)
 
 
-STAGES = {"cells": _per_cell(stage_cells), "check": _per_cell(stage_check), "lib": stage_lib,
+STAGES = {"cells": _per_cell(stage_cells), "placers": stage_placers, "check": _per_cell(stage_check), "lib": stage_lib,
           "verilog": _per_cell(stage_verilog), "docs": _per_cell(stage_docs), "block": stage_block,
           "mutations": stage_mutations, "unmet": stage_unmet}
 

@@ -39,9 +39,9 @@ class Balance:
 
 
 def deck(spice: Path, cell: str, inp: str, out: str, loads: list[float], corner=CORNER,
-         inverting: bool = True, side: dict[str, bool] | None = None) -> str:
+         inverting: bool = True, side: dict[str, bool] | None = None, slew: float = SLEW) -> str:
     lib, temp, vdd = corner
-    ramp = SLEW / 0.6
+    ramp = slew / 0.6
     pins = ngspice.subckt_ports(spice, cell)
     lines = [f"* balance bench {cell}", f".lib {ngspice.MODELS} {lib}", f".include {spice}", f".temp {temp}",
              f"vdd vdd 0 {vdd}", "vss vss 0 0",
@@ -60,10 +60,12 @@ def deck(spice: Path, cell: str, inp: str, out: str, loads: list[float], corner=
 
 
 def measure(gds: Path, cell: str, inp: str, out: str, workdir: Path, loads: list[float] | None = None,
-            inverting: bool = True, side: dict[str, bool] | None = None) -> Balance:
+            inverting: bool = True, side: dict[str, bool] | None = None, slew: float = SLEW) -> Balance:
+    """tpLH and tpHL of ``inp`` -> ``out`` at each load; ``slew``: the input's 20-80 % transition (s)."""
     loads = loads or [c * drive(cell) for c in LOADS_PER_DRIVE]
     spice = magic.extract_pex(gds, cell, workdir)
-    text = ngspice.run(deck(spice, cell, inp, out, loads, inverting=inverting, side=side), f"balance_{cell}", workdir)
+    text = ngspice.run(deck(spice, cell, inp, out, loads, inverting=inverting, side=side, slew=slew),
+                       f"balance_{cell}", workdir)
     m = ngspice.measures(text)
     try:
         return Balance(cell, loads, [m[f"tplh{i}"] for i in range(len(loads))],
