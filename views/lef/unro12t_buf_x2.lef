@@ -6,7 +6,7 @@ MACRO unro12t_buf_x2
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
   FOREIGN unro12t_buf_x2 ;
-  SIZE 3.220 BY 4.080 ;
+  SIZE 2.760 BY 4.080 ;
   SYMMETRY X Y ;
   SITE unro12t ;
   PIN A
@@ -15,16 +15,17 @@ MACRO unro12t_buf_x2
     ANTENNAGATEAREA 0.3315 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.735 0.545 2.065 ;
+        RECT 0.605 1.025 0.775 1.355 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.6851 ;
+    ANTENNADIFFAREA 1.1934 ;
     PORT
       LAYER li1 ;
-        RECT 1.985 0.985 2.155 3.680 ;
+        RECT 1.640 0.560 1.810 2.530 ;
+        RECT 1.810 1.445 2.155 1.615 ;
     END
   END Y
   PIN VGND
@@ -33,10 +34,11 @@ MACRO unro12t_buf_x2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.085 3.220 0.085 ;
-        RECT 0.375 0.085 0.545 1.435 ;
-        RECT 1.525 0.085 1.695 1.435 ;
-        RECT 2.445 0.085 2.615 1.435 ;
+        RECT 0.000 -0.085 2.330 0.085 ;
+        RECT 0.950 0.085 2.330 0.255 ;
+        RECT 0.950 0.255 1.120 0.570 ;
+        RECT 2.330 -0.085 2.760 0.085 ;
+        RECT 2.330 0.085 2.500 0.570 ;
       LAYER mcon ;
         RECT 0.145 -0.085 0.315 0.085 ;
         RECT 0.605 -0.085 0.775 0.085 ;
@@ -44,9 +46,8 @@ MACRO unro12t_buf_x2
         RECT 1.525 -0.085 1.695 0.085 ;
         RECT 1.985 -0.085 2.155 0.085 ;
         RECT 2.445 -0.085 2.615 0.085 ;
-        RECT 2.905 -0.085 3.075 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 3.220 0.240 ;
+        RECT 0.000 -0.240 2.760 0.240 ;
     END
   END VGND
   PIN VPWR
@@ -55,10 +56,11 @@ MACRO unro12t_buf_x2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 3.995 3.220 4.165 ;
-        RECT 0.375 2.370 0.545 3.995 ;
-        RECT 1.525 2.370 1.695 3.995 ;
-        RECT 2.445 2.370 2.615 3.995 ;
+        RECT 0.000 3.995 2.760 4.165 ;
+        RECT 0.950 2.725 1.120 2.805 ;
+        RECT 0.950 2.805 2.330 2.975 ;
+        RECT 0.950 2.975 1.120 3.995 ;
+        RECT 2.330 2.725 2.500 3.055 ;
       LAYER mcon ;
         RECT 0.145 3.995 0.315 4.165 ;
         RECT 0.605 3.995 0.775 4.165 ;
@@ -66,9 +68,8 @@ MACRO unro12t_buf_x2
         RECT 1.525 3.995 1.695 4.165 ;
         RECT 1.985 3.995 2.155 4.165 ;
         RECT 2.445 3.995 2.615 4.165 ;
-        RECT 2.905 3.995 3.075 4.165 ;
       LAYER met1 ;
-        RECT 0.000 3.840 3.220 4.320 ;
+        RECT 0.000 3.840 2.760 4.320 ;
     END
   END VPWR
   PIN VNB
@@ -76,7 +77,7 @@ MACRO unro12t_buf_x2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 3.220 2.040 ;
+        RECT 0.000 0.000 2.760 2.040 ;
     END
   END VNB
   PIN VPB
@@ -84,15 +85,15 @@ MACRO unro12t_buf_x2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 2.040 3.220 4.080 ;
+        RECT 0.000 2.040 2.760 4.080 ;
     END
   END VPB
   OBS
     LAYER li1 ;
-      RECT 0.835 0.985 1.005 1.815 ;
-      RECT 0.835 1.815 1.525 1.985 ;
-      RECT 0.835 1.985 1.005 3.680 ;
-      RECT 1.525 1.735 1.695 2.065 ;
+      RECT 0.260 0.560 0.430 1.785 ;
+      RECT 0.260 1.785 1.295 1.955 ;
+      RECT 0.260 1.955 0.430 2.530 ;
+      RECT 1.295 1.025 1.465 2.035 ;
   END
 END unro12t_buf_x2
 

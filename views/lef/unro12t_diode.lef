@@ -6,16 +6,17 @@ MACRO unro12t_diode
   CLASS CORE ANTENNACELL ;
   ORIGIN 0.000 0.000 ;
   FOREIGN unro12t_diode ;
-  SIZE 1.840 BY 4.080 ;
+  SIZE 1.380 BY 4.080 ;
   SYMMETRY X Y ;
   SITE unro12t ;
   PIN DIODE
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.6630 ;
+    ANTENNADIFFAREA 0.9172 ;
     PORT
       LAYER li1 ;
-        RECT 1.065 0.395 1.235 3.690 ;
+        RECT 0.605 0.560 1.120 0.730 ;
+        RECT 0.950 0.730 1.120 2.530 ;
     END
   END DIODE
   PIN VGND
@@ -24,15 +25,16 @@ MACRO unro12t_diode
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.085 1.840 0.085 ;
-        RECT 0.605 0.085 0.775 1.355 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
+        RECT 0.260 0.085 0.430 1.105 ;
+        RECT 0.260 1.105 0.605 1.275 ;
+        RECT 0.605 1.025 0.775 1.355 ;
       LAYER mcon ;
         RECT 0.145 -0.085 0.315 0.085 ;
         RECT 0.605 -0.085 0.775 0.085 ;
         RECT 1.065 -0.085 1.235 0.085 ;
-        RECT 1.525 -0.085 1.695 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 1.840 0.240 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
     END
   END VGND
   PIN VPWR
@@ -41,15 +43,16 @@ MACRO unro12t_diode
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 3.995 1.840 4.165 ;
-        RECT 0.605 1.705 0.775 3.995 ;
+        RECT 0.000 3.995 1.380 4.165 ;
+        RECT 0.260 1.785 0.605 1.955 ;
+        RECT 0.260 1.955 0.430 3.995 ;
+        RECT 0.605 1.705 0.775 2.035 ;
       LAYER mcon ;
         RECT 0.145 3.995 0.315 4.165 ;
         RECT 0.605 3.995 0.775 4.165 ;
         RECT 1.065 3.995 1.235 4.165 ;
-        RECT 1.525 3.995 1.695 4.165 ;
       LAYER met1 ;
-        RECT 0.000 3.840 1.840 4.320 ;
+        RECT 0.000 3.840 1.380 4.320 ;
     END
   END VPWR
   PIN VNB
@@ -57,7 +60,7 @@ MACRO unro12t_diode
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 1.840 2.040 ;
+        RECT 0.000 0.000 1.380 2.040 ;
     END
   END VNB
   PIN VPB
@@ -65,7 +68,7 @@ MACRO unro12t_diode
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 2.040 1.840 4.080 ;
+        RECT 0.000 2.040 1.380 4.080 ;
     END
   END VPB
 END unro12t_diode

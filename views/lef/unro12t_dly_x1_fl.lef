@@ -6,7 +6,7 @@ MACRO unro12t_dly_x1_fl
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
   FOREIGN unro12t_dly_x1_fl ;
-  SIZE 2.760 BY 4.080 ;
+  SIZE 2.300 BY 4.080 ;
   SYMMETRY X Y ;
   SITE unro12t ;
   PIN A
@@ -15,7 +15,8 @@ MACRO unro12t_dly_x1_fl
     ANTENNAGATEAREA 0.3255 ;
     PORT
       LAYER li1 ;
-        RECT 1.525 1.025 1.695 2.035 ;
+        RECT 1.065 1.105 1.295 1.275 ;
+        RECT 1.295 1.025 1.465 1.355 ;
     END
   END A
   PIN EN
@@ -39,10 +40,11 @@ MACRO unro12t_dly_x1_fl
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.6510 ;
+    ANTENNADIFFAREA 0.9006 ;
     PORT
       LAYER li1 ;
-        RECT 1.985 0.415 2.155 3.690 ;
+        RECT 1.640 0.520 1.810 2.530 ;
+        RECT 1.810 1.445 2.155 1.615 ;
     END
   END Y
   PIN VGND
@@ -51,17 +53,16 @@ MACRO unro12t_dly_x1_fl
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.085 2.760 0.085 ;
-        RECT 0.605 0.085 0.775 0.745 ;
+        RECT 0.000 -0.085 2.300 0.085 ;
+        RECT 0.260 0.085 0.430 0.570 ;
       LAYER mcon ;
         RECT 0.145 -0.085 0.315 0.085 ;
         RECT 0.605 -0.085 0.775 0.085 ;
         RECT 1.065 -0.085 1.235 0.085 ;
         RECT 1.525 -0.085 1.695 0.085 ;
         RECT 1.985 -0.085 2.155 0.085 ;
-        RECT 2.445 -0.085 2.615 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 2.760 0.240 ;
+        RECT 0.000 -0.240 2.300 0.240 ;
     END
   END VGND
   PIN VPWR
@@ -70,17 +71,16 @@ MACRO unro12t_dly_x1_fl
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 3.995 2.760 4.165 ;
-        RECT 0.605 2.355 0.775 3.995 ;
+        RECT 0.000 3.995 2.300 4.165 ;
+        RECT 0.260 3.510 0.430 3.995 ;
       LAYER mcon ;
         RECT 0.145 3.995 0.315 4.165 ;
         RECT 0.605 3.995 0.775 4.165 ;
         RECT 1.065 3.995 1.235 4.165 ;
         RECT 1.525 3.995 1.695 4.165 ;
         RECT 1.985 3.995 2.155 4.165 ;
-        RECT 2.445 3.995 2.615 4.165 ;
       LAYER met1 ;
-        RECT 0.000 3.840 2.760 4.320 ;
+        RECT 0.000 3.840 2.300 4.320 ;
     END
   END VPWR
   PIN VNB
@@ -88,7 +88,7 @@ MACRO unro12t_dly_x1_fl
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 2.760 2.040 ;
+        RECT 0.000 0.000 2.300 2.040 ;
     END
   END VNB
   PIN VPB
@@ -96,14 +96,9 @@ MACRO unro12t_dly_x1_fl
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 2.040 2.760 4.080 ;
+        RECT 0.000 2.040 2.300 4.080 ;
     END
   END VPB
-  OBS
-    LAYER li1 ;
-      RECT 1.065 0.415 1.235 0.745 ;
-      RECT 1.065 2.340 1.235 3.690 ;
-  END
 END unro12t_dly_x1_fl
 
 END LIBRARY
