@@ -60,11 +60,13 @@ def test_committed_lef_equals_regenerated(built, test_build, name):
 
 
 def test_lef_deterministic(built, test_build, tmp_path):
-    """Building again gives byte-identical LEF."""
+    """Building again gives byte-identical LEF and GDS, whichever placer built the cell (lclayout's
+    own runs are compared uncached in tests/test_lclayout.py)."""
     from unro.__main__ import build_cell
     for name in NAMES:
         build_cell(cells()[name], tmp_path / "gds", tmp_path / "mag", tmp_path / "lef", tmp_path / "work")
         assert (tmp_path / "lef" / f"{name}.lef").read_bytes() == (test_build / "lef" / f"{name}.lef").read_bytes()
+        assert (tmp_path / "gds" / f"{name}.gds").read_bytes() == (test_build / "gds" / f"{name}.gds").read_bytes()
 
 
 INVERTING = [n for n, c in cells().items() if c.kind == "logic" and (c.function or "").startswith("!")]
