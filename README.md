@@ -141,7 +141,7 @@ Two cells needed more than a P/N scale to meet the bound:
    the NPC/NSDM/PSDM grow amounts of its GDS output style and the LU.2/LU.3 reach. `unro/tech/row.py`
    takes every geometric value it needs from that table; only the row template (12 x 0.34 um,
    0.46 um site, 0.48 um rails) is ours.
-3. `unro/layout/place.py` draws the devices (see *Placer* below); `unro/layout/finish.py` is the post-pass:
+3. `unro/layout/cell.py` lays the devices out with the stand-in placers or lclayout, the narrower clean one (see *Placer* below); `unro/layout/finish.py` is the post-pass:
    width in whole sites, met1/li1 rails and mcons, nwell from mid-height, implants,
    areaid.standardc, boundary, pin shapes and labels (VPB on nwell, VNB on the pwell pin layer).
 4. Magic reads the GDS and writes `build/mag/<cell>.mag`; `unro/layout/lef.py` writes
@@ -195,24 +195,78 @@ check), a pfet finger dropped from the schematic and the cell laid out again (ba
 tiehi's gate and drain nets swapped in its schematic, a lone cell without taps, and one cell of
 the all-pairs array moved 0.05 um off its neighbour (`tests/test_pairs.py`).
 
-### Placer: lclayout, and the stand-in used today
+### Placer: lclayout and the stand-in, the narrower per cell
 
 The mission names lclayout (PyPI 0.0.18, pinned in `pyproject.toml` with `klayout==0.28.17.post1`,
 with which it runs). Our technology file for it, `tech/lclayout_unro12t.py`, takes every rule value
 from the rule table (gate pitch 0.69 um, the 12 track centres as `grid_ys`, li1 as its first metal,
-met1 as its second). `unro/layout/lclayout.py` maps a CDL to lclayout's netlist, runs it (`unro/tools/lclayout.py`), and
-repairs what it cannot express (li.5 in one direction, li.6, the rail notch, NPC) before the common
-`unro/layout/finish.py` post-pass. Tried honestly on inv_x1, inv_x2, buf_x2 and tiehi: each routes in 1-2.5 s
-and passes lclayout's own LVS; after the post-pass each is 0/0 in Magic full DRC and the KLayout
-deck between taps and in arrays and matches the CDL in netgen (`tests/test_lclayout.py` keeps
-inv_x1 and tiehi checked).
+met1 as its second). `unro/layout/lclayout.py` maps a CDL to lclayout's netlist (the CDL's device
+order, bulks folded onto the rails), runs it (`unro/tools/lclayout.py`), repairs what it cannot
+express (`prepare`: li.5 in one direction, clear of other li1 and of the rails' li1; same-net
+notches; li.6 by growing small pieces where they have room; NPC on every poly contact), puts the
+pins on our tracks (`pins_to_tracks`), and hands the result to the common `unro/layout/finish.py`.
 
-We still build the library with the stand-in, `unro/layout/place.py`, a gdstk row placer (the mission
-allows "Magic Tcl placement with the same post-pass"; ours is gdstk Python, same post-pass), for
-every cell, because lclayout's output breaks two of our invariants: its pins sit on a 0.345 um
-grid, not on the 0.46 um li1 tracks, and its output is not repeatable even with PYTHONHASHSEED
-fixed (a second run flipped tiehi's nfet), so LEF files would not be byte-identical between
-builds. It also makes inv_x2 25 % wider (2.30 against 1.84 um). The stand-in draws chains of
+**Repeatable output.** Two runs of the same cell used to differ even with `PYTHONHASHSEED=0` (a
+second run flipped tiehi's nfet; with a fixed placement file the routes still differed). The cause:
+lclayout keeps its transistors (whose hash includes their threshold voltage, always None) and its
+Euler tours (tuples with None for a diffusion gap) in sets, and takes the first of equally good
+placements and routes in set order; on CPython 3.11 `hash(None)` is the address of the None object,
+and address space randomisation moves it in every process (3.12 made it a constant). So
+`unro/tools/lclayout.py` runs lclayout under `setarch <arch> -R` (no randomisation, for that process
+only) with `PYTHONHASHSEED=0`, and passes every option that steers it (placer, signal router,
+iterations, candidates) explicitly. Heap addresses do not enter the result: runs with a different
+environment size, output path and `PYTHONMALLOC=malloc` gave the same shapes. Every cell laid out
+twice, each run its own process and uncached, gives the same GDS bytes (`tests/test_lclayout.py`);
+two builds give the same GDS and LEF (`tests/test_cells.py`). A run is kept under
+`build/lclayout/cache` by a key of everything lclayout reads (netlist, every value of the evaluated
+tech file, options, versions), so a rebuild costs nothing.
+
+**Which of its placers.** No time limit decides anything: `unro.layout.lclayout.plan` counts, with
+lclayout's own functions, what its `meta` placer would search (the Euler tours of each row, or the
+HierarchicalPlacer's sub-cell orders times inner tours). Up to 1e6 pairs it runs `meta` (rlat_x1,
+576 x 96 tours, places and routes in 10 to 25 s here); above that, `smt` if the cell has at most 16 devices and
+its gate nets pair up (inv_x8: 20 s), else nothing: csdly_x1, dco_x1 and tdcff_x1 (dco_x1 took
+5.5 min when tried; csdly_x1 and tdcff_x1 had not placed after 15 min with either placer) and
+decap_x8 (smt lets an n and a p gate share a column only on the same net: 16 columns).
+
+**Pins on our tracks.** lclayout's pins sit on its 0.345 um grid. `pins_to_tracks` takes, for each
+pin, the li1 piece under its label; where the piece covers a track (x = 0.23 + 0.46k) over li.1 of
+width and height, that column of it is the pin and nothing is drawn; otherwise an li1 strap li.1
+high runs from the piece to the nearest reachable track, with li.3 to every other li1 shape and the
+rails' li1 and no new notch, and the pin is its end. The whole layout is tried at four x shifts
+(0, 0.115, 0.23, 0.345 um: its grid meets the tracks in one of four residues): the narrowest
+result, then the fewest straps. lclayout knows only the met1 rail, so it may run a signal's li1 on
+a rail's track, touching the rail's li1 that finish draws: `prepare` refuses such a layout (nand2_x1's
+PA, dly_x2's N1) rather than short it. (Telling lclayout about an li1 rail instead made it leave
+sources uncontacted while its own LVS, three-terminal devices, still passed.)
+
+**The choice.** `unro/layout/cell.py` lays out every cell with the stand-in and, where lclayout could
+be narrower at all (its lower bound: one device per 0.69 um column), with lclayout, and ships
+lclayout's layout only when it is strictly narrower and `reports/placer.toml` holds that very
+layout (by digest), and its flared twin's, as signed off clean; a tie, a failed check or a layout
+that changed since keeps the stand-in. `python -m unro placers` (`make placers`, `unro.char.placer.py`)
+lays out every cell with both placers, plain and flared, through the same post-pass, flare and
+checks as a shipped cell (Magic `drc(full)` and the KLayout deck between taps and in arrays, netgen
+LVS, invariants, LEF check, flares, balance where inverting), measures the first arc's delay of
+each on the extracted netlist, and writes the record and `reports/placer.md`; the tests require
+both to equal a fresh run. The choice is made at build time from sources only, so it follows the
+stand-in's widths as they change.
+
+The vernier pair is also checked as a pair: its stated resolution (slow - fast 10 ps +- 25 % at tt)
+is measured on the two cells as they would ship, and a layout of lclayout that breaks it fails.
+
+Today lclayout builds buf_x2 (2.76 um against the stand-in's 3.22), dly_x1 (2.30 / 2.76) and diode
+(1.38 / 1.84), plain and flared; the stand-in keeps the rest. inv_x1, buf_x4, tiehi and tielo tie;
+inv_x2..x8 and the decaps are narrower from the stand-in; vdly_fast (2.76 / 3.22) and vdly_slow
+(2.30 / 2.76) are clean alone, but the pair from lclayout measures 15.6 ps, slow alone 20.0, fast
+alone 6.7 (stand-in pair 11.0); mux2_x1 (5.06 / 5.98) and rlat_x1 (7.82 / 9.66) fail li.3 (an li.5
+extension of a gate contact with a wire on the adjacent track on one side and in the adjacent
+column on the other has no clean direction); nand2_x1 and dly_x2 run signal li1 on a rail track;
+csdly_x1, dco_x1, tdcff_x1 and decap_x8 are not started. Per cell, with both layouts' checks and
+delays: `reports/placer.md`.
+
+The stand-in, `unro/layout/place.py`, is a gdstk row placer (the mission allows "Magic Tcl
+placement with the same post-pass"; ours is gdstk Python, same post-pass). It draws chains of
 complementary stages: one finger per site, sources strapped to the rails, drains joined in the
 mid-row channel, one poly contact per stage over a source column.
 
