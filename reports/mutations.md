@@ -8,8 +8,8 @@ Each row damages a copy of a built cell (or of its LEF, Liberty, schematic or ex
 | spacing cut below rule | nand2_x1 | li1 grown over x 1.235..1.900, y 0.435..0.605: 0.085 um from its neighbour (li.3 is 0.170) | Magic drc(full) and KLayout deck, between taps | Magic Local interconnect spacing < 0.17um (li.3); KLayout li.3 |
 | spacing cut below rule | mux2_x1 | met1 grown over x 1.005..1.145, y 0.965..2.195: 0.070 um from its neighbour (met1.2 is 0.140) | Magic drc(full) and KLayout deck, between taps | Magic Metal1 spacing < 0.14um (met1.2); KLayout m1.2 |
 | spacing cut below rule | tdcff_x1 | met1 grown over x 7.735..10.595, y 0.395..0.535: 0.070 um from its neighbour (met1.2 is 0.140) | Magic drc(full) and KLayout deck, between taps | Magic Metal1 spacing < 0.14um (met1.2); KLayout m1.2 |
-| spacing cut below rule | buf_x2 | poly grown over x 0.765..1.660, y 1.635..1.845: 0.105 um from its neighbour (poly.2 is 0.210) | Magic drc(full) and KLayout deck, between taps | Magic poly spacing < 0.21um (poly.2); KLayout poly.2 |
-| spacing cut below rule | dly_x1 | poly grown over x 0.995..1.660, y 0.915..1.125: 0.105 um from its neighbour (poly.2 is 0.210) | Magic drc(full) and KLayout deck, between taps | Magic poly spacing < 0.21um (poly.2); KLayout poly.2 |
+| spacing cut below rule | buf_x2 | poly grown over x 0.855..1.110, y 1.025..1.235: 0.105 um from its neighbour (poly.2 is 0.210) | Magic drc(full) and KLayout deck, between taps | Magic poly spacing < 0.21um (poly.2); KLayout poly.2 |
+| spacing cut below rule | dly_x1 | poly grown over x 0.855..1.110, y 1.025..1.235: 0.105 um from its neighbour (poly.2 is 0.210) | Magic drc(full) and KLayout deck, between taps | Magic poly spacing < 0.21um (poly.2); KLayout poly.2 |
 | spacing cut below rule | tdcff_x1 | diff grown over x 8.655..9.150, y 0.495..0.765: 0.135 um from its neighbour (diff/tap.3 is 0.270) | Magic drc(full) and KLayout deck, between taps | Magic Diffusion spacing < 0.27um (diff/tap.3); KLayout difftap.3 |
 | spacing cut below rule | rlat_x1 | diff grown over x 7.275..7.770, y 0.495..0.765: 0.135 um from its neighbour (diff/tap.3 is 0.270) | Magic drc(full) and KLayout deck, between taps | Magic Diffusion spacing < 0.27um (diff/tap.3); KLayout difftap.3 |
 | only contact of a node removed | inv_x1 | the one poly contact of the gate node at x 0.375, y 1.815 removed | netgen LVS against the CDL | netgen: Top level cell failed pin matching. |
@@ -29,14 +29,14 @@ Each row damages a copy of a built cell (or of its LEF, Liberty, schematic or ex
 | LEF pin moved off its shape | tdcff_x1 | every PORT rectangle of pin D moved one li1 track (0.46 um) right | LEF against layout | cell unro12t_tdcff_x1 pin D li1 RECT 7.045 1.025 7.215 1.275: not on the li1 of D in unro12t_tdcff_x1.gds; cell unro12t_tdcff_x1 pin D li1 RECT 7.215 1.105 7.675 1.275: not on the li1 of D in unro12t_tdcff_x1.gds (+3 more) |
 | LEF OBS shape dropped | mux2_x1 | the first met1 OBS rectangle (1.005 0.735 1.295 0.780) dropped | LEF against layout | cell unro12t_mux2_x1 OBS met1: shape 1.005 0.735 1.295 0.780 of an inner net in unro12t_mux2_x1.gds is not in the LEF |
 | LEF OBS shape dropped | tdcff_x1 | the first met1 OBS rectangle (0.085 0.565 0.375 0.610) dropped | LEF against layout | cell unro12t_tdcff_x1 OBS met1: shape 0.085 0.565 0.375 0.610 of an inner net in unro12t_tdcff_x1.gds is not in the LEF |
-| LEF OBS shape dropped | buf_x2 | the first li1 OBS rectangle (0.835 0.985 1.005 1.815) dropped | LEF against layout | cell unro12t_buf_x2 OBS li1: shape 0.835 0.985 1.005 1.815 of an inner net in unro12t_buf_x2.gds is not in the LEF |
+| LEF OBS shape dropped | buf_x2 | the first li1 OBS rectangle (0.260 0.560 0.430 1.785) dropped | LEF against layout | cell unro12t_buf_x2 OBS li1: shape 0.260 0.560 0.430 1.785 of an inner net in unro12t_buf_x2.gds is not in the LEF |
 | LEF antenna area halved | inv_x1 | ANTENNAGATEAREA of pin A halved | LEF against layout | cell unro12t_inv_x1 pin A ANTENNAGATEAREA 0.1658: the layout has 0.3315 um2 |
 | LEF antenna area halved | nand2_x1 | ANTENNAGATEAREA of pin A halved | LEF against layout | cell unro12t_nand2_x1 pin A ANTENNAGATEAREA 0.1148: the layout has 0.2295 um2 |
 | LEF antenna area halved | rlat_x1 | ANTENNAGATEAREA of pin G halved | LEF against layout | cell unro12t_rlat_x1 pin G ANTENNAGATEAREA 0.2280: the layout has 0.4560 um2 |
 | Liberty delay halved | inv_x1 | the first cell_rise table halved in a copy of the tt Liberty | one arc re-simulated within 10 % of its table | unro12t_inv_x1 cell_rise: table 0.0302 ns, simulated 0.062 ns |
 | Liberty delay halved | nand2_x1 | the first cell_rise table halved in a copy of the tt Liberty | one arc re-simulated within 10 % of its table | unro12t_nand2_x1 cell_rise: table 0.0517 ns, simulated 0.103 ns |
 | Liberty delay halved | mux2_x1 | the first cell_rise table halved in a copy of the tt Liberty | one arc re-simulated within 10 % of its table | unro12t_mux2_x1 cell_rise: table 0.0767 ns, simulated 0.154 ns |
-| Liberty delay halved | dly_x1 | the first cell_rise table halved in a copy of the tt Liberty | one arc re-simulated within 10 % of its table | unro12t_dly_x1 cell_rise: table 0.0442 ns, simulated 0.0883 ns |
+| Liberty delay halved | dly_x1 | the first cell_rise table halved in a copy of the tt Liberty | one arc re-simulated within 10 % of its table | unro12t_dly_x1 cell_rise: table 0.0442 ns, simulated 0.0891 ns |
 | flare drawn on a drain | inv_x1_fl | n island at x 0.765..1.065 (tied to no rail) widened 0.1 um below its gates | source-side flare check | unro12t_inv_x1_fl: flare at (0.765, 0.915, 1.065, 1.015) widens a n diffusion tied to no rail: not a source |
 | flare drawn on a drain | nand2_x1_fl | n island at x 0.995..1.765 (tied to no rail) widened 0.1 um below its gates | source-side flare check | unro12t_nand2_x1_fl: flare at (0.995, 0.285, 1.765, 0.385) widens a n diffusion tied to no rail: not a source |
 | flare drawn on a drain | tdcff_x1_fl | n island at x 0.545..0.845 (tied to no rail) widened 0.1 um below its gates | source-side flare check | unro12t_tdcff_x1_fl: flare at (0.545, 0.395, 0.845, 0.495) widens a n diffusion tied to no rail: not a source |
