@@ -4,9 +4,9 @@ Routed by OpenROAD on our LEF alone, merged with our cells' GDS (ORFS's `def2str
 
 | block | die um | core um | utilisation | instances | route viol. | antenna viol. | Magic DRC | KLayout DRC | LVS | WNS tt / ss ns | WHS tt / ss ns |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| dcotdc | 69.9 x 69.9 | 61.6 x 61.2 | 40% | 433 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 0.881 / 0.098 | 0.010 / 0.010 |
-| dcotdc_fl | 69.9 x 69.9 | 61.6 x 61.2 | 40% | 433 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 0.881 / 0.098 | 0.010 / 0.010 |
-| counter | 93.4 x 93.4 | 90.6 x 85.7 | 41% | 922 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 1.540 / 0.548 | 0.703 / 1.115 |
+| dcotdc | 68.8 x 68.8 | 60.3 x 57.1 | 43% | 363 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 0.880 / 0.092 | 0.010 / 0.010 |
+| dcotdc_fl | 68.8 x 68.8 | 60.3 x 57.1 | 43% | 363 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 0.880 / 0.092 | 0.010 / 0.010 |
+| counter | 93.0 x 93.0 | 90.6 x 85.7 | 39% | 889 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 1.505 / 0.461 | 0.711 / 1.127 |
 
 dcotdc and dcotdc_fl: the hand-written DCO/TDC block (`flow/dcotdc`) on the plain and on the flared cells. counter: RTL (`flow/counter`) synthesised by Yosys and taken through ORFS on the unro12t platform.
 
@@ -16,21 +16,21 @@ Worst paths (OpenSTA, routed wires extracted by OpenROAD):
 
 | block | corner | worst setup path | WNS ns | worst hold path | WHS ns |
 |---|---|---|---|---|---|
-| dcotdc | tt_025C_1v80 | hit -> u_lat | 0.881 | clr -> u_lat | 0.010 |
-| dcotdc | ss_100C_1v60 | hit -> u_lat | 0.098 | clr -> u_lat | 0.010 |
-| dcotdc_fl | tt_025C_1v80 | hit -> u_lat | 0.881 | clr -> u_lat | 0.010 |
-| dcotdc_fl | ss_100C_1v60 | hit -> u_lat | 0.098 | clr -> u_lat | 0.010 |
-| counter | tt_025C_1v80 | up -> count[3]$_SDFFE_PP0P_ | 1.540 | count[1]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 0.703 |
-| counter | ss_100C_1v60 | count[5]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 0.548 | count[1]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 1.115 |
+| dcotdc | tt_025C_1v80 | hit -> u_lat | 0.880 | clr -> u_lat | 0.010 |
+| dcotdc | ss_100C_1v60 | hit -> u_lat | 0.092 | clr -> u_lat | 0.010 |
+| dcotdc_fl | tt_025C_1v80 | hit -> u_lat | 0.880 | clr -> u_lat | 0.010 |
+| dcotdc_fl | ss_100C_1v60 | hit -> u_lat | 0.092 | clr -> u_lat | 0.010 |
+| counter | tt_025C_1v80 | up -> count[6]$_SDFFE_PP0P_ | 1.505 | count[1]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 0.711 |
+| counter | ss_100C_1v60 | count[5]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 0.461 | count[6]$_SDFFE_PP0P_ -> count[6]$_SDFFE_PP0P_ | 1.127 |
 
 The TDC sampling paths (the line into the 16 `tdcff_x1` data pins) on their own:
 
 | block | corner | worst setup path | slack ns | worst hold path | slack ns |
 |---|---|---|---|---|---|
-| dcotdc | tt_025C_1v80 | hit -> u_ff15 | 3.446 | hit -> u_ff0 | 0.142 |
-| dcotdc | ss_100C_1v60 | hit -> u_ff15 | 2.668 | hit -> u_ff0 | 0.172 |
-| dcotdc_fl | tt_025C_1v80 | hit -> u_ff15 | 3.446 | hit -> u_ff0 | 0.142 |
-| dcotdc_fl | ss_100C_1v60 | hit -> u_ff15 | 2.668 | hit -> u_ff0 | 0.172 |
+| dcotdc | tt_025C_1v80 | hit -> u_ff15 | 3.448 | hit -> u_ff0 | 0.140 |
+| dcotdc | ss_100C_1v60 | hit -> u_ff15 | 2.668 | hit -> u_ff0 | 0.169 |
+| dcotdc_fl | tt_025C_1v80 | hit -> u_ff15 | 3.448 | hit -> u_ff0 | 0.140 |
+| dcotdc_fl | ss_100C_1v60 | hit -> u_ff15 | 2.668 | hit -> u_ff0 | 0.169 |
 
 ## Instances per cell
 
@@ -44,17 +44,17 @@ The TDC sampling paths (the line into the 16 `tdcff_x1` data pins) on their own:
 | unro12t_csdly_x1_fl | 0 | 1 | 0 |
 | unro12t_dco_x1 | 8 | 0 | 0 |
 | unro12t_dco_x1_fl | 0 | 8 | 0 |
-| unro12t_decap_x4 | 10 | 0 | 38 |
-| unro12t_decap_x4_fl | 0 | 10 | 0 |
-| unro12t_decap_x8 | 74 | 0 | 145 |
-| unro12t_decap_x8_fl | 0 | 74 | 0 |
+| unro12t_decap_x4 | 29 | 0 | 71 |
+| unro12t_decap_x4_fl | 0 | 29 | 0 |
+| unro12t_decap_x8 | 66 | 0 | 164 |
+| unro12t_decap_x8_fl | 0 | 66 | 0 |
 | unro12t_diode | 1 | 0 | 0 |
 | unro12t_diode_fl | 0 | 1 | 0 |
 | unro12t_dly_x1 | 2 | 0 | 0 |
 | unro12t_dly_x1_fl | 0 | 2 | 0 |
 | unro12t_dly_x2 | 2 | 0 | 0 |
 | unro12t_dly_x2_fl | 0 | 2 | 0 |
-| unro12t_fill_x1 | 202 | 202 | 401 |
+| unro12t_fill_x1 | 127 | 127 | 316 |
 | unro12t_inv_x1 | 3 | 0 | 47 |
 | unro12t_inv_x1_fl | 0 | 3 | 0 |
 | unro12t_inv_x2 | 1 | 0 | 2 |
@@ -69,7 +69,7 @@ The TDC sampling paths (the line into the 16 `tdcff_x1` data pins) on their own:
 | unro12t_nand2_x1_fl | 0 | 1 | 0 |
 | unro12t_rlat_x1 | 1 | 0 | 0 |
 | unro12t_rlat_x1_fl | 0 | 1 | 0 |
-| unro12t_tap | 98 | 98 | 180 |
+| unro12t_tap | 92 | 92 | 180 |
 | unro12t_tdcff_x1 | 16 | 0 | 8 |
 | unro12t_tdcff_x1_fl | 0 | 16 | 0 |
 | unro12t_tiehi | 1 | 0 | 1 |
@@ -85,21 +85,21 @@ The TDC sampling paths (the line into the 16 `tdcff_x1` data pins) on their own:
 
 | step | dcotdc | dcotdc_fl | counter |
 |---|---|---|---|
-| place and route | 17.3 | 17.3 | - |
-| merge | 2.3 | 2.3 | - |
-| magic_drc | 2.7 | 2.9 | 4.9 |
-| klayout_drc | 5.9 | 6.0 | 12.7 |
-| lvs | 22.6 | 24.2 | 43.6 |
-| sta tt_025C_1v80 | 0.4 | 0.4 | - |
-| sta ss_100C_1v60 | 0.3 | 0.4 | - |
-| extracted ring (ngspice) | 79.0 | - | - |
-| total | 121.3 | 43.8 | - |
-| ORFS synth | - | - | 6.6 |
-| ORFS floorplan | - | - | 9.3 |
-| ORFS place | - | - | 12.8 |
-| ORFS cts | - | - | 5.4 |
-| ORFS route | - | - | 29.1 |
-| ORFS finish | - | - | 25.4 |
+| place and route | 56.5 | 51.2 | - |
+| merge | 6.5 | 3.8 | - |
+| magic_drc | 13.5 | 11.9 | 27.3 |
+| klayout_drc | 27.3 | 29.0 | 86.5 |
+| lvs | 72.3 | 78.3 | 467.7 |
+| sta tt_025C_1v80 | 1.4 | 0.5 | - |
+| sta ss_100C_1v60 | 0.9 | 0.5 | - |
+| extracted ring (ngspice) | 736.2 | - | - |
+| total | 871.7 | 133.4 | - |
+| ORFS synth | - | - | 29.7 |
+| ORFS floorplan | - | - | 25.3 |
+| ORFS place | - | - | 52.5 |
+| ORFS cts | - | - | 16.2 |
+| ORFS route | - | - | 137.2 |
+| ORFS finish | - | - | 150.3 |
 
 ## The extracted ring
 
@@ -107,29 +107,29 @@ The routed DCO of the first block (8 `dco_x1` stages closed by `nand2_x1`), extr
 
 | code | tt_025C_1v80 MHz | ss_100C_1v60 MHz |
 |---|---|---|
-| coarse 0, fine 0 | 501.6 | 324.7 |
-| coarse 1, fine 0 | 509.2 | 329.8 |
-| coarse 2, fine 0 | 516.9 | 335.2 |
-| coarse 3, fine 0 | 525.8 | 341.3 |
-| coarse 4, fine 0 | 537.0 | 349.0 |
-| coarse 5, fine 0 | 547.5 | 356.3 |
-| coarse 6, fine 0 | 558.7 | 364.0 |
-| coarse 7, fine 0 | 571.4 | 372.9 |
-| coarse 8, fine 0 | 585.3 | 382.3 |
-| coarse 4, fine 0 | 537.0 | 349.0 |
-| coarse 4, fine 1 | 537.9 | 349.7 |
-| coarse 4, fine 2 | 538.9 | 350.3 |
-| coarse 4, fine 3 | 539.9 | 351.1 |
-| coarse 4, fine 4 | 541.2 | 352.0 |
-| coarse 4, fine 5 | 547.1 | 356.0 |
-| coarse 4, fine 6 | 553.3 | 360.3 |
-| coarse 4, fine 7 | 560.3 | 365.1 |
-| coarse 4, fine 8 | 567.6 | 370.1 |
+| coarse 0, fine 0 | 459.1 | 297.3 |
+| coarse 1, fine 0 | 467.7 | 303.2 |
+| coarse 2, fine 0 | 478.2 | 310.4 |
+| coarse 3, fine 0 | 489.6 | 318.3 |
+| coarse 4, fine 0 | 498.6 | 324.4 |
+| coarse 5, fine 0 | 507.5 | 330.6 |
+| coarse 6, fine 0 | 516.1 | 336.6 |
+| coarse 7, fine 0 | 525.5 | 343.1 |
+| coarse 8, fine 0 | 536.9 | 350.9 |
+| coarse 4, fine 0 | 498.6 | 324.4 |
+| coarse 4, fine 1 | 499.7 | 325.2 |
+| coarse 4, fine 2 | 501.0 | 326.1 |
+| coarse 4, fine 3 | 502.3 | 327.0 |
+| coarse 4, fine 4 | 503.4 | 327.8 |
+| coarse 4, fine 5 | 508.4 | 331.2 |
+| coarse 4, fine 6 | 513.2 | 334.6 |
+| coarse 4, fine 7 | 518.3 | 338.1 |
+| coarse 4, fine 8 | 524.5 | 342.3 |
 
 | corner | coarse range MHz | coarse step min / max | fine range MHz | fine step min / max | monotonic (coarse, fine) | OpenSTA from Liberty MHz |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 501.6 .. 585.3 | 7.57 / 13.85 | 537.0 .. 567.6 | 0.95 / 7.37 | yes, yes | 779.2 |
-| ss_100C_1v60 | 324.7 .. 382.3 | 5.14 / 9.41 | 349.0 .. 370.1 | 0.66 / 4.97 | yes, yes | 505.9 |
+| tt_025C_1v80 | 459.1 .. 536.9 | 8.55 / 11.48 | 498.6 .. 524.5 | 1.04 / 6.19 | yes, yes | 744.5 |
+| ss_100C_1v60 | 297.3 .. 350.9 | 5.81 / 7.86 | 324.4 .. 342.3 | 0.71 / 4.19 | yes, yes | 483.5 |
 
 ![dcotdc, routed](block.png)
 
