@@ -34,7 +34,7 @@ lib: cells  ## one ngspice session per corner on the extracted netlists -> views
 verilog: lib  ## behavioural models with specify delays from the tt Liberty -> views/verilog
 	$(PY) -m unro verilog
 
-docs: lib  ## datasheets, kit comparison, flare report, vernier/codes -> views/doc, reports/
+docs: lib  ## datasheets, kit comparison, flare report, vernier/codes, both model sets -> views/doc, reports/
 	$(PY) -m unro docs
 
 views: lib verilog docs  ## every committed view: LEF (cells), Liberty, Verilog, datasheets

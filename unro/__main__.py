@@ -6,7 +6,7 @@ order (each stage's subpackage in brackets).
   check      DRC between taps and in arrays, LVS, invariants -> reports/cells.md     [signoff]
   lib        one ngspice session per corner -> views/lib, reports/char.md            [char, views]
   verilog    views/verilog/unro12t.v                                                 [views]
-  docs       datasheets, kit comparison, flare and code reports                      [views]
+  docs       datasheets, kit comparison, flare, code and model-set reports           [views]
   block      the ORFS platform and the blocks, signed off on their merged GDS        [block]
   mutations  damaged copies, each must be caught -> reports/mutations.md             [proof]
   unmet      print reports/unmet.md; with --release, refuse while it holds a row     [proof]
@@ -116,7 +116,7 @@ def stage_verilog(names: list[str]) -> int:
 
 
 def stage_docs(names: list[str]) -> int:
-    from unro.views import compare, datasheet, flare_report
+    from unro.views import compare, datasheet, flare_report, models
     from unro.char import codes, vernier
     bench = codes.run()             # once: reports/codes.md and the coded cells' datasheets
     print(f"wrote {vernier.write(cres=bench)}")
@@ -124,6 +124,7 @@ def stage_docs(names: list[str]) -> int:
     for n in names:
         print(f"wrote {datasheet.write(n, bench)}", flush=True)
     print(f"wrote {compare.write()}")
+    print(f"wrote {models.write()}")
     return 0
 
 

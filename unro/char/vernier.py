@@ -42,8 +42,8 @@ def deck(corner: str, nets: dict[str, Path]) -> str:
     return "\n".join(ls + [".tran 1p 4n", ".end"]) + "\n"
 
 
-def measure(corner: str, nets: dict[str, Path]) -> dict[str, float]:
-    m = ngspice.measures(ngspice.run(deck(corner, nets), f"vernier_{corner}", WORK / corner))
+def measure(corner: str, nets: dict[str, Path], work: Path = WORK) -> dict[str, float]:
+    m = ngspice.measures(ngspice.run(deck(corner, nets), f"vernier_{corner}", Path(work) / corner))
     slow, fast = (m["sr"] + m["sf"]) / 2, (m["fr"] + m["ff"]) / 2
     return {"slow": slow, "fast": fast, "diff": slow - fast}
 

@@ -21,7 +21,7 @@ nothing is skipped. `make` runs the stages in order; `make help` lists them:
 | `check` | `unro.signoff` | Magic/KLayout DRC between taps and in arrays, LVS, invariants, XOR against the kit, balance -> `reports/cells.md`, `reports/estimator_fit.md` |
 | `lib` | `unro.char` -> `unro.views` | one ngspice session per corner on the extracted netlists -> `views/lib/unro12t_<corner>.lib`, `reports/char.md` |
 | `verilog` | `unro.views` | `views/verilog/unro12t.v`: a specify path for every Liberty arc, delays from the tt tables (see *Verilog models*) |
-| `docs` | `unro.views` | `views/doc/<cell>.md` one-page datasheets (layout with layer legend, scale bar and width; pins with capacitance; timing, setup/hold per corner; delay and transition plots per arc; code tables of csdly/dco; the models), `reports/compare.md`, `reports/flare.md`, `reports/codes.md` (the code bench runs once for both) |
+| `docs` | `unro.views` | `views/doc/<cell>.md` one-page datasheets (layout with layer legend, scale bar and width; pins with capacitance; timing, setup/hold per corner; delay and transition plots per arc; code tables of csdly/dco; the models), `reports/compare.md`, `reports/flare.md`, `reports/codes.md` (the code bench runs once for both), `reports/models.md` (both model sets) |
 | `block` | `unro.block` | the ORFS platform (`build/platform/unro12t`), the DCO/TDC block plain and flared, an RTL counter through ORFS; each routed, merged and signed off on its merged GDS -> `reports/block.md` (see *Blocks*) |
 | `mutations` | `unro.proof` | damaged copies of the built cells, LEF, Liberty and netlists, each must be caught -> `reports/mutations.md` (also run by `make test`) |
 | `unmet` | `unro.proof` | print `reports/unmet.md`, the one list of stated figures not yet met |
@@ -374,6 +374,18 @@ Stated DC tests (`tests/test_nologic.py`, Magic-extracted netlists with parasiti
 
 The flared decaps measure the same C within 1 %; the x4 with its gate nets cut measures 2.2 fF and
 would fail the bound.
+
+## Model sets
+
+Every figure of this library (Liberty, balance, codes, vernier, block ring, datasheets) stands on
+the kit's continuous models, `libs.tech/combined/sky130.lib.spice`: our sign-off set. The kit also
+ships the original micro-binned set, `libs.tech/ngspice/sky130.lib.spice`, accurate only at the
+widths and lengths it was binned at. `reports/models.md` (`make docs`; `unro/views/models.py`)
+runs the same benches on the same extracted netlists with each set at tt and states which claims
+hold on which: on the micro-binned set nand2_x1 and dly_x1/x2 leave the balance bound and most
+delays sit 5-20 % off the Liberty, while the codes stay monotonic and the vernier step within its
+statement. Our widths (nfet 0.61, pfet 1.60 um per finger) lie between that set's bins; we keep
+them (see the report).
 
 ## Flared variants and what the models can see
 
