@@ -322,21 +322,32 @@ def _xs(islands: list[list[Col]], x0: float, gap: int = 2) -> list[list[float]]:
 
 
 #: tried in turn until the router connects every net: (dense, chain rule, sites between islands,
-#: sites added at the right end, net order). Dense rows (no spacer columns, staggered pads) first,
+#: sites added at the right end, net order, sites opened where nets cross the channel). Dense rows (no spacer columns, staggered pads) first,
 #: from the narrowest; the spaced rows of the first gate-matrix placer last.
-ATTEMPTS = ([(True, k, 2, extra, order) for extra in (0, 1) for k in range(3) for order in ("few", "many")]
-            + [(True, k, 3, 0, order) for k in range(2) for order in ("few", "many")]
-            + [(False, ff, gap, 0, order) for ff in (False, True) for gap in (2, 3, 4)
+ATTEMPTS = ([(True, k, 2, 0, order, False) for k in range(3) for order in ("few", "many")]
+            + [(True, k, 2, 0, order, True) for k in range(3) for order in ("few", "many")]
+            + [(True, k, 2, 1, order, cross) for cross in (False, True) for k in range(2) for order in ("few", "many")]
+            + [(True, k, 3, 0, order, True) for k in range(2) for order in ("few", "many")]
+            + [(False, ff, gap, 0, order, False) for ff in (False, True) for gap in (2, 3, 4)
                for order in ("few", "many", 1, 2, 3, 4, 5, 6)])
+
+
+#: dense rows are tried for cells of up to this many devices. Between two gates a dense row has
+#: no room for li1 across the channel, so every net joining n and p contacts needs an island end
+#: or an opened site; in the larger cells (rlat_x1, tdcff_x1, csdly_x1, dco_x1) no dense attempt
+#: routed, and trying them all cost minutes a cell.
+DENSE_MAX_DEVICES = 12
 
 
 def place_matrix(name: str, sub: Subckt, inputs: list[str], outputs: list[str]) -> Layout:
     """Place and route; where the router fails, spread the islands and try again (deterministic).
     The first attempt that routes is kept; dense attempts run narrowest first."""
     err = None
-    for dense, ff, gap, extra, order in ATTEMPTS:     # ff: dense, which of dense_rows' candidates
+    for dense, ff, gap, extra, order, cross in ATTEMPTS:     # ff: dense, which of dense_rows' candidates
+        if dense and len(sub.devices) > DENSE_MAX_DEVICES:
+            continue
         try:
-            return _build(name, sub, inputs, outputs, gap, order, ff, dense, extra)
+            return _build(name, sub, inputs, outputs, gap, order, ff, dense, extra, cross)
         except RouteError as e:
             err = e
         except PlaceError as e:
@@ -347,7 +358,7 @@ def place_matrix(name: str, sub: Subckt, inputs: list[str], outputs: list[str]) 
 
 
 def _build(name: str, sub: Subckt, inputs: list[str], outputs: list[str], gap: int, order,
-           fingers_first: bool = False, dense: bool = False, extra: int = 0) -> Layout:
+           fingers_first: bool = False, dense: bool = False, extra: int = 0, cross: bool = False) -> Layout:
     r, pl = rules(), plan()
     where = f"{sub.path}: cell {name}"
     lay = Layout(name)
@@ -379,10 +390,11 @@ def _build(name: str, sub: Subckt, inputs: list[str], outputs: list[str], gap: i
             islands = _align(islands, ng, gap)
         rows[is_n] = (islands, _xs(islands, X0_DENSE if dense else X0, gap))
         widths.append(rows[is_n][1][-1][-1])
-    if dense:
+    if dense and cross:
         for xc in sorted(_crossings(rows), reverse=True):
             for is_n, (islands, xss) in rows.items():
                 rows[is_n] = (islands, [[snap(x + SITE_W) if x > xc + 1e-6 else x for x in xs] for xs in xss])
+    if dense:
         widths = [xss[-1][-1] for _, xss in rows.values()]
     if dense:      # the last column's diffusion end and half the diff/tap.3 spacing, in whole sites
         width = snap((math.ceil((max(widths) + ext + r.diff_sp / 2) / SITE_W - 1e-9) + extra) * SITE_W)
