@@ -228,7 +228,7 @@ Two cells needed more than a P/N scale to meet the bound:
    itself too, side by side in all four mirrorings, in y-mirrored rows sharing rails, taps at most
    14 um apart and staggered between rows; both must find 0. Two cells wider together than one
    tap-free stretch (14 um) can never abut in a legal row: they are left out and listed beside the
-   array (`ctx_pairs.txt`; 368 of the 1849 ordered pairs today, each with csdly_x1, tdcff_x1,
+   array (`ctx_pairs.txt`; 336 of the 1849 ordered pairs today, each with csdly_x1, tdcff_x1,
    rlat_x1 or dco_x1, plain or flared, in it).
 
 Function check (`unro/views/funccheck.py`, `python -m unro.views.funccheck`, `tests/test_function.py`): the
