@@ -360,8 +360,8 @@ five, so every pad still covers its gate), with one NPC over the run (npc.2). me
 along a pad row (it keeps the row for the vias onto pads). Between two gates the pads leave no
 room for li1 across the channel, so a net joining an n and a p contact crosses at an island's or
 the cell's end; where the plain dense rows do not route, a site is opened beside such a contact.
-mux2_x1 is 3.68 um this way (5.98 with spacer columns), dly_x2 3.68 (4.14), nand2_x1 3.22,
-diode 1.38. In rlat_x1, tdcff_x1, csdly_x1 and dco_x1 no dense attempt routed (too many nets must
+mux2_x1 is 3.68 um this way (5.98 with spacer columns), dly_x1 1.84 (lclayout's: 2.30),
+dly_x2 3.68 (4.14), nand2_x1 3.22, diode 1.38 (as lclayout's; a tie keeps the stand-in). In rlat_x1, tdcff_x1, csdly_x1 and dco_x1 no dense attempt routed (too many nets must
 cross the channel), so they keep the spaced rows.
 
 ### Fill, decap and tie cells
