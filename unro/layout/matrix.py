@@ -634,7 +634,14 @@ def _pin(lay: Layout, grid: Grid, net: str, nodes: set, terms: list[Terminal], w
             return t.shape
     on = sorted((n for n in nodes if n[0] == LI and _on_track(n[1])), key=lambda n: (abs(n[2] * 0.17 - MID), n[1]))
     if on:
-        return grid.node_box(LI, on[0][1], on[0][2])
+        b = grid.node_box(LI, on[0][1], on[0][2])
+        # a node the route only touches (beside a pad nudged off its track) is not drawn yet: the
+        # pin must lie on drawn li1 (the node is clear of other nets: the router took it)
+        if not any(l == Ly.LI1 and r[0] <= b[0] + 1e-9 and r[1] <= b[1] + 1e-9 and b[2] <= r[2] + 1e-9
+                   and b[3] <= r[3] + 1e-9 for l, r in lay.rects):
+            lay.add(Ly.LI1, b)
+            grid.add(LI, net, b)
+        return b
     # no routed li1 node on a track: route the net on to the nearest free one
     src = {n for n in nodes if n[0] == LI} or {n for t in terms if t.net == net for n in _access(grid, net, t)}
     # a pin of two nodes (li.6 area) whose lower node the route reaches

@@ -16,9 +16,7 @@ MACRO unro12t_dly_x1_fl
     PORT
       LAYER li1 ;
         RECT 0.595 1.705 0.605 2.035 ;
-        RECT 0.605 1.615 0.775 1.785 ;
-        RECT 0.605 1.785 0.765 1.955 ;
-        RECT 0.605 1.955 0.775 2.125 ;
+        RECT 0.605 1.615 0.775 2.125 ;
         RECT 1.065 1.275 1.245 1.355 ;
         RECT 1.065 1.355 1.235 1.445 ;
         RECT 1.075 1.025 1.245 1.275 ;
