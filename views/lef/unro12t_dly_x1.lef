@@ -6,7 +6,7 @@ MACRO unro12t_dly_x1
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
   FOREIGN unro12t_dly_x1 ;
-  SIZE 1.840 BY 4.080 ;
+  SIZE 2.300 BY 4.080 ;
   SYMMETRY X Y ;
   SITE unro12t ;
   PIN A
@@ -15,20 +15,8 @@ MACRO unro12t_dly_x1
     ANTENNAGATEAREA 0.3255 ;
     PORT
       LAYER li1 ;
-        RECT 0.595 1.705 0.605 2.035 ;
-        RECT 0.605 1.615 0.775 2.125 ;
-        RECT 1.065 1.275 1.245 1.355 ;
-        RECT 1.065 1.355 1.235 1.445 ;
-        RECT 1.075 1.025 1.245 1.275 ;
-      LAYER mcon ;
-        RECT 0.605 1.615 0.775 1.785 ;
-        RECT 1.065 1.275 1.235 1.445 ;
-      LAYER met1 ;
-        RECT 0.545 1.585 0.835 1.630 ;
-        RECT 0.545 1.630 0.835 1.815 ;
-        RECT 0.835 1.630 1.080 1.770 ;
-        RECT 1.005 1.245 1.295 1.475 ;
-        RECT 1.080 1.475 1.220 1.770 ;
+        RECT 1.065 1.105 1.295 1.275 ;
+        RECT 1.295 1.025 1.465 1.355 ;
     END
   END A
   PIN EN
@@ -37,9 +25,7 @@ MACRO unro12t_dly_x1
     ANTENNAGATEAREA 0.0855 ;
     PORT
       LAYER li1 ;
-        RECT 0.595 1.025 0.775 1.275 ;
-        RECT 0.595 1.275 0.765 1.355 ;
-        RECT 0.605 0.935 0.775 1.025 ;
+        RECT 0.605 1.025 0.775 1.355 ;
     END
   END EN
   PIN ENB
@@ -48,35 +34,17 @@ MACRO unro12t_dly_x1
     ANTENNAGATEAREA 0.2400 ;
     PORT
       LAYER li1 ;
-        RECT 1.065 1.615 1.235 1.705 ;
-        RECT 1.065 1.705 1.245 1.955 ;
-        RECT 1.075 1.955 1.245 2.035 ;
+        RECT 0.605 1.705 0.775 2.035 ;
     END
   END ENB
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.6510 ;
+    ANTENNADIFFAREA 0.9006 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 0.935 0.315 2.125 ;
-        RECT 0.375 2.340 0.545 3.690 ;
-        RECT 1.295 0.415 1.465 0.765 ;
-      LAYER mcon ;
-        RECT 0.145 0.935 0.315 1.105 ;
-        RECT 0.145 1.955 0.315 2.125 ;
-        RECT 0.375 2.465 0.545 2.635 ;
-        RECT 1.295 0.595 1.465 0.765 ;
-      LAYER met1 ;
-        RECT 0.085 0.905 0.375 0.950 ;
-        RECT 0.085 0.950 0.375 1.135 ;
-        RECT 0.085 1.925 0.375 1.970 ;
-        RECT 0.085 1.970 0.530 2.155 ;
-        RECT 0.315 2.435 0.605 2.665 ;
-        RECT 0.375 0.950 1.310 1.090 ;
-        RECT 0.390 2.155 0.530 2.435 ;
-        RECT 1.235 0.565 1.525 0.795 ;
-        RECT 1.310 0.795 1.450 1.090 ;
+        RECT 1.640 0.520 1.810 2.530 ;
+        RECT 1.810 1.445 2.155 1.615 ;
     END
   END Y
   PIN VGND
@@ -85,15 +53,16 @@ MACRO unro12t_dly_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.085 1.840 0.085 ;
-        RECT 0.375 0.085 0.545 0.745 ;
+        RECT 0.000 -0.085 2.300 0.085 ;
+        RECT 0.260 0.085 0.430 0.570 ;
       LAYER mcon ;
         RECT 0.145 -0.085 0.315 0.085 ;
         RECT 0.605 -0.085 0.775 0.085 ;
         RECT 1.065 -0.085 1.235 0.085 ;
         RECT 1.525 -0.085 1.695 0.085 ;
+        RECT 1.985 -0.085 2.155 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 1.840 0.240 ;
+        RECT 0.000 -0.240 2.300 0.240 ;
     END
   END VGND
   PIN VPWR
@@ -102,15 +71,16 @@ MACRO unro12t_dly_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 3.995 1.840 4.165 ;
-        RECT 1.295 2.355 1.465 3.995 ;
+        RECT 0.000 3.995 2.300 4.165 ;
+        RECT 0.260 3.510 0.430 3.995 ;
       LAYER mcon ;
         RECT 0.145 3.995 0.315 4.165 ;
         RECT 0.605 3.995 0.775 4.165 ;
         RECT 1.065 3.995 1.235 4.165 ;
         RECT 1.525 3.995 1.695 4.165 ;
+        RECT 1.985 3.995 2.155 4.165 ;
       LAYER met1 ;
-        RECT 0.000 3.840 1.840 4.320 ;
+        RECT 0.000 3.840 2.300 4.320 ;
     END
   END VPWR
   PIN VNB
@@ -118,7 +88,7 @@ MACRO unro12t_dly_x1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 1.840 2.040 ;
+        RECT 0.000 0.000 2.300 2.040 ;
     END
   END VNB
   PIN VPB
@@ -126,14 +96,9 @@ MACRO unro12t_dly_x1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 2.040 1.840 4.080 ;
+        RECT 0.000 2.040 2.300 4.080 ;
     END
   END VPB
-  OBS
-    LAYER li1 ;
-      RECT 0.835 0.415 1.005 0.745 ;
-      RECT 0.835 2.340 1.005 3.690 ;
-  END
 END unro12t_dly_x1
 
 END LIBRARY
