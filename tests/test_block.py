@@ -52,6 +52,19 @@ def test_tdc_sampling_paths_met(blocks, corner):
         assert "u_ff" in path and slack >= 0, f"{corner} {kind}: {path} slack {slack}"
 
 
+@pytest.mark.parametrize("corner", CORNERS)
+def test_block_power_has_clock_power(blocks, corner):
+    """OpenSTA's report_power on the routed DCO/TDC block: the clock group (the inverter that
+    drives the latch's enable from clk) draws power, and so does the sequential group's internal
+    power (the 16 flip-flops' clock pins toggle every period, their D and Q far less); the groups
+    add up to the total, as the report prints them."""
+    p = blocks["dcotdc"].timing[corner]["power"]
+    assert p["clock"]["total"] > 0 and p["clock"]["internal"] > 0, p["clock"]
+    assert p["sequential"]["internal"] > 0, p["sequential"]
+    groups = sum(p[g]["total"] for g in p if g != "total")
+    assert groups == pytest.approx(p["total"]["total"], rel=1e-3), p
+
+
 def test_every_cell_in_the_blocks(blocks):
     """The plain block places every plain cell (taps, fill, decaps and the diode included), the
     flared one every flared twin."""

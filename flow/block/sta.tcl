@@ -24,6 +24,11 @@ puts "UNRO_WNS [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "UNRO_WHS [sta::format_time [sta::worst_slack_cmd min] 4]"
 puts "UNRO_TNS [sta::format_time [sta::total_negative_slack_cmd max] 4]"
 
+# Power at the SDC's clock: the clock nets toggle twice a period, every other input at OpenSTA's
+# default activity (0.1 per clock period, propagated through the logic). The Clock group holds the
+# instances that drive only clock nets; the flip-flops' clock pins count in their own group.
+report_power -digits 9 > $out/power.rpt
+
 if {[info exists ::env(UNRO_SAMPLE_PINS)]} {
   set pins [get_pins $::env(UNRO_SAMPLE_PINS)]
   report_checks -to $pins -path_delay max -format full_clock_expanded -fields {slew cap} -digits 3 > $out/sample_setup.rpt

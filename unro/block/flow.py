@@ -131,7 +131,8 @@ def run(name: str, netlist: Path, top: str, sdc: Path, platform: Path, work: Pat
             t = f.result()
             res.timing[c] = {"wns": t.wns, "whs": t.whs, "tns": t.tns, "ring_mhz": t.ring_mhz,
                              "setup_report": str(t.setup_report), "worst_setup": t.worst_setup,
-                             "worst_hold": t.worst_hold, "sampling": t.sampling, "sdf": str(t.sdf)}
+                             "worst_hold": t.worst_hold, "sampling": t.sampling, "sdf": str(t.sdf),
+                             "power": t.power}
             secs[f"sta {c}"] = t.seconds
         echo(f"{name}: Magic DRC {sum(s.magic.values())}, KLayout DRC {sum(s.klayout.values())}, LVS {s.lvs}")
         if rc is not None:
@@ -197,7 +198,7 @@ def run_orfs(name: str, config: Path, platform: Path, work: Path, *, reuse: bool
             t = f.result()
             res.timing[c] = {"wns": t.wns, "whs": t.whs, "tns": t.tns, "ring_mhz": None,
                              "setup_report": str(t.setup_report), "worst_setup": t.worst_setup,
-                             "worst_hold": t.worst_hold, "sdf": str(t.sdf)}
+                             "worst_hold": t.worst_hold, "sdf": str(t.sdf), "power": t.power}
     res.seconds = {f"ORFS {k}": round(v, 1) for k, v in o.step_seconds.items()} | {k: round(v, 1) for k, v in s.seconds.items()}
     echo(f"{name}: Magic DRC {sum(s.magic.values())}, KLayout DRC {sum(s.klayout.values())}, LVS {s.lvs}")
     (work / "result.json").write_text(json.dumps(asdict(res), indent=1, sort_keys=True))

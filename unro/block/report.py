@@ -76,6 +76,18 @@ def write(blocks: list, out: Path = ROOT / "reports" / "block.md", png: str | No
         ls += [f"| {n} | {c} | {s['setup'][0]} | {s['setup'][1]:.3f} | {s['hold'][0]} | {s['hold'][1]:.3f} |"
                for n, c, s in samp]
         ls.append("")
+    pw = [(b.name, c, t["power"]) for b in blocks for c, t in b.timing.items() if t.get("power")]
+    if pw:
+        ls += ["Power (OpenSTA `report_power` on the routed wires, our Liberty's internal, switching and leakage "
+               "power): the clock nets toggle twice a period of the SDC's clock, every other input at OpenSTA's "
+               "default activity. Clock: the instances that drive clock nets only (dcotdc: the inverter that makes "
+               "the latch's enable); the flip-flops, their clock pins' internal power included, are Sequential.", "",
+               "| block | corner | clock uW (internal / switching / total) | sequential internal uW | total uW |",
+               "|---|---|---|---|---|"]
+        u = lambda x: f"{x * 1e6:.3f}"      # noqa: E731
+        ls += [f"| {n} | {c} | {u(p['clock']['internal'])} / {u(p['clock']['switching'])} / {u(p['clock']['total'])} | "
+               f"{u(p['sequential']['internal'])} | {u(p['total']['total'])} |" for n, c, p in pw]
+        ls.append("")
     names = sorted({m for b in blocks for m in b.masters})
     ls += ["## Instances per cell", "", "| cell | " + " | ".join(b.name for b in blocks) + " |",
            "|---|" + "---|" * len(blocks)]

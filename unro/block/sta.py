@@ -29,6 +29,7 @@ class Timing:
     worst_hold: str = ""
     sampling: dict = field(default_factory=dict)   # setup/hold -> (path, slack ns) to the sample pins
     sdf: Path | None = None    # the block's SDF at this corner (cell and interconnect delays, checks)
+    power: dict = field(default_factory=dict)      # group -> {internal, switching, leakage, total} W (report_power)
 
     @property
     def ring_mhz(self) -> float | None:
@@ -69,7 +70,24 @@ def timing(odb: Path, liberty: Path, sdc: Path, platform: Path, work: Path, corn
     sampling = {k: (_worst(work / f"sample_{k}.rpt"), _slack(work / f"sample_{k}.rpt"))
                 for k in ("setup", "hold")} if sample_pins else {}
     return Timing(corner, get("WNS"), get("WHS"), get("TNS"), work / "setup.rpt", work / "hold.rpt", loop, dt,
-                  _worst(work / "setup.rpt"), _worst(work / "hold.rpt"), sampling, work / "block.sdf")
+                  _worst(work / "setup.rpt"), _worst(work / "hold.rpt"), sampling, work / "block.sdf",
+                  power(work / "power.rpt"))
+
+
+def power(report: Path) -> dict[str, dict[str, float]]:
+    """{group: {internal, switching, leakage, total}} in W from OpenSTA's report_power (groups
+    Sequential, Combinational, Clock, Macro, Pad, Total)."""
+    out = {}
+    for ln in report.read_text().splitlines():
+        f = ln.split()
+        if len(f) >= 5 and f[0] in ("Sequential", "Combinational", "Clock", "Macro", "Pad", "Total"):
+            try:
+                out[f[0].lower()] = dict(zip(("internal", "switching", "leakage", "total"), map(float, f[1:5])))
+            except ValueError:
+                continue
+    if "total" not in out:
+        raise ValueError(f"{report}: no power groups")
+    return out
 
 
 

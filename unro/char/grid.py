@@ -33,6 +33,19 @@ class ArcTables:
     loads: list[float]                                             # pF, already x drive
     tables: dict[str, list[list[float]]] = field(default_factory=dict)   # name -> [slew][load]
     pin_cap: tuple[float, float] = (0.0, 0.0)                      # pF, (rise, fall)
+    pin_power: dict = field(default_factory=dict)                  # input pin -> {rise_power|fall_power: [pJ per slew]}
+
+
+def store_row(tables: dict, si: int, m: dict, pick, n: int, where: str) -> None:
+    """Row ``si`` of ``tables`` from one bench's measures ``m``: ``pick(m, li)`` gives the values
+    of copy (load) ``li`` by table name; a missing measure names the bench."""
+    for li in range(n):
+        try:
+            vals = pick(m, li)
+        except KeyError as err:
+            raise RuntimeError(f"{where}: measure {err} missing at load index {li}") from None
+        for k, v in vals.items():
+            tables[k][si][li] = v
 
 
 def interp(xs: list[float], ys: list[float], z: list[list[float]], x: float, y: float) -> float:
@@ -57,7 +70,7 @@ class CornerResult:
     arcs: list[ArcTables]
     leakage: dict                      # (cell, state) -> nW
     cells: list[str]
-    constraints: dict = field(default_factory=dict)   # cell -> {"setup"|"hold": {1|0: ns}} (seqchar)
+    constraints: dict = field(default_factory=dict)   # cell -> {"setup"|"hold"|...: {1|0: [[ns]]}, "mpw", "cap", "pin_power"} (seqchar)
 
     def to_json(self) -> str:
         return json.dumps({"corner": self.corner, "seconds": self.seconds, "cells": self.cells,
@@ -74,8 +87,10 @@ class CornerResult:
             arc = a["arc"]
             arc = Arc(arc["cell"], arc["pin"], arc["out"], tuple(tuple(x) for x in arc["side"]),
                       arc["sense"], arc["when"], arc.get("timing_type", "combinational"))
-            arcs_.append(ArcTables(arc, a["slews"], a["loads"], a["tables"], tuple(a["pin_cap"])))
+            arcs_.append(ArcTables(arc, a["slews"], a["loads"], a["tables"], tuple(a["pin_cap"]),
+                                   a.get("pin_power", {})))
         leak = {(c, tuple(tuple(x) for x in s)): v for c, s, v in d["leakage"]}
-        cons = {c: {k: (d2 if k == "cap" else {int(v): x for v, x in d2.items()}) for k, d2 in t.items()}
+        cons = {c: {k: (d2 if k in ("cap", "mpw", "pin_power") else {int(v): x for v, x in d2.items()})
+                    for k, d2 in t.items()}
                 for c, t in d.get("constraints", {}).items()}
         return cls(d["corner"], d["seconds"], arcs_, leak, d["cells"], cons)

@@ -29,7 +29,7 @@ from pathlib import Path
 from unro import BUILD, ROOT
 from unro.char.grid import MID, SETTLE, STEP_EDGE, STEP_RAMP, T0, ArcTables, CornerResult, edge, window
 from unro.source.library import cells
-from unro.source.logic import Arc, arcs, leak_states
+from unro.source.logic import Arc, arcs, code_pins, leak_states, sim_arcs
 from unro.tech.corners import CORNERS, LOADS_X1, SLEWS, drive
 from unro.tools import magic, ngspice
 
@@ -205,7 +205,7 @@ def groups(names: list[str]) -> dict[str, list[str]]:
         pairs.setdefault(cells()[n].schematic, []).append(n)
     for members in pairs.values():
         c = cells()[members[0]]
-        a = len(arcs(c))
+        a = len(sim_arcs(arcs(c)))
         if not a:
             out.setdefault("static", []).extend(members)
             continue
@@ -226,41 +226,50 @@ def simulate(corner: str, names: list[str], netlists: dict[str, Path], workdir: 
     defs = [cells()[n] for n in names]
     settle = max([c.settle for c in defs] + [1.0])
     arc_list = [a for c in defs for a in arcs(c)]
+    sim = sim_arcs(arc_list)            # a default arc is simulated once, as its code 0 arc
     # sequential cells: leakage in unro.char.seqchar, after a clock pulse has stored a known state (an
     # idle latch copy at its metastable operating point would also slow every transient here)
     leak = [(c.name, s) for c in defs if c.has_devices and c.kind != "seq" for s in leak_states(c)]
     t0 = time.monotonic()
-    text = ngspice.run(deck(corner, arc_list, netlists, leak, grid, settle), f"char_{corner}{tag}",
+    text = ngspice.run(deck(corner, sim, netlists, leak, grid, settle), f"char_{corner}{tag}",
                        Path(workdir) / corner)
     seconds = time.monotonic() - t0
-    return arc_list, points(text, arc_list, grid, corner), leakage(text, leak, corner), seconds
+    got = dict(zip(((a.cell, a.pin, a.out, a.side, a.sense) for a in sim), points(text, sim, grid, corner)))
+    pts = [got[(a.cell, a.pin, a.out, a.side, a.sense)] for a in arc_list]
+    return arc_list, pts, leakage(text, leak, corner), seconds
 
 
 def static_caps(corner: str, names: list[str], netlists: dict[str, Path], workdir: Path) -> dict:
-    """Input capacitance of the pins of combinational cells with no arc (the antenna diode): the
-    charge drawn by a 0 -> VDD ramp (the middle slew) and the settling after it, over VDD.
-    {cell: {"cap": {pin: pF}}}."""
+    """Input capacitance of the pins no delay arc starts from: the pins of combinational cells
+    with no arc (the antenna diode) and the code pins of coded cells (csdly S0..S2, dco CE/FE).
+    The charge drawn by a 0 -> VDD ramp (the middle slew) and the settling after it, over VDD, and
+    likewise for the VDD -> 0 ramp after it; the cell's other inputs low.
+    {cell: {"cap": {pin: (rise pF, fall pF)}}}."""
     todo = [(n, p) for n in names for p in cells()[n].inputs
-            if not arcs(cells()[n]) and cells()[n].kind != "seq"]     # sequential pins: unro.char.seqchar
+            if cells()[n].kind != "seq" and cells()[n].has_devices      # sequential pins: unro.char.seqchar
+            and (not arcs(cells()[n]) or p in code_pins(cells()[n]))]
     if not todo:
         return {}
     lib, temp, vdd = CORNERS[corner]
     r = SLEWS[MID] / 0.6
-    ls = [f"* unro input capacitance of arc-less cells, corner {corner}", f".lib {ngspice.MODELS} {lib}"]
+    t2 = T0 + r + 1.0
+    ls = [f"* unro input capacitance of pins without a delay arc, corner {corner}", f".lib {ngspice.MODELS} {lib}"]
     ls += [f".include {netlists[n]}" for n in dict.fromkeys(n for n, _ in todo)]
     ls += [f".temp {temp}", ".option nomod nopage", f"vdd p 0 {vdd}",
-           f"vr ramp 0 pwl(0 0 {T0}n 0 {T0 + r}n {vdd})"]
+           f"vr ramp 0 pwl(0 0 {T0}n 0 {T0 + r}n {vdd} {t2}n {vdd} {t2 + r}n 0)"]
     for k, (n, pin) in enumerate(todo):
         net = {"VPWR": "p", "VPB": "p", "VGND": "0", "VNB": "0", pin: f"a{k}"}
+        net |= {q: "0" for q in cells()[n].inputs if q != pin}
         ls += [f"vin{k} a{k} ramp 0", _inst(f"x{k}", ngspice.subckt_ports(netlists[n], n), n, net)]
-    t3 = T0 + r + 1.0
+    t3 = t2 + r + 1.0
     ls += [".control", "set noaskquit", f"tran {r / STEP_RAMP}n {t3}n"]
-    ls += [f"meas tran q_{k} integ i(vin{k}) from=0 to={t3}n" for k in range(len(todo))]
+    ls += [f"meas tran q_{k} integ i(vin{k}) from=0 to={t2}n" for k in range(len(todo))]
+    ls += [f"meas tran qf_{k} integ i(vin{k}) from={t2}n to={t3}n" for k in range(len(todo))]
     text = ngspice.run("\n".join(ls + [".endc", ".end"]) + "\n", f"caps_{corner}", Path(workdir) / corner)
     m = ngspice.measures(text)
     out: dict = {}
     for k, (n, pin) in enumerate(todo):
-        out.setdefault(n, {"cap": {}})["cap"][pin] = -m[f"q_{k}"] / vdd * 1e12
+        out.setdefault(n, {"cap": {}})["cap"][pin] = (-m[f"q_{k}"] / vdd * 1e12, m[f"qf_{k}"] / vdd * 1e12)
     return out
 
 

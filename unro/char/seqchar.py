@@ -22,21 +22,21 @@ Internal power of the sequential arcs is not measured (leakage is, with the othe
 """
 from __future__ import annotations
 
+import math
+import re
 from dataclasses import dataclass
 
 from unro.tech.corners import CORNERS, LOADS_X1, SLEWS, drive
 
 from unro.source.logic import Arc
 
-from unro.char.grid import ArcTables, window
+from unro.char.grid import ArcTables, store_row, window
 from unro.source.library import CellDef
 from unro.tools import ngspice
 
 PUSHOUT = 1.10
 SETUP_SLEW = SLEWS[3]            # ns, clock and data slew of the constraint sweep
 SETUP_LOAD = LOADS_X1[3]         # pF per unit drive
-COARSE = [round(-0.10 + 0.04 * k, 4) for k in range(21)]    # ns: -0.10 .. +0.70, first sweep
-FINE = 8                                                     # second sweep: 8 points inside the bracket
 
 
 @dataclass(frozen=True)
@@ -66,48 +66,53 @@ def _ramp(t: float, v0: float, v1: float, slew: float) -> list[tuple[float, floa
 
 
 def edge_deck(corner: str, c: CellDef, spice, e: Edge, slew: float, h: float) -> str:
-    """One transient, one copy per load: the output rises, then falls, on events of ``e.pin``.
+    """One transient, one copy per load (each on its own supply, for its energy): the output
+    rises, then falls, on events of ``e.pin``; between them one event of ``e.pin`` that leaves the
+    output where it is (the pin's own internal energy).
 
-    Flip-flop: D high, CLK rises (Q rises); D low, CLK rises again (Q falls), after an edge with D
-    low that sets Q low first. Latch enable: G rises with D high (Q rises), G falls, D low, G rises
-    (Q falls). Clear: the latch opened with D high (Q high), closed, then R rises (Q falls); R
-    falls, G opens with D high again, closes, and R rises a second time.
+    Flip-flop and latch enable (slots of h ns): the clock (enable) pulses at slot 0 (fast, D low:
+    Q low), D rises at slot 1, the clock pulses at slot 2 (Q rises) and slot 3 (D = Q = 1: no
+    output edge), D falls at slot 4, the clock pulses at slot 5 (Q falls). Every edge but the
+    first at the table's slew. Clear: the latch opened with D high (Q high), closed, then R pulses
+    (Q falls); G opens with D high again, closes, R pulses a second time (Q falls) and a third
+    (Q already low: no output edge).
     """
     lib, temp, vdd = CORNERS[corner]
     o = c.outputs[0]
     fast = SLEWS[0]
     pins = ngspice.subckt_ports(spice, c.name)
     ls = [f"* seq edge {c.name} {e.pin} {corner}", f".lib {ngspice.MODELS} {lib}", f".include {spice}",
-          f".temp {temp}", f"vdd vdd 0 {vdd}", "vss vss 0 0"]
+          f".temp {temp}", "vss vss 0 0"]
     r = slew / 0.6
     t = [0.05 + k * h for k in range(8)]       # event slots, h > ramp + settling
-    if c.clock:                                # flip-flop
-        d = [(0, 0)] + _ramp(t[1], 0, vdd, fast) + _ramp(t[3], vdd, 0, fast)
-        clk = [(0, 0)]
-        for k in (0, 2, 4):
-            clk += _ramp(t[k], 0, vdd, slew if k else fast) + _ramp(t[k] + r + 0.3 * h, vdd, 0, fast)
-        src = {"D": d, c.clock: clk}
-        meas = e.pin, 2, 3, t[2], t[4]         # 2nd clock rise: Q up; 3rd: Q down
-    elif e.timing_type == "rising_edge":       # latch enable
-        g = [(0, 0)]
-        for k in (0, 2, 4):
-            g += _ramp(t[k], 0, vdd, slew if k else fast) + _ramp(t[k] + r + 0.3 * h, vdd, 0, fast)
-        d = [(0, 0)] + _ramp(t[1], 0, vdd, fast) + _ramp(t[3], vdd, 0, fast)
-        src = {"D": d, c.enable: g, c.clear: [(0, 0)]}
-        meas = e.pin, 2, 3, t[2], t[4]
-    else:                                      # clear: R rises twice, each time with Q high
+    fall_at = lambda k: t[k] + r + 0.3 * h     # noqa: E731  the pulse's falling edge in slot k
+    if e.timing_type == "rising_edge":         # flip-flop clock or latch enable
+        ck = [(0, 0)] + _ramp(t[0], 0, vdd, fast) + _ramp(t[0] + r + 0.3 * h, vdd, 0, fast)
+        for k in (2, 3, 5):
+            ck += _ramp(t[k], 0, vdd, slew) + _ramp(fall_at(k), vdd, 0, slew)
+        d = [(0, 0)] + _ramp(t[1], 0, vdd, slew) + _ramp(t[4], vdd, 0, slew)
+        src = {"D": d, e.pin: ck} | ({c.clear: [(0, 0)]} if c.clear else {})
+        meas = e.pin, 2, 4, t[2], t[5]         # 2nd clock rise: Q up; 4th: Q down
+        slots = {"up": 2, "down": 5, "idle": 3}
+        pin_slots = {e.pin: 3, "D": (1, 4)}    # the pin's idle pulse; D's rise and fall
+        stop = t[6]
+    else:                                      # clear: R rises three times, twice with Q high
         g = [(0, 0)] + _ramp(t[0], 0, vdd, fast) + _ramp(t[1], vdd, 0, fast) \
             + _ramp(t[3], 0, vdd, fast) + _ramp(t[4], vdd, 0, fast)
-        rr = [(0, 0)] + _ramp(t[2], 0, vdd, slew) + _ramp(t[2] + r + 0.3 * h, vdd, 0, fast) \
-            + _ramp(t[5], 0, vdd, slew) + _ramp(t[5] + r + 0.3 * h, vdd, 0, fast)
+        rr = [(0, 0)]
+        for k in (2, 5, 6):
+            rr += _ramp(t[k], 0, vdd, slew) + _ramp(fall_at(k), vdd, 0, slew)
         src = {"D": [(0, vdd)], c.enable: g, c.clear: rr}
         meas = e.pin, 1, 2, t[2], t[5]
+        slots = {"down": 2, "idle": 6}
+        pin_slots = {e.pin: 6}
+        stop = t[7]
     for p, pts in src.items():
         ls.append(f"v_{p} in_{p} 0 {_pwl(pts)}")
     for i, cl in enumerate(LOADS_X1):
-        net = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss", o: f"y{i}"} | {p: f"in_{p}" for p in src}
-        ls += [f"x{i} {' '.join(net[p] for p in pins)} {c.name}", f"c{i} y{i} 0 {cl * drive(c.name)}p"]
-    stop = t[7] if e.timing_type == "clear" else t[5]
+        net = {"VPWR": f"p{i}", "VPB": f"p{i}", "VGND": "vss", "VNB": "vss", o: f"y{i}"} | {p: f"in_{p}" for p in src}
+        ls += [f"vdd{i} p{i} 0 {vdd}", f"x{i} {' '.join(net[p] for p in pins)} {c.name}",
+               f"c{i} y{i} 0 {cl * drive(c.name)}p"]
     # at most ~5000 steps of tmax: more (20 ns at 2 ps) trips ngspice's "timestep too small" at tstop
     tmax = max(min(slew / 0.6 / 4, 0.002), stop / 5000)
     ls += [f".tran 0.01n {stop:.5g}n 0 {tmax:.4g}n"]
@@ -115,10 +120,18 @@ def edge_deck(corner: str, c: CellDef, spice, e: Edge, slew: float, h: float) ->
     # input charge of the related pin's rising edge, and of the flip-flop's D (rises at t[1])
     ls.append(f".meas tran qin integ i(v_{pin}) from={ta - 0.01:.5g}n to={ta + r + 0.25 * h:.5g}n")
     if c.clock:
-        ls.append(f".meas tran qd integ i(v_D) from={t[1] - 0.01:.5g}n to={t[1] + 0.3 * h:.5g}n")
+        ls.append(f".meas tran qd integ i(v_D) from={t[1] - 0.01:.5g}n to={t[1] + r + 0.25 * h:.5g}n")
+    # supply charge per copy: whole slots (the output edge and the pulse's other edge), the idle
+    # pulse's rising and falling halves, D's slots
+    win = {f"e{k}": (t[s] - 0.01, t[s + 1] - 0.01) for k, s in slots.items()}
+    k = pin_slots[pin]
+    win |= {"pr": (t[k] - 0.01, fall_at(k) - 0.005), "pf": (fall_at(k) - 0.005, t[k + 1] - 0.01)}
+    if "D" in pin_slots:
+        win |= {"dr": (t[1] - 0.01, t[2] - 0.01), "df": (t[4] - 0.01, t[5] - 0.01)}
     m, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
     for i in range(len(LOADS_X1)):
         y = f"v(y{i})"
+        ls += [f".meas tran {w}_{i} integ i(vdd{i}) from={a:.5g}n to={b:.5g}n" for w, (a, b) in win.items()]
         if e.timing_type == "clear":
             ls += [f".meas tran d1_{i} trig v(in_{pin}) val={m} rise={n1} targ {y} val={m} fall=1 td={ta:.5g}n",
                    f".meas tran d2_{i} trig v(in_{pin}) val={m} rise={n2} targ {y} val={m} fall=1 td={tb:.5g}n",
@@ -138,140 +151,254 @@ def rise_fall(m: dict[str, float], li: int) -> dict[str, float]:
             "cell_fall": m[f"d2_{li}"], "fall_transition": m[f"s2_{li}"]}
 
 
+def energy(m: dict[str, float], name: str, vdd: float) -> float:
+    """pJ drawn from the supply, from an `integ i(vdd...)` measure (A s)."""
+    return -m[name] * vdd * 1e12
+
+
 def edge_tables(corner: str, c: CellDef, spice, e: Edge, workdir) -> ArcTables:
+    """The arc's NLDM tables with its internal energy (rise_power/fall_power, pJ: the supply energy
+    of the event that moves the output, less that of the same event that does not, less
+    C_load x VDD^2 on a rising output), and the input pins' internal energy (``pin_power``: per
+    slew, the supply energy of the pin's edge when the output does not move)."""
+    vdd = CORNERS[corner][2]
     kinds = ("cell_fall", "fall_transition") if e.timing_type == "clear" else \
         ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
     arc = Arc(c.name, e.pin, c.outputs[0], (), e.sense, None, e.timing_type)
-    t = ArcTables(arc, SLEWS, [x * drive(c.name) for x in LOADS_X1])
-    t.tables = {k: [[0.0] * len(LOADS_X1) for _ in SLEWS] for k in kinds}
+    loads = [x * drive(c.name) for x in LOADS_X1]
+    t = ArcTables(arc, SLEWS, loads)
+    powers = ("fall_power",) if e.timing_type == "clear" else ("rise_power", "fall_power")
+    t.tables = {k: [[0.0] * len(LOADS_X1) for _ in SLEWS] for k in kinds + powers}
+    pp: dict[str, dict[str, list[float]]] = {}
     for si, s in enumerate(SLEWS):
-        h = window(corner, s, LOADS_X1[-1], max(c.settle, 2.0)) + s / 0.6
+        h = window(corner, s, LOADS_X1[-1], max(c.settle, 2.0)) + 2 * s / 0.6
         text = ngspice.run(edge_deck(corner, c, spice, e, s, h), f"{c.name}_{e.pin}_{si}",
                            workdir / corner / c.name)
         m = ngspice.measures(text)
-        for li in range(len(LOADS_X1)):
-            try:
-                if e.timing_type == "clear":
-                    vals = {"cell_fall": (m[f"d1_{li}"] + m[f"d2_{li}"]) / 2, "fall_transition": m[f"s1_{li}"]}
-                else:
-                    vals = rise_fall(m, li)
-            except KeyError as err:
-                raise RuntimeError(f"{corner} {c.name} {e.pin}: measure {err} missing at slew {s}, "
-                                   f"load {LOADS_X1[li]}; see {workdir / corner / c.name}") from None
-            for k, v in vals.items():
-                t.tables[k][si][li] = v * 1e9
+
+        def pick(m, li):      # ns and pJ
+            idle = energy(m, f"eidle_{li}", vdd)
+            if e.timing_type == "clear":
+                return {"cell_fall": (m[f"d1_{li}"] + m[f"d2_{li}"]) / 2 * 1e9, "fall_transition": m[f"s1_{li}"] * 1e9,
+                        "fall_power": energy(m, f"edown_{li}", vdd) - idle}
+            return {k: v * 1e9 for k, v in rise_fall(m, li).items()} | {
+                "rise_power": energy(m, f"eup_{li}", vdd) - idle - loads[li] * vdd ** 2,
+                "fall_power": energy(m, f"edown_{li}", vdd) - idle}
+        store_row(t.tables, si, m, pick, len(LOADS_X1),
+                  f"{corner} {c.name} {e.pin}: at slew {s}, see {workdir / corner / c.name}")
+        n = len(LOADS_X1)
+        mean = lambda w: sum(energy(m, f"{w}_{li}", vdd) for li in range(n)) / n     # noqa: E731
+        for pin, (r_, f_) in ({e.pin: ("pr", "pf")} | ({"D": ("dr", "df")} if f"dr_0" in m else {})).items():
+            got = pp.setdefault(pin, {"rise_power": [], "fall_power": []})
+            got["rise_power"].append(mean(r_))
+            got["fall_power"].append(mean(f_))
         if si == 3:      # input capacitance at the middle slew, pF per copy
-            vdd = CORNERS[corner][2]
             cin = -m["qin"] / vdd / len(LOADS_X1) * 1e12
             t.pin_cap = (cin, cin)
             if "qd" in m:
                 t.cap_d = -m["qd"] / vdd / len(LOADS_X1) * 1e12
+    t.pin_power = pp
     return t
 
 
 # --- constraints ----------------------------------------------------------------------------------
-def constraint_deck(corner: str, c: CellDef, spice, nominal: float,
-                    offsets: dict[tuple[str, int], list[float]]) -> tuple[str, list, float]:
-    """One copy per (test, offset). Tests: setup/hold for a rising and a falling data edge,
-    against the rising clock (flip-flop) or the falling enable (latch); recovery/removal of the
-    clear's falling (releasing) edge against the latch's closing edge.
+CON_SLEWS = [SLEWS[0], SLEWS[3], SLEWS[-1]]    # ns: the 3 x 3 constraint tables' related and constrained slews
+RESOLUTION = 0.001                             # ns: the bisection stops when its bracket is this narrow
 
-    setup, data edge to value v: the data moves to v ``off`` before the clock edge.
-    hold, data edge away from v: the data holds v through the clock edge and leaves it ``off`` after.
-    recovery (v = 0, the clear's falling edge): D high, the clear released ``off`` before the
-    closing edge; the latch must store the 1.
-    removal: D high, the clear held through the closing edge and released ``off`` after; the latch
-    must keep the cleared 0.
-    Each passes when the output is at its value PUSHOUT x nominal after the edge and still at the end.
-    """
+
+@dataclass(frozen=True)
+class Key:
+    """One quantity a constraint session bisects: `test` setup | hold | recovery | removal of data
+    value (or clear edge) `v` at constrained slew index `ds`; or mpw_high | mpw_low of `pin`."""
+    test: str
+    v: int
+    ds: int
+    pin: str
+
+    @property
+    def want(self) -> int:
+        """The output value that passes."""
+        return {"recovery": 1, "removal": 0}.get(self.test, self.v)
+
+
+def keys(c: CellDef) -> list[Key]:
+    """Setup and hold of D (both values), recovery and removal of the clear's release, at every
+    constrained slew; the minimum pulse widths: the clock's high and low pulse (flip-flop), the
+    enable's high pulse and the clear's high pulse (latch: v = 0, the pulse clears)."""
+    data = c.next_state
+    tests = [(t, v, data) for t in ("setup", "hold") for v in (1, 0)]
+    if c.clear:
+        tests += [("recovery", 0, c.clear), ("removal", 0, c.clear)]
+    out = [Key(t, v, ds, p) for ds in range(len(CON_SLEWS)) for t, v, p in tests]
+    if c.clock:
+        out += [Key("mpw_high", 1, -1, c.clock), Key("mpw_low", 1, -1, c.clock)]
+    else:
+        out += [Key("mpw_high", 1, -1, c.enable)] + ([Key("mpw_high", 0, -1, c.clear)] if c.clear else [])
+    return out
+
+
+def bracket(k: Key, rc: float) -> tuple[float, float]:
+    """(failing, passing) starting bracket, ns; a pulse no narrower than its own ramp (at the floor
+    the pulse just touches the rail, as the kit's tables at slow slews)."""
+    if k.test.startswith("mpw"):
+        return rc + 0.0005, rc + 1.5
+    span = 0.6 + rc + CON_SLEWS[k.ds] / 0.6
+    return -span, span
+
+
+def session_deck(corner: str, c: CellDef, spice, ci: int, nominal: dict[tuple[str, int], float]) -> tuple[str, list[Key]]:
+    """One ngspice session at clock (related pin) slew CON_SLEWS[ci]: one copy of the cell per Key,
+    each with its own sources, and a .control loop that bisects every Key at once: first its
+    bracket per transient until it is RESOLUTION wide (the passing end is the result).
+
+    Timeline: a first pulse of the clock (enable) stores the value opposite to the one tested
+    (the flip-flop's D, or the latch's D while it is open, sits at 1 - v); D moves to v at tv
+    (hold; and the pulse-width tests' data); the reference edge is at te (mid-ramp): the clock's
+    rising edge (flip-flop), the enable's falling edge (latch). setup: D moves to v ``x`` before
+    te; hold: D leaves v ``x`` after te; recovery: D high, the clear (high from the start) falls
+    ``x`` before te; removal: ``x`` after te. A pulse-width test: the pulse of width ``x``
+    (mid to mid) at te. A copy passes when its output is at the wanted value PUSHOUT x the
+    nominal delay after te and still at the end. ``nominal``: (pin, output value) -> ns."""
     lib, temp, vdd = CORNERS[corner]
-    o, s = c.outputs[0], SETUP_SLEW
+    o = c.outputs[0]
     clock = c.clock or c.enable
     pins = ngspice.subckt_ports(spice, c.name)
-    h = 1.0                                   # ns between events: far more than any delay here
-    te = 0.05 + 2 * h                         # the reference clock / enable edge
-    ls = [f"* seq constraints {c.name} {corner}", f".lib {ngspice.MODELS} {lib}", f".include {spice}",
-          f".temp {temp}", f"vdd vdd 0 {vdd}", "vss vss 0 0"]
-    r = s / 0.6
-    if c.clock:    # rising clock at te (mid-ramp at te), an earlier edge stores the opposite value
-        ck = [(0, 0)] + _ramp(0.05 + h / 2 - r / 2, 0, vdd, s) + _ramp(0.05 + h, vdd, 0, s) \
-            + _ramp(te - r / 2, 0, vdd, s) + _ramp(te + h / 2, vdd, 0, s)
-    else:          # latch: open, closing edge (falling) at te
-        ck = [(0, 0)] + _ramp(0.05 + h / 2 - r / 2, 0, vdd, s) + _ramp(te - r / 2, vdd, 0, s)
-    ls.append(f"v_ck ck 0 {_pwl(ck)}")
-    if c.clear:
-        ls.append("v_r rr 0 0")
-    m = vdd / 2
-    tags = []
-    for (test, v), offs in offsets.items():
-        for k, off in enumerate(offs):
-            tag = f"{test}{v}_{k}"
-            net = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss", o: f"y_{tag}",
-                   "D": f"d_{tag}", clock: "ck"}
-            if test in ("setup", "hold"):
-                before, after = (1 - v, v) if test == "setup" else (v, 1 - v)
-                t_d = te - off if test == "setup" else te + off
-                d = [(0, vdd * (1 - v))] + _ramp(0.05 + h * 1.2, vdd * (1 - v), vdd * before, s) \
-                    + _ramp(t_d - r / 2, vdd * before, vdd * after, s)
-                if c.clear:
-                    net[c.clear] = "rr"
-                want = v
-            else:         # recovery / removal: the clear, high from the start, falls at t_r
-                t_r = te - off if test == "recovery" else te + off
-                ls.append(f"v_r{tag} r_{tag} 0 {_pwl([(0, vdd)] + _ramp(t_r - r / 2, vdd, 0, s))}")
-                net[c.clear] = f"r_{tag}"
-                d = [(0, vdd)]
-                want = 1 if test == "recovery" else 0
-            tags.append((tag, test, v, want, off))
-            ls.append(f"v_{tag} d_{tag} 0 {_pwl(d)}")
-            ls += [f"x_{tag} {' '.join(net[p] for p in pins)} {c.name}",
-                   f"c_{tag} y_{tag} 0 {SETUP_LOAD * drive(c.name)}p"]
-            y = f"v(y_{tag})"
-            ls += [f".meas tran {tag}_at find {y} at={te + PUSHOUT * nominal:.5g}n",
-                   f".meas tran {tag}_end find {y} at={te + h - 0.01:.5g}n"]
-    ls += [f".tran 0.01n {te + h:.5g}n 0 0.005n", ".end"]
-    return "\n".join(ls) + "\n", tags, m
+    rc = CON_SLEWS[ci] / 0.6
+    rmax = CON_SLEWS[-1] / 0.6
+    ks = keys(c)
+    span = max(max(abs(x) for x in bracket(k, rc)) for k in ks)
+    fast = SLEWS[0] / 0.6
+    t_a = 0.05                                       # the first pulse starts
+    t_b = t_a + rc + 0.5                             # ... and starts to fall (flip-flop)
+    tv = t_b + rc + 0.5                              # D moves to v (ramp at its own slew, <= rmax)
+    te = tv + rmax + 0.2 + span + rmax / 2           # the reference edge, mid-ramp
+    t_end = te + span + rmax + 1.0
+    ls = [f"* seq constraints {c.name} {corner} clock slew {CON_SLEWS[ci]}", f".lib {ngspice.MODELS} {lib}",
+          f".include {spice}", f".temp {temp}", f"vdd vdd 0 {vdd}", "vss vss 0 0"]
+    V = vdd
+    ctl = []                                         # per key: (lets, alter) lines of one step
+    meas, update, init = [], [], []
+    for j, k in enumerate(ks):
+        net = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss", o: f"y{j}"}
+        rd = (CON_SLEWS[k.ds] / 0.6) if k.ds >= 0 else fast
+        srcs: dict[str, list] = {}                   # pin -> PWL points, times as numbers or templates
+        env = {"te": te, "rd": rd, "rc": rc}
+        first = [(0, 0), (t_a, 0), (t_a + rc, V), (t_b, V), (t_b + rc, 0)]      # stores D's first value
+        if k.test in ("setup", "hold"):
+            if c.clock:
+                ck = first + [(te - rc / 2, 0), (te + rc / 2, V)]
+            else:                                    # latch: open from the start, closing at te
+                ck = [(0, 0), (t_a, 0), (t_a + rc, V), (te - rc / 2, V), (te + rc / 2, 0)]
+            a, b = V * (1 - k.v), V * k.v
+            if k.test == "setup":      # D: 1 - v, to v at te - x
+                d = [(0, a), ("te-x-rd/2", a), ("te-x+rd/2", b)]
+            else:                      # D: 1 - v, to v at tv, back at te + x
+                d = [(0, a), (tv - rd / 2, a), (tv + rd / 2, b), ("te+x-rd/2", b), ("te+x+rd/2", a)]
+            srcs = {clock: ck, k.pin: d} | ({c.clear: [(0, 0)]} if c.clear else {})
+        elif k.test in ("recovery", "removal"):
+            ck = [(0, 0), (t_a, 0), (t_a + rc, V), (te - rc / 2, V), (te + rc / 2, 0)]
+            sign = "-" if k.test == "recovery" else "+"
+            r_ = [(0, V), (f"te{sign}x-rd/2", V), (f"te{sign}x+rd/2", 0)]
+            srcs = {clock: ck, "D": [(0, V)], k.pin: r_}
+        elif c.clock and k.test == "mpw_high":   # Q 0 stored, D high, CLK high for x at te
+            srcs = {clock: first + [("te-rc/2", 0), ("te+rc/2", V), ("te+x-rc/2", V), ("te+x+rc/2", 0)],
+                    "D": [(0, 0), (tv, 0), (tv + fast, V)]}
+        elif c.clock:                            # mpw_low: CLK high from t_a, low for x, rises at te
+            srcs = {clock: [(0, 0), (t_a, 0), (t_a + rc, V), ("te-x-rc/2", V), ("te-x+rc/2", 0),
+                            ("te-rc/2", 0), ("te+rc/2", V)],
+                    "D": [(0, 0), (tv, 0), (tv + fast, V)]}
+        elif k.pin == c.enable:                  # G: stores 0, D rises, G high for x at te
+            srcs = {clock: first + [("te-rc/2", 0), ("te+rc/2", V), ("te+x-rc/2", V), ("te+x+rc/2", 0)],
+                    "D": [(0, 0), (tv, 0), (tv + fast, V)], c.clear: [(0, 0)]}
+        else:                                    # R: G stores 1, R high for x at te
+            srcs = {clock: first, "D": [(0, V)],
+                    k.pin: [(0, 0), ("te-rc/2", 0), ("te+rc/2", V), ("te+x-rc/2", V), ("te+x+rc/2", 0)]}
+        for p, pts in srcs.items():
+            net[p] = f"in{j}_{p}"
+            # a time is a number, or a template of te, rd, rc (a constant here) and x (bisected)
+            fixed = [(tt if isinstance(tt, str) and "x" in re.split(r"[-+]", tt) else _at(tt, env), v)
+                     for tt, v in pts]
+            if all(not isinstance(tt, str) for tt, _ in fixed):
+                ls.append(f"v{j}_{p} in{j}_{p} 0 {_pwl(fixed)}")
+                continue
+            lo, hi = bracket(k, rc)
+            x0 = (lo + hi) / 2
+            ls.append(f"v{j}_{p} in{j}_{p} 0 {_pwl([(_at(tt, env | {'x': x0}), v) for tt, v in fixed])}")
+            vec = []
+            for n, (tt, v) in enumerate(fixed):
+                if isinstance(tt, str):
+                    # the time, in seconds, as a control-language expression of the bisected x_j (ns)
+                    base = _at(tt, env | {"x": 0.0})
+                    sgn = -1 if "-x" in tt else 1
+                    ctl.append(f"let t{j}_{p}_{n} = ({base:.6f} {'+' if sgn > 0 else '-'} x{j}) * 1e-9")
+                    vec += [f"$&t{j}_{p}_{n}", f"{v:.4g}"]
+                else:
+                    vec += [f"{tt * 1e-9:.6e}", f"{v:.4g}"]
+            ctl.append(f"alter @v{j}_{p}[pwl] = [ {' '.join(vec)} ]")
+        ls += [f"x{j} {' '.join(net.get(p, 'vss') for p in pins)} {c.name}",
+               f"c{j} y{j} 0 {SETUP_LOAD * drive(c.name)}p"]
+        lo, hi = bracket(k, rc)
+        init += [f"let lo{j} = {lo:.6f}", f"let hi{j} = {hi:.6f}", f"let x{j} = 0"]
+        nom = nominal[(c.clear if k.test == "mpw_high" and k.v == 0 else clock, k.want)]
+        meas += [f"meas tran a{j} find v(y{j}) at={te + PUSHOUT * nom:.6f}n",
+                 f"meas tran e{j} find v(y{j}) at={t_end - 0.01:.6f}n"]
+        cmp = ">" if k.want else "<"
+        update += [f"if (a{j} {cmp} {V / 2}) & (e{j} {cmp} {V / 2})", f"  let hi{j} = x{j}", "else",
+                   f"  let lo{j} = x{j}", "end"]
+    width = max(bracket(k, rc)[1] - bracket(k, rc)[0] for k in ks)
+    steps = max(1, math.ceil(math.log2(width / RESOLUTION)))
+    pick = [f"let x{j} = (lo{j} + hi{j}) / 2" for j in range(len(ks))]
+    tmax = 0.05      # ns: idle stretches in long steps; the edges at the steps the error control needs
+    ls += [".control", "set noaskquit"] + init + ["let it = 0", f"while it < {steps}"] + pick + ctl
+    ls += [f"save {' '.join(f'y{j}' for j in range(len(ks)))}", f"tran 0.01n {t_end:.5g}n 0 {tmax}n"] + meas + update
+    ls += ["destroy all", "let it = it + 1", "end"]
+    ls += [f"echo @@KEY {j} $&lo{j} $&hi{j}" for j in range(len(ks))]
+    return "\n".join(ls + [".endc", ".end"]) + "\n", ks
 
 
-def constraints(corner: str, c: CellDef, spice, nominal: float, workdir) -> dict[str, dict[int, float]]:
-    """{'setup': {1: ns, 0: ns}, 'hold': {...}}: the smallest passing offset, per data value; with
-    a clear also {'recovery': {0: ns}, 'removal': {0: ns}}, of its falling (releasing) edge.
+def _at(expr, env: dict) -> float:
+    """A PWL time: a number, or an expression of te, x, rd, rc (ns)."""
+    if not isinstance(expr, str):
+        return expr
+    return float(eval(expr, {}, dict(env)))     # our own fixed templates above, never input text
 
-    Two sweeps: COARSE offsets, then FINE points between the last failing and the first passing
-    coarse offset (resolution 5 ps)."""
-    tests = [(t, v) for t in ("setup", "hold") for v in (1, 0)]
-    if c.clear:
-        tests += [("recovery", 0), ("removal", 0)]
-    offs = {k: COARSE for k in tests}
-    for rnd in ("coarse", "fine"):
-        text, tags, mid = constraint_deck(corner, c, spice, nominal, offs)
-        m = ngspice.measures(ngspice.run(text, f"{c.name}_constraints_{rnd}", workdir / corner / c.name))
-        rows: dict[tuple[str, int], list[tuple[float, bool]]] = {}
-        for tag, test, v, want, off in tags:
-            try:     # stored on time (no more than PUSHOUT x the settled delay) and kept to the end
-                at, end = m[f"{tag}_at"], m[f"{tag}_end"]
-            except KeyError as err:
-                raise RuntimeError(f"{corner} {c.name}: measure {err} missing") from None
-            ok = (at > mid and end > mid) if want else (at < mid and end < mid)
-            rows.setdefault((test, v), []).append((off, ok))
-        first = {}
-        for key, rs in rows.items():
-            rs.sort()
-            k = len(rs)           # the smallest offset from which every larger offset passes
-            while k > 0 and rs[k - 1][1]:
-                k -= 1
-            if k == len(rs):
-                raise RuntimeError(f"{corner} {c.name}: {key[0]} for data {key[1]} fails at every "
-                                   f"offset up to {rs[-1][0]} ns")
-            first[key] = (rs[k - 1][0] if k > 0 else None, rs[k][0])
-        if rnd == "coarse":
-            offs = {}
-            for key, (lo, hi) in first.items():
-                lo = hi - 0.04 if lo is None else lo
-                offs[key] = [round(lo + (hi - lo) * (j + 1) / FINE, 4) for j in range(FINE)]
-    out: dict[str, dict[int, float]] = {}
-    for (test, v), (_, hi) in first.items():
-        out.setdefault(test, {})[v] = hi
+
+def constraints(corner: str, c: CellDef, spice, nominal: dict, workdir) -> dict:
+    """{'setup': {v: [[ns]]}, 'hold': ..., ('recovery', 'removal'): {0: [[ns]]}} as 3 x 3 tables
+    [clock slew][data slew], and 'mpw': {pin: {'high'|'low': [ns per clock slew]}}: the smallest
+    passing offset (width) of each Key, bisected to RESOLUTION. ``nominal``: clock slew index ->
+    {(pin, output value): ns}, the settled delays the push-out criterion is relative to."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    def one(ci):
+        text, ks = session_deck(corner, c, spice, ci, nominal[ci])
+        log = ngspice.run(text, f"{c.name}_constraints_{ci}", workdir / corner / c.name)
+        got = {int(m[1]): (float(m[2]), float(m[3]))
+               for m in re.finditer(r"^@@KEY (\d+) (\S+) (\S+)", log, re.M)}
+        if len(got) != len(ks):
+            raise RuntimeError(f"{corner} {c.name}: {len(got)} of {len(ks)} constraint results; see {workdir}")
+        res = {}
+        for j, k in enumerate(ks):
+            lo, hi = got[j]
+            lo0, hi0 = bracket(k, CON_SLEWS[ci] / 0.6)
+            # an end that never moved: the bisection never saw a pass (or a failure) there
+            if abs(hi - hi0) < 1e-6:
+                raise RuntimeError(f"{corner} {c.name} {k}: no pass up to {hi0} ns; see {workdir}")
+            if abs(lo - lo0) < 1e-6 and not k.test.startswith("mpw"):
+                raise RuntimeError(f"{corner} {c.name} {k}: passes already at {lo0} ns; see {workdir}")
+            res[k] = hi
+        return res
+    with ThreadPoolExecutor(len(CON_SLEWS)) as ex:
+        per = list(ex.map(one, range(len(CON_SLEWS))))
+    out: dict = {}
+    for ci, res in enumerate(per):
+        for k, x in res.items():
+            if k.test.startswith("mpw"):
+                side = "high" if k.test == "mpw_high" else "low"
+                out.setdefault("mpw", {}).setdefault(k.pin, {}).setdefault(side, [0.0] * len(CON_SLEWS))[ci] = x
+            else:
+                tab = out.setdefault(k.test, {}).setdefault(k.v, [[0.0] * len(CON_SLEWS) for _ in CON_SLEWS])
+                tab[ci][k.ds] = x
     return out
 
 
@@ -361,8 +488,11 @@ def run_corner(corner: str, names: list[str], netlists: dict, workdir) -> tuple[
         leak_f = [ex.submit(leakage, corner, c, netlists[c.name], workdir) for c in defs]
 
         def cons(c):
-            t = next(t for t, (cc, e) in zip(tabs, jobs) if cc is c and e.timing_type == "rising_edge")
-            nominal = (t.tables["cell_rise"][3][3] + t.tables["cell_fall"][3][3]) / 2
+            # the settled delay of each output edge, per clock slew of the tables, at SETUP_LOAD
+            mine = [t for t, (cc, e) in zip(tabs, jobs) if cc is c]
+            li = LOADS_X1.index(SETUP_LOAD)
+            nominal = [{(t.arc.pin, v): t.tables[k][SLEWS.index(s)][li] for t in mine
+                        for v, k in ((1, "cell_rise"), (0, "cell_fall")) if k in t.tables} for s in CON_SLEWS]
             return c.name, constraints(corner, c, netlists[c.name], nominal, workdir)
         con = dict(ex.map(cons, defs))
         for c in defs:        # input capacitances of the pins the edge benches drive
@@ -370,6 +500,7 @@ def run_corner(corner: str, names: list[str], netlists: dict, workdir) -> tuple[
             for t, (cc, e) in zip(tabs, jobs):
                 if cc is c:
                     caps[e.pin] = t.pin_cap[0]
+                    con[c.name].setdefault("pin_power", {}).update(t.pin_power)
                     if getattr(t, "cap_d", None) is not None:
                         caps["D"] = t.cap_d
             con[c.name]["cap"] = caps

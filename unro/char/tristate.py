@@ -15,7 +15,9 @@ listed under both pins (EN positive_unate, ENB negative_unate), with the same ta
                        value. cell_rise is 0 -> Z (the cell was pulling down, A high), cell_fall
                        1 -> Z, as the kit's einvp tables. The load plays no part: the node is held.
 
-Internal power of these arcs is not measured.
+Internal power of the enable arcs: the supply energy of the enabling edge (each load copy on its
+own supply), less C_load x VDD^2 when Y rises; the disable arcs' energy is not measured apart
+(one internal_power group per related pin holds the enable arcs' tables).
 """
 from __future__ import annotations
 
@@ -26,8 +28,8 @@ from unro.tech.corners import CORNERS, LOADS_X1, SLEWS, drive
 
 from unro.source.logic import Arc
 
-from unro.char.grid import ArcTables, window
-from unro.char.seqchar import rise_fall
+from unro.char.grid import ArcTables, store_row, window
+from unro.char.seqchar import energy, rise_fall
 from unro.source.library import CellDef
 from unro.tools import ngspice
 
@@ -76,8 +78,9 @@ def enable_deck(corner: str, c: CellDef, spice, slew: float, h: float) -> tuple[
     for i, cl in enumerate(LOADS_X1):
         net = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss", en: "en", enb: "enb", data: "a",
                o: f"y{i}"}
-        ls += [f"x{i} {' '.join(net[p] for p in pins)} {c.name}", f"c{i} y{i} 0 {cl * drive(c.name)}p",
-               f"slo{i} y{i} vss hlo 0 hold", f"shi{i} y{i} vdd hhi 0 hold"]
+        net |= {"VPWR": f"p{i}", "VPB": f"p{i}"}
+        ls += [f"vdd{i} p{i} 0 {vdd}", f"x{i} {' '.join(net[p] for p in pins)} {c.name}",
+               f"c{i} y{i} 0 {cl * drive(c.name)}p", f"slo{i} y{i} vss hlo 0 hold", f"shi{i} y{i} vdd hhi 0 hold"]
     tmax = max(min(r / 4, 0.002), t[5] / 5000)
     ls += [f".tran 0.01n {t[5]:.5g}n 0 {tmax:.4g}n"]
     m, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
@@ -89,6 +92,8 @@ def enable_deck(corner: str, c: CellDef, spice, slew: float, h: float) -> tuple[
         ls += [f".meas tran d1_{i} trig v(en) val={m} rise=1 targ {y} val={m} rise=1 td={t[1] - r / 2:.5g}n",
                f".meas tran s1_{i} trig {y} val={lo} rise=1 td={t[1] - r / 2:.5g}n targ {y} val={hi} rise=1 "
                f"td={t[1] - r / 2:.5g}n",
+               f".meas tran eup_{i} integ i(vdd{i}) from={t[1] - r / 2 - 0.01:.5g}n to={t[2] - 0.01:.5g}n",
+               f".meas tran edown_{i} integ i(vdd{i}) from={t[4] - r / 2 - 0.01:.5g}n to={t[5] - 0.001:.5g}n",
                f".meas tran d2_{i} trig v(en) val={m} rise=2 targ {y} val={m} fall=1 td={t[4] - r / 2:.5g}n",
                f".meas tran s2_{i} trig {y} val={hi} fall=1 td={t[4] - r / 2:.5g}n targ {y} val={lo} fall=1 "
                f"td={t[4] - r / 2:.5g}n"]
@@ -131,8 +136,9 @@ def run_cell(corner: str, c: CellDef, spice, workdir: Path) -> list[ArcTables]:
     (o,) = c.outputs
     work = Path(workdir) / corner / c.name
     vdd = CORNERS[corner][2]
+    loads = [x * drive(c.name) for x in LOADS_X1]
     tabs = {k: [[0.0] * len(LOADS_X1) for _ in SLEWS] for k in ("cell_rise", "rise_transition", "cell_fall",
-                                                                 "fall_transition")}
+                                                                 "fall_transition", "rise_power", "fall_power")}
     caps = (0.0, 0.0)
 
     def one(si):
@@ -141,17 +147,16 @@ def run_cell(corner: str, c: CellDef, spice, workdir: Path) -> list[ArcTables]:
         text, _ = enable_deck(corner, c, spice, s, h)
         return ngspice.measures(ngspice.run(text, f"{c.name}_enable_{si}", work))
 
+    def pick(m, li):
+        """ns, and pJ: the supply energy of the enabling edge, less C_load x VDD^2 when Y rises."""
+        return {k: v * 1e9 for k, v in rise_fall(m, li).items()} | {
+            "rise_power": energy(m, f"eup_{li}", vdd) - loads[li] * vdd ** 2,
+            "fall_power": energy(m, f"edown_{li}", vdd)}
+
     with ThreadPoolExecutor(4) as ex:
         per_slew = list(ex.map(one, range(len(SLEWS))))
     for si, (s, m) in enumerate(zip(SLEWS, per_slew)):
-        for li in range(len(LOADS_X1)):
-            try:
-                vals = rise_fall(m, li)
-            except KeyError as err:
-                raise RuntimeError(f"{corner} {c.name}: enable measure {err} missing at slew {s}; "
-                                   f"see {work}") from None
-            for k, v in vals.items():
-                tabs[k][si][li] = v * 1e9
+        store_row(tabs, si, m, pick, len(LOADS_X1), f"{corner} {c.name}: enable bench at slew {s}; see {work}")
         if si == 3:      # input capacitance of each pin of the pair, pF per copy
             n = len(LOADS_X1)
             caps = (abs(m["qen"]) / vdd / n * 1e12, abs(m["qenb"]) / vdd / n * 1e12)
@@ -161,7 +166,6 @@ def run_cell(corner: str, c: CellDef, spice, workdir: Path) -> list[ArcTables]:
                "cell_fall": [[m[f"dz_{si}_0"] * 1e9 for si in range(len(SLEWS))]]}
     except KeyError as err:
         raise RuntimeError(f"{corner} {c.name}: disable measure {err} missing; see {work}") from None
-    loads = [x * drive(c.name) for x in LOADS_X1]
     out = []
     for pin, cap, sense_on, sense_off in ((en, caps[0], "positive_unate", "negative_unate"),
                                           (enb, caps[1], "negative_unate", "positive_unate")):

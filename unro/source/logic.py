@@ -82,20 +82,38 @@ class Arc:
     timing_type: str = "combinational"   # or rising_edge, clear (unro.char.seqchar), three_state_* (unro.char.tristate)
 
 
+def support(func: str) -> list[str]:
+    """The pins a Liberty function names."""
+    return list(dict.fromkeys(t for t in re.findall(r"[A-Za-z_][\w\[\]]*", func)))
+
+
+def code_pins(c: CellDef) -> list[str]:
+    """Inputs of a combinational cell that its function does not name and its enable does not
+    use: a code (csdly S0..S2, dco CE/FE), which sets the delay but not the value."""
+    if c.kind != "logic" or not c.function:
+        return []
+    used = set(support(c.function)) | set(support(c.enable or ""))
+    return [p for p in c.inputs if p not in used]
+
+
 def arcs(c: CellDef) -> list[Arc]:
     """Arcs of a combinational cell: for each input, the side values that let it through.
 
     A unate input gets one arc (the first sensitising side state in binary order, i.e. side inputs
     at non-controlling values); a binate one (mux select, xor) one conditional arc per sense.
-    """
+    A cell with a code (`code_pins`) gets, per arc, the default arc (code 0, no `when`: the
+    slowest code of the cells we have) and one conditional arc per code, code 0 first."""
     if c.kind == "seq" and not c.clock:      # a latch while open: data to output, like a buffer
         side = ((c.enable, True),) + (((c.clear, False),) if c.clear else ())
         return [Arc(c.name, c.next_state, o, side, "positive_unate", None) for o in c.outputs]
     if c.kind != "logic" or not c.function:
         return []
+    code = code_pins(c)
     out = []
     for p in c.inputs:
-        others = [q for q in c.inputs if q != p]
+        if p in code:
+            continue
+        others = [q for q in c.inputs if q != p and q not in code]
         found: dict[str, tuple] = {}
         for vals in product((False, True), repeat=len(others)):
             side = dict(zip(others, vals))
@@ -107,8 +125,19 @@ def arcs(c: CellDef) -> list[Arc]:
         binate = len(found) > 1
         for sense, side in found.items():
             when = "&".join(q if v else f"!{q}" for q, v in side) if binate and side else None
-            out += [Arc(c.name, p, o, side, sense, when) for o in c.outputs]
+            zero = tuple((q, False) for q in code)
+            out += [Arc(c.name, p, o, side + zero, sense, when) for o in c.outputs]
+            for k in range(2 ** len(code)) if code else ():
+                cs = tuple((q, bool(k >> i & 1)) for i, q in enumerate(code))
+                w = "&".join(([when] if when else []) + [q if v else f"!{q}" for q, v in cs])
+                out += [Arc(c.name, p, o, side + cs, sense, w) for o in c.outputs]
     return out
+
+
+def sim_arcs(arc_list: list[Arc]) -> list[Arc]:
+    """The arcs a bench must simulate: one per (cell, pin, output, side state, sense); a default
+    arc is its code 0 arc under another name."""
+    return list({(a.cell, a.pin, a.out, a.side, a.sense): a for a in reversed(arc_list)}.values())[::-1]
 
 
 def leak_states(c: CellDef) -> list[tuple[tuple[str, bool], ...]]:

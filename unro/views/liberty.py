@@ -16,7 +16,8 @@ from unro.char.grid import MID, CornerResult, lookup
 from unro.signoff.balance import BALANCE, BALANCE_MAX_SLEW
 from unro.source.library import cells
 from unro.source.logic import when_of
-from unro.tech.corners import CORNERS, LOADS_X1, SLEWS
+from unro.char.seqchar import CON_SLEWS
+from unro.tech.corners import CORNERS, LOADS_X1, SLEWS, drive
 
 LIB = "unro12t"
 LEF_DIR = ROOT / "views" / "lef"
@@ -38,6 +39,15 @@ def _table(kind: str, template: str, t, ind: str) -> list[str]:
     return [f"{ind}{kind} ({template}) {{",
             f'{ind}  index_1 ("{", ".join(_n(s) for s in t.slews)}");',
             f'{ind}  index_2 ("{", ".join(_n(c) for c in t.loads)}");',
+            f"{ind}  values ( \\\n{rows});", f"{ind}}}"]
+
+
+def _constraint(kind: str, z: list[list[float]], ind: str) -> list[str]:
+    """A 3 x 3 constraint table (vio_3_3_1): index_1 the related pin's slew, index_2 the constrained
+    pin's, both CON_SLEWS, as the kit's setup and hold tables."""
+    idx = ", ".join(_n(s) for s in CON_SLEWS)
+    rows = ", \\\n".join(f'{ind}    "{", ".join(_n(v) for v in row)}"' for row in z)
+    return [f"{ind}{kind} (vio_3_3_1) {{", f'{ind}  index_1 ("{idx}");', f'{ind}  index_2 ("{idx}");',
             f"{ind}  values ( \\\n{rows});", f"{ind}}}"]
 
 
@@ -79,7 +89,15 @@ def _header(res: CornerResult) -> list[str]:
             '    index_1 ("1, 2, 3, 4, 5, 6, 7");', "  }",
             "  power_lut_template (power_outputs_1) {", "    variable_1 : input_transition_time;",
             "    variable_2 : total_output_net_capacitance;",
-            '    index_1 ("1, 2, 3, 4, 5, 6, 7");', '    index_2 ("1, 2, 3, 4, 5, 6, 7");', "  }"]
+            '    index_1 ("1, 2, 3, 4, 5, 6, 7");', '    index_2 ("1, 2, 3, 4, 5, 6, 7");', "  }",
+            "  power_lut_template (power_inputs_1) {", "    variable_1 : input_transition_time;",
+            '    index_1 ("1, 2, 3, 4, 5, 6, 7");', "  }",
+            # the kit's constraint templates: related (clock) pin slew first, constrained pin second
+            "  lu_table_template (vio_3_3_1) {", "    variable_1 : related_pin_transition;",
+            "    variable_2 : constrained_pin_transition;",
+            '    index_1 ("1, 2, 3");', '    index_2 ("1, 2, 3");', "  }",
+            "  lu_table_template (constraint_3_0_1) {", "    variable_1 : related_pin_transition;",
+            '    index_1 ("1, 2, 3");', "  }"]
 
 
 def sdf_cond(when: str) -> str:
@@ -133,7 +151,8 @@ def _cell(res: CornerResult, name: str, lef_dir: Path) -> list[str]:
         caps = [t.pin_cap for t in my if t.arc.pin == p and t.arc.timing_type in ("combinational",
                                                                                   "three_state_enable")]
         if not caps and p in cons.get("cap", {}):
-            caps = [(cons["cap"][p], cons["cap"][p])]
+            x = cons["cap"][p]          # one value, or (rise, fall)
+            caps = [tuple(x) if isinstance(x, (list, tuple)) else (x, x)]
         rise = max((x[0] for x in caps), default=0.0)
         fall = max((x[1] for x in caps), default=0.0)
         ls += [f"    pin ({p}) {{", "      direction : input;"] + (["      clock : true;"] if p == c.clock else []) + [
@@ -141,19 +160,31 @@ def _cell(res: CornerResult, name: str, lef_dir: Path) -> list[str]:
                f"      rise_capacitance : {_n(rise)};", f"      fall_capacitance : {_n(fall)};",
                f"      max_transition : {_n(SLEWS[-1])};",
                "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
-        if c.kind == "seq" and p == c.next_state and "setup" in cons:
-            edge = "rising" if c.clock else "falling"
-            for test in ("setup", "hold"):
-                ls += ["      timing () {", f'        related_pin : "{c.clock or c.enable}";',
-                       f"        timing_type : {test}_{edge};",
-                       f'        rise_constraint (scalar) {{ values ("{_n(cons[test][1])}"); }}',
-                       f'        fall_constraint (scalar) {{ values ("{_n(cons[test][0])}"); }}', "      }"]
-        if c.kind == "seq" and p == c.clear and "recovery" in cons:      # the clear's releasing edge
-            edge = "rising" if c.clock else "falling"
-            for test in ("recovery", "removal"):
-                ls += ["      timing () {", f'        related_pin : "{c.clock or c.enable}";',
-                       f"        timing_type : {test}_{edge};",
-                       f'        fall_constraint (scalar) {{ values ("{_n(cons[test][0])}"); }}', "      }"]
+        power = cons.get("pin_power", {}).get(p)
+        if power:          # the pin's own edges, the output not moving (unro.char.seqchar)
+            ls += ["      internal_power () {"]
+            for k in ("rise_power", "fall_power"):
+                ls += [f"        {k} (power_inputs_1) {{", f'          index_1 ("{", ".join(_n(x) for x in SLEWS)}");',
+                       f'          values ("{", ".join(_n(x) for x in power[k])}");', "        }"]
+            ls += ["      }"]
+        edge = "rising" if c.clock else "falling"
+        tests = (("setup", "hold") if p == c.next_state else ("recovery", "removal") if p == c.clear else ())
+        for test in (t for t in tests if c.kind == "seq" and t in cons):
+            # 3 x 3: [related (clock) slew][constrained slew]; the clear's releasing edge is its fall
+            ls += ["      timing () {", f'        related_pin : "{c.clock or c.enable}";',
+                   f"        timing_type : {test}_{edge};"]
+            for k, v in (("rise_constraint", 1), ("fall_constraint", 0)):
+                if v in cons[test]:
+                    ls += _constraint(k, cons[test][v], "        ")
+            ls += ["      }"]
+        widths = cons.get("mpw", {}).get(p)
+        if widths:         # min_pulse_width: the high (rise_constraint) and low pulse, per pin slew
+            ls += ["      timing () {", f'        related_pin : "{p}";', "        timing_type : min_pulse_width;"]
+            for k, side in (("rise_constraint", "high"), ("fall_constraint", "low")):
+                if side in widths:
+                    ls += [f"        {k} (constraint_3_0_1) {{", f'          index_1 ("{", ".join(_n(x) for x in CON_SLEWS)}");',
+                           f'          values ("{", ".join(_n(x) for x in widths[side])}");', "        }"]
+            ls += ["      }"]
         ls += ["    }"]
     for o in c.outputs:
         ls += [f"    pin ({o}) {{", "      direction : output;"]
@@ -162,8 +193,10 @@ def _cell(res: CornerResult, name: str, lef_dir: Path) -> list[str]:
             ls += [f'      three_state : "{c.three_state}";'] if c.three_state else []
         ls += ["      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
         out_arcs = [t for t in my if t.arc.out == o]
-        if out_arcs:
-            ls += [f"      max_capacitance : {_n(max(t.loads[-1] for t in out_arcs if t.loads))};"]
+        # the characterised range: the largest load of the tables, and (so that the next stage
+        # stays inside its own tables) the largest input slew
+        ls += [f"      max_capacitance : {_n(LOADS_X1[-1] * drive(name))};", f"      max_transition : {_n(SLEWS[-1])};"]
+        conditional = {(t.arc.pin, t.arc.out) for t in out_arcs if t.arc.when}
         for t in out_arcs:
             cond = [f'        when : "{t.arc.when}";', f'        sdf_cond : "{sdf_cond(t.arc.when)}";'] if t.arc.when else []
             ls += ["      timing () {", f'        related_pin : "{t.arc.pin}";',
@@ -176,10 +209,15 @@ def _cell(res: CornerResult, name: str, lef_dir: Path) -> list[str]:
                     # arc, and the kit writes these as scalar 0, as here
                     ls += [f'        {k} (scalar) {{ values ("0"); }}']
             ls += ["      }"]
-            if "rise_power" in t.tables:
+            # internal energy of every arc that has it; a default arc whose pin also has
+            # conditional arcs is left to them (OpenSTA weighs every group of a pin alike, so a
+            # default group there would count its code twice)
+            default_of_coded = not t.arc.when and (t.arc.pin, t.arc.out) in conditional
+            if any(k in t.tables for k in ("rise_power", "fall_power")) and not default_of_coded:
                 ls += ["      internal_power () {", f'        related_pin : "{t.arc.pin}";'] + cond[:1]
                 for k in ("rise_power", "fall_power"):
-                    ls += _table(k, "power_outputs_1", t, "        ")
+                    if k in t.tables:
+                        ls += _table(k, "power_outputs_1", t, "        ")
                 ls += ["      }"]
         ls += ["    }"]
     return ls + ["  }"]
@@ -212,6 +250,64 @@ def fo4(res: CornerResult, name: str) -> tuple[float, float, float]:
         s = (lookup(t, "rise_transition", s, load) + lookup(t, "fall_transition", s, load)) / 2
     d = (lookup(t, "cell_rise", s, load) + lookup(t, "cell_fall", s, load)) / 2
     return load, s, d
+
+
+ORDER = ("ss_100C_1v60", "tt_025C_1v80", "ff_n40C_1v95")      # slowest first
+#: why a constraint may come out of corner order, by test (reports/char.md lists every such point)
+WHY = {
+    "hold": "a hold is the time the data must stay after the edge; the cell's own input path to the storage "
+            "node is slower at ss, so a data change reaches it later and may leave earlier: a hold at or below 0 "
+            "grows more negative at the slow corner (the kit's hold tables do the same)",
+    "removal": "removal, like hold, is how long the clear must stay after the edge; the slower clear path at ss "
+               "lets it go earlier",
+}
+
+
+def order_exceptions(results: dict[str, CornerResult]) -> list[tuple[str, str, int, int, int, list[float]]]:
+    """(cell, test, value, clock slew index, data slew index, [ss, tt, ff] ns) of every constraint
+    table point (and every pulse width, value -1 and data index -1) that is not ordered
+    ss >= tt >= ff, to the bisection's resolution."""
+    from unro.char.seqchar import RESOLUTION
+    if not all(c in results for c in ORDER):
+        return []
+    out = []
+    base = results[ORDER[0]]
+    for n in base.cells:
+        cons = [results[c].constraints.get(n, {}) for c in ORDER]
+        for test, per_v in cons[0].items():
+            if test in ("cap", "pin_power"):
+                continue
+            if test == "mpw":
+                for pin, sides in per_v.items():
+                    for side, row in sides.items():
+                        for i in range(len(row)):
+                            v = [x["mpw"][pin][side][i] for x in cons]
+                            if not v[0] >= v[1] - RESOLUTION >= v[2] - 2 * RESOLUTION:
+                                out.append((n, f"mpw_{side} {pin}", -1, i, -1, v))
+                continue
+            for val, z in per_v.items():
+                for i, row in enumerate(z):
+                    for j in range(len(row)):
+                        v = [x[test][val][i][j] for x in cons]
+                        if not (v[0] >= v[1] - RESOLUTION and v[1] >= v[2] - RESOLUTION):
+                            out.append((n, test, val, i, j, v))
+    return out
+
+
+def ordering_section(results: dict[str, CornerResult]) -> list[str]:
+    bad = order_exceptions(results)
+    ls = ["", "## Constraint order across corners", "",
+          f"Every point of every setup, hold, recovery, removal table and every minimum pulse width, checked "
+          f"ss >= tt >= ff (to the bisection's resolution). Exceptions: {len(bad)}."]
+    if not bad:
+        return ls
+    ls += ["", "| cell | constraint | value | clock slew (ns) | data slew (ns) | ss / tt / ff (ps) | why |",
+           "|---|---|---|---|---|---|---|"]
+    for n, test, val, i, j, v in bad:
+        why = WHY.get(test.split()[0], "NOT EXPLAINED")
+        ls.append(f"| {n} | {test} | {val if val >= 0 else '-'} | {_n(CON_SLEWS[i])} | "
+                  f"{_n(CON_SLEWS[j]) if j >= 0 else '-'} | {' / '.join(f'{1e3 * x:.1f}' for x in v)} | {why} |")
+    return ls
 
 
 def write_report(results: dict[str, CornerResult], path: Path, wall: float | None = None,
@@ -261,26 +357,36 @@ def write_report(results: dict[str, CornerResult], path: Path, wall: float | Non
                        f"{1e3 * sl:.1f} ps, mean delay {1e3 * d:.1f} ps."]
     seq = [(c, n, r.constraints[n]) for c, r in results.items() for n in r.cells if "setup" in r.constraints.get(n, {})]
     if seq:
-        from unro.char.seqchar import PUSHOUT, SETUP_LOAD, SETUP_SLEW
+        from unro.char.seqchar import PUSHOUT, RESOLUTION, SETUP_LOAD
+        m = 1                                 # the middle of the 3 x 3 tables
         ls += ["", "## Sequential cells: clock to output, setup, hold and the metastability window", "",
-               f"Clock (or enable) and data slew {_n(SETUP_SLEW)} ns, load {_n(SETUP_LOAD * 1e3)} fF. Setup and hold: the "
-               f"smallest data offset at which the cell stores the new value (setup) or keeps the old one (hold) with "
-               f"its delay at most {PUSHOUT:g} x the settled one, 5 ps resolution; flip-flop against the rising CLK, "
-               "latch against the falling G. The metastability window is the aperture around the edge inside which "
-               "a data change is not stored cleanly: the larger setup plus the larger hold. A negative hold means "
-               "the data may change that long before the edge. Recovery and removal: how long before the closing edge "
-               "the latch's clear R must be released for the latch to store a 1, and how long after it R must stay "
-               "high for the latch to keep its 0 (same sweep and criterion, D high).", "",
+               f"Constraint tables: 3 x 3, clock (or enable) slew x data (or clear) slew, both "
+               f"{', '.join(_n(x) for x in CON_SLEWS)} ns (the kit's `vio_3_3_1`); load {_n(SETUP_LOAD * 1e3)} fF. "
+               "Setup and hold: the smallest data offset at which the cell stores the new value (setup) or keeps "
+               f"the old one (hold) with its delay at most {PUSHOUT:g} x the settled delay of that output edge at "
+               f"that clock slew, bisected to {RESOLUTION * 1e3:g} ps; flip-flop against the rising CLK, latch against "
+               "the falling G. The metastability window is the aperture around the edge inside which a data change "
+               "is not stored cleanly: the larger setup plus the larger hold. A negative hold means the data may "
+               "change that long before the edge. Recovery and removal: how long before the closing edge the "
+               "latch's clear R must be released for the latch to store a 1, and how long after it R must stay high "
+               "for the latch to keep its 0 (same bisection and criterion, D high). Minimum pulse width: the "
+               "narrowest pulse (mid to mid, at the pin's slew) after which the output is right on time and stays "
+               "so; a pulse no narrower than its own ramp (the kit's floor at slow slews). The table below is at "
+               f"the middle slews ({_n(CON_SLEWS[m])} ns).", "",
                "| corner | cell | to Q rise/fall (ps) | setup rise/fall (ps) | hold rise/fall (ps) | window (ps) "
-               "| recovery/removal (ps) |",
-               "|---|---|---|---|---|---|---|"]
+               "| recovery/removal (ps) | min pulse width (ps) |",
+               "|---|---|---|---|---|---|---|---|"]
         for c, n, k in seq:
             t = next(x for x in results[c].arcs if x.arc.cell == n and x.arc.timing_type == "rising_edge")
-            w = max(k["setup"].values()) + max(k["hold"].values())
+            mid = lambda test, v: k[test][v][m][m]     # noqa: E731
+            w = max(mid("setup", v) for v in k["setup"]) + max(mid("hold", v) for v in k["hold"])
+            mpw = "; ".join(f"{p} " + "/".join(f"{1e3 * x[m]:.1f}" for x in sides.values())
+                            for p, sides in k.get("mpw", {}).items())
             ls += [f"| {c} | {n} | {1e3 * t.tables['cell_rise'][MID][MID]:.0f}/{1e3 * t.tables['cell_fall'][MID][MID]:.0f} | "
-                   f"{1e3 * k['setup'][1]:.1f}/{1e3 * k['setup'][0]:.1f} | {1e3 * k['hold'][1]:.1f}/{1e3 * k['hold'][0]:.1f} | "
-                   f"{1e3 * w:.1f} | " + (f"{1e3 * k['recovery'][0]:.1f}/{1e3 * k['removal'][0]:.1f} |"
-                                          if "recovery" in k else "- |")]
+                   f"{1e3 * mid('setup', 1):.1f}/{1e3 * mid('setup', 0):.1f} | {1e3 * mid('hold', 1):.1f}/{1e3 * mid('hold', 0):.1f} | "
+                   f"{1e3 * w:.1f} | " + (f"{1e3 * mid('recovery', 0):.1f}/{1e3 * mid('removal', 0):.1f} |"
+                                          if "recovery" in k else "- |") + f" {mpw} |"]
+        ls += ordering_section(results)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(ls) + "\n")
     return path
