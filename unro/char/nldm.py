@@ -185,6 +185,7 @@ def extract(names: list[str], gds_dir: Path, ext_dir: Path) -> dict[str, Path]:
 
 
 BUDGET = 80    # device copies per transient deck (devices x arcs): a deck's cost grows with it
+CODED_COPIES = 4   # copies per deck of a coded cell's code arcs (slow, settle windows): 2 codes of a pair
 
 
 def groups(names: list[str]) -> dict[str, list[str]]:
@@ -194,8 +195,9 @@ def groups(names: list[str]) -> dict[str, list[str]]:
     a little on the other copies that share its transient's time steps, and the Liberty files must
     come out the same everywhere. A cell and its flared twin always share a deck (same time steps,
     so their tables differ only by their layouts). "static": cells without delay arcs (leakage
-    only, no transient); "slow<k>": cells marked settle > 1 (longer windows); "deck<k>": the rest
-    in registry order, about BUDGET device copies a deck."""
+    only, no transient); "code<k>": a coded pair's arcs, CODED_COPIES copies a deck, named
+    "<cell>@<part>/<parts>"; "slow<k>": cells marked settle > 1 (longer windows); "deck<k>": the
+    rest in registry order, about BUDGET device copies a deck."""
     from unro.source.cdl import read
     out: dict[str, list[str]] = {}
     fill = {"slow": 0, "deck": 0}
@@ -210,6 +212,13 @@ def groups(names: list[str]) -> dict[str, list[str]]:
             out.setdefault("static", []).extend(members)
             continue
         kind = "slow" if c.settle > 1 else "deck"
+        if code_pins(c) and a * len(members) > CODED_COPIES:
+            # a coded cell's code arcs in decks of their own, a few codes each (code k in part
+            # k % n): one deck of all of them would set the corner's wall time alone
+            n = -(-a * len(members) // CODED_COPIES)
+            for k in range(n):
+                out[f"code{len([t for t in out if t.startswith('code')])}"] = [f"{m}@{k}/{n}" for m in members]
+            continue
         cost = a * len(read(c.cdl).devices) * len(members)
         if fill[kind] and fill[kind] + cost > BUDGET:
             count[kind] += 1
@@ -219,17 +228,29 @@ def groups(names: list[str]) -> dict[str, list[str]]:
     return out
 
 
+def _in_part(a: Arc, part: tuple[int, int] | None) -> bool:
+    """Whether arc ``a`` runs in ``part`` (k, n) of its cell: code c in part c % n (the default arc
+    with code 0); every arc when the cell is not split."""
+    if part is None:
+        return True
+    code = [v for q, v in a.side if q in code_pins(cells()[a.cell])]
+    return sum(int(v) << i for i, v in enumerate(code)) % part[1] == part[0]
+
+
 def simulate(corner: str, names: list[str], netlists: dict[str, Path], workdir: Path,
              grid: list[tuple[float, float]], tag: str = "") -> tuple[list[Arc], list, dict, float]:
     """One ngspice process for all arcs of `names` at the (slew ns, load pF per drive) `grid`:
     (arcs, points per arc, leakage, seconds)."""
-    defs = [cells()[n] for n in names]
+    part = {n.split("@")[0]: tuple(map(int, n.split("@")[1].split("/"))) for n in names if "@" in n}
+    defs = [cells()[n.split("@")[0]] for n in names]
     settle = max([c.settle for c in defs] + [1.0])
-    arc_list = [a for c in defs for a in arcs(c)]
+    arc_list = [a for c in defs for a in arcs(c) if _in_part(a, part.get(c.name))]
     sim = sim_arcs(arc_list)            # a default arc is simulated once, as its code 0 arc
     # sequential cells: leakage in unro.char.seqchar, after a clock pulse has stored a known state (an
-    # idle latch copy at its metastable operating point would also slow every transient here)
-    leak = [(c.name, s) for c in defs if c.has_devices and c.kind != "seq" for s in leak_states(c)]
+    # idle latch copy at its metastable operating point would also slow every transient here); a
+    # coded cell's leakage in its part 0
+    leak = [(c.name, s) for c in defs if c.has_devices and c.kind != "seq" and part.get(c.name, (0, 1))[0] == 0
+            for s in leak_states(c)]
     t0 = time.monotonic()
     text = ngspice.run(deck(corner, sim, netlists, leak, grid, settle), f"char_{corner}{tag}",
                        Path(workdir) / corner)
@@ -292,8 +313,9 @@ def run_corner(corner: str, names: list[str], netlists: dict[str, Path], workdir
         s_arcs = s_arcs + t_later.result()
     # arcs and leakage back in registry order, whatever deck they ran in
     order = {n: k for k, n in enumerate(names)}
+    rank = {n: {a: i for i, a in enumerate(arcs(cells()[n]))} for n in names}
     got = sorted(((a, p) for arc_list, pts, _, _ in runs for a, p in zip(arc_list, pts)),
-                 key=lambda ap: order[ap[0].cell])
+                 key=lambda ap: (order[ap[0].cell], rank[ap[0].cell][ap[0]]))
     leak = {}
     for _, _, lk, _ in runs:
         leak |= lk

@@ -253,14 +253,19 @@ def fo4(res: CornerResult, name: str) -> tuple[float, float, float]:
 
 
 ORDER = ("ss_100C_1v60", "tt_025C_1v80", "ff_n40C_1v95")      # slowest first
-#: why a constraint may come out of corner order, by test (reports/char.md lists every such point)
+#: why a constraint may come out of corner order, by test; it applies only where the text's
+#: condition holds (the ss value at or below 0), else the point reads NOT EXPLAINED
 WHY = {
-    "hold": "a hold is the time the data must stay after the edge; the cell's own input path to the storage "
-            "node is slower at ss, so a data change reaches it later and may leave earlier: a hold at or below 0 "
-            "grows more negative at the slow corner (the kit's hold tables do the same)",
-    "removal": "removal, like hold, is how long the clear must stay after the edge; the slower clear path at ss "
-               "lets it go earlier",
+    "hold": "a hold at or below 0 (the data may leave before the edge) scales with the cell's internal "
+            "delays like every other figure, so at the slow corner it is larger in magnitude, i.e. more "
+            "negative: the order reverses for a negative hold, which is no risk at any corner",
+    "removal": "removal at or below 0, as a negative hold: it scales with the cell's delays, more negative "
+               "at the slow corner",
 }
+
+
+def why(test: str, ss: float) -> str:
+    return WHY[test] if test in WHY and ss <= 0 else "NOT EXPLAINED"
 
 
 def order_exceptions(results: dict[str, CornerResult]) -> list[tuple[str, str, int, int, int, list[float]]]:
@@ -282,7 +287,7 @@ def order_exceptions(results: dict[str, CornerResult]) -> list[tuple[str, str, i
                     for side, row in sides.items():
                         for i in range(len(row)):
                             v = [x["mpw"][pin][side][i] for x in cons]
-                            if not v[0] >= v[1] - RESOLUTION >= v[2] - 2 * RESOLUTION:
+                            if not (v[0] >= v[1] - RESOLUTION and v[1] >= v[2] - RESOLUTION):
                                 out.append((n, f"mpw_{side} {pin}", -1, i, -1, v))
                 continue
             for val, z in per_v.items():
@@ -304,9 +309,9 @@ def ordering_section(results: dict[str, CornerResult]) -> list[str]:
     ls += ["", "| cell | constraint | value | clock slew (ns) | data slew (ns) | ss / tt / ff (ps) | why |",
            "|---|---|---|---|---|---|---|"]
     for n, test, val, i, j, v in bad:
-        why = WHY.get(test.split()[0], "NOT EXPLAINED")
         ls.append(f"| {n} | {test} | {val if val >= 0 else '-'} | {_n(CON_SLEWS[i])} | "
-                  f"{_n(CON_SLEWS[j]) if j >= 0 else '-'} | {' / '.join(f'{1e3 * x:.1f}' for x in v)} | {why} |")
+                  f"{_n(CON_SLEWS[j]) if j >= 0 else '-'} | {' / '.join(f'{1e3 * x:.1f}' for x in v)} | "
+                  f"{why(test, v[0])} |")
     return ls
 
 
