@@ -55,13 +55,16 @@ def test_tdc_sampling_paths_met(blocks, corner):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_block_power_has_clock_power(blocks, corner):
     """OpenSTA's report_power on the routed DCO/TDC block: the clock group (the inverter that
-    drives the latch's enable from clk) draws power, and so does the sequential group's internal
-    power (the 16 flip-flops' clock pins toggle every period, their D and Q far less); the groups
-    add up to the total, as the report prints them."""
+    drives the latch's enable from clk) draws power, and the 16 sampling flip-flops draw internal
+    power (their clock pins toggle every period, their D and Q far less); the groups add up to the
+    total, as the report prints them."""
     p = blocks["dcotdc"].timing[corner]["power"]
     assert p["clock"]["total"] > 0 and p["clock"]["internal"] > 0, p["clock"]
     assert p["sequential"]["internal"] > 0, p["sequential"]
-    groups = sum(p[g]["total"] for g in p if g != "total")
+    # the 16 sampling flip-flops: internal power from their Liberty (0 before their arcs and
+    # clock pin carried internal_power)
+    assert p["sampling"]["instances"] == 16 and p["sampling"]["internal"] > 0, p["sampling"]
+    groups = sum(p[g]["total"] for g in ("sequential", "combinational", "clock", "macro", "pad"))
     assert groups == pytest.approx(p["total"]["total"], rel=1e-3), p
 
 

@@ -148,14 +148,16 @@ def test_balance_over_whole_load_range(name):
     assert not bad, bad
 
 
-def _scalar(g) -> float:
-    v = g["values"]
-    return float((v[0] if isinstance(v, list) else v).strip('"'))
+def _middle(g) -> float:
+    """The middle point of a constraint table (clock slew x data slew, 3 x 3)."""
+    _, _, z = table(g)
+    return z[len(z) // 2][len(z[0]) // 2]
 
 
 def test_sequential_cells_have_clock_to_q_setup_and_hold(libs):
     """Every sequential cell: its clock (enable) to Q arc and, on its data pin, setup and hold
-    against that edge, both data edges; the aperture setup + hold is positive (a real window)."""
+    against that edge, both data edges; the aperture setup + hold at the tables' middle is positive
+    (a real window)."""
     seq = [n for n, c in cells().items() if c.kind == "seq"]
     assert seq
     for corner, lib in libs.items():
@@ -169,10 +171,10 @@ def test_sequential_cells_have_clock_to_q_setup_and_hold(libs):
             vals = {}
             for test in ("setup", "hold"):
                 t = cons[(clock, c.next_state, f"{test}_{edge}")]
-                vals[test] = [_scalar(t.find(k)[0]) for k in ("rise_constraint", "fall_constraint")]
+                vals[test] = [_middle(t.find(k)[0]) for k in ("rise_constraint", "fall_constraint")]
             assert max(vals["setup"]) + max(vals["hold"]) > 0, (corner, name, vals)
             if c.clear:       # recovery/removal of the clear's releasing (falling) edge
-                rec, rem = (_scalar(cons[(clock, c.clear, f"{t}_{edge}")].find("fall_constraint")[0])
+                rec, rem = (_middle(cons[(clock, c.clear, f"{t}_{edge}")].find("fall_constraint")[0])
                             for t in ("recovery", "removal"))
                 assert rec + rem > 0, (corner, name, rec, rem)
             assert float(next(p for p in have[name].find("pin") if p.args[0] == clock)["capacitance"]) > 0

@@ -33,6 +33,9 @@ if {[info exists ::env(UNRO_SAMPLE_PINS)]} {
   set pins [get_pins $::env(UNRO_SAMPLE_PINS)]
   report_checks -to $pins -path_delay max -format full_clock_expanded -fields {slew cap} -digits 3 > $out/sample_setup.rpt
   report_checks -to $pins -path_delay min -format full_clock_expanded -fields {slew cap} -digits 3 > $out/sample_hold.rpt
+  # the sampling flip-flops one by one: their internal power is mostly their clock pins' (CLK
+  # toggles twice a period, D and Q at the default activity)
+  report_power -instances [get_cells -of_objects $pins] -digits 9 > $out/power_sample.rpt
 }
 if {[info exists ::env(UNRO_RING_FROM)]} {
   # once around the cut loop, for a rising and a falling edge at its input: with the arcs of the

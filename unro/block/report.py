@@ -81,11 +81,15 @@ def write(blocks: list, out: Path = ROOT / "reports" / "block.md", png: str | No
         ls += ["Power (OpenSTA `report_power` on the routed wires, our Liberty's internal, switching and leakage "
                "power): the clock nets toggle twice a period of the SDC's clock, every other input at OpenSTA's "
                "default activity. Clock: the instances that drive clock nets only (dcotdc: the inverter that makes "
-               "the latch's enable); the flip-flops, their clock pins' internal power included, are Sequential.", "",
-               "| block | corner | clock uW (internal / switching / total) | sequential internal uW | total uW |",
-               "|---|---|---|---|---|"]
+               "the latch's enable); the flip-flops, their clock pins' internal power included, are Sequential. "
+               "Sampling flip-flops: the TDC's 16 `tdcff_x1` on their own, internal power (mostly their clock "
+               "pins': CLK toggles twice a period, D and Q at the default activity).", "",
+               "| block | corner | clock group uW (internal / switching / total) | sampling flip-flops internal uW "
+               "| sequential internal uW | total uW |",
+               "|---|---|---|---|---|---|"]
         u = lambda x: f"{x * 1e6:.3f}"      # noqa: E731
         ls += [f"| {n} | {c} | {u(p['clock']['internal'])} / {u(p['clock']['switching'])} / {u(p['clock']['total'])} | "
+               f"{u(p['sampling']['internal']) if 'sampling' in p else '-'} | "
                f"{u(p['sequential']['internal'])} | {u(p['total']['total'])} |" for n, c, p in pw]
         ls.append("")
     names = sorted({m for b in blocks for m in b.masters})

@@ -87,6 +87,14 @@ def power(report: Path) -> dict[str, dict[str, float]]:
                 continue
     if "total" not in out:
         raise ValueError(f"{report}: no power groups")
+    inst = report.with_name("power_sample.rpt")
+    if inst.is_file():      # report_power -instances: internal switching leakage total name
+        rows = [ln.split() for ln in inst.read_text().splitlines()]
+        rows = [list(map(float, f[:4])) for f in rows if len(f) == 5 and re.fullmatch(r"[-+\d.e]+", f[0])]
+        if not rows:
+            raise ValueError(f"{inst}: no instances")
+        out["sampling"] = {k: sum(r[i] for r in rows) for i, k in enumerate(("internal", "switching", "leakage", "total"))}
+        out["sampling"]["instances"] = len(rows)
     return out
 
 

@@ -60,22 +60,38 @@ every corner from extracted netlists (a check fails on any reversal, and on a DC
 not smaller than its CE step; a copy with CE and FE swapped fails it), and the weakest csdly code's
 swing (stated: at least 95 % of VDD at 500 MHz into 10 fF, tt and ss).
 
+Coded cells (a pin the function does not name: csdly S0..S2, dco CE/FE, and their `_fl` twins):
+one A->Y arc per code with `when` and `sdf_cond` (8 on csdly, 4 on dco), each its own 7 x 7 tables
+and internal power, besides the default arc (code 0, the slowest, no `when`: what STA uses when the
+code is unknown). The code pins carry their measured capacitance (charge of a 0 -> VDD and a
+VDD -> 0 ramp, the other inputs low). The code arcs run in decks of two codes each
+(`unro.char.nldm.groups`), so that no one deck sets the corner's wall time.
+
 Sequential cells (`unro/char/seqchar.py`): clock-to-Q of the flip-flop and enable-to-Q of the latch
-(`rising_edge`, 7 x 7 NLDM), the latch's clear arc (R to Q) and its transparent D-to-Q arc, setup
-and hold of the data pin (scalar, both data edges, 10 % clock-to-output push-out criterion, 5 ps
-resolution), recovery and removal of the latch's R against its closing G edge (same sweep, D high:
-released that long before the edge the latch stores the 1, released that long after it keeps the
-0) and leakage per input state (operating point steered to the stored state). The metastability
-window (setup + hold) and the recovery/removal pair are in `reports/char.md`.
+(`rising_edge`, 7 x 7 NLDM), the latch's clear arc (R to Q) and its transparent D-to-Q arc, each
+with internal power (the supply energy of the event that moves the output, less that of the same
+event that does not, less C_load x VDD^2 on a rising output), and the input pins' own internal
+power per slew (CLK, G, R, D: their edges while the output stays). Setup and hold of the data pin
+and recovery and removal of the latch's R against its closing G edge (D high: released that long
+before the edge the latch stores the 1, released that long after it keeps the 0) are 3 x 3 tables
+over clock slew x data slew (the kit's `vio_3_3_1`, slews 0.01, 0.12, 1.5 ns), both data edges,
+10 % clock-to-output push-out criterion against the settled delay of that output edge at that
+clock slew, bisected to 1 ps: one ngspice session per cell, corner and clock slew runs every table
+point and test at once, one copy each, halving every bracket per transient in its `.control`
+loop. Minimum pulse widths: CLK high and low, G high, R high (per slew, no narrower than the ramp).
+Leakage per input state (operating point steered to the stored state). The metastability window
+(setup + hold), the recovery/removal pair, the pulse widths, and every table point not ordered
+ss >= tt >= ff with its reason, are in `reports/char.md`.
 
 Tri-state cells (`unro/char/tristate.py`, dly_x1/x2): besides the data arcs and `three_state`, the
 enable pair's `three_state_enable` arcs (7 x 7; the output held at the opposite rail by an ideal
-switch that opens as the pair starts to switch, since a floating 1 fF node drifted 0.5 V) and
-`three_state_disable` arcs (over input slew only: the output held at VDD/2, the time until the
-current the cell drives into it falls to 10 %), each under EN and under ENB (driven as a
-true/complement pair). The Verilog models carry them as six-delay specify paths, and the
-sequential cells' constraints as `$setuphold` and `$recrem` with a notifier. Not done: internal power of the
-sequential and tri-state enable arcs.
+switch that opens as the pair starts to switch, since a floating 1 fF node drifted 0.5 V; internal
+power from the enabling edge's supply energy) and `three_state_disable` arcs (over input slew
+only: the output held at VDD/2, the time until the current the cell drives into it falls to 10 %),
+each under EN and under ENB (driven as a true/complement pair). The Verilog models carry them as
+six-delay specify paths, and the sequential cells' constraints as `$setuphold`, `$recrem` and
+`$width` with a notifier. Every output pin states `max_capacitance` and `max_transition`: the
+largest load and slew of the tables.
 
 Characterisation: 7 x 7 NLDM (slews 0.01 to 1.5 ns, 20-80 %; loads 1 to 64 fF per unit of drive),
 delays 50 %-50 %, as the kit's Liberty; Magic extraction with parasitic capacitance (no resistance:
