@@ -12,4 +12,4 @@ One list; CI prints it (`make unmet`), and `make release` refuses while it holds
 | Liberty corners -40 to 125 C | phase 2: tt, ss, ff at -40, 25, 85, 125 C and sf, fs at 25 C (14 corners) | 3 corners (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95) | `views/lib/` | characterisation at the other 11 corners, issue 14 |
 | low-supply family (pfet_01v8_lvt) | phase 2: a family balanced at 1.20 V | not built | - | issue 14 |
 | vernier TDC cell `vtdc8` and mismatch figures | phase 2: 8 taps pitch-matched, DNL/INL; sigma per stage from the kit's mismatch models | not built, not measured | - | issue 15 |
-| timing views a DCO/TDC designer needs | per-code arcs, code-pin capacitance, internal power on every arc, 2-D constraint tables, issue 12 | code pins `capacitance : 0` (csdly S0..S2, dco CE/FE); one A->Y arc per cell at the slowest code; no internal power on sequential and tri-state enable arcs; scalar setup/hold | `views/lib/` | issue 12 |
+| timing views a DCO/TDC designer needs | internal power on every input pin, issue 12 | input-pin `internal_power` only on the sequential cells (CLK, G, R, D); the tri-state enable pair's own energy (EN/ENB with the output not moving, the disable arcs' energy) and the code pins' energy (csdly S0..S2, dco CE/FE switching while A is still) not measured | `views/lib/` | benches for those pin events, as unro.char.seqchar's idle pulses |
