@@ -35,6 +35,7 @@ from unro.source.library import CellDef
 from unro.tools import ngspice
 
 PUSHOUT = 1.10
+SLEW_WORKERS = 2                 # edge benches of one arc at once (one slew each)
 SETUP_SLEW = SLEWS[3]            # ns, clock and data slew of the constraint sweep
 SETUP_LOAD = LOADS_X1[3]         # pF per unit drive
 
@@ -170,11 +171,15 @@ def edge_tables(corner: str, c: CellDef, spice, e: Edge, workdir) -> ArcTables:
     powers = ("fall_power",) if e.timing_type == "clear" else ("rise_power", "fall_power")
     t.tables = {k: [[0.0] * len(LOADS_X1) for _ in SLEWS] for k in kinds + powers}
     pp: dict[str, dict[str, list[float]]] = {}
-    for si, s in enumerate(SLEWS):
+    def run(si):
+        s = SLEWS[si]
         h = window(corner, s, LOADS_X1[-1], max(c.settle, 2.0)) + 2 * s / 0.6
-        text = ngspice.run(edge_deck(corner, c, spice, e, s, h), f"{c.name}_{e.pin}_{si}",
-                           workdir / corner / c.name)
-        m = ngspice.measures(text)
+        return ngspice.measures(ngspice.run(edge_deck(corner, c, spice, e, s, h), f"{c.name}_{e.pin}_{si}",
+                                            workdir / corner / c.name))
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(SLEW_WORKERS) as ex:
+        per_slew = list(ex.map(run, range(len(SLEWS))))
+    for si, (s, m) in enumerate(zip(SLEWS, per_slew)):
 
         def pick(m, li):      # ns and pJ
             idle = energy(m, f"eidle_{li}", vdd)
@@ -246,7 +251,18 @@ def bracket(k: Key, rc: float) -> tuple[float, float]:
     return -span, span
 
 
-def session_deck(corner: str, c: CellDef, spice, ci: int, nominal: dict[tuple[str, int], float]) -> tuple[str, list[Key]]:
+SESSIONS = ((0, 1), (2,))        # the constrained slews of each session (the pulse widths with the last)
+
+
+def session_keys(c: CellDef, part: int) -> list[Key]:
+    """The Keys of session ``part`` of a clock slew: the constraints at the constrained slews
+    SESSIONS[part]; the pulse widths in the last session."""
+    last = part == len(SESSIONS) - 1
+    return [k for k in keys(c) if k.ds in SESSIONS[part] or (k.ds < 0 and last)]
+
+
+def session_deck(corner: str, c: CellDef, spice, ci: int, nominal: dict[tuple[str, int], float],
+                 part: int = len(SESSIONS) - 1) -> tuple[str, list[Key]]:
     """One ngspice session at clock (related pin) slew CON_SLEWS[ci]: one copy of the cell per Key,
     each with its own sources, and a .control loop that bisects every Key at once: first its
     bracket per transient until it is RESOLUTION wide (the passing end is the result).
@@ -264,8 +280,8 @@ def session_deck(corner: str, c: CellDef, spice, ci: int, nominal: dict[tuple[st
     clock = c.clock or c.enable
     pins = ngspice.subckt_ports(spice, c.name)
     rc = CON_SLEWS[ci] / 0.6
-    rmax = CON_SLEWS[-1] / 0.6
-    ks = keys(c)
+    ks = session_keys(c, part)
+    rmax = max(CON_SLEWS[k.ds] / 0.6 if k.ds >= 0 else SLEWS[0] / 0.6 for k in ks)   # the slowest data ramp
     span = max(max(abs(x) for x in bracket(k, rc)) for k in ks)
     fast = SLEWS[0] / 0.6
     t_a = 0.05                                       # the first pulse starts
@@ -370,9 +386,10 @@ def constraints(corner: str, c: CellDef, spice, nominal: dict, workdir) -> dict:
     {(pin, output value): ns}, the settled delays the push-out criterion is relative to."""
     from concurrent.futures import ThreadPoolExecutor
 
-    def one(ci):
-        text, ks = session_deck(corner, c, spice, ci, nominal[ci])
-        log = ngspice.run(text, f"{c.name}_constraints_{ci}", workdir / corner / c.name)
+    def one(job):
+        ci, part = job
+        text, ks = session_deck(corner, c, spice, ci, nominal[ci], part)
+        log = ngspice.run(text, f"{c.name}_constraints_{ci}_{part}", workdir / corner / c.name)
         got = {int(m[1]): (float(m[2]), float(m[3]))
                for m in re.finditer(r"^@@KEY (\d+) (\S+) (\S+)", log, re.M)}
         if len(got) != len(ks):
@@ -388,10 +405,11 @@ def constraints(corner: str, c: CellDef, spice, nominal: dict, workdir) -> dict:
                 raise RuntimeError(f"{corner} {c.name} {k}: passes already at {lo0} ns; see {workdir}")
             res[k] = hi
         return res
-    with ThreadPoolExecutor(len(CON_SLEWS)) as ex:
-        per = list(ex.map(one, range(len(CON_SLEWS))))
+    jobs = [(ci, part) for ci in range(len(CON_SLEWS)) for part in range(len(SESSIONS))]
+    with ThreadPoolExecutor(len(jobs)) as ex:
+        per = list(ex.map(one, jobs))
     out: dict = {}
-    for ci, res in enumerate(per):
+    for (ci, _), res in zip(jobs, per):
         for k, x in res.items():
             if k.test.startswith("mpw"):
                 side = "high" if k.test == "mpw_high" else "low"
@@ -482,29 +500,26 @@ def run_corner(corner: str, names: list[str], netlists: dict, workdir) -> tuple[
     from unro.source.library import cells
     workdir = Path(workdir) / "seq"
     defs = [cells()[n] for n in names]
-    jobs = [(c, e) for c in defs for e in edge_arcs(c)]
-    with ThreadPoolExecutor(3) as ex:
-        tabs = list(ex.map(lambda j: edge_tables(corner, j[0], netlists[j[0].name], j[1], workdir), jobs))
-        leak_f = [ex.submit(leakage, corner, c, netlists[c.name], workdir) for c in defs]
 
-        def cons(c):
-            # the settled delay of each output edge, per clock slew of the tables, at SETUP_LOAD
-            mine = [t for t, (cc, e) in zip(tabs, jobs) if cc is c]
-            li = LOADS_X1.index(SETUP_LOAD)
-            nominal = [{(t.arc.pin, v): t.tables[k][SLEWS.index(s)][li] for t in mine
-                        for v, k in ((1, "cell_rise"), (0, "cell_fall")) if k in t.tables} for s in CON_SLEWS]
-            return c.name, constraints(corner, c, netlists[c.name], nominal, workdir)
-        con = dict(ex.map(cons, defs))
-        for c in defs:        # input capacitances of the pins the edge benches drive
-            caps = {}
-            for t, (cc, e) in zip(tabs, jobs):
-                if cc is c:
-                    caps[e.pin] = t.pin_cap[0]
-                    con[c.name].setdefault("pin_power", {}).update(t.pin_power)
-                    if getattr(t, "cap_d", None) is not None:
-                        caps["D"] = t.cap_d
-            con[c.name]["cap"] = caps
-        leak = {}
-        for f in leak_f:
-            leak |= f.result()
+    def cell(c):
+        """Edge arcs (in parallel), then the constraints against them, then the leakage."""
+        with ThreadPoolExecutor(len(edge_arcs(c))) as ex:
+            mine = list(ex.map(lambda e: edge_tables(corner, c, netlists[c.name], e, workdir), edge_arcs(c)))
+        # the settled delay of each output edge, per clock slew of the tables, at SETUP_LOAD
+        li = LOADS_X1.index(SETUP_LOAD)
+        nominal = [{(t.arc.pin, v): t.tables[k][SLEWS.index(s)][li] for t in mine
+                    for v, k in ((1, "cell_rise"), (0, "cell_fall")) if k in t.tables} for s in CON_SLEWS]
+        con = constraints(corner, c, netlists[c.name], nominal, workdir)
+        con["cap"] = {t.arc.pin: t.pin_cap[0] for t in mine}      # the pins the edge benches drive
+        con["cap"] |= {"D": t.cap_d for t in mine if getattr(t, "cap_d", None) is not None}
+        con["pin_power"] = {p: v for t in mine for p, v in t.pin_power.items()}
+        return mine, con, leakage(corner, c, netlists[c.name], workdir)
+
+    with ThreadPoolExecutor(max(1, len(defs))) as ex:
+        per = list(ex.map(cell, defs))
+    tabs = [t for mine, _, _ in per for t in mine]
+    con = {c.name: k for c, (_, k, _) in zip(defs, per)}
+    leak = {}
+    for _, _, lk in per:
+        leak |= lk
     return tabs, con, leak
