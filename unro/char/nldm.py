@@ -114,7 +114,9 @@ def _point(corner, arc_list, i, slew, c_x1, vdd, settle=1.0) -> list[str]:
                f"meas tran q2_{k} integ i(vin{k}) from={t2}n to={t3}n",
                f"meas tran v1_{k} find {y} at={t2 - 0.001}n",
                f"meas tran v2_{k} find {y} at={t3 - 0.001}n"]
-    return ls
+    # the measures are in the log: free the transient's vectors, or a deck of 49 points holds
+    # them all (a coded cell's slow deck grew past 3 GB, and several at once ran out of memory)
+    return ls + ["destroy all"]
 
 
 # --- results -------------------------------------------------------------------------------------
