@@ -253,19 +253,25 @@ def fo4(res: CornerResult, name: str) -> tuple[float, float, float]:
 
 
 ORDER = ("ss_100C_1v60", "tt_025C_1v80", "ff_n40C_1v95")      # slowest first
-#: why a constraint may come out of corner order, by test; it applies only where the text's
-#: condition holds (the ss value at or below 0), else the point reads NOT EXPLAINED
-WHY = {
-    "hold": "a hold at or below 0 (the data may leave before the edge) scales with the cell's internal "
-            "delays like every other figure, so at the slow corner it is larger in magnitude, i.e. more "
-            "negative: the order reverses for a negative hold, which is no risk at any corner",
-    "removal": "removal at or below 0, as a negative hold: it scales with the cell's delays, more negative "
-               "at the slow corner",
-}
+#: why a constraint may come out of corner order; each applies only where its condition holds,
+#: else the point reads NOT EXPLAINED (and tests/test_liberty_timing.py fails)
+WHY_NEGATIVE = ("at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the "
+                "edge) scales with the cell's internal delays like every other figure, so it is larger in "
+                "magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner "
+                "is at risk")
+WHY_SLOW_CLOCK = ("clock slew 1.5 ns (a 2.5 ns ramp): the cell samples when the ramp reaches the switching "
+                  "voltage of its clocked devices, a larger fraction of VDD at ss (1.60 V, 100 C) than at ff "
+                  "(1.95 V, -40 C), so within the same ramp the ss cell samples later and its setup, counted "
+                  "from the ramp's 50 % point, comes out smaller")
 
 
-def why(test: str, ss: float) -> str:
-    return WHY[test] if test in WHY and ss <= 0 else "NOT EXPLAINED"
+def why(test: str, ss: float, clock_slew: int) -> str:
+    """The reason a point of ``test`` at clock slew index ``clock_slew`` is out of corner order."""
+    if test in ("setup", "recovery") and clock_slew == len(CON_SLEWS) - 1:
+        return WHY_SLOW_CLOCK
+    if test in ("setup", "hold", "recovery", "removal") and ss <= 0:
+        return WHY_NEGATIVE
+    return "NOT EXPLAINED"
 
 
 def order_exceptions(results: dict[str, CornerResult]) -> list[tuple[str, str, int, int, int, list[float]]]:
@@ -311,7 +317,7 @@ def ordering_section(results: dict[str, CornerResult]) -> list[str]:
     for n, test, val, i, j, v in bad:
         ls.append(f"| {n} | {test} | {val if val >= 0 else '-'} | {_n(CON_SLEWS[i])} | "
                   f"{_n(CON_SLEWS[j]) if j >= 0 else '-'} | {' / '.join(f'{1e3 * x:.1f}' for x in v)} | "
-                  f"{why(test, v[0])} |")
+                  f"{why(test, v[0], i)} |")
     return ls
 
 
