@@ -50,11 +50,13 @@ def deck(corner: str, arc_list: list[Arc], netlists: dict[str, Path], leak: list
     pins = {n: ngspice.subckt_ports(p, n) for n, p in netlists.items()}
     ls = [f"* unro characterisation, corner {corner}", f".lib {ngspice.MODELS} {lib}"]
     ls += [f".include {p}" for p in netlists.values()]
-    # a latch's transparent arc (a sequential cell here): its storage loop regenerates as the data
-    # passes, and trapezoidal integration stopped there at ff, slew 1.5 ns ("timestep too small");
-    # Gear integration, the usual remedy for such a stiff node, in the decks that hold one
-    gear = any(cells()[a.cell].kind == "seq" for a in arc_list)
-    ls += [f".temp {temp}", ".option nomod nopage" + (" method=gear" if gear else ""), "vr ramp 0 pwl(0 0 1 0)"]
+    # a latch's transparent arc (a sequential cell here): at ff, slew 1.5 ns, the transient stopped
+    # ("timestep too small", at the branch of the source that holds the flared latch's R low) with
+    # trapezoidal and with Gear integration alike; a 1e12 ohm shunt on every node (1.9 pA at most,
+    # nothing against these delays) and Gear integration, in the decks that hold one
+    stiff = any(cells()[a.cell].kind == "seq" for a in arc_list)
+    ls += [f".temp {temp}", ".option nomod nopage" + (" method=gear rshunt=1e12" if stiff else ""),
+           "vr ramp 0 pwl(0 0 1 0)"]
     for k, a in enumerate(arc_list):
         net = {"VPWR": f"p{k}", "VPB": f"p{k}", "VGND": "0", "VNB": "0", a.pin: f"a{k}", a.out: f"y{k}"}
         net.update({q: f"s{k}_{q}" for q, _ in a.side})
