@@ -50,13 +50,7 @@ def deck(corner: str, arc_list: list[Arc], netlists: dict[str, Path], leak: list
     pins = {n: ngspice.subckt_ports(p, n) for n, p in netlists.items()}
     ls = [f"* unro characterisation, corner {corner}", f".lib {ngspice.MODELS} {lib}"]
     ls += [f".include {p}" for p in netlists.values()]
-    # a latch's transparent arc (a sequential cell here): at ff, slew 1.5 ns, the transient stopped
-    # ("timestep too small", at the branch of the source that holds the flared latch's R low) with
-    # trapezoidal and with Gear integration alike; a 1e12 ohm shunt on every node (1.9 pA at most,
-    # nothing against these delays) and Gear integration, in the decks that hold one
-    stiff = any(cells()[a.cell].kind == "seq" for a in arc_list)
-    ls += [f".temp {temp}", ".option nomod nopage" + (" method=gear rshunt=1e12" if stiff else ""),
-           "vr ramp 0 pwl(0 0 1 0)"]
+    ls += [f".temp {temp}", ".option nomod nopage", "vr ramp 0 pwl(0 0 1 0)"]
     for k, a in enumerate(arc_list):
         net = {"VPWR": f"p{k}", "VPB": f"p{k}", "VGND": "0", "VNB": "0", a.pin: f"a{k}", a.out: f"y{k}"}
         net.update({q: f"s{k}_{q}" for q, _ in a.side})
@@ -203,8 +197,8 @@ def groups(names: list[str]) -> dict[str, list[str]]:
     a little on the other copies that share its transient's time steps, and the Liberty files must
     come out the same everywhere. A cell and its flared twin always share a deck (same time steps,
     so their tables differ only by their layouts). "static": cells without delay arcs (leakage
-    only, no transient); "code<k>": a coded pair's arcs, CODED_COPIES copies a deck, named
-    "<cell>@<part>/<parts>"; "slow<k>": cells marked settle > 1 (longer windows); "deck<k>": the
+    only, no transient); "code<k>": a coded pair's arcs of codes 1.., CODED_COPIES copies a deck,
+    named "<cell>@<part>/<parts>" (its default arc, "<cell>@base", packs as any other cell's); "slow<k>": cells marked settle > 1 (longer windows); "deck<k>": the
     rest in registry order, about BUDGET device copies a deck."""
     from unro.source.cdl import read
     out: dict[str, list[str]] = {}
@@ -220,13 +214,14 @@ def groups(names: list[str]) -> dict[str, list[str]]:
             out.setdefault("static", []).extend(members)
             continue
         kind = "slow" if c.settle > 1 else "deck"
-        if code_pins(c) and a * len(members) > CODED_COPIES:
-            # a coded cell's code arcs in decks of their own, a few codes each (code k in part
-            # k % n): one deck of all of them would set the corner's wall time alone
-            n = -(-a * len(members) // CODED_COPIES)
+        if code_pins(c) and a > 1:
+            # a coded cell: its default arc (code 0) packed with the other cells as before; codes
+            # 1.. in decks of their own, a few each (code k in part (k - 1) % n): one deck of all
+            # of them would set the corner's wall time alone
+            n = -(-(a - 1) * len(members) // CODED_COPIES)
             for k in range(n):
                 out[f"code{len([t for t in out if t.startswith('code')])}"] = [f"{m}@{k}/{n}" for m in members]
-            continue
+            members, a = [f"{m}@base" for m in members], 1
         cost = a * len(read(c.cdl).devices) * len(members)
         if fill[kind] and fill[kind] + cost > BUDGET:
             count[kind] += 1
@@ -237,19 +232,25 @@ def groups(names: list[str]) -> dict[str, list[str]]:
 
 
 def _in_part(a: Arc, part: tuple[int, int] | None) -> bool:
-    """Whether arc ``a`` runs in ``part`` (k, n) of its cell: code c in part c % n (the default arc
-    with code 0); every arc when the cell is not split."""
+    """Whether arc ``a`` runs in ``part`` of its cell: (k, n) holds code c >= 1 when
+    (c - 1) % n == k; the base part (None, 0) the default arc and code 0; every arc when the
+    cell is not split (part None)."""
     if part is None:
         return True
     code = [v for q, v in a.side if q in code_pins(cells()[a.cell])]
-    return sum(int(v) << i for i, v in enumerate(code)) % part[1] == part[0]
+    c = sum(int(v) << i for i, v in enumerate(code))
+    return c == 0 if part[0] is None else c > 0 and (c - 1) % part[1] == part[0]
+
+
+def _part(spec: str) -> tuple[int | None, int]:
+    return (None, 0) if spec == "base" else tuple(map(int, spec.split("/")))
 
 
 def simulate(corner: str, names: list[str], netlists: dict[str, Path], workdir: Path,
              grid: list[tuple[float, float]], tag: str = "") -> tuple[list[Arc], list, dict, float]:
     """One ngspice process for all arcs of `names` at the (slew ns, load pF per drive) `grid`:
     (arcs, points per arc, leakage, seconds)."""
-    part = {n.split("@")[0]: tuple(map(int, n.split("@")[1].split("/"))) for n in names if "@" in n}
+    part = {n.split("@")[0]: _part(n.split("@")[1]) for n in names if "@" in n}
     defs = [cells()[n.split("@")[0]] for n in names]
     settle = max([c.settle for c in defs] + [1.0])
     arc_list = [a for c in defs for a in arcs(c) if _in_part(a, part.get(c.name))]
@@ -257,7 +258,7 @@ def simulate(corner: str, names: list[str], netlists: dict[str, Path], workdir: 
     # sequential cells: leakage in unro.char.seqchar, after a clock pulse has stored a known state (an
     # idle latch copy at its metastable operating point would also slow every transient here); a
     # coded cell's leakage in its part 0
-    leak = [(c.name, s) for c in defs if c.has_devices and c.kind != "seq" and part.get(c.name, (0, 1))[0] == 0
+    leak = [(c.name, s) for c in defs if c.has_devices and c.kind != "seq" and part.get(c.name, (None, 0))[0] is None
             for s in leak_states(c)]
     t0 = time.monotonic()
     text = ngspice.run(deck(corner, sim, netlists, leak, grid, settle), f"char_{corner}{tag}",
