@@ -15,7 +15,7 @@ module unro12t_inv_x1 (Y, A
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.0841, 0.0833);
+    (A => Y) = (0.0837, 0.0830);
   endspecify
 endmodule
 `endcelldefine
@@ -33,7 +33,7 @@ module unro12t_inv_x1_fl (Y, A
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.0841, 0.0833);
+    (A => Y) = (0.0837, 0.0830);
   endspecify
 endmodule
 `endcelldefine
@@ -51,7 +51,7 @@ module unro12t_inv_x2 (Y, A
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.0818, 0.0809);
+    (A => Y) = (0.0816, 0.0807);
   endspecify
 endmodule
 `endcelldefine
@@ -69,7 +69,7 @@ module unro12t_inv_x2_fl (Y, A
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.0818, 0.0809);
+    (A => Y) = (0.0816, 0.0807);
   endspecify
 endmodule
 `endcelldefine
@@ -87,7 +87,7 @@ module unro12t_inv_x4 (Y, A
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.0818, 0.0809);
+    (A => Y) = (0.0817, 0.0808);
   endspecify
 endmodule
 `endcelldefine
@@ -105,7 +105,7 @@ module unro12t_inv_x4_fl (Y, A
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.0818, 0.0809);
+    (A => Y) = (0.0817, 0.0808);
   endspecify
 endmodule
 `endcelldefine
@@ -123,7 +123,7 @@ module unro12t_inv_x8 (Y, A
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.0818, 0.0809);
+    (A => Y) = (0.0817, 0.0808);
   endspecify
 endmodule
 `endcelldefine
@@ -141,7 +141,7 @@ module unro12t_inv_x8_fl (Y, A
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.0818, 0.0809);
+    (A => Y) = (0.0817, 0.0808);
   endspecify
 endmodule
 `endcelldefine
@@ -159,7 +159,7 @@ module unro12t_buf_x2 (Y, A
 `endif
   assign Y = A;
   specify
-    (A => Y) = (0.1251, 0.1331);
+    (A => Y) = (0.1245, 0.1325);
   endspecify
 endmodule
 `endcelldefine
@@ -177,7 +177,7 @@ module unro12t_buf_x2_fl (Y, A
 `endif
   assign Y = A;
   specify
-    (A => Y) = (0.1251, 0.1331);
+    (A => Y) = (0.1245, 0.1325);
   endspecify
 endmodule
 `endcelldefine
@@ -195,7 +195,7 @@ module unro12t_buf_x4 (Y, A
 `endif
   assign Y = A;
   specify
-    (A => Y) = (0.1558, 0.1656);
+    (A => Y) = (0.1552, 0.1649);
   endspecify
 endmodule
 `endcelldefine
@@ -213,7 +213,7 @@ module unro12t_buf_x4_fl (Y, A
 `endif
   assign Y = A;
   specify
-    (A => Y) = (0.1558, 0.1656);
+    (A => Y) = (0.1552, 0.1649);
   endspecify
 endmodule
 `endcelldefine
@@ -359,7 +359,7 @@ module unro12t_vdly_fast (Y, A
 `endif
   assign Y = A;
   specify
-    (A => Y) = (0.1101, 0.1171);
+    (A => Y) = (0.1096, 0.1165);
   endspecify
 endmodule
 `endcelldefine
@@ -377,7 +377,7 @@ module unro12t_vdly_fast_fl (Y, A
 `endif
   assign Y = A;
   specify
-    (A => Y) = (0.1101, 0.1171);
+    (A => Y) = (0.1096, 0.1165);
   endspecify
 endmodule
 `endcelldefine
@@ -395,7 +395,7 @@ module unro12t_vdly_slow (Y, A
 `endif
   assign Y = A;
   specify
-    (A => Y) = (0.1236, 0.1315);
+    (A => Y) = (0.1230, 0.1309);
   endspecify
 endmodule
 `endcelldefine
@@ -413,7 +413,7 @@ module unro12t_vdly_slow_fl (Y, A
 `endif
   assign Y = A;
   specify
-    (A => Y) = (0.1236, 0.1315);
+    (A => Y) = (0.1230, 0.1309);
   endspecify
 endmodule
 `endcelldefine
@@ -473,9 +473,9 @@ module unro12t_dly_x1 (Y, A, EN, ENB
 `endif
   assign Y = (EN & ~(~A)) ? 1'b0 : (~ENB & (~A)) ? 1'b1 : 1'bz;
   specify
-    (A => Y) = (0.1171, 0.1148);
-    (EN => Y) = (0.1294, 0.1080, 0.0132, 0.1294, 0.0336, 0.1080);
-    (ENB => Y) = (0.1294, 0.1080, 0.0132, 0.1294, 0.0336, 0.1080);
+    (A => Y) = (0.1179, 0.1153);
+    (EN => Y) = (0.1280, 0.1078, 0.0120, 0.1280, 0.0303, 0.1078);
+    (ENB => Y) = (0.1280, 0.1078, 0.0120, 0.1280, 0.0303, 0.1078);
   endspecify
 endmodule
 `endcelldefine
@@ -495,9 +495,9 @@ module unro12t_dly_x1_fl (Y, A, EN, ENB
 `endif
   assign Y = (EN & ~(~A)) ? 1'b0 : (~ENB & (~A)) ? 1'b1 : 1'bz;
   specify
-    (A => Y) = (0.1171, 0.1148);
-    (EN => Y) = (0.1294, 0.1080, 0.0132, 0.1294, 0.0336, 0.1080);
-    (ENB => Y) = (0.1294, 0.1080, 0.0132, 0.1294, 0.0336, 0.1080);
+    (A => Y) = (0.1179, 0.1153);
+    (EN => Y) = (0.1280, 0.1078, 0.0120, 0.1280, 0.0303, 0.1078);
+    (ENB => Y) = (0.1280, 0.1078, 0.0120, 0.1280, 0.0303, 0.1078);
   endspecify
 endmodule
 `endcelldefine
@@ -562,7 +562,15 @@ module unro12t_csdly_x1 (Y, A, S0, S1, S2
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.1366, 0.1305);
+    ifnone (A => Y) = (0.1366, 0.1305);
+    if (S0==1'b0&&S1==1'b0&&S2==1'b0) (A => Y) = (0.1366, 0.1305);
+    if (S0==1'b0&&S1==1'b0&&S2==1'b1) (A => Y) = (0.1147, 0.1099);
+    if (S0==1'b0&&S1==1'b1&&S2==1'b0) (A => Y) = (0.1186, 0.1138);
+    if (S0==1'b0&&S1==1'b1&&S2==1'b1) (A => Y) = (0.1130, 0.1082);
+    if (S0==1'b1&&S1==1'b0&&S2==1'b0) (A => Y) = (0.1234, 0.1183);
+    if (S0==1'b1&&S1==1'b0&&S2==1'b1) (A => Y) = (0.1137, 0.1089);
+    if (S0==1'b1&&S1==1'b1&&S2==1'b0) (A => Y) = (0.1162, 0.1114);
+    if (S0==1'b1&&S1==1'b1&&S2==1'b1) (A => Y) = (0.1125, 0.1076);
   endspecify
 endmodule
 `endcelldefine
@@ -583,7 +591,15 @@ module unro12t_csdly_x1_fl (Y, A, S0, S1, S2
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.1366, 0.1305);
+    ifnone (A => Y) = (0.1366, 0.1305);
+    if (S0==1'b0&&S1==1'b0&&S2==1'b0) (A => Y) = (0.1366, 0.1305);
+    if (S0==1'b0&&S1==1'b0&&S2==1'b1) (A => Y) = (0.1147, 0.1099);
+    if (S0==1'b0&&S1==1'b1&&S2==1'b0) (A => Y) = (0.1186, 0.1138);
+    if (S0==1'b0&&S1==1'b1&&S2==1'b1) (A => Y) = (0.1130, 0.1082);
+    if (S0==1'b1&&S1==1'b0&&S2==1'b0) (A => Y) = (0.1234, 0.1183);
+    if (S0==1'b1&&S1==1'b0&&S2==1'b1) (A => Y) = (0.1137, 0.1089);
+    if (S0==1'b1&&S1==1'b1&&S2==1'b0) (A => Y) = (0.1162, 0.1114);
+    if (S0==1'b1&&S1==1'b1&&S2==1'b1) (A => Y) = (0.1125, 0.1076);
   endspecify
 endmodule
 `endcelldefine
@@ -603,7 +619,11 @@ module unro12t_dco_x1 (Y, A, CE, FE
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.1187, 0.1179);
+    ifnone (A => Y) = (0.1187, 0.1179);
+    if (CE==1'b0&&FE==1'b0) (A => Y) = (0.1187, 0.1179);
+    if (CE==1'b0&&FE==1'b1) (A => Y) = (0.1121, 0.1124);
+    if (CE==1'b1&&FE==1'b0) (A => Y) = (0.1068, 0.1082);
+    if (CE==1'b1&&FE==1'b1) (A => Y) = (0.1055, 0.1071);
   endspecify
 endmodule
 `endcelldefine
@@ -623,7 +643,11 @@ module unro12t_dco_x1_fl (Y, A, CE, FE
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.1187, 0.1179);
+    ifnone (A => Y) = (0.1187, 0.1179);
+    if (CE==1'b0&&FE==1'b0) (A => Y) = (0.1187, 0.1179);
+    if (CE==1'b0&&FE==1'b1) (A => Y) = (0.1121, 0.1124);
+    if (CE==1'b1&&FE==1'b0) (A => Y) = (0.1068, 0.1082);
+    if (CE==1'b1&&FE==1'b1) (A => Y) = (0.1055, 0.1071);
   endspecify
 endmodule
 `endcelldefine
@@ -692,9 +716,11 @@ module unro12t_tdcff_x1 (Q, CLK, D
   reg notifier;
   always @(notifier) begin #0; IQ <= 1'bx; end
   specify
-    (posedge CLK => (Q +: D)) = (0.4401, 0.4029);
-    $setuphold(posedge CLK, negedge D, 0.0450, -0.0500, notifier);
-    $setuphold(posedge CLK, posedge D, 0.0750, 0.0400, notifier);
+    (posedge CLK => (Q +: D)) = (0.4402, 0.4029);
+    $setuphold(posedge CLK, negedge D, 0.0670, -0.0482, notifier);
+    $setuphold(posedge CLK, posedge D, 0.0670, 0.0335, notifier);
+    $width(negedge CLK, 0.2048, 0.0000, notifier);
+    $width(posedge CLK, 0.2233, 0.0000, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -717,9 +743,11 @@ module unro12t_tdcff_x1_fl (Q, CLK, D
   reg notifier;
   always @(notifier) begin #0; IQ <= 1'bx; end
   specify
-    (posedge CLK => (Q +: D)) = (0.4402, 0.4029);
-    $setuphold(posedge CLK, negedge D, 0.0450, -0.0500, notifier);
-    $setuphold(posedge CLK, posedge D, 0.0750, 0.0400, notifier);
+    (posedge CLK => (Q +: D)) = (0.4402, 0.4030);
+    $setuphold(posedge CLK, negedge D, 0.0670, -0.0482, notifier);
+    $setuphold(posedge CLK, posedge D, 0.0670, 0.0335, notifier);
+    $width(negedge CLK, 0.2048, 0.0000, notifier);
+    $width(posedge CLK, 0.2233, 0.0000, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -744,11 +772,13 @@ module unro12t_rlat_x1 (Q, D, G, R
   always @(notifier) begin #0; IQ <= 1'bx; end
   specify
     (D => Q) = (0.4342, 0.3773);
-    (posedge G => (Q +: D)) = (0.4264, 0.4326);
-    (R => Q) = (0.2585, 0.2585);
-    $setuphold(negedge G, negedge D, 0.1000, -0.1350, notifier);
-    $setuphold(negedge G, posedge D, 0.1900, -0.0900, notifier);
-    $recrem(negedge R, negedge G, 0.0150, -0.0100, notifier);
+    (posedge G => (Q +: D)) = (0.4262, 0.4327);
+    (R => Q) = (0.2584, 0.2584);
+    $setuphold(negedge G, negedge D, 0.0965, -0.1851, notifier);
+    $setuphold(negedge G, posedge D, 0.1871, -0.0955, notifier);
+    $width(posedge G, 0.2048, 0.0000, notifier);
+    $width(posedge R, 0.2048, 0.0000, notifier);
+    $recrem(negedge R, negedge G, 0.0138, -0.0108, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -773,11 +803,13 @@ module unro12t_rlat_x1_fl (Q, D, G, R
   always @(notifier) begin #0; IQ <= 1'bx; end
   specify
     (D => Q) = (0.4343, 0.3773);
-    (posedge G => (Q +: D)) = (0.4264, 0.4326);
-    (R => Q) = (0.2585, 0.2585);
-    $setuphold(negedge G, negedge D, 0.1000, -0.1350, notifier);
-    $setuphold(negedge G, posedge D, 0.1900, -0.0900, notifier);
-    $recrem(negedge R, negedge G, 0.0150, -0.0100, notifier);
+    (posedge G => (Q +: D)) = (0.4263, 0.4327);
+    (R => Q) = (0.2584, 0.2584);
+    $setuphold(negedge G, negedge D, 0.0965, -0.1851, notifier);
+    $setuphold(negedge G, posedge D, 0.1871, -0.0955, notifier);
+    $width(posedge G, 0.2048, 0.0000, notifier);
+    $width(posedge R, 0.2048, 0.0000, notifier);
+    $recrem(negedge R, negedge G, 0.0138, -0.0108, notifier);
   endspecify
 endmodule
 `endcelldefine
