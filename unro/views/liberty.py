@@ -259,16 +259,18 @@ WHY_NEGATIVE = ("at or below 0 at ss: a negative constraint (the data or clear m
                 "edge) scales with the cell's internal delays like every other figure, so it is larger in "
                 "magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner "
                 "is at risk")
-WHY_SLOW_CLOCK = ("clock slew 1.5 ns (a 2.5 ns ramp): the cell samples when the ramp reaches the switching "
-                  "voltage of its clocked devices, a larger fraction of VDD at ss (1.60 V, 100 C) than at ff "
-                  "(1.95 V, -40 C), so within the same ramp the ss cell samples later and its setup, counted "
-                  "from the ramp's 50 % point, comes out smaller")
+WHY_SLOW_RAMP = ("a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when "
+                 "that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of "
+                 "VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so "
+                 "within the same ramp the ss cell samples (or releases) at another instant than the ff cell, "
+                 "hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by "
+                 "more than the cell's delays differ")
 
 
-def why(test: str, ss: float, clock_slew: int) -> str:
-    """The reason a point of ``test`` at clock slew index ``clock_slew`` is out of corner order."""
-    if test in ("setup", "recovery") and clock_slew == len(CON_SLEWS) - 1:
-        return WHY_SLOW_CLOCK
+def why(test: str, ss: float, clock_slew: int, data_slew: int = 0) -> str:
+    """The reason a point of ``test`` at slew indices (clock, data) is out of corner order."""
+    if test in ("setup", "hold", "recovery", "removal") and len(CON_SLEWS) - 1 in (clock_slew, data_slew):
+        return WHY_SLOW_RAMP
     if test in ("setup", "hold", "recovery", "removal") and ss <= 0:
         return WHY_NEGATIVE
     return "NOT EXPLAINED"
@@ -317,7 +319,7 @@ def ordering_section(results: dict[str, CornerResult]) -> list[str]:
     for n, test, val, i, j, v in bad:
         ls.append(f"| {n} | {test} | {val if val >= 0 else '-'} | {_n(CON_SLEWS[i])} | "
                   f"{_n(CON_SLEWS[j]) if j >= 0 else '-'} | {' / '.join(f'{1e3 * x:.1f}' for x in v)} | "
-                  f"{why(test, v[0], i)} |")
+                  f"{why(test, v[0], i, j)} |")
     return ls
 
 

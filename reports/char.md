@@ -91,86 +91,86 @@ Every point of every setup, hold, recovery, removal table and every minimum puls
 
 | cell | constraint | value | clock slew (ns) | data slew (ns) | ss / tt / ff (ps) | why |
 |---|---|---|---|---|---|---|
-| unro12t_tdcff_x1 | setup | 1 | 1.5 | 0.01 | -204.7 / -99.7 / -2.3 | clock slew 1.5 ns (a 2.5 ns ramp): the cell samples when the ramp reaches the switching voltage of its clocked devices, a larger fraction of VDD at ss (1.60 V, 100 C) than at ff (1.95 V, -40 C), so within the same ramp the ss cell samples later and its setup, counted from the ramp's 50 % point, comes out smaller |
-| unro12t_tdcff_x1 | setup | 1 | 1.5 | 0.1224745 | -165.4 / -70.2 / 17.7 | clock slew 1.5 ns (a 2.5 ns ramp): the cell samples when the ramp reaches the switching voltage of its clocked devices, a larger fraction of VDD at ss (1.60 V, 100 C) than at ff (1.95 V, -40 C), so within the same ramp the ss cell samples later and its setup, counted from the ramp's 50 % point, comes out smaller |
-| unro12t_tdcff_x1 | setup | 0 | 1.5 | 0.01 | -420.8 / -227.5 / -86.7 | clock slew 1.5 ns (a 2.5 ns ramp): the cell samples when the ramp reaches the switching voltage of its clocked devices, a larger fraction of VDD at ss (1.60 V, 100 C) than at ff (1.95 V, -40 C), so within the same ramp the ss cell samples later and its setup, counted from the ramp's 50 % point, comes out smaller |
-| unro12t_tdcff_x1 | setup | 0 | 1.5 | 0.1224745 | -384.0 / -192.0 / -54.0 | clock slew 1.5 ns (a 2.5 ns ramp): the cell samples when the ramp reaches the switching voltage of its clocked devices, a larger fraction of VDD at ss (1.60 V, 100 C) than at ff (1.95 V, -40 C), so within the same ramp the ss cell samples later and its setup, counted from the ramp's 50 % point, comes out smaller |
-| unro12t_tdcff_x1 | setup | 0 | 1.5 | 1.5 | -116.2 / 46.5 / 162.7 | clock slew 1.5 ns (a 2.5 ns ramp): the cell samples when the ramp reaches the switching voltage of its clocked devices, a larger fraction of VDD at ss (1.60 V, 100 C) than at ff (1.95 V, -40 C), so within the same ramp the ss cell samples later and its setup, counted from the ramp's 50 % point, comes out smaller |
+| unro12t_tdcff_x1 | setup | 1 | 1.5 | 0.01 | -204.7 / -99.7 / -2.3 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1 | setup | 1 | 1.5 | 0.1224745 | -165.4 / -70.2 / 17.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1 | setup | 0 | 1.5 | 0.01 | -420.8 / -227.5 / -86.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1 | setup | 0 | 1.5 | 0.1224745 | -384.0 / -192.0 / -54.0 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1 | setup | 0 | 1.5 | 1.5 | -116.2 / 46.5 / 162.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
 | unro12t_tdcff_x1 | hold | 0 | 0.01 | 0.01 | -99.6 / -47.0 / -26.6 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
 | unro12t_tdcff_x1 | hold | 0 | 0.01 | 0.1224745 | -141.1 / -85.0 / -57.7 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_tdcff_x1 | hold | 0 | 0.01 | 1.5 | -529.6 / -283.8 / -127.1 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_tdcff_x1 | hold | 0 | 0.01 | 1.5 | -529.6 / -283.8 / -127.1 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
 | unro12t_tdcff_x1 | hold | 0 | 0.1224745 | 0.01 | -54.5 / -10.4 / 0.0 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
 | unro12t_tdcff_x1 | hold | 0 | 0.1224745 | 0.1224745 | -96.5 / -48.2 / -29.5 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_tdcff_x1 | hold | 0 | 0.1224745 | 1.5 | -485.6 / -254.1 / -110.5 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_tdcff_x1 | hold | 0 | 1.5 | 1.5 | -183.2 / -103.9 / -74.5 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_tdcff_x1_fl | setup | 1 | 1.5 | 0.01 | -204.7 / -99.7 / -2.3 | clock slew 1.5 ns (a 2.5 ns ramp): the cell samples when the ramp reaches the switching voltage of its clocked devices, a larger fraction of VDD at ss (1.60 V, 100 C) than at ff (1.95 V, -40 C), so within the same ramp the ss cell samples later and its setup, counted from the ramp's 50 % point, comes out smaller |
-| unro12t_tdcff_x1_fl | setup | 1 | 1.5 | 0.1224745 | -165.4 / -70.2 / 17.7 | clock slew 1.5 ns (a 2.5 ns ramp): the cell samples when the ramp reaches the switching voltage of its clocked devices, a larger fraction of VDD at ss (1.60 V, 100 C) than at ff (1.95 V, -40 C), so within the same ramp the ss cell samples later and its setup, counted from the ramp's 50 % point, comes out smaller |
-| unro12t_tdcff_x1_fl | setup | 0 | 1.5 | 0.01 | -420.8 / -227.5 / -86.7 | clock slew 1.5 ns (a 2.5 ns ramp): the cell samples when the ramp reaches the switching voltage of its clocked devices, a larger fraction of VDD at ss (1.60 V, 100 C) than at ff (1.95 V, -40 C), so within the same ramp the ss cell samples later and its setup, counted from the ramp's 50 % point, comes out smaller |
-| unro12t_tdcff_x1_fl | setup | 0 | 1.5 | 0.1224745 | -384.0 / -192.0 / -54.0 | clock slew 1.5 ns (a 2.5 ns ramp): the cell samples when the ramp reaches the switching voltage of its clocked devices, a larger fraction of VDD at ss (1.60 V, 100 C) than at ff (1.95 V, -40 C), so within the same ramp the ss cell samples later and its setup, counted from the ramp's 50 % point, comes out smaller |
-| unro12t_tdcff_x1_fl | setup | 0 | 1.5 | 1.5 | -116.2 / 45.8 / 162.7 | clock slew 1.5 ns (a 2.5 ns ramp): the cell samples when the ramp reaches the switching voltage of its clocked devices, a larger fraction of VDD at ss (1.60 V, 100 C) than at ff (1.95 V, -40 C), so within the same ramp the ss cell samples later and its setup, counted from the ramp's 50 % point, comes out smaller |
+| unro12t_tdcff_x1 | hold | 0 | 0.1224745 | 1.5 | -485.6 / -254.1 / -110.5 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1 | hold | 0 | 1.5 | 1.5 | -183.2 / -103.9 / -74.5 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1_fl | setup | 1 | 1.5 | 0.01 | -204.7 / -99.7 / -2.3 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1_fl | setup | 1 | 1.5 | 0.1224745 | -165.4 / -70.2 / 17.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1_fl | setup | 0 | 1.5 | 0.01 | -420.8 / -227.5 / -86.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1_fl | setup | 0 | 1.5 | 0.1224745 | -384.0 / -192.0 / -54.0 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1_fl | setup | 0 | 1.5 | 1.5 | -116.2 / 45.8 / 162.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
 | unro12t_tdcff_x1_fl | hold | 0 | 0.01 | 0.01 | -99.6 / -47.0 / -26.6 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
 | unro12t_tdcff_x1_fl | hold | 0 | 0.01 | 0.1224745 | -141.1 / -85.0 / -57.7 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_tdcff_x1_fl | hold | 0 | 0.01 | 1.5 | -529.6 / -283.8 / -127.1 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_tdcff_x1_fl | hold | 0 | 0.01 | 1.5 | -529.6 / -283.8 / -127.1 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
 | unro12t_tdcff_x1_fl | hold | 0 | 0.1224745 | 0.01 | -54.5 / -10.4 / 0.0 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
 | unro12t_tdcff_x1_fl | hold | 0 | 0.1224745 | 0.1224745 | -96.5 / -48.2 / -29.5 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_tdcff_x1_fl | hold | 0 | 0.1224745 | 1.5 | -485.6 / -254.1 / -110.5 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_tdcff_x1_fl | hold | 0 | 1.5 | 1.5 | -183.2 / -103.9 / -74.5 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_tdcff_x1_fl | hold | 0 | 0.1224745 | 1.5 | -485.6 / -254.1 / -110.5 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1_fl | hold | 0 | 1.5 | 1.5 | -183.2 / -103.9 / -74.5 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
 | unro12t_rlat_x1 | hold | 1 | 0.01 | 0.01 | -130.5 / -90.9 / -68.7 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
 | unro12t_rlat_x1 | hold | 1 | 0.01 | 0.1224745 | -166.7 / -125.8 / -101.8 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1 | hold | 1 | 0.01 | 1.5 | -410.9 / -351.5 / -311.2 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1 | hold | 1 | 0.01 | 1.5 | -410.9 / -351.5 / -311.2 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
 | unro12t_rlat_x1 | hold | 1 | 0.1224745 | 0.01 | -95.4 / -61.7 / -44.1 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
 | unro12t_rlat_x1 | hold | 1 | 0.1224745 | 0.1224745 | -131.0 / -95.5 / -75.8 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1 | hold | 1 | 0.1224745 | 1.5 | -376.7 / -317.8 / -275.1 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1 | hold | 1 | 1.5 | 0.01 | -43.4 / 8.4 / 39.6 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1 | hold | 1 | 1.5 | 0.1224745 | -80.7 / -27.4 / 8.9 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1 | hold | 1 | 1.5 | 1.5 | -294.6 / -217.4 / -164.1 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1 | hold | 1 | 0.1224745 | 1.5 | -376.7 / -317.8 / -275.1 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1 | hold | 1 | 1.5 | 0.01 | -43.4 / 8.4 / 39.6 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1 | hold | 1 | 1.5 | 0.1224745 | -80.7 / -27.4 / 8.9 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1 | hold | 1 | 1.5 | 1.5 | -294.6 / -217.4 / -164.1 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
 | unro12t_rlat_x1 | hold | 0 | 0.01 | 0.01 | -238.7 / -133.6 / -87.2 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
 | unro12t_rlat_x1 | hold | 0 | 0.01 | 0.1224745 | -278.9 / -169.9 / -119.4 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1 | hold | 0 | 0.01 | 1.5 | -711.4 / -413.2 / -230.6 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1 | hold | 0 | 0.01 | 1.5 | -711.4 / -413.2 / -230.6 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
 | unro12t_rlat_x1 | hold | 0 | 0.1224745 | 0.01 | -252.5 / -148.3 / -103.4 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
 | unro12t_rlat_x1 | hold | 0 | 0.1224745 | 0.1224745 | -292.4 / -185.1 / -132.9 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1 | hold | 0 | 0.1224745 | 1.5 | -715.5 / -413.8 / -228.3 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1 | hold | 0 | 1.5 | 0.01 | -637.6 / -376.6 / -212.3 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1 | hold | 0 | 1.5 | 0.1224745 | -664.7 / -390.4 / -219.4 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1 | hold | 0 | 1.5 | 1.5 | -994.6 / -559.9 / -302.8 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1 | recovery | 0 | 0.01 | 1.5 | 180.3 / 191.7 / 207.7 | NOT EXPLAINED |
+| unro12t_rlat_x1 | hold | 0 | 0.1224745 | 1.5 | -715.5 / -413.8 / -228.3 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1 | hold | 0 | 1.5 | 0.01 | -637.6 / -376.6 / -212.3 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1 | hold | 0 | 1.5 | 0.1224745 | -664.7 / -390.4 / -219.4 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1 | hold | 0 | 1.5 | 1.5 | -994.6 / -559.9 / -302.8 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1 | recovery | 0 | 0.01 | 1.5 | 180.3 / 191.7 / 207.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
 | unro12t_rlat_x1 | recovery | 0 | 0.1224745 | 0.01 | -23.2 / -20.0 / -15.2 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1 | recovery | 0 | 0.1224745 | 1.5 | 142.8 / 159.7 / 179.9 | NOT EXPLAINED |
-| unro12t_rlat_x1 | recovery | 0 | 1.5 | 1.5 | 45.8 / 44.4 / 89.6 | clock slew 1.5 ns (a 2.5 ns ramp): the cell samples when the ramp reaches the switching voltage of its clocked devices, a larger fraction of VDD at ss (1.60 V, 100 C) than at ff (1.95 V, -40 C), so within the same ramp the ss cell samples later and its setup, counted from the ramp's 50 % point, comes out smaller |
+| unro12t_rlat_x1 | recovery | 0 | 0.1224745 | 1.5 | 142.8 / 159.7 / 179.9 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1 | recovery | 0 | 1.5 | 1.5 | 45.8 / 44.4 / 89.6 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
 | unro12t_rlat_x1 | removal | 0 | 0.01 | 0.01 | -11.1 / -9.9 / -9.9 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
 | unro12t_rlat_x1 | removal | 0 | 0.01 | 0.1224745 | -48.1 / -42.5 / -37.7 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
 | unro12t_rlat_x1 | removal | 0 | 0.1224745 | 0.1224745 | -12.8 / -10.8 / -11.8 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1 | removal | 0 | 1.5 | 0.01 | 98.2 / 118.7 / 141.5 | NOT EXPLAINED |
-| unro12t_rlat_x1 | removal | 0 | 1.5 | 0.1224745 | 63.7 / 87.1 / 114.5 | NOT EXPLAINED |
-| unro12t_rlat_x1 | removal | 0 | 1.5 | 1.5 | -43.8 / -38.3 / -34.2 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1 | removal | 0 | 1.5 | 0.01 | 98.2 / 118.7 / 141.5 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1 | removal | 0 | 1.5 | 0.1224745 | 63.7 / 87.1 / 114.5 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1 | removal | 0 | 1.5 | 1.5 | -43.8 / -38.3 / -34.2 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
 | unro12t_rlat_x1_fl | hold | 1 | 0.01 | 0.01 | -130.5 / -90.9 / -68.7 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
 | unro12t_rlat_x1_fl | hold | 1 | 0.01 | 0.1224745 | -166.7 / -125.8 / -101.8 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | hold | 1 | 0.01 | 1.5 | -410.9 / -351.5 / -311.2 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1_fl | hold | 1 | 0.01 | 1.5 | -410.9 / -351.5 / -311.2 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
 | unro12t_rlat_x1_fl | hold | 1 | 0.1224745 | 0.01 | -95.4 / -61.7 / -44.1 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
 | unro12t_rlat_x1_fl | hold | 1 | 0.1224745 | 0.1224745 | -131.0 / -95.5 / -75.8 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | hold | 1 | 0.1224745 | 1.5 | -376.7 / -317.8 / -275.1 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | hold | 1 | 1.5 | 0.01 | -43.4 / 8.4 / 39.6 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | hold | 1 | 1.5 | 0.1224745 | -81.5 / -27.4 / 8.9 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | hold | 1 | 1.5 | 1.5 | -294.6 / -217.4 / -164.1 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1_fl | hold | 1 | 0.1224745 | 1.5 | -376.7 / -317.8 / -275.1 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | hold | 1 | 1.5 | 0.01 | -43.4 / 8.4 / 39.6 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | hold | 1 | 1.5 | 0.1224745 | -81.5 / -27.4 / 8.9 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | hold | 1 | 1.5 | 1.5 | -294.6 / -217.4 / -164.1 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
 | unro12t_rlat_x1_fl | hold | 0 | 0.01 | 0.01 | -238.7 / -133.6 / -87.2 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
 | unro12t_rlat_x1_fl | hold | 0 | 0.01 | 0.1224745 | -278.9 / -169.9 / -119.4 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | hold | 0 | 0.01 | 1.5 | -711.4 / -413.2 / -230.6 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1_fl | hold | 0 | 0.01 | 1.5 | -711.4 / -413.2 / -230.6 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
 | unro12t_rlat_x1_fl | hold | 0 | 0.1224745 | 0.01 | -252.5 / -148.3 / -103.4 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
 | unro12t_rlat_x1_fl | hold | 0 | 0.1224745 | 0.1224745 | -292.4 / -185.1 / -132.9 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | hold | 0 | 0.1224745 | 1.5 | -715.5 / -413.8 / -228.3 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | hold | 0 | 1.5 | 0.01 | -637.6 / -376.6 / -212.3 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | hold | 0 | 1.5 | 0.1224745 | -664.7 / -390.4 / -219.4 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | hold | 0 | 1.5 | 1.5 | -994.6 / -559.9 / -302.8 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | recovery | 0 | 0.01 | 1.5 | 180.3 / 191.7 / 207.7 | NOT EXPLAINED |
+| unro12t_rlat_x1_fl | hold | 0 | 0.1224745 | 1.5 | -715.5 / -413.8 / -228.3 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | hold | 0 | 1.5 | 0.01 | -637.6 / -376.6 / -212.3 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | hold | 0 | 1.5 | 0.1224745 | -664.7 / -390.4 / -219.4 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | hold | 0 | 1.5 | 1.5 | -994.6 / -559.9 / -302.8 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | recovery | 0 | 0.01 | 1.5 | 180.3 / 191.7 / 207.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
 | unro12t_rlat_x1_fl | recovery | 0 | 0.1224745 | 0.01 | -23.2 / -20.0 / -15.2 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | recovery | 0 | 0.1224745 | 1.5 | 142.8 / 159.7 / 179.9 | NOT EXPLAINED |
-| unro12t_rlat_x1_fl | recovery | 0 | 1.5 | 1.5 | 45.8 / 44.4 / 89.6 | clock slew 1.5 ns (a 2.5 ns ramp): the cell samples when the ramp reaches the switching voltage of its clocked devices, a larger fraction of VDD at ss (1.60 V, 100 C) than at ff (1.95 V, -40 C), so within the same ramp the ss cell samples later and its setup, counted from the ramp's 50 % point, comes out smaller |
+| unro12t_rlat_x1_fl | recovery | 0 | 0.1224745 | 1.5 | 142.8 / 159.7 / 179.9 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | recovery | 0 | 1.5 | 1.5 | 45.8 / 44.4 / 89.6 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
 | unro12t_rlat_x1_fl | removal | 0 | 0.01 | 0.01 | -11.1 / -9.9 / -9.9 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
 | unro12t_rlat_x1_fl | removal | 0 | 0.01 | 0.1224745 | -48.1 / -42.5 / -37.7 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
 | unro12t_rlat_x1_fl | removal | 0 | 0.1224745 | 0.1224745 | -12.8 / -10.8 / -11.8 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | removal | 0 | 1.5 | 0.01 | 98.2 / 118.7 / 141.5 | NOT EXPLAINED |
-| unro12t_rlat_x1_fl | removal | 0 | 1.5 | 0.1224745 | 62.9 / 87.1 / 114.5 | NOT EXPLAINED |
-| unro12t_rlat_x1_fl | removal | 0 | 1.5 | 1.5 | -43.8 / -38.3 / -34.2 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1_fl | removal | 0 | 1.5 | 0.01 | 98.2 / 118.7 / 141.5 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | removal | 0 | 1.5 | 0.1224745 | 62.9 / 87.1 / 114.5 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | removal | 0 | 1.5 | 1.5 | -43.8 / -38.3 / -34.2 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
 
 ## Balance over the whole tt table (extracted netlists)
 

@@ -13,3 +13,4 @@ One list; CI prints it (`make unmet`), and `make release` refuses while it holds
 | low-supply family (pfet_01v8_lvt) | phase 2: a family balanced at 1.20 V | not built | - | issue 14 |
 | vernier TDC cell `vtdc8` and mismatch figures | phase 2: 8 taps pitch-matched, DNL/INL; sigma per stage from the kit's mismatch models | not built, not measured | - | issue 15 |
 | timing views a DCO/TDC designer needs | internal power on every input pin, issue 12 | input-pin `internal_power` only on the sequential cells (CLK, G, R, D); the tri-state enable pair's own energy (EN/ENB with the output not moving, the disable arcs' energy) and the code pins' energy (csdly S0..S2, dco CE/FE switching while A is still) not measured | `views/lib/` | benches for those pin events, as unro.char.seqchar's idle pulses |
+| dco_x1 balance at its fastest code | tpLH/tpHL within 0.9..1.1 at every load, slews up to 0.29 ns (tests/test_char.py::test_balance_over_whole_load_range) | with per-code arcs the bound covers every code: CE = FE = 1 gives 0.897 at 10 ps slew and 1 fF (plain and flared, tt); codes 00, 01, 10 and every csdly code within | `views/lib/`, `reports/char.md` | the always-on fingers' balance against the enabled ones at CE = FE = 1 |
