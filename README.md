@@ -445,7 +445,11 @@ routed blocks whose merged GDS is signed off, not just their route. Results: `re
    the routed Verilog over our CDL) run on the merged GDS. OpenSTA times it on our Liberty at tt
    and ss with OpenROAD's extraction of the routed wires, the ring cut with `set_disable_timing`,
    and writes its SDF (`build/block/dcotdc/sta/<corner>/block.sdf`), which Icarus simulates on the
-   routed netlist (see *Verilog models and back-annotation*).
+   routed netlist (see *Verilog models and back-annotation*). `report_power` on the routed wires
+   (clock nets at the SDC's clock, other inputs at OpenSTA's default activity) goes into
+   `reports/block.md`: the Clock group (the inverter that makes the latch's enable) and the 16
+   sampling flip-flops' internal power, their clock pins' energy, which the Liberty now carries
+   (on the unrouted netlist at tt: 234 uW for the 16, 0 before; Clock group 4.7 uW).
 3. **The extracted ring.** Magic extracts the merged block flat with R and C; the DCO is cut out
    (every device and resistor reachable from its ports through signal nets) and ngspice measures
    the frequency for coarse codes 0..8 at fine 0 and fine codes 0..8 at coarse 4, at tt and ss. The
