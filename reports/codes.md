@@ -36,6 +36,6 @@ Stated resolution at tt: slow - fast = 10 ps +- 25 % per element, each element t
 
 | corner | slow ps | fast ps | slow - fast ps | vs tt |
 |---|---|---|---|---|
-| tt_025C_1v80 | 83.6 | 72.6 | 11.0 | +0.0 % |
-| ss_100C_1v60 | 130.4 | 107.1 | 23.4 | +112.4 % |
-| ff_n40C_1v95 | 61.7 | 53.7 | 8.0 | -27.7 % |
+| tt_025C_1v80 | 84.2 | 72.5 | 11.7 | +0.0 % |
+| ss_100C_1v60 | 131.2 | 106.8 | 24.4 | +108.5 % |
+| ff_n40C_1v95 | 62.2 | 53.7 | 8.5 | -27.3 % |

@@ -1,6 +1,6 @@
 # unro12t_buf_x2
 
-Buffer: x1 inverter into x2 inverter. **Function:** `Y = A`. **Size:** 3.22 x 4.08 um (13.14 um2).
+Buffer: x1 inverter into x2 inverter. **Function:** `Y = A`. **Size:** 1.84 x 4.08 um (7.51 um2).
 
 **Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
@@ -8,7 +8,7 @@ Buffer: x1 inverter into x2 inverter. **Function:** `Y = A`. **Size:** 3.22 x 4.
 
 | pin | direction | C tt / ss / ff (fF) | function |
 |---|---|---|---|
-| A | input | 3.13 / 3.09 / 3.17 | data |
+| A | input | 3.27 / 3.23 / 3.31 | data |
 | Y | output | max load 128 | Y = A |
 | VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
@@ -16,7 +16,7 @@ Buffer: x1 inverter into x2 inverter. **Function:** `Y = A`. **Size:** 3.22 x 4.
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A->Y delay rise / fall (ps) | 125.1 / 133.1 | 168.5 / 174.3 | 94.9 / 107.2 |
+| A->Y delay rise / fall (ps) | 124.5 / 132.5 | 167.6 / 173.5 | 94.5 / 106.7 |
 | leakage, mean over input states (nW) | 0.907 | 4.44 | 0.256 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_buf_x2_delay.svg)

@@ -1,6 +1,6 @@
 # unro12t_buf_x4
 
-Buffer: x1 inverter into x4 inverter. **Function:** `Y = A`. **Size:** 4.14 x 4.08 um (16.89 um2).
+Buffer: x1 inverter into x4 inverter. **Function:** `Y = A`. **Size:** 2.76 x 4.08 um (11.26 um2).
 
 **Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
@@ -8,7 +8,7 @@ Buffer: x1 inverter into x4 inverter. **Function:** `Y = A`. **Size:** 4.14 x 4.
 
 | pin | direction | C tt / ss / ff (fF) | function |
 |---|---|---|---|
-| A | input | 3.13 / 3.09 / 3.17 | data |
+| A | input | 3.27 / 3.23 / 3.31 | data |
 | Y | output | max load 256 | Y = A |
 | VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
@@ -16,7 +16,7 @@ Buffer: x1 inverter into x4 inverter. **Function:** `Y = A`. **Size:** 4.14 x 4.
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A->Y delay rise / fall (ps) | 155.8 / 165.6 | 212.2 / 216.7 | 120.6 / 135.3 |
+| A->Y delay rise / fall (ps) | 155.2 / 164.9 | 211.2 / 215.7 | 120.1 / 134.9 |
 | leakage, mean over input states (nW) | 1.51 | 7.39 | 0.427 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_buf_x4_delay.svg)

@@ -1,6 +1,6 @@
 # unro12t_buf_x4_fl
 
-Buffer: x1 inverter into x4 inverter. Source-side diffusion flares. **Function:** `Y = A`. **Size:** 4.14 x 4.08 um (16.89 um2).
+Buffer: x1 inverter into x4 inverter. Source-side diffusion flares. **Function:** `Y = A`. **Size:** 2.76 x 4.08 um (11.26 um2).
 
 **Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
@@ -8,7 +8,7 @@ Buffer: x1 inverter into x4 inverter. Source-side diffusion flares. **Function:*
 
 | pin | direction | C tt / ss / ff (fF) | function |
 |---|---|---|---|
-| A | input | 3.13 / 3.09 / 3.17 | data |
+| A | input | 3.27 / 3.23 / 3.31 | data |
 | Y | output | max load 256 | Y = A |
 | VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
@@ -16,9 +16,9 @@ Buffer: x1 inverter into x4 inverter. Source-side diffusion flares. **Function:*
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A->Y delay rise / fall (ps) | 155.8 / 165.6 | 212.2 / 216.7 | 120.6 / 135.3 |
+| A->Y delay rise / fall (ps) | 155.2 / 164.9 | 211.2 / 215.7 | 120.1 / 134.9 |
 | leakage, mean over input states (nW) | 1.51 | 7.39 | 0.427 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_buf_x4_fl_delay.svg)
 
-**Flare:** 10 of 16 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); n top 0.035 um (poly.4); n top 0.075 um (diff/tap.9); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +3.72 %, p +0.93 %, Ioff unchanged.
+**Flare:** 8 of 12 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); n top 0.035 um (poly.4); n top 0.075 um (diff/tap.9); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +3.48 %, p +0.86 %, Ioff unchanged.

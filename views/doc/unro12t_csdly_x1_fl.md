@@ -8,10 +8,10 @@ Current-starved delay stage: 3-bit binary code S2..S0 adds 1, 2, 4 starving fing
 
 | pin | direction | C tt / ss / ff (fF) | function |
 |---|---|---|---|
-| A | input | 2.99 / 2.95 / 3.02 | data |
-| S0 | input | not characterised | code bit 0 (LSB): +1 starving finger a rail |
-| S1 | input | not characterised | code bit 1: +2 fingers a rail |
-| S2 | input | not characterised | code bit 2 (MSB): +4 fingers a rail |
+| A | input | 2.99 / 2.96 / 3.02 | data |
+| S0 | input | 4.67 / 4.60 / 4.71 | code bit 0 (LSB): +1 starving finger a rail |
+| S1 | input | 5.64 / 5.55 / 5.71 | code bit 1: +2 fingers a rail |
+| S2 | input | 6.25 / 6.11 / 6.35 | code bit 2 (MSB): +4 fingers a rail |
 | Y | output | max load 64 | Y = !A |
 | VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
@@ -24,6 +24,11 @@ Current-starved delay stage: 3-bit binary code S2..S0 adds 1, 2, 4 starving fing
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_csdly_x1_fl_delay.svg)
 
-**Delay per code:** as [unro12t_csdly_x1](unro12t_csdly_x1.md) (the flares do not change it).
+**Delay per code** (code = S2 S1 S0 in binary). Liberty: the per-code arcs A->Y (`when`, e.g. code 7: `S0&S1&S2`) at tt, input slew 122 ps, load 8 fF.
+
+| code | 0 (000) | 1 (001) | 2 (010) | 3 (011) | 4 (100) | 5 (101) | 6 (110) | 7 (111) |
+|---|---|---|---|---|---|---|---|---|
+| tt Liberty rise (ps) | 136.6 | 123.4 | 118.6 | 116.2 | 114.7 | 113.7 | 113.0 | 112.5 |
+| tt Liberty fall (ps) | 130.5 | 118.3 | 113.8 | 111.4 | 109.9 | 108.9 | 108.2 | 107.6 |
 
 **Flare:** 16 of 28 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); n top 0.035 um (poly.4); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +5.21 %, p +1.04 %, Ioff unchanged.

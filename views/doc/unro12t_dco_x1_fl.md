@@ -9,8 +9,8 @@ DCO stage: inverter starved by two always-on fingers per rail; FE adds one finge
 | pin | direction | C tt / ss / ff (fF) | function |
 |---|---|---|---|
 | A | input | 2.69 / 2.65 / 2.72 | data |
-| CE | input | not characterised | coarse enable: +3 starving fingers a rail |
-| FE | input | not characterised | fine enable: +1 starving finger a rail |
+| CE | input | 5.12 / 5.00 / 5.21 | coarse enable: +3 starving fingers a rail |
+| FE | input | 3.81 / 3.74 / 3.87 | fine enable: +1 starving finger a rail |
 | Y | output | max load 64 | Y = !A |
 | VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
@@ -23,6 +23,11 @@ DCO stage: inverter starved by two always-on fingers per rail; FE adds one finge
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_dco_x1_fl_delay.svg)
 
-**Delay per code:** as [unro12t_dco_x1](unro12t_dco_x1.md) (the flares do not change it).
+**Delay per code** (code = CE FE in binary). Liberty: the per-code arcs A->Y (`when`, e.g. code 3: `CE&FE`) at tt, input slew 122 ps, load 8 fF.
+
+| code | 0 (00) | 1 (01) | 2 (10) | 3 (11) |
+|---|---|---|---|---|
+| tt Liberty rise (ps) | 118.7 | 112.1 | 106.8 | 105.5 |
+| tt Liberty fall (ps) | 117.9 | 112.4 | 108.2 | 107.1 |
 
 **Flare:** 11 of 16 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); n top 0.035 um (poly.4); p bottom none (diff/tap.8); p top 0.130 um (endcap). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +5.27 %, p +2.24 %, Ioff unchanged.

@@ -1,6 +1,6 @@
 # unro12t_decap_x4
 
-Decoupling capacitor, four fingers: nfets gated by VPWR over VGND, pfets gated by VGND over VPWR. **Function:** No logic function. **Size:** 2.76 x 4.08 um (11.26 um2).
+Decoupling capacitor, four fingers: nfets gated by VPWR over VGND, pfets gated by VGND over VPWR. **Function:** No logic function. **Size:** 2.30 x 4.08 um (9.38 um2).
 
 **Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
@@ -14,4 +14,4 @@ Decoupling capacitor, four fingers: nfets gated by VPWR over VGND, pfets gated b
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| leakage, mean over input states (nW) | 7.49e-08 | 8.88e-08 | 3.65e-07 |
+| leakage, mean over input states (nW) | 7.49e-08 | 9.99e-08 | 3.65e-07 |

@@ -1,6 +1,6 @@
 # unro12t_decap_x8
 
-Decoupling capacitor, eight fingers: nfets gated by VPWR over VGND, pfets gated by VGND over VPWR. **Function:** No logic function. **Size:** 4.60 x 4.08 um (18.77 um2).
+Decoupling capacitor, eight fingers: nfets gated by VPWR over VGND, pfets gated by VGND over VPWR. **Function:** No logic function. **Size:** 4.14 x 4.08 um (16.89 um2).
 
 **Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
@@ -14,4 +14,4 @@ Decoupling capacitor, eight fingers: nfets gated by VPWR over VGND, pfets gated 
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| leakage, mean over input states (nW) | 0 | 7.97e-07 | 0 |
+| leakage, mean over input states (nW) | 0 | 6.66e-07 | 0 |

@@ -1,6 +1,6 @@
 # unro12t_diode
 
-Antenna diode (LEF CLASS CORE ANTENNACELL) for the router's antenna repair: an off nfet and an off pfet whose drains are DIODE clamp it to both rails. **Function:** No logic function. **Size:** 1.84 x 4.08 um (7.51 um2).
+Antenna diode (LEF CLASS CORE ANTENNACELL) for the router's antenna repair: an off nfet and an off pfet whose drains are DIODE clamp it to both rails. **Function:** No logic function. **Size:** 1.38 x 4.08 um (5.63 um2).
 
 **Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
@@ -8,7 +8,7 @@ Antenna diode (LEF CLASS CORE ANTENNACELL) for the router's antenna repair: an o
 
 | pin | direction | C tt / ss / ff (fF) | function |
 |---|---|---|---|
-| DIODE | input | 1.71 / 1.84 / 1.58 | the net to protect: clamped to both rails by off devices |
+| DIODE | input | 1.80 / 1.97 / 1.65 | the net to protect: clamped to both rails by off devices |
 | VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
 **Leakage** (no timing arcs):

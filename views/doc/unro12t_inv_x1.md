@@ -8,7 +8,7 @@ Inverter, one finger, P/N sized for tpLH = tpHL. **Function:** `Y = !A`. **Size:
 
 | pin | direction | C tt / ss / ff (fF) | function |
 |---|---|---|---|
-| A | input | 3.11 / 3.07 / 3.15 | data |
+| A | input | 3.09 / 3.05 / 3.13 | data |
 | Y | output | max load 64 | Y = !A |
 | VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
@@ -16,7 +16,7 @@ Inverter, one finger, P/N sized for tpLH = tpHL. **Function:** `Y = !A`. **Size:
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A->Y delay rise / fall (ps) | 84.1 / 83.3 | 99.2 / 111.9 | 73.5 / 59.4 |
+| A->Y delay rise / fall (ps) | 83.7 / 83.0 | 98.7 / 111.4 | 73.2 / 59.1 |
 | leakage, mean over input states (nW) | 0.302 | 1.48 | 0.0855 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_inv_x1_delay.svg)

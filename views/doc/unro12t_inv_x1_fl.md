@@ -8,7 +8,7 @@ Inverter, one finger, P/N sized for tpLH = tpHL. Source-side diffusion flares. *
 
 | pin | direction | C tt / ss / ff (fF) | function |
 |---|---|---|---|
-| A | input | 3.11 / 3.07 / 3.15 | data |
+| A | input | 3.09 / 3.05 / 3.13 | data |
 | Y | output | max load 64 | Y = !A |
 | VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
@@ -16,9 +16,9 @@ Inverter, one finger, P/N sized for tpLH = tpHL. Source-side diffusion flares. *
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A->Y delay rise / fall (ps) | 84.1 / 83.3 | 99.2 / 111.9 | 73.5 / 59.4 |
+| A->Y delay rise / fall (ps) | 83.7 / 83.0 | 98.7 / 111.4 | 73.2 / 59.1 |
 | leakage, mean over input states (nW) | 0.302 | 1.48 | 0.0855 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_inv_x1_fl_delay.svg)
 
-**Flare:** 2 of 4 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +3.15 %, p +0.97 %, Ioff unchanged.
+**Flare:** 2 of 4 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +3.00 %, p +0.92 %, Ioff unchanged.

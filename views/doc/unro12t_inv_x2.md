@@ -1,6 +1,6 @@
 # unro12t_inv_x2
 
-Inverter, two fingers. **Function:** `Y = !A`. **Size:** 1.84 x 4.08 um (7.51 um2).
+Inverter, two fingers. **Function:** `Y = !A`. **Size:** 1.38 x 4.08 um (5.63 um2).
 
 **Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
@@ -8,7 +8,7 @@ Inverter, two fingers. **Function:** `Y = !A`. **Size:** 1.84 x 4.08 um (7.51 um
 
 | pin | direction | C tt / ss / ff (fF) | function |
 |---|---|---|---|
-| A | input | 6.10 / 6.01 / 6.18 | data |
+| A | input | 6.06 / 5.96 / 6.13 | data |
 | Y | output | max load 128 | Y = !A |
 | VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
@@ -16,7 +16,7 @@ Inverter, two fingers. **Function:** `Y = !A`. **Size:** 1.84 x 4.08 um (7.51 um
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A->Y delay rise / fall (ps) | 81.8 / 80.9 | 96.4 / 108.6 | 71.5 / 57.4 |
+| A->Y delay rise / fall (ps) | 81.6 / 80.7 | 96.2 / 108.4 | 71.4 / 57.3 |
 | leakage, mean over input states (nW) | 0.605 | 2.96 | 0.171 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_inv_x2_delay.svg)

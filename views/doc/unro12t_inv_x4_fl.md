@@ -1,6 +1,6 @@
 # unro12t_inv_x4_fl
 
-Inverter, four fingers. Source-side diffusion flares. **Function:** `Y = !A`. **Size:** 2.76 x 4.08 um (11.26 um2).
+Inverter, four fingers. Source-side diffusion flares. **Function:** `Y = !A`. **Size:** 2.30 x 4.08 um (9.38 um2).
 
 **Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
@@ -8,7 +8,7 @@ Inverter, four fingers. Source-side diffusion flares. **Function:** `Y = !A`. **
 
 | pin | direction | C tt / ss / ff (fF) | function |
 |---|---|---|---|
-| A | input | 12.08 / 11.89 / 12.23 | data |
+| A | input | 12.05 / 11.86 / 12.20 | data |
 | Y | output | max load 256 | Y = !A |
 | VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
@@ -16,9 +16,9 @@ Inverter, four fingers. Source-side diffusion flares. **Function:** `Y = !A`. **
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A->Y delay rise / fall (ps) | 81.8 / 80.9 | 96.4 / 108.5 | 71.5 / 57.4 |
+| A->Y delay rise / fall (ps) | 81.7 / 80.8 | 96.2 / 108.4 | 71.5 / 57.3 |
 | leakage, mean over input states (nW) | 1.21 | 5.91 | 0.342 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_inv_x4_fl_delay.svg)
 
-**Flare:** 8 of 12 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); n top 0.035 um (poly.4); n top 0.075 um (diff/tap.9); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +3.86 %, p +0.92 %, Ioff unchanged.
+**Flare:** 8 of 12 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); n top 0.035 um (poly.4); n top 0.075 um (diff/tap.9); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +3.72 %, p +0.89 %, Ioff unchanged.

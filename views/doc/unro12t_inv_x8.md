@@ -1,6 +1,6 @@
 # unro12t_inv_x8
 
-Inverter, eight fingers. **Function:** `Y = !A`. **Size:** 4.60 x 4.08 um (18.77 um2).
+Inverter, eight fingers. **Function:** `Y = !A`. **Size:** 4.14 x 4.08 um (16.89 um2).
 
 **Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
@@ -8,7 +8,7 @@ Inverter, eight fingers. **Function:** `Y = !A`. **Size:** 4.60 x 4.08 um (18.77
 
 | pin | direction | C tt / ss / ff (fF) | function |
 |---|---|---|---|
-| A | input | 24.08 / 23.71 / 24.38 | data |
+| A | input | 24.03 / 23.66 / 24.33 | data |
 | Y | output | max load 512 | Y = !A |
 | VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
@@ -16,7 +16,7 @@ Inverter, eight fingers. **Function:** `Y = !A`. **Size:** 4.60 x 4.08 um (18.77
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A->Y delay rise / fall (ps) | 81.8 / 80.9 | 96.4 / 108.6 | 71.5 / 57.4 |
+| A->Y delay rise / fall (ps) | 81.7 / 80.8 | 96.3 / 108.4 | 71.5 / 57.4 |
 | leakage, mean over input states (nW) | 2.42 | 11.8 | 0.684 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_inv_x8_delay.svg)

@@ -1,6 +1,6 @@
 # unro12t_inv_x8_fl
 
-Inverter, eight fingers. Source-side diffusion flares. **Function:** `Y = !A`. **Size:** 4.60 x 4.08 um (18.77 um2).
+Inverter, eight fingers. Source-side diffusion flares. **Function:** `Y = !A`. **Size:** 4.14 x 4.08 um (16.89 um2).
 
 **Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
@@ -8,7 +8,7 @@ Inverter, eight fingers. Source-side diffusion flares. **Function:** `Y = !A`. *
 
 | pin | direction | C tt / ss / ff (fF) | function |
 |---|---|---|---|
-| A | input | 24.08 / 23.71 / 24.38 | data |
+| A | input | 24.03 / 23.66 / 24.33 | data |
 | Y | output | max load 512 | Y = !A |
 | VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
@@ -16,9 +16,9 @@ Inverter, eight fingers. Source-side diffusion flares. **Function:** `Y = !A`. *
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A->Y delay rise / fall (ps) | 81.8 / 80.9 | 96.4 / 108.6 | 71.5 / 57.4 |
+| A->Y delay rise / fall (ps) | 81.7 / 80.8 | 96.3 / 108.4 | 71.5 / 57.4 |
 | leakage, mean over input states (nW) | 2.42 | 11.8 | 0.684 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_inv_x8_fl_delay.svg)
 
-**Flare:** 14 of 20 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); n top 0.035 um (poly.4); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +3.62 %, p +0.89 %, Ioff unchanged.
+**Flare:** 14 of 20 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); n top 0.035 um (poly.4); n top 0.075 um (diff/tap.9); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +3.63 %, p +0.87 %, Ioff unchanged.

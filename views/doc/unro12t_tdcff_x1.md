@@ -9,17 +9,18 @@ TDC sampling flip-flop, rising CLK: clocked-inverter master and slave with clock
 | pin | direction | C tt / ss / ff (fF) | function |
 |---|---|---|---|
 | CLK | input | 2.47 / 2.44 / 2.50 | clock: D is captured on its rising edge |
-| D | input | 2.61 / 2.56 / 2.64 | data |
+| D | input | 2.59 / 2.56 / 2.62 | data |
 | Q | output | max load 64 | the stored state (see Function) |
 | VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
-**Timing** at the tables' middle: input slew 122 ps, load 8 fF (slews 20-80 %, delays 50 %-50 %). Constraints (Liberty scalars): slews 122 ps, load 8 fF, output within 1.1 x its settled delay.
+**Timing** at the tables' middle: input slew 122 ps, load 8 fF (slews 20-80 %, delays 50 %-50 %). Constraints at the middle of their Liberty tables: CLK slew 122 ps, D slew 122 ps.
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| CLK->Q (clock to Q) delay rise / fall (ps) | 440.1 / 402.9 | 701.5 / 608.2 | 320.4 / 299.2 |
-| setup / hold, D rise vs CLK rising (ps) | 75.0 / 40.0 | 145.0 / 85.0 | 50.0 / 20.0 |
-| setup / hold, D fall vs CLK rising (ps) | 45.0 / -50.0 | 30.0 / -95.0 | 45.0 / -30.0 |
+| CLK->Q (clock to Q) delay rise / fall (ps) | 440.2 / 402.9 | 701.3 / 608.3 | 320.4 / 299.2 |
+| min pulse width, CLK high / low (ps) | 223.3 / 204.8 | 392.1 / 279.7 | 204.8 / 204.8 |
+| setup / hold, D rise vs CLK rising (ps) | 67.0 / 33.5 | 126.0 / 67.0 | 44.3 / 17.7 |
+| setup / hold, D fall vs CLK rising (ps) | 67.0 / -48.2 | 87.6 / -96.5 | 56.1 / -29.5 |
 | leakage, mean over input states (nW) | 1.86 | 10.1 | 0.472 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_tdcff_x1_delay.svg)

@@ -8,11 +8,11 @@ Tie-high: a diode-connected nfet holds the gate of a pfet low; its drain is HI. 
 
 | pin | direction | C tt / ss / ff (fF) | function |
 |---|---|---|---|
-| HI | output | - | HI = 1 (constant) |
+| HI | output | max load 64 | HI = 1 (constant) |
 | VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
 **Leakage** (no timing arcs):
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| leakage, mean over input states (nW) | 3.43e-08 | 3.61e-08 | 0 |
+| leakage, mean over input states (nW) | 9.37e-09 | 0 | 0 |

@@ -8,13 +8,13 @@ Tie-high: a diode-connected nfet holds the gate of a pfet low; its drain is HI. 
 
 | pin | direction | C tt / ss / ff (fF) | function |
 |---|---|---|---|
-| HI | output | - | HI = 1 (constant) |
+| HI | output | max load 64 | HI = 1 (constant) |
 | VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
 **Leakage** (no timing arcs):
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| leakage, mean over input states (nW) | 2.5e-08 | 1.11e-08 | 0 |
+| leakage, mean over input states (nW) | 1.25e-08 | 0 | 0 |
 
-**Flare:** 2 of 4 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +3.15 %, p +0.97 %, Ioff unchanged.
+**Flare:** 2 of 4 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +3.00 %, p +0.92 %, Ioff unchanged.

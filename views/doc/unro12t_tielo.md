@@ -8,11 +8,11 @@ Tie-low: a diode-connected pfet holds the gate of an nfet high; its drain is LO.
 
 | pin | direction | C tt / ss / ff (fF) | function |
 |---|---|---|---|
-| LO | output | - | LO = 0 (constant) |
+| LO | output | max load 64 | LO = 0 (constant) |
 | VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
 **Leakage** (no timing arcs):
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| leakage, mean over input states (nW) | 2.5e-08 | 0 | 0 |
+| leakage, mean over input states (nW) | 1.25e-08 | 0 | 0 |

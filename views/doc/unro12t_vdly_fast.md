@@ -1,6 +1,6 @@
 # unro12t_vdly_fast
 
-Vernier pair, fast element: x1 inverter into x2 inverter. With vdly_slow it sets the TDC resolution. **Function:** `Y = A`. **Size:** 3.22 x 4.08 um (13.14 um2).
+Vernier pair, fast element: x1 inverter into x2 inverter. With vdly_slow it sets the TDC resolution. **Function:** `Y = A`. **Size:** 1.84 x 4.08 um (7.51 um2).
 
 **Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
@@ -8,7 +8,7 @@ Vernier pair, fast element: x1 inverter into x2 inverter. With vdly_slow it sets
 
 | pin | direction | C tt / ss / ff (fF) | function |
 |---|---|---|---|
-| A | input | 3.14 / 3.09 / 3.17 | data |
+| A | input | 3.27 / 3.23 / 3.31 | data |
 | Y | output | max load 64 | Y = A |
 | VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
@@ -16,7 +16,7 @@ Vernier pair, fast element: x1 inverter into x2 inverter. With vdly_slow it sets
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A->Y delay rise / fall (ps) | 110.1 / 117.1 | 148.6 / 150.6 | 82.0 / 95.2 |
+| A->Y delay rise / fall (ps) | 109.6 / 116.5 | 147.7 / 149.8 | 81.6 / 94.7 |
 | leakage, mean over input states (nW) | 0.907 | 4.44 | 0.256 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_vdly_fast_delay.svg)

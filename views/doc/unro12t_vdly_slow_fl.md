@@ -1,6 +1,6 @@
 # unro12t_vdly_slow_fl
 
-Vernier pair, slow element: two minimum-width inverters (nfet 0.42, pfet 1.10 um). Source-side diffusion flares. **Function:** `Y = A`. **Size:** 2.76 x 4.08 um (11.26 um2).
+Vernier pair, slow element: two minimum-width inverters (nfet 0.42, pfet 1.10 um). Source-side diffusion flares. **Function:** `Y = A`. **Size:** 1.84 x 4.08 um (7.51 um2).
 
 **Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
@@ -8,7 +8,7 @@ Vernier pair, slow element: two minimum-width inverters (nfet 0.42, pfet 1.10 um
 
 | pin | direction | C tt / ss / ff (fF) | function |
 |---|---|---|---|
-| A | input | 2.27 / 2.24 / 2.30 | data |
+| A | input | 2.43 / 2.39 / 2.46 | data |
 | Y | output | max load 64 | Y = A |
 | VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
@@ -16,9 +16,9 @@ Vernier pair, slow element: two minimum-width inverters (nfet 0.42, pfet 1.10 um
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A->Y delay rise / fall (ps) | 123.6 / 131.5 | 173.3 / 186.4 | 93.8 / 102.4 |
+| A->Y delay rise / fall (ps) | 123.0 / 130.9 | 172.4 / 185.5 | 93.3 / 101.9 |
 | leakage, mean over input states (nW) | 0.527 | 2.84 | 0.13 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_vdly_slow_fl_delay.svg)
 
-**Flare:** 4 of 8 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); p bottom none (diff/tap.8); p top 0.130 um (endcap). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +4.84 %, p +2.24 %, Ioff unchanged.
+**Flare:** 2 of 4 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); p bottom none (diff/tap.8); p top 0.130 um (endcap). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +4.24 %, p +1.96 %, Ioff unchanged.
