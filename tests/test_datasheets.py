@@ -298,8 +298,7 @@ def test_per_code_arcs_plot_the_default_and_tabulate_the_codes(tmp_path):
     rows = {r[0]: r[1:] for r in _table_after("\n".join(lines), "| code | 0 (")}
     assert rows["tt bench (ps)"] == [f"{81 - 2 * k:.1f}" for k in range(8)]
     # code k (S2 S1 S0) is the Liberty arc whose `when` sets those bits: middle 80 - 2k + 11 ps
-    assert rows["tt Liberty rise (ps)"] == [f"{80 - 2 * k + 11:.1f}" for k in range(8)]
-    assert rows["tt Liberty fall (ps)"] == [f"{85 - 2 * k + 11:.1f}" for k in range(8)]
+    assert rows["tt Liberty rise/fall (ps)"] == [f"{80 - 2 * k + 11:.1f}/{85 - 2 * k + 11:.1f}" for k in range(8)]
     assert "`S0&S1&S2`" in lines[0]                       # the `when` form, shown
 
 
@@ -309,7 +308,7 @@ def test_per_code_arcs_without_a_default_plot_slowest_and_fastest(tmp_path):
     assert _legend(datasheet.plot(c, libs, tmp_path / "dco.svg")) == [
         "A->Y when !CE&!FE rise", "A->Y when !CE&!FE fall", "A->Y when CE&FE rise", "A->Y when CE&FE fall"]
     rows = {r[0]: r[1:] for r in _table_after("\n".join(datasheet.code_table(c, libs, _bench())), "| code | 0 (")}
-    assert rows["tt Liberty rise (ps)"] == [f"{70 - 4 * k + 11:.1f}" for k in range(4)]
+    assert [r.split("/")[0] for r in rows["tt Liberty rise/fall (ps)"]] == [f"{70 - 4 * k + 11:.1f}" for k in range(4)]
 
 
 def test_code_pin_capacitance_is_printed_and_a_zero_marked(tmp_path):

@@ -297,11 +297,15 @@ def timing_table(c: CellDef, libs: dict[str, Group]) -> tuple[list[str], list[st
             continue
         kind, _, edge = a.kind.partition("_")
         cond = f" when {a.when}" if a.when else ""
-        if a.kind == "min_pulse_width":
-            have = [h for h in ("rise_constraint", "fall_constraint") if h in a.tables]
+        if a.kind == "min_pulse_width":     # every pulse width of the cell on one row
+            widths = [(b, h) for b in cons if b.kind == "min_pulse_width"
+                      for h in ("rise_constraint", "fall_constraint") if h in b.tables]
+            done.update(id(b) for b, _ in widths)
             word = {"rise_constraint": "high", "fall_constraint": "low"}
-            line(f"min pulse width, {a.pin} {' / '.join(word[h] for h in have)}{cond} (ps)",
-                 lambda k, a=a, have=have: " / ".join(value(k, a, h) for h in have))
+            pins = list(dict.fromkeys(b.pin for b, _ in widths))
+            names = " / ".join(f"{p} " + " / ".join(word[h] for b, h in widths if b.pin == p) for p in pins)
+            line(f"min pulse width, {names}{cond} (ps)",
+                 lambda k, widths=widths: " / ".join(value(k, b, h) for b, h in widths))
             continue
         # setup with hold, recovery with removal: one row per constrained edge
         other = {"setup": "hold", "recovery": "removal"}.get(kind)
@@ -372,15 +376,16 @@ def code_table(c: CellDef, libs: dict[str, Group], bench: dict | None) -> list[s
                for k in codes_}
     say = [f"**Delay per code** (code = {' '.join(pins)} in binary)."]
     if use_bench:
-        say.append(f"Bench (`unro.char.codes`, as reports/codes.md): input ramp {codebench.SLEW * 1e12:.0f} ps, "
-                   f"load {codebench.LOAD * 1e15:.0f} fF, mean of rise and fall.")
+        say.append(f"Bench (reports/codes.md): ramp {codebench.SLEW * 1e12:.0f} ps, "
+                   f"{codebench.LOAD * 1e15:.0f} fF, mean of rise and fall.")
+    else:
+        say.append(f"Bench: as [{base}]({base}.md).")
     if when_arcs:
         a0 = when_arcs[0]
         sl, ld = _mid_conditions(a0)
         k_ex = codes_[-1]
         ex = by_code[k_ex].when if by_code[k_ex] else "-"
-        say.append(f"Liberty: the per-code arcs {a0.related}->{a0.pin} (`when`, e.g. code {k_ex}: `{ex}`) at tt, "
-                   f"input slew {sl * 1e3:.0f} ps, load {ld * 1e3:g} fF.")
+        say.append(f"Liberty: {a0.related}->{a0.pin} per code (`{ex}`), {sl * 1e3:.0f} ps, {ld * 1e3:g} fF.")
     head = "| code | " + " | ".join(f"{k} ({''.join(map(str, _bits(k, n)))})" for k in codes_) + " |"
     rows = [head, "|---|" + "---|" * len(codes_)]
     if use_bench:
@@ -388,10 +393,10 @@ def code_table(c: CellDef, libs: dict[str, Group], bench: dict | None) -> list[s
             vals = " | ".join(f"{v * 1e12:.1f}" for v in tab(r))
             rows.append(f"| {corner.split('_')[0]} bench (ps) | {vals} |")
     if when_arcs:
-        for edge in ("rise", "fall"):
-            rows.append(f"| tt Liberty {edge} (ps) | " + " | ".join(
-                _ps(mid(by_code[k].tables[f"cell_{edge}"])) if by_code[k] and f"cell_{edge}" in by_code[k].tables
-                else "-" for k in codes_) + " |")
+        def rf(k):
+            t = by_code[k].tables if by_code[k] else {}
+            return "/".join(_ps(mid(t[f"cell_{e}"])) if f"cell_{e}" in t else "-" for e in ("rise", "fall"))
+        rows.append("| tt Liberty rise/fall (ps) | " + " | ".join(rf(k) for k in codes_) + " |")
     if use_bench and base == codebench.DCO:
         f, k = codebench.dco_steps(bench[TT])
         say.append(f"Steps at tt: FE {f * 1e12:.1f} ps (fine), CE {k * 1e12:.1f} ps (coarse).")
