@@ -24,12 +24,11 @@ Current-starved delay stage: 3-bit binary code S2..S0 adds 1, 2, 4 starving fing
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_csdly_x1_delay.svg)
 
-**Delay per code** (code = S2 S1 S0 in binary). Bench (`unro.char.codes`, as reports/codes.md): input ramp 50 ps, load 5 fF, mean of rise and fall. Liberty: the per-code arcs A->Y (`when`, e.g. code 7: `S0&S1&S2`) at tt, input slew 122 ps, load 8 fF.
+**Delay per code** (code = S2 S1 S0 in binary). Bench (reports/codes.md): ramp 50 ps, 5 fF, mean of rise and fall. Liberty: A->Y per code (`S0&S1&S2`), 122 ps, 8 fF.
 
 | code | 0 (000) | 1 (001) | 2 (010) | 3 (011) | 4 (100) | 5 (101) | 6 (110) | 7 (111) |
 |---|---|---|---|---|---|---|---|---|
 | tt bench (ps) | 81.0 | 72.8 | 69.5 | 67.8 | 66.7 | 65.9 | 65.4 | 65.0 |
 | ss bench (ps) | 117.7 | 103.6 | 98.0 | 95.0 | 93.1 | 91.8 | 90.8 | 90.1 |
 | ff bench (ps) | 64.0 | 58.2 | 55.9 | 54.7 | 53.9 | 53.4 | 53.1 | 52.8 |
-| tt Liberty rise (ps) | 136.6 | 123.4 | 118.6 | 116.2 | 114.7 | 113.7 | 113.0 | 112.5 |
-| tt Liberty fall (ps) | 130.5 | 118.3 | 113.8 | 111.4 | 109.9 | 108.9 | 108.2 | 107.6 |
+| tt Liberty rise/fall (ps) | 136.6/130.5 | 123.4/118.3 | 118.6/113.8 | 116.2/111.4 | 114.7/109.9 | 113.7/108.9 | 113.0/108.2 | 112.5/107.6 |

@@ -24,11 +24,10 @@ Current-starved delay stage: 3-bit binary code S2..S0 adds 1, 2, 4 starving fing
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_csdly_x1_fl_delay.svg)
 
-**Delay per code** (code = S2 S1 S0 in binary). Liberty: the per-code arcs A->Y (`when`, e.g. code 7: `S0&S1&S2`) at tt, input slew 122 ps, load 8 fF.
+**Delay per code** (code = S2 S1 S0 in binary). Bench: as [unro12t_csdly_x1](unro12t_csdly_x1.md). Liberty: A->Y per code (`S0&S1&S2`), 122 ps, 8 fF.
 
 | code | 0 (000) | 1 (001) | 2 (010) | 3 (011) | 4 (100) | 5 (101) | 6 (110) | 7 (111) |
 |---|---|---|---|---|---|---|---|---|
-| tt Liberty rise (ps) | 136.6 | 123.4 | 118.6 | 116.2 | 114.7 | 113.7 | 113.0 | 112.5 |
-| tt Liberty fall (ps) | 130.5 | 118.3 | 113.8 | 111.4 | 109.9 | 108.9 | 108.2 | 107.6 |
+| tt Liberty rise/fall (ps) | 136.6/130.5 | 123.4/118.3 | 118.6/113.8 | 116.2/111.4 | 114.7/109.9 | 113.7/108.9 | 113.0/108.2 | 112.5/107.6 |
 
 **Flare:** 16 of 28 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); n top 0.035 um (poly.4); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +5.21 %, p +1.04 %, Ioff unchanged.

@@ -23,12 +23,11 @@ DCO stage: inverter starved by two always-on fingers per rail; FE adds one finge
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_dco_x1_delay.svg)
 
-**Delay per code** (code = CE FE in binary). Bench (`unro.char.codes`, as reports/codes.md): input ramp 50 ps, load 5 fF, mean of rise and fall. Liberty: the per-code arcs A->Y (`when`, e.g. code 3: `CE&FE`) at tt, input slew 122 ps, load 8 fF. Steps at tt: FE 4.4 ps (fine), CE 7.9 ps (coarse).
+**Delay per code** (code = CE FE in binary). Bench (reports/codes.md): ramp 50 ps, 5 fF, mean of rise and fall. Liberty: A->Y per code (`CE&FE`), 122 ps, 8 fF. Steps at tt: FE 4.4 ps (fine), CE 7.9 ps (coarse).
 
 | code | 0 (00) | 1 (01) | 2 (10) | 3 (11) |
 |---|---|---|---|---|
 | tt bench (ps) | 70.7 | 66.3 | 62.7 | 61.8 |
 | ss bench (ps) | 101.4 | 94.0 | 87.9 | 86.3 |
 | ff bench (ps) | 55.7 | 52.7 | 50.3 | 49.6 |
-| tt Liberty rise (ps) | 118.7 | 112.1 | 106.8 | 105.5 |
-| tt Liberty fall (ps) | 117.9 | 112.4 | 108.2 | 107.1 |
+| tt Liberty rise/fall (ps) | 118.7/117.9 | 112.1/112.4 | 106.8/108.2 | 105.5/107.1 |

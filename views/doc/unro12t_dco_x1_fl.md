@@ -23,11 +23,10 @@ DCO stage: inverter starved by two always-on fingers per rail; FE adds one finge
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_dco_x1_fl_delay.svg)
 
-**Delay per code** (code = CE FE in binary). Liberty: the per-code arcs A->Y (`when`, e.g. code 3: `CE&FE`) at tt, input slew 122 ps, load 8 fF.
+**Delay per code** (code = CE FE in binary). Bench: as [unro12t_dco_x1](unro12t_dco_x1.md). Liberty: A->Y per code (`CE&FE`), 122 ps, 8 fF.
 
 | code | 0 (00) | 1 (01) | 2 (10) | 3 (11) |
 |---|---|---|---|---|
-| tt Liberty rise (ps) | 118.7 | 112.1 | 106.8 | 105.5 |
-| tt Liberty fall (ps) | 117.9 | 112.4 | 108.2 | 107.1 |
+| tt Liberty rise/fall (ps) | 118.7/117.9 | 112.1/112.4 | 106.8/108.2 | 105.5/107.1 |
 
 **Flare:** 11 of 16 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); n top 0.035 um (poly.4); p bottom none (diff/tap.8); p top 0.130 um (endcap). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +5.27 %, p +2.24 %, Ioff unchanged.
