@@ -24,10 +24,18 @@ puts "UNRO_WNS [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "UNRO_WHS [sta::format_time [sta::worst_slack_cmd min] 4]"
 puts "UNRO_TNS [sta::format_time [sta::total_negative_slack_cmd max] 4]"
 
+# Power at the SDC's clock: the clock nets toggle twice a period, every other input at OpenSTA's
+# default activity (0.1 per clock period, propagated through the logic). The Clock group holds the
+# instances that drive only clock nets; the flip-flops' clock pins count in their own group.
+report_power -digits 9 > $out/power.rpt
+
 if {[info exists ::env(UNRO_SAMPLE_PINS)]} {
   set pins [get_pins $::env(UNRO_SAMPLE_PINS)]
   report_checks -to $pins -path_delay max -format full_clock_expanded -fields {slew cap} -digits 3 > $out/sample_setup.rpt
   report_checks -to $pins -path_delay min -format full_clock_expanded -fields {slew cap} -digits 3 > $out/sample_hold.rpt
+  # the sampling flip-flops one by one: their internal power is mostly their clock pins' (CLK
+  # toggles twice a period, D and Q at the default activity)
+  report_power -instances [get_cells -of_objects $pins] -digits 9 > $out/power_sample.rpt
 }
 if {[info exists ::env(UNRO_RING_FROM)]} {
   # once around the cut loop, for a rising and a falling edge at its input: with the arcs of the

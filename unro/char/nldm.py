@@ -29,7 +29,7 @@ from pathlib import Path
 from unro import BUILD, ROOT
 from unro.char.grid import MID, SETTLE, STEP_EDGE, STEP_RAMP, T0, ArcTables, CornerResult, edge, window
 from unro.source.library import cells
-from unro.source.logic import Arc, arcs, leak_states
+from unro.source.logic import Arc, arcs, code_pins, leak_states, sim_arcs
 from unro.tech.corners import CORNERS, LOADS_X1, SLEWS, drive
 from unro.tools import magic, ngspice
 
@@ -114,7 +114,9 @@ def _point(corner, arc_list, i, slew, c_x1, vdd, settle=1.0) -> list[str]:
                f"meas tran q2_{k} integ i(vin{k}) from={t2}n to={t3}n",
                f"meas tran v1_{k} find {y} at={t2 - 0.001}n",
                f"meas tran v2_{k} find {y} at={t3 - 0.001}n"]
-    return ls
+    # the measures are in the log: free the transient's vectors, or a deck of 49 points holds
+    # them all (a coded cell's slow deck grew past 3 GB, and several at once ran out of memory)
+    return ls + ["destroy all"]
 
 
 # --- results -------------------------------------------------------------------------------------
@@ -185,6 +187,7 @@ def extract(names: list[str], gds_dir: Path, ext_dir: Path) -> dict[str, Path]:
 
 
 BUDGET = 80    # device copies per transient deck (devices x arcs): a deck's cost grows with it
+CODED_COPIES = 4   # copies per deck of a coded cell's code arcs (slow, settle windows): 2 codes of a pair
 
 
 def groups(names: list[str]) -> dict[str, list[str]]:
@@ -194,8 +197,9 @@ def groups(names: list[str]) -> dict[str, list[str]]:
     a little on the other copies that share its transient's time steps, and the Liberty files must
     come out the same everywhere. A cell and its flared twin always share a deck (same time steps,
     so their tables differ only by their layouts). "static": cells without delay arcs (leakage
-    only, no transient); "slow<k>": cells marked settle > 1 (longer windows); "deck<k>": the rest
-    in registry order, about BUDGET device copies a deck."""
+    only, no transient); "code<k>": a coded pair's arcs of codes 1.., CODED_COPIES copies a deck,
+    named "<cell>@<part>/<parts>" (its default arc, "<cell>@base", packs as any other cell's); "slow<k>": cells marked settle > 1 (longer windows); "deck<k>": the
+    rest in registry order, about BUDGET device copies a deck."""
     from unro.source.cdl import read
     out: dict[str, list[str]] = {}
     fill = {"slow": 0, "deck": 0}
@@ -205,11 +209,19 @@ def groups(names: list[str]) -> dict[str, list[str]]:
         pairs.setdefault(cells()[n].schematic, []).append(n)
     for members in pairs.values():
         c = cells()[members[0]]
-        a = len(arcs(c))
+        a = len(sim_arcs(arcs(c)))
         if not a:
             out.setdefault("static", []).extend(members)
             continue
         kind = "slow" if c.settle > 1 else "deck"
+        if code_pins(c) and a > 1:
+            # a coded cell: its default arc (code 0) packed with the other cells as before; codes
+            # 1.. in decks of their own, a few each (code k in part (k - 1) % n): one deck of all
+            # of them would set the corner's wall time alone
+            n = -(-(a - 1) * len(members) // CODED_COPIES)
+            for k in range(n):
+                out[f"code{len([t for t in out if t.startswith('code')])}"] = [f"{m}@{k}/{n}" for m in members]
+            members, a = [f"{m}@base" for m in members], 1
         cost = a * len(read(c.cdl).devices) * len(members)
         if fill[kind] and fill[kind] + cost > BUDGET:
             count[kind] += 1
@@ -219,48 +231,75 @@ def groups(names: list[str]) -> dict[str, list[str]]:
     return out
 
 
+def _in_part(a: Arc, part: tuple[int, int] | None) -> bool:
+    """Whether arc ``a`` runs in ``part`` of its cell: (k, n) holds code c >= 1 when
+    (c - 1) % n == k; the base part (None, 0) the default arc and code 0; every arc when the
+    cell is not split (part None)."""
+    if part is None:
+        return True
+    code = [v for q, v in a.side if q in code_pins(cells()[a.cell])]
+    c = sum(int(v) << i for i, v in enumerate(code))
+    return c == 0 if part[0] is None else c > 0 and (c - 1) % part[1] == part[0]
+
+
+def _part(spec: str) -> tuple[int | None, int]:
+    return (None, 0) if spec == "base" else tuple(map(int, spec.split("/")))
+
+
 def simulate(corner: str, names: list[str], netlists: dict[str, Path], workdir: Path,
              grid: list[tuple[float, float]], tag: str = "") -> tuple[list[Arc], list, dict, float]:
     """One ngspice process for all arcs of `names` at the (slew ns, load pF per drive) `grid`:
     (arcs, points per arc, leakage, seconds)."""
-    defs = [cells()[n] for n in names]
+    part = {n.split("@")[0]: _part(n.split("@")[1]) for n in names if "@" in n}
+    defs = [cells()[n.split("@")[0]] for n in names]
     settle = max([c.settle for c in defs] + [1.0])
-    arc_list = [a for c in defs for a in arcs(c)]
+    arc_list = [a for c in defs for a in arcs(c) if _in_part(a, part.get(c.name))]
+    sim = sim_arcs(arc_list)            # a default arc is simulated once, as its code 0 arc
     # sequential cells: leakage in unro.char.seqchar, after a clock pulse has stored a known state (an
-    # idle latch copy at its metastable operating point would also slow every transient here)
-    leak = [(c.name, s) for c in defs if c.has_devices and c.kind != "seq" for s in leak_states(c)]
+    # idle latch copy at its metastable operating point would also slow every transient here); a
+    # coded cell's leakage in its part 0
+    leak = [(c.name, s) for c in defs if c.has_devices and c.kind != "seq" and part.get(c.name, (None, 0))[0] is None
+            for s in leak_states(c)]
     t0 = time.monotonic()
-    text = ngspice.run(deck(corner, arc_list, netlists, leak, grid, settle), f"char_{corner}{tag}",
+    text = ngspice.run(deck(corner, sim, netlists, leak, grid, settle), f"char_{corner}{tag}",
                        Path(workdir) / corner)
     seconds = time.monotonic() - t0
-    return arc_list, points(text, arc_list, grid, corner), leakage(text, leak, corner), seconds
+    got = dict(zip(((a.cell, a.pin, a.out, a.side, a.sense) for a in sim), points(text, sim, grid, corner)))
+    pts = [got[(a.cell, a.pin, a.out, a.side, a.sense)] for a in arc_list]
+    return arc_list, pts, leakage(text, leak, corner), seconds
 
 
 def static_caps(corner: str, names: list[str], netlists: dict[str, Path], workdir: Path) -> dict:
-    """Input capacitance of the pins of combinational cells with no arc (the antenna diode): the
-    charge drawn by a 0 -> VDD ramp (the middle slew) and the settling after it, over VDD.
-    {cell: {"cap": {pin: pF}}}."""
+    """Input capacitance of the pins no delay arc starts from: the pins of combinational cells
+    with no arc (the antenna diode) and the code pins of coded cells (csdly S0..S2, dco CE/FE).
+    The charge drawn by a 0 -> VDD ramp (the middle slew) and the settling after it, over VDD, and
+    likewise for the VDD -> 0 ramp after it; the cell's other inputs low.
+    {cell: {"cap": {pin: (rise pF, fall pF)}}}."""
     todo = [(n, p) for n in names for p in cells()[n].inputs
-            if not arcs(cells()[n]) and cells()[n].kind != "seq"]     # sequential pins: unro.char.seqchar
+            if cells()[n].kind != "seq" and cells()[n].has_devices      # sequential pins: unro.char.seqchar
+            and (not arcs(cells()[n]) or p in code_pins(cells()[n]))]
     if not todo:
         return {}
     lib, temp, vdd = CORNERS[corner]
     r = SLEWS[MID] / 0.6
-    ls = [f"* unro input capacitance of arc-less cells, corner {corner}", f".lib {ngspice.MODELS} {lib}"]
+    t2 = T0 + r + 1.0
+    ls = [f"* unro input capacitance of pins without a delay arc, corner {corner}", f".lib {ngspice.MODELS} {lib}"]
     ls += [f".include {netlists[n]}" for n in dict.fromkeys(n for n, _ in todo)]
     ls += [f".temp {temp}", ".option nomod nopage", f"vdd p 0 {vdd}",
-           f"vr ramp 0 pwl(0 0 {T0}n 0 {T0 + r}n {vdd})"]
+           f"vr ramp 0 pwl(0 0 {T0}n 0 {T0 + r}n {vdd} {t2}n {vdd} {t2 + r}n 0)"]
     for k, (n, pin) in enumerate(todo):
         net = {"VPWR": "p", "VPB": "p", "VGND": "0", "VNB": "0", pin: f"a{k}"}
+        net |= {q: "0" for q in cells()[n].inputs if q != pin}
         ls += [f"vin{k} a{k} ramp 0", _inst(f"x{k}", ngspice.subckt_ports(netlists[n], n), n, net)]
-    t3 = T0 + r + 1.0
+    t3 = t2 + r + 1.0
     ls += [".control", "set noaskquit", f"tran {r / STEP_RAMP}n {t3}n"]
-    ls += [f"meas tran q_{k} integ i(vin{k}) from=0 to={t3}n" for k in range(len(todo))]
+    ls += [f"meas tran q_{k} integ i(vin{k}) from=0 to={t2}n" for k in range(len(todo))]
+    ls += [f"meas tran qf_{k} integ i(vin{k}) from={t2}n to={t3}n" for k in range(len(todo))]
     text = ngspice.run("\n".join(ls + [".endc", ".end"]) + "\n", f"caps_{corner}", Path(workdir) / corner)
     m = ngspice.measures(text)
     out: dict = {}
     for k, (n, pin) in enumerate(todo):
-        out.setdefault(n, {"cap": {}})["cap"][pin] = -m[f"q_{k}"] / vdd * 1e12
+        out.setdefault(n, {"cap": {}})["cap"][pin] = (-m[f"q_{k}"] / vdd * 1e12, m[f"qf_{k}"] / vdd * 1e12)
     return out
 
 
@@ -283,8 +322,9 @@ def run_corner(corner: str, names: list[str], netlists: dict[str, Path], workdir
         s_arcs = s_arcs + t_later.result()
     # arcs and leakage back in registry order, whatever deck they ran in
     order = {n: k for k, n in enumerate(names)}
+    rank = {n: {a: i for i, a in enumerate(arcs(cells()[n]))} for n in names}
     got = sorted(((a, p) for arc_list, pts, _, _ in runs for a, p in zip(arc_list, pts)),
-                 key=lambda ap: order[ap[0].cell])
+                 key=lambda ap: (order[ap[0].cell], rank[ap[0].cell][ap[0]]))
     leak = {}
     for _, _, lk, _ in runs:
         leak |= lk
