@@ -4,7 +4,7 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 CELLS  ?=
 
-.PHONY: all help setup cells placers check lib verilog docs views block mutations test unmet release clean
+.PHONY: all help setup cells placers check lib corners verilog docs views block mutations test unmet release clean
 
 all: cells check views block  ## build every cell, sign it off, characterise it, write its views, prove it in blocks
 
@@ -30,6 +30,9 @@ check: setup  ## Magic/KLayout DRC between taps and in arrays, LVS, invariants -
 
 lib: cells  ## one ngspice session per corner on the extracted netlists -> views/lib, reports/char.md
 	$(PY) -m unro lib
+
+corners: cells  ## the 12 extra corners (tt/ss/ff at -40..125 C, sf, fs), as lib does the release three -> views/lib, reports/corners.md
+	$(PY) -m unro corners
 
 verilog: lib  ## behavioural models with specify delays from the tt Liberty -> views/verilog
 	$(PY) -m unro verilog

@@ -5,6 +5,7 @@ order (each stage's subpackage in brackets).
   placers    both placers on every cell, checked -> reports/placer.md, placer.toml  [char]
   check      DRC between taps and in arrays, LVS, invariants -> reports/cells.md     [signoff]
   lib        one ngspice session per corner -> views/lib, reports/char.md            [char, views]
+  corners    the 12 extra corners the same way -> views/lib, reports/corners.md      [char, views]
   verilog    views/verilog/unro12t.v                                                 [views]
   docs       datasheets, kit comparison, flare and code reports                      [views]
   block      the ORFS platform and the blocks, signed off on their merged GDS        [block]
@@ -155,6 +156,43 @@ def stage_lib(argv: list[str]) -> int:
     return 0
 
 
+def stage_corners(argv: list[str]) -> int:
+    """Characterise the extra corners (unro.tech.corners.EXTRA) with the code path of `lib`
+    (one ngspice session per corner, the corners in parallel) -> views/lib/unro12t_<corner>.lib;
+    then the code bench and the vernier pair at every corner and the balance of every inverting
+    stage per corner -> reports/corners.md. Exits non-zero on a code reversal at any corner."""
+    from unro.char.nldm import characterise, reusable
+    from unro.tech.corners import EXTRA
+    from unro.views.liberty import write_liberty
+    ap = argparse.ArgumentParser(prog="python -m unro corners", description=stage_corners.__doc__)
+    ap.add_argument("--gds", type=Path, default=BUILD / "gds", help="GDS directory (build/gds)")
+    ap.add_argument("--force", action="store_true", help="simulate even if saved results match their inputs")
+    ap.add_argument("--at-once", type=int, default=3,
+                    help="corners simulated at a time (default 3, as `lib`: a corner's sequential benches take several GB)")
+    a = ap.parse_args(argv)
+    corners = list(EXTRA)
+    t0 = time.monotonic()
+    saved = {} if a.force else reusable(corners, a.gds)
+
+    def written(r) -> None:
+        path = write_liberty(r, ROOT / "views" / "lib")
+        print(f"{r.corner}: {len(r.arcs)} arcs, ngspice {r.seconds:.1f} s{' (saved results)' if r.corner in saved else ''}"
+              f" -> {path.relative_to(ROOT)} ({path.stat().st_size / 1e3:.0f} kB)", flush=True)
+    for r in saved.values():
+        written(r)
+    todo = [c for c in corners if c not in saved]
+    if todo:
+        characterise(todo, gds_dir=a.gds, at_once=a.at_once, done=written)
+    wall = time.monotonic() - t0 if todo else None
+    if todo:
+        (BUILD / "corners_wall.txt").write_text(f"{wall:.0f} {len(todo)} {a.at_once} {jobs()}\n")
+    from unro.views import corners as report
+    bad = report.write(ROOT / "reports" / "corners.md", gds_dir=a.gds)
+    for b in bad:
+        print(f"FAIL {b}", file=sys.stderr)
+    return 1 if bad else 0
+
+
 def _per_cell(stage):
     """A stage over cell names (default: every cell of the registry)."""
     def run(argv: list[str]) -> int:
@@ -192,6 +230,7 @@ def stage_unmet(argv: list[str]) -> int:
 
 
 STAGES = {"cells": _per_cell(stage_cells), "placers": stage_placers, "check": _per_cell(stage_check), "lib": stage_lib,
+          "corners": stage_corners,
           "verilog": _per_cell(stage_verilog), "docs": _per_cell(stage_docs), "block": stage_block,
           "mutations": stage_mutations, "unmet": stage_unmet}
 

@@ -17,7 +17,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from unro import BUILD, ROOT
-from unro.tech.corners import CORNERS
+from unro.tech.corners import ALL_CORNERS, CORNERS
 from unro.tools import magic, ngspice
 
 CSDLY, DCO = "unro12t_csdly_x1", "unro12t_dco_x1"
@@ -46,7 +46,7 @@ def deck(corner: str, nets: dict[str, Path], names: dict[str, str] | None = None
     """The bench; `nets` maps CSDLY and DCO to netlists, `names` to the .subckt each holds when it
     is another cell of the same schematic (a flared twin)."""
     names = {CSDLY: CSDLY, DCO: DCO} | (names or {})
-    lib, temp, vdd = CORNERS[corner]
+    lib, temp, vdd = ALL_CORNERS[corner]
     ramp = SLEW / 0.6
     period = 1 / SWING_FREQ
     ls = [f"* codes {corner}", f".lib {ngspice.MODELS} {lib}", f".temp {temp}",
@@ -80,7 +80,7 @@ def measure(corner: str, nets: dict[str, Path], names: dict[str, str] | None = N
         if f"{tag}_f" not in m or f"{tag}_r" not in m:
             raise RuntimeError(f"codes {corner}: copy {tag} did not switch (measure missing)")
         d[tag] = (m[f"{tag}_f"] + m[f"{tag}_r"]) / 2
-    vdd = CORNERS[corner][2]
+    vdd = ALL_CORNERS[corner][2]
     return {"delay": d, "swing": (m["sw_max"] - m["sw_min"]) / vdd}
 
 

@@ -6,24 +6,34 @@ import json
 from dataclasses import asdict, dataclass, field
 
 from unro.source.logic import Arc
-from unro.tech.corners import CORNERS
+from unro.tech.corners import ALL_CORNERS, CORNERS
 
 MID = 3                                                           # grid point for input caps
 T0 = 0.05                                                         # ns before the first edge
-R_X1 = {"tt": 4.0, "ss": 8.0, "ff": 3.0}                          # kohm, x1 output resistance estimate
+R_X1 = {"tt": 4.0, "ss": 8.0, "ff": 3.0, "sf": 5.0, "fs": 5.0}    # kohm, x1 output resistance estimate
 SETTLE = 0.98                                                     # output must reach 98 % by window end
 STEP_RAMP, STEP_EDGE = 4, 10                                      # max step: ramp / 4, output edge / 10
+
+
+def r_x1(corner: str) -> float:
+    """kohm: R_X1 of the corner's process at its release corner's temperature, scaled up by
+    (T / T_release)^1.5 (kelvin; the mobility's fall) at hotter corners, so that a hot corner's
+    window is as generous as the release corner's. At the release corners the factor is 1, so their
+    decks are what they were."""
+    proc, temp, _ = ALL_CORNERS[corner]
+    ref = next((t for p, t, _ in CORNERS.values() if p == proc), 25.0)
+    return R_X1[proc] * max(1.0, ((temp + 273.15) / (ref + 273.15)) ** 1.5)
 
 
 def window(corner: str, slew: float, cmax_x1: float, settle: float = 1.0) -> float:
     """ns from an input edge to the next: the full ramp plus generous settling of the largest load
     (the settling ``settle`` times longer for cells the registry marks as slow, e.g. a starved stage)."""
-    return slew / 0.6 + settle * (0.3 + 6 * R_X1[CORNERS[corner][0]] * cmax_x1)
+    return slew / 0.6 + settle * (0.3 + 6 * r_x1(corner) * cmax_x1)
 
 
 def edge(corner: str, c_x1: float) -> float:
     """ns, a rough lower estimate of the fastest output edge at this load (sets the time step)."""
-    return 0.008 + 0.8 * R_X1[CORNERS[corner][0]] * c_x1
+    return 0.008 + 0.8 * r_x1(corner) * c_x1
 
 
 @dataclass

@@ -30,7 +30,7 @@ from unro import BUILD, ROOT
 from unro.char.grid import MID, SETTLE, STEP_EDGE, STEP_RAMP, T0, ArcTables, CornerResult, edge, window
 from unro.source.library import cells
 from unro.source.logic import Arc, arcs, leak_states
-from unro.tech.corners import CORNERS, LOADS_X1, SLEWS, drive
+from unro.tech.corners import ALL_CORNERS, CORNERS, LOADS_X1, SLEWS, drive
 from unro.tools import magic, ngspice
 
 
@@ -46,7 +46,7 @@ def deck(corner: str, arc_list: list[Arc], netlists: dict[str, Path], leak: list
     Leakage is read from operating points of the arc copies themselves (inputs set by `alter`),
     so that no idle copies slow down the transients; only cells without arcs get copies of their own.
     """
-    lib, temp, vdd = CORNERS[corner]
+    lib, temp, vdd = ALL_CORNERS[corner]
     pins = {n: ngspice.subckt_ports(p, n) for n, p in netlists.items()}
     ls = [f"* unro characterisation, corner {corner}", f".lib {ngspice.MODELS} {lib}"]
     ls += [f".include {p}" for p in netlists.values()]
@@ -125,14 +125,14 @@ def leakage(text: str, leak, corner: str) -> dict:
     """nW per (cell, input state), from the `@@LEAK` lines of the log. A cell with no path
     between the rails (a decap) reads as solver noise around zero, either sign: a current
     flowing into VPWR is no leakage, so it is written as 0."""
-    vdd = CORNERS[corner][2]
+    vdd = ALL_CORNERS[corner][2]
     return {leak[int(m.group(1))]: max(0.0, -float(m.group(2)) * vdd * 1e9)
             for m in re.finditer(r"^@@LEAK (\d+) (\S+)", text, re.M)}
 
 
 def points(text: str, arc_list: list[Arc], grid, corner: str) -> list[list[dict[str, float]]]:
     """Per arc, per grid point: the QUANTITIES (ns, pJ) and the input caps cin_rise/cin_fall (pF)."""
-    vdd = CORNERS[corner][2]
+    vdd = ALL_CORNERS[corner][2]
     blocks = re.split(r"^@@POINT (\d+)\s*$", text, flags=re.M)
     per_point = {int(blocks[j]): ngspice.measures(blocks[j + 1]) for j in range(1, len(blocks), 2)}
     if len(per_point) != len(grid):
@@ -244,7 +244,7 @@ def static_caps(corner: str, names: list[str], netlists: dict[str, Path], workdi
             if not arcs(cells()[n]) and cells()[n].kind != "seq"]     # sequential pins: unro.char.seqchar
     if not todo:
         return {}
-    lib, temp, vdd = CORNERS[corner]
+    lib, temp, vdd = ALL_CORNERS[corner]
     r = SLEWS[MID] / 0.6
     ls = [f"* unro input capacitance of arc-less cells, corner {corner}", f".lib {ngspice.MODELS} {lib}"]
     ls += [f".include {netlists[n]}" for n in dict.fromkeys(n for n, _ in todo)]
@@ -313,31 +313,47 @@ def fingerprint(names: list[str], gds_dir: Path) -> str:
 
 
 def characterise(corners: list[str], names: list[str] | None = None, gds_dir: Path = BUILD / "gds",
-                 workdir: Path = BUILD / "char", ext_dir: Path = BUILD / "ext") -> dict[str, CornerResult]:
-    """Extract once, then the corners as parallel ngspice processes; results also saved as JSON
-    (with the fingerprint of their inputs, in result.fingerprint)."""
+                 workdir: Path = BUILD / "char", ext_dir: Path = BUILD / "ext", at_once: int | None = None,
+                 done=None) -> dict[str, CornerResult]:
+    """Extract once, then the corners as parallel ngspice processes (``at_once`` corners at a time,
+    default all: a corner's sequential benches take several GB); each corner's result is saved as
+    JSON as soon as it is complete (with the fingerprint of its inputs, in result.fingerprint) and
+    handed to ``done(result)``."""
+    from concurrent.futures import as_completed
     names = names or list(cells())
     netlists = extract(names, Path(gds_dir), Path(ext_dir))
-    with ThreadPoolExecutor(len(corners)) as ex:
-        res = dict(zip(corners, ex.map(lambda c: run_corner(c, names, netlists, Path(workdir)), corners)))
     fp = fingerprint(names, Path(gds_dir))
-    for c, r in res.items():
-        (Path(workdir) / c / "result.json").write_text(r.to_json())
-        (Path(workdir) / c / "result.fingerprint").write_text(fp + "\n")
-    return res
+    res = {}
+    with ThreadPoolExecutor(at_once or len(corners)) as ex:
+        jobs = {ex.submit(run_corner, c, names, netlists, Path(workdir)): c for c in corners}
+        for f in as_completed(jobs):
+            c, r = jobs[f], f.result()
+            (Path(workdir) / c / "result.json").write_text(r.to_json())
+            (Path(workdir) / c / "result.fingerprint").write_text(fp + "\n")
+            res[c] = r
+            if done:
+                done(r)
+    return {c: res[c] for c in corners}
 
 
 def reuse(corners: list[str], gds_dir: Path, workdir: Path = BUILD / "char") -> dict[str, CornerResult] | None:
     """The saved results of every corner, if each was made from inputs with the fingerprint of
     ``gds_dir`` and the current code; else None."""
+    out = reusable(corners, gds_dir, workdir)
+    return out if len(out) == len(corners) else None
+
+
+def reusable(corners: list[str], gds_dir: Path, workdir: Path = BUILD / "char") -> dict[str, CornerResult]:
+    """The saved results of those of ``corners`` made from inputs with the fingerprint of
+    ``gds_dir`` and the current code."""
     names = list(cells())
     fp = fingerprint(names, Path(gds_dir))
     out = {}
     for c in corners:
         d = Path(workdir) / c
         if not (d / "result.fingerprint").is_file() or (d / "result.fingerprint").read_text().strip() != fp:
-            return None
-        out[c] = CornerResult.from_json((d / "result.json").read_text())
-        if out[c].cells != names:
-            return None
+            continue
+        r = CornerResult.from_json((d / "result.json").read_text())
+        if r.cells == names:
+            out[c] = r
     return out

@@ -24,7 +24,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from unro.tech.corners import CORNERS, LOADS_X1, SLEWS, drive
+from unro.tech.corners import ALL_CORNERS, CORNERS, LOADS_X1, SLEWS, drive
 
 from unro.source.logic import Arc
 
@@ -73,7 +73,7 @@ def edge_deck(corner: str, c: CellDef, spice, e: Edge, slew: float, h: float) ->
     (Q falls). Clear: the latch opened with D high (Q high), closed, then R rises (Q falls); R
     falls, G opens with D high again, closes, and R rises a second time.
     """
-    lib, temp, vdd = CORNERS[corner]
+    lib, temp, vdd = ALL_CORNERS[corner]
     o = c.outputs[0]
     fast = SLEWS[0]
     pins = ngspice.subckt_ports(spice, c.name)
@@ -138,13 +138,17 @@ def rise_fall(m: dict[str, float], li: int) -> dict[str, float]:
             "cell_fall": m[f"d2_{li}"], "fall_transition": m[f"s2_{li}"]}
 
 
-def edge_tables(corner: str, c: CellDef, spice, e: Edge, workdir) -> ArcTables:
+def edge_tables(corner: str, c: CellDef, spice, e: Edge, workdir, rows: list[int] | None = None) -> ArcTables:
+    """The arc's 7 x 7 tables, one transient per input slew; ``rows``: only these slew indices
+    (a sample re-simulation; the other rows stay 0)."""
     kinds = ("cell_fall", "fall_transition") if e.timing_type == "clear" else \
         ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
     arc = Arc(c.name, e.pin, c.outputs[0], (), e.sense, None, e.timing_type)
     t = ArcTables(arc, SLEWS, [x * drive(c.name) for x in LOADS_X1])
     t.tables = {k: [[0.0] * len(LOADS_X1) for _ in SLEWS] for k in kinds}
     for si, s in enumerate(SLEWS):
+        if rows is not None and si not in rows:
+            continue
         h = window(corner, s, LOADS_X1[-1], max(c.settle, 2.0)) + s / 0.6
         text = ngspice.run(edge_deck(corner, c, spice, e, s, h), f"{c.name}_{e.pin}_{si}",
                            workdir / corner / c.name)
@@ -161,7 +165,7 @@ def edge_tables(corner: str, c: CellDef, spice, e: Edge, workdir) -> ArcTables:
             for k, v in vals.items():
                 t.tables[k][si][li] = v * 1e9
         if si == 3:      # input capacitance at the middle slew, pF per copy
-            vdd = CORNERS[corner][2]
+            vdd = ALL_CORNERS[corner][2]
             cin = -m["qin"] / vdd / len(LOADS_X1) * 1e12
             t.pin_cap = (cin, cin)
             if "qd" in m:
@@ -184,7 +188,7 @@ def constraint_deck(corner: str, c: CellDef, spice, nominal: float,
     must keep the cleared 0.
     Each passes when the output is at its value PUSHOUT x nominal after the edge and still at the end.
     """
-    lib, temp, vdd = CORNERS[corner]
+    lib, temp, vdd = ALL_CORNERS[corner]
     o, s = c.outputs[0], SETUP_SLEW
     clock = c.clock or c.enable
     pins = ngspice.subckt_ports(spice, c.name)
@@ -300,7 +304,7 @@ def leakage_decks(corner: str, c: CellDef, spice, nodes: dict | None = None) -> 
     metastable point, and a transient read too soon measures the stack nodes still settling
     through leakage (for microseconds), not the leakage."""
     from itertools import product
-    lib, temp, vdd = CORNERS[corner]
+    lib, temp, vdd = ALL_CORNERS[corner]
     pins = ngspice.subckt_ports(spice, c.name)
     clock = c.clock or c.enable
     ls = [f"* seq leakage {c.name} {corner}", f".lib {ngspice.MODELS} {lib}", f".include {spice}",
@@ -341,7 +345,7 @@ def leakage(corner: str, c: CellDef, spice, workdir) -> dict:
              for m in re.finditer(r"^@@NODE (\d+) (\S+) (\S+)", log, re.M)}
     text, _ = leakage_decks(corner, c, spice, nodes)
     log = ngspice.run(text, f"{c.name}_leakage", work)
-    vdd = CORNERS[corner][2]
+    vdd = ALL_CORNERS[corner][2]
     got = {int(m.group(1)): float(m.group(2)) for m in re.finditer(r"^@@LEAK (\d+) (\S+)", log, re.M)}
     if len(got) != len(states):
         raise RuntimeError(f"{corner} {c.name}: {len(got)} of {len(states)} leakage states in the log")

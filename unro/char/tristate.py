@@ -22,7 +22,7 @@ from __future__ import annotations
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from unro.tech.corners import CORNERS, LOADS_X1, SLEWS, drive
+from unro.tech.corners import ALL_CORNERS, CORNERS, LOADS_X1, SLEWS, drive
 
 from unro.source.logic import Arc
 
@@ -54,7 +54,7 @@ def enable_deck(corner: str, c: CellDef, spice, slew: float, h: float) -> tuple[
 
     A floating output drifts (leakage, and coupling from A: a 1 fF node moved 0.5 V), so before
     each enabling edge an ideal switch holds Y at the opposite rail and opens as the edge starts."""
-    lib, temp, vdd = CORNERS[corner]
+    lib, temp, vdd = ALL_CORNERS[corner]
     en, enb = pair(c)
     (o,) = c.outputs
     data = next(p for p in c.inputs if p not in (en, enb))
@@ -97,7 +97,7 @@ def enable_deck(corner: str, c: CellDef, spice, slew: float, h: float) -> tuple[
 
 def disable_deck(corner: str, c: CellDef, spice) -> str:
     """One copy per (slew, data value), Y held at VDD/2; the pair turns off at T_OFF."""
-    lib, temp, vdd = CORNERS[corner]
+    lib, temp, vdd = ALL_CORNERS[corner]
     en, enb = pair(c)
     (o,) = c.outputs
     data = next(p for p in c.inputs if p not in (en, enb))
@@ -126,11 +126,13 @@ def disable_deck(corner: str, c: CellDef, spice) -> str:
     return "\n".join(ls + [".endc", ".end"]) + "\n"
 
 
-def run_cell(corner: str, c: CellDef, spice, workdir: Path) -> list[ArcTables]:
+def run_cell(corner: str, c: CellDef, spice, workdir: Path, rows: list[int] | None = None) -> list[ArcTables]:
+    """The enable arcs' 7 x 7 tables (one transient per input slew; ``rows``: only these slew
+    indices, a sample re-simulation, the other rows stay 0) and the disable arcs (one transient)."""
     en, enb = pair(c)
     (o,) = c.outputs
     work = Path(workdir) / corner / c.name
-    vdd = CORNERS[corner][2]
+    vdd = ALL_CORNERS[corner][2]
     tabs = {k: [[0.0] * len(LOADS_X1) for _ in SLEWS] for k in ("cell_rise", "rise_transition", "cell_fall",
                                                                  "fall_transition")}
     caps = (0.0, 0.0)
@@ -141,9 +143,11 @@ def run_cell(corner: str, c: CellDef, spice, workdir: Path) -> list[ArcTables]:
         text, _ = enable_deck(corner, c, spice, s, h)
         return ngspice.measures(ngspice.run(text, f"{c.name}_enable_{si}", work))
 
+    todo = list(range(len(SLEWS))) if rows is None else sorted(rows)
     with ThreadPoolExecutor(4) as ex:
-        per_slew = list(ex.map(one, range(len(SLEWS))))
-    for si, (s, m) in enumerate(zip(SLEWS, per_slew)):
+        per_slew = dict(zip(todo, ex.map(one, todo)))
+    for si, m in per_slew.items():
+        s = SLEWS[si]
         for li in range(len(LOADS_X1)):
             try:
                 vals = rise_fall(m, li)

@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from unro import BUILD, ROOT
-from unro.tech.corners import CORNERS
+from unro.tech.corners import ALL_CORNERS, CORNERS
 from unro.tools import magic, ngspice
 
 SLOW, FAST = "unro12t_vdly_slow", "unro12t_vdly_fast"
@@ -23,7 +23,7 @@ WORK = BUILD / "vernier"
 
 
 def deck(corner: str, nets: dict[str, Path]) -> str:
-    lib, temp, vdd = CORNERS[corner]
+    lib, temp, vdd = ALL_CORNERS[corner]
     ramp = SLEW / 0.6
     ls = [f"* vernier {corner}", f".lib {ngspice.MODELS} {lib}", f".temp {temp}",
           *[f".include {p}" for p in nets.values()], f"vdd vdd 0 {vdd}", "vss vss 0 0",

@@ -16,7 +16,7 @@ from unro.char.grid import MID, CornerResult, lookup
 from unro.signoff.balance import BALANCE, BALANCE_MAX_SLEW
 from unro.source.library import cells
 from unro.source.logic import when_of
-from unro.tech.corners import CORNERS, LOADS_X1, SLEWS
+from unro.tech.corners import ALL_CORNERS, CORNERS, LOADS_X1, SLEWS
 
 LIB = "unro12t"
 LEF_DIR = ROOT / "views" / "lef"
@@ -48,7 +48,7 @@ def _table1(kind: str, t, ind: str) -> list[str]:
 
 
 def _header(res: CornerResult) -> list[str]:
-    lib, temp, vdd = CORNERS[res.corner]
+    lib, temp, vdd = ALL_CORNERS[res.corner]
     c = res.corner
     return [f"/* {LIB}, corner {c} (kit models '{lib}', {temp:g} C, {vdd:g} V).",
             "   Written by unro.views.liberty from ngspice runs on Magic-extracted netlists (parasitic C);",

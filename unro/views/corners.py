@@ -1,0 +1,1 @@
+"""reports/corners.md (placeholder while the corners run)."""
