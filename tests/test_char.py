@@ -11,18 +11,20 @@ from unro import ROOT
 from unro.char.seqchar import edge_arcs
 from unro.source.library import CellDef, cells
 from unro.source.logic import arcs, evaluate
-from unro.tech.corners import CORNERS
+from unro.tech.corners import ALL_CORNERS, CORNERS
 from unro.views import resim
 from unro.views.liberty import read_liberty, table
 
 from conftest import committed
 
-LIBS = {c: ROOT / "views" / "lib" / f"unro12t_{c}.lib" for c in CORNERS}
+LIBS = {c: ROOT / "views" / "lib" / f"unro12t_{c}.lib" for c in CORNERS}          # release: regenerated here
+ALL_LIBS = {c: ROOT / "views" / "lib" / f"unro12t_{c}.lib" for c in ALL_CORNERS}  # and the committed extra ones
 
 
 @pytest.fixture(scope="session")
 def libs():
-    return {c: read_liberty(p) for c, p in LIBS.items()}
+    """Every corner's Liberty, the release three and the extra ones of `make corners`."""
+    return {c: read_liberty(p) for c, p in ALL_LIBS.items()}
 
 
 def _cells(lib) -> dict:
@@ -46,19 +48,19 @@ def _constraints(cell) -> dict:
             if p.get("direction") == "input" for t in p.find("timing")}
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("corner", list(ALL_CORNERS))
 def test_opensta_reads(corner, tmp_path):
     tcl = tmp_path / "read.tcl"
-    tcl.write_text(f"read_liberty {LIBS[corner]}\nputs UNRO_READ_OK\n")
+    tcl.write_text(f"read_liberty {ALL_LIBS[corner]}\nputs UNRO_READ_OK\n")
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
                        timeout=120)
     out = p.stdout + p.stderr
     assert "UNRO_READ_OK" in out and "Error" not in out and "Warning" not in out, out
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("corner", list(ALL_CORNERS))
 def test_yosys_reads(corner):
-    p = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {LIBS[corner]}"], capture_output=True,
+    p = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {ALL_LIBS[corner]}"], capture_output=True,
                        text=True, timeout=120)
     assert p.returncode == 0 and "arning" not in p.stdout + p.stderr, p.stdout + p.stderr
 
