@@ -166,11 +166,13 @@ def covered(lib: Group, result: Result) -> set[str]:
     return {a.cell for a, _ in result if a.cell in cellg and (a.pin, a.out, a.when, a.timing_type) in groups_of(cellg[a.cell])}
 
 
-def run_all(libs: dict[str, Group], gds_dir: Path, work: Path, corners: list[str] | None = None) -> dict[str, Result]:
-    """Every extra corner's sample, the corners in parallel (netlists extracted once)."""
+def run_all(libs: dict[str, Group], gds_dir: Path, work: Path, corners: list[str] | None = None,
+            at_once: int = 4) -> dict[str, Result]:
+    """Every extra corner's sample, ``at_once`` corners in parallel (each runs its decks side by
+    side; netlists extracted once)."""
     from unro.char.nldm import extract
     corners = corners or list(EXTRA)
     netlists = extract(list(cells()), Path(gds_dir), Path(work) / "ext")
-    with ThreadPoolExecutor(len(corners)) as ex:
+    with ThreadPoolExecutor(at_once) as ex:
         res = ex.map(lambda c: resimulate(c, picks(libs[c], c), netlists, Path(work)), corners)
         return dict(zip(corners, res))

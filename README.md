@@ -20,6 +20,7 @@ nothing is skipped. `make` runs the stages in order; `make help` lists them:
 | `cells` | `unro.layout` (on `unro.tech`, `unro.source`) | CDL -> GDS (`build/gds`), Magic `.mag` (`build/mag`), LEF (`views/lef`) |
 | `check` | `unro.signoff` | Magic/KLayout DRC between taps and in arrays, LVS, invariants, XOR against the kit, balance -> `reports/cells.md`, `reports/estimator_fit.md` |
 | `lib` | `unro.char` -> `unro.views` | one ngspice session per corner on the extracted netlists -> `views/lib/unro12t_<corner>.lib`, `reports/char.md` |
+| `corners` | `unro.char` -> `unro.views` | the 12 extra corners (tt/ss/ff at -40, 25, 85, 125 C; sf, fs), the `lib` code path -> `views/lib/unro12t_<corner>.lib` (committed), `reports/corners.md`; not part of `make` (see *Corners*) |
 | `verilog` | `unro.views` | `views/verilog/unro12t.v`: a specify path for every Liberty arc, delays from the tt tables (see *Verilog models*) |
 | `docs` | `unro.views` | `views/doc/<cell>.md` one-page datasheets (layout with layer legend, scale bar and width; pins with capacitance; timing, setup/hold per corner; delay and transition plots per arc; code tables of csdly/dco; the models), `reports/compare.md`, `reports/flare.md`, `reports/codes.md` (the code bench runs once for both) |
 | `block` | `unro.block` | the ORFS platform (`build/platform/unro12t`), the DCO/TDC block plain and flared, an RTL counter through ORFS; each routed, merged and signed off on its merged GDS -> `reports/block.md` (see *Blocks*) |
@@ -82,6 +83,38 @@ delays 50 %-50 %, as the kit's Liberty; Magic extraction with parasitic capacita
 our cells are small and li1 runs are short; but see *Blocks*: with R, a ring of `dco_x1` stages
 runs 22 % slower, so the starved stages' tables are optimistic, `reports/unmet.md`). ngspice runs single-threaded and the extracted
 capacitors are written in a fixed order, so a rebuild reproduces the Liberty files byte for byte.
+
+### Corners
+
+`views/lib` holds the three release corners (`make lib`, regenerated in full by CI) and twelve more
+from `make corners` (`python -m unro corners`, `unro.tech.corners.EXTRA`): tt (1.80 V), ss (1.60 V)
+and ff (1.95 V) at -40, 25, 85 and 125 C, and the skewed process corners sf and fs (the kit model
+library's `sf` and `fs` sections) at 25 C and 1.80 V, named as the kit names them (`ss_125C_1v60`,
+`ff_n40C_1v95`). Issue 14 counts 14 (tt/ss/ff at four temperatures, sf, fs); the release corner
+ss_100C_1v60 makes fifteen files. Every corner comes from the same code (`unro.char.nldm.characterise`:
+one ngspice session per corner, its decks side by side, the corners in parallel, three at a time by
+default, `--at-once`: a corner's flip-flop constraint benches take about 1.8 GB each), so each has
+every table the release corners have (`tests/test_corners.py` compares the files' shapes). The one
+thing that varies with the corner besides the models, temperature and supply is how long a bench
+waits for an edge (`unro.char.grid.r_x1`: longer at hot corners; unchanged at the release corners,
+whose decks are what they were). `make corners` then runs the code bench and the vernier bench at
+all fifteen corners and writes `reports/corners.md`: the balance spread of every inverting stage per
+corner beside the kit's `inv_2` (from the kit's Liberty where it ships the corner), the code tables
+(a reversal at any corner fails the stage and a test), and the DCO steps and vernier difference a
+calibration must cover.
+
+CI does not regenerate the extra corners; it re-simulates a fixed sample of them
+(`unro.views.sample`, `tests/test_corners.py`) and requires every sampled value to equal the committed
+one to its printed digits. That is possible because the runs are deterministic and a table point
+depends only on its own deck, not on the other points of the grid (each point is a `tran` of its
+own): dly_x2 re-simulated at tt at one point and at four points gave the committed numbers in all
+seven digits. The sample is picked from each file: per corner, each cell with an output timing group
+gets one group, taken in turn over (related_pin, output, when, timing_type) as the file has them, and
+one table point turning with the corner and the cell (over the corners every slew and load index is
+visited); the group is re-simulated with the char code's own arc definitions (its production deck
+for a combinational arc, the sequential or tri-state bench's row for the others), and every value that
+re-simulation gives of a group in the file is compared. A copy with one sampled value changed by
+0.1 % fails it.
 
 ### Protection and grouping
 
