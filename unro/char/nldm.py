@@ -323,16 +323,23 @@ def characterise(corners: list[str], names: list[str] | None = None, gds_dir: Pa
     names = names or list(cells())
     netlists = extract(names, Path(gds_dir), Path(ext_dir))
     fp = fingerprint(names, Path(gds_dir))
-    res = {}
+    res, failed = {}, {}
     with ThreadPoolExecutor(at_once or len(corners)) as ex:
         jobs = {ex.submit(run_corner, c, names, netlists, Path(workdir)): c for c in corners}
-        for f in as_completed(jobs):
-            c, r = jobs[f], f.result()
+        for f in as_completed(jobs):      # a corner that fails stops only itself
+            c = jobs[f]
+            try:
+                r = f.result()
+            except Exception as e:        # (a tool failure, e.g. an ngspice the kernel killed for memory)
+                failed[c] = e
+                continue
             (Path(workdir) / c / "result.json").write_text(r.to_json())
             (Path(workdir) / c / "result.fingerprint").write_text(fp + "\n")
             res[c] = r
             if done:
                 done(r)
+    if failed:
+        raise RuntimeError("corner(s) failed: " + "; ".join(f"{c}: {e}" for c, e in failed.items()))
     return {c: res[c] for c in corners}
 
 

@@ -104,14 +104,15 @@ def balance(lib_dir: Path = LIB_DIR) -> dict[str, dict]:
     return out
 
 
-def benches(gds_dir: Path = BUILD / "gds", corners: list[str] | None = None) -> tuple[dict, dict]:
-    """(code bench, vernier bench) at every corner, on the extracted netlists of ``gds_dir``."""
+def benches(gds_dir: Path = BUILD / "gds", corners: list[str] | None = None, jobs: int = 8) -> tuple[dict, dict]:
+    """(code bench, vernier bench) at every corner, on the extracted netlists of ``gds_dir``,
+    ``jobs`` ngspice runs at a time."""
     from unro.char import codes, vernier
     from unro.tools import magic
     corners = corners or list(ALL_CORNERS)
     cn = {c: magic.extract_pex(Path(gds_dir) / f"{c}.gds", c, codes.WORK / c) for c in (codes.CSDLY, codes.DCO)}
     vn = {c: magic.extract_pex(Path(gds_dir) / f"{c}.gds", c, vernier.WORK / c) for c in (vernier.SLOW, vernier.FAST)}
-    with ThreadPoolExecutor(max(1, min(8, len(os.sched_getaffinity(0))))) as ex:
+    with ThreadPoolExecutor(max(1, min(jobs, len(os.sched_getaffinity(0))))) as ex:
         cf = {c: ex.submit(codes.measure, c, cn) for c in corners}
         vf = {c: ex.submit(vernier.measure, c, vn) for c in corners}
         return {c: f.result() for c, f in cf.items()}, {c: f.result() for c, f in vf.items()}
@@ -207,9 +208,10 @@ def text(bal: dict, cres: dict, vres: dict, times: list[str]) -> str:
 
 
 def write(out: Path = ROOT / "reports" / "corners.md", gds_dir: Path = BUILD / "gds",
-          lib_dir: Path = LIB_DIR) -> list[str]:
-    """Write the report; return the code check's failures (a reversal at any corner)."""
+          lib_dir: Path = LIB_DIR, measured: tuple[dict, dict] | None = None) -> list[str]:
+    """Write the report (``measured``: the benches' results, run here if not given); return the
+    code check's failures (a reversal at any corner)."""
     from unro.char import codes
-    cres, vres = benches(gds_dir)
+    cres, vres = measured or benches(gds_dir)
     Path(out).write_text(text(balance(lib_dir), cres, vres, _times()))
     return codes.check(cres)
