@@ -181,16 +181,21 @@ def stage_corners(argv: list[str]) -> int:
     for r in saved.values():
         written(r)
     todo = [c for c in corners if c not in saved]
+    failed = None
     if todo:
-        characterise(todo, gds_dir=a.gds, at_once=a.at_once, done=written)
+        try:
+            characterise(todo, gds_dir=a.gds, at_once=a.at_once, done=written)
+        except RuntimeError as e:       # the corners that finished are written; the report says which exist
+            failed = str(e)
+            print(f"FAIL {failed}", file=sys.stderr, flush=True)
     wall = time.monotonic() - t0 if todo else None
-    if todo:
+    if todo and not failed:
         (BUILD / "corners_wall.txt").write_text(f"{wall:.0f} {len(todo)} {a.at_once} {jobs()}\n")
     from unro.views import corners as report
     bad = report.write(ROOT / "reports" / "corners.md", gds_dir=a.gds)
     for b in bad:
         print(f"FAIL {b}", file=sys.stderr)
-    return 1 if bad else 0
+    return 1 if bad or failed else 0
 
 
 def _per_cell(stage):
