@@ -151,6 +151,10 @@ def text(bal: dict, cres: dict, vres: dict, times: list[str]) -> str:
           f"(`libs.tech/combined/sky130.lib.spice`, sections tt, ss, ff, sf, fs) at the corner's temperature and "
           "supply, on the Magic-extracted netlists (parasitic C), with the code path of `make lib`: one ngspice "
           "session per corner (its decks side by side), the corners in parallel.", ""]
+    missing = [c for c in ALL_CORNERS if c not in bal]
+    if missing:
+        ls += [f"Not in `views/lib` yet (their balance rows are missing below; the code and vernier benches, which "
+               f"need no Liberty, ran at every corner): {', '.join(missing)}.", ""]
     ls += times
     ls += ["## Balance: tpLH/tpHL of every inverting stage, per corner", "",
            f"Over every point of the cell's Liberty table (loads 1 to 64 fF per unit of drive) at input slews up to "
