@@ -114,7 +114,13 @@ one table point turning with the corner and the cell (over the corners every sle
 visited); the group is re-simulated with the char code's own arc definitions (its production deck
 for a combinational arc, the sequential or tri-state bench's row for the others), and every value that
 re-simulation gives of a group in the file is compared. A copy with one sampled value changed by
-0.1 % fails it.
+0.1 % fails it. Tried on the committed tt file (792 values, 95 s of CPU for one corner, so about
+20 CPU-minutes, 2 to 3 minutes on 8 cores, for the twelve; the flip-flop's edge rows cost most): every
+value of the cells whose layout is unchanged since that file was written (dly_x2, csdly_x1, dco_x1,
+mux2_x1 with its `when` arcs, rlat_x1 D -> Q, tdcff_x1 CLK -> Q) equal in all seven digits; the cells
+laid out anew since (the chain-placed inverters and buffers, the vernier pair, lclayout's dly_x1 and
+buf_x2) differ by up to 2 %, and so do a few values of nand2_x1, which shares their deck: the three
+release files on `main` predate those layouts (`make lib` regenerates them).
 
 ### Protection and grouping
 
