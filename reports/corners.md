@@ -2,14 +2,24 @@
 
 15 corners: the release three (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95; `make lib`, regenerated in full in CI) and 12 more (tt_n40C_1v80, tt_085C_1v80, tt_125C_1v80, ss_n40C_1v60, ss_025C_1v60, ss_085C_1v60, ss_125C_1v60, ff_025C_1v95, ff_085C_1v95, ff_125C_1v95, sf_025C_1v80, fs_025C_1v80; `make corners`, committed, a sample of their tables re-simulated in CI, `tests/test_corners.py`). Each is the kit's continuous model set (`libs.tech/combined/sky130.lib.spice`, sections tt, ss, ff, sf, fs) at the corner's temperature and supply, on the Magic-extracted netlists (parasitic C), with the code path of `make lib`: one ngspice session per corner (its decks side by side), the corners in parallel.
 
-Not in `views/lib` yet (their balance rows are missing below; the code and vernier benches, which need no Liberty, ran at every corner): tt_n40C_1v80, tt_085C_1v80, tt_125C_1v80, ss_n40C_1v60, ss_025C_1v60, ss_085C_1v60, ss_125C_1v60, ff_025C_1v95, ff_085C_1v95, ff_125C_1v95, sf_025C_1v80, fs_025C_1v80.
+Not in `views/lib` yet (their balance rows are missing below; the code and vernier benches, which need no Liberty, ran at every corner): tt_085C_1v80, ss_025C_1v60, ss_085C_1v60, ff_025C_1v95, ff_085C_1v95, sf_025C_1v80, fs_025C_1v80.
 
-Run time. `make corners` runs the twelve corners three at a time (`--at-once`); on 8 otherwise idle
-cores that is about 45 minutes, estimated from the release corners (`make lib`: three corners in
-692 s, `reports/char.md`). It was not measured so here: this machine was shared with three other
-jobs (load average 50 to 100 on 8 cores, free memory down to 0.3 GB), and the first run lost its
-corners when the kernel's out-of-memory killer stopped flip-flop constraint benches (about 1.8 GB
-each, up to three per corner; `characterise` now lets a failed corner stop only itself).
+Run time. `make corners` runs the twelve corners three at a time (`--at-once`): four waves. Here, a
+wave of three (sf_025C_1v80, ss_125C_1v60, ff_125C_1v95, started 00:21 on 8 cores shared with other
+jobs, load average 11 to 50) finished ss_125C_1v60 in 739 s and ff_125C_1v95 in 771 s, about 1400 s
+of CPU a corner; so about 50 minutes for all twelve on 8 otherwise idle cores (the release corners:
+three in 692 s, `reports/char.md`). The whole set was not run to the end here: the machine was
+shared with three other jobs (load average 50 to 100, free memory down to 0.3 GB), and the first run
+lost its corners when the kernel's out-of-memory killer stopped flip-flop constraint benches (about
+1.8 GB each, up to three per corner; `characterise` now lets a failed corner stop only itself).
+
+sf_025C_1v80 and fs_025C_1v80 are not characterised: their runs stop in ngspice (`Timestep too small`,
+transient aborted) at the end of the slowest input ramp (1.5 ns): every deck of sf, deck0 of fs. The
+failure follows the bench's edge times, not the skewed models: the same table point (the inverter
+and buffer deck at 1.5 ns and 2 fF, reproduced alone in 10 s) also fails at tt when the settling
+window is computed with 5.0 kohm (the estimate given to sf and fs, `unro.char.grid.R_X1`) instead of
+tt's 4.0, and passes at sf with 6.0. They need edge times that do not trip ngspice, chosen by a rule
+rather than by trying values.
 
 ## Balance: tpLH/tpHL of every inverting stage, per corner
 
@@ -20,6 +30,11 @@ Over every point of the cell's Liberty table (loads 1 to 64 fF per unit of drive
 | tt_025C_1v80 | 0.913..1.100 | dly_x2_fl 0.918..1.100 | yes (bound) | 1.462..2.843 | 0.973..1.306 | 1.538..7.342 | 0, 2 |
 | ss_100C_1v60 | 0.694..0.888 | dco_x1_fl 0.694..0.819 | no | 1.188..1.651 | 0.339..0.889 | 1.025..1.565 | 0, 0 |
 | ff_n40C_1v95 | 1.091..2.374 | inv_x4 1.091..2.374 | no | 1.593..10.427 | 1.232..43.629 | 1.851..8.188 | 18, 9 |
+| tt_n40C_1v80 | 1.048..1.498 | inv_x2 1.049..1.498 | no | no kit Liberty | 1.153..4.630 | no kit Liberty | 0, - |
+| tt_125C_1v80 | 0.449..0.855 | inv_x2 0.449..0.837 | no | no kit Liberty | 0.034..0.843 | no kit Liberty | 10, - |
+| ss_n40C_1v60 | 1.115..1.483 | dly_x1_fl 1.212..1.483 | no | 1.579..2.899 | 1.153..1.759 | 1.588..2.565 | 0, 0 |
+| ss_125C_1v60 | 0.592..0.842 | inv_x2 0.592..0.842 | no | no kit Liberty | 0.134..0.847 | no kit Liberty | 0, - |
+| ff_125C_1v95 | 0.427..0.930 | inv_x2 0.427..0.897 | no | no kit Liberty | 0.042..0.908 | no kit Liberty | 20, - |
 
 Per stage, at slews up to 0.29 ns (flared twins equal their plain cells to the third decimal and are left out):
 
@@ -28,6 +43,11 @@ Per stage, at slews up to 0.29 ns (flared twins equal their plain cells to the t
 | tt_025C_1v80 | 0.913..1.033 | 0.914..1.039 | 0.914..1.039 | 0.914..1.039 | 0.923..1.060 | 0.931..1.099 | 0.918..1.100 | 1.002..1.054 | 0.914..1.056 |
 | ss_100C_1v60 | 0.742..0.887 | 0.712..0.888 | 0.711..0.888 | 0.711..0.888 | 0.735..0.875 | 0.740..0.868 | 0.713..0.868 | 0.755..0.848 | 0.694..0.819 |
 | ff_n40C_1v95 | 1.096..2.069 | 1.091..2.369 | 1.091..2.374 | 1.091..2.371 | 1.144..1.539 | 1.132..1.644 | 1.120..1.764 | 1.248..1.608 | 1.140..1.616 |
+| tt_n40C_1v80 | 1.052..1.441 | 1.049..1.498 | 1.049..1.498 | 1.048..1.498 | 1.140..1.306 | 1.135..1.368 | 1.111..1.368 | 1.164..1.302 | 1.091..1.278 |
+| tt_125C_1v80 | 0.495..0.837 | 0.449..0.837 | 0.449..0.837 | 0.450..0.837 | 0.696..0.843 | 0.547..0.841 | 0.497..0.841 | 0.677..0.855 | 0.581..0.837 |
+| ss_n40C_1v60 | 1.144..1.351 | 1.137..1.377 | 1.137..1.377 | 1.137..1.376 | 1.189..1.421 | 1.212..1.483 | 1.194..1.482 | 1.154..1.276 | 1.115..1.298 |
+| ss_125C_1v60 | 0.629..0.842 | 0.592..0.842 | 0.592..0.842 | 0.592..0.842 | 0.680..0.824 | 0.655..0.815 | 0.614..0.816 | 0.689..0.801 | 0.614..0.769 |
+| ff_125C_1v95 | 0.478..0.896 | 0.427..0.897 | 0.427..0.897 | 0.428..0.897 | 0.674..0.876 | 0.516..0.930 | 0.463..0.930 | 0.717..0.926 | 0.622..0.926 |
 
 ## Codes at every corner
 
