@@ -2,7 +2,7 @@
 
 15 corners: the release three (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95; `make lib`, regenerated in full in CI) and 12 more (tt_n40C_1v80, tt_085C_1v80, tt_125C_1v80, ss_n40C_1v60, ss_025C_1v60, ss_085C_1v60, ss_125C_1v60, ff_025C_1v95, ff_085C_1v95, ff_125C_1v95, sf_025C_1v80, fs_025C_1v80; `make corners`, committed, a sample of their tables re-simulated in CI, `tests/test_corners.py`). Each is the kit's continuous model set (`libs.tech/combined/sky130.lib.spice`, sections tt, ss, ff, sf, fs) at the corner's temperature and supply, on the Magic-extracted netlists (parasitic C), with the code path of `make lib`: one ngspice session per corner (its decks side by side), the corners in parallel.
 
-Not in `views/lib` yet (their balance rows are missing below; the code and vernier benches, which need no Liberty, ran at every corner): tt_085C_1v80, ss_025C_1v60, ss_085C_1v60, ff_025C_1v95, ff_085C_1v95, sf_025C_1v80, fs_025C_1v80.
+Not in `views/lib` yet (their balance rows are missing below; the code and vernier benches, which need no Liberty, ran at every corner): ss_085C_1v60, ff_085C_1v95, sf_025C_1v80, fs_025C_1v80.
 
 Run time. `make corners` runs the twelve corners three at a time (`--at-once`): four waves. Here, a
 wave of three (sf_025C_1v80, ss_125C_1v60, ff_125C_1v95, started 00:21 on 8 cores shared with other
@@ -21,6 +21,11 @@ window is computed with 5.0 kohm (the estimate given to sf and fs, `unro.char.gr
 tt's 4.0, and passes at sf with 6.0. They need edge times that do not trip ngspice, chosen by a rule
 rather than by trying values.
 
+Read with care across rows: the three release files on `main` were written before the chain placer
+and lclayout re-laid out the inverters, buffers, vernier pair and dly_x1 (a re-simulation of the tt
+file's sample differs by up to 2 % on those cells, `README.md` *Corners*); the extra corners are from
+the current layouts. `make lib` regenerates the release three.
+
 ## Balance: tpLH/tpHL of every inverting stage, per corner
 
 Over every point of the cell's Liberty table (loads 1 to 64 fF per unit of drive) at input slews up to 0.29 ns (min..max). The bound 0.9..1.1 applies at tt_025C_1v80 only; at the other corners the spread is stated. The kit's `sky130_fd_sc_hd__inv_2` beside it, over its own Liberty table of the same corner (loads 0.5 to 331 fF, the same slews), where the kit ships that corner; it ships none at 85 or 125 C, nor at sf or fs. The last columns: the slower slews (0.65 and 1.5 ns), reported, never bound; there a light load's output can cross 50 % before its input does (a delay of zero or less, counted in the last column, left out of the ratios).
@@ -31,9 +36,12 @@ Over every point of the cell's Liberty table (loads 1 to 64 fF per unit of drive
 | ss_100C_1v60 | 0.694..0.888 | dco_x1_fl 0.694..0.819 | no | 1.188..1.651 | 0.339..0.889 | 1.025..1.565 | 0, 0 |
 | ff_n40C_1v95 | 1.091..2.374 | inv_x4 1.091..2.374 | no | 1.593..10.427 | 1.232..43.629 | 1.851..8.188 | 18, 9 |
 | tt_n40C_1v80 | 1.048..1.498 | inv_x2 1.049..1.498 | no | no kit Liberty | 1.153..4.630 | no kit Liberty | 0, - |
+| tt_085C_1v80 | 0.655..0.928 | inv_x2 0.655..0.903 | no | no kit Liberty | 0.210..0.928 | no kit Liberty | 0, - |
 | tt_125C_1v80 | 0.449..0.855 | inv_x2 0.449..0.837 | no | no kit Liberty | 0.034..0.843 | no kit Liberty | 10, - |
 | ss_n40C_1v60 | 1.115..1.483 | dly_x1_fl 1.212..1.483 | no | 1.579..2.899 | 1.153..1.759 | 1.588..2.565 | 0, 0 |
+| ss_025C_1v60 | 0.886..1.120 | dly_x1_fl 0.985..1.120 | no | no kit Liberty | 0.836..1.145 | no kit Liberty | 0, - |
 | ss_125C_1v60 | 0.592..0.842 | inv_x2 0.592..0.842 | no | no kit Liberty | 0.134..0.847 | no kit Liberty | 0, - |
+| ff_025C_1v95 | 0.945..1.266 | inv_x2 0.971..1.266 | no | no kit Liberty | 1.071..3.942 | no kit Liberty | 0, - |
 | ff_125C_1v95 | 0.427..0.930 | inv_x2 0.427..0.897 | no | no kit Liberty | 0.042..0.908 | no kit Liberty | 20, - |
 
 Per stage, at slews up to 0.29 ns (flared twins equal their plain cells to the third decimal and are left out):
@@ -44,9 +52,12 @@ Per stage, at slews up to 0.29 ns (flared twins equal their plain cells to the t
 | ss_100C_1v60 | 0.742..0.887 | 0.712..0.888 | 0.711..0.888 | 0.711..0.888 | 0.735..0.875 | 0.740..0.868 | 0.713..0.868 | 0.755..0.848 | 0.694..0.819 |
 | ff_n40C_1v95 | 1.096..2.069 | 1.091..2.369 | 1.091..2.374 | 1.091..2.371 | 1.144..1.539 | 1.132..1.644 | 1.120..1.764 | 1.248..1.608 | 1.140..1.616 |
 | tt_n40C_1v80 | 1.052..1.441 | 1.049..1.498 | 1.049..1.498 | 1.048..1.498 | 1.140..1.306 | 1.135..1.368 | 1.111..1.368 | 1.164..1.302 | 1.091..1.278 |
+| tt_085C_1v80 | 0.685..0.903 | 0.655..0.903 | 0.655..0.903 | 0.655..0.903 | 0.773..0.918 | 0.704..0.928 | 0.668..0.928 | 0.814..0.924 | 0.727..0.909 |
 | tt_125C_1v80 | 0.495..0.837 | 0.449..0.837 | 0.449..0.837 | 0.450..0.837 | 0.696..0.843 | 0.547..0.841 | 0.497..0.841 | 0.677..0.855 | 0.581..0.837 |
 | ss_n40C_1v60 | 1.144..1.351 | 1.137..1.377 | 1.137..1.377 | 1.137..1.376 | 1.189..1.421 | 1.212..1.483 | 1.194..1.482 | 1.154..1.276 | 1.115..1.298 |
+| ss_025C_1v60 | 0.946..1.075 | 0.946..1.080 | 0.946..1.080 | 0.946..1.080 | 0.955..1.068 | 0.985..1.120 | 0.963..1.120 | 0.955..1.000 | 0.886..1.001 |
 | ss_125C_1v60 | 0.629..0.842 | 0.592..0.842 | 0.592..0.842 | 0.592..0.842 | 0.680..0.824 | 0.655..0.815 | 0.614..0.816 | 0.689..0.801 | 0.614..0.769 |
+| ff_025C_1v95 | 0.971..1.218 | 0.971..1.266 | 0.971..1.266 | 0.971..1.265 | 0.945..1.149 | 0.976..1.182 | 0.954..1.182 | 1.091..1.192 | 0.983..1.154 |
 | ff_125C_1v95 | 0.478..0.896 | 0.427..0.897 | 0.427..0.897 | 0.428..0.897 | 0.674..0.876 | 0.516..0.930 | 0.463..0.930 | 0.717..0.926 | 0.622..0.926 |
 
 ## Codes at every corner

@@ -9,7 +9,7 @@ One list; CI prints it (`make unmet`), and `make release` refuses while it holds
 | lclayout builds the cells where it is narrower | the mission's placer, issue 13 | builds buf_x2, dly_x1, diode (plain and flared; repeatable, pins on our tracks); narrower but not shipped: mux2_x1 and rlat_x1 (li.3 where a gate contact has no clean li.5 direction), vdly_fast/vdly_slow (the pair misses the vernier statement: 15.6 ps), nand2_x1 and dly_x2 (signal li1 on a rail track); not started: csdly_x1, dco_x1, tdcff_x1 (its placement search) | `reports/placer.md`, README *Placer* | room for li.5 at gate contacts (slide the contact along its gate), an li1 rail lclayout respects without dropping source contacts, a search that finishes on the large cells |
 | RTL mapped onto unro12t alone | <= 1.5 x the kit's hd area (the height ratio), issue 16 | 8-bit counter 1240 um2 against the kit's 333 um2 (3.7 x); no cell for a flip-flop with asynchronous reset | issue 16 | nor2, and2, or2, aoi21, oai21, xor2, xnor2, dfr, icg, clock buffers |
 | csdly_x1 code linearity | \|DNL\| <= 0.5 LSB, \|INL\| <= 1 LSB over 8 codes at tt after extraction, issue 15 | monotonic but binary-weighted: steps 8.2, 3.3, 1.7, 1.1, 0.8, 0.5, 0.4 ps at tt | `reports/codes.md` | starving devices sized for equal delay steps |
-| Liberty corners -40 to 125 C | phase 2: tt, ss, ff at -40, 25, 85, 125 C and sf, fs at 25 C, issue 14 | in: `make corners` (the `lib` code path), the CI sample re-simulation, `reports/corners.md` (balance per corner beside the kit's inv_2; codes monotonic at all 15 corners; DCO steps, vernier spread); committed 5 of the 12 extra Liberty files (tt_n40C_1v80, tt_125C_1v80, ss_n40C_1v60, ss_125C_1v60, ff_125C_1v95). Missing: tt_085C_1v80, ss_025C_1v60, ss_085C_1v60, ff_025C_1v95, ff_085C_1v95, sf_025C_1v80, fs_025C_1v80. sf_025C_1v80 and fs_025C_1v80 stop in ngspice (`Timestep too small` at the end of the 1.5 ns input ramp; it follows the bench's edge times, it also happens at tt with another settling window); the others did not finish on the shared machine in time | `views/lib/`, `reports/corners.md` | edge times that do not trip ngspice (by a rule), then `make corners` to completion (about 50 min on 8 idle cores) and commit the files |
+| Liberty corners -40 to 125 C | phase 2: tt, ss, ff at -40, 25, 85, 125 C and sf, fs at 25 C, issue 14 | in: `make corners` (the `lib` code path), the CI sample re-simulation, `reports/corners.md` (balance per corner beside the kit's inv_2; codes monotonic at all 15 corners; DCO steps, vernier spread); committed 8 of the 12 extra Liberty files (tt_n40C_1v80, tt_085C_1v80, tt_125C_1v80, ss_n40C_1v60, ss_025C_1v60, ss_125C_1v60, ff_025C_1v95, ff_125C_1v95). Missing: ss_085C_1v60, ff_085C_1v95, sf_025C_1v80, fs_025C_1v80. sf_025C_1v80 and fs_025C_1v80 stop in ngspice (`Timestep too small` at the end of the 1.5 ns input ramp; it follows the bench's edge times, it also happens at tt with another settling window); the others did not finish on the shared machine in time | `views/lib/`, `reports/corners.md` | edge times that do not trip ngspice (by a rule), then `make corners` to completion (about 50 min on 8 idle cores) and commit the files |
 | low-supply family (pfet_01v8_lvt) | phase 2: a family balanced at 1.20 V | not built | - | issue 14 |
 | vernier TDC cell `vtdc8` and mismatch figures | phase 2: 8 taps pitch-matched, DNL/INL; sigma per stage from the kit's mismatch models | not built, not measured | - | issue 15 |
 | timing views a DCO/TDC designer needs | per-code arcs, code-pin capacitance, internal power on every arc, 2-D constraint tables, issue 12 | code pins `capacitance : 0` (csdly S0..S2, dco CE/FE); one A->Y arc per cell at the slowest code; no internal power on sequential and tri-state enable arcs; scalar setup/hold | `views/lib/` | issue 12 |
