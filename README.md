@@ -86,6 +86,10 @@ capacitors are written in a fixed order, so a rebuild reproduces the Liberty fil
 
 ### Corners
 
+Committed so far: 8 of the 12 extra corners (tt at -40, 85, 125 C; ss at -40, 25, 125 C; ff at 25,
+125 C). ss_085C_1v60 and ff_085C_1v95 did not finish on the shared machine; sf_025C_1v80 and
+fs_025C_1v80 stop in ngspice (`reports/unmet.md`, `reports/corners.md`).
+
 `views/lib` holds the three release corners (`make lib`, regenerated in full by CI) and twelve more
 from `make corners` (`python -m unro corners`, `unro.tech.corners.EXTRA`): tt (1.80 V), ss (1.60 V)
 and ff (1.95 V) at -40, 25, 85 and 125 C, and the skewed process corners sf and fs (the kit model
@@ -114,7 +118,8 @@ one table point turning with the corner and the cell (over the corners every sle
 visited); the group is re-simulated with the char code's own arc definitions (its production deck
 for a combinational arc, the sequential or tri-state bench's row for the others), and every value that
 re-simulation gives of a group in the file is compared. A copy with one sampled value changed by
-0.1 % fails it. Tried on the committed tt file (792 values, 95 s of CPU for one corner, so about
+0.1 % fails it. On ss_125C_1v60, made by `make corners` here, the sample (836 values, 186 s of CPU)
+re-simulated in a separate process equals the file in every digit. Tried on the committed tt file (792 values, 95 s of CPU for one corner, so about
 20 CPU-minutes, 2 to 3 minutes on 8 cores, for the twelve; the flip-flop's edge rows cost most): every
 value of the cells whose layout is unchanged since that file was written (dly_x2, csdly_x1, dco_x1,
 mux2_x1 with its `when` arcs, rlat_x1 D -> Q, tdcff_x1 CLK -> Q) equal in all seven digits; the cells
