@@ -441,9 +441,8 @@ def _size(name: str, lef_dir: Path) -> tuple[float, float] | None:
 
 def models_line() -> str:
     rel = MODELS.relative_to(PDK_ROOT / PDK) if MODELS.is_relative_to(PDK_ROOT / PDK) else MODELS
-    corners = ", ".join(f"{lib} {t:g} C {v:.2f} V" for lib, t, v in CORNERS.values())
-    return (f"**Models:** the kit's continuous models `{rel}` ({PDK}; our sign-off set) on the Magic-extracted "
-            f"netlist with C; {corners}.")
+    # one line: the corners are named in the timing table's head
+    return f"**Models:** continuous `{rel}` (our sign-off set), extracted netlist with C."
 
 
 def _flare_lines(name: str) -> list[str]:
@@ -455,11 +454,14 @@ def _flare_lines(name: str) -> list[str]:
     pred = estimator.predict_cell(estimator_devices(name), estimator.fit("tt"))
     ends = sorted({(r.kind, r.end, r.h, r.limit) for r in recs})
     ioff = any(abs(pred[k].dioff_pct) >= 0.005 for k in ("n", "p"))
-    each = "; ".join(f"{k} {e} {f'{h:.3f} um' if h > 0 else 'none'} ({lim})" for k, e, h, lim in ends)
-    return [f"**Flare:** {len(drawn)} of {len(recs)} source ends flared: {each}"
-            + ". Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). "
-            f"Estimate, for comparison: Ion n {pred['n'].dion_pct:+.2f} %, p {pred['p'].dion_pct:+.2f} %" +
-            (f"; Ioff n {pred['n'].dioff_pct:+.2f} %, p {pred['p'].dioff_pct:+.2f} %" if ioff else ", Ioff unchanged")
+    # one line for the sheet; each end and the rule that stopped it are in reports/flare.md
+    hmax = max((h for _, _, h, _ in ends), default=0.0)
+    stops = sorted({lim for _, _, h, lim in ends if lim != "endcap"})
+    each = f"up to {hmax:.3f} um" + (f" ({', '.join(stops)} limit the rest)" if stops else "")
+    return [f"**Flare:** {len(drawn)} of {len(recs)} source ends, {each}. Models: source area "
+            f"only, delays as the plain cell's (reports/flare.md). Estimate: Ion n {pred['n'].dion_pct:+.2f} %, "
+            f"p {pred['p'].dion_pct:+.2f} %" +
+            (f"; Ioff n {pred['n'].dioff_pct:+.2f} %, p {pred['p'].dioff_pct:+.2f} %" if ioff else "")
             + ".", ""]
 
 

@@ -12,7 +12,7 @@ MACRO unro12t_dco_x1_fl
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.2370 ;
+    ANTENNAGATEAREA 0.2310 ;
     PORT
       LAYER li1 ;
         RECT 6.355 1.025 6.525 1.955 ;
@@ -69,26 +69,22 @@ MACRO unro12t_dco_x1_fl
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.4740 ;
+    ANTENNADIFFAREA 0.4620 ;
     PORT
       LAYER li1 ;
         RECT 6.585 0.490 6.755 0.820 ;
-        RECT 7.505 2.295 7.675 3.315 ;
-        RECT 7.965 0.595 8.135 2.465 ;
+        RECT 7.505 2.285 7.675 2.295 ;
+        RECT 7.505 2.295 8.135 2.465 ;
+        RECT 7.505 2.465 7.675 3.295 ;
+        RECT 7.965 0.595 8.135 2.295 ;
       LAYER mcon ;
         RECT 6.585 0.595 6.755 0.765 ;
-        RECT 7.505 2.295 7.675 2.465 ;
         RECT 7.965 0.595 8.135 0.765 ;
-        RECT 7.965 2.295 8.135 2.465 ;
       LAYER met1 ;
         RECT 6.525 0.565 6.815 0.610 ;
         RECT 6.525 0.610 7.905 0.750 ;
         RECT 6.525 0.750 6.815 0.795 ;
-        RECT 7.445 2.265 7.735 2.310 ;
-        RECT 7.445 2.310 7.905 2.450 ;
-        RECT 7.445 2.450 7.735 2.495 ;
         RECT 7.905 0.565 8.195 0.795 ;
-        RECT 7.905 2.265 8.195 2.495 ;
     END
   END Y
   PIN VGND
@@ -205,7 +201,7 @@ MACRO unro12t_dco_x1_fl
       RECT 5.205 0.490 5.375 1.445 ;
       RECT 6.125 0.425 6.295 0.820 ;
       RECT 6.125 2.295 6.295 3.315 ;
-      RECT 7.045 2.305 7.215 3.315 ;
+      RECT 7.045 2.285 7.215 3.295 ;
     LAYER mcon ;
       RECT 0.605 1.955 0.775 2.125 ;
       RECT 1.525 0.425 1.695 0.595 ;

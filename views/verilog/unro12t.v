@@ -619,11 +619,11 @@ module unro12t_dco_x1 (Y, A, CE, FE
 `endif
   assign Y = ~A;
   specify
-    ifnone (A => Y) = (0.1187, 0.1179);
-    if (CE==1'b0&&FE==1'b0) (A => Y) = (0.1187, 0.1179);
-    if (CE==1'b0&&FE==1'b1) (A => Y) = (0.1121, 0.1124);
-    if (CE==1'b1&&FE==1'b0) (A => Y) = (0.1068, 0.1082);
-    if (CE==1'b1&&FE==1'b1) (A => Y) = (0.1055, 0.1071);
+    ifnone (A => Y) = (0.1201, 0.1173);
+    if (CE==1'b0&&FE==1'b0) (A => Y) = (0.1201, 0.1173);
+    if (CE==1'b0&&FE==1'b1) (A => Y) = (0.1135, 0.1120);
+    if (CE==1'b1&&FE==1'b0) (A => Y) = (0.1083, 0.1078);
+    if (CE==1'b1&&FE==1'b1) (A => Y) = (0.1069, 0.1067);
   endspecify
 endmodule
 `endcelldefine
@@ -643,11 +643,11 @@ module unro12t_dco_x1_fl (Y, A, CE, FE
 `endif
   assign Y = ~A;
   specify
-    ifnone (A => Y) = (0.1187, 0.1179);
-    if (CE==1'b0&&FE==1'b0) (A => Y) = (0.1187, 0.1179);
-    if (CE==1'b0&&FE==1'b1) (A => Y) = (0.1121, 0.1124);
-    if (CE==1'b1&&FE==1'b0) (A => Y) = (0.1068, 0.1082);
-    if (CE==1'b1&&FE==1'b1) (A => Y) = (0.1055, 0.1071);
+    ifnone (A => Y) = (0.1201, 0.1173);
+    if (CE==1'b0&&FE==1'b0) (A => Y) = (0.1201, 0.1173);
+    if (CE==1'b0&&FE==1'b1) (A => Y) = (0.1135, 0.1120);
+    if (CE==1'b1&&FE==1'b0) (A => Y) = (0.1083, 0.1078);
+    if (CE==1'b1&&FE==1'b1) (A => Y) = (0.1069, 0.1067);
   endspecify
 endmodule
 `endcelldefine

@@ -9,11 +9,13 @@ output of an inverter can show a small negative value: the rising input pushes g
 pfet back into VPWR; the pair of edges is what counts.
 Input capacitance: charge from the input source over an edge and its settling, / VDD.
 
+Wall time of this run (extraction + corners in parallel): 1013.7 s.
+
 | corner | ngspice wall time (s) | arcs | grid points per arc | arcs per minute |
 |---|---|---|---|---|
-| tt_025C_1v80 | 495.6 | 84 | 49 | 10.2 |
-| ss_100C_1v60 | 488.4 | 84 | 49 | 10.3 |
-| ff_n40C_1v95 | 498.1 | 84 | 49 | 10.1 |
+| tt_025C_1v80 | 983.9 | 84 | 49 | 5.1 |
+| ss_100C_1v60 | 873.6 | 84 | 49 | 5.8 |
+| ff_n40C_1v95 | 993.3 | 84 | 49 | 5.1 |
 
 ## tt_025C_1v80, at input slew 0.1224745 ns and load 8 fF x drive
 
@@ -53,8 +55,8 @@ Input capacitance: charge from the input source over an edge and its settling, /
 | unro12t_dly_x2_fl | 16.891 | 6.27 | 113.3 | 111.1 | 103.6/84.3 | 0.16 |
 | unro12t_csdly_x1 | 52.550 | 2.99 | 136.6 | 130.5 | 137.4/118.5 | 1.16 |
 | unro12t_csdly_x1_fl | 52.550 | 2.99 | 136.6 | 130.5 | 137.4/118.5 | 1.16 |
-| unro12t_dco_x1 | 33.782 | 2.69 | 118.7 | 117.9 | 108.7/91.3 | 0.804 |
-| unro12t_dco_x1_fl | 33.782 | 2.69 | 118.7 | 117.9 | 108.7/91.3 | 0.804 |
+| unro12t_dco_x1 | 33.782 | 2.64 | 120.1 | 117.3 | 110.3/90.9 | 0.801 |
+| unro12t_dco_x1_fl | 33.782 | 2.64 | 120.1 | 117.3 | 110.3/90.9 | 0.801 |
 | unro12t_mux2_x1 | 24.398 | 3.61 | 176.1 | 181.8 | 59.2/67.4 | 0.975 |
 | unro12t_mux2_x1_fl | 24.398 | 3.61 | 176.1 | 181.8 | 59.2/67.4 | 0.975 |
 | unro12t_tdcff_x1 | 54.427 | 2.47 | 440.2 | 402.9 | 97.2/98.5 | 1.86 |
@@ -194,5 +196,5 @@ Bound: tpLH/tpHL within 0.9..1.1 at every load, for input slews up to 0.29 ns. B
 | unro12t_dly_x2_fl | 0.918..1.100 | yes | 1.004..1.068 |
 | unro12t_csdly_x1 | 0.992..1.070 | yes | 1.036..1.136 |
 | unro12t_csdly_x1_fl | 0.992..1.070 | yes | 1.036..1.136 |
-| unro12t_dco_x1 | 0.897..1.056 | NO | 0.958..1.035 |
-| unro12t_dco_x1_fl | 0.897..1.056 | NO | 0.958..1.035 |
+| unro12t_dco_x1 | 0.922..1.082 | yes | 0.992..1.052 |
+| unro12t_dco_x1_fl | 0.922..1.082 | yes | 0.992..1.052 |

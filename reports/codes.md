@@ -16,9 +16,9 @@ Same bench. FE must give the fine step and CE the coarse one (each from CE = FE 
 
 | corner | 00 | 01 | 10 | 11 | FE step | CE step | check | swapped: FE step | CE step | check |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 70.7 | 66.3 | 62.7 | 61.8 | 4.4 | 7.9 | pass | 7.9 | 4.4 | fails, as it must |
-| ss_100C_1v60 | 101.4 | 94.0 | 87.9 | 86.3 | 7.5 | 13.6 | pass | 13.6 | 7.5 | fails, as it must |
-| ff_n40C_1v95 | 55.7 | 52.7 | 50.3 | 49.6 | 3.0 | 5.5 | pass | 5.5 | 3.0 | fails, as it must |
+| tt_025C_1v80 | 70.8 | 66.5 | 62.9 | 62.1 | 4.3 | 7.9 | pass | 7.9 | 4.3 | fails, as it must |
+| ss_100C_1v60 | 101.5 | 94.1 | 88.1 | 86.5 | 7.4 | 13.4 | pass | 13.4 | 7.4 | fails, as it must |
+| ff_n40C_1v95 | 56.0 | 53.0 | 50.6 | 50.0 | 3.0 | 5.4 | pass | 5.4 | 3.0 | fails, as it must |
 
 ## Swing of the current-starved stage at its weakest code
 

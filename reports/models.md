@@ -17,7 +17,7 @@ benches as sign-off and characterisation (`python -m unro models`, unro.views.mo
 | unro12t_dly_x1 | 0.980..1.077 | yes | 1.009..1.110 | NO |
 | unro12t_dly_x2 | 0.978..1.077 | yes | 1.007..1.110 | NO |
 | unro12t_csdly_x1 | 1.022..1.052 | yes | 1.028..1.049 | yes |
-| unro12t_dco_x1 | 0.973..1.039 | yes | 0.993..1.046 | yes |
+| unro12t_dco_x1 | 0.989..1.063 | yes | 1.003..1.066 | yes |
 
 ## Codes (mean of rise and fall delay, ps) and the vernier pair
 
@@ -31,10 +31,10 @@ benches as sign-off and characterisation (`python -m unro models`, unro.views.mo
 | csdly_x1 code 5 | 65.9 | 62.3 | -5.5 % |
 | csdly_x1 code 6 | 65.4 | 61.8 | -5.4 % |
 | csdly_x1 code 7 | 65.0 | 61.5 | -5.4 % |
-| dco_x1 (CE, FE) (0, 0) | 70.7 | 66.7 | -5.6 % |
-| dco_x1 (CE, FE) (0, 1) | 66.3 | 62.9 | -5.2 % |
-| dco_x1 (CE, FE) (1, 0) | 62.7 | 59.7 | -4.8 % |
-| dco_x1 (CE, FE) (1, 1) | 61.8 | 58.9 | -4.7 % |
+| dco_x1 (CE, FE) (0, 0) | 70.8 | 66.7 | -5.8 % |
+| dco_x1 (CE, FE) (0, 1) | 66.5 | 62.9 | -5.4 % |
+| dco_x1 (CE, FE) (1, 0) | 62.9 | 59.8 | -5.1 % |
+| dco_x1 (CE, FE) (1, 1) | 62.1 | 59.0 | -5.0 % |
 | codes monotonic, continuous | yes | | |
 | codes monotonic, micro-binned | yes | | |
 | vernier slow - fast (stated 10 ps +- 25 %) | 11.7 | 13.3 | +13.5 % |
@@ -43,8 +43,8 @@ benches as sign-off and characterisation (`python -m unro models`, unro.views.mo
 
 | set | table values | more than 5 % off | more than 10 % off | worst |
 |---|---|---|---|---|
-| continuous | 60 | 0 | 0 | 3.1 % (unro12t_inv_x1 fall_transition) |
-| micro-binned | 60 | 51 | 22 | 19.4 % (unro12t_nand2_x1 fall_transition) |
+| continuous | 60 | 0 | 0 | 3.0 % (unro12t_inv_x2 cell_rise) |
+| micro-binned | 60 | 49 | 22 | 19.4 % (unro12t_nand2_x1 fall_transition) |
 
 ## What we chose
 

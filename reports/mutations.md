@@ -9,7 +9,7 @@ Each row damages a copy of a built cell (or of its LEF, Liberty, schematic or ex
 | spacing cut below rule | mux2_x1 | met1 grown over x 1.005..1.145, y 0.965..2.195: 0.070 um from its neighbour (met1.2 is 0.140) | Magic drc(full) and KLayout deck, between taps | Magic Metal1 spacing < 0.14um (met1.2); KLayout m1.2 |
 | spacing cut below rule | tdcff_x1 | met1 grown over x 7.735..10.595, y 0.395..0.535: 0.070 um from its neighbour (met1.2 is 0.140) | Magic drc(full) and KLayout deck, between taps | Magic Metal1 spacing < 0.14um (met1.2); KLayout m1.2 |
 | spacing cut below rule | buf_x2 | poly grown over x 0.550..0.745, y 1.635..1.845: 0.105 um from its neighbour (poly.2 is 0.210) | Magic drc(full) and KLayout deck, between taps | Magic poly spacing < 0.21um (poly.2); KLayout poly.2 |
-| spacing cut below rule | dly_x1 | poly grown over x 0.995..1.660, y 0.915..1.125: 0.105 um from its neighbour (poly.2 is 0.210) | Magic drc(full) and KLayout deck, between taps | Magic poly spacing < 0.21um (poly.2); KLayout poly.2 |
+| spacing cut below rule | dly_x1 | poly grown over x 0.855..1.110, y 1.025..1.235: 0.105 um from its neighbour (poly.2 is 0.210) | Magic drc(full) and KLayout deck, between taps | Magic poly spacing < 0.21um (poly.2); KLayout poly.2 |
 | spacing cut below rule | tdcff_x1 | diff grown over x 8.655..9.150, y 0.495..0.765: 0.135 um from its neighbour (diff/tap.3 is 0.270) | Magic drc(full) and KLayout deck, between taps | Magic Diffusion spacing < 0.27um (diff/tap.3); KLayout difftap.3 |
 | spacing cut below rule | rlat_x1 | diff grown over x 7.275..7.770, y 0.495..0.765: 0.135 um from its neighbour (diff/tap.3 is 0.270) | Magic drc(full) and KLayout deck, between taps | Magic Diffusion spacing < 0.27um (diff/tap.3); KLayout difftap.3 |
 | only contact of a node removed | inv_x1 | the one poly contact of the gate node at x 0.235, y 1.815 removed | netgen LVS against the CDL | netgen: Top level cell failed pin matching. |
@@ -33,15 +33,15 @@ Each row damages a copy of a built cell (or of its LEF, Liberty, schematic or ex
 | LEF antenna area halved | inv_x1 | ANTENNAGATEAREA of pin A halved | LEF against layout | cell unro12t_inv_x1 pin A ANTENNAGATEAREA 0.1658: the layout has 0.3315 um2 |
 | LEF antenna area halved | nand2_x1 | ANTENNAGATEAREA of pin A halved | LEF against layout | cell unro12t_nand2_x1 pin A ANTENNAGATEAREA 0.1148: the layout has 0.2295 um2 |
 | LEF antenna area halved | rlat_x1 | ANTENNAGATEAREA of pin G halved | LEF against layout | cell unro12t_rlat_x1 pin G ANTENNAGATEAREA 0.2280: the layout has 0.4560 um2 |
-| Liberty delay halved | inv_x1 | the first cell_rise table halved in a copy of the tt Liberty | one arc re-simulated within 10 % of its table | unro12t_inv_x1 cell_rise: table 0.0302 ns, simulated 0.0616 ns |
+| Liberty delay halved | inv_x1 | the first cell_rise table halved in a copy of the tt Liberty | one arc re-simulated within 10 % of its table | unro12t_inv_x1 cell_rise: table 0.03 ns, simulated 0.0616 ns |
 | Liberty delay halved | nand2_x1 | the first cell_rise table halved in a copy of the tt Liberty | one arc re-simulated within 10 % of its table | unro12t_nand2_x1 cell_rise: table 0.0517 ns, simulated 0.103 ns |
 | Liberty delay halved | mux2_x1 | the first cell_rise table halved in a copy of the tt Liberty | one arc re-simulated within 10 % of its table | unro12t_mux2_x1 cell_rise: table 0.0767 ns, simulated 0.154 ns |
-| Liberty delay halved | dly_x1 | the first cell_rise table halved in a copy of the tt Liberty | one arc re-simulated within 10 % of its table | unro12t_dly_x1 cell_rise: table 0.0442 ns, simulated 0.0883 ns |
+| Liberty delay halved | dly_x1 | the first cell_rise table halved in a copy of the tt Liberty | one arc re-simulated within 10 % of its table | unro12t_dly_x1 cell_rise: table 0.0445 ns, simulated 0.0891 ns |
 | flare drawn on a drain | inv_x1_fl | n island at x 0.550..0.815 (tied to no rail) widened 0.1 um below its gates | source-side flare check | unro12t_inv_x1_fl: flare at (0.55, 0.915, 0.815, 1.015) widens a n diffusion tied to no rail: not a source |
 | flare drawn on a drain | nand2_x1_fl | n island at x 0.995..1.765 (tied to no rail) widened 0.1 um below its gates | source-side flare check | unro12t_nand2_x1_fl: flare at (0.995, 0.285, 1.765, 0.385) widens a n diffusion tied to no rail: not a source |
 | flare drawn on a drain | tdcff_x1_fl | n island at x 0.545..0.845 (tied to no rail) widened 0.1 um below its gates | source-side flare check | unro12t_tdcff_x1_fl: flare at (0.545, 0.395, 0.845, 0.495) widens a n diffusion tied to no rail: not a source |
-| code enables swapped | dco_x1 | pins CE and FE exchanged inside the extracted netlist | code table (monotonic, stated steps), tt | tt_025C_1v80: DCO CE,FE=10 not faster than 01; tt_025C_1v80: DCO FE step 7.9 ps, CE step 4.4 ps: the cell states 0 < FE step < CE step |
-| code enables swapped | dco_x1_fl | pins CE and FE exchanged inside the extracted netlist | code table (monotonic, stated steps), tt | tt_025C_1v80: DCO CE,FE=10 not faster than 01; tt_025C_1v80: DCO FE step 7.9 ps, CE step 4.4 ps: the cell states 0 < FE step < CE step |
+| code enables swapped | dco_x1 | pins CE and FE exchanged inside the extracted netlist | code table (monotonic, stated steps), tt | tt_025C_1v80: DCO CE,FE=10 not faster than 01; tt_025C_1v80: DCO FE step 7.9 ps, CE step 4.3 ps: the cell states 0 < FE step < CE step |
+| code enables swapped | dco_x1_fl | pins CE and FE exchanged inside the extracted netlist | code table (monotonic, stated steps), tt | tt_025C_1v80: DCO CE,FE=10 not faster than 01; tt_025C_1v80: DCO FE step 7.9 ps, CE step 4.3 ps: the cell states 0 < FE step < CE step |
 | code enables swapped | csdly_x1 | pins S0 and S2 exchanged inside the extracted netlist | code table (monotonic, stated steps), tt | tt_025C_1v80: csdly code 2 not faster than code 1; tt_025C_1v80: csdly code 4 not faster than code 3 (+1 more) |
 | pfet narrowed by one finger | inv_x4 | pfet finger XMP3 dropped from the schematic, cell laid out again | rise/fall balance, tt | tpLH/tpHL 1.17 at 8 fF; tpLH/tpHL 1.16 at 16 fF (+3 more) |
 | pfet narrowed by one finger | nand2_x1 | pfet finger XMP2 dropped from the schematic, cell laid out again | rise/fall balance, tt | tpLH/tpHL 1.13 at 2 fF; tpLH/tpHL 1.16 at 4 fF (+3 more) |

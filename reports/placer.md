@@ -9,7 +9,7 @@ the stand-in's and this record holds that very layout (by digest), and its flare
 clean; a tie or anything else keeps the stand-in. Where lclayout's lower bound (one device per
 0.69 um column) is already no narrower than the stand-in, the build does not run it at all.
 
-Shipped: 6 cells from lclayout, 36 from the stand-in (plain and flared counted apart).
+Shipped: 4 cells from lclayout, 38 from the stand-in (plain and flared counted apart).
 
 Checks, per layout: Magic `drc(full)` / KLayout `sky130A_mr.drc` errors summed over the two
 contexts (between taps, 3 x 2 array), netgen LVS against the CDL, row invariants broken, LEF
@@ -22,30 +22,30 @@ parasitic C, in ngspice with the kit's continuous models `libs.tech/combined/sky
 
 | cell | built by | stand-in um | lclayout um | stand-in checks | lclayout checks | stand-in delay ps | lclayout delay ps |
 |---|---|---|---|---|---|---|---|
-| unro12t_inv_x1 | stand-in | 1.38 | 1.38 | 0 / 0, match, 0, 0, 0.98..0.99 | 0 / 0, match, 0, 0, 0.98..0.99 | 83.3 / 82.6 | 83.9 / 83.3 |
-| unro12t_inv_x1_fl | stand-in | 1.38 | 1.38 | 0 / 0, match, 0, 0, 0.98..0.99 | 0 / 0, match, 0, 0, 0.98..0.99 | 83.3 / 82.6 | 83.9 / 83.3 |
-| unro12t_inv_x2 | stand-in | 1.84 | 2.30 | 0 / 0, match, 0, 0, 0.98..0.99 | 0 / 0, match, 0, 0, 0.98..0.99 | 81.0 / 80.2 | 83.9 / 83.2 |
-| unro12t_inv_x2_fl | stand-in | 1.84 | 2.30 | 0 / 0, match, 0, 0, 0.98..0.99 | 0 / 0, match, 0, 0, 0.98..0.99 | 81.0 / 80.2 | 83.9 / 83.2 |
-| unro12t_inv_x4 | stand-in | 2.76 | 3.68 | 0 / 0, match, 0, 0, 0.98..0.99 | 0 / 0, match, 0, 0, 0.98..0.99 | 81.0 / 80.2 | 82.8 / 82.1 |
-| unro12t_inv_x4_fl | stand-in | 2.76 | 3.68 | 0 / 0, match, 0, 0, 0.98..0.99 | 0 / 0, match, 0, 0, 0.98..0.99 | 81.0 / 80.2 | 82.8 / 82.1 |
-| unro12t_inv_x8 | stand-in | 4.60 | 6.44 | 0 / 0, match, 0, 0, 0.98..0.99 | 0 / 0, match, 0, 0, 0.98..0.99 | 81.0 / 80.2 | 82.0 / 81.2 |
-| unro12t_inv_x8_fl | stand-in | 4.60 | 6.44 | 0 / 0, match, 0, 0, 0.98..0.99 | 0 / 0, match, 0, 0, 0.98..0.99 | 81.0 / 80.2 | 82.0 / 81.2 |
-| unro12t_buf_x2 | **lclayout** | 3.22 | 2.76 | 0 / 0, match, 0, 0 | 0 / 0, match, 0, 0 | 124.3 / 132.3 | 128.1 / 136.0 |
-| unro12t_buf_x2_fl | **lclayout** | 3.22 | 2.76 | 0 / 0, match, 0, 0 | 0 / 0, match, 0, 0 | 124.3 / 132.3 | 128.1 / 136.0 |
-| unro12t_buf_x4 | stand-in | 4.14 | 4.14 | 0 / 0, match, 0, 0 | 0 / 0, match, 0, 0 | 154.8 / 164.6 | 158.9 / 168.6 |
-| unro12t_buf_x4_fl | stand-in | 4.14 | 4.14 | 0 / 0, match, 0, 0 | 0 / 0, match, 0, 0 | 154.8 / 164.6 | 158.9 / 168.6 |
+| unro12t_inv_x1 | stand-in | 1.38 | 1.38 | 0 / 0, match, 0, 0, 0.98..0.99 | 0 / 0, match, 0, 0, 0.98..0.99 | 83.0 / 82.2 | 83.9 / 83.3 |
+| unro12t_inv_x1_fl | stand-in | 1.38 | 1.38 | 0 / 0, match, 0, 0, 0.98..0.99 | 0 / 0, match, 0, 0, 0.98..0.99 | 82.9 / 82.2 | 83.9 / 83.3 |
+| unro12t_inv_x2 | stand-in | 1.38 | 2.30 | 0 / 0, match, 0, 0, 0.98..0.99 | 0 / 0, match, 0, 0, 0.98..0.99 | 80.9 / 80.0 | 83.9 / 83.2 |
+| unro12t_inv_x2_fl | stand-in | 1.38 | 2.30 | 0 / 0, match, 0, 0, 0.98..0.99 | 0 / 0, match, 0, 0, 0.98..0.99 | 80.9 / 80.0 | 83.9 / 83.2 |
+| unro12t_inv_x4 | stand-in | 2.30 | 3.68 | 0 / 0, match, 0, 0, 0.98..0.99 | 0 / 0, match, 0, 0, 0.98..0.99 | 80.9 / 80.1 | 82.8 / 82.1 |
+| unro12t_inv_x4_fl | stand-in | 2.30 | 3.68 | 0 / 0, match, 0, 0, 0.98..0.99 | 0 / 0, match, 0, 0, 0.98..0.99 | 80.9 / 80.1 | 82.8 / 82.1 |
+| unro12t_inv_x8 | stand-in | 4.14 | 6.44 | 0 / 0, match, 0, 0, 0.98..0.99 | 0 / 0, match, 0, 0, 0.98..0.99 | 80.9 / 80.1 | 82.0 / 81.2 |
+| unro12t_inv_x8_fl | stand-in | 4.14 | 6.44 | 0 / 0, match, 0, 0, 0.98..0.99 | 0 / 0, match, 0, 0, 0.98..0.99 | 80.9 / 80.1 | 82.0 / 81.2 |
+| unro12t_buf_x2 | stand-in | 1.84 | 2.76 | 0 / 0, match, 0, 0 | 0 / 0, match, 0, 0 | 123.7 / 131.7 | 128.1 / 136.0 |
+| unro12t_buf_x2_fl | stand-in | 1.84 | 2.76 | 0 / 0, match, 0, 0 | 0 / 0, match, 0, 0 | 123.7 / 131.7 | 128.1 / 136.0 |
+| unro12t_buf_x4 | stand-in | 2.76 | 4.14 | 0 / 0, match, 0, 0 | 0 / 0, match, 0, 0 | 154.2 / 164.0 | 158.9 / 168.6 |
+| unro12t_buf_x4_fl | stand-in | 2.76 | 4.14 | 0 / 0, match, 0, 0 | 0 / 0, match, 0, 0 | 154.2 / 164.0 | 158.9 / 168.6 |
 | unro12t_tiehi | stand-in | 1.38 | 1.38 | 0 / 0, match, 0, 0 | 0 / 0, match, 0, 0 | - | - |
 | unro12t_tiehi_fl | stand-in | 1.38 | 1.38 | 0 / 0, match, 0, 0 | 0 / 0, match, 0, 0 | - | - |
 | unro12t_tielo | stand-in | 1.38 | 1.38 | 0 / 0, match, 0, 0 | 0 / 0, match, 0, 0 | - | - |
 | unro12t_tielo_fl | stand-in | 1.38 | 1.38 | 0 / 0, match, 0, 0 | 0 / 0, match, 0, 0 | - | - |
-| unro12t_decap_x4 | stand-in | 2.76 | 3.68 | 0 / 0, match, 0, 0 | 0 / 0, match, 0, 0 | - | - |
-| unro12t_decap_x4_fl | stand-in | 2.76 | 3.68 | 0 / 0, match, 0, 0 | 0 / 0, match, 0, 0 | - | - |
-| unro12t_decap_x8 | stand-in | 4.60 | - | 0 / 0, match, 0, 0 | - | - | - |
-| unro12t_decap_x8_fl | stand-in | 4.60 | - | 0 / 0, match, 0, 0 | - | - | - |
-| unro12t_vdly_fast | stand-in | 3.22 | 2.76 | 0 / 0, match, 0, 0 | 0 / 0, match, 0, 0 | 109.3 / 116.2 | 113.1 / 119.9 |
-| unro12t_vdly_fast_fl | stand-in | 3.22 | 2.76 | 0 / 0, match, 0, 0 | 0 / 0, match, 0, 0 | 109.3 / 116.2 | 113.1 / 119.9 |
-| unro12t_vdly_slow | stand-in | 2.76 | 2.30 | 0 / 0, match, 0, 0 | 0 / 0, match, 0, 0 | 123.0 / 130.8 | 130.4 / 138.3 |
-| unro12t_vdly_slow_fl | stand-in | 2.76 | 2.30 | 0 / 0, match, 0, 0 | 0 / 0, match, 0, 0 | 123.0 / 130.8 | 130.4 / 138.4 |
+| unro12t_decap_x4 | stand-in | 2.30 | 3.68 | 0 / 0, match, 0, 0 | 0 / 0, match, 0, 0 | - | - |
+| unro12t_decap_x4_fl | stand-in | 2.30 | 3.68 | 0 / 0, match, 0, 0 | 0 / 0, match, 0, 0 | - | - |
+| unro12t_decap_x8 | stand-in | 4.14 | - | 0 / 0, match, 0, 0 | - | - | - |
+| unro12t_decap_x8_fl | stand-in | 4.14 | - | 0 / 0, match, 0, 0 | - | - | - |
+| unro12t_vdly_fast | stand-in | 1.84 | 2.76 | 0 / 0, match, 0, 0 | 0 / 0, match, 0, 0 | 108.8 / 115.7 | 113.1 / 119.9 |
+| unro12t_vdly_fast_fl | stand-in | 1.84 | 2.76 | 0 / 0, match, 0, 0 | 0 / 0, match, 0, 0 | 108.8 / 115.7 | 113.1 / 119.9 |
+| unro12t_vdly_slow | stand-in | 1.84 | 2.30 | 0 / 0, match, 0, 0 | 0 / 0, match, 0, 0 | 122.3 / 130.2 | 130.4 / 138.3 |
+| unro12t_vdly_slow_fl | stand-in | 1.84 | 2.30 | 0 / 0, match, 0, 0 | 0 / 0, match, 0, 0 | 122.3 / 130.2 | 130.4 / 138.4 |
 | unro12t_nand2_x1 | stand-in | 6.90 | - | 0 / 0, match, 0, 0, 1.00..1.03 | - | 132.6 / 129.1 | - |
 | unro12t_nand2_x1_fl | stand-in | 6.90 | - | 0 / 0, match, 0, 0, 1.00..1.03 | - | 132.6 / 129.1 | - |
 | unro12t_dly_x1 | **lclayout** | 2.76 | 2.30 | 0 / 0, match, 0, 0, 0.97..1.08 | 0 / 0, match, 0, 0, 0.98..1.08 | 116.2 / 114.0 | 117.0 / 114.4 |
@@ -54,8 +54,8 @@ parasitic C, in ngspice with the kit's continuous models `libs.tech/combined/sky
 | unro12t_dly_x2_fl | stand-in | 4.14 | - | 0 / 0, match, 0, 0, 0.98..1.08 | - | 112.4 / 110.2 | - |
 | unro12t_csdly_x1 | stand-in | 12.88 | - | 0 / 0, match, 0, 0, 1.02..1.05 | - | 135.7 / 129.6 | - |
 | unro12t_csdly_x1_fl | stand-in | 12.88 | - | 0 / 0, match, 0, 0, 1.02..1.05 | - | 135.7 / 129.6 | - |
-| unro12t_dco_x1 | stand-in | 8.28 | - | 0 / 0, match, 0, 0, 0.97..1.04 | - | 117.7 / 117.0 | - |
-| unro12t_dco_x1_fl | stand-in | 8.28 | - | 0 / 0, match, 0, 0, 0.97..1.04 | - | 117.7 / 117.0 | - |
+| unro12t_dco_x1 | stand-in | 8.28 | - | 0 / 0, match, 0, 0, 0.99..1.06 | - | 119.1 / 116.4 | - |
+| unro12t_dco_x1_fl | stand-in | 8.28 | - | 0 / 0, match, 0, 0, 0.99..1.06 | - | 119.1 / 116.4 | - |
 | unro12t_mux2_x1 | stand-in | 5.98 | 5.06 | 0 / 0, match, 0, 0 | 28 / 2, match, 0, 0 **FAIL** | 175.3 / 181.2 | 167.8 / 174.7 |
 | unro12t_mux2_x1_fl | stand-in | 5.98 | 5.06 | 0 / 0, match, 0, 0 | 28 / 2, match, 0, 0 **FAIL** | 175.3 / 181.2 | 167.8 / 174.7 |
 | unro12t_tdcff_x1 | stand-in | 13.34 | - | 0 / 0, match, 0, 0 | - | - | - |
@@ -77,10 +77,10 @@ parasitic C, in ngspice with the kit's continuous models `libs.tech/combined/sky
 | unro12t_inv_x4_fl | lclayout not run: it cannot be narrower than 3.22 um (one device per 0.69 um column) |
 | unro12t_inv_x8 | lclayout not run: it cannot be narrower than 5.98 um (one device per 0.69 um column) |
 | unro12t_inv_x8_fl | lclayout not run: it cannot be narrower than 5.98 um (one device per 0.69 um column) |
-| unro12t_buf_x2 | lclayout narrower (2.76 um against 3.22 um) and signed off |
-| unro12t_buf_x2_fl | lclayout narrower (2.76 um against 3.22 um) and signed off |
-| unro12t_buf_x4 | lclayout not narrower (4.14 um against 4.14 um) |
-| unro12t_buf_x4_fl | lclayout not narrower (4.14 um against 4.14 um) |
+| unro12t_buf_x2 | lclayout not run: it cannot be narrower than 2.30 um (one device per 0.69 um column) |
+| unro12t_buf_x2_fl | lclayout not run: it cannot be narrower than 2.30 um (one device per 0.69 um column) |
+| unro12t_buf_x4 | lclayout not run: it cannot be narrower than 3.68 um (one device per 0.69 um column) |
+| unro12t_buf_x4_fl | lclayout not run: it cannot be narrower than 3.68 um (one device per 0.69 um column) |
 | unro12t_tiehi | lclayout not narrower (1.38 um against 1.38 um) |
 | unro12t_tiehi_fl | lclayout not narrower (1.38 um against 1.38 um) |
 | unro12t_tielo | lclayout not narrower (1.38 um against 1.38 um) |
@@ -89,10 +89,10 @@ parasitic C, in ngspice with the kit's continuous models `libs.tech/combined/sky
 | unro12t_decap_x4_fl | lclayout not run: it cannot be narrower than 3.22 um (one device per 0.69 um column) |
 | unro12t_decap_x8 | lclayout not run: it cannot be narrower than 5.98 um (one device per 0.69 um column) |
 | unro12t_decap_x8_fl | lclayout not run: it cannot be narrower than 5.98 um (one device per 0.69 um column) |
-| unro12t_vdly_fast | lclayout's unro12t_vdly_fast failed sign-off: vernier pair: slow - fast at tt 15.6 ps with both from lclayout, 6.7 ps with this one alone; stated 10 ps +- 25 % |
-| unro12t_vdly_fast_fl | lclayout's unro12t_vdly_fast failed sign-off: vernier pair: slow - fast at tt 15.6 ps with both from lclayout, 6.7 ps with this one alone; stated 10 ps +- 25 % |
-| unro12t_vdly_slow | lclayout's unro12t_vdly_slow failed sign-off: vernier pair: slow - fast at tt 15.6 ps with both from lclayout, 20.0 ps with this one alone; stated 10 ps +- 25 % |
-| unro12t_vdly_slow_fl | lclayout's unro12t_vdly_slow failed sign-off: vernier pair: slow - fast at tt 15.6 ps with both from lclayout, 20.0 ps with this one alone; stated 10 ps +- 25 % |
+| unro12t_vdly_fast | lclayout not run: it cannot be narrower than 2.30 um (one device per 0.69 um column) |
+| unro12t_vdly_fast_fl | lclayout not run: it cannot be narrower than 2.30 um (one device per 0.69 um column) |
+| unro12t_vdly_slow | lclayout not run: it cannot be narrower than 1.84 um (one device per 0.69 um column) |
+| unro12t_vdly_slow_fl | lclayout not run: it cannot be narrower than 1.84 um (one device per 0.69 um column) |
 | unro12t_nand2_x1 | lclayout's li1 of PA runs on the VPWR rail's track and would touch the rail's li1 |
 | unro12t_nand2_x1_fl | lclayout's li1 of PA runs on the VPWR rail's track and would touch the rail's li1 |
 | unro12t_dly_x1 | lclayout narrower (2.30 um against 2.76 um) and signed off |
@@ -150,19 +150,10 @@ vdly_slow and vdly_fast are checked together too: their stated resolution (slow 
 `unro.char.vernier`'s bench) is measured on the pair as it would ship wherever lclayout would
 build either; a layout of lclayout that breaks it fails here.
 
-| vdly_slow by | vdly_fast by | slow - fast ps | within |
-|---|---|---|---|
-| lclayout | lclayout | 15.6 | no |
-| lclayout | stand-in | 20.0 | no |
-| stand-in | lclayout | 6.7 | no |
-| stand-in | stand-in | 11.0 | yes |
+lclayout builds neither: the pair is the stand-in's, as `reports/codes.md` measures it.
 
 ## lclayout layouts that fail a check
 
-- unro12t_vdly_fast: vernier pair: slow - fast at tt 15.6 ps with both from lclayout, 6.7 ps with this one alone; stated 10 ps +- 25 %
-- unro12t_vdly_fast_fl: vernier pair: slow - fast at tt 15.6 ps with both from lclayout, 6.7 ps with this one alone; stated 10 ps +- 25 %
-- unro12t_vdly_slow: vernier pair: slow - fast at tt 15.6 ps with both from lclayout, 20.0 ps with this one alone; stated 10 ps +- 25 %
-- unro12t_vdly_slow_fl: vernier pair: slow - fast at tt 15.6 ps with both from lclayout, 20.0 ps with this one alone; stated 10 ps +- 25 %
 - unro12t_mux2_x1: Magic DRC array: Core local interconnect spacing < 0.14um (li.c2) x12, Local interconnect spacing < 0.17um (li.3) x12; Magic DRC taps: Core local interconnect spacing < 0.14um (li.c2) x2, Local interconnect spacing < 0.17um (li.3) x2; KLayout DRC array: li.3 x1; KLayout DRC taps: li.3 x1
 - unro12t_mux2_x1_fl: Magic DRC array: Core local interconnect spacing < 0.14um (li.c2) x12, Local interconnect spacing < 0.17um (li.3) x12; Magic DRC taps: Core local interconnect spacing < 0.14um (li.c2) x2, Local interconnect spacing < 0.17um (li.3) x2; KLayout DRC array: li.3 x1; KLayout DRC taps: li.3 x1
 - unro12t_rlat_x1: Magic DRC array: Local interconnect spacing < 0.17um (li.3) x120, Metal1 spacing < 0.14um (met1.2) x24; Magic DRC taps: Local interconnect spacing < 0.17um (li.3) x20, Metal1 spacing < 0.14um (met1.2) x4; KLayout DRC array: li.3 x5, m1.2 x1; KLayout DRC taps: li.3 x5, m1.2 x1

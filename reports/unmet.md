@@ -5,12 +5,11 @@ One list; CI prints it (`make unmet`), and `make release` refuses while it holds
 | figure | stated | measured | where | what it needs |
 |---|---|---|---|---|
 | Liberty of the starved stages against extraction with R | the Liberty's delays are those of the extracted cell | a ring of 8 bare `dco_x1` + `nand2_x1`: 949 MHz on C-only netlists (what the Liberty is made from), 742 MHz with R and C (tt); the routed block's ring 502 MHz extracted against 779 MHz from OpenSTA on the Liberty (tt, coarse 0) | `reports/block.md` | characterise on netlists with R (Magic `extresist`), at least for the starved stages, and compare the ring again |
-| cell width against the kit's cell of the same function and drive | <= 1.00 (nand2 <= 2.00), issue 13 | inv_x2 1.33, inv_x4 1.20, inv_x8 1.11, buf_x2 1.50 (lclayout), buf_x4 1.50, mux2_x1 1.44, tdcff_x1 1.81 (dfxtp_1), rlat_x1 1.62 (dlrtp_1), nand2_x1 5.00 | `reports/cells.md` | denser stand-in layouts (shared diffusion, folded fingers), lclayout where it is narrower |
+| cell width against the kit's cell of the same function and drive | <= 1.00 (nand2 <= 2.00), issue 13 | met by inv_x1..x8, buf_x2, buf_x4, tie, vdly, dly_x1 (1.00 or less); over: mux2_x1 1.45 (mux2_1), tdcff_x1 1.81 (dfxtp_1), rlat_x1 1.61 (dlrtp_1), dly_x2 1.29 (einvp_2), nand2_x1 5.00 | `reports/cells.md` | dense gate-matrix rows exist in history (the reverted i13-matrix merge: mux2_x1 3.68, nand2_x1 3.22, dly_x1 1.84, dly_x2 3.68 um, every cell clean) but the DCO/TDC block does not route on them: DRT-0073, no access point on nand2 A, mux2 A0, dly_x1 EN (single li1 pads beside another net's met1); keep other nets' met1 clear of input pads; tdcff and rlat need channel room for their crossing nets |
 | lclayout builds the cells where it is narrower | the mission's placer, issue 13 | builds buf_x2, dly_x1, diode (plain and flared; repeatable, pins on our tracks); narrower but not shipped: mux2_x1 and rlat_x1 (li.3 where a gate contact has no clean li.5 direction), vdly_fast/vdly_slow (the pair misses the vernier statement: 15.6 ps), nand2_x1 and dly_x2 (signal li1 on a rail track); not started: csdly_x1, dco_x1, tdcff_x1 (its placement search) | `reports/placer.md`, README *Placer* | room for li.5 at gate contacts (slide the contact along its gate), an li1 rail lclayout respects without dropping source contacts, a search that finishes on the large cells |
 | RTL mapped onto unro12t alone | <= 1.5 x the kit's hd area (the height ratio), issue 16 | 8-bit counter 1240 um2 against the kit's 333 um2 (3.7 x); no cell for a flip-flop with asynchronous reset | issue 16 | nor2, and2, or2, aoi21, oai21, xor2, xnor2, dfr, icg, clock buffers |
 | csdly_x1 code linearity | \|DNL\| <= 0.5 LSB, \|INL\| <= 1 LSB over 8 codes at tt after extraction, issue 15 | monotonic but binary-weighted: steps 8.2, 3.3, 1.7, 1.1, 0.8, 0.5, 0.4 ps at tt | `reports/codes.md` | starving devices sized for equal delay steps |
-| Liberty corners -40 to 125 C | phase 2: tt, ss, ff at -40, 25, 85, 125 C and sf, fs at 25 C (14 corners) | 3 corners (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95) | `views/lib/` | characterisation at the other 11 corners, issue 14 |
+| Liberty corners -40 to 125 C | phase 2: tt, ss, ff at -40, 25, 85, 125 C and sf, fs at 25 C (14 corners), issue 14 | 3 corners (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95); `python -m unro corners`, the sample re-simulation and 8 extra corners exist in history (branch recorded, not applied, in the merge be36c4b) but predate the per-code Liberty; sf/fs stop with 'timestep too small' at the 1.5 ns ramp | `views/lib/` | apply that branch, fix the slowest ramp's edge timing at sf/fs, run make corners (about 50 min on 8 idle cores) |
 | low-supply family (pfet_01v8_lvt) | phase 2: a family balanced at 1.20 V | not built | - | issue 14 |
 | vernier TDC cell `vtdc8` and mismatch figures | phase 2: 8 taps pitch-matched, DNL/INL; sigma per stage from the kit's mismatch models | not built, not measured | - | issue 15 |
 | timing views a DCO/TDC designer needs | internal power on every input pin, issue 12 | input-pin `internal_power` only on the sequential cells (CLK, G, R, D); the tri-state enable pair's own energy (EN/ENB with the output not moving, the disable arcs' energy) and the code pins' energy (csdly S0..S2, dco CE/FE switching while A is still) not measured | `views/lib/` | benches for those pin events, as unro.char.seqchar's idle pulses |
-| dco_x1 balance at its fastest code | tpLH/tpHL within 0.9..1.1 at every load, slews up to 0.29 ns (tests/test_char.py::test_balance_over_whole_load_range) | with per-code arcs the bound covers every code: CE = FE = 1 gives 0.897 at 10 ps slew and 1 fF (plain and flared, tt); codes 00, 01, 10 and every csdly code within | `views/lib/`, `reports/char.md` | the always-on fingers' balance against the enabled ones at CE = FE = 1 |

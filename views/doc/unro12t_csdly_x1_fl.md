@@ -1,8 +1,8 @@
 # unro12t_csdly_x1_fl
 
-Current-starved delay stage: 3-bit binary code S2..S0 adds 1, 2, 4 starving fingers to one always-on finger on each rail; code 0 slowest; two pfets gated by the n stack node balance its charge against the p stack node. Source-side diffusion flares. **Function:** `Y = !A`. **Size:** 12.88 x 4.08 um (52.55 um2).
+Current-starved delay stage: code S2..S0 adds 1, 2, 4 starving fingers to one always-on finger on each rail; code 0 slowest. Source-side diffusion flares. **Function:** `Y = !A`. **Size:** 12.88 x 4.08 um (52.55 um2).
 
-**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
+**Models:** continuous `libs.tech/combined/sky130.lib.spice` (our sign-off set), extracted netlist with C.
 
 ![layout of unro12t_csdly_x1_fl: layers, 1 um scale bar, width](unro12t_csdly_x1_fl.svg)
 
@@ -30,4 +30,4 @@ Current-starved delay stage: 3-bit binary code S2..S0 adds 1, 2, 4 starving fing
 |---|---|---|---|---|---|---|---|---|
 | tt Liberty rise/fall (ps) | 136.6/130.5 | 123.4/118.3 | 118.6/113.8 | 116.2/111.4 | 114.7/109.9 | 113.7/108.9 | 113.0/108.2 | 112.5/107.6 |
 
-**Flare:** 16 of 28 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); n top 0.035 um (poly.4); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +5.21 %, p +1.04 %, Ioff unchanged.
+**Flare:** 16 of 28 source ends, up to 0.130 um (diff/tap.8, licon.14, poly.4 limit the rest). Models: source area only, delays as the plain cell's (reports/flare.md). Estimate: Ion n +5.21 %, p +1.04 %.

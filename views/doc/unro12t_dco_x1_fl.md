@@ -2,13 +2,13 @@
 
 DCO stage: inverter starved by two always-on fingers per rail; FE adds one finger (fine step), CE three (coarse step). Source-side diffusion flares. **Function:** `Y = !A`. **Size:** 8.28 x 4.08 um (33.78 um2).
 
-**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
+**Models:** continuous `libs.tech/combined/sky130.lib.spice` (our sign-off set), extracted netlist with C.
 
 ![layout of unro12t_dco_x1_fl: layers, 1 um scale bar, width](unro12t_dco_x1_fl.svg)
 
 | pin | direction | C tt / ss / ff (fF) | function |
 |---|---|---|---|
-| A | input | 2.69 / 2.65 / 2.72 | data |
+| A | input | 2.64 / 2.60 / 2.66 | data |
 | CE | input | 5.12 / 5.00 / 5.21 | coarse enable: +3 starving fingers a rail |
 | FE | input | 3.81 / 3.74 / 3.87 | fine enable: +1 starving finger a rail |
 | Y | output | max load 64 | Y = !A |
@@ -18,8 +18,8 @@ DCO stage: inverter starved by two always-on fingers per rail; FE adds one finge
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| A->Y delay rise / fall (ps) | 118.7 / 117.9 | 143.6 / 180.3 | 105.1 / 86.3 |
-| leakage, mean over input states (nW) | 0.804 | 4.26 | 0.203 |
+| A->Y delay rise / fall (ps) | 120.1 / 117.3 | 145.4 / 179.4 | 106.4 / 85.9 |
+| leakage, mean over input states (nW) | 0.801 | 4.26 | 0.201 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_dco_x1_fl_delay.svg)
 
@@ -27,6 +27,6 @@ DCO stage: inverter starved by two always-on fingers per rail; FE adds one finge
 
 | code | 0 (00) | 1 (01) | 2 (10) | 3 (11) |
 |---|---|---|---|---|
-| tt Liberty rise/fall (ps) | 118.7/117.9 | 112.1/112.4 | 106.8/108.2 | 105.5/107.1 |
+| tt Liberty rise/fall (ps) | 120.1/117.3 | 113.5/112.0 | 108.3/107.8 | 106.9/106.7 |
 
-**Flare:** 11 of 16 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); n top 0.035 um (poly.4); p bottom none (diff/tap.8); p top 0.130 um (endcap). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +5.27 %, p +2.24 %, Ioff unchanged.
+**Flare:** 11 of 16 source ends, up to 0.130 um (diff/tap.8, licon.14, poly.4 limit the rest). Models: source area only, delays as the plain cell's (reports/flare.md). Estimate: Ion n +5.27 %, p +2.24 %.

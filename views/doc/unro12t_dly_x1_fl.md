@@ -1,8 +1,8 @@
 # unro12t_dly_x1_fl
 
-Delay unit: tri-state inverter, Y = !A while EN is high and ENB low, else high impedance. Source-side diffusion flares. **Function:** `Y = !A` while EN high and ENB low; high impedance when !EN. **Size:** 2.30 x 4.08 um (9.38 um2).
+Delay unit: tri-state inverter, Y = !A while EN is high and ENB low, high impedance while EN is low and ENB high; EN and ENB are driven complementary (with both high only the pull-down stays on, with both low only the pull-up). Source-side diffusion flares. **Function:** `Y = !A` while EN high and ENB low; high impedance when !EN. **Size:** 2.30 x 4.08 um (9.38 um2).
 
-**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
+**Models:** continuous `libs.tech/combined/sky130.lib.spice` (our sign-off set), extracted netlist with C.
 
 ![layout of unro12t_dly_x1_fl: layers, 1 um scale bar, width](unro12t_dly_x1_fl.svg)
 
@@ -25,4 +25,4 @@ Delay unit: tri-state inverter, Y = !A while EN is high and ENB low, else high i
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_dly_x1_fl_delay.svg)
 
-**Flare:** 3 of 4 source ends flared: n bottom 0.125 um (diff/tap.3 (cell edge)); n top 0.085 um (licon.14); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +5.97 %, p +1.04 %, Ioff unchanged.
+**Flare:** 3 of 4 source ends, up to 0.125 um (diff/tap.3 (cell edge), diff/tap.8, licon.14 limit the rest). Models: source area only, delays as the plain cell's (reports/flare.md). Estimate: Ion n +5.97 %, p +1.04 %.

@@ -2,7 +2,7 @@
 
 Inverter, two fingers. Source-side diffusion flares. **Function:** `Y = !A`. **Size:** 1.38 x 4.08 um (5.63 um2).
 
-**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
+**Models:** continuous `libs.tech/combined/sky130.lib.spice` (our sign-off set), extracted netlist with C.
 
 ![layout of unro12t_inv_x2_fl: layers, 1 um scale bar, width](unro12t_inv_x2_fl.svg)
 
@@ -21,4 +21,4 @@ Inverter, two fingers. Source-side diffusion flares. **Function:** `Y = !A`. **S
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_inv_x2_fl_delay.svg)
 
-**Flare:** 5 of 8 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); n top 0.075 um (diff/tap.9); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +3.90 %, p +0.92 %, Ioff unchanged.
+**Flare:** 5 of 8 source ends, up to 0.130 um (diff/tap.8, diff/tap.9, licon.14 limit the rest). Models: source area only, delays as the plain cell's (reports/flare.md). Estimate: Ion n +3.90 %, p +0.92 %.

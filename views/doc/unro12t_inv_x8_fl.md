@@ -2,7 +2,7 @@
 
 Inverter, eight fingers. Source-side diffusion flares. **Function:** `Y = !A`. **Size:** 4.14 x 4.08 um (16.89 um2).
 
-**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
+**Models:** continuous `libs.tech/combined/sky130.lib.spice` (our sign-off set), extracted netlist with C.
 
 ![layout of unro12t_inv_x8_fl: layers, 1 um scale bar, width](unro12t_inv_x8_fl.svg)
 
@@ -21,4 +21,4 @@ Inverter, eight fingers. Source-side diffusion flares. **Function:** `Y = !A`. *
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_inv_x8_fl_delay.svg)
 
-**Flare:** 14 of 20 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); n top 0.035 um (poly.4); n top 0.075 um (diff/tap.9); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +3.63 %, p +0.87 %, Ioff unchanged.
+**Flare:** 14 of 20 source ends, up to 0.130 um (diff/tap.8, diff/tap.9, licon.14, poly.4 limit the rest). Models: source area only, delays as the plain cell's (reports/flare.md). Estimate: Ion n +3.63 %, p +0.87 %.

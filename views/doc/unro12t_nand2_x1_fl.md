@@ -2,7 +2,7 @@
 
 NAND2, the start gate that closes a DCO ring; each pull-up pfet under an always-on pfet, so both networks are stacks and tpLH/tpHL holds over slew. Source-side diffusion flares. **Function:** `Y = !(A&B)`. **Size:** 6.90 x 4.08 um (28.15 um2).
 
-**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
+**Models:** continuous `libs.tech/combined/sky130.lib.spice` (our sign-off set), extracted netlist with C.
 
 ![layout of unro12t_nand2_x1_fl: layers, 1 um scale bar, width](unro12t_nand2_x1_fl.svg)
 
@@ -23,4 +23,4 @@ NAND2, the start gate that closes a DCO ring; each pull-up pfet under an always-
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_nand2_x1_fl_delay.svg)
 
-**Flare:** 4 of 8 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8); p top 0.130 um (endcap). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +3.69 %, p +1.32 %, Ioff unchanged.
+**Flare:** 4 of 8 source ends, up to 0.130 um (diff/tap.8, licon.14 limit the rest). Models: source area only, delays as the plain cell's (reports/flare.md). Estimate: Ion n +3.69 %, p +1.32 %.

@@ -2,7 +2,7 @@
 
 TDC sampling flip-flop, rising CLK: clocked-inverter master and slave with clocked feedback. Source-side diffusion flares. **Function:** Q = D captured on the rising edge of CLK; held otherwise. **Size:** 13.34 x 4.08 um (54.43 um2).
 
-**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
+**Models:** continuous `libs.tech/combined/sky130.lib.spice` (our sign-off set), extracted netlist with C.
 
 ![layout of unro12t_tdcff_x1_fl: layers, 1 um scale bar, width](unro12t_tdcff_x1_fl.svg)
 
@@ -25,4 +25,4 @@ TDC sampling flip-flop, rising CLK: clocked-inverter master and slave with clock
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_tdcff_x1_fl_delay.svg)
 
-**Flare:** 12 of 20 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); n top 0.035 um (poly.4); p bottom none (diff/tap.8); p top 0.130 um (endcap). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +5.40 %, p +2.35 %, Ioff unchanged.
+**Flare:** 12 of 20 source ends, up to 0.130 um (diff/tap.8, licon.14, poly.4 limit the rest). Models: source area only, delays as the plain cell's (reports/flare.md). Estimate: Ion n +5.40 %, p +2.35 %.

@@ -2,7 +2,7 @@
 
 Tie-high: a diode-connected nfet holds the gate of a pfet low; its drain is HI. Source-side diffusion flares. **Function:** HI = 1 (constant). **Size:** 1.38 x 4.08 um (5.63 um2).
 
-**Models:** the kit's continuous models `libs.tech/combined/sky130.lib.spice` (sky130A; our sign-off set) on the Magic-extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
+**Models:** continuous `libs.tech/combined/sky130.lib.spice` (our sign-off set), extracted netlist with C.
 
 ![layout of unro12t_tiehi_fl: layers, 1 um scale bar, width](unro12t_tiehi_fl.svg)
 
@@ -17,4 +17,4 @@ Tie-high: a diode-connected nfet holds the gate of a pfet low; its drain is HI. 
 |---|---|---|---|
 | leakage, mean over input states (nW) | 1.25e-08 | 0 | 0 |
 
-**Flare:** 2 of 4 source ends flared: n bottom 0.130 um (endcap); n top none (licon.14); p bottom none (diff/tap.8); p top 0.080 um (diff/tap.8). Models take W from the gate edge: extracted figures as the plain cell's (reports/flare.md). Estimate, for comparison: Ion n +3.00 %, p +0.92 %, Ioff unchanged.
+**Flare:** 2 of 4 source ends, up to 0.130 um (diff/tap.8, licon.14 limit the rest). Models: source area only, delays as the plain cell's (reports/flare.md). Estimate: Ion n +3.00 %, p +0.92 %.
