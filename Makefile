@@ -4,7 +4,7 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 CELLS  ?=
 
-.PHONY: all help setup cells placers check lib verilog docs views block mutations mismatch test unmet release clean
+.PHONY: all help setup cells placers check lib verilog docs views block mutations test unmet release clean
 
 all: cells check views block  ## build every cell, sign it off, characterise it, write its views, prove it in blocks
 
@@ -44,9 +44,6 @@ block: views  ## ORFS platform; DCO/TDC block (plain, flared) and an RTL counter
 
 mutations: cells  ## damaged copies of the built cells, views and netlists; each must be caught -> reports/mutations.md
 	$(PY) -m unro mutations
-
-mismatch: cells  ## Monte Carlo mismatch (kit tt_mm models, 200 samples) of the delay stages -> reports/mismatch.md
-	$(PY) -m unro mismatch
 
 test: setup  ## the test suite (rebuilds every cell from source under build/test)
 	$(PY) -m pytest -q

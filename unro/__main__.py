@@ -9,7 +9,6 @@ order (each stage's subpackage in brackets).
   docs       datasheets, kit comparison, flare, code and model-set reports           [views]
   block      the ORFS platform and the blocks, signed off on their merged GDS        [block]
   mutations  damaged copies, each must be caught -> reports/mutations.md             [proof]
-  mismatch   Monte Carlo mismatch of the delay stages -> reports/mismatch.md         [char]
   unmet      print reports/unmet.md; with --release, refuse while it holds a row     [proof]
 
 A cell that fails stops only itself: its earlier outputs stay as they were, the other cells go on,
@@ -188,13 +187,6 @@ def stage_mutations(argv: list[str]) -> int:
     return mutations(argv)
 
 
-def stage_mismatch(argv: list[str]) -> int:
-    """Monte Carlo mismatch of the delay stages (kit tt_mm models) -> reports/mismatch.md."""
-    from unro.char import mismatch
-    print(f"wrote {mismatch.write()}")
-    return 0
-
-
 def stage_unmet(argv: list[str]) -> int:
     from unro.proof.unmet import main as unmet
     return unmet(argv)
@@ -202,7 +194,7 @@ def stage_unmet(argv: list[str]) -> int:
 
 STAGES = {"cells": _per_cell(stage_cells), "placers": stage_placers, "check": _per_cell(stage_check), "lib": stage_lib,
           "verilog": _per_cell(stage_verilog), "docs": _per_cell(stage_docs), "block": stage_block,
-          "mutations": stage_mutations, "mismatch": stage_mismatch, "unmet": stage_unmet}
+          "mutations": stage_mutations, "unmet": stage_unmet}
 
 
 def main(argv=None) -> int:

@@ -403,19 +403,6 @@ delays sit 5-20 % off the Liberty, while the codes stay monotonic and the vernie
 statement. Our widths (nfet 0.61, pfet 1.60 um per finger) lie between that set's bins; we keep
 them (see the report).
 
-## Mismatch
-
-`make mismatch` (`unro/char/mismatch.py`, not part of `make`: it takes minutes) runs the kit's
-`tt_mm` section of the continuous models, device mismatch on and process spread off: every
-nfet_01v8/pfet_01v8 instance draws its own threshold and mobility shift, scaled by 1/sqrt(W L).
-Each Magic-extracted copy of a cell in a deck is therefore an independent sample; 200 copies per
-cell state run in one transient, with a fixed seed, so the figures repeat exactly.
-`reports/mismatch.md` gives the sigma of the stage delay of inv_x1..x8, dly_x1/x2, csdly_x1 at
-each code, dco_x1 at each state and the vernier pair (each element in its vernier line), the
-sigma of the vernier difference, and of each code step (copy k draws the same mismatch in every
-code's deck, so a step is one stage switched between codes). `tests/test_mismatch.py` re-runs two
-benches and requires their rows to the printed digit.
-
 ## Flared variants and what the models can see
 
 Every cell with devices has a twin `<cell>_fl` built by the same `make` and checked by the same
