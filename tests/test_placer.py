@@ -45,8 +45,10 @@ def test_report_lists_both_placers_for_every_cell():
 
 @pytest.fixture(scope="module")
 def buf():
-    """Both placers' layouts of buf_x2 (lclayout's from its cache after the first run)."""
-    c = cells()["unro12t_buf_x2"]
+    """Both placers' layouts of a cell lclayout builds narrower: dly_x1 (2.30 against 2.76 um;
+    lclayout's from its cache after the first run). It was buf_x2 until the chain placer made the
+    stand-in's buf_x2 1.84 um, narrower than lclayout's 2.76."""
+    c = cells()["unro12t_dly_x1"]
     return c, lcell.standin(c), lcell.lclayout(c)
 
 

@@ -441,8 +441,8 @@ def _size(name: str, lef_dir: Path) -> tuple[float, float] | None:
 
 def models_line() -> str:
     rel = MODELS.relative_to(PDK_ROOT / PDK) if MODELS.is_relative_to(PDK_ROOT / PDK) else MODELS
-    # one line: the corners are named in the timing table's head
-    return f"**Models:** continuous `{rel}` (our sign-off set), extracted netlist with C."
+    corners = ", ".join(f"{lib} {t:g} C {v:.2f} V" for lib, t, v in CORNERS.values())
+    return f"**Models:** continuous `{rel}` (our sign-off set), extracted netlist with C; {corners}."
 
 
 def _flare_lines(name: str) -> list[str]:

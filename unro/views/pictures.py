@@ -166,7 +166,7 @@ def plot_svg(path: Path, xlabel: str, panels: list[tuple[str, list[Curve]]],
              legend: list[list[tuple[str, str, str]]]) -> Path:
     """`panels`: (y label, curves) side by side over the same x range; `legend`: rows of (label,
     colour, dash) entries under the panels (one row per arc: its rise, its fall)."""
-    PW, PH = 250, 84                            # plot area of one panel
+    PW, PH = 250, 76                            # plot area of one panel
     ml, mr, mt, mb = 46, 14, 20, 30
     W = len(panels) * (ml + PW + mr) + 4
     cols = max(len(r) for r in legend)

@@ -2,7 +2,7 @@
 
 Buffer: x1 inverter into x4 inverter. Source-side diffusion flares. **Function:** `Y = A`. **Size:** 2.76 x 4.08 um (11.26 um2).
 
-**Models:** continuous `libs.tech/combined/sky130.lib.spice` (our sign-off set), extracted netlist with C.
+**Models:** continuous `libs.tech/combined/sky130.lib.spice` (our sign-off set), extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
 ![layout of unro12t_buf_x4_fl: layers, 1 um scale bar, width](unro12t_buf_x4_fl.svg)
 

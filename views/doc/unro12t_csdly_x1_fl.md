@@ -2,7 +2,7 @@
 
 Current-starved delay stage: code S2..S0 adds 1, 2, 4 starving fingers to one always-on finger on each rail; code 0 slowest. Source-side diffusion flares. **Function:** `Y = !A`. **Size:** 12.88 x 4.08 um (52.55 um2).
 
-**Models:** continuous `libs.tech/combined/sky130.lib.spice` (our sign-off set), extracted netlist with C.
+**Models:** continuous `libs.tech/combined/sky130.lib.spice` (our sign-off set), extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
 ![layout of unro12t_csdly_x1_fl: layers, 1 um scale bar, width](unro12t_csdly_x1_fl.svg)
 

@@ -2,7 +2,7 @@
 
 DCO stage: inverter starved by two always-on fingers per rail; FE adds one finger (fine step), CE three (coarse step). **Function:** `Y = !A`. **Size:** 8.28 x 4.08 um (33.78 um2).
 
-**Models:** continuous `libs.tech/combined/sky130.lib.spice` (our sign-off set), extracted netlist with C.
+**Models:** continuous `libs.tech/combined/sky130.lib.spice` (our sign-off set), extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
 ![layout of unro12t_dco_x1: layers, 1 um scale bar, width](unro12t_dco_x1.svg)
 

@@ -2,7 +2,7 @@
 
 Delay unit: tri-state inverter, two fingers. **Function:** `Y = !A` while EN high and ENB low; high impedance when !EN. **Size:** 4.14 x 4.08 um (16.89 um2).
 
-**Models:** continuous `libs.tech/combined/sky130.lib.spice` (our sign-off set), extracted netlist with C.
+**Models:** continuous `libs.tech/combined/sky130.lib.spice` (our sign-off set), extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
 ![layout of unro12t_dly_x2: layers, 1 um scale bar, width](unro12t_dly_x2.svg)
 

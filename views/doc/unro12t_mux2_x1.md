@@ -2,7 +2,7 @@
 
 2:1 delay-tap mux: two tri-state inverters into a restoring inverter. **Function:** `Y = (A0&!S)|(A1&S)`. **Size:** 5.98 x 4.08 um (24.40 um2).
 
-**Models:** continuous `libs.tech/combined/sky130.lib.spice` (our sign-off set), extracted netlist with C.
+**Models:** continuous `libs.tech/combined/sky130.lib.spice` (our sign-off set), extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
 ![layout of unro12t_mux2_x1: layers, 1 um scale bar, width](unro12t_mux2_x1.svg)
 

@@ -2,7 +2,7 @@
 
 NAND2, the start gate that closes a DCO ring; each pull-up pfet under an always-on pfet, so both networks are stacks and tpLH/tpHL holds over slew. **Function:** `Y = !(A&B)`. **Size:** 6.90 x 4.08 um (28.15 um2).
 
-**Models:** continuous `libs.tech/combined/sky130.lib.spice` (our sign-off set), extracted netlist with C.
+**Models:** continuous `libs.tech/combined/sky130.lib.spice` (our sign-off set), extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
 ![layout of unro12t_nand2_x1: layers, 1 um scale bar, width](unro12t_nand2_x1.svg)
 

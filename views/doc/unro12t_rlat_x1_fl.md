@@ -2,7 +2,7 @@
 
 Reset latch: transparent while G is high; R high clears Q. Source-side diffusion flares. **Function:** Q = D while G is high (transparent), else held; R high clears Q. **Size:** 9.66 x 4.08 um (39.41 um2).
 
-**Models:** continuous `libs.tech/combined/sky130.lib.spice` (our sign-off set), extracted netlist with C.
+**Models:** continuous `libs.tech/combined/sky130.lib.spice` (our sign-off set), extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
 ![layout of unro12t_rlat_x1_fl: layers, 1 um scale bar, width](unro12t_rlat_x1_fl.svg)
 

@@ -2,7 +2,7 @@
 
 TDC sampling flip-flop, rising CLK: clocked-inverter master and slave with clocked feedback. **Function:** Q = D captured on the rising edge of CLK; held otherwise. **Size:** 13.34 x 4.08 um (54.43 um2).
 
-**Models:** continuous `libs.tech/combined/sky130.lib.spice` (our sign-off set), extracted netlist with C.
+**Models:** continuous `libs.tech/combined/sky130.lib.spice` (our sign-off set), extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
 ![layout of unro12t_tdcff_x1: layers, 1 um scale bar, width](unro12t_tdcff_x1.svg)
 

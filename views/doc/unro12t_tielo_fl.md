@@ -2,7 +2,7 @@
 
 Tie-low: a diode-connected pfet holds the gate of an nfet high; its drain is LO. Source-side diffusion flares. **Function:** LO = 0 (constant). **Size:** 1.38 x 4.08 um (5.63 um2).
 
-**Models:** continuous `libs.tech/combined/sky130.lib.spice` (our sign-off set), extracted netlist with C.
+**Models:** continuous `libs.tech/combined/sky130.lib.spice` (our sign-off set), extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
 ![layout of unro12t_tielo_fl: layers, 1 um scale bar, width](unro12t_tielo_fl.svg)
 

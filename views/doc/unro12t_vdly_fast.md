@@ -2,7 +2,7 @@
 
 Vernier pair, fast element: x1 inverter into x2 inverter. With vdly_slow it sets the TDC resolution. **Function:** `Y = A`. **Size:** 1.84 x 4.08 um (7.51 um2).
 
-**Models:** continuous `libs.tech/combined/sky130.lib.spice` (our sign-off set), extracted netlist with C.
+**Models:** continuous `libs.tech/combined/sky130.lib.spice` (our sign-off set), extracted netlist with C; tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V.
 
 ![layout of unro12t_vdly_fast: layers, 1 um scale bar, width](unro12t_vdly_fast.svg)
 
