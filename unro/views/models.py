@@ -69,23 +69,11 @@ def _vernier(args) -> float:
 
 def _liberty(args) -> list[tuple[str, str, float, float]]:
     """(cell, table kind, Liberty value, simulated) at the off-grid point, first arc of each cell."""
-    from unro.char.grid import interp
-    from unro.tech.corners import drive
     from unro.views import resim
-    from unro.views.liberty import read_liberty, table
+    from unro.views.liberty import read_liberty
     names, gds_dir, work, lib = args
     arc_list, pts = resim.resimulate(names, Path(gds_dir), Path(work))
-    lib_cells = {g.args[0]: g for g in read_liberty(lib).find("cell")}
-    out, seen = [], set()
-    for a, row in zip(arc_list, pts):
-        if a.cell in seen:
-            continue
-        seen.add(a.cell)
-        t = resim.delay_arcs(lib_cells[a.cell])[(a.pin, a.out, a.when)]
-        for kind in resim.TIMING:
-            tab = interp(*table(t.find(kind)[0]), resim.SLEW, resim.LOAD_X1 * drive(a.cell))
-            out.append((a.cell, kind, tab, row[0][kind]))
-    return out
+    return resim.compared(read_liberty(lib), arc_list, pts)
 
 
 def measure(gds_dir: Path = BUILD / "gds", lib: Path = ROOT / "views" / "lib" / f"unro12t_{CORNER}.lib",

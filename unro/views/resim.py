@@ -37,19 +37,24 @@ def delay_arcs(cell) -> dict:
             if not t.get("timing_type", "").startswith("three_state")}
 
 
-def mismatches(lib, arc_list, pts) -> tuple[set[str], list[str]]:
-    """(cells seen, mismatches): the first arc of every cell, its tables interpolated at the
-    off-grid point against the re-simulation."""
+def compared(lib, arc_list, pts) -> list[tuple[str, str, float, float]]:
+    """(cell, table kind, Liberty value, simulated) for the first arc of every cell, its tables
+    interpolated at the off-grid point."""
     lib_cells = {g.args[0]: g for g in lib.find("cell")}
-    seen, bad = set(), []
+    seen, out = set(), []
     for a, row in zip(arc_list, pts):
         if a.cell in seen:
             continue
         seen.add(a.cell)
         t = delay_arcs(lib_cells[a.cell])[(a.pin, a.out, a.when)]
         for kind in TIMING:
-            sim = row[0][kind]
             tab = interp(*table(t.find(kind)[0]), SLEW, LOAD_X1 * drive(a.cell))
-            if abs(tab / sim - 1) > TOLERANCE:
-                bad.append(f"{a.cell} {kind}: table {tab:.3g} ns, simulated {sim:.3g} ns")
-    return seen, bad
+            out.append((a.cell, kind, tab, row[0][kind]))
+    return out
+
+
+def mismatches(lib, arc_list, pts) -> tuple[set[str], list[str]]:
+    """(cells seen, mismatches): compared() beyond TOLERANCE."""
+    rows = compared(lib, arc_list, pts)
+    return {c for c, _, _, _ in rows}, [f"{c} {k}: table {tab:.3g} ns, simulated {sim:.3g} ns"
+                                         for c, k, tab, sim in rows if abs(tab / sim - 1) > TOLERANCE]
