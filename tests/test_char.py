@@ -213,3 +213,28 @@ def test_tristate_cells_have_enable_and_disable_arcs(libs):
                     for s, v in zip(slews, z[0]):
                         assert -s / 1.2 < v < s / 1.2 + 0.2, (corner, name, pin, kind, s, v)
                 assert float(pins[pin]["capacitance"]) > 0, (corner, name, pin)
+
+
+def test_input_pin_power_resimulates_within_10pct(built, test_build, libs):
+    """The first input-pin power deck (unro.char.pinpower: NAND2 inputs, the tri-state cells' data
+    pin and enable pair, plain and flared) on cells rebuilt from source, simulated now at tt: every
+    group's energy at every slew within 10 % of the committed Liberty's."""
+    from unro.char import nldm, pinpower
+    corner = "tt_025C_1v80"
+    copies = pinpower.decks(list(cells()))[0]
+    names = list(dict.fromkeys(n for n, _, _ in copies))
+    assert all(built[n] is None for n in names), names
+    nets = nldm.extract(names, test_build / "gds", test_build / "pinpower" / "ext")
+    got = pinpower.run_deck(corner, 0, copies, nets, test_build / "pinpower")
+    have = _cells(libs[corner])
+    assert {n for n, _, _ in got} == set(names)
+    bad = []
+    for (n, p, w), g in got.items():
+        pin = next(q for q in have[n].find("pin") if q.args[0] == p)
+        lib = {x.get("when"): x for x in pin.find("internal_power")}
+        assert w in lib, f"{n} {p}: no internal_power when {w}"
+        for k in ("rise_power", "fall_power"):
+            _, _, (z,) = table(lib[w].find(k)[0])
+            bad += [f"{n} {p} when {w} {k} slew {i}: Liberty {a:.4g} pJ, simulated {b:.4g} pJ"
+                    for i, (a, b) in enumerate(zip(z, g[k])) if abs(a - b) > resim.TOLERANCE * abs(b)]
+    assert not bad, "\n".join(bad)

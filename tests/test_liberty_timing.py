@@ -1,7 +1,8 @@
 """What a DCO/TDC designer reads in the Liberty (issue 12, items 1-3): per-code arcs of the coded
-cells with their code pins' capacitance, internal power on every arc and on the sequential cells'
-input pins, 2-D constraint tables ordered across corners, minimum pulse widths, and the output
-limits of the characterised range. Each check is a function over a parsed Liberty, run on the
+cells with their code pins' capacitance, internal power on every arc and on every input pin that
+can switch without moving the output (the sequential cells' pins, code pins, the tri-state pair,
+unselected inputs), 2-D constraint tables ordered across corners, minimum pulse widths, and the
+output limits of the characterised range. Each check is a function over a parsed Liberty, run on the
 committed files and on damaged copies of them, which it must reject."""
 from __future__ import annotations
 
@@ -11,9 +12,10 @@ import subprocess
 import pytest
 
 from unro import ROOT
+from unro.char.pinpower import events
 from unro.char.seqchar import CON_SLEWS
 from unro.source.library import cells
-from unro.source.logic import code_pins
+from unro.source.logic import code_pins, when_of
 from unro.tech.corners import CORNERS, LOADS_X1, SLEWS, drive
 from unro.views.liberty import ORDER, read_liberty, table
 
@@ -65,6 +67,15 @@ def problems(lib) -> list[str]:
                 if key not in power and not (key[1] is None and any(r == key[0] for r, _ in power)):
                     bad.append(f"{name} {key[0]}->{o} {t.get('timing_type', 'combinational')}"
                                f"{' when ' + key[1] if key[1] else ''}: no internal_power")
+        quiet: dict[str, set] = {}     # input pin -> the states in which its edges move nothing
+        for u, st in events(c):
+            for p in u:
+                quiet.setdefault(p, set()).add(when_of(st))
+        for p, want in quiet.items():
+            got = {g.get("when") for g in pins[p].find("internal_power")
+                   if g.find("rise_power") and g.find("fall_power")}
+            if got != want:
+                bad.append(f"{name} {p}: input internal_power when {sorted(got, key=str)}, want {sorted(want)}")
         if c.kind != "seq":
             continue
         clock = c.clock or c.enable
@@ -161,6 +172,10 @@ DAMAGE = {
     "an output without max_transition": lambda t: re.sub(r"(max_capacitance : \S+;\n)\s+max_transition : \S+;\n",
                                                          r"\1", t, count=1),
     "the clock pin without internal power": lambda t: _drop_group(t, FF, "      internal_power () {\n        rise_power (power_inputs_1)"),
+    "a code pin's power in one state gone": lambda t: _drop_group(t, CSDLY, 'internal_power () {\n        when : "A&S0&S2";'),
+    "the enable pair's power on EN gone": lambda t: _drop_group(t, "unro12t_dly_x1", 'internal_power () {\n        when : "!A";'),
+    "an unselected mux input's power without its when": lambda t: _in_cell(
+        t, "unro12t_mux2_x1", 'internal_power () {\n        when : "!A1&S";', "internal_power () {"),
 }
 
 

@@ -70,7 +70,9 @@ class CornerResult:
     arcs: list[ArcTables]
     leakage: dict                      # (cell, state) -> nW
     cells: list[str]
-    constraints: dict = field(default_factory=dict)   # cell -> {"setup"|"hold"|...: {1|0: [[ns]]}, "mpw", "cap", "pin_power"} (seqchar)
+    # cell -> {"setup"|"hold"|...: {1|0: [[ns]]}, "mpw", "cap"} (seqchar, nldm.static_caps) and
+    # "pin_power": {pin: [{"when", "rise_power", "fall_power"}]} (seqchar, pinpower)
+    constraints: dict = field(default_factory=dict)
 
     def to_json(self) -> str:
         return json.dumps({"corner": self.corner, "seconds": self.seconds, "cells": self.cells,

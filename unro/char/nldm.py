@@ -305,9 +305,10 @@ def static_caps(corner: str, names: list[str], netlists: dict[str, Path], workdi
 
 def run_corner(corner: str, names: list[str], netlists: dict[str, Path], workdir: Path) -> CornerResult:
     """The full 7 x 7 grid of one corner, in one ngspice process; the sequential cells' edge
-    arcs, constraints and leakage (unro.char.seqchar) and the tri-state cells' enable and disable arcs
-    (unro.char.tristate) alongside, in a few small processes."""
-    from unro.char import seqchar, tristate
+    arcs, constraints and leakage (unro.char.seqchar), the tri-state cells' enable and disable arcs
+    (unro.char.tristate) and the input pins' own internal power (unro.char.pinpower) alongside, in
+    a few small processes."""
+    from unro.char import pinpower, seqchar, tristate
     grid = [(s, c) for s in SLEWS for c in LOADS_X1]
     seq = [n for n in names if cells()[n].kind == "seq"]
     tri = [n for n in names if cells()[n].three_state]
@@ -316,10 +317,11 @@ def run_corner(corner: str, names: list[str], netlists: dict[str, Path], workdir
         later = ex.submit(seqchar.run_corner, corner, seq, netlists, workdir)
         caps = ex.submit(static_caps, corner, names, netlists, workdir)
         t_later = ex.submit(tristate.run_corner, corner, tri, netlists, workdir)
+        quiet = ex.submit(pinpower.run_corner, corner, names, netlists, workdir)
         runs = list(ex.map(lambda kv: simulate(corner, kv[1], netlists, workdir,
                                                [] if kv[0] == "static" else grid, f"_{kv[0]}"), parts.items()))
         s_arcs, s_cons, s_leak = later.result()
-        s_arcs = s_arcs + t_later.result()
+        s_arcs = s_arcs + pinpower.net_of_quiet(t_later.result(), quiet.result())
     # arcs and leakage back in registry order, whatever deck they ran in
     order = {n: k for k, n in enumerate(names)}
     rank = {n: {a: i for i, a in enumerate(arcs(cells()[n]))} for n in names}
@@ -332,7 +334,11 @@ def run_corner(corner: str, names: list[str], netlists: dict[str, Path], workdir
     leak = dict(sorted(leak.items(), key=lambda kv: order[kv[0][0]]))
     seconds = max(r[3] for r in runs)
     arc_list, pts = [a for a, _ in got], [p for _, p in got]
-    return CornerResult(corner, seconds, tables(arc_list, pts, grid) + s_arcs, leak, names, s_cons | caps.result())
+    cons = s_cons
+    for more in (caps.result(), quiet.result()):
+        for n, d in more.items():
+            cons[n] = cons.get(n, {}) | d
+    return CornerResult(corner, seconds, tables(arc_list, pts, grid) + s_arcs, leak, names, cons)
 
 
 def fingerprint(names: list[str], gds_dir: Path) -> str:
@@ -342,7 +348,7 @@ def fingerprint(names: list[str], gds_dir: Path) -> str:
     import hashlib
     h = hashlib.sha256()
     here, pkg = Path(__file__).parent, Path(__file__).parents[1]
-    for f in [ROOT / "cells" / "library.toml", *(here / f for f in ("nldm.py", "grid.py", "seqchar.py", "tristate.py")),
+    for f in [ROOT / "cells" / "library.toml", *(here / f for f in ("nldm.py", "grid.py", "seqchar.py", "tristate.py", "pinpower.py")),
               pkg / "source" / "logic.py", pkg / "tech" / "corners.py",
               pkg / "tools" / "ngspice.py", pkg / "tools" / "magic.py"]:
         h.update(f.read_bytes())

@@ -18,7 +18,8 @@ one copy per data offset around the clock edge, all in one transient.
               the closing edge (D high): released that long before it, the latch stores the 1;
               released that long after it, the latch keeps the cleared 0.
 
-Internal power of the sequential arcs is not measured (leakage is, with the other cells).
+Internal power: of every edge arc (the event that moves the output, less the same event that does
+not) and of every input pin (its edges while the output stays), per slew; leakage per stored state.
 """
 from __future__ import annotations
 
@@ -512,7 +513,7 @@ def run_corner(corner: str, names: list[str], netlists: dict, workdir) -> tuple[
         con = constraints(corner, c, netlists[c.name], nominal, workdir)
         con["cap"] = {t.arc.pin: t.pin_cap[0] for t in mine}      # the pins the edge benches drive
         con["cap"] |= {"D": t.cap_d for t in mine if getattr(t, "cap_d", None) is not None}
-        con["pin_power"] = {p: v for t in mine for p, v in t.pin_power.items()}
+        con["pin_power"] = {p: [{"when": None} | v] for t in mine for p, v in t.pin_power.items()}
         return mine, con, leakage(corner, c, netlists[c.name], workdir)
 
     with ThreadPoolExecutor(max(1, len(defs))) as ex:

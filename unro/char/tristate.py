@@ -16,8 +16,9 @@ listed under both pins (EN positive_unate, ENB negative_unate), with the same ta
                        1 -> Z, as the kit's einvp tables. The load plays no part: the node is held.
 
 Internal power of the enable arcs: the supply energy of the enabling edge (each load copy on its
-own supply), less C_load x VDD^2 when Y rises; the disable arcs' energy is not measured apart
-(one internal_power group per related pin holds the enable arcs' tables).
+own supply), less C_load x VDD^2 when Y rises, and less the energy of the same edge when Y does
+not move (unro.char.pinpower.net_of_quiet), which the Liberty books on EN and ENB themselves, as
+it books the disabling edge's energy (an output going to Z moves nothing).
 """
 from __future__ import annotations
 

@@ -52,11 +52,11 @@ class Grid:
         self.nx = int(round(self.width / DX))
         self.ny = int(round(HEIGHT / DY))
         self.li_half = r.li_w / 2
-        self.m1_half = 0.07                          # met1.1 0.14
+        self.m1_half = r.m1_w / 2                    # met1.1
         self.pad = (r.mcon / 2 + r.m1_mcon_1d, r.mcon / 2 + r.m1_mcon)   # met1 around an mcon (x, y)
-        self.sp = {LI: r.li_sp, M1: 0.14}            # li.3, met1.2
+        self.sp = {LI: r.li_sp, M1: r.m1_sp}         # li.3, met1.2
         self.mcon_sp = r.mcon_sp
-        self.wmin = {LI: r.li_w, M1: 0.14}
+        self.wmin = {LI: r.li_w, M1: r.m1_w}
         self.buckets: dict = {}
         for layer, lst in self.shapes.items():
             for net, b in list(lst):
@@ -127,7 +127,7 @@ class Grid:
     def inside(self, i: int, j: int) -> bool:
         """Keep every routed shape half a spacing inside the cell's left and right edges."""
         x, _ = self.xy(i, j)
-        return self.pad[0] + 0.07 <= x <= self.width - self.pad[0] - 0.07
+        return self.pad[0] + self.sp[M1] / 2 <= x <= self.width - self.pad[0] - self.sp[M1] / 2
 
     def ok(self, layer: int, net: str, i: int, j: int) -> bool:
         return self.inside(i, j) and self._clear(layer, net, self.node_box(layer, i, j))
@@ -380,7 +380,7 @@ def close_gaps(lay: Layout, grid: Grid) -> None:
         lay.add(gl, b)
         grid.add(layer, net, b)
 
-    widths = {LI: rules().li_w, M1: 0.14}
+    widths = {LI: rules().li_w, M1: rules().m1_w}
     for layer, gl in ((LI, Ly.LI1), (M1, Ly.MET1)):
         half = round(grid.sp[layer] * 1000 / 2)
         for net in sorted({n for n, _ in grid.shapes[layer]}):

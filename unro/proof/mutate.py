@@ -66,6 +66,8 @@ PLAN = {
     "LEF pin moved off its shape": ("lef_pin_moved", [("inv_x1", "A"), ("nand2_x1", "B"), ("tdcff_x1", "D")]),
     "LEF OBS shape dropped": ("lef_obs_dropped", [("mux2_x1", "met1"), ("tdcff_x1", "met1"), ("buf_x2", "li1")]),
     "LEF antenna area halved": ("lef_antenna_halved", [("inv_x1", "A"), ("nand2_x1", "A"), ("rlat_x1", "G")]),
+    "LEF pin without a via landing": ("lef_pin_blocked", [("inv_x1", "A"), ("nand2_x1", "B"), ("tdcff_x1", "D"),
+                                                          ("mux2_x1", "Y")]),
     "Liberty delay halved": ("liberty_halved", [("inv_x1",), ("nand2_x1",), ("mux2_x1",), ("dly_x1",)]),
     "flare drawn on a drain": ("drain_flare", [("inv_x1_fl",), ("nand2_x1_fl",), ("tdcff_x1_fl",)]),
     "code enables swapped": ("code_swap", [("dco_x1", "CE", "FE"), ("dco_x1_fl", "CE", "FE"), ("csdly_x1", "S0", "S2")]),
@@ -281,6 +283,29 @@ def lef_antenna_halved(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, li
             [f for f in found if f"pin {pin} ANTENNAGATEAREA" in f])
 
 
+def lef_pin_blocked(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[str]]:
+    """Another net's met1 over the pin: an OBS rectangle on the bounding box of the pin's li1, as a
+    route of another net drawn across an input pad would be."""
+    from unro.signoff.pinaccess import check
+    pin = m.arg[0]
+    src = (ctx["lef"] / f"{m.cell}.lef").read_text()
+    body = re.search(rf"PIN {pin}\n.*?END {pin}\n", src, re.S).group(0)
+    li = re.search(r"LAYER li1 ;\n(.*?)(?:LAYER|END)", body, re.S).group(1)
+    rs = [[float(v) for v in r] for r in re.findall(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", li)]
+    b = (min(r[0] for r in rs), min(r[1] for r in rs), max(r[2] for r in rs), max(r[3] for r in rs))
+    rect = f"      RECT {b[0]:.3f} {b[1]:.3f} {b[2]:.3f} {b[3]:.3f} ;\n"
+    if re.search(r"^  OBS\n", src, re.M):
+        new = re.sub(r"^  OBS\n", "  OBS\n    LAYER met1 ;\n" + rect, src, count=1, flags=re.M)
+    else:
+        new = src.replace(f"END {m.cell}\n", "  OBS\n    LAYER met1 ;\n" + rect + f"  END\nEND {m.cell}\n")
+    bad = work / f"{m.cell}.lef"
+    work.mkdir(parents=True, exist_ok=True)
+    bad.write_text(new)
+    found = [f.removeprefix(f"{bad}: ") for f in check(bad, m.cell)]
+    return (f"a met1 OBS rectangle over pin {pin}'s li1 ({rect.strip().removeprefix('RECT ').rstrip(' ;')})",
+            "pin access", [f for f in found if f"pin {pin}:" in f])
+
+
 def liberty_halved(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[str]]:
     """Halve the cell's first cell_rise table in a copy of the tt Liberty; re-simulate the cell at
     an off-grid point: the table must disagree by more than 10 %."""
@@ -365,6 +390,7 @@ def pfet_narrowed(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[st
 
 
 OPS = {f.__name__: f for f in (spacing, contact, swap_labels, netlist_swap, lef_pin_moved, lef_obs_dropped, lef_antenna_halved,
+                               lef_pin_blocked,
                                liberty_halved, drain_flare, code_swap, pfet_narrowed)}
 
 

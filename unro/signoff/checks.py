@@ -1,6 +1,6 @@
 """Sign-off checks of one built cell: Magic full DRC and the kit's KLayout deck between taps and in
-an abutment array, netgen LVS against the hand-written CDL, the row invariants, and its LEF's pins
-against the drawn shapes."""
+an abutment array, netgen LVS against the hand-written CDL, the row invariants, its LEF's pins
+against the drawn shapes, and a via landing on every signal pin."""
 from __future__ import annotations
 
 import json
@@ -10,7 +10,7 @@ from pathlib import Path
 
 from unro import BUILD, ROOT
 
-from unro.signoff import arrays, balance, lefcheck, sourcecheck
+from unro.signoff import arrays, balance, lefcheck, pinaccess, sourcecheck
 
 from unro.signoff.balance import BALANCE
 from unro.signoff.invariants import ALLOWED_DEVICES, check_gds, device_models
@@ -32,7 +32,7 @@ class CellCheck:
     lvs_match: bool | None = None
     devices: list[str] = field(default_factory=list)
     invariants: list[str] = field(default_factory=list)
-    lef: list[str] = field(default_factory=list)     # LEF PORT rectangles off their drawn shapes
+    lef: list[str] = field(default_factory=list)     # LEF against the GDS, and pins the router cannot reach
     balance: dict | None = None     # loads, tplh, tphl (s) on the extracted netlist, tt
     inverting: bool = False
     balance_error: str | None = None
@@ -102,7 +102,7 @@ def check_cell(cell: CellDef, gds_dir: Path = GDS, checks_dir: Path = CHECKS,
         except (magic.ToolError, ValueError) as e:      # a broken cell may not simulate at all
             res.balance_error = str(e)
     res.invariants = check_gds(gds, cell.name, cell.pins)
-    res.lef = lefcheck.check(lef_dir / f"{cell.name}.lef", gds, cell.name)
+    res.lef = lefcheck.check(lef_dir / f"{cell.name}.lef", gds, cell.name) + pinaccess.check(lef_dir / f"{cell.name}.lef", cell.name)
     res.flares = len(sourcecheck.find_flares(gds, cell.name))
     res.flare_problems = sourcecheck.check(gds, cell.name)
     x = xor_cell(gds, cell.name, KIT_TWIN.get(cell.schematic.removeprefix("unro12t_")))

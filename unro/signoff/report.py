@@ -108,7 +108,8 @@ def write_cells_report(results: list[CellCheck], out: Path) -> Path:
     broken = [i for r in results for i in r.invariants]
     rows += ["", f"Invariants broken: {len(broken)}." + ("" if not broken else " " + "; ".join(broken))]
     off = [i for r in results for i in r.lef]
-    rows += ["", f"LEF PORT rectangles off their drawn, labelled shapes: {len(off)}."
+    rows += ["", f"LEF problems (a shape missing or off its drawn, labelled shape; an antenna area; a pin "
+                 f"without a via landing for the router): {len(off)}."
              + ("" if not off else " " + "; ".join(off))]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(rows) + "\n")

@@ -60,6 +60,7 @@ class Rules:
     li_area: float       # li.6
     mcon: float          # mcon.1
     mcon_sp: float       # mcon.2
+    m1_w: float          # met1.1
     m1_sp: float         # met1.2
     m1_mcon: float       # met1.4
     m1_mcon_1d: float    # met1.5
@@ -85,7 +86,7 @@ def rules() -> Rules:
         diff_licon_1d=r["licon.5c"], tap_licon_1d=r["licon.7"], poly_licon=r["licon.8"],
         poly_licon_1d=r["licon.8a"], licon_gate=r.value("licon.11", layer="nfet"),
         pc_diff=r["licon.14"], pc_pdiff=r["licon.9 + psdm.5a"], li_w=r["li.1"], li_sp=r["li.3"], li_licon_1d=r["li.5"],
-        li_area=r["li.6"], mcon=r["mcon.1"], mcon_sp=r["mcon.2"], m1_sp=r["met1.2"], m1_mcon=r["met1.4"],
+        li_area=r["li.6"], mcon=r["mcon.1"], mcon_sp=r["mcon.2"], m1_w=r["met1.1"], m1_sp=r["met1.2"], m1_mcon=r["met1.4"],
         m1_mcon_1d=r["met1.5"], npc_grow=r["cif.NPC"], npc_bridge=r["cif.NPC.bridge"], nsdm_grow=r["cif.NSDM"],
         psdm_grow=r["cif.PSDM"], nsdm_bridge=r["cif.NSDM.bridge"], psdm_bridge=r["cif.PSDM.bridge"], tap_area=r["nsd.10b"], lu_reach=min(r["LU.2"], r["LU.3"]),
     )

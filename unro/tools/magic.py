@@ -52,15 +52,21 @@ def tool_env() -> dict[str, str]:
 
 
 def run_logged(cmd: list[str], workdir: Path, log: Path, name: str, timeout: float,
-               env: dict[str, str] | None = None) -> int:
+               env: dict[str, str] | None = None, cpu: float | None = None) -> int:
     """Run ``cmd`` in ``workdir`` with stdout+stderr to ``log``; return exit code. ``env`` adds
-    variables to the tool environment."""
+    variables to the tool environment; ``cpu`` limits the process's CPU seconds (RLIMIT_CPU)."""
+    import resource
+    import signal
     workdir.mkdir(parents=True, exist_ok=True)
     t0 = time.monotonic()
+    limit = (lambda: resource.setrlimit(resource.RLIMIT_CPU, (int(cpu), int(cpu) + 5))) if cpu else None
     try:
         with open(log, "w") as fh:
             p = subprocess.run(cmd, cwd=workdir, stdin=subprocess.DEVNULL, stdout=fh,
-                               stderr=subprocess.STDOUT, env={**tool_env(), **(env or {})}, timeout=timeout)
+                               stderr=subprocess.STDOUT, env={**tool_env(), **(env or {})}, timeout=timeout,
+                               preexec_fn=limit)
+        if cpu and p.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+            raise ToolError(f"{name}: stopped after {int(cpu)} s of CPU", log)
     except subprocess.TimeoutExpired as e:
         raise ToolError(f"{name}: timed out after {timeout} s", log) from e
     except OSError as e:

@@ -16,8 +16,15 @@ PDK = os.environ.get("PDK", "sky130A")
 MODELS = PDK_ROOT / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
 SPINIT = PDK_ROOT / PDK / "libs.tech" / "combined" / "spinit"
 
+#: CPU seconds a deck may use before it counts as hung. A CPU limit, not a wall-clock one: the
+#: benches start dozens of decks side by side, and on 2 cores (40 decks, each with a twentieth of a
+#: core) a wall-clock timeout of this size stopped decks that were only waiting their turn.
+CPU_LIMIT = 1800
+#: wall-clock backstop for a deck that hangs without using CPU
+WALL_LIMIT = 6 * 3600
 
-def run(deck_text: str, name: str, workdir: Path, *, timeout: float = 1800) -> str:
+
+def run(deck_text: str, name: str, workdir: Path, *, cpu: float = CPU_LIMIT) -> str:
     """Run `deck_text` in batch mode; return the log text. Raise ToolError on failure."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -33,7 +40,7 @@ def run(deck_text: str, name: str, workdir: Path, *, timeout: float = 1800) -> s
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
     log = workdir / f"{name}.log"
-    rc = run_logged(["ngspice", "-b", deck.name], workdir, log, f"ngspice {name}", timeout)
+    rc = run_logged(["ngspice", "-b", deck.name], workdir, log, f"ngspice {name}", WALL_LIMIT, cpu=cpu)
     text = log.read_text(errors="replace")
     if rc != 0 or re.search(r"^\s*(Error|ERROR)\b", text, re.M):
         raise ToolError(f"ngspice {name}: failed (exit {rc})", log)

@@ -160,12 +160,13 @@ def _cell(res: CornerResult, name: str, lef_dir: Path) -> list[str]:
                f"      rise_capacitance : {_n(rise)};", f"      fall_capacitance : {_n(fall)};",
                f"      max_transition : {_n(SLEWS[-1])};",
                "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
-        power = cons.get("pin_power", {}).get(p)
-        if power:          # the pin's own edges, the output not moving (unro.char.seqchar)
-            ls += ["      internal_power () {"]
+        # the pin's own edges, the output not moving (unro.char.seqchar, unro.char.pinpower): one
+        # group per state of the other inputs, with its when (none on the sequential cells' pins)
+        for g in cons.get("pin_power", {}).get(p, []):
+            ls += ["      internal_power () {"] + ([f'        when : "{g["when"]}";'] if g["when"] else [])
             for k in ("rise_power", "fall_power"):
                 ls += [f"        {k} (power_inputs_1) {{", f'          index_1 ("{", ".join(_n(x) for x in SLEWS)}");',
-                       f'          values ("{", ".join(_n(x) for x in power[k])}");', "        }"]
+                       f'          values ("{", ".join(_n(x) for x in g[k])}");', "        }"]
             ls += ["      }"]
         edge = "rising" if c.clock else "falling"
         tests = (("setup", "hold") if p == c.next_state else ("recovery", "removal") if p == c.clear else ())

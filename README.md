@@ -88,10 +88,27 @@ enable pair's `three_state_enable` arcs (7 x 7; the output held at the opposite 
 switch that opens as the pair starts to switch, since a floating 1 fF node drifted 0.5 V; internal
 power from the enabling edge's supply energy) and `three_state_disable` arcs (over input slew
 only: the output held at VDD/2, the time until the current the cell drives into it falls to 10 %),
-each under EN and under ENB (driven as a true/complement pair). The Verilog models carry them as
+each under EN and under ENB (driven as a true/complement pair); the enable arcs' energy is net of the
+same enabling edge's energy when Y does not move, which the pins carry (below). The Verilog models carry them as
 six-delay specify paths, and the sequential cells' constraints as `$setuphold`, `$recrem` and
 `$width` with a notifier. Every output pin states `max_capacitance` and `max_transition`: the
 largest load and slew of the tables.
+
+Input pins' own internal power (`unro/char/pinpower.py`): every input edge that leaves the output
+where it is, found from the registry's function and enable (never listed by hand): a code pin
+(csdly S0..S2, dco CE/FE) while A rests, a NAND input behind a 0 on the other, an unselected mux
+input or the select under equal inputs, a tri-state cell's A while disabled, and its EN/ENB pair
+turning the driver off and on again while Y holds. Each such pin gets one `internal_power` group per
+state of its cell's other inputs, with `when` (OpenSTA weighs a group by the time its `when` holds),
+rise and fall energy per input slew: the supply energy of that edge on the extracted netlist, one
+copy per (cell, pin, state) on its own supply, a `.control` loop over the slews, decks of about 160
+device copies. EN and ENB switch as one event, so each carries half of it and report_power, which
+books a toggle of either pin, counts the event once. At tt and 53 ps (fJ, rise / fall, over the
+states): nand2_x1 A -3.4 / 4.9 (the kit's nand2_1 A: -3.9 / 4.8), dly_x1 EN 2.3..2.8 / -2.7..-2.3
+per pin of the pair, csdly_x1 S0 4.2..4.5 / 11.6..11.9 and S2 23.0..24.5 / 11.3..12.8, dco_x1 CE
+11.6 / 9.9..10.0 and FE 3.9..4.0 / 9.4..9.6, mux2_x1 S -1.5..-0.8 / 19.3..20.4. A copy whose driven output moves by more than 10 % of VDD stops the run
+(not a quiet event). `tests/test_char.py` re-simulates the first deck now and holds every group
+within 10 % of the committed Liberty.
 
 Characterisation: 7 x 7 NLDM (slews 0.01 to 1.5 ns, 20-80 %; loads 1 to 64 fF per unit of drive),
 delays 50 %-50 %, as the kit's Liberty; Magic extraction with parasitic capacitance (no resistance:
@@ -234,7 +251,12 @@ Two cells needed more than a P/N scale to meet the bound:
    mirrored to share VPWR, neighbours mirrored in x, taps at the row ends); netgen LVS of the
    Magic-extracted netlist against the CDL; row invariants read back from the GDS; the LEF
    against the GDS (`unro/signoff/lefcheck.py`): every routing-layer shape in the LEF, in its pin's PORT
-   or in OBS, every PORT rectangle on its own net, the antenna areas as measured;
+   or in OBS, every PORT rectangle on its own net, the antenna areas as measured; pin access
+   (`unro/signoff/pinaccess.py`, on the LEF alone as the router reads it): every signal pin takes
+   the router's via somewhere on its li1 (the mcon of the tech LEF's L1M1_PR inside it, mcon.2 to
+   every other mcon, the met1 of L1M1_PR and M1M2_PR met1.2 clear of every other net's and OBS met1)
+   with a met1 way out one track pitch beyond the landing in one of four directions: a pad boxed in
+   by other nets' met1 made OpenROAD stop with DRT-0073 in the block, which no cell-level check saw;
    rise/fall balance. No waivers: a lone cell fails nwell.4/LU.2/LU.3, so cells are checked where
    taps are. Between cells, the tests (`tests/test_pairs.py`) run both decks on the all-pairs
    array (`unro.signoff.arrays.all_pairs`): every ordered pair of cells, plain and flared, a cell with

@@ -12,4 +12,3 @@ One list; CI prints it (`make unmet`), and `make release` refuses while it holds
 | Liberty corners -40 to 125 C | phase 2: tt, ss, ff at -40, 25, 85, 125 C and sf, fs at 25 C (14 corners), issue 14 | 3 corners (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95); `python -m unro corners`, the sample re-simulation and 8 extra corners exist in history (branch recorded, not applied, in the merge be36c4b) but predate the per-code Liberty; sf/fs stop with 'timestep too small' at the 1.5 ns ramp | `views/lib/` | apply that branch, fix the slowest ramp's edge timing at sf/fs, run make corners (about 50 min on 8 idle cores) |
 | low-supply family (pfet_01v8_lvt) | phase 2: a family balanced at 1.20 V | not built | - | issue 14 |
 | vernier TDC cell `vtdc8` and mismatch figures | phase 2: 8 taps pitch-matched, DNL/INL; sigma per stage from the kit's mismatch models | not built, not measured | - | issue 15 |
-| timing views a DCO/TDC designer needs | internal power on every input pin, issue 12 | input-pin `internal_power` only on the sequential cells (CLK, G, R, D); the tri-state enable pair's own energy (EN/ENB with the output not moving, the disable arcs' energy) and the code pins' energy (csdly S0..S2, dco CE/FE switching while A is still) not measured | `views/lib/` | benches for those pin events, as unro.char.seqchar's idle pulses |
