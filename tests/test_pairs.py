@@ -8,11 +8,10 @@ tap on either side. Magic `drc(full)` and the kit's KLayout deck must both find 
 a copy with one neighbour 0.05 um off must fail both, at that cell only.
 
 Pairs that cannot abut: two cells wider together than one tap-free stretch (14 um) can never
-share one in a legal row. With today's widths (43 cells, 1849 ordered pairs, 368 of them
+share one in a legal row. With today's widths (43 cells, 1849 ordered pairs, 336 of them
 unplaceable) these are csdly_x1 (12.88 um) and tdcff_x1 (13.34 um), plain and flared, beside
-anything but fill_x1 (320 pairs); rlat_x1 (9.66 um) beside rlat_x1, dco_x1, nand2_x1 and mux2_x1;
-and dco_x1 (8.28 um) beside dco_x1, nand2_x1 and mux2_x1 (48 pairs, plain and flared, both
-orders). The generator writes the exact list with the widths beside the array
+anything but fill_x1 (320 pairs); rlat_x1 (9.66 um) beside rlat_x1 and dco_x1, and dco_x1
+(8.28 um) beside dco_x1 (16 pairs, plain and flared, both orders). The generator writes the exact list with the widths beside the array
 (`ctx_pairs.txt`); the tests check that the pairs covered and those unplaceable together make up
 every ordered pair.
 """

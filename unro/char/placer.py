@@ -16,6 +16,8 @@ results and delays. Neither holds a run time, so a second run writes the same by
 """
 from __future__ import annotations
 
+import re
+
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -138,7 +140,7 @@ def problems(res: CellCheck | None, error: str | None = None, flare_kinds: list[
     if not set(res.devices) <= ALLOWED_DEVICES:
         out.append(f"devices: {sorted(set(res.devices) - ALLOWED_DEVICES)}")
     out += [f"invariant: {m}" for m in res.invariants]
-    out += [f"LEF: {m}" for m in res.lef]
+    out += ["LEF: " + re.sub(r"^[^\s:]*/", "", m) for m in res.lef]      # the file's name, not where it was built
     out += [f"kit cell equal: {k}" for k in res.kit_equal]
     out += [f"flare: {m}" for m in res.flare_problems]
     if res.inverting and res.balanced is not True:

@@ -46,6 +46,8 @@ class Grid:
     width: float
     shapes: dict[int, list[tuple[str, Box]]] = field(default_factory=lambda: {LI: [], M1: []})
     mcons: list[tuple[str, Box]] = field(default_factory=list)
+    #: grid rows on which met1 may not run sideways (kept for the vias onto a row of gate pads)
+    m1_rows_kept: frozenset = frozenset()
 
     def __post_init__(self):
         r = rules()
@@ -284,6 +286,8 @@ def _search(grid: Grid, net: str, src: set, dst: set, banned: frozenset = frozen
         if via(i, j):
             nbrs.append(((1 - layer, i, j), (0, 0), VIA_COST))
         for m, dirn, c in nbrs:
+            if m[0] == M1 and n[0] == M1 and dirn[0] != 0 and j in grid.m1_rows_kept:
+                continue
             if m[0] == n[0] and not ok(n, m):
                 continue
             if dirn != (0, 0) and came != (0, 0) and dirn != came:

@@ -71,7 +71,7 @@ PLAN = {
     "Liberty delay halved": ("liberty_halved", [("inv_x1",), ("nand2_x1",), ("mux2_x1",), ("dly_x1",)]),
     "flare drawn on a drain": ("drain_flare", [("inv_x1_fl",), ("nand2_x1_fl",), ("tdcff_x1_fl",)]),
     "code enables swapped": ("code_swap", [("dco_x1", "CE", "FE"), ("dco_x1_fl", "CE", "FE"), ("csdly_x1", "S0", "S2")]),
-    "pfet narrowed by one finger": ("pfet_narrowed", [("inv_x4", "XMP3"), ("nand2_x1", "XMP2"), ("dly_x2", "XMP2")]),
+    "pfet narrowed by one finger": ("pfet_narrowed", [("inv_x4", "XMP3"), ("dco_x1", "XMP4"), ("dly_x2", "XMP2")]),
 }
 
 

@@ -12,11 +12,19 @@ MACRO unro12t_diode_fl
   PIN DIODE
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.9172 ;
+    ANTENNADIFFAREA 0.6630 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.560 1.120 0.730 ;
-        RECT 0.950 0.730 1.120 2.530 ;
+        RECT 0.835 0.395 1.005 0.765 ;
+        RECT 0.835 2.340 1.005 3.690 ;
+        RECT 1.005 2.465 1.235 2.805 ;
+      LAYER mcon ;
+        RECT 0.835 0.595 1.005 0.765 ;
+        RECT 0.835 2.465 1.005 2.635 ;
+      LAYER met1 ;
+        RECT 0.775 0.565 1.065 0.795 ;
+        RECT 0.775 2.435 1.065 2.665 ;
+        RECT 0.850 0.795 0.990 2.435 ;
     END
   END DIODE
   PIN VGND
@@ -26,15 +34,20 @@ MACRO unro12t_diode_fl
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 1.380 0.085 ;
-        RECT 0.260 0.085 0.430 1.105 ;
-        RECT 0.260 1.105 0.605 1.275 ;
+        RECT 0.375 0.085 0.545 0.765 ;
+        RECT 0.375 1.105 0.605 1.275 ;
         RECT 0.605 1.025 0.775 1.355 ;
       LAYER mcon ;
         RECT 0.145 -0.085 0.315 0.085 ;
+        RECT 0.375 0.595 0.545 0.765 ;
+        RECT 0.375 1.105 0.545 1.275 ;
         RECT 0.605 -0.085 0.775 0.085 ;
         RECT 1.065 -0.085 1.235 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 1.380 0.240 ;
+        RECT 0.315 0.565 0.605 0.795 ;
+        RECT 0.315 1.075 0.605 1.305 ;
+        RECT 0.390 0.795 0.530 1.075 ;
     END
   END VGND
   PIN VPWR
@@ -44,15 +57,20 @@ MACRO unro12t_diode_fl
     PORT
       LAYER li1 ;
         RECT 0.000 3.995 1.380 4.165 ;
-        RECT 0.260 1.785 0.605 1.955 ;
-        RECT 0.260 1.955 0.430 3.995 ;
+        RECT 0.375 1.785 0.605 1.955 ;
+        RECT 0.375 2.295 0.545 3.995 ;
         RECT 0.605 1.705 0.775 2.035 ;
       LAYER mcon ;
         RECT 0.145 3.995 0.315 4.165 ;
+        RECT 0.375 1.785 0.545 1.955 ;
+        RECT 0.375 2.295 0.545 2.465 ;
         RECT 0.605 3.995 0.775 4.165 ;
         RECT 1.065 3.995 1.235 4.165 ;
       LAYER met1 ;
         RECT 0.000 3.840 1.380 4.320 ;
+        RECT 0.315 1.755 0.605 1.985 ;
+        RECT 0.315 2.265 0.605 2.495 ;
+        RECT 0.390 1.985 0.530 2.265 ;
     END
   END VPWR
   PIN VNB

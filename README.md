@@ -104,9 +104,9 @@ rise and fall energy per input slew: the supply energy of that edge on the extra
 copy per (cell, pin, state) on its own supply, a `.control` loop over the slews, decks of about 160
 device copies. EN and ENB switch as one event, so each carries half of it and report_power, which
 books a toggle of either pin, counts the event once. At tt and 53 ps (fJ, rise / fall, over the
-states): nand2_x1 A -3.4 / 4.9 (the kit's nand2_1 A: -3.9 / 4.8), dly_x1 EN 2.3..2.8 / -2.7..-2.3
+states): nand2_x1 A -4.2 / 6.6 (the kit's nand2_1 A: -3.9 / 4.8), dly_x1 EN 2.3..2.8 / -2.7..-2.3
 per pin of the pair, csdly_x1 S0 4.2..4.5 / 11.6..11.9 and S2 23.0..24.5 / 11.3..12.8, dco_x1 CE
-11.6 / 9.9..10.0 and FE 3.9..4.0 / 9.4..9.6, mux2_x1 S -1.5..-0.8 / 19.3..20.4. A copy whose driven output moves by more than 10 % of VDD stops the run
+11.6 / 9.9..10.0 and FE 3.9..4.0 / 9.4..9.6, mux2_x1 S -1.5..-1.0 / 20.9. A copy whose driven output moves by more than 10 % of VDD stops the run
 (not a quiet event). `tests/test_char.py` re-simulates the first deck now and holds every group
 within 10 % of the committed Liberty.
 
@@ -217,10 +217,13 @@ Two cells needed more than a P/N scale to meet the bound:
   1.00..1.36 on B: its ratio grows with input slew, whatever the sizes, because a series nfet stack
   is relatively stronger near the switching point than under a full step, and a lone pfet is not.
   Putting each switching pfet under an always-on pfet (gate on VGND) makes both networks stacks
-  that move together. Each input's pair is sized for its place in the nfet stack: A (top) 1.0 um
-  under 2 x 1.6 um, B (bottom) 2 x 0.9 um under 1.4 um. Extracted: A 0.96..1.05, B 0.92..1.06. The
-  price: 6.90 um wide instead of 4.14, and about 1.5 times the delay of the plain NAND (tpLH 134 against
-  91 ps at 0.12 ns and 8 fF).
+  that move together. Every pfet is 1.6 um, so the four share one diffusion; the inputs differ in
+  the nfet stack only: A (top) has two 0.42 um fingers, B (bottom) one, which brings A's ratio up to
+  B's (with one finger each, B sat 0.1 above A and the two did not fit the bound together).
+  Extracted, tt tables at every slew up to 0.28 ns and every load from 1 to 64 fF: A 1.00..1.09,
+  B 0.99..1.07. The price: 3.22 um wide (the kit's nand2_1: 1.38), and a slower gate than the
+  plain NAND. (Before, each input's pair was sized on its own, A 1.0 um under 2 x 1.6 um and B
+  2 x 0.9 um under 1.4 um, in four diffusions: 6.90 um.)
 - `csdly_x1`. At code 0 and 1 fF, rises were fast (0.86): the p stack node `ps` carries eight wide
   starving pfet drains, and its charge, shared onto Y the moment the inverter pfet turns on, lifts
   a light load past VDD/2 almost at once; the n stack node `ns` has far less. Two pfets gated by `ns`
@@ -263,7 +266,7 @@ Two cells needed more than a P/N scale to meet the bound:
    itself too, side by side in all four mirrorings, in y-mirrored rows sharing rails, taps at most
    14 um apart and staggered between rows; both must find 0. Two cells wider together than one
    tap-free stretch (14 um) can never abut in a legal row: they are left out and listed beside the
-   array (`ctx_pairs.txt`; 368 of the 1849 ordered pairs today, each with csdly_x1, tdcff_x1,
+   array (`ctx_pairs.txt`; 336 of the 1849 ordered pairs today, each with csdly_x1, tdcff_x1,
    rlat_x1 or dco_x1, plain or flared, in it).
 
 Function check (`unro/views/funccheck.py`, `python -m unro.views.funccheck`, `tests/test_function.py`): the
@@ -376,14 +379,36 @@ vdly_fast 1.84.
 
 Cells with series stacks (NAND, tri-state, starved, clocked stages) go to a second stand-in,
 `unro/layout/matrix.py`, a gate-matrix placer: the nfets and the pfets are each chained into diffusion
-islands (shared nets share a contact column), the gates are split between the rows and contacted
-in two pad rows in the channel (an n gate and a p gate on one column may carry EN and ENB), and a
-grid router (`unro/layout/route.py`, li1 and met1 with mcon) connects everything else. The router checks
+islands (shared nets share a contact column), the gates are contacted in two pad rows in the
+channel (an n gate and a p gate on one column may carry EN and ENB), and a grid router (`unro/layout/route.py`, li1 and met1 with mcon) connects everything else. The router checks
 every shape it adds against the other nets' shapes (li.3, met1.2, mcon.2) and fills its own
 narrow gaps afterwards, so its routes are clean by construction; where it cannot connect a net it
 spreads the islands or reorders the nets and tries again, deterministically, and fails with the
 cell and the net named. Its row keeps the n diffusion lower (top at 0.915 um) to make room for
 the two pad rows, so nfet fingers are at most 0.78 um there.
+
+It first tries *dense* rows (cells of up to 12 devices): a deterministic sample of chainings of
+each row, ranked by length and by how many gate columns carry one net in both rows; contacts
+and gates alternate every 0.23 um with no spacer column, so gates sit on the li1 tracks; where the
+n and p gate of a column carry one net, one poly crosses the channel and takes one pad, in the
+pad row with fewer pads of other nets beside it (a gate on a rail: the row beside that rail, with
+a straight li1 drop to it where that is clear). Pads one site apart in one row would miss poly.2
+by 0.02 um: a run of them is nudged apart, each 0.02 um further than its left neighbour (at most
+five, so every pad still covers its gate), with one NPC over the run (npc.2). met1 may not run
+along a pad row (it keeps the row for the vias onto pads). Between two gates the pads leave no
+room for li1 across the channel, so a net joining an n and a p contact crosses at an island's or
+the cell's end; where the plain dense rows do not route, a site is opened beside such a contact.
+While a dense row is routed, every input holds room for the block router's via on one of its pads
+(the met1 landing of the tech LEF's L1M1_PR and M1M2_PR, held for its own net, so other nets' met1
+keeps met1.2 from it), and every attempt, dense or spaced, is rejected when a pin is left without
+a via landing and a way out (`unro.layout.access`, the sign-off's pin access check). Dense rows
+first shipped without this: mux2_x1 at 3.68, dly_x1 at 1.84 and nand2_x1 at 3.22 were clean cells
+whose input pads other nets' met1 boxed in, and OpenROAD stopped the DCO/TDC block with DRT-0073;
+that merge was reverted. With it: mux2_x1 4.14 um (5.98 with spacer columns; the kit's mux2_1
+4.14), dly_x2 3.68 (4.14), nand2_x1 3.22 (6.90), diode 1.38 (as lclayout's; a tie keeps the
+stand-in); dly_x1's dense rows leave EN boxed in, so lclayout's 2.30 ships. In rlat_x1,
+tdcff_x1, csdly_x1 and dco_x1 no dense attempt routed (too many nets must cross the channel), so
+they keep the spaced rows.
 
 ### Fill, decap and tie cells
 

@@ -4,9 +4,9 @@ Routed by OpenROAD on our LEF alone, merged with our cells' GDS (ORFS's `def2str
 
 | block | die um | core um | utilisation | instances | route viol. | antenna viol. | Magic DRC | KLayout DRC | LVS | WNS tt / ss ns | WHS tt / ss ns |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| dcotdc | 68.8 x 68.8 | 60.3 x 57.1 | 43% | 359 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 0.884 / 0.097 | 0.039 / 0.044 |
-| dcotdc_fl | 68.8 x 68.8 | 60.3 x 57.1 | 43% | 359 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 0.884 / 0.097 | 0.039 / 0.044 |
-| counter | 93.0 x 93.0 | 90.6 x 85.7 | 39% | 905 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 1.537 / 0.365 | 0.734 / 1.171 |
+| dcotdc | 68.3 x 68.3 | 59.8 x 57.1 | 42% | 343 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 0.878 / 0.095 | 0.039 / 0.044 |
+| dcotdc_fl | 68.3 x 68.3 | 59.8 x 57.1 | 42% | 343 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 0.878 / 0.095 | 0.039 / 0.044 |
+| counter | 73.7 x 73.7 | 70.8 x 65.3 | 42% | 629 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 1.562 / 0.332 | 0.723 / 1.165 |
 
 dcotdc and dcotdc_fl: the hand-written DCO/TDC block (`flow/dcotdc`) on the plain and on the flared cells. counter: RTL (`flow/counter`) synthesised by Yosys and taken through ORFS on the unro12t platform.
 
@@ -16,48 +16,48 @@ Worst paths (OpenSTA, routed wires extracted by OpenROAD):
 
 | block | corner | worst setup path | WNS ns | worst hold path | WHS ns |
 |---|---|---|---|---|---|
-| dcotdc | ss_100C_1v60 | hit -> u_lat | 0.097 | clr -> u_lat | 0.044 |
-| dcotdc | tt_025C_1v80 | hit -> u_lat | 0.884 | clr -> u_lat | 0.039 |
-| dcotdc_fl | ss_100C_1v60 | hit -> u_lat | 0.097 | clr -> u_lat | 0.044 |
-| dcotdc_fl | tt_025C_1v80 | hit -> u_lat | 0.884 | clr -> u_lat | 0.039 |
-| counter | tt_025C_1v80 | up -> count[6]$_SDFFE_PP0P_ | 1.537 | count[1]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 0.734 |
-| counter | ss_100C_1v60 | count[5]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 0.365 | count[1]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 1.171 |
+| dcotdc | tt_025C_1v80 | hit -> u_lat | 0.878 | clr -> u_lat | 0.039 |
+| dcotdc | ss_100C_1v60 | hit -> u_lat | 0.095 | clr -> u_lat | 0.044 |
+| dcotdc_fl | tt_025C_1v80 | hit -> u_lat | 0.878 | clr -> u_lat | 0.039 |
+| dcotdc_fl | ss_100C_1v60 | hit -> u_lat | 0.095 | clr -> u_lat | 0.044 |
+| counter | tt_025C_1v80 | up -> count[3]$_SDFFE_PP0P_ | 1.562 | count[1]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 0.723 |
+| counter | ss_100C_1v60 | count[5]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 0.332 | count[1]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 1.165 |
 
 The TDC sampling paths (the line into the 16 `tdcff_x1` data pins) on their own:
 
 | block | corner | worst setup path | slack ns | worst hold path | slack ns |
 |---|---|---|---|---|---|
-| dcotdc | ss_100C_1v60 | hit -> u_ff15 | 2.660 | hit -> u_ff0 | 0.225 |
-| dcotdc | tt_025C_1v80 | hit -> u_ff15 | 3.428 | hit -> u_ff0 | 0.172 |
-| dcotdc_fl | ss_100C_1v60 | hit -> u_ff15 | 2.660 | hit -> u_ff0 | 0.225 |
-| dcotdc_fl | tt_025C_1v80 | hit -> u_ff15 | 3.428 | hit -> u_ff0 | 0.172 |
+| dcotdc | tt_025C_1v80 | hit -> u_ff15 | 3.419 | hit -> u_ff0 | 0.168 |
+| dcotdc | ss_100C_1v60 | hit -> u_ff15 | 2.651 | hit -> u_ff0 | 0.219 |
+| dcotdc_fl | tt_025C_1v80 | hit -> u_ff15 | 3.419 | hit -> u_ff0 | 0.168 |
+| dcotdc_fl | ss_100C_1v60 | hit -> u_ff15 | 2.650 | hit -> u_ff0 | 0.219 |
 
 Power (OpenSTA `report_power` on the routed wires, our Liberty's internal, switching and leakage power): the clock nets toggle twice a period of the SDC's clock, every other input at OpenSTA's default activity. Clock: the instances that drive clock nets only (dcotdc: the inverter that makes the latch's enable); the flip-flops, their clock pins' internal power included, are Sequential. Sampling flip-flops: the TDC's 16 `tdcff_x1` on their own, internal power (mostly their clock pins': CLK toggles twice a period, D and Q at the default activity).
 
 | block | corner | clock group uW (internal / switching / total) | sampling flip-flops internal uW | sequential internal uW | total uW |
 |---|---|---|---|---|---|
-| dcotdc | ss_100C_1v60 | 1.431 / 3.293 / 4.727 | 187.734 | 191.551 | 211.539 |
-| dcotdc | tt_025C_1v80 | 1.703 / 4.217 / 5.921 | 233.943 | 238.841 | 263.681 |
-| dcotdc_fl | ss_100C_1v60 | 1.431 / 3.293 / 4.727 | 187.749 | 191.566 | 211.554 |
-| dcotdc_fl | tt_025C_1v80 | 1.703 / 4.217 / 5.921 | 233.965 | 238.863 | 263.703 |
-| counter | tt_025C_1v80 | 51.662 / 44.101 / 95.768 | - | 166.831 | 436.285 |
-| counter | ss_100C_1v60 | 41.500 / 34.625 / 76.146 | - | 133.930 | 349.027 |
+| dcotdc | tt_025C_1v80 | 1.697 / 3.845 / 5.542 | 233.946 | 238.840 | 266.807 |
+| dcotdc | ss_100C_1v60 | 1.429 / 2.999 / 4.431 | 187.736 | 191.550 | 214.093 |
+| dcotdc_fl | tt_025C_1v80 | 1.697 / 3.845 / 5.542 | 233.968 | 238.862 | 266.829 |
+| dcotdc_fl | ss_100C_1v60 | 1.429 / 2.999 / 4.431 | 187.751 | 191.565 | 214.108 |
+| counter | tt_025C_1v80 | 51.667 / 44.189 / 95.861 | - | 166.836 | 443.033 |
+| counter | ss_100C_1v60 | 41.504 / 34.694 / 76.220 | - | 133.934 | 354.091 |
 
 ## Instances per cell
 
 | cell | dcotdc | dcotdc_fl | counter |
 |---|---|---|---|
-| unro12t_buf_x2 | 2 | 0 | 18 |
+| unro12t_buf_x2 | 2 | 0 | 19 |
 | unro12t_buf_x2_fl | 0 | 2 | 0 |
-| unro12t_buf_x4 | 2 | 0 | 4 |
+| unro12t_buf_x4 | 2 | 0 | 3 |
 | unro12t_buf_x4_fl | 0 | 2 | 0 |
 | unro12t_csdly_x1 | 1 | 0 | 0 |
 | unro12t_csdly_x1_fl | 0 | 1 | 0 |
 | unro12t_dco_x1 | 8 | 0 | 0 |
 | unro12t_dco_x1_fl | 0 | 8 | 0 |
-| unro12t_decap_x4 | 30 | 0 | 69 |
-| unro12t_decap_x4_fl | 0 | 30 | 0 |
-| unro12t_decap_x8 | 66 | 0 | 163 |
+| unro12t_decap_x4 | 36 | 0 | 50 |
+| unro12t_decap_x4_fl | 0 | 36 | 0 |
+| unro12t_decap_x8 | 66 | 0 | 80 |
 | unro12t_decap_x8_fl | 0 | 66 | 0 |
 | unro12t_diode | 1 | 0 | 0 |
 | unro12t_diode_fl | 0 | 1 | 0 |
@@ -65,10 +65,10 @@ Power (OpenSTA `report_power` on the routed wires, our Liberty's internal, switc
 | unro12t_dly_x1_fl | 0 | 2 | 0 |
 | unro12t_dly_x2 | 2 | 0 | 0 |
 | unro12t_dly_x2_fl | 0 | 2 | 0 |
-| unro12t_fill_x1 | 122 | 122 | 335 |
-| unro12t_inv_x1 | 3 | 0 | 47 |
+| unro12t_fill_x1 | 108 | 108 | 228 |
+| unro12t_inv_x1 | 3 | 0 | 45 |
 | unro12t_inv_x1_fl | 0 | 3 | 0 |
-| unro12t_inv_x2 | 1 | 0 | 2 |
+| unro12t_inv_x2 | 1 | 0 | 4 |
 | unro12t_inv_x2_fl | 0 | 1 | 0 |
 | unro12t_inv_x4 | 1 | 0 | 0 |
 | unro12t_inv_x4_fl | 0 | 1 | 0 |
@@ -80,7 +80,7 @@ Power (OpenSTA `report_power` on the routed wires, our Liberty's internal, switc
 | unro12t_nand2_x1_fl | 0 | 1 | 0 |
 | unro12t_rlat_x1 | 1 | 0 | 0 |
 | unro12t_rlat_x1_fl | 0 | 1 | 0 |
-| unro12t_tap | 92 | 92 | 180 |
+| unro12t_tap | 84 | 84 | 113 |
 | unro12t_tdcff_x1 | 16 | 0 | 8 |
 | unro12t_tdcff_x1_fl | 0 | 16 | 0 |
 | unro12t_tiehi | 1 | 0 | 1 |
@@ -96,51 +96,51 @@ Power (OpenSTA `report_power` on the routed wires, our Liberty's internal, switc
 
 | step | dcotdc | dcotdc_fl | counter |
 |---|---|---|---|
-| extracted ring (ngspice) | 1422.2 | - | - |
-| klayout_drc | 17.4 | 16.0 | 6.2 |
-| lvs | 56.5 | 69.7 | 35.2 |
-| magic_drc | 6.8 | 7.1 | 3.4 |
-| merge | 5.3 | 4.3 | - |
-| place and route | 33.1 | 31.1 | - |
-| sta ss_100C_1v60 | 0.5 | 0.5 | - |
-| sta tt_025C_1v80 | 0.6 | 0.7 | - |
-| total | 1517.1 | 105.2 | - |
-| ORFS synth | - | - | 13.4 |
-| ORFS floorplan | - | - | 11.4 |
-| ORFS place | - | - | 23.0 |
-| ORFS cts | - | - | 10.2 |
-| ORFS route | - | - | 30.2 |
-| ORFS finish | - | - | 16.8 |
+| place and route | 23.3 | 23.5 | - |
+| merge | 2.8 | 2.8 | - |
+| magic_drc | 3.3 | 3.4 | 5.6 |
+| klayout_drc | 7.8 | 7.2 | 14.5 |
+| lvs | 23.6 | 24.8 | 78.1 |
+| sta tt_025C_1v80 | 0.3 | 0.4 | - |
+| sta ss_100C_1v60 | 0.3 | 0.3 | - |
+| extracted ring (ngspice) | 137.3 | - | - |
+| total | 186.9 | 51.2 | - |
+| ORFS synth | - | - | 8.4 |
+| ORFS floorplan | - | - | 11.9 |
+| ORFS place | - | - | 17.2 |
+| ORFS cts | - | - | 6.4 |
+| ORFS route | - | - | 39.8 |
+| ORFS finish | - | - | 33.1 |
 
 ## The extracted ring
 
 The routed DCO of the first block (8 `dco_x1` stages closed by `nand2_x1`), extracted flat by Magic with R (`extresist`) and C, cut to the ring, in ngspice: frequency at `dco_out` (buffered, 5 fF) for every coarse code at fine 0 and every fine code at coarse 4. Codes are thermometer: code k sets bits 0..k-1. The Liberty column is the period OpenSTA implies (once around the cut loop, rising plus falling, on the routed wires); it uses the stage's default arc (CE = FE = 0), so it is one figure for every code. The Liberty is made from cell netlists with C only; in-cell R (mostly single-contact sources of the starved devices) slows the ring, which is why the two differ (`reports/unmet.md`).
 
-| code | ss_100C_1v60 MHz | tt_025C_1v80 MHz |
+| code | tt_025C_1v80 MHz | ss_100C_1v60 MHz |
 |---|---|---|
-| coarse 0, fine 0 | 308.2 | 475.7 |
-| coarse 1, fine 0 | 314.6 | 485.1 |
-| coarse 2, fine 0 | 321.3 | 494.9 |
-| coarse 3, fine 0 | 328.3 | 505.1 |
-| coarse 4, fine 0 | 334.8 | 514.3 |
-| coarse 5, fine 0 | 340.7 | 522.9 |
-| coarse 6, fine 0 | 347.9 | 533.2 |
-| coarse 7, fine 0 | 354.6 | 542.9 |
-| coarse 8, fine 0 | 362.7 | 554.8 |
-| coarse 4, fine 0 | 334.8 | 514.3 |
-| coarse 4, fine 1 | 335.6 | 515.5 |
-| coarse 4, fine 2 | 336.4 | 516.7 |
-| coarse 4, fine 3 | 337.3 | 517.9 |
-| coarse 4, fine 4 | 338.0 | 519.0 |
-| coarse 4, fine 5 | 341.3 | 523.8 |
-| coarse 4, fine 6 | 345.3 | 529.6 |
-| coarse 4, fine 7 | 349.0 | 534.9 |
-| coarse 4, fine 8 | 353.3 | 541.3 |
+| coarse 0, fine 0 | 451.9 | 291.3 |
+| coarse 1, fine 0 | 458.7 | 295.8 |
+| coarse 2, fine 0 | 466.4 | 301.1 |
+| coarse 3, fine 0 | 474.6 | 306.7 |
+| coarse 4, fine 0 | 481.8 | 311.6 |
+| coarse 5, fine 0 | 492.8 | 319.1 |
+| coarse 6, fine 0 | 503.2 | 326.2 |
+| coarse 7, fine 0 | 514.2 | 333.8 |
+| coarse 8, fine 0 | 525.9 | 341.7 |
+| coarse 4, fine 0 | 481.8 | 311.6 |
+| coarse 4, fine 1 | 482.7 | 312.2 |
+| coarse 4, fine 2 | 483.6 | 312.8 |
+| coarse 4, fine 3 | 484.6 | 313.5 |
+| coarse 4, fine 4 | 485.4 | 314.0 |
+| coarse 4, fine 5 | 491.6 | 318.3 |
+| coarse 4, fine 6 | 497.3 | 322.2 |
+| coarse 4, fine 7 | 503.3 | 326.2 |
+| coarse 4, fine 8 | 509.5 | 330.4 |
 
 | corner | coarse range MHz | coarse step min / max | fine range MHz | fine step min / max | monotonic (coarse, fine) | OpenSTA from Liberty MHz |
 |---|---|---|---|---|---|---|
-| ss_100C_1v60 | 308.2 .. 362.7 | 5.94 / 8.12 | 334.8 .. 353.3 | 0.74 / 4.34 | yes, yes | 501.4 |
-| tt_025C_1v80 | 475.7 .. 554.8 | 8.61 / 11.91 | 514.3 .. 541.3 | 1.07 / 6.40 | yes, yes | 771.4 |
+| tt_025C_1v80 | 451.9 .. 525.9 | 6.79 / 11.70 | 481.8 .. 509.5 | 0.83 / 6.22 | yes, yes | 754.7 |
+| ss_100C_1v60 | 291.3 .. 341.7 | 4.55 / 7.92 | 311.6 .. 330.4 | 0.56 / 4.25 | yes, yes | 486.4 |
 
 ![dcotdc, routed](block.png)
 

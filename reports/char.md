@@ -9,13 +9,11 @@ output of an inverter can show a small negative value: the rising input pushes g
 pfet back into VPWR; the pair of edges is what counts.
 Input capacitance: charge from the input source over an edge and its settling, / VDD.
 
-Wall time of this run (extraction + corners in parallel): 1013.7 s.
-
 | corner | ngspice wall time (s) | arcs | grid points per arc | arcs per minute |
 |---|---|---|---|---|
-| tt_025C_1v80 | 983.9 | 84 | 49 | 5.1 |
-| ss_100C_1v60 | 873.6 | 84 | 49 | 5.8 |
-| ff_n40C_1v95 | 993.3 | 84 | 49 | 5.1 |
+| tt_025C_1v80 | 2469.4 | 84 | 49 | 2.0 |
+| ss_100C_1v60 | 2254.0 | 84 | 49 | 2.2 |
+| ff_n40C_1v95 | 2536.8 | 84 | 49 | 2.0 |
 
 ## tt_025C_1v80, at input slew 0.1224745 ns and load 8 fF x drive
 
@@ -47,18 +45,18 @@ Wall time of this run (extraction + corners in parallel): 1013.7 s.
 | unro12t_vdly_fast_fl | 7.507 | 3.27 | 109.6 | 116.5 | 31.8/30.0 | 0.907 |
 | unro12t_vdly_slow | 7.507 | 2.43 | 123.0 | 130.9 | 69.4/64.3 | 0.527 |
 | unro12t_vdly_slow_fl | 7.507 | 2.43 | 123.0 | 130.9 | 69.4/64.3 | 0.527 |
-| unro12t_nand2_x1 | 28.152 | 2.79 | 133.5 | 129.9 | 122.7/107.0 | 0.347 |
-| unro12t_nand2_x1_fl | 28.152 | 2.79 | 133.5 | 129.9 | 122.7/107.0 | 0.347 |
+| unro12t_nand2_x1 | 13.138 | 3.61 | 128.6 | 121.9 | 120.7/103.0 | 0.307 |
+| unro12t_nand2_x1_fl | 13.138 | 3.61 | 128.6 | 121.9 | 120.7/103.0 | 0.307 |
 | unro12t_dly_x1 | 9.384 | 3.13 | 117.9 | 115.3 | 109.1/88.6 | 0.0798 |
 | unro12t_dly_x1_fl | 9.384 | 3.13 | 117.9 | 115.3 | 109.1/88.6 | 0.0798 |
-| unro12t_dly_x2 | 16.891 | 6.27 | 113.3 | 111.1 | 103.6/84.3 | 0.16 |
-| unro12t_dly_x2_fl | 16.891 | 6.27 | 113.3 | 111.1 | 103.6/84.3 | 0.16 |
+| unro12t_dly_x2 | 15.014 | 6.08 | 118.1 | 115.6 | 108.6/88.8 | 0.16 |
+| unro12t_dly_x2_fl | 15.014 | 6.08 | 118.1 | 115.6 | 108.6/88.8 | 0.16 |
 | unro12t_csdly_x1 | 52.550 | 2.99 | 136.6 | 130.5 | 137.4/118.5 | 1.16 |
 | unro12t_csdly_x1_fl | 52.550 | 2.99 | 136.6 | 130.5 | 137.4/118.5 | 1.16 |
 | unro12t_dco_x1 | 33.782 | 2.64 | 120.1 | 117.3 | 110.3/90.9 | 0.801 |
 | unro12t_dco_x1_fl | 33.782 | 2.64 | 120.1 | 117.3 | 110.3/90.9 | 0.801 |
-| unro12t_mux2_x1 | 24.398 | 3.61 | 176.1 | 181.8 | 59.2/67.4 | 0.975 |
-| unro12t_mux2_x1_fl | 24.398 | 3.61 | 176.1 | 181.8 | 59.2/67.4 | 0.975 |
+| unro12t_mux2_x1 | 16.891 | 3.18 | 174.5 | 182.0 | 59.6/66.9 | 0.975 |
+| unro12t_mux2_x1_fl | 16.891 | 3.18 | 174.5 | 182.0 | 59.6/66.9 | 0.975 |
 | unro12t_tdcff_x1 | 54.427 | 2.47 | 440.2 | 402.9 | 97.2/98.5 | 1.86 |
 | unro12t_tdcff_x1_fl | 54.427 | 2.47 | 440.2 | 403.0 | 97.2/98.5 | 1.86 |
 | unro12t_rlat_x1 | 39.413 | 3.22 | 434.2 | 377.3 | 79.0/72.9 | 1.19 |
@@ -188,12 +186,12 @@ Bound: tpLH/tpHL within 0.9..1.1 at every load, for input slews up to 0.29 ns. B
 | unro12t_inv_x4_fl | 0.914..1.039 | yes | 1.017..1.310 |
 | unro12t_inv_x8 | 0.914..1.039 | yes | 1.017..1.309 |
 | unro12t_inv_x8_fl | 0.914..1.039 | yes | 1.017..1.309 |
-| unro12t_nand2_x1 | 0.923..1.060 | yes | 1.010..1.178 |
-| unro12t_nand2_x1_fl | 0.923..1.060 | yes | 1.010..1.178 |
+| unro12t_nand2_x1 | 0.989..1.083 | yes | 0.984..1.319 |
+| unro12t_nand2_x1_fl | 0.989..1.083 | yes | 0.984..1.319 |
 | unro12t_dly_x1 | 0.942..1.099 | yes | 1.001..1.057 |
 | unro12t_dly_x1_fl | 0.942..1.099 | yes | 1.001..1.057 |
-| unro12t_dly_x2 | 0.918..1.100 | yes | 1.004..1.068 |
-| unro12t_dly_x2_fl | 0.918..1.100 | yes | 1.004..1.068 |
+| unro12t_dly_x2 | 0.944..1.099 | yes | 0.998..1.057 |
+| unro12t_dly_x2_fl | 0.944..1.099 | yes | 0.998..1.057 |
 | unro12t_csdly_x1 | 0.992..1.070 | yes | 1.036..1.136 |
 | unro12t_csdly_x1_fl | 0.992..1.070 | yes | 1.036..1.136 |
 | unro12t_dco_x1 | 0.922..1.082 | yes | 0.992..1.052 |

@@ -152,4 +152,4 @@ Kit devices sky130_fd_pr__nfet_01v8 / pfet_01v8, L = 0.15 um, Ion at |Vgs| = |Vd
 | ff | p | 1.6 | +3.65 | +0.00 |
 | ff | p | 4.0 | +1.51 | +0.00 |
 
-Sweep run time per corner (one ngspice process): tt 5.5 s, ss 4.8 s, ff 4.8 s.
+Sweep run time per corner (one ngspice process): tt 7.6 s, ss 6.0 s, ff 5.9 s.

@@ -13,9 +13,9 @@ benches as sign-off and characterisation (`python -m unro models`, unro.views.mo
 | unro12t_inv_x2 | 0.982..0.994 | yes | 0.989..1.019 | yes |
 | unro12t_inv_x4 | 0.982..0.994 | yes | 0.988..1.019 | yes |
 | unro12t_inv_x8 | 0.982..0.994 | yes | 0.988..1.019 | yes |
-| unro12t_nand2_x1 | 0.997..1.032 | yes | 1.077..1.140 | NO |
+| unro12t_nand2_x1 | 1.022..1.063 | yes | 1.016..1.039 | yes |
 | unro12t_dly_x1 | 0.980..1.077 | yes | 1.009..1.110 | NO |
-| unro12t_dly_x2 | 0.978..1.077 | yes | 1.007..1.110 | NO |
+| unro12t_dly_x2 | 0.980..1.077 | yes | 1.010..1.110 | NO |
 | unro12t_csdly_x1 | 1.022..1.052 | yes | 1.028..1.049 | yes |
 | unro12t_dco_x1 | 0.989..1.063 | yes | 1.003..1.066 | yes |
 
@@ -44,7 +44,7 @@ benches as sign-off and characterisation (`python -m unro models`, unro.views.mo
 | set | table values | more than 5 % off | more than 10 % off | worst |
 |---|---|---|---|---|
 | continuous | 60 | 0 | 0 | 3.0 % (unro12t_inv_x2 cell_rise) |
-| micro-binned | 60 | 49 | 22 | 19.4 % (unro12t_nand2_x1 fall_transition) |
+| micro-binned | 60 | 49 | 21 | 15.7 % (unro12t_dly_x1 fall_transition) |
 
 ## What we chose
 

@@ -5,8 +5,8 @@ Each row damages a copy of a built cell (or of its LEF, Liberty, schematic or ex
 | class | cell | what was changed | caught by | what it said |
 |---|---|---|---|---|
 | spacing cut below rule | inv_x1 | li1 grown over x 0.405..0.520, y 1.735..1.905: 0.085 um from its neighbour (li.3 is 0.170) | Magic drc(full) and KLayout deck, between taps | Magic Local interconnect spacing < 0.17um (li.3); KLayout li.3 |
-| spacing cut below rule | nand2_x1 | li1 grown over x 1.235..1.900, y 0.435..0.605: 0.085 um from its neighbour (li.3 is 0.170) | Magic drc(full) and KLayout deck, between taps | Magic Local interconnect spacing < 0.17um (li.3); KLayout li.3 |
-| spacing cut below rule | mux2_x1 | met1 grown over x 1.005..1.145, y 0.965..2.195: 0.070 um from its neighbour (met1.2 is 0.140) | Magic drc(full) and KLayout deck, between taps | Magic Metal1 spacing < 0.14um (met1.2); KLayout m1.2 |
+| spacing cut below rule | nand2_x1 | li1 grown over x 1.465..2.130, y 0.490..0.660: 0.085 um from its neighbour (li.3 is 0.170) | Magic drc(full) and KLayout deck, between taps | Magic Local interconnect spacing < 0.17um (li.3); KLayout li.3 |
+| spacing cut below rule | mux2_x1 | met1 grown over x 1.985..3.770, y 0.565..0.705: 0.070 um from its neighbour (met1.2 is 0.140) | Magic drc(full) and KLayout deck, between taps | Magic Metal1 spacing < 0.14um (met1.2); KLayout m1.2 |
 | spacing cut below rule | tdcff_x1 | met1 grown over x 7.735..10.595, y 0.395..0.535: 0.070 um from its neighbour (met1.2 is 0.140) | Magic drc(full) and KLayout deck, between taps | Magic Metal1 spacing < 0.14um (met1.2); KLayout m1.2 |
 | spacing cut below rule | buf_x2 | poly grown over x 0.550..0.745, y 1.635..1.845: 0.105 um from its neighbour (poly.2 is 0.210) | Magic drc(full) and KLayout deck, between taps | Magic poly spacing < 0.21um (poly.2); KLayout poly.2 |
 | spacing cut below rule | dly_x1 | poly grown over x 0.855..1.110, y 1.025..1.235: 0.105 um from its neighbour (poly.2 is 0.210) | Magic drc(full) and KLayout deck, between taps | Magic poly spacing < 0.21um (poly.2); KLayout poly.2 |
@@ -25,26 +25,30 @@ Each row damages a copy of a built cell (or of its LEF, Liberty, schematic or ex
 | two inputs swapped in the extracted netlist | dly_x1 | nets A and EN exchanged inside the extracted netlist | extracted netlist against the Verilog, tt | unro12t_dly_x1 vector 2 (A=0 EN=1 ENB=0): Y expected 1, got z (levels 0.000, 1.000 of VDD); unro12t_dly_x1 vector 4 (A=1 EN=0 ENB=0): Y expected z, got 1 (levels 0.996, 1.000 of VDD) |
 | two inputs swapped in the extracted netlist | rlat_x1 | nets D and R exchanged inside the extracted netlist | extracted netlist against the Verilog, tt | unro12t_rlat_x1 vector 1 (D=0 G=0 R=1): Q expected 0, got 1 (levels 0.997, 1.000 of VDD); unro12t_rlat_x1 vector 2 (D=0 G=0 R=0): Q expected 0, got 1 (levels 0.997, 1.000 of VDD) (+9 more) |
 | LEF pin moved off its shape | inv_x1 | every PORT rectangle of pin A moved one li1 track (0.46 um) right | LEF against layout | cell unro12t_inv_x1 pin A li1 RECT 0.605 1.735 0.865 2.065: not on the li1 of A in unro12t_inv_x1.gds; cell unro12t_inv_x1 pin A li1: shape 0.145 1.735 0.405 2.065 of net A in unro12t_inv_x1.gds is not in the LEF |
-| LEF pin moved off its shape | nand2_x1 | every PORT rectangle of pin B moved one li1 track (0.46 um) right | LEF against layout | cell unro12t_nand2_x1 pin B li1 RECT 1.065 1.025 1.235 1.445: not on the li1 of B in unro12t_nand2_x1.gds; cell unro12t_nand2_x1 pin B li1 RECT 1.295 1.705 1.465 2.035: not on the li1 of B in unro12t_nand2_x1.gds (+11 more) |
+| LEF pin moved off its shape | nand2_x1 | every PORT rectangle of pin B moved one li1 track (0.46 um) right | LEF against layout | cell unro12t_nand2_x1 pin B li1 RECT 1.525 1.705 1.695 2.035: not on the li1 of B in unro12t_nand2_x1.gds; cell unro12t_nand2_x1 pin B li1: shape 1.065 1.705 1.235 2.035 of net B in unro12t_nand2_x1.gds is not in the LEF |
 | LEF pin moved off its shape | tdcff_x1 | every PORT rectangle of pin D moved one li1 track (0.46 um) right | LEF against layout | cell unro12t_tdcff_x1 pin D li1 RECT 7.045 1.025 7.215 1.275: not on the li1 of D in unro12t_tdcff_x1.gds; cell unro12t_tdcff_x1 pin D li1 RECT 7.215 1.105 7.675 1.275: not on the li1 of D in unro12t_tdcff_x1.gds (+3 more) |
-| LEF OBS shape dropped | mux2_x1 | the first met1 OBS rectangle (1.005 0.735 1.295 0.780) dropped | LEF against layout | cell unro12t_mux2_x1 OBS met1: shape 1.005 0.735 1.295 0.780 of an inner net in unro12t_mux2_x1.gds is not in the LEF |
+| LEF OBS shape dropped | mux2_x1 | the first met1 OBS rectangle (0.085 1.925 0.375 1.970) dropped | LEF against layout | cell unro12t_mux2_x1 OBS met1: shape 0.085 1.925 0.375 1.970 of an inner net in unro12t_mux2_x1.gds is not in the LEF |
 | LEF OBS shape dropped | tdcff_x1 | the first met1 OBS rectangle (0.085 0.565 0.375 0.610) dropped | LEF against layout | cell unro12t_tdcff_x1 OBS met1: shape 0.085 0.565 0.375 0.610 of an inner net in unro12t_tdcff_x1.gds is not in the LEF |
 | LEF OBS shape dropped | buf_x2 | the first li1 OBS rectangle (0.175 1.155 0.345 1.815) dropped | LEF against layout | cell unro12t_buf_x2 OBS li1: shape 0.175 1.155 0.345 1.815 of an inner net in unro12t_buf_x2.gds is not in the LEF |
 | LEF antenna area halved | inv_x1 | ANTENNAGATEAREA of pin A halved | LEF against layout | cell unro12t_inv_x1 pin A ANTENNAGATEAREA 0.1658: the layout has 0.3315 um2 |
-| LEF antenna area halved | nand2_x1 | ANTENNAGATEAREA of pin A halved | LEF against layout | cell unro12t_nand2_x1 pin A ANTENNAGATEAREA 0.1148: the layout has 0.2295 um2 |
+| LEF antenna area halved | nand2_x1 | ANTENNAGATEAREA of pin A halved | LEF against layout | cell unro12t_nand2_x1 pin A ANTENNAGATEAREA 0.1830: the layout has 0.3660 um2 |
 | LEF antenna area halved | rlat_x1 | ANTENNAGATEAREA of pin G halved | LEF against layout | cell unro12t_rlat_x1 pin G ANTENNAGATEAREA 0.2280: the layout has 0.4560 um2 |
+| LEF pin without a via landing | inv_x1 | a met1 OBS rectangle over pin A's li1 (0.145 1.735 0.405 2.065) | pin access | cell unro12t_inv_x1 pin A: no via landing on its li1 keeps met1.2 and mcon.2 to the other nets (the router's L1M1/M1M2 vias): DRT-0073 in a block |
+| LEF pin without a via landing | nand2_x1 | a met1 OBS rectangle over pin B's li1 (1.065 1.705 1.235 2.035) | pin access | cell unro12t_nand2_x1 pin B: no via landing on its li1 keeps met1.2 and mcon.2 to the other nets (the router's L1M1/M1M2 vias): DRT-0073 in a block |
+| LEF pin without a via landing | tdcff_x1 | a met1 OBS rectangle over pin D's li1 (6.585 1.025 7.215 2.035) | pin access | cell unro12t_tdcff_x1 pin D: no via landing on its li1 keeps met1.2 and mcon.2 to the other nets (the router's L1M1/M1M2 vias): DRT-0073 in a block |
+| LEF pin without a via landing | mux2_x1 | a met1 OBS rectangle over pin Y's li1 (3.595 0.395 3.995 3.690) | pin access | cell unro12t_mux2_x1 pin Y: no via landing on its li1 keeps met1.2 and mcon.2 to the other nets (the router's L1M1/M1M2 vias): DRT-0073 in a block |
 | Liberty delay halved | inv_x1 | the first cell_rise table halved in a copy of the tt Liberty | one arc re-simulated within 10 % of its table | unro12t_inv_x1 cell_rise: table 0.03 ns, simulated 0.0616 ns |
-| Liberty delay halved | nand2_x1 | the first cell_rise table halved in a copy of the tt Liberty | one arc re-simulated within 10 % of its table | unro12t_nand2_x1 cell_rise: table 0.0517 ns, simulated 0.103 ns |
-| Liberty delay halved | mux2_x1 | the first cell_rise table halved in a copy of the tt Liberty | one arc re-simulated within 10 % of its table | unro12t_mux2_x1 cell_rise: table 0.0767 ns, simulated 0.154 ns |
+| Liberty delay halved | nand2_x1 | the first cell_rise table halved in a copy of the tt Liberty | one arc re-simulated within 10 % of its table | unro12t_nand2_x1 cell_rise: table 0.0501 ns, simulated 0.1 ns |
+| Liberty delay halved | mux2_x1 | the first cell_rise table halved in a copy of the tt Liberty | one arc re-simulated within 10 % of its table | unro12t_mux2_x1 cell_rise: table 0.076 ns, simulated 0.152 ns |
 | Liberty delay halved | dly_x1 | the first cell_rise table halved in a copy of the tt Liberty | one arc re-simulated within 10 % of its table | unro12t_dly_x1 cell_rise: table 0.0445 ns, simulated 0.0891 ns |
 | flare drawn on a drain | inv_x1_fl | n island at x 0.550..0.815 (tied to no rail) widened 0.1 um below its gates | source-side flare check | unro12t_inv_x1_fl: flare at (0.55, 0.915, 0.815, 1.015) widens a n diffusion tied to no rail: not a source |
-| flare drawn on a drain | nand2_x1_fl | n island at x 0.995..1.765 (tied to no rail) widened 0.1 um below its gates | source-side flare check | unro12t_nand2_x1_fl: flare at (0.995, 0.285, 1.765, 0.385) widens a n diffusion tied to no rail: not a source |
+| flare drawn on a drain | nand2_x1_fl | n island at x 1.225..1.995 (tied to no rail) widened 0.1 um below its gates | source-side flare check | unro12t_nand2_x1_fl: flare at (1.225, 0.395, 1.995, 0.495) widens a n diffusion tied to no rail: not a source |
 | flare drawn on a drain | tdcff_x1_fl | n island at x 0.545..0.845 (tied to no rail) widened 0.1 um below its gates | source-side flare check | unro12t_tdcff_x1_fl: flare at (0.545, 0.395, 0.845, 0.495) widens a n diffusion tied to no rail: not a source |
 | code enables swapped | dco_x1 | pins CE and FE exchanged inside the extracted netlist | code table (monotonic, stated steps), tt | tt_025C_1v80: DCO CE,FE=10 not faster than 01; tt_025C_1v80: DCO FE step 7.9 ps, CE step 4.3 ps: the cell states 0 < FE step < CE step |
 | code enables swapped | dco_x1_fl | pins CE and FE exchanged inside the extracted netlist | code table (monotonic, stated steps), tt | tt_025C_1v80: DCO CE,FE=10 not faster than 01; tt_025C_1v80: DCO FE step 7.9 ps, CE step 4.3 ps: the cell states 0 < FE step < CE step |
 | code enables swapped | csdly_x1 | pins S0 and S2 exchanged inside the extracted netlist | code table (monotonic, stated steps), tt | tt_025C_1v80: csdly code 2 not faster than code 1; tt_025C_1v80: csdly code 4 not faster than code 3 (+1 more) |
 | pfet narrowed by one finger | inv_x4 | pfet finger XMP3 dropped from the schematic, cell laid out again | rise/fall balance, tt | tpLH/tpHL 1.17 at 8 fF; tpLH/tpHL 1.16 at 16 fF (+3 more) |
-| pfet narrowed by one finger | nand2_x1 | pfet finger XMP2 dropped from the schematic, cell laid out again | rise/fall balance, tt | tpLH/tpHL 1.13 at 2 fF; tpLH/tpHL 1.16 at 4 fF (+3 more) |
+| pfet narrowed by one finger | dco_x1 | pfet finger XMP4 dropped from the schematic, cell laid out again | rise/fall balance, tt | tpLH/tpHL 1.15 at 4 fF; tpLH/tpHL 1.25 at 8 fF (+2 more) |
 | pfet narrowed by one finger | dly_x2 | pfet finger XMP2 dropped from the schematic, cell laid out again | rise/fall balance, tt | tpLH/tpHL 1.32 at 4 fF; tpLH/tpHL 1.39 at 8 fF (+3 more) |
 
-42 damaged copies in 11 classes; 42 caught.
+46 damaged copies in 12 classes; 46 caught.

@@ -8,7 +8,7 @@ Antenna diode (LEF CLASS CORE ANTENNACELL) for the router's antenna repair: an o
 
 | pin | direction | C tt / ss / ff (fF) | function |
 |---|---|---|---|
-| DIODE | input | 1.80 / 1.97 / 1.65 | the net to protect: clamped to both rails by off devices |
+| DIODE | input | 1.84 / 1.98 / 1.72 | the net to protect: clamped to both rails by off devices |
 | VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
 **Leakage** (no timing arcs):

@@ -8,7 +8,7 @@ Antenna diode (LEF CLASS CORE ANTENNACELL) for the router's antenna repair: an o
 
 | pin | direction | C tt / ss / ff (fF) | function |
 |---|---|---|---|
-| DIODE | input | 1.80 / 1.97 / 1.65 | the net to protect: clamped to both rails by off devices |
+| DIODE | input | 1.84 / 1.98 / 1.72 | the net to protect: clamped to both rails by off devices |
 | VPWR, VGND, VPB, VNB | power, bias | - | met1 rails (top, bottom); nwell, substrate |
 
 **Leakage** (no timing arcs):
@@ -17,4 +17,4 @@ Antenna diode (LEF CLASS CORE ANTENNACELL) for the router's antenna repair: an o
 |---|---|---|---|
 | leakage, mean over input states (nW) | 0.301 | 1.48 | 0.0836 |
 
-**Flare:** 3 of 4 source ends, up to 0.125 um (diff/tap.3 (cell edge), diff/tap.8, licon.14 limit the rest). Models: source area only, delays as the plain cell's (reports/flare.md). Estimate: Ion n +4.50 %, p +1.04 %.
+**Flare:** 2 of 4 source ends, up to 0.130 um (diff/tap.8, licon.14 limit the rest). Models: source area only, delays as the plain cell's (reports/flare.md). Estimate: Ion n +3.15 %, p +0.97 %.
