@@ -1,4 +1,4 @@
-"""What a DCO/TDC designer reads in the Liberty (issue 12, items 1-3): per-code arcs of the coded
+"""What a DCO/TDC designer reads in the Liberty (the README, *The cells*): per-code arcs of the coded
 cells with their code pins' capacitance, internal power on every arc and on every input pin that
 can switch without moving the output (the sequential cells' pins, code pins, the tri-state pair,
 unselected inputs), 2-D constraint tables ordered across corners, minimum pulse widths, and the
@@ -34,7 +34,8 @@ def _pins(cell) -> dict:
 
 
 def problems(lib) -> list[str]:
-    """Every way the Liberty falls short of items 1-3 of issue 12, as messages; [] when none."""
+    """Every way the Liberty falls short of what the README (*The cells*) states, as
+    messages; [] when none."""
     bad = []
     have = _cells(lib)
     for name, c in cells().items():
@@ -250,8 +251,8 @@ def disorder(lib_by_corner: dict, report: str, test: str = "setup") -> list[tupl
         if ss >= tt - 0.001 and tt >= ff - 0.001:
             continue
         name, _, _, k, i, j = key
-        val = "1" if k == "rise_constraint" else "0"
-        if (name, test, val, f"{CON_SLEWS[i]:.7g}", f"{CON_SLEWS[j]:.7g}") not in listed:
+        edge = k.split("_")[0]            # the data pin's own edge, as the report lists it
+        if (name, test, edge, f"{CON_SLEWS[i]:.7g}", f"{CON_SLEWS[j]:.7g}") not in listed:
             bad.append((key, ss, tt, ff))
     return bad
 

@@ -70,7 +70,7 @@ class CornerResult:
     arcs: list[ArcTables]
     leakage: dict                      # (cell, state) -> nW
     cells: list[str]
-    # cell -> {"setup"|"hold"|...: {1|0: [[ns]]}, "mpw", "cap"} (seqchar, nldm.static_caps) and
+    # cell -> {"setup"|"hold"|...: {"rise"|"fall": [[ns]]}, "mpw", "cap"} (seqchar, nldm.static_caps) and
     # "pin_power": {pin: [{"when", "rise_power", "fall_power"}]} (seqchar, pinpower)
     constraints: dict = field(default_factory=dict)
 
@@ -92,7 +92,5 @@ class CornerResult:
             arcs_.append(ArcTables(arc, a["slews"], a["loads"], a["tables"], tuple(a["pin_cap"]),
                                    a.get("pin_power", {})))
         leak = {(c, tuple(tuple(x) for x in s)): v for c, s, v in d["leakage"]}
-        cons = {c: {k: (d2 if k in ("cap", "mpw", "pin_power") else {int(v): x for v, x in d2.items()})
-                    for k, d2 in t.items()}
-                for c, t in d.get("constraints", {}).items()}
+        cons = d.get("constraints", {})
         return cls(d["corner"], d["seconds"], arcs_, leak, d["cells"], cons)

@@ -3,18 +3,19 @@
 Why a bench of its own: a flip-flop's output moves once per clock edge and only if the data
 differs from the stored state, so the two-edge ramp of unro.char.nldm cannot drive it. Here each
 (slew) point is one transient in which the clock (or the latch enable, or the clear) makes the
-output rise and then fall, one copy of the cell per load; the constraint arcs come from a sweep:
-one copy per data offset around the clock edge, all in one transient.
+output rise and then fall, one copy of the cell per load; the constraints come from one copy per
+quantity, each bisected in a .control loop (session_deck).
 
   edge arcs   CLK -> Q (rising_edge), G -> Q (rising_edge), R -> Q (clear): 7 x 7 NLDM as unro.char.nldm.
   transparent D -> Q of the latch (G high): the combinational arc of unro.char (arcs_of below).
-  setup/hold  the smallest data-to-clock offset at which the cell still stores the new value with
-              its clock-to-output delay at most PUSHOUT times the settled one (setup), and the
-              smallest clock-to-data offset after which a data change no longer disturbs the
-              stored value (hold): scalar values at the middle slew, both data edges.
-              Their sum is the metastability window (the aperture) stated in reports/char.md.
-
-  recovery/removal of a clear (the latch's R): the same sweep on the clear's releasing edge against
+  setup/hold  3 x 3 tables (clock slew x data slew), both data edges, each filed under the data
+              pin's own edge (Key.edge: a hold's edge is D leaving the value the clock stored).
+              Setup: the smallest data-to-clock offset at which the cell still stores the new value
+              with its clock-to-output delay at most PUSHOUT times the settled one (the latch: its
+              D -> Q delay at most PUSHOUT times the transparent one). Hold: the smallest
+              clock-to-data offset after which a data change no longer pushes that delay out (the
+              latch: no longer moves its output by GLITCH x VDD).
+  recovery/removal of a clear (the latch's R): the same on the clear's releasing edge against
               the closing edge (D high): released that long before it, the latch stores the 1;
               released that long after it, the latch keeps the cleared 0.
 
@@ -36,6 +37,7 @@ from unro.source.library import CellDef
 from unro.tools import ngspice
 
 PUSHOUT = 1.10
+GLITCH = 0.10                    # of VDD: the latch's hold and removal, the most its output may move
 SLEW_WORKERS = 2                 # edge benches of one arc at once (one slew each)
 SETUP_SLEW = SLEWS[3]            # ns, clock and data slew of the constraint sweep
 SETUP_LOAD = LOADS_X1[3]         # pF per unit drive
@@ -226,6 +228,18 @@ class Key:
         """The output value that passes."""
         return {"recovery": 1, "removal": 0}.get(self.test, self.v)
 
+    @property
+    def edge(self) -> str:
+        """The constrained pin's transition this test times, as Liberty files its constraint
+        (``rise_constraint`` / ``fall_constraint``, which OpenSTA applies to that edge of the pin):
+        setup times D's move to v before the edge (v = 1: rise); hold times D's move away from v
+        after it (v = 1: fall); recovery and removal time the clear's release (its fall)."""
+        if self.test == "setup":
+            return "rise" if self.v else "fall"
+        if self.test == "hold":
+            return "fall" if self.v else "rise"
+        return "fall"
+
 
 def keys(c: CellDef) -> list[Key]:
     """Setup and hold of D (both values), recovery and removal of the clear's release, at every
@@ -275,7 +289,14 @@ def session_deck(corner: str, c: CellDef, spice, ci: int, nominal: dict[tuple[st
     te; hold: D leaves v ``x`` after te; recovery: D high, the clear (high from the start) falls
     ``x`` before te; removal: ``x`` after te. A pulse-width test: the pulse of width ``x``
     (mid to mid) at te. A copy passes when its output is at the wanted value PUSHOUT x the
-    nominal delay after te and still at the end. ``nominal``: (pin, output value) -> ns."""
+    nominal delay after te and still at the end. ``nominal``: (pin, output value) -> ns.
+
+    The latch's hold and removal also ask that the output, which already shows the value it must
+    keep, move toward the other rail by no more than GLITCH x VDD once the pin starts to move.
+    The latch's setup is the exception: D reaches Q through the open latch, not from the closing
+    edge, so its copy passes when Q is at v PUSHOUT x the transparent D -> Q delay after D's own
+    50 % point (and still at the end); that delay comes from a reference copy per (v, data slew)
+    whose enable never closes, measured in the same transient."""
     lib, temp, vdd = CORNERS[corner]
     o = c.outputs[0]
     clock = c.clock or c.enable
@@ -295,6 +316,24 @@ def session_deck(corner: str, c: CellDef, spice, ci: int, nominal: dict[tuple[st
     V = vdd
     ctl = []                                         # per key: (lets, alter) lines of one step
     meas, update, init = [], [], []
+    # latch setup: reference copies (enable open throughout, D moves at te) give the transparent
+    # D -> Q delay dq<i> of each (v, data slew), in seconds, before the setup copies are judged
+    refs = sorted({(k.v, k.ds) for k in ks if k.test == "setup" and not c.clock})
+    t_last = t_end - 0.02                            # ns: the latest instant a find may ask for
+    for i, (v, ds) in enumerate(refs):
+        rd = CON_SLEWS[ds] / 0.6
+        a, b = V * (1 - v), V * v
+        net = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss", o: f"yr{i}"}
+        srcs = {clock: [(0, 0), (t_a, 0), (t_a + rc, V)], "D": [(0, a), (te - rd / 2, a), (te + rd / 2, b)]}
+        srcs |= {c.clear: [(0, 0)]} if c.clear else {}
+        for p, pts in srcs.items():
+            net[p] = f"inr{i}_{p}"
+            ls.append(f"vr{i}_{p} inr{i}_{p} 0 {_pwl(pts)}")
+        ls += [f"xr{i} {' '.join(net.get(p, 'vss') for p in pins)} {c.name}",
+               f"cr{i} yr{i} 0 {SETUP_LOAD * drive(c.name)}p"]
+        way = "rise" if v else "fall"
+        meas.append(f"meas tran dq{i} trig v(inr{i}_D) val={V / 2} {way}=1 td={te - rd:.6f}n "
+                    f"targ v(yr{i}) val={V / 2} {way}=1 td={te - rd:.6f}n")
     for j, k in enumerate(ks):
         net = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss", o: f"y{j}"}
         rd = (CON_SLEWS[k.ds] / 0.6) if k.ds >= 0 else fast
@@ -356,18 +395,34 @@ def session_deck(corner: str, c: CellDef, spice, ci: int, nominal: dict[tuple[st
                f"c{j} y{j} 0 {SETUP_LOAD * drive(c.name)}p"]
         lo, hi = bracket(k, rc)
         init += [f"let lo{j} = {lo:.6f}", f"let hi{j} = {hi:.6f}", f"let x{j} = 0"]
-        nom = nominal[(c.clear if k.test == "mpw_high" and k.v == 0 else clock, k.want)]
-        meas += [f"meas tran a{j} find v(y{j}) at={te + PUSHOUT * nom:.6f}n",
-                 f"meas tran e{j} find v(y{j}) at={t_end - 0.01:.6f}n"]
+        if k.test == "setup" and (k.v, k.ds) in refs:     # the latch: D -> Q push-out from D's 50 % point
+            i = refs.index((k.v, k.ds))
+            meas += [f"let ta{j} = ({te:.6f} - x{j}) * 1e-9 + {PUSHOUT} * dq{i}",
+                     f"if ta{j} > {t_last:.6f}e-9", f"  let ta{j} = {t_last:.6f}e-9", "end",
+                     f"meas tran a{j} find v(y{j}) at=$&ta{j}"]
+        else:
+            nom = nominal[(c.clear if k.test == "mpw_high" and k.v == 0 else clock, k.want)]
+            meas += [f"meas tran a{j} find v(y{j}) at={te + PUSHOUT * nom:.6f}n"]
+        meas += [f"meas tran e{j} find v(y{j}) at={t_end - 0.01:.6f}n"]
         cmp = ">" if k.want else "<"
-        update += [f"if (a{j} {cmp} {V / 2}) & (e{j} {cmp} {V / 2})", f"  let hi{j} = x{j}", "else",
-                   f"  let lo{j} = x{j}", "end"]
+        ok = f"(a{j} {cmp} {V / 2}) & (e{j} {cmp} {V / 2})"
+        if not c.clock and k.test in ("hold", "removal"):
+            # the latch already shows the value it must keep: its output may not glitch toward the
+            # other rail by more than GLITCH x VDD from the moment the pin starts to move
+            meas += [f"let tg{j} = ({te:.6f} + x{j} - {rd / 2:.6f}) * 1e-9",
+                     f"meas tran g{j} {'min' if k.want else 'max'} v(y{j}) from=$&tg{j} to={t_end - 0.01:.6f}n"]
+            ok += f" & (g{j} {cmp} {V * (1 - GLITCH) if k.want else V * GLITCH:.4f})"
+        update += [f"if {ok}", f"  let hi{j} = x{j}", "else", f"  let lo{j} = x{j}", "end"]
     width = max(bracket(k, rc)[1] - bracket(k, rc)[0] for k in ks)
     steps = max(1, math.ceil(math.log2(width / RESOLUTION)))
     pick = [f"let x{j} = (lo{j} + hi{j}) / 2" for j in range(len(ks))]
-    tmax = 0.05      # ns: idle stretches in long steps; the edges at the steps the error control needs
+    # ns, the largest step: at 0.05 ns the latch's flip point moved by up to 5 ps at a 2.5 ns data
+    # ramp (its hold, bisected at that flip point, then fell on the failing side of it); at 0.01 ns
+    # it stays within 1 ps of a run at 0.005 ns
+    tmax = 0.01
     ls += [".control", "set noaskquit"] + init + ["let it = 0", f"while it < {steps}"] + pick + ctl
-    ls += [f"save {' '.join(f'y{j}' for j in range(len(ks)))}", f"tran 0.01n {t_end:.5g}n 0 {tmax}n"] + meas + update
+    saved = [f"y{j}" for j in range(len(ks))] + [f"yr{i} inr{i}_D" for i in range(len(refs))]
+    ls += [f"save {' '.join(saved)}", f"tran 0.01n {t_end:.5g}n 0 {tmax}n"] + meas + update
     ls += ["destroy all", "let it = it + 1", "end"]
     ls += [f"echo @@KEY {j} $&lo{j} $&hi{j}" for j in range(len(ks))]
     return "\n".join(ls + [".endc", ".end"]) + "\n", ks
@@ -381,7 +436,8 @@ def _at(expr, env: dict) -> float:
 
 
 def constraints(corner: str, c: CellDef, spice, nominal: dict, workdir) -> dict:
-    """{'setup': {v: [[ns]]}, 'hold': ..., ('recovery', 'removal'): {0: [[ns]]}} as 3 x 3 tables
+    """{'setup': {edge: [[ns]]}, 'hold': ..., 'recovery', 'removal': {'fall': [[ns]]}} as 3 x 3 tables
+    (edge 'rise' | 'fall': the constrained pin's transition, Key.edge)
     [clock slew][data slew], and 'mpw': {pin: {'high'|'low': [ns per clock slew]}}: the smallest
     passing offset (width) of each Key, bisected to RESOLUTION. ``nominal``: clock slew index ->
     {(pin, output value): ns}, the settled delays the push-out criterion is relative to."""
@@ -416,7 +472,7 @@ def constraints(corner: str, c: CellDef, spice, nominal: dict, workdir) -> dict:
                 side = "high" if k.test == "mpw_high" else "low"
                 out.setdefault("mpw", {}).setdefault(k.pin, {}).setdefault(side, [0.0] * len(CON_SLEWS))[ci] = x
             else:
-                tab = out.setdefault(k.test, {}).setdefault(k.v, [[0.0] * len(CON_SLEWS) for _ in CON_SLEWS])
+                tab = out.setdefault(k.test, {}).setdefault(k.edge, [[0.0] * len(CON_SLEWS) for _ in CON_SLEWS])
                 tab[ci][k.ds] = x
     return out
 

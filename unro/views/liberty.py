@@ -174,9 +174,9 @@ def _cell(res: CornerResult, name: str, lef_dir: Path) -> list[str]:
             # 3 x 3: [related (clock) slew][constrained slew]; the clear's releasing edge is its fall
             ls += ["      timing () {", f'        related_pin : "{c.clock or c.enable}";',
                    f"        timing_type : {test}_{edge};"]
-            for k, v in (("rise_constraint", 1), ("fall_constraint", 0)):
-                if v in cons[test]:
-                    ls += _constraint(k, cons[test][v], "        ")
+            for e in ("rise", "fall"):       # the data (clear) pin's own edge: Key.edge
+                if e in cons[test]:
+                    ls += _constraint(f"{e}_constraint", cons[test][e], "        ")
             ls += ["      }"]
         widths = cons.get("mpw", {}).get(p)
         if widths:         # min_pulse_width: the high (rise_constraint) and low pulse, per pin slew
@@ -277,9 +277,9 @@ def why(test: str, ss: float, clock_slew: int, data_slew: int = 0) -> str:
     return "NOT EXPLAINED"
 
 
-def order_exceptions(results: dict[str, CornerResult]) -> list[tuple[str, str, int, int, int, list[float]]]:
-    """(cell, test, value, clock slew index, data slew index, [ss, tt, ff] ns) of every constraint
-    table point (and every pulse width, value -1 and data index -1) that is not ordered
+def order_exceptions(results: dict[str, CornerResult]) -> list[tuple[str, str, str, int, int, list[float]]]:
+    """(cell, test, data edge, clock slew index, data slew index, [ss, tt, ff] ns) of every constraint
+    table point (and every pulse width, edge '-' and data index -1) that is not ordered
     ss >= tt >= ff, to the bisection's resolution."""
     from unro.char.seqchar import RESOLUTION
     if not all(c in results for c in ORDER):
@@ -297,14 +297,14 @@ def order_exceptions(results: dict[str, CornerResult]) -> list[tuple[str, str, i
                         for i in range(len(row)):
                             v = [x["mpw"][pin][side][i] for x in cons]
                             if not (v[0] >= v[1] - RESOLUTION and v[1] >= v[2] - RESOLUTION):
-                                out.append((n, f"mpw_{side} {pin}", -1, i, -1, v))
+                                out.append((n, f"mpw_{side} {pin}", "-", i, -1, v))
                 continue
-            for val, z in per_v.items():
+            for e, z in per_v.items():
                 for i, row in enumerate(z):
                     for j in range(len(row)):
-                        v = [x[test][val][i][j] for x in cons]
+                        v = [x[test][e][i][j] for x in cons]
                         if not (v[0] >= v[1] - RESOLUTION and v[1] >= v[2] - RESOLUTION):
-                            out.append((n, test, val, i, j, v))
+                            out.append((n, test, e, i, j, v))
     return out
 
 
@@ -315,10 +315,10 @@ def ordering_section(results: dict[str, CornerResult]) -> list[str]:
           f"ss >= tt >= ff (to the bisection's resolution). Exceptions: {len(bad)}."]
     if not bad:
         return ls
-    ls += ["", "| cell | constraint | value | clock slew (ns) | data slew (ns) | ss / tt / ff (ps) | why |",
+    ls += ["", "| cell | constraint | data edge | clock slew (ns) | data slew (ns) | ss / tt / ff (ps) | why |",
            "|---|---|---|---|---|---|---|"]
-    for n, test, val, i, j, v in bad:
-        ls.append(f"| {n} | {test} | {val if val >= 0 else '-'} | {_n(CON_SLEWS[i])} | "
+    for n, test, e, i, j, v in bad:
+        ls.append(f"| {n} | {test} | {e} | {_n(CON_SLEWS[i])} | "
                   f"{_n(CON_SLEWS[j]) if j >= 0 else '-'} | {' / '.join(f'{1e3 * x:.1f}' for x in v)} | "
                   f"{why(test, v[0], i, j)} |")
     return ls
@@ -371,19 +371,23 @@ def write_report(results: dict[str, CornerResult], path: Path, wall: float | Non
                        f"{1e3 * sl:.1f} ps, mean delay {1e3 * d:.1f} ps."]
     seq = [(c, n, r.constraints[n]) for c, r in results.items() for n in r.cells if "setup" in r.constraints.get(n, {})]
     if seq:
-        from unro.char.seqchar import PUSHOUT, RESOLUTION, SETUP_LOAD
+        from unro.char.seqchar import GLITCH, PUSHOUT, RESOLUTION, SETUP_LOAD
         m = 1                                 # the middle of the 3 x 3 tables
         ls += ["", "## Sequential cells: clock to output, setup, hold and the metastability window", "",
                f"Constraint tables: 3 x 3, clock (or enable) slew x data (or clear) slew, both "
                f"{', '.join(_n(x) for x in CON_SLEWS)} ns (the kit's `vio_3_3_1`); load {_n(SETUP_LOAD * 1e3)} fF. "
                "Setup and hold: the smallest data offset at which the cell stores the new value (setup) or keeps "
-               f"the old one (hold) with its delay at most {PUSHOUT:g} x the settled delay of that output edge at "
-               f"that clock slew, bisected to {RESOLUTION * 1e3:g} ps; flip-flop against the rising CLK, latch against "
-               "the falling G. The metastability window is the aperture around the edge inside which a data change "
+               f"the old one (hold), bisected to {RESOLUTION * 1e3:g} ps; flip-flop against the rising CLK, latch "
+               f"against the falling G. The flip-flop: its clock-to-output delay at most {PUSHOUT:g} x the settled "
+               "delay of that output edge at that clock slew. The latch's setup: its D-to-Q delay at most "
+               f"{PUSHOUT:g} x the transparent one; its hold: the output, which already shows the kept value, moves "
+               f"toward the other rail by less than {GLITCH:.0%} of VDD (this puts the latch's hold at its flip point). "
+               "Rise and fall name the data pin's own edge (a hold's rise: D rises after the edge, leaving the 0 it "
+               "stored), as the Liberty files them. The metastability window is the aperture around the edge inside which a data change "
                "is not stored cleanly: the larger setup plus the larger hold. A negative hold means the data may "
                "change that long before the edge. Recovery and removal: how long before the closing edge the "
                "latch's clear R must be released for the latch to store a 1, and how long after it R must stay high "
-               "for the latch to keep its 0 (same bisection and criterion, D high). Minimum pulse width: the "
+               "for the latch to keep its 0 (the latch's hold criteria, D high). Minimum pulse width: the "
                "narrowest pulse (mid to mid, at the pin's slew) after which the output is right on time and stays "
                "so; a pulse no narrower than its own ramp (the kit's floor at slow slews). The table below is at "
                f"the middle slews ({_n(CON_SLEWS[m])} ns).", "",
@@ -397,8 +401,9 @@ def write_report(results: dict[str, CornerResult], path: Path, wall: float | Non
             mpw = "; ".join(f"{p} " + "/".join(f"{1e3 * x[m]:.1f}" for x in sides.values())
                             for p, sides in k.get("mpw", {}).items())
             ls += [f"| {c} | {n} | {1e3 * t.tables['cell_rise'][MID][MID]:.0f}/{1e3 * t.tables['cell_fall'][MID][MID]:.0f} | "
-                   f"{1e3 * mid('setup', 1):.1f}/{1e3 * mid('setup', 0):.1f} | {1e3 * mid('hold', 1):.1f}/{1e3 * mid('hold', 0):.1f} | "
-                   f"{1e3 * w:.1f} | " + (f"{1e3 * mid('recovery', 0):.1f}/{1e3 * mid('removal', 0):.1f} |"
+                   f"{1e3 * mid('setup', 'rise'):.1f}/{1e3 * mid('setup', 'fall'):.1f} | "
+                   f"{1e3 * mid('hold', 'rise'):.1f}/{1e3 * mid('hold', 'fall'):.1f} | "
+                   f"{1e3 * w:.1f} | " + (f"{1e3 * mid('recovery', 'fall'):.1f}/{1e3 * mid('removal', 'fall'):.1f} |"
                                           if "recovery" in k else "- |") + f" {mpw} |"]
         ls += ordering_section(results)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -717,10 +717,10 @@ module unro12t_tdcff_x1 (Q, CLK, D
   always @(notifier) begin #0; IQ <= 1'bx; end
   specify
     (posedge CLK => (Q +: D)) = (0.4402, 0.4029);
-    $setuphold(posedge CLK, negedge D, 0.0670, -0.0482, notifier);
-    $setuphold(posedge CLK, posedge D, 0.0670, 0.0335, notifier);
+    $setuphold(posedge CLK, negedge D, 0.0650, 0.0315, notifier);
+    $setuphold(posedge CLK, posedge D, 0.0670, -0.0482, notifier);
     $width(negedge CLK, 0.2048, 0.0000, notifier);
-    $width(posedge CLK, 0.2233, 0.0000, notifier);
+    $width(posedge CLK, 0.2220, 0.0000, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -744,10 +744,10 @@ module unro12t_tdcff_x1_fl (Q, CLK, D
   always @(notifier) begin #0; IQ <= 1'bx; end
   specify
     (posedge CLK => (Q +: D)) = (0.4402, 0.4030);
-    $setuphold(posedge CLK, negedge D, 0.0670, -0.0482, notifier);
-    $setuphold(posedge CLK, posedge D, 0.0670, 0.0335, notifier);
+    $setuphold(posedge CLK, negedge D, 0.0650, 0.0315, notifier);
+    $setuphold(posedge CLK, posedge D, 0.0670, -0.0482, notifier);
     $width(negedge CLK, 0.2048, 0.0000, notifier);
-    $width(posedge CLK, 0.2233, 0.0000, notifier);
+    $width(posedge CLK, 0.2220, 0.0000, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -774,11 +774,11 @@ module unro12t_rlat_x1 (Q, D, G, R
     (D => Q) = (0.4342, 0.3773);
     (posedge G => (Q +: D)) = (0.4262, 0.4327);
     (R => Q) = (0.2584, 0.2584);
-    $setuphold(negedge G, negedge D, 0.0965, -0.1851, notifier);
-    $setuphold(negedge G, posedge D, 0.1871, -0.0955, notifier);
+    $setuphold(negedge G, negedge D, 0.1054, -0.0945, notifier);
+    $setuphold(negedge G, posedge D, 0.1989, -0.1851, notifier);
     $width(posedge G, 0.2048, 0.0000, notifier);
     $width(posedge R, 0.2048, 0.0000, notifier);
-    $recrem(negedge R, negedge G, 0.0138, -0.0108, notifier);
+    $recrem(negedge R, negedge G, 0.0148, -0.0118, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -805,11 +805,11 @@ module unro12t_rlat_x1_fl (Q, D, G, R
     (D => Q) = (0.4343, 0.3773);
     (posedge G => (Q +: D)) = (0.4263, 0.4327);
     (R => Q) = (0.2584, 0.2584);
-    $setuphold(negedge G, negedge D, 0.0965, -0.1851, notifier);
-    $setuphold(negedge G, posedge D, 0.1871, -0.0955, notifier);
+    $setuphold(negedge G, negedge D, 0.1054, -0.0945, notifier);
+    $setuphold(negedge G, posedge D, 0.1989, -0.1851, notifier);
     $width(posedge G, 0.2048, 0.0000, notifier);
     $width(posedge R, 0.2048, 0.0000, notifier);
-    $recrem(negedge R, negedge G, 0.0138, -0.0108, notifier);
+    $recrem(negedge R, negedge G, 0.0148, -0.0118, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,223 @@
+"""The sequential cells' setup, hold, recovery and removal tables against what the cells do.
+
+Two checks, neither of which runs unro.char (which wrote the tables):
+1. The known-answer cases of `shared/cases/c-seq-hold` (a transistor-level bench's verdicts on
+   the extracted cells), each timed by OpenSTA on the committed tt Liberty as a designer would:
+   a case the cell loses must be a hold VIOLATION for its data edge; a case the cell holds may be
+   called a violation by no more than the hold MARGIN.
+2. Every entry of those tables at tt and ss against the flip point of its own pin edge, clock
+   slew and data slew, found by an independent bench (tests/seqbench.py: its own deck and verdict,
+   Magic's extraction of the cells rebuilt here): each entry lies on the safe side of its flip
+   point (within TOL) and no more than its MARGIN beyond it.
+Damaged copies of the Liberty (a data edge filed under the other edge, setups halved, every entry
+made 2 ps more pessimistic than its MARGIN) must fail the same checks.
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from unro import ROOT
+from unro.source.library import cells
+from unro.views.liberty import read_liberty, table
+
+import seqbench
+
+CASES = ROOT.parent / "shared" / "cases" / "c-seq-hold"
+LIB = {c: ROOT / "views" / "lib" / f"unro12t_{c}.lib" for c in ("tt_025C_1v80", "ss_100C_1v60")}
+SEQ = {"unro12t_tdcff_x1": "ff", "unro12t_rlat_x1": "latch"}
+TOL = 0.001        # ns: the Liberty's bisection resolution (the two benches' time steps differ)
+#: ns, the most an entry may lie beyond its flip point (README, *The cells*): a hold or removal at
+#: most 40 ps; a setup or recovery, whose push-out criterion reaches further (the latch at a 1.5 ns
+#: enable ramp: 357 ps at tt), at most 400 ps
+MARGIN = {"hold": 0.040, "removal": 0.040, "setup": 0.400, "recovery": 0.400}
+TESTS = ("setup", "hold", "recovery", "removal")
+
+
+# --- 1. the known-answer cases, through OpenSTA ---------------------------------------------------
+def load_cases() -> list[dict]:
+    f = CASES / "cases.toml"
+    if not f.is_file():
+        raise FileNotFoundError(f"{f}: the c-seq-hold cases are missing (shared/ must sit beside the clone)")
+    cases = tomllib.loads(f.read_text())["case"]
+    if not cases:
+        raise ValueError(f"{f}: no [[case]]")
+    return cases
+
+
+def sta_slack(lib: Path, case: dict, work: Path) -> float:
+    """OpenSTA's hold slack (ns) of one case: the cell wrapped by the case's own top_*.v, both slews
+    as the case states, the data edge `t` ns after the reference edge. Raises when OpenSTA finds no
+    hold check or prints no slack."""
+    ref = {"CLK rising": ("top_ff", "clk", ""), "G falling": ("top_lat", "g", " -clock_fall")}
+    top, clk, edge = ref[case["ref"]]
+    wrapper = CASES / f"{top}.v"
+    if case["cell"] not in wrapper.read_text():
+        raise ValueError(f"{wrapper}: does not instantiate {case['cell']}")
+    pin, way = case["data"].split()
+    ports = {"top_ff": "clk d", "top_lat": "g d r"}[top]
+    work.mkdir(parents=True, exist_ok=True)
+    tcl = work / "case.tcl"
+    tcl.write_text("\n".join([
+        f"read_liberty {lib}", f"read_verilog {wrapper}", f"link_design {top}",
+        f"create_clock -name clk -period 10 [get_ports {clk}]",
+        f"set_input_transition {case['ref_slew']} [get_ports {clk}]",
+        f"set_clock_transition {case['ref_slew']} [get_clocks clk]",      # an ideal clock's slew is this one
+        f"set_input_transition {case['data_slew']} [get_ports {{{' '.join(p for p in ports.split() if p != clk)}}}]",
+        f"set_input_delay {case['t']} -clock clk{edge} [get_ports {pin.lower()}]",
+        f"report_checks -path_delay min -{ {'falling': 'fall', 'rising': 'rise'}[way]}_from [get_ports {pin.lower()}] -digits 4",
+        ""]))
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
+                       cwd=work)
+    out = p.stdout + p.stderr
+    (work / "case.log").write_text(out)
+    if p.returncode != 0 or "library hold time" not in out:
+        raise RuntimeError(f"{case['cell']} {case['data']} t={case['t']}: OpenSTA found no hold check "
+                           f"(exit {p.returncode}); see {work / 'case.log'}")
+    m = re.search(r"^\s*(-?[\d.]+)\s+slack \((MET|VIOLATED)\)", out, re.M)
+    if not m:
+        raise RuntimeError(f"{case['cell']} {case['data']} t={case['t']}: no slack line; see {work / 'case.log'}")
+    return float(m[1])
+
+
+def case_problems(lib: Path, cases: list[dict], work: Path) -> list[str]:
+    """Every case OpenSTA gets wrong on ``lib``: a lost case not VIOLATED, a held one VIOLATED by
+    more than the hold MARGIN."""
+    bad = []
+    for k, case in enumerate(cases):
+        s = sta_slack(lib, case, work / f"case{k}")
+        what = f"{case['cell']} {case['data']} {case['t'] * 1e3:+.0f} ps after {case['ref']}"
+        if not case["holds"] and s >= 0:
+            bad.append(f"{what}: the cell loses the value, OpenSTA's hold slack is {s * 1e3:+.1f} ps (MET)")
+        if case["holds"] and s < -MARGIN["hold"]:
+            bad.append(f"{what}: the cell holds, OpenSTA's hold slack is {s * 1e3:+.1f} ps")
+    return bad
+
+
+def swapped_hold(text: str) -> str:
+    """A deliberate test fault, applied to a copy: every hold table's rise and fall constraint
+    exchanged (a data edge filed under the other edge)."""
+    def swap(m):
+        g = m.group(0)
+        return g.replace("rise_constraint", "@@").replace("fall_constraint", "rise_constraint").replace("@@", "fall_constraint")
+    return re.sub(r"timing_type : hold_\w+;.*?\n      \}", swap, text, flags=re.S)
+
+
+def test_seq_hold_cases_on_committed_liberty(tmp_path):
+    assert not case_problems(LIB["tt_025C_1v80"], load_cases(), tmp_path)
+
+
+def test_seq_hold_cases_catch_swapped_edges(tmp_path):
+    bad = tmp_path / "swapped.lib"
+    bad.write_text(swapped_hold(LIB["tt_025C_1v80"].read_text()))
+    assert bad.read_text() != LIB["tt_025C_1v80"].read_text()
+    assert case_problems(bad, load_cases(), tmp_path / "run"), "a Liberty with hold edges swapped passed"
+
+
+def test_seq_hold_cases_fail_on_bad_input(tmp_path):
+    """A Liberty without the cell, and an STA run that reports nothing, are errors, never a pass."""
+    case = load_cases()[0]
+    empty = tmp_path / "empty.lib"
+    empty.write_text("library (nokit) {\n}\n")
+    with pytest.raises(RuntimeError):
+        sta_slack(empty, case, tmp_path / "empty")
+    with pytest.raises(KeyError):
+        sta_slack(LIB["tt_025C_1v80"], case | {"ref": "CLK sideways"}, tmp_path / "odd")
+
+
+# --- 2. every entry against the independent bench's flip points -----------------------------------
+def constraint_entries(lib: Path, cell: str) -> list[tuple[str, str, str, float, float, float]]:
+    """(test, pin, edge, clock slew, data slew, ns) of every setup, hold, recovery and removal entry
+    of ``cell``; raises when the cell has none."""
+    grp = next((g for g in read_liberty(lib).find("cell") if g.args[0] == cell), None)
+    if grp is None:
+        raise KeyError(f"{cell}: not in the Liberty")
+    out = []
+    for pin in grp.find("pin"):
+        for t in pin.find("timing"):
+            test = t.get("timing_type", "").split("_")[0]
+            if test not in TESTS:
+                continue
+            for edge in ("rise", "fall"):
+                for g in t.find(f"{edge}_constraint"):
+                    i1, i2, z = table(g)
+                    out += [(test, pin.args[0], edge, i1[i], i2[j], z[i][j]) for i in range(len(i1)) for j in range(len(i2))]
+    if not out:
+        raise ValueError(f"{cell}: no constraint tables")
+    return out
+
+
+def entry_problems(entries, flips: dict) -> list[str]:
+    """Each entry on the unsafe side of its flip point (beyond TOL), or more than its MARGIN beyond it.
+    Hold and removal: the pin may move `entry` after the edge, so entry >= flip; setup and
+    recovery: `entry` before it, so -entry <= flip."""
+    bad = []
+    for test, pin, edge, cs, ds, v in entries:
+        key = seqbench.Probe(pin, edge, ds, cs)
+        if key not in flips:
+            bad.append(f"{test} {pin} {edge} (clock {cs}, data {ds}): no flip point measured")
+            continue
+        a, b = flips[key]
+        flip = (a + b) / 2
+        beyond = v - flip if test in ("hold", "removal") else v + flip
+        where = f"{test} {pin} {edge} (clock slew {cs}, data slew {ds}): {v * 1e3:+.1f} ps, flip point {flip * 1e3:+.1f} ps"
+        if beyond < -TOL:
+            bad.append(f"{where}: {-beyond * 1e3:.1f} ps on the side where the cell fails")
+        elif beyond > MARGIN[test]:
+            bad.append(f"{where}: {beyond * 1e3:.1f} ps beyond it (MARGIN {MARGIN[test] * 1e3:g} ps)")
+    return bad
+
+
+@pytest.fixture(scope="session")
+def flips(built, test_build) -> dict:
+    """(corner, cell) -> {Probe: (a, b)}: the independent bench on the cells rebuilt here, one
+    session per (corner, cell, clock slew), at the slews of the committed tables."""
+    from unro.tools import magic
+    assert all(built[n] is None for n in SEQ), {n: built[n] for n in SEQ}
+    nets = {n: magic.extract_pex(test_build / "gds" / f"{n}.gds", n, test_build / "seqbench" / "ext" / n) for n in SEQ}
+    jobs = []
+    for corner, lib in LIB.items():
+        for cell, kind in SEQ.items():
+            ents = constraint_entries(lib, cell)
+            probes = sorted({seqbench.Probe(p, e, ds, cs) for _, p, e, cs, ds, _ in ents},
+                            key=lambda p: (p.ref_slew, p.pin, p.edge, p.slew))
+            for cs in sorted({p.ref_slew for p in probes}):
+                jobs.append((corner, cell, kind, [p for p in probes if p.ref_slew == cs]))
+    with ThreadPoolExecutor(len(jobs)) as ex:
+        runs = list(ex.map(lambda j: ((j[0], j[1]), seqbench.flip_points(
+            j[1], j[2], nets[j[1]], j[0], j[3], test_build / "seqbench" / j[0], f"flip_{j[3][0].ref_slew:g}")), jobs))
+    out: dict = {}
+    for key, got in runs:
+        out.setdefault(key, {}).update(got)
+    return out
+
+
+@pytest.mark.parametrize("corner", list(LIB))
+@pytest.mark.parametrize("cell", list(SEQ))
+def test_every_constraint_entry_against_independent_bench(flips, corner, cell):
+    ents = constraint_entries(LIB[corner], cell)
+    want = {("setup", "D"), ("hold", "D")} | ({("recovery", "R"), ("removal", "R")} if SEQ[cell] == "latch" else set())
+    assert {(t, p) for t, p, *_ in ents} == want
+    assert not entry_problems(ents, flips[(corner, cell)])
+
+
+@pytest.mark.parametrize("damage", ["swapped hold edges", "setup halved", "margin exceeded"])
+def test_damaged_constraints_fail_the_bench(flips, damage, tmp_path):
+    """Deliberate test faults, each on a copy of the tt entries: every one must be found."""
+    corner = "tt_025C_1v80"
+    swapped = tmp_path / "swapped.lib"
+    swapped.write_text(swapped_hold(LIB[corner].read_text()))
+    for cell in SEQ:
+        ents = constraint_entries(LIB[corner], cell)
+        if damage == "swapped hold edges":
+            ents = constraint_entries(swapped, cell)
+        elif damage == "setup halved":
+            ents = [(t, p, e, cs, ds, v / 2 if t == "setup" else v) for t, p, e, cs, ds, v in ents]
+        else:
+            ents = [(t, p, e, cs, ds, v + MARGIN[t] + 0.002) for t, p, e, cs, ds, v in ents]
+        assert entry_problems(ents, flips[(corner, cell)]), f"{cell}: {damage} passed"

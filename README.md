@@ -75,10 +75,33 @@ power per slew (CLK, G, R, D: their edges while the output stays). Setup and hol
 and recovery and removal of the latch's R against its closing G edge (D high: released that long
 before the edge the latch stores the 1, released that long after it keeps the 0) are 3 x 3 tables
 over clock slew x data slew (the kit's `vio_3_3_1`, slews 0.01, 0.12, 1.5 ns), both data edges,
-10 % clock-to-output push-out criterion against the settled delay of that output edge at that
-clock slew, bisected to 1 ps: one ngspice session per cell, corner and clock slew runs every table
-point and test at once, one copy each, halving every bracket per transient in its `.control`
-loop. Minimum pulse widths: CLK high and low, G high, R high (per slew, no narrower than the ramp).
+each filed under the data pin's own edge as Liberty and OpenSTA read it: `rise_constraint` of a
+hold is D rising after the edge (leaving the 0 the edge stored), `fall_constraint` D falling. The
+criteria, each bisected to 1 ps: the flip-flop's setup and hold, a 10 % push-out of the
+clock-to-output delay against the settled delay of that output edge at that clock slew; the
+latch's setup, a 10 % push-out of its D-to-Q delay against the transparent D-to-Q delay (D
+reaches Q through the open latch, not from the closing edge); the latch's hold and removal, and
+its recovery, the output right 1.1 x the settled G-to-Q delay after the closing edge and at the
+end, and for hold and removal, the output that already shows the kept value moving toward the
+other rail by less than 10 % of VDD. Two ngspice sessions per cell, corner and clock slew run
+every table point and test at once, one copy each, halving every bracket per transient in their
+`.control` loop (0.01 ns largest step: at 0.05 ns the latch's flip point moved by up to 5 ps at a
+2.5 ns data ramp). Each entry lies on the safe side of the cell's flip point (the offset at which
+the cell stops storing, or starts keeping, the value; to 1 ps), a hold or removal at most 40 ps
+beyond it and a setup or recovery at most 400 ps beyond it, at tt and ss. The push-out criterion
+is what reaches that far: the flip-flop's setup of a falling D lies 54 to 107 ps beyond its flip
+point at tt, the latch's setup at a 1.5 ns enable ramp up to 357 ps (its D-to-Q delay pushes out
+as soon as the slow enable starts to fall); the latch's hold and removal sit at their flip point
+(-0.8 to +1.0 ps from it).
+`tests/test_seq_constraints.py` finds the flip point of every table entry's pin edge and slews
+with a bench of its own (`tests/seqbench.py`: its own deck, stimulus and verdict, a 0.005 ns
+largest step, on Magic's extraction of the cells rebuilt in the test run) and holds every entry
+of the tt and ss tables to that, and runs the known-answer cases of `shared/cases/c-seq-hold`
+through OpenSTA on the committed tt Liberty (a case the cell loses must be a hold violation; a
+case it holds may be called one by at most 40 ps). A copy with the hold edges swapped, one with
+the setups halved and one with every entry 2 ps past its margin each fail. The ff tables are not
+compared with that bench.
+Minimum pulse widths: CLK high and low, G high, R high (per slew, no narrower than the ramp).
 Leakage per input state (operating point steered to the stored state). The metastability window
 (setup + hold), the recovery/removal pair, the pulse widths, and every table point not ordered
 ss >= tt >= ff with its reason, are in `reports/char.md`.

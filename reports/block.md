@@ -4,9 +4,9 @@ Routed by OpenROAD on our LEF alone, merged with our cells' GDS (ORFS's `def2str
 
 | block | die um | core um | utilisation | instances | route viol. | antenna viol. | Magic DRC | KLayout DRC | LVS | WNS tt / ss ns | WHS tt / ss ns |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| dcotdc | 68.3 x 68.3 | 59.8 x 57.1 | 42% | 343 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 0.878 / 0.095 | 0.039 / 0.044 |
+| dcotdc | 68.3 x 68.3 | 59.8 x 57.1 | 42% | 343 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 0.878 / 0.095 | 0.038 / 0.044 |
 | dcotdc_fl | 68.3 x 68.3 | 59.8 x 57.1 | 42% | 343 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 0.878 / 0.095 | 0.039 / 0.044 |
-| counter | 73.7 x 73.7 | 70.8 x 65.3 | 42% | 629 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 1.562 / 0.332 | 0.723 / 1.165 |
+| counter | 73.7 x 73.7 | 70.8 x 65.3 | 42% | 629 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 1.563 / 0.334 | 0.709 / 1.078 |
 
 dcotdc and dcotdc_fl: the hand-written DCO/TDC block (`flow/dcotdc`) on the plain and on the flared cells. counter: RTL (`flow/counter`) synthesised by Yosys and taken through ORFS on the unro12t platform.
 
@@ -16,21 +16,21 @@ Worst paths (OpenSTA, routed wires extracted by OpenROAD):
 
 | block | corner | worst setup path | WNS ns | worst hold path | WHS ns |
 |---|---|---|---|---|---|
-| dcotdc | tt_025C_1v80 | hit -> u_lat | 0.878 | clr -> u_lat | 0.039 |
+| dcotdc | tt_025C_1v80 | hit -> u_lat | 0.878 | clr -> u_lat | 0.038 |
 | dcotdc | ss_100C_1v60 | hit -> u_lat | 0.095 | clr -> u_lat | 0.044 |
 | dcotdc_fl | tt_025C_1v80 | hit -> u_lat | 0.878 | clr -> u_lat | 0.039 |
 | dcotdc_fl | ss_100C_1v60 | hit -> u_lat | 0.095 | clr -> u_lat | 0.044 |
-| counter | tt_025C_1v80 | up -> count[3]$_SDFFE_PP0P_ | 1.562 | count[1]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 0.723 |
-| counter | ss_100C_1v60 | count[5]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 0.332 | count[1]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 1.165 |
+| counter | tt_025C_1v80 | up -> count[3]$_SDFFE_PP0P_ | 1.563 | count[1]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 0.709 |
+| counter | ss_100C_1v60 | count[5]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 0.334 | count[1]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 1.078 |
 
 The TDC sampling paths (the line into the 16 `tdcff_x1` data pins) on their own:
 
 | block | corner | worst setup path | slack ns | worst hold path | slack ns |
 |---|---|---|---|---|---|
-| dcotdc | tt_025C_1v80 | hit -> u_ff15 | 3.419 | hit -> u_ff0 | 0.168 |
-| dcotdc | ss_100C_1v60 | hit -> u_ff15 | 2.651 | hit -> u_ff0 | 0.219 |
-| dcotdc_fl | tt_025C_1v80 | hit -> u_ff15 | 3.419 | hit -> u_ff0 | 0.168 |
-| dcotdc_fl | ss_100C_1v60 | hit -> u_ff15 | 2.650 | hit -> u_ff0 | 0.219 |
+| dcotdc | tt_025C_1v80 | hit -> u_ff15 | 3.421 | hit -> u_ff0 | 0.179 |
+| dcotdc | ss_100C_1v60 | hit -> u_ff15 | 2.650 | hit -> u_ff0 | 0.239 |
+| dcotdc_fl | tt_025C_1v80 | hit -> u_ff15 | 3.421 | hit -> u_ff0 | 0.179 |
+| dcotdc_fl | ss_100C_1v60 | hit -> u_ff15 | 2.650 | hit -> u_ff0 | 0.239 |
 
 Power (OpenSTA `report_power` on the routed wires, our Liberty's internal, switching and leakage power): the clock nets toggle twice a period of the SDC's clock, every other input at OpenSTA's default activity. Clock: the instances that drive clock nets only (dcotdc: the inverter that makes the latch's enable); the flip-flops, their clock pins' internal power included, are Sequential. Sampling flip-flops: the TDC's 16 `tdcff_x1` on their own, internal power (mostly their clock pins': CLK toggles twice a period, D and Q at the default activity).
 
@@ -96,21 +96,21 @@ Power (OpenSTA `report_power` on the routed wires, our Liberty's internal, switc
 
 | step | dcotdc | dcotdc_fl | counter |
 |---|---|---|---|
-| place and route | 23.3 | 23.5 | - |
-| merge | 2.8 | 2.8 | - |
-| magic_drc | 3.3 | 3.4 | 5.6 |
-| klayout_drc | 7.8 | 7.2 | 14.5 |
-| lvs | 23.6 | 24.8 | 78.1 |
-| sta tt_025C_1v80 | 0.3 | 0.4 | - |
+| place and route | 15.9 | 15.1 | - |
+| merge | 2.4 | 2.9 | - |
+| magic_drc | 3.0 | 3.3 | 3.5 |
+| klayout_drc | 6.7 | 7.3 | 7.2 |
+| lvs | 21.8 | 21.7 | 37.4 |
+| sta tt_025C_1v80 | 0.5 | 0.3 | - |
 | sta ss_100C_1v60 | 0.3 | 0.3 | - |
-| extracted ring (ngspice) | 137.3 | - | - |
-| total | 186.9 | 51.2 | - |
-| ORFS synth | - | - | 8.4 |
-| ORFS floorplan | - | - | 11.9 |
-| ORFS place | - | - | 17.2 |
-| ORFS cts | - | - | 6.4 |
-| ORFS route | - | - | 39.8 |
-| ORFS finish | - | - | 33.1 |
+| extracted ring (ngspice) | 81.8 | - | - |
+| total | 121.9 | 39.6 | - |
+| ORFS synth | - | - | 8.7 |
+| ORFS floorplan | - | - | 13.3 |
+| ORFS place | - | - | 17.6 |
+| ORFS cts | - | - | 7.9 |
+| ORFS route | - | - | 38.1 |
+| ORFS finish | - | - | 29.1 |
 
 ## The extracted ring
 
