@@ -40,11 +40,11 @@ TESTS = ("setup", "hold", "recovery", "removal")
 
 
 # --- 1. the known-answer cases, through OpenSTA ---------------------------------------------------
-def load_cases() -> list[dict]:
-    f = CASES / "cases.toml"
+def load_cases(folder: Path = CASES) -> list[dict]:
+    f = folder / "cases.toml"
     if not f.is_file():
         raise FileNotFoundError(f"{f}: the c-seq-hold cases are missing (shared/ must sit beside the clone)")
-    cases = tomllib.loads(f.read_text())["case"]
+    cases = tomllib.loads(f.read_text()).get("case")
     if not cases:
         raise ValueError(f"{f}: no [[case]]")
     return cases
@@ -55,11 +55,16 @@ def sta_slack(lib: Path, case: dict, work: Path) -> float:
     as the case states, the data edge `t` ns after the reference edge. Raises when OpenSTA finds no
     hold check or prints no slack."""
     ref = {"CLK rising": ("top_ff", "clk", ""), "G falling": ("top_lat", "g", " -clock_fall")}
+    where = f"{CASES / 'cases.toml'}: {case.get('cell')}"
+    if case.get("ref") not in ref:
+        raise ValueError(f"{where}: reference edge {case.get('ref')!r}, not one of {sorted(ref)}")
     top, clk, edge = ref[case["ref"]]
     wrapper = CASES / f"{top}.v"
     if case["cell"] not in wrapper.read_text():
         raise ValueError(f"{wrapper}: does not instantiate {case['cell']}")
-    pin, way = case["data"].split()
+    pin, _, way = str(case.get("data")).partition(" ")
+    if pin not in ("D", "R") or way not in ("rising", "falling"):
+        raise ValueError(f"{where}: data edge {case.get('data')!r}, not 'D rising' and the like")
     ports = {"top_ff": "clk d", "top_lat": "g d r"}[top]
     work.mkdir(parents=True, exist_ok=True)
     tcl = work / "case.tcl"
@@ -120,14 +125,21 @@ def test_seq_hold_cases_catch_swapped_edges(tmp_path):
 
 
 def test_seq_hold_cases_fail_on_bad_input(tmp_path):
-    """A Liberty without the cell, and an STA run that reports nothing, are errors, never a pass."""
+    """A missing or garbled case file, a Liberty without the cell (OpenSTA reports no check), and a
+    case whose reference or data edge cannot be read are errors naming the file, never a pass."""
+    with pytest.raises(FileNotFoundError):
+        load_cases(tmp_path)
+    (tmp_path / "cases.toml").write_text("[[cas]]\ncell = 1\n")
+    with pytest.raises(ValueError, match="no \\[\\[case\\]\\]"):
+        load_cases(tmp_path)
     case = load_cases()[0]
     empty = tmp_path / "empty.lib"
     empty.write_text("library (nokit) {\n}\n")
     with pytest.raises(RuntimeError):
         sta_slack(empty, case, tmp_path / "empty")
-    with pytest.raises(KeyError):
-        sta_slack(LIB["tt_025C_1v80"], case | {"ref": "CLK sideways"}, tmp_path / "odd")
+    for odd in ({"ref": "CLK sideways"}, {"data": "D"}, {"data": "Q rising"}):
+        with pytest.raises(ValueError, match="cases.toml"):
+            sta_slack(LIB["tt_025C_1v80"], case | odd, tmp_path / "odd")
 
 
 # --- 2. every entry against the independent bench's flip points -----------------------------------
@@ -221,3 +233,19 @@ def test_damaged_constraints_fail_the_bench(flips, damage, tmp_path):
         else:
             ents = [(t, p, e, cs, ds, v + MARGIN[t] + 0.002) for t, p, e, cs, ds, v in ents]
         assert entry_problems(ents, flips[(corner, cell)]), f"{cell}: {damage} passed"
+
+
+def test_bench_check_fails_on_missing_input(tmp_path):
+    """A Liberty without the cell or without constraint tables, an entry with no flip point, and a
+    netlist that is not there are errors or findings, never a pass."""
+    empty = tmp_path / "empty.lib"
+    empty.write_text("library (nokit) {\n}\n")
+    with pytest.raises(KeyError):
+        constraint_entries(empty, "unro12t_tdcff_x1")
+    with pytest.raises(ValueError, match="no constraint tables"):
+        constraint_entries(LIB["tt_025C_1v80"], "unro12t_inv_x1")
+    ents = constraint_entries(LIB["tt_025C_1v80"], "unro12t_tdcff_x1")
+    assert len(entry_problems(ents, {})) == len(ents)
+    with pytest.raises((FileNotFoundError, ValueError)):
+        seqbench.flip_points("unro12t_tdcff_x1", "ff", tmp_path / "gone.spice", "tt_025C_1v80",
+                             [seqbench.Probe("D", "rise", 0.01, 0.01)], tmp_path / "run")
