@@ -88,19 +88,19 @@ every table point and test at once, one copy each, halving every bracket per tra
 `.control` loop (0.01 ns largest step: at 0.05 ns the latch's flip point moved by up to 5 ps at a
 2.5 ns data ramp). Each entry lies on the safe side of the cell's flip point (the offset at which
 the cell stops storing, or starts keeping, the value; to 1 ps), a hold or removal at most 40 ps
-beyond it and a setup or recovery at most 400 ps beyond it, at tt and ss. The push-out criterion
-is what reaches that far: the flip-flop's setup of a falling D lies 54 to 107 ps beyond its flip
-point at tt, the latch's setup at a 1.5 ns enable ramp up to 357 ps (its D-to-Q delay pushes out
-as soon as the slow enable starts to fall); the latch's hold and removal sit at their flip point
-(-0.8 to +1.0 ps from it).
+beyond it and a setup or recovery at most 450 ps beyond it, at every corner. The push-out
+criterion is what reaches that far: the flip-flop's setup of a falling D lies 54 to 107 ps beyond
+its flip point at tt, the latch's setup at a 1.5 ns enable ramp up to 357 ps at tt and 412 ps at
+ff (its D-to-Q delay pushes out as soon as the slow enable starts to fall); the latch's hold and
+removal sit at their flip point (-0.8 to +1.0 ps from it). Figures of the build of 2026-12-17
+(`tests/seqbench.py` on the tables of commit bf1c32d).
 `tests/test_seq_constraints.py` finds the flip point of every table entry's pin edge and slews
 with a bench of its own (`tests/seqbench.py`: its own deck, stimulus and verdict, a 0.005 ns
 largest step, on Magic's extraction of the cells rebuilt in the test run) and holds every entry
-of the tt and ss tables to that, and runs the known-answer cases of `shared/cases/c-seq-hold`
+of the tables of every corner to that, and runs the known-answer cases of `shared/cases/c-seq-hold`
 through OpenSTA on the committed tt Liberty (a case the cell loses must be a hold violation; a
 case it holds may be called one by at most 40 ps). A copy with the hold edges swapped, one with
-the setups halved and one with every entry 2 ps past its margin each fail. The ff tables are not
-compared with that bench.
+the setups halved and one with every entry 2 ps past its margin each fail.
 Minimum pulse widths: CLK high and low, G high, R high (per slew, no narrower than the ramp).
 Leakage per input state (operating point steered to the stored state). The metastability window
 (setup + hold), the recovery/removal pair, the pulse widths, and every table point not ordered
