@@ -46,6 +46,20 @@ def test_build() -> Path:
 
 
 @pytest.fixture(scope="session")
+def extracted(built) -> dict[str, Path]:
+    """Magic's parasitic-C netlist of every cell with devices rebuilt here (the independent benches
+    of tests/libbench.py and tests/seqbench.py simulate these): name -> .spice."""
+    from unro.tools import magic
+    failed = {n: built[n] for n in DEVICE_CELLS if built[n]}
+    if failed:
+        pytest.fail(f"cells did not build, nothing to extract: {failed}")
+    with ThreadPoolExecutor(jobs()) as ex:
+        paths = ex.map(lambda n: magic.extract_pex(TEST_BUILD / "gds" / f"{n}.gds", n, TEST_BUILD / "pex" / n),
+                       DEVICE_CELLS)
+        return dict(zip(DEVICE_CELLS, paths))
+
+
+@pytest.fixture(scope="session")
 def code_bench(built) -> dict[str, dict]:
     """The code bench (`unro.char.codes`) on the rebuilt cells: the code tests and the datasheets
     read the one run."""

@@ -46,11 +46,27 @@ class Probe:
     ref_slew: float
 
     @property
+    def pulse(self) -> bool:
+        """A pulse-width probe: ``edge`` 'high' or 'low', the pulse of ``pin`` at ``slew``."""
+        return self.edge in ("high", "low")
+
+    @property
     def kept(self) -> str:
-        """The comparison of the output's end voltage with mid-supply that says the cell kept what
-        it held just after the reference edge: D's old value (high before a fall), or the cleared 0
-        when R lets go."""
+        """The comparison of the output's end voltage with mid-supply that holds on the upper side
+        of the bisection: the cell kept what it held just after the reference edge (D's old value,
+        high before a fall; the cleared 0 when R lets go); for a pulse, the pulse did its work (the
+        clock or enable stored D's 1; the clear cleared)."""
+        if self.pulse:
+            return "<" if self.pin == "R" else ">"
         return ">" if self.pin == "D" and self.edge == "fall" else "<"
+
+    def span(self, w: float) -> tuple[float, float]:
+        """ns, the bisection's start: -w .. w; a pulse's width from its own ramp (narrower, its
+        points would not be in order) to 1.5 ns wider."""
+        if self.pulse:
+            r = self.slew / 0.6
+            return r + 0.0005, r + 1.5
+        return -w, w
 
 
 RESOLUTION = 0.0005      # ns: the bisection stops when each bracket is this narrow
@@ -74,6 +90,22 @@ def stimulus(kind: str, p: Probe, t1: float, tv: float, te: float, vdd: float) -
             return {"CLK": ck, "D": d}
         g = [(0, 0)] + _step(t1, 0, vdd, FAST) + _step(te, vdd, 0, p.ref_slew)
         return {"G": g, "R": [(0, 0)], "D": d}
+    if p.pulse:
+        # the pulse starts at te (mid-ramp); its last two points, the other edge, move with the
+        # width: at 0 they sit on the first edge, so the bisection adds x = the width (mid to mid)
+        r = p.slew / 0.6
+        lo, hi = (0.0, vdd) if p.edge == "high" else (vdd, 0.0)
+        pulse = [(te - r / 2, lo), (te + r / 2, hi), (te - r / 2, hi), (te + r / 2, lo)]
+        store0 = _step(t1, 0, vdd, FAST) + _step(t1 + 0.6, vdd, 0, FAST)     # a first pulse: D's 0
+        d_up = [(0, 0)] + _step(tv, 0, vdd, FAST)
+        if kind == "ff" and p.pin == "CLK" and p.edge == "high":
+            return {"CLK": [(0, 0)] + store0 + pulse, "D": d_up}
+        if kind == "ff" and p.pin == "CLK":        # CLK high since t1 (it stored 0); low for x
+            return {"CLK": [(0, 0)] + _step(t1, 0, vdd, FAST) + pulse, "D": d_up}
+        if kind == "latch" and p.pin == "G":
+            return {"G": [(0, 0)] + store0 + pulse, "D": d_up, "R": [(0, 0)]}
+        if kind == "latch" and p.pin == "R":       # the latch holds 1 (G pulsed with D high)
+            return {"G": [(0, 0)] + store0, "D": [(0, vdd)], "R": [(0, 0)] + pulse}
     if p.pin == "R" and kind == "latch" and p.edge == "fall":
         # D high, the latch open and cleared (R high); G closes at te, R lets go then
         g = [(0, 0)] + _step(t1, 0, vdd, FAST) + _step(te, vdd, 0, p.ref_slew)
@@ -98,12 +130,17 @@ def flip_points(cell: str, kind: str, spice: Path, corner: str, probes: list[Pro
     ls = [f"* independent constraint bench {cell} {corner}", f".lib {MODELS} {sec}", f".include {spice}",
           f".temp {temp}", f"vdd vdd 0 {vdd}"]
     ctl = [".control", "set noaskquit"]
-    ctl += [f"let a{j} = {-w:.6f}\nlet b{j} = {w:.6f}\nlet x{j} = 0" for j in range(len(probes))]
-    ctl += ["let it = 0", f"while it < {math.ceil(math.log2(2 * w / RESOLUTION))}"]
+    spans = [p.span(w) for p in probes]
+    ctl += [f"let a{j} = {lo:.6f}\nlet b{j} = {hi:.6f}\nlet x{j} = 0" for j, (lo, hi) in enumerate(spans)]
+    width = max(hi - lo for lo, hi in spans)
+    ctl += ["let it = 0", f"while it < {math.ceil(math.log2(width / RESOLUTION))}"]
     for j, p in enumerate(probes):
         src = stimulus(kind, p, t1, tv, te, vdd)
         net = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
         for pin, pts in src.items():
+            if pin == p.pin:                   # the move under test at the middle of its span
+                x0 = sum(spans[j]) / 2
+                pts = pts[:-2] + [(t + x0, v) for t, v in pts[-2:]]
             ls.append(f"v{j}{pin.lower()} n{j}{pin.lower()} 0 pwl({' '.join(f'{t:.6f}n {v:.4f}' for t, v in pts)})")
             net[pin] = f"n{j}{pin.lower()}"
         out = next(q for q in ports if q not in net)
@@ -128,7 +165,10 @@ def flip_points(cell: str, kind: str, spice: Path, corner: str, probes: list[Pro
         if j not in got:
             raise RuntimeError(f"{cell} {corner} {p}: no result; see {work}")
         a, b = got[j]
-        if a <= -w + 1e-6 or b >= w - 1e-6:
-            raise RuntimeError(f"{cell} {corner} {p}: no flip point within +-{w:.3f} ns; see {work}")
+        lo, hi = spans[j]
+        # a pulse that works at its narrowest (its own ramp) has its flip point there or below:
+        # (lo, b) says so; any other bracket end that never moved means no flip point in the span
+        if b >= hi - 1e-6 or (a <= lo + 1e-6 and not p.pulse):
+            raise RuntimeError(f"{cell} {corner} {p}: no flip point within {lo:.3f} .. {hi:.3f} ns; see {work}")
         out[p] = (a, b)
     return out

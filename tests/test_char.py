@@ -1,5 +1,6 @@
 """Liberty per corner (views/lib): tools read it, it covers the registry, its tables are monotonic in
-load, and one arc a cell re-simulated now, at a point between grid points, agrees within 10 %."""
+load, it equals a fresh characterisation. Its values against an independent simulation:
+tests/test_liberty_bench.py and tests/test_seq_constraints.py."""
 from __future__ import annotations
 
 import subprocess
@@ -105,20 +106,6 @@ def test_function_and_arcs_generic():
     assert {(a.sense, a.when) for a in s_arcs} == {("negative_unate", "A0&!A1"), ("positive_unate", "!A0&A1")}
 
 
-@pytest.fixture(scope="session")
-def resimulated(built, test_build):
-    """Every logic cell rebuilt from source, extracted and simulated at one off-grid point at tt,
-    in one ngspice run."""
-    names = [n for n, c in cells().items() if c.kind == "logic" and built[n] is None]
-    return resim.resimulate(names, test_build / "gds", test_build / "resim")
-
-
-def test_one_arc_per_cell_resimulates_within_10pct(resimulated, libs):
-    seen, bad = resim.mismatches(libs["tt_025C_1v80"], *resimulated)
-    assert seen == {n for n, c in cells().items() if c.kind == "logic"}
-    assert not bad, "\n".join(bad)
-
-
 def test_committed_liberty_equals_regenerated(built, test_build, tmp_path):
     """Every cell rebuilt from source, extracted and characterised at all corners: the Liberty
     text equals the committed file."""
@@ -213,28 +200,3 @@ def test_tristate_cells_have_enable_and_disable_arcs(libs):
                     for s, v in zip(slews, z[0]):
                         assert -s / 1.2 < v < s / 1.2 + 0.2, (corner, name, pin, kind, s, v)
                 assert float(pins[pin]["capacitance"]) > 0, (corner, name, pin)
-
-
-def test_input_pin_power_resimulates_within_10pct(built, test_build, libs):
-    """The first input-pin power deck (unro.char.pinpower: NAND2 inputs, the tri-state cells' data
-    pin and enable pair, plain and flared) on cells rebuilt from source, simulated now at tt: every
-    group's energy at every slew within 10 % of the committed Liberty's."""
-    from unro.char import nldm, pinpower
-    corner = "tt_025C_1v80"
-    copies = pinpower.decks(list(cells()))[0]
-    names = list(dict.fromkeys(n for n, _, _ in copies))
-    assert all(built[n] is None for n in names), names
-    nets = nldm.extract(names, test_build / "gds", test_build / "pinpower" / "ext")
-    got = pinpower.run_deck(corner, 0, copies, nets, test_build / "pinpower")
-    have = _cells(libs[corner])
-    assert {n for n, _, _ in got} == set(names)
-    bad = []
-    for (n, p, w), g in got.items():
-        pin = next(q for q in have[n].find("pin") if q.args[0] == p)
-        lib = {x.get("when"): x for x in pin.find("internal_power")}
-        assert w in lib, f"{n} {p}: no internal_power when {w}"
-        for k in ("rise_power", "fall_power"):
-            _, _, (z,) = table(lib[w].find(k)[0])
-            bad += [f"{n} {p} when {w} {k} slew {i}: Liberty {a:.4g} pJ, simulated {b:.4g} pJ"
-                    for i, (a, b) in enumerate(zip(z, g[k])) if abs(a - b) > resim.TOLERANCE * abs(b)]
-    assert not bad, "\n".join(bad)

@@ -1,4 +1,4 @@
-"""The sequential cells' setup, hold, recovery and removal tables against what the cells do.
+"""The sequential cells' setup, hold, recovery, removal and pulse-width tables against what the cells do.
 
 Two checks, neither of which runs unro.char (which wrote the tables):
 1. The known-answer cases of `shared/cases/c-seq-hold` (a transistor-level bench's verdicts on
@@ -8,7 +8,9 @@ Two checks, neither of which runs unro.char (which wrote the tables):
 2. Every entry of those tables at every corner against the flip point of its own pin edge, clock
    slew and data slew, found by an independent bench (tests/seqbench.py: its own deck and verdict,
    Magic's extraction of the cells rebuilt here): each entry lies on the safe side of its flip
-   point (within TOL) and no more than its MARGIN beyond it.
+   point (within TOL) and no more than its MARGIN beyond it; every minimum pulse width likewise
+   against the narrowest pulse the bench finds to work (a pulse that works at its own ramp, the
+   narrowest the stimulus can draw, must be stated as that ramp).
 Damaged copies of the Liberty (a data edge filed under the other edge, setups halved, every entry
 made 2 ps more pessimistic than its MARGIN) must fail the same checks.
 """
@@ -34,8 +36,9 @@ SEQ = {"unro12t_tdcff_x1": "ff", "unro12t_rlat_x1": "latch"}
 TOL = 0.001        # ns: the Liberty's bisection resolution (the two benches' time steps differ)
 #: ns, the most an entry may lie beyond its flip point (README, *The cells*): a hold or removal at
 #: most 40 ps; a setup or recovery, whose push-out criterion reaches further (the latch at a 1.5 ns
-#: enable ramp: 357 ps at tt, 412 ps at ff), at most 450 ps
-MARGIN = {"hold": 0.040, "removal": 0.040, "setup": 0.450, "recovery": 0.450}
+#: enable ramp: 357 ps at tt, 412 ps at ff), at most 450 ps; a pulse width at most 40 ps wider than
+#: the narrowest pulse that works (27 ps seen: the flip-flop's high pulse at ss)
+MARGIN = {"hold": 0.040, "removal": 0.040, "setup": 0.450, "recovery": 0.450, "pulse": 0.040}
 TESTS = ("setup", "hold", "recovery", "removal")
 
 
@@ -143,14 +146,18 @@ def test_seq_hold_cases_fail_on_bad_input(tmp_path):
 
 
 # --- 2. every entry against the independent bench's flip points -----------------------------------
-def constraint_entries(lib: Path, cell: str) -> list[tuple[str, str, str, float, float, float]]:
-    """(test, pin, edge, clock slew, data slew, ns) of every setup, hold, recovery and removal entry
-    of ``cell``; raises when the cell has none."""
+def _cell(lib: Path, cell: str):
     grp = next((g for g in read_liberty(lib).find("cell") if g.args[0] == cell), None)
     if grp is None:
         raise KeyError(f"{cell}: not in the Liberty")
+    return grp
+
+
+def constraint_entries(lib: Path, cell: str) -> list[tuple[str, str, str, float, float, float]]:
+    """(test, pin, edge, clock slew, data slew, ns) of every setup, hold, recovery and removal entry
+    of ``cell``; raises when the cell has none."""
     out = []
-    for pin in grp.find("pin"):
+    for pin in _cell(lib, cell).find("pin"):
         for t in pin.find("timing"):
             test = t.get("timing_type", "").split("_")[0]
             if test not in TESTS:
@@ -185,19 +192,60 @@ def entry_problems(entries, flips: dict) -> list[str]:
     return bad
 
 
+def pulse_entries(lib: Path, cell: str) -> list[tuple[str, str, float, float]]:
+    """(pin, 'high' | 'low', pin slew, ns) of every min_pulse_width entry of ``cell``."""
+    out = []
+    for pin in _cell(lib, cell).find("pin"):
+        for t in pin.find("timing"):
+            if t.get("timing_type") != "min_pulse_width":
+                continue
+            for k, side in (("rise_constraint", "high"), ("fall_constraint", "low")):
+                for g in t.find(k):
+                    i1, _, z = table(g)
+                    out += [(pin.args[0], side, s, v) for s, v in zip(i1, z[0])]
+    if not out:
+        raise ValueError(f"{cell}: no min_pulse_width tables")
+    return out
+
+
+def pulse_problems(entries, flips: dict) -> list[str]:
+    """Each pulse width narrower than the narrowest pulse that works (beyond TOL), or wider than
+    it by more than MARGIN['pulse']; a pulse that works at its own ramp (the floor) must be stated
+    as that floor."""
+    bad = []
+    for pin, side, slew, v in entries:
+        key = seqbench.Probe(pin, side, slew, slew)
+        where = f"{pin} {side} pulse at slew {slew}: {v * 1e3:.1f} ps"
+        if key not in flips:
+            bad.append(f"{where}: no flip point measured")
+            continue
+        a, b = flips[key]
+        floor = key.span(0)[0]
+        if a <= floor + 1e-6:                     # works at the floor
+            if abs(v - floor) > TOL:
+                bad.append(f"{where}: the pulse works at its floor {floor * 1e3:.1f} ps")
+            continue
+        flip = (a + b) / 2
+        if v < flip - TOL:
+            bad.append(f"{where}: narrower than the narrowest that works, {flip * 1e3:.1f} ps")
+        elif v > flip + MARGIN["pulse"]:
+            bad.append(f"{where}: {(v - flip) * 1e3:.1f} ps wider than the narrowest that works, "
+                       f"{flip * 1e3:.1f} ps (MARGIN {MARGIN['pulse'] * 1e3:g} ps)")
+    return bad
+
+
 @pytest.fixture(scope="session")
-def flips(built, test_build) -> dict:
+def flips(extracted, test_build) -> dict:
     """(corner, cell) -> {Probe: (a, b)}: the independent bench on the cells rebuilt here, one
     session per (corner, cell, clock slew), at the slews of the committed tables."""
-    from unro.tools import magic
-    assert all(built[n] is None for n in SEQ), {n: built[n] for n in SEQ}
-    nets = {n: magic.extract_pex(test_build / "gds" / f"{n}.gds", n, test_build / "seqbench" / "ext" / n) for n in SEQ}
+    nets = {n: extracted[n] for n in SEQ}
     jobs = []
     for corner, lib in LIB.items():
         for cell, kind in SEQ.items():
             ents = constraint_entries(lib, cell)
-            probes = sorted({seqbench.Probe(p, e, ds, cs) for _, p, e, cs, ds, _ in ents},
-                            key=lambda p: (p.ref_slew, p.pin, p.edge, p.slew))
+            probes = {seqbench.Probe(p, e, ds, cs) for _, p, e, cs, ds, _ in ents}
+            probes |= {seqbench.Probe(p, side, s, s) for p, side, s, _ in pulse_entries(lib, cell)}
+            probes = sorted(probes, key=lambda p: (p.ref_slew, p.pin, p.edge, p.slew))
             for cs in sorted({p.ref_slew for p in probes}):
                 jobs.append((corner, cell, kind, [p for p in probes if p.ref_slew == cs]))
     with ThreadPoolExecutor(len(jobs)) as ex:
@@ -216,6 +264,26 @@ def test_every_constraint_entry_against_independent_bench(flips, corner, cell):
     want = {("setup", "D"), ("hold", "D")} | ({("recovery", "R"), ("removal", "R")} if SEQ[cell] == "latch" else set())
     assert {(t, p) for t, p, *_ in ents} == want
     assert not entry_problems(ents, flips[(corner, cell)])
+
+
+@pytest.mark.parametrize("corner", list(LIB))
+@pytest.mark.parametrize("cell", list(SEQ))
+def test_every_pulse_width_against_independent_bench(flips, corner, cell):
+    ents = pulse_entries(LIB[corner], cell)
+    want = {("CLK", "high"), ("CLK", "low")} if SEQ[cell] == "ff" else {("G", "high"), ("R", "high")}
+    assert {(p, s) for p, s, *_ in ents} == want
+    assert not pulse_problems(ents, flips[(corner, cell)])
+
+
+@pytest.mark.parametrize("damage", ["halved", "doubled", "margin exceeded"])
+def test_damaged_pulse_widths_fail_the_bench(flips, damage):
+    """Deliberate test faults on copies of the tt pulse widths: each must be found, in each cell."""
+    corner = "tt_025C_1v80"
+    for cell in SEQ:
+        ents = pulse_entries(LIB[corner], cell)
+        f = {"halved": lambda v: v / 2, "doubled": lambda v: 2 * v,
+             "margin exceeded": lambda v: v + MARGIN["pulse"] + 0.002}[damage]
+        assert pulse_problems([(p, s, sl, f(v)) for p, s, sl, v in ents], flips[(corner, cell)]), (cell, damage)
 
 
 @pytest.mark.parametrize("damage", ["swapped hold edges", "setup halved", "margin exceeded"])

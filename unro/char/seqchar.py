@@ -117,8 +117,7 @@ def edge_deck(corner: str, c: CellDef, spice, e: Edge, slew: float, h: float) ->
         net = {"VPWR": f"p{i}", "VPB": f"p{i}", "VGND": "vss", "VNB": "vss", o: f"y{i}"} | {p: f"in_{p}" for p in src}
         ls += [f"vdd{i} p{i} 0 {vdd}", f"x{i} {' '.join(net[p] for p in pins)} {c.name}",
                f"c{i} y{i} 0 {cl * drive(c.name)}p"]
-    # at most ~5000 steps of tmax: more (20 ns at 2 ps) trips ngspice's "timestep too small" at tstop
-    tmax = max(min(slew / 0.6 / 4, 0.002), stop / 5000)
+    tmax = step_limit(slew, stop)
     ls += [f".tran 0.01n {stop:.5g}n 0 {tmax:.4g}n"]
     pin, n1, n2, ta, tb = meas     # the output edges are looked for only after their own event
     # input charge of the related pin's rising edge, and of the flip-flop's D (rises at t[1])
@@ -146,6 +145,16 @@ def edge_deck(corner: str, c: CellDef, spice, e: Edge, slew: float, h: float) ->
                    f".meas tran s1_{i} trig {y} val={lo} rise=1 td={ta:.5g}n targ {y} val={hi} rise=1 td={ta:.5g}n",
                    f".meas tran s2_{i} trig {y} val={hi} fall=1 td={tb:.5g}n targ {y} val={lo} fall=1 td={tb:.5g}n"]
     return "\n".join(ls + [".end"]) + "\n"
+
+
+def step_limit(slew: float, stop: float) -> float:
+    """ns, the largest time step of an edge bench: at most ~5000 steps over the run (20 ns at 2 ps
+    tripped ngspice's "timestep too small"), but never more than a quarter of the input ramp. The
+    supply charge of an edge is integrated over the saved time points: at ss (61 ns at 12 ps) a
+    17 ps ramp's current fell between a few of them, and the latch's D, G and R pin energies at the
+    fastest slew came out 0.6 to 1.7 fJ (up to 26 %) off an independent bench, and moved by as much
+    with a change of the step in its fifth digit (tests/test_liberty_bench.py found it)."""
+    return min(slew / 0.6 / 4, max(0.002, stop / 5000))
 
 
 def rise_fall(m: dict[str, float], li: int) -> dict[str, float]:

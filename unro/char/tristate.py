@@ -30,7 +30,7 @@ from unro.tech.corners import CORNERS, LOADS_X1, SLEWS, drive
 from unro.source.logic import Arc
 
 from unro.char.grid import ArcTables, store_row, window
-from unro.char.seqchar import energy, rise_fall
+from unro.char.seqchar import energy, rise_fall, step_limit
 from unro.source.library import CellDef
 from unro.tools import ngspice
 
@@ -82,7 +82,7 @@ def enable_deck(corner: str, c: CellDef, spice, slew: float, h: float) -> tuple[
         net |= {"VPWR": f"p{i}", "VPB": f"p{i}"}
         ls += [f"vdd{i} p{i} 0 {vdd}", f"x{i} {' '.join(net[p] for p in pins)} {c.name}",
                f"c{i} y{i} 0 {cl * drive(c.name)}p", f"slo{i} y{i} vss hlo 0 hold", f"shi{i} y{i} vdd hhi 0 hold"]
-    tmax = max(min(r / 4, 0.002), t[5] / 5000)
+    tmax = step_limit(slew, t[5])
     ls += [f".tran 0.01n {t[5]:.5g}n 0 {tmax:.4g}n"]
     m, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
     # input charge of the pair's enabling edge at t1, per pin

@@ -102,6 +102,10 @@ through OpenSTA on the committed tt Liberty (a case the cell loses must be a hol
 case it holds may be called one by at most 40 ps). A copy with the hold edges swapped, one with
 the setups halved and one with every entry 2 ps past its margin each fail.
 Minimum pulse widths: CLK high and low, G high, R high (per slew, no narrower than the ramp).
+The same bench finds the narrowest pulse of each that still stores (clears): every width of every
+corner lies at most 1 ps narrower and at most 40 ps wider than it (up to 27 ps wider: the
+flip-flop's high pulse at ss), and a width whose pulse works at its own ramp is stated as that ramp;
+copies with the widths halved, doubled or 42 ps wider fail.
 Leakage per input state (operating point steered to the stored state). The metastability window
 (setup + hold), the recovery/removal pair, the pulse widths, and every table point not ordered
 ss >= tt >= ff with its reason, are in `reports/char.md`.
@@ -130,8 +134,36 @@ books a toggle of either pin, counts the event once. At tt and 53 ps (fJ, rise /
 states): nand2_x1 A -4.2 / 6.6 (the kit's nand2_1 A: -3.9 / 4.8), dly_x1 EN 2.3..2.8 / -2.7..-2.3
 per pin of the pair, csdly_x1 S0 4.2..4.5 / 11.6..11.9 and S2 23.0..24.5 / 11.3..12.8, dco_x1 CE
 11.6 / 9.9..10.0 and FE 3.9..4.0 / 9.4..9.6, mux2_x1 S -1.5..-1.0 / 20.9. A copy whose driven output moves by more than 10 % of VDD stops the run
-(not a quiet event). `tests/test_char.py` re-simulates the first deck now and holds every group
-within 10 % of the committed Liberty.
+(not a quiet event).
+
+**Checked against a bench of its own.** `tests/test_liberty_bench.py` compares every entry type
+of the committed Liberty, at every corner, with a transistor-level bench that shares no code with
+`unro.char` or `unro.views` (`tests/libbench.py`: its own decks, one copy of the cell per
+experiment with its own sources, supply and load, its own stimulus, windows and measurements;
+`tests/libread.py`: its own Liberty reader; `tests/libplan.py`: which experiment checks which
+entry), on Magic's extraction of the cells rebuilt in the test run: every delay arc (combinational
+and coded, clock-to-Q and enable-to-Q, the clear, the tri-state enable and disable arcs) with its
+`timing_sense` (read from the simulation, not assumed), cell_rise, cell_fall and both transitions,
+its internal power, and every input pin's own internal power and capacitance. Each arc is checked at
+one table point per corner and each pin's power at one of its states and slews, chosen by a fixed
+rule so that the three corners see different points (about 730 entries a corner). Bounds: times
+within 2 % + 1 ps, energies within 5 % + 1 % of C_load x VDD^2 + 0.1 fJ, capacitances within
+3 % + 0.01 fF, senses equal. The largest differences at tt / ss / ff: times 1.0 / 2.2 / 1.3 ps
+(at most 0.83 of the bound), energies 1.0 / 0.7 / 2.2 fJ (0.62 of it), capacitances 0.11 / 0.09 /
+0.07 fF (0.67 of it) (its comparison run on 2026-12-17 on the tables committed with it). Copies of the tt Liberty with one
+table doubled or halved (a delay, a transition, a clock-to-Q, the clear, a disable time, a rise and
+a fall power, a clock pin's power, a pin capacitance), one arc's sense flipped, rise and fall
+exchanged, every table shifted one load step (what a bench that loads each output with half its
+stated load writes) and the ss file in the tt file's place each fail, a fault in one cell in that
+cell only. The points of `shared/cases/c-lib-points` (66 delays and transitions, tt and ss, with
+known answers from a separate bench) are run the same way: the committed Liberty holds each within
+the mission's 10 %, this bench each within 2 % + 1 ps, and the case's damaged copies (factor 2, rise
+and fall exchanged, ss tables in the tt file) each miss a point. The bench found the sequential
+edge benches' step too coarse at ss (a 17 ps ramp between 12 ps steps: the latch's D, G and R pin
+energies at the fastest slews up to 26 % off, and moving with the step's fifth digit); they now
+step at most a quarter of the input ramp. Leakage is not compared with it (*Figures not yet met*,
+issue 33). Every output's `max_capacitance` and `max_transition` are the largest load and slew of
+its tables (a copy with one set to the smallest fails).
 
 Characterisation: 7 x 7 NLDM (slews 0.01 to 1.5 ns, 20-80 %; loads 1 to 64 fF per unit of drive),
 delays 50 %-50 %, as the kit's Liberty; Magic extraction with parasitic capacitance (no resistance:
@@ -177,7 +209,13 @@ pins that also have state-dependent ones; `(posedge CLK => (Q +: D))` for clock 
 the latch's clear `(R => Q)`; six delays on a tri-state enable path. Constraints become `$setuphold`
 and `$recrem` (`$width` and `$period` where the Liberty has `min_pulse_width` or
 `minimum_period`), each with a notifier; a notifier change makes the state X, after any capture
-of the same instant. The flip-flop and the latch have no initial value: X until the first capture
+of the same instant. `tests/test_verilog_delays.py` reads the Verilog's specify blocks and the tt
+Liberty with readers of its own (not `unro.views`) and holds every path's delays and every check's
+limits to the Liberty's middle points, within the file's rounding (half of the 4th decimal); every
+Liberty arc and check must have its path, every cell its module. The rise-and-fall-exchanged model
+of `shared/cases/c-verilog-delays` fails it (78 paths), as do copies with one delay 0.1 ps off,
+setup and hold exchanged in a `$setuphold`, a `$width` of the other edge, or a cell's module left
+out. The flip-flop and the latch have no initial value: X until the first capture
 or clear (the function check compares from there on, and still finds 0 mismatches).
 
 `sdf_cond` is written `A0==1'b1&&A1==1'b0`, not as its `when` (`A0&!A1`): OpenSTA copies it into

@@ -6,7 +6,7 @@ Routed by OpenROAD on our LEF alone, merged with our cells' GDS (ORFS's `def2str
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | dcotdc | 68.3 x 68.3 | 59.8 x 57.1 | 42% | 343 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 0.878 / 0.095 | 0.038 / 0.044 |
 | dcotdc_fl | 68.3 x 68.3 | 59.8 x 57.1 | 42% | 343 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 0.878 / 0.095 | 0.039 / 0.044 |
-| counter | 73.7 x 73.7 | 70.8 x 65.3 | 42% | 629 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 1.563 / 0.334 | 0.709 / 1.078 |
+| counter | 73.7 x 73.7 | 70.8 x 65.3 | 42% | 629 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 1.563 / 0.334 | 0.709 / 1.079 |
 
 dcotdc and dcotdc_fl: the hand-written DCO/TDC block (`flow/dcotdc`) on the plain and on the flared cells. counter: RTL (`flow/counter`) synthesised by Yosys and taken through ORFS on the unro12t platform.
 
@@ -21,7 +21,7 @@ Worst paths (OpenSTA, routed wires extracted by OpenROAD):
 | dcotdc_fl | tt_025C_1v80 | hit -> u_lat | 0.878 | clr -> u_lat | 0.039 |
 | dcotdc_fl | ss_100C_1v60 | hit -> u_lat | 0.095 | clr -> u_lat | 0.044 |
 | counter | tt_025C_1v80 | up -> count[3]$_SDFFE_PP0P_ | 1.563 | count[1]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 0.709 |
-| counter | ss_100C_1v60 | count[5]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 0.334 | count[1]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 1.078 |
+| counter | ss_100C_1v60 | count[5]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 0.334 | count[1]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 1.079 |
 
 The TDC sampling paths (the line into the 16 `tdcff_x1` data pins) on their own:
 
@@ -36,12 +36,12 @@ Power (OpenSTA `report_power` on the routed wires, our Liberty's internal, switc
 
 | block | corner | clock group uW (internal / switching / total) | sampling flip-flops internal uW | sequential internal uW | total uW |
 |---|---|---|---|---|---|
-| dcotdc | tt_025C_1v80 | 1.697 / 3.845 / 5.542 | 233.946 | 238.840 | 266.807 |
-| dcotdc | ss_100C_1v60 | 1.429 / 2.999 / 4.431 | 187.736 | 191.550 | 214.093 |
-| dcotdc_fl | tt_025C_1v80 | 1.697 / 3.845 / 5.542 | 233.968 | 238.862 | 266.829 |
-| dcotdc_fl | ss_100C_1v60 | 1.429 / 2.999 / 4.431 | 187.751 | 191.565 | 214.108 |
-| counter | tt_025C_1v80 | 51.667 / 44.189 / 95.861 | - | 166.836 | 443.033 |
-| counter | ss_100C_1v60 | 41.504 / 34.694 / 76.220 | - | 133.934 | 354.091 |
+| dcotdc | tt_025C_1v80 | 1.697 / 3.845 / 5.542 | 233.935 | 238.841 | 266.808 |
+| dcotdc | ss_100C_1v60 | 1.429 / 2.999 / 4.431 | 187.460 | 191.489 | 214.032 |
+| dcotdc_fl | tt_025C_1v80 | 1.697 / 3.845 / 5.542 | 233.958 | 238.864 | 266.831 |
+| dcotdc_fl | ss_100C_1v60 | 1.429 / 2.999 / 4.431 | 187.476 | 191.505 | 214.048 |
+| counter | tt_025C_1v80 | 51.667 / 44.189 / 95.861 | - | 166.831 | 443.028 |
+| counter | ss_100C_1v60 | 41.504 / 34.694 / 76.220 | - | 133.762 | 353.919 |
 
 ## Instances per cell
 
@@ -96,21 +96,21 @@ Power (OpenSTA `report_power` on the routed wires, our Liberty's internal, switc
 
 | step | dcotdc | dcotdc_fl | counter |
 |---|---|---|---|
-| place and route | 15.9 | 15.1 | - |
-| merge | 2.4 | 2.9 | - |
-| magic_drc | 3.0 | 3.3 | 3.5 |
-| klayout_drc | 6.7 | 7.3 | 7.2 |
-| lvs | 21.8 | 21.7 | 37.4 |
-| sta tt_025C_1v80 | 0.5 | 0.3 | - |
-| sta ss_100C_1v60 | 0.3 | 0.3 | - |
-| extracted ring (ngspice) | 81.8 | - | - |
-| total | 121.9 | 39.6 | - |
-| ORFS synth | - | - | 8.7 |
-| ORFS floorplan | - | - | 13.3 |
-| ORFS place | - | - | 17.6 |
-| ORFS cts | - | - | 7.9 |
-| ORFS route | - | - | 38.1 |
-| ORFS finish | - | - | 29.1 |
+| place and route | 19.7 | 17.6 | - |
+| merge | 4.2 | 2.8 | - |
+| magic_drc | 5.6 | 5.1 | 12.8 |
+| klayout_drc | 12.0 | 12.4 | 32.7 |
+| lvs | 24.6 | 28.6 | 169.2 |
+| sta tt_025C_1v80 | 0.5 | 0.6 | - |
+| sta ss_100C_1v60 | 0.6 | 0.5 | - |
+| extracted ring (ngspice) | 314.9 | - | - |
+| total | 363.3 | 49.1 | - |
+| ORFS synth | - | - | 8.9 |
+| ORFS floorplan | - | - | 16.8 |
+| ORFS place | - | - | 20.6 |
+| ORFS cts | - | - | 8.6 |
+| ORFS route | - | - | 89.6 |
+| ORFS finish | - | - | 85.3 |
 
 ## The extracted ring
 

@@ -11,9 +11,9 @@ Input capacitance: charge from the input source over an edge and its settling, /
 
 | corner | ngspice wall time (s) | arcs | grid points per arc | arcs per minute |
 |---|---|---|---|---|
-| tt_025C_1v80 | 940.0 | 84 | 49 | 5.4 |
-| ss_100C_1v60 | 808.2 | 84 | 49 | 6.2 |
-| ff_n40C_1v95 | 974.3 | 84 | 49 | 5.2 |
+| tt_025C_1v80 | 982.3 | 84 | 49 | 5.1 |
+| ss_100C_1v60 | 816.9 | 84 | 49 | 6.2 |
+| ff_n40C_1v95 | 1010.7 | 84 | 49 | 5.0 |
 
 ## tt_025C_1v80, at input slew 0.1224745 ns and load 8 fF x drive
 
