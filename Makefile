@@ -28,7 +28,7 @@ placers: setup  ## stand-in and lclayout on every cell, each signed off -> repor
 check: setup  ## Magic/KLayout DRC between taps and in arrays, LVS, invariants -> reports/cells.md
 	$(PY) -m unro check $(CELLS)
 
-lib: cells  ## one ngspice session per corner on the extracted netlists -> views/lib, reports/char.md
+lib: cells  ## ngspice on the extracted netlists, 132 runs a corner side by side (README) -> views/lib, reports/char.md
 	$(PY) -m unro lib
 
 verilog: lib  ## behavioural models with specify delays from the tt Liberty -> views/verilog

@@ -3,7 +3,9 @@ load, it equals a fresh characterisation. Its values against an independent simu
 tests/test_liberty_bench.py and tests/test_seq_constraints.py."""
 from __future__ import annotations
 
+import re
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -106,18 +108,81 @@ def test_function_and_arcs_generic():
     assert {(a.sense, a.when) for a in s_arcs} == {("negative_unate", "A0&!A1"), ("positive_unate", "!A0&A1")}
 
 
-def test_committed_liberty_equals_regenerated(built, test_build, tmp_path):
-    """Every cell rebuilt from source, extracted and characterised at all corners: the Liberty
-    text equals the committed file."""
+@pytest.fixture(scope="session")
+def characterised(built, test_build, tmp_path_factory):
+    """(results per corner, the folder their decks and logs are in): every cell rebuilt from source,
+    extracted and characterised at all corners. `make` has usually just characterised these very
+    cells: its results are reused when their fingerprint (every GDS rebuilt here from source, the
+    registry, the bench code) is equal, and its decks are then the ones under build/char."""
+    from unro import BUILD
     from unro.char.nldm import characterise, reuse
+    res = reuse(list(CORNERS), test_build / "gds")
+    if res is not None:
+        return res, BUILD / "char"
+    work = tmp_path_factory.mktemp("char")
+    return characterise(list(CORNERS), gds_dir=test_build / "gds", workdir=work, ext_dir=work / "ext"), work
+
+
+def test_committed_liberty_equals_regenerated(characterised, test_build):
+    """The Liberty text of a fresh characterisation equals the committed file."""
     from unro.views.liberty import liberty_text
-    # `make` has usually just characterised these very cells: its results are reused when their
-    # fingerprint (every GDS rebuilt here from source, the registry, the bench code) is equal
-    res = reuse(list(CORNERS), test_build / "gds") or characterise(
-        list(CORNERS), gds_dir=test_build / "gds", workdir=tmp_path / "char", ext_dir=tmp_path / "ext")
+    res, _ = characterised
     for corner, path in LIBS.items():
         assert liberty_text(res[corner], test_build / "lef").encode() == committed(path), \
             f"{path} at HEAD differs from the regenerated Liberty: run make and commit"
+
+
+#: the README's statement of the runs that measure a corner (*The cells*, Characterisation)
+RUNS = re.compile(r"each corner is (\d+) ngspice runs side by side[^:]*: (\d+) arc decks .*?, (\d+) input-pin power "
+                  r"decks .*?, (\d+) sequential runs .*? and (\d+) tri-state runs", re.S)
+
+
+def stated_runs(readme: Path) -> dict[str, int]:
+    m = RUNS.search(re.sub(r"\s+", " ", readme.read_text()).lower())
+    if not m:
+        raise ValueError(f"{readme}: no statement 'each corner is N ngspice runs side by side: ...'")
+    total, arcs_, pins, seq, tri = map(int, m.groups())
+    return {"total": total, "arc": arcs_, "pinpower": pins, "seq": seq, "tristate": tri}
+
+
+def counted_runs(work: Path, corner: str) -> dict[str, int]:
+    """ngspice runs of ``corner`` under a characterisation folder: a deck (.sp) and its log each,
+    by bench: the arc decks in <work>/<corner>, the others in <work>/<bench>/<corner>."""
+    out = {}
+    for bench, folder in (("arc", work / corner), ("pinpower", work / "pinpower" / corner),
+                          ("seq", work / "seq" / corner), ("tristate", work / "tristate" / corner)):
+        decks = sorted(folder.rglob("*.sp")) if bench != "arc" else sorted(folder.glob("*.sp"))
+        logs = {p.with_suffix(".log") for p in decks if p.with_suffix(".log").is_file()}
+        if len(logs) != len(decks):
+            raise AssertionError(f"{folder}: {len(decks)} decks, {len(logs)} logs")
+        out[bench] = len(decks)
+    out["total"] = sum(out.values())
+    return out
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_runs_per_corner_as_the_readme_states(characterised, corner):
+    """The ngspice runs that measured each corner (decks and logs the characterisation left)
+    number what the README states, bench by bench; no claim of one session per corner remains."""
+    _, work = characterised
+    stated = stated_runs(ROOT / "README.md")
+    assert counted_runs(work, corner) == stated
+    for f in (ROOT / "README.md", ROOT / "Makefile", ROOT / "unro" / "__main__.py"):
+        assert "session per corner" not in f.read_text(), f
+    for f in (ROOT / "Makefile", ROOT / "unro" / "__main__.py"):      # the help texts' count
+        assert f"{stated['total']} runs a corner" in f.read_text(), f
+
+
+def test_run_count_fails_on_missing_or_odd_input(tmp_path):
+    """A README without the statement, and a folder with a deck but no log, fail."""
+    (tmp_path / "README.md").write_text("# unro12t\none ngspice session per corner\n")
+    with pytest.raises(ValueError, match="no statement"):
+        stated_runs(tmp_path / "README.md")
+    (tmp_path / "tt_025C_1v80").mkdir()
+    (tmp_path / "tt_025C_1v80" / "deck0.sp").write_text("* deck\n")
+    with pytest.raises(AssertionError, match="1 decks, 0 logs"):
+        counted_runs(tmp_path, "tt_025C_1v80")
+    assert counted_runs(tmp_path, "ff_n40C_1v95")["total"] == 0
 
 
 INVERTING = [n for n, c in cells().items() if c.kind == "logic" and (c.function or "").startswith("!")]

@@ -4,7 +4,7 @@ order (each stage's subpackage in brackets).
   cells      CDL -> GDS (build/gds), Magic .mag (build/mag), LEF (views/lef)          [layout]
   placers    both placers on every cell, checked -> reports/placer.md, placer.toml  [char]
   check      DRC between taps and in arrays, LVS, invariants -> reports/cells.md     [signoff]
-  lib        one ngspice session per corner -> views/lib, reports/char.md            [char, views]
+  lib        ngspice, 132 runs a corner side by side -> views/lib, reports/char.md   [char, views]
   verilog    views/verilog/unro12t.v                                                 [views]
   docs       datasheets, kit comparison, flare, code and model-set reports           [views]
   block      the ORFS platform and the blocks, signed off on their merged GDS        [block]
@@ -144,6 +144,11 @@ def stage_lib(argv: list[str]) -> int:
     # are deterministic): reuse them, so that a change to a writer costs seconds, not a quarter hour
     res = None if a.force or a.gds != BUILD / "gds" else reuse(corners, a.gds)
     reused = res is not None
+    if not reused:        # a corner's old decks and logs go first: what is left is this run's
+        import shutil
+        for c in corners:
+            for d in (BUILD / "char" / c, *(BUILD / "char" / b / c for b in ("pinpower", "seq", "tristate"))):
+                shutil.rmtree(d, ignore_errors=True)
     res = res or characterise(corners, gds_dir=a.gds)
     for c, r in res.items():
         path = write_liberty(r, ROOT / "views" / "lib")

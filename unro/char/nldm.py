@@ -1,13 +1,15 @@
 """Characterisation of every cell of the registry from its Magic-extracted netlist (parasitic C).
 
-Why one ngspice process per corner: loading the kit's model library costs seconds, a transient of a
-few dozen small cells costs milliseconds, so the whole library goes into one deck. Each timing arc
+Why decks of many cells: loading the kit's model library costs seconds, a transient of a few dozen
+small cells costs milliseconds, so each deck carries many cells; but one deck of the whole library
+would last as long as its slowest copy, so a corner's arcs run in a few decks side by side
+(``groups``; with the sequential, tri-state and pin-power benches, 132 runs a corner). Each timing arc
 gets its own copy of its cell, fed from one shared ideal ramp through a 0 V ammeter (its input
 charge) and from its own supply source (its energy), with its own load capacitor. The `.control`
 loop then visits the 7 x 7 (slew, load) grid with `alter` (no reset, no re-parse) and one `tran`
 each; a rising and a falling input edge per tran give both output edges. Leakage copies (one per
 cell and input state, inputs at DC) sit in the same deck and are read from the operating point.
-The three corners run as three ngspice processes at once.
+The three corners run at once, each in its own runs.
 
 Conventions (those of the kit's Liberty): slews 20-80 % without derate, delays 50 %-50 %,
 time ns, capacitance pF, energy pJ (pF x V^2), leakage nW. Loads scale with the drive `_x<N>`.
@@ -304,10 +306,10 @@ def static_caps(corner: str, names: list[str], netlists: dict[str, Path], workdi
 
 
 def run_corner(corner: str, names: list[str], netlists: dict[str, Path], workdir: Path) -> CornerResult:
-    """The full 7 x 7 grid of one corner, in one ngspice process; the sequential cells' edge
-    arcs, constraints and leakage (unro.char.seqchar), the tri-state cells' enable and disable arcs
-    (unro.char.tristate) and the input pins' own internal power (unro.char.pinpower) alongside, in
-    a few small processes."""
+    """The full 7 x 7 grid of one corner, in the decks of ``groups`` side by side; the sequential
+    cells' edge arcs, constraints and leakage (unro.char.seqchar), the tri-state cells' enable and
+    disable arcs (unro.char.tristate) and the input pins' own internal power (unro.char.pinpower)
+    alongside, each in runs of its own."""
     from unro.char import pinpower, seqchar, tristate
     grid = [(s, c) for s in SLEWS for c in LOADS_X1]
     seq = [n for n in names if cells()[n].kind == "seq"]

@@ -19,7 +19,7 @@ nothing is skipped. `make` runs the stages in order; `make help` lists them:
 |---|---|---|
 | `cells` | `unro.layout` (on `unro.tech`, `unro.source`) | CDL -> GDS (`build/gds`), Magic `.mag` (`build/mag`), LEF (`views/lef`) |
 | `check` | `unro.signoff` | Magic/KLayout DRC between taps and in arrays, LVS, invariants, XOR against the kit, balance -> `reports/cells.md`, `reports/estimator_fit.md` |
-| `lib` | `unro.char` -> `unro.views` | one ngspice session per corner on the extracted netlists -> `views/lib/unro12t_<corner>.lib`, `reports/char.md` |
+| `lib` | `unro.char` -> `unro.views` | ngspice on the extracted netlists, many runs a corner side by side (see *Characterisation*) -> `views/lib/unro12t_<corner>.lib`, `reports/char.md` |
 | `verilog` | `unro.views` | `views/verilog/unro12t.v`: a specify path for every Liberty arc, delays from the tt tables (see *Verilog models*) |
 | `docs` | `unro.views` | `views/doc/<cell>.md` one-page datasheets (layout with layer legend, scale bar and width; pins with capacitance; timing, setup/hold per corner; delay and transition plots per arc; code tables of csdly/dco; the models), `reports/compare.md`, `reports/flare.md`, `reports/codes.md` (the code bench runs once for both), `reports/models.md` (both model sets) |
 | `block` | `unro.block` | the ORFS platform (`build/platform/unro12t`), the DCO/TDC block plain and flared, an RTL counter through ORFS; each routed, merged and signed off on its merged GDS -> `reports/block.md` (see *Blocks*) |
@@ -164,6 +164,19 @@ energies at the fastest slews up to 26 % off, and moving with the step's fifth d
 step at most a quarter of the input ramp. Leakage is not compared with it (*Figures not yet met*,
 issue 33). Every output's `max_capacitance` and `max_transition` are the largest load and slew of
 its tables (a copy with one set to the smallest fails).
+
+**Runs per corner.** A corner is not measured by one ngspice session: the kit's models take about
+7 s to load, so each run carries many copies of the cells, but one deck of everything would last as
+long as its slowest copy, step at its fastest edge and hold every transient's vectors. Each corner
+is 132 ngspice runs side by side (and the three corners at once): 14 arc decks (`deck0..3`, about
+80 device copies each; `code0..5`, the coded cells' codes two at a time; `slow0..1`, the starved
+cells' longer windows; `static`, the leakage of cells without arcs; `caps`, the pins no arc starts
+from), 12 input-pin power decks (about 160 device copies each), 74 sequential runs (a flip-flop 15:
+one edge deck per slew, six constraint sessions, two leakage decks; a latch 22: the enable's and
+the clear's edge decks per slew, six sessions, two leakage decks; plain and flared) and 32 tri-state
+runs (a cell 8: an enable deck per slew and a disable deck). The split is fixed by the registry and
+the CDLs, never by the machine. `tests/test_char.py` counts the decks and logs each corner's run
+left and holds them to these numbers; `make lib` clears a corner's old decks before it runs.
 
 Characterisation: 7 x 7 NLDM (slews 0.01 to 1.5 ns, 20-80 %; loads 1 to 64 fF per unit of drive),
 delays 50 %-50 %, as the kit's Liberty; Magic extraction with parasitic capacitance (no resistance:
