@@ -30,8 +30,28 @@ def mutated(built) -> dict[mutate.Mutation, mutate.Outcome]:
 
 @pytest.mark.parametrize("m", PLAN, ids=[f"{m.op}-{m.cell.removeprefix('unro12t_')}-{'-'.join(m.arg)}" for m in PLAN])
 def test_damaged_copy_is_caught(mutated, m):
+    """A copy past a limit is caught; a copy just inside one passes."""
     o = mutated[m]
-    assert o.caught, f"{m.kind} on {m.cell} not caught by {o.check}: {o.change}"
+    if m.expect == "caught":
+        assert o.ok, f"{m.kind} on {m.cell} not caught by {o.check}: {o.change}"
+    else:
+        assert o.ok, f"{m.kind} on {m.cell}: {o.check} found {o.findings} in a copy inside its limit: {o.change}"
+
+
+def test_every_limit_has_copies_on_both_sides():
+    """The spacing rules on each layer, the LEF pin and the Liberty bound each have a copy just past
+    the limit (must be caught) and, where the limit has an inside, one just inside (must pass); the
+    Liberty on each side of its bound."""
+    by = defaultdict(set)
+    for m in PLAN:
+        by[(m.op, m.expect)].add(m.arg)
+    assert {a[0] for a in by[("spacing", "caught")] if a[1:] == ("step",)} == set(mutate.SPACING)
+    assert {a[0] for a in by[("spacing", "passes")] if a[1:] == ("at",)} == set(mutate.SPACING)
+    assert any(a[1:] == ("0.005",) for a in by[("lef_pin_moved", "caught")])
+    past = {float(a[0]) for a in by[("liberty_scaled", "caught")]}
+    inside = {float(a[0]) for a in by[("liberty_scaled", "passes")]}
+    assert min(past) < 0.9 < max(inside) and min(inside) < 1.0 < 1.1 < max(past)
+    assert all(abs(abs(x - 1) - 0.10) <= 0.0101 for x in past | inside)
 
 
 def test_every_class_on_three_cells():

@@ -191,7 +191,9 @@ def run_orfs(name: str, config: Path, platform: Path, work: Path, *, reuse: bool
         for m in re.findall(r"^\s*(unro12t_\w+)\s+\S+\s*\(", vpwr.read_text(), re.M):
             masters[m] = masters.get(m, 0) + 1
         die, core = _def_size(o.def_path)
-        res = BlockResult(name, top, dict(sorted(masters.items())), die, core, o.route_drc or 0, o.antenna or 0, [],
+        if o.route_drc is None or o.antenna is None:     # ORFS stopped before routing: nothing was counted
+            raise orfs.OrfsError("route", o.logs, "no route-DRC or antenna count")
+        res = BlockResult(name, top, dict(sorted(masters.items())), die, core, o.route_drc, o.antenna, [],
                           s.magic, s.klayout, s.lvs, s.lvs_match, gds=str(o.gds),
                           def_path=str(o.def_path), verilog=str(vpwr), fingerprint=fp)
         for c, f in tims.items():

@@ -58,18 +58,23 @@ def _read_make_var(config: Path, name: str) -> str:
 
 
 def count_route_drc(rpt: Path) -> int:
-    """Violations in a TritonRoute ``-output_drc`` report: one ``violation type:`` per entry."""
-    if not rpt.is_file():
-        return 0
-    return sum(1 for line in rpt.read_text().splitlines() if line.startswith("violation type:"))
+    """Violations in ORFS's detailed-route report (``5_route_drc.rpt``), read as
+    unro.tools.openroad reads our own flow's: a missing report or a line it cannot read raises."""
+    from unro.tools.openroad import count_drc_report
+    return count_drc_report(rpt)
 
 
-def count_antenna(log: Path) -> int | None:
-    """Net violations from the last ``check_antennas`` summary (ANT-0002) in a route log."""
+def count_antenna(log: Path) -> int:
+    """Net violations from the last ``check_antennas`` summary (ANT-0002, "Found N net violations")
+    in a route log. A log that is not there, or holds no such summary, raises: the check did not
+    run (or its output changed), which is never 0 violations."""
+    log = Path(log)
     if not log.is_file():
-        return None
-    hits = re.findall(r"Found (\d+) net violations", log.read_text())
-    return int(hits[-1]) if hits else None
+        raise OrfsError("route", log, "no route log: the antenna check's result is unknown")
+    hits = re.findall(r"Found (\d+) net violations", log.read_text(errors="replace"))
+    if not hits:
+        raise OrfsError("route", log, "no check_antennas summary ('Found N net violations') in the route log")
+    return int(hits[-1])
 
 
 _ELAPSED = re.compile(r"Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)")

@@ -39,6 +39,8 @@ class Mutation:
     cell: str
     op: str                    # damage function in OPS
     arg: tuple = ()
+    expect: str = "caught"     # "caught": the check must find it; "passes": a copy just inside the
+                               # limit, which the check must let through
 
 
 @dataclass(frozen=True)
@@ -51,6 +53,14 @@ class Outcome:
     @property
     def caught(self) -> bool:
         return bool(self.findings)
+
+    @property
+    def ok(self) -> bool:
+        """The check said what it must: found a damage past the limit, nothing in one inside it
+        (a copy that could not be made is never ok)."""
+        if self.check == "-":
+            return False
+        return self.caught if self.mutation.expect == "caught" else not self.caught
 
 
 #: class -> (damage function, [(cell without the unro12t_ prefix, arguments), ...])
@@ -72,12 +82,25 @@ PLAN = {
     "flare drawn on a drain": ("drain_flare", [("inv_x1_fl",), ("nand2_x1_fl",), ("tdcff_x1_fl",)]),
     "code enables swapped": ("code_swap", [("dco_x1", "CE", "FE"), ("dco_x1_fl", "CE", "FE"), ("csdly_x1", "S0", "S2")]),
     "pfet narrowed by one finger": ("pfet_narrowed", [("inv_x4", "XMP3"), ("dco_x1", "XMP4"), ("dly_x2", "XMP2")]),
+    # at the limits: one grid step (or 1 %) past each, which must be caught, and just inside, which
+    # must pass; each layer, each side
+    "spacing one grid step below rule": ("spacing", [("inv_x1", "li1", "step"), ("mux2_x1", "met1", "step"),
+                                                     ("dly_x1", "poly", "step"), ("tdcff_x1", "diff", "step")]),
+    "spacing at its rule (passes)": ("spacing", [("inv_x1", "li1", "at"), ("mux2_x1", "met1", "at"),
+                                                 ("dly_x1", "poly", "at"), ("tdcff_x1", "diff", "at")], "passes"),
+    "LEF pin moved one grid step": ("lef_pin_moved", [("inv_x1", "A", "0.005"), ("nand2_x1", "B", "0.005"),
+                                                      ("tdcff_x1", "D", "0.005")]),
+    "Liberty delay 1 % past the 10 % bound": ("liberty_scaled", [("inv_x1", "1.11"), ("nand2_x1", "0.89"),
+                                                                  ("mux2_x1", "1.11"), ("dly_x1", "0.89")]),
+    "Liberty delay 1 % inside the 10 % bound (passes)": ("liberty_scaled", [("inv_x1", "1.09"), ("nand2_x1", "0.91"),
+                                                                             ("mux2_x1", "0.91"), ("dly_x1", "1.09")],
+                                                         "passes"),
 }
 
 
 def plan() -> list[Mutation]:
     """The damaged copies: each class on at least three cells of different kinds."""
-    return [Mutation(kind, f"unro12t_{cell}", op, tuple(args)) for kind, (op, rows) in PLAN.items()
+    return [Mutation(kind, f"unro12t_{cell}", op, tuple(args), *rest) for kind, (op, rows, *rest) in PLAN.items()
             for cell, *args in rows]
 
 
@@ -147,9 +170,11 @@ def spacing(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[str]]:
     from unro.signoff.arrays import between_taps
     from unro.tech.rules import load_rules
     from unro.tools import klayout_drc, magic
+    from unro.tech.row import GRID
     layer, rid, kid = SPACING[m.arg[0]]
     rule = load_rules()[rid]
-    gap = round(rule / 2, 3)
+    how = m.arg[1] if len(m.arg) > 1 else "half"
+    gap = {"half": round(rule / 2, 3), "step": round(rule - GRID, 3), "at": rule}[how]
     gds_dir, lib, cell = _gds_copy(ctx["gds"], m.cell, work)
     shapes = _on(cell, layer)
     (cx0, _), (cx1, _) = cell.bounding_box()
@@ -160,24 +185,32 @@ def spacing(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[str]]:
     candidates = ((p, q, piece) for p in shapes for q in shapes
                   if group[id(p)] != group[id(q)] and not {group[id(p)], group[id(q)]} & rails
                   for piece in _gap_pieces(_box(p), _box(q), rule, gap, upward=layer != Ly.DIFF))
+    # just inside the rule ("at"): the copy must be clean, so the piece also keeps the rule to the
+    # rest of its neighbour's group, and poly and diff keep poly.4 from each other
+    keep = load_rules()["poly.4"] if how == "at" and avoid else 0.0
     for p, q, piece in candidates:
         (x0, y0), (x1, y1) = piece
         rect = gdstk.rectangle(*piece, layer=layer.layer, datatype=layer.datatype)
         halo = gdstk.offset(gdstk.rectangle((x0 + 0.001, y0 + 0.001), (x1 - 0.001, y1 - 0.001)), rule - 0.002)
-        others = [g for i, g in enumerate(groups) if i not in (group[id(p)], group[id(q)])]
-        if _hits(halo, others) or _hits(rect, avoid):
+        others = [g for i, g in enumerate(groups) if i not in (group[id(p)], group[id(q)]) or
+                  (how == "at" and i == group[id(q)])]
+        near = gdstk.offset(rect, keep - 0.001) if keep else [rect]
+        if _hits(halo, others) or _hits(near, avoid):
             continue
         cell.add(rect)
         lib.write_gds(gds_dir / f"{m.cell}.gds")
         gds, top = between_taps(m.cell, gds_dir, work / "ctx")
         mg = magic.drc(gds, top, work / "magic")
         kl = klayout_drc.run(gds, top, work / "klayout")
-        found = [f"Magic {k}" for k in sorted(mg) if rid in k] + [f"KLayout {k}" for k in sorted(kl) if k == kid]
         change = (f"{m.arg[0]} grown over x {x0:.3f}..{x1:.3f}, y {y0:.3f}..{y1:.3f}: {gap:.3f} um from "
                   f"its neighbour ({rid} is {rule:.3f})")
+        if how == "at":           # just inside the rule: both decks must find nothing at all
+            return change, "Magic drc(full) and KLayout deck, between taps", \
+                [f"Magic {k}" for k in sorted(mg)] + [f"KLayout {k}" for k in sorted(kl)]
+        found = [f"Magic {k}" for k in sorted(mg) if rid in k] + [f"KLayout {k}" for k in sorted(kl) if k == kid]
         both = any(f.startswith("Magic") for f in found) and any(f.startswith("KLayout") for f in found)
         return change, "Magic drc(full) and KLayout deck, between taps", found if both else []
-    raise ValueError(f"{m.cell}: no pair of {m.arg[0]} shapes to bring below {rid}")
+    raise ValueError(f"{m.cell}: no pair of {m.arg[0]} shapes to bring to {gap:.3f} um ({rid} is {rule:.3f})")
 
 
 def contact(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[str]]:
@@ -243,16 +276,20 @@ def _lef_check(m: Mutation, ctx: dict, work: Path, edit) -> list[str]:
 
 
 def lef_pin_moved(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[str]]:
+    """Move every PORT rectangle of the pin right: one li1 track (0.46 um), or ``m.arg[1]`` um (one
+    manufacturing grid step, the least a LEF can be off)."""
     pin = m.arg[0]
+    dx = float(m.arg[1]) if len(m.arg) > 1 else 0.46
 
     def edit(src):
         body = re.search(rf"PIN {pin}\n.*?END {pin}\n", src, re.S).group(0)
         moved = re.sub(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+) ;",
-                       lambda r: f"RECT {float(r.group(1)) + 0.46:.3f} {r.group(2)} {float(r.group(3)) + 0.46:.3f} {r.group(4)} ;",
+                       lambda r: f"RECT {float(r.group(1)) + dx:.3f} {r.group(2)} {float(r.group(3)) + dx:.3f} {r.group(4)} ;",
                        body)
         return src.replace(body, moved)
     found = _lef_check(m, ctx, work, edit)
-    return (f"every PORT rectangle of pin {pin} moved one li1 track (0.46 um) right", "LEF against layout",
+    what = "one li1 track (0.46 um)" if len(m.arg) < 2 else f"{dx:g} um"
+    return (f"every PORT rectangle of pin {pin} moved {what} right", "LEF against layout",
             [f for f in found if f"pin {pin}" in f])
 
 
@@ -306,23 +343,44 @@ def lef_pin_blocked(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[
             "pin access", [f for f in found if f"pin {pin}:" in f])
 
 
+def _scaled_lib(ctx: dict, cell: str, f: float, bad: Path) -> Path:
+    """A copy of the tt Liberty with ``cell``'s first cell_rise table times ``f``."""
+    text = ctx["lib"].read_text()
+    start = text.index(f"cell ({cell})")
+    a = text.index("values (", text.index("cell_rise (", start))
+    b = text.index(");", a)
+    scaled = re.sub(r"\d+\.\d+(e-?\d+)?", lambda v: f"{float(v.group(0)) * f:.9g}", text[a:b])
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    bad.write_text(text[:a] + scaled + text[b:])
+    return bad
+
+
 def liberty_halved(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[str]]:
     """Halve the cell's first cell_rise table in a copy of the tt Liberty; re-simulate the cell at
     an off-grid point: the table must disagree by more than 10 %."""
     from unro.views import resim
     from unro.views.liberty import read_liberty
-    text = ctx["lib"].read_text()
-    start = text.index(f"cell ({m.cell})")
-    a = text.index("values (", text.index("cell_rise (", start))
-    b = text.index(");", a)
-    halved = re.sub(r"\d+\.\d+(e-?\d+)?", lambda v: f"{float(v.group(0)) / 2:.7g}", text[a:b])
-    work.mkdir(parents=True, exist_ok=True)
-    bad = work / "halved.lib"
-    bad.write_text(text[:a] + halved + text[b:])
+    bad = _scaled_lib(ctx, m.cell, 0.5, work / "halved.lib")
     arc_list, pts = resim.resimulate([m.cell], ctx["gds"], work)
     _, found = resim.mismatches(read_liberty(bad), arc_list, pts)
     return ("the first cell_rise table halved in a copy of the tt Liberty",
             "one arc re-simulated within 10 % of its table", [f for f in found if f.startswith(f"{m.cell} cell_rise")])
+
+
+def liberty_scaled(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[str]]:
+    """Scale the cell's first cell_rise table in a copy of the tt Liberty so that, at the
+    re-simulation's off-grid point, it reads ``m.arg[0]`` times what the cell does now (1.11: 1 %
+    past the 10 % bound, above; 0.89 below; 1.09 and 0.91 just inside it)."""
+    from unro.views import resim
+    from unro.views.liberty import read_liberty
+    want = float(m.arg[0])
+    arc_list, pts = resim.resimulate([m.cell], ctx["gds"], work)
+    tab, sim = next((tab, sim) for c, k, tab, sim in resim.compared(read_liberty(ctx["lib"]), arc_list, pts)
+                    if c == m.cell and k == "cell_rise")
+    bad = _scaled_lib(ctx, m.cell, want * sim / tab, work / "scaled.lib")
+    _, found = resim.mismatches(read_liberty(bad), arc_list, pts)
+    return (f"the first cell_rise table scaled to {want:g} x the re-simulated delay at its point",
+            "one arc re-simulated within 10 % of its table", [x for x in found if x.startswith(f"{m.cell} cell_rise")])
 
 
 def drain_flare(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[str]]:
@@ -391,7 +449,7 @@ def pfet_narrowed(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[st
 
 OPS = {f.__name__: f for f in (spacing, contact, swap_labels, netlist_swap, lef_pin_moved, lef_obs_dropped, lef_antenna_halved,
                                lef_pin_blocked,
-                               liberty_halved, drain_flare, code_swap, pfet_narrowed)}
+                               liberty_halved, liberty_scaled, drain_flare, code_swap, pfet_narrowed)}
 
 
 def run_one(args: tuple[Mutation, dict, Path]) -> Outcome:
@@ -410,7 +468,7 @@ def run(gds_dir: Path = BUILD / "gds", lef_dir: Path = ROOT / "views" / "lef", l
     out = []
     with ProcessPoolExecutor(jobs) as ex:
         for o in ex.map(run_one, [(m, ctx, Path(work).resolve()) for m in plan()]):
-            echo(f"{'caught' if o.caught else 'MISSED'} {o.mutation.kind}: {o.mutation.cell}")
+            echo(f"{'ok' if o.ok else 'WRONG'} {o.mutation.kind}: {o.mutation.cell}")
             out.append(o)
     return out
 
@@ -423,11 +481,17 @@ def report(outcomes: list[Outcome]) -> str:
             "| class | cell | what was changed | caught by | what it said |", "|---|---|---|---|---|"]
     for o in outcomes:
         said = "; ".join(o.findings[:2]) + (f" (+{len(o.findings) - 2} more)" if len(o.findings) > 2 else "")
+        if o.mutation.expect == "passes":
+            said = "passed, as it must" if o.ok else f"**FOUND** {said.replace('|', '/')}"
+        else:
+            said = said.replace("|", "/") if o.ok else "**NOT CAUGHT**"
         rows.append(f"| {o.mutation.kind} | {o.mutation.cell.removeprefix('unro12t_')} | {o.change} | {o.check} | "
-                    f"{said.replace('|', '/') if o.caught else '**NOT CAUGHT**'} |")
+                    f"{said} |")
     kinds = {o.mutation.kind for o in outcomes}
-    rows += ["", f"{len(outcomes)} damaged copies in {len(kinds)} classes; "
-             f"{sum(o.caught for o in outcomes)} caught."]
+    must = [o for o in outcomes if o.mutation.expect == "caught"]
+    rows += ["", f"{len(outcomes)} copies in {len(kinds)} classes: {len(must)} damaged past a limit, "
+             f"{sum(o.ok for o in must)} caught; {len(outcomes) - len(must)} just inside one, "
+             f"{sum(o.ok for o in outcomes if o not in must)} passed."]
     return "\n".join(rows) + "\n"
 
 
@@ -438,9 +502,10 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     out = run(a.gds, a.lef, echo=print)
     REPORT.write_text(report(out))
-    missed = [o for o in out if not o.caught]
+    missed = [o for o in out if not o.ok]
     for o in missed:
-        print(f"NOT CAUGHT: {o.mutation.kind} on {o.mutation.cell}: {o.change}", file=sys.stderr)
+        print(f"{'NOT CAUGHT' if o.mutation.expect == 'caught' else 'NOT PASSED'}: {o.mutation.kind} on "
+              f"{o.mutation.cell}: {o.change}", file=sys.stderr)
     return 1 if missed else 0
 
 

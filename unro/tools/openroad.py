@@ -19,12 +19,45 @@ def threads() -> int:
     return max(1, len(os.sched_getaffinity(0)))
 
 
+#: the lines of a detailed_route ``-output_drc`` report, as this OpenROAD writes them (and reads
+#: them back in its own DRC viewer): a violation is a ``violation type:`` line followed by its
+#: ``srcs:``, an optional ``comment:`` and its ``bbox = ( x, y ) - ( x, y ) on Layer L`` line
+_NUM = r"-?\d+(?:\.\d+)?"
+_DRC_LINE = {
+    "violation": re.compile(r"^\s*violation type: \S.*$"),
+    "srcs": re.compile(r"^\s*srcs:.*$"),
+    "comment": re.compile(r"^\s*comment:.*$"),
+    "bbox": re.compile(rf"^\s*bbox = \(\s*{_NUM},\s*{_NUM}\s*\) - \(\s*{_NUM},\s*{_NUM}\s*\) on Layer \S+\s*$"),
+}
+
+
 def count_drc_report(path: Path) -> int:
-    """Number of violations in a detailed_route ``-output_drc`` report (one ``violation type:``
-    line each; an absent report is 0)."""
-    if not path.exists():
-        return 0
-    return sum(1 for ln in path.read_text().splitlines() if ln.strip().startswith("violation type"))
+    """Number of violations in a detailed_route ``-output_drc`` report.
+
+    The router writes the report on every run, empty (0 violations) when the route is clean, so a
+    report that is not there means the check did not run: that raises, as does any line that is not
+    one of the report's own (``_DRC_LINE``) and a violation without its bbox. Blank lines are
+    ignored."""
+    path = Path(path)
+    if not path.is_file():
+        raise ToolError(f"{path}: no route-DRC report (the router writes one, empty when the route is "
+                        "clean): the check did not run")
+    count, open_violation = 0, None
+    for n, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.strip():
+            continue
+        kind = next((k for k, rx in _DRC_LINE.items() if rx.match(line)), None)
+        if kind is None or (kind != "violation" and open_violation is None):
+            raise ToolError(f"{path}:{n}: a line the route-DRC count cannot read: {line.strip()[:80]!r}")
+        if kind == "violation":
+            if open_violation is not None:
+                raise ToolError(f"{path}:{open_violation}: a violation without its bbox line")
+            count, open_violation = count + 1, n
+        elif kind == "bbox":
+            open_violation = None
+    if open_violation is not None:
+        raise ToolError(f"{path}:{open_violation}: a violation without its bbox line")
+    return count
 
 
 def run(script: Path, workdir: Path, env: dict[str, str], name: str, *, timeout: float = 1800,

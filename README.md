@@ -368,7 +368,11 @@ poly and diff (Magic and KLayout must both name the rule), the only poly contact
 OBS rectangle dropped and an ANTENNAGATEAREA halved (LEF check), a Liberty cell_rise table halved
 (re-simulation), a flare drawn on a drain or an inner node (source-side check), code pins swapped
 inside the extracted netlist of the DCO stage (CE/FE) and the starved stage (S0/S2) (code table
-check), a pfet finger dropped from the schematic and the cell laid out again (balance). Besides:
+check), a pfet finger dropped from the schematic and the cell laid out again (balance). At each limit, on
+each side: a spacing one grid step (0.005 um) below its rule on li1, met1, poly and diff (both decks
+must name the rule) and one exactly at its rule (both decks must find nothing), a LEF pin moved one
+grid step (LEF check), and the first cell_rise table scaled to 1.11 and 0.89 times the delay the
+cell re-simulates at the check's point (caught) and to 1.09 and 0.91 (must pass). Besides:
 tiehi's gate and drain nets swapped in its schematic, a lone cell without taps, and one cell of
 the all-pairs array moved 0.05 um off its neighbour (`tests/test_pairs.py`).
 
@@ -573,8 +577,13 @@ routed blocks whose merged GDS is signed off, not just their route. Results: `re
    buffers) sampled by 16 `tdcff_x1`, one tap selected by `mux2_x1` and held in `rlat_x1`, ties, a
    diode; taps, decaps and fill added by the flow. Every plain cell of the library is in it; the
    flared block is the same netlist on the `_fl` twins. OpenROAD places and routes it
-   (`flow/block/pnr.tcl`, not timing-driven), ORFS's `def2stream.py` merges the DEF with our GDS,
-   then Magic `drc(full)`, the kit's KLayout deck and netgen LVS (Magic-extracted block against
+   (`flow/block/pnr.tcl`, not timing-driven); the route is clean when the router's DRC report
+   holds no violation and the route's `check_antennas` summary counts 0 nets. The router writes
+   that report on every run, empty when clean: a report that is not there, or holds a line the
+   count cannot read, and a route log without the antenna summary each stop the block with the
+   file (and line) named, never count as 0 (`tests/test_gate_inputs.py`, with the inputs of
+   `shared/cases/c-gate-inputs`; one violation of either kind alone fails the block). ORFS's
+   `def2stream.py` merges the DEF with our GDS, then Magic `drc(full)`, the kit's KLayout deck and netgen LVS (Magic-extracted block against
    the routed Verilog over our CDL) run on the merged GDS. OpenSTA times it on our Liberty at tt
    and ss with OpenROAD's extraction of the routed wires, the ring cut with `set_disable_timing`,
    and writes its SDF (`build/block/dcotdc/sta/<corner>/block.sdf`), which Icarus simulates on the

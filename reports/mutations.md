@@ -50,5 +50,24 @@ Each row damages a copy of a built cell (or of its LEF, Liberty, schematic or ex
 | pfet narrowed by one finger | inv_x4 | pfet finger XMP3 dropped from the schematic, cell laid out again | rise/fall balance, tt | tpLH/tpHL 1.17 at 8 fF; tpLH/tpHL 1.16 at 16 fF (+3 more) |
 | pfet narrowed by one finger | dco_x1 | pfet finger XMP4 dropped from the schematic, cell laid out again | rise/fall balance, tt | tpLH/tpHL 1.15 at 4 fF; tpLH/tpHL 1.25 at 8 fF (+2 more) |
 | pfet narrowed by one finger | dly_x2 | pfet finger XMP2 dropped from the schematic, cell laid out again | rise/fall balance, tt | tpLH/tpHL 1.32 at 4 fF; tpLH/tpHL 1.39 at 8 fF (+3 more) |
+| spacing one grid step below rule | inv_x1 | li1 grown over x 0.405..0.440, y 1.735..1.905: 0.165 um from its neighbour (li.3 is 0.170) | Magic drc(full) and KLayout deck, between taps | Magic Local interconnect spacing < 0.17um (li.3); KLayout li.3 |
+| spacing one grid step below rule | mux2_x1 | met1 grown over x 1.985..3.705, y 0.565..0.705: 0.135 um from its neighbour (met1.2 is 0.140) | Magic drc(full) and KLayout deck, between taps | Magic Metal1 spacing < 0.14um (met1.2); KLayout m1.2 |
+| spacing one grid step below rule | dly_x1 | poly grown over x 0.855..1.010, y 1.025..1.235: 0.205 um from its neighbour (poly.2 is 0.210) | Magic drc(full) and KLayout deck, between taps | Magic poly spacing < 0.21um (poly.2); KLayout poly.2 |
+| spacing one grid step below rule | tdcff_x1 | diff grown over x 8.655..9.020, y 0.495..0.765: 0.265 um from its neighbour (diff/tap.3 is 0.270) | Magic drc(full) and KLayout deck, between taps | Magic Diffusion spacing < 0.27um (diff/tap.3); KLayout difftap.3 |
+| spacing at its rule (passes) | inv_x1 | li1 grown over x 0.405..0.435, y 1.735..1.905: 0.170 um from its neighbour (li.3 is 0.170) | Magic drc(full) and KLayout deck, between taps | passed, as it must |
+| spacing at its rule (passes) | mux2_x1 | met1 grown over x 1.695..1.835, y 0.795..1.490: 0.140 um from its neighbour (met1.2 is 0.140) | Magic drc(full) and KLayout deck, between taps | passed, as it must |
+| spacing at its rule (passes) | dly_x1 | poly grown over x 0.855..1.005, y 1.025..1.235: 0.210 um from its neighbour (poly.2 is 0.210) | Magic drc(full) and KLayout deck, between taps | passed, as it must |
+| spacing at its rule (passes) | tdcff_x1 | diff grown over x 8.655..9.015, y 0.495..0.765: 0.270 um from its neighbour (diff/tap.3 is 0.270) | Magic drc(full) and KLayout deck, between taps | passed, as it must |
+| LEF pin moved one grid step | inv_x1 | every PORT rectangle of pin A moved 0.005 um right | LEF against layout | cell unro12t_inv_x1 pin A li1 RECT 0.150 1.735 0.410 2.065: not on the li1 of A in unro12t_inv_x1.gds; cell unro12t_inv_x1 pin A li1: shape 0.145 1.735 0.150 2.065 of net A in unro12t_inv_x1.gds is not in the LEF |
+| LEF pin moved one grid step | nand2_x1 | every PORT rectangle of pin B moved 0.005 um right | LEF against layout | cell unro12t_nand2_x1 pin B li1 RECT 1.070 1.705 1.240 2.035: not on the li1 of B in unro12t_nand2_x1.gds; cell unro12t_nand2_x1 pin B li1: shape 1.065 1.705 1.070 2.035 of net B in unro12t_nand2_x1.gds is not in the LEF |
+| LEF pin moved one grid step | tdcff_x1 | every PORT rectangle of pin D moved 0.005 um right | LEF against layout | cell unro12t_tdcff_x1 pin D li1 RECT 6.590 1.025 6.760 1.275: not on the li1 of D in unro12t_tdcff_x1.gds; cell unro12t_tdcff_x1 pin D li1 RECT 6.590 1.275 6.760 1.355: not on the li1 of D in unro12t_tdcff_x1.gds (+4 more) |
+| Liberty delay 1 % past the 10 % bound | inv_x1 | the first cell_rise table scaled to 1.11 x the re-simulated delay at its point | one arc re-simulated within 10 % of its table | unro12t_inv_x1 cell_rise: table 0.0684 ns, simulated 0.0616 ns |
+| Liberty delay 1 % past the 10 % bound | nand2_x1 | the first cell_rise table scaled to 0.89 x the re-simulated delay at its point | one arc re-simulated within 10 % of its table | unro12t_nand2_x1 cell_rise: table 0.089 ns, simulated 0.1 ns |
+| Liberty delay 1 % past the 10 % bound | mux2_x1 | the first cell_rise table scaled to 1.11 x the re-simulated delay at its point | one arc re-simulated within 10 % of its table | unro12t_mux2_x1 cell_rise: table 0.169 ns, simulated 0.152 ns |
+| Liberty delay 1 % past the 10 % bound | dly_x1 | the first cell_rise table scaled to 0.89 x the re-simulated delay at its point | one arc re-simulated within 10 % of its table | unro12t_dly_x1 cell_rise: table 0.0793 ns, simulated 0.0891 ns |
+| Liberty delay 1 % inside the 10 % bound (passes) | inv_x1 | the first cell_rise table scaled to 1.09 x the re-simulated delay at its point | one arc re-simulated within 10 % of its table | passed, as it must |
+| Liberty delay 1 % inside the 10 % bound (passes) | nand2_x1 | the first cell_rise table scaled to 0.91 x the re-simulated delay at its point | one arc re-simulated within 10 % of its table | passed, as it must |
+| Liberty delay 1 % inside the 10 % bound (passes) | mux2_x1 | the first cell_rise table scaled to 0.91 x the re-simulated delay at its point | one arc re-simulated within 10 % of its table | passed, as it must |
+| Liberty delay 1 % inside the 10 % bound (passes) | dly_x1 | the first cell_rise table scaled to 1.09 x the re-simulated delay at its point | one arc re-simulated within 10 % of its table | passed, as it must |
 
-46 damaged copies in 12 classes; 46 caught.
+65 copies in 17 classes: 57 damaged past a limit, 57 caught; 8 just inside one, 8 passed.
