@@ -377,3 +377,121 @@ def run(corner: str, exps: list[Exp], nets: dict[str, Path], work: Path, tag: st
     log = ngspice.run(deck(corner, exps, nets), f"libbench_{corner}_{tag}", work)
     m = ngspice.measures(log)
     return [result(e, j, m, vdd) for j, e in enumerate(exps)]
+
+
+# --- leakage ------------------------------------------------------------------------------------
+#: S, ngspice's gmin for the operating points: its default (1e-12 S) across every junction was
+#: most of an off nfet's leakage; 1e-15 S and 1e-16 S agree within 2 % (LEAK_CHECK_GMIN checks it)
+LEAK_GMIN = 1e-15
+LEAK_CHECK_GMIN = 1e-16
+
+
+@dataclass(frozen=True)
+class Leak:
+    """One input state of ``cell``: ``levels`` every input's level. A cell with a clock or enable
+    (``store``: that pin) first stores what its inputs give: the pin pulses, every other input at
+    its level, then the pin takes its own; the operating point then starts from the node voltages
+    that transient ends with (a latch alone may settle at its metastable point)."""
+    cell: str
+    levels: tuple[tuple[str, int], ...]
+    store: str = ""
+
+
+def _nets(spice: Path, cell: str) -> list[str]:
+    """The nets of ``cell``'s extracted subcircuit that are not its ports: every device and
+    capacitor terminal."""
+    text = Path(spice).read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise BenchError(f"{spice}: no .subckt {cell}")
+    ports, nets = set(m[1].split()), set()
+    for ln in m[2].splitlines():
+        t = ln.split()
+        if t and t[0][:1].upper() == "X":
+            nets.update(t[1:5])
+        elif t and t[0][:1].upper() == "C":
+            nets.update(t[1:3])
+    return sorted(nets - ports - {"0"})
+
+
+def _leak_deck(corner: str, items: list[Leak], nets: dict[str, Path], gmin: float,
+               start: dict[tuple[int, str], float] | None) -> str:
+    sec, temp, vdd = corner_of(corner)
+    ls = [f"* independent leakage bench, {corner}", f".lib {MODELS} {sec}"]
+    ls += [f".include {nets[c]}" for c in dict.fromkeys(i.cell for i in items)] + [f".temp {temp}"]
+    ctl = [".control", "set noaskquit"]
+    sets = []
+    for k, it in enumerate(items):
+        ports = ngspice.subckt_ports(nets[it.cell], it.cell)
+        lv = dict(it.levels)
+        net = {"VPWR": f"p{k}", "VPB": f"p{k}", "VGND": "0", "VNB": "0"}
+        ls.append(f"vdd{k} p{k} 0 {vdd}")
+        for p, v in lv.items():
+            if it.store and start is None and p == it.store:      # pulse, then its level
+                pts = [(0, 0), (0.2, 0), (0.22, vdd), (0.7, vdd), (0.72, 0), (1.2, 0), (1.22, vdd * v)]
+                ls.append(f"v{k}_{p} i{k}_{p} 0 {_pwl(pts)}")
+            else:
+                ls.append(f"v{k}_{p} i{k}_{p} 0 {vdd * v}")
+            net[p] = f"i{k}_{p}"
+        for p in ports:
+            net.setdefault(p, f"o{k}_{p}")
+        ls.append(f"x{k} {' '.join(net[p] for p in ports)} {it.cell}")
+        if start is not None:
+            sets += [f"v(x{k}.{n})={v:.5f}" if not n.startswith("o") else f"v({n})={v:.5f}"
+                     for (kk, n), v in sorted(start.items()) if kk == k]
+    if start is None:                                   # the transient that stores each state
+        ctl += ["tran 0.005n 3n"]
+        for k, it in enumerate(items):
+            if not it.store:
+                continue
+            ports = ngspice.subckt_ports(nets[it.cell], it.cell)
+            outs = [p for p in ports if p not in dict(it.levels) and p not in ("VPWR", "VPB", "VGND", "VNB")]
+            for n in _nets(nets[it.cell], it.cell):
+                ctl += [f"let nv = v(x{k}.{n})", "let nl = nv[length(nv)-1]", f"echo @@NODE {k} {n} $&nl"]
+            for o in outs:
+                ctl += [f"let nv = v(o{k}_{o})", "let nl = nv[length(nv)-1]", f"echo @@NODE {k} o{k}_{o} $&nl"]
+    else:
+        if sets:
+            ls.append(".nodeset " + " ".join(sets))
+        ctl += [f"option gmin={gmin:g}", "op"] + [f"let lk = i(vdd{k})\necho @@LEAK {k} $&lk" for k in range(len(items))]
+    return "\n".join(ls + ctl + [".endc", ".end"]) + "\n"
+
+
+def leakage(corner: str, items: list[Leak], nets: dict[str, Path], work: Path, tag: str,
+            gmin: float = LEAK_GMIN) -> list[float]:
+    """nW per item: the supply's power at the state's operating point, gmin lowered to ``gmin``;
+    one run (two for cells that store a state, which a run holds alone: see ``chunks``). A missing
+    state in the log raises."""
+    for c in {i.cell for i in items}:
+        if c not in nets or not Path(nets[c]).is_file():
+            raise BenchError(f"{c}: no extracted netlist ({nets.get(c)})")
+    vdd = corner_of(corner)[2]
+    start = None
+    if any(i.store for i in items):
+        if not all(i.store for i in items):
+            raise BenchError("a leakage run holds the cells that store a state, or none of them")
+        log = ngspice.run(_leak_deck(corner, items, nets, gmin, None), f"leakstate_{corner}_{tag}", work)
+        start = {(int(m[1]), m[2]): float(m[3]) for m in re.finditer(r"^@@NODE (\d+) (\S+) (\S+)", log, re.M)}
+    log = ngspice.run(_leak_deck(corner, items, nets, gmin, start or {}), f"leak_{corner}_{tag}", work)
+    got = {int(m[1]): float(m[2]) for m in re.finditer(r"^@@LEAK (\d+) (\S+)", log, re.M)}
+    missing = [items[k] for k in range(len(items)) if k not in got]
+    if missing:
+        raise BenchError(f"{corner}: no leakage read for {missing[0]} (and {len(missing) - 1} more); see {work}")
+    return [-got[k] * vdd * 1e9 for k in range(len(items))]
+
+
+def chunks(items: list[Leak], size: int = 24) -> list[list[int]]:
+    """Indices of ``items`` in runs of at most ``size``: the cells that store a state apart (their
+    runs start with a transient), a cell's states together."""
+    out: list[list[int]] = []
+    for store in (False, True):
+        run: list[int] = []
+        for c in dict.fromkeys(i.cell for i in items if bool(i.store) == store):
+            mine = [k for k, i in enumerate(items) if i.cell == c]
+            if run and len(run) + len(mine) > size:
+                out.append(run)
+                run = []
+            run += mine
+        if run:
+            out.append(run)
+    return out

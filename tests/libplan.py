@@ -17,7 +17,7 @@ from dataclasses import dataclass
 from itertools import product
 
 import libread as lr
-from libbench import PIN_LOAD, Exp, drive
+from libbench import PIN_LOAD, Exp, Leak, drive
 
 #: time (ns): |Liberty - bench| <= REL_T x |bench| + ABS_NS. The bench agrees with the committed
 #: tables within 0.4 ps or 2.7 % (tt), 2.0 ps or 1.9 % (ss) at every point it checks.
@@ -336,4 +336,46 @@ def problems(checks: list[Check], results: list[dict], vdd: float) -> list[str]:
         if abs(c.lib - sim) > tolerance(c, sim, vdd):
             unit = {"time": "ns", "energy": "pJ", "cap": "pF"}.get(c.kind, "")
             bad.append(f"{c.where}: Liberty {c.lib:.6g}, bench {sim:.6g} {unit}")
+    return bad
+
+
+# --- leakage ------------------------------------------------------------------------------------
+def leak_tolerance(sim: float) -> float:
+    """nW: 20 % of the bench's value, or 0.05 pW where that is below 0.25 pW."""
+    return 0.2 * abs(sim) if abs(sim) >= 0.25e-3 else 0.05e-3
+
+
+def leak_plan(lib: lr.Group) -> tuple[list[Leak], list[Check]]:
+    """Every leakage_power group of every cell (its state from its when; a cell without inputs,
+    its one state), and every cell_leakage_power as the mean of its states."""
+    items: list[Leak] = []
+    checks: list[Check] = []
+    for cell in lib.all("cell"):
+        groups = cell.all("leakage_power")
+        if not groups:
+            continue
+        seq = cell.all("ff") or cell.all("latch")
+        store = (seq[0].attrs.get("clocked_on") or seq[0].attrs.get("enable")) if seq else ""
+        first = len(items)
+        for g in groups:
+            lv = when_levels(g.attrs["when"]) if "when" in g.attrs else {}
+            if set(lv) != set(inputs(cell)):
+                raise lr.LibertyError(f"{cell.name}: leakage when {g.attrs.get('when')!r} does not set every input")
+            checks.append(Check(f"{cell.name} leakage_power when {g.attrs.get('when', '-')}", "leak",
+                                float(g.attrs["value"]), len(items), "", entry="leakage_power"))
+            items.append(Leak(cell.name, tuple(sorted(lv.items())), store))
+        if "cell_leakage_power" in cell.attrs:
+            checks.append(Check(f"{cell.name} cell_leakage_power", "leak", float(cell.attrs["cell_leakage_power"]),
+                                -1, "|".join(str(j) for j in range(first, len(items))), entry="cell_leakage_power"))
+    return items, checks
+
+
+def leak_problems(checks: list[Check], nw: list[float]) -> list[str]:
+    """Each leakage entry off the bench by more than leak_tolerance; a cell's leakage the mean of
+    the bench's states."""
+    bad = []
+    for c in checks:
+        sim = nw[c.exp] if c.exp >= 0 else sum(nw[int(j)] for j in c.key.split("|")) / len(c.key.split("|"))
+        if abs(c.lib - sim) > leak_tolerance(sim):
+            bad.append(f"{c.where}: Liberty {c.lib * 1e3:.4g} pW, bench {sim * 1e3:.4g} pW")
     return bad

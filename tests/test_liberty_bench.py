@@ -433,3 +433,143 @@ def test_output_limits_damaged_fail(tmp_path):
     lib = _damaged(tmp_path, TT, lambda t: _cellsub(t, "unro12t_inv_x2", "max_capacitance : 0.128;",
                                                     "max_capacitance : 0.002;"), "l.lib")
     assert limit_problems(lib) == ["unro12t_inv_x2 Y max_capacitance 0.002, tables reach 0.128"]
+
+
+# --- 5. leakage ----------------------------------------------------------------------------------
+LEAK_CASE = ROOT.parent / "shared" / "cases" / "c-leakage" / "leakage_tt.csv"
+
+
+@pytest.fixture(scope="session")
+def leak_bench(extracted, test_build):
+    """corner -> (states, checks, nW at LEAK_GMIN); and the tt states at LEAK_CHECK_GMIN."""
+    plans = {c: libplan.leak_plan(lr.read(p)) for c, p in LIBS.items()}
+    runs = [(c, items, libbench.LEAK_GMIN) for c, (items, _) in plans.items()]
+    runs.append((TT, plans[TT][0], libbench.LEAK_CHECK_GMIN))
+    parts = [(n, idx) for n, (_, items, _) in enumerate(runs) for idx in libbench.chunks(items)]
+
+    def one(part):
+        n, idx = part
+        corner, items, gmin = runs[n]
+        return part, libbench.leakage(corner, [items[k] for k in idx], extracted,
+                                      test_build / "leakbench" / corner, f"{gmin:g}_{idx[0]}", gmin=gmin)
+    got = [[0.0] * len(items) for _, items, _ in runs]
+    with ThreadPoolExecutor(jobs()) as ex:
+        for (n, idx), nw in ex.map(one, parts):
+            for k, v in zip(idx, nw):
+                got[n][k] = v
+    out = {c: (items, checks, nw) for (c, (items, checks)), nw in zip(plans.items(), got)}
+    return out, got[-1]
+
+
+@pytest.mark.parametrize("corner", list(LIBS))
+def test_every_leakage_entry_against_independent_bench(leak_bench, corner):
+    """Every leakage_power state and every cell_leakage_power (the mean of the states) within 20 %
+    of the bench, or 0.05 pW where the bench reads below 0.25 pW."""
+    items, checks, nw = leak_bench[0][corner]
+    assert {c.entry for c in checks} == {"leakage_power", "cell_leakage_power"}
+    bad = libplan.leak_problems(checks, nw)
+    assert not bad, f"{len(bad)} of {len(checks)}:\n" + "\n".join(bad)
+
+
+def test_leakage_bench_stops_moving_with_gmin(leak_bench):
+    """The bench's gmin is low enough: 10 times lower changes no state by more than 2 %, or by more
+    than 0.02 pW (less than half the comparison's 0.05 pW) where it reads below 1 pW."""
+    items, _, nw = leak_bench[0][TT]
+    low = leak_bench[1]
+    bad = [f"{items[i]}: {a * 1e3:.4g} pW, at 1e-16 S {b * 1e3:.4g} pW" for i, (a, b) in enumerate(zip(nw, low))
+           if abs(a - b) > (0.02 * abs(b) if abs(b) >= 1e-3 else 0.02e-3)]
+    assert not bad, "\n".join(bad)
+
+
+def leak_case_rows() -> list[dict]:
+    if not LEAK_CASE.is_file():
+        raise FileNotFoundError(f"{LEAK_CASE}: the case file is missing")
+    rows = list(csv.DictReader(open(LEAK_CASE)))
+    if not rows:
+        raise ValueError(f"{LEAK_CASE}: no rows")
+    return rows
+
+
+def leak_case_problems(lib: Path, rows: list[dict]) -> list[str]:
+    """shared/cases/c-leakage: each state of the Liberty within 20 % of the case's value without
+    gmin, or 0.05 pW where that is below 0.25 pW."""
+    cells_ = lr.cells(lr.read(lib))
+    bad = []
+    for row in rows:
+        want = _levels(row["state"], f"{LEAK_CASE.name} {row['cell']}")
+        cell = cells_.get(row["cell"])
+        if cell is None:
+            raise lr.LibertyError(f"{row['cell']}: not in {lib}")
+        g = [x for x in cell.all("leakage_power") if libplan.when_levels(x.attrs.get("when", "")) == want
+             or (not want and "when" not in x.attrs)] if want else cell.all("leakage_power")
+        if len(g) != 1:
+            raise lr.LibertyError(f"{row['cell']} {row['state']}: {len(g)} leakage groups in {lib}")
+        have, sim = float(g[0].attrs["value"]), float(row["leakage_pW_no_gmin"]) * 1e-3
+        if abs(have - sim) > libplan.leak_tolerance(sim):
+            bad.append(f"{row['cell']} {row['state']}: Liberty {have * 1e3:.4g} pW, without gmin {sim * 1e3:.4g} pW")
+    return bad
+
+
+def test_leakage_case_on_committed_liberty():
+    assert not leak_case_problems(LIBS[TT], leak_case_rows())
+
+
+def test_leakage_case_against_bench(leak_bench):
+    """The bench on the case's states agrees with the case's values without gmin (20 % / 0.05 pW)."""
+    items, _, nw = leak_bench[0][TT]
+    got = {(i.cell, i.levels): v for i, v in zip(items, nw)}
+    bad = []
+    for row in leak_case_rows():
+        key = (row["cell"], tuple(sorted(_levels(row["state"], LEAK_CASE.name).items())))
+        sim, want = got[key], float(row["leakage_pW_no_gmin"]) * 1e-3
+        if abs(sim - want) > libplan.leak_tolerance(want):
+            bad.append(f"{key}: bench {sim * 1e3:.4g} pW, case {want * 1e3:.4g} pW")
+    assert not bad, bad
+
+
+def _leak_scaled(text: str, cell: str, f: float, first_only: bool) -> str:
+    """The copy's leakage of ``cell`` times ``f``: its first state, or every state."""
+    start = text.index(f"cell ({cell})")
+    end = text.find("\n  cell (", start + 1)
+    block = re.sub(r"(leakage_power \(\) \{\s*(?:when : \"[^\"]*\";\s*)?value : )([-\d.e]+)",
+                   lambda m: f"{m[1]}{float(m[2]) * f:.7g}", text[start:end], count=1 if first_only else 0)
+    return text[:start] + block + text[end:]
+
+
+def _set_leak(text: str, cell: str, levels: dict[str, int], nw: float) -> str:
+    """The copy's leakage of ``cell`` in the state ``levels`` set to ``nw``."""
+    start = text.index(f"cell ({cell})")
+    end = text.find("\n  cell (", start + 1)
+
+    def one(m):
+        return f"{m[1]}{nw:.7g}" if libplan.when_levels(m[2]) == levels else m[0]
+    block = re.sub(r'(leakage_power \(\) \{\s*when : "([^"]*)";\s*value : )([-\d.e]+)', one, text[start:end])
+    assert block != text[start:end], (cell, levels)
+    return text[:start] + block + text[end:]
+
+
+@pytest.mark.parametrize("damage", ["inv_x1 first state x2", "nand2_x1 every state x0.5", "gmin-era values"])
+def test_damaged_leakage_fails(leak_bench, damage, tmp_path):
+    """Deliberate test faults on copies of the tt Liberty: one state doubled, one cell's states
+    halved (found in that cell only), and the leakage of the Liberty committed before gmin was
+    lowered (the case's values with gmin 1e-12 S):
+    each must fail the bench, and the case where it applies."""
+    items, _, nw = leak_bench[0][TT]
+    text = LIBS[TT].read_text()
+    if damage == "gmin-era values":
+        for row in leak_case_rows():
+            text = _set_leak(text, row["cell"], _levels(row["state"], LEAK_CASE.name),
+                             float(row["leakage_pW_gmin_1e-12"]) * 1e-3)
+        lib = tmp_path / "gmin.lib"
+        lib.write_text(text)
+        assert leak_case_problems(lib, leak_case_rows())
+    else:
+        cell, f = ("unro12t_inv_x1", 2.0) if "inv_x1" in damage else ("unro12t_nand2_x1", 0.5)
+        lib = tmp_path / "d.lib"
+        lib.write_text(_leak_scaled(text, cell, f, first_only="first" in damage))
+    items2, checks2 = libplan.leak_plan(lr.read(lib))
+    assert items2 == items
+    bad = libplan.leak_problems(checks2, nw)
+    assert bad, damage
+    if damage != "gmin-era values":
+        assert all(b.startswith(cell + " ") for b in bad), bad

@@ -12,6 +12,11 @@ MID = 3                                                           # grid point f
 T0 = 0.05                                                         # ns before the first edge
 R_X1 = {"tt": 4.0, "ss": 8.0, "ff": 3.0}                          # kohm, x1 output resistance estimate
 SETTLE = 0.98                                                     # output must reach 98 % by window end
+#: S, ngspice's gmin while leakage is read (its default, 1e-12 S, stays for the transients): the
+#: default conductance across every junction was most of an off nfet's leakage (inv_x1, A low:
+#: 3.418 pW with it, 0.181 pW at 1e-15 S, 0.178 pW at 1e-16 S, the kit's inv_1 0.196 pW)
+LEAK_GMIN = 1e-15
+GMIN = 1e-12
 STEP_RAMP, STEP_EDGE = 4, 10                                      # max step: ramp / 4, output edge / 10
 
 

@@ -8,7 +8,8 @@ gets its own copy of its cell, fed from one shared ideal ramp through a 0 V amme
 charge) and from its own supply source (its energy), with its own load capacitor. The `.control`
 loop then visits the 7 x 7 (slew, load) grid with `alter` (no reset, no re-parse) and one `tran`
 each; a rising and a falling input edge per tran give both output edges. Leakage copies (one per
-cell and input state, inputs at DC) sit in the same deck and are read from the operating point.
+cell and input state, inputs at DC) sit in the same deck and are read from the operating point,
+with ngspice's gmin lowered to LEAK_GMIN for it (grid.py; the default is restored for the transients).
 The three corners run at once, each in its own runs.
 
 Conventions (those of the kit's Liberty): slews 20-80 % without derate, delays 50 %-50 %,
@@ -29,7 +30,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from unro import BUILD, ROOT
-from unro.char.grid import MID, SETTLE, STEP_EDGE, STEP_RAMP, T0, ArcTables, CornerResult, edge, window
+from unro.char.grid import (GMIN, LEAK_GMIN, MID, SETTLE, STEP_EDGE, STEP_RAMP, T0, ArcTables, CornerResult, edge,
+                            window)
 from unro.source.library import cells
 from unro.source.logic import Arc, arcs, code_pins, leak_states, sim_arcs
 from unro.tech.corners import CORNERS, LOADS_X1, SLEWS, drive
@@ -68,7 +70,7 @@ def deck(corner: str, arc_list: list[Arc], netlists: dict[str, Path], leak: list
         ls += [f"vl{j} lp{j} 0 {vdd}", _inst(f"xl{j}", pins[cell], cell, net)]
     if any(v for _, _, st in own for _, v in st):
         ls += [f"vlh lh 0 {vdd}"]
-    ls += [".control", "set noaskquit", "op"]
+    ls += [".control", "set noaskquit", f"option gmin={LEAK_GMIN:g}", "op"]
     for j, _, _ in own:
         ls += [f"let lk = i(vl{j})", f"echo @@LEAK {j} $&lk"]
     index = {(c, tuple(st)): j for j, (c, st) in enumerate(leak)}
@@ -89,6 +91,7 @@ def deck(corner: str, arc_list: list[Arc], netlists: dict[str, Path], leak: list
             ls += ["op"]
             for k, j in live:
                 ls += [f"let lk = i(vdd{k})", f"echo @@LEAK {j} $&lk"]
+    ls += [f"option gmin={GMIN:g}"]
     ls += [f"alter vs{k}_{q} = {vdd * v}" for k, a in enumerate(arc_list) for q, v in a.side]
     for i, (s, c) in enumerate(grid):
         ls += _point(corner, arc_list, i, s, c, vdd, settle)

@@ -32,7 +32,7 @@ from unro.tech.corners import CORNERS, LOADS_X1, SLEWS, drive
 
 from unro.source.logic import Arc
 
-from unro.char.grid import ArcTables, store_row, window
+from unro.char.grid import LEAK_GMIN, ArcTables, store_row, window
 from unro.source.library import CellDef
 from unro.tools import ngspice
 
@@ -507,9 +507,9 @@ def leakage_decks(corner: str, c: CellDef, spice, nodes: dict | None = None) -> 
     First deck (``nodes`` None): a transient in which the clock (or enable) pulses once so the
     cell stores its data, then the inputs settle at the state; it prints every internal node at
     the end. Second deck: the operating point at the state, .nodeset to those voltages, and each
-    copy's supply current. Why both: an operating point alone may settle a holding latch at its
-    metastable point, and a transient read too soon measures the stack nodes still settling
-    through leakage (for microseconds), not the leakage."""
+    copy's supply current, with ngspice's gmin lowered to LEAK_GMIN. Why both: an operating point
+    alone may settle a holding latch at its metastable point, and a transient read too soon
+    measures the stack nodes still settling through leakage (for microseconds), not the leakage."""
     from itertools import product
     lib, temp, vdd = CORNERS[corner]
     pins = ngspice.subckt_ports(spice, c.name)
@@ -537,7 +537,7 @@ def leakage_decks(corner: str, c: CellDef, spice, nodes: dict | None = None) -> 
                 ls += [f"let nv = {v}", "let nl = nv[length(nv)-1]", f"echo @@NODE {k} {n} $&nl"]
     else:
         sets = [f"v({'y%d' % k if n == c.outputs[0] else f'x{k}.{n}'})={v:.4f}" for (k, n), v in sorted(nodes.items())]
-        ls += [".nodeset " + " ".join(sets), ".control", "op"]
+        ls += [".nodeset " + " ".join(sets), ".control", f"option gmin={LEAK_GMIN:g}", "op"]
         ls += [f"let lk = i(vdd{k})\necho @@LEAK {k} $&lk" for k in range(len(states))]
     return "\n".join(ls + [".endc", ".end"]) + "\n", states
 

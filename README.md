@@ -161,8 +161,12 @@ the mission's 10 %, this bench each within 2 % + 1 ps, and the case's damaged co
 and fall exchanged, ss tables in the tt file) each miss a point. The bench found the sequential
 edge benches' step too coarse at ss (a 17 ps ramp between 12 ps steps: the latch's D, G and R pin
 energies at the fastest slews up to 26 % off, and moving with the step's fifth digit); they now
-step at most a quarter of the input ramp. Leakage is not compared with it (*Figures not yet met*,
-issue 33). Every output's `max_capacitance` and `max_transition` are the largest load and slew of
+step at most a quarter of the input ramp. Leakage: every `leakage_power` state and every
+`cell_leakage_power` (their mean) of every corner within 20 % of the bench's own operating points
+(or 0.05 pW where it reads below 0.25 pW; a flip-flop or latch first stores its state in a
+transient, then its operating point starts from there), and the 10 states of
+`shared/cases/c-leakage` (known answers without gmin) likewise; copies with one state doubled, a
+cell's states halved and the values of the default gmin each fail. Every output's `max_capacitance` and `max_transition` are the largest load and slew of
 its tables (a copy with one set to the smallest fails).
 
 **Runs per corner.** A corner is not measured by one ngspice session: the kit's models take about
@@ -177,6 +181,15 @@ the clear's edge decks per slew, six sessions, two leakage decks; plain and flar
 runs (a cell 8: an enable deck per slew and a disable deck). The split is fixed by the registry and
 the CDLs, never by the machine. `tests/test_char.py` counts the decks and logs each corner's run
 left and holds them to these numbers; `make lib` clears a corner's old decks before it runs.
+
+**Leakage without ngspice's gmin.** Every leakage operating point runs with ngspice's gmin lowered
+to 1e-15 S (`unro.char.grid.LEAK_GMIN`; the transients keep the default 1e-12 S). The default put a
+conductance across every junction that was most of an off nfet's leakage: inv_x1 with A low read
+3.418 pW with it, 0.181 pW at 1e-15 S and 0.178 pW at 1e-16 S (the kit's `sky130_fd_sc_hd__inv_1`,
+nfet W 0.65 against our 0.61: 0.196 pW); nand2_x1 with both inputs low 6.550 against 0.014 pW.
+States with a pfet off (hundreds of pW) moved by 1-3 %. The bench's 1e-15 and 1e-16 S agree within
+2 % in every tt state above 1 pW and within 0.02 pW below it (`tests/test_liberty_bench.py`,
+2026-12-17), less than half the comparison's 0.05 pW.
 
 Characterisation: 7 x 7 NLDM (slews 0.01 to 1.5 ns, 20-80 %; loads 1 to 64 fF per unit of drive),
 delays 50 %-50 %, as the kit's Liberty; Magic extraction with parasitic capacitance (no resistance:

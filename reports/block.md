@@ -36,12 +36,12 @@ Power (OpenSTA `report_power` on the routed wires, our Liberty's internal, switc
 
 | block | corner | clock group uW (internal / switching / total) | sampling flip-flops internal uW | sequential internal uW | total uW |
 |---|---|---|---|---|---|
-| dcotdc | tt_025C_1v80 | 1.697 / 3.845 / 5.542 | 233.935 | 238.841 | 266.808 |
-| dcotdc | ss_100C_1v60 | 1.429 / 2.999 / 4.431 | 187.460 | 191.489 | 214.032 |
-| dcotdc_fl | tt_025C_1v80 | 1.697 / 3.845 / 5.542 | 233.958 | 238.864 | 266.831 |
-| dcotdc_fl | ss_100C_1v60 | 1.429 / 2.999 / 4.431 | 187.476 | 191.505 | 214.048 |
-| counter | tt_025C_1v80 | 51.667 / 44.189 / 95.861 | - | 166.831 | 443.028 |
-| counter | ss_100C_1v60 | 41.504 / 34.694 / 76.220 | - | 133.762 | 353.919 |
+| dcotdc | tt_025C_1v80 | 1.697 / 3.845 / 5.542 | 233.935 | 238.841 | 266.807 |
+| dcotdc | ss_100C_1v60 | 1.429 / 2.999 / 4.431 | 187.460 | 191.489 | 214.031 |
+| dcotdc_fl | tt_025C_1v80 | 1.697 / 3.845 / 5.542 | 233.958 | 238.864 | 266.830 |
+| dcotdc_fl | ss_100C_1v60 | 1.429 / 2.999 / 4.431 | 187.476 | 191.505 | 214.047 |
+| counter | tt_025C_1v80 | 51.667 / 44.189 / 95.860 | - | 166.831 | 443.027 |
+| counter | ss_100C_1v60 | 41.504 / 34.694 / 76.220 | - | 133.762 | 353.918 |
 
 ## Instances per cell
 
@@ -96,21 +96,21 @@ Power (OpenSTA `report_power` on the routed wires, our Liberty's internal, switc
 
 | step | dcotdc | dcotdc_fl | counter |
 |---|---|---|---|
-| place and route | 19.7 | 17.6 | - |
-| merge | 4.2 | 2.8 | - |
-| magic_drc | 5.6 | 5.1 | 12.8 |
-| klayout_drc | 12.0 | 12.4 | 32.7 |
-| lvs | 24.6 | 28.6 | 169.2 |
-| sta tt_025C_1v80 | 0.5 | 0.6 | - |
-| sta ss_100C_1v60 | 0.6 | 0.5 | - |
-| extracted ring (ngspice) | 314.9 | - | - |
-| total | 363.3 | 49.1 | - |
-| ORFS synth | - | - | 8.9 |
-| ORFS floorplan | - | - | 16.8 |
-| ORFS place | - | - | 20.6 |
-| ORFS cts | - | - | 8.6 |
-| ORFS route | - | - | 89.6 |
-| ORFS finish | - | - | 85.3 |
+| place and route | 14.3 | 12.9 | - |
+| merge | 2.4 | 2.1 | - |
+| magic_drc | 1.9 | 2.2 | 2.1 |
+| klayout_drc | 5.3 | 5.0 | 4.6 |
+| lvs | 16.2 | 17.6 | 30.1 |
+| sta tt_025C_1v80 | 0.3 | 0.3 | - |
+| sta ss_100C_1v60 | 0.4 | 0.2 | - |
+| extracted ring (ngspice) | 56.8 | - | - |
+| total | 89.7 | 32.8 | - |
+| ORFS synth | - | - | 6.9 |
+| ORFS floorplan | - | - | 11.7 |
+| ORFS place | - | - | 12.7 |
+| ORFS cts | - | - | 6.0 |
+| ORFS route | - | - | 27.7 |
+| ORFS finish | - | - | 19.9 |
 
 ## The extracted ring
 

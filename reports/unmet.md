@@ -12,4 +12,3 @@ One list; CI prints it (`make unmet`), and `make release` refuses while it holds
 | Liberty corners -40 to 125 C | phase 2: tt, ss, ff at -40, 25, 85, 125 C and sf, fs at 25 C (14 corners), issue 14 | 3 corners (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95); `python -m unro corners`, the sample re-simulation and 8 extra corners exist in history (branch recorded, not applied, in the merge be36c4b) but predate the per-code Liberty; sf/fs stop with 'timestep too small' at the 1.5 ns ramp | `views/lib/` | apply that branch, fix the slowest ramp's edge timing at sf/fs, run make corners (about 50 min on 8 idle cores) |
 | low-supply family (pfet_01v8_lvt) | phase 2: a family balanced at 1.20 V | not built | - | issue 14 |
 | vernier TDC cell `vtdc8` and mismatch figures | phase 2: 8 taps pitch-matched, DNL/INL; sigma per stage from the kit's mismatch models | not built, not measured | - | issue 15 |
-| Liberty leakage against an independent simulation | every Liberty entry type compared with a simulation that shares no code with the characterisation (README, *The cells*), issue 30 | not compared: the leakage entries are ngspice's gmin (1e-12 S) where an nfet is off (inv_x1 A=0: 3.418 pW against 0.181 pW without it, issue 33), so a bench at the same gmin would agree without showing the devices' leakage | `views/lib/`, issue 33 | leakage read with gmin lowered until it stops moving, and compared by `tests/test_liberty_bench.py` |

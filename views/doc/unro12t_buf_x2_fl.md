@@ -17,7 +17,7 @@ Buffer: x1 inverter into x2 inverter. Source-side diffusion flares. **Function:*
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
 | A->Y delay rise / fall (ps) | 124.5 / 132.5 | 167.6 / 173.5 | 94.5 / 106.7 |
-| leakage, mean over input states (nW) | 0.907 | 4.44 | 0.256 |
+| leakage, mean over input states (nW) | 0.897 | 4.43 | 0.245 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_buf_x2_fl_delay.svg)
 

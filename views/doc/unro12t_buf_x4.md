@@ -17,6 +17,6 @@ Buffer: x1 inverter into x4 inverter. **Function:** `Y = A`. **Size:** 2.76 x 4.
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
 | A->Y delay rise / fall (ps) | 155.2 / 164.9 | 211.2 / 215.7 | 120.1 / 134.9 |
-| leakage, mean over input states (nW) | 1.51 | 7.39 | 0.427 |
+| leakage, mean over input states (nW) | 1.5 | 7.38 | 0.408 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_buf_x4_delay.svg)

@@ -20,7 +20,7 @@ Current-starved delay stage: code S2..S0 adds 1, 2, 4 starving fingers to one al
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
 | A->Y delay rise / fall (ps) | 136.6 / 130.5 | 166.9 / 206.5 | 120.8 / 95.4 |
-| leakage, mean over input states (nW) | 1.16 | 5.85 | 0.317 |
+| leakage, mean over input states (nW) | 1.15 | 5.84 | 0.302 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_csdly_x1_fl_delay.svg)
 

@@ -19,7 +19,7 @@ DCO stage: inverter starved by two always-on fingers per rail; FE adds one finge
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
 | A->Y delay rise / fall (ps) | 120.1 / 117.3 | 145.4 / 179.4 | 106.4 / 85.9 |
-| leakage, mean over input states (nW) | 0.801 | 4.26 | 0.201 |
+| leakage, mean over input states (nW) | 0.792 | 4.25 | 0.19 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_dco_x1_fl_delay.svg)
 

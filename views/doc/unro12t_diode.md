@@ -15,4 +15,4 @@ Antenna diode (LEF CLASS CORE ANTENNACELL) for the router's antenna repair: an o
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| leakage, mean over input states (nW) | 0.301 | 1.48 | 0.0836 |
+| leakage, mean over input states (nW) | 0.299 | 1.47 | 0.0817 |

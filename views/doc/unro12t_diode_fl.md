@@ -15,6 +15,6 @@ Antenna diode (LEF CLASS CORE ANTENNACELL) for the router's antenna repair: an o
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| leakage, mean over input states (nW) | 0.301 | 1.48 | 0.0836 |
+| leakage, mean over input states (nW) | 0.299 | 1.47 | 0.0817 |
 
 **Flare:** 2 of 4 source ends, up to 0.130 um (diff/tap.8, licon.14 limit the rest). Models: source area only, delays as the plain cell's (reports/flare.md). Estimate: Ion n +3.15 %, p +0.97 %.

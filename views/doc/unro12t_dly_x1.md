@@ -21,6 +21,6 @@ Delay unit: tri-state inverter, Y = !A while EN is high and ENB low, high impeda
 | A->Y delay rise / fall (ps) | 117.9 / 115.3 | 144.4 / 170.0 | 102.0 / 82.3 |
 | EN->Y, ENB->Y enable delay rise / fall (ps) | 128.0 / 107.8 | 158.8 / 162.1 | 110.3 / 76.4 |
 | EN->Y, ENB->Y disable delay rise / fall (ps) | 12.0 / 30.3 | 13.2 / 44.7 | 14.6 / 24.4 |
-| leakage, mean over input states (nW) | 0.0798 | 0.404 | 0.0252 |
+| leakage, mean over input states (nW) | 0.0757 | 0.4 | 0.0214 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_dly_x1_delay.svg)

@@ -21,6 +21,6 @@ Delay unit: tri-state inverter, two fingers. **Function:** `Y = !A` while EN hig
 | A->Y delay rise / fall (ps) | 118.1 / 115.6 | 144.5 / 170.2 | 102.4 / 82.7 |
 | EN->Y, ENB->Y enable delay rise / fall (ps) | 127.3 / 107.9 | 157.4 / 162.0 | 110.0 / 76.6 |
 | EN->Y, ENB->Y disable delay rise / fall (ps) | 12.2 / 29.9 | 13.2 / 43.9 | 14.7 / 24.3 |
-| leakage, mean over input states (nW) | 0.16 | 0.805 | 0.0504 |
+| leakage, mean over input states (nW) | 0.151 | 0.798 | 0.0428 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_dly_x2_delay.svg)

@@ -17,6 +17,6 @@ Inverter, one finger, P/N sized for tpLH = tpHL. **Function:** `Y = !A`. **Size:
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
 | A->Y delay rise / fall (ps) | 83.7 / 83.0 | 98.7 / 111.4 | 73.2 / 59.1 |
-| leakage, mean over input states (nW) | 0.302 | 1.48 | 0.0855 |
+| leakage, mean over input states (nW) | 0.299 | 1.48 | 0.0817 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_inv_x1_delay.svg)

@@ -17,7 +17,7 @@ Inverter, two fingers. Source-side diffusion flares. **Function:** `Y = !A`. **S
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
 | A->Y delay rise / fall (ps) | 81.6 / 80.7 | 96.2 / 108.4 | 71.4 / 57.3 |
-| leakage, mean over input states (nW) | 0.605 | 2.96 | 0.171 |
+| leakage, mean over input states (nW) | 0.598 | 2.95 | 0.163 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_inv_x2_fl_delay.svg)
 

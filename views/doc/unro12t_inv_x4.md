@@ -17,6 +17,6 @@ Inverter, four fingers. **Function:** `Y = !A`. **Size:** 2.30 x 4.08 um (9.38 u
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
 | A->Y delay rise / fall (ps) | 81.7 / 80.8 | 96.2 / 108.4 | 71.5 / 57.3 |
-| leakage, mean over input states (nW) | 1.21 | 5.91 | 0.342 |
+| leakage, mean over input states (nW) | 1.2 | 5.9 | 0.327 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_inv_x4_delay.svg)

@@ -17,7 +17,7 @@ Inverter, eight fingers. Source-side diffusion flares. **Function:** `Y = !A`. *
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
 | A->Y delay rise / fall (ps) | 81.7 / 80.8 | 96.3 / 108.4 | 71.5 / 57.4 |
-| leakage, mean over input states (nW) | 2.42 | 11.8 | 0.684 |
+| leakage, mean over input states (nW) | 2.39 | 11.8 | 0.653 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_inv_x8_fl_delay.svg)
 

@@ -22,7 +22,7 @@
 | A1->Y delay rise / fall (ps) | 173.8 / 181.7 | 257.0 / 253.6 | 127.7 / 139.3 |
 | S->Y when !A0&A1 delay rise / fall (ps) | 170.5 / 190.1 | 257.2 / 261.1 | 123.8 / 148.9 |
 | S->Y when A0&!A1 delay rise / fall (ps) | 216.8 / 231.9 | 316.6 / 332.4 | 162.9 / 167.9 |
-| leakage, mean over input states (nW) | 0.975 | 4.94 | 0.274 |
+| leakage, mean over input states (nW) | 0.96 | 4.92 | 0.256 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_mux2_x1_fl_delay.svg)
 

@@ -19,6 +19,6 @@ NAND2, the start gate that closes a DCO ring; each pull-up pfet under an always-
 |---|---|---|---|
 | A->Y delay rise / fall (ps) | 128.6 / 121.9 | 159.1 / 200.0 | 110.7 / 85.5 |
 | B->Y delay rise / fall (ps) | 142.8 / 140.5 | 176.6 / 230.1 | 122.3 / 101.2 |
-| leakage, mean over input states (nW) | 0.307 | 1.48 | 0.0914 |
+| leakage, mean over input states (nW) | 0.299 | 1.48 | 0.0817 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_nand2_x1_delay.svg)

@@ -25,7 +25,7 @@ Reset latch: transparent while G is high; R high clears Q. Source-side diffusion
 | setup / hold, D fall vs G falling (ps) | 105.4 / -94.5 | 149.7 / -131.0 | 82.7 / -75.8 |
 | min pulse width, G high / R high (ps) | 204.8 / 204.8 | 306.6 / 267.8 | 204.8 / 204.8 |
 | recovery / removal, R fall vs G falling (ps) | 14.8 / -11.8 | 16.7 / -12.8 | 13.8 / -11.8 |
-| leakage, mean over input states (nW) | 1.19 | 6.6 | 0.299 |
+| leakage, mean over input states (nW) | 1.17 | 6.58 | 0.273 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_rlat_x1_fl_delay.svg)
 

@@ -21,6 +21,6 @@ TDC sampling flip-flop, rising CLK: clocked-inverter master and slave with clock
 | min pulse width, CLK high / low (ps) | 222.0 / 204.8 | 391.3 / 278.9 | 204.8 / 204.8 |
 | setup / hold, D rise vs CLK rising (ps) | 67.0 / -48.2 | 127.0 / -96.5 | 43.3 / -30.5 |
 | setup / hold, D fall vs CLK rising (ps) | 65.0 / 31.5 | 85.7 / 66.0 | 56.1 / 14.8 |
-| leakage, mean over input states (nW) | 1.86 | 10.1 | 0.472 |
+| leakage, mean over input states (nW) | 1.83 | 10.1 | 0.437 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_tdcff_x1_delay.svg)

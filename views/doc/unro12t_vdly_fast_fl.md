@@ -17,7 +17,7 @@ Vernier pair, fast element: x1 inverter into x2 inverter. With vdly_slow it sets
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
 | A->Y delay rise / fall (ps) | 109.6 / 116.5 | 147.7 / 149.8 | 81.6 / 94.7 |
-| leakage, mean over input states (nW) | 0.907 | 4.44 | 0.256 |
+| leakage, mean over input states (nW) | 0.897 | 4.43 | 0.245 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_vdly_fast_fl_delay.svg)
 

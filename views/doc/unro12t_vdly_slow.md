@@ -17,6 +17,6 @@ Vernier pair, slow element: two minimum-width inverters (nfet 0.42, pfet 1.10 um
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
 | A->Y delay rise / fall (ps) | 123.0 / 130.9 | 172.4 / 185.5 | 93.3 / 101.9 |
-| leakage, mean over input states (nW) | 0.527 | 2.84 | 0.13 |
+| leakage, mean over input states (nW) | 0.521 | 2.83 | 0.122 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_vdly_slow_delay.svg)
