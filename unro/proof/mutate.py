@@ -82,6 +82,16 @@ PLAN = {
     "flare drawn on a drain": ("drain_flare", [("inv_x1_fl",), ("nand2_x1_fl",), ("tdcff_x1_fl",)]),
     "code enables swapped": ("code_swap", [("dco_x1", "CE", "FE"), ("dco_x1_fl", "CE", "FE"), ("csdly_x1", "S0", "S2")]),
     "pfet narrowed by one finger": ("pfet_narrowed", [("inv_x4", "XMP3"), ("dco_x1", "XMP4"), ("dly_x2", "XMP2")]),
+    # LVS: a device's W or L half a tolerance past netgen's (the kit's setup: 1 %), caught; half a
+    # tolerance inside it, passes; two ports exchanged in the CDL's .SUBCKT line, caught
+    "device W or L just past the LVS tolerance": ("cdl_property", [("inv_x1", "w", "past"), ("nand2_x1", "l", "past"),
+                                                                   ("mux2_x1", "w", "past"), ("mux2_x1", "l", "past")]),
+    "device W or L just inside the LVS tolerance (passes)": ("cdl_property",
+                                                             [("inv_x1", "w", "inside"), ("nand2_x1", "l", "inside"),
+                                                              ("mux2_x1", "w", "inside"), ("mux2_x1", "l", "inside")],
+                                                             "passes"),
+    "two ports swapped in the .SUBCKT line": ("cdl_ports_swapped", [("inv_x1", "A", "Y"), ("nand2_x1", "A", "B"),
+                                                                    ("mux2_x1", "A0", "A1"), ("rlat_x1", "D", "G")]),
     # at the limits: one grid step (or 1 %) past each, which must be caught, and just inside, which
     # must pass; each layer, each side
     "spacing one grid step below rule": ("spacing", [("inv_x1", "li1", "step"), ("mux2_x1", "met1", "step"),
@@ -383,6 +393,49 @@ def liberty_scaled(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[s
             "one arc re-simulated within 10 % of its table", [x for x in found if x.startswith(f"{m.cell} cell_rise")])
 
 
+def _lvs_of_cdl(m: Mutation, ctx: dict, work: Path, text: str) -> list[str]:
+    """LVS of the built cell against a copy of its CDL holding ``text``."""
+    from unro.signoff.checks import lvs
+    c = cells()[m.cell]
+    (work / "cdl").mkdir(parents=True, exist_ok=True)
+    (work / "cdl" / c.cdl.name).write_text(text)
+    r, _ = lvs(dataclasses.replace(c, cdl_dir=work / "cdl"), ctx["gds"] / f"{m.cell}.gds", work / "lvs")
+    return [] if r.match else [f"netgen: {r.final_line}"]
+
+
+def cdl_property(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[str]]:
+    """The CDL's first pfet with its W or L (``m.arg[0]``) 1.5 (past) or 0.5 (inside) times
+    netgen's tolerance off, the tolerance read from the kit's setup file."""
+    from unro.tools import netgen
+    prop, side = m.arg
+    src = cells()[m.cell].cdl.read_text()
+    dev = re.search(rf"^(X\S+ .* (sky130_fd_pr__pfet_01v8) .*\b{prop}=)([\d.]+)", src, re.M | re.I)
+    if not dev:
+        raise ValueError(f"{m.cell}: no pfet with {prop}= in its CDL")
+    tol = netgen.tolerance(dev[2])[prop]
+    f = 1 + tol * (1.5 if side == "past" else 0.5)
+    new = float(dev[3]) * f
+    text = src[:dev.start(3)] + f"{new:.6g}" + src[dev.end(3):]
+    name = dev[1].split()[0]
+    found = _lvs_of_cdl(m, ctx, work, text)
+    return (f"{name}'s {prop.upper()} {dev[3]} -> {new:.6g} um in a copy of the CDL ({f:.3f} x; netgen's tolerance "
+            f"{tol:g})", "netgen LVS against the CDL", found)
+
+
+def cdl_ports_swapped(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[str]]:
+    """Two ports exchanged in the CDL's .SUBCKT line, the body unchanged: every positional instance
+    of the cell would connect them the other way."""
+    a, b = m.arg
+    src = cells()[m.cell].cdl.read_text()
+    line = re.search(r"^\.SUBCKT .*$", src, re.M | re.I)
+    toks = line[0].split()
+    if a not in toks or b not in toks:
+        raise ValueError(f"{m.cell}: ports {a} and {b} not both on the .SUBCKT line")
+    swapped = " ".join(b if t == a else a if t == b else t for t in toks)
+    found = _lvs_of_cdl(m, ctx, work, src[:line.start()] + swapped + src[line.end():])
+    return (f"ports {a} and {b} exchanged in the CDL's .SUBCKT line", "netgen LVS against the CDL, port order", found)
+
+
 def drain_flare(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[str]]:
     """Widen the first n diffusion island that is not a rail-tied source (a drain or an inner node of
     a stack) beyond its gates' width, at its lower end, as a flare would widen a source."""
@@ -449,7 +502,8 @@ def pfet_narrowed(m: Mutation, ctx: dict, work: Path) -> tuple[str, str, list[st
 
 OPS = {f.__name__: f for f in (spacing, contact, swap_labels, netlist_swap, lef_pin_moved, lef_obs_dropped, lef_antenna_halved,
                                lef_pin_blocked,
-                               liberty_halved, liberty_scaled, drain_flare, code_swap, pfet_narrowed)}
+                               liberty_halved, liberty_scaled, drain_flare, code_swap, pfet_narrowed, cdl_property,
+                               cdl_ports_swapped)}
 
 
 def run_one(args: tuple[Mutation, dict, Path]) -> Outcome:

@@ -73,10 +73,29 @@ def drc(cell: CellDef, gds_dir: Path, work: Path) -> tuple[dict, dict]:
     return mg, kl
 
 
+#: the power pins at the end of every CDL's .SUBCKT line, in this order (after the registry's pins)
+POWER_ORDER = ("VGND", "VNB", "VPB", "VPWR")
+
+
+def port_order(cell: CellDef) -> list[str]:
+    """The .SUBCKT line every CDL must have: the registry's pins in its order, then POWER_ORDER."""
+    return list(cell.pins) + list(POWER_ORDER)
+
+
 def lvs(cell: CellDef, gds: Path, workdir: Path) -> tuple[netgen.LvsResult, set[str]]:
+    """netgen LVS of the Magic-extracted layout against the CDL, and the CDL's port order.
+
+    netgen pairs pins by name, so two ports exchanged in the CDL's .SUBCKT line still "match
+    uniquely"; but every positional instance of the cell (a merged CDL, a SPICE deck of a block)
+    connects by that order. A .SUBCKT line whose order is not ``port_order`` is a mismatch."""
     layout = magic.extract_lvs(gds, cell.name, workdir)
-    sch = cdl.to_spice(cdl.read(cell.cdl, list(cell.pins)), workdir / f"{cell.name}.schematic.spice", cell.name)
-    return netgen.lvs(layout, cell.name, sch, cell.name, workdir), device_models(layout)
+    sub = cdl.read(cell.cdl, list(cell.pins))
+    sch = cdl.to_spice(sub, workdir / f"{cell.name}.schematic.spice", cell.name)
+    res = netgen.lvs(layout, cell.name, sch, cell.name, workdir)
+    if sub.ports != port_order(cell):
+        res = netgen.LvsResult(False, f"Port order of {cell.cdl.name} is {' '.join(sub.ports)}, not "
+                                      f"{' '.join(port_order(cell))} (netgen: {res.final_line})", res.report)
+    return res, device_models(layout)
 
 
 def check_cell(cell: CellDef, gds_dir: Path = GDS, checks_dir: Path = CHECKS,

@@ -21,6 +21,20 @@ from .magic import PDK, PDK_ROOT, TIMINGS, ToolError, run_logged  # noqa: F401 (
 SETUP = PDK_ROOT / PDK / "libs.tech" / "netgen" / f"{PDK}_setup.tcl"
 
 
+def tolerance(model: str, setup: Path = SETUP) -> dict[str, float]:
+    """The relative tolerances the setup file gives ``model``'s properties, e.g. {"w": 0.01,
+    "l": 0.01}: read from the block (``set devices {}`` ...) that lists the model."""
+    setup = Path(setup)
+    if not setup.is_file():
+        raise ToolError(f"netgen: no setup file {setup}")
+    for block in re.split(r"^set devices \{\}\s*$", setup.read_text(), flags=re.M)[1:]:
+        if re.search(rf"^lappend devices {re.escape(model)}\s*$", block, re.M):
+            m = re.search(r"tolerance((?:\s*\{\w+ [\d.]+\})+)", block)
+            if m:
+                return {k: float(v) for k, v in re.findall(r"\{(\w+) ([\d.]+)\}", m[1])}
+    raise ToolError(f"netgen: {setup} gives {model} no tolerance")
+
+
 @dataclass
 class LvsResult:
     match: bool

@@ -339,7 +339,10 @@ Two cells needed more than a P/N scale to meet the bound:
 5. `python -m unro check`: Magic DRC `drc(full)` and the kit's KLayout deck `sky130A_mr.drc`
    (feol, beol, offgrid) on the cell between two taps and in a 3 x 2 abutment array (second row
    mirrored to share VPWR, neighbours mirrored in x, taps at the row ends); netgen LVS of the
-   Magic-extracted netlist against the CDL; row invariants read back from the GDS; the LEF
+   Magic-extracted netlist against the CDL (the kit's setup, W and L within 1 %), and the CDL's
+   `.SUBCKT` line in the registry's pin order then VGND VNB VPB VPWR: netgen pairs pins by name,
+   so it takes two exchanged ports for a match, but every positional instance of the cell
+   connects by that order (`unro.signoff.checks.lvs`); row invariants read back from the GDS; the LEF
    against the GDS (`unro/signoff/lefcheck.py`): every routing-layer shape in the LEF, in its pin's PORT
    or in OBS, every PORT rectangle on its own net, the antenna areas as measured; pin access
    (`unro/signoff/pinaccess.py`, on the LEF alone as the router reads it): every signal pin takes
@@ -385,7 +388,10 @@ check), a pfet finger dropped from the schematic and the cell laid out again (ba
 each side: a spacing one grid step (0.005 um) below its rule on li1, met1, poly and diff (both decks
 must name the rule) and one exactly at its rule (both decks must find nothing), a LEF pin moved one
 grid step (LEF check), and the first cell_rise table scaled to 1.11 and 0.89 times the delay the
-cell re-simulates at the check's point (caught) and to 1.09 and 0.91 (must pass). Besides:
+cell re-simulates at the check's point (caught) and to 1.09 and 0.91 (must pass); LVS alone: a
+pfet's W or L 1.5 times netgen's tolerance off in a copy of the CDL (caught) and half of it off
+(must match), the tolerance read from the kit's setup, and two ports exchanged in the `.SUBCKT`
+line (caught), as the schematics of `shared/cases/c-lvs-sens` (`tests/test_lvs_sens.py`). Besides:
 tiehi's gate and drain nets swapped in its schematic, a lone cell without taps, and one cell of
 the all-pairs array moved 0.05 um off its neighbour (`tests/test_pairs.py`).
 

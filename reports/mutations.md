@@ -50,6 +50,18 @@ Each row damages a copy of a built cell (or of its LEF, Liberty, schematic or ex
 | pfet narrowed by one finger | inv_x4 | pfet finger XMP3 dropped from the schematic, cell laid out again | rise/fall balance, tt | tpLH/tpHL 1.17 at 8 fF; tpLH/tpHL 1.16 at 16 fF (+3 more) |
 | pfet narrowed by one finger | dco_x1 | pfet finger XMP4 dropped from the schematic, cell laid out again | rise/fall balance, tt | tpLH/tpHL 1.15 at 4 fF; tpLH/tpHL 1.25 at 8 fF (+2 more) |
 | pfet narrowed by one finger | dly_x2 | pfet finger XMP2 dropped from the schematic, cell laid out again | rise/fall balance, tt | tpLH/tpHL 1.32 at 4 fF; tpLH/tpHL 1.39 at 8 fF (+3 more) |
+| device W or L just past the LVS tolerance | inv_x1 | XMP0's W 1.60 -> 1.624 um in a copy of the CDL (1.015 x; netgen's tolerance 0.01) | netgen LVS against the CDL | netgen: Circuits match uniquely. Property errors were found. |
+| device W or L just past the LVS tolerance | nand2_x1 | XMP0's L 0.15 -> 0.15225 um in a copy of the CDL (1.015 x; netgen's tolerance 0.01) | netgen LVS against the CDL | netgen: Circuits match uniquely. Property errors were found. |
+| device W or L just past the LVS tolerance | mux2_x1 | XMP0's W 1.60 -> 1.624 um in a copy of the CDL (1.015 x; netgen's tolerance 0.01) | netgen LVS against the CDL | netgen: Circuits match uniquely. Property errors were found. |
+| device W or L just past the LVS tolerance | mux2_x1 | XMP0's L 0.15 -> 0.15225 um in a copy of the CDL (1.015 x; netgen's tolerance 0.01) | netgen LVS against the CDL | netgen: Circuits match uniquely. Property errors were found. |
+| device W or L just inside the LVS tolerance (passes) | inv_x1 | XMP0's W 1.60 -> 1.608 um in a copy of the CDL (1.005 x; netgen's tolerance 0.01) | netgen LVS against the CDL | passed, as it must |
+| device W or L just inside the LVS tolerance (passes) | nand2_x1 | XMP0's L 0.15 -> 0.15075 um in a copy of the CDL (1.005 x; netgen's tolerance 0.01) | netgen LVS against the CDL | passed, as it must |
+| device W or L just inside the LVS tolerance (passes) | mux2_x1 | XMP0's W 1.60 -> 1.608 um in a copy of the CDL (1.005 x; netgen's tolerance 0.01) | netgen LVS against the CDL | passed, as it must |
+| device W or L just inside the LVS tolerance (passes) | mux2_x1 | XMP0's L 0.15 -> 0.15075 um in a copy of the CDL (1.005 x; netgen's tolerance 0.01) | netgen LVS against the CDL | passed, as it must |
+| two ports swapped in the .SUBCKT line | inv_x1 | ports A and Y exchanged in the CDL's .SUBCKT line | netgen LVS against the CDL, port order | netgen: Port order of unro12t_inv_x1.cdl is Y A VGND VNB VPB VPWR, not A Y VGND VNB VPB VPWR (netgen: Circuits match uniquely.) |
+| two ports swapped in the .SUBCKT line | nand2_x1 | ports A and B exchanged in the CDL's .SUBCKT line | netgen LVS against the CDL, port order | netgen: Port order of unro12t_nand2_x1.cdl is B A Y VGND VNB VPB VPWR, not A B Y VGND VNB VPB VPWR (netgen: Circuits match uniquely.) |
+| two ports swapped in the .SUBCKT line | mux2_x1 | ports A0 and A1 exchanged in the CDL's .SUBCKT line | netgen LVS against the CDL, port order | netgen: Port order of unro12t_mux2_x1.cdl is A1 A0 S Y VGND VNB VPB VPWR, not A0 A1 S Y VGND VNB VPB VPWR (netgen: Circuits match uniquely.) |
+| two ports swapped in the .SUBCKT line | rlat_x1 | ports D and G exchanged in the CDL's .SUBCKT line | netgen LVS against the CDL, port order | netgen: Port order of unro12t_rlat_x1.cdl is G D R Q VGND VNB VPB VPWR, not D G R Q VGND VNB VPB VPWR (netgen: Circuits match uniquely.) |
 | spacing one grid step below rule | inv_x1 | li1 grown over x 0.405..0.440, y 1.735..1.905: 0.165 um from its neighbour (li.3 is 0.170) | Magic drc(full) and KLayout deck, between taps | Magic Local interconnect spacing < 0.17um (li.3); KLayout li.3 |
 | spacing one grid step below rule | mux2_x1 | met1 grown over x 1.985..3.705, y 0.565..0.705: 0.135 um from its neighbour (met1.2 is 0.140) | Magic drc(full) and KLayout deck, between taps | Magic Metal1 spacing < 0.14um (met1.2); KLayout m1.2 |
 | spacing one grid step below rule | dly_x1 | poly grown over x 0.855..1.010, y 1.025..1.235: 0.205 um from its neighbour (poly.2 is 0.210) | Magic drc(full) and KLayout deck, between taps | Magic poly spacing < 0.21um (poly.2); KLayout poly.2 |
@@ -70,4 +82,4 @@ Each row damages a copy of a built cell (or of its LEF, Liberty, schematic or ex
 | Liberty delay 1 % inside the 10 % bound (passes) | mux2_x1 | the first cell_rise table scaled to 0.91 x the re-simulated delay at its point | one arc re-simulated within 10 % of its table | passed, as it must |
 | Liberty delay 1 % inside the 10 % bound (passes) | dly_x1 | the first cell_rise table scaled to 1.09 x the re-simulated delay at its point | one arc re-simulated within 10 % of its table | passed, as it must |
 
-65 copies in 17 classes: 57 damaged past a limit, 57 caught; 8 just inside one, 8 passed.
+77 copies in 20 classes: 65 damaged past a limit, 65 caught; 12 just inside one, 12 passed.
