@@ -96,13 +96,20 @@ def test_antenna_count_at_the_limit(tmp_path):
 
 def test_block_gate_fails_on_one_violation():
     """The block's verdict: a route with 0 violations of each kind is clean (everything else
-    clean); one route violation, or one antenna violation, alone makes it not clean."""
+    clean); one route violation, one antenna violation, or one violator of a Liberty limit at one
+    corner, alone makes it not clean."""
     base = dict(name="b", top="b", masters={}, die=(1.0, 1.0), core=(1.0, 1.0), route_violations=0,
                 antenna_violations=0, unrouted=[], magic_drc={}, klayout_drc={}, lvs="Circuits match uniquely.",
                 lvs_match=True)
     assert BlockResult(**base).clean
     for k in ("route_violations", "antenna_violations"):
         assert not BlockResult(**(base | {k: 1})).clean, k
+    # the Liberty's limits at one corner of two: one max-slew or one max-capacitance violator
+    ok = {"limit_violations": {"max_slew": 0, "max_capacitance": 0}}
+    assert BlockResult(**base, timing={"tt": ok, "ss": ok}).clean
+    for k in ("max_slew", "max_capacitance"):
+        one = {"limit_violations": {"max_slew": 0, "max_capacitance": 0} | {k: 1}}
+        assert not BlockResult(**base, timing={"tt": ok, "ss": one}).clean, k
 
 
 def test_clean_build_reports_exist_and_read_zero(blocks):

@@ -1,5 +1,6 @@
-# Timing of a routed block on our Liberty: OpenROAD's extraction of the routed wires (the sky130
-# RC rules of the platform), then OpenSTA; last, the block's SDF. Run through unro.block.sta with:
+# Timing of a routed block on our Liberty: OpenROAD's extraction of the routed wires (the kit's
+# RC rules of the Liberty corner's RC corner, unro.block.sta.RC_CORNER), then OpenSTA; last, the
+# block's SDF. Run through unro.block.sta with:
 #   UNRO_TECH_LEF UNRO_CELL_LEF UNRO_ODB UNRO_LIBERTY UNRO_SDC UNRO_RCX UNRO_OUT
 #   UNRO_RING_FROM UNRO_RING_TO   (optional) ports bounding the cut DCO loop, for its implied frequency
 #   UNRO_SAMPLE_PINS              (optional) the sampling flip-flops' data pins, for their own worst paths
@@ -23,6 +24,9 @@ report_checks -path_delay min -group_path_count 5 -format full_clock_expanded -f
 puts "UNRO_WNS [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "UNRO_WHS [sta::format_time [sta::worst_slack_cmd min] 4]"
 puts "UNRO_TNS [sta::format_time [sta::total_negative_slack_cmd max] 4]"
+# the Liberty's limits (max_transition on every pin, max_capacitance on every output): the SDC sets none
+puts "UNRO_MAX_SLEW_VIOLATIONS [sta::max_slew_violation_count]"
+puts "UNRO_MAX_CAP_VIOLATIONS [sta::max_capacitance_violation_count]"
 
 # Power at the SDC's clock: the clock nets toggle twice a period, every other input at OpenSTA's
 # default activity (0.1 per clock period, propagated through the logic). The Clock group holds the

@@ -47,7 +47,8 @@ class BlockResult:
     @property
     def clean(self) -> bool:
         return (self.route_violations == 0 and self.antenna_violations == 0 and not self.unrouted
-                and not self.magic_drc and not self.klayout_drc and self.lvs_match)
+                and not self.magic_drc and not self.klayout_drc and self.lvs_match
+                and not any(n for t in self.timing.values() for n in t.get("limit_violations", {}).values()))
 
     @property
     def utilisation(self) -> float:
@@ -132,7 +133,7 @@ def run(name: str, netlist: Path, top: str, sdc: Path, platform: Path, work: Pat
             res.timing[c] = {"wns": t.wns, "whs": t.whs, "tns": t.tns, "ring_mhz": t.ring_mhz,
                              "setup_report": str(t.setup_report), "worst_setup": t.worst_setup,
                              "worst_hold": t.worst_hold, "sampling": t.sampling, "sdf": str(t.sdf),
-                             "power": t.power}
+                             "power": t.power, "limit_violations": t.limit_violations}
             secs[f"sta {c}"] = t.seconds
         echo(f"{name}: Magic DRC {sum(s.magic.values())}, KLayout DRC {sum(s.klayout.values())}, LVS {s.lvs}")
         if rc is not None:
@@ -200,7 +201,8 @@ def run_orfs(name: str, config: Path, platform: Path, work: Path, *, reuse: bool
             t = f.result()
             res.timing[c] = {"wns": t.wns, "whs": t.whs, "tns": t.tns, "ring_mhz": None,
                              "setup_report": str(t.setup_report), "worst_setup": t.worst_setup,
-                             "worst_hold": t.worst_hold, "sdf": str(t.sdf), "power": t.power}
+                             "worst_hold": t.worst_hold, "sdf": str(t.sdf), "power": t.power,
+                             "limit_violations": t.limit_violations}
     res.seconds = {f"ORFS {k}": round(v, 1) for k, v in o.step_seconds.items()} | {k: round(v, 1) for k, v in s.seconds.items()}
     echo(f"{name}: Magic DRC {sum(s.magic.values())}, KLayout DRC {sum(s.klayout.values())}, LVS {s.lvs}")
     (work / "result.json").write_text(json.dumps(asdict(res), indent=1, sort_keys=True))

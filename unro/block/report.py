@@ -63,11 +63,17 @@ def write(blocks: list, out: Path = ROOT / "reports" / "block.md", png: str | No
     ls += ["", "dcotdc and dcotdc_fl: the hand-written DCO/TDC block (`flow/dcotdc`) on the plain and on the "
            "flared cells. counter: RTL (`flow/counter`) synthesised by Yosys and taken through ORFS on the "
            "unro12t platform.", "", "Utilisation counts the logic cells (taps, fill and decaps excluded) over the core area.", "",
-           "Worst paths (OpenSTA, routed wires extracted by OpenROAD):", "",
-           "| block | corner | worst setup path | WNS ns | worst hold path | WHS ns |", "|---|---|---|---|---|---|"]
+           "Worst paths (OpenSTA, routed wires extracted by OpenROAD with the corner's RC rules, "
+           "`unro.block.sta.RC_CORNER`; the Liberty's max_transition and max_capacitance violators):", "",
+           "| block | corner | RC corner | worst setup path | WNS ns | worst hold path | WHS ns | max slew / max cap violators |",
+           "|---|---|---|---|---|---|---|---|"]
+    from unro.block.sta import RC_CORNER
     for b in blocks:
         for c, t in b.timing.items():
-            ls.append(f"| {b.name} | {c} | {t.get('worst_setup', '')} | {_f(t['wns'])} | {t.get('worst_hold', '')} | {_f(t['whs'])} |")
+            lim = t.get("limit_violations", {})
+            ls.append(f"| {b.name} | {c} | {RC_CORNER[c]} | {t.get('worst_setup', '')} | {_f(t['wns'])} | "
+                      f"{t.get('worst_hold', '')} | {_f(t['whs'])} | {lim.get('max_slew', '-')} / "
+                      f"{lim.get('max_capacitance', '-')} |")
     ls.append("")
     samp = [(b.name, c, t["sampling"]) for b in blocks for c, t in b.timing.items() if t.get("sampling")]
     if samp:

@@ -1,4 +1,5 @@
-"""Timing of a routed block: OpenROAD extracts the routed wires (the platform's RC rules), OpenSTA
+"""Timing of a routed block: OpenROAD extracts the routed wires (the RC corner of the Liberty corner,
+RC_CORNER), OpenSTA
 reads our Liberty at a corner and the block's SDC (flow/block/sta.tcl) and writes the block's SDF.
 For the DCO the ring is cut at the start gate (set_disable_timing in the SDC); the period the
 Liberty implies is the delay once around the loop for a rising plus a falling edge at its input."""
@@ -13,6 +14,23 @@ from unro.block.platform import platform_files
 from unro.tools import openroad
 
 SCRIPT = ROOT / "flow" / "block" / "sta.tcl"
+
+#: the RC corner each Liberty corner is timed with: the kit's own OpenRCX rules (the sets OpenLane
+#: uses, from Calibre-extracted patterns), nominal wires with tt, the slowest (largest R and C) with
+#: ss, the fastest with ff. ss is the setup corner: slow devices on slow wires. (The platform's
+#: rcx_patterns.rules, sky130hs's, stays for ORFS's own steps.)
+RC_CORNER = {"tt_025C_1v80": "nom", "ss_100C_1v60": "max", "ff_n40C_1v95": "min"}
+
+
+def rc_rules(corner: str) -> Path:
+    """The kit's OpenRCX rules file of ``corner``'s RC corner."""
+    from unro.tools import PDK, PDK_ROOT
+    if corner not in RC_CORNER:
+        raise KeyError(f"{corner}: no RC corner stated (unro.block.sta.RC_CORNER)")
+    p = PDK_ROOT / PDK / "libs.tech" / "openlane" / f"rules.openrcx.{PDK}.{RC_CORNER[corner]}.calibre"
+    if not p.is_file():
+        raise FileNotFoundError(f"{p}: the kit's {RC_CORNER[corner]} RC rules are missing")
+    return p
 
 
 @dataclass
@@ -30,6 +48,7 @@ class Timing:
     sampling: dict = field(default_factory=dict)   # setup/hold -> (path, slack ns) to the sample pins
     sdf: Path | None = None    # the block's SDF at this corner (cell and interconnect delays, checks)
     power: dict = field(default_factory=dict)      # group -> {internal, switching, leakage, total} W (report_power)
+    limit_violations: dict = field(default_factory=dict)   # 'max_slew' / 'max_capacitance' -> count
 
     @property
     def ring_mhz(self) -> float | None:
@@ -57,7 +76,7 @@ def timing(odb: Path, liberty: Path, sdc: Path, platform: Path, work: Path, corn
     work.mkdir(parents=True, exist_ok=True)
     env = {"UNRO_TECH_LEF": str(files["tech_lef"]), "UNRO_CELL_LEF": str(files["cell_lef"]),
            "UNRO_ODB": str(odb), "UNRO_LIBERTY": str(liberty), "UNRO_SDC": str(sdc),
-           "UNRO_RCX": str(files["rcx"]), "UNRO_OUT": str(work)}
+           "UNRO_RCX": str(rc_rules(corner)), "UNRO_OUT": str(work)}
     if ring:
         env |= {"UNRO_RING_FROM": ring[0], "UNRO_RING_TO": ring[1]}
     if sample_pins:
@@ -71,7 +90,8 @@ def timing(odb: Path, liberty: Path, sdc: Path, platform: Path, work: Path, corn
                 for k in ("setup", "hold")} if sample_pins else {}
     return Timing(corner, get("WNS"), get("WHS"), get("TNS"), work / "setup.rpt", work / "hold.rpt", loop, dt,
                   _worst(work / "setup.rpt"), _worst(work / "hold.rpt"), sampling, work / "block.sdf",
-                  power(work / "power.rpt"))
+                  power(work / "power.rpt"),
+                  {"max_slew": int(get("MAX_SLEW_VIOLATIONS")), "max_capacitance": int(get("MAX_CAP_VIOLATIONS"))})
 
 
 def power(report: Path) -> dict[str, dict[str, float]]:

@@ -12,7 +12,11 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 PDK = os.environ.get("PDK", "sky130A")
 KIT_FILES = ("libs.tech/magic/sky130A.tech", "libs.tech/magic/sky130A.magicrc", "libs.tech/netgen/sky130A_setup.tcl",
              "libs.tech/klayout/drc/sky130A_mr.drc", "libs.tech/combined/sky130.lib.spice",
-             "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
+             "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds",
+             # the RC corners of block timing (unro.block.sta.RC_CORNER)
+             "libs.tech/openlane/rules.openrcx.sky130A.nom.calibre",
+             "libs.tech/openlane/rules.openrcx.sky130A.max.calibre",
+             "libs.tech/openlane/rules.openrcx.sky130A.min.calibre")
 
 
 def missing() -> list[str]:

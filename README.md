@@ -261,7 +261,7 @@ every SDF line Icarus prints is one of those two notices, pointing at a TIMINGCH
 the file, and nothing else (an unmatched path or port, a syntax error, an undefined value fails).
 `tests/test_sdf.py` runs the routed DCO/TDC block under OpenSTA's tt SDF (cell arcs and the routed
 wires): 0 SDF errors, 0 other warnings, 17 TIMINGCHECK and 2 COND notices; the hit edge reaches
-the 16 flip-flops' D pins 0.182 to 1.427 ns after it enters, within Icarus's 1 ps rounding of the
+the 16 flip-flops' D pins 0.177 to 1.429 ns after it enters, within Icarus's 1 ps rounding of the
 SDF's sum (2.2 ps at most); the flip-flops start at X, and with the clock edge placed between
 successive taps' arrivals they read thermometer codes 0, 1, ..., 16.
 
@@ -604,7 +604,8 @@ routed blocks whose merged GDS is signed off, not just their route. Results: `re
    `shared/cases/c-gate-inputs`; one violation of either kind alone fails the block). ORFS's
    `def2stream.py` merges the DEF with our GDS, then Magic `drc(full)`, the kit's KLayout deck and netgen LVS (Magic-extracted block against
    the routed Verilog over our CDL) run on the merged GDS. OpenSTA times it on our Liberty at tt
-   and ss with OpenROAD's extraction of the routed wires, the ring cut with `set_disable_timing`,
+   and ss with OpenROAD's extraction of the routed wires at that corner's RC corner (*Block
+   constraints* below), the ring cut with `set_disable_timing`,
    and writes its SDF (`build/block/dcotdc/sta/<corner>/block.sdf`), which Icarus simulates on the
    routed netlist (see *Verilog models and back-annotation*). `report_power` on the routed wires
    (clock nets at the SDC's clock, other inputs at OpenSTA's default activity) goes into
@@ -621,6 +622,40 @@ routed blocks whose merged GDS is signed off, not just their route. Results: `re
    `reports/unmet.md`.
 4. **An RTL design through ORFS** (`flow/counter/`): the ring's control counter, synthesised by
    Yosys on our Liberty and taken through ORFS's own `make` to a merged GDS, signed off the same way.
+
+### Block constraints
+
+The values the blocks are timed with, stated here and nowhere else; `tests/test_block_constraints.py`
+reads each block's SDC (`flow/dcotdc/dcotdc.sdc`, `flow/counter/counter.sdc`) and the flow's
+settings (`unro.block.sta.RC_CORNER`, every `set_timing_derate` of the SDCs and `flow/block/*.tcl`)
+and fails, naming the value and this table's, on any that differs or that the table does not hold
+(the copies of `shared/cases/c-sdc-values`, a 50 ns clock and a 1.0 ns input transition, each fail).
+
+| block | constraint | value |
+|---|---|---|
+| dcotdc | clock clk period | 5.0 ns |
+| dcotdc | clock clk setup uncertainty | 0.05 ns |
+| dcotdc | input transition, all inputs | 0.1 ns |
+| dcotdc | load, all outputs | 0.005 pF |
+| dcotdc | input delay of hit code[*] sel clr | 0.0 ns |
+| dcotdc | output delay of q[*] tap_q | 0.0 ns |
+| dcotdc | timing disabled | u_start B -> Y |
+| counter | clock core_clock period | 4.0 ns |
+| counter | input delay, all inputs but the clock | 0.8 ns |
+| counter | output delay, all outputs | 0.8 ns |
+| all | derates | none |
+| all | max transition, max capacitance | the Liberty's (1.5 ns on every pin; 64 fF per unit of drive on every output); none in the SDC |
+| all | RC corner of tt_025C_1v80 | nom |
+| all | RC corner of ss_100C_1v60 | max |
+
+The RC corners are the kit's own OpenRCX rules (`libs.tech/openlane/rules.openrcx.sky130A.<corner>.calibre`,
+the sets OpenLane extracts with): ss, the setup corner, takes the slowest wires (max) with the
+slowest devices, tt the nominal ones. Before, both corners used the sky130hs pattern rules that
+ORFS's sky130hd platform links (still used by ORFS's own steps of the counter), so ss was timed with
+nominal wires: the DCO/TDC block's ss WNS at 5 ns was 0.095 ns on them and is 0.063 ns with max
+(2026-12-17, `reports/block.md`). No derate is set: the RC corner and the ss Liberty carry the
+slow case, and the SDC's setup uncertainty the clock. OpenSTA counts the violators of the
+Liberty's limits at each corner (`reports/block.md`); a block with one is not clean.
 
 Run your own design on the platform:
 

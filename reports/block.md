@@ -4,44 +4,44 @@ Routed by OpenROAD on our LEF alone, merged with our cells' GDS (ORFS's `def2str
 
 | block | die um | core um | utilisation | instances | route viol. | antenna viol. | Magic DRC | KLayout DRC | LVS | WNS tt / ss ns | WHS tt / ss ns |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| dcotdc | 68.3 x 68.3 | 59.8 x 57.1 | 42% | 343 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 0.878 / 0.095 | 0.038 / 0.044 |
-| dcotdc_fl | 68.3 x 68.3 | 59.8 x 57.1 | 42% | 343 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 0.878 / 0.095 | 0.039 / 0.044 |
-| counter | 73.7 x 73.7 | 70.8 x 65.3 | 42% | 629 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 1.563 / 0.334 | 0.709 / 1.079 |
+| dcotdc | 68.3 x 68.3 | 59.8 x 57.1 | 42% | 343 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 0.880 / 0.063 | 0.038 / 0.045 |
+| dcotdc_fl | 68.3 x 68.3 | 59.8 x 57.1 | 42% | 343 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 0.880 / 0.063 | 0.039 / 0.045 |
+| counter | 73.7 x 73.7 | 70.8 x 65.3 | 42% | 629 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 1.565 / 0.301 | 0.709 / 1.086 |
 
 dcotdc and dcotdc_fl: the hand-written DCO/TDC block (`flow/dcotdc`) on the plain and on the flared cells. counter: RTL (`flow/counter`) synthesised by Yosys and taken through ORFS on the unro12t platform.
 
 Utilisation counts the logic cells (taps, fill and decaps excluded) over the core area.
 
-Worst paths (OpenSTA, routed wires extracted by OpenROAD):
+Worst paths (OpenSTA, routed wires extracted by OpenROAD with the corner's RC rules, `unro.block.sta.RC_CORNER`; the Liberty's max_transition and max_capacitance violators):
 
-| block | corner | worst setup path | WNS ns | worst hold path | WHS ns |
-|---|---|---|---|---|---|
-| dcotdc | tt_025C_1v80 | hit -> u_lat | 0.878 | clr -> u_lat | 0.038 |
-| dcotdc | ss_100C_1v60 | hit -> u_lat | 0.095 | clr -> u_lat | 0.044 |
-| dcotdc_fl | tt_025C_1v80 | hit -> u_lat | 0.878 | clr -> u_lat | 0.039 |
-| dcotdc_fl | ss_100C_1v60 | hit -> u_lat | 0.095 | clr -> u_lat | 0.044 |
-| counter | tt_025C_1v80 | up -> count[3]$_SDFFE_PP0P_ | 1.563 | count[1]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 0.709 |
-| counter | ss_100C_1v60 | count[5]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 0.334 | count[1]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 1.079 |
+| block | corner | RC corner | worst setup path | WNS ns | worst hold path | WHS ns | max slew / max cap violators |
+|---|---|---|---|---|---|---|---|
+| dcotdc | tt_025C_1v80 | nom | hit -> u_lat | 0.880 | clr -> u_lat | 0.038 | 0 / 0 |
+| dcotdc | ss_100C_1v60 | max | hit -> u_lat | 0.063 | clr -> u_lat | 0.045 | 0 / 0 |
+| dcotdc_fl | tt_025C_1v80 | nom | hit -> u_lat | 0.880 | clr -> u_lat | 0.039 | 0 / 0 |
+| dcotdc_fl | ss_100C_1v60 | max | hit -> u_lat | 0.063 | clr -> u_lat | 0.045 | 0 / 0 |
+| counter | tt_025C_1v80 | nom | up -> count[5]$_SDFFE_PP0P_ | 1.565 | count[1]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 0.709 | 0 / 0 |
+| counter | ss_100C_1v60 | max | count[5]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 0.301 | count[1]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 1.086 | 0 / 0 |
 
 The TDC sampling paths (the line into the 16 `tdcff_x1` data pins) on their own:
 
 | block | corner | worst setup path | slack ns | worst hold path | slack ns |
 |---|---|---|---|---|---|
-| dcotdc | tt_025C_1v80 | hit -> u_ff15 | 3.421 | hit -> u_ff0 | 0.179 |
-| dcotdc | ss_100C_1v60 | hit -> u_ff15 | 2.650 | hit -> u_ff0 | 0.239 |
-| dcotdc_fl | tt_025C_1v80 | hit -> u_ff15 | 3.421 | hit -> u_ff0 | 0.179 |
-| dcotdc_fl | ss_100C_1v60 | hit -> u_ff15 | 2.650 | hit -> u_ff0 | 0.239 |
+| dcotdc | tt_025C_1v80 | hit -> u_ff15 | 3.422 | hit -> u_ff0 | 0.179 |
+| dcotdc | ss_100C_1v60 | hit -> u_ff15 | 2.617 | hit -> u_ff0 | 0.240 |
+| dcotdc_fl | tt_025C_1v80 | hit -> u_ff15 | 3.422 | hit -> u_ff0 | 0.179 |
+| dcotdc_fl | ss_100C_1v60 | hit -> u_ff15 | 2.617 | hit -> u_ff0 | 0.240 |
 
 Power (OpenSTA `report_power` on the routed wires, our Liberty's internal, switching and leakage power): the clock nets toggle twice a period of the SDC's clock, every other input at OpenSTA's default activity. Clock: the instances that drive clock nets only (dcotdc: the inverter that makes the latch's enable); the flip-flops, their clock pins' internal power included, are Sequential. Sampling flip-flops: the TDC's 16 `tdcff_x1` on their own, internal power (mostly their clock pins': CLK toggles twice a period, D and Q at the default activity).
 
 | block | corner | clock group uW (internal / switching / total) | sampling flip-flops internal uW | sequential internal uW | total uW |
 |---|---|---|---|---|---|
-| dcotdc | tt_025C_1v80 | 1.697 / 3.845 / 5.542 | 233.935 | 238.841 | 266.807 |
-| dcotdc | ss_100C_1v60 | 1.429 / 2.999 / 4.431 | 187.460 | 191.489 | 214.031 |
-| dcotdc_fl | tt_025C_1v80 | 1.697 / 3.845 / 5.542 | 233.958 | 238.864 | 266.830 |
-| dcotdc_fl | ss_100C_1v60 | 1.429 / 2.999 / 4.431 | 187.476 | 191.505 | 214.047 |
-| counter | tt_025C_1v80 | 51.667 / 44.189 / 95.860 | - | 166.831 | 443.027 |
-| counter | ss_100C_1v60 | 41.504 / 34.694 / 76.220 | - | 133.762 | 353.918 |
+| dcotdc | tt_025C_1v80 | 1.697 / 3.848 / 5.546 | 233.935 | 238.841 | 266.768 |
+| dcotdc | ss_100C_1v60 | 1.429 / 3.085 / 4.518 | 187.462 | 191.491 | 214.550 |
+| dcotdc_fl | tt_025C_1v80 | 1.697 / 3.848 / 5.546 | 233.957 | 238.863 | 266.791 |
+| dcotdc_fl | ss_100C_1v60 | 1.429 / 3.085 / 4.518 | 187.478 | 191.507 | 214.566 |
+| counter | tt_025C_1v80 | 51.651 / 43.767 / 95.422 | - | 166.830 | 442.419 |
+| counter | ss_100C_1v60 | 41.551 / 35.692 / 77.265 | - | 133.763 | 356.427 |
 
 ## Instances per cell
 
@@ -96,21 +96,21 @@ Power (OpenSTA `report_power` on the routed wires, our Liberty's internal, switc
 
 | step | dcotdc | dcotdc_fl | counter |
 |---|---|---|---|
-| place and route | 14.3 | 12.9 | - |
-| merge | 2.4 | 2.1 | - |
-| magic_drc | 1.9 | 2.2 | 2.1 |
-| klayout_drc | 5.3 | 5.0 | 4.6 |
-| lvs | 16.2 | 17.6 | 30.1 |
-| sta tt_025C_1v80 | 0.3 | 0.3 | - |
-| sta ss_100C_1v60 | 0.4 | 0.2 | - |
-| extracted ring (ngspice) | 56.8 | - | - |
-| total | 89.7 | 32.8 | - |
-| ORFS synth | - | - | 6.9 |
-| ORFS floorplan | - | - | 11.7 |
-| ORFS place | - | - | 12.7 |
-| ORFS cts | - | - | 6.0 |
-| ORFS route | - | - | 27.7 |
-| ORFS finish | - | - | 19.9 |
+| place and route | 127.4 | 128.5 | - |
+| merge | 22.9 | 23.5 | - |
+| magic_drc | 23.7 | 24.1 | 24.2 |
+| klayout_drc | 64.6 | 64.1 | 58.3 |
+| lvs | 195.7 | 203.4 | 191.5 |
+| sta tt_025C_1v80 | 2.3 | 2.2 | - |
+| sta ss_100C_1v60 | 2.3 | 2.3 | - |
+| extracted ring (ngspice) | 547.6 | - | - |
+| total | 893.7 | 355.6 | - |
+| ORFS synth | - | - | 48.5 |
+| ORFS floorplan | - | - | 91.0 |
+| ORFS place | - | - | 111.5 |
+| ORFS cts | - | - | 32.7 |
+| ORFS route | - | - | 223.6 |
+| ORFS finish | - | - | 197.8 |
 
 ## The extracted ring
 
@@ -139,8 +139,8 @@ The routed DCO of the first block (8 `dco_x1` stages closed by `nand2_x1`), extr
 
 | corner | coarse range MHz | coarse step min / max | fine range MHz | fine step min / max | monotonic (coarse, fine) | OpenSTA from Liberty MHz |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 451.9 .. 525.9 | 6.79 / 11.70 | 481.8 .. 509.5 | 0.83 / 6.22 | yes, yes | 754.7 |
-| ss_100C_1v60 | 291.3 .. 341.7 | 4.55 / 7.92 | 311.6 .. 330.4 | 0.56 / 4.25 | yes, yes | 486.4 |
+| tt_025C_1v80 | 451.9 .. 525.9 | 6.79 / 11.70 | 481.8 .. 509.5 | 0.83 / 6.22 | yes, yes | 753.9 |
+| ss_100C_1v60 | 291.3 .. 341.7 | 4.55 / 7.92 | 311.6 .. 330.4 | 0.56 / 4.25 | yes, yes | 474.2 |
 
 ![dcotdc, routed](block.png)
 
