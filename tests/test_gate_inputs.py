@@ -118,8 +118,10 @@ def test_clean_build_reports_exist_and_read_zero(blocks):
         work = Path(b.def_path).parents[1] if name != "counter" else None
         if work is not None:
             assert openroad.count_drc_report(work / "out" / "route_drc.rpt") == 0, name
-    rpt = next(Path(blocks["counter"].def_path).parents[3].glob("reports/*/*/base/5_route_drc.rpt"), None)
-    assert rpt is not None and orfs.count_route_drc(rpt) == 0
+    orfs_work = next(p for p in Path(blocks["counter"].def_path).parents if p.name == "orfs")
+    rpt = next(orfs_work.glob("reports/*/*/base/5_route_drc.rpt"), None)
+    assert rpt is not None, f"{orfs_work}: no 5_route_drc.rpt"
+    assert orfs.count_route_drc(rpt) == 0
 
 
 def test_case_folder_copy_is_read_the_same(tmp_path):
