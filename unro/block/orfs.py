@@ -98,8 +98,7 @@ def _newest_log(log_dir: Path) -> Path | None:
     return logs[-1] if logs else None
 
 
-def run(design_config: Path, platform_dir: Path, work: Path, until: str = "finish",
-        timeout: float = 7200) -> OrfsResult:
+def run(design_config: Path, platform_dir: Path, work: Path, until: str = "finish") -> OrfsResult:
     """Run ORFS steps synth .. ``until`` for ``design_config`` on ``platform_dir`` under ``work``.
 
     Each step is ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=.. PLATFORM_DIR=.. FLOW_HOME=..
@@ -122,12 +121,9 @@ def run(design_config: Path, platform_dir: Path, work: Path, until: str = "finis
     for step in STEPS[:STEPS.index(until) + 1]:
         mlog = work / f"make_{step}.log"
         t0 = time.monotonic()
-        with open(mlog, "w") as fh:
-            try:
-                p = subprocess.run(base + [step], cwd=FLOW_HOME, env=env, stdin=subprocess.DEVNULL,
-                                   stdout=fh, stderr=subprocess.STDOUT, timeout=timeout)
-            except subprocess.TimeoutExpired as e:
-                raise OrfsError(step, _newest_log(res.logs), f"timed out after {timeout} s") from e
+        with open(mlog, "w") as fh:         # no time limit: a step ends with make's own status
+            p = subprocess.run(base + [step], cwd=FLOW_HOME, env=env, stdin=subprocess.DEVNULL,
+                               stdout=fh, stderr=subprocess.STDOUT)
         res.step_seconds[step] = time.monotonic() - t0
         if p.returncode != 0:
             tail = [ln for ln in mlog.read_text(errors="replace").splitlines() if "ERROR" in ln]

@@ -135,7 +135,7 @@ def gate_pitch(tech: Path = tool.TECH) -> float:
 
 
 def run(cell_cdl: Path, *, out_root: Path = OUT, work_name: str | None = None, tech: Path = tool.TECH,
-        placer: str | None = None, timeout: float = 600, extra: list[str] | None = None,
+        placer: str | None = None, extra: list[str] | None = None,
         cache: Path | None = CACHE) -> Path:
     """Place and route one cell with lclayout in ``out_root/<work_name or its name>``; return the
     raw GDS path (lclayout's LVS must pass). ``placer`` None: :func:`plan` chooses, and
@@ -166,7 +166,7 @@ def run(cell_cdl: Path, *, out_root: Path = OUT, work_name: str | None = None, t
             shutil.copyfile(kept / log.name, log)
             shutil.copyfile(kept / gds.name, gds)
             return gds
-    tool.run(sub.name, net, work, wmax=wmax, tech=tech, placer=placer, timeout=timeout, extra=extra)
+    tool.run(sub.name, net, work, wmax=wmax, tech=tech, placer=placer, extra=extra)
     if kept is not None:             # written aside, then renamed: a reader sees all of it or none
         tmp = kept.with_name(f"{kept.name}.{os.getpid()}")
         shutil.rmtree(tmp, ignore_errors=True)

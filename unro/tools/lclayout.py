@@ -65,7 +65,7 @@ def _exe() -> list[str]:
 
 
 def run(name: str, net: Path, work: Path, *, wmax: dict[str, float], tech: Path = TECH, placer: str = "meta",
-        timeout: float = 600, extra: list[str] | None = None) -> Path:
+        extra: list[str] | None = None) -> Path:
     """Place and route cell ``name`` from lclayout's netlist ``net`` in ``work``; return the GDS
     path (lclayout's LVS must pass). ``wmax``: the widest n and p device (um), read by our tech file."""
     env = dict(os.environ, PYTHONHASHSEED="0", UNRO_ROOT=str(ROOT),
@@ -79,11 +79,9 @@ def run(name: str, net: Path, work: Path, *, wmax: dict[str, float], tech: Path 
     cmd = no_aslr() + _exe() + ["--cell", name, "--netlist", str(net), "--tech", str(tech),
                                 "--output-dir", str(work), "--placer", placer, "--log", str(log)] + OPTIONS + (extra or [])
     t0 = time.monotonic()
-    try:
+    try:        # no time limit: what lclayout may search is bounded by count (unro.layout.lclayout.plan)
         p = subprocess.run(cmd, cwd=work, env=env, stdin=subprocess.DEVNULL,
-                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        raise LclayoutError(f"lclayout {name}: timed out after {timeout} s", log) from e
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     finally:
         TIMINGS[name] = time.monotonic() - t0
     with open(log, "a") as fh:
