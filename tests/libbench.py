@@ -237,7 +237,6 @@ def _enable_holds(e: Exp, j: int, vdd: float, d: _Deck, net: dict[str, str], por
                 f"cq{j} yq{j} 0 {PIN_LOAD * drive(e.cell) * 1e3:.6g}f"]
     for y, tag in ((f"y{j}", ""), (f"yq{j}", "q")):
         d.lines += [f"shl{tag}{j} {y} 0 hl{j} 0 hold", f"shh{tag}{j} {y} rl{j} hh{j} 0 hold"]
-    t = e._times()
     d.meas += [_integ(f"eq{k}{j}", f"vddq{j}", t[k] - 0.01, t[k + 1] - 0.01) for k in (3, 7)]
 
 
@@ -367,12 +366,16 @@ def result(e: Exp, j: int, m: dict, vdd: float) -> dict[str, float]:
     return out
 
 
+def _have_nets(names, nets: dict[str, Path]) -> None:
+    for c in set(names):
+        if c not in nets or not Path(nets[c]).is_file():
+            raise BenchError(f"{c}: no extracted netlist ({nets.get(c)})")
+
+
 def run(corner: str, exps: list[Exp], nets: dict[str, Path], work: Path, tag: str) -> list[dict[str, float]]:
     """One ngspice run of ``exps``: their results, in order. A failed run or a missing or odd
     measure raises, naming the experiment."""
-    for c in {e.cell for e in exps}:
-        if c not in nets or not Path(nets[c]).is_file():
-            raise BenchError(f"{c}: no extracted netlist ({nets.get(c)})")
+    _have_nets((e.cell for e in exps), nets)
     vdd = corner_of(corner)[2]
     log = ngspice.run(deck(corner, exps, nets), f"libbench_{corner}_{tag}", work)
     m = ngspice.measures(log)
@@ -437,7 +440,7 @@ def _leak_deck(corner: str, items: list[Leak], nets: dict[str, Path], gmin: floa
             net.setdefault(p, f"o{k}_{p}")
         ls.append(f"x{k} {' '.join(net[p] for p in ports)} {it.cell}")
         if start is not None:
-            sets += [f"v(x{k}.{n})={v:.5f}" if not n.startswith("o") else f"v({n})={v:.5f}"
+            sets += [f"v({n.removeprefix('top:')})={v:.5f}" if n.startswith("top:") else f"v(x{k}.{n})={v:.5f}"
                      for (kk, n), v in sorted(start.items()) if kk == k]
     if start is None:                                   # the transient that stores each state
         ctl += ["tran 0.005n 3n"]
@@ -449,7 +452,7 @@ def _leak_deck(corner: str, items: list[Leak], nets: dict[str, Path], gmin: floa
             for n in _nets(nets[it.cell], it.cell):
                 ctl += [f"let nv = v(x{k}.{n})", "let nl = nv[length(nv)-1]", f"echo @@NODE {k} {n} $&nl"]
             for o in outs:
-                ctl += [f"let nv = v(o{k}_{o})", "let nl = nv[length(nv)-1]", f"echo @@NODE {k} o{k}_{o} $&nl"]
+                ctl += [f"let nv = v(o{k}_{o})", "let nl = nv[length(nv)-1]", f"echo @@NODE {k} top:o{k}_{o} $&nl"]
     else:
         if sets:
             ls.append(".nodeset " + " ".join(sets))
@@ -462,9 +465,7 @@ def leakage(corner: str, items: list[Leak], nets: dict[str, Path], work: Path, t
     """nW per item: the supply's power at the state's operating point, gmin lowered to ``gmin``;
     one run (two for cells that store a state, which a run holds alone: see ``chunks``). A missing
     state in the log raises."""
-    for c in {i.cell for i in items}:
-        if c not in nets or not Path(nets[c]).is_file():
-            raise BenchError(f"{c}: no extracted netlist ({nets.get(c)})")
+    _have_nets((i.cell for i in items), nets)
     vdd = corner_of(corner)[2]
     start = None
     if any(i.store for i in items):

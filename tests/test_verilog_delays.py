@@ -20,6 +20,7 @@ import pytest
 
 from unro import ROOT
 
+import libplan
 import libread as lr
 
 LIB = ROOT / "views" / "lib" / "unro12t_tt_025C_1v80.lib"
@@ -104,7 +105,7 @@ def expected(cell: lr.Group) -> tuple[dict, dict]:
             rel = t.attrs.get("related_pin")
             if kind in ("combinational", "rising_edge", "clear", "three_state_enable", "three_state_disable"):
                 when = t.attrs.get("when")
-                key = (rel, p.name, tuple(sorted(_when(when).items())) if when else None,
+                key = (rel, p.name, tuple(sorted(libplan.when_levels(when).items())) if when else None,
                        "posedge" if kind == "rising_edge" else None)
                 vals = {k: _middle(t.one(k, f"{cell.name} {rel}->{p.name}")) for k in ("cell_rise", "cell_fall")
                         if t.all(k)}
@@ -133,11 +134,6 @@ def expected(cell: lr.Group) -> tuple[dict, dict]:
         elif kind == "min_pulse_width":
             checks[("width", (f"{edge[k]} {pin}",))] = (v,)
     return delays, checks
-
-
-def _when(when: str) -> dict[str, int]:
-    import libplan
-    return libplan.when_levels(when)
 
 
 def problems(verilog: Path, lib: Path) -> list[str]:
