@@ -1,88 +1,117 @@
-"""Shared, slow tool runs: every cell is rebuilt from source and checked once per session, in
-parallel, under build/test; the tests then only read the results."""
+"""The tests run on what `make` built: the GDS (build/gds), LEF (views/lef), sign-off results
+(build/checks), extracted netlists and characterisation (build/ext, build/char), and blocks
+(build/block). `make test` runs `make` first; make re-runs a stage only when a source is newer
+than its stamp (build/stamp), so nothing is built twice. A test run on a build that is missing or
+older than the sources fails, naming the stage: it never tests stale files."""
 from __future__ import annotations
 
-import shutil
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+import json
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from unro import BUILD, ROOT
-from unro.__main__ import jobs
 from unro.source.library import cells
 
-TEST_BUILD = BUILD / "test"
+#: what `make` built and the tests read
+GDS = BUILD / "gds"
+LEF = ROOT / "views" / "lef"
+CHECKS = BUILD / "checks"
+EXT = BUILD / "ext"
+#: the tests' own scratch folder (benches, damaged copies)
+SCRATCH = BUILD / "test"
 NAMES = list(cells())
 DEVICE_CELLS = [n for n, c in cells().items() if c.has_devices]
 
 
-def _check(name: str):
-    from unro.signoff.checks import check_cell
-    return check_cell(cells()[name], TEST_BUILD / "gds", TEST_BUILD / "checks", TEST_BUILD / "lef")
+def made(stage: str) -> None:
+    """Fail unless `make`'s stage is up to date (`make -q build/stamp/<stage>`): its outputs are then
+    those of the sources here."""
+    r = subprocess.run(["make", "-q", f"build/stamp/{stage}"], cwd=ROOT, capture_output=True, text=True)
+    if r.returncode != 0:
+        pytest.fail(f"build/stamp/{stage} is missing or older than a source: the {stage} stage's outputs are not "
+                    f"those of this tree (run `make test`, which runs `make` first){': ' + r.stderr if r.stderr else ''}")
 
 
 @pytest.fixture(scope="session")
 def built() -> dict[str, str | None]:
-    """Every cell rebuilt from its CDL: name -> error (None when it built)."""
-    from unro.__main__ import build_all
-    shutil.rmtree(TEST_BUILD, ignore_errors=True)
-    res = build_all([cells()[n] for n in NAMES], TEST_BUILD / "gds", TEST_BUILD / "mag", TEST_BUILD / "lef",
-                    TEST_BUILD / "work", echo=lambda m: None)
-    return {n: err for n, (_, err) in res.items()}
+    """Every cell as `make cells` built it from its CDL: name -> error (None when its GDS, .mag and
+    LEF are there)."""
+    made("cells")
+    out = {}
+    for n in NAMES:
+        gone = [str(p) for p in (GDS / f"{n}.gds", BUILD / "mag" / f"{n}.mag", LEF / f"{n}.lef") if not p.is_file()]
+        out[n] = f"not built: {', '.join(gone)}" if gone else None
+    return out
 
 
 @pytest.fixture(scope="session")
-def checked(built):
-    """Sign-off results (DRC in both contexts, LVS, invariants) of every cell that built."""
-    ok = [n for n in NAMES if built[n] is None]
-    with ProcessPoolExecutor(jobs()) as ex:
-        return dict(zip(ok, ex.map(_check, ok)))
+def checked(built) -> dict:
+    """`make check`'s sign-off results (DRC in both contexts, LVS, invariants, balance) of every cell,
+    read from build/checks/<cell>/result.json; a cell without one fails here."""
+    from unro.signoff.checks import CellCheck
+    made("check")
+    out, gone = {}, []
+    for n in NAMES:
+        p = CHECKS / n / "result.json"
+        if not p.is_file():
+            gone.append(str(p))
+            continue
+        out[n] = CellCheck(**json.loads(p.read_text()))
+    if gone:
+        pytest.fail(f"no sign-off result: {', '.join(gone)}")
+    return out
 
 
 @pytest.fixture(scope="session")
 def test_build() -> Path:
-    return TEST_BUILD
+    """The tests' scratch folder."""
+    SCRATCH.mkdir(parents=True, exist_ok=True)
+    return SCRATCH
 
 
 @pytest.fixture(scope="session")
 def extracted(built) -> dict[str, Path]:
-    """Magic's parasitic-C netlist of every cell with devices rebuilt here (the independent benches
-    of tests/libbench.py and tests/seqbench.py simulate these): name -> .spice."""
-    from unro.tools import magic
-    failed = {n: built[n] for n in DEVICE_CELLS if built[n]}
-    if failed:
-        pytest.fail(f"cells did not build, nothing to extract: {failed}")
-    with ThreadPoolExecutor(jobs()) as ex:
-        paths = ex.map(lambda n: magic.extract_pex(TEST_BUILD / "gds" / f"{n}.gds", n, TEST_BUILD / "pex" / n),
-                       DEVICE_CELLS)
-        return dict(zip(DEVICE_CELLS, paths))
+    """The Magic parasitic-C netlists that `make lib` characterised (build/ext; the independent
+    benches of tests/libbench.py and tests/seqbench.py simulate these): name -> .spice."""
+    made("lib")
+    paths = {n: EXT / n / f"{n}_pex.spice" for n in DEVICE_CELLS}
+    if gone := [str(p) for p in paths.values() if not p.is_file()]:
+        pytest.fail(f"no extracted netlist: {', '.join(gone)}")
+    return paths
 
 
 @pytest.fixture(scope="session")
 def code_bench(built) -> dict[str, dict]:
-    """The code bench (`unro.char.codes`) on the rebuilt cells: the code tests and the datasheets
-    read the one run."""
+    """The code bench (`unro.char.codes`) as `make docs` ran it on the built cells (its saved
+    results; the code report and the datasheets stand on the same run)."""
     from unro.char import codes
-    return codes.run(TEST_BUILD / "gds")
+    made("docs")
+    path = codes.WORK / "result.json"
+    if not path.is_file():
+        pytest.fail(f"{path}: the docs stage left no code bench results")
+    return json.loads(path.read_text())
 
 
 @pytest.fixture(scope="session")
-def platform(built, test_build):
-    """The ORFS platform assembled from this session's rebuilt cells."""
+def platform(built):
+    """The ORFS platform `make block` assembled from the built cells (assembled again here: the
+    same files)."""
     from unro.block.platform import assemble
     failed = {n: e for n, e in built.items() if e}
     if failed:
         pytest.fail(f"cells did not build, no platform: {failed}")
-    from unro.layout.lef import write_site
-    write_site(test_build / "lef")
-    return assemble(test_build / "platform" / "unro12t", lef_dir=test_build / "lef", gds_dir=test_build / "gds")
+    made("block")
+    return assemble()
 
 
 @pytest.fixture(scope="session")
 def blocks(platform) -> dict:
-    """The DCO/TDC block plain and flared, the counter through ORFS and the user block, routed and
-    signed off (unro.block.flow; saved results of identical inputs are reused)."""
+    """The DCO/TDC block plain and flared and the counter through ORFS as `make block` routed and
+    signed them (unro.block.flow reuses its saved results of identical inputs), and the user block
+    of tests/cases, routed here."""
     from unro.block import flow
     from unro.block.__main__ import COUNTER, DCOTDC, SAMPLE
     user = ROOT / "tests" / "cases" / "block_user"
@@ -97,7 +126,7 @@ def blocks(platform) -> dict:
                                        sample_pins=SAMPLE, fill=flow.flared_fill()),
                 "counter": ex.submit(flow.run_orfs, "counter", COUNTER, platform, work / "counter"),
                 "user": ex.submit(flow.run, "user", user / "smoke.v", "smoke", user / "smoke.sdc", platform,
-                                  TEST_BUILD / "block" / "user")}
+                                  SCRATCH / "block" / "user")}
         return {k: j.result() for k, j in jobs.items()}
 
 

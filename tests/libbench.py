@@ -31,7 +31,7 @@ from pathlib import Path
 
 from unro.tools import ngspice
 
-from seqbench import MODELS, corner_of
+from seqbench import corner_of, lib_line
 
 FAST = 0.01            # ns, 20-80 %: the ramps that only set a cell up
 PIN_LOAD = 0.008       # pF per unit of drive: the load of an input pin's own energy (Liberty pins)
@@ -261,7 +261,7 @@ def _disable(e: Exp, j: int, vdd: float, ports: list[str], d: _Deck):
 
 def deck(corner: str, exps: list[Exp], nets: dict[str, Path]) -> str:
     sec, temp, vdd = corner_of(corner)
-    d = _Deck([f"* independent Liberty bench, {corner}", f".lib {MODELS} {sec}"])
+    d = _Deck([f"* independent Liberty bench, {corner}", lib_line(sec)])
     d.lines += [f".include {nets[c]}" for c in dict.fromkeys(e.cell for e in exps)]
     d.lines += [f".temp {temp}", f".model hold sw vt={vdd / 2:.4f} vh=0 ron=1 roff=1e15"]
     end = max(e.duration() for e in exps)
@@ -420,7 +420,7 @@ def _nets(spice: Path, cell: str) -> list[str]:
 def _leak_deck(corner: str, items: list[Leak], nets: dict[str, Path], gmin: float,
                start: dict[tuple[int, str], float] | None) -> str:
     sec, temp, vdd = corner_of(corner)
-    ls = [f"* independent leakage bench, {corner}", f".lib {MODELS} {sec}"]
+    ls = [f"* independent leakage bench, {corner}", lib_line(sec)]
     ls += [f".include {nets[c]}" for c in dict.fromkeys(i.cell for i in items)] + [f".temp {temp}"]
     ctl = [".control", "set noaskquit"]
     sets = []

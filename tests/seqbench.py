@@ -23,6 +23,12 @@ from unro.tools import ngspice
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech" / \
     "combined" / "sky130.lib.spice"
+
+
+def lib_line(sec: str) -> str:
+    """The deck line for section `sec` of MODELS, through ngspice.section_lib's one-section copy
+    (6.7 s less per deck; tests/test_tools.py holds the copy's results equal to the kit file's)."""
+    return f".lib {ngspice.section_lib(sec, MODELS)} {sec}"
 LOAD_FF = 8.0           # fF on the output
 FAST = 0.01             # ns, 20-80 %: the ramps that only set the cell up
 TMAX = 0.005            # ns, the largest time step: finer than the characterisation's 0.01 ns
@@ -127,7 +133,7 @@ def flip_points(cell: str, kind: str, spice: Path, corner: str, probes: list[Pro
     tv = t1 + 1.5                              # the data moves to the value the edge stores
     te = tv + 1.5 + 2 * w                      # the reference edge, 50 % point
     t_end = te + 2 * w + 4.0
-    ls = [f"* independent constraint bench {cell} {corner}", f".lib {MODELS} {sec}", f".include {spice}",
+    ls = [f"* independent constraint bench {cell} {corner}", lib_line(sec), f".include {spice}",
           f".temp {temp}", f"vdd vdd 0 {vdd}"]
     ctl = [".control", "set noaskquit"]
     spans = [p.span(w) for p in probes]

@@ -4,11 +4,11 @@ bring (tests/cases/block_user). Route and antenna violations 0, Magic drc(full) 
 deck 0, netgen LVS match; timing met at tt and ss; the extracted ring strictly monotonic in both
 control words.
 
-The blocks run on a platform assembled from this session's rebuilt cells (fixtures `platform` and
+The blocks are those `make block` routed on the platform of the built cells (fixtures `platform` and
 `blocks`, in conftest.py: tests/test_sdf.py simulates the same routed block). `make block` saved its
-results with a fingerprint of every input file (platform, netlists, scripts, code): when the
-rebuilt cells are byte-identical, the fingerprints agree and the saved results are the ones a
-rerun gives; otherwise the blocks are routed and signed off again here.
+results with a fingerprint of every input file (platform, netlists, scripts, code); the fixture
+assembles the platform again and reads them back when the fingerprints agree, and otherwise routes
+and signs the blocks off again here.
 """
 from __future__ import annotations
 

@@ -1,4 +1,4 @@
-"""Every registered cell, rebuilt from source: DRC clean between taps and in arrays, LVS match,
+"""Every registered cell as `make` built it from source: DRC clean between taps and in arrays, LVS match,
 row invariants, committed LEF equal to the regenerated one. A new cell needs no new test code."""
 from __future__ import annotations
 
@@ -9,7 +9,7 @@ from unro.signoff.balance import BALANCE
 from unro.signoff.invariants import ALLOWED_DEVICES
 from unro.source.library import cells
 
-from conftest import DEVICE_CELLS, NAMES, committed
+from conftest import DEVICE_CELLS, GDS, LEF, NAMES, committed
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -54,7 +54,7 @@ def test_lef_pins_on_drawn_shapes(checked, name):
 
 @pytest.mark.parametrize("name", NAMES)
 def test_committed_lef_equals_regenerated(built, test_build, name):
-    fresh = (test_build / "lef" / f"{name}.lef").read_bytes()
+    fresh = (LEF / f"{name}.lef").read_bytes()
     path = ROOT / "views" / "lef" / f"{name}.lef"
     assert committed(path) == fresh, f"{path} at HEAD differs from the regenerated LEF: run make and commit"
 
@@ -65,8 +65,8 @@ def test_lef_deterministic(built, test_build, tmp_path):
     from unro.__main__ import build_cell
     for name in NAMES:
         build_cell(cells()[name], tmp_path / "gds", tmp_path / "mag", tmp_path / "lef", tmp_path / "work")
-        assert (tmp_path / "lef" / f"{name}.lef").read_bytes() == (test_build / "lef" / f"{name}.lef").read_bytes()
-        assert (tmp_path / "gds" / f"{name}.gds").read_bytes() == (test_build / "gds" / f"{name}.gds").read_bytes()
+        assert (tmp_path / "lef" / f"{name}.lef").read_bytes() == (LEF / f"{name}.lef").read_bytes()
+        assert (tmp_path / "gds" / f"{name}.gds").read_bytes() == (GDS / f"{name}.gds").read_bytes()
 
 
 INVERTING = [n for n, c in cells().items() if c.kind == "logic" and (c.function or "").startswith("!")]

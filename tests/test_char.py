@@ -18,7 +18,7 @@ from unro.tech.corners import CORNERS
 from unro.views import resim
 from unro.views.liberty import read_liberty, table
 
-from conftest import committed
+from conftest import GDS, LEF, committed
 
 LIBS = {c: ROOT / "views" / "lib" / f"unro12t_{c}.lib" for c in CORNERS}
 
@@ -53,8 +53,7 @@ def _constraints(cell) -> dict:
 def test_opensta_reads(corner, tmp_path):
     tcl = tmp_path / "read.tcl"
     tcl.write_text(f"read_liberty {LIBS[corner]}\nputs UNRO_READ_OK\n")
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
-                       timeout=120)
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
     out = p.stdout + p.stderr
     assert "UNRO_READ_OK" in out and "Error" not in out and "Warning" not in out, out
 
@@ -62,7 +61,7 @@ def test_opensta_reads(corner, tmp_path):
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_yosys_reads(corner):
     p = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {LIBS[corner]}"], capture_output=True,
-                       text=True, timeout=120)
+                       text=True)
     assert p.returncode == 0 and "arning" not in p.stdout + p.stderr, p.stdout + p.stderr
 
 
@@ -109,26 +108,26 @@ def test_function_and_arcs_generic():
 
 
 @pytest.fixture(scope="session")
-def characterised(built, test_build, tmp_path_factory):
-    """(results per corner, the folder their decks and logs are in): every cell rebuilt from source,
-    extracted and characterised at all corners. `make` has usually just characterised these very
-    cells: its results are reused when their fingerprint (every GDS rebuilt here from source, the
-    registry, the bench code) is equal, and its decks are then the ones under build/char."""
+def characterised(built):
+    """(results per corner, the folder their decks and logs are in): `make lib`'s characterisation of
+    the built cells at all corners, read back only if its saved fingerprint (every GDS, the registry,
+    the bench code) is that of build/gds and the code here; otherwise this fails."""
     from unro import BUILD
-    from unro.char.nldm import characterise, reuse
-    res = reuse(list(CORNERS), test_build / "gds")
-    if res is not None:
-        return res, BUILD / "char"
-    work = tmp_path_factory.mktemp("char")
-    return characterise(list(CORNERS), gds_dir=test_build / "gds", workdir=work, ext_dir=work / "ext"), work
+    from unro.char.nldm import reuse
+    from conftest import made
+    made("lib")
+    res = reuse(list(CORNERS), GDS)
+    if res is None:
+        pytest.fail("build/char holds no characterisation of build/gds with this bench code: run `make test`")
+    return res, BUILD / "char"
 
 
-def test_committed_liberty_equals_regenerated(characterised, test_build):
+def test_committed_liberty_equals_regenerated(characterised):
     """The Liberty text of a fresh characterisation equals the committed file."""
     from unro.views.liberty import liberty_text
     res, _ = characterised
     for corner, path in LIBS.items():
-        assert liberty_text(res[corner], test_build / "lef").encode() == committed(path), \
+        assert liberty_text(res[corner], LEF).encode() == committed(path), \
             f"{path} at HEAD differs from the regenerated Liberty: run make and commit"
 
 

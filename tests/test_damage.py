@@ -15,16 +15,16 @@ from unro.proof import mutate
 from unro.signoff.checks import check_cell
 from unro.source.library import cells
 
-from conftest import TEST_BUILD, committed
+from conftest import GDS, LEF, SCRATCH, committed
 
 PLAN = mutate.plan()
 
 
 @pytest.fixture(scope="session")
 def mutated(built) -> dict[mutate.Mutation, mutate.Outcome]:
-    """Every damaged copy of the plan, on the cells and LEFs rebuilt under build/test."""
+    """Every damaged copy of the plan, on copies of the cells and LEFs `make` built."""
     from unro.__main__ import jobs
-    out = mutate.run(TEST_BUILD / "gds", TEST_BUILD / "lef", work=TEST_BUILD / "mutations", jobs=jobs())
+    out = mutate.run(GDS, LEF, work=SCRATCH / "mutations", jobs=jobs())
     return {o.mutation: o for o in out}
 
 
@@ -82,7 +82,7 @@ def test_swapped_inputs_of_asymmetric_cell_fail_lvs(built, test_build, tmp_path)
     assert swapped != src
     (cdl_dir / f"{name}.cdl").write_text(swapped)
     bad = dataclasses.replace(cells()[name], cdl_dir=cdl_dir)
-    res = check_cell(bad, test_build / "gds", tmp_path / "checks")
+    res = check_cell(bad, GDS, tmp_path / "checks")
     assert res.lvs_match is False, res.lvs
 
 
@@ -90,7 +90,7 @@ def test_lone_cell_fails_tap_rules(built, test_build, tmp_path):
     """Proof that DRC runs in full style: without taps the kit's latch-up rules fire."""
     from unro.tools import magic
     name = "unro12t_inv_x1"
-    res = magic.drc(test_build / "gds" / f"{name}.gds", name, tmp_path / "lone")
+    res = magic.drc(GDS / f"{name}.gds", name, tmp_path / "lone")
     ids = " ".join(res)
     assert "nwell.4" in ids and "LU.2" in ids and "LU.3" in ids, res
 
@@ -100,11 +100,11 @@ def test_every_lef_states_antenna_areas(built, test_build):
     ANTENNADIFFAREA, and the diode is the LEF's antenna cell."""
     from unro.signoff.lefcheck import antenna
     for name, c in cells().items():
-        a = antenna(test_build / "lef" / f"{name}.lef", name)
+        a = antenna(LEF / f"{name}.lef", name)
         for p in c.inputs:
             key = "ANTENNADIFFAREA" if c.kind == "diode" else "ANTENNAGATEAREA"
             assert a[p].get(key, 0) > 0, (name, p, a[p])
         for p in c.outputs:
             assert a[p].get("ANTENNADIFFAREA", 0) > 0, (name, p, a[p])
         if c.kind == "diode":
-            assert "CLASS CORE ANTENNACELL ;" in (test_build / "lef" / f"{name}.lef").read_text()
+            assert "CLASS CORE ANTENNACELL ;" in (LEF / f"{name}.lef").read_text()

@@ -5,7 +5,7 @@ capacitance as the Liberty states it, a 0 marked as not characterised), a layout
 kit's layer names in a legend, a scale bar and the cell width; delay-arc cells a plot naming each
 arc; sequential cells setup, hold and clock (enable) to Q and their function in words; the coded
 cells their code table, the same figures as reports/codes.md. The committed sheets and pictures are
-what the writer makes from the rebuilt cells, byte for byte. A small Liberty of our own
+what the writer makes from the built cells, byte for byte. A small Liberty of our own
 (`_liberty`) checks the forms the committed files do not have yet: per-code `when` arcs, measured
 code-pin capacitance, setup and hold as tables, a minimum pulse width.
 """
@@ -23,6 +23,7 @@ from unro.source.library import cells
 from unro.tech.corners import CORNERS
 from unro.views import datasheet
 from unro.views.liberty import read_liberty, table
+
 
 DOC = ROOT / "views" / "doc"
 NAMES = list(cells())
@@ -205,17 +206,16 @@ def test_code_table_on_the_coded_sheets(name, section, n):
 
 
 # --- committed = regenerated ----------------------------------------------------------------------
-def test_committed_sheets_are_the_regenerated_ones(built, test_build, code_bench, libs, tmp_path):
-    from conftest import committed
-    assert not any(built.values()), built
-    for name in NAMES:
-        datasheet.sheet(name, libs, out_dir=tmp_path, gds_dir=test_build / "gds", lef_dir=test_build / "lef",
-                        bench=code_bench)
-    fresh = sorted(p.name for p in tmp_path.iterdir())
+def test_committed_sheets_are_the_regenerated_ones(built):
+    """The sheets and pictures `make docs` wrote from the built cells (views/doc in the work tree)
+    are the committed ones, byte for byte, and no other."""
+    from conftest import committed, made
+    made("docs")
+    fresh = sorted(p.name for p in DOC.iterdir())
     listed = subprocess.run(["git", "ls-files", "views/doc"], cwd=ROOT, capture_output=True, text=True).stdout.split()
     assert sorted(p.rsplit("/", 1)[1] for p in listed) == fresh
-    assert [f for f in fresh if (tmp_path / f).read_bytes() != committed(DOC / f)] == []
-    assert [f for f in fresh if (tmp_path / f).stat().st_size > 40_000] == []     # tens of kB at most
+    assert [f for f in fresh if (DOC / f).read_bytes() != committed(DOC / f)] == []
+    assert [f for f in fresh if (DOC / f).stat().st_size > 40_000] == []     # tens of kB at most
 
 
 # --- the forms the committed Liberty does not have yet -------------------------------------------

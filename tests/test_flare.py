@@ -7,7 +7,7 @@ import pytest
 from unro.signoff.sourcecheck import find_flares
 from unro.source.library import cells
 
-from conftest import NAMES
+from conftest import GDS, NAMES
 
 FLARED = [n for n in NAMES if cells()[n].flared]
 PLAIN_WITH_DEVICES = [n for n in NAMES if cells()[n].has_devices and not cells()[n].flared]
@@ -19,7 +19,7 @@ def test_every_plain_cell_with_devices_has_a_flared_twin():
 
 @pytest.mark.parametrize("name", PLAIN_WITH_DEVICES)
 def test_plain_cells_have_no_flare(built, test_build, name):
-    assert find_flares(test_build / "gds" / f"{name}.gds", name) == []
+    assert find_flares(GDS / f"{name}.gds", name) == []
 
 
 @pytest.mark.parametrize("name", FLARED)

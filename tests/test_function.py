@@ -17,6 +17,8 @@ from unro.tools import ngspice
 from unro.views import funccheck
 from unro.views.verilog import evaluate
 
+from conftest import GDS
+
 CHECKED = funccheck.checked_cells()
 TRI = [n for n in CHECKED if cells()[n].three_state and cells()[n].enable]
 SEQ = [n for n in CHECKED if cells()[n].kind == "seq"]
@@ -27,7 +29,7 @@ DAMAGED, SWAP = "unro12t_mux2_x1", ("A0", "S")
 @pytest.fixture(scope="session")
 def func(built, test_build):
     assert all(built[n] is None for n in CHECKED), {n: built[n] for n in CHECKED if built[n]}
-    return funccheck.run(test_build / "gds", test_build / "func")
+    return funccheck.run(GDS, test_build / "func")
 
 
 def test_every_logic_and_sequential_cell_is_checked():
@@ -126,7 +128,7 @@ def test_swapped_ports_fail_with_cell_and_vector_named(built, test_build):
     .subckt line keeps its names and every other line has A0 and S exchanged, so the pin called
     A0 now drives the select (what a reordered line does to a netlist connected by position)."""
     work = test_build / "func" / "damaged"
-    spice = extract([DAMAGED], test_build / "gds", work / "ext")[DAMAGED]
+    spice = extract([DAMAGED], GDS, work / "ext")[DAMAGED]
     a, b = SWAP
     assert {a, b} <= set(ngspice.subckt_ports(spice, DAMAGED))
     bad_spice = swap_nets(spice, DAMAGED, a, b, work / f"{DAMAGED}_swapped.spice")

@@ -190,7 +190,7 @@ def test_damaged_liberty_is_rejected(texts, what, tmp_path):
 def _sta(tcl: str, tmp_path) -> str:
     f = tmp_path / "q.tcl"
     f.write_text(tcl)
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(f)], capture_output=True, text=True, timeout=120)
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(f)], capture_output=True, text=True)
     out = p.stdout + p.stderr
     assert "Error" not in out and "Warning" not in out, out
     return out

@@ -1,4 +1,4 @@
-"""LVS at its limits: shared/cases/c-lvs-sens, every schematic of it against the cell rebuilt here,
+"""LVS at its limits: shared/cases/c-lvs-sens, every schematic of it against the cell `make` built,
 through the LVS the sign-off runs (unro.signoff.checks.lvs: netgen with the kit's setup, and the
 CDL's .SUBCKT port order against the registry's).
 
@@ -19,6 +19,8 @@ from unro import ROOT
 from unro.signoff.checks import lvs, port_order
 from unro.source.library import cells
 from unro.tools import netgen
+
+from conftest import GDS
 
 CASE = ROOT.parent / "shared" / "cases" / "c-lvs-sens"
 #: file suffix -> LVS must match
@@ -54,7 +56,7 @@ FILES = case_files()
 @pytest.mark.parametrize("f,cell,match", FILES, ids=[f.stem for f, _, _ in FILES])
 def test_case_schematic(built, test_build, f, cell, match, tmp_path):
     assert built[cell] is None, built[cell]
-    r = run_case(f, cell, test_build / "gds", tmp_path)
+    r = run_case(f, cell, GDS, tmp_path)
     assert r.match is match, f"{f.name}: {r.final_line}"
 
 

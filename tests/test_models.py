@@ -1,4 +1,4 @@
-"""Both model sets of the kit on the rebuilt cells (unro.views.models): the report is the committed
+"""Both model sets of the kit on the built cells (unro.views.models): the report is the committed
 one, the continuous set agrees with the Liberty made from it, and the two sets really differ (the
 benches did switch model files)."""
 from __future__ import annotations
@@ -12,8 +12,15 @@ from conftest import committed
 
 
 @pytest.fixture(scope="session")
-def both(built, test_build):
-    return models.measure(test_build / "gds", work=test_build / "models")
+def both(built):
+    """What `make docs` measured on both sets (unro.views.models.write saves it beside the report)."""
+    import json
+    from conftest import made
+    made("docs")
+    path = models.WORK / "result.json"
+    if not path.is_file():
+        pytest.fail(f"{path}: the docs stage left no model-set results")
+    return json.loads(path.read_text())
 
 
 def test_report_is_committed(both):

@@ -37,6 +37,8 @@ from unro.source import cdl
 from unro.source.library import cells
 from unro.tools import magic, ngspice
 
+from conftest import GDS
+
 VDD = 1.8
 FREQ = 1e6
 EPS_OX = 3.9 * 8.854e-12          # F/m
@@ -77,7 +79,7 @@ def netlists(built, test_build) -> dict[str, Path]:
     names = DECAPS + FILLS + DIODES + ["unro12t_tiehi", "unro12t_tielo"]
     bad = {n: built[n] for n in names if built[n]}
     assert not bad, bad
-    return {n: magic.extract_pex(test_build / "gds" / f"{n}.gds", n, test_build / "nologic" / n) for n in names}
+    return {n: magic.extract_pex(GDS / f"{n}.gds", n, test_build / "nologic" / n) for n in names}
 
 
 @pytest.fixture(scope="module")
@@ -85,7 +87,7 @@ def bench(netlists, test_build) -> dict[str, float]:
     """One ngspice run, tt 25 C: each decap/fill on its own 1.8 V source (op current, 1 MHz AC C),
     each tie cell with its DC load. Keys: c_<cell>, i_<cell> (A, VPWR->VGND), hi, lo (V)."""
     caps = DECAPS + FILLS
-    lines = ["* no-logic cells: DC and AC bench", f".lib {ngspice.MODELS} tt", ".temp 25"]
+    lines = ["* no-logic cells: DC and AC bench", ngspice.lib_line("tt"), ".temp 25"]
     lines += [f".include {p}" for p in netlists.values()]
     for k, n in enumerate(caps):
         lines += [f"vd{k} d{k} 0 {VDD} ac 1", _inst(k, netlists[n], n, f"d{k}")]
@@ -164,7 +166,7 @@ def test_bench_sees_disconnected_gates(netlists, test_build):
         cut.append(" ".join(toks))
     spice = test_build / "nologic" / f"{name}_cut.spice"
     spice.write_text("\n".join(cut) + "\n")
-    deck = [f".lib {ngspice.MODELS} tt", ".temp 25", f".include {spice}", f"vd d 0 {VDD} ac 1",
+    deck = [ngspice.lib_line("tt"), ".temp 25", f".include {spice}", f"vd d 0 {VDD} ac 1",
             _inst(0, spice, name, "d"), ".control", f"ac lin 1 {FREQ:g} {FREQ:g}",
             f"let c_cut = -imag(i(vd)) / (2 * pi * {FREQ:g})", "print c_cut", ".endc", ".end"]
     c = ngspice.measures(ngspice.run("\n".join(deck) + "\n", "nologic_cut", test_build / "nologic"))["c_cut"]
@@ -175,7 +177,7 @@ def test_bench_sees_disconnected_gates(netlists, test_build):
 def diode_bench(netlists, test_build) -> dict[str, dict[float, float]]:
     """Current into DIODE (A) at each forced voltage, per diode cell: one ngspice run, tt, 25 C."""
     volts = [-OVERDRIVE, 0.0, VDD / 2, VDD, VDD + OVERDRIVE]
-    lines = [f".lib {ngspice.MODELS} tt", ".temp 25", f"vp p 0 {VDD}"]
+    lines = [ngspice.lib_line("tt"), ".temp 25", f"vp p 0 {VDD}"]
     lines += [f".include {netlists[n]}" for n in DIODES]
     for k, n in enumerate(DIODES):
         net = {"VPWR": "p", "VPB": "p", "VGND": "0", "VNB": "0", "DIODE": f"d{k}"}

@@ -32,7 +32,7 @@ from unro.signoff.arrays import FILL, TAP, TAP_STAGGER_MIN
 from unro.tech.row import HEIGHT, TAP_SPACING
 from unro.tools import klayout_drc, magic
 
-from conftest import NAMES
+from conftest import GDS, NAMES
 
 CELLS = [n for n in NAMES if n != TAP]
 SHIFT = 0.05          # um: the damaged copy's one neighbour, this far off its shared edge
@@ -183,8 +183,8 @@ def pairs(built, test_build, tmp_path_factory):
     decks on the array and on the copy, the four runs side by side."""
     import time
     work = tmp_path_factory.mktemp("pairs")
-    gds, top, covered, never = arrays.all_pairs(CELLS, test_build / "gds", work / "a")
-    again = arrays.all_pairs(list(reversed(CELLS)), test_build / "gds", work / "b")
+    gds, top, covered, never = arrays.all_pairs(CELLS, GDS, work / "a")
+    again = arrays.all_pairs(list(reversed(CELLS)), GDS, work / "b")
     bad, box = _damaged(gds, top, work / "damaged.gds")
 
     def timed(f, *args):
@@ -208,7 +208,7 @@ def test_all_pairs_array_is_drc_clean(pairs):
 
 
 def test_all_pairs_array_holds_every_placeable_pair(pairs, test_build):
-    width = arrays.widths([*NAMES, FILL], test_build / "gds")
+    width = arrays.widths([*NAMES, FILL], GDS)
     cells = {n: width[n] for n in CELLS}
     rows = _placed_rows(pairs["gds"], pairs["top"])
     _check_rows(rows, width, arrays.ROW_LENGTH)

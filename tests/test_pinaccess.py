@@ -1,6 +1,6 @@
 """Pin access (unro.layout.access): the geometry OpenROAD's pin access was seen to need, on the pad
 that stopped a block with DRT-0073, and the check on every committed LEF (tests/test_cells.py runs it
-on the rebuilt ones through check_cell)."""
+on the built ones through check_cell, in `make check`)."""
 from __future__ import annotations
 
 import pytest

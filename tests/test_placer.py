@@ -18,14 +18,15 @@ from unro.layout import lclayout as lcl
 from unro.char import placer
 from unro.source.library import cells
 
-from conftest import DEVICE_CELLS, TEST_BUILD, committed
+from conftest import DEVICE_CELLS, LEF, SCRATCH, committed
 
 
 @pytest.fixture(scope="session")
 def fresh():
-    """One run of the placers stage under build/test: (placer.md, placer.toml) text."""
+    """One run of the placers stage under build/test (the tests' scratch folder): (placer.md,
+    placer.toml) text."""
     from unro.__main__ import jobs
-    return placer.run(TEST_BUILD / "placer", jobs=jobs(), echo=lambda m: None)
+    return placer.run(SCRATCH / "placer", jobs=jobs(), echo=lambda m: None)
 
 
 def test_report_equals_committed(fresh):
@@ -94,8 +95,8 @@ def test_no_layout_keeps_the_stand_in(buf):
 @pytest.mark.parametrize("name", DEVICE_CELLS)
 def test_shipped_is_the_narrower_clean_layout(built, name):
     """The build's cell is the chosen layout, and no narrower clean lclayout layout was left."""
-    lay, ch = lcell.choose(cells()[name], TEST_BUILD / "work" / "choose")
-    size = (TEST_BUILD / "lef" / f"{name}.lef").read_text()
+    lay, ch = lcell.choose(cells()[name], SCRATCH / "work" / "choose")
+    size = (LEF / f"{name}.lef").read_text()
     width = float(re.search(r"SIZE ([\d.]+) BY", size).group(1))
     assert width == pytest.approx(ch.lclayout if ch.placer == lcell.LCLAYOUT else ch.standin)
     rec = lcell.read_record()

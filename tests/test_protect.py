@@ -60,7 +60,7 @@ def test_platform_dont_use_from_registry(tmp_path):
     (tmp_path / "dont_use.mk").write_text(dont_use_mk())
     (tmp_path / "print.mk").write_text(f"include {tmp_path}/config.mk\nprint:\n\t@echo $(DONT_USE_CELLS)\n")
     r = subprocess.run(["make", "-s", "-f", str(tmp_path / "print.mk"), f"PLATFORM_DIR={tmp_path}", "print"],
-                       capture_output=True, text=True, timeout=60)
+                       capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     got = r.stdout.split()
     assert got == dont_use_cells() and set(DELAY_LINE) <= set(got) and not set(INV + BUF) & set(got)

@@ -7,7 +7,7 @@ Two checks, neither of which runs unro.char (which wrote the tables):
    called a violation by no more than the hold MARGIN.
 2. Every entry of those tables at every corner against the flip point of its own pin edge, clock
    slew and data slew, found by an independent bench (tests/seqbench.py: its own deck and verdict,
-   Magic's extraction of the cells rebuilt here): each entry lies on the safe side of its flip
+   Magic's extraction of the built cells): each entry lies on the safe side of its flip
    point (within TOL) and no more than its MARGIN beyond it; every minimum pulse width likewise
    against the narrowest pulse the bench finds to work (a pulse that works at its own ramp, the
    narrowest the stimulus can draw, must be stated as that ramp).
@@ -236,7 +236,7 @@ def pulse_problems(entries, flips: dict) -> list[str]:
 
 @pytest.fixture(scope="session")
 def flips(extracted, test_build) -> dict:
-    """(corner, cell) -> {Probe: (a, b)}: the independent bench on the cells rebuilt here, one
+    """(corner, cell) -> {Probe: (a, b)}: the independent bench on the built cells, one
     session per (corner, cell, clock slew), at the slews of the committed tables."""
     nets = {n: extracted[n] for n in SEQ}
     jobs = []

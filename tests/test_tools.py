@@ -213,3 +213,51 @@ def test_pex_netlist_is_reproducible(kit, wd):
     a = magic.extract_pex(kit["inv2"], INV, wd / "pex_a").read_text()
     b = magic.extract_pex(kit["inv2"], INV, wd / "pex_b").read_text()
     assert a == b
+
+
+# --- the one-section model library (unro.tools.ngspice.section_lib) ---------------------------
+
+def _op_deck(lib: str) -> str:
+    """An nfet and a pfet of the library's own sizes at two bias points: currents to 6 digits."""
+    return "\n".join([
+        "* one-section library check", lib,
+        "xn dn g 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+        "xp dp g vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15",
+        "vdd vdd 0 1.8", "vg g 0 0.9", "vdn dn 0 1.8", "vdp dp 0 0",
+        ".control", "op", "print i(vdn) i(vdp)", "alter vg 0.3", "op", "print i(vdn) i(vdp)", ".endc", ".end", ""])
+
+
+def _currents(text: str) -> list[str]:
+    found = re.findall(r"^i\(vd[np]\)\s*=\s*(\S+)", text, re.M | re.I)
+    if len(found) != 4:
+        raise AssertionError(f"expected 4 printed currents, found {found}")
+    return found
+
+
+@pytest.mark.parametrize("models,section", [
+    ("combined", "tt"), ("combined", "ss"), ("combined", "ff"), ("ngspice", "tt")])
+def test_one_section_library_gives_the_kit_files_results(models, section):
+    """The same currents, digit for digit, through the kit's whole file and the one-section copy
+    every deck now loads; and the copy of ss differs from tt (the section is the one named)."""
+    from unro.tools import ngspice
+    kit_file = PDK_ROOT / "sky130A" / "libs.tech" / models / "sky130.lib.spice"
+    wd = BUILD / "tests" / "section_lib" / f"{models}_{section}"
+    whole = _currents(ngspice.run(_op_deck(f".lib {kit_file} {section}"), "whole", wd))
+    copy = ngspice.section_lib(section, kit_file)
+    one = _currents(ngspice.run(_op_deck(f".lib {copy} {section}"), "one", wd))
+    assert one == whole, f"{copy}: {one} != the kit file's {whole}"
+    if section != "tt":
+        tt = _currents(ngspice.run(_op_deck(f".lib {ngspice.section_lib('tt', kit_file)} tt"), "tt", wd))
+        assert tt != one, f"{section} and tt give the same currents: the section is not the one named"
+
+
+def test_one_section_library_refuses_a_missing_section_or_file(tmp_path):
+    from unro.tools import ngspice
+    with pytest.raises(ToolError, match="no section .lib nokit"):
+        ngspice.section_lib("nokit")
+    with pytest.raises(ToolError, match="not found"):
+        ngspice.section_lib("tt", tmp_path / "nokit.lib.spice")
+    bad = tmp_path / "garbled.lib.spice"
+    bad.write_text(".lib tt\n.include x.spice\n")          # no .endl: not a section
+    with pytest.raises(ToolError, match="no section .lib tt"):
+        ngspice.section_lib("tt", bad)

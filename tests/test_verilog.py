@@ -236,7 +236,7 @@ def test_sdf_of_every_cell_annotates(tmp_path):
                                       "set sta_preset_clear_arcs_enabled 1\n"
                                       f"write_sdf -no_timestamp -no_version -digits 4 {tmp_path / 'dut.sdf'}\n")
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / "sdf.tcl")], capture_output=True,
-                       text=True, timeout=120)
+                       text=True)
     sdf = tmp_path / "dut.sdf"
     assert r.returncode == 0 and sdf.is_file(), r.stdout + r.stderr
     text = sdf.read_text()

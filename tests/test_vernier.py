@@ -5,10 +5,12 @@ import pytest
 
 from unro.char import vernier
 
+from conftest import GDS
+
 
 @pytest.fixture(scope="session")
 def measured(built, test_build):
-    return vernier.run(test_build / "gds")
+    return vernier.run(GDS)
 
 
 def test_resolution_at_tt_as_stated(measured):

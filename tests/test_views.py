@@ -10,6 +10,8 @@ from unro import ROOT
 from unro.source.library import cells
 from unro.tech.corners import CORNERS
 
+from conftest import GDS
+
 VIEWS = ROOT / "views"
 
 
@@ -35,5 +37,5 @@ def test_layout_picture_reproducible(built, test_build, tmp_path):
     from unro.views.datasheet import layout_svg
     from conftest import committed
     name = "unro12t_inv_x2"
-    fresh = layout_svg(name, tmp_path / f"{name}.svg", test_build / "gds").read_bytes()
+    fresh = layout_svg(name, tmp_path / f"{name}.svg", GDS).read_bytes()
     assert fresh == committed(VIEWS / "doc" / f"{name}.svg")

@@ -25,7 +25,7 @@ def merge(def_path: Path, top: str, platform: Path, out: Path) -> Path:
                      "--template", str(files["lyt"]), "--output", str(lyt),
                      "--lef-files", str(files["tech_lef"]), str(files["cell_lef"]),
                      "--reference-dir", str(Path(def_path).resolve().parent)],
-                    work, work / "klayout_tech.log", "klayout_tech", 120)
+                    work, work / "klayout_tech.log", "klayout_tech")
     if rc != 0 or not lyt.is_file():
         raise ToolError("merge: generate_klayout_tech.py failed", work / "klayout_tech.log")
     if out.exists():
@@ -34,7 +34,7 @@ def merge(def_path: Path, top: str, platform: Path, out: Path) -> Path:
     rc = run_logged(["klayout", "-zz", "-rd", f"design_name={top}", "-rd", f"in_def={Path(def_path).resolve()}",
                      "-rd", f"in_files={gds}", "-rd", "seal_file=", "-rd", f"out_file={out}",
                      "-rd", f"tech_file={lyt}", "-rd", "layer_map=",
-                     "-r", str(FLOW_HOME / "util" / "def2stream.py")], work, log, "def2stream", 600)
+                     "-r", str(FLOW_HOME / "util" / "def2stream.py")], work, log, "def2stream")
     text = log.read_text(errors="replace")
     if rc != 0 or not out.is_file() or "[ERROR]" in text:
         raise ToolError(f"merge: def2stream.py failed (exit {rc})", log)

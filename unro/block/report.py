@@ -32,7 +32,7 @@ def picture(gds: Path, top: str, png: Path, lyp: Path, width: int = 900) -> Path
     log = Path(gds).parent / "picture.log"
     rc = run_logged(["klayout", "-zz", "-rd", f"gds={Path(gds).resolve()}", "-rd", f"top={top}",
                      "-rd", f"png={png.resolve()}", "-rd", f"lyp={lyp}", "-rd", f"width={width}",
-                     "-r", str(ROOT / "flow" / "block" / "picture.py")], Path(gds).parent, log, "picture", 300,
+                     "-r", str(ROOT / "flow" / "block" / "picture.py")], Path(gds).parent, log, "picture",
                     env={"QT_QPA_PLATFORM": os.environ.get("QT_QPA_PLATFORM", "offscreen")})
     if rc != 0 or not png.is_file():
         raise ToolError("block picture: klayout failed", log)

@@ -105,7 +105,7 @@ def _esc(n: str) -> str:
 
 def deck(corner: str, elements: list[str], chunk: list[tuple[int, int]], t_stop: float) -> str:
     lib, temp, vdd = CORNERS[corner]
-    ls = [f"* unro: extracted DCO ring, corner {corner}", f".lib {ngspice.MODELS} {lib}", f".temp {temp}",
+    ls = [f"* unro: extracted DCO ring, corner {corner}", ngspice.lib_line(lib), f".temp {temp}",
           ".option nomod nopage", f"vdd vpwr 0 {vdd}", f"vstart {START} 0 pwl(0 0 0.1n 0 0.12n {vdd})"]
     for b in range(BITS):
         ls += [f"vc{b} coarse_{b}_ 0 0", f"vf{b} fine_{b}_ 0 0"]

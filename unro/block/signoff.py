@@ -43,7 +43,7 @@ def lvs(gds: Path, top: str, verilog: Path, cdl: Path, work: Path) -> netgen.Lvs
         f'lvs "$l {top}" "$s {top}" {netgen.SETUP} {report}\n'
         "quit\n")
     log = work / f"netgen_{top}.log"
-    rc = run_logged(["netgen", "-batch", "source", str(script)], work, log, "netgen.block", 1200)
+    rc = run_logged(["netgen", "-batch", "source", str(script)], work, log, "netgen.block")
     if not report.is_file():
         raise ToolError(f"netgen block lvs: no report (exit {rc})", log)
     return netgen.parse_report(report)

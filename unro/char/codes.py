@@ -49,7 +49,7 @@ def deck(corner: str, nets: dict[str, Path], names: dict[str, str] | None = None
     lib, temp, vdd = CORNERS[corner]
     ramp = SLEW / 0.6
     period = 1 / SWING_FREQ
-    ls = [f"* codes {corner}", f".lib {ngspice.MODELS} {lib}", f".temp {temp}",
+    ls = [f"* codes {corner}", ngspice.lib_line(lib), f".temp {temp}",
           *[f".include {p}" for p in nets.values()], f"vdd vdd 0 {vdd}", "vss vss 0 0",
           f"vin a 0 pwl(0 0 0.2n 0 {0.2e-9 + ramp:.4e} {vdd} 4.2n {vdd} {4.2e-9 + ramp:.4e} 0)",
           f"vsq sq 0 pulse(0 {vdd} 0.1n {ramp:.4e} {ramp:.4e} {period / 2 - ramp:.4e} {period:.4e})"]
@@ -85,9 +85,14 @@ def measure(corner: str, nets: dict[str, Path], names: dict[str, str] | None = N
 
 
 def run(gds_dir: Path = BUILD / "gds") -> dict[str, dict]:
+    """The bench at every corner; also saved as ``WORK/result.json`` (the tests read what the docs
+    stage measured instead of measuring again)."""
+    import json
     nets = {c: magic.extract_pex(Path(gds_dir) / f"{c}.gds", c, WORK / c) for c in (CSDLY, DCO)}
     with ThreadPoolExecutor(len(CORNERS)) as ex:
-        return dict(zip(CORNERS, ex.map(lambda c: measure(c, nets), CORNERS)))
+        res = dict(zip(CORNERS, ex.map(lambda c: measure(c, nets), CORNERS)))
+    (WORK / "result.json").write_text(json.dumps(res, indent=1))
+    return res
 
 
 def reversals(delays: list[float]) -> list[int]:

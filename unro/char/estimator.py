@@ -117,7 +117,7 @@ def widths() -> list[float]:
 def deck(corner: str) -> str:
     """One ngspice deck per corner: every W and both devices, Ion and Ioff, solved by one .op."""
     temp, vdd = CORNERS[corner]
-    lines = [f"* unro estimator sweep {corner}", f".lib {ngspice.MODELS} {corner}", f".temp {temp}",
+    lines = [f"* unro estimator sweep {corner}", ngspice.lib_line(corner), f".temp {temp}",
              # gmin (1e-12 S by default) across every junction would add ~VDD pA to each Ioff,
              # more than the whole channel leakage of a narrow nfet at tt
              ".option gmin=1e-18", f"vdd vdd 0 {vdd}"]

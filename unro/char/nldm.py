@@ -52,7 +52,7 @@ def deck(corner: str, arc_list: list[Arc], netlists: dict[str, Path], leak: list
     """
     lib, temp, vdd = CORNERS[corner]
     pins = {n: ngspice.subckt_ports(p, n) for n, p in netlists.items()}
-    ls = [f"* unro characterisation, corner {corner}", f".lib {ngspice.MODELS} {lib}"]
+    ls = [f"* unro characterisation, corner {corner}", ngspice.lib_line(lib)]
     ls += [f".include {p}" for p in netlists.values()]
     ls += [f".temp {temp}", ".option nomod nopage", "vr ramp 0 pwl(0 0 1 0)"]
     for k, a in enumerate(arc_list):
@@ -288,7 +288,7 @@ def static_caps(corner: str, names: list[str], netlists: dict[str, Path], workdi
     lib, temp, vdd = CORNERS[corner]
     r = SLEWS[MID] / 0.6
     t2 = T0 + r + 1.0
-    ls = [f"* unro input capacitance of pins without a delay arc, corner {corner}", f".lib {ngspice.MODELS} {lib}"]
+    ls = [f"* unro input capacitance of pins without a delay arc, corner {corner}", ngspice.lib_line(lib)]
     ls += [f".include {netlists[n]}" for n in dict.fromkeys(n for n, _ in todo)]
     ls += [f".temp {temp}", ".option nomod nopage", f"vdd p 0 {vdd}",
            f"vr ramp 0 pwl(0 0 {T0}n 0 {T0 + r}n {vdd} {t2}n {vdd} {t2 + r}n 0)"]

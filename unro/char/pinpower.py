@@ -100,7 +100,7 @@ def deck(corner: str, copies: list[tuple[str, tuple, tuple]], netlists: dict[str
     names = list(dict.fromkeys(n for n, _, _ in copies))
     settle = max(cells()[n].settle for n in names)
     ls = [f"* unro input-pin internal power, corner {corner}: {' '.join(names)}",
-          f".lib {ngspice.MODELS} {lib}"] + [f".include {netlists[n]}" for n in names]
+          ngspice.lib_line(lib)] + [f".include {netlists[n]}" for n in names]
     ls += [f".temp {temp}", ".option nomod nopage", "vss vss 0 0", f"vhi hi 0 {vdd}",
            "vu u 0 pwl(0 0 1 0)", "vd d 0 pwl(0 0 1 0)"]
     for k, (n, u, st) in enumerate(copies):

@@ -28,7 +28,7 @@ from unro.layout import cell as lcell
 from unro.layout import lclayout as lcl
 from unro.char import vernier
 from unro.signoff import balance
-from unro.signoff.checks import CellCheck, check_cell
+from unro.signoff.checks import CellCheck, check_cell, inputs_key, saved_check
 from unro.source.library import FLARED, cells
 from unro.source.logic import arcs
 from unro.tech.corners import drive
@@ -112,7 +112,9 @@ def _check(args: tuple[str, str, Path]):
     name, placer, work = args
     d = work / placer
     try:
-        res = check_cell(cells()[name], d / "gds", d / "checks", d / "lef")
+        # a layout byte for byte the built one (same code, CDL, LEF, tap): `make check`'s result
+        res = saved_check(cells()[name], inputs_key(cells()[name], d / "gds", d / "lef")) \
+            or check_cell(cells()[name], d / "gds", d / "checks", d / "lef")
     except Exception as e:      # noqa: BLE001 - a tool failure is this layout's result, not the run's
         return name, placer, None, f"{type(e).__name__}: {str(e).splitlines()[0] if str(e) else ''}", None
     try:

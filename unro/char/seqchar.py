@@ -85,7 +85,7 @@ def edge_deck(corner: str, c: CellDef, spice, e: Edge, slew: float, h: float) ->
     o = c.outputs[0]
     fast = SLEWS[0]
     pins = ngspice.subckt_ports(spice, c.name)
-    ls = [f"* seq edge {c.name} {e.pin} {corner}", f".lib {ngspice.MODELS} {lib}", f".include {spice}",
+    ls = [f"* seq edge {c.name} {e.pin} {corner}", ngspice.lib_line(lib), f".include {spice}",
           f".temp {temp}", "vss vss 0 0"]
     r = slew / 0.6
     t = [0.05 + k * h for k in range(8)]       # event slots, h > ramp + settling
@@ -320,7 +320,7 @@ def session_deck(corner: str, c: CellDef, spice, ci: int, nominal: dict[tuple[st
     tv = t_b + rc + 0.5                              # D moves to v (ramp at its own slew, <= rmax)
     te = tv + rmax + 0.2 + span + rmax / 2           # the reference edge, mid-ramp
     t_end = te + span + rmax + 1.0
-    ls = [f"* seq constraints {c.name} {corner} clock slew {CON_SLEWS[ci]}", f".lib {ngspice.MODELS} {lib}",
+    ls = [f"* seq constraints {c.name} {corner} clock slew {CON_SLEWS[ci]}", ngspice.lib_line(lib),
           f".include {spice}", f".temp {temp}", f"vdd vdd 0 {vdd}", "vss vss 0 0"]
     V = vdd
     ctl = []                                         # per key: (lets, alter) lines of one step
@@ -514,7 +514,7 @@ def leakage_decks(corner: str, c: CellDef, spice, nodes: dict | None = None) -> 
     lib, temp, vdd = CORNERS[corner]
     pins = ngspice.subckt_ports(spice, c.name)
     clock = c.clock or c.enable
-    ls = [f"* seq leakage {c.name} {corner}", f".lib {ngspice.MODELS} {lib}", f".include {spice}",
+    ls = [f"* seq leakage {c.name} {corner}", ngspice.lib_line(lib), f".include {spice}",
           f".temp {temp}", "vss vss 0 0"]
     states = [tuple(zip(c.inputs, v)) for v in product((False, True), repeat=len(c.inputs))]
     inner = _internal_nets(spice, c.name) + [c.outputs[0]]

@@ -71,7 +71,7 @@ def enable_deck(corner: str, c: CellDef, spice, slew: float, h: float) -> tuple[
     hold_lo = [(0, vdd), (t[1] - r / 2, vdd), (t[1] - r / 2 + 0.001, 0)]
     hold_hi = [(0, 0), (t[3] + 0.1 * h, 0), (t[3] + 0.1 * h + 0.001, vdd), (t[4] - r / 2, vdd),
                (t[4] - r / 2 + 0.001, 0)]
-    ls = [f"* tri-state enable {c.name} {corner}", f".lib {ngspice.MODELS} {lib}", f".include {spice}",
+    ls = [f"* tri-state enable {c.name} {corner}", ngspice.lib_line(lib), f".include {spice}",
           f".temp {temp}", f"vdd vdd 0 {vdd}", "vss vss 0 0", f"v_en en 0 {_pwl(e)}",
           f"v_enb enb 0 {_pwl([(x, vdd - v) for x, v in e])}", f"v_a a 0 {_pwl(a)}",
           f"v_hlo hlo 0 {_pwl(hold_lo)}", f"v_hhi hhi 0 {_pwl(hold_hi)}",
@@ -109,7 +109,7 @@ def disable_deck(corner: str, c: CellDef, spice) -> str:
     data = next(p for p in c.inputs if p not in (en, enb))
     pins = ngspice.subckt_ports(spice, c.name)
     t_off = 0.1 + SLEWS[-1] / 0.6          # every pair starts to turn off after 0.1 ns
-    ls = [f"* tri-state disable {c.name} {corner}", f".lib {ngspice.MODELS} {lib}", f".include {spice}",
+    ls = [f"* tri-state disable {c.name} {corner}", ngspice.lib_line(lib), f".include {spice}",
           f".temp {temp}", f"vdd vdd 0 {vdd}", "vss vss 0 0", f"vy ymid 0 {vdd / 2}", f"vhi hi 0 {vdd}"]
     for si, s in enumerate(SLEWS):
         r = s / 0.6

@@ -25,7 +25,7 @@ WORK = BUILD / "vernier"
 def deck(corner: str, nets: dict[str, Path]) -> str:
     lib, temp, vdd = CORNERS[corner]
     ramp = SLEW / 0.6
-    ls = [f"* vernier {corner}", f".lib {ngspice.MODELS} {lib}", f".temp {temp}",
+    ls = [f"* vernier {corner}", ngspice.lib_line(lib), f".temp {temp}",
           *[f".include {p}" for p in nets.values()], f"vdd vdd 0 {vdd}", "vss vss 0 0",
           f"vin a 0 pwl(0 0 0.1n 0 {0.1e-9 + ramp:.4e} {vdd} 2.1n {vdd} {2.1e-9 + ramp:.4e} 0)"]
     for tag, cell in (("s", SLOW), ("f", FAST)):

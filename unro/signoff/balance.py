@@ -43,7 +43,7 @@ def deck(spice: Path, cell: str, inp: str, out: str, loads: list[float], corner=
     lib, temp, vdd = corner
     ramp = slew / 0.6
     pins = ngspice.subckt_ports(spice, cell)
-    lines = [f"* balance bench {cell}", f".lib {ngspice.MODELS} {lib}", f".include {spice}", f".temp {temp}",
+    lines = [f"* balance bench {cell}", ngspice.lib_line(lib), f".include {spice}", f".temp {temp}",
              f"vdd vdd 0 {vdd}", "vss vss 0 0",
              f"vin a 0 pwl(0 0 100p 0 {100e-12 + ramp:.4e} {vdd} 1.1n {vdd} {1.1e-9 + ramp:.4e} 0)"]
     net = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss", inp: "a"}

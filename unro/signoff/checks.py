@@ -42,6 +42,7 @@ class CellCheck:
     flares: int = 0                  # flares found in the finished GDS by the source-side check
     flare_problems: list[str] = field(default_factory=list)
     seconds: float = 0.0
+    inputs: str = ""                 # inputs_key of what was checked
 
     @property
     def balanced(self) -> bool | None:
@@ -98,10 +99,35 @@ def lvs(cell: CellDef, gds: Path, workdir: Path) -> tuple[netgen.LvsResult, set[
     return res, device_models(layout)
 
 
+def inputs_key(cell: CellDef, gds_dir: Path = GDS, lef_dir: Path = ROOT / "views" / "lef") -> str:
+    """What a sign-off result depends on: the package's code, the registry, the cell's CDL, its GDS
+    and LEF and the tap's GDS (the contexts). The tools are deterministic here, so a check of equal
+    inputs gives the same result: the placers stage reads `make check`'s result of a layout that is
+    byte for byte the built one instead of checking it again."""
+    import hashlib
+    from unro.signoff.arrays import TAP
+    h = hashlib.sha256()
+    files = sorted((ROOT / "unro").rglob("*.py")) + [ROOT / "cells" / "library.toml", Path(cell.cdl),
+                                                      Path(gds_dir) / f"{cell.name}.gds", Path(gds_dir) / f"{TAP}.gds",
+                                                      Path(lef_dir) / f"{cell.name}.lef"]
+    for f in files:
+        h.update(f.name.encode() + b"\0" + (f.read_bytes() if f.is_file() else b"-") + b"\0")
+    return h.hexdigest()
+
+
+def saved_check(cell: CellDef, key: str, checks_dir: Path = CHECKS) -> CellCheck | None:
+    """The result `check_cell` saved for ``cell`` if it checked inputs with this key; else None."""
+    p = Path(checks_dir) / cell.name / "result.json"
+    if not p.is_file():
+        return None
+    res = CellCheck(**json.loads(p.read_text()))
+    return res if res.inputs == key else None
+
+
 def check_cell(cell: CellDef, gds_dir: Path = GDS, checks_dir: Path = CHECKS,
                lef_dir: Path = ROOT / "views" / "lef") -> CellCheck:
     t0 = time.monotonic()
-    res = CellCheck(cell.name)
+    res = CellCheck(cell.name, inputs=inputs_key(cell, gds_dir, lef_dir))
     gds = gds_dir / f"{cell.name}.gds"
     work = checks_dir / cell.name
     res.magic, res.klayout = drc(cell, gds_dir, work)

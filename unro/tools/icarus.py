@@ -21,7 +21,7 @@ from pathlib import Path
 from unro.tools.magic import ToolError, run_logged
 
 
-def run(sources: list[Path], name: str, workdir: Path, *, timeout: float = 300, sdf: bool = False,
+def run(sources: list[Path], name: str, workdir: Path, *, sdf: bool = False,
         defines: tuple[str, ...] = ()) -> str:
     """Compile ``sources`` (``iverilog -g2012``, ``-D`` each of ``defines``) and run the result
     (``vvp``); return its output. ``sdf``: for an SDF-annotated simulation (see above)."""
@@ -34,10 +34,10 @@ def run(sources: list[Path], name: str, workdir: Path, *, timeout: float = 300, 
     log, sim = workdir / f"{name}.compile.log", workdir / f"{name}.vvp"
     cmd = ["iverilog", "-g2012"] + (["-gspecify", "-ginterconnect", "-Tmax"] if sdf else []) + [f"-D{d}" for d in defines]
     cmd += ["-o", str(sim)] + [str(Path(s).resolve()) for s in sources]
-    if run_logged(cmd, workdir, log, f"iverilog {name}", timeout) != 0:
+    if run_logged(cmd, workdir, log, f"iverilog {name}") != 0:
         raise ToolError(f"iverilog {name}: compilation failed", log)
     log = workdir / f"{name}.log"
-    if run_logged(["vvp", "-n", str(sim)] + (["-sdf-warn"] if sdf else []), workdir, log, f"vvp {name}", timeout) != 0:
+    if run_logged(["vvp", "-n", str(sim)] + (["-sdf-warn"] if sdf else []), workdir, log, f"vvp {name}") != 0:
         raise ToolError(f"vvp {name}: simulation failed", log)
     return log.read_text(errors="replace")
 

@@ -31,8 +31,7 @@ def parse_lyrdb(lyrdb: Path) -> dict[str, int]:
     return out
 
 
-def run(gds: Path, top: str, workdir: Path, *, threads: int | None = None,
-        timeout: float = 1800) -> dict[str, int]:
+def run(gds: Path, top: str, workdir: Path, *, threads: int | None = None) -> dict[str, int]:
     """Run the deck on ``top`` in ``gds``; return ``{category: item count}`` (empty = clean).
 
     Writes ``workdir/klayout_<top>.lyrdb``, ``.log`` and ``.sh`` (the command line).
@@ -46,13 +45,13 @@ def run(gds: Path, top: str, workdir: Path, *, threads: int | None = None,
     log = workdir / f"klayout_{top}.log"
     if report.exists():
         report.unlink()
-    thr = threads or min(8, os.cpu_count() or 1)
+    thr = threads or min(8, len(os.sched_getaffinity(0)))     # the cores this process may use (taskset)
     cmd = ["klayout", "-b", "-r", str(DECK),
            "-rd", f"input={gds}", "-rd", f"top_cell={top}", "-rd", f"report={report}",
            "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={thr}"]
     (workdir / f"klayout_{top}.sh").write_text(
         "# written by unro.tools.klayout_drc\n" + " ".join(f"'{c}'" for c in cmd) + "\n")
-    rc = run_logged(cmd, workdir, log, "klayout_drc.run", timeout)
+    rc = run_logged(cmd, workdir, log, "klayout_drc.run")
     if rc != 0 or not report.is_file():
         raise ToolError(f"klayout drc: failed (exit {rc}, report {'missing' if not report.is_file() else 'present'})", log)
     try:

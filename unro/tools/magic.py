@@ -51,24 +51,18 @@ def tool_env() -> dict[str, str]:
     return env
 
 
-def run_logged(cmd: list[str], workdir: Path, log: Path, name: str, timeout: float,
-               env: dict[str, str] | None = None, cpu: float | None = None) -> int:
+def run_logged(cmd: list[str], workdir: Path, log: Path, name: str,
+               env: dict[str, str] | None = None) -> int:
     """Run ``cmd`` in ``workdir`` with stdout+stderr to ``log``; return exit code. ``env`` adds
-    variables to the tool environment; ``cpu`` limits the process's CPU seconds (RLIMIT_CPU)."""
-    import resource
-    import signal
+    variables to the tool environment. No time limit: on a loaded machine a limit in seconds
+    decides by the machine, not the tool; a run ends with the tool's own status (a hung tool is
+    CI's job limit's to end)."""
     workdir.mkdir(parents=True, exist_ok=True)
     t0 = time.monotonic()
-    limit = (lambda: resource.setrlimit(resource.RLIMIT_CPU, (int(cpu), int(cpu) + 5))) if cpu else None
     try:
         with open(log, "w") as fh:
             p = subprocess.run(cmd, cwd=workdir, stdin=subprocess.DEVNULL, stdout=fh,
-                               stderr=subprocess.STDOUT, env={**tool_env(), **(env or {})}, timeout=timeout,
-                               preexec_fn=limit)
-        if cpu and p.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
-            raise ToolError(f"{name}: stopped after {int(cpu)} s of CPU", log)
-    except subprocess.TimeoutExpired as e:
-        raise ToolError(f"{name}: timed out after {timeout} s", log) from e
+                               stderr=subprocess.STDOUT, env={**tool_env(), **(env or {})})
     except OSError as e:
         raise ToolError(f"{name}: cannot start {cmd[0]}: {e}", log) from e
     finally:
@@ -103,7 +97,7 @@ quit -noprompt
 """
 
 
-def _run_magic(name: str, gds: Path, top: str, body: str, workdir: Path, timeout: float) -> Path:
+def _run_magic(name: str, gds: Path, top: str, body: str, workdir: Path) -> Path:
     gds = Path(gds)
     if not gds.is_file():
         raise ToolError(f"magic {name}: no such GDS {gds}")
@@ -113,7 +107,7 @@ def _run_magic(name: str, gds: Path, top: str, body: str, workdir: Path, timeout
     log = workdir / f"magic_{name}.log"
     script.write_text(_script(gds, top, body))
     rc = run_logged(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), script.name],
-                    workdir, log, f"magic.{name}", timeout)
+                    workdir, log, f"magic.{name}")
     text = log.read_text(errors="replace")
     m = re.search(r"^UNRO_ERROR: (.*)$", text, re.M)
     if m:
@@ -123,7 +117,7 @@ def _run_magic(name: str, gds: Path, top: str, body: str, workdir: Path, timeout
     return log
 
 
-def gds_to_mag(gds: Path, top: str, mag_dir: Path, workdir: Path, *, timeout: float = 300) -> Path:
+def gds_to_mag(gds: Path, top: str, mag_dir: Path, workdir: Path) -> Path:
     """Read ``gds`` (``gds read``), save ``top`` and every cell below it as .mag in ``mag_dir``.
 
     Children are saved before parents, all into ``mag_dir``. Returns ``mag_dir/top.mag``.
@@ -145,14 +139,14 @@ def gds_to_mag(gds: Path, top: str, mag_dir: Path, workdir: Path, *, timeout: fl
         save $c
     }}
     load {_q(top)}"""
-    _run_magic("gds_to_mag", gds, top, body, workdir, timeout)
+    _run_magic("gds_to_mag", gds, top, body, workdir)
     mag = mag_dir / f"{top}.mag"
     if not mag.is_file():
         raise ToolError(f"magic gds_to_mag: {mag} not written", Path(workdir) / "magic_gds_to_mag.log")
     return mag
 
 
-def drc(gds: Path, top: str, workdir: Path, *, timeout: float = 600) -> dict[str, int]:
+def drc(gds: Path, top: str, workdir: Path) -> dict[str, int]:
     """Full-style Magic DRC of ``top`` in ``gds``.
 
     Runs ``select top cell; expand; drc style drc(full); drc check; drc catchup;
@@ -174,7 +168,7 @@ def drc(gds: Path, top: str, workdir: Path, *, timeout: float = 600) -> dict[str
     close $fh"""
     if tsv.exists():
         tsv.unlink()
-    log = _run_magic("drc", gds, top, body, workdir, timeout)
+    log = _run_magic("drc", gds, top, body, workdir)
     if not tsv.is_file():
         raise ToolError("magic drc: no result file", log)
     out: dict[str, int] = {}
@@ -193,7 +187,7 @@ def _extract_body(spice: Path, ext2spice_opts: str) -> str:
     ext2spice -o {_q(spice)}"""
 
 
-def extract_lvs(gds: Path, top: str, workdir: Path, *, timeout: float = 600) -> Path:
+def extract_lvs(gds: Path, top: str, workdir: Path) -> Path:
     """LVS netlist of ``top``: ``extract do local; extract all; ext2spice lvs; ext2spice -o``.
 
     Writes ``workdir/<top>.spice`` (hierarchical, devices as ``X... sky130_fd_pr__*`` with
@@ -201,11 +195,10 @@ def extract_lvs(gds: Path, top: str, workdir: Path, *, timeout: float = 600) -> 
     """
     workdir = Path(workdir).resolve()
     spice = workdir / f"{top}.spice"
-    return _extract(gds, top, workdir, spice, "    ext2spice lvs", "extract_lvs", timeout)
+    return _extract(gds, top, workdir, spice, "    ext2spice lvs", "extract_lvs")
 
 
-def extract_pex(gds: Path, top: str, workdir: Path, *, flat: bool = False,
-                timeout: float = 600) -> Path:
+def extract_pex(gds: Path, top: str, workdir: Path, *, flat: bool = False) -> Path:
     """Netlist of ``top`` with parasitic capacitances, for ngspice. Returns ``workdir/<top>_pex.spice``.
 
     Options: ``ext2spice lvs; ext2spice format ngspice; ext2spice cthresh 0;
@@ -225,12 +218,12 @@ def extract_pex(gds: Path, top: str, workdir: Path, *, flat: bool = False,
             "ext2spice subcircuit top on", "ext2spice scale off"]
     if flat:
         opts.append("ext2spice hierarchy off")
-    spice = _extract(gds, top, workdir, spice, "\n".join("    " + o for o in opts), "extract_pex", timeout)
+    spice = _extract(gds, top, workdir, spice, "\n".join("    " + o for o in opts), "extract_pex")
     spice.write_text(canonical_caps(spice.read_text()))
     return spice
 
 
-def extract_rc(gds: Path, top: str, workdir: Path, *, timeout: float = 1800) -> Path:
+def extract_rc(gds: Path, top: str, workdir: Path) -> Path:
     """Flat netlist of ``top`` with parasitic R and C (``extresist``), for ngspice:
     ``workdir/<top>_rc.spice``. Flat, because extresist crashes on a hierarchy whose cells hold
     no devices (the tap); the same units as :func:`extract_pex`."""
@@ -255,7 +248,7 @@ def extract_rc(gds: Path, top: str, workdir: Path, *, timeout: float = 1800) -> 
     ext2spice -o {_q(spice)}"""
     if spice.exists():
         spice.unlink()
-    log = _run_magic("extract_rc", gds, top, body, workdir, timeout)
+    log = _run_magic("extract_rc", gds, top, body, workdir)
     if not spice.is_file():
         raise ToolError(f"magic extract_rc: no netlist {spice}", log)
     return spice
@@ -277,10 +270,10 @@ def canonical_caps(text: str) -> str:
     return "\n".join(rest[:first] + new + rest[first:]) + "\n"
 
 
-def _extract(gds, top, workdir, spice: Path, opts: str, name: str, timeout: float) -> Path:
+def _extract(gds, top, workdir, spice: Path, opts: str, name: str) -> Path:
     if spice.exists():
         spice.unlink()
-    log = _run_magic(name, gds, top, _extract_body(spice, opts), workdir, timeout)
+    log = _run_magic(name, gds, top, _extract_body(spice, opts), workdir)
     if not spice.is_file() or ".subckt" not in spice.read_text():
         raise ToolError(f"magic {name}: no netlist {spice}", log)
     return spice

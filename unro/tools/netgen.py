@@ -55,7 +55,7 @@ def parse_report(report: Path) -> LvsResult:
 
 
 def lvs(layout_spice: Path, layout_cell: str, schematic: Path, schematic_cell: str,
-        workdir: Path, *, timeout: float = 600) -> LvsResult:
+        workdir: Path) -> LvsResult:
     """Compare ``layout_cell`` in ``layout_spice`` with ``schematic_cell`` in ``schematic``.
 
     Writes ``workdir/netgen_<layout_cell>.txt`` (report) and ``.log`` (stdout).
@@ -76,7 +76,7 @@ def lvs(layout_spice: Path, layout_cell: str, schematic: Path, schematic_cell: s
            str(SETUP), str(report)]
     (workdir / f"netgen_{layout_cell}.sh").write_text(
         "# written by unro.tools.netgen\n" + " ".join(f"'{c}'" for c in cmd) + "\n")
-    rc = run_logged(cmd, workdir, log, "netgen.lvs", timeout)
+    rc = run_logged(cmd, workdir, log, "netgen.lvs")
     if not report.is_file():
         raise ToolError(f"netgen lvs: no report (exit {rc})", log)
     try:

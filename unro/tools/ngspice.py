@@ -2,6 +2,12 @@
 
 The kit's spinit is copied beside the deck as .spiceinit (run-time copy under build/, never
 committed). Results are read from `.meas` lines printed as `name = value`.
+
+Decks name their corner through `lib_line`: a one-section copy of the kit's library file (the
+section's own lines, its relative includes made absolute) under build/spice_lib. ngspice reads
+every section's includes of a `.lib` file before it picks one; on the kit's combined file that is
+6.7 s of a deck's start, on the one-section copy 0.3 s, with the same models and the same results
+(tests/test_tools.py compares the two on each corner).
 """
 from __future__ import annotations
 
@@ -9,22 +15,49 @@ import os
 import re
 from pathlib import Path
 
+from unro import BUILD
 from unro.tools.magic import ToolError, run_logged
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 PDK = os.environ.get("PDK", "sky130A")
 MODELS = PDK_ROOT / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
 SPINIT = PDK_ROOT / PDK / "libs.tech" / "combined" / "spinit"
+SECTIONS = BUILD / "spice_lib"
 
-#: CPU seconds a deck may use before it counts as hung. A CPU limit, not a wall-clock one: the
-#: benches start dozens of decks side by side, and on 2 cores (40 decks, each with a twentieth of a
-#: core) a wall-clock timeout of this size stopped decks that were only waiting their turn.
-CPU_LIMIT = 1800
-#: wall-clock backstop for a deck that hangs without using CPU
-WALL_LIMIT = 6 * 3600
+def section_lib(section: str, models: Path | None = None) -> Path:
+    """A library file holding only `section` of `models` (default MODELS), its `.include` and
+    `.lib` paths made absolute. Raise ToolError if the file or the section is missing."""
+    import hashlib
+    models = Path(models or MODELS).resolve()
+    if not models.is_file():
+        raise ToolError(f"model library {models} not found (is PDK_ROOT/PDK right?)")
+    text = models.read_text(errors="replace")
+    m = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\b[^\n]*$", text, re.M | re.S | re.I)
+    if not m:
+        raise ToolError(f"{models}: no section .lib {section}")
+
+    def absolute(mm: re.Match) -> str:
+        path = mm.group(2).strip('"\'')
+        return f"{mm.group(1)}{(models.parent / path).resolve() if not Path(path).is_absolute() else path}{mm.group(3)}"
+    body = re.sub(r"^(\.(?:include|inc|lib)\s+)(\"[^\"]+\"|'[^']+'|\S+)(.*)$", absolute, m.group(1), flags=re.M | re.I)
+    out = f"* section {section} of {models}, its paths made absolute (unro.tools.ngspice.section_lib)\n" \
+          f".lib {section}{body}.endl {section}\n"
+    key = hashlib.sha256(str(models).encode()).hexdigest()[:10]
+    path = SECTIONS / f"{models.stem}_{key}_{section}.spice"
+    if not (path.is_file() and path.read_text() == out):     # decks of one corner start side by side
+        path.parent.mkdir(parents=True, exist_ok=True)
+        tmp = path.with_name(f".{path.name}.{os.getpid()}")
+        tmp.write_text(out)
+        os.replace(tmp, path)
+    return path
 
 
-def run(deck_text: str, name: str, workdir: Path, *, cpu: float = CPU_LIMIT) -> str:
+def lib_line(section: str) -> str:
+    """The deck line that loads corner `section` of the current MODELS."""
+    return f".lib {section_lib(section)} {section}"
+
+
+def run(deck_text: str, name: str, workdir: Path) -> str:
     """Run `deck_text` in batch mode; return the log text. Raise ToolError on failure."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -40,7 +73,7 @@ def run(deck_text: str, name: str, workdir: Path, *, cpu: float = CPU_LIMIT) -> 
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
     log = workdir / f"{name}.log"
-    rc = run_logged(["ngspice", "-b", deck.name], workdir, log, f"ngspice {name}", WALL_LIMIT, cpu=cpu)
+    rc = run_logged(["ngspice", "-b", deck.name], workdir, log, f"ngspice {name}")
     text = log.read_text(errors="replace")
     if rc != 0 or re.search(r"^\s*(Error|ERROR)\b", text, re.M):
         raise ToolError(f"ngspice {name}: failed (exit {rc})", log)

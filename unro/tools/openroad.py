@@ -60,7 +60,7 @@ def count_drc_report(path: Path) -> int:
     return count
 
 
-def run(script: Path, workdir: Path, env: dict[str, str], name: str, *, timeout: float = 1800,
+def run(script: Path, workdir: Path, env: dict[str, str], name: str, *,
         n_threads: int | None = None) -> str:
     """Run ``script``; return the log text."""
     workdir = Path(workdir).resolve()
@@ -70,7 +70,7 @@ def run(script: Path, workdir: Path, env: dict[str, str], name: str, *, timeout:
     n = n_threads or threads()
     log = workdir / f"{name}.log"
     rc = run_logged(["openroad", "-exit", "-no_init", "-threads", str(n), str(Path(script).resolve())],
-                    workdir, log, f"openroad_{name}", timeout,
+                    workdir, log, f"openroad_{name}",
                     # idle OpenMP threads wait passively: spinning ones slowed a run beside other
                     # tools from 10 s to 50 s (seen here, 8 cores)
                     env={"OMP_WAIT_POLICY": "PASSIVE", **env, "UNRO_THREADS": str(n)})

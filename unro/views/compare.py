@@ -44,7 +44,7 @@ def deck(duts: list[tuple[str, Path, bool]]) -> str:
     energy), one copy at LOAD and one at FO4 (four copies of itself); plus leakage op points."""
     ramp = SLEW / 0.6
     t1, t2 = 0.2e-9, 2.2e-9
-    lines = ["* unro vs kit bench", f".lib {ngspice.MODELS} tt", ".temp 25"]
+    lines = ["* unro vs kit bench", ngspice.lib_line("tt"), ".temp 25"]
     lines += [f".include {p}" for _, p, _ in {(c, p, i) for c, p, i in duts}]
     lines += ["vss vss 0 0",
               f"vin a 0 pwl(0 0 {t1} 0 {t1 + ramp:.4e} {VDD} {t2} {VDD} {t2 + ramp:.4e} 0)"]

@@ -173,7 +173,7 @@ def deck(corner: str, vecs: list[Vectors], netlists: dict[str, Path]) -> str:
     every compared vector. Max step 1 ns: compared samples moved by under 3 mV at 0.2 ns."""
     lib, temp, vdd = CORNERS[corner]
     n = max(len(v.rows) for v in vecs)
-    ls = [f"* unro function check, corner {corner}", f".lib {ngspice.MODELS} {lib}",
+    ls = [f"* unro function check, corner {corner}", ngspice.lib_line(lib),
           *[f".include {Path(netlists[v.cell]).resolve()}" for v in vecs], f".temp {temp}", ".option nomod nopage",
           f"vdd vdd 0 {vdd}",
           f"vpull pull 0 pulse(0 {vdd} {PERIOD / 2}n {EDGE}n {EDGE}n {PERIOD / 2 - EDGE}n {PERIOD}n)"]

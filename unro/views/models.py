@@ -149,8 +149,13 @@ def write(out: Path = ROOT / "reports" / "models.md", gds_dir: Path = BUILD / "g
     """Measure on both sets and write the report; the continuous set must agree with the Liberty
     within resim's tolerance (it is what the Liberty was made from), else the Liberty is stale."""
     from unro.views.resim import TOLERANCE
+    import json
     res = measure(gds_dir)
     out.write_text(report(res))
+    saved = json.dumps(res, indent=1)
+    if report(json.loads(saved)) != report(res):       # what the tests read must give the same report
+        raise RuntimeError(f"{WORK / 'result.json'}: the saved results do not give the same report")
+    (WORK / "result.json").write_text(saved)
     stale = [f"{c} {k}" for c, k, tab, sim in res["continuous"]["liberty"] if abs(sim / tab - 1) > TOLERANCE]
     if stale:
         raise RuntimeError(f"{out}: the tt Liberty disagrees with its own model set: {', '.join(stale)}")

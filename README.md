@@ -7,8 +7,16 @@ generated in Python from hand-written CDL schematics and signed off with the kit
 
 ```sh
 make         # set up .venv (pinned packages), build every cell, sign it off -> views/, reports/
-make test    # the test suite (pytest): rebuilds every cell from source and checks it
+make test    # `make` where it is not up to date, then the test suite (pytest) on what it built
 ```
+
+Each stage leaves a stamp in `build/stamp/` when it has run on every cell, and make runs it again
+only when a source (`unro/`, `cells/`, `tech/`, `flow/`, `pyproject.toml`, `reports/placer.toml`)
+is newer than its stamp: `make test` after `make` builds nothing twice, and the tests read the
+files `make` wrote (`build/gds`, `views/lef`, `build/checks`, `build/ext`, `build/char`,
+`build/block`). A test run on a build that is missing or older than the sources fails, naming the
+stage (`make -q build/stamp/<stage>`); it never tests stale files. `make cells CELLS=...` (some
+cells) always runs and removes the stamp, so the next `make` runs the stage on every cell.
 
 Needs what the `chip` machine has: `magic`, `netgen`, `ngspice`, `klayout`, `openroad`, `sta`,
 `yosys`, `iverilog`, Python 3.11, the kit in `$PDK_ROOT` (`$PDK` = sky130A) and ORFS in
@@ -96,7 +104,7 @@ removal sit at their flip point (-0.8 to +1.0 ps from it). Figures of the build 
 (`tests/seqbench.py` on the tables of commit bf1c32d).
 `tests/test_seq_constraints.py` finds the flip point of every table entry's pin edge and slews
 with a bench of its own (`tests/seqbench.py`: its own deck, stimulus and verdict, a 0.005 ns
-largest step, on Magic's extraction of the cells rebuilt in the test run) and holds every entry
+largest step, on Magic's extraction of the built cells, the netlists `make lib` characterised) and holds every entry
 of the tables of every corner to that, and runs the known-answer cases of `shared/cases/c-seq-hold`
 through OpenSTA on the committed tt Liberty (a case the cell loses must be a hold violation; a
 case it holds may be called one by at most 40 ps). A copy with the hold edges swapped, one with
@@ -141,7 +149,7 @@ of the committed Liberty, at every corner, with a transistor-level bench that sh
 `unro.char` or `unro.views` (`tests/libbench.py`: its own decks, one copy of the cell per
 experiment with its own sources, supply and load, its own stimulus, windows and measurements;
 `tests/libread.py`: its own Liberty reader; `tests/libplan.py`: which experiment checks which
-entry), on Magic's extraction of the cells rebuilt in the test run: every delay arc (combinational
+entry), on Magic's extraction of the built cells (the netlists `make lib` characterised): every delay arc (combinational
 and coded, clock-to-Q and enable-to-Q, the clear, the tri-state enable and disable arcs) with its
 `timing_sense` (read from the simulation, not assumed), cell_rise, cell_fall and both transitions,
 its internal power, and every input pin's own internal power and capacitance. Each arc is checked at
