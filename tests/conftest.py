@@ -66,7 +66,7 @@ def checked(built) -> dict:
 
 
 @pytest.fixture(scope="session")
-def test_build() -> Path:
+def scratch() -> Path:
     """The tests' scratch folder."""
     SCRATCH.mkdir(parents=True, exist_ok=True)
     return SCRATCH

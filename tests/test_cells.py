@@ -53,20 +53,23 @@ def test_lef_pins_on_drawn_shapes(checked, name):
 
 
 @pytest.mark.parametrize("name", NAMES)
-def test_committed_lef_equals_regenerated(built, test_build, name):
+def test_committed_lef_equals_regenerated(built, name):
     fresh = (LEF / f"{name}.lef").read_bytes()
     path = ROOT / "views" / "lef" / f"{name}.lef"
     assert committed(path) == fresh, f"{path} at HEAD differs from the regenerated LEF: run make and commit"
 
 
-def test_lef_deterministic(built, test_build, tmp_path):
-    """Building again gives byte-identical LEF and GDS, whichever placer built the cell (lclayout's
-    own runs are compared uncached in tests/test_lclayout.py)."""
-    from unro.__main__ import build_cell
+def test_lef_deterministic(built, tmp_path):
+    """Building again (every cell, side by side as `make cells` does) gives byte-identical LEF and
+    GDS, whichever placer built the cell (lclayout's own runs are compared uncached in
+    tests/test_lclayout.py)."""
+    from unro.__main__ import build_all
+    again = build_all([cells()[n] for n in NAMES], tmp_path / "gds", tmp_path / "mag", tmp_path / "lef",
+                      tmp_path / "work", echo=lambda m: None)
+    assert {n: e for n, (_, e) in again.items() if e} == {}
     for name in NAMES:
-        build_cell(cells()[name], tmp_path / "gds", tmp_path / "mag", tmp_path / "lef", tmp_path / "work")
-        assert (tmp_path / "lef" / f"{name}.lef").read_bytes() == (LEF / f"{name}.lef").read_bytes()
-        assert (tmp_path / "gds" / f"{name}.gds").read_bytes() == (GDS / f"{name}.gds").read_bytes()
+        assert (tmp_path / "lef" / f"{name}.lef").read_bytes() == (LEF / f"{name}.lef").read_bytes(), name
+        assert (tmp_path / "gds" / f"{name}.gds").read_bytes() == (GDS / f"{name}.gds").read_bytes(), name
 
 
 INVERTING = [n for n, c in cells().items() if c.kind == "logic" and (c.function or "").startswith("!")]

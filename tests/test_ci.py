@@ -6,6 +6,8 @@ import re
 import subprocess
 import sys
 
+import pytest
+
 from unro import ROOT
 
 from unro.proof import unmet
@@ -41,3 +43,26 @@ def test_release_refused_while_a_row_is_open(tmp_path):
     empty = tmp_path / "empty.md"
     empty.write_text("# Figures not yet met\n\n" + head)
     assert _release(empty).returncode == 0
+
+
+# --- make's stamps: `make test` tests what `make` built, never a stale build ---------------------
+STAGES = ("cells", "check", "lib", "verilog", "docs", "block")
+#: one source of each kind the stamps depend on (Makefile SRC)
+SOURCES = ("unro/__init__.py", "cells/library.toml", "cells/unro12t_inv_x1.cdl", "tech/lclayout_unro12t.py",
+           "flow/dcotdc/dcotdc.sdc",
+           "reports/placer.toml", "pyproject.toml")
+
+
+def test_every_stage_is_made_again_after_a_source_changes():
+    """`make -q -W FILE`: as if FILE had just changed (nothing is run); each stage is then out of date."""
+    for src in SOURCES:
+        assert (ROOT / src).is_file(), src
+        for stage in STAGES:
+            r = subprocess.run(["make", "-q", "-W", src, f"build/stamp/{stage}"], cwd=ROOT, capture_output=True, text=True)
+            assert r.returncode == 1, f"build/stamp/{stage} would not be made again after {src} changed: {r.stderr}"
+
+
+def test_a_stage_without_a_stamp_fails_the_tests_that_read_it():
+    from conftest import made
+    with pytest.raises(pytest.fail.Exception, match="build/stamp/nokit is missing or older"):
+        made("nokit")

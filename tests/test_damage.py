@@ -72,7 +72,7 @@ def test_report_equals_committed(mutated):
     assert text.encode() == committed(mutate.REPORT), "run `make mutations` and commit reports/mutations.md"
 
 
-def test_swapped_inputs_of_asymmetric_cell_fail_lvs(built, test_build, tmp_path):
+def test_swapped_inputs_of_asymmetric_cell_fail_lvs(built, tmp_path):
     """tiehi's schematic with its two devices' gate and drain nets exchanged is another circuit."""
     name = "unro12t_tiehi"
     cdl_dir = tmp_path / "cdl"
@@ -86,7 +86,7 @@ def test_swapped_inputs_of_asymmetric_cell_fail_lvs(built, test_build, tmp_path)
     assert res.lvs_match is False, res.lvs
 
 
-def test_lone_cell_fails_tap_rules(built, test_build, tmp_path):
+def test_lone_cell_fails_tap_rules(built, tmp_path):
     """Proof that DRC runs in full style: without taps the kit's latch-up rules fire."""
     from unro.tools import magic
     name = "unro12t_inv_x1"
@@ -95,7 +95,7 @@ def test_lone_cell_fails_tap_rules(built, test_build, tmp_path):
     assert "nwell.4" in ids and "LU.2" in ids and "LU.3" in ids, res
 
 
-def test_every_lef_states_antenna_areas(built, test_build):
+def test_every_lef_states_antenna_areas(built):
     """Every signal input carries ANTENNAGATEAREA (the diode's DIODE: ANTENNADIFFAREA), every output
     ANTENNADIFFAREA, and the diode is the LEF's antenna cell."""
     from unro.signoff.lefcheck import antenna

@@ -18,7 +18,7 @@ def test_every_plain_cell_with_devices_has_a_flared_twin():
 
 
 @pytest.mark.parametrize("name", PLAIN_WITH_DEVICES)
-def test_plain_cells_have_no_flare(built, test_build, name):
+def test_plain_cells_have_no_flare(built, name):
     assert find_flares(GDS / f"{name}.gds", name) == []
 
 

@@ -27,9 +27,9 @@ DAMAGED, SWAP = "unro12t_mux2_x1", ("A0", "S")
 
 
 @pytest.fixture(scope="session")
-def func(built, test_build):
+def func(built, scratch):
     assert all(built[n] is None for n in CHECKED), {n: built[n] for n in CHECKED if built[n]}
-    return funccheck.run(GDS, test_build / "func")
+    return funccheck.run(GDS, scratch / "func")
 
 
 def test_every_logic_and_sequential_cell_is_checked():
@@ -119,7 +119,7 @@ def test_sequences_cover_the_behaviours(func):
             assert any(p[rc] == 1 and q[g] == q[rc] == q[d] == 1 and p[g] == 0 for (p, _), (q, _) in pairs), n
 
 
-def test_swapped_ports_fail_with_cell_and_vector_named(built, test_build):
+def test_swapped_ports_fail_with_cell_and_vector_named(built, scratch):
     """The extracted mux2_x1 with its ports A0 and S swapped: the check fails exactly on the
     vectors where S ? A1 : A0 differs from A0 ? A1 : S, and names the cell and the vector.
 
@@ -127,7 +127,7 @@ def test_swapped_ports_fail_with_cell_and_vector_named(built, test_build):
     names on that line, so a reordered line alone still binds each name to its own net. The
     .subckt line keeps its names and every other line has A0 and S exchanged, so the pin called
     A0 now drives the select (what a reordered line does to a netlist connected by position)."""
-    work = test_build / "func" / "damaged"
+    work = scratch / "func" / "damaged"
     spice = extract([DAMAGED], GDS, work / "ext")[DAMAGED]
     a, b = SWAP
     assert {a, b} <= set(ngspice.subckt_ports(spice, DAMAGED))

@@ -139,14 +139,14 @@ def run_all(jobs_: list[tuple[str, list[Exp]]], nets: dict, work: Path) -> list[
 
 
 @pytest.fixture(scope="session")
-def bench(extracted, test_build):
+def bench(extracted, scratch):
     """corner -> (experiments, checks, results) of the committed Liberty, and the case points with
     their results, from one set of runs."""
     plans = {c: libplan.plan(lr.read(p), i) for i, (c, p) in enumerate(LIBS.items())}
     points = case_exps()
     jobs_ = [(c, exps) for c, (exps, _) in plans.items()] + [("case " + c, [e for cc, e, _ in points if cc == c])
                                                             for c in dict.fromkeys(c for c, _, _ in points)]
-    res = run_all([(c.removeprefix("case "), exps) for c, exps in jobs_], extracted, test_build / "libbench")
+    res = run_all([(c.removeprefix("case "), exps) for c, exps in jobs_], extracted, scratch / "libbench")
     got = dict(zip((c for c, _ in jobs_), res))
     case_res = {}
     for c in dict.fromkeys(c for c, _, _ in points):
@@ -440,7 +440,7 @@ LEAK_CASE = ROOT.parent / "shared" / "cases" / "c-leakage" / "leakage_tt.csv"
 
 
 @pytest.fixture(scope="session")
-def leak_bench(extracted, test_build):
+def leak_bench(extracted, scratch):
     """corner -> (states, checks, nW at LEAK_GMIN); and the tt states at LEAK_CHECK_GMIN."""
     plans = {c: libplan.leak_plan(lr.read(p)) for c, p in LIBS.items()}
     runs = [(c, items, libbench.LEAK_GMIN) for c, (items, _) in plans.items()]
@@ -451,7 +451,7 @@ def leak_bench(extracted, test_build):
         n, idx = part
         corner, items, gmin = runs[n]
         return part, libbench.leakage(corner, [items[k] for k in idx], extracted,
-                                      test_build / "leakbench" / corner, f"{gmin:g}_{idx[0]}", gmin=gmin)
+                                      scratch / "leakbench" / corner, f"{gmin:g}_{idx[0]}", gmin=gmin)
     got = [[0.0] * len(items) for _, items, _ in runs]
     with ThreadPoolExecutor(jobs()) as ex:
         for (n, idx), nw in ex.map(one, parts):

@@ -54,7 +54,7 @@ FILES = case_files()
 
 
 @pytest.mark.parametrize("f,cell,match", FILES, ids=[f.stem for f, _, _ in FILES])
-def test_case_schematic(built, test_build, f, cell, match, tmp_path):
+def test_case_schematic(built, f, cell, match, tmp_path):
     assert built[cell] is None, built[cell]
     r = run_case(f, cell, GDS, tmp_path)
     assert r.match is match, f"{f.name}: {r.final_line}"

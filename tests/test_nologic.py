@@ -75,15 +75,15 @@ def _inst(i: int, spice: Path, cell: str, vdd: str, out: str = "nc") -> str:
 
 
 @pytest.fixture(scope="module")
-def netlists(built, test_build) -> dict[str, Path]:
+def netlists(built, scratch) -> dict[str, Path]:
     names = DECAPS + FILLS + DIODES + ["unro12t_tiehi", "unro12t_tielo"]
     bad = {n: built[n] for n in names if built[n]}
     assert not bad, bad
-    return {n: magic.extract_pex(GDS / f"{n}.gds", n, test_build / "nologic" / n) for n in names}
+    return {n: magic.extract_pex(GDS / f"{n}.gds", n, scratch / "nologic" / n) for n in names}
 
 
 @pytest.fixture(scope="module")
-def bench(netlists, test_build) -> dict[str, float]:
+def bench(netlists, scratch) -> dict[str, float]:
     """One ngspice run, tt 25 C: each decap/fill on its own 1.8 V source (op current, 1 MHz AC C),
     each tie cell with its DC load. Keys: c_<cell>, i_<cell> (A, VPWR->VGND), hi, lo (V)."""
     caps = DECAPS + FILLS
@@ -100,7 +100,7 @@ def bench(netlists, test_build) -> dict[str, float]:
     ctl += [f"ac lin 1 {FREQ:g} {FREQ:g}"] + \
            [f"let c_{k} = -imag(i(vd{k})) / (2 * pi * {FREQ:g})" for k in range(len(caps))] + \
            ["print " + " ".join(f"c_{k}" for k in range(len(caps))), ".endc", ".end"]
-    text = ngspice.run("\n".join(lines + ctl) + "\n", "nologic", test_build / "nologic")
+    text = ngspice.run("\n".join(lines + ctl) + "\n", "nologic", scratch / "nologic")
     m = ngspice.measures(text)
     out = {"hi": m["hi"], "lo": m["lo"]}
     for k, n in enumerate(caps):
@@ -153,7 +153,7 @@ def test_tielo_level_under_load(bench):
     assert bench["lo"] <= LO_MAX, f"LO = {bench['lo']:.3f} V with {TIE_LOAD / 1e3:g} kOhm to VPWR"
 
 
-def test_bench_sees_disconnected_gates(netlists, test_build):
+def test_bench_sees_disconnected_gates(netlists, scratch):
     """The capacitance bound is a real test: the x4 decap with its gate nets cut from the rails
     (the extracted netlist's devices moved onto floating gate nets) measures below the bound."""
     name = "unro12t_decap_x4"
@@ -164,17 +164,17 @@ def test_bench_sees_disconnected_gates(netlists, test_build):
         if toks and toks[0][0] in "Xx" and "sky130_fd_pr__" in line:
             toks[2] = f"float_{toks[0]}"        # d g s b: the gate
         cut.append(" ".join(toks))
-    spice = test_build / "nologic" / f"{name}_cut.spice"
+    spice = scratch / "nologic" / f"{name}_cut.spice"
     spice.write_text("\n".join(cut) + "\n")
     deck = [ngspice.lib_line("tt"), ".temp 25", f".include {spice}", f"vd d 0 {VDD} ac 1",
             _inst(0, spice, name, "d"), ".control", f"ac lin 1 {FREQ:g} {FREQ:g}",
             f"let c_cut = -imag(i(vd)) / (2 * pi * {FREQ:g})", "print c_cut", ".endc", ".end"]
-    c = ngspice.measures(ngspice.run("\n".join(deck) + "\n", "nologic_cut", test_build / "nologic"))["c_cut"]
+    c = ngspice.measures(ngspice.run("\n".join(deck) + "\n", "nologic_cut", scratch / "nologic"))["c_cut"]
     assert c < C_BAND[0] * oxide_estimate(name), f"cut gates still measure {c * 1e15:.2f} fF"
 
 
 @pytest.fixture(scope="module")
-def diode_bench(netlists, test_build) -> dict[str, dict[float, float]]:
+def diode_bench(netlists, scratch) -> dict[str, dict[float, float]]:
     """Current into DIODE (A) at each forced voltage, per diode cell: one ngspice run, tt, 25 C."""
     volts = [-OVERDRIVE, 0.0, VDD / 2, VDD, VDD + OVERDRIVE]
     lines = [ngspice.lib_line("tt"), ".temp 25", f"vp p 0 {VDD}"]
@@ -187,7 +187,7 @@ def diode_bench(netlists, test_build) -> dict[str, dict[float, float]]:
         ctl += [f"alter vd{k} dc={v}" for k in range(len(DIODES))] + ["op"]
         ctl += [f"let i_{k}_{j} = -i(vd{k})" for k in range(len(DIODES))]
         ctl += ["print " + " ".join(f"i_{k}_{j}" for k in range(len(DIODES)))]
-    text = ngspice.run("\n".join(lines + ctl + [".endc", ".end"]) + "\n", "diode", test_build / "nologic")
+    text = ngspice.run("\n".join(lines + ctl + [".endc", ".end"]) + "\n", "diode", scratch / "nologic")
     m = ngspice.measures(text)
     return {n: {v: m[f"i_{k}_{j}"] for j, v in enumerate(volts)} for k, n in enumerate(DIODES)}
 

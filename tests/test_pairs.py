@@ -178,7 +178,7 @@ def _items(lyrdb):
 
 
 @pytest.fixture(scope="module")
-def pairs(built, test_build, tmp_path_factory):
+def pairs(built, tmp_path_factory):
     """The array from the freshly built cells, a second build of it, its damaged copy, and both
     decks on the array and on the copy, the four runs side by side."""
     import time
@@ -207,7 +207,7 @@ def test_all_pairs_array_is_drc_clean(pairs):
     assert pairs["klayout"] == {}
 
 
-def test_all_pairs_array_holds_every_placeable_pair(pairs, test_build):
+def test_all_pairs_array_holds_every_placeable_pair(pairs):
     width = arrays.widths([*NAMES, FILL], GDS)
     cells = {n: width[n] for n in CELLS}
     rows = _placed_rows(pairs["gds"], pairs["top"])

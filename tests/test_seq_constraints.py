@@ -235,7 +235,7 @@ def pulse_problems(entries, flips: dict) -> list[str]:
 
 
 @pytest.fixture(scope="session")
-def flips(extracted, test_build) -> dict:
+def flips(extracted, scratch) -> dict:
     """(corner, cell) -> {Probe: (a, b)}: the independent bench on the built cells, one
     session per (corner, cell, clock slew), at the slews of the committed tables."""
     nets = {n: extracted[n] for n in SEQ}
@@ -250,7 +250,7 @@ def flips(extracted, test_build) -> dict:
                 jobs.append((corner, cell, kind, [p for p in probes if p.ref_slew == cs]))
     with ThreadPoolExecutor(len(jobs)) as ex:
         runs = list(ex.map(lambda j: ((j[0], j[1]), seqbench.flip_points(
-            j[1], j[2], nets[j[1]], j[0], j[3], test_build / "seqbench" / j[0], f"flip_{j[3][0].ref_slew:g}")), jobs))
+            j[1], j[2], nets[j[1]], j[0], j[3], scratch / "seqbench" / j[0], f"flip_{j[3][0].ref_slew:g}")), jobs))
     out: dict = {}
     for key, got in runs:
         out.setdefault(key, {}).update(got)

@@ -9,7 +9,7 @@ from conftest import GDS
 
 
 @pytest.fixture(scope="session")
-def measured(built, test_build):
+def measured(built):
     return vernier.run(GDS)
 
 

@@ -33,7 +33,7 @@ def test_views_are_small():
     assert big == []
 
 
-def test_layout_picture_reproducible(built, test_build, tmp_path):
+def test_layout_picture_reproducible(built, tmp_path):
     from unro.views.datasheet import layout_svg
     from conftest import committed
     name = "unro12t_inv_x2"

@@ -24,6 +24,7 @@ MODELS = PDK_ROOT / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
 SPINIT = PDK_ROOT / PDK / "libs.tech" / "combined" / "spinit"
 SECTIONS = BUILD / "spice_lib"
 
+
 def section_lib(section: str, models: Path | None = None) -> Path:
     """A library file holding only `section` of `models` (default MODELS), its `.include` and
     `.lib` paths made absolute. Raise ToolError if the file or the section is missing."""
