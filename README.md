@@ -41,7 +41,41 @@ place that starts a process) and `unro.tech`, `unro.source` <- `unro.layout` <- 
 
 CI (`.ci/run`, in a fresh clone with `../shared` beside it) runs the two commands stage by stage
 and prints one line per stage (build, sign-off, characterisation, views, block, tests) with its
-time, then `reports/unmet.md`, then pytest's summary line.
+wall time and its CPU time (user + system of every process under make, from bash's `time`), then
+`reports/unmet.md`, then pytest's summary line.
+
+**How long CI takes: within 60 minutes on 8 cores, not on 2.** Measured: `bash .ci/run` in a clean
+clone of commit 2cde094, `../shared` beside it, an empty HOME, on an 8-core machine (2026-12-18;
+the block and test stages ran on 6 of the 8 cores):
+
+| stage | wall | CPU (user + system) |
+|---|---|---|
+| build (`make cells`) | 57 s | 186 s |
+| sign-off (`make check`) | 88 s | 504 s |
+| characterisation (`make lib`) | 712 s | 5461 s |
+| views (`make verilog docs`) | 248 s | 342 s |
+| block (`make block`) | 111 s | 598 s |
+| tests (`make test`: 1403 passed) | 1229 s | 4297 s |
+| all | 2445 s (41 min) | 11388 s (190 min) |
+
+190 CPU-minutes need at least 95 minutes on 2 cores however they are shared out, so on a 2-core
+machine CI does not end within 60 minutes; `reports/unmet.md` lists it. Most of the work is the
+sequential cells. `make lib` bisects their setup, hold, recovery, removal and pulse widths to 1 ps
+at each corner: of the tt corner's 25 CPU-minutes, 12 are these bisections (each tt deck run
+again on a core of its own, 2026-12-18). The tests hold every one of those entries at every corner to a bench of
+their own at 0.5 ps (`tests/test_seq_constraints.py`, 38 CPU-minutes). Neither was cut: a coarser
+search or fewer entries would be a weaker check. What was cut, 2026-12-18:
+- each stage runs once: before, `make lib`, `make verilog docs` and `make block` each built every
+  cell again, and `make block` wrote every datasheet again;
+- the tests read what `make` made instead of building, signing off, extracting and measuring it
+  all again under `build/test`;
+- a deck loads one section of the kit's model library: 0.3 s a start instead of 6.7 s, with the
+  same results (`unro.tools.ngspice.section_lib`; several hundred decks a CI run);
+- no tool has a time limit: on a loaded machine a limit in seconds is decided by the machine.
+
+A machine for CI also needs the memory: `make lib` runs about 70 ngspice processes side by side,
+about 10 GB on 2 cores. Two CI runs at once on one 24 GB machine ran out of it (the kernel killed
+ngspice processes, and the characterisation stage failed).
 
 ## The cells
 
