@@ -5,11 +5,11 @@ One list; CI prints it (`make unmet`), and `make release` refuses while it holds
 | figure | stated | measured | where | what it needs |
 |---|---|---|---|---|
 | Liberty of the starved stages against extraction with R | the Liberty's delays are those of the extracted cell | a ring of 8 bare `dco_x1` + `nand2_x1` (with the earlier 6.90 um nand2_x1): 949 MHz on C-only netlists (what the Liberty is made from), 742 MHz with R and C (tt); the routed block's ring 452 MHz extracted against 755 MHz from OpenSTA on the Liberty (tt, coarse 0) | `reports/block.md` | characterise on netlists with R (Magic `extresist`), at least for the starved stages, and compare the ring again |
-| cell width against the kit's cell of the same function and drive | <= 1.00 (nand2 <= 2.00) | met by inv_x1..x8, buf_x2, buf_x4, tie, vdly, dly_x1 and mux2_x1 (4.14, mux2_1; 5.98 before the dense rows) (1.00 or less); over: tdcff_x1 1.81 (dfxtp_1), rlat_x1 1.62 (dlrtp_1), diode 1.50 (diode_2, a diode device; ours is an off nfet and an off pfet), nand2_x1 2.33 (3.22 um; 6.90 before), dly_x2 1.14 (3.68 um, einvp_2; 4.14 before) | `reports/cells.md` | tdcff and rlat: channel room for their crossing nets (no dense attempt routes them); nand2 and dly_x2: one site fewer in a dense row that still leaves every input pad a via landing (`unro.layout.access`) (tracked as issue 13) |
-| lclayout builds the cells where it is narrower | the mission's placer | ships dly_x1 (plain and flared; repeatable, pins on our tracks: 2.30 against the stand-in's 2.76); cannot be narrower than the stand-in (one device per 0.69 um column), not run: inv_x2..x8, buf_x2, buf_x4, decaps, the vernier pair, nand2_x1, mux2_x1; as narrow, so the stand-in ships: inv_x1, ties, diode; fails: dly_x2 (signal li1 on a rail track), rlat_x1 (li.3, met1.2, and pin R without a via landing); not started: csdly_x1, dco_x1, tdcff_x1 (its placement search) | `reports/placer.md`, README *Placer* | a gate pitch of 0.46 um (it routes at 0.69 only), an li1 rail lclayout respects without dropping source contacts, a search that finishes on the large cells (tracked as issue 13) |
-| RTL mapped onto unro12t alone | <= 1.5 x the kit's hd area (the height ratio) | `flow/counter` (8-bit up/down, saturating), Yosys `synth` + `dfflibmap` + `abc` on each tt Liberty: 2042 um2 against the kit's 523 um2 (3.9 x; it was 3489 um2, 6.7 x, with the 6.90 um nand2_x1), 94 of its 158 cells NAND2; no cell for a flip-flop with asynchronous reset | issue 16 | nor2, and2, or2, aoi21, oai21, xor2, xnor2, dfr, icg, clock buffers (tracked as issue 16) |
-| csdly_x1 code linearity | \|DNL\| <= 0.5 LSB, \|INL\| <= 1 LSB over 8 codes at tt after extraction | monotonic but binary-weighted: steps 8.2, 3.3, 1.7, 1.1, 0.8, 0.5, 0.4 ps at tt | `reports/codes.md` | starving devices sized for equal delay steps (tracked as issue 15) |
-| Liberty corners -40 to 125 C | phase 2: tt, ss, ff at -40, 25, 85, 125 C and sf, fs at 25 C (14 corners) | 3 corners (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95); `python -m unro corners`, the sample re-simulation and 8 extra corners exist in history (branch recorded, not applied, in the merge be36c4b) but predate the per-code Liberty; sf/fs stop with 'timestep too small' at the 1.5 ns ramp | `views/lib/` | apply that branch, fix the slowest ramp's edge timing at sf/fs, run make corners (about 50 min on 8 idle cores) (tracked as issue 14) |
-| low-supply family (pfet_01v8_lvt) | phase 2: a family balanced at 1.20 V | not built | - | issue 14 |
-| vernier TDC cell `vtdc8` and mismatch figures | phase 2: 8 taps pitch-matched, DNL/INL; sigma per stage from the kit's mismatch models | not built, not measured | - | issue 15 |
-| CI within 60 minutes on a 2-core machine | `.ci/run` ends within 60 minutes on whatever machine CI gets, which may have 2 cores (the mission's CI "ends within 60 minutes") | 190 CPU-minutes, 41 minutes on 8 cores (commit 2cde094, 2026-12-18): at least 95 minutes on 2 | README *Two commands* | a cheaper search for the sequential cells' constraints that finds the same flip points, in `make lib` (12 of the tt corner's 25 CPU-minutes) and in `tests/seqbench.py` (38 CPU-minutes): coarse time steps first and fine ones around the bracket, or each entry tried just inside and just outside instead of a bisection; each measured against today's tables before it replaces them (tracked as issue 36) |
+| cell width against the kit's cell of the same function and drive | <= 1.00 (nand2 <= 2.00) | met by inv_x1..x8, buf_x2, buf_x4, tie, vdly, dly_x1 and mux2_x1 (4.14, mux2_1; 5.98 before the dense rows) (1.00 or less); over: tdcff_x1 1.81 (dfxtp_1), rlat_x1 1.62 (dlrtp_1), diode 1.50 (diode_2, a diode device; ours is an off nfet and an off pfet), nand2_x1 2.33 (3.22 um; 6.90 before), dly_x2 1.14 (3.68 um, einvp_2; 4.14 before) | `reports/cells.md` | tdcff and rlat: channel room for their crossing nets (no dense attempt routes them); nand2 and dly_x2: one site fewer in a dense row that still leaves every input pad a via landing (`unro.layout.access`) |
+| lclayout builds the cells where it is narrower | the mission's placer | ships dly_x1 (plain and flared; repeatable, pins on our tracks: 2.30 against the stand-in's 2.76); cannot be narrower than the stand-in (one device per 0.69 um column), not run: inv_x2..x8, buf_x2, buf_x4, decaps, the vernier pair, nand2_x1, mux2_x1; as narrow, so the stand-in ships: inv_x1, ties, diode; fails: dly_x2 (signal li1 on a rail track), rlat_x1 (li.3, met1.2, and pin R without a via landing); not started: csdly_x1, dco_x1, tdcff_x1 (its placement search) | `reports/placer.md`, README *Placer* | a gate pitch of 0.46 um (it routes at 0.69 only), an li1 rail lclayout respects without dropping source contacts, a search that finishes on the large cells |
+| RTL mapped onto unro12t alone | <= 1.5 x the kit's hd area (the height ratio) | `flow/counter` (8-bit up/down, saturating), Yosys `synth` + `dfflibmap` + `abc` on each tt Liberty: 2042 um2 against the kit's 523 um2 (3.9 x; it was 3489 um2, 6.7 x, with the 6.90 um nand2_x1), 94 of its 158 cells NAND2; no cell for a flip-flop with asynchronous reset | `flow/counter` (no report holds this figure) | nor2, and2, or2, aoi21, oai21, xor2, xnor2, dfr, icg, clock buffers |
+| csdly_x1 code linearity | \|DNL\| <= 0.5 LSB, \|INL\| <= 1 LSB over 8 codes at tt after extraction | monotonic but binary-weighted: steps 8.2, 3.3, 1.7, 1.1, 0.8, 0.5, 0.4 ps at tt | `reports/codes.md` | starving devices sized for equal delay steps |
+| Liberty corners -40 to 125 C | phase 2: tt, ss, ff at -40, 25, 85, 125 C and sf, fs at 25 C (14 corners) | 3 corners (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95); `python -m unro corners`, the sample re-simulation and 8 extra corners exist in history (branch recorded, not applied, in the merge be36c4b) but predate the per-code Liberty; sf/fs stop with 'timestep too small' at the 1.5 ns ramp | `views/lib/` | apply that branch, fix the slowest ramp's edge timing at sf/fs, run make corners (about 50 min on 8 idle cores) |
+| low-supply family (pfet_01v8_lvt) | phase 2: a family balanced at 1.20 V | not built | - | a pfet_01v8_lvt cell family sized and balanced at 1.20 V, and its corners |
+| vernier TDC cell `vtdc8` and mismatch figures | phase 2: 8 taps pitch-matched, DNL/INL; sigma per stage from the kit's mismatch models | not built, not measured | - | the 8-tap cell drawn pitch-matched, and a mismatch bench on the kit's mismatch models |
+| CI within 60 minutes on a 2-core machine | `.ci/run` ends within 60 minutes on whatever machine CI gets, which may have 2 cores (the mission's CI "ends within 60 minutes") | 190 CPU-minutes, 41 minutes on 8 cores (commit 2cde094, 2026-12-18): at least 95 minutes on 2 | README *Two commands* | a cheaper search for the sequential cells' constraints that finds the same flip points, in `make lib` (12 of the tt corner's 25 CPU-minutes) and in `tests/seqbench.py` (38 CPU-minutes): coarse time steps first and fine ones around the bracket, or each entry tried just inside and just outside instead of a bisection; each measured against today's tables before it replaces them |
