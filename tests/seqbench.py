@@ -10,7 +10,9 @@ corner name. It shares the netlist only: Magic's extraction with parasitic C of 
 One experiment: the cell first holds the value opposite to the one the reference edge stores; the
 pin under test then moves at `t` ns after the reference edge's 50 % point (its own 50 % point;
 negative: before). The end value tells which side of the cell's flip point `t` lies on;
-flip_points bisects `t` per experiment until the two sides are RESOLUTION apart.
+flip_points bisects `t` per experiment until the two sides are RESOLUTION apart, first within a
+window the caller gives (where the entries under test say the flip point should be), and over
+the experiment's whole span wherever the flip point is not in that window.
 """
 from __future__ import annotations
 
@@ -119,27 +121,28 @@ def stimulus(kind: str, p: Probe, t1: float, tv: float, te: float, vdd: float) -
     raise ValueError(f"no experiment for {p} on a {kind}")
 
 
-def flip_points(cell: str, kind: str, spice: Path, corner: str, probes: list[Probe], work: Path,
-                tag: str = "flip") -> dict[Probe, tuple[float, float]]:
-    """Probe -> (a, b), ns: the pin moving at a after the reference edge changes what the cell ends
-    with, at b it no longer does (b - a <= RESOLUTION). One ngspice session: one copy per probe,
-    every bracket halved per transient; a bracket end that never moved fails (the flip point lay
-    outside the search)."""
+def _session(cell: str, kind: str, spice: Path, corner: str, probes: list[Probe],
+             spans: list[tuple[float, float]], work: Path, tag: str) -> dict[int, tuple[float, float]]:
+    """One ngspice session: one copy per probe, each bracket ``spans[j]`` halved per transient until
+    every one is RESOLUTION narrow; index -> (a, b). The timeline is as long as the spans need:
+    the pin under test moves no earlier than 1.5 ns after every earlier ramp has ended, and the
+    output is read 4 ns after the last move has ended."""
     import math
     ports = ngspice.subckt_ports(spice, cell)
     sec, temp, vdd = corner_of(corner)
-    w = 0.6 + max(p.slew / 0.6 + p.ref_slew / 0.6 for p in probes)       # the search: -w .. w
+    ramp = max(p.slew / 0.6 for p in probes)                # the slowest move, full ramp
+    ref = max(p.ref_slew / 0.6 for p in probes)             # the slowest reference edge
+    first, last = min(lo for lo, _ in spans), max(hi for _, hi in spans)
     t1 = 0.2                                   # the set-up capture
     tv = t1 + 1.5                              # the data moves to the value the edge stores
-    te = tv + 1.5 + 2 * w                      # the reference edge, 50 % point
-    t_end = te + 2 * w + 4.0
+    te = tv + 1.5 + ramp + ref + max(0.0, -first)      # the reference edge, 50 % point
+    t_end = te + max(0.0, last) + ramp + 4.0
     ls = [f"* independent constraint bench {cell} {corner}", lib_line(sec), f".include {spice}",
           f".temp {temp}", f"vdd vdd 0 {vdd}"]
     ctl = [".control", "set noaskquit"]
-    spans = [p.span(w) for p in probes]
     ctl += [f"let a{j} = {lo:.6f}\nlet b{j} = {hi:.6f}\nlet x{j} = 0" for j, (lo, hi) in enumerate(spans)]
     width = max(hi - lo for lo, hi in spans)
-    ctl += ["let it = 0", f"while it < {math.ceil(math.log2(width / RESOLUTION))}"]
+    ctl += ["let it = 0", f"while it < {max(1, math.ceil(math.log2(width / RESOLUTION)))}"]
     for j, p in enumerate(probes):
         src = stimulus(kind, p, t1, tv, te, vdd)
         net = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
@@ -166,12 +169,42 @@ def flip_points(cell: str, kind: str, spice: Path, corner: str, probes: list[Pro
     ctl += [f"echo @@FLIP {j} $&a{j} $&b{j}" for j in range(len(probes))]
     log = ngspice.run("\n".join(ls + ctl + [".endc", ".end"]) + "\n", f"{cell}_{corner}_{tag}", work)
     got = {int(m[1]): (float(m[2]), float(m[3])) for m in re.finditer(r"^@@FLIP (\d+) (\S+) (\S+)", log, re.M)}
-    out = {}
     for j, p in enumerate(probes):
         if j not in got:
             raise RuntimeError(f"{cell} {corner} {p}: no result; see {work}")
+    return got
+
+
+def flip_points(cell: str, kind: str, spice: Path, corner: str, probes: list[Probe], work: Path,
+                tag: str = "flip", windows: dict[Probe, tuple[float, float]] | None = None
+                ) -> dict[Probe, tuple[float, float]]:
+    """Probe -> (a, b), ns: the pin moving at a after the reference edge changes what the cell ends
+    with, at b it no longer does (b - a <= RESOLUTION). One ngspice session bisects every probe.
+
+    ``windows``: where to look first (ns, within the probe's span), to save transients. A window
+    end that never moved means the flip point lies outside that window: those probes are bisected
+    again over their whole span, so a window changes how long the search takes, never its answer.
+    A bracket end of the whole span that never moved fails (no flip point in the span)."""
+    w = 0.6 + max(p.slew / 0.6 + p.ref_slew / 0.6 for p in probes)       # the whole search: -w .. w
+    full = [p.span(w) for p in probes]
+    spans = []
+    for p, (lo, hi) in zip(probes, full):
+        a, b = (windows or {}).get(p, (lo, hi))
+        a, b = max(lo, a), min(hi, b)
+        spans.append((a, b) if b - a > RESOLUTION else (lo, hi))
+    got = _session(cell, kind, spice, corner, probes, spans, work, tag)
+    # outside its window: an end of a narrowed window that never moved
+    again = [j for j in range(len(probes))
+             if (got[j][1] >= spans[j][1] - 1e-6 and spans[j][1] < full[j][1] - 1e-6)
+             or (got[j][0] <= spans[j][0] + 1e-6 and spans[j][0] > full[j][0] + 1e-6)]
+    if again:
+        more = _session(cell, kind, spice, corner, [probes[j] for j in again], [full[j] for j in again],
+                        work, f"{tag}_whole")
+        got |= {j: more[i] for i, j in enumerate(again)}
+    out = {}
+    for j, p in enumerate(probes):
         a, b = got[j]
-        lo, hi = spans[j]
+        lo, hi = full[j]
         # a pulse that works at its narrowest (its own ramp) has its flip point there or below:
         # (lo, b) says so; any other bracket end that never moved means no flip point in the span
         if b >= hi - 1e-6 or (a <= lo + 1e-6 and not p.pulse):

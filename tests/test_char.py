@@ -146,7 +146,9 @@ def stated_runs(readme: Path) -> dict[str, int]:
 
 def counted_runs(work: Path, corner: str) -> dict[str, int]:
     """ngspice runs of ``corner`` under a characterisation folder: a deck (.sp) and its log each,
-    by bench: the arc decks in <work>/<corner>, the others in <work>/<bench>/<corner>."""
+    by bench: the arc decks in <work>/<corner>, the others in <work>/<bench>/<corner>; 'whole': the
+    constraint sessions run again from the whole bracket (unro.char.seqchar.search), not in 'seq'
+    or 'total'."""
     out = {}
     for bench, folder in (("arc", work / corner), ("pinpower", work / "pinpower" / corner),
                           ("seq", work / "seq" / corner), ("tristate", work / "tristate" / corner)):
@@ -154,8 +156,11 @@ def counted_runs(work: Path, corner: str) -> dict[str, int]:
         logs = {p.with_suffix(".log") for p in decks if p.with_suffix(".log").is_file()}
         if len(logs) != len(decks):
             raise AssertionError(f"{folder}: {len(decks)} decks, {len(logs)} logs")
-        out[bench] = len(decks)
-    out["total"] = sum(out.values())
+        again = [p for p in decks if bench == "seq" and p.stem.endswith("_whole")]
+        out[bench] = len(decks) - len(again)
+        if bench == "seq":
+            out["whole"] = len(again)
+    out["total"] = sum(v for k, v in out.items() if k != "whole")
     return out
 
 
@@ -165,7 +170,9 @@ def test_runs_per_corner_as_the_readme_states(characterised, corner):
     number what the README states, bench by bench; no claim of one session per corner remains."""
     _, work = characterised
     stated = stated_runs(ROOT / "README.md")
-    assert counted_runs(work, corner) == stated
+    counted = counted_runs(work, corner)
+    counted.pop("whole")
+    assert counted == stated
     for f in (ROOT / "README.md", ROOT / "Makefile", ROOT / "unro" / "__main__.py"):
         assert "session per corner" not in f.read_text(), f
     for f in (ROOT / "Makefile", ROOT / "unro" / "__main__.py"):      # the help texts' count
@@ -182,6 +189,13 @@ def test_run_count_fails_on_missing_or_odd_input(tmp_path):
     with pytest.raises(AssertionError, match="1 decks, 0 logs"):
         counted_runs(tmp_path, "tt_025C_1v80")
     assert counted_runs(tmp_path, "ff_n40C_1v95")["total"] == 0
+    seq = tmp_path / "seq" / "ss_100C_1v60" / "unro12t_tdcff_x1"     # a session run again counts apart
+    seq.mkdir(parents=True)
+    for stem in ("c_0_0_coarse", "c_0_0", "c_0_0_whole"):
+        (seq / f"{stem}.sp").write_text("* deck\n")
+        (seq / f"{stem}.log").write_text("log\n")
+    assert counted_runs(tmp_path, "ss_100C_1v60") | {"arc": 0} == {"arc": 0, "pinpower": 0, "seq": 2, "whole": 1,
+                                                                  "tristate": 0, "total": 2}
 
 
 INVERTING = [n for n, c in cells().items() if c.kind == "logic" and (c.function or "").startswith("!")]

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import pytest
 
+from unro.layout.flare import load_records
 from unro.signoff.sourcecheck import find_flares
 from unro.source.library import cells
 
@@ -32,9 +33,16 @@ def test_flares_only_on_rail_sources(checked, name):
 def test_every_source_has_a_flare_where_rules_allow(built, name):
     from unro.layout.cell import make_layout
     recs = make_layout(cells()[name]).flares
+    # what the build saved beside the GDS, which the flare report and datasheets read
+    assert load_records(name, GDS) == tuple(recs)
     for kind in ("n", "p"):
         drawn = [r for r in recs if r.kind == kind and r.h > 0]
         assert drawn, f"{name}: no {kind} flare drawn"
     for r in recs:
         assert r.h > 0 or r.limit != "endcap", r      # absent only when a rule left no room
 
+
+
+def test_missing_flare_records_are_an_error_naming_the_file(tmp_path):
+    with pytest.raises(FileNotFoundError, match="unro12t_inv_x1_fl.flares.json"):
+        load_records("unro12t_inv_x1_fl", tmp_path)

@@ -17,6 +17,7 @@ made 2 ps more pessimistic than its MARGIN) must fail the same checks.
 from __future__ import annotations
 
 import re
+import shutil
 import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -36,8 +37,8 @@ SEQ = {"unro12t_tdcff_x1": "ff", "unro12t_rlat_x1": "latch"}
 TOL = 0.001        # ns: the Liberty's bisection resolution (the two benches' time steps differ)
 #: ns, the most an entry may lie beyond its flip point (README, *The cells*): a hold or removal at
 #: most 40 ps; a setup or recovery, whose push-out criterion reaches further (the latch at a 1.5 ns
-#: enable ramp: 357 ps at tt, 412 ps at ff), at most 450 ps; a pulse width at most 40 ps wider than
-#: the narrowest pulse that works (27 ps seen: the flip-flop's high pulse at ss)
+#: enable ramp: 357 ps at tt, 411 ps at ff), at most 450 ps; a pulse width at most 40 ps wider than
+#: the narrowest pulse that works (28 ps seen: the flip-flop's high pulse at ss)
 MARGIN = {"hold": 0.040, "removal": 0.040, "setup": 0.450, "recovery": 0.450, "pulse": 0.040}
 TESTS = ("setup", "hold", "recovery", "removal")
 
@@ -234,23 +235,51 @@ def pulse_problems(entries, flips: dict) -> list[str]:
     return bad
 
 
+PAD = 0.002        # ns: a search window's margin beyond its entries' limits
+
+
+def search_windows(ents, pulses) -> dict:
+    """Probe -> (lo, hi), ns: where the bench looks first for each flip point. The flip points at
+    which every entry on the probe passes: a hold or removal ``v`` asks for one in v - MARGIN ..
+    v + TOL, a setup or recovery in -v - TOL .. -v + MARGIN, a pulse width in v - MARGIN .. v + TOL;
+    the window is where all of them overlap (where none overlap, the span of them all), widened by
+    PAD. It only saves transients: seqbench.flip_points bisects a probe again over its whole span
+    when the flip point lies outside its window, and entry_problems judges the flip points."""
+    lim: dict = {}
+    for test, pin, edge, cs, ds, v in ents:
+        lim.setdefault(seqbench.Probe(pin, edge, ds, cs), []).append(
+            (v - MARGIN[test], v + TOL) if test in ("hold", "removal") else (-v - TOL, -v + MARGIN[test]))
+    for pin, side, slew, v in pulses:
+        lim.setdefault(seqbench.Probe(pin, side, slew, slew), []).append((v - MARGIN["pulse"], v + TOL))
+    out = {}
+    for p, ls in lim.items():
+        lo, hi = max(a for a, _ in ls), min(b for _, b in ls)
+        if lo > hi:                            # no flip point passes them all: look over them all
+            lo, hi = min(a for a, _ in ls), max(b for _, b in ls)
+        out[p] = (lo - PAD, hi + PAD)
+    return out
+
+
 @pytest.fixture(scope="session")
 def flips(extracted, scratch) -> dict:
     """(corner, cell) -> {Probe: (a, b)}: the independent bench on the built cells, one
-    session per (corner, cell, clock slew), at the slews of the committed tables."""
+    session per (corner, cell, clock slew), at the slews of the committed tables, each probe
+    looked for first in its search window."""
     nets = {n: extracted[n] for n in SEQ}
     jobs = []
     for corner, lib in LIB.items():
         for cell, kind in SEQ.items():
-            ents = constraint_entries(lib, cell)
+            ents, pulses = constraint_entries(lib, cell), pulse_entries(lib, cell)
             probes = {seqbench.Probe(p, e, ds, cs) for _, p, e, cs, ds, _ in ents}
-            probes |= {seqbench.Probe(p, side, s, s) for p, side, s, _ in pulse_entries(lib, cell)}
+            probes |= {seqbench.Probe(p, side, s, s) for p, side, s, _ in pulses}
             probes = sorted(probes, key=lambda p: (p.ref_slew, p.pin, p.edge, p.slew))
+            look = search_windows(ents, pulses)
             for cs in sorted({p.ref_slew for p in probes}):
-                jobs.append((corner, cell, kind, [p for p in probes if p.ref_slew == cs]))
+                jobs.append((corner, cell, kind, [p for p in probes if p.ref_slew == cs], look))
     with ThreadPoolExecutor(len(jobs)) as ex:
         runs = list(ex.map(lambda j: ((j[0], j[1]), seqbench.flip_points(
-            j[1], j[2], nets[j[1]], j[0], j[3], scratch / "seqbench" / j[0], f"flip_{j[3][0].ref_slew:g}")), jobs))
+            j[1], j[2], nets[j[1]], j[0], j[3], scratch / "seqbench" / j[0], f"flip_{j[3][0].ref_slew:g}",
+            windows=j[4])), jobs))
     out: dict = {}
     for key, got in runs:
         out.setdefault(key, {}).update(got)
@@ -317,3 +346,40 @@ def test_bench_check_fails_on_missing_input(tmp_path):
     with pytest.raises((FileNotFoundError, ValueError)):
         seqbench.flip_points("unro12t_tdcff_x1", "ff", tmp_path / "gone.spice", "tt_025C_1v80",
                              [seqbench.Probe("D", "rise", 0.01, 0.01)], tmp_path / "run")
+
+
+def test_search_window_is_where_every_entry_on_the_probe_passes():
+    """The window of a probe is the overlap of its entries' limits (a hold and a setup on one D
+    edge), whatever their order; with no overlap, the span of them all; a pulse's from its width."""
+    p = seqbench.Probe("D", "rise", 0.01, 0.01)
+    hold = ("hold", "D", "rise", 0.01, 0.01, 0.030)          # flip point in -10 .. 31 ps
+    setup = ("setup", "D", "rise", 0.01, 0.01, 0.020)        # flip point in -21 .. 430 ps
+    for ents in ([hold, setup], [setup, hold]):
+        lo, hi = search_windows(ents, [])[p]
+        assert (lo, hi) == pytest.approx((-0.010 - PAD, 0.031 + PAD))
+    apart = ("setup", "D", "rise", 0.01, 0.01, 0.500)        # flip point in -501 .. -50 ps: no overlap
+    for ents in ([hold, apart], [apart, hold]):
+        assert search_windows(ents, [])[p] == pytest.approx((-0.501 - PAD, 0.031 + PAD))
+    pulse = search_windows([], [("CLK", "high", 0.01, 0.200)])[seqbench.Probe("CLK", "high", 0.01, 0.01)]
+    assert pulse == pytest.approx((0.160 - PAD, 0.201 + PAD))
+
+
+def test_bench_window_changes_the_time_not_the_answer(extracted, scratch):
+    """Windows that miss the flip point (above it for one probe, below it for the other) give the
+    flip points of the whole span, searched again over it; windows around them give the same
+    within the bisection's resolution, without that second search."""
+    cell, corner = "unro12t_tdcff_x1", "tt_025C_1v80"
+    work = scratch / "seqbench_window"
+    shutil.rmtree(work, ignore_errors=True)          # no deck of an earlier run may answer for this one
+    probes = [seqbench.Probe("D", "rise", 0.01, 0.01), seqbench.Probe("D", "fall", 0.01, 0.01)]
+    whole = seqbench.flip_points(cell, "ff", extracted[cell], corner, probes, work, "whole")
+    (_, rb), (fa, _) = whole[probes[0]], whole[probes[1]]
+    missed = seqbench.flip_points(cell, "ff", extracted[cell], corner, probes, work, "missed",
+                                  windows={probes[0]: (rb + 0.020, rb + 0.050), probes[1]: (fa - 0.050, fa - 0.020)})
+    assert (work / f"{cell}_{corner}_missed_whole.sp").is_file()
+    around = {p: (a - 0.010, b + 0.010) for p, (a, b) in whole.items()}
+    hit = seqbench.flip_points(cell, "ff", extracted[cell], corner, probes, work, "hit", windows=around)
+    assert not (work / f"{cell}_{corner}_hit_whole.sp").exists()
+    for p in probes:
+        assert missed[p] == pytest.approx(whole[p], abs=1e-9)
+        assert sum(hit[p]) / 2 == pytest.approx(sum(whole[p]) / 2, abs=seqbench.RESOLUTION)

@@ -4,7 +4,7 @@ order (each stage's subpackage in brackets).
   cells      CDL -> GDS (build/gds), Magic .mag (build/mag), LEF (views/lef)          [layout]
   placers    both placers on every cell, checked -> reports/placer.md, placer.toml  [char]
   check      DRC between taps and in arrays, LVS, invariants -> reports/cells.md     [signoff]
-  lib        ngspice, 132 runs a corner side by side -> views/lib, reports/char.md   [char, views]
+  lib        ngspice, 156 runs a corner side by side -> views/lib, reports/char.md   [char, views]
   verilog    views/verilog/unro12t.v                                                 [views]
   docs       datasheets, kit comparison, flare, code and model-set reports           [views]
   block      the ORFS platform and the blocks, signed off on their merged GDS        [block]
@@ -34,9 +34,11 @@ def build_cell(cell, gds_dir, mag_dir, lef_dir, work_dir) -> None:
     from unro.layout.cell import make_layout, write_gds
     from unro.layout.lef import write_lef
     from unro.tools import magic
+    from unro.layout.flare import save_records
 
     lay = make_layout(cell, work_dir / "lclayout")
     gds = write_gds(lay, gds_dir / f"{cell.name}.gds")
+    save_records(cell.name, lay.flares, gds_dir)
     magic.gds_to_mag(gds, cell.name, mag_dir, work_dir / cell.name)
     write_lef(cell, lay, lef_dir)
 

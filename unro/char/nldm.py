@@ -70,7 +70,10 @@ def deck(corner: str, arc_list: list[Arc], netlists: dict[str, Path], leak: list
         ls += [f"vl{j} lp{j} 0 {vdd}", _inst(f"xl{j}", pins[cell], cell, net)]
     if any(v for _, _, st in own for _, v in st):
         ls += [f"vlh lh 0 {vdd}"]
-    ls += [".control", "set noaskquit", f"option gmin={LEAK_GMIN:g}", "op"]
+    # only what the measures and leakage reads use: the transients' other vectors cost time to store
+    keep = [f"a{k} y{k} vdd{k}#branch vin{k}#branch" for k in range(len(arc_list))]
+    keep += [f"vl{j}#branch" for j, _, _ in own]
+    ls += [".control", "set noaskquit", f"save {' '.join(keep)}", f"option gmin={LEAK_GMIN:g}", "op"]
     for j, _, _ in own:
         ls += [f"let lk = i(vl{j})", f"echo @@LEAK {j} $&lk"]
     index = {(c, tuple(st)): j for j, (c, st) in enumerate(leak)}

@@ -221,6 +221,17 @@ def edge_tables(corner: str, c: CellDef, spice, e: Edge, workdir) -> ArcTables:
 # --- constraints ----------------------------------------------------------------------------------
 CON_SLEWS = [SLEWS[0], SLEWS[3], SLEWS[-1]]    # ns: the 3 x 3 constraint tables' related and constrained slews
 RESOLUTION = 0.001                             # ns: the bisection stops when its bracket is this narrow
+# ns, the largest time step: at 0.05 ns the latch's flip point moved by up to 5 ps at a 2.5 ns data
+# ramp (its hold, bisected at that flip point, then fell on the failing side of it); at 0.01 ns it
+# stays within 1 ps of a run at 0.005 ns
+TMAX = 0.01
+# The search first halves the whole bracket with a step of COARSE_TMAX (a transient a third as
+# long to run) until it is COARSE_WIDTH wide; then, with TMAX, that bracket widened by
+# COARSE_MARGIN on each side, more than twice the 5 ps the flip point moves between the two steps.
+# A bracket end that never moved in that second search is bisected again from the whole bracket.
+COARSE_TMAX = 0.05
+COARSE_WIDTH = 0.008
+COARSE_MARGIN = 0.012
 
 
 @dataclass(frozen=True)
@@ -286,10 +297,14 @@ def session_keys(c: CellDef, part: int) -> list[Key]:
 
 
 def session_deck(corner: str, c: CellDef, spice, ci: int, nominal: dict[tuple[str, int], float],
-                 part: int = len(SESSIONS) - 1) -> tuple[str, list[Key]]:
+                 part: int = len(SESSIONS) - 1, brackets: dict | None = None, tmax: float = TMAX,
+                 resolution: float = RESOLUTION) -> tuple[str, list[Key]]:
     """One ngspice session at clock (related pin) slew CON_SLEWS[ci]: one copy of the cell per Key,
-    each with its own sources, and a .control loop that bisects every Key at once: first its
-    bracket per transient until it is RESOLUTION wide (the passing end is the result).
+    each with its own sources, and a .control loop that bisects every Key at once: its bracket
+    (``brackets``, Key -> (failing, passing) ns; default ``bracket``) halved per transient of
+    largest step ``tmax`` until it is ``resolution`` wide. The timeline is that of the whole
+    brackets, whatever ``brackets`` says: how long the output has to settle before it is read
+    moves a latch's hold by up to 6 ps (a timeline cut to the bracket at hand did so).
 
     Timeline: a first pulse of the clock (enable) stores the value opposite to the one tested
     (the flip-flop's D, or the latch's D while it is open, sits at 1 - v); D moves to v at tv
@@ -312,8 +327,9 @@ def session_deck(corner: str, c: CellDef, spice, ci: int, nominal: dict[tuple[st
     pins = ngspice.subckt_ports(spice, c.name)
     rc = CON_SLEWS[ci] / 0.6
     ks = session_keys(c, part)
+    br = {k: bracket(k, rc) for k in ks} | (brackets or {})
     rmax = max(CON_SLEWS[k.ds] / 0.6 if k.ds >= 0 else SLEWS[0] / 0.6 for k in ks)   # the slowest data ramp
-    span = max(max(abs(x) for x in bracket(k, rc)) for k in ks)
+    span = max(max(abs(x) for x in bracket(k, rc)) for k in ks)      # the timeline: the whole brackets
     fast = SLEWS[0] / 0.6
     t_a = 0.05                                       # the first pulse starts
     t_b = t_a + rc + 0.5                             # ... and starts to fall (flip-flop)
@@ -386,7 +402,7 @@ def session_deck(corner: str, c: CellDef, spice, ci: int, nominal: dict[tuple[st
             if all(not isinstance(tt, str) for tt, _ in fixed):
                 ls.append(f"v{j}_{p} in{j}_{p} 0 {_pwl(fixed)}")
                 continue
-            lo, hi = bracket(k, rc)
+            lo, hi = br[k]
             x0 = (lo + hi) / 2
             ls.append(f"v{j}_{p} in{j}_{p} 0 {_pwl([(_at(tt, env | {'x': x0}), v) for tt, v in fixed])}")
             vec = []
@@ -402,7 +418,7 @@ def session_deck(corner: str, c: CellDef, spice, ci: int, nominal: dict[tuple[st
             ctl.append(f"alter @v{j}_{p}[pwl] = [ {' '.join(vec)} ]")
         ls += [f"x{j} {' '.join(net.get(p, 'vss') for p in pins)} {c.name}",
                f"c{j} y{j} 0 {SETUP_LOAD * drive(c.name)}p"]
-        lo, hi = bracket(k, rc)
+        lo, hi = br[k]
         init += [f"let lo{j} = {lo:.6f}", f"let hi{j} = {hi:.6f}", f"let x{j} = 0"]
         if k.test == "setup" and (k.v, k.ds) in refs:     # the latch: D -> Q push-out from D's 50 % point
             i = refs.index((k.v, k.ds))
@@ -422,16 +438,12 @@ def session_deck(corner: str, c: CellDef, spice, ci: int, nominal: dict[tuple[st
                      f"meas tran g{j} {'min' if k.want else 'max'} v(y{j}) from=$&tg{j} to={t_end - 0.01:.6f}n"]
             ok += f" & (g{j} {cmp} {V * (1 - GLITCH) if k.want else V * GLITCH:.4f})"
         update += [f"if {ok}", f"  let hi{j} = x{j}", "else", f"  let lo{j} = x{j}", "end"]
-    width = max(bracket(k, rc)[1] - bracket(k, rc)[0] for k in ks)
-    steps = max(1, math.ceil(math.log2(width / RESOLUTION)))
+    width = max(br[k][1] - br[k][0] for k in ks)
+    steps = max(1, math.ceil(math.log2(width / resolution)))
     pick = [f"let x{j} = (lo{j} + hi{j}) / 2" for j in range(len(ks))]
-    # ns, the largest step: at 0.05 ns the latch's flip point moved by up to 5 ps at a 2.5 ns data
-    # ramp (its hold, bisected at that flip point, then fell on the failing side of it); at 0.01 ns
-    # it stays within 1 ps of a run at 0.005 ns
-    tmax = 0.01
     ls += [".control", "set noaskquit"] + init + ["let it = 0", f"while it < {steps}"] + pick + ctl
     saved = [f"y{j}" for j in range(len(ks))] + [f"yr{i} inr{i}_D" for i in range(len(refs))]
-    ls += [f"save {' '.join(saved)}", f"tran 0.01n {t_end:.5g}n 0 {tmax}n"] + meas + update
+    ls += [f"save {' '.join(saved)}", f"tran 0.01n {t_end:.5g}n 0 {tmax:g}n"] + meas + update
     ls += ["destroy all", "let it = it + 1", "end"]
     ls += [f"echo @@KEY {j} $&lo{j} $&hi{j}" for j in range(len(ks))]
     return "\n".join(ls + [".endc", ".end"]) + "\n", ks
@@ -444,26 +456,50 @@ def _at(expr, env: dict) -> float:
     return float(eval(expr, {}, dict(env)))     # our own fixed templates above, never input text
 
 
+def search(whole: dict, run) -> dict:
+    """Key -> (failing, passing) ns, RESOLUTION apart at TMAX: the bisection of every Key's
+    ``whole`` bracket, first with COARSE_TMAX to COARSE_WIDTH, then with TMAX from that bracket
+    widened by COARSE_MARGIN; a Key whose narrowed bracket kept an end that the whole one does not
+    have (the flip point at TMAX lies beyond it) is bisected again from its whole bracket.
+    ``run(brackets, tmax, resolution, tag)`` bisects in one session and returns the same kind of
+    dict."""
+    coarse = run(whole, COARSE_TMAX, COARSE_WIDTH, "_coarse")
+    near = {k: (max(whole[k][0], lo - COARSE_MARGIN), min(whole[k][1], hi + COARSE_MARGIN))
+            for k, (lo, hi) in coarse.items()}
+    fine = run(near, TMAX, RESOLUTION, "")
+    stuck = lambda k, e: abs(fine[k][e] - near[k][e]) < 1e-6 and abs(near[k][e] - whole[k][e]) > 1e-6  # noqa: E731
+    again = [k for k in fine if stuck(k, 0) or stuck(k, 1)]
+    if again:
+        redo = run(near | {k: whole[k] for k in again}, TMAX, RESOLUTION, "_whole")
+        fine |= {k: redo[k] for k in again}
+    return fine
+
+
 def constraints(corner: str, c: CellDef, spice, nominal: dict, workdir) -> dict:
     """{'setup': {edge: [[ns]]}, 'hold': ..., 'recovery', 'removal': {'fall': [[ns]]}} as 3 x 3 tables
     (edge 'rise' | 'fall': the constrained pin's transition, Key.edge)
     [clock slew][data slew], and 'mpw': {pin: {'high'|'low': [ns per clock slew]}}: the smallest
-    passing offset (width) of each Key, bisected to RESOLUTION. ``nominal``: clock slew index ->
-    {(pin, output value): ns}, the settled delays the push-out criterion is relative to."""
+    passing offset (width) of each Key, bisected to RESOLUTION (first coarsely: COARSE_TMAX).
+    ``nominal``: clock slew index -> {(pin, output value): ns}, the settled delays the push-out
+    criterion is relative to."""
     from concurrent.futures import ThreadPoolExecutor
 
-    def one(job):
-        ci, part = job
-        text, ks = session_deck(corner, c, spice, ci, nominal[ci], part)
-        log = ngspice.run(text, f"{c.name}_constraints_{ci}_{part}", workdir / corner / c.name)
+    def session(ci, part, brackets, tmax, resolution, tag) -> dict:
+        text, ks = session_deck(corner, c, spice, ci, nominal[ci], part, brackets, tmax, resolution)
+        log = ngspice.run(text, f"{c.name}_constraints_{ci}_{part}{tag}", workdir / corner / c.name)
         got = {int(m[1]): (float(m[2]), float(m[3]))
                for m in re.finditer(r"^@@KEY (\d+) (\S+) (\S+)", log, re.M)}
         if len(got) != len(ks):
             raise RuntimeError(f"{corner} {c.name}: {len(got)} of {len(ks)} constraint results; see {workdir}")
+        return {k: got[j] for j, k in enumerate(ks)}
+
+    def one(job):
+        ci, part = job
+        whole = {k: bracket(k, CON_SLEWS[ci] / 0.6) for k in session_keys(c, part)}
+        fine = search(whole, lambda br, tmax, res, tag: session(ci, part, br, tmax, res, tag))
         res = {}
-        for j, k in enumerate(ks):
-            lo, hi = got[j]
-            lo0, hi0 = bracket(k, CON_SLEWS[ci] / 0.6)
+        for k, (lo, hi) in fine.items():
+            lo0, hi0 = whole[k]
             # an end that never moved: the bisection never saw a pass (or a failure) there
             if abs(hi - hi0) < 1e-6:
                 raise RuntimeError(f"{corner} {c.name} {k}: no pass up to {hi0} ns; see {workdir}")

@@ -127,3 +127,27 @@ def flare(lay: Layout) -> list[FlareRecord]:
             added.append(b)
             records.append(FlareRecord(isl.kind, end, x0, x1, h, r.poly_ext, limit, gx, r.poly_diff))
     return records
+
+
+def save_records(name: str, records: list, gds_dir: Path) -> Path:
+    """The flare records of a built cell beside its GDS (``<name>.flares.json``), so that the flare
+    report and the datasheets read what the build drew instead of placing and routing the cell
+    again (up to 46 s a cell: tdcff_x1_fl)."""
+    import json
+    from dataclasses import asdict
+    path = gds_dir / f"{name}.flares.json"
+    tmp = path.with_name(f".{path.name}.tmp")
+    tmp.write_text(json.dumps([asdict(r) for r in records], indent=0))
+    tmp.replace(path)
+    return path
+
+
+def load_records(name: str, gds_dir: Path | None = None) -> tuple[FlareRecord, ...]:
+    """The flare records save_records wrote for cell ``name`` (default: under build/gds); raises
+    naming the file when the build has not saved them."""
+    import json
+    from unro import BUILD
+    path = (gds_dir or BUILD / "gds") / f"{name}.flares.json"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no flare records of {name} (run make cells)")
+    return tuple(FlareRecord(**(d | {"gates": tuple(d["gates"])})) for d in json.loads(path.read_text()))

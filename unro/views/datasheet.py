@@ -447,9 +447,8 @@ def models_line() -> str:
 
 def _flare_lines(name: str) -> list[str]:
     from unro.char import estimator
-    from unro.views.flare_report import estimator_devices
-    from unro.layout.cell import make_layout
-    recs = make_layout(cells()[name]).flares
+    from unro.views.flare_report import estimator_devices, flare_records
+    recs = flare_records(name)
     drawn = [r for r in recs if r.h > 0]
     pred = estimator.predict_cell(estimator_devices(name), estimator.fit("tt"))
     ends = sorted({(r.kind, r.end, r.h, r.limit) for r in recs})

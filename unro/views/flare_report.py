@@ -7,12 +7,13 @@ beside the extracted results as comparisons, never as pass marks.
 from __future__ import annotations
 
 import json
+from functools import cache
 from pathlib import Path
 
 from unro import BUILD, ROOT
 
 from unro.char import estimator
-from unro.layout.cell import make_layout
+from unro.layout.flare import load_records
 from unro.source.library import cells
 from unro.tech.row import HEIGHT
 
@@ -36,11 +37,18 @@ def source_areas(spice: Path) -> list[tuple[str, float, float]]:
     return sorted(out)
 
 
+@cache
+def flare_records(name: str) -> tuple:
+    """The flare records the build saved for cell ``name`` (unro.layout.flare.load_records), read
+    once per process: the flare report and each datasheet ask."""
+    return load_records(name)
+
+
 def estimator_devices(name: str) -> list[estimator.Device]:
     """One estimator device per gate, with the flares its source island got."""
-    lay = make_layout(cells()[name])
-    recs = [r for r in lay.flares if r.h > 0]
-    gates = sorted({(r.kind, g) for r in lay.flares for g in r.gates})
+    flares = flare_records(name)
+    recs = [r for r in flares if r.h > 0]
+    gates = sorted({(r.kind, g) for r in flares for g in r.gates})
     from unro.source.cdl import read
     sub = read(cells()[name].cdl)
     width = {d.is_n and "n" or "p": d.w for d in sub.devices}
@@ -104,7 +112,7 @@ def write(out: Path, checks: Path = BUILD / "checks") -> Path:
             rows.append(f"| {fl} | (not checked yet) | | | | | | | |")
             continue
         a_p, a_f = source_areas(sp), source_areas(sf)
-        recs = make_layout(cells()[fl]).flares
+        recs = flare_records(fl)
         drawn = sum(1 for r in recs if r.h > 0)
         sums = {k: (sum(a for t, a, _ in a_p if t == k), sum(a for t, a, _ in a_f if t == k)) for k in "np"}
         delay = "-"

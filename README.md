@@ -127,25 +127,33 @@ its recovery, the output right 1.1 x the settled G-to-Q delay after the closing 
 end, and for hold and removal, the output that already shows the kept value moving toward the
 other rail by less than 10 % of VDD. Two ngspice sessions per cell, corner and clock slew run
 every table point and test at once, one copy each, halving every bracket per transient in their
-`.control` loop (0.01 ns largest step: at 0.05 ns the latch's flip point moved by up to 5 ps at a
-2.5 ns data ramp). Each entry lies on the safe side of the cell's flip point (the offset at which
+`.control` loop, and each runs twice (`unro.char.seqchar.search`): first with a 0.05 ns largest
+step until every bracket is 8 ps wide, then with 0.01 ns from that bracket widened by 12 ps on
+each side down to 1 ps (at 0.05 ns the latch's flip point moved by up to 5 ps at a 2.5 ns data
+ramp; at 0.01 ns it stays within 1 ps of a run at 0.005 ns). A quantity whose flip point at
+0.01 ns lies outside the widened bracket is bisected again from its whole bracket. The coarse
+session costs about a third of a fine transient per halving, so the search runs 5 fine
+transients instead of 11 to 14. Each entry lies on the safe side of the cell's flip point (the offset at which
 the cell stops storing, or starts keeping, the value; to 1 ps), a hold or removal at most 40 ps
 beyond it and a setup or recovery at most 450 ps beyond it, at every corner. The push-out
 criterion is what reaches that far: the flip-flop's setup of a falling D lies 54 to 107 ps beyond
-its flip point at tt, the latch's setup at a 1.5 ns enable ramp up to 357 ps at tt and 412 ps at
+its flip point at tt, the latch's setup at a 1.5 ns enable ramp up to 357 ps at tt and 411 ps at
 ff (its D-to-Q delay pushes out as soon as the slow enable starts to fall); the latch's hold and
-removal sit at their flip point (-0.8 to +1.0 ps from it). Figures of the build of 2026-12-17
-(`tests/seqbench.py` on the tables of commit bf1c32d).
+removal sit at their flip point (-0.4 to +1.1 ps from it). Figures of the build of 2026-12-18: the
+flip points of `tests/seqbench.py` against the tables `make lib` wrote with its two-pass search.
 `tests/test_seq_constraints.py` finds the flip point of every table entry's pin edge and slews
 with a bench of its own (`tests/seqbench.py`: its own deck, stimulus and verdict, a 0.005 ns
 largest step, on Magic's extraction of the built cells, the netlists `make lib` characterised) and holds every entry
-of the tables of every corner to that, and runs the known-answer cases of `shared/cases/c-seq-hold`
+of the tables of every corner to that. The bench looks for each flip point first where every entry
+on that pin edge would pass (from 1 ps on the failing side of each to its margin beyond it, 2 ps
+wider), and bisects again over the whole span any flip point that is not there, so the entries
+decide how long it searches, never what it finds. It also runs the known-answer cases of `shared/cases/c-seq-hold`
 through OpenSTA on the committed tt Liberty (a case the cell loses must be a hold violation; a
 case it holds may be called one by at most 40 ps). A copy with the hold edges swapped, one with
 the setups halved and one with every entry 2 ps past its margin each fail.
 Minimum pulse widths: CLK high and low, G high, R high (per slew, no narrower than the ramp).
 The same bench finds the narrowest pulse of each that still stores (clears): every width of every
-corner lies at most 1 ps narrower and at most 40 ps wider than it (up to 27 ps wider: the
+corner lies at most 1 ps narrower and at most 40 ps wider than it (up to 28 ps wider: the
 flip-flop's high pulse at ss), and a width whose pulse works at its own ramp is stated as that ramp;
 copies with the widths halved, doubled or 42 ps wider fail.
 Leakage per input state (operating point steered to the stored state). The metastability window
@@ -211,18 +219,20 @@ transient, then its operating point starts from there), and the 10 states of
 cell's states halved and the values of the default gmin each fail. Every output's `max_capacitance` and `max_transition` are the largest load and slew of
 its tables (a copy with one set to the smallest fails).
 
-**Runs per corner.** A corner is not measured by one ngspice session: the kit's models take about
-7 s to load, so each run carries many copies of the cells, but one deck of everything would last as
-long as its slowest copy, step at its fastest edge and hold every transient's vectors. Each corner
-is 132 ngspice runs side by side (and the three corners at once): 14 arc decks (`deck0..3`, about
-80 device copies each; `code0..5`, the coded cells' codes two at a time; `slow0..1`, the starved
-cells' longer windows; `static`, the leakage of cells without arcs; `caps`, the pins no arc starts
-from), 12 input-pin power decks (about 160 device copies each), 74 sequential runs (a flip-flop 15:
-one edge deck per slew, six constraint sessions, two leakage decks; a latch 22: the enable's and
-the clear's edge decks per slew, six sessions, two leakage decks; plain and flared) and 32 tri-state
-runs (a cell 8: an enable deck per slew and a disable deck). The split is fixed by the registry and
-the CDLs, never by the machine. `tests/test_char.py` counts the decks and logs each corner's run
-left and holds them to these numbers; `make lib` clears a corner's old decks before it runs.
+**Runs per corner.** A corner is not measured by one ngspice session: each run carries many copies
+of the cells, but one deck of everything would last as long as its slowest copy, step at its
+fastest edge and hold every transient's vectors. Each corner is 156 ngspice runs side by side (and
+the three corners at once): 14 arc decks (`deck0..3`, about 80 device copies each; `code0..5`, the
+coded cells' codes two at a time; `slow0..1`, the starved cells' longer windows; `static`, the
+leakage of cells without arcs; `caps`, the pins no arc starts from), 12 input-pin power decks (about
+160 device copies each), 98 sequential runs (a flip-flop 21: one edge deck per slew, six constraint
+sessions each run coarse and then fine, two leakage decks; a latch 28: the enable's and the clear's
+edge decks per slew, six sessions twice, two leakage decks; plain and flared) and 32 tri-state runs
+(a cell 8: an enable deck per slew and a disable deck). The split is fixed by the registry and the
+CDLs, never by the machine. One more run (`*_whole`) follows a fine session in which a quantity's
+flip point lay outside the bracket the coarse one gave; no build so far has needed one.
+`tests/test_char.py` counts the decks and logs each corner's run left and holds them to these
+numbers (the `*_whole` runs apart); `make lib` clears a corner's old decks before it runs.
 
 **Leakage without ngspice's gmin.** Every leakage operating point runs with ngspice's gmin lowered
 to 1e-15 S (`unro.char.grid.LEAK_GMIN`; the transients keep the default 1e-12 S). The default put a

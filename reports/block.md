@@ -4,9 +4,9 @@ Routed by OpenROAD on our LEF alone, merged with our cells' GDS (ORFS's `def2str
 
 | block | die um | core um | utilisation | instances | route viol. | antenna viol. | Magic DRC | KLayout DRC | LVS | WNS tt / ss ns | WHS tt / ss ns |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| dcotdc | 68.3 x 68.3 | 59.8 x 57.1 | 42% | 343 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 0.880 / 0.063 | 0.038 / 0.045 |
-| dcotdc_fl | 68.3 x 68.3 | 59.8 x 57.1 | 42% | 343 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 0.880 / 0.063 | 0.039 / 0.045 |
-| counter | 73.7 x 73.7 | 70.8 x 65.3 | 42% | 629 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 1.565 / 0.301 | 0.709 / 1.086 |
+| dcotdc | 68.3 x 68.3 | 59.8 x 57.1 | 42% | 343 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 0.880 / 0.063 | 0.039 / 0.044 |
+| dcotdc_fl | 68.3 x 68.3 | 59.8 x 57.1 | 42% | 343 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 0.880 / 0.063 | 0.039 / 0.044 |
+| counter | 73.7 x 73.7 | 70.8 x 65.3 | 42% | 629 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 1.565 / 0.301 | 0.709 / 1.087 |
 
 dcotdc and dcotdc_fl: the hand-written DCO/TDC block (`flow/dcotdc`) on the plain and on the flared cells. counter: RTL (`flow/counter`) synthesised by Yosys and taken through ORFS on the unro12t platform.
 
@@ -16,21 +16,21 @@ Worst paths (OpenSTA, routed wires extracted by OpenROAD with the corner's RC ru
 
 | block | corner | RC corner | worst setup path | WNS ns | worst hold path | WHS ns | max slew / max cap violators |
 |---|---|---|---|---|---|---|---|
-| dcotdc | tt_025C_1v80 | nom | hit -> u_lat | 0.880 | clr -> u_lat | 0.038 | 0 / 0 |
-| dcotdc | ss_100C_1v60 | max | hit -> u_lat | 0.063 | clr -> u_lat | 0.045 | 0 / 0 |
+| dcotdc | tt_025C_1v80 | nom | hit -> u_lat | 0.880 | clr -> u_lat | 0.039 | 0 / 0 |
+| dcotdc | ss_100C_1v60 | max | hit -> u_lat | 0.063 | clr -> u_lat | 0.044 | 0 / 0 |
 | dcotdc_fl | tt_025C_1v80 | nom | hit -> u_lat | 0.880 | clr -> u_lat | 0.039 | 0 / 0 |
-| dcotdc_fl | ss_100C_1v60 | max | hit -> u_lat | 0.063 | clr -> u_lat | 0.045 | 0 / 0 |
+| dcotdc_fl | ss_100C_1v60 | max | hit -> u_lat | 0.063 | clr -> u_lat | 0.044 | 0 / 0 |
 | counter | tt_025C_1v80 | nom | up -> count[5]$_SDFFE_PP0P_ | 1.565 | count[1]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 0.709 | 0 / 0 |
-| counter | ss_100C_1v60 | max | count[5]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 0.301 | count[1]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 1.086 | 0 / 0 |
+| counter | ss_100C_1v60 | max | count[5]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 0.301 | count[1]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 1.087 | 0 / 0 |
 
 The TDC sampling paths (the line into the 16 `tdcff_x1` data pins) on their own:
 
 | block | corner | worst setup path | slack ns | worst hold path | slack ns |
 |---|---|---|---|---|---|
 | dcotdc | tt_025C_1v80 | hit -> u_ff15 | 3.422 | hit -> u_ff0 | 0.179 |
-| dcotdc | ss_100C_1v60 | hit -> u_ff15 | 2.617 | hit -> u_ff0 | 0.240 |
+| dcotdc | ss_100C_1v60 | hit -> u_ff15 | 2.617 | hit -> u_ff0 | 0.241 |
 | dcotdc_fl | tt_025C_1v80 | hit -> u_ff15 | 3.422 | hit -> u_ff0 | 0.179 |
-| dcotdc_fl | ss_100C_1v60 | hit -> u_ff15 | 2.617 | hit -> u_ff0 | 0.240 |
+| dcotdc_fl | ss_100C_1v60 | hit -> u_ff15 | 2.617 | hit -> u_ff0 | 0.241 |
 
 Power (OpenSTA `report_power` on the routed wires, our Liberty's internal, switching and leakage power): the clock nets toggle twice a period of the SDC's clock, every other input at OpenSTA's default activity. Clock: the instances that drive clock nets only (dcotdc: the inverter that makes the latch's enable); the flip-flops, their clock pins' internal power included, are Sequential. Sampling flip-flops: the TDC's 16 `tdcff_x1` on their own, internal power (mostly their clock pins': CLK toggles twice a period, D and Q at the default activity).
 
@@ -96,21 +96,21 @@ Power (OpenSTA `report_power` on the routed wires, our Liberty's internal, switc
 
 | step | dcotdc | dcotdc_fl | counter |
 |---|---|---|---|
-| place and route | 127.4 | 128.5 | - |
-| merge | 22.9 | 23.5 | - |
-| magic_drc | 23.7 | 24.1 | 24.2 |
-| klayout_drc | 64.6 | 64.1 | 58.3 |
-| lvs | 195.7 | 203.4 | 191.5 |
-| sta tt_025C_1v80 | 2.3 | 2.2 | - |
-| sta ss_100C_1v60 | 2.3 | 2.3 | - |
-| extracted ring (ngspice) | 547.6 | - | - |
-| total | 893.7 | 355.6 | - |
-| ORFS synth | - | - | 48.5 |
-| ORFS floorplan | - | - | 91.0 |
-| ORFS place | - | - | 111.5 |
-| ORFS cts | - | - | 32.7 |
-| ORFS route | - | - | 223.6 |
-| ORFS finish | - | - | 197.8 |
+| place and route | 13.7 | 13.9 | - |
+| merge | 1.8 | 1.8 | - |
+| magic_drc | 1.7 | 2.1 | 2.3 |
+| klayout_drc | 4.5 | 4.5 | 6.1 |
+| lvs | 13.8 | 14.0 | 28.3 |
+| sta tt_025C_1v80 | 0.2 | 0.3 | - |
+| sta ss_100C_1v60 | 0.2 | 0.2 | - |
+| extracted ring (ngspice) | 56.5 | - | - |
+| total | 85.8 | 29.8 | - |
+| ORFS synth | - | - | 5.3 |
+| ORFS floorplan | - | - | 7.3 |
+| ORFS place | - | - | 9.6 |
+| ORFS cts | - | - | 3.9 |
+| ORFS route | - | - | 26.0 |
+| ORFS finish | - | - | 21.7 |
 
 ## The extracted ring
 

@@ -9,11 +9,13 @@ output of an inverter can show a small negative value: the rising input pushes g
 pfet back into VPWR; the pair of edges is what counts.
 Input capacitance: charge from the input source over an edge and its settling, / VDD.
 
+Wall time of this run (extraction + corners in parallel): 635.4 s.
+
 | corner | ngspice wall time (s) | arcs | grid points per arc | arcs per minute |
 |---|---|---|---|---|
-| tt_025C_1v80 | 748.9 | 84 | 49 | 6.7 |
-| ss_100C_1v60 | 648.7 | 84 | 49 | 7.8 |
-| ff_n40C_1v95 | 814.8 | 84 | 49 | 6.2 |
+| tt_025C_1v80 | 574.2 | 84 | 49 | 8.8 |
+| ss_100C_1v60 | 544.9 | 84 | 49 | 9.2 |
+| ff_n40C_1v95 | 581.6 | 84 | 49 | 8.7 |
 
 ## tt_025C_1v80, at input slew 0.1224745 ns and load 8 fF x drive
 
@@ -72,105 +74,103 @@ Constraint tables: 3 x 3, clock (or enable) slew x data (or clear) slew, both 0.
 
 | corner | cell | to Q rise/fall (ps) | setup rise/fall (ps) | hold rise/fall (ps) | window (ps) | recovery/removal (ps) | min pulse width (ps) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | unro12t_tdcff_x1 | 440/403 | 67.0/65.0 | -48.2/31.5 | 98.5 | - | CLK 222.0/204.8 |
-| tt_025C_1v80 | unro12t_tdcff_x1_fl | 440/403 | 67.0/65.0 | -48.2/31.5 | 98.5 | - | CLK 222.0/204.8 |
-| tt_025C_1v80 | unro12t_rlat_x1 | 426/433 | 198.9/105.4 | -185.1/-94.5 | 104.4 | 14.8/-11.8 | G 204.8; R 204.8 |
-| tt_025C_1v80 | unro12t_rlat_x1_fl | 426/433 | 198.9/105.4 | -185.1/-94.5 | 104.4 | 14.8/-11.8 | G 204.8; R 204.8 |
-| ss_100C_1v60 | unro12t_tdcff_x1 | 701/608 | 127.0/85.7 | -96.5/66.0 | 193.0 | - | CLK 391.3/278.9 |
-| ss_100C_1v60 | unro12t_tdcff_x1_fl | 701/608 | 127.0/85.7 | -96.5/66.0 | 193.0 | - | CLK 391.3/278.9 |
-| ss_100C_1v60 | unro12t_rlat_x1 | 668/662 | 314.1/149.7 | -293.4/-131.0 | 183.1 | 16.7/-12.8 | G 306.6; R 267.8 |
-| ss_100C_1v60 | unro12t_rlat_x1_fl | 668/662 | 314.1/149.7 | -293.4/-131.0 | 183.1 | 16.7/-12.8 | G 306.6; R 267.8 |
-| ff_n40C_1v95 | unro12t_tdcff_x1 | 320/299 | 43.3/56.1 | -30.5/14.8 | 70.9 | - | CLK 204.8/204.8 |
-| ff_n40C_1v95 | unro12t_tdcff_x1_fl | 320/299 | 43.3/56.1 | -30.5/14.8 | 70.9 | - | CLK 204.8/204.8 |
-| ff_n40C_1v95 | unro12t_rlat_x1 | 312/315 | 142.8/82.7 | -132.9/-75.8 | 67.0 | 13.8/-11.8 | G 204.8; R 204.8 |
-| ff_n40C_1v95 | unro12t_rlat_x1_fl | 312/315 | 142.8/82.7 | -132.9/-75.8 | 67.0 | 13.8/-11.8 | G 204.8; R 204.8 |
+| tt_025C_1v80 | unro12t_tdcff_x1 | 440/403 | 67.0/65.0 | -48.2/31.5 | 98.4 | - | CLK 222.1/205.0 |
+| tt_025C_1v80 | unro12t_tdcff_x1_fl | 440/403 | 67.0/65.0 | -48.2/31.5 | 98.4 | - | CLK 222.1/205.0 |
+| tt_025C_1v80 | unro12t_rlat_x1 | 426/433 | 198.0/105.3 | -185.1/-94.5 | 103.5 | 14.8/-11.8 | G 205.0; R 205.0 |
+| tt_025C_1v80 | unro12t_rlat_x1_fl | 426/433 | 198.0/105.3 | -185.1/-94.5 | 103.5 | 14.8/-11.8 | G 205.0; R 205.0 |
+| ss_100C_1v60 | unro12t_tdcff_x1 | 701/608 | 127.1/85.6 | -96.5/66.0 | 193.0 | - | CLK 391.3/279.2 |
+| ss_100C_1v60 | unro12t_tdcff_x1_fl | 701/608 | 127.1/85.6 | -96.5/66.0 | 193.0 | - | CLK 391.3/279.2 |
+| ss_100C_1v60 | unro12t_rlat_x1 | 668/662 | 314.1/149.7 | -293.4/-131.0 | 183.2 | 15.8/-12.8 | G 307.1; R 267.9 |
+| ss_100C_1v60 | unro12t_rlat_x1_fl | 668/662 | 314.1/149.7 | -293.4/-131.0 | 183.2 | 16.8/-12.8 | G 307.1; R 267.8 |
+| ff_n40C_1v95 | unro12t_tdcff_x1 | 320/299 | 43.3/56.1 | -30.6/14.7 | 70.8 | - | CLK 205.0/205.0 |
+| ff_n40C_1v95 | unro12t_tdcff_x1_fl | 320/299 | 43.3/56.1 | -30.6/14.7 | 70.8 | - | CLK 205.0/205.0 |
+| ff_n40C_1v95 | unro12t_rlat_x1 | 312/315 | 142.8/82.7 | -133.0/-75.8 | 67.0 | 13.8/-11.8 | G 205.0; R 205.0 |
+| ff_n40C_1v95 | unro12t_rlat_x1_fl | 312/315 | 142.8/82.7 | -133.0/-75.8 | 67.0 | 13.8/-11.8 | G 205.0; R 205.0 |
 
 ## Constraint order across corners
 
-Every point of every setup, hold, recovery, removal table and every minimum pulse width, checked ss >= tt >= ff (to the bisection's resolution). Exceptions: 80.
+Every point of every setup, hold, recovery, removal table and every minimum pulse width, checked ss >= tt >= ff (to the bisection's resolution). Exceptions: 78.
 
 | cell | constraint | data edge | clock slew (ns) | data slew (ns) | ss / tt / ff (ps) | why |
 |---|---|---|---|---|---|---|
-| unro12t_tdcff_x1 | setup | rise | 1.5 | 0.01 | -204.7 / -99.7 / -2.3 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_tdcff_x1 | setup | rise | 1.5 | 0.1224745 | -164.6 / -68.6 / 17.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_tdcff_x1 | setup | fall | 1.5 | 0.01 | -422.3 / -229.8 / -89.8 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_tdcff_x1 | setup | fall | 1.5 | 0.1224745 | -384.8 / -194.4 / -56.5 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_tdcff_x1 | setup | fall | 1.5 | 1.5 | -117.6 / 44.4 / 161.3 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_tdcff_x1 | hold | fall | 0.01 | 1.5 | -207.0 / -219.1 / -216.9 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_tdcff_x1 | hold | rise | 0.01 | 0.01 | -100.2 / -47.6 / -27.8 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_tdcff_x1 | hold | rise | 0.01 | 0.1224745 | -141.9 / -85.0 / -59.3 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_tdcff_x1 | hold | rise | 0.01 | 1.5 | -528.1 / -285.3 / -130.1 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_tdcff_x1 | hold | rise | 0.1224745 | 0.01 | -54.5 / -10.4 / -0.8 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_tdcff_x1 | hold | rise | 0.1224745 | 0.1224745 | -96.5 / -48.2 / -30.5 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_tdcff_x1 | hold | rise | 0.1224745 | 1.5 | -483.2 / -246.8 / -99.2 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_tdcff_x1 | hold | rise | 1.5 | 1.5 | -181.2 / -101.9 / -71.1 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_tdcff_x1_fl | setup | rise | 1.5 | 0.01 | -204.7 / -99.7 / -2.3 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_tdcff_x1_fl | setup | rise | 1.5 | 0.1224745 | -164.6 / -68.6 / 17.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_tdcff_x1_fl | setup | fall | 1.5 | 0.01 | -422.3 / -229.8 / -89.8 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_tdcff_x1_fl | setup | fall | 1.5 | 0.1224745 | -384.8 / -194.4 / -56.5 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_tdcff_x1_fl | setup | fall | 1.5 | 1.5 | -117.6 / 44.4 / 161.3 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_tdcff_x1_fl | hold | fall | 0.01 | 1.5 | -207.0 / -219.1 / -216.9 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_tdcff_x1_fl | hold | rise | 0.01 | 0.01 | -100.2 / -47.6 / -27.8 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_tdcff_x1_fl | hold | rise | 0.01 | 0.1224745 | -141.9 / -85.0 / -59.3 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_tdcff_x1_fl | hold | rise | 0.01 | 1.5 | -528.1 / -285.3 / -130.1 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_tdcff_x1_fl | hold | rise | 0.1224745 | 0.01 | -54.5 / -10.4 / -0.8 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_tdcff_x1_fl | hold | rise | 0.1224745 | 0.1224745 | -96.5 / -48.2 / -30.5 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_tdcff_x1_fl | hold | rise | 0.1224745 | 1.5 | -483.2 / -246.8 / -99.2 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_tdcff_x1_fl | hold | rise | 1.5 | 1.5 | -181.2 / -101.9 / -71.1 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1 | hold | fall | 0.01 | 0.01 | -130.5 / -91.5 / -70.5 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1 | hold | fall | 0.01 | 0.1224745 | -166.7 / -125.8 / -102.6 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1 | hold | fall | 0.01 | 1.5 | -414.7 / -353.1 / -314.3 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1 | hold | fall | 0.1224745 | 0.01 | -95.4 / -61.7 / -44.9 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_tdcff_x1 | setup | rise | 1.5 | 0.01 | -204.9 / -99.5 / -2.1 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1 | setup | rise | 1.5 | 0.1224745 | -164.6 / -68.7 / 18.0 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1 | setup | fall | 1.5 | 0.01 | -422.1 / -230.2 / -89.2 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1 | setup | fall | 1.5 | 0.1224745 | -384.9 / -194.2 / -56.8 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1 | setup | fall | 1.5 | 1.5 | -117.6 / 44.6 / 161.3 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1 | hold | fall | 0.01 | 1.5 | -206.2 / -218.9 / -217.0 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1 | hold | rise | 0.01 | 0.01 | -99.6 / -47.0 / -27.2 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_tdcff_x1 | hold | rise | 0.01 | 0.1224745 | -142.4 / -84.7 / -59.0 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_tdcff_x1 | hold | rise | 0.01 | 1.5 | -527.9 / -284.9 / -130.4 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1 | hold | rise | 0.1224745 | 0.01 | -53.6 / -10.6 / -0.4 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_tdcff_x1 | hold | rise | 0.1224745 | 0.1224745 | -96.5 / -48.2 / -30.6 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_tdcff_x1 | hold | rise | 0.1224745 | 1.5 | -483.4 / -246.3 / -98.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1 | hold | rise | 1.5 | 1.5 | -181.4 / -102.0 / -71.1 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1_fl | setup | rise | 1.5 | 0.01 | -204.9 / -99.5 / -2.1 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1_fl | setup | rise | 1.5 | 0.1224745 | -164.6 / -68.7 / 18.0 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1_fl | setup | fall | 1.5 | 0.01 | -422.1 / -230.2 / -89.2 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1_fl | setup | fall | 1.5 | 0.1224745 | -384.9 / -194.2 / -56.8 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1_fl | setup | fall | 1.5 | 1.5 | -117.6 / 44.6 / 161.3 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1_fl | hold | fall | 0.01 | 1.5 | -206.2 / -218.9 / -217.0 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1_fl | hold | rise | 0.01 | 0.01 | -99.6 / -47.0 / -27.2 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_tdcff_x1_fl | hold | rise | 0.01 | 0.1224745 | -142.4 / -84.7 / -59.0 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_tdcff_x1_fl | hold | rise | 0.01 | 1.5 | -527.9 / -284.9 / -130.4 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1_fl | hold | rise | 0.1224745 | 0.01 | -53.6 / -10.6 / -0.4 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_tdcff_x1_fl | hold | rise | 0.1224745 | 0.1224745 | -96.5 / -48.2 / -30.6 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_tdcff_x1_fl | hold | rise | 0.1224745 | 1.5 | -483.4 / -246.3 / -98.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1_fl | hold | rise | 1.5 | 1.5 | -181.4 / -102.0 / -71.1 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1 | hold | fall | 0.01 | 0.01 | -130.2 / -91.5 / -69.5 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1 | hold | fall | 0.01 | 0.1224745 | -166.1 / -126.0 / -103.2 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1 | hold | fall | 0.01 | 1.5 | -414.6 / -352.8 / -314.4 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1 | hold | fall | 0.1224745 | 0.01 | -94.9 / -60.9 / -44.5 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
 | unro12t_rlat_x1 | hold | fall | 0.1224745 | 0.1224745 | -131.0 / -94.5 / -75.8 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1 | hold | fall | 0.1224745 | 1.5 | -370.3 / -312.2 / -277.5 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1 | hold | fall | 1.5 | 0.01 | -43.4 / 8.4 / 40.3 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1 | hold | fall | 1.5 | 0.1224745 | -82.3 / -28.2 / 9.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1 | hold | fall | 1.5 | 1.5 | -292.6 / -215.3 / -162.0 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1 | hold | rise | 0.01 | 0.01 | -239.4 / -134.2 / -87.8 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1 | hold | rise | 0.01 | 0.1224745 | -279.7 / -170.7 / -120.2 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1 | hold | rise | 0.01 | 1.5 | -712.2 / -414.7 / -231.3 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1 | hold | rise | 0.1224745 | 0.01 | -252.5 / -149.1 / -103.4 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1 | hold | rise | 0.1224745 | 0.1224745 | -293.4 / -185.1 / -132.9 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1 | hold | rise | 0.1224745 | 1.5 | -714.7 / -411.4 / -226.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1 | hold | rise | 1.5 | 0.01 | -637.6 / -375.9 / -212.3 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1 | hold | rise | 1.5 | 0.1224745 | -665.5 / -390.4 / -220.2 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1 | hold | rise | 1.5 | 1.5 | -993.9 / -559.2 / -302.1 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1 | recovery | fall | 0.01 | 1.5 | 179.6 / 191.0 / 207.0 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1 | recovery | fall | 0.1224745 | 0.01 | -23.2 / -19.2 / -15.2 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1 | recovery | fall | 0.1224745 | 1.5 | 142.8 / 158.9 / 179.9 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1 | recovery | fall | 1.5 | 1.5 | 45.8 / 44.4 / 88.2 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1 | removal | fall | 0.01 | 0.01 | -11.1 / -9.3 / -9.9 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1 | removal | fall | 0.01 | 0.1224745 | -48.1 / -41.7 / -37.7 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1 | removal | fall | 1.5 | 0.01 | 97.4 / 118.7 / 141.5 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1 | removal | fall | 1.5 | 0.1224745 | 62.9 / 87.1 / 113.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1 | removal | fall | 1.5 | 1.5 | -43.8 / -38.3 / -34.2 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | hold | fall | 0.01 | 0.01 | -130.5 / -91.5 / -70.5 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | hold | fall | 0.01 | 0.1224745 | -166.7 / -125.8 / -102.6 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | hold | fall | 0.01 | 1.5 | -414.7 / -353.1 / -314.3 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | hold | fall | 0.1224745 | 0.01 | -95.4 / -61.7 / -44.9 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1 | hold | fall | 0.1224745 | 1.5 | -370.9 / -312.8 / -277.1 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1 | hold | fall | 1.5 | 0.01 | -43.8 / 8.2 / 40.5 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1 | hold | fall | 1.5 | 0.1224745 | -82.6 / -28.1 / 9.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1 | hold | fall | 1.5 | 1.5 | -292.6 / -215.1 / -162.2 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1 | hold | rise | 0.01 | 0.01 | -239.1 / -134.3 / -87.5 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1 | hold | rise | 0.01 | 0.1224745 | -279.9 / -170.9 / -119.6 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1 | hold | rise | 0.01 | 1.5 | -712.0 / -415.1 / -230.6 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1 | hold | rise | 0.1224745 | 0.01 | -252.3 / -148.8 / -103.9 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1 | hold | rise | 0.1224745 | 0.1224745 | -293.4 / -185.1 / -133.0 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1 | hold | rise | 0.1224745 | 1.5 | -714.0 / -411.5 / -226.2 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1 | hold | rise | 1.5 | 0.01 | -638.0 / -376.2 / -212.8 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1 | hold | rise | 1.5 | 0.1224745 | -665.1 / -390.4 / -220.0 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1 | hold | rise | 1.5 | 1.5 | -993.5 / -558.7 / -301.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1 | recovery | fall | 0.01 | 1.5 | 179.6 / 191.7 / 207.2 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1 | recovery | fall | 0.1224745 | 0.01 | -22.4 / -19.6 / -15.1 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1 | recovery | fall | 0.1224745 | 1.5 | 143.3 / 159.1 / 179.4 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1 | recovery | fall | 1.5 | 1.5 | 46.5 / 44.6 / 88.4 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1 | removal | fall | 0.01 | 0.1224745 | -48.1 / -41.7 / -38.1 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1 | removal | fall | 1.5 | 0.01 | 98.1 / 118.7 / 142.1 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1 | removal | fall | 1.5 | 0.1224745 | 63.2 / 87.1 / 113.9 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1 | removal | fall | 1.5 | 1.5 | -43.7 / -38.3 / -33.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | hold | fall | 0.01 | 0.01 | -130.2 / -91.5 / -69.5 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1_fl | hold | fall | 0.01 | 0.1224745 | -166.1 / -126.0 / -103.2 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1_fl | hold | fall | 0.01 | 1.5 | -414.6 / -352.8 / -314.4 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | hold | fall | 0.1224745 | 0.01 | -94.9 / -60.9 / -44.5 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
 | unro12t_rlat_x1_fl | hold | fall | 0.1224745 | 0.1224745 | -131.0 / -94.5 / -75.8 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | hold | fall | 0.1224745 | 1.5 | -370.3 / -312.2 / -277.5 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | hold | fall | 1.5 | 0.01 | -43.4 / 8.4 / 40.3 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | hold | fall | 1.5 | 0.1224745 | -82.3 / -28.2 / 9.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | hold | fall | 1.5 | 1.5 | -292.6 / -215.3 / -162.0 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | hold | rise | 0.01 | 0.01 | -239.4 / -134.2 / -87.8 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | hold | rise | 0.01 | 0.1224745 | -279.7 / -170.7 / -120.2 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | hold | rise | 0.01 | 1.5 | -712.2 / -414.7 / -231.3 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | hold | rise | 0.1224745 | 0.01 | -252.5 / -149.1 / -103.4 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | hold | rise | 0.1224745 | 0.1224745 | -293.4 / -185.1 / -132.9 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | hold | rise | 0.1224745 | 1.5 | -714.7 / -411.4 / -226.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | hold | rise | 1.5 | 0.01 | -637.6 / -375.9 / -212.3 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | hold | rise | 1.5 | 0.1224745 | -665.5 / -390.4 / -220.2 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | hold | rise | 1.5 | 1.5 | -993.9 / -559.2 / -302.1 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | recovery | fall | 0.01 | 1.5 | 179.6 / 191.0 / 207.0 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | recovery | fall | 0.1224745 | 0.01 | -23.2 / -19.2 / -15.2 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | recovery | fall | 0.1224745 | 1.5 | 143.6 / 158.9 / 179.9 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | recovery | fall | 1.5 | 1.5 | 45.8 / 44.4 / 88.2 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | removal | fall | 0.01 | 0.01 | -11.1 / -9.9 / -9.9 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | removal | fall | 0.01 | 0.1224745 | -48.1 / -41.7 / -37.7 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | removal | fall | 1.5 | 0.01 | 97.4 / 118.7 / 141.5 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | removal | fall | 1.5 | 0.1224745 | 62.9 / 87.1 / 113.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | removal | fall | 1.5 | 1.5 | -43.8 / -38.3 / -34.2 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | hold | fall | 0.1224745 | 1.5 | -370.9 / -312.8 / -277.1 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | hold | fall | 1.5 | 0.01 | -43.8 / 8.2 / 40.5 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | hold | fall | 1.5 | 0.1224745 | -82.6 / -28.1 / 9.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | hold | fall | 1.5 | 1.5 | -292.6 / -215.1 / -162.2 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | hold | rise | 0.01 | 0.01 | -239.1 / -134.3 / -87.5 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1_fl | hold | rise | 0.01 | 0.1224745 | -279.9 / -170.9 / -119.6 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1_fl | hold | rise | 0.01 | 1.5 | -712.0 / -415.1 / -230.6 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | hold | rise | 0.1224745 | 0.01 | -252.3 / -148.8 / -103.9 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1_fl | hold | rise | 0.1224745 | 0.1224745 | -293.4 / -185.1 / -133.0 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1_fl | hold | rise | 0.1224745 | 1.5 | -714.0 / -411.5 / -226.2 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | hold | rise | 1.5 | 0.01 | -638.0 / -376.2 / -212.8 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | hold | rise | 1.5 | 0.1224745 | -665.1 / -390.4 / -220.0 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | hold | rise | 1.5 | 1.5 | -993.5 / -558.7 / -301.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | recovery | fall | 0.01 | 1.5 | 179.6 / 191.7 / 207.2 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | recovery | fall | 0.1224745 | 0.01 | -22.4 / -19.6 / -15.1 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1_fl | recovery | fall | 0.1224745 | 1.5 | 143.3 / 159.1 / 179.4 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | recovery | fall | 1.5 | 1.5 | 46.5 / 44.6 / 88.4 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | removal | fall | 0.01 | 0.1224745 | -48.1 / -41.7 / -38.1 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1_fl | removal | fall | 1.5 | 0.01 | 98.1 / 118.7 / 142.1 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | removal | fall | 1.5 | 0.1224745 | 63.2 / 87.1 / 113.9 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | removal | fall | 1.5 | 1.5 | -43.7 / -38.3 / -33.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
 
 ## Balance over the whole tt table (extracted netlists)
 
