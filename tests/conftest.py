@@ -51,15 +51,15 @@ def built() -> dict[str, str | None]:
 def checked(built) -> dict:
     """`make check`'s sign-off results (DRC in both contexts, LVS, invariants, balance) of every cell,
     read from build/checks/<cell>/result.json; a cell without one fails here."""
-    from unro.signoff.checks import CellCheck
+    from unro.signoff.checks import load_check
     made("check")
     out, gone = {}, []
     for n in NAMES:
-        p = CHECKS / n / "result.json"
-        if not p.is_file():
-            gone.append(str(p))
+        res = load_check(n, CHECKS)
+        if res is None:
+            gone.append(str(CHECKS / n / "result.json"))
             continue
-        out[n] = CellCheck(**json.loads(p.read_text()))
+        out[n] = res
     if gone:
         pytest.fail(f"no sign-off result: {', '.join(gone)}")
     return out

@@ -261,3 +261,51 @@ def test_one_section_library_refuses_a_missing_section_or_file(tmp_path):
     bad.write_text(".lib tt\n.include x.spice\n")          # no .endl: not a section
     with pytest.raises(ToolError, match="no section .lib tt"):
         ngspice.section_lib("tt", bad)
+
+
+def test_worker_counts_follow_the_cores_this_process_may_use():
+    """One rule for every stage's worker and thread counts: the process's affinity (taskset, a CI
+    runner's limit), never the machine's core count, capped where a stage caps it."""
+    import os
+    from unro.__main__ import jobs
+    from unro.tools import cores, openroad
+    mine = len(os.sched_getaffinity(0))
+    assert cores() == mine and openroad.threads() == mine
+    assert cores(1) == 1 and jobs() == min(mine, 8)
+    before = os.sched_getaffinity(0)
+    os.sched_setaffinity(0, {min(before)})          # this process only, for the moment
+    try:
+        assert cores() == 1 and jobs() == 1
+    finally:
+        os.sched_setaffinity(0, before)
+
+
+def test_ngspice_runs_one_process_per_core_at_once(monkeypatch, tmp_path):
+    """ngspice.run holds one of SLOTS (as many as the cores this process may use) while ngspice
+    runs: a stage's many threads never have more ngspice processes at once than cores."""
+    import threading
+    from unro.tools import cores, ngspice
+    got = [ngspice.SLOTS.acquire(blocking=False) for _ in range(cores() + 1)]
+    try:
+        assert got == [True] * cores() + [False]
+    finally:
+        for _ in range(cores()):
+            ngspice.SLOTS.release()
+    monkeypatch.setattr(ngspice, "SLOTS", threading.BoundedSemaphore(1))
+    held = []
+
+    def fake(cmd, cwd, log, what):
+        held.append(not ngspice.SLOTS.acquire(blocking=False))     # the one slot is run's own
+        Path(log).write_text("done\n")
+        return 0
+    monkeypatch.setattr(ngspice, "run_logged", fake)
+    assert ngspice.run("* deck\n.end\n", "slot", tmp_path) == "done\n"
+    assert held == [True] and ngspice.SLOTS.acquire(blocking=False)     # and released after
+
+
+def test_ngspice_solves_with_klu(tmp_path):
+    """Every deck runs with KLU (unro.tools.ngspice.run's .spiceinit), the solver the run times
+    in the README were measured with."""
+    from unro.tools import ngspice
+    log = ngspice.run("* klu\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n", "klu", tmp_path)
+    assert "Using KLU as Direct Linear Solver" in log

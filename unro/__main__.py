@@ -17,7 +17,6 @@ and the stage exits non-zero naming it.
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -55,7 +54,8 @@ def _build_one(args) -> tuple[str, float, str | None]:
 
 
 def jobs() -> int:
-    return max(1, min(len(os.sched_getaffinity(0)), 8))
+    from unro.tools import cores
+    return cores(8)
 
 
 def build_all(defs, gds_dir, mag_dir, lef_dir, work_dir, echo=print) -> dict[str, tuple[float, str | None]]:

@@ -6,6 +6,7 @@ from __future__ import annotations
 import json
 import time
 from dataclasses import asdict, dataclass, field
+from functools import cache
 from pathlib import Path
 
 from unro import BUILD, ROOT
@@ -106,22 +107,37 @@ def inputs_key(cell: CellDef, gds_dir: Path = GDS, lef_dir: Path = ROOT / "views
     byte for byte the built one instead of checking it again."""
     import hashlib
     from unro.signoff.arrays import TAP
-    h = hashlib.sha256()
-    files = sorted((ROOT / "unro").rglob("*.py")) + [ROOT / "cells" / "library.toml", Path(cell.cdl),
-                                                      Path(gds_dir) / f"{cell.name}.gds", Path(gds_dir) / f"{TAP}.gds",
-                                                      Path(lef_dir) / f"{cell.name}.lef"]
-    for f in files:
-        h.update(f.name.encode() + b"\0" + (f.read_bytes() if f.is_file() else b"-") + b"\0")
+    h = hashlib.sha256(_code_digest())
+    for f in (Path(cell.cdl), Path(gds_dir) / f"{cell.name}.gds", Path(gds_dir) / f"{TAP}.gds",
+              Path(lef_dir) / f"{cell.name}.lef"):
+        h.update(_file_bytes(f))
     return h.hexdigest()
+
+
+def _file_bytes(f: Path) -> bytes:
+    return f.name.encode() + b"\0" + (f.read_bytes() if f.is_file() else b"-") + b"\0"
+
+
+@cache
+def _code_digest() -> bytes:
+    """The package's code and the registry, hashed once per process (every cell's key holds it)."""
+    import hashlib
+    h = hashlib.sha256()
+    for f in sorted((ROOT / "unro").rglob("*.py")) + [ROOT / "cells" / "library.toml"]:
+        h.update(_file_bytes(f))
+    return h.digest()
+
+
+def load_check(name: str, checks_dir: Path = CHECKS) -> CellCheck | None:
+    """The result `check_cell` saved for cell ``name`` (``<checks_dir>/<name>/result.json``), or None."""
+    p = Path(checks_dir) / name / "result.json"
+    return CellCheck(**json.loads(p.read_text())) if p.is_file() else None
 
 
 def saved_check(cell: CellDef, key: str, checks_dir: Path = CHECKS) -> CellCheck | None:
     """The result `check_cell` saved for ``cell`` if it checked inputs with this key; else None."""
-    p = Path(checks_dir) / cell.name / "result.json"
-    if not p.is_file():
-        return None
-    res = CellCheck(**json.loads(p.read_text()))
-    return res if res.inputs == key else None
+    res = load_check(cell.name, checks_dir)
+    return res if res is not None and res.inputs == key else None
 
 
 def check_cell(cell: CellDef, gds_dir: Path = GDS, checks_dir: Path = CHECKS,

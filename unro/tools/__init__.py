@@ -19,6 +19,13 @@ KIT_FILES = ("libs.tech/magic/sky130A.tech", "libs.tech/magic/sky130A.magicrc", 
              "libs.tech/openlane/rules.openrcx.sky130A.min.calibre")
 
 
+def cores(most: int | None = None) -> int:
+    """The cores this process may run on (its affinity: taskset or CI's limit, not the machine's
+    count), at most ``most``; one rule for every stage's worker and thread counts."""
+    n = max(1, len(os.sched_getaffinity(0)))
+    return min(n, most) if most else n
+
+
 def missing() -> list[str]:
     """Tools not on PATH and kit files not under $PDK_ROOT/$PDK, each named."""
     out = [f"{t} (not on PATH)" for t in TOOLS if shutil.which(t) is None]

@@ -11,10 +11,10 @@ GDS's directory). The deck checks FEOL/BEOL widths, spacings, enclosures and imp
 """
 from __future__ import annotations
 
-import os
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
+from . import cores
 from .magic import PDK, PDK_ROOT, TIMINGS, ToolError, run_logged  # noqa: F401 (re-export)
 
 DECK = PDK_ROOT / PDK / "libs.tech" / "klayout" / "drc" / f"{PDK}_mr.drc"
@@ -45,7 +45,7 @@ def run(gds: Path, top: str, workdir: Path, *, threads: int | None = None) -> di
     log = workdir / f"klayout_{top}.log"
     if report.exists():
         report.unlink()
-    thr = threads or min(8, len(os.sched_getaffinity(0)))     # the cores this process may use (taskset)
+    thr = threads or cores(8)
     cmd = ["klayout", "-b", "-r", str(DECK),
            "-rd", f"input={gds}", "-rd", f"top_cell={top}", "-rd", f"report={report}",
            "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={thr}"]

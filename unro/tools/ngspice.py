@@ -13,9 +13,11 @@ from __future__ import annotations
 
 import os
 import re
+import threading
 from pathlib import Path
 
 from unro import BUILD
+from unro.tools import cores
 from unro.tools.magic import ToolError, run_logged
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -23,6 +25,12 @@ PDK = os.environ.get("PDK", "sky130A")
 MODELS = PDK_ROOT / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
 SPINIT = PDK_ROOT / PDK / "libs.tech" / "combined" / "spinit"
 SECTIONS = BUILD / "spice_lib"
+#: ngspice processes of this Python process that run at once: one per core it may use. A stage
+#: starts its decks from many threads (make lib: about 70); more processes than cores only share
+#: them, and each then takes more CPU time: four constraint decks at once on one core took 48 s of
+#: CPU, one after another 38 s (the caches of a core are refilled at every switch). Fewer at once
+#: also holds the memory to a few hundred MB instead of about 10 GB.
+SLOTS = threading.BoundedSemaphore(cores())
 
 
 def section_lib(section: str, models: Path | None = None) -> Path:
@@ -67,14 +75,17 @@ def run(deck_text: str, name: str, workdir: Path) -> str:
     # decks of one corner run side by side in one folder: write .spiceinit by atomic rename, so an
     # ngspice starting meanwhile never reads a truncated copy (it then ran without ngbehavior=hsa,
     # and one corner's tables came out about 1 % different, run to run)
-    init = SPINIT.read_text() + "\nset num_threads=1\n"
+    # KLU, not ngspice's default Sparse 1.3: the same circuits solved in 7 to 10 % less CPU time (a
+    # coded cell's arc deck 52.5 -> 48.9 s, a constraint deck 9.2 -> 8.3 s)
+    init = SPINIT.read_text() + "\nset num_threads=1\noption klu\n"
     tmp = workdir / f".spiceinit.{name}.{os.getpid()}"
     tmp.write_text(init)
     os.replace(tmp, workdir / ".spiceinit")
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
     log = workdir / f"{name}.log"
-    rc = run_logged(["ngspice", "-b", deck.name], workdir, log, f"ngspice {name}")
+    with SLOTS:
+        rc = run_logged(["ngspice", "-b", deck.name], workdir, log, f"ngspice {name}")
     text = log.read_text(errors="replace")
     if rc != 0 or re.search(r"^\s*(Error|ERROR)\b", text, re.M):
         raise ToolError(f"ngspice {name}: failed (exit {rc})", log)

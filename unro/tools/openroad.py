@@ -12,11 +12,12 @@ import os
 import re
 from pathlib import Path
 
+from unro.tools import cores
 from unro.tools.magic import ToolError, run_logged
 
 
 def threads() -> int:
-    return max(1, len(os.sched_getaffinity(0)))
+    return cores()
 
 
 #: the lines of a detailed_route ``-output_drc`` report, as this OpenROAD writes them (and reads

@@ -39,7 +39,7 @@ Power (OpenSTA `report_power` on the routed wires, our Liberty's internal, switc
 | dcotdc | tt_025C_1v80 | 1.697 / 3.848 / 5.546 | 233.935 | 238.841 | 266.768 |
 | dcotdc | ss_100C_1v60 | 1.429 / 3.085 / 4.518 | 187.462 | 191.491 | 214.550 |
 | dcotdc_fl | tt_025C_1v80 | 1.697 / 3.848 / 5.546 | 233.957 | 238.863 | 266.791 |
-| dcotdc_fl | ss_100C_1v60 | 1.429 / 3.085 / 4.518 | 187.478 | 191.507 | 214.566 |
+| dcotdc_fl | ss_100C_1v60 | 1.429 / 3.085 / 4.518 | 187.478 | 191.507 | 214.565 |
 | counter | tt_025C_1v80 | 51.651 / 43.767 / 95.422 | - | 166.830 | 442.419 |
 | counter | ss_100C_1v60 | 41.551 / 35.692 / 77.265 | - | 133.763 | 356.427 |
 
@@ -96,21 +96,21 @@ Power (OpenSTA `report_power` on the routed wires, our Liberty's internal, switc
 
 | step | dcotdc | dcotdc_fl | counter |
 |---|---|---|---|
-| place and route | 13.7 | 13.9 | - |
-| merge | 1.8 | 1.8 | - |
-| magic_drc | 1.7 | 2.1 | 2.3 |
-| klayout_drc | 4.5 | 4.5 | 6.1 |
-| lvs | 13.8 | 14.0 | 28.3 |
-| sta tt_025C_1v80 | 0.2 | 0.3 | - |
-| sta ss_100C_1v60 | 0.2 | 0.2 | - |
-| extracted ring (ngspice) | 56.5 | - | - |
-| total | 85.8 | 29.8 | - |
-| ORFS synth | - | - | 5.3 |
-| ORFS floorplan | - | - | 7.3 |
-| ORFS place | - | - | 9.6 |
-| ORFS cts | - | - | 3.9 |
-| ORFS route | - | - | 26.0 |
-| ORFS finish | - | - | 21.7 |
+| place and route | 16.1 | 15.7 | - |
+| merge | 2.5 | 2.4 | - |
+| magic_drc | 2.2 | 2.7 | 3.0 |
+| klayout_drc | 6.3 | 6.5 | 6.0 |
+| lvs | 17.1 | 18.9 | 31.6 |
+| sta tt_025C_1v80 | 0.4 | 0.3 | - |
+| sta ss_100C_1v60 | 0.4 | 0.2 | - |
+| extracted ring (ngspice) | 84.6 | - | - |
+| total | 120.4 | 37.0 | - |
+| ORFS synth | - | - | 6.1 |
+| ORFS floorplan | - | - | 8.9 |
+| ORFS place | - | - | 12.7 |
+| ORFS cts | - | - | 5.0 |
+| ORFS route | - | - | 47.8 |
+| ORFS finish | - | - | 15.4 |
 
 ## The extracted ring
 

@@ -9,13 +9,13 @@ output of an inverter can show a small negative value: the rising input pushes g
 pfet back into VPWR; the pair of edges is what counts.
 Input capacitance: charge from the input source over an edge and its settling, / VDD.
 
-Wall time of this run (extraction + corners in parallel): 635.4 s.
+Wall time of this run (extraction + corners in parallel): 603.7 s.
 
 | corner | ngspice wall time (s) | arcs | grid points per arc | arcs per minute |
 |---|---|---|---|---|
-| tt_025C_1v80 | 574.2 | 84 | 49 | 8.8 |
-| ss_100C_1v60 | 544.9 | 84 | 49 | 9.2 |
-| ff_n40C_1v95 | 581.6 | 84 | 49 | 8.7 |
+| tt_025C_1v80 | 234.0 | 84 | 49 | 21.5 |
+| ss_100C_1v60 | 243.2 | 84 | 49 | 20.7 |
+| ff_n40C_1v95 | 217.6 | 84 | 49 | 23.2 |
 
 ## tt_025C_1v80, at input slew 0.1224745 ns and load 8 fF x drive
 
@@ -33,13 +33,13 @@ Wall time of this run (extraction + corners in parallel): 635.4 s.
 | unro12t_buf_x2_fl | 7.507 | 3.27 | 124.5 | 132.5 | 49.8/46.6 | 0.897 |
 | unro12t_buf_x4 | 11.261 | 3.27 | 155.2 | 164.9 | 54.7/52.1 | 1.5 |
 | unro12t_buf_x4_fl | 11.261 | 3.27 | 155.2 | 164.9 | 54.7/52.1 | 1.5 |
-| unro12t_tiehi | 5.630 | - | - | - | - | 3.12e-09 |
+| unro12t_tiehi | 5.630 | - | - | - | - | 1.25e-08 |
 | unro12t_tiehi_fl | 5.630 | - | - | - | - | 2.5e-08 |
-| unro12t_tielo | 5.630 | - | - | - | - | 0 |
-| unro12t_tielo_fl | 5.630 | - | - | - | - | 3.43e-08 |
+| unro12t_tielo | 5.630 | - | - | - | - | 1.25e-08 |
+| unro12t_tielo_fl | 5.630 | - | - | - | - | 2.5e-08 |
 | unro12t_fill_x1 | 1.877 | - | - | - | - | - |
-| unro12t_decap_x4 | 9.384 | - | - | - | - | 7.49e-08 |
-| unro12t_decap_x4_fl | 9.384 | - | - | - | - | 0 |
+| unro12t_decap_x4 | 9.384 | - | - | - | - | 2.47e-07 |
+| unro12t_decap_x4_fl | 9.384 | - | - | - | - | 3.12e-08 |
 | unro12t_decap_x8 | 16.891 | - | - | - | - | 0 |
 | unro12t_decap_x8_fl | 16.891 | - | - | - | - | 0 |
 | unro12t_tap | 3.754 | - | - | - | - | - |

@@ -14,4 +14,4 @@ Decoupling capacitor, four fingers: nfets gated by VPWR over VGND, pfets gated b
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| leakage, mean over input states (nW) | 7.49e-08 | 1.67e-07 | 2.71e-07 |
+| leakage, mean over input states (nW) | 2.47e-07 | 2e-07 | 1.73e-07 |

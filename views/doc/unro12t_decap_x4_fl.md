@@ -14,6 +14,6 @@ Decoupling capacitor, four fingers: nfets gated by VPWR over VGND, pfets gated b
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| leakage, mean over input states (nW) | 0 | 0 | 2.71e-07 |
+| leakage, mean over input states (nW) | 3.12e-08 | 1.11e-08 | 1.73e-07 |
 
 **Flare:** 14 of 20 source ends, up to 0.130 um (diff/tap.8, licon.14, poly.4 limit the rest). Models: source area only, delays as the plain cell's (reports/flare.md). Estimate: Ion n +4.22 %, p +0.89 %.

@@ -14,4 +14,4 @@ Decoupling capacitor, eight fingers: nfets gated by VPWR over VGND, pfets gated 
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| leakage, mean over input states (nW) | 0 | 4.66e-07 | 2.77e-07 |
+| leakage, mean over input states (nW) | 0 | 7.33e-07 | 1.73e-07 |

@@ -14,6 +14,6 @@ Decoupling capacitor, eight fingers: nfets gated by VPWR over VGND, pfets gated 
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| leakage, mean over input states (nW) | 0 | 7.3e-07 | 2.84e-07 |
+| leakage, mean over input states (nW) | 0 | 7.22e-07 | 1.73e-07 |
 
 **Flare:** 26 of 36 source ends, up to 0.130 um (diff/tap.8, licon.14, poly.4 limit the rest). Models: source area only, delays as the plain cell's (reports/flare.md). Estimate: Ion n +3.88 %, p +0.87 %.

@@ -15,4 +15,4 @@ Tie-high: a diode-connected nfet holds the gate of a pfet low; its drain is HI. 
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| leakage, mean over input states (nW) | 3.12e-09 | 1.11e-08 | 7.78e-08 |
+| leakage, mean over input states (nW) | 1.25e-08 | 1.11e-08 | 1.35e-08 |

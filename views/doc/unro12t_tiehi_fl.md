@@ -15,6 +15,6 @@ Tie-high: a diode-connected nfet holds the gate of a pfet low; its drain is HI. 
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| leakage, mean over input states (nW) | 2.5e-08 | 2.22e-08 | 6.77e-08 |
+| leakage, mean over input states (nW) | 2.5e-08 | 0 | 1.35e-08 |
 
 **Flare:** 2 of 4 source ends, up to 0.130 um (diff/tap.8, licon.14 limit the rest). Models: source area only, delays as the plain cell's (reports/flare.md). Estimate: Ion n +3.00 %, p +0.92 %.

@@ -15,4 +15,4 @@ Tie-low: a diode-connected pfet holds the gate of an nfet high; its drain is LO.
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| leakage, mean over input states (nW) | 0 | 0 | 1.22e-07 |
+| leakage, mean over input states (nW) | 1.25e-08 | 0 | 6.77e-08 |

@@ -15,6 +15,6 @@ Tie-low: a diode-connected pfet holds the gate of an nfet high; its drain is LO.
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| leakage, mean over input states (nW) | 3.43e-08 | 8.33e-09 | 6.77e-08 |
+| leakage, mean over input states (nW) | 2.5e-08 | 0 | 6.77e-08 |
 
 **Flare:** 2 of 4 source ends, up to 0.130 um (diff/tap.8, licon.14 limit the rest). Models: source area only, delays as the plain cell's (reports/flare.md). Estimate: Ion n +3.00 %, p +0.92 %.
