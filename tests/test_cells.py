@@ -60,9 +60,9 @@ def test_committed_lef_equals_regenerated(built, name):
 
 
 def test_lef_deterministic(built, tmp_path):
-    """Building again (every cell, side by side as `make cells` does) gives byte-identical LEF and
-    GDS, whichever placer built the cell (lclayout's own runs are compared uncached in
-    tests/test_lclayout.py)."""
+    """Building again (every cell, side by side as `make cells` does) gives byte-identical LEF, GDS
+    and flare records, whichever placer built the cell (lclayout's own runs are compared uncached
+    in tests/test_lclayout.py)."""
     from unro.__main__ import build_all
     again = build_all([cells()[n] for n in NAMES], tmp_path / "gds", tmp_path / "mag", tmp_path / "lef",
                       tmp_path / "work", echo=lambda m: None)
@@ -70,6 +70,8 @@ def test_lef_deterministic(built, tmp_path):
     for name in NAMES:
         assert (tmp_path / "lef" / f"{name}.lef").read_bytes() == (LEF / f"{name}.lef").read_bytes(), name
         assert (tmp_path / "gds" / f"{name}.gds").read_bytes() == (GDS / f"{name}.gds").read_bytes(), name
+        flares = f"{name}.flares.json"
+        assert (tmp_path / "gds" / flares).read_bytes() == (GDS / flares).read_bytes(), name
 
 
 INVERTING = [n for n, c in cells().items() if c.kind == "logic" and (c.function or "").startswith("!")]

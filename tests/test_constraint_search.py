@@ -49,13 +49,14 @@ def test_search_finds_the_fine_flip_point_in_two_passes():
 @pytest.mark.parametrize("shift", [3 * COARSE_MARGIN, -3 * COARSE_MARGIN])
 def test_a_fine_flip_point_outside_the_coarse_bracket_is_searched_again(shift):
     """One quantity's coarse flip point is off by three margins (above, then below); the other two
-    are not. Only that one is bisected again from its whole bracket, and every answer is right."""
+    are not. Only that one is bisected again, alone, from its whole bracket, and every answer is
+    right."""
     fine = {"in": 0.2, "out": -0.1, "also in": 1.0}
     coarse = dict(fine) | {"out": fine["out"] + shift}
     calls = []
     got = search({k: WHOLE for k in fine}, bench(fine, coarse, calls))
     assert [t for t, _ in calls] == ["_coarse", "", "_whole"]
-    assert calls[2][1]["out"] == WHOLE and calls[2][1]["in"] != WHOLE
+    assert calls[2][1] == {"out": WHOLE}
     for k, f in fine.items():
         lo, hi = got[k]
         assert lo < f <= hi and hi - lo <= RESOLUTION, k

@@ -31,10 +31,9 @@ def test_flares_only_on_rail_sources(checked, name):
 
 @pytest.mark.parametrize("name", FLARED)
 def test_every_source_has_a_flare_where_rules_allow(built, name):
-    from unro.layout.cell import make_layout
-    recs = make_layout(cells()[name]).flares
-    # what the build saved beside the GDS, which the flare report and datasheets read
-    assert load_records(name, GDS) == tuple(recs)
+    """On the flare records the build saved beside the GDS (the flare report and datasheets read
+    them; tests/test_cells.py holds a second build's records to be the same)."""
+    recs = load_records(name, GDS)
     for kind in ("n", "p"):
         drawn = [r for r in recs if r.kind == kind and r.h > 0]
         assert drawn, f"{name}: no {kind} flare drawn"

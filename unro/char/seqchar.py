@@ -227,8 +227,9 @@ RESOLUTION = 0.001                             # ns: the bisection stops when it
 TMAX = 0.01
 # The search first halves the whole bracket with a step of COARSE_TMAX (a transient a third as
 # long to run) until it is COARSE_WIDTH wide; then, with TMAX, that bracket widened by
-# COARSE_MARGIN on each side, more than twice the 5 ps the flip point moves between the two steps.
-# A bracket end that never moved in that second search is bisected again from the whole bracket.
+# COARSE_MARGIN on each side. The two steps' flip points are mostly a few ps apart; the latch's
+# setup at the 1.5 ns enable ramp, 21 ps (tt, 2026-12-18): a quantity whose bracket end never moved
+# in the second search is bisected again from its whole bracket, in a session of its own.
 COARSE_TMAX = 0.05
 COARSE_WIDTH = 0.008
 COARSE_MARGIN = 0.012
@@ -301,10 +302,11 @@ def session_deck(corner: str, c: CellDef, spice, ci: int, nominal: dict[tuple[st
                  resolution: float = RESOLUTION) -> tuple[str, list[Key]]:
     """One ngspice session at clock (related pin) slew CON_SLEWS[ci]: one copy of the cell per Key,
     each with its own sources, and a .control loop that bisects every Key at once: its bracket
-    (``brackets``, Key -> (failing, passing) ns; default ``bracket``) halved per transient of
-    largest step ``tmax`` until it is ``resolution`` wide. The timeline is that of the whole
-    brackets, whatever ``brackets`` says: how long the output has to settle before it is read
-    moves a latch's hold by up to 6 ps (a timeline cut to the bracket at hand did so).
+    (``brackets``, Key -> (failing, passing) ns, the Keys of the session; default every Key of
+    the part, each with ``bracket``) halved per transient of largest step ``tmax`` until it is
+    ``resolution`` wide. The timeline is that of every Key's whole bracket, whichever Keys and
+    brackets are given: how long the data has been still before the edge, and the output before
+    it is read, moves a latch's hold by up to 16 ps (a timeline cut to the brackets at hand did so).
 
     Timeline: a first pulse of the clock (enable) stores the value opposite to the one tested
     (the flip-flop's D, or the latch's D while it is open, sits at 1 - v); D moves to v at tv
@@ -326,10 +328,12 @@ def session_deck(corner: str, c: CellDef, spice, ci: int, nominal: dict[tuple[st
     clock = c.clock or c.enable
     pins = ngspice.subckt_ports(spice, c.name)
     rc = CON_SLEWS[ci] / 0.6
-    ks = session_keys(c, part)
-    br = {k: bracket(k, rc) for k in ks} | (brackets or {})
-    rmax = max(CON_SLEWS[k.ds] / 0.6 if k.ds >= 0 else SLEWS[0] / 0.6 for k in ks)   # the slowest data ramp
-    span = max(max(abs(x) for x in bracket(k, rc)) for k in ks)      # the timeline: the whole brackets
+    every = session_keys(c, part)
+    br = brackets or {k: bracket(k, rc) for k in every}
+    ks = [k for k in every if k in br]
+    # the timeline, from every Key of the part: the slowest data ramp and the widest whole bracket
+    rmax = max(CON_SLEWS[k.ds] / 0.6 if k.ds >= 0 else SLEWS[0] / 0.6 for k in every)
+    span = max(max(abs(x) for x in bracket(k, rc)) for k in every)
     fast = SLEWS[0] / 0.6
     t_a = 0.05                                       # the first pulse starts
     t_b = t_a + rc + 0.5                             # ... and starts to fall (flip-flop)
@@ -460,18 +464,17 @@ def search(whole: dict, run) -> dict:
     """Key -> (failing, passing) ns, RESOLUTION apart at TMAX: the bisection of every Key's
     ``whole`` bracket, first with COARSE_TMAX to COARSE_WIDTH, then with TMAX from that bracket
     widened by COARSE_MARGIN; a Key whose narrowed bracket kept an end that the whole one does not
-    have (the flip point at TMAX lies beyond it) is bisected again from its whole bracket.
-    ``run(brackets, tmax, resolution, tag)`` bisects in one session and returns the same kind of
-    dict."""
+    have (the flip point at TMAX lies beyond it) is bisected again from its whole bracket, with
+    no other Key. ``run(brackets, tmax, resolution, tag)`` bisects the Keys of ``brackets`` in one
+    session and returns the same kind of dict."""
     coarse = run(whole, COARSE_TMAX, COARSE_WIDTH, "_coarse")
     near = {k: (max(whole[k][0], lo - COARSE_MARGIN), min(whole[k][1], hi + COARSE_MARGIN))
             for k, (lo, hi) in coarse.items()}
     fine = run(near, TMAX, RESOLUTION, "")
     stuck = lambda k, e: abs(fine[k][e] - near[k][e]) < 1e-6 and abs(near[k][e] - whole[k][e]) > 1e-6  # noqa: E731
-    again = [k for k in fine if stuck(k, 0) or stuck(k, 1)]
+    again = {k: whole[k] for k in fine if stuck(k, 0) or stuck(k, 1)}
     if again:
-        redo = run(near | {k: whole[k] for k in again}, TMAX, RESOLUTION, "_whole")
-        fine |= {k: redo[k] for k in again}
+        fine |= run(again, TMAX, RESOLUTION, "_whole")
     return fine
 
 

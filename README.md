@@ -131,7 +131,8 @@ every table point and test at once, one copy each, halving every bracket per tra
 step until every bracket is 8 ps wide, then with 0.01 ns from that bracket widened by 12 ps on
 each side down to 1 ps (at 0.05 ns the latch's flip point moved by up to 5 ps at a 2.5 ns data
 ramp; at 0.01 ns it stays within 1 ps of a run at 0.005 ns). A quantity whose flip point at
-0.01 ns lies outside the widened bracket is bisected again from its whole bracket. The coarse
+0.01 ns lies outside the widened bracket is bisected again from its whole bracket, alone in a
+session of its own (the latch's setup at the 1.5 ns enable ramp: 21 ps from the coarse flip point). The coarse
 session costs about a third of a fine transient per halving, so the search runs 5 fine
 transients instead of 11 to 14. Each entry lies on the safe side of the cell's flip point (the offset at which
 the cell stops storing, or starts keeping, the value; to 1 ps), a hold or removal at most 40 ps
@@ -222,7 +223,7 @@ its tables (a copy with one set to the smallest fails).
 **Runs per corner.** A corner is not measured by one ngspice session: each run carries many copies
 of the cells, but one deck of everything would last as long as its slowest copy, step at its
 fastest edge and hold every transient's vectors. Each corner is 156 ngspice runs side by side (and
-the three corners at once): 14 arc decks (`deck0..3`, about 80 device copies each; `code0..5`, the
+the three corners at once; at most one process per core runs at a time, `unro.tools.ngspice.SLOTS`): 14 arc decks (`deck0..3`, about 80 device copies each; `code0..5`, the
 coded cells' codes two at a time; `slow0..1`, the starved cells' longer windows; `static`, the
 leakage of cells without arcs; `caps`, the pins no arc starts from), 12 input-pin power decks (about
 160 device copies each), 98 sequential runs (a flip-flop 21: one edge deck per slew, six constraint
@@ -230,7 +231,9 @@ sessions each run coarse and then fine, two leakage decks; a latch 28: the enabl
 edge decks per slew, six sessions twice, two leakage decks; plain and flared) and 32 tri-state runs
 (a cell 8: an enable deck per slew and a disable deck). The split is fixed by the registry and the
 CDLs, never by the machine. One more run (`*_whole`) follows a fine session in which a quantity's
-flip point lay outside the bracket the coarse one gave; no build so far has needed one.
+flip point lay outside the bracket the coarse one gave: in the build of 2026-12-18, one for the
+latch and one for its flared twin at each corner (their setup of a rising D at the 1.5 ns enable
+ramp).
 `tests/test_char.py` counts the decks and logs each corner's run left and holds them to these
 numbers (the `*_whole` runs apart); `make lib` clears a corner's old decks before it runs.
 

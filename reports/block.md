@@ -96,21 +96,21 @@ Power (OpenSTA `report_power` on the routed wires, our Liberty's internal, switc
 
 | step | dcotdc | dcotdc_fl | counter |
 |---|---|---|---|
-| place and route | 16.1 | 15.7 | - |
-| merge | 2.5 | 2.4 | - |
-| magic_drc | 2.2 | 2.7 | 3.0 |
-| klayout_drc | 6.3 | 6.5 | 6.0 |
-| lvs | 17.1 | 18.9 | 31.6 |
-| sta tt_025C_1v80 | 0.4 | 0.3 | - |
-| sta ss_100C_1v60 | 0.4 | 0.2 | - |
-| extracted ring (ngspice) | 84.6 | - | - |
-| total | 120.4 | 37.0 | - |
-| ORFS synth | - | - | 6.1 |
-| ORFS floorplan | - | - | 8.9 |
-| ORFS place | - | - | 12.7 |
-| ORFS cts | - | - | 5.0 |
-| ORFS route | - | - | 47.8 |
-| ORFS finish | - | - | 15.4 |
+| place and route | 14.9 | 15.1 | - |
+| merge | 2.1 | 2.3 | - |
+| magic_drc | 1.9 | 2.0 | 2.4 |
+| klayout_drc | 5.0 | 4.7 | 6.2 |
+| lvs | 14.9 | 15.2 | 30.5 |
+| sta tt_025C_1v80 | 0.2 | 0.3 | - |
+| sta ss_100C_1v60 | 0.2 | 0.2 | - |
+| extracted ring (ngspice) | 55.5 | - | - |
+| total | 87.4 | 32.6 | - |
+| ORFS synth | - | - | 5.8 |
+| ORFS floorplan | - | - | 8.4 |
+| ORFS place | - | - | 11.0 |
+| ORFS cts | - | - | 4.6 |
+| ORFS route | - | - | 29.5 |
+| ORFS finish | - | - | 20.7 |
 
 ## The extracted ring
 

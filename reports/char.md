@@ -9,13 +9,13 @@ output of an inverter can show a small negative value: the rising input pushes g
 pfet back into VPWR; the pair of edges is what counts.
 Input capacitance: charge from the input source over an edge and its settling, / VDD.
 
-Wall time of this run (extraction + corners in parallel): 603.7 s.
+Wall time of this run (extraction + corners in parallel): 432.6 s.
 
 | corner | ngspice wall time (s) | arcs | grid points per arc | arcs per minute |
 |---|---|---|---|---|
-| tt_025C_1v80 | 234.0 | 84 | 49 | 21.5 |
-| ss_100C_1v60 | 243.2 | 84 | 49 | 20.7 |
-| ff_n40C_1v95 | 217.6 | 84 | 49 | 23.2 |
+| tt_025C_1v80 | 155.6 | 84 | 49 | 32.4 |
+| ss_100C_1v60 | 180.5 | 84 | 49 | 27.9 |
+| ff_n40C_1v95 | 186.3 | 84 | 49 | 27.1 |
 
 ## tt_025C_1v80, at input slew 0.1224745 ns and load 8 fF x drive
 
