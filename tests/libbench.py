@@ -276,8 +276,12 @@ def deck(corner: str, exps: list[Exp], nets: dict[str, Path]) -> str:
             _enable_holds(e, j, vdd, d, net, ports)
         _measures(e, j, net, vdd, d)
     tmax = 0.005                    # ns; the edges themselves take ngspice's own error-controlled steps
-    ctl = [".control", "set noaskquit"]
-    ctl += [f"tran 0.001n {end:.6f}n 0 {tmax:.6f}n"] + [m.removeprefix(".") for m in d.meas]
+    # only the vectors the measures read (every other node's took a quarter of a deck's CPU time)
+    meas = [m.removeprefix(".") for m in d.meas]
+    nodes = sorted(set(re.findall(r"\bv\((\w+)\)", " ".join(meas))))
+    sources = sorted(set(re.findall(r"\bi\((\w+)\)", " ".join(meas))))
+    ctl = [".control", "set noaskquit", "save " + " ".join(nodes + [f"{s}#branch" for s in sources])]
+    ctl += [f"tran 0.001n {end:.6f}n 0 {tmax:.6f}n"] + meas
     return "\n".join(d.lines + ctl + [".endc", ".end"]) + "\n"
 
 

@@ -44,38 +44,52 @@ and prints one line per stage (build, sign-off, characterisation, views, block, 
 wall time and its CPU time (user + system of every process under make, from bash's `time`), then
 `reports/unmet.md`, then pytest's summary line.
 
-**How long CI takes: within 60 minutes on 8 cores, not on 2.** Measured: `bash .ci/run` in a clean
-clone of commit 2cde094, `../shared` beside it, an empty HOME, on an 8-core machine (2026-12-18;
-the block and test stages ran on 6 of the 8 cores):
+**How long CI takes: within 60 minutes on 8 cores, not on 2.** Measured: `taskset -c 0,1 bash
+.ci/run`, 2 cores of an 8-core machine, in a clean clone of commit 0f26f89 with `../shared` beside
+it and an empty HOME (2026-12-18; during the build, the sign-off and the first 15 minutes of the
+characterisation the other 6 cores ran the test suite, so those stages are somewhat slower than
+on a quiet machine):
 
 | stage | wall | CPU (user + system) |
 |---|---|---|
-| build (`make cells`) | 57 s | 186 s |
-| sign-off (`make check`) | 88 s | 504 s |
-| characterisation (`make lib`) | 712 s | 5461 s |
-| views (`make verilog docs`) | 248 s | 342 s |
-| block (`make block`) | 111 s | 598 s |
-| tests (`make test`: 1403 passed) | 1229 s | 4297 s |
-| all | 2445 s (41 min) | 11388 s (190 min) |
+| build (`make cells`) | 123 s | 197 s |
+| sign-off (`make check`) | 272 s | 508 s |
+| characterisation (`make lib`) | 1953 s | 3901 s |
+| views (`make verilog docs`) | 142 s | 232 s |
+| block (`make block`) | 332 s | 652 s |
+| tests (`make test`: 1416 passed) | 1467 s | 2499 s |
+| all | 4289 s (71 min) | 7989 s (133 min) |
 
-190 CPU-minutes need at least 95 minutes on 2 cores however they are shared out, so on a 2-core
-machine CI does not end within 60 minutes; `reports/unmet.md` lists it. Most of the work is the
-sequential cells. `make lib` bisects their setup, hold, recovery, removal and pulse widths to 1 ps
-at each corner: of the tt corner's 25 CPU-minutes, 12 are these bisections (each tt deck run
-again on a core of its own, 2026-12-18). The tests hold every one of those entries at every corner to a bench of
-their own at 0.5 ps (`tests/test_seq_constraints.py`, 38 CPU-minutes). Neither was cut: a coarser
-search or fewer entries would be a weaker check. What was cut, 2026-12-18:
+So on 2 cores CI does not end within 60 minutes; `reports/unmet.md` lists it. The same command on
+commit b2cca66 (before the ngspice changes below, on a quiet machine) took 4292 s, its
+characterisation 2121 s; the characterisation of commit 6227102 alone took 2560 s. On 8 cores CI took 2445 s at commit 2cde094 (41 min). Of what is
+left, the characterisation is more than half: about 20 CPU-minutes at tt (each deck of commit
+304620b run again alone on a core of its own, 2026-12-18): the sequential cells' constraint
+searches 8.5 (1.5 of them whole-bracket reruns, since cut to one quantity a run), their edge decks
+3.6, the coded cells' arc decks 3.7, the other arc decks 2.1, pin power and tri-state 1.6.
+What was cut, 2026-12-18:
 - each stage runs once: before, `make lib`, `make verilog docs` and `make block` each built every
   cell again, and `make block` wrote every datasheet again;
 - the tests read what `make` made instead of building, signing off, extracting and measuring it
   all again under `build/test`;
 - a deck loads one section of the kit's model library: 0.3 s a start instead of 6.7 s, with the
   same results (`unro.tools.ngspice.section_lib`; several hundred decks a CI run);
+- the constraint bisections run in two passes (*Sequential cells* below): 5 transients at the
+  0.01 ns step instead of 11 to 14, the tables within 1 ps of the one-pass search; the tests' bench
+  looks first where the entries under test would pass (38 CPU-minutes before, 10 after, both on
+  8 cores);
+- at most one ngspice process per core (`unro.tools.ngspice.SLOTS`): four decks sharing one core
+  took 26 % more CPU time than the same four one after another, and about 70 at once held 10 GB;
+- KLU instead of ngspice's default Sparse solver (7 to 10 % less CPU time a deck);
+- the arc decks and the tests' Liberty bench keep only the vectors their measures read (8 % and
+  23 % less CPU time a deck, the same results);
+- the flare report and the datasheets read the flare records the build saved instead of placing
+  and routing each flared cell three times again;
 - no tool has a time limit: on a loaded machine a limit in seconds is decided by the machine.
 
-A machine for CI also needs the memory: `make lib` runs about 70 ngspice processes side by side,
-about 10 GB on 2 cores. Two CI runs at once on one 24 GB machine ran out of it (the kernel killed
-ngspice processes, and the characterisation stage failed).
+Memory: with one ngspice process per core, the whole machine used at most 2.2 GB during and after
+the characterisation of the run above (`free`, every 30 s); before, `make lib` alone used about 10 GB on 2 cores, and two CI runs at once on one 24 GB
+machine ran out of it.
 
 ## The cells
 
