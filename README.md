@@ -62,7 +62,8 @@ on a quiet machine):
 
 So on 2 cores CI does not end within 60 minutes; `reports/unmet.md` lists it. The same command on
 commit b2cca66 (before the ngspice changes below, on a quiet machine) took 4292 s, its
-characterisation 2121 s; the characterisation of commit 6227102 alone took 2560 s. On 8 cores CI took 2445 s at commit 2cde094 (41 min). Of what is
+characterisation 2121 s; the characterisation of commit 6227102 alone took 2560 s. On all 8 cores the same clean run took
+1615 s (27 min) at commit 2cb0f11, green, against 2445 s (41 min) at commit 2cde094. Of what is
 left, the characterisation is more than half: about 20 CPU-minutes at tt (each deck of commit
 304620b run again alone on a core of its own, 2026-12-18): the sequential cells' constraint
 searches 8.5 (1.5 of them whole-bracket reruns, since cut to one quantity a run), their edge decks
@@ -74,7 +75,7 @@ What was cut, 2026-12-18:
   all again under `build/test`;
 - a deck loads one section of the kit's model library: 0.3 s a start instead of 6.7 s, with the
   same results (`unro.tools.ngspice.section_lib`; several hundred decks a CI run);
-- the constraint bisections run in two passes (*Sequential cells* below): 5 transients at the
+- the constraint bisections run in two passes (*The cells* below): 5 transients at the
   0.01 ns step instead of 11 to 14, the tables within 1 ps of the one-pass search; the tests' bench
   looks first where the entries under test would pass (38 CPU-minutes before, 10 after, both on
   8 cores);
@@ -88,8 +89,8 @@ What was cut, 2026-12-18:
 - no tool has a time limit: on a loaded machine a limit in seconds is decided by the machine.
 
 Memory: with one ngspice process per core, the whole machine used at most 2.2 GB during and after
-the characterisation of the run above (`free`, every 30 s); before, `make lib` alone used about 10 GB on 2 cores, and two CI runs at once on one 24 GB
-machine ran out of it.
+the characterisation of the run above (`free`, every 30 s); before, `make lib` alone used about
+10 GB on 2 cores, and two CI runs at once on one 24 GB machine ran out of it.
 
 ## The cells
 
