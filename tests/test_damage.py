@@ -55,7 +55,7 @@ def test_every_limit_has_copies_on_both_sides():
 
 
 def test_every_class_on_three_cells():
-    """The mission's classes (issue 10), each on at least three cells; the spacing class on at
+    """The mission's classes, each on at least three cells; the spacing class on at
     least two layers."""
     by_kind = defaultdict(set)
     for m in PLAN:
