@@ -29,7 +29,8 @@ SECTIONS = BUILD / "spice_lib"
 #: starts its decks from many threads (make lib: about 70); more processes than cores only share
 #: them, and each then takes more CPU time: four constraint decks at once on one core took 48 s of
 #: CPU, one after another 38 s (the caches of a core are refilled at every switch). Fewer at once
-#: also holds the memory to a few hundred MB instead of about 10 GB.
+#: also holds the memory down: a 2-core CI run stayed under 2.2 GB for the whole machine, where
+#: make lib alone had used about 10 GB.
 SLOTS = threading.BoundedSemaphore(cores())
 
 
