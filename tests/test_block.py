@@ -129,6 +129,15 @@ def test_ring_monotonic(blocks, corner):
     assert coarse[-1] - coarse[0] > fine[-1] - fine[0]
 
 
+def test_ring_that_stops_short_is_an_error(blocks, scratch):
+    """A transient too short for the measured periods (autostop never stops it) is an error
+    naming the corner and the first code it failed on, never a table with a gap."""
+    spice = Path(blocks["dcotdc"].gds).parents[1] / "rc" / "dcotdc_rc.spice"
+    assert spice.is_file(), spice
+    with pytest.raises(flow.ring.magic.ToolError, match=r"ring tt_025C_1v80 code 0/0: no oscillation in 1.0 ns"):
+        flow.ring.frequencies(spice, "tt_025C_1v80", scratch / "ring_short", t_stop=1.0, parts=1)
+
+
 def test_ring_liberty_frequency_stated(blocks):
     """The frequency OpenSTA implies from the Liberty stands beside the extracted table."""
     text = (ROOT / "reports" / "block.md").read_text()

@@ -22,19 +22,19 @@ from conftest import DEVICE_CELLS, LEF, SCRATCH, committed
 
 
 @pytest.fixture(scope="session")
-def fresh():
-    """One run of the placers stage under build/test (the tests' scratch folder): (placer.md,
-    placer.toml) text."""
+def fresh() -> placer.Run:
+    """One run of the placers stage under build/test (the tests' scratch folder): placer.md and
+    placer.toml text, and both placers' layouts of every cell."""
     from unro.__main__ import jobs
     return placer.run(SCRATCH / "placer", jobs=jobs(), echo=lambda m: None)
 
 
 def test_report_equals_committed(fresh):
-    assert fresh[0].encode() == committed(placer.REPORT), "run `python -m unro placers` and commit reports/placer.md"
+    assert fresh.md.encode() == committed(placer.REPORT), "run `python -m unro placers` and commit reports/placer.md"
 
 
 def test_record_equals_committed(fresh):
-    assert fresh[1].encode() == committed(placer.RECORD), "run `python -m unro placers` and commit reports/placer.toml"
+    assert fresh.toml.encode() == committed(placer.RECORD), "run `python -m unro placers` and commit reports/placer.toml"
 
 
 def test_report_lists_both_placers_for_every_cell():
@@ -93,14 +93,17 @@ def test_no_layout_keeps_the_stand_in(buf):
 
 
 @pytest.mark.parametrize("name", DEVICE_CELLS)
-def test_shipped_is_the_narrower_clean_layout(built, name):
-    """The build's cell is the chosen layout, and no narrower clean lclayout layout was left."""
-    lay, ch = lcell.choose(cells()[name], SCRATCH / "work" / "choose")
+def test_shipped_is_the_narrower_clean_layout(built, fresh, name):
+    """The build's cell is the chosen layout, and no narrower clean lclayout layout was left: the
+    rule of `unro.layout.cell.choose`, with the committed record, on the layouts the placers run
+    above made (the same code and CDL as the build's; lclayout's runs are repeatable,
+    tests/test_lclayout.py)."""
+    c = cells()[name]
+    lay, ch = placer.choice(name, fresh.built[c.base or name])
     size = (LEF / f"{name}.lef").read_text()
     width = float(re.search(r"SIZE ([\d.]+) BY", size).group(1))
     assert width == pytest.approx(ch.lclayout if ch.placer == lcell.LCLAYOUT else ch.standin)
     rec = lcell.read_record()
-    c = cells()[name]
     if ch.placer == lcell.LCLAYOUT:
         assert ch.lclayout < ch.standin
         assert all(rec[n]["ok"] and rec[n]["digest"] == lcl.digest(t) for n, t in lcell.twins(c, lay).items())

@@ -208,6 +208,39 @@ def test_klayout_counts_items_per_category(kit, wd, timings):
     assert res == {"poly.1a": 2, "poly.2": 1}
 
 
+def test_klayout_many_in_one_process_as_each_alone(kit, wd):
+    """The deck on several layouts in one KLayout process (as a cell's sign-off runs its two
+    contexts) gives each the counts and the very markers of a run of its own, in both orders."""
+    alone = {}
+    for top, gds in ((INV, kit["inv2"]), ("bad", kit["bad"])):
+        klayout_drc.run(gds, top, wd / f"alone_{top}")
+        alone[top] = wd / f"alone_{top}" / f"klayout_{top}.lyrdb"
+    for order in ((INV, "bad"), ("bad", INV)):
+        got = klayout_drc.run_many([(kit["inv2" if t == INV else "bad"], t) for t in order], wd / f"many_{order[0]}")
+        assert got == [{} if t == INV else {"poly.1a": 2, "poly.2": 1} for t in order]
+        for t in order:
+            assert _markers(wd / f"many_{order[0]}" / f"klayout_{t}.lyrdb") == _markers(alone[t])
+
+
+def _markers(lyrdb: Path) -> list:
+    import xml.etree.ElementTree as ET
+    root = ET.parse(lyrdb).getroot()
+    return sorted((i.findtext("category"), i.findtext("cell"), ET.tostring(i.find("values"))) for i in root.iter("item"))
+
+
+def test_klayout_many_fails_on_bad_input(kit, wd, tmp_path):
+    """A missing layout, a file that is no layout and a top cell the layout lacks each fail the
+    whole call with the job named; never a clean count."""
+    with pytest.raises(magic.ToolError, match="no such GDS"):
+        klayout_drc.run_many([(kit["inv2"], INV), (tmp_path / "gone.gds", "gone")], tmp_path / "a")
+    junk = tmp_path / "junk.gds"
+    junk.write_bytes(b"not a layout")
+    with pytest.raises(magic.ToolError, match="failed on"):
+        klayout_drc.run_many([(kit["inv2"], INV), (junk, "junk")], tmp_path / "b")
+    with pytest.raises(magic.ToolError, match="failed on"):
+        klayout_drc.run_many([(kit["bad"], "nokit_cell")], tmp_path / "c")
+
+
 def test_pex_netlist_is_reproducible(kit, wd):
     """Magic writes parasitic caps in hash order; extract_pex sorts them, so two runs agree."""
     a = magic.extract_pex(kit["inv2"], INV, wd / "pex_a").read_text()

@@ -81,7 +81,8 @@ def fingerprint(platform: Path, *inputs: Path) -> str:
     h = hashlib.sha256()
     files = sorted(p for p in Path(platform).rglob("*") if p.is_file())
     files += list(inputs) + sorted((ROOT / "flow" / "block").glob("*")) + sorted(Path(__file__).parent.glob("*.py"))
-    files += [ROOT / "unro" / "tools" / n for n in ("magic.py", "netgen.py", "klayout_drc.py", "openroad.py", "ngspice.py")]
+    files += [ROOT / "unro" / "tools" / n for n in ("magic.py", "netgen.py", "klayout_drc.py", "klayout_drc_many.rb",
+                                           "openroad.py", "ngspice.py")]
     for f in files:
         h.update(str(f.name).encode() + f.read_bytes())
     return h.hexdigest()

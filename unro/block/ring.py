@@ -104,21 +104,26 @@ def _esc(n: str) -> str:
 
 
 def deck(corner: str, elements: list[str], chunk: list[tuple[int, int]], t_stop: float) -> str:
+    """One transient per code of ``chunk``, each ended by ngspice's ``autostop`` once the .meas
+    lines (which alone it watches) have their value: the t_stop a slow corner's slowest code needs
+    is up to twice what a fast code needs. The same edges are then measured again from .control,
+    whose print keeps 7 digits (the .meas print 6, a few ppm of the frequency). A code that does
+    not oscillate runs to ``t_stop`` and misses them."""
     lib, temp, vdd = CORNERS[corner]
+    a, z = SETTLE_PERIODS + 1, SETTLE_PERIODS + 1 + MEASURE_PERIODS
     ls = [f"* unro: extracted DCO ring, corner {corner}", ngspice.lib_line(lib), f".temp {temp}",
-          ".option nomod nopage", f"vdd vpwr 0 {vdd}", f"vstart {START} 0 pwl(0 0 0.1n 0 0.12n {vdd})"]
+          ".option nomod nopage autostop", f"vdd vpwr 0 {vdd}", f"vstart {START} 0 pwl(0 0 0.1n 0 0.12n {vdd})",
+          f".meas tran t_a when v({OUT})={vdd / 2} rise={a}", f".meas tran t_z when v({OUT})={vdd / 2} rise={z}"]
     for b in range(BITS):
         ls += [f"vc{b} coarse_{b}_ 0 0", f"vf{b} fine_{b}_ 0 0"]
     ls += [f"cload {OUT} 0 5f"] + elements
     ls += [".control", "set noaskquit"]
-    lo = 0.1e-9
     for c, f in chunk:
         ls += [f"alter vc{b} dc={vdd if b < c else 0}" for b in range(BITS)]
         ls += [f"alter vf{b} dc={vdd if b < f else 0}" for b in range(BITS)]
-        ls += [f"tran {TSTEP}p {t_stop}n 0 {TMAX}p", f"echo @@CODE {c} {f}"]
-        a, z = SETTLE_PERIODS + 1, SETTLE_PERIODS + 1 + MEASURE_PERIODS
-        ls += [f"meas tran t_a when v({OUT})={vdd / 2} rise={a}",
-               f"meas tran t_z when v({OUT})={vdd / 2} rise={z}"]
+        # the .meas lines are evaluated after each tran: their results follow the code's mark
+        ls += [f"echo @@CODE {c} {f}", f"tran {TSTEP}p {t_stop}n 0 {TMAX}p",
+               f"meas tran p_a when v({OUT})={vdd / 2} rise={a}", f"meas tran p_z when v({OUT})={vdd / 2} rise={z}"]
     return "\n".join(ls + [".endc", ".end"]) + "\n"
 
 
@@ -137,14 +142,22 @@ def frequencies(spice: Path, corner: str, work: Path, *, t_stop: float = 30.0, p
     chunks = [cs[i::parts] for i in range(parts)]
 
     def one(k: int) -> list[RingPoint]:
-        text = ngspice.run(deck(corner, elements, chunks[k], t_stop), f"ring_{corner}_{k}", Path(work) / corner)
+        log = Path(work) / corner / f"ring_{corner}_{k}.log"
+        try:
+            text = ngspice.run(deck(corner, elements, chunks[k], t_stop), f"ring_{corner}_{k}", Path(work) / corner)
+        except magic.ToolError as e:    # a measure that finds no edge is an error line of ngspice's
+            text = log.read_text(errors="replace") if log.is_file() else ""
+            before = text[:text.index("failed!")] if "failed!" in text else ""     # the first failed measure
+            code = re.findall(r"^@@CODE (\d+) (\d+)\s*$", before, re.M)
+            if code:
+                raise magic.ToolError(f"ring {corner} code {code[-1][0]}/{code[-1][1]}: no oscillation in {t_stop} ns", log) from e
+            raise
         out = []
         for m in re.finditer(r"^@@CODE (\d+) (\d+)\s*$(.*?)(?=^@@CODE|\Z)", text, re.M | re.S):
             meas = ngspice.measures(m.group(3))
-            if "t_a" not in meas or "t_z" not in meas:
-                raise magic.ToolError(f"ring {corner} code {m[1]}/{m[2]}: no oscillation in {t_stop} ns",
-                                      Path(work) / corner / f"ring_{corner}_{k}.log")
-            out.append(RingPoint(int(m[1]), int(m[2]), MEASURE_PERIODS / (meas["t_z"] - meas["t_a"]) / 1e6))
+            if "p_a" not in meas or "p_z" not in meas:
+                raise magic.ToolError(f"ring {corner} code {m[1]}/{m[2]}: no oscillation in {t_stop} ns", log)
+            out.append(RingPoint(int(m[1]), int(m[2]), MEASURE_PERIODS / (meas["p_z"] - meas["p_a"]) / 1e6))
         return out
 
     with ThreadPoolExecutor(parts) as ex:

@@ -173,10 +173,19 @@ def summary(res: CellCheck | None, error: str | None = None, bad: bool = False) 
     return s + ("" if res.ok and not bad else " **FAIL**")
 
 
-def run(work: Path = WORK, jobs: int = 8, echo=print) -> tuple[str, str]:
-    """Build, check and bench both placers' layouts of every cell; return (placer.md, placer.toml)
-    text. The record is computed first; the choice of each cell is :func:`unro.layout.cell.decide`
-    on it."""
+@dataclass
+class Run:
+    """One run of the stage: the report and the record as text, and each base cell's layouts by
+    placer (the tests judge the build's choice on these instead of running lclayout again)."""
+    md: str
+    toml: str
+    built: dict[str, dict[str, Built]]
+
+
+def run(work: Path = WORK, jobs: int = 8, echo=print) -> Run:
+    """Build, check and bench both placers' layouts of every cell: placer.md and placer.toml text
+    and the layouts. The record is computed first; the choice of each cell is
+    :func:`unro.layout.cell.decide` on it."""
     import shutil
 
     from unro.layout.finish import tap_cell
@@ -208,7 +217,7 @@ def run(work: Path = WORK, jobs: int = 8, echo=print) -> tuple[str, str]:
             bad = problems(res, err, lb.flare_kinds.get(n))
             record[n] = {"built": True, "digest": lb.digests[n], "width": lb.width, "ok": not bad, "problems": bad}
     pair = _vernier_pair(built, record, work, echo)
-    return _markdown(bases, built, checks, record, pair), _toml(record)
+    return Run(_markdown(bases, built, checks, record, pair), _toml(record), built)
 
 
 def _vernier_tt(which: dict[str, str], work: Path) -> float:
@@ -252,6 +261,15 @@ def _vernier_pair(built, record, work: Path, echo) -> list[tuple[str, str, float
             record[n]["ok"] = False
             record[n]["problems"] = record[n]["problems"] + [why]
     return measured
+
+
+def choice(name: str, built: dict[str, Built], record: dict | None = None) -> tuple[Layout, lcell.Choice]:
+    """The layout the build ships for ``name`` (unflared) and why, by the rule of
+    :func:`unro.layout.cell.choose` on the layouts of this run (``built``: its base cell's) and
+    ``record`` (default: the committed one the build reads)."""
+    ch = _choice(name, built, lcell.read_record() if record is None else record)
+    lay = built[lcell.LCLAYOUT].layout if ch.placer == lcell.LCLAYOUT else built[lcell.STANDIN].layout
+    return lay, ch
 
 
 def _choice(name: str, built: dict[str, Built], record: dict) -> lcell.Choice:
@@ -366,8 +384,8 @@ def _toml(record: dict) -> str:
 
 def main(jobs: int = 8) -> int:
     t0 = time.monotonic()
-    md, toml = run(jobs=jobs, echo=lambda m: print(m, flush=True))
-    RECORD.write_text(toml)
-    REPORT.write_text(md)
+    r = run(jobs=jobs, echo=lambda m: print(m, flush=True))
+    RECORD.write_text(r.toml)
+    REPORT.write_text(r.md)
     print(f"wrote {REPORT.relative_to(ROOT)} and {RECORD.relative_to(ROOT)} in {time.monotonic() - t0:.0f} s")
     return 0

@@ -68,10 +68,11 @@ def contexts(cell: CellDef, gds_dir: Path, work: Path) -> dict[str, tuple[Path, 
 
 
 def drc(cell: CellDef, gds_dir: Path, work: Path) -> tuple[dict, dict]:
-    mg, kl = {}, {}
-    for ctx, (gds, top) in contexts(cell, gds_dir, work).items():
-        mg[ctx] = magic.drc(gds, top, work / f"magic_{ctx}")
-        kl[ctx] = klayout_drc.run(gds, top, work / f"klayout_{ctx}")
+    """Magic and the kit's KLayout deck on each context: context -> rule -> count, per tool. The
+    KLayout deck runs on both contexts in one process (its start-up is most of a cell's run)."""
+    ctx = contexts(cell, gds_dir, work)
+    mg = {name: magic.drc(gds, top, work / f"magic_{name}") for name, (gds, top) in ctx.items()}
+    kl = dict(zip(ctx, klayout_drc.run_many(list(ctx.values()), work / "klayout")))
     return mg, kl
 
 
@@ -120,10 +121,12 @@ def _file_bytes(f: Path) -> bytes:
 
 @cache
 def _code_digest() -> bytes:
-    """The package's code and the registry, hashed once per process (every cell's key holds it)."""
+    """The package's code (its Python and the KLayout driver) and the registry, hashed once per
+    process (every cell's key holds it)."""
     import hashlib
     h = hashlib.sha256()
-    for f in sorted((ROOT / "unro").rglob("*.py")) + [ROOT / "cells" / "library.toml"]:
+    code = [f for f in (ROOT / "unro").rglob("*") if f.suffix in (".py", ".rb")]
+    for f in sorted(code) + [ROOT / "cells" / "library.toml"]:
         h.update(_file_bytes(f))
     return h.digest()
 

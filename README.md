@@ -86,6 +86,15 @@ What was cut, 2026-12-18:
   23 % less CPU time a deck, the same results);
 - the flare report and the datasheets read the flare records the build saved instead of placing
   and routing each flared cell three times again;
+- a cell's sign-off runs the kit's KLayout deck on both of its contexts in one KLayout process
+  (`unro/tools/klayout_drc_many.rb`, a DRC engine per layout): KLayout's start-up, about 2 s of
+  CPU, was a third of a cell's check (inv_x1: 9.5 CPU-s before, 6.6 after; the markers of every
+  layout the same as a run of its own, `tests/test_tools.py`);
+- each code of the extracted ring ends its transient once its edges are measured (ngspice's
+  `autostop`) instead of always running 30 ns: 41 % less CPU time at tt (two codes, 19.9 -> 11.7
+  s), the same frequencies to the last digit;
+- the tests judge the build's choice of placer on the layouts of the placers run they make anyway,
+  instead of running lclayout again on every cell one after another (88 s).
 - no tool has a time limit: on a loaded machine a limit in seconds is decided by the machine.
 
 Memory: with one ngspice process per core, the whole machine used at most 2.2 GB during and after
@@ -407,7 +416,7 @@ Two cells needed more than a P/N scale to meet the bound:
    `ANTENNAGATEAREA` (poly over diffusion on the pin's net), outputs and the diode's pin
    `ANTENNADIFFAREA` (source/drain area on the net), both measured on the layout.
 5. `python -m unro check`: Magic DRC `drc(full)` and the kit's KLayout deck `sky130A_mr.drc`
-   (feol, beol, offgrid) on the cell between two taps and in a 3 x 2 abutment array (second row
+   (feol, beol, offgrid; both contexts in one KLayout process) on the cell between two taps and in a 3 x 2 abutment array (second row
    mirrored to share VPWR, neighbours mirrored in x, taps at the row ends); netgen LVS of the
    Magic-extracted netlist against the CDL (the kit's setup, W and L within 1 %), and the CDL's
    `.SUBCKT` line in the registry's pin order then VGND VNB VPB VPWR: netgen pairs pins by name,
@@ -684,7 +693,9 @@ routed blocks whose merged GDS is signed off, not just their route. Results: `re
    (on the unrouted netlist at tt: 234 uW for the 16, 0 before; Clock group 4.7 uW).
 3. **The extracted ring.** Magic extracts the merged block flat with R and C; the DCO is cut out
    (every device and resistor reachable from its ports through signal nets) and ngspice measures
-   the frequency for coarse codes 0..8 at fine 0 and fine codes 0..8 at coarse 4, at tt and ss. The
+   the frequency for coarse codes 0..8 at fine 0 and fine codes 0..8 at coarse 4, at tt and ss
+   (each code's transient ends at its eighth rising edge; one that has not reached it by 30 ns is
+   an error naming the code). The
    table must rise strictly in both words. Beside it, the frequency OpenSTA implies from the Liberty.
    The two differ: the cells' Liberty comes from netlists with C only, and with R (mostly the
    single-contact sources of the starved devices) a ring of bare `dco_x1` cells runs 22 % slower
