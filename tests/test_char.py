@@ -93,6 +93,84 @@ def test_tables_monotonic_in_load(libs):
                         assert all(b > a for a, b in zip(row, row[1:])), f"{corner} {name} {key} {kind}: {row}"
 
 
+def test_single_stage_arcs_are_the_ones_whose_input_gates_the_output():
+    """The arcs whose time step follows their input's ramp (unro.char.nldm): an inverter's, a
+    starved stage's, NAND2's top input; never through a second stage (a buffer, a mux, the
+    latch's D) nor from the bottom of a stack."""
+    from unro.char.nldm import single_stage
+    from unro.source.logic import sim_arcs
+    got = {(a.cell, a.pin) for n in cells() for a in sim_arcs(arcs(cells()[n])) if single_stage(a)}
+    for cell, pin in [("inv_x1", "A"), ("inv_x8", "A"), ("csdly_x1", "A"), ("dco_x1", "A"), ("nand2_x1", "A"),
+                      ("dly_x2", "A"), ("inv_x1_fl", "A")]:
+        assert (f"unro12t_{cell}", pin) in got, cell
+    for cell, pin in [("buf_x2", "A"), ("vdly_fast", "A"), ("mux2_x1", "S"), ("mux2_x1", "A0"), ("rlat_x1", "D"),
+                      ("nand2_x1", "B")]:
+        assert (f"unro12t_{cell}", pin) not in got, cell
+
+
+def _single_stage_pins() -> dict:
+    from unro.char.nldm import single_stage
+    from unro.source.logic import sim_arcs
+    single = {}
+    for n, c in cells().items():
+        for a in sim_arcs(arcs(c)):
+            single[n, a.pin] = single.get((n, a.pin), True) and single_stage(a)
+    return single
+
+
+def follow_problems(lib) -> tuple[int, list[str]]:
+    """(rows read, rows whose least transition is below FOLLOW x the full ramp) of the single-stage
+    arcs of a Liberty."""
+    from unro.char.grid import FOLLOW
+    single = _single_stage_pins()
+    seen, bad = 0, []
+    for name, cell in _cells(lib).items():
+        for pin in cell.find("pin"):
+            for t in pin.find("timing"):
+                if not single.get((name, t.get("related_pin"))) or t.get("timing_type", "combinational") != "combinational":
+                    continue
+                for kind in ("rise_transition", "fall_transition"):
+                    for g in t.find(kind):
+                        slews, _, z = table(g)
+                        for si, s in enumerate(slews):
+                            seen += 1
+                            if min(z[si]) < FOLLOW * s / 0.6:
+                                bad.append(f"{name} {t.get('related_pin')} {kind} at slew {s}: {min(z[si])} ns")
+    return seen, bad
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_single_stage_edges_follow_the_ramp_as_the_time_step_assumes(libs, corner):
+    """Where every arc of a deck is a single stage, its time step assumes an output transition of
+    at least FOLLOW x the input's full ramp (unro.char.grid.edge). Every such arc's Liberty
+    transition at every slew and load holds that: a cell that broke it would get too coarse a step."""
+    seen, bad = follow_problems(libs[corner])
+    assert seen > 100 and not bad, bad
+
+
+def test_follow_check_finds_a_fast_single_stage_edge(tmp_path):
+    """A deliberate test fault on a copy of the tt Liberty: csdly_x1's transitions at the slowest
+    slew (each table's last row) cut to a tenth, faster than FOLLOW allows, must be found; a
+    Liberty without the cells reads no row."""
+    lines = LIBS["tt_025C_1v80"].read_text().splitlines()
+    inside, kind = False, False
+    for i, ln in enumerate(lines):
+        if ln.startswith("  cell ("):
+            inside = ln.startswith("  cell (unro12t_csdly_x1)")
+        if inside and re.match(r"\s+(rise|fall)_transition \(", ln):
+            kind = True
+        if inside and kind and ln.lstrip().startswith('"') and ln.rstrip().endswith('");'):
+            lines[i] = re.sub(r"-?\d+\.?\d*(?:e[-+]?\d+)?", lambda m: f"{float(m[0]) / 10:.6g}", ln)
+            kind = False
+    bad = tmp_path / "bad.lib"
+    bad.write_text("\n".join(lines) + "\n")
+    _, found = follow_problems(read_liberty(bad))
+    assert found and all(f.startswith("unro12t_csdly_x1 A ") and "slew 1.5" in f for f in found), found
+    empty = tmp_path / "empty.lib"
+    empty.write_text("library (nokit) {\n}\n")
+    assert follow_problems(read_liberty(empty)) == (0, [])
+
+
 def test_function_and_arcs_generic():
     """The arc finder on functions the registry will hold: side inputs at non-controlling values,
     binate inputs (mux select) as one conditional arc per sense."""

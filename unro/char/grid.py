@@ -18,6 +18,10 @@ SETTLE = 0.98                                                     # output must 
 LEAK_GMIN = 1e-15
 GMIN = 1e-12
 STEP_RAMP, STEP_EDGE = 4, 10                                      # max step: ramp / 4, output edge / 10
+#: of the input's full ramp, the least 20-80 % output transition of a stage whose output devices
+#: the input gates itself (unro.char.nldm.single_stage): 0.062 of the ramp at 1.5 ns (inv_x2, fall, 1 fF, tt),
+#: 0.076 for dco_x1, 0.084 for csdly_x1 (views/lib at 2026-12-18)
+FOLLOW = 0.05
 
 
 def window(corner: str, slew: float, cmax_x1: float, settle: float = 1.0) -> float:
@@ -26,9 +30,12 @@ def window(corner: str, slew: float, cmax_x1: float, settle: float = 1.0) -> flo
     return slew / 0.6 + settle * (0.3 + 6 * R_X1[CORNERS[corner][0]] * cmax_x1)
 
 
-def edge(corner: str, c_x1: float) -> float:
-    """ns, a rough lower estimate of the fastest output edge at this load (sets the time step)."""
-    return 0.008 + 0.8 * R_X1[CORNERS[corner][0]] * c_x1
+def edge(corner: str, c_x1: float, ramp: float = 0.0) -> float:
+    """ns, a rough lower estimate of the fastest output edge at this load (sets the time step).
+    ``ramp``: the input's full ramp (ns) where the input gates the output's own devices (a single
+    stage): such an output moves no faster than the ramp lets it, FOLLOW x the ramp at least;
+    0 where a stage between them can make a fast edge of a slow input (a buffer, a mux, a latch)."""
+    return 0.008 + 0.8 * R_X1[CORNERS[corner][0]] * c_x1 + FOLLOW * ramp
 
 
 @dataclass

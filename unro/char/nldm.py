@@ -27,6 +27,7 @@ from __future__ import annotations
 import re
 import time
 from concurrent.futures import ThreadPoolExecutor
+from functools import cache
 from pathlib import Path
 
 from unro import BUILD, ROOT
@@ -101,10 +102,27 @@ def deck(corner: str, arc_list: list[Arc], netlists: dict[str, Path], leak: list
     return "\n".join(ls + [".endc", ".end"]) + "\n"
 
 
+def single_stage(a: Arc) -> bool:
+    """Whether the arc's input gates only devices with a channel on its output (an inverter, a
+    starved stage): its output edge then follows the input's ramp (grid.edge)."""
+    gated = [d for d in _devices(a.cell) if d.gate == a.pin]
+    return bool(gated) and all(a.out in (d.drain, d.source) for d in gated)
+
+
+@cache
+def _devices(cell: str):
+    from unro.source.cdl import read
+    return read(cells()[cell].cdl).devices
+
+
 def _point(corner, arc_list, i, slew, c_x1, vdd, settle=1.0) -> list[str]:
     r, h = slew / 0.6, window(corner, slew, c_x1, settle)
     t1, t2, t3 = T0, T0 + h, T0 + 2 * h
-    tstep = min(r / STEP_RAMP, edge(corner, c_x1) / STEP_EDGE)
+    # the step resolves the fastest output edge of the deck: where every arc is a single stage,
+    # that edge is no faster than its input's ramp allows (a third to a half of the steps of the
+    # coded cells' decks; their tables within 0.3 % of a step four times finer, as before)
+    follow = all(single_stage(a) for a in arc_list)
+    tstep = min(r / STEP_RAMP, edge(corner, c_x1, r if follow else 0.0) / STEP_EDGE)
     ls = [f"alter @vr[pwl] = [ 0 0 {t1}n 0 {t1 + r}n {vdd} {t2}n {vdd} {t2 + r}n 0 ]"]
     ls += [f"alter cl{k} = {c_x1 * drive(a.cell)}p" for k, a in enumerate(arc_list)]
     ls += [f"tran {tstep}n {t3}n", f"echo @@POINT {i}"]

@@ -275,6 +275,19 @@ delays 50 %-50 %, as the kit's Liberty; Magic extraction with parasitic capacita
 our cells are small and li1 runs are short; but see *Blocks*: with R, a ring of `dco_x1` stages
 runs 22 % slower, so the starved stages' tables are optimistic, `reports/unmet.md`). ngspice runs single-threaded and the extracted
 capacitors are written in a fixed order, so a rebuild reproduces the Liberty files byte for byte.
+The largest time step of a grid point is a quarter of the input ramp or a tenth of a low estimate
+of the output edge (`unro.char.grid.edge`). Where every arc of a deck is a single stage (its input
+gates only devices on its output: the inverters, the starved stages, dly_x2), the output edge is
+taken to last at least 0.05 of the input's full ramp: the least seen in every such table at the
+three corners is 0.062 (inv_x2, fall, 1 fF, 1.5 ns, tt), and `tests/test_char.py` holds every
+single-stage table to it. Measured on three decks of the build of commit 1be0e79 (`code1` and
+`code4`, csdly_x1 and dco_x1 codes; `slow0`, csdly_x1) at tt, ss and ff, each run as written, with
+this step, and with every step divided by four (2026-12-18): 33 to 45 % less CPU time; against the
+finest run every delay and transition within 0.31 % (0.26 % before), every energy within 0.17 % of
+the arc's largest (0.16 % before), the input charge within 1.7 % (2.2 % before). The committed
+tables of those cells moved by at most 0.17 % (transitions), 0.17 ps (delays; 1.8 % of a 1.6 ps
+delay at the slowest slew, ff) and 5 % of a table's largest internal energy (csdly_x1's falling-output energy at ss, 0.3 fJ: a run at the
+finer step puts it 0.05 fJ below the new value and 0.08 fJ below the old).
 
 ### Protection and grouping
 

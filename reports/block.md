@@ -36,7 +36,7 @@ Power (OpenSTA `report_power` on the routed wires, our Liberty's internal, switc
 
 | block | corner | clock group uW (internal / switching / total) | sampling flip-flops internal uW | sequential internal uW | total uW |
 |---|---|---|---|---|---|
-| dcotdc | tt_025C_1v80 | 1.697 / 3.848 / 5.546 | 233.935 | 238.841 | 266.768 |
+| dcotdc | tt_025C_1v80 | 1.697 / 3.848 / 5.546 | 233.935 | 238.841 | 266.769 |
 | dcotdc | ss_100C_1v60 | 1.429 / 3.085 / 4.518 | 187.462 | 191.491 | 214.550 |
 | dcotdc_fl | tt_025C_1v80 | 1.697 / 3.848 / 5.546 | 233.957 | 238.863 | 266.791 |
 | dcotdc_fl | ss_100C_1v60 | 1.429 / 3.085 / 4.518 | 187.478 | 191.507 | 214.565 |
@@ -96,21 +96,21 @@ Power (OpenSTA `report_power` on the routed wires, our Liberty's internal, switc
 
 | step | dcotdc | dcotdc_fl | counter |
 |---|---|---|---|
-| place and route | 14.9 | 15.1 | - |
-| merge | 2.1 | 2.3 | - |
-| magic_drc | 1.9 | 2.0 | 2.4 |
-| klayout_drc | 5.0 | 4.7 | 6.2 |
-| lvs | 14.9 | 15.2 | 30.5 |
-| sta tt_025C_1v80 | 0.2 | 0.3 | - |
-| sta ss_100C_1v60 | 0.2 | 0.2 | - |
-| extracted ring (ngspice) | 55.5 | - | - |
-| total | 87.4 | 32.6 | - |
-| ORFS synth | - | - | 5.8 |
-| ORFS floorplan | - | - | 8.4 |
-| ORFS place | - | - | 11.0 |
-| ORFS cts | - | - | 4.6 |
-| ORFS route | - | - | 29.5 |
-| ORFS finish | - | - | 20.7 |
+| place and route | 14.0 | 14.1 | - |
+| merge | 1.8 | 1.8 | - |
+| magic_drc | 2.0 | 2.4 | 1.8 |
+| klayout_drc | 5.7 | 5.8 | 4.6 |
+| lvs | 13.6 | 14.2 | 26.2 |
+| sta tt_025C_1v80 | 0.3 | 0.3 | - |
+| sta ss_100C_1v60 | 0.3 | 0.3 | - |
+| extracted ring (ngspice) | 49.4 | - | - |
+| total | 78.8 | 30.1 | - |
+| ORFS synth | - | - | 5.3 |
+| ORFS floorplan | - | - | 7.0 |
+| ORFS place | - | - | 10.7 |
+| ORFS cts | - | - | 3.6 |
+| ORFS route | - | - | 25.7 |
+| ORFS finish | - | - | 11.9 |
 
 ## The extracted ring
 

@@ -9,13 +9,13 @@ output of an inverter can show a small negative value: the rising input pushes g
 pfet back into VPWR; the pair of edges is what counts.
 Input capacitance: charge from the input source over an edge and its settling, / VDD.
 
-Wall time of this run (extraction + corners in parallel): 432.6 s.
+Wall time of this run (extraction + corners in parallel): 466.0 s.
 
 | corner | ngspice wall time (s) | arcs | grid points per arc | arcs per minute |
 |---|---|---|---|---|
-| tt_025C_1v80 | 155.6 | 84 | 49 | 32.4 |
-| ss_100C_1v60 | 180.5 | 84 | 49 | 27.9 |
-| ff_n40C_1v95 | 186.3 | 84 | 49 | 27.1 |
+| tt_025C_1v80 | 170.4 | 84 | 49 | 29.6 |
+| ss_100C_1v60 | 158.7 | 84 | 49 | 31.8 |
+| ff_n40C_1v95 | 171.1 | 84 | 49 | 29.4 |
 
 ## tt_025C_1v80, at input slew 0.1224745 ns and load 8 fF x drive
 
@@ -51,10 +51,10 @@ Wall time of this run (extraction + corners in parallel): 432.6 s.
 | unro12t_nand2_x1_fl | 13.138 | 3.61 | 128.6 | 121.9 | 120.7/103.0 | 0.299 |
 | unro12t_dly_x1 | 9.384 | 3.13 | 117.9 | 115.3 | 109.1/88.6 | 0.0757 |
 | unro12t_dly_x1_fl | 9.384 | 3.13 | 117.9 | 115.3 | 109.1/88.6 | 0.0757 |
-| unro12t_dly_x2 | 15.014 | 6.08 | 118.1 | 115.6 | 108.6/88.8 | 0.151 |
-| unro12t_dly_x2_fl | 15.014 | 6.08 | 118.1 | 115.6 | 108.6/88.8 | 0.151 |
-| unro12t_csdly_x1 | 52.550 | 2.99 | 136.6 | 130.5 | 137.4/118.5 | 1.15 |
-| unro12t_csdly_x1_fl | 52.550 | 2.99 | 136.6 | 130.5 | 137.4/118.5 | 1.15 |
+| unro12t_dly_x2 | 15.014 | 6.08 | 118.1 | 115.6 | 108.6/88.9 | 0.151 |
+| unro12t_dly_x2_fl | 15.014 | 6.08 | 118.1 | 115.6 | 108.6/88.9 | 0.151 |
+| unro12t_csdly_x1 | 52.550 | 2.99 | 136.6 | 130.5 | 137.5/118.6 | 1.15 |
+| unro12t_csdly_x1_fl | 52.550 | 2.99 | 136.6 | 130.5 | 137.5/118.6 | 1.15 |
 | unro12t_dco_x1 | 33.782 | 2.64 | 120.1 | 117.3 | 110.3/90.9 | 0.792 |
 | unro12t_dco_x1_fl | 33.782 | 2.64 | 120.1 | 117.3 | 110.3/90.9 | 0.792 |
 | unro12t_mux2_x1 | 16.891 | 3.18 | 174.5 | 182.0 | 59.6/66.9 | 0.96 |
@@ -192,7 +192,7 @@ Bound: tpLH/tpHL within 0.9..1.1 at every load, for input slews up to 0.29 ns. B
 | unro12t_dly_x1_fl | 0.942..1.099 | yes | 1.001..1.057 |
 | unro12t_dly_x2 | 0.944..1.099 | yes | 0.998..1.057 |
 | unro12t_dly_x2_fl | 0.944..1.099 | yes | 0.998..1.057 |
-| unro12t_csdly_x1 | 0.992..1.070 | yes | 1.036..1.136 |
-| unro12t_csdly_x1_fl | 0.992..1.070 | yes | 1.036..1.136 |
+| unro12t_csdly_x1 | 0.992..1.070 | yes | 1.037..1.136 |
+| unro12t_csdly_x1_fl | 0.992..1.070 | yes | 1.037..1.136 |
 | unro12t_dco_x1 | 0.922..1.082 | yes | 0.992..1.052 |
 | unro12t_dco_x1_fl | 0.922..1.082 | yes | 0.992..1.052 |

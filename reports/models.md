@@ -44,7 +44,7 @@ benches as sign-off and characterisation (`python -m unro models`, unro.views.mo
 | set | table values | more than 5 % off | more than 10 % off | worst |
 |---|---|---|---|---|
 | continuous | 60 | 0 | 0 | 3.0 % (unro12t_inv_x2 cell_rise) |
-| micro-binned | 60 | 49 | 21 | 15.7 % (unro12t_dly_x1 fall_transition) |
+| micro-binned | 60 | 49 | 21 | 15.7 % (unro12t_dly_x2 fall_transition) |
 
 ## What we chose
 

@@ -8,7 +8,7 @@ Current-starved delay stage: code S2..S0 adds 1, 2, 4 starving fingers to one al
 
 | pin | direction | C tt / ss / ff (fF) | function |
 |---|---|---|---|
-| A | input | 2.99 / 2.96 / 3.02 | data |
+| A | input | 2.99 / 2.95 / 3.02 | data |
 | S0 | input | 4.67 / 4.60 / 4.71 | code bit 0 (LSB): +1 starving finger a rail |
 | S1 | input | 5.64 / 5.55 / 5.71 | code bit 1: +2 fingers a rail |
 | S2 | input | 6.25 / 6.11 / 6.35 | code bit 2 (MSB): +4 fingers a rail |
