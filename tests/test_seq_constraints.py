@@ -374,11 +374,12 @@ def test_bench_window_changes_the_time_not_the_answer(extracted, scratch):
     probes = [seqbench.Probe("D", "rise", 0.01, 0.01), seqbench.Probe("D", "fall", 0.01, 0.01)]
     whole = seqbench.flip_points(cell, "ff", extracted[cell], corner, probes, work, "whole")
     (_, rb), (fa, _) = whole[probes[0]], whole[probes[1]]
-    missed = seqbench.flip_points(cell, "ff", extracted[cell], corner, probes, work, "missed",
-                                  windows={probes[0]: (rb + 0.020, rb + 0.050), probes[1]: (fa - 0.050, fa - 0.020)})
-    assert (work / f"{cell}_{corner}_missed_whole.sp").is_file()
     around = {p: (a - 0.010, b + 0.010) for p, (a, b) in whole.items()}
-    hit = seqbench.flip_points(cell, "ff", extracted[cell], corner, probes, work, "hit", windows=around)
+    wins = {"missed": {probes[0]: (rb + 0.020, rb + 0.050), probes[1]: (fa - 0.050, fa - 0.020)}, "hit": around}
+    with ThreadPoolExecutor(2) as ex:          # the two searches side by side
+        missed, hit = ex.map(lambda t: seqbench.flip_points(cell, "ff", extracted[cell], corner, probes, work, t,
+                                                            windows=wins[t]), ("missed", "hit"))
+    assert (work / f"{cell}_{corner}_missed_whole.sp").is_file()
     assert not (work / f"{cell}_{corner}_hit_whole.sp").exists()
     for p in probes:
         assert missed[p] == pytest.approx(whole[p], abs=1e-9)

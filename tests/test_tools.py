@@ -267,15 +267,32 @@ def _currents(text: str) -> list[str]:
     return found
 
 
-@pytest.mark.parametrize("models,section", [
-    ("combined", "tt"), ("combined", "ss"), ("combined", "ff"), ("ngspice", "tt")])
-def test_one_section_library_gives_the_kit_files_results(models, section):
+SECTIONS = [("combined", "tt"), ("combined", "ss"), ("combined", "ff"), ("ngspice", "tt")]
+
+
+@pytest.fixture(scope="module")
+def whole_file_runs() -> dict:
+    """(models, section) -> the deck's log through the kit's whole file (6.7 s a start each), the
+    four side by side."""
+    from concurrent.futures import ThreadPoolExecutor
+    from unro.tools import ngspice
+
+    def run(ms):
+        models, section = ms
+        kit_file = PDK_ROOT / "sky130A" / "libs.tech" / models / "sky130.lib.spice"
+        return ngspice.run(_op_deck(f".lib {kit_file} {section}"), "whole", BUILD / "tests" / "section_lib" / f"{models}_{section}")
+    with ThreadPoolExecutor(len(SECTIONS)) as ex:
+        return dict(zip(SECTIONS, ex.map(run, SECTIONS)))
+
+
+@pytest.mark.parametrize("models,section", SECTIONS)
+def test_one_section_library_gives_the_kit_files_results(whole_file_runs, models, section):
     """The same currents, digit for digit, through the kit's whole file and the one-section copy
     every deck now loads; and the copy of ss differs from tt (the section is the one named)."""
     from unro.tools import ngspice
     kit_file = PDK_ROOT / "sky130A" / "libs.tech" / models / "sky130.lib.spice"
     wd = BUILD / "tests" / "section_lib" / f"{models}_{section}"
-    whole = _currents(ngspice.run(_op_deck(f".lib {kit_file} {section}"), "whole", wd))
+    whole = _currents(whole_file_runs[models, section])
     copy = ngspice.section_lib(section, kit_file)
     one = _currents(ngspice.run(_op_deck(f".lib {copy} {section}"), "one", wd))
     assert one == whole, f"{copy}: {one} != the kit file's {whole}"
