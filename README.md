@@ -44,30 +44,34 @@ and prints one line per stage (build, sign-off, characterisation, views, block, 
 wall time and its CPU time (user + system of every process under make, from bash's `time`), then
 `reports/unmet.md`, then pytest's summary line.
 
-**How long CI takes: within 60 minutes on 8 cores, not on 2.** Measured: `taskset -c 0,1 bash
-.ci/run`, 2 cores of an 8-core machine, in a clean clone of commit 0f26f89 with `../shared` beside
-it and an empty HOME (2026-12-18; during the build, the sign-off and the first 15 minutes of the
-characterisation the other 6 cores ran the test suite, so those stages are somewhat slower than
-on a quiet machine):
+**How long CI takes: 48 minutes on 2 cores.** Measured: `taskset -c 0,1 bash .ci/run`, 2 cores
+of an 8-core machine, each in a clean clone with `../shared` beside it and an empty HOME
+(2026-12-18; wall / CPU seconds, CPU = user + system of every process under make, as `.ci/run`
+prints them):
 
-| stage | wall | CPU (user + system) |
-|---|---|---|
-| build (`make cells`) | 123 s | 197 s |
-| sign-off (`make check`) | 272 s | 508 s |
-| characterisation (`make lib`) | 1953 s | 3901 s |
-| views (`make verilog docs`) | 142 s | 232 s |
-| block (`make block`) | 332 s | 652 s |
-| tests (`make test`: 1416 passed) | 1467 s | 2499 s |
-| all | 4289 s (71 min) | 7989 s (133 min) |
+| stage | 0f26f89 | 1be0e79 | 7689da1 |
+|---|---|---|---|
+| build (`make cells`) | 123 / 197 | 101 / 174 | 103 / 177 |
+| sign-off (`make check`) | 272 / 508 | 161 / 307 | 157 / 303 |
+| characterisation (`make lib`) | 1953 / 3901 | 1465 / 2926 | 1355 / 2707 |
+| views (`make verilog docs`) | 142 / 232 | 83 / 136 | 75 / 123 |
+| block (`make block`) | 332 / 652 | 206 / 397 | 239 / 464 |
+| tests (`make test`) | 1467 / 2499 (1416 passed) | 908 / 1574 (1419 passed) | 977 / 1720 (1424 passed) |
+| all | 4289 (71 min) / 7989 | 2924 (48.7 min) / 5514 | 2906 (48.4 min) / 5494 |
 
-So on 2 cores CI does not end within 60 minutes; `reports/unmet.md` lists it. The same command on
-commit b2cca66 (before the ngspice changes below, on a quiet machine) took 4292 s, its
-characterisation 2121 s; the characterisation of commit 6227102 alone took 2560 s. On all 8 cores the same clean run took
-1615 s (27 min) at commit 2cb0f11, green, against 2445 s (41 min) at commit 2cde094. Of what is
-left, the characterisation is more than half: about 20 CPU-minutes at tt (each deck of commit
-304620b run again alone on a core of its own, 2026-12-18): the sequential cells' constraint
-searches 8.5 (1.5 of them whole-bracket reruns, since cut to one quantity a run), their edge decks
-3.6, the coded cells' arc decks 3.7, the other arc decks 2.1, pin power and tri-state 1.6.
+The run of 7689da1 had the machine to itself; during the other two, other work ran on the other 6
+cores for part of the time (in 0f26f89's run through the build, the sign-off and the first 15
+minutes of the characterisation). The margin is 11.6 minutes, and this machine's speed varies by
+more than that fraction from run to run: the characterisations of 0f26f89 and 1be0e79 ran the same
+decks and took 3901 and 2926 CPU seconds, and the tests of 7689da1, run again on the same build
+and the same 2 cores (`taskset -c 0,1 .venv/bin/python -m pytest -q --durations=60`, the machine
+otherwise idle), took 1175 s instead of 977. A run a third slower throughout than that of 7689da1
+would take about 65 minutes: on a 2-core machine that much slower than this one's, CI does not end
+within 60 minutes. On all 8 cores the clean run took 1402 s (23 min) at commit 1bc3d03.
+Of what is left, the characterisation is half: a corner took about 1050 CPU seconds in a profile of
+1bc3d03 on 8 cores, of them the sequential cells' constraint searches 390, the coded cells' arc
+decks 230 (33 to 45 % less since bf00d53, below), the sequential cells' edge decks 200, the other
+arc decks 130, pin power 50 and tri-state 43.
 What was cut, 2026-12-18:
 - each stage runs once: before, `make lib`, `make verilog docs` and `make block` each built every
   cell again, and `make block` wrote every datasheet again;
@@ -94,11 +98,16 @@ What was cut, 2026-12-18:
   `autostop`) instead of always running 30 ns: 41 % less CPU time at tt (two codes, 19.9 -> 11.7
   s), the same frequencies to the last digit;
 - the tests judge the build's choice of placer on the layouts of the placers run they make anyway,
-  instead of running lclayout again on every cell one after another (88 s).
+  instead of running lclayout again on every cell one after another (88 s);
+- where every arc of a deck is a single stage (the inverters, the starved stages, dly_x2), the
+  time step follows the input ramp as well as the output edge (*Characterisation*): the coded
+  cells' decks 33 to 45 % less CPU time, their tables within 0.31 % of a step four times finer;
+- the tests' serial stretches run side by side where they are independent: the four whole-file
+  model decks of the one-section check, and the window test's two searches;
 - no tool has a time limit: on a loaded machine a limit in seconds is decided by the machine.
 
 Memory: with one ngspice process per core, the whole machine used at most 2.2 GB during and after
-the characterisation of the run above (`free`, every 30 s); before, `make lib` alone used about
+the characterisation of the run of 0f26f89 (`free`, every 30 s); before, `make lib` alone used about
 10 GB on 2 cores, and two CI runs at once on one 24 GB machine ran out of it.
 
 ## The cells

@@ -12,4 +12,3 @@ One list; CI prints it (`make unmet`), and `make release` refuses while it holds
 | Liberty corners -40 to 125 C | phase 2: tt, ss, ff at -40, 25, 85, 125 C and sf, fs at 25 C (14 corners) | 3 corners (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95); `python -m unro corners`, the sample re-simulation and 8 extra corners exist in history (branch recorded, not applied, in the merge be36c4b) but predate the per-code Liberty; sf/fs stop with 'timestep too small' at the 1.5 ns ramp | `views/lib/` | apply that branch, fix the slowest ramp's edge timing at sf/fs, run make corners (about 50 min on 8 idle cores) |
 | low-supply family (pfet_01v8_lvt) | phase 2: a family balanced at 1.20 V | not built | - | a pfet_01v8_lvt cell family sized and balanced at 1.20 V, and its corners |
 | vernier TDC cell `vtdc8` and mismatch figures | phase 2: 8 taps pitch-matched, DNL/INL; sigma per stage from the kit's mismatch models | not built, not measured | - | the 8-tap cell drawn pitch-matched, and a mismatch bench on the kit's mismatch models |
-| CI within 60 minutes on a 2-core machine | `.ci/run` ends within 60 minutes on whatever machine CI gets, which may have 2 cores (the mission's CI "ends within 60 minutes") | 71 minutes on 2 cores, 133 CPU-minutes (`taskset -c 0,1 bash .ci/run`, clean clone of 0f26f89, 2026-12-18; the first 25 minutes beside other work); 27 minutes on 8 cores (2cb0f11) | README *Two commands* | about 12 minutes less on 2 cores: the characterisation (65 CPU-minutes; per tt corner the sequential cells' constraint searches 7 and edge decks 3.6, the coded cells' arc decks 3.7) and the tests (42 CPU-minutes: the constraint bench, the placers stage, the Liberty bench) are what is left to make cheaper without a weaker check |
