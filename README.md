@@ -44,30 +44,30 @@ and prints one line per stage (build, sign-off, characterisation, views, block, 
 wall time and its CPU time (user + system of every process under make, from bash's `time`), then
 `reports/unmet.md`, then pytest's summary line.
 
-**How long CI takes: 48 to 55 minutes on 2 cores.** Measured: `taskset -c 0,1 bash .ci/run`, 2 cores
+**How long CI takes: 46 to 55 minutes on 2 cores.** Measured: `taskset -c 0,1 bash .ci/run`, 2 cores
 of an 8-core machine, each in a clean clone with `../shared` beside it and an empty HOME
 (2026-12-18; wall / CPU seconds, CPU = user + system of every process under make, as `.ci/run`
 prints them):
 
-| stage | 0f26f89 | 1be0e79 | 7689da1 | 1532119 |
-|---|---|---|---|---|
-| build (`make cells`) | 123 / 197 | 101 / 174 | 103 / 177 | 122 / 206 |
-| sign-off (`make check`) | 272 / 508 | 161 / 307 | 157 / 303 | 196 / 376 |
-| characterisation (`make lib`) | 1953 / 3901 | 1465 / 2926 | 1355 / 2707 | 1526 / 3049 |
-| views (`make verilog docs`) | 142 / 232 | 83 / 136 | 75 / 123 | 80 / 132 |
-| block (`make block`) | 332 / 652 | 206 / 397 | 239 / 464 | 227 / 444 |
-| tests (`make test`) | 1467 / 2499 (1416 passed) | 908 / 1574 (1419 passed) | 977 / 1720 (1424 passed) | 1159 / 2015 (1424 passed) |
-| all | 4289 (71 min) / 7989 | 2924 (48.7 min) / 5514 | 2906 (48.4 min) / 5494 | 3310 (55.2 min) / 6222 |
+| stage | 0f26f89 | 1be0e79 | 7689da1 | 1532119 | 94346e6 |
+|---|---|---|---|---|---|
+| build (`make cells`) | 123 / 197 | 101 / 174 | 103 / 177 | 122 / 206 | 96 / 161 |
+| sign-off (`make check`) | 272 / 508 | 161 / 307 | 157 / 303 | 196 / 376 | 178 / 344 |
+| characterisation (`make lib`) | 1953 / 3901 | 1465 / 2926 | 1355 / 2707 | 1526 / 3049 | 1341 / 2680 |
+| views (`make verilog docs`) | 142 / 232 | 83 / 136 | 75 / 123 | 80 / 132 | 73 / 120 |
+| block (`make block`) | 332 / 652 | 206 / 397 | 239 / 464 | 227 / 444 | 208 / 408 |
+| tests (`make test`) | 1467 / 2499 (1416 passed) | 908 / 1574 (1419 passed) | 977 / 1720 (1424 passed) | 1159 / 2015 (1424 passed) | 884 / 1567 (1424 passed) |
+| all | 4289 (71 min) / 7989 | 2924 (48.7 min) / 5514 | 2906 (48.4 min) / 5494 | 3310 (55.2 min) / 6222 | 2780 (46.3 min) / 5280 |
 
-1532119 changes only this README and `reports/unmet.md` after 7689da1: the same work, 14 % slower.
-The runs of 7689da1 and 1532119 had the machine to themselves; during the other two, other work
-ran on the other 6 cores for part of the time (in 0f26f89's run through the build, the sign-off
-and the first 15 minutes of the characterisation). This machine's speed varies from run to run by
+1532119 and 94346e6 change only this README and `reports/unmet.md` after 7689da1: the same work
+took 46.3 to 55.2 minutes. The runs of the last three had the machine to themselves; during the
+other two, other work ran on the other 6 cores for part of the time (in 0f26f89's run through the
+build, the sign-off and the first 15 minutes of the characterisation). This machine's speed varies from run to run by
 about as much as the margin: the characterisations of 0f26f89 and 1be0e79 ran the same decks and
 took 3901 and 2926 CPU seconds, and the tests of 7689da1, run again on the same build and the same
 2 cores (`taskset -c 0,1 .venv/bin/python -m pytest -q --durations=60`, the machine otherwise
 idle), took 1175 s instead of 977. The slowest run of the present work ended 4.8 minutes inside
-the limit; a run 9 % slower than it, or a third slower than 7689da1's, does not end within 60
+the limit; a run 9 % slower than it, or 30 % slower than 94346e6's, does not end within 60
 minutes.
 On all 8 cores the clean run took 1402 s (23 min) at commit 1bc3d03.
 Of what is left, the characterisation is half: a corner took about 1050 CPU seconds in a profile of
