@@ -59,21 +59,22 @@ prints them):
 | tests (`make test`) | 1467 / 2499 (1416 passed) | 908 / 1574 (1419 passed) | 977 / 1720 (1424 passed) | 1159 / 2015 (1424 passed) | 884 / 1567 (1424 passed) |
 | all | 4289 (71 min) / 7989 | 2924 (48.7 min) / 5514 | 2906 (48.4 min) / 5494 | 3310 (55.2 min) / 6222 | 2780 (46.3 min) / 5280 |
 
-1532119 and 94346e6 change only this README and `reports/unmet.md` after 7689da1: the same work
-took 46.3 to 55.2 minutes. The runs of the last three had the machine to themselves; during the
-other two, other work ran on the other 6 cores for part of the time (in 0f26f89's run through the
-build, the sign-off and the first 15 minutes of the characterisation). This machine's speed varies from run to run by
-about as much as the margin: the characterisations of 0f26f89 and 1be0e79 ran the same decks and
-took 3901 and 2926 CPU seconds, and the tests of 7689da1, run again on the same build and the same
-2 cores (`taskset -c 0,1 .venv/bin/python -m pytest -q --durations=60`, the machine otherwise
-idle), took 1175 s instead of 977. The slowest run of the present work ended 4.8 minutes inside
-the limit; a run 9 % slower than it, or 30 % slower than 94346e6's, does not end within 60
+1532119 and 94346e6 change only this README and `reports/unmet.md` after 7689da1: the same work took
+46.3 to 55.2 minutes. The runs of the last three had the machine to themselves; during the other
+two, other work ran on the other 6 cores for part of the time (in 0f26f89's run through the build,
+the sign-off and the first 15 minutes of the characterisation). This machine's speed varies from run
+to run by about as much as the margin: the characterisations of 0f26f89 and 1be0e79 ran the same
+decks and took 3901 and 2926 CPU seconds, and the tests of 7689da1, run again on the same build and
+the same 2 cores (`taskset -c 0,1 .venv/bin/python -m pytest -q --durations=60`, the machine
+otherwise idle), took 1175 s instead of 977. The slowest run of the present work ended 4.8 minutes
+inside the limit; a run 9 % slower than it, or 30 % slower than 94346e6's, does not end within 60
 minutes.
-On all 8 cores the clean run took 1402 s (23 min) at commit 1bc3d03.
-Of what is left, the characterisation is half: a corner took about 1050 CPU seconds in a profile of
-1bc3d03 on 8 cores, of them the sequential cells' constraint searches 390, the coded cells' arc
-decks 230 (33 to 45 % less since bf00d53, below), the sequential cells' edge decks 200, the other
-arc decks 130, pin power 50 and tri-state 43.
+On all 8 cores the clean run took 1402 s (23 min) at commit 1bc3d03. Of what is left, the
+characterisation is half: a corner took about 1050 CPU seconds in a profile of 1bc3d03 (`make lib`
+on 8 cores with timers around each kind of deck, in a copy, 2026-12-18), of them the sequential
+cells' constraint searches 390, the coded cells' arc decks 230 (33 to 45 % less since bf00d53,
+below), the sequential cells' edge decks 200, the other arc decks 130, pin power 50 and tri-state
+43.
 What was cut, 2026-12-18:
 - each stage runs once: before, `make lib`, `make verilog docs` and `make block` each built every
   cell again, and `make block` wrote every datasheet again;
