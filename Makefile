@@ -43,7 +43,7 @@ $(STAMP)/check: $(STAMP)/cells $(SOME)
 	$(PY) -m unro check $(CELLS)
 	$(STAMPED)
 
-lib: $(STAMP)/lib  ## ngspice on the extracted netlists, 156 runs a corner side by side (README) -> views/lib, reports/char.md
+lib: $(STAMP)/lib  ## ngspice on the extracted netlists, 144 runs a corner side by side (README) -> views/lib, reports/char.md
 $(STAMP)/lib: $(STAMP)/cells
 	$(PY) -m unro lib
 	$(STAMPED)

@@ -2,8 +2,9 @@
 stand-in for ngspice: each quantity passes from its own flip point on, and that point moves with
 the time step as a coarse step moves it. Whatever the coarse pass says, the answer must be the
 fine flip point's bracket; a fine flip point outside the narrowed bracket, above or below it, must
-be searched again from the whole bracket. (make lib's results against independent benches:
-tests/test_seq_constraints.py.)"""
+be searched again from the whole bracket. A flared twin's search starts from its plain cell's
+answer (the seed) with no coarse pass, and likewise searches again where that answer is too far
+off. (make lib's results against independent benches: tests/test_seq_constraints.py.)"""
 from __future__ import annotations
 
 import math
@@ -11,7 +12,7 @@ import math
 import pytest
 
 from unro.char import seqchar
-from unro.char.seqchar import COARSE_MARGIN, COARSE_TMAX, RESOLUTION, TMAX, search
+from unro.char.seqchar import COARSE_MARGIN, COARSE_TMAX, RESOLUTION, TMAX, TWIN_MARGIN, search
 
 WHOLE = (-3.0, 3.0)
 
@@ -74,3 +75,32 @@ def test_a_flip_point_beyond_the_whole_bracket_stays_at_its_end():
 
 def test_coarse_step_is_coarser_than_the_fine_one():
     assert COARSE_TMAX > TMAX and seqchar.COARSE_WIDTH > RESOLUTION
+
+
+def test_a_seeded_search_runs_no_coarse_pass():
+    """A twin seeded with its plain cell's brackets (its flip points 0.8 ps off them, either way):
+    one fine session from the seed's passing end +- TWIN_MARGIN, and the twin's own flip points."""
+    fine = {"a": 0.1234, "b": -0.5678}
+    seed = {"a": (0.1226 - RESOLUTION, 0.1226), "b": (-0.5670 - RESOLUTION, -0.5670)}
+    calls = []
+    got = search({k: WHOLE for k in fine}, bench(fine, {}, calls), seed)
+    assert [t for t, _ in calls] == [""]
+    assert calls[0][1] == {k: pytest.approx((hi - TWIN_MARGIN, hi + TWIN_MARGIN)) for k, (_, hi) in seed.items()}
+    for k, f in fine.items():
+        lo, hi = got[k]
+        assert lo < f <= hi and hi - lo <= RESOLUTION
+
+
+@pytest.mark.parametrize("shift", [2 * TWIN_MARGIN, -2 * TWIN_MARGIN])
+def test_a_twin_flip_point_outside_its_seeded_bracket_is_searched_again(shift):
+    """One twin's flip point lies two margins from its plain cell's (above, then below): only it
+    is bisected again, alone, from its whole bracket; every answer is the twin's own."""
+    fine = {"in": 0.2, "out": -0.1}
+    seed = {"in": (0.2 - RESOLUTION / 2, 0.2 + RESOLUTION / 2), "out": (-0.1 + shift - RESOLUTION, -0.1 + shift)}
+    calls = []
+    got = search({k: WHOLE for k in fine}, bench(fine, {}, calls), seed)
+    assert [t for t, _ in calls] == ["", "_whole"]
+    assert calls[1][1] == {"out": WHOLE}
+    for k, f in fine.items():
+        lo, hi = got[k]
+        assert lo < f <= hi and hi - lo <= RESOLUTION, k

@@ -4,7 +4,7 @@ order (each stage's subpackage in brackets).
   cells      CDL -> GDS (build/gds), Magic .mag (build/mag), LEF (views/lef)          [layout]
   placers    both placers on every cell, checked -> reports/placer.md, placer.toml  [char]
   check      DRC between taps and in arrays, LVS, invariants -> reports/cells.md     [signoff]
-  lib        ngspice, 156 runs a corner side by side -> views/lib, reports/char.md   [char, views]
+  lib        ngspice, 144 runs a corner side by side -> views/lib, reports/char.md   [char, views]
   verilog    views/verilog/unro12t.v                                                 [views]
   docs       datasheets, kit comparison, flare, code and model-set reports           [views]
   block      the ORFS platform and the blocks, signed off on their merged GDS        [block]

@@ -233,6 +233,12 @@ TMAX = 0.01
 COARSE_TMAX = 0.05
 COARSE_WIDTH = 0.008
 COARSE_MARGIN = 0.012
+# A flared twin's constraints start where its plain cell's ended: the twins share their schematic
+# and differ in a few diffusion corners, and their entries lay within 1 ps of each other at every
+# corner (views/lib, 2026-12-18). The twin skips the coarse pass and bisects, at TMAX, the plain
+# cell's passing end widened by TWIN_MARGIN on each side (3 transients instead of 11 to 12 coarse
+# and 5 fine); where the flip point lies outside that bracket, the whole bracket again, as above.
+TWIN_MARGIN = 0.004
 
 
 @dataclass(frozen=True)
@@ -460,16 +466,22 @@ def _at(expr, env: dict) -> float:
     return float(eval(expr, {}, dict(env)))     # our own fixed templates above, never input text
 
 
-def search(whole: dict, run) -> dict:
+def search(whole: dict, run, seed: dict | None = None) -> dict:
     """Key -> (failing, passing) ns, RESOLUTION apart at TMAX: the bisection of every Key's
     ``whole`` bracket, first with COARSE_TMAX to COARSE_WIDTH, then with TMAX from that bracket
     widened by COARSE_MARGIN; a Key whose narrowed bracket kept an end that the whole one does not
     have (the flip point at TMAX lies beyond it) is bisected again from its whole bracket, with
     no other Key. ``run(brackets, tmax, resolution, tag)`` bisects the Keys of ``brackets`` in one
-    session and returns the same kind of dict."""
-    coarse = run(whole, COARSE_TMAX, COARSE_WIDTH, "_coarse")
-    near = {k: (max(whole[k][0], lo - COARSE_MARGIN), min(whole[k][1], hi + COARSE_MARGIN))
-            for k, (lo, hi) in coarse.items()}
+    session and returns the same kind of dict. ``seed`` (a flared twin: its plain cell's answer,
+    Key -> (failing, passing) at TMAX) replaces the coarse pass: the fine one starts from the
+    seed's passing end widened by TWIN_MARGIN on each side."""
+    if seed is not None:
+        near = {k: (max(lo0, seed[k][1] - TWIN_MARGIN), min(hi0, seed[k][1] + TWIN_MARGIN))
+                for k, (lo0, hi0) in whole.items()}
+    else:
+        coarse = run(whole, COARSE_TMAX, COARSE_WIDTH, "_coarse")
+        near = {k: (max(whole[k][0], lo - COARSE_MARGIN), min(whole[k][1], hi + COARSE_MARGIN))
+                for k, (lo, hi) in coarse.items()}
     fine = run(near, TMAX, RESOLUTION, "")
     stuck = lambda k, e: abs(fine[k][e] - near[k][e]) < 1e-6 and abs(near[k][e] - whole[k][e]) > 1e-6  # noqa: E731
     again = {k: whole[k] for k in fine if stuck(k, 0) or stuck(k, 1)}
@@ -478,13 +490,15 @@ def search(whole: dict, run) -> dict:
     return fine
 
 
-def constraints(corner: str, c: CellDef, spice, nominal: dict, workdir) -> dict:
-    """{'setup': {edge: [[ns]]}, 'hold': ..., 'recovery', 'removal': {'fall': [[ns]]}} as 3 x 3 tables
+def constraints(corner: str, c: CellDef, spice, nominal: dict, workdir,
+                seed: dict | None = None) -> tuple[dict, dict]:
+    """({'setup': {edge: [[ns]]}, 'hold': ..., 'recovery', 'removal': {'fall': [[ns]]}} as 3 x 3 tables
     (edge 'rise' | 'fall': the constrained pin's transition, Key.edge)
     [clock slew][data slew], and 'mpw': {pin: {'high'|'low': [ns per clock slew]}}: the smallest
-    passing offset (width) of each Key, bisected to RESOLUTION (first coarsely: COARSE_TMAX).
+    passing offset (width) of each Key, bisected to RESOLUTION (first coarsely: COARSE_TMAX);
+    the brackets found, (clock slew index, session) -> {Key: (failing, passing)}).
     ``nominal``: clock slew index -> {(pin, output value): ns}, the settled delays the push-out
-    criterion is relative to."""
+    criterion is relative to. ``seed``: a flared twin's plain cell's brackets found (search)."""
     from concurrent.futures import ThreadPoolExecutor
 
     def session(ci, part, brackets, tmax, resolution, tag) -> dict:
@@ -499,8 +513,8 @@ def constraints(corner: str, c: CellDef, spice, nominal: dict, workdir) -> dict:
     def one(job):
         ci, part = job
         whole = {k: bracket(k, CON_SLEWS[ci] / 0.6) for k in session_keys(c, part)}
-        fine = search(whole, lambda br, tmax, res, tag: session(ci, part, br, tmax, res, tag))
-        res = {}
+        fine = search(whole, lambda br, tmax, res, tag: session(ci, part, br, tmax, res, tag),
+                      None if seed is None else seed[job])
         for k, (lo, hi) in fine.items():
             lo0, hi0 = whole[k]
             # an end that never moved: the bisection never saw a pass (or a failure) there
@@ -508,21 +522,20 @@ def constraints(corner: str, c: CellDef, spice, nominal: dict, workdir) -> dict:
                 raise RuntimeError(f"{corner} {c.name} {k}: no pass up to {hi0} ns; see {workdir}")
             if abs(lo - lo0) < 1e-6 and not k.test.startswith("mpw"):
                 raise RuntimeError(f"{corner} {c.name} {k}: passes already at {lo0} ns; see {workdir}")
-            res[k] = hi
-        return res
+        return fine
     jobs = [(ci, part) for ci in range(len(CON_SLEWS)) for part in range(len(SESSIONS))]
     with ThreadPoolExecutor(len(jobs)) as ex:
         per = list(ex.map(one, jobs))
     out: dict = {}
-    for (ci, _), res in zip(jobs, per):
-        for k, x in res.items():
+    for (ci, _), fine in zip(jobs, per):
+        for k, (_, x) in fine.items():
             if k.test.startswith("mpw"):
                 side = "high" if k.test == "mpw_high" else "low"
                 out.setdefault("mpw", {}).setdefault(k.pin, {}).setdefault(side, [0.0] * len(CON_SLEWS))[ci] = x
             else:
                 tab = out.setdefault(k.test, {}).setdefault(k.edge, [[0.0] * len(CON_SLEWS) for _ in CON_SLEWS])
                 tab[ci][k.ds] = x
-    return out
+    return out, dict(zip(jobs, per))
 
 
 # --- leakage --------------------------------------------------------------------------------------
@@ -600,27 +613,41 @@ def leakage(corner: str, c: CellDef, spice, workdir) -> dict:
 
 def run_corner(corner: str, names: list[str], netlists: dict, workdir) -> tuple[list, dict, dict]:
     """Edge arcs, constraints and leakage of the sequential cells ``names`` at one corner."""
-    from concurrent.futures import ThreadPoolExecutor
+    from concurrent.futures import Future, ThreadPoolExecutor
     from pathlib import Path
     from unro.source.library import cells
     workdir = Path(workdir) / "seq"
     defs = [cells()[n] for n in names]
+    # a plain cell's constraint brackets, for its flared twin's search (seqchar.search's seed)
+    found = {c.name: Future() for c in defs if any(d.base == c.name for d in defs)}
 
     def cell(c):
-        """Edge arcs (in parallel), then the constraints against them, then the leakage."""
+        try:
+            return measured(c)
+        except BaseException as e:      # a twin waiting for this cell's brackets fails with it
+            if c.name in found and not found[c.name].done():
+                found[c.name].set_exception(e)
+            raise
+
+    def measured(c):
+        """Edge arcs (in parallel), then the constraints against them (a flared twin's from where
+        its plain cell's ended), then the leakage."""
         with ThreadPoolExecutor(len(edge_arcs(c))) as ex:
             mine = list(ex.map(lambda e: edge_tables(corner, c, netlists[c.name], e, workdir), edge_arcs(c)))
         # the settled delay of each output edge, per clock slew of the tables, at SETUP_LOAD
         li = LOADS_X1.index(SETUP_LOAD)
         nominal = [{(t.arc.pin, v): t.tables[k][SLEWS.index(s)][li] for t in mine
                     for v, k in ((1, "cell_rise"), (0, "cell_fall")) if k in t.tables} for s in CON_SLEWS]
-        con = constraints(corner, c, netlists[c.name], nominal, workdir)
+        seed = found[c.base].result() if c.base in found else None
+        con, brackets = constraints(corner, c, netlists[c.name], nominal, workdir, seed)
+        if c.name in found:
+            found[c.name].set_result(brackets)
         con["cap"] = {t.arc.pin: t.pin_cap[0] for t in mine}      # the pins the edge benches drive
         con["cap"] |= {"D": t.cap_d for t in mine if getattr(t, "cap_d", None) is not None}
         con["pin_power"] = {p: [{"when": None} | v] for t in mine for p, v in t.pin_power.items()}
         return mine, con, leakage(corner, c, netlists[c.name], workdir)
 
-    with ThreadPoolExecutor(max(1, len(defs))) as ex:
+    with ThreadPoolExecutor(max(1, len(defs))) as ex:    # a thread each: a twin waits for its plain cell
         per = list(ex.map(cell, defs))
     tabs = [t for mine, _, _ in per for t in mine]
     con = {c.name: k for c, (_, k, _) in zip(defs, per)}

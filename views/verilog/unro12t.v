@@ -744,9 +744,9 @@ module unro12t_tdcff_x1_fl (Q, CLK, D
   always @(notifier) begin #0; IQ <= 1'bx; end
   specify
     (posedge CLK => (Q +: D)) = (0.4402, 0.4030);
-    $setuphold(posedge CLK, negedge D, 0.0650, 0.0315, notifier);
-    $setuphold(posedge CLK, posedge D, 0.0670, -0.0482, notifier);
-    $width(negedge CLK, 0.2050, 0.0000, notifier);
+    $setuphold(posedge CLK, negedge D, 0.0650, 0.0310, notifier);
+    $setuphold(posedge CLK, posedge D, 0.0665, -0.0487, notifier);
+    $width(negedge CLK, 0.2049, 0.0000, notifier);
     $width(posedge CLK, 0.2221, 0.0000, notifier);
   endspecify
 endmodule
@@ -805,11 +805,11 @@ module unro12t_rlat_x1_fl (Q, D, G, R
     (D => Q) = (0.4343, 0.3773);
     (posedge G => (Q +: D)) = (0.4263, 0.4327);
     (R => Q) = (0.2584, 0.2584);
-    $setuphold(negedge G, negedge D, 0.1053, -0.0945, notifier);
-    $setuphold(negedge G, posedge D, 0.1980, -0.1851, notifier);
-    $width(posedge G, 0.2050, 0.0000, notifier);
-    $width(posedge R, 0.2050, 0.0000, notifier);
-    $recrem(negedge R, negedge G, 0.0148, -0.0118, notifier);
+    $setuphold(negedge G, negedge D, 0.1053, -0.0950, notifier);
+    $setuphold(negedge G, posedge D, 0.1980, -0.1856, notifier);
+    $width(posedge G, 0.2049, 0.0000, notifier);
+    $width(posedge R, 0.2049, 0.0000, notifier);
+    $recrem(negedge R, negedge G, 0.0143, -0.0118, notifier);
   endspecify
 endmodule
 `endcelldefine

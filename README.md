@@ -170,7 +170,11 @@ ramp; at 0.01 ns it stays within 1 ps of a run at 0.005 ns). A quantity whose fl
 0.01 ns lies outside the widened bracket is bisected again from its whole bracket, alone in a
 session of its own (the latch's setup at the 1.5 ns enable ramp: 21 ps from the coarse flip point). The coarse
 session costs about a third of a fine transient per halving, so the search runs 5 fine
-transients instead of 11 to 14. Each entry lies on the safe side of the cell's flip point (the offset at which
+transients instead of 11 to 14. A flared twin skips the coarse session: its fine one starts from
+its plain cell's answer widened by 4 ps on each side (3 transients), and a quantity whose flip
+point lies outside that is bisected again from its whole bracket, as above (the twins' entries lay
+within 1 ps of their plain cells' at every corner in the build of 2026-12-18; with this start,
+within 1 ps as well). Each entry lies on the safe side of the cell's flip point (the offset at which
 the cell stops storing, or starts keeping, the value; to 1 ps), a hold or removal at most 40 ps
 beyond it and a setup or recovery at most 450 ps beyond it, at every corner. The push-out
 criterion is what reaches that far: the flip-flop's setup of a falling D lies 54 to 107 ps beyond
@@ -258,18 +262,19 @@ its tables (a copy with one set to the smallest fails).
 
 **Runs per corner.** A corner is not measured by one ngspice session: each run carries many copies
 of the cells, but one deck of everything would last as long as its slowest copy, step at its
-fastest edge and hold every transient's vectors. Each corner is 156 ngspice runs side by side (and
+fastest edge and hold every transient's vectors. Each corner is 144 ngspice runs side by side (and
 the three corners at once; at most one process per core runs at a time, `unro.tools.ngspice.SLOTS`): 14 arc decks (`deck0..3`, about 80 device copies each; `code0..5`, the
 coded cells' codes two at a time; `slow0..1`, the starved cells' longer windows; `static`, the
 leakage of cells without arcs; `caps`, the pins no arc starts from), 12 input-pin power decks (about
-160 device copies each), 98 sequential runs (a flip-flop 21: one edge deck per slew, six constraint
+160 device copies each), 86 sequential runs (a flip-flop 21: one edge deck per slew, six constraint
 sessions each run coarse and then fine, two leakage decks; a latch 28: the enable's and the clear's
-edge decks per slew, six sessions twice, two leakage decks; plain and flared) and 32 tri-state runs
+edge decks per slew, six sessions twice, two leakage decks; their flared twins 15 and 22, the fine
+sessions only) and 32 tri-state runs
 (a cell 8: an enable deck per slew and a disable deck). The split is fixed by the registry and the
 CDLs, never by the machine. One more run (`*_whole`) follows a fine session in which a quantity's
-flip point lay outside the bracket the coarse one gave: in the build of 2026-12-18, one for the
-latch and one for its flared twin at each corner (their setup of a rising D at the 1.5 ns enable
-ramp).
+flip point lay outside the bracket the coarse one (or, for a twin, its plain cell's answer) gave:
+in the build of 2026-12-19 (`python -m unro lib`, 8 cores), one for the latch at each corner (its
+setup of a rising D at the 1.5 ns enable ramp), none for the twins.
 `tests/test_char.py` counts the decks and logs each corner's run left and holds them to these
 numbers (the `*_whole` runs apart); `make lib` clears a corner's old decks before it runs.
 

@@ -5,7 +5,7 @@ Routed by OpenROAD on our LEF alone, merged with our cells' GDS (ORFS's `def2str
 | block | die um | core um | utilisation | instances | route viol. | antenna viol. | Magic DRC | KLayout DRC | LVS | WNS tt / ss ns | WHS tt / ss ns |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | dcotdc | 68.3 x 68.3 | 59.8 x 57.1 | 42% | 343 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 0.880 / 0.063 | 0.039 / 0.044 |
-| dcotdc_fl | 68.3 x 68.3 | 59.8 x 57.1 | 42% | 343 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 0.880 / 0.063 | 0.039 / 0.044 |
+| dcotdc_fl | 68.3 x 68.3 | 59.8 x 57.1 | 42% | 343 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 0.880 / 0.063 | 0.039 / 0.045 |
 | counter | 73.7 x 73.7 | 70.8 x 65.3 | 42% | 629 | 0 | 0 | 0 | 0 | Circuits match uniquely. | 1.565 / 0.301 | 0.709 / 1.087 |
 
 dcotdc and dcotdc_fl: the hand-written DCO/TDC block (`flow/dcotdc`) on the plain and on the flared cells. counter: RTL (`flow/counter`) synthesised by Yosys and taken through ORFS on the unro12t platform.
@@ -19,7 +19,7 @@ Worst paths (OpenSTA, routed wires extracted by OpenROAD with the corner's RC ru
 | dcotdc | tt_025C_1v80 | nom | hit -> u_lat | 0.880 | clr -> u_lat | 0.039 | 0 / 0 |
 | dcotdc | ss_100C_1v60 | max | hit -> u_lat | 0.063 | clr -> u_lat | 0.044 | 0 / 0 |
 | dcotdc_fl | tt_025C_1v80 | nom | hit -> u_lat | 0.880 | clr -> u_lat | 0.039 | 0 / 0 |
-| dcotdc_fl | ss_100C_1v60 | max | hit -> u_lat | 0.063 | clr -> u_lat | 0.044 | 0 / 0 |
+| dcotdc_fl | ss_100C_1v60 | max | hit -> u_lat | 0.063 | clr -> u_lat | 0.045 | 0 / 0 |
 | counter | tt_025C_1v80 | nom | up -> count[5]$_SDFFE_PP0P_ | 1.565 | count[1]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 0.709 | 0 / 0 |
 | counter | ss_100C_1v60 | max | count[5]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 0.301 | count[1]$_SDFFE_PP0P_ -> count[1]$_SDFFE_PP0P_ | 1.087 | 0 / 0 |
 
@@ -96,21 +96,21 @@ Power (OpenSTA `report_power` on the routed wires, our Liberty's internal, switc
 
 | step | dcotdc | dcotdc_fl | counter |
 |---|---|---|---|
-| place and route | 14.0 | 14.1 | - |
-| merge | 1.8 | 1.8 | - |
-| magic_drc | 2.0 | 2.4 | 1.8 |
-| klayout_drc | 5.7 | 5.8 | 4.6 |
-| lvs | 13.6 | 14.2 | 26.2 |
+| place and route | 14.2 | 14.8 | - |
+| merge | 2.2 | 2.2 | - |
+| magic_drc | 2.4 | 2.7 | 2.7 |
+| klayout_drc | 6.1 | 5.6 | 5.9 |
+| lvs | 17.9 | 21.6 | 35.1 |
 | sta tt_025C_1v80 | 0.3 | 0.3 | - |
-| sta ss_100C_1v60 | 0.3 | 0.3 | - |
-| extracted ring (ngspice) | 49.4 | - | - |
-| total | 78.8 | 30.1 | - |
-| ORFS synth | - | - | 5.3 |
-| ORFS floorplan | - | - | 7.0 |
-| ORFS place | - | - | 10.7 |
-| ORFS cts | - | - | 3.6 |
-| ORFS route | - | - | 25.7 |
-| ORFS finish | - | - | 11.9 |
+| sta ss_100C_1v60 | 0.3 | 0.2 | - |
+| extracted ring (ngspice) | 48.6 | - | - |
+| total | 82.9 | 38.6 | - |
+| ORFS synth | - | - | 7.7 |
+| ORFS floorplan | - | - | 12.4 |
+| ORFS place | - | - | 16.6 |
+| ORFS cts | - | - | 8.6 |
+| ORFS route | - | - | 32.2 |
+| ORFS finish | - | - | 19.7 |
 
 ## The extracted ring
 

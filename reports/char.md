@@ -9,13 +9,13 @@ output of an inverter can show a small negative value: the rising input pushes g
 pfet back into VPWR; the pair of edges is what counts.
 Input capacitance: charge from the input source over an edge and its settling, / VDD.
 
-Wall time of this run (extraction + corners in parallel): 466.0 s.
+Wall time of this run (extraction + corners in parallel): 318.3 s.
 
 | corner | ngspice wall time (s) | arcs | grid points per arc | arcs per minute |
 |---|---|---|---|---|
-| tt_025C_1v80 | 170.4 | 84 | 49 | 29.6 |
-| ss_100C_1v60 | 158.7 | 84 | 49 | 31.8 |
-| ff_n40C_1v95 | 171.1 | 84 | 49 | 29.4 |
+| tt_025C_1v80 | 130.4 | 84 | 49 | 38.7 |
+| ss_100C_1v60 | 106.0 | 84 | 49 | 47.6 |
+| ff_n40C_1v95 | 109.8 | 84 | 49 | 45.9 |
 
 ## tt_025C_1v80, at input slew 0.1224745 ns and load 8 fF x drive
 
@@ -75,21 +75,21 @@ Constraint tables: 3 x 3, clock (or enable) slew x data (or clear) slew, both 0.
 | corner | cell | to Q rise/fall (ps) | setup rise/fall (ps) | hold rise/fall (ps) | window (ps) | recovery/removal (ps) | min pulse width (ps) |
 |---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | unro12t_tdcff_x1 | 440/403 | 67.0/65.0 | -48.2/31.5 | 98.4 | - | CLK 222.1/205.0 |
-| tt_025C_1v80 | unro12t_tdcff_x1_fl | 440/403 | 67.0/65.0 | -48.2/31.5 | 98.4 | - | CLK 222.1/205.0 |
+| tt_025C_1v80 | unro12t_tdcff_x1_fl | 440/403 | 66.5/65.0 | -48.7/31.0 | 97.4 | - | CLK 222.1/204.9 |
 | tt_025C_1v80 | unro12t_rlat_x1 | 426/433 | 198.0/105.3 | -185.1/-94.5 | 103.5 | 14.8/-11.8 | G 205.0; R 205.0 |
-| tt_025C_1v80 | unro12t_rlat_x1_fl | 426/433 | 198.0/105.3 | -185.1/-94.5 | 103.5 | 14.8/-11.8 | G 205.0; R 205.0 |
+| tt_025C_1v80 | unro12t_rlat_x1_fl | 426/433 | 198.0/105.3 | -185.6/-95.0 | 103.0 | 14.3/-11.8 | G 204.9; R 204.9 |
 | ss_100C_1v60 | unro12t_tdcff_x1 | 701/608 | 127.1/85.6 | -96.5/66.0 | 193.0 | - | CLK 391.3/279.2 |
-| ss_100C_1v60 | unro12t_tdcff_x1_fl | 701/608 | 127.1/85.6 | -96.5/66.0 | 193.0 | - | CLK 391.3/279.2 |
+| ss_100C_1v60 | unro12t_tdcff_x1_fl | 701/608 | 127.1/85.6 | -97.0/66.0 | 193.0 | - | CLK 391.3/279.2 |
 | ss_100C_1v60 | unro12t_rlat_x1 | 668/662 | 314.1/149.7 | -293.4/-131.0 | 183.2 | 15.8/-12.8 | G 307.1; R 267.9 |
-| ss_100C_1v60 | unro12t_rlat_x1_fl | 668/662 | 314.1/149.7 | -293.4/-131.0 | 183.2 | 16.8/-12.8 | G 307.1; R 267.8 |
+| ss_100C_1v60 | unro12t_rlat_x1_fl | 668/662 | 313.6/149.2 | -293.4/-131.0 | 182.7 | 16.3/-12.8 | G 306.6; R 267.9 |
 | ff_n40C_1v95 | unro12t_tdcff_x1 | 320/299 | 43.3/56.1 | -30.6/14.7 | 70.8 | - | CLK 205.0/205.0 |
-| ff_n40C_1v95 | unro12t_tdcff_x1_fl | 320/299 | 43.3/56.1 | -30.6/14.7 | 70.8 | - | CLK 205.0/205.0 |
+| ff_n40C_1v95 | unro12t_tdcff_x1_fl | 320/299 | 43.3/55.6 | -30.6/14.7 | 70.3 | - | CLK 204.9/204.9 |
 | ff_n40C_1v95 | unro12t_rlat_x1 | 312/315 | 142.8/82.7 | -133.0/-75.8 | 67.0 | 13.8/-11.8 | G 205.0; R 205.0 |
-| ff_n40C_1v95 | unro12t_rlat_x1_fl | 312/315 | 142.8/82.7 | -133.0/-75.8 | 67.0 | 13.8/-11.8 | G 205.0; R 205.0 |
+| ff_n40C_1v95 | unro12t_rlat_x1_fl | 312/315 | 142.8/82.7 | -133.5/-75.8 | 67.0 | 13.8/-11.8 | G 204.9; R 204.9 |
 
 ## Constraint order across corners
 
-Every point of every setup, hold, recovery, removal table and every minimum pulse width, checked ss >= tt >= ff (to the bisection's resolution). Exceptions: 78.
+Every point of every setup, hold, recovery, removal table and every minimum pulse width, checked ss >= tt >= ff (to the bisection's resolution). Exceptions: 79.
 
 | cell | constraint | data edge | clock slew (ns) | data slew (ns) | ss / tt / ff (ps) | why |
 |---|---|---|---|---|---|---|
@@ -106,19 +106,19 @@ Every point of every setup, hold, recovery, removal table and every minimum puls
 | unro12t_tdcff_x1 | hold | rise | 0.1224745 | 0.1224745 | -96.5 / -48.2 / -30.6 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
 | unro12t_tdcff_x1 | hold | rise | 0.1224745 | 1.5 | -483.4 / -246.3 / -98.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
 | unro12t_tdcff_x1 | hold | rise | 1.5 | 1.5 | -181.4 / -102.0 / -71.1 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_tdcff_x1_fl | setup | rise | 1.5 | 0.01 | -204.9 / -99.5 / -2.1 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_tdcff_x1_fl | setup | rise | 1.5 | 0.1224745 | -164.6 / -68.7 / 18.0 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_tdcff_x1_fl | setup | fall | 1.5 | 0.01 | -422.1 / -230.2 / -89.2 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_tdcff_x1_fl | setup | fall | 1.5 | 0.1224745 | -384.9 / -194.2 / -56.8 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_tdcff_x1_fl | setup | fall | 1.5 | 1.5 | -117.6 / 44.6 / 161.3 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_tdcff_x1_fl | hold | fall | 0.01 | 1.5 | -206.2 / -218.9 / -217.0 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_tdcff_x1_fl | hold | rise | 0.01 | 0.01 | -99.6 / -47.0 / -27.2 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_tdcff_x1_fl | hold | rise | 0.01 | 0.1224745 | -142.4 / -84.7 / -59.0 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_tdcff_x1_fl | hold | rise | 0.01 | 1.5 | -527.9 / -284.9 / -130.4 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_tdcff_x1_fl | hold | rise | 0.1224745 | 0.01 | -53.6 / -10.6 / -0.4 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_tdcff_x1_fl | hold | rise | 0.1224745 | 0.1224745 | -96.5 / -48.2 / -30.6 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_tdcff_x1_fl | hold | rise | 0.1224745 | 1.5 | -483.4 / -246.3 / -98.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_tdcff_x1_fl | hold | rise | 1.5 | 1.5 | -181.4 / -102.0 / -71.1 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1_fl | setup | rise | 1.5 | 0.01 | -204.9 / -99.5 / -2.6 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1_fl | setup | rise | 1.5 | 0.1224745 | -165.1 / -68.7 / 17.5 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1_fl | setup | fall | 1.5 | 0.01 | -422.6 / -230.2 / -89.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1_fl | setup | fall | 1.5 | 0.1224745 | -385.4 / -194.7 / -56.8 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1_fl | setup | fall | 1.5 | 1.5 | -118.1 / 44.6 / 161.3 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1_fl | hold | fall | 0.01 | 1.5 | -206.7 / -219.4 / -217.5 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1_fl | hold | rise | 0.01 | 0.01 | -100.1 / -47.5 / -27.7 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_tdcff_x1_fl | hold | rise | 0.01 | 0.1224745 | -142.4 / -85.2 / -59.0 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_tdcff_x1_fl | hold | rise | 0.01 | 1.5 | -527.9 / -285.4 / -130.4 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1_fl | hold | rise | 0.1224745 | 0.01 | -54.6 / -10.6 / -0.9 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_tdcff_x1_fl | hold | rise | 0.1224745 | 0.1224745 | -97.0 / -48.7 / -30.6 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_tdcff_x1_fl | hold | rise | 0.1224745 | 1.5 | -483.4 / -246.8 / -99.2 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_tdcff_x1_fl | hold | rise | 1.5 | 1.5 | -181.4 / -102.0 / -71.6 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
 | unro12t_rlat_x1 | hold | fall | 0.01 | 0.01 | -130.2 / -91.5 / -69.5 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
 | unro12t_rlat_x1 | hold | fall | 0.01 | 0.1224745 | -166.1 / -126.0 / -103.2 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
 | unro12t_rlat_x1 | hold | fall | 0.01 | 1.5 | -414.6 / -352.8 / -314.4 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
@@ -145,32 +145,33 @@ Every point of every setup, hold, recovery, removal table and every minimum puls
 | unro12t_rlat_x1 | removal | fall | 1.5 | 0.01 | 98.1 / 118.7 / 142.1 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
 | unro12t_rlat_x1 | removal | fall | 1.5 | 0.1224745 | 63.2 / 87.1 / 113.9 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
 | unro12t_rlat_x1 | removal | fall | 1.5 | 1.5 | -43.7 / -38.3 / -33.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | hold | fall | 0.01 | 0.01 | -130.2 / -91.5 / -69.5 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | hold | fall | 0.01 | 0.1224745 | -166.1 / -126.0 / -103.2 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | hold | fall | 0.01 | 1.5 | -414.6 / -352.8 / -314.4 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | hold | fall | 0.1224745 | 0.01 | -94.9 / -60.9 / -44.5 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | hold | fall | 0.1224745 | 0.1224745 | -131.0 / -94.5 / -75.8 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | hold | fall | 0.1224745 | 1.5 | -370.9 / -312.8 / -277.1 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | hold | fall | 1.5 | 0.01 | -43.8 / 8.2 / 40.5 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | hold | fall | 0.01 | 0.01 | -130.2 / -91.5 / -70.0 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1_fl | hold | fall | 0.01 | 0.1224745 | -166.6 / -126.5 / -103.2 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1_fl | hold | fall | 0.01 | 1.5 | -414.6 / -353.3 / -314.4 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | hold | fall | 0.1224745 | 0.01 | -95.4 / -61.4 / -45.0 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1_fl | hold | fall | 0.1224745 | 0.1224745 | -131.0 / -95.0 / -75.8 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1_fl | hold | fall | 0.1224745 | 1.5 | -370.9 / -312.8 / -277.6 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | hold | fall | 1.5 | 0.01 | -43.8 / 8.2 / 40.0 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
 | unro12t_rlat_x1_fl | hold | fall | 1.5 | 0.1224745 | -82.6 / -28.1 / 9.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | hold | fall | 1.5 | 1.5 | -292.6 / -215.1 / -162.2 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | hold | fall | 1.5 | 1.5 | -293.1 / -215.6 / -162.2 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
 | unro12t_rlat_x1_fl | hold | rise | 0.01 | 0.01 | -239.1 / -134.3 / -87.5 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | hold | rise | 0.01 | 0.1224745 | -279.9 / -170.9 / -119.6 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | hold | rise | 0.01 | 1.5 | -712.0 / -415.1 / -230.6 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | hold | rise | 0.1224745 | 0.01 | -252.3 / -148.8 / -103.9 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | hold | rise | 0.1224745 | 0.1224745 | -293.4 / -185.1 / -133.0 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | hold | rise | 0.1224745 | 1.5 | -714.0 / -411.5 / -226.2 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | hold | rise | 0.01 | 0.1224745 | -279.9 / -170.9 / -120.1 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1_fl | hold | rise | 0.01 | 1.5 | -712.0 / -415.1 / -231.1 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | hold | rise | 0.1224745 | 0.01 | -252.8 / -148.8 / -103.9 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1_fl | hold | rise | 0.1224745 | 0.1224745 | -293.4 / -185.6 / -133.5 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1_fl | hold | rise | 0.1224745 | 1.5 | -714.5 / -412.0 / -226.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
 | unro12t_rlat_x1_fl | hold | rise | 1.5 | 0.01 | -638.0 / -376.2 / -212.8 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | hold | rise | 1.5 | 0.1224745 | -665.1 / -390.4 / -220.0 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | hold | rise | 1.5 | 1.5 | -993.5 / -558.7 / -301.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | recovery | fall | 0.01 | 1.5 | 179.6 / 191.7 / 207.2 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | recovery | fall | 0.1224745 | 0.01 | -22.4 / -19.6 / -15.1 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1_fl | hold | rise | 1.5 | 0.1224745 | -665.6 / -390.4 / -220.0 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | hold | rise | 1.5 | 1.5 | -994.0 / -559.2 / -302.2 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | recovery | fall | 0.01 | 1.5 | 179.6 / 191.2 / 206.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | recovery | fall | 0.1224745 | 0.01 | -22.9 / -19.6 / -15.1 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
 | unro12t_rlat_x1_fl | recovery | fall | 0.1224745 | 1.5 | 143.3 / 159.1 / 179.4 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | recovery | fall | 1.5 | 1.5 | 46.5 / 44.6 / 88.4 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | removal | fall | 0.01 | 0.1224745 | -48.1 / -41.7 / -38.1 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
-| unro12t_rlat_x1_fl | removal | fall | 1.5 | 0.01 | 98.1 / 118.7 / 142.1 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | removal | fall | 1.5 | 0.1224745 | 63.2 / 87.1 / 113.9 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
-| unro12t_rlat_x1_fl | removal | fall | 1.5 | 1.5 | -43.7 / -38.3 / -33.7 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | recovery | fall | 1.5 | 1.5 | 46.0 / 44.6 / 87.9 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | removal | fall | 0.01 | 0.01 | -11.1 / -9.7 / -9.7 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1_fl | removal | fall | 0.01 | 0.1224745 | -48.6 / -42.2 / -38.1 | at or below 0 at ss: a negative constraint (the data or clear may move on the far side of the edge) scales with the cell's internal delays like every other figure, so it is larger in magnitude, i.e. more negative, at the slow corner: the order by value reverses, and no corner is at risk |
+| unro12t_rlat_x1_fl | removal | fall | 1.5 | 0.01 | 97.1 / 118.2 / 141.1 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | removal | fall | 1.5 | 0.1224745 | 62.7 / 86.6 / 113.4 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
+| unro12t_rlat_x1_fl | removal | fall | 1.5 | 1.5 | -44.2 / -38.8 / -34.2 | a 1.5 ns slew (a 2.5 ns ramp) on the clock or on the constrained pin: the cell switches when that ramp reaches the switching voltage of the devices it drives, a corner-dependent fraction of VDD (threshold over supply: larger at ss, 1.60 V and 100 C, than at ff, 1.95 V and -40 C), so within the same ramp the ss cell samples (or releases) at another instant than the ff cell, hundreds of ps apart at this ramp, and the constraint counted from the ramp's 50 % point moves by more than the cell's delays differ |
 
 ## Balance over the whole tt table (extracted netlists)
 

@@ -21,10 +21,10 @@ Reset latch: transparent while G is high; R high clears Q. Source-side diffusion
 | D->Q delay rise / fall (ps) | 434.3 / 377.3 | 675.0 / 566.0 | 320.2 / 284.9 |
 | G->Q (enable to Q) delay rise / fall (ps) | 426.3 / 432.7 | 668.2 / 662.0 | 312.4 / 315.2 |
 | R->Q clear delay rise / fall (ps) | - / 258.4 | - / 396.6 | - / 190.0 |
-| setup / hold, D rise vs G falling (ps) | 198.0 / -185.1 | 314.1 / -293.4 | 142.8 / -133.0 |
-| setup / hold, D fall vs G falling (ps) | 105.3 / -94.5 | 149.7 / -131.0 | 82.7 / -75.8 |
-| min pulse width, G high / R high (ps) | 205.0 / 205.0 | 307.1 / 267.8 | 205.0 / 205.0 |
-| recovery / removal, R fall vs G falling (ps) | 14.8 / -11.8 | 16.8 / -12.8 | 13.8 / -11.8 |
+| setup / hold, D rise vs G falling (ps) | 198.0 / -185.6 | 313.6 / -293.4 | 142.8 / -133.5 |
+| setup / hold, D fall vs G falling (ps) | 105.3 / -95.0 | 149.2 / -131.0 | 82.7 / -75.8 |
+| min pulse width, G high / R high (ps) | 204.9 / 204.9 | 306.6 / 267.9 | 204.9 / 204.9 |
+| recovery / removal, R fall vs G falling (ps) | 14.3 / -11.8 | 16.3 / -12.8 | 13.8 / -11.8 |
 | leakage, mean over input states (nW) | 1.17 | 6.58 | 0.273 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_rlat_x1_fl_delay.svg)

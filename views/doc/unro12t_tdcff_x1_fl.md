@@ -18,9 +18,9 @@ TDC sampling flip-flop, rising CLK: clocked-inverter master and slave with clock
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
 | CLK->Q (clock to Q) delay rise / fall (ps) | 440.2 / 403.0 | 701.3 / 608.3 | 320.4 / 299.2 |
-| min pulse width, CLK high / low (ps) | 222.1 / 205.0 | 391.3 / 279.2 | 205.0 / 205.0 |
-| setup / hold, D rise vs CLK rising (ps) | 67.0 / -48.2 | 127.1 / -96.5 | 43.3 / -30.6 |
-| setup / hold, D fall vs CLK rising (ps) | 65.0 / 31.5 | 85.6 / 66.0 | 56.1 / 14.7 |
+| min pulse width, CLK high / low (ps) | 222.1 / 204.9 | 391.3 / 279.2 | 204.9 / 204.9 |
+| setup / hold, D rise vs CLK rising (ps) | 66.5 / -48.7 | 127.1 / -97.0 | 43.3 / -30.6 |
+| setup / hold, D fall vs CLK rising (ps) | 65.0 / 31.0 | 85.6 / 66.0 | 55.6 / 14.7 |
 | leakage, mean over input states (nW) | 1.83 | 10.1 | 0.437 |
 
 ![delay and output transition against load, tt, one curve per arc and edge](unro12t_tdcff_x1_fl_delay.svg)
