@@ -176,3 +176,51 @@ def power(cell: Group, out: str, related: str, when: str | None = None) -> Group
     if len(got) != 1:
         raise LibertyError(f"{cell.name} {related}->{out} power when {when}: {len(got)} groups")
     return got[0]
+
+
+#: timing_type prefix -> the test a constraint table holds
+CONSTRAINT_TESTS = ("setup", "hold", "recovery", "removal")
+
+
+def _cell(lib: Group, cell: str) -> Group:
+    c = cells(lib).get(cell)
+    if c is None:
+        raise LibertyError(f"{cell}: not in the Liberty")
+    return c
+
+
+def constraint_entries(lib: Group, cell: str) -> list[tuple[str, str, str, float, float, float]]:
+    """(test, pin, edge, reference slew, pin slew, ns) of every setup, hold, recovery and removal
+    entry of ``cell``: ``edge`` the constrained pin's edge the entry is filed under (rise_constraint:
+    'rise'), index_1 the reference pin's slew and index_2 the constrained pin's. Raises when the
+    cell has no such table."""
+    where = cell
+    out = []
+    for p in _cell(lib, cell).all("pin"):
+        for t in p.all("timing"):
+            test = t.attrs.get("timing_type", "").split("_")[0]
+            if test not in CONSTRAINT_TESTS:
+                continue
+            for edge in ("rise", "fall"):
+                for g in t.all(f"{edge}_constraint"):
+                    i1, i2, z = grid(g, f"{where} {p.name} {t.attrs.get('timing_type')} {edge}")
+                    out += [(test, p.name, edge, i1[i], i2[j], z[i][j]) for i in range(len(i1)) for j in range(len(i2))]
+    if not out:
+        raise LibertyError(f"{cell}: no constraint tables")
+    return out
+
+
+def pulse_entries(lib: Group, cell: str) -> list[tuple[str, str, float, float]]:
+    """(pin, 'high' | 'low', pin slew, ns) of every min_pulse_width entry of ``cell``."""
+    out = []
+    for p in _cell(lib, cell).all("pin"):
+        for t in p.all("timing"):
+            if t.attrs.get("timing_type") != "min_pulse_width":
+                continue
+            for k, side in (("rise_constraint", "high"), ("fall_constraint", "low")):
+                for g in t.all(k):
+                    i1, _, z = grid(g, f"{cell} {p.name} min_pulse_width {side}")
+                    out += [(p.name, side, s, v) for s, v in zip(i1, z[0])]
+    if not out:
+        raise LibertyError(f"{cell}: no min_pulse_width tables")
+    return out

@@ -5,19 +5,23 @@ Two checks, neither of which runs unro.char (which wrote the tables):
    the extracted cells), each timed by OpenSTA on the committed tt Liberty as a designer would:
    a case the cell loses must be a hold VIOLATION for its data edge; a case the cell holds may be
    called a violation by no more than the hold MARGIN.
-2. Every entry of those tables at every corner against the flip point of its own pin edge, clock
-   slew and data slew, found by an independent bench (tests/seqbench.py: its own deck and verdict,
-   Magic's extraction of the built cells): each entry lies on the safe side of its flip
-   point (within TOL) and no more than its MARGIN beyond it; every minimum pulse width likewise
-   against the narrowest pulse the bench finds to work (a pulse that works at its own ramp, the
-   narrowest the stimulus can draw, must be stated as that ramp).
-Damaged copies of the Liberty (a data edge filed under the other edge, setups halved, every entry
-made 2 ps more pessimistic than its MARGIN) must fail the same checks.
+2. Every entry of those tables at every corner against an independent bench (tests/seqbench.py:
+   its own decks, stimulus and verdicts, on Magic's extraction of the built cells) that applies the
+   README's criteria (10 % push-out and the rest, *The cells*): each setup, hold, recovery and
+   removal entry within LIMIT_ABS or LIMIT_REL of it, whichever is larger, of the bench's point
+   (the criterion passes with the pin moved that far beyond the entry and fails that far short of
+   it), and on the safe side of the flip point (the cell ends right with the pin moved TOL beyond);
+   each minimum pulse width such that a pulse TOL wider works and one PULSE_MARGIN narrower does
+   not (a pulse that works at its own ramp, the narrowest the stimulus can draw, must be stated as
+   that ramp).
+Damaged copies (a data edge filed under the other edge; one entry of each test doubled, halved,
+or set 10 % of its limit past it on either side; the latch's hold and removal moved to the unsafe
+side; pulse widths halved, doubled or wider than the margin), each simulated by the same bench,
+must fail the same checks.
 """
 from __future__ import annotations
 
 import re
-import shutil
 import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -27,20 +31,22 @@ import pytest
 
 from unro import ROOT
 from unro.tech.corners import CORNERS
-from unro.views.liberty import read_liberty, table
-
+import libread
 import seqbench
 
 CASES = ROOT.parent / "shared" / "cases" / "c-seq-hold"
 LIB = {c: ROOT / "views" / "lib" / f"unro12t_{c}.lib" for c in CORNERS}
 SEQ = {"unro12t_tdcff_x1": "ff", "unro12t_rlat_x1": "latch"}
 TOL = 0.001        # ns: the Liberty's bisection resolution (the two benches' time steps differ)
-#: ns, the most an entry may lie beyond its flip point (README, *The cells*): a hold or removal at
-#: most 40 ps; a setup or recovery, whose push-out criterion reaches further (the latch at a 1.5 ns
-#: enable ramp: 357 ps at tt, 411 ps at ff), at most 450 ps; a pulse width at most 40 ps wider than
-#: the narrowest pulse that works (28 ps seen: the flip-flop's high pulse at ss)
-MARGIN = {"hold": 0.040, "removal": 0.040, "setup": 0.450, "recovery": 0.450, "pulse": 0.040}
-TESTS = ("setup", "hold", "recovery", "removal")
+#: an entry within 5 ps or 5 % of the bench's point by the README's criterion, whichever is larger
+#: (README, *The cells*; the limit of shared/cases/c-constraint-points)
+LIMIT_ABS, LIMIT_REL = 0.005, 0.05
+#: ns: a pulse width at most 40 ps wider than the narrowest pulse that works (README, *The cells*;
+#: 28 ps seen: the flip-flop's high pulse at ss)
+PULSE_MARGIN = 0.040
+#: hold MARGIN of the c-seq-hold cases (OpenSTA's verdict on a held case)
+MARGIN = {"hold": 0.040}
+TESTS = libread.CONSTRAINT_TESTS
 
 
 # --- 1. the known-answer cases, through OpenSTA ---------------------------------------------------
@@ -146,241 +152,292 @@ def test_seq_hold_cases_fail_on_bad_input(tmp_path):
             sta_slack(LIB["tt_025C_1v80"], case | odd, tmp_path / "odd")
 
 
-# --- 2. every entry against the independent bench's flip points -----------------------------------
-def _cell(lib: Path, cell: str):
-    grp = next((g for g in read_liberty(lib).find("cell") if g.args[0] == cell), None)
-    if grp is None:
-        raise KeyError(f"{cell}: not in the Liberty")
-    return grp
+# --- 2. every entry against the independent bench ---------------------------------------------
+TT = "tt_025C_1v80"
 
 
-def constraint_entries(lib: Path, cell: str) -> list[tuple[str, str, str, float, float, float]]:
-    """(test, pin, edge, clock slew, data slew, ns) of every setup, hold, recovery and removal entry
-    of ``cell``; raises when the cell has none."""
-    out = []
-    for pin in _cell(lib, cell).find("pin"):
-        for t in pin.find("timing"):
-            test = t.get("timing_type", "").split("_")[0]
-            if test not in TESTS:
-                continue
-            for edge in ("rise", "fall"):
-                for g in t.find(f"{edge}_constraint"):
-                    i1, i2, z = table(g)
-                    out += [(test, pin.args[0], edge, i1[i], i2[j], z[i][j]) for i in range(len(i1)) for j in range(len(i2))]
-    if not out:
-        raise ValueError(f"{cell}: no constraint tables")
-    return out
+def limit(v: float) -> float:
+    """ns: how far the bench's point may lie from an entry ``v``, either way."""
+    return max(LIMIT_ABS, LIMIT_REL * abs(v))
 
 
-def entry_problems(entries, flips: dict) -> list[str]:
-    """Each entry on the unsafe side of its flip point (beyond TOL), or more than its MARGIN beyond it.
-    Hold and removal: the pin may move `entry` after the edge, so entry >= flip; setup and
-    recovery: `entry` before it, so -entry <= flip."""
+def entry(t: tuple) -> seqbench.Entry:
+    test, pin, edge, cs, ds, _ = t
+    return seqbench.Entry(test, pin, edge, ds, cs)
+
+
+def where(t: tuple) -> str:
+    return f"{t[0]} {t[1]} {t[2]} (clock slew {t[3]}, data slew {t[4]}): {t[5] * 1e3:+.1f} ps"
+
+
+def entry_exps(t: tuple) -> tuple[seqbench.Exp, seqbench.Exp, seqbench.Exp]:
+    """An entry's experiments: the criterion with the pin moved the limit beyond the entry (must
+    pass) and the limit short of it (must fail); the end value with the pin TOL beyond (must be
+    right: the safe side of the flip point)."""
+    e, v = entry(t), t[5]
+    return (seqbench.Exp(e, v + limit(v)), seqbench.Exp(e, v - limit(v)), seqbench.Exp(e, v + TOL, "end"))
+
+
+def pulse_exps(t: tuple) -> list[seqbench.Exp]:
+    """A pulse width's experiments: TOL wider (must work); unless the width is its floor, the one
+    PULSE_MARGIN narrower, no narrower than the floor (must not)."""
+    pin, side, slew, v = t
+    p = seqbench.Pulse(pin, side, slew)
+    return [seqbench.Exp(p, v + TOL, "end")] + ([seqbench.Exp(p, max(p.floor, v - PULSE_MARGIN), "end")]
+                                               if v > p.floor + TOL else [])
+
+
+def criterion_problems(entries, verdicts: dict) -> list[str]:
+    """Each entry whose bench point lies farther than its limit from it (or not measured)."""
     bad = []
-    for test, pin, edge, cs, ds, v in entries:
-        key = seqbench.Probe(pin, edge, ds, cs)
-        if key not in flips:
-            bad.append(f"{test} {pin} {edge} (clock {cs}, data {ds}): no flip point measured")
-            continue
-        a, b = flips[key]
-        flip = (a + b) / 2
-        beyond = v - flip if test in ("hold", "removal") else v + flip
-        where = f"{test} {pin} {edge} (clock slew {cs}, data slew {ds}): {v * 1e3:+.1f} ps, flip point {flip * 1e3:+.1f} ps"
-        if beyond < -TOL:
-            bad.append(f"{where}: {-beyond * 1e3:.1f} ps on the side where the cell fails")
-        elif beyond > MARGIN[test]:
-            bad.append(f"{where}: {beyond * 1e3:.1f} ps beyond it (MARGIN {MARGIN[test] * 1e3:g} ps)")
+    for t in entries:
+        up, down, _ = entry_exps(t)
+        if up not in verdicts or down not in verdicts:
+            bad.append(f"{where(t)}: not measured")
+        elif not verdicts[up]:
+            bad.append(f"{where(t)}: the criterion fails {limit(t[5]) * 1e3:.1f} ps beyond it (too optimistic)")
+        elif verdicts[down]:
+            bad.append(f"{where(t)}: the criterion holds {limit(t[5]) * 1e3:.1f} ps short of it (too pessimistic)")
     return bad
 
 
-def pulse_entries(lib: Path, cell: str) -> list[tuple[str, str, float, float]]:
-    """(pin, 'high' | 'low', pin slew, ns) of every min_pulse_width entry of ``cell``."""
-    out = []
-    for pin in _cell(lib, cell).find("pin"):
-        for t in pin.find("timing"):
-            if t.get("timing_type") != "min_pulse_width":
-                continue
-            for k, side in (("rise_constraint", "high"), ("fall_constraint", "low")):
-                for g in t.find(k):
-                    i1, _, z = table(g)
-                    out += [(pin.args[0], side, s, v) for s, v in zip(i1, z[0])]
-    if not out:
-        raise ValueError(f"{cell}: no min_pulse_width tables")
-    return out
-
-
-def pulse_problems(entries, flips: dict) -> list[str]:
-    """Each pulse width narrower than the narrowest pulse that works (beyond TOL), or wider than
-    it by more than MARGIN['pulse']; a pulse that works at its own ramp (the floor) must be stated
-    as that floor."""
+def safety_problems(entries, verdicts: dict) -> list[str]:
+    """Each entry with which the cell does not end right, its pin moved TOL beyond it."""
     bad = []
-    for pin, side, slew, v in entries:
-        key = seqbench.Probe(pin, side, slew, slew)
-        where = f"{pin} {side} pulse at slew {slew}: {v * 1e3:.1f} ps"
-        if key not in flips:
-            bad.append(f"{where}: no flip point measured")
-            continue
-        a, b = flips[key]
-        floor = key.span(0)[0]
-        if a <= floor + 1e-6:                     # works at the floor
-            if abs(v - floor) > TOL:
-                bad.append(f"{where}: the pulse works at its floor {floor * 1e3:.1f} ps")
-            continue
-        flip = (a + b) / 2
-        if v < flip - TOL:
-            bad.append(f"{where}: narrower than the narrowest that works, {flip * 1e3:.1f} ps")
-        elif v > flip + MARGIN["pulse"]:
-            bad.append(f"{where}: {(v - flip) * 1e3:.1f} ps wider than the narrowest that works, "
-                       f"{flip * 1e3:.1f} ps (MARGIN {MARGIN['pulse'] * 1e3:g} ps)")
+    for t in entries:
+        e = entry_exps(t)[2]
+        if e not in verdicts:
+            bad.append(f"{where(t)}: not measured")
+        elif not verdicts[e]:
+            bad.append(f"{where(t)}: the cell does not end with the value the edge stores at {e.x * 1e3:+.1f} ps")
     return bad
 
 
-PAD = 0.002        # ns: a search window's margin beyond its entries' limits
+def pulse_problems(pulses, verdicts: dict) -> list[str]:
+    bad = []
+    for t in pulses:
+        exps = pulse_exps(t)
+        w = f"{t[0]} {t[1]} pulse at slew {t[2]}: {t[3] * 1e3:.1f} ps"
+        if any(e not in verdicts for e in exps):
+            bad.append(f"{w}: not measured")
+            continue
+        if not verdicts[exps[0]]:
+            bad.append(f"{w}: a pulse {TOL * 1e3:g} ps wider does not work")
+        if len(exps) > 1 and verdicts[exps[1]]:
+            floor = exps[1].x == exps[1].what.floor
+            bad.append(f"{w}: a pulse of {exps[1].x * 1e3:.1f} ps works "
+                       + ("(its floor: the entry must be the floor)" if floor else f"(more than {PULSE_MARGIN * 1e3:g} ps narrower)"))
+    return bad
 
 
-def search_windows(ents, pulses) -> dict:
-    """Probe -> (lo, hi), ns: where the bench looks first for each flip point. The flip points at
-    which every entry on the probe passes: a hold or removal ``v`` asks for one in v - MARGIN ..
-    v + TOL, a setup or recovery in -v - TOL .. -v + MARGIN, a pulse width in v - MARGIN .. v + TOL;
-    the window is where all of them overlap (where none overlap, the span of them all), widened by
-    PAD. It only saves transients: seqbench.flip_points bisects a probe again over its whole span
-    when the flip point lies outside its window, and entry_problems judges the flip points."""
-    lim: dict = {}
-    for test, pin, edge, cs, ds, v in ents:
-        lim.setdefault(seqbench.Probe(pin, edge, ds, cs), []).append(
-            (v - MARGIN[test], v + TOL) if test in ("hold", "removal") else (-v - TOL, -v + MARGIN[test]))
-    for pin, side, slew, v in pulses:
-        lim.setdefault(seqbench.Probe(pin, side, slew, slew), []).append((v - MARGIN["pulse"], v + TOL))
-    out = {}
-    for p, ls in lim.items():
-        lo, hi = max(a for a, _ in ls), min(b for _, b in ls)
-        if lo > hi:                            # no flip point passes them all: look over them all
-            lo, hi = min(a for a, _ in ls), max(b for _, b in ls)
-        out[p] = (lo - PAD, hi + PAD)
-    return out
+def lib_of(corner: str):
+    return libread.read(LIB[corner])
+
+
+def simulate(bench: dict, cell: str, corner: str, exps, spice: Path, work: Path, tag: str) -> dict:
+    """The verdicts of ``exps``: those the bench has, and the others simulated, one session per
+    pair of slews (small sessions, as the bench's own)."""
+    have = bench["verdicts"][(corner, cell)]
+    todo = list(dict.fromkeys(e for e in exps if e not in have))
+    groups: dict = {}
+    for e in todo:
+        groups.setdefault((getattr(e.what, "ref_slew", 0.0), e.what.slew), []).append(e)
+
+    def one(kv):
+        (cs, ds), some = kv
+        return dict(zip(some, seqbench.run(cell, SEQ[cell], spice, corner, some, work, f"{tag}_{cs:g}_{ds:g}")))
+    got = dict(have)
+    with ThreadPoolExecutor(max(1, len(groups))) as ex:
+        for part in ex.map(one, groups.items()):
+            got |= part
+    return got
 
 
 @pytest.fixture(scope="session")
-def flips(extracted, scratch) -> dict:
-    """(corner, cell) -> {Probe: (a, b)}: the independent bench on the built cells, one
-    session per (corner, cell, clock slew), at the slews of the committed tables, each probe
-    looked for first in its search window."""
-    nets = {n: extracted[n] for n in SEQ}
-    jobs = []
-    for corner, lib in LIB.items():
-        for cell, kind in SEQ.items():
-            ents, pulses = constraint_entries(lib, cell), pulse_entries(lib, cell)
-            probes = {seqbench.Probe(p, e, ds, cs) for _, p, e, cs, ds, _ in ents}
-            probes |= {seqbench.Probe(p, side, s, s) for p, side, s, _ in pulses}
-            probes = sorted(probes, key=lambda p: (p.ref_slew, p.pin, p.edge, p.slew))
-            look = search_windows(ents, pulses)
-            for cs in sorted({p.ref_slew for p in probes}):
-                jobs.append((corner, cell, kind, [p for p in probes if p.ref_slew == cs], look))
+def bench(extracted, scratch) -> dict:
+    """{"entries": (corner, cell) -> Liberty entries, "pulses": ..., "verdicts": (corner, cell) ->
+    {Exp: bool}}: the independent bench on the built cells at the committed entries, one session
+    per corner, cell, clock slew and data slew (and one for the pulse widths of each clock slew)."""
+    jobs, out = [], {"entries": {}, "pulses": {}, "verdicts": {}}
+    for corner in LIB:
+        lib = lib_of(corner)
+        for cell in SEQ:
+            ents, pulses = libread.constraint_entries(lib, cell), libread.pulse_entries(lib, cell)
+            out["entries"][(corner, cell)], out["pulses"][(corner, cell)] = ents, pulses
+            out["verdicts"][(corner, cell)] = {}
+            for cs, ds in sorted({(t[3], t[4]) for t in ents}):
+                jobs.append((corner, cell, f"{cs:g}_{ds:g}",
+                             [x for t in ents if (t[3], t[4]) == (cs, ds) for x in entry_exps(t)]))
+            for s in sorted({t[2] for t in pulses}):
+                jobs.append((corner, cell, f"pulse_{s:g}", [x for t in pulses if t[2] == s for x in pulse_exps(t)]))
+
+    def one(j):
+        corner, cell, tag, exps = j
+        return j, seqbench.run(cell, SEQ[cell], extracted[cell], corner, exps, scratch / "seqbench" / corner,
+                               f"bench_{tag}")
     with ThreadPoolExecutor(len(jobs)) as ex:
-        runs = list(ex.map(lambda j: ((j[0], j[1]), seqbench.flip_points(
-            j[1], j[2], nets[j[1]], j[0], j[3], scratch / "seqbench" / j[0], f"flip_{j[3][0].ref_slew:g}",
-            windows=j[4])), jobs))
-    out: dict = {}
-    for key, got in runs:
-        out.setdefault(key, {}).update(got)
+        for (corner, cell, _, exps), got in ex.map(one, jobs):
+            out["verdicts"][(corner, cell)] |= dict(zip(exps, got))
     return out
 
 
 @pytest.mark.parametrize("corner", list(LIB))
 @pytest.mark.parametrize("cell", list(SEQ))
-def test_every_constraint_entry_against_independent_bench(flips, corner, cell):
-    ents = constraint_entries(LIB[corner], cell)
+def test_every_constraint_entry_against_independent_bench(bench, corner, cell):
+    ents = bench["entries"][(corner, cell)]
     want = {("setup", "D"), ("hold", "D")} | ({("recovery", "R"), ("removal", "R")} if SEQ[cell] == "latch" else set())
     assert {(t, p) for t, p, *_ in ents} == want
-    assert not entry_problems(ents, flips[(corner, cell)])
+    assert len(ents) == 36 + (18 if SEQ[cell] == "latch" else 0)      # 3 x 3 per test and edge
+    assert not criterion_problems(ents, bench["verdicts"][(corner, cell)])
+    assert not safety_problems(ents, bench["verdicts"][(corner, cell)])
 
 
 @pytest.mark.parametrize("corner", list(LIB))
 @pytest.mark.parametrize("cell", list(SEQ))
-def test_every_pulse_width_against_independent_bench(flips, corner, cell):
-    ents = pulse_entries(LIB[corner], cell)
+def test_every_pulse_width_against_independent_bench(bench, corner, cell):
+    pulses = bench["pulses"][(corner, cell)]
     want = {("CLK", "high"), ("CLK", "low")} if SEQ[cell] == "ff" else {("G", "high"), ("R", "high")}
-    assert {(p, s) for p, s, *_ in ents} == want
-    assert not pulse_problems(ents, flips[(corner, cell)])
+    assert {(p, s) for p, s, *_ in pulses} == want
+    assert not pulse_problems(pulses, bench["verdicts"][(corner, cell)])
+
+
+def _one(ents, k: int, value: float) -> list[tuple]:
+    """A copy of ``ents`` with entry ``k``'s value replaced."""
+    return [t if i != k else t[:5] + (value,) for i, t in enumerate(ents)]
+
+
+@pytest.fixture(scope="session")
+def damaged(bench, extracted, scratch) -> dict:
+    """Deliberate test faults on copies of the tt entries, simulated by the bench: per cell, one
+    entry of each test (its largest) doubled and halved, and every hold table with its rise and
+    fall constraints exchanged. {(cell, name): (entries, verdicts)}."""
+    swapped = libread.parse(swapped_hold(LIB[TT].read_text()), "swapped")
+
+    def one(cell):
+        ents = bench["entries"][(TT, cell)]
+        copies = {}
+        for test in TESTS:
+            mine = [i for i, t in enumerate(ents) if t[0] == test]
+            if mine:
+                k = max(mine, key=lambda i: abs(ents[i][5]))
+                copies[(cell, f"{test} doubled")] = _one(ents, k, 2 * ents[k][5])
+                copies[(cell, f"{test} halved")] = _one(ents, k, ents[k][5] / 2)
+        copies[(cell, "hold edges swapped")] = libread.constraint_entries(swapped, cell)
+        exps = [x for c in copies.values() for t in c for x in entry_exps(t)]
+        got = simulate(bench, cell, TT, exps, extracted[cell], scratch / "seqbench_damaged" / TT, "damaged")
+        return {k: (c, got) for k, c in copies.items()}
+    out = {}
+    with ThreadPoolExecutor(len(SEQ)) as ex:
+        for part in ex.map(one, SEQ):
+            out |= part
+    return out
+
+
+@pytest.mark.parametrize("test", TESTS)
+@pytest.mark.parametrize("damage", ["doubled", "halved"])
+def test_one_entry_doubled_or_halved_fails(damaged, test, damage):
+    """In each cell with ``test``, a copy with its largest tt entry doubled (halved): that entry,
+    and only it, fails."""
+    for cell in SEQ:
+        if (cell, f"{test} {damage}") not in damaged:
+            continue
+        ents, verdicts = damaged[(cell, f"{test} {damage}")]
+        bad = criterion_problems(ents, verdicts)
+        assert len(bad) == 1 and bad[0].startswith(f"{test} "), (cell, bad)
+
+
+def test_swapped_hold_edges_fail_the_bench(damaged):
+    for cell in SEQ:
+        ents, verdicts = damaged[(cell, "hold edges swapped")]
+        assert criterion_problems(ents, verdicts), cell
+
+
+def _solve(f, target: float, lo: float, hi: float) -> float:
+    """x in (lo, hi) with f(x) = target, f increasing."""
+    for _ in range(80):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if f(mid) < target else (lo, mid)
+    return (lo + hi) / 2
+
+
+@pytest.mark.parametrize("test", TESTS)
+def test_an_entry_just_past_its_limit_fails_on_either_side(bench, extracted, scratch, test):
+    """For one tt entry of ``test`` per cell (both slews 0.01 ns): its bench point p found to
+    0.1 ps, then copies of the entry placed so that the limit ends 10 % of the limit past p (too
+    optimistic: the entry plus its limit short of p; too pessimistic: the entry less its limit
+    beyond p) fail, and 10 % inside p pass; the entry's others unchanged."""
+    def one(cell):
+        ents = bench["entries"][(TT, cell)]
+        k = next((i for i, t in enumerate(ents) if t[0] == test and t[3] == t[4] == 0.01), None)
+        if k is None:
+            return []
+        t = ents[k]
+        work = scratch / "seqbench_limit" / TT
+        ((a, b),) = seqbench.bisect(cell, SEQ[cell], extracted[cell], TT, [seqbench.Exp(entry(t), 0.0)],
+                                    [(t[5] - limit(t[5]) - 0.002, t[5] + limit(t[5]) + 0.002)], work,
+                                    f"limit_{test}", resolution=0.0001)
+        p = (a + b) / 2
+        d = 0.1 * limit(p)
+        lo, hi = p - 1.0, p + 1.0
+        cases = {"optimistic past": _solve(lambda v: v + limit(v), p - d, lo, hi),
+                 "optimistic inside": _solve(lambda v: v + limit(v), p + d, lo, hi),
+                 "pessimistic past": _solve(lambda v: v - limit(v), p + d, lo, hi),
+                 "pessimistic inside": _solve(lambda v: v - limit(v), p - d, lo, hi)}
+        exps = [x for v in cases.values() for x in entry_exps(t[:5] + (v,))[:2]]
+        got = dict(zip(exps, seqbench.run(cell, SEQ[cell], extracted[cell], TT, exps, work, f"limit_{test}_cases")))
+        return [(cell, name, p, v, criterion_problems([t[:5] + (v,)], got)) for name, v in cases.items()]
+    with ThreadPoolExecutor(len(SEQ)) as ex:
+        results = [r for rs in ex.map(one, SEQ) for r in rs]
+    assert results
+    for cell, name, p, v, bad in results:
+        assert bool(bad) == name.endswith("past"), (cell, test, name, p, v, bad)
+
+
+def test_an_entry_on_the_unsafe_side_of_its_flip_point_fails(bench, extracted, scratch):
+    """A deliberate test fault, simulated: of the latch's tt hold and removal entries at equal
+    slews (their criterion is the flip point itself), the first of each made 6 ps less; the cell
+    does not end right at those two plus TOL, and at the others it does."""
+    cell = "unro12t_rlat_x1"
+    ents = [t for t in bench["entries"][(TT, cell)] if t[0] in ("hold", "removal") and t[3] == t[4]]
+    hit = {next(i for i, t in enumerate(ents) if t[0] == test) for test in ("hold", "removal")}
+    bad = [t[:5] + (t[5] - 0.006,) if i in hit else t for i, t in enumerate(ents)]
+    got = simulate(bench, cell, TT, [entry_exps(t)[2] for t in bad], extracted[cell],
+                   scratch / "seqbench_damaged" / TT, "unsafe")
+    found = safety_problems(bad, got)
+    assert len(found) == 2 and {f.split()[0] for f in found} == {"hold", "removal"}, found
 
 
 @pytest.mark.parametrize("damage", ["halved", "doubled", "margin exceeded"])
-def test_damaged_pulse_widths_fail_the_bench(flips, damage):
-    """Deliberate test faults on copies of the tt pulse widths: each must be found, in each cell."""
-    corner = "tt_025C_1v80"
+def test_damaged_pulse_widths_fail_the_bench(bench, extracted, scratch, damage):
+    """Deliberate test faults, simulated: the tt pulse widths of each cell halved, doubled, or made
+    2 ps wider than PULSE_MARGIN allows; each copy fails."""
+    f = {"halved": lambda v: v / 2, "doubled": lambda v: 2 * v,
+         "margin exceeded": lambda v: v + PULSE_MARGIN + 0.002}[damage]
     for cell in SEQ:
-        ents = pulse_entries(LIB[corner], cell)
-        f = {"halved": lambda v: v / 2, "doubled": lambda v: 2 * v,
-             "margin exceeded": lambda v: v + MARGIN["pulse"] + 0.002}[damage]
-        assert pulse_problems([(p, s, sl, f(v)) for p, s, sl, v in ents], flips[(corner, cell)]), (cell, damage)
-
-
-@pytest.mark.parametrize("damage", ["swapped hold edges", "setup halved", "margin exceeded"])
-def test_damaged_constraints_fail_the_bench(flips, damage, tmp_path):
-    """Deliberate test faults, each on a copy of the tt entries: every one must be found."""
-    corner = "tt_025C_1v80"
-    swapped = tmp_path / "swapped.lib"
-    swapped.write_text(swapped_hold(LIB[corner].read_text()))
-    for cell in SEQ:
-        ents = constraint_entries(LIB[corner], cell)
-        if damage == "swapped hold edges":
-            ents = constraint_entries(swapped, cell)
-        elif damage == "setup halved":
-            ents = [(t, p, e, cs, ds, v / 2 if t == "setup" else v) for t, p, e, cs, ds, v in ents]
-        else:
-            ents = [(t, p, e, cs, ds, v + MARGIN[t] + 0.002) for t, p, e, cs, ds, v in ents]
-        assert entry_problems(ents, flips[(corner, cell)]), f"{cell}: {damage} passed"
+        pulses = [(p, s, sl, f(v)) for p, s, sl, v in bench["pulses"][(TT, cell)]]
+        got = simulate(bench, cell, TT, [x for t in pulses for x in pulse_exps(t)], extracted[cell],
+                       scratch / "seqbench_damaged" / TT, f"pulse_{damage.replace(' ', '_')}")
+        assert pulse_problems(pulses, got), (cell, damage)
 
 
 def test_bench_check_fails_on_missing_input(tmp_path):
-    """A Liberty without the cell or without constraint tables, an entry with no flip point, and a
-    netlist that is not there are errors or findings, never a pass."""
-    empty = tmp_path / "empty.lib"
-    empty.write_text("library (nokit) {\n}\n")
-    with pytest.raises(KeyError):
-        constraint_entries(empty, "unro12t_tdcff_x1")
-    with pytest.raises(ValueError, match="no constraint tables"):
-        constraint_entries(LIB["tt_025C_1v80"], "unro12t_inv_x1")
-    ents = constraint_entries(LIB["tt_025C_1v80"], "unro12t_tdcff_x1")
-    assert len(entry_problems(ents, {})) == len(ents)
-    with pytest.raises((FileNotFoundError, ValueError)):
-        seqbench.flip_points("unro12t_tdcff_x1", "ff", tmp_path / "gone.spice", "tt_025C_1v80",
-                             [seqbench.Probe("D", "rise", 0.01, 0.01)], tmp_path / "run")
-
-
-def test_search_window_is_where_every_entry_on_the_probe_passes():
-    """The window of a probe is the overlap of its entries' limits (a hold and a setup on one D
-    edge), whatever their order; with no overlap, the span of them all; a pulse's from its width."""
-    p = seqbench.Probe("D", "rise", 0.01, 0.01)
-    hold = ("hold", "D", "rise", 0.01, 0.01, 0.030)          # flip point in -10 .. 31 ps
-    setup = ("setup", "D", "rise", 0.01, 0.01, 0.020)        # flip point in -21 .. 430 ps
-    for ents in ([hold, setup], [setup, hold]):
-        lo, hi = search_windows(ents, [])[p]
-        assert (lo, hi) == pytest.approx((-0.010 - PAD, 0.031 + PAD))
-    apart = ("setup", "D", "rise", 0.01, 0.01, 0.500)        # flip point in -501 .. -50 ps: no overlap
-    for ents in ([hold, apart], [apart, hold]):
-        assert search_windows(ents, [])[p] == pytest.approx((-0.501 - PAD, 0.031 + PAD))
-    pulse = search_windows([], [("CLK", "high", 0.01, 0.200)])[seqbench.Probe("CLK", "high", 0.01, 0.01)]
-    assert pulse == pytest.approx((0.160 - PAD, 0.201 + PAD))
-
-
-def test_bench_window_changes_the_time_not_the_answer(extracted, scratch):
-    """Windows that miss the flip point (above it for one probe, below it for the other) give the
-    flip points of the whole span, searched again over it; windows around them give the same
-    within the bisection's resolution, without that second search."""
-    cell, corner = "unro12t_tdcff_x1", "tt_025C_1v80"
-    work = scratch / "seqbench_window"
-    shutil.rmtree(work, ignore_errors=True)          # no deck of an earlier run may answer for this one
-    probes = [seqbench.Probe("D", "rise", 0.01, 0.01), seqbench.Probe("D", "fall", 0.01, 0.01)]
-    whole = seqbench.flip_points(cell, "ff", extracted[cell], corner, probes, work, "whole")
-    (_, rb), (fa, _) = whole[probes[0]], whole[probes[1]]
-    around = {p: (a - 0.010, b + 0.010) for p, (a, b) in whole.items()}
-    wins = {"missed": {probes[0]: (rb + 0.020, rb + 0.050), probes[1]: (fa - 0.050, fa - 0.020)}, "hit": around}
-    with ThreadPoolExecutor(2) as ex:          # the two searches side by side
-        missed, hit = ex.map(lambda t: seqbench.flip_points(cell, "ff", extracted[cell], corner, probes, work, t,
-                                                            windows=wins[t]), ("missed", "hit"))
-    assert (work / f"{cell}_{corner}_missed_whole.sp").is_file()
-    assert not (work / f"{cell}_{corner}_hit_whole.sp").exists()
-    for p in probes:
-        assert missed[p] == pytest.approx(whole[p], abs=1e-9)
-        assert sum(hit[p]) / 2 == pytest.approx(sum(whole[p]) / 2, abs=seqbench.RESOLUTION)
+    """A Liberty without the cell or without constraint tables, an entry not measured, verdicts
+    that say too optimistic or too pessimistic, and a netlist that is not there are errors or
+    findings, never a pass."""
+    empty = libread.parse("library (nokit) {\n}\n", "empty.lib")
+    with pytest.raises(libread.LibertyError, match="not in the Liberty"):
+        libread.constraint_entries(empty, "unro12t_tdcff_x1")
+    with pytest.raises(libread.LibertyError, match="no constraint tables"):
+        libread.constraint_entries(lib_of(TT), "unro12t_inv_x1")
+    ents = libread.constraint_entries(lib_of(TT), "unro12t_tdcff_x1")
+    assert len(criterion_problems(ents, {})) == len(ents) == len(safety_problems(ents, {}))
+    t = ents[0]
+    up, down, end = entry_exps(t)
+    assert not criterion_problems([t], {up: True, down: False})
+    assert "optimistic" in criterion_problems([t], {up: False, down: False})[0]
+    assert "pessimistic" in criterion_problems([t], {up: True, down: True})[0]
+    assert safety_problems([t], {end: False})
+    with pytest.raises(FileNotFoundError):
+        seqbench.run("unro12t_tdcff_x1", "ff", tmp_path / "gone.spice", TT, [up], tmp_path / "run", "gone")
+    with pytest.raises(ValueError, match="corner name"):
+        seqbench.corner_of("nokit_typical")

@@ -174,29 +174,35 @@ transients instead of 11 to 14. A flared twin skips the coarse session: its fine
 its plain cell's answer widened by 4 ps on each side (3 transients), and a quantity whose flip
 point lies outside that is bisected again from its whole bracket, as above (the twins' entries lay
 within 1 ps of their plain cells' at every corner in the build of 2026-12-18; with this start,
-within 1 ps as well). Each entry lies on the safe side of the cell's flip point (the offset at which
-the cell stops storing, or starts keeping, the value; to 1 ps), a hold or removal at most 40 ps
-beyond it and a setup or recovery at most 450 ps beyond it, at every corner. The push-out
-criterion is what reaches that far: the flip-flop's setup of a falling D lies 54 to 107 ps beyond
-its flip point at tt, the latch's setup at a 1.5 ns enable ramp up to 357 ps at tt and 411 ps at
-ff (its D-to-Q delay pushes out as soon as the slow enable starts to fall); the latch's hold and
-removal sit at their flip point (-0.4 to +1.1 ps from it). Figures of the build of 2026-12-18: the
-flip points of `tests/seqbench.py` against the tables `make lib` wrote with its two-pass search.
-`tests/test_seq_constraints.py` finds the flip point of every table entry's pin edge and slews
-with a bench of its own (`tests/seqbench.py`: its own deck, stimulus and verdict, a 0.005 ns
-largest step, on Magic's extraction of the built cells, the netlists `make lib` characterised) and holds every entry
-of the tables of every corner to that. The bench looks for each flip point first where every entry
-on that pin edge would pass (from 1 ps on the failing side of each to its margin beyond it, 2 ps
-wider), and bisects again over the whole span any flip point that is not there, so the entries
-decide how long it searches, never what it finds. It also runs the known-answer cases of `shared/cases/c-seq-hold`
-through OpenSTA on the committed tt Liberty (a case the cell loses must be a hold violation; a
-case it holds may be called one by at most 40 ps). A copy with the hold edges swapped, one with
-the setups halved and one with every entry 2 ps past its margin each fail.
-Minimum pulse widths: CLK high and low, G high, R high (per slew, no narrower than the ramp).
-The same bench finds the narrowest pulse of each that still stores (clears): every width of every
-corner lies at most 1 ps narrower and at most 40 ps wider than it (up to 28 ps wider: the
-flip-flop's high pulse at ss), and a width whose pulse works at its own ramp is stated as that ramp;
-copies with the widths halved, doubled or 42 ps wider fail.
+within 1 ps as well). Each entry lies within 5 ps or 5 % of its value (whichever is larger) of
+the point an independent bench finds by these same criteria, and on the safe side of the cell's flip point
+(the offset at which the cell stops storing, or starts keeping, the value; to 1 ps), at every
+corner. `tests/test_seq_constraints.py` runs that bench (`tests/seqbench.py`: its own decks,
+stimulus, reference delays and verdicts, a 0.005 ns largest step, on Magic's extraction of the
+built cells, the netlists `make lib` characterised): per corner, cell and clock slew, one transient
+in which each entry's pin moves the limit beyond the entry (the criterion must pass), the limit
+short of it (it must fail) and 1 ps beyond it (the cell must end with the value the edge stores).
+Copies with one entry of each test doubled, one with it halved, one with the hold edges swapped
+and one with the latch's hold and removal entries moved 6 ps to the unsafe side (where their
+criterion is the flip point itself) each fail, simulated by the same bench; so does an entry whose
+limit ends 10 % of the limit short of (beyond) the bench's point on the optimistic (pessimistic)
+side, the point found first to 0.1 ps, while 10 % inside passes. In the build of 2026-12-19 the
+same bench, bisecting each point to 0.5 ps, put every tt entry of both cells within 1.2 ps of its
+point (`tests/seqbench.py` as first written, run by hand). `shared/cases/c-constraint-points`
+holds 72 entries of tt, ss and ff by the same criteria from a bench outside this project: every
+committed entry lies within its limit of its answer (at most 1.9 ps away;
+`tests/test_constraint_points.py`), and a copy with any one of them doubled or halved fails,
+except three entries under 10 ps whose double or half still lies within 5 ps of the answer
+(listed in `reports/unmet.md`). The push-out criterion reaches well beyond the flip point: the flip-flop's setup of a falling D lay 54 to 107 ps beyond it at tt, the
+latch's setup at a 1.5 ns enable ramp up to 357 ps at tt and 411 ps at ff; the latch's hold and
+removal sat at it (-0.4 to +1.1 ps; figures of 2026-12-18, from the flip-point bisection the bench
+then ran, which no test runs now). The test also runs the known-answer cases of
+`shared/cases/c-seq-hold` through OpenSTA on the committed tt Liberty (a case the cell loses must
+be a hold violation; a case it holds may be called one by at most 40 ps).
+Minimum pulse widths: CLK high and low, G high, R high (per slew, no narrower than the ramp). The
+same transients check every width of every corner: a pulse 1 ps wider stores (clears), one 40 ps
+narrower (no narrower than its ramp) does not, and a width whose pulse works at its own ramp must
+be stated as that ramp; copies with the widths halved, doubled or 42 ps wider fail.
 Leakage per input state (operating point steered to the stored state). The metastability window
 (setup + hold), the recovery/removal pair, the pulse widths, and every table point not ordered
 ss >= tt >= ff with its reason, are in `reports/char.md`.

@@ -12,3 +12,4 @@ One list; CI prints it (`make unmet`), and `make release` refuses while it holds
 | Liberty corners -40 to 125 C | phase 2: tt, ss, ff at -40, 25, 85, 125 C and sf, fs at 25 C (14 corners) | 3 corners (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95); `python -m unro corners`, the sample re-simulation and 8 extra corners exist in history (branch recorded, not applied, in the merge be36c4b) but predate the per-code Liberty; sf/fs stop with 'timestep too small' at the 1.5 ns ramp | `views/lib/` | apply that branch, fix the slowest ramp's edge timing at sf/fs, run make corners (about 50 min on 8 idle cores) |
 | low-supply family (pfet_01v8_lvt) | phase 2: a family balanced at 1.20 V | not built | - | a pfet_01v8_lvt cell family sized and balanced at 1.20 V, and its corners |
 | vernier TDC cell `vtdc8` and mismatch figures | phase 2: 8 taps pitch-matched, DNL/INL; sigma per stage from the kit's mismatch models | not built, not measured | - | the 8-tap cell drawn pitch-matched, and a mismatch bench on the kit's mismatch models |
+| a factor of 2 in the smallest setup and hold entries | `shared/cases/c-constraint-points`: a copy of the Liberty with any one of its 72 entries doubled or halved fails (limit: 5 ps or 5 % of the answer, whichever is larger) | 70 of 72 doubled and 69 of 72 halved fail; not caught (`tests/test_constraint_points.py`, by the limit's arithmetic): answers.csv line 52 (ff, tdcff_x1 setup, D rise, 1.5 / 0.01 ns: -2.8 ps) doubled and halved, line 72 (ff, rlat_x1 setup, D fall, 1.5 / 0.01 ns: -3.9 ps) doubled and halved, line 60 (ff, tdcff_x1 hold, D rise, 1.5 / 0.01 ns: 10.0 ps) halved: each damaged value lies within 5 ps of its answer | `tests/test_constraint_points.py` | a limit under about 1.4 ps for entries under 10 ps, which needs the benches to agree better than they do (the committed entries lie up to 1.9 ps from the case's answers) |
