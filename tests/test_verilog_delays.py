@@ -189,14 +189,19 @@ def _copy(tmp_path: Path, old: str, new: str, name: str = "damaged.v") -> Path:
 
 
 def test_damage_just_past_rounding_fails(tmp_path):
-    """Deliberate test faults on copies: inv_x1's rise delay 0.0001 ns off (twice the rounding)
-    fails; 0.00004 ns off (inside it) passes."""
+    """Deliberate test faults on copies, each built from the value under test, the tt Liberty's
+    middle point L of inv_x1's rise delay (whatever L is): the model's delay written as
+    L +- 1.2 x the rounding fails, alone; as L +- 0.8 x the rounding it passes (both written to 7
+    decimals), so neither verdict depends on how L rounds to the model's 4 decimals."""
+    want = expected(lr.cells(lr.read(LIB))["unro12t_inv_x1"])[0][("A", "Y", None, None)][0]
     m = re.search(r"\(A => Y\) = \((\d+\.\d+), ", VERILOG.read_text())
-    v = float(m[1])
-    assert problems(_copy(tmp_path, m[0], m[0].replace(m[1], f"{v + 0.0001:.4f}"), "past.v"), LIB)
-    inside = tmp_path / "inside.v"
-    inside.write_text(VERILOG.read_text().replace(m[0], m[0].replace(m[1], f"{v + 0.00004:.5f}"), 1))
-    assert not problems(inside, LIB)
+    assert abs(float(m[1]) - want) <= ROUND            # the first (A => Y) is inv_x1's, as written
+    for side in (1, -1):
+        past = _copy(tmp_path, m[0], m[0].replace(m[1], f"{want + side * 1.2 * ROUND:.7f}"), f"past{side}.v")
+        bad = problems(past, LIB)
+        assert len(bad) == 1 and bad[0].startswith("unro12t_inv_x1 (A => Y)"), bad
+        inside = _copy(tmp_path, m[0], m[0].replace(m[1], f"{want + side * 0.8 * ROUND:.7f}"), f"inside{side}.v")
+        assert not problems(inside, LIB)
 
 
 def test_damaged_checks_fail(tmp_path):

@@ -354,8 +354,9 @@ of the same instant. `tests/test_verilog_delays.py` reads the Verilog's specify 
 Liberty with readers of its own (not `unro.views`) and holds every path's delays and every check's
 limits to the Liberty's middle points, within the file's rounding (half of the 4th decimal); every
 Liberty arc and check must have its path, every cell its module. The rise-and-fall-exchanged model
-of `shared/cases/c-verilog-delays` fails it (78 paths), as do copies with one delay 0.1 ps off,
-setup and hold exchanged in a `$setuphold`, a `$width` of the other edge, or a cell's module left
+of `shared/cases/c-verilog-delays` fails it (78 paths), as do copies with one delay 1.2 x the
+rounding from the Liberty's own value on either side (0.8 x passes; both limit cases are built
+from the Liberty's value, so the verdict does not hang on how it rounds), setup and hold exchanged in a `$setuphold`, a `$width` of the other edge, or a cell's module left
 out. The flip-flop and the latch have no initial value: X until the first capture
 or clear (the function check compares from there on, and still finds 0 mismatches).
 
