@@ -44,37 +44,43 @@ and prints one line per stage (build, sign-off, characterisation, views, block, 
 wall time and its CPU time (user + system of every process under make, from bash's `time`), then
 `reports/unmet.md`, then pytest's summary line.
 
-**How long CI takes: 46 to 55 minutes on 2 cores.** Measured: `taskset -c 0,1 bash .ci/run`, 2 cores
-of an 8-core machine, each in a clean clone with `../shared` beside it and an empty HOME
-(2026-12-18; wall / CPU seconds, CPU = user + system of every process under make, as `.ci/run`
-prints them):
+**How long CI takes: 54 minutes on 2 cores of this machine (46 to 55 for the work before it), and
+more than 60 on a slower one.** The 60-minute limit holds on 2 cores of the machine these runs
+were made on, with the machine to itself; it does not hold on a 2-core machine of this kind that
+runs 40 % slower, as one did (below), and that is listed in `reports/unmet.md`. Measured:
+`taskset -c 0,1 bash .ci/run`, 2 cores of an 8-core machine, each in a clean clone with `../shared`
+beside it and an empty HOME (wall / CPU seconds, CPU = user + system of every process under
+make, as `.ci/run` prints them):
 
-| stage | 0f26f89 | 1be0e79 | 7689da1 | 1532119 | 94346e6 |
-|---|---|---|---|---|---|
-| build (`make cells`) | 123 / 197 | 101 / 174 | 103 / 177 | 122 / 206 | 96 / 161 |
-| sign-off (`make check`) | 272 / 508 | 161 / 307 | 157 / 303 | 196 / 376 | 178 / 344 |
-| characterisation (`make lib`) | 1953 / 3901 | 1465 / 2926 | 1355 / 2707 | 1526 / 3049 | 1341 / 2680 |
-| views (`make verilog docs`) | 142 / 232 | 83 / 136 | 75 / 123 | 80 / 132 | 73 / 120 |
-| block (`make block`) | 332 / 652 | 206 / 397 | 239 / 464 | 227 / 444 | 208 / 408 |
-| tests (`make test`) | 1467 / 2499 (1416 passed) | 908 / 1574 (1419 passed) | 977 / 1720 (1424 passed) | 1159 / 2015 (1424 passed) | 884 / 1567 (1424 passed) |
-| all | 4289 (71 min) / 7989 | 2924 (48.7 min) / 5514 | 2906 (48.4 min) / 5494 | 3310 (55.2 min) / 6222 | 2780 (46.3 min) / 5280 |
+| stage | 1532119 (2026-12-18) | 94346e6 (2026-12-18) | 7fea9d9, another machine (issue 43) | 2efda24 (2026-12-19) |
+|---|---|---|---|---|
+| build (`make cells`) | 122 / 206 | 96 / 161 | 164 / 281 | 101 / 167 |
+| sign-off (`make check`) | 196 / 376 | 178 / 344 | 233 / 453 | 182 / 352 |
+| characterisation (`make lib`) | 1526 / 3049 | 1341 / 2680 | 2191 / 4379 | 1270 / 2536 |
+| views (`make verilog docs`) | 80 / 132 | 73 / 120 | 152 / 244 | 93 / 153 |
+| block (`make block`) | 227 / 444 | 208 / 408 | 368 / 710 | 251 / 480 |
+| tests (`make test`) | 1159 / 2015 (1424 passed) | 884 / 1567 (1424 passed) | 2275 / 3629 (1424 passed; beside other work) | 1321 / 2350 (1443 passed) |
+| all | 3310 (55.2 min) / 6222 | 2780 (46.3 min) / 5280 | 5383 (89.7 min) / 9696 | 3218 (53.6 min) / 6038 |
 
-1532119 and 94346e6 change only this README and `reports/unmet.md` after 7689da1: the same work took
-46.3 to 55.2 minutes. The runs of the last three had the machine to themselves; during the other
-two, other work ran on the other 6 cores for part of the time (in 0f26f89's run through the build,
-the sign-off and the first 15 minutes of the characterisation). This machine's speed varies from run
-to run by about as much as the margin: the characterisations of 0f26f89 and 1be0e79 ran the same
-decks and took 3901 and 2926 CPU seconds, and the tests of 7689da1, run again on the same build and
-the same 2 cores (`taskset -c 0,1 .venv/bin/python -m pytest -q --durations=60`, the machine
-otherwise idle), took 1175 s instead of 977. The slowest run of the present work ended 4.8 minutes
-inside the limit; a run 9 % slower than it, or 30 % slower than 94346e6's, does not end within 60
-minutes.
-On all 8 cores the clean run took 1402 s (23 min) at commit 1bc3d03. Of what is left, the
-characterisation is half: a corner took about 1050 CPU seconds in a profile of 1bc3d03 (`make lib`
-on 8 cores with timers around each kind of deck, in a copy, 2026-12-18), of them the sequential
-cells' constraint searches 390, the coded cells' arc decks 230 (33 to 45 % less since bf00d53,
-below), the sequential cells' edge decks 200, the other arc decks 130, pin power 50 and tri-state
-43.
+1532119 and 94346e6 ran the same work (README-only changes between them) and took 46.3 and 55.2
+minutes. 2efda24 ran with less characterisation work than they did (a flared twin's constraint
+search starts from its plain cell's answer: 2472 CPU seconds of ngspice in `make lib` against
+3085 for the code before, both on 8 cores of this machine back to back on 2026-12-19, each deck
+timed by a wrapper around ngspice) and with the tests' constraint bench that applies the README's
+criteria (*The cells*); on that day the stages it did not change (views, block) took about 20 %
+longer than on 2026-12-18, and the whole run 53.6 minutes. The 7fea9d9 run was reported from
+another machine of the same kind in issue 43: its stages up to the tests took 1.3 to 2.1 times
+as long as 94346e6's here (3108 s wall against 1896, 1.64 times), and its tests ran beside other
+work. Scaled by that 1.64, less the 20 % by which this machine itself was slower on 2026-12-19,
+2efda24 would take about 70 to 75 minutes there: CI's work is about 6000 CPU seconds, and 2 cores
+finish it within 60 minutes only on a machine about as fast as this one. On all 8 cores the clean
+run took 1402 s (23 min) at commit 1bc3d03.
+Of what is left, the characterisation is the larger part: in the profile of 2026-12-19 (`python -m
+unro lib` on 8 cores, ngspice's user + system time per deck, in a copy) the sequential cells'
+constraint searches took 892 CPU seconds over the three corners, their edge decks 590, the coded
+cells' arc decks 370, the other arc decks 315, pin power 148, tri-state 141 and leakage 14; the
+tests' independent benches (the constraint bench, the Liberty bench, the placers run, the damaged
+copies) most of the rest.
 What was cut, 2026-12-18:
 - each stage runs once: before, `make lib`, `make verilog docs` and `make block` each built every
   cell again, and `make block` wrote every datasheet again;
@@ -83,9 +89,8 @@ What was cut, 2026-12-18:
 - a deck loads one section of the kit's model library: 0.3 s a start instead of 6.7 s, with the
   same results (`unro.tools.ngspice.section_lib`; several hundred decks a CI run);
 - the constraint bisections run in two passes (*The cells* below): 5 transients at the
-  0.01 ns step instead of 11 to 14, the tables within 1 ps of the one-pass search; the tests' bench
-  looks first where the entries under test would pass (38 CPU-minutes before, 10 after, both on
-  8 cores);
+  0.01 ns step instead of 11 to 14, the tables within 1 ps of the one-pass search; (2026-12-19) a
+  flared twin's search starts from its plain cell's answer, 3 fine transients and no coarse ones;
 - at most one ngspice process per core (`unro.tools.ngspice.SLOTS`): four decks sharing one core
   took 26 % more CPU time than the same four one after another, and about 70 at once held 10 GB;
 - KLU instead of ngspice's default Sparse solver (7 to 10 % less CPU time a deck);
