@@ -8,17 +8,16 @@ doubled passed it). This bench shares nothing with unro.char: its own decks, sti
 delays and verdicts, its own reading of the corner name. It shares the netlist only: Magic's
 extraction with parasitic C of the cell as built.
 
-Two kinds of ngspice session, one of each per corner, cell and reference slew:
+Each experiment is one copy of the cell on its own sources, read by one of two verdicts:
 
-``criterion``  each constraint entry's point by the README's criterion, bisected to RESOLUTION
-               within a window around the entry (one copy per entry, every window halved per
-               transient; the caller puts entries with windows of like width in one session). The flip-flop: the new value at Q within PUSHOUT x the settled
-               clock-to-Q delay of that edge, and kept (setup: D arriving ``x`` before the clock
-               edge; hold: D leaving ``x`` after it). The latch: setup, Q at the new value within
-               PUSHOUT x the transparent D-to-Q delay after D's own 50 % point, and kept; hold,
-               recovery and removal, Q right PUSHOUT x the settled G-to-Q delay after the closing
-               edge and at the end, and for hold and removal Q, which already shows the value it
-               keeps, moving toward the other rail by no more than GLITCH x VDD once the pin moves.
+``criterion``  the README's criterion for a constraint entry. The flip-flop: the new value at Q
+               within PUSHOUT x the settled clock-to-Q delay of that edge, and kept (setup: D
+               arriving ``x`` before the clock edge; hold: D leaving ``x`` after it). The latch:
+               setup, Q at the new value within PUSHOUT x the transparent D-to-Q delay after D's
+               own 50 % point, and kept; hold, recovery and removal, Q right PUSHOUT x the settled
+               G-to-Q delay after the closing edge and at the end, and for hold and removal Q,
+               which already shows the value it keeps, moving toward the other rail by no more
+               than GLITCH x VDD once the pin moves.
                The settled and transparent delays come from reference copies in the same transient.
 ``end``        the value the cell ends with: the one the reference edge stores (keeps), or for a
                pulse, the one it leaves when it works.
