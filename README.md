@@ -179,31 +179,31 @@ transients instead of 11 to 14. A flared twin skips the coarse session: its fine
 its plain cell's answer widened by 4 ps on each side (3 transients), and a quantity whose flip
 point lies outside that is bisected again from its whole bracket, as above (the twins' entries lay
 within 1 ps of their plain cells' at every corner in the build of 2026-12-18; with this start,
-within 1 ps as well). Each entry lies within 5 ps or 5 % of its value (whichever is larger) of
-the point an independent bench finds by these same criteria, and on the safe side of the cell's flip point
-(the offset at which the cell stops storing, or starts keeping, the value; to 1 ps), at every
+within 1 ps as well). Each entry lies within 5 ps or 5 % of its value (whichever is larger) of the
+point an independent bench finds by these same criteria, and on the safe side of the cell's flip
+point (the offset at which the cell stops storing, or starts keeping, the value; to 1 ps), at every
 corner. `tests/test_seq_constraints.py` runs that bench (`tests/seqbench.py`: its own decks,
-stimulus, reference delays and verdicts, a 0.005 ns largest step, on Magic's extraction of the
-built cells, the netlists `make lib` characterised): per corner, cell and clock slew, one transient
-in which each entry's pin moves the limit beyond the entry (the criterion must pass), the limit
-short of it (it must fail) and 1 ps beyond it (the cell must end with the value the edge stores).
-Copies with one entry of each test doubled, one with it halved, one with the hold edges swapped
-and one with the latch's hold and removal entries moved 6 ps to the unsafe side (where their
+stimulus, reference delays and verdicts, a 0.005 ns largest step, on Magic's extraction of the built
+cells, the netlists `make lib` characterised): per corner, cell and pair of clock and data slews,
+one transient in which each entry's pin moves the limit beyond the entry (the criterion must pass),
+the limit short of it (it must fail) and 1 ps beyond it (the cell must end with the value the edge
+stores). Copies with one entry of each test doubled, one with it halved, one with the hold edges
+swapped and one with the latch's hold and removal entries moved 6 ps to the unsafe side (where their
 criterion is the flip point itself) each fail, simulated by the same bench; so does an entry whose
 limit ends 10 % of the limit short of (beyond) the bench's point on the optimistic (pessimistic)
-side, the point found first to 0.1 ps, while 10 % inside passes. In the build of 2026-12-19 the
-same bench, bisecting each point to 0.5 ps, put every tt entry of both cells within 1.2 ps of its
-point (`tests/seqbench.py` as first written, run by hand). `shared/cases/c-constraint-points`
-holds 72 entries of tt, ss and ff by the same criteria from a bench outside this project: every
-committed entry lies within its limit of its answer (at most 1.9 ps away;
-`tests/test_constraint_points.py`), and a copy with any one of them doubled or halved fails,
-except three entries under 10 ps whose double or half still lies within 5 ps of the answer
-(listed in `reports/unmet.md`). The push-out criterion reaches well beyond the flip point: the flip-flop's setup of a falling D lay 54 to 107 ps beyond it at tt, the
-latch's setup at a 1.5 ns enable ramp up to 357 ps at tt and 411 ps at ff; the latch's hold and
-removal sat at it (-0.4 to +1.1 ps; figures of 2026-12-18, from the flip-point bisection the bench
-then ran, which no test runs now). The test also runs the known-answer cases of
-`shared/cases/c-seq-hold` through OpenSTA on the committed tt Liberty (a case the cell loses must
-be a hold violation; a case it holds may be called one by at most 40 ps).
+side, the point found first to 0.1 ps, while 10 % inside passes. In the build of 2026-12-19 the same
+bench, bisecting each point to 0.5 ps, put every tt entry of both cells within 1.2 ps of its point
+(`tests/seqbench.py` as first written, run by hand). `shared/cases/c-constraint-points` holds 72
+entries of tt, ss and ff by the same criteria from a bench outside this project: every committed
+entry lies within its limit of its answer (at most 1.9 ps away; `tests/test_constraint_points.py`),
+and a copy with any one of them doubled or halved fails, except three entries under 10 ps whose
+double or half still lies within 5 ps of the answer (listed in `reports/unmet.md`). The push-out
+criterion reaches well beyond the flip point: the flip-flop's setup of a falling D lay 54 to 107 ps
+beyond it at tt, the latch's setup at a 1.5 ns enable ramp up to 357 ps at tt and 411 ps at ff; the
+latch's hold and removal sat at it (-0.4 to +1.1 ps; figures of 2026-12-18, from the flip-point
+bisection the bench then ran, which no test runs now). The test also runs the known-answer cases of
+`shared/cases/c-seq-hold` through OpenSTA on the committed tt Liberty (a case the cell loses must be
+a hold violation; a case it holds may be called one by at most 40 ps).
 Minimum pulse widths: CLK high and low, G high, R high (per slew, no narrower than the ramp). The
 same transients check every width of every corner: a pulse 1 ps wider stores (clears), one 40 ps
 narrower (no narrower than its ramp) does not, and a width whose pulse works at its own ramp must
