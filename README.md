@@ -205,8 +205,8 @@ bisection the bench then ran, which no test runs now). The test also runs the kn
 `shared/cases/c-seq-hold` through OpenSTA on the committed tt Liberty (a case the cell loses must be
 a hold violation; a case it holds may be called one by at most 40 ps).
 Minimum pulse widths: CLK high and low, G high, R high (per slew, no narrower than the ramp). The
-same transients check every width of every corner: a pulse 1 ps wider stores (clears), one 40 ps
-narrower (no narrower than its ramp) does not, and a width whose pulse works at its own ramp must
+same bench checks every width of every corner, one transient per corner, cell and slew: a pulse
+1 ps wider stores (clears), one 40 ps narrower (no narrower than its ramp) does not, and a width whose pulse works at its own ramp must
 be stated as that ramp; copies with the widths halved, doubled or 42 ps wider fail.
 Leakage per input state (operating point steered to the stored state). The metastability window
 (setup + hold), the recovery/removal pair, the pulse widths, and every table point not ordered
