@@ -44,23 +44,25 @@ and prints one line per stage (build, sign-off, characterisation, views, block, 
 wall time and its CPU time (user + system of every process under make, from bash's `time`), then
 `reports/unmet.md`, then pytest's summary line.
 
-**How long CI takes: 54 minutes on 2 cores of this machine (46 to 55 for the work before it), and
-more than 60 on a slower one.** The 60-minute limit holds on 2 cores of the machine these runs
-were made on, with the machine to itself; it does not hold on a 2-core machine of this kind that
-runs 40 % slower, as one did (below), and that is listed in `reports/unmet.md`. Measured:
+**How long CI takes: 46 to 55 minutes on 2 cores of the faster machines of this kind, 105 on the
+slowest seen; the 60-minute limit is not met on every machine CI may have.** It held on 2 cores
+of the machines these runs were made on 2026-12-18 and 2026-12-19, each with the machine to
+itself; it did not hold on a 2-core machine of this kind in issue 43 (89.7 min, for more work)
+nor on 2 cores of this workplace's machine on 2026-12-20 (105.4 min for the same work as 2efda24,
+with about twice its CPU time in every stage). That is listed in `reports/unmet.md`. Measured:
 `taskset -c 0,1 bash .ci/run`, 2 cores of an 8-core machine, each in a clean clone with `../shared`
 beside it and an empty HOME (wall / CPU seconds, CPU = user + system of every process under
 make, as `.ci/run` prints them):
 
-| stage | 1532119 (2026-12-18) | 94346e6 (2026-12-18) | 7fea9d9, another machine (issue 43) | 2efda24 (2026-12-19) |
-|---|---|---|---|---|
-| build (`make cells`) | 122 / 206 | 96 / 161 | 164 / 281 | 101 / 167 |
-| sign-off (`make check`) | 196 / 376 | 178 / 344 | 233 / 453 | 182 / 352 |
-| characterisation (`make lib`) | 1526 / 3049 | 1341 / 2680 | 2191 / 4379 | 1270 / 2536 |
-| views (`make verilog docs`) | 80 / 132 | 73 / 120 | 152 / 244 | 93 / 153 |
-| block (`make block`) | 227 / 444 | 208 / 408 | 368 / 710 | 251 / 480 |
-| tests (`make test`) | 1159 / 2015 (1424 passed) | 884 / 1567 (1424 passed) | 2275 / 3629 (1424 passed; beside other work) | 1321 / 2350 (1443 passed) |
-| all | 3310 (55.2 min) / 6222 | 2780 (46.3 min) / 5280 | 5383 (89.7 min) / 9696 | 3218 (53.6 min) / 6038 |
+| stage | 1532119 (2026-12-18) | 94346e6 (2026-12-18) | 7fea9d9, another machine (issue 43) | 2efda24 (2026-12-19) | 0771712 (2026-12-20) |
+|---|---|---|---|---|---|
+| build (`make cells`) | 122 / 206 | 96 / 161 | 164 / 281 | 101 / 167 | 207 / 359 |
+| sign-off (`make check`) | 196 / 376 | 178 / 344 | 233 / 453 | 182 / 352 | 335 / 653 |
+| characterisation (`make lib`) | 1526 / 3049 | 1341 / 2680 | 2191 / 4379 | 1270 / 2536 | 2599 / 5183 |
+| views (`make verilog docs`) | 80 / 132 | 73 / 120 | 152 / 244 | 93 / 153 | 239 / 398 |
+| block (`make block`) | 227 / 444 | 208 / 408 | 368 / 710 | 251 / 480 | 588 / 1108 |
+| tests (`make test`) | 1159 / 2015 (1424 passed) | 884 / 1567 (1424 passed) | 2275 / 3629 (1424 passed; beside other work) | 1321 / 2350 (1443 passed) | 2358 / 4236 (1443 passed) |
+| all | 3310 (55.2 min) / 6222 | 2780 (46.3 min) / 5280 | 5383 (89.7 min) / 9696 | 3218 (53.6 min) / 6038 | 6326 (105.4 min) / 11937 |
 
 1532119 and 94346e6 ran the same work (README-only changes between them) and took 46.3 and 55.2
 minutes. 2efda24 ran with less characterisation work than they did (a flared twin's constraint
@@ -72,9 +74,11 @@ longer than on 2026-12-18, and the whole run 53.6 minutes. The 7fea9d9 run was r
 another machine of the same kind in issue 43: its stages up to the tests took 1.3 to 2.1 times
 as long as 94346e6's here (3108 s wall against 1896, 1.64 times), and its tests ran beside other
 work. Scaled by that 1.64, less the 20 % by which this machine itself was slower on 2026-12-19,
-2efda24 would take about 70 to 75 minutes there: CI's work is about 6000 CPU seconds, and 2 cores
-finish it within 60 minutes only on a machine about as fast as this one. On all 8 cores the clean
-run took 1402 s (23 min) at commit 1bc3d03.
+2efda24 would take about 70 to 75 minutes there. 0771712 ran the same work as 2efda24 (only the
+README and a docstring changed) on 2026-12-20, green, on a machine of this workplace that took 1.8
+to 2.6 times the CPU time per stage (1.98 in all): 105.4 minutes. CI's work is about 6000 CPU
+seconds on the faster machines, and 2 cores finish it within 60 minutes only on a machine about
+that fast. On all 8 cores the clean run took 1402 s (23 min) at commit 1bc3d03.
 Of what is left, the characterisation is the larger part: in the profile of 2026-12-19 (`python -m
 unro lib` on 8 cores, ngspice's user + system time per deck, in a copy) the sequential cells'
 constraint searches took 892 CPU seconds over the three corners, their edge decks 590, the coded
