@@ -47,14 +47,14 @@ wall time and its CPU time (user + system of every process under make, from bash
 **How long CI takes: 46 to 55 minutes on 2 cores of the faster machines of this kind, 105 on the
 slowest seen; the 60-minute limit is not met on every machine CI may have.** It held on 2 cores
 of the machines these runs were made on 2026-12-18 and 2026-12-19, each with the machine to
-itself; it did not hold on a 2-core machine of this kind in issue 43 (89.7 min, for more work)
-nor on 2 cores of this workplace's machine on 2026-12-20 (105.4 min for the same work as 2efda24,
-with about twice its CPU time in every stage). That is listed in `reports/unmet.md`. Measured:
+itself; it did not hold in a run reported from another 2-core machine of this kind (89.7 min,
+for more work) nor on 2 cores of this workplace's machine on 2026-12-20 (105.4 min for the same
+work as 2efda24, with about twice its CPU time in every stage). That is listed in `reports/unmet.md`. Measured:
 `taskset -c 0,1 bash .ci/run`, 2 cores of an 8-core machine, each in a clean clone with `../shared`
 beside it and an empty HOME (wall / CPU seconds, CPU = user + system of every process under
 make, as `.ci/run` prints them):
 
-| stage | 1532119 (2026-12-18) | 94346e6 (2026-12-18) | 7fea9d9, another machine (issue 43) | 2efda24 (2026-12-19) | 0771712 (2026-12-20) |
+| stage | 1532119 (2026-12-18) | 94346e6 (2026-12-18) | 7fea9d9, another machine (reported) | 2efda24 (2026-12-19) | 0771712 (2026-12-20) |
 |---|---|---|---|---|---|
 | build (`make cells`) | 122 / 206 | 96 / 161 | 164 / 281 | 101 / 167 | 207 / 359 |
 | sign-off (`make check`) | 196 / 376 | 178 / 344 | 233 / 453 | 182 / 352 | 335 / 653 |
@@ -71,7 +71,7 @@ search starts from its plain cell's answer: 2472 CPU seconds of ngspice in `make
 timed by a wrapper around ngspice) and with the tests' constraint bench that applies the README's
 criteria (*The cells*); on that day the stages it did not change (views, block) took about 20 %
 longer than on 2026-12-18, and the whole run 53.6 minutes. The 7fea9d9 run was reported from
-another machine of the same kind in issue 43: its stages up to the tests took 1.3 to 2.1 times
+another machine of the same kind, not run here: its stages up to the tests took 1.3 to 2.1 times
 as long as 94346e6's here (3108 s wall against 1896, 1.64 times), and its tests ran beside other
 work. Scaled by that 1.64, less the 20 % by which this machine itself was slower on 2026-12-19,
 2efda24 would take about 70 to 75 minutes there. 0771712 ran the same work as 2efda24 (only the

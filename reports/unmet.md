@@ -13,4 +13,4 @@ One list; CI prints it (`make unmet`), and `make release` refuses while it holds
 | low-supply family (pfet_01v8_lvt) | phase 2: a family balanced at 1.20 V | not built | - | a pfet_01v8_lvt cell family sized and balanced at 1.20 V, and its corners |
 | vernier TDC cell `vtdc8` and mismatch figures | phase 2: 8 taps pitch-matched, DNL/INL; sigma per stage from the kit's mismatch models | not built, not measured | - | the 8-tap cell drawn pitch-matched, and a mismatch bench on the kit's mismatch models |
 | a factor of 2 in the smallest setup and hold entries | `shared/cases/c-constraint-points`: a copy of the Liberty with any one of its 72 entries doubled or halved fails (limit: 5 ps or 5 % of the answer, whichever is larger) | 70 of 72 doubled and 69 of 72 halved fail; not caught (`tests/test_constraint_points.py`, by the limit's arithmetic): answers.csv line 52 (ff, tdcff_x1 setup, D rise, 1.5 / 0.01 ns: -2.8 ps) doubled and halved, line 72 (ff, rlat_x1 setup, D fall, 1.5 / 0.01 ns: -3.9 ps) doubled and halved, line 60 (ff, tdcff_x1 hold, D rise, 1.5 / 0.01 ns: 10.0 ps) halved: each damaged value lies within 5 ps of its answer | `tests/test_constraint_points.py` | a limit under about 1.4 ps for entries under 10 ps, which needs the benches to agree better than they do (the committed entries lie up to 1.9 ps from the case's answers) |
-| CI within 60 minutes on 2 cores | `.ci/run` ends within 60 minutes on the machine CI has, which may have 2 cores (the mission) | 2 cores of the faster machines here, idle: 53.6 min at 2efda24 (2026-12-19), 46.3 and 55.2 min for the work before (2026-12-18); 2 cores of the machine here on 2026-12-20, idle: 105.4 min at 0771712 (the same work as 2efda24, 11937 CPU seconds against 6038); another machine of this kind (issue 43, 7fea9d9): 89.7 min, its stages up to the tests 1.64 times as long as on 2026-12-18 (its tests beside other work) | README *How long CI takes* | about half the CPU time (CI's work is about 6000 CPU seconds on the faster machines, 11900 on the slowest seen; the characterisation about 43 % of it, the tests' independent benches most of the tests' 35 %), or a CI machine as fast as the faster ones |
+| CI within 60 minutes on 2 cores | `.ci/run` ends within 60 minutes on the machine CI has, which may have 2 cores (the mission) | 2 cores of the faster machines here, idle: 53.6 min at 2efda24 (2026-12-19), 46.3 and 55.2 min for the work before (2026-12-18); 2 cores of the machine here on 2026-12-20, idle but for seconds of a check on other cores: 105.4 min at 0771712 (the same work as 2efda24, 11937 CPU seconds against 6038); another machine of this kind, as reported (7fea9d9): 89.7 min, its stages up to the tests 1.64 times as long as on 2026-12-18 (its tests beside other work) | README *How long CI takes* | about half the CPU time (CI's work is about 6000 CPU seconds on the faster machines, 11900 on the slowest seen; the characterisation about 43 % of it, the tests' independent benches most of the tests' 35 %), or a CI machine as fast as the faster ones |
